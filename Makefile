@@ -1,0 +1,42 @@
+# ZAPEX job control: thin wrappers around `python -m zapex <stage>`.
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CORNERS ?= corners/default.corners
+J       ?= $(shell nproc)
+ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J)
+
+.PHONY: setup run devices lib predict report sta test bench clean
+
+run: devices lib predict report sta
+
+setup: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+devices: setup
+	$(ZAPEX) devices
+
+lib: setup
+	$(ZAPEX) lib
+
+predict: setup devices lib
+	$(ZAPEX) predict
+
+report: setup
+	$(ZAPEX) report
+
+sta: setup
+	$(ZAPEX) sta
+
+test: setup
+	$(PY) -m pytest -q
+
+bench: setup
+	$(PY) bench/run_bench.py
+
+clean:
+	rm -rf out

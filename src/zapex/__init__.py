@@ -1,0 +1,10 @@
+"""ZAPEX: ASAP7 device and standard-cell characterisation from the project's own ngspice runs.
+
+Unit convention: SI everywhere inside (V, A, F, s, K or C where named `temp_c`);
+Liberty units (ps, fF, ...) appear only in `zapex.liberty.writer`.
+"""
+from pathlib import Path
+
+REPO_ROOT = Path(__file__).resolve().parents[2]
+DECKS_DIR = REPO_ROOT / "decks"
+OUT_DIR = REPO_ROOT / "out"

@@ -1,0 +1,1 @@
+"""Cells: netlists from the kit's CDL, functions and arcs, transient characterisation."""

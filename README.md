@@ -1,0 +1,43 @@
+# ZAPEX
+
+How far below nominal VDD (0.70 V) do the ASAP7 R, L and SL cells (RVT, LVT, SLVT FinFETs) stay
+predictable, from -55 C to 125 C? ZAPEX answers from its own ngspice runs: device look-up tables
+and four-parameter (ACM/4PM) models, effective currents and stack coefficients, NLDM Liberty read
+by OpenSTA and Yosys, model-predicted delay against direct transients, and a report.
+
+The kit's models are qualified from -40 C; anything colder is an extrapolation and is flagged
+`extrapolated` wherever it appears.
+
+## First commands (fresh machine with ngspice 45, the ASAP7 kit, OpenSTA and Yosys)
+
+```sh
+make run     # sets up .venv, then runs everything on corners/default.corners
+make test    # the test suite (what .ci/run calls)
+```
+
+Outputs go under `out/` (git-ignored); short summaries under `reports/`. A re-run with nothing
+changed reuses the simulation cache (`out/cache/`, keyed by the deck's hash and the content of
+every model, OSDI and netlist file it loads) and starts no ngspice process.
+
+## Layout
+| folder | what lives there |
+| --- | --- |
+| `decks/` | SPICE deck templates (`{{name}}` placeholders) |
+| `corners/` | corner lists (`default.corners`) |
+| `src/zapex/kit.py` | kit discovery (`$PDK_ROOT`, `$FLOW_HOME`) |
+| `src/zapex/corners.py` | corner list parsing, names, extrapolation flag |
+| `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
+| `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, effective currents |
+| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation |
+| `src/zapex/liberty/` | Liberty parser and writer, OpenSTA/Yosys checks |
+| `src/zapex/predict/` | delay from integral C dV / I |
+| `src/zapex/reports/` | reports and plots |
+| `sta/` | Tcl for OpenSTA, Yosys scripts |
+| `bench/` | benchmarks (`make bench`) |
+| `tests/`, `tests/cases/` | tests and planted faults |
+
+## Conventions
+SI units inside (V, A, F, s; temperatures in C as `temp_c`); Liberty units only in the writer.
+Corners are named `<process>_<vdd>v_<temp>c`, e.g. `tt_0p30v_m55c`. Set `-j`/`J=` for parallel
+ngspice processes (each runs one OpenMP thread); `ZAPEX_OUT` moves `out/`, `ZAPEX_NGSPICE`
+selects the ngspice binary.
