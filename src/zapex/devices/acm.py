@@ -24,8 +24,9 @@ def phi_t(temp_c: float | np.ndarray) -> float | np.ndarray:
 
 def uicm_f(i: float | np.ndarray) -> np.ndarray:
     """F(i) = sqrt(1+i) - 2 + ln(sqrt(1+i) - 1): normalised voltage of inversion level i (eq. 8)."""
-    s = np.sqrt(1.0 + np.asarray(i, dtype=float))
-    return s - 2.0 + np.log(s - 1.0)
+    i = np.asarray(i, dtype=float)
+    s = np.sqrt(1.0 + i)
+    return s - 2.0 + np.log(i / (s + 1.0))   # s - 1 written without cancellation
 
 
 def uicm_inv(y: float | np.ndarray) -> np.ndarray:
