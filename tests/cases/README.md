@@ -1,0 +1,11 @@
+# Planted faults
+
+Each file or generator here plants one fault that the suite must catch. Modified kit files are
+generated at test time outside the repository (pytest's tmp_path), never committed.
+
+| case | caught by |
+| --- | --- |
+| `nonconvergent.sp` | `tests/test_sim_core.py::test_nonconvergent_deck_is_reported` |
+| `missing_model.sp` | `tests/test_sim_core.py::test_missing_model_is_reported` |
+| a model card with one changed parameter (generated) | `tests/test_sim_core.py::test_cache_invalidated_when_model_changes` |
+| truncated raw file (generated) | `tests/test_sim_core.py::test_truncated_raw_is_an_error` |
