@@ -23,7 +23,7 @@ _FAIL_PATTERNS = [
     (re.compile(r"timestep too small", re.I), "non-convergence: timestep too small"),
     (re.compile(r"no convergence in|transient op failed|op failed|iteration limit reached|doAnalyses", re.I),
      "non-convergence"),
-    (re.compile(r"singular matrix", re.I), "singular matrix"),
+    (re.compile(r"simulation\(s\) aborted", re.I), "simulation aborted"),
     (re.compile(r"could not find a valid modelname|unknown model|model .* not found|can't find model", re.I),
      "missing model"),
     (re.compile(r"unable to find definition of model|unknown subckt|unknown device", re.I), "missing model or subcircuit"),
