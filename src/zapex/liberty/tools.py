@@ -1,0 +1,316 @@
+"""`make sta`: OpenSTA and Yosys read every merged ZAPEX Liberty and time / map small designs.
+
+For each Liberty corner: OpenSTA (`sta`, Tcl in `sta/sta.tcl`) times `sta/zapex_netlist.v` (all
+seven cells) with every input and output on a virtual clock; Yosys (`sta/yosys_map.tcl`) reads
+the library with `read_liberty -lib` and maps `sta/small_rtl.v` with `abc -liberty`, and OpenSTA
+then times the mapped netlist too. Any Liberty warning or error, any unconstrained path, any
+Yosys warning, an ABC failure, or an ABC hazard (see `abc_hazards`) fails the corner.
+Results go to `out/reports/sta_<corner>.txt`.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from .. import REPO_ROOT
+from ..sim.cache import out_dir
+
+STA_DIR = REPO_ROOT / "sta"
+STA_TCL = STA_DIR / "sta.tcl"
+YOSYS_TCL = STA_DIR / "yosys_map.tcl"
+NETLIST = STA_DIR / "zapex_netlist.v"
+NETLIST_TOP = "zapex_top"
+RTL = STA_DIR / "small_rtl.v"
+RTL_TOP = "zapex_rtl"
+SEVEN_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
+               "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
+
+
+class ToolCheckError(RuntimeError):
+    """OpenSTA or Yosys rejected, warned about, or could not fully time a ZAPEX library."""
+
+
+# ---------------------------------------------------------------- Liberty Boolean functions
+_FTOK = re.compile(r"\s*([A-Za-z_][\w\[\]]*|[01]|[!'*&+|^()])")
+
+
+def _ftokens(expr: str) -> list[str]:
+    """Tokens of a Liberty `function` string; juxtaposition (space) is AND, made explicit here."""
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _FTOK.match(expr, pos)
+        if not m:
+            raise ValueError(f"cannot read Liberty function '{expr}' at '{expr[pos:]}'")
+        toks.append(m.group(1))
+        pos = m.end()
+    out: list[str] = []
+    for t in toks:   # implicit AND between two operands: `A B`, `A (B)`, `(A) B`, `A' B`, `A !B`
+        if out and (out[-1] not in "!*&+|^(") and (t not in "*&+|^)'"):
+            out.append("*")
+        out.append(t)
+    return out
+
+
+def eval_function(expr: str, values: dict[str, bool]) -> bool:
+    """Value of a Liberty function (precedence ! ' > ^ > * & > + |) for given pin values."""
+    toks = _ftokens(expr)
+    i = 0
+
+    def peek() -> str | None:
+        return toks[i] if i < len(toks) else None
+
+    def take() -> str:
+        nonlocal i
+        i += 1
+        return toks[i - 1]
+
+    def atom() -> bool:
+        t = take()
+        if t == "!":
+            v = not atom()
+        elif t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in '{expr}'")
+        elif t in ("0", "1"):
+            v = t == "1"
+        elif t in values:
+            v = values[t]
+        else:
+            raise ValueError(f"function '{expr}' names unknown pin '{t}'")
+        while peek() == "'":
+            take()
+            v = not v
+        return v
+
+    def xorx() -> bool:
+        v = atom()
+        while peek() == "^":
+            take()
+            v = v != atom()
+        return v
+
+    def andx() -> bool:
+        v = xorx()
+        while peek() in ("*", "&"):
+            take()
+            v = xorx() and v
+        return v
+
+    def orx() -> bool:
+        v = andx()
+        while peek() in ("+", "|"):
+            take()
+            v = andx() or v
+        return v
+
+    v = orx()
+    if i != len(toks):
+        raise ValueError(f"trailing tokens in Liberty function '{expr}'")
+    return v
+
+
+def truth_table(expr: str, inputs: tuple[str, ...]) -> tuple[bool, ...]:
+    """Output for every input combination (first input is the most significant bit)."""
+    return tuple(eval_function(expr, dict(zip(inputs, bits))) for bits in product((False, True), repeat=len(inputs)))
+
+
+@dataclass(frozen=True)
+class CellFunction:
+    cell: str
+    inputs: tuple[str, ...]
+    output: str
+    function: str
+
+    @property
+    def table(self) -> tuple[bool, ...]:
+        return truth_table(self.function, self.inputs)
+
+
+def cell_functions(lib_text: str) -> list[CellFunction]:
+    """(cell, input pins, output pin, function) for every single-output cell of a Liberty text."""
+    from .parser import parse   # the project's Liberty parser
+    lib = parse(lib_text)
+    out = []
+    for cell in lib.find("cell"):
+        pins = cell.find("pin")
+        ins = tuple(p.name for p in pins if p.attrs.get("direction") == "input")
+        outs = [p for p in pins if p.attrs.get("direction") == "output" and "function" in p.attrs]
+        if len(outs) == 1:
+            out.append(CellFunction(cell.name, ins, outs[0].name, outs[0].attrs["function"]))
+    return out
+
+
+def abc_hazards(lib_text: str) -> list[str]:
+    """Constructs that make this Yosys's `abc -liberty` crash or refuse the library (empty = none).
+
+    Found by bisecting the shipped SIMPLE library (reports/sta.md): ABC's `&nf` mapper segfaults
+    ("ABC failed with status B") when the library has no inverter cell or no buffer cell, and
+    ABC refuses a library with fewer than 3 cell classes (distinct functions).
+    """
+    funcs = cell_functions(lib_text)
+    inverters = [f.cell for f in funcs if len(f.inputs) == 1 and f.table == (True, False)]
+    buffers = [f.cell for f in funcs if len(f.inputs) == 1 and f.table == (False, True)]
+    classes = {(len(f.inputs), f.table) for f in funcs if f.inputs}
+    hazards = []
+    if not inverters:
+        hazards.append("no inverter cell (function !A): ABC's &nf mapper segfaults ('ABC failed with status B')")
+    if not buffers:
+        hazards.append("no buffer cell (function A): ABC's &nf mapper segfaults ('ABC failed with status B')")
+    if len(classes) < 3:
+        hazards.append(f"only {len(classes)} cell classes: ABC refuses the library ('Library with only "
+                       f"{len(classes)} cell classes cannot be used')")
+    return hazards
+
+
+# ---------------------------------------------------------------- running the tools
+@dataclass
+class ToolRun:
+    """One tool invocation: command, log, and the problems that fail the check."""
+
+    name: str
+    log: str
+    problems: list[str] = field(default_factory=list)
+
+
+_STA_BAD = re.compile(r"^.*\b(Warning|Error)\b.*$", re.M)
+
+
+def sta_problems(log: str, cells_expected: tuple[str, ...] = ()) -> list[str]:
+    """Reasons an OpenSTA log fails: warnings/errors, unconstrained endpoints or cell pins, missing cells."""
+    probs = [f"OpenSTA: {m.group(0).strip()}" for m in _STA_BAD.finditer(log)]
+    if re.search(r"group unconstrained|\(unconstrained\)", log):
+        probs.append("OpenSTA: unconstrained paths reported by report_checks -unconstrained")
+    pins = re.findall(r"^PIN (\S+) (\S+) (.*)$", log, re.M)
+    for pin, cell, rest in pins:
+        if "INF" in rest:
+            probs.append(f"OpenSTA: {pin} ({cell}) lies on no constrained path ({rest})")
+    if "ZAPEX-END paths" not in log:
+        probs.append("OpenSTA: the Tcl script did not reach its end")
+    timed = {cell for _, cell, _ in pins}
+    probs += [f"OpenSTA: cell {c} not timed" for c in cells_expected if c not in timed]
+    return probs
+
+
+def run_sta(lib: Path, netlist: Path, top: str, cells_expected: tuple[str, ...] = ()) -> ToolRun:
+    """Run sta/sta.tcl on one library and netlist."""
+    env = dict(os.environ, ZAPEX_LIB=str(lib), ZAPEX_NETLIST=str(netlist), ZAPEX_TOP=top)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)], env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL, timeout=600)
+    log = p.stdout + p.stderr
+    probs = sta_problems(log, cells_expected)
+    if p.returncode != 0:
+        probs.append(f"OpenSTA exited with status {p.returncode}")
+    return ToolRun(f"sta {netlist.name}", log, probs)
+
+
+_YOSYS_BAD = re.compile(r"^(Warning:.*|ERROR:.*|ABC:.*(cannot detect|cell classes|Error).*)$", re.M | re.I)
+
+
+def run_yosys(lib: Path, workdir: Path) -> tuple[ToolRun, Path]:
+    """Map sta/small_rtl.v onto `lib` with `abc -liberty`; returns the run and the mapped netlist."""
+    tmp = Path(tempfile.mkdtemp(prefix="zy", dir="/tmp"))   # abc needs a short TMPDIR
+    mapped = workdir / f"mapped_{lib.stem}.v"
+    env = dict(os.environ, TERM=os.environ.get("TERM") or "xterm", TMPDIR=str(tmp), ZAPEX_LIB=str(lib),
+               ZAPEX_RTL=str(RTL), ZAPEX_MAPPED=str(mapped))
+    try:
+        p = subprocess.run(["yosys", "-c", str(YOSYS_TCL)], env=env, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL, timeout=600)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    log = p.stdout + p.stderr
+    probs = [f"Yosys: {m.group(0).strip()}" for m in _YOSYS_BAD.finditer(log)]
+    if p.returncode != 0:
+        probs.append(f"Yosys exited with status {p.returncode}")
+    if p.returncode == 0 and not mapped.is_file():
+        probs.append("Yosys wrote no mapped netlist")
+    return ToolRun("yosys abc -liberty", log, probs), mapped
+
+
+def mapped_cells(log: str) -> dict[str, int]:
+    """Cell counts from the last `stat -liberty` block of a Yosys log."""
+    block = log.rsplit("=== zapex_rtl ===", 1)[-1]
+    return {m.group(2): int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+[\d.]+\s+(\w+_ASAP7_75t_\w+)\s*$", block, re.M)}
+
+
+@dataclass
+class LibraryCheck:
+    lib: Path
+    hazards: list[str]
+    runs: list[ToolRun]
+    mapped: dict[str, int]
+
+    @property
+    def problems(self) -> list[str]:
+        return [f"abc hazard: {h}" for h in self.hazards] + [p for r in self.runs for p in r.problems]
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+
+def check_library(lib: Path, workdir: Path) -> LibraryCheck:
+    """Every tool check of one merged library (OpenSTA on both netlists, Yosys mapping)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    hazards = abc_hazards(lib.read_text())
+    runs = [run_sta(lib, NETLIST, NETLIST_TOP, SEVEN_CELLS)]
+    yrun, mapped = run_yosys(lib, workdir)
+    runs.append(yrun)
+    counts = mapped_cells(yrun.log) if not yrun.problems else {}
+    if not yrun.problems:
+        srun = run_sta(lib, mapped, RTL_TOP)
+        srun.name = "sta yosys-mapped netlist"
+        runs.append(srun)
+    return LibraryCheck(lib, hazards, runs, counts)
+
+
+def _section(log: str, name: str) -> str:
+    m = re.search(rf"ZAPEX-BEGIN {name}\n(.*?)ZAPEX-END {name}", log, re.S)
+    return m.group(1).rstrip() if m else "(missing)"
+
+
+def report_text(corner_name: str, chk: LibraryCheck) -> str:
+    """Plain-text report `out/reports/sta_<corner>.txt`."""
+    lines = [f"ZAPEX tool check, corner {corner_name}", f"library: {chk.lib}",
+             f"verdict: {'PASS' if chk.ok else 'FAIL'}", "regenerate: make sta", ""]
+    lines += ["problems:"] + [f"  {p}" for p in chk.problems or ["none"]] + [""]
+    lines += ["abc hazards (see reports/sta.md): " + ("; ".join(chk.hazards) or "none"), ""]
+    sta = chk.runs[0].log
+    for sec in ("check_setup", "unconstrained", "pins", "paths", "max", "min"):
+        lines += [f"--- OpenSTA {sec} ({NETLIST.name}) ---", _section(sta, sec), ""]
+    lines += ["--- Yosys abc -liberty mapping of sta/small_rtl.v ---"]
+    lines += [f"  {n} x {c}" for c, n in sorted(chk.mapped.items())] or ["  (no mapping)"]
+    if len(chk.runs) > 2:
+        lines += ["", "--- OpenSTA on the Yosys-mapped netlist: paths ---", _section(chk.runs[2].log, "paths")]
+    return "\n".join(lines) + "\n"
+
+
+def library_path(corner_name: str) -> Path:
+    return out_dir() / "lib" / f"zapex_{corner_name}.lib"
+
+
+def run(corners, jobs: int) -> None:
+    """`make sta`: check every Liberty corner's merged library; exit non-zero on any problem."""
+    rep = out_dir() / "reports"
+    rep.mkdir(parents=True, exist_ok=True)
+    failed = []
+    for c in corners.liberty:
+        lib = library_path(c.name)
+        if not lib.is_file():
+            failed.append(f"{c.name}: {lib} missing (run `make lib` first)")
+            continue
+        chk = check_library(lib, out_dir() / "sta" / c.name)
+        path = rep / f"sta_{c.name}.txt"
+        path.write_text(report_text(c.name, chk))
+        print(f"sta {c.name}: {'PASS' if chk.ok else 'FAIL'} -> {path}")
+        if not chk.ok:
+            failed.append(f"{c.name}: " + "; ".join(chk.problems[:5]))
+    if failed:
+        raise SystemExit("zapex sta: FAIL\n  " + "\n  ".join(failed))
