@@ -1,0 +1,23 @@
+* ZAPEX NLDM table point: {{cell}} pin {{pin}} -> {{out}} ({{arc}}) at VDD={{vdd}} V, {{temp_c}} C, slew={{slew}} s, load={{c_load}} F
+* Input: linear PWL ramp from rail to rail lasting slew/0.8, so that its 10-90% time equals the index slew
+* (the shipped library used Liberate's normalized_driver_waveform instead). First edge (rise) at t1,
+* opposite edge at t2 = t1 + ramp + window; side inputs are DC sources at their sensitising state.
+* Pin charge: integral of the source current during each edge's window gives the input capacitance.
+.include {{model_card}}
+.include {{netlist}}
+.temp {{temp_c}}
+.option reltol={{reltol}} method=gear trtol=1
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+Vin {{pin}} 0 pwl(0 0 {{t1}} 0 {{t1e}} {{vdd}} {{t2}} {{vdd}} {{t2e}} 0)
+{{side_sources}}
+X1 {{ports}} {{cell}}
+CL {{out}} 0 {{c_load}}
+.tran {{tstep}} {{tstop}} 0 {{tstep}}
+.measure tran delay1 trig v({{pin}}) val={{vmid}} rise=1 targ v({{out}}) val={{vmid}} {{out_edge1}}=1
+.measure tran slew1 trig v({{out}}) val={{vfrom_1}} {{out_edge1}}=1 targ v({{out}}) val={{vto_1}} {{out_edge1}}=1
+.measure tran delay2 trig v({{pin}}) val={{vmid}} fall=1 targ v({{out}}) val={{vmid}} {{out_edge2}}=1
+.measure tran slew2 trig v({{out}}) val={{vfrom_2}} {{out_edge2}}=1 targ v({{out}}) val={{vto_2}} {{out_edge2}}=1
+.measure tran qin1 integ i(Vin) from={{t1}} to={{t2}}
+.measure tran qin2 integ i(Vin) from={{t2}} to={{tstop}}
+.end

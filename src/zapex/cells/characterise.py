@@ -1,0 +1,208 @@
+"""NLDM characterisation: one small ngspice deck (`decks/tran_table.sp`) per arc and table point.
+
+Each deck drives the related pin with a rail-to-rail linear ramp lasting slew/0.8 (10-90% = the
+index slew) up and then down, holds the side inputs at the arc's state and loads the output with a
+capacitor; it measures both edges (delay 50%-50%, output slew 10-90%) and the charge drawn at the pin.
+
+Time window and step: a probe deck at the grid's largest slew and load (window generous for the
+corner's VDD, loose step) gives the slowest output edge T_p; every point then gets a window after
+its ramp of 3 * T_p * (C + C_min) / (C_max + C_min) + ramp, and a maximum step of
+max(expected edge time, ramp / 10) / STEPS_PER_EDGE. A `.measure` that does not complete inside the
+window is a failed run (SimulationError), never a default value.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..corners import Corner
+from ..kit import find_kit
+from ..sim import Job, RunResult, render_deck, run_jobs
+from .function import Arc, liberty_arcs, state_arcs
+from .netlist import CellNetlist, load_cell, write_netlist
+
+SLEW_LO, SLEW_HI = 0.1, 0.9          # slew thresholds (fraction of VDD), as the shipped library
+STEPS_PER_EDGE = 160                  # max step = edge time / this (see the step-convergence report)
+RELTOL = 1e-4
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MEASURES = ("delay1", "slew1", "delay2", "slew2", "qin1", "qin2")
+
+
+@dataclass
+class ArcTables:
+    """Tables of one state arc (SI: seconds), indexed [slew][load], plus per-entry cache keys."""
+
+    arc: Arc
+    tables: dict[str, np.ndarray]
+    keys: list[list[str]]
+    q_rise: np.ndarray      # charge into the pin during its rising edge (C), per point
+    q_fall: np.ndarray
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: Corner
+    slews_s: tuple[float, ...]
+    loads_f: tuple[float, ...]
+    arcs: list[ArcTables]
+    pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)  # pin -> rise/fall/min/max (F)
+    probe_keys: dict[str, str] = field(default_factory=dict)
+
+    def liberty_arcs(self, net: CellNetlist) -> list[tuple[Arc, dict[str, np.ndarray]]]:
+        """Arcs to write: `when` arcs and default arcs (entry-wise max over their states)."""
+        by_tag = {a.arc.tag: a for a in self.arcs}
+        out = []
+        for arc, sources in liberty_arcs(net):
+            tabs = [by_tag[s.tag].tables for s in sources]
+            out.append((arc, {t: np.maximum.reduce([x[t] for x in tabs]) for t in TABLES}))
+        return out
+
+
+def _grid(cell: str):
+    from ..liberty.shipped import cell_grid  # the grid comes from the shipped templates
+    return cell_grid(cell)
+
+
+def _side_sources(arc: Arc, vdd: float) -> str:
+    return "\n".join(f"V{p} {p} 0 {vdd if v else 0}" for p, v in arc.side) or "* no side inputs"
+
+
+def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float, load: float,
+          window: float, tstep: float) -> str:
+    """Render one table-point deck."""
+    kit = find_kit()
+    vdd = corner.vdd_v
+    ramp = slew / (SLEW_HI - SLEW_LO)
+    t1 = max(ramp, 2 * tstep)
+    t1e = t1 + ramp
+    t2 = t1e + window
+    t2e = t2 + ramp
+    tstop = t2e + window
+    pos = arc.timing_sense == "positive_unate"
+    e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in net.ports)
+    return render_deck(
+        "tran_table.sp", cell=net.name, pin=arc.related_pin, out=arc.pin, arc=arc.tag, vdd=f"{vdd:.6g}",
+        temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
+        netlist=netlist, reltol=f"{RELTOL:g}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
+        tstop=f"{tstop:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
+        vmid=f"{vdd / 2:.6g}", out_edge1=e1, out_edge2=e2,
+        vfrom_1=f"{(lo if e1 == 'rise' else hi):.6g}", vto_1=f"{(hi if e1 == 'rise' else lo):.6g}",
+        vfrom_2=f"{(lo if e2 == 'rise' else hi):.6g}", vto_2=f"{(hi if e2 == 'rise' else lo):.6g}")
+
+
+def _job(net, netlist, corner, arc, slew, load, window, tstep, label) -> Job:
+    kit = find_kit()
+    return Job(_deck(net, netlist, corner, arc, slew, load, window, tstep),
+               includes=(kit.model_card(corner.process), netlist), label=label, osdi=kit.osdi,
+               measures=MEASURES, keep_raw=False)
+
+
+def probe_window(vdd: float) -> float:
+    """Generous first-guess window (s) for the slowest point: 2 ns at 0.7 V, x e per 0.1 V less."""
+    return 2e-9 * float(np.exp((0.7 - vdd) / 0.1))
+
+
+def probe(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, n_jobs: int | None = None,
+          grid=None) -> tuple[float, str]:
+    """Slowest output edge time (delay + slew, s) of an arc at the grid's largest slew and load."""
+    grid = grid or _grid(net.name)
+    w = probe_window(corner.vdd_v)
+    job = _job(net, netlist, corner, arc, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
+               f"{net.name}/{corner.name}/{arc.tag}/probe")
+    r = run_jobs([job], 1)[0]
+    t = max(r.measures["delay1"] + r.measures["slew1"], r.measures["delay2"] + r.measures["slew2"])
+    return t, r.key
+
+
+def point_plan(t_probe: float, slew: float, load: float, loads: tuple[float, ...],
+               steps_per_edge: float = STEPS_PER_EDGE) -> tuple[float, float]:
+    """(window after the ramp, max step) for one point from the probe's slowest edge time."""
+    c0 = loads[0]
+    t_edge = t_probe * (load + c0) / (loads[-1] + c0)
+    ramp = slew / (SLEW_HI - SLEW_LO)
+    window = 3.0 * t_edge + ramp
+    # the output edge lasts about t_edge, and at least ~0.1 of a slow input ramp
+    return window, min(max(t_edge, 0.1 * ramp), 10 * ramp) / steps_per_edge
+
+
+def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = None, tag: str = "",
+               steps_per_edge: float = STEPS_PER_EDGE, n_jobs: int | None = None, grid=None,
+               ) -> list[Job]:
+    """The 7x7 decks of one state arc (row-major: slew index, then load index). Runs the probe first."""
+    net = net or load_cell(cell)
+    netlist = write_netlist(net, tag)
+    grid = grid or _grid(cell)
+    t_probe, _ = probe(net, netlist, corner, arc, n_jobs, grid)
+    jobs = []
+    for i, s in enumerate(grid.slews_s):
+        for j, c in enumerate(grid.loads_f):
+            w, h = point_plan(t_probe, s, c, grid.loads_f, steps_per_edge)
+            jobs.append(_job(net, netlist, corner, arc, s, c, w, h, f"{cell}{tag and '/' + tag}/{corner.name}/{arc.tag}/s{i}c{j}"))
+    return jobs
+
+
+def _arc_tables(arc: Arc, results: list[RunResult], ns: int, nl: int) -> ArcTables:
+    m = {k: np.array([r.measures[k] for r in results]).reshape(ns, nl) for k in MEASURES}
+    pos = arc.timing_sense == "positive_unate"
+    # edge 1 = input rise, edge 2 = input fall
+    rise_d, rise_s, fall_d, fall_s = ((m["delay1"], m["slew1"], m["delay2"], m["slew2"]) if pos
+                                      else (m["delay2"], m["slew2"], m["delay1"], m["slew1"]))
+    tabs = {"cell_rise": rise_d, "rise_transition": rise_s, "cell_fall": fall_d, "fall_transition": fall_s}
+    for k, v in tabs.items():
+        if not np.all(np.isfinite(v)) or np.any(v <= 0) and k.endswith("transition"):
+            raise ValueError(f"{arc.tag}: non-positive {k} measured")
+    keys = [[results[i * nl + j].key for j in range(nl)] for i in range(ns)]
+    return ArcTables(arc, tabs, keys, -m["qin1"], m["qin2"])
+
+
+def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: CellNetlist | None = None,
+                      tag: str = "", steps_per_edge: float = STEPS_PER_EDGE, grid=None) -> CellResult:
+    """All state arcs of a cell at a corner: tables, pin capacitances. Fails loudly on any failed run."""
+    net = net or load_cell(cell)
+    grid = grid or _grid(cell)
+    netlist = write_netlist(net, tag)
+    arcs = [a for lst in state_arcs(net).values() for a in lst]
+    # probes of all arcs in parallel, then all table decks in one pool
+    probe_jobs = []
+    w = probe_window(corner.vdd_v)
+    for a in arcs:
+        probe_jobs.append(_job(net, netlist, corner, a, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
+                               f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe"))
+    pres = run_jobs(probe_jobs, jobs)
+    all_jobs, probe_keys = [], {}
+    for a, r in zip(arcs, pres):
+        t_probe = max(r.measures["delay1"] + r.measures["slew1"], r.measures["delay2"] + r.measures["slew2"])
+        probe_keys[a.tag] = r.key
+        for i, s in enumerate(grid.slews_s):
+            for j, c in enumerate(grid.loads_f):
+                win, h = point_plan(t_probe, s, c, grid.loads_f, steps_per_edge)
+                all_jobs.append(_job(net, netlist, corner, a, s, c, win, h,
+                                     f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}"))
+    res = run_jobs(all_jobs, jobs)
+    ns, nl = len(grid.slews_s), len(grid.loads_f)
+    n = ns * nl
+    tabs = [_arc_tables(a, res[k * n:(k + 1) * n], ns, nl) for k, a in enumerate(arcs)]
+    out = CellResult(cell, corner, tuple(grid.slews_s), tuple(grid.loads_f), tabs, probe_keys=probe_keys)
+    out.pin_cap = pin_capacitance(tabs, corner.vdd_v)
+    return out
+
+
+CAP_REF = (3, 0)   # reference point for the pin capacitance: 4th slew index, smallest load
+
+
+def pin_capacitance(tabs: list[ArcTables], vdd: float) -> dict[str, dict[str, float]]:
+    """Input capacitance per pin = charge drawn during the edge / VDD; at CAP_REF, max over states."""
+    caps: dict[str, dict[str, float]] = {}
+    for t in tabs:
+        d = caps.setdefault(t.arc.related_pin, {"rise": 0.0, "fall": 0.0, "min": np.inf, "max": 0.0})
+        cr, cf = t.q_rise / vdd, t.q_fall / vdd
+        d["rise"] = max(d["rise"], float(cr[CAP_REF]))
+        d["fall"] = max(d["fall"], float(cf[CAP_REF]))
+        d["min"] = min(d["min"], float(min(cr.min(), cf.min())))
+        d["max"] = max(d["max"], float(max(cr.max(), cf.max())))
+    return caps

@@ -1,0 +1,86 @@
+"""What ZAPEX takes from the shipped ASAP7 Liberty: header conventions and each cell's index grid.
+
+Only units, thresholds, `slew_derate_from_library` and index_1/index_2 are read here; table values
+are read only by `shipped_tables` for the comparison report.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import lru_cache
+
+from ..cells.netlist import split_cell_name
+from ..kit import find_kit
+from .parser import Group, LibertyError, read_liberty
+
+GROUPS = ("SIMPLE", "INVBUF", "AO", "OA")
+HEADER_ATTRS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+                "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+                "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_derate_from_library",
+                "delay_model")
+
+
+@dataclass(frozen=True)
+class CellGrid:
+    """A cell's NLDM index grid in SI: input slews (s, 10-90%) and loads (F)."""
+
+    slews_s: tuple[float, ...]
+    loads_f: tuple[float, ...]
+
+
+@lru_cache(maxsize=None)
+def shipped_library(group: str, flavour: str) -> Group:
+    return read_liberty(find_kit().shipped_liberty(group, flavour))
+
+
+@lru_cache(maxsize=None)
+def shipped_cell(cell: str) -> tuple[str, Group]:
+    """(group, cell group) of the shipped TT library that holds `cell`."""
+    _, flavour = split_cell_name(cell)
+    for g in GROUPS:
+        hits = shipped_library(g, flavour).find("cell", cell)
+        if hits:
+            return g, hits[0]
+    raise LibertyError(f"{cell} is in none of the shipped {', '.join(GROUPS)} libraries")
+
+
+def header(cell: str) -> dict[str, str]:
+    """Header attributes (units, thresholds, derate) of the library holding `cell`."""
+    g, _ = shipped_cell(cell)
+    lib = shipped_library(g, split_cell_name(cell)[1])
+    h = {k: lib.attrs[k] for k in HEADER_ATTRS if k in lib.attrs}
+    h["capacitive_load_unit"] = ",".join(lib.complex["capacitive_load_unit"][0])
+    return h
+
+
+def _unit_scale(unit: str, base: str) -> float:
+    pre = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    u = unit.strip().strip('"').lstrip("0123456789.").lower()
+    if not u.endswith(base):
+        raise LibertyError(f"unit '{unit}' is not in {base}")
+    return float(unit.strip().strip('"')[: len(unit.strip().strip('"')) - len(u)] or 1) * pre[u[: -len(base)]]
+
+
+def cell_grid(cell: str) -> CellGrid:
+    """Index grid of the cell's delay tables (first timing table of its output), in s and F."""
+    g, c = shipped_cell(cell)
+    h = header(cell)
+    ts = _unit_scale(h["time_unit"], "s")
+    n, u = h["capacitive_load_unit"].split(",")
+    cs = float(n) * {"ff": 1e-15, "pf": 1e-12}[u.strip().lower()]
+    for pin in c.find("pin"):
+        for t in pin.find("timing"):
+            for tab in t.find("cell_rise") + t.find("cell_fall"):
+                tmpl = shipped_library(g, split_cell_name(cell)[1]).get("lu_table_template", tab.name)
+                i1 = tab.floats("index_1") if "index_1" in tab.complex else tmpl.floats("index_1")
+                i2 = tab.floats("index_2") if "index_2" in tab.complex else tmpl.floats("index_2")
+                return CellGrid(tuple(v * ts for v in i1), tuple(v * cs for v in i2))
+    raise LibertyError(f"shipped {cell} has no delay table")
+
+
+def shipped_function(cell: str) -> str:
+    _, c = shipped_cell(cell)
+    for pin in c.find("pin"):
+        if "function" in pin.attrs:
+            return pin.attrs["function"]
+    raise LibertyError(f"shipped {cell} has no function")
