@@ -199,10 +199,10 @@ def sta_problems(log: str, cells_expected: tuple[str, ...] = ()) -> list[str]:
     return probs
 
 
-def run_sta(lib: Path, netlist: Path, top: str, cells_expected: tuple[str, ...] = ()) -> ToolRun:
-    """Run sta/sta.tcl on one library and netlist."""
+def run_sta(lib: Path, netlist: Path, top: str, cells_expected: tuple[str, ...] = (), tcl: Path = STA_TCL) -> ToolRun:
+    """Run sta/sta.tcl (or another Tcl with the same protocol) on one library and netlist."""
     env = dict(os.environ, ZAPEX_LIB=str(lib), ZAPEX_NETLIST=str(netlist), ZAPEX_TOP=top)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)], env=env, capture_output=True,
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL, timeout=600)
     log = p.stdout + p.stderr
     probs = sta_problems(log, cells_expected)

@@ -1,0 +1,141 @@
+"""Issue 5 step 5: OpenSTA and Yosys read ZAPEX's merged Liberty; the abc crash construct is absent.
+
+The merged libraries come from `zapex.liberty.stage.run` (built once per session if missing from
+out/lib). Planted faults are generated in tmp_path from those libraries or from the kit's shipped
+SIMPLE library, never stored in the repository.
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from zapex.corners import load_corners
+from zapex.kit import find_kit, read_text
+from zapex.liberty import tools
+from zapex.sim.runner import default_jobs
+
+CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")
+
+
+@pytest.fixture(scope="session")
+def merged_libs() -> dict[str, Path]:
+    """Path of zapex_<corner>.lib for CORNERS; runs the Liberty stage for any that are missing."""
+    cl = load_corners()
+    wanted = tuple(c for c in cl.liberty if c.name in CORNERS)
+    assert [c.name for c in wanted] == list(CORNERS), "default corner list lacks the issue's Liberty corners"
+    missing = tuple(c for c in wanted if not tools.library_path(c.name).is_file())
+    if missing:
+        from zapex.liberty import stage   # expensive: characterises the seven cells
+        stage.run(dataclasses.replace(cl, liberty=missing), default_jobs())
+    return {c: tools.library_path(c) for c in CORNERS}
+
+
+@pytest.fixture(scope="session")
+def checks(merged_libs, tmp_path_factory) -> dict[str, tools.LibraryCheck]:
+    wd = tmp_path_factory.mktemp("sta")
+    return {c: tools.check_library(p, wd / c) for c, p in merged_libs.items()}
+
+
+def _arrivals(chk: tools.LibraryCheck) -> dict[str, float]:
+    """Output -> data arrival (ps) = 1000 ps virtual-clock period minus max slack."""
+    return {m.group(1): 1000.0 - float(m.group(2))
+            for m in re.finditer(r"^PATH (\S+) slack=(\S+)$", chk.runs[0].log, re.M)}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_merged_library_passes_opensta_and_yosys(checks, corner):
+    chk = checks[corner]
+    assert chk.problems == [], "\n".join(chk.problems)
+    assert chk.hazards == []
+    pins = re.findall(r"^PIN \S+ (\S+) slack_max_rise=(\S+) slack_max_fall=(\S+)", chk.runs[0].log, re.M)
+    assert {c for c, _, _ in pins} == set(tools.SEVEN_CELLS)
+    assert all(float(r) < 1000 and float(f) < 1000 for _, r, f in pins)   # finite, on a timed path
+    assert sum(chk.mapped.values()) >= 3 and set(chk.mapped) <= set(tools.SEVEN_CELLS)
+    assert len(chk.runs) == 3 and chk.runs[2].problems == []   # mapped netlist timed as well
+
+
+def test_low_vdd_paths_are_slower(checks):
+    """The same netlist times slower at 0.30 V than at 0.70 V (on every output, by > 3x)."""
+    hi, lo = _arrivals(checks["tt_0p70v_25c"]), _arrivals(checks["tt_0p30v_25c"])
+    assert set(hi) == set(lo) == {"y0", "y1", "y2"}
+    for out in hi:
+        assert 0 < hi[out] and lo[out] > 3 * hi[out], (out, hi[out], lo[out])
+
+
+def test_merged_libraries_free_of_abc_hazard(merged_libs):
+    for corner, lib in merged_libs.items():
+        funcs = {f.cell: f for f in tools.cell_functions(lib.read_text())}
+        assert set(funcs) == set(tools.SEVEN_CELLS), corner
+        assert tools.abc_hazards(lib.read_text()) == [], corner
+
+
+def _shipped_simple() -> str:
+    kit = find_kit()
+    return read_text(kit.liberty_dir / "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz")
+
+
+def _groups(text: str, kind: str) -> list[tuple[str, int, int]]:
+    """(name, start, end) of each `kind (name) { ... }` group, by brace matching (no strings hold braces)."""
+    out = []
+    for m in re.finditer(rf"^\s*{kind}\s*\(\s*([^)]*?)\s*\)\s*\{{", text, re.M):
+        depth, i = 0, m.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+            if depth == 0:
+                break
+        out.append((m.group(1), m.start(), i))
+    return out
+
+
+def test_shipped_simple_library_crashes_abc_and_inverter_plus_buffer_cures_it(tmp_path):
+    """The bisection's finding, re-run: SIMPLE lacks INV and BUF -> abc segfaults; adding both fixes it."""
+    simple = _shipped_simple()
+    assert len(tools.abc_hazards(simple)) == 2
+    (tmp_path / "simple.lib").write_text(simple)
+    run, _ = tools.run_yosys(tmp_path / "simple.lib", tmp_path)
+    assert "ABC failed with status B" in run.log
+    invbuf = read_text(find_kit().liberty_dir / "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz")
+    extra = "".join(invbuf[s:e] + "\n" for n, s, e in _groups(invbuf, "cell") if n in ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"))
+    templates = "".join(invbuf[s:e] + "\n" for n, s, e in _groups(invbuf, "lu_table_template")
+                        if f"lu_table_template ({n})" not in simple)
+    cured = simple[:simple.rindex("}")] + templates + extra + "}\n"
+    assert tools.abc_hazards(cured) == []
+    (tmp_path / "cured.lib").write_text(cured)
+    run, mapped = tools.run_yosys(tmp_path / "cured.lib", tmp_path)
+    assert run.problems == [] and mapped.is_file(), "\n".join(run.problems)
+
+
+def test_planted_faults_are_caught(merged_libs, tmp_path):
+    """A library without its buffer, without a related_pin, or naming a missing template, and an
+    unconstrained output: each one fails the check with the right reason."""
+    text = merged_libs["tt_0p70v_25c"].read_text()
+    # 1. no buffer cell: the hazard is flagged and abc really crashes
+    (n, s, e), = [g for g in _groups(text, "cell") if g[0] == "BUFx4_ASAP7_75t_R"]
+    nobuf = tmp_path / "nobuf.lib"
+    nobuf.write_text(text[:s] + text[e:])
+    assert any("no buffer" in h for h in tools.abc_hazards(nobuf.read_text()))
+    run, _ = tools.run_yosys(nobuf, tmp_path)
+    assert any("status B" in p for p in run.problems), run.problems
+    # 2. a timing group without related_pin: OpenSTA warns, the check fails
+    m = re.search(r"^\s*related_pin\s*:\s*\"?A\"?\s*;\s*$", text, re.M)
+    assert m
+    norel = tmp_path / "norel.lib"
+    norel.write_text(text[:m.start()] + text[m.end():])
+    r = tools.run_sta(norel, tools.NETLIST, tools.NETLIST_TOP, tools.SEVEN_CELLS)
+    assert any("Warning" in p for p in r.problems), r.problems
+    # 3. a table that names a template the library lacks: OpenSTA warns
+    m = re.search(r"cell_rise\s*\(\s*(\w+)\s*\)", text)
+    assert m
+    notmpl = tmp_path / "notmpl.lib"
+    notmpl.write_text(text[:m.start(1)] + "no_such_template" + text[m.end(1):])
+    r = tools.run_sta(notmpl, tools.NETLIST, tools.NETLIST_TOP, tools.SEVEN_CELLS)
+    assert any("no_such_template" in p for p in r.problems), r.problems
+    # 4. no output delay: unconstrained endpoints are caught
+    tcl = tmp_path / "unconstrained.tcl"
+    tcl.write_text(re.sub(r"^set_output_delay.*$", "", tools.STA_TCL.read_text(), flags=re.M))
+    r = tools.run_sta(merged_libs["tt_0p70v_25c"], tools.NETLIST, tools.NETLIST_TOP, tools.SEVEN_CELLS, tcl=tcl)
+    assert any("unconstrained" in p for p in r.problems), r.problems
