@@ -21,9 +21,9 @@ def tran_job(cell: str, pin: str, side: dict[str, int], input_rising: bool, out_
     net = load_cell(cell)
     path = write_netlist(net)
     r = slew / 0.8
-    tstep = min(max(t_est / 100, 2e-15), 1e-12 * max(1.0, t_est / 20e-12), r / 20 if r > 0 else 1)
-    settle = 20 * t_est + r
-    t1 = 5 * t_est + 1e-12
+    tstep = max(t_est / 200, 2e-15)      # ramp corners are PWL breakpoints, resolved anyway
+    settle = 8 * t_est + r
+    t1 = 2 * t_est + 1e-12
     t2 = t1 + r + settle
     tstop = t2 + r + settle
     v0, v1 = (0.0, vdd) if input_rising else (vdd, 0.0)

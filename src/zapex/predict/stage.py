@@ -1,0 +1,368 @@
+"""`make predict`: predicted delay per Liberty arc and table point, and the VDD sweep to breakdown.
+
+Writes
+  out/reports/predict_vs_liberty.csv  every arc/table point of every Liberty corner (contract columns
+                                      plus the effective-current prediction and the source keys);
+  out/reports/predict_sweep.csv       INVx1 and NAND2xp33 of each flavour, every VDD and temperature
+                                      of the corner list: predicted and direct delay;
+  out/reports/predict_sweep_<flavour>.png, predict_hist.png, reports/predict.md.
+Nothing here is tuned to the Liberty: the 4PM parameters come from `make devices`, the
+capacitances from AC runs, the slew term from the derivation in `delay.py`.
+"""
+from __future__ import annotations
+
+import csv
+import re
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPO_ROOT
+from ..cells.netlist import load_cell
+from ..corners import Corner, CornerList, is_extrapolated
+from ..kit import FLAVOUR_VT
+from ..sim import run_jobs
+from ..sim.cache import out_dir
+from ..sim.runner import SimulationError, ngspice_version
+from . import direct, model
+from .params import stage_params
+from .topology import evaluate, parse_when, sensitising_states
+
+SWEEP_CELLS = ("INVx1", "NAND2xp33")
+SWEEP_SLEW = 20e-12
+SWEEP_LOAD = 1e-15
+PRED_BOUND = 0.10
+
+
+def reports_dir() -> Path:
+    d = out_dir() / "reports"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+# --- Liberty side ------------------------------------------------------------------------------
+
+_UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
+         "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
+
+
+def _time_unit(lib) -> float:
+    m = re.match(r'"?\s*([\d.]+)\s*([a-zA-Z]+)', lib.attrs.get("time_unit", "1ns"))
+    return float(m.group(1)) * _UNIT[m.group(2).lower()]
+
+
+def _cap_unit(lib) -> float:
+    c = lib.complex.get("capacitive_load_unit", [["1", "pf"]])[0]
+    return float(c[0]) * _UNIT[c[1].strip().lower()]
+
+
+@dataclass(frozen=True)
+class LibTable:
+    cell: str
+    pin: str
+    related_pin: str
+    when: str
+    table: str            # cell_rise / cell_fall
+    slews: np.ndarray     # s
+    loads: np.ndarray     # F
+    values: np.ndarray    # s, shape (slews, loads)
+
+
+def liberty_tables(path: Path) -> list[LibTable]:
+    """cell_rise / cell_fall tables of every timing group of every cell in a Liberty file (SI)."""
+    from ..liberty.parser import read_liberty   # issue-5 module
+    lib = read_liberty(path)
+    if lib.kind != "library":
+        lib = lib.find("library")[0]
+    tu, cu = _time_unit(lib), _cap_unit(lib)
+    templates = {g.name: g for g in lib.find("lu_table_template")}
+    out = []
+    for cell in lib.find("cell"):
+        for pin in cell.find("pin"):
+            for tg in pin.find("timing"):
+                for kind in ("cell_rise", "cell_fall"):
+                    for t in tg.find(kind):
+                        src = t if "index_1" in t.complex else templates[t.name]
+                        i1, i2 = src.floats("index_1"), src.floats("index_2")
+                        var1 = src.attrs.get("variable_1", "input_net_transition")
+                        vals = np.array(t.table()) * tu
+                        if not var1.startswith("input"):
+                            i1, i2, vals = i2, i1, vals.T
+                        out.append(LibTable(cell.name, pin.name, tg.attrs["related_pin"].strip('"'),
+                                            tg.attrs.get("when", "").strip('"'), kind,
+                                            np.array(i1) * tu, np.array(i2) * cu, vals))
+    return out
+
+
+# --- building arc models (parallel in processes) ---------------------------------------------
+
+def _input_edge(net, pin: str, side: dict[str, int], out_rising: bool) -> bool:
+    """Input edge that gives the wanted output edge under a side state."""
+    y1 = evaluate(net, {**side, pin: 1})[net.outputs[0]]
+    return bool(y1) == out_rising
+
+
+def _build(args):
+    cell, spec, vdd, temp_c, params, res_keys = args
+    from ..sim.cache import lookup
+    from ..sim.runner import RunResult
+    import json
+    res = []
+    for k in res_keys:
+        d = lookup(k)
+        res.append(RunResult(k, "", d, json.loads((d / "meas.json").read_text()), True))
+    try:
+        return model.build_arc(load_cell(cell), spec, vdd, temp_c, params, res), ""
+    except (RuntimeError, ValueError) as exc:
+        return None, str(exc)
+
+
+def build_arcs(items: list[tuple[str, model.ArcSpec, float, float, dict]], jobs: int, process: str = "tt"):
+    """C-V runs (parallel ngspice) then the 4PM integrals (parallel processes) for many arcs."""
+    all_jobs, spans = [], []
+    for cell, spec, vdd, t, _ in items:
+        js = model.arc_jobs(load_cell(cell), spec, vdd, t, process)
+        spans.append((len(all_jobs), len(js)))
+        all_jobs.extend(js)
+    res = run_jobs(all_jobs, jobs)
+    args = [(cell, spec, vdd, t, p, [r.key for r in res[a:a + n]])
+            for (cell, spec, vdd, t, p), (a, n) in zip(items, spans)]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return list(ex.map(_build, args, chunksize=4))
+
+
+# --- effective-current model inputs ------------------------------------------------------------
+
+def _read_csv(path: Path) -> list[dict]:
+    if not path.is_file():
+        return []
+    with open(path) as fh:
+        return [r for r in csv.DictReader(ln for ln in fh if not ln.startswith("#"))]
+
+
+def ieff_inputs(process: str, temp_c: float, vdd: float) -> tuple[dict, dict]:
+    """({(stack, polarity): (c_h, c_l, c_3)}, {device: (I_H, I_L, I_3)}) from `make devices` outputs."""
+    d = out_dir() / "devices"
+    co, ie = {}, {}
+    for r in _read_csv(d / "stack_coeffs.csv"):
+        if r["process"] == process and np.isclose(float(r["temp_c"]), temp_c) and np.isclose(float(r["vdd_v"]), vdd):
+            co[(int(r["stack"]), r["polarity"])] = (float(r["c_h"]), float(r["c_l"]), float(r["c_3"]))
+    for r in _read_csv(d / "ieff.csv"):
+        if r["process"] == process and np.isclose(float(r["temp_c"]), temp_c) and np.isclose(float(r["vdd_v"]), vdd):
+            ie[r["device"]] = (float(r["i_h_a"]), float(r["i_l_a"]), float(r["i_3_a"]))
+    return co, ie
+
+
+def _devices(flavour: str) -> tuple[str, str]:
+    return (f"nmos_{FLAVOUR_VT[flavour]}", f"pmos_{FLAVOUR_VT[flavour]}")
+
+
+# --- the Liberty comparison ----------------------------------------------------------------------
+
+def predict_liberty(corners: CornerList, jobs: int) -> Path:
+    rows = []
+    for corner in corners.liberty:
+        lib_files = sorted((out_dir() / "lib").glob(f"*__{corner.name}.lib"))
+        if not lib_files:
+            raise FileNotFoundError(f"no per-cell Liberty for {corner.name} under {out_dir() / 'lib'} (run make lib)")
+        tables = [t for f in lib_files for t in liberty_tables(f)]
+        items, index = [], []
+        pcache = {}
+        for tb in tables:
+            net = load_cell(tb.cell)
+            fl = net.flavour
+            if fl not in pcache:
+                pcache[fl] = stage_params(_devices(fl), corner.temp_c, corner.process)
+            states = [parse_when(tb.when)] if tb.when else sensitising_states(net, tb.related_pin)
+            specs = []
+            for st in states:
+                side = tuple(sorted((k, v) for k, v in st.items() if k != tb.related_pin))
+                spec = model.ArcSpec(tb.cell, tb.related_pin, side,
+                                     _input_edge(net, tb.related_pin, dict(side), tb.table == "cell_rise"))
+                specs.append(len(items))
+                items.append((tb.cell, spec, corner.vdd_v, corner.temp_c, pcache[fl].params))
+            index.append((tb, specs))
+        built = build_arcs(items, jobs, corner.process)
+        for tb, specs in index:
+            net = load_cell(tb.cell)
+            ps = pcache[net.flavour]
+            co, ie = ieff_inputs(corner.process, corner.temp_c, corner.vdd_v)
+            arcs = [built[k][0] for k in specs]
+            why = "; ".join(built[k][1] for k in specs if built[k][0] is None)
+            for i, s in enumerate(tb.slews):
+                for j, c in enumerate(tb.loads):
+                    if why:
+                        tp = tb_ = float("nan")
+                    else:
+                        tp = max(a.delay(s, c) for a in arcs)
+                        tb_ = max(a.delay_ieff(s, c, co, ie, net.flavour) for a in arcs)
+                    tl = float(tb.values[i, j])
+                    rows.append(dict(cell=tb.cell, flavour=net.flavour, corner=corner.name, pin=tb.pin,
+                                     related_pin=tb.related_pin, table=tb.table, slew_ps=round(s * 1e12, 4),
+                                     load_ff=round(c * 1e15, 4), t_pred_ps=tp * 1e12, t_lib_ps=tl * 1e12,
+                                     rel_err=tp / tl - 1, when=tb.when, t_pred_ieff_ps=tb_ * 1e12,
+                                     rel_err_ieff=tb_ / tl - 1, extrapolated=corner.extrapolated,
+                                     failed_reason=why,
+                                     cache_keys=" ".join(k for a in arcs if a for k in a.keys()),
+                                     param_keys=" ".join(ps.keys.values())))
+    p = reports_dir() / "predict_vs_liberty.csv"
+    _write(p, rows)
+    return p
+
+
+def _write(path: Path, rows: list[dict]) -> None:
+    with open(path, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows[0].keys()))
+        w.writeheader()
+        w.writerows(rows)
+
+
+# --- the VDD sweep against direct transients ------------------------------------------------------
+
+def sweep_arcs(flavour: str) -> list[tuple[str, str, tuple, bool]]:
+    """(cell, pin, side, input_rising) of the sweep: both edges of INVx1 and NAND2xp33 pin A."""
+    out = []
+    for base in SWEEP_CELLS:
+        cell = f"{base}_ASAP7_75t_{flavour}"
+        net = load_cell(cell)
+        side = tuple(sorted(sensitising_states(net, "A")[0].items()))
+        for rising in (True, False):
+            out.append((cell, "A", side, rising))
+    return out
+
+
+def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None,
+          vdds: tuple[float, ...] | None = None, flavours: tuple[str, ...] | None = None,
+          params_fn=None) -> list[dict]:
+    """Prediction and direct transient for the sweep arcs at every VDD and temperature."""
+    temps = temps or corners.temps_c
+    vdds = vdds or corners.vdd_v
+    flavours = flavours or corners.flavours
+    params_fn = params_fn or (lambda fl, t: stage_params(_devices(fl), t, corners.process))
+    items = []
+    pk = {}
+    for fl in flavours:
+        for t in temps:
+            ps = params_fn(fl, t)
+            pk[(fl, t)] = ps
+            for vdd in vdds:
+                for cell, pin, side, rising in sweep_arcs(fl):
+                    items.append((cell, model.ArcSpec(cell, pin, side, rising), vdd, t, ps.params))
+    built = build_arcs(items, jobs, corners.process)
+    tjobs, tidx = [], []
+    for k, ((cell, spec, vdd, t, _), (am, why)) in enumerate(zip(items, built)):
+        if am is None:
+            continue
+        tp = am.delay(SWEEP_SLEW, SWEEP_LOAD)
+        est = tp if np.isfinite(tp) else 1e-9
+        tjobs.append(direct.tran_job(cell, spec.pin, dict(spec.side), spec.input_rising, am.out_rising, vdd, t,
+                                     SWEEP_SLEW, SWEEP_LOAD, est, corners.process))
+        tidx.append(k)
+    tres = dict(zip(tidx, run_jobs(tjobs, jobs, strict=False)))
+    rows = []
+    for k, ((cell, spec, vdd, t, _), (am, why)) in enumerate(zip(items, built)):
+        fl = cell.rsplit("_", 1)[1]
+        r = tres.get(k)
+        ok = r is not None and not isinstance(r, SimulationError)
+        td = r.measures["delay1"] if ok else float("nan")
+        tp = am.delay(SWEEP_SLEW, SWEEP_LOAD) if am else float("nan")
+        co, ie = ieff_inputs(corners.process, t, vdd)
+        tb = am.delay_ieff(SWEEP_SLEW, SWEEP_LOAD, co, ie, fl) if am else float("nan")
+        reason = why or ("" if ok else (r.reason if isinstance(r, SimulationError) else "no run"))
+        rows.append(dict(cell=cell, flavour=fl, pin=spec.pin, edge="rise" if am and am.out_rising else
+                         ("fall" if am else ("fall" if spec.input_rising else "rise")),
+                         vdd_v=vdd, temp_c=t, extrapolated=is_extrapolated(t), slew_ps=SWEEP_SLEW * 1e12,
+                         load_ff=SWEEP_LOAD * 1e15, t_direct_ps=td * 1e12, t_pred_ps=tp * 1e12,
+                         t_pred_ieff_ps=tb * 1e12, rel_err=tp / td - 1, rel_err_ieff=tb / td - 1,
+                         direct_key=r.key if ok else "", cv_keys=" ".join(am.keys()) if am else "",
+                         param_keys=" ".join(pk[(fl, t)].keys.values()), failed_reason=reason))
+    return rows
+
+
+def predictable_limit(rows: list[dict], flavour: str, temp_c: float, bound: float = PRED_BOUND) -> float:
+    """Lowest VDD such that every sweep arc at it and every higher VDD is within the bound."""
+    vdds = sorted({r["vdd_v"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c}, reverse=True)
+    last = float("nan")
+    for v in vdds:
+        errs = [r["rel_err"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c and r["vdd_v"] == v]
+        if all(np.isfinite(e) and abs(e) <= bound for e in errs):
+            last = v
+        else:
+            break
+    return last
+
+
+def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str) -> Path:
+    """Delay vs VDD: a curve per temperature, direct (solid) and predicted (dashed), limit marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    temps = sorted({r["temp_c"] for r in rows if r["flavour"] == flavour})
+    fig, axs = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
+    cmap = plt.get_cmap("coolwarm")
+    for ax, base in zip(axs, SWEEP_CELLS):
+        for k, t in enumerate(temps):
+            col = cmap(k / max(1, len(temps) - 1))
+            sel = [r for r in rows if r["flavour"] == flavour and r["temp_c"] == t and r["cell"].startswith(base + "_")
+                   and r["edge"] == "fall"]
+            sel.sort(key=lambda r: r["vdd_v"])
+            v = [r["vdd_v"] for r in sel]
+            lab = f"{t:g} C" + (" (extrapolated)" if is_extrapolated(t) else "")
+            ax.semilogy(v, [r["t_direct_ps"] for r in sel], "-o", color=col, ms=3, label=lab + " direct")
+            ax.semilogy(v, [r["t_pred_ps"] for r in sel], "--x", color=col, ms=3, label=lab + " predicted")
+            lim = predictable_limit(rows, flavour, t)
+            if np.isfinite(lim):
+                ax.axvline(lim, color=col, lw=0.8, ls=":")
+        ax.set_title(f"{base}_{flavour}, fall, {SWEEP_SLEW * 1e12:g} ps / {SWEEP_LOAD * 1e15:g} fF")
+        ax.set_xlabel("VDD (V)")
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel("delay (ps)")
+    axs[1].legend(fontsize=5, ncol=2)
+    fig.text(0.01, 0.005, f"{cmd}; model 7nm_TT.pm (BSIM-CMG OSDI), {ngspice_version()}; dotted: predictability "
+             f"limit (|err| <= 10 %)", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=70)
+    plt.close(fig)
+    return path
+
+
+def plot_hist(rows: list[dict], path: Path) -> Path:
+    """Histogram of rel_err per flavour (R, L, SL) of the Liberty comparison."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fls = sorted({r["flavour"] for r in rows})
+    fig, axs = plt.subplots(1, len(fls), figsize=(3.2 * len(fls), 2.8), squeeze=False)
+    for ax, fl in zip(axs[0], fls):
+        for cn in sorted({r["corner"] for r in rows}):
+            e = np.array([100 * r["rel_err"] for r in rows if r["flavour"] == fl and r["corner"] == cn], float)
+            e = e[np.isfinite(e)]
+            ax.hist(e, bins=30, alpha=0.6, label=cn)
+        ax.set_title(f"flavour {fl}")
+        ax.set_xlabel("t_pred / t_lib - 1 (%)")
+        ax.legend(fontsize=6)
+    fig.text(0.01, 0.005, f"make predict; model 7nm_TT.pm, {ngspice_version()}", fontsize=6)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(path, dpi=70)
+    plt.close(fig)
+    return path
+
+
+def spread(errs) -> dict[str, float]:
+    e = np.asarray([x for x in errs if np.isfinite(x)], float) * 100
+    if e.size == 0:
+        return dict(n=0, median=np.nan, p5=np.nan, p95=np.nan, worst=np.nan)
+    return dict(n=int(e.size), median=float(np.median(e)), p5=float(np.percentile(e, 5)),
+                p95=float(np.percentile(e, 95)), worst=float(e[np.argmax(np.abs(e))]))
+
+
+def run(corners: CornerList, jobs: int) -> None:
+    from .report import write_predict_md
+    lib_csv = predict_liberty(corners, jobs)
+    rows = sweep(corners, jobs)
+    sp = reports_dir() / "predict_sweep.csv"
+    _write(sp, rows)
+    write_predict_md(corners, lib_csv, sp)
+    print(f"predict: wrote {lib_csv}, {sp}")

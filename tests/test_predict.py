@@ -1,0 +1,78 @@
+"""Prediction: integral vs closed form, C-V charge vs transient charge, INVx1_R vs a direct transient."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from zapex.cells.netlist import load_cell
+from zapex.predict import cv, delay, direct, model, topology
+from zapex.sim import run_job, run_jobs
+
+# Bound of the INVx1_R check at 0.30 V / 25 C with the test's own 4PM extraction over [0, 0.30] V:
+# measured 0.5 to 2.3 % on both edges (slews 10 and 100 ps); 10 % is the predictability bound.
+BOUND = 0.10
+
+
+def test_integral_matches_closed_form():
+    """Constant C and I: t = (C + C_load) dV / I exactly (both directions)."""
+    v = np.linspace(0.7, 0.35, 37)
+    t = delay.integral_delay(v, np.full_like(v, 2e-16), np.full_like(v, 3e-6), 1e-15)
+    assert t == pytest.approx((2e-16 + 1e-15) * 0.35 / 3e-6, rel=1e-12)
+    v2 = np.linspace(0.0, 0.35, 11)
+    assert delay.integral_delay(v2, np.full_like(v2, 1e-15), np.full_like(v2, 1e-6), 0.0) == \
+        pytest.approx(0.35e-9, rel=1e-12)
+    # a network that does not drive the node gives no delay, not a number
+    assert np.isnan(delay.integral_delay(v, np.full_like(v, 1e-15), np.linspace(1e-6, -1e-7, 37), 0.0))
+
+
+def test_slew_term_limits():
+    """A step (t_r = 0) leaves the step delay; an exponential g gives t_step + t_r (1/2 - <g>)."""
+    assert delay.slew_time(5e-12, 0.0, lambda x: np.ones_like(x), 0.7, True) == 5e-12
+    vdd, npt = 0.3, 0.026
+    g = lambda x: np.exp((x - vdd) / npt)
+    tr, ts = 100e-12, 200e-12
+    mean_g = npt / vdd * (1 - np.exp(-vdd / npt))
+    assert delay.slew_time(ts, tr, g, vdd, True, n=4000) == pytest.approx(ts + tr * (0.5 - mean_g), rel=1e-4)
+
+
+def test_topology_stages_and_arcs():
+    buf = load_cell("BUFx4_ASAP7_75t_R")
+    assert [s.out for s in topology.stages(buf)] == ["AN", "Y"]
+    nand = load_cell("NAND2xp33_ASAP7_75t_R")
+    ev = topology.arc_events(nand, "A", {"B": 1}, True)
+    assert len(ev) == 1 and not ev[0].rising_out
+    assert model.stack_depth(ev[0].stage, "A", ev[0].after, False) == 2
+    xor = load_cell("XOR2xp5_ASAP7_75t_R")
+    assert len(topology.sensitising_states(xor, "A")) == 2
+
+
+def test_cv_charge_matches_transient_charge():
+    """Charge of INVx1's output node from C-V (0..VDD) against a ramped transient, within 2 %."""
+    net = load_cell("INVx1_ASAP7_75t_R")
+    vb = np.linspace(0, 0.7, 21)
+    r_cv, r_q = run_jobs([cv.node_cv_job(net, "Y", {"A": 0.7}, 0.7, 25, vb),
+                          cv.charge_job(net, "Y", {"A": 0.7}, 0.7, 25)], 2)
+    q_cv = cv.node_cv(r_cv, "Y", vb).charge(0, 0.7)
+    q_tr = cv.transient_charge(r_q, "Y")
+    assert q_cv > 1e-17
+    assert abs(q_cv / q_tr - 1) < 0.02, (q_cv, q_tr)
+
+
+@pytest.fixture(scope="session")
+def inv_params():
+    from zapex.predict.params import quick_params
+    return quick_params(("nmos_rvt", "pmos_rvt"), 25.0, 0.30, jobs=2)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_inv_prediction_vs_direct_transient(inv_params, rising):
+    cell, vdd, t, slew, cl = "INVx1_ASAP7_75t_R", 0.30, 25.0, 20e-12, 2e-15
+    net = load_cell(cell)
+    spec = model.ArcSpec(cell, "A", (), rising)
+    res = run_jobs(model.arc_jobs(net, spec, vdd, t), 2)
+    am = model.build_arc(net, spec, vdd, t, inv_params.params, res)
+    tp = am.delay(slew, cl)
+    r = run_job(direct.tran_job(cell, "A", {}, rising, am.out_rising, vdd, t, slew, cl, tp))
+    td = r.measures["delay1"]
+    assert td > 0
+    assert abs(tp / td - 1) <= BOUND, (tp, td)
