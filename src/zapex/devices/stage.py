@@ -1,0 +1,206 @@
+"""The `devices` stage: LUTs, gm/ID extraction, sigma, lmfit refinement, validity domain, temperature laws.
+
+`run(corners, jobs)` writes under out/devices/: lut/*.npz|csv, params.csv, fit_report.csv,
+temp_laws.csv, fin_scaling.csv, gmid_sweeps.npz and plots/*.png, then calls zapex.devices.ieff
+(if present). Every row carries the cache keys of the runs it comes from.
+"""
+from __future__ import annotations
+
+import importlib
+import importlib.util
+import json
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..corners import CornerList, is_extrapolated
+from ..kit import FLAVOUR_VT, find_kit
+from ..sim import Job, RunResult, SimulationError, run_jobs
+from ..sim.cache import out_dir
+from . import acm, extract, fit
+from .lut import Lut, lut_from_result, lut_job, polarity, vgs_sweep_job, write_lut
+from .params import write_params
+
+FIN_SCALING_TEMP_C = 25.0
+
+
+def devices_of(flavours: tuple[str, ...]) -> list[tuple[str, str]]:
+    """[(device, flavour)] for both polarities of each flavour."""
+    return [(f"{pol}_{FLAVOUR_VT[f]}", f) for f in flavours for pol in ("nmos", "pmos")]
+
+
+@dataclass
+class DeviceRuns:
+    """The two ngspice runs behind one device and temperature."""
+
+    lut: Lut
+    vgs: np.ndarray      # gm/ID sweep at VDS = phi_t/2
+    id: np.ndarray
+    gmid_key: str
+
+
+def sim_jobs(device: str, temp_c: float, process: str = "tt", model_card: Path | None = None,
+             lut_step_v: float = 0.005, gmid_step_v: float = extract.GMID_VGS_STEP_V) -> tuple[Job, Job]:
+    """(LUT job, gm/ID sweep job at VDS = phi_t/2) for one device and temperature."""
+    kit = find_kit()
+    return (lut_job(kit, device, temp_c, process, step_v=lut_step_v, model_card=model_card),
+            vgs_sweep_job(kit, device, temp_c, float(acm.phi_t(temp_c)) / 2, process,
+                          vgs_start_v=extract.GMID_VGS_START_V, vgs_step_v=gmid_step_v, model_card=model_card))
+
+
+def collect(device: str, temp_c: float, process: str, jl: Job, jg: Job, rl: RunResult, rg: RunResult) -> DeviceRuns:
+    """Turn the two run results into a Lut (with its resolution floor) and the gm/ID sweep arrays."""
+    lut = lut_from_result(rl, jl, device, process, temp_c)
+    p = rg.raw.plot()
+    vg = np.real(p["v(g)"]) * (-1 if polarity(device) == "pmos" else 1)
+    idd = np.abs(np.real(p["i(vd)"]))
+    q = extract.id_quantum(np.concatenate([lut.id.ravel(), idd]))
+    lut.id_floor = extract.RESOLUTION_FACTOR * q
+    return DeviceRuns(lut, vg, idd, rg.key)
+
+
+def analyse(runs: DeviceRuns, flavour: str, seed: int = 1) -> dict:
+    """gm/ID extraction, sigma, lmfit domain search for one device and temperature -> one params row + report."""
+    lut = runs.lut
+    t = lut.temp_c
+    g0 = extract.extract_gmid(runs.vgs, runs.id, t)
+    sg = extract.extract_sigma(lut, g0.vgs_t)
+    g = extract.extract_gmid(runs.vgs, runs.id, t, sg.sigma)
+    p0 = dict(vt0=g.vt0, i_s=g.i_s, n=g.n, sigma=sg.sigma)
+    ds = fit.find_domain(lut, p0, seed=seed)
+    f = ds.fit
+    conv = bool(f.success)
+    nan = float("nan")
+    row = dict(device=lut.device, flavour=flavour, polarity=polarity(lut.device), process=lut.process, temp_c=t,
+               extrapolated=is_extrapolated(t),
+               vt0_v=f.vt0 if conv else nan, i_s_a=f.i_s if conv else nan, n=f.n if conv else nan,
+               sigma=f.sigma if conv else nan,
+               vt0_gmid_v=g.vt0, i_s_gmid_a=g.i_s, n_gmid=g.n, sigma_gmd_gm=sg.sigma,
+               vgs_min_v=f.domain.vgs_min, vgs_max_v=f.domain.vgs_max, vds_min_v=f.domain.vds_min,
+               vds_max_v=f.domain.vds_max, heldout_max_err_pct=f.heldout_max_err_pct,
+               heldout_median_err_pct=f.heldout_median_err_pct, domain_max_err_pct=f.domain_max_err_pct,
+               domain_meets_bound=ds.meets_bound, reaches_0p30v=ds.reaches_required, fit_converged=conv,
+               fit_nfev=f.nfev, plateau_flatness_pct=g.plateau.flatness_pct, cache_key=lut.key,
+               cache_key_gmid=runs.gmid_key)
+    beyond = fit.beyond_domain(lut, f)
+    report = dict(device=lut.device, temp_c=t, extrapolated=is_extrapolated(t), fit_success=f.success,
+                  fit_message=f.message, nfev=f.nfev, n_fit=f.n_fit, n_heldout=f.n_heldout, seed=f.seed,
+                  stderr_vt0_v=f.stderr["vt0"], stderr_i_s_a=f.stderr["i_s"], stderr_n=f.stderr["n"],
+                  stderr_sigma=f.stderr["sigma"], correl=json.dumps({k: round(v, 3) for k, v in f.correl.items()}),
+                  worst_vgs_v=f.worst_vgs, worst_vds_v=f.worst_vds,
+                  plateau_vgs_lo_v=g.plateau.vgs_lo, plateau_vgs_hi_v=g.plateau.vgs_hi,
+                  plateau_gm_id_max=g.plateau.gm_id_max, plateau_flatness_pct=g.plateau.flatness_pct,
+                  vgs_t_v=g.vgs_t, id_quantum_a=g.id_quantum, id_floor_a=lut.id_floor,
+                  sigma_min=sg.sigma_min, sigma_max=sg.sigma_max,
+                  **beyond, **{f"cause_{k}": v for k, v in ds.causes.items()}, cache_key=lut.key)
+    return dict(row=row, report=report, gmid=dict(vgs=g.vgs, gm_id=g.gm_id, vgs_t=g.vgs_t, vt0=g.vt0,
+                                                  gm_id_max=g.plateau.gm_id_max,
+                                                  plateau=(g.plateau.vgs_lo, g.plateau.vgs_hi)))
+
+
+def _analyse_star(a: tuple) -> dict:
+    return analyse(*a)
+
+
+def characterise(pairs: list[tuple[str, str]], temps: list[float], process: str = "tt", jobs: int | None = None,
+                 model_card: Path | None = None, seed: int = 1, lut_step_v: float = 0.005,
+                 gmid_step_v: float = extract.GMID_VGS_STEP_V, write: bool = False) -> tuple[list[dict], list[str]]:
+    """Simulate and analyse every (device, flavour) x temperature; returns (results, failures)."""
+    keys, jl = [], []
+    for dev, fl in pairs:
+        for t in temps:
+            keys.append((dev, fl, t))
+            jl.extend(sim_jobs(dev, t, process, model_card, lut_step_v, gmid_step_v))
+    res = run_jobs(jl, jobs, strict=False)
+    failures, todo = [], []
+    for i, (dev, fl, t) in enumerate(keys):
+        rl, rg = res[2 * i], res[2 * i + 1]
+        errs = [r for r in (rl, rg) if isinstance(r, SimulationError)]
+        if errs:
+            failures.extend(f"{dev} {t:g} C: {e}" for e in errs)
+            continue
+        runs = collect(dev, t, process, jl[2 * i], jl[2 * i + 1], rl, rg)
+        if write:
+            write_lut(runs.lut)
+        todo.append((runs, fl, seed))
+    n = max(1, min(jobs or 1, len(todo)))
+    if n > 1:
+        with ProcessPoolExecutor(max_workers=n) as ex:
+            out = list(ex.map(_analyse_star, todo))
+    else:
+        out = [analyse(*a) for a in todo]
+    return out, failures
+
+
+def fin_scaling(pairs: list[tuple[str, str]], process: str, temp_c: float, jobs: int | None) -> pd.DataFrame:
+    """ID(nfin=3) / (3 ID(nfin=1)) - 1 over the LUT grid (VDS > 0, ID above resolution), per device."""
+    kit = find_kit()
+    jl = [lut_job(kit, d, temp_c, process, nfin=nf) for d, _ in pairs for nf in (1, 3)]
+    res = run_jobs(jl, jobs)
+    rows = []
+    for i, (d, _) in enumerate(pairs):
+        l1 = lut_from_result(res[2 * i], jl[2 * i], d, process, temp_c, 1)
+        l3 = lut_from_result(res[2 * i + 1], jl[2 * i + 1], d, process, temp_c, 3)
+        ok = (l1.vds[None, :] > 0) & (l1.id > 1e-12)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            r = (l3.id / (3 * l1.id) - 1)[ok] * 100
+        sub = ok & (l1.vgs[:, None] <= 0.30 + 1e-9) & (l1.vds[None, :] <= 0.30 + 1e-9)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            r3 = (l3.id / (3 * l1.id) - 1)[sub] * 100
+        rows.append(dict(device=d, process=process, temp_c=temp_c, max_abs_dev_pct=float(np.abs(r).max()),
+                         median_dev_pct=float(np.median(r)), max_abs_dev_0p30_pct=float(np.abs(r3).max()),
+                         cache_key_nfin1=res[2 * i].key, cache_key_nfin3=res[2 * i + 1].key))
+    return pd.DataFrame(rows)
+
+
+def temp_laws(params: pd.DataFrame) -> pd.DataFrame:
+    """Per device and parameter: law fitted on -40..125 C rows, residual there, and error at extrapolated rows."""
+    rows = []
+    for dev, g in params.groupby("device", sort=False):
+        g = g[g.fit_converged.astype(bool)]
+        q = g[~g.extrapolated.astype(bool)]
+        if len(q) < 3:
+            continue
+        for name, col in (("vt0", "vt0_v"), ("i_s", "i_s_a"), ("n", "n"), ("sigma", "sigma")):
+            law = fit.fit_temp_law(name, q.temp_c.to_numpy(), q[col].to_numpy())
+            ex = g[g.extrapolated.astype(bool)]
+            ext = [float(fit.eval_temp_law(name, law, t)) for t in ex.temp_c]
+            dev_ext = [((v / e - 1) * 100 if name == "i_s" else v - e) for v, e in zip(ex[col], ext)]
+            rows.append(dict(device=dev, param=name, law=law["law"], a=law["a"], b=law["b"],
+                             max_abs_resid=law["max_abs_resid"], resid_kind=law["resid_kind"],
+                             temps_fitted=" ".join(f"{t:g}" for t in q.temp_c),
+                             extrapolated_temps=" ".join(f"{t:g}" for t in ex.temp_c),
+                             extrapolated_dev=" ".join(f"{v:.3g}" for v in dev_ext)))
+    return pd.DataFrame(rows)
+
+
+def run(corners: CornerList, jobs: int) -> None:
+    """Run the whole devices stage for a corner list."""
+    root = out_dir() / "devices"
+    root.mkdir(parents=True, exist_ok=True)
+    pairs = devices_of(corners.flavours)
+    temps = list(corners.temps_c)
+    out, failures = characterise(pairs, temps, corners.process, jobs, write=True)
+    params = pd.DataFrame([o["row"] for o in out]).sort_values(["device", "temp_c"], kind="stable")
+    write_params(params, root / "params.csv")
+    rep = pd.DataFrame([o["report"] for o in out])
+    rep.to_csv(root / "fit_report.csv", index=False, float_format="%.6g")
+    np.savez_compressed(root / "gmid_sweeps.npz", **{
+        f"{o['row']['device']}__{o['row']['temp_c']:g}__{k}": np.asarray(v)
+        for o in out for k, v in o["gmid"].items()})
+    laws = temp_laws(params)
+    laws.to_csv(root / "temp_laws.csv", index=False, float_format="%.6g")
+    fs_t = FIN_SCALING_TEMP_C if FIN_SCALING_TEMP_C in temps else temps[len(temps) // 2]
+    fins = fin_scaling(pairs, corners.process, fs_t, jobs)
+    fins.to_csv(root / "fin_scaling.csv", index=False, float_format="%.6g")
+    (root / "failures.txt").write_text("\n".join(failures) + ("\n" if failures else ""))
+    from . import plots
+    plots.make_all(out, params, root / "plots")
+    print(f"devices: {len(params)} rows -> {root / 'params.csv'}; {len(failures)} failed runs")
+    if importlib.util.find_spec("zapex.devices.ieff") is not None:
+        importlib.import_module("zapex.devices.ieff").run(corners, jobs)
+    if failures:
+        raise SimulationError("devices stage", f"{len(failures)} runs failed: " + "; ".join(failures[:3]), None, "")
