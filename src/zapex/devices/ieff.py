@@ -1,0 +1,372 @@
+"""Effective currents I_H, I_L, I_3 per device and stack coefficients c_H, c_L, c_3 refitted to ASAP7.
+
+I_H = ID(VGS=VDD, VDS=VDD/2), I_L = ID(VGS=VDD/2, VDS=VDD), I_3 = ID(VGS=VDD, VDS=0.05 VDD)
+(lecture seed 001, "Effective Current in Stacks"), nfin = 1, L = 20 nm, magnitudes, taken from
+direct ngspice operating points (deck `op_ieff.sp`, one `.op` per device and temperature), not LUTs.
+
+Measured stack current of one output edge (deck `tran_stack.sp`):
+    I_meas = C_out * (VDD/2) / t_pd,  C_out = Q / (0.8 VDD),
+with t_pd the input-50% to output-50% delay and Q the charge through the rail source (VSS for a
+falling output, VDD for a rising one) while the output swings between 90% and 10% of VDD.
+Model: I_stack = nfin * (c_H I_H + c_L I_L + c_3 I_3) with nfin the fins of one stack device.
+"""
+from __future__ import annotations
+
+import csv
+import math
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import lsq_linear
+
+from ..cells.netlist import load_cell, write_netlist
+from ..corners import CornerList, is_extrapolated, temp_tag
+from ..kit import DEVICES, FLAVOUR_VT, find_kit
+from ..sim import Job, render_deck, run_jobs
+from ..sim.cache import out_dir
+from .. import REPO_ROOT
+
+L_GATE = "20n"
+I3_VDS_FRACTION = 0.05
+SLEW_S = 5e-12        # fixed 10-90% input slew at every VDD
+C_LOAD_F = 1e-15      # fixed external load
+RELTOL = 1e-4
+PUBLISHED = {1: (0.45, 0.48, 0.07), 2: (0.18, 0.38, 0.44), 3: (0.08, 0.36, 0.56)}  # von Arnim, compare only
+
+# cell base -> (stack depth of the fitted edge, polarity of the stack, output edge, switching pin)
+# The switching pin is the stack transistor next to the rail (farthest from the output): its
+# internal nodes are precharged, the worst case.
+STACK_CELLS = {
+    "INVx1": {"fall": (1, "nmos", "A"), "rise": (1, "pmos", "A")},
+    "NAND2xp33": {"fall": (2, "nmos", "A")},
+    "NOR2xp33": {"rise": (2, "pmos", "A")},
+    "NAND3xp33": {"fall": (3, "nmos", "C")},
+    "NOR3xp33": {"rise": (3, "pmos", "C")},
+}
+SIDE_LEVEL = {"INVx1": None, "NAND2xp33": 1, "NAND3xp33": 1, "NOR2xp33": 0, "NOR3xp33": 0}
+SWITCH_PIN = {"INVx1": "A", "NAND2xp33": "A", "NAND3xp33": "C", "NOR2xp33": "A", "NOR3xp33": "C"}
+
+
+def bias_points(vdd: float) -> dict[str, tuple[float, float]]:
+    """(VGS, VDS) magnitudes of I_H, I_L, I_3 at a supply VDD."""
+    return {"i_h": (vdd, vdd / 2), "i_l": (vdd / 2, vdd), "i_3": (vdd, I3_VDS_FRACTION * vdd)}
+
+
+def _bias_instances(device: str, points: list[tuple[float, float]]) -> str:
+    """One device copy with its own gate/drain sources per bias point (PMOS negative)."""
+    s = -1.0 if device.startswith("pmos") else 1.0
+    lines = []
+    for k, (vgs, vds) in enumerate(points):
+        lines += [f"N{k} d{k} g{k} 0 0 {device} l={L_GATE} nfin=1",
+                  f"Vg{k} g{k} 0 {s * vgs:.6g}", f"Vd{k} d{k} 0 {s * vds:.6g}"]
+    return "\n".join(lines)
+
+
+def op_job(device: str, process: str, temp_c: float, points: list[tuple[float, float]]) -> Job:
+    """One .op deck with a device copy per bias point."""
+    kit = find_kit()
+    card = kit.model_card(process)
+    deck = render_deck("op_ieff.sp", device=device, nfin=1, l=L_GATE, temp_c=temp_c, process=process,
+                       model_card=card, bias_instances=_bias_instances(device, points))
+    return Job(deck, (card,), f"ieff op {device} {process} {temp_c} C", osdi=kit.osdi)
+
+
+def op_currents(result, n: int) -> np.ndarray:
+    """|i(vdk)| for k < n from the .op raw file."""
+    plot = result.raw.plot("operating")
+    return np.array([abs(float(plot[f"i(vd{k})"][0])) for k in range(n)])
+
+
+def compute_ieff(corners: CornerList, jobs: int, devices: tuple[str, ...] = DEVICES) -> list[dict]:
+    """I_H, I_L, I_3 rows for every device, temperature and VDD of the corner list."""
+    pts = [(v, name, bp) for v in corners.vdd_v for name, bp in bias_points(v).items()]
+    biases = [bp for _, _, bp in pts]
+    keys = [(d, t) for d in devices for t in corners.temps_c]
+    res = run_jobs([op_job(d, corners.process, t, biases) for d, t in keys], jobs)
+    rows = []
+    for (d, t), r in zip(keys, res):
+        cur = op_currents(r, len(biases))
+        for v in corners.vdd_v:
+            row = {"device": d, "process": corners.process, "temp_c": t, "vdd_v": v}
+            for (vv, name, _), i in zip(pts, cur):
+                if vv == v:
+                    row[f"{name}_a"] = float(i)
+            row.update(extrapolated=is_extrapolated(t), cache_key=r.key)
+            rows.append(row)
+    return rows
+
+
+def _ieff_lookup(rows: list[dict]) -> dict[tuple, dict]:
+    return {(r["device"], float(r["temp_c"]), float(r["vdd_v"])): r for r in rows}
+
+
+def _tran_times(t_fall: float, t_rise: float) -> dict[str, float]:
+    """Edge times, max step and stop from a-priori delay estimates of each output edge."""
+    tstep = min(t_fall, t_rise) / 50
+    ramp = SLEW_S / 0.8
+    t1 = 10e-12 + 2 * t_fall
+    t2 = t1 + ramp + 20 * t_fall
+    return {"t1": t1, "t1e": t1 + ramp, "t2": t2, "t2e": t2 + ramp, "tstop": t2 + ramp + 20 * t_rise,
+            "tstep": tstep}
+
+
+def _t_estimate(i_h: float, i_l: float, nfin: int, depth: int, vdd: float) -> float:
+    """Rough delay C*VDD/2/I with C = 2 fF and I = nfin*(I_H+I_L)/2/depth (sets the time scale only)."""
+    return 2e-15 * vdd / 2 / (nfin * (i_h + i_l) / 2 / depth)
+
+
+def _stack_nfin(cell) -> dict[str, int]:
+    """Fins of one device in the pull-down (nmos) and pull-up (pmos) network."""
+    return {pol: max(t.nfin for t in cell.transistors if t.polarity == pol) for pol in ("nmos", "pmos")}
+
+
+def tran_job(base: str, flavour: str, process: str, temp_c: float, vdd: float, ieff: dict) -> tuple[Job, dict]:
+    """Transient deck for one cell/flavour/corner; returns the job and its metadata."""
+    kit = find_kit()
+    cell = load_cell(f"{base}_ASAP7_75t_{flavour}")
+    net = write_netlist(cell)
+    nf = _stack_nfin(cell)
+    vt = FLAVOUR_VT[flavour]
+    # series depth of the network that drives each output edge
+    depth = {"INVx1": (1, 1), "NAND2xp33": (2, 1), "NOR2xp33": (1, 2), "NAND3xp33": (3, 1), "NOR3xp33": (1, 3)}[base]
+    est = []
+    for pol, dp in zip(("nmos", "pmos"), depth):
+        d = ieff[(f"{pol}_{vt}", float(temp_c), float(vdd))]
+        est.append(_t_estimate(d["i_h_a"], d["i_l_a"], nf[pol], dp, vdd))
+    times = _tran_times(*est)
+    pin = SWITCH_PIN[base]
+    side = [p for p in cell.inputs if p != pin]
+    lvl = SIDE_LEVEL[base]
+    side_src = "\n".join(f"V{p} {p} 0 {vdd if lvl else 0}" for p in side)
+    ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in cell.ports)
+    card = kit.model_card(process)
+    deck = render_deck("tran_stack.sp", cell=cell.name, pin=pin, out="Y", vdd=f"{vdd:.4g}", temp_c=temp_c,
+                       slew=SLEW_S, c_load=C_LOAD_F, model_card=card, netlist=net, reltol=RELTOL,
+                       side_sources=side_src, ports=ports, vmid=f"{vdd / 2:.6g}", v90=f"{0.9 * vdd:.6g}",
+                       v10=f"{0.1 * vdd:.6g}", **{k: f"{v:.6g}" for k, v in times.items()})
+    meas = ("tpd_f", "ta_f", "tb_f", "q_f", "tpd_r", "ta_r", "tb_r", "q_r")
+    job = Job(deck, (card, net), f"stack tran {cell.name} {process} {vdd} V {temp_c} C", osdi=kit.osdi,
+              measures=meas, keep_raw=False)
+    return job, {"cell": base, "flavour": flavour, "nfin": nf}
+
+
+def tran_rows(job_meta: dict, result, process: str, temp_c: float, vdd: float) -> list[dict]:
+    """Measured effective current of each output edge of one transient."""
+    m = result.measures
+    rows = []
+    for edge, sign in (("fall", 1.0), ("rise", -1.0)):
+        e = edge[0]
+        q = sign * m[f"q_{e}"]
+        c_out = q / (0.8 * vdd)
+        tpd = m[f"tpd_{e}"]
+        spec = STACK_CELLS[job_meta["cell"]].get(edge)
+        pol = spec[1] if spec else ("nmos" if edge == "fall" else "pmos")
+        rows.append({"cell": job_meta["cell"], "flavour": job_meta["flavour"], "edge": edge,
+                     "stack": spec[0] if spec else "", "polarity": pol, "nfin": job_meta["nfin"][pol],
+                     "process": process, "temp_c": temp_c, "vdd_v": vdd, "t_pd_s": tpd,
+                     "c_out_f": c_out, "i_meas_a": c_out * vdd / 2 / tpd,
+                     "extrapolated": is_extrapolated(temp_c), "cache_key": result.key})
+    return rows
+
+
+def compute_transients(corners: CornerList, jobs: int, ieff_rows: list[dict],
+                       cells: tuple[str, ...] = tuple(STACK_CELLS)) -> list[dict]:
+    """Transients of every cell, flavour, temperature and VDD; failed runs raise (strict)."""
+    ieff = _ieff_lookup(ieff_rows)
+    specs = [(b, f, t, v) for b in cells for f in corners.flavours for t in corners.temps_c for v in corners.vdd_v]
+    built = [tran_job(b, f, corners.process, t, v, ieff) for b, f, t, v in specs]
+    res = run_jobs([j for j, _ in built], jobs)
+    rows = []
+    for (b, f, t, v), (_, meta), r in zip(specs, built, res):
+        rows += tran_rows(meta, r, corners.process, t, v)
+    for r in rows:
+        if not (r["c_out_f"] > 0 and r["t_pd_s"] > 0):
+            raise ValueError(f"non-physical transient result {r}")
+    return rows
+
+
+def model_matrix(rows: list[dict], ieff: dict) -> np.ndarray:
+    """Columns nfin*I_H, nfin*I_L, nfin*I_3 of the stack device of each row."""
+    out = []
+    for r in rows:
+        d = ieff[(f"{r['polarity']}_{FLAVOUR_VT[r['flavour']]}", float(r["temp_c"]), float(r["vdd_v"]))]
+        out.append([r["nfin"] * d["i_h_a"], r["nfin"] * d["i_l_a"], r["nfin"] * d["i_3_a"]])
+    return np.array(out, dtype=float)
+
+
+def fit_coeffs(a: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """Non-negative least squares in relative error: min sum((a c - y)/y)^2, c >= 0."""
+    return lsq_linear(a / y[:, None], np.ones_like(y), bounds=(0, np.inf), method="bvls").x
+
+
+def rel_err_pct(a: np.ndarray, y: np.ndarray, c: np.ndarray) -> np.ndarray:
+    return 100 * (a @ c - y) / y
+
+
+@dataclass
+class FitRow:
+    stack: int
+    polarity: str
+    process: str
+    temp_c: str
+    vdd_v: str
+    scope: str
+    c: np.ndarray
+    err: np.ndarray
+
+    def as_dict(self) -> dict:
+        ph = PUBLISHED[self.stack]
+        return {"stack": self.stack, "polarity": self.polarity, "process": self.process, "temp_c": self.temp_c,
+                "vdd_v": self.vdd_v, "c_h": self.c[0], "c_l": self.c[1], "c_3": self.c[2],
+                "fit_rms_err_pct": float(np.sqrt(np.mean(self.err ** 2))),
+                "fit_max_err_pct": float(np.max(np.abs(self.err))), "n_points": len(self.err),
+                "c_h_published": ph[0], "c_l_published": ph[1], "c_3_published": ph[2], "fit_scope": self.scope}
+
+
+def stack_rows(trows: list[dict]) -> list[dict]:
+    return [r for r in trows if r["stack"] != ""]
+
+
+def fit_all(trows: list[dict], ieff_rows: list[dict], process: str) -> tuple[list[FitRow], list[dict]]:
+    """Global fit per (stack, polarity) over all VDDs/temps/flavours, then one per VDD.
+
+    Returns the fit rows and the per-VDD residual rows of the global fit."""
+    ieff = _ieff_lookup(ieff_rows)
+    srows = stack_rows(trows)
+    fits, resid = [], []
+    for stack, pol in sorted({(r["stack"], r["polarity"]) for r in srows}):
+        sel = [r for r in srows if r["stack"] == stack and r["polarity"] == pol]
+        a, y = model_matrix(sel, ieff), np.array([r["i_meas_a"] for r in sel])
+        c = fit_coeffs(a, y)
+        err = rel_err_pct(a, y, c)
+        fits.append(FitRow(stack, pol, process, "all", "all", "global", c, err))
+        vdds = np.array([float(r["vdd_v"]) for r in sel])
+        for v in sorted(set(vdds), reverse=True):
+            m = vdds == v
+            e = err[m]
+            resid.append({"stack": stack, "polarity": pol, "vdd_v": v, "n_points": int(m.sum()),
+                          "global_rms_err_pct": float(np.sqrt(np.mean(e ** 2))),
+                          "global_max_err_pct": float(np.max(np.abs(e))),
+                          "global_mean_err_pct": float(np.mean(e))})
+            cv = fit_coeffs(a[m], y[m])
+            fits.append(FitRow(stack, pol, process, "all", f"{v:.2f}", "per_vdd", cv, rel_err_pct(a[m], y[m], cv)))
+    return fits, resid
+
+
+def heldout(trows: list[dict], ieff_rows: list[dict], flavours: tuple[str, ...]) -> list[dict]:
+    """Fit on all flavours but one (global over VDD and per VDD), predict the held-out flavour."""
+    ieff = _ieff_lookup(ieff_rows)
+    srows = stack_rows(trows)
+    out = []
+    for stack, pol in sorted({(r["stack"], r["polarity"]) for r in srows}):
+        sel = [r for r in srows if r["stack"] == stack and r["polarity"] == pol]
+        a, y = model_matrix(sel, ieff), np.array([r["i_meas_a"] for r in sel])
+        fl = np.array([r["flavour"] for r in sel])
+        vd = np.array([float(r["vdd_v"]) for r in sel])
+        for f in flavours:
+            tr, te = fl != f, fl == f
+            if not tr.any() or not te.any():
+                continue
+            e = rel_err_pct(a[te], y[te], fit_coeffs(a[tr], y[tr]))
+            out.append({"stack": stack, "polarity": pol, "heldout_flavour": f, "scope": "global",
+                        "vdd_v": "all", "rms_err_pct": float(np.sqrt(np.mean(e ** 2))),
+                        "max_err_pct": float(np.max(np.abs(e))), "n_points": int(te.sum())})
+            ev = []
+            for v in sorted(set(vd)):
+                trv, tev = tr & (vd == v), te & (vd == v)
+                ev.append(rel_err_pct(a[tev], y[tev], fit_coeffs(a[trv], y[trv])))
+            ev = np.concatenate(ev)
+            out.append({"stack": stack, "polarity": pol, "heldout_flavour": f, "scope": "per_vdd",
+                        "vdd_v": "all", "rms_err_pct": float(np.sqrt(np.mean(ev ** 2))),
+                        "max_err_pct": float(np.max(np.abs(ev))), "n_points": int(te.sum())})
+    return out
+
+
+def write_csv(path: Path, rows: list[dict], header: list[str] | None = None) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cols = header or list(rows[0])
+    with open(path, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=cols, extrasaction="ignore")
+        w.writeheader()
+        for r in rows:
+            w.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in r.items()})
+    return path
+
+
+def read_csv(path: Path) -> list[dict]:
+    """Rows with numeric fields converted back to float where possible."""
+    def conv(v: str):
+        try:
+            return float(v)
+        except ValueError:
+            return v
+    with open(path) as fh:
+        return [{k: conv(v) for k, v in r.items()} for r in csv.DictReader(fh)]
+
+
+IEFF_COLS = ["device", "process", "temp_c", "vdd_v", "i_h_a", "i_l_a", "i_3_a", "extrapolated", "cache_key"]
+COEFF_COLS = ["stack", "polarity", "process", "temp_c", "vdd_v", "c_h", "c_l", "c_3", "fit_rms_err_pct",
+              "fit_max_err_pct", "n_points", "c_h_published", "c_l_published", "c_3_published", "fit_scope"]
+
+
+def plot_fit(trows: list[dict], ieff_rows: list[dict], fits: list[FitRow], path: Path) -> Path:
+    """Measured vs modelled stack current (global and per-VDD coefficients)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    ieff = _ieff_lookup(ieff_rows)
+    fig, axs = plt.subplots(1, 2, figsize=(8.4, 4), dpi=80)
+    colors = {(1, "nmos"): "C0", (2, "nmos"): "C1", (3, "nmos"): "C2",
+              (1, "pmos"): "C3", (2, "pmos"): "C4", (3, "pmos"): "C5"}
+    for ax, scope in zip(axs, ("global", "per_vdd")):
+        for fr in fits:
+            if fr.scope != scope:
+                continue
+            sel = [r for r in stack_rows(trows) if r["stack"] == fr.stack and r["polarity"] == fr.polarity
+                   and (scope == "global" or f"{float(r['vdd_v']):.2f}" == fr.vdd_v)]
+            a, y = model_matrix(sel, ieff), np.array([r["i_meas_a"] for r in sel])
+            lab = f"{fr.polarity} stack {fr.stack}" if (scope == "global" or fr.vdd_v == "0.70") else None
+            ax.loglog(y, a @ fr.c, ".", ms=3, color=colors[(fr.stack, fr.polarity)], label=lab)
+        lim = ax.get_xlim()
+        ax.plot(lim, lim, "k-", lw=0.6)
+        ax.set_xlabel("measured C_out VDD/2 / t_pd (A)")
+        ax.set_ylabel("model nfin (c_H I_H + c_L I_L + c_3 I_3) (A)")
+        ax.set_title("one set for all VDD" if scope == "global" else "coefficients per VDD", fontsize=9)
+        ax.legend(fontsize=6)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def run(corners: CornerList, jobs: int, dest: Path | None = None) -> dict[str, Path]:
+    """Effective currents, stack transients, coefficient fits, held-out check and plot under dest."""
+    dest = dest or out_dir() / "devices"
+    irows = compute_ieff(corners, jobs)
+    trows = compute_transients(corners, jobs, irows)
+    fits, resid = fit_all(trows, irows, corners.process)
+    ho = heldout(trows, irows, corners.flavours)
+    paths = {
+        "ieff": write_csv(dest / "ieff.csv", irows, IEFF_COLS),
+        "tran": write_csv(dest / "stack_tran.csv", trows),
+        "coeffs": write_csv(dest / "stack_coeffs.csv", [f.as_dict() for f in fits], COEFF_COLS),
+        "resid": write_csv(dest / "stack_fit_residuals.csv", resid),
+        "heldout": write_csv(dest / "stack_heldout.csv", ho),
+        "plot": plot_fit(trows, irows, fits, dest / "stack_fit.png"),
+    }
+    return paths
+
+
+if __name__ == "__main__":
+    import argparse
+    from ..corners import load_corners
+    from ..sim.runner import default_jobs
+    ap = argparse.ArgumentParser(description="effective currents and stack coefficients")
+    ap.add_argument("--corners", default=None)
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    a = ap.parse_args()
+    for k, p in run(load_corners(a.corners), a.jobs or default_jobs()).items():
+        print(f"{k}: {p}")
