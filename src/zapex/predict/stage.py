@@ -146,11 +146,19 @@ def ieff_inputs(process: str, temp_c: float, vdd: float) -> tuple[dict, dict]:
     """({(stack, polarity): (c_h, c_l, c_3)}, {device: (I_H, I_L, I_3)}) from `make devices` outputs."""
     d = out_dir() / "devices"
     co, ie = {}, {}
-    for r in _read_csv(d / "stack_coeffs.csv"):
-        if r["process"] == process and np.isclose(float(r["temp_c"]), temp_c) and np.isclose(float(r["vdd_v"]), vdd):
-            co[(int(r["stack"]), r["polarity"])] = (float(r["c_h"]), float(r["c_l"]), float(r["c_3"]))
+    def match(val: str, x: float) -> bool:
+        try:
+            return bool(np.isclose(float(val), x))
+        except ValueError:
+            return False
+
+    rows = [r for r in _read_csv(d / "stack_coeffs.csv") if r["process"] == process]
+    exact = [r for r in rows if match(r["temp_c"], temp_c) and match(r["vdd_v"], vdd)]
+    per_vdd = [r for r in rows if r["temp_c"] == "all" and match(r["vdd_v"], vdd)]
+    for r in exact or per_vdd or [r for r in rows if r["temp_c"] == "all" and r["vdd_v"] == "all"]:
+        co[(int(r["stack"]), r["polarity"])] = (float(r["c_h"]), float(r["c_l"]), float(r["c_3"]))
     for r in _read_csv(d / "ieff.csv"):
-        if r["process"] == process and np.isclose(float(r["temp_c"]), temp_c) and np.isclose(float(r["vdd_v"]), vdd):
+        if r["process"] == process and match(r["temp_c"], temp_c) and match(r["vdd_v"], vdd):
             ie[r["device"]] = (float(r["i_h_a"]), float(r["i_l_a"]), float(r["i_3_a"]))
     return co, ie
 
