@@ -201,8 +201,9 @@ def pin_capacitance(tabs: list[ArcTables], vdd: float) -> dict[str, dict[str, fl
     for t in tabs:
         d = caps.setdefault(t.arc.related_pin, {"rise": 0.0, "fall": 0.0, "min": np.inf, "max": 0.0})
         cr, cf = t.q_rise / vdd, t.q_fall / vdd
-        d["rise"] = max(d["rise"], float(cr[CAP_REF]))
-        d["fall"] = max(d["fall"], float(cf[CAP_REF]))
+        ref = (min(CAP_REF[0], cr.shape[0] - 1), min(CAP_REF[1], cr.shape[1] - 1))
+        d["rise"] = max(d["rise"], float(cr[ref]))
+        d["fall"] = max(d["fall"], float(cf[ref]))
         d["min"] = min(d["min"], float(min(cr.min(), cf.min())))
         d["max"] = max(d["max"], float(max(cr.max(), cf.max())))
     return caps

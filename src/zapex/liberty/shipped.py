@@ -10,7 +10,10 @@ from functools import lru_cache
 
 from ..cells.netlist import split_cell_name
 from ..kit import find_kit
-from .parser import Group, LibertyError, read_liberty
+import re
+
+from ..kit import read_text
+from .parser import Group, LibertyError, parse
 
 GROUPS = ("SIMPLE", "INVBUF", "AO", "OA")
 HEADER_ATTRS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
@@ -29,18 +32,41 @@ class CellGrid:
 
 
 @lru_cache(maxsize=None)
+def _shipped_text(group: str, flavour: str) -> str:
+    return read_text(find_kit().shipped_liberty(group, flavour))
+
+
+def _cut(text: str, cell: str | None) -> str:
+    """The library header (everything before the first cell) plus one cell's group, closed."""
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    head = text[: first.start()] if first else text
+    if cell is None:
+        return head + "\n}\n"
+    m = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text, re.M)
+    if not m:
+        return ""
+    depth, i = 0, text.index("{", m.end())
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            return head + text[m.start(): j + 1] + "\n}\n"
+    raise LibertyError(f"cell {cell}: unbalanced braces")
+
+
+@lru_cache(maxsize=None)
 def shipped_library(group: str, flavour: str) -> Group:
-    return read_liberty(find_kit().shipped_liberty(group, flavour))
+    """Header and templates of a shipped library (cells are parsed one at a time by shipped_cell)."""
+    return parse(_cut(_shipped_text(group, flavour), None))
 
 
 @lru_cache(maxsize=None)
 def shipped_cell(cell: str) -> tuple[str, Group]:
-    """(group, cell group) of the shipped TT library that holds `cell`."""
+    """(group, cell group) of the shipped TT library that holds `cell` (parses only that cell)."""
     _, flavour = split_cell_name(cell)
     for g in GROUPS:
-        hits = shipped_library(g, flavour).find("cell", cell)
-        if hits:
-            return g, hits[0]
+        text = _cut(_shipped_text(g, flavour), cell)
+        if text:
+            return g, parse(text).get("cell", cell)
     raise LibertyError(f"{cell} is in none of the shipped {', '.join(GROUPS)} libraries")
 
 

@@ -1,0 +1,233 @@
+"""`make lib`: characterise the seven cells at every Liberty corner, write per-cell and merged
+libraries, then compare against the shipped tables at tt_0p70v_25c.
+
+Outputs: out/lib/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
+out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/lib/zapex_<corner>.lib,
+reports/step_convergence.md.
+"""
+from __future__ import annotations
+
+import csv
+import shutil
+import time
+
+import numpy as np
+
+from .. import REPO_ROOT
+from ..cells.characterise import STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
+from ..cells.function import check_function, function_string
+from ..cells.netlist import load_cell
+from ..corners import Corner, CornerList, parse_corner_name
+from ..sim.cache import out_dir
+from .parser import read_liberty
+from .shipped import shipped_cell, shipped_function
+from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
+
+CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
+         "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
+COMPARE_CORNER = "tt_0p70v_25c"
+CONV_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L")
+REPORTS = REPO_ROOT / "reports"
+CSV_COLS = ("cell", "pin", "related_pin", "table", "slew_ps", "load_ff", "zapex", "shipped", "rel_err")
+
+
+def norm_when(when: str) -> frozenset[str]:
+    """'(A2 * !B1 * B2)' -> {'A2', '!B1', 'B2'} (order-free comparison of `when`)."""
+    return frozenset(t.strip() for t in when.replace("(", "").replace(")", "").split("*") if t.strip())
+
+
+def write_keys(res: CellResult) -> None:
+    """Cache key of every table entry, so each number links to its ngspice run."""
+    p = out_dir() / "lib" / f"{res.cell}__{res.corner.name}.keys.csv"
+    with p.open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["arc", "slew_ps", "load_ff", "key"])
+        for a in res.arcs:
+            w.writerow([a.arc.tag, "probe", "", res.probe_keys[a.arc.tag]])
+            for i, s in enumerate(res.slews_s):
+                for j, c in enumerate(res.loads_f):
+                    w.writerow([a.arc.tag, f"{s * 1e12:g}", f"{c * 1e15:g}", a.keys[i][j]])
+
+
+def compare_rows(res: CellResult) -> list[dict]:
+    """Entry-wise comparison with the shipped cell (matching related_pin and `when`)."""
+    net = load_cell(res.cell)
+    _, sc = shipped_cell(res.cell)
+    shipped = {}
+    for pin in sc.find("pin"):
+        for t in pin.find("timing"):
+            shipped[(pin.name, t.attrs["related_pin"], norm_when(t.attrs.get("when", "")))] = t
+    rows = []
+    for arc, tabs in res.liberty_arcs(net):
+        st = shipped.get((arc.pin, arc.related_pin, norm_when(arc.when)))
+        if st is None:
+            continue
+        for k in TABLES:
+            g = st.find(k)[0]
+            ref = np.array(g.table())
+            if ref.shape != tabs[k].shape:
+                raise ValueError(f"{res.cell} {k}: shipped table shape {ref.shape} != {tabs[k].shape}")
+            for i, s in enumerate(res.slews_s):
+                for j, c in enumerate(res.loads_f):
+                    z = tabs[k][i, j] * 1e12
+                    rows.append(dict(cell=res.cell, pin=arc.pin, related_pin=arc.related_pin + (f" when {arc.when}" if arc.when else ""),
+                                     table=k, slew_ps=f"{s * 1e12:g}", load_ff=f"{c * 1e15:g}", zapex=f"{z:.4f}",
+                                     shipped=f"{ref[i, j]:.4f}", rel_err=f"{z / ref[i, j] - 1:.5f}"))
+    return rows
+
+
+def _hist_png(rows: list[dict], path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.2), dpi=80)
+    bins = np.linspace(-60, 60, 49)
+    for k in TABLES:
+        e = [100 * float(r["rel_err"]) for r in rows if r["table"] == k]
+        axes[0].hist(np.clip(e, -60, 60), bins=bins, histtype="step", label=k)
+    for c in CELLS:
+        e = [100 * float(r["rel_err"]) for r in rows if r["cell"] == c]
+        axes[1].hist(np.clip(e, -60, 60), bins=bins, histtype="step", label=c.split("_")[0])
+    for ax, t in zip(axes, ("per table kind", "per cell")):
+        ax.set_xlabel("ZAPEX / shipped - 1 (%)")
+        ax.set_title(t, fontsize=9)
+        ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def _stats(vals: list[float]) -> str:
+    a = np.abs(np.array(vals)) * 100
+    return f"{len(a)} | {np.median(a):.1f} | {np.percentile(a, 90):.1f} | {a.max():.1f} | {100 * np.median(vals):+.1f}"
+
+
+def _hist_text(vals: list[float]) -> str:
+    edges = [0, 2, 5, 10, 15, 25, 50, 1e9]
+    a = np.abs(np.array(vals)) * 100
+    cnt = np.histogram(a, bins=edges)[0]
+    return " / ".join(str(c) for c in cnt)
+
+
+def compare_report(results: list[CellResult], pin_rows: list[str]) -> list[dict]:
+    rows = [r for res in results for r in compare_rows(res)]
+    d = out_dir() / "reports"
+    d.mkdir(parents=True, exist_ok=True)
+    with (d / "liberty_vs_shipped.csv").open("w", newline="") as fh:
+        w = csv.DictWriter(fh, CSV_COLS)
+        w.writeheader()
+        w.writerows(rows)
+    REPORTS.mkdir(exist_ok=True)
+    _hist_png(rows, REPORTS / "liberty_vs_shipped.png")
+    allv = [float(r["rel_err"]) for r in rows]
+    L = ["# ZAPEX Liberty against the shipped ASAP7 tables (tt_0p70v_25c)", "",
+         "Regenerate: `make lib` (or `.venv/bin/python -m zapex lib`). Per-entry data: "
+         "`out/reports/liberty_vs_shipped.csv`; cache key of each ZAPEX entry: `out/lib/<cell>__<corner>.keys.csv`.", "",
+         f"Overall: {len(allv)} entries, median |error| **{100 * np.median(np.abs(allv)):.1f}%** (bound 25%).", "",
+         "| group | entries | median abs % | p90 abs % | max abs % | median signed % | histogram abs % (0-2/2-5/5-10/10-15/15-25/25-50/>50) |",
+         "| --- | --- | --- | --- | --- | --- | --- |"]
+    for k in TABLES:
+        v = [float(r["rel_err"]) for r in rows if r["table"] == k]
+        L.append(f"| {k} | {_stats(v)} | {_hist_text(v)} |")
+    for c in CELLS:
+        v = [float(r["rel_err"]) for r in rows if r["cell"] == c]
+        if v:
+            L.append(f"| {c} | {_stats(v)} | {_hist_text(v)} |")
+    for c in CELLS:
+        for k in TABLES:
+            v = [float(r["rel_err"]) for r in rows if r["cell"] == c and r["table"] == k]
+            if v:
+                L.append(f"| {c.split('_')[0]} {k} | {_stats(v)} | {_hist_text(v)} |")
+    L += ["", "![error histograms](liberty_vs_shipped.png)", "", "## Input pin capacitance (ZAPEX vs shipped, fF)", "",
+          "| cell | pin | rise zapex | rise shipped | fall zapex | fall shipped |", "| --- | --- | --- | --- | --- | --- |"]
+    L += pin_rows
+    (REPORTS / "liberty_vs_shipped.md").write_text("\n".join(L) + "\n")
+    return rows
+
+
+def pin_cap_rows(res: CellResult) -> list[str]:
+    _, sc = shipped_cell(res.cell)
+    out = []
+    for pin, c in res.pin_cap.items():
+        sp = sc.get("pin", pin).attrs
+        out.append(f"| {res.cell} | {pin} | {c['rise'] * 1e15:.4f} | {sp.get('rise_capacitance')} | "
+                   f"{c['fall'] * 1e15:.4f} | {sp.get('fall_capacitance')} |")
+    return out
+
+
+def out_of_range(res: CellResult) -> tuple[int, int]:
+    """(output transitions above the largest index slew, total output transition entries)."""
+    n = tot = 0
+    for a in res.arcs:
+        for k in ("rise_transition", "fall_transition"):
+            n += int(np.sum(a.tables[k] > res.slews_s[-1] * (1 + 1e-9)))
+            tot += a.tables[k].size
+    return n, tot
+
+
+def step_convergence(corner: Corner, jobs: int, cells=CONV_CELLS, factor: int = 4) -> list[str]:
+    """Max relative change of any table entry when the step is `factor` times finer (full grid)."""
+    lines = []
+    for cell in cells:
+        a = characterise_cell(cell, corner, jobs)
+        b = characterise_cell(cell, corner, jobs, steps_per_edge=STEPS_PER_EDGE * factor)
+        worst = 0.0
+        where = ""
+        for x, y in zip(a.arcs, b.arcs):
+            for k in TABLES:
+                e = np.abs(x.tables[k] / y.tables[k] - 1)
+                if e.max() > worst:
+                    i, j = np.unravel_index(e.argmax(), e.shape)
+                    worst, where = float(e.max()), f"{x.arc.tag} {k} slew {a.slews_s[i] * 1e12:g} ps, load {a.loads_f[j] * 1e15:g} fF"
+        lines.append(f"| {cell} | {corner.name} | {STEPS_PER_EDGE} vs {STEPS_PER_EDGE * factor} | {100 * worst:.3f} | {where} |")
+    return lines
+
+
+def run(corners: CornerList, jobs: int) -> None:
+    """Characterise, write, merge, compare."""
+    for cell in CELLS:
+        net = load_cell(cell)
+        bad = check_function(net, shipped_function(cell))
+        if bad:
+            raise ValueError(f"{cell}: derived function {function_string(net)} disagrees with shipped at {bad}")
+    all_res: dict[str, list[CellResult]] = {}
+    ranges, timing = [], []
+    for corner in corners.liberty:
+        res_list = []
+        for cell in CELLS:
+            t0 = time.time()
+            res = characterise_cell(cell, corner, jobs)
+            timing.append((cell, corner.name, time.time() - t0))
+            net = load_cell(cell)
+            write_cell_lib(res, net)
+            write_keys(res)
+            res_list.append(res)
+            n, tot = out_of_range(res)
+            ranges.append(f"| {corner.name} | {cell} | {n} / {tot} |")
+            print(f"lib: {cell} {corner.name} {time.time() - t0:.1f} s, {n}/{tot} output transitions above index", flush=True)
+        p = write_merged_lib([(r, load_cell(r.cell)) for r in res_list], corner)
+        read_liberty(p)   # our own parser must read back what we wrote
+        (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(p, REPORTS / "lib" / p.name)
+        all_res[corner.name] = res_list
+    if COMPARE_CORNER in all_res:
+        res = all_res[COMPARE_CORNER]
+        rows = compare_report(res, [r for x in res for r in pin_cap_rows(x)])
+        print(f"lib: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
+    conv = []
+    for corner in corners.liberty:
+        conv += step_convergence(corner, jobs)
+    areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in CELLS]
+    L = ["# Liberty build notes (step convergence, index range, area)", "",
+         "Regenerate: `make lib`.", "",
+         "## Step convergence (full 7x7 grid, every arc, both edges)", "",
+         "Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; expected edge time from a "
+         "probe deck at the largest slew and load, scaled by load. Entry-wise max relative change when the step is 4x finer:", "",
+         "| cell | corner | steps_per_edge | max change % | where |", "| --- | --- | --- | --- | --- |"] + conv + [
+         "", "## Output transitions above the largest index slew (320 ps)", "",
+         "The 0.30 V corner uses the same index grid as 0.70 V; its output transitions mostly lie beyond it "
+         "(tools extrapolate there).", "", "| corner | cell | entries above index / total |", "| --- | --- | --- |"] + ranges + [
+         "", "## Area", "", f"From the kit LEF (`SIZE w BY h`): {lef_file('R').parent}.", "", "| cell | area um^2 |",
+         "| --- | --- |"] + areas + ["", "## Wall time per cell", "", "| cell | corner | s |", "| --- | --- | --- |"] + [
+         f"| {c} | {k} | {t:.1f} |" for c, k, t in timing]
+    (REPORTS / "liberty_build.md").write_text("\n".join(L) + "\n")

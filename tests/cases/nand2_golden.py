@@ -1,0 +1,41 @@
+"""Regenerate the committed golden sample for the planted-fault test (NAND2xp33, tt_0p70v_25c).
+
+Writes reports/golden/NAND2xp33_ASAP7_75t_L__tt_0p70v_25c.lib (ZAPEX's own tables) and
+reports/golden/noise.csv: per table, the median and max |change| of the entries when the time step
+is 4x finer (measured numerical noise). The fault test's tolerance is derived from that noise.
+Run: .venv/bin/python tests/cases/nand2_golden.py
+"""
+from __future__ import annotations
+
+import csv
+import shutil
+
+import numpy as np
+
+from zapex import REPO_ROOT
+from zapex.cells.characterise import STEPS_PER_EDGE, TABLES, characterise_cell
+from zapex.cells.netlist import load_cell
+from zapex.corners import parse_corner_name
+from zapex.liberty.writer import write_cell_lib
+
+CELL, CORNER = "NAND2xp33_ASAP7_75t_L", "tt_0p70v_25c"
+GOLDEN = REPO_ROOT / "reports" / "golden"
+
+
+def main() -> None:
+    corner = parse_corner_name(CORNER)
+    a = characterise_cell(CELL, corner)
+    b = characterise_cell(CELL, corner, steps_per_edge=STEPS_PER_EDGE * 4)
+    GOLDEN.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(write_cell_lib(a, load_cell(CELL)), GOLDEN / f"{CELL}__{CORNER}.lib")
+    with (GOLDEN / "noise.csv").open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["arc", "table", "median_abs_change", "max_abs_change", "steps_per_edge", "finer"])
+        for x, y in zip(a.arcs, b.arcs):
+            for k in TABLES:
+                e = np.abs(x.tables[k] / y.tables[k] - 1)
+                w.writerow([x.arc.tag, k, f"{np.median(e):.3e}", f"{e.max():.3e}", STEPS_PER_EDGE, STEPS_PER_EDGE * 4])
+
+
+if __name__ == "__main__":
+    main()
