@@ -122,8 +122,9 @@ def _stack_nfin(cell) -> dict[str, int]:
     return {pol: max(t.nfin for t in cell.transistors if t.polarity == pol) for pol in ("nmos", "pmos")}
 
 
-def tran_job(base: str, flavour: str, process: str, temp_c: float, vdd: float, ieff: dict) -> tuple[Job, dict]:
-    """Transient deck for one cell/flavour/corner; returns the job and its metadata."""
+def tran_job(base: str, flavour: str, process: str, temp_c: float, vdd: float, ieff: dict,
+             refine: float = 1.0, reltol: float = RELTOL) -> tuple[Job, dict]:
+    """Transient deck for one cell/flavour/corner (refine>1 divides the max step); job and metadata."""
     kit = find_kit()
     cell = load_cell(f"{base}_ASAP7_75t_{flavour}")
     net = write_netlist(cell)
@@ -136,6 +137,7 @@ def tran_job(base: str, flavour: str, process: str, temp_c: float, vdd: float, i
         d = ieff[(f"{pol}_{vt}", float(temp_c), float(vdd))]
         est.append(_t_estimate(d["i_h_a"], d["i_l_a"], nf[pol], dp, vdd))
     times = _tran_times(*est)
+    times["tstep"] /= refine
     pin = SWITCH_PIN[base]
     side = [p for p in cell.inputs if p != pin]
     lvl = SIDE_LEVEL[base]
@@ -143,7 +145,7 @@ def tran_job(base: str, flavour: str, process: str, temp_c: float, vdd: float, i
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in cell.ports)
     card = kit.model_card(process)
     deck = render_deck("tran_stack.sp", cell=cell.name, pin=pin, out="Y", vdd=f"{vdd:.4g}", temp_c=temp_c,
-                       slew=SLEW_S, c_load=C_LOAD_F, model_card=card, netlist=net, reltol=RELTOL,
+                       slew=SLEW_S, c_load=C_LOAD_F, model_card=card, netlist=net, reltol=reltol,
                        side_sources=side_src, ports=ports, vmid=f"{vdd / 2:.6g}", v90=f"{0.9 * vdd:.6g}",
                        v10=f"{0.1 * vdd:.6g}", **{k: f"{v:.6g}" for k, v in times.items()})
     meas = ("tpd_f", "ta_f", "tb_f", "q_f", "tpd_r", "ta_r", "tb_r", "q_r")
@@ -185,6 +187,31 @@ def compute_transients(corners: CornerList, jobs: int, ieff_rows: list[dict],
         if not (r["c_out_f"] > 0 and r["t_pd_s"] > 0):
             raise ValueError(f"non-physical transient result {r}")
     return rows
+
+
+def timestep_check(corners: CornerList, jobs: int, ieff_rows: list[dict], refine: float = 10.0,
+                   reltol: float = 1e-5) -> list[dict]:
+    """Rerun R-flavour cells at the extreme VDDs and temperatures with a 10x smaller max step and
+    reltol 1e-5; report the change of t_pd and of the measured current."""
+    ieff = _ieff_lookup(ieff_rows)
+    temps = sorted({min(corners.temps_c), max(corners.temps_c), 25.0} & set(corners.temps_c))
+    vdds = sorted({max(corners.vdd_v), min(corners.vdd_v)})
+    fl = corners.flavours[0]
+    specs = [(b, fl, t, v) for b in STACK_CELLS for t in temps for v in vdds]
+    base = [tran_job(b, f, corners.process, t, v, ieff) for b, f, t, v in specs]
+    fine = [tran_job(b, f, corners.process, t, v, ieff, refine, reltol) for b, f, t, v in specs]
+    res = run_jobs([j for j, _ in base] + [j for j, _ in fine], jobs)
+    n = len(specs)
+    out = []
+    for k, (b, f, t, v) in enumerate(specs):
+        r0 = tran_rows(base[k][1], res[k], corners.process, t, v)
+        r1 = tran_rows(fine[k][1], res[n + k], corners.process, t, v)
+        for a, c in zip(r0, r1):
+            out.append({"cell": b, "flavour": f, "edge": a["edge"], "temp_c": t, "vdd_v": v,
+                        "t_pd_change_pct": 100 * (a["t_pd_s"] / c["t_pd_s"] - 1),
+                        "i_meas_change_pct": 100 * (a["i_meas_a"] / c["i_meas_a"] - 1),
+                        "cache_key": a["cache_key"], "cache_key_fine": c["cache_key"]})
+    return out
 
 
 def model_matrix(rows: list[dict], ieff: dict) -> np.ndarray:
@@ -312,29 +339,38 @@ COEFF_COLS = ["stack", "polarity", "process", "temp_c", "vdd_v", "c_h", "c_l", "
 
 
 def plot_fit(trows: list[dict], ieff_rows: list[dict], fits: list[FitRow], path: Path) -> Path:
-    """Measured vs modelled stack current (global and per-VDD coefficients)."""
+    """Left: measured vs modelled stack current (one coefficient set for all VDD);
+    right: the relative error of that fit against VDD (per-VDD fits as open markers)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     ieff = _ieff_lookup(ieff_rows)
-    fig, axs = plt.subplots(1, 2, figsize=(8.4, 4), dpi=80)
+    fig, (ax, ax2) = plt.subplots(1, 2, figsize=(9, 4), dpi=80)
     colors = {(1, "nmos"): "C0", (2, "nmos"): "C1", (3, "nmos"): "C2",
               (1, "pmos"): "C3", (2, "pmos"): "C4", (3, "pmos"): "C5"}
-    for ax, scope in zip(axs, ("global", "per_vdd")):
-        for fr in fits:
-            if fr.scope != scope:
-                continue
-            sel = [r for r in stack_rows(trows) if r["stack"] == fr.stack and r["polarity"] == fr.polarity
-                   and (scope == "global" or f"{float(r['vdd_v']):.2f}" == fr.vdd_v)]
-            a, y = model_matrix(sel, ieff), np.array([r["i_meas_a"] for r in sel])
-            lab = f"{fr.polarity} stack {fr.stack}" if (scope == "global" or fr.vdd_v == "0.70") else None
-            ax.loglog(y, a @ fr.c, ".", ms=3, color=colors[(fr.stack, fr.polarity)], label=lab)
-        lim = ax.get_xlim()
-        ax.plot(lim, lim, "k-", lw=0.6)
-        ax.set_xlabel("measured C_out VDD/2 / t_pd (A)")
-        ax.set_ylabel("model nfin (c_H I_H + c_L I_L + c_3 I_3) (A)")
-        ax.set_title("one set for all VDD" if scope == "global" else "coefficients per VDD", fontsize=9)
-        ax.legend(fontsize=6)
+    offs = {(1, "nmos"): -0.0125, (2, "nmos"): -0.0075, (3, "nmos"): -0.0025,
+            (1, "pmos"): 0.0025, (2, "pmos"): 0.0075, (3, "pmos"): 0.0125}
+    for fr in fits:
+        key = (fr.stack, fr.polarity)
+        sel = [r for r in stack_rows(trows) if r["stack"] == fr.stack and r["polarity"] == fr.polarity
+               and (fr.scope == "global" or f"{float(r['vdd_v']):.2f}" == fr.vdd_v)]
+        a, y = model_matrix(sel, ieff), np.array([r["i_meas_a"] for r in sel])
+        v = np.array([float(r["vdd_v"]) for r in sel]) + offs[key]
+        if fr.scope == "global":
+            ax.loglog(y, a @ fr.c, ".", ms=3, color=colors[key], label=f"{fr.polarity} stack {fr.stack}")
+            ax2.plot(v, rel_err_pct(a, y, fr.c), ".", ms=3, color=colors[key], label=f"{fr.polarity} stack {fr.stack}")
+        else:
+            ax2.plot(v, rel_err_pct(a, y, fr.c), "o", ms=3, mfc="none", mew=0.5, color=colors[key], alpha=0.6)
+    lim = ax.get_xlim()
+    ax.plot(lim, lim, "k-", lw=0.6)
+    ax.set_xlabel("measured C_out VDD/2 / t_pd (A)")
+    ax.set_ylabel("model nfin (c_H I_H + c_L I_L + c_3 I_3) (A)")
+    ax.set_title("one coefficient set per stack, all VDD/T/flavours", fontsize=9)
+    ax.legend(fontsize=6)
+    ax2.axhline(0, color="k", lw=0.6)
+    ax2.set_xlabel("VDD (V)")
+    ax2.set_ylabel("model / measured - 1 (%)")
+    ax2.set_title("dots: one set for all VDD; circles: per-VDD fit", fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
@@ -342,8 +378,11 @@ def plot_fit(trows: list[dict], ieff_rows: list[dict], fits: list[FitRow], path:
     return path
 
 
-def run(corners: CornerList, jobs: int, dest: Path | None = None) -> dict[str, Path]:
-    """Effective currents, stack transients, coefficient fits, held-out check and plot under dest."""
+def run(corners: CornerList, jobs: int, dest: Path | None = None, check_timestep: bool = True,
+        report: bool | None = None) -> dict[str, Path]:
+    """Effective currents, stack transients, coefficient fits, held-out check and plot under dest;
+    reports/ieff.md too when writing to the default out/devices (report=None) or report=True."""
+    report = dest is None if report is None else report
     dest = dest or out_dir() / "devices"
     irows = compute_ieff(corners, jobs)
     trows = compute_transients(corners, jobs, irows)
@@ -357,7 +396,131 @@ def run(corners: CornerList, jobs: int, dest: Path | None = None) -> dict[str, P
         "heldout": write_csv(dest / "stack_heldout.csv", ho),
         "plot": plot_fit(trows, irows, fits, dest / "stack_fit.png"),
     }
+    if check_timestep:
+        paths["tstep"] = write_csv(dest / "stack_tstep_check.csv", timestep_check(corners, jobs, irows))
+    if report:
+        paths["report"] = write_report(paths, corners)
     return paths
+
+
+def _md_table(head: list[str], rows: list[list]) -> str:
+    fmt = lambda v: f"{v:.3g}" if isinstance(v, float) else str(v)
+    return "\n".join(["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] +
+                      ["| " + " | ".join(fmt(v) for v in r) + " |" for r in rows])
+
+
+def write_report(paths: dict[str, Path], corners: CornerList, md: Path = REPO_ROOT / "reports" / "ieff.md",
+                 one_set_rms_pct: float = 5.0) -> Path:
+    """reports/ieff.md (and a copy of the plot) from the CSVs that `run` wrote."""
+    irows, trows = read_csv(paths["ieff"]), read_csv(paths["tran"])
+    fits, resid, ho = read_csv(paths["coeffs"]), read_csv(paths["resid"]), read_csv(paths["heldout"])
+    png = md.parent / "ieff_stack_fit.png"
+    md.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(paths["plot"], png)
+    glob = [f for f in fits if f["fit_scope"] == "global"]
+    L = ["# Effective currents and stack coefficients (ASAP7, refitted)", "",
+         "Regenerate: `python -m zapex.devices.ieff --corners corners/default.corners -j 8 --report` "
+         "(also run at the end of `make devices`). "
+         f"Corners: process {corners.process}, flavours {' '.join(corners.flavours)}, "
+         f"T = {', '.join(f'{t:g}' for t in corners.temps_c)} C, "
+         f"VDD = {', '.join(f'{v:.2f}' for v in corners.vdd_v)} V. "
+         f"Temperatures below -40 C ({', '.join(f'{t:g}' for t in corners.extrapolated_temps()) or 'none'}) are "
+         "**extrapolated** (column `extrapolated` in every CSV) and are included in the fits.", "",
+         "## Definitions", "",
+         "* I_H = ID(VGS=VDD, VDS=VDD/2), I_L = ID(VGS=VDD/2, VDS=VDD), I_3 = ID(VGS=VDD, VDS=0.05 VDD), "
+         "per fin (nfin=1, L=20 nm), magnitudes; from **direct ngspice operating points** (`decks/op_ieff.sp`: one "
+         "independent device copy per bias point, one `.op` per device and temperature), not from the LUTs. "
+         "The test checks them against an independent `.dc` sweep (`decks/dc_sweep.sp`) to 0.5%.",
+         "* Transients (`decks/tran_stack.sp`) of INVx1, NAND2xp33, NOR2xp33, NAND3xp33, NOR3xp33 from the kit CDL "
+         f"(no parasitics), per flavour, every VDD and temperature: load {C_LOAD_F * 1e15:g} fF, linear input ramp with a "
+         f"fixed 10-90% slew of {SLEW_S * 1e12:g} ps at every VDD (a near-step at low VDD; comparable to the INVx1 delay "
+         "at 0.7 V). Worst-case input: the switching input is the stack transistor next to the rail, farthest from "
+         "the output (NAND2/NOR2: A, NAND3/NOR3: C), so the internal stack nodes start precharged; side inputs at "
+         "their non-controlling level. Input rises first (output falls), then falls (output rises).",
+         "* t_pd: input 50% to output 50%. C_out = Q / (0.8 VDD), Q = charge through the rail source (VSS for a falling "
+         "output, VDD for a rising one) integrated while the output swings between 90% and 10% of VDD, in the same "
+         "transient (`meas ... integ`). Measured effective current **I_meas = C_out (VDD/2) / t_pd**.",
+         "* Stacks: pull-down NMOS from falling outputs (INVx1 = 1, NAND2 = 2, NAND3 = 3), pull-up PMOS from rising "
+         "outputs (INVx1 = 1, NOR2 = 2, NOR3 = 3). Model: I_stack = nfin (c_H I_H + c_L I_L + c_3 I_3), nfin = fins of "
+         "one stack transistor. Other edges (parallel networks) are in `stack_tran.csv` but not fitted.",
+         "* Fit: least squares of the relative error, coefficients bounded >= 0 (`scipy.optimize.lsq_linear`, BVLS); "
+         "I_H and I_3 are nearly collinear, so a bound is needed to keep the set physical. Residual = model/measured - 1.",
+         "* Time step: max step = (a-priori delay estimate)/50, stop time and edge times scaled with the same estimate "
+         "(delay grows ~exponentially at low VDD); reltol 1e-4, gear. A `.nodeset` of the output at VDD keeps the "
+         "-55 C / 0.15 V operating point off a false root (without it ngspice found v(Y) = -2077 V for NOR2xp33_L).", "",
+         "## One coefficient set per stack (all VDD, temperatures, flavours)", "",
+         _md_table(["stack", "polarity", "c_H", "c_L", "c_3", "rms %", "max %", "n", "published c_H/c_L/c_3"],
+                   [[int(f["stack"]), f["polarity"], f["c_h"], f["c_l"], f["c_3"], f["fit_rms_err_pct"],
+                     f["fit_max_err_pct"], int(f["n_points"]),
+                     f"{f['c_h_published']:g}/{f['c_l_published']:g}/{f['c_3_published']:g}"] for f in glob]), "",
+         "Published values (von Arnim, IEDM 2007, via the lecture seed) are for another process and are shown for "
+         "comparison only.", "",
+         "### Residual of that one set, per VDD (rms % / max % / mean %)", ""]
+    keys = [(int(f["stack"]), f["polarity"]) for f in glob]
+    vdds = sorted({r["vdd_v"] for r in resid}, reverse=True)
+    look = {(int(r["stack"]), r["polarity"], r["vdd_v"]): r for r in resid}
+    L.append(_md_table(["VDD (V)"] + [f"{p} {s}" for s, p in keys],
+                       [[f"{v:.2f}"] + [f"{look[(s, p, v)]['global_rms_err_pct']:.1f} / "
+                                        f"{look[(s, p, v)]['global_max_err_pct']:.1f} / "
+                                        f"{look[(s, p, v)]['global_mean_err_pct']:+.1f}" for s, p in keys]
+                        for v in vdds]))
+    L += ["", f"Verdict (one set holds if its rms residual is <= {one_set_rms_pct:g}% at every VDD):", ""]
+    for s, p in keys:
+        worst = max(look[(s, p, v)]["global_rms_err_pct"] for v in vdds)
+        trend = [look[(s, p, v)]["global_mean_err_pct"] for v in vdds]
+        ok = worst <= one_set_rms_pct
+        L.append(f"* {p} stack {s}: worst per-VDD rms {worst:.1f}%, mean error {trend[0]:+.1f}% at "
+                 f"{vdds[0]:.2f} V -> {trend[-1]:+.1f}% at {vdds[-1]:.2f} V: "
+                 + ("**one set holds** from the highest to the lowest VDD." if ok else
+                    "**VDD-dependent**: use the per-VDD coefficients below."))
+    L += ["", "## Coefficients fitted per VDD (all temperatures and flavours pooled)", "",
+          _md_table(["stack", "pol", "VDD", "c_H", "c_L", "c_3", "rms %", "max %"],
+                    [[int(f["stack"]), f["polarity"], f"{float(f['vdd_v']):.2f}", f["c_h"], f["c_l"], f["c_3"],
+                      f["fit_rms_err_pct"], f["fit_max_err_pct"]] for f in fits if f["fit_scope"] == "per_vdd"]),
+          "", "## Held-out flavour (fit on two flavours, predict the third)", "",
+          _md_table(["stack", "pol", "held out", "fit scope", "rms %", "max %", "n"],
+                    [[int(r["stack"]), r["polarity"], r["heldout_flavour"], r["scope"], r["rms_err_pct"],
+                      r["max_err_pct"], int(r["n_points"])] for r in ho]), ""]
+    # residual by temperature of the global fit (is T a hidden variable?)
+    ieff = _ieff_lookup(irows)
+    srows = [dict(r, stack=int(r["stack"]), nfin=int(r["nfin"])) for r in trows if r["stack"] != ""]
+    by_t = []
+    for f in glob:
+        sel = [r for r in srows if r["stack"] == int(f["stack"]) and r["polarity"] == f["polarity"]]
+        e = rel_err_pct(model_matrix(sel, ieff), np.array([r["i_meas_a"] for r in sel]),
+                        np.array([f["c_h"], f["c_l"], f["c_3"]]))
+        tt = np.array([r["temp_c"] for r in sel])
+        by_t.append([f"{f['polarity']} {int(f['stack'])}"] +
+                    [f"{np.mean(e[tt == t]):+.1f}" for t in corners.temps_c])
+    L += ["## Mean residual of the one-set fit per temperature (%)", "",
+          _md_table(["stack"] + [f"{t:g} C" + (" (extrap.)" if is_extrapolated(t) else "") for t in corners.temps_c],
+                    by_t), ""]
+    L += ["Reading (interpretation, not a separate measurement): for the inverter the one-set residual follows "
+          "both VDD and temperature, so even the per-VDD sets leave a temperature trend; the inverter is the "
+          f"fastest gate, and at high VDD its delay is comparable to the fixed {SLEW_S * 1e12:g} ps input ramp, "
+          "which the three DC currents do not describe. Stacks 2 and 3 are slower and show no temperature trend. "
+          "I_H and I_3 are strongly correlated across the grid, so the split between c_H and c_3 is weakly "
+          "determined (per-VDD sets jump between c_3 = 0 and c_3 ~ 1 at neighbouring VDDs at similar residual); "
+          "read the coefficients as a set, not one by one.", ""]
+    if "tstep" in paths:
+        ts = read_csv(paths["tstep"])
+        L += ["## Time-step check", "",
+              f"{len(ts)} edges (first flavour, extreme VDDs and temperatures) rerun with a 10x smaller max step and "
+              f"reltol 1e-5: largest change of t_pd {max(abs(r['t_pd_change_pct']) for r in ts):.2f}%, of I_meas "
+              f"{max(abs(r['i_meas_change_pct']) for r in ts):.2f}% (`stack_tstep_check.csv`).", ""]
+    inv = next(r for r in trows if r["cell"] == "INVx1" and r["edge"] == "fall")
+    L += ["## Plot", "", f"![measured vs modelled stack current]({png.name})", "",
+          "## Files and provenance", "",
+          "Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, "
+          "I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have "
+          "temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, "
+          "`stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the "
+          "`cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. "
+          f"INVx1_{inv['flavour']} falling at {inv['vdd_v']:.2f} V, {inv['temp_c']:g} C: t_pd = {inv['t_pd_s'] * 1e12:.3g} ps, "
+          f"C_out = {inv['c_out_f'] * 1e15:.3g} fF, key `{inv['cache_key']}`.",
+          f"{len(irows)} ieff rows, {len(trows)} transient edges; no run failed.", ""]
+    md.write_text("\n".join(L))
+    return md
 
 
 if __name__ == "__main__":
@@ -367,6 +530,9 @@ if __name__ == "__main__":
     ap = argparse.ArgumentParser(description="effective currents and stack coefficients")
     ap.add_argument("--corners", default=None)
     ap.add_argument("-j", "--jobs", type=int, default=None)
+    ap.add_argument("--report", action="store_true", help="write reports/ieff.md (default when output is out/devices)")
     a = ap.parse_args()
-    for k, p in run(load_corners(a.corners), a.jobs or default_jobs()).items():
+    cl = load_corners(a.corners)
+    res = run(cl, a.jobs or default_jobs(), report=a.report or None)
+    for k, p in res.items():
         print(f"{k}: {p}")
