@@ -49,7 +49,7 @@ def load_params(path: Path | str | None = None, validate: bool = False, jobs: in
     p = Path(path) if path else params_path()
     if not p.is_file():
         raise ParamsError(f"{p} not found (run `make devices`)")
-    df = pd.read_csv(p)
+    df = pd.read_csv(p, comment="#")
     missing = [c for c in COLUMNS if c not in df.columns]
     if missing:
         raise ParamsError(f"{p}: missing column(s) {', '.join(missing)}")

@@ -204,3 +204,52 @@ def run(corners: CornerList, jobs: int) -> None:
         importlib.import_module("zapex.devices.ieff").run(corners, jobs)
     if failures:
         raise SimulationError("devices stage", f"{len(failures)} runs failed: " + "; ".join(failures[:3]), None, "")
+
+
+GOLDEN_DIR = Path(__file__).resolve().parents[3] / "reports" / "golden"
+GOLDEN_GMID_STEPS_V = (0.0005, 0.001, 0.002)
+GOLDEN_SEEDS = (1, 2, 3)
+GOLDEN_K = 3.0   # tolerance = 3 x the measured spread (but never below the gm/ID sweep step, 1 mV)
+
+
+def measure_golden(corners: CornerList, jobs: int) -> pd.DataFrame:
+    """Golden VT0 (gm/ID and lmfit) per device and temperature with the spread over reruns.
+
+    Spread of vt0_gmid: max - min over gm/ID sweep steps 0.5, 1, 2 mV. Spread of vt0 (lmfit):
+    max - min over held-out seeds 1, 2, 3. Tolerance = GOLDEN_K x spread, floored at the 1 mV
+    resolution of the gm/ID sweep (the golden values themselves come from the 1 mV sweep, seed 1).
+    """
+    pairs = devices_of(corners.flavours)
+    temps = list(corners.temps_c)
+    runs = {}
+    for st in GOLDEN_GMID_STEPS_V:
+        for sd in (GOLDEN_SEEDS if st == extract.GMID_VGS_STEP_V else (1,)):
+            out, fails = characterise(pairs, temps, corners.process, jobs, seed=sd, gmid_step_v=st)
+            if fails:
+                raise SimulationError("golden", "; ".join(fails[:3]), None, "")
+            runs[(st, sd)] = {(o["row"]["device"], o["row"]["temp_c"]): o["row"] for o in out}
+    base = runs[(extract.GMID_VGS_STEP_V, 1)]
+    rows = []
+    for (dev, t), r in base.items():
+        g = [runs[(st, 1)][(dev, t)]["vt0_gmid_v"] for st in GOLDEN_GMID_STEPS_V]
+        f = [runs[(extract.GMID_VGS_STEP_V, sd)][(dev, t)]["vt0_v"] for sd in GOLDEN_SEEDS]
+        sg, sf = float(np.ptp(g)), float(np.ptp(f))
+        rows.append(dict(device=dev, temp_c=t, extrapolated=is_extrapolated(t),
+                         vt0_gmid_v=r["vt0_gmid_v"], vt0_gmid_spread_v=sg,
+                         vt0_gmid_tol_v=max(GOLDEN_K * sg, extract.GMID_VGS_STEP_V),
+                         vt0_v=r["vt0_v"], vt0_spread_v=sf, vt0_tol_v=max(GOLDEN_K * sf, extract.GMID_VGS_STEP_V),
+                         n_gmid=r["n_gmid"], i_s_gmid_a=r["i_s_gmid_a"], cache_key=r["cache_key"],
+                         cache_key_gmid=r["cache_key_gmid"]))
+    df = pd.DataFrame(rows).sort_values(["device", "temp_c"])
+    GOLDEN_DIR.mkdir(parents=True, exist_ok=True)
+    df.to_csv(GOLDEN_DIR / "devices_vt0.csv", index=False, float_format="%.6g")
+    return df
+
+
+if __name__ == "__main__":   # python -m zapex.devices.stage golden [-j N]
+    import sys
+    from ..corners import load_corners
+    from ..sim.runner import default_jobs
+    if sys.argv[1:2] == ["golden"]:
+        j = int(sys.argv[3]) if sys.argv[2:3] == ["-j"] else default_jobs()
+        print(measure_golden(load_corners(), j).to_string())
