@@ -13,7 +13,6 @@ Model: I_stack = nfin * (c_H I_H + c_L I_L + c_3 I_3) with nfin the fins of one 
 from __future__ import annotations
 
 import csv
-import math
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,7 +21,7 @@ import numpy as np
 from scipy.optimize import lsq_linear
 
 from ..cells.netlist import load_cell, write_netlist
-from ..corners import CornerList, is_extrapolated, temp_tag
+from ..corners import CornerList, is_extrapolated
 from ..kit import DEVICES, FLAVOUR_VT, find_kit
 from ..sim import Job, render_deck, run_jobs
 from ..sim.cache import out_dir
