@@ -199,6 +199,7 @@ def run(corners: CornerList, jobs: int) -> None:
     (root / "failures.txt").write_text("\n".join(failures) + ("\n" if failures else ""))
     from . import plots
     plots.make_all(out, params, root / "plots")
+    write_report(params, rep, laws, fins, root / "plots")
     print(f"devices: {len(params)} rows -> {root / 'params.csv'}; {len(failures)} failed runs")
     if importlib.util.find_spec("zapex.devices.ieff") is not None:
         importlib.import_module("zapex.devices.ieff").run(corners, jobs)
@@ -253,3 +254,123 @@ if __name__ == "__main__":   # python -m zapex.devices.stage golden [-j N]
     if sys.argv[1:2] == ["golden"]:
         j = int(sys.argv[3]) if sys.argv[2:3] == ["-j"] else default_jobs()
         print(measure_golden(load_corners(), j).to_string())
+
+
+REPORT_MD = Path(__file__).resolve().parents[3] / "reports" / "devices.md"
+
+
+def _md(df: pd.DataFrame) -> str:
+    cols = list(df.columns)
+    lines = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+    for _, r in df.iterrows():
+        lines.append("| " + " | ".join(f"{v:.4g}" if isinstance(v, float) else str(v) for v in r) + " |")
+    return "\n".join(lines)
+
+
+def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fins: pd.DataFrame,
+                 plots_dir: Path, path: Path = REPORT_MD) -> Path:
+    """reports/devices.md: parameter table, domains with causes, fit quality, gm/ID vs lmfit, laws, fin scaling."""
+    import shutil
+    img = path.parent / "devices"
+    img.mkdir(parents=True, exist_ok=True)
+    for p in sorted(plots_dir.glob("*.png")):
+        shutil.copy(p, img / p.name)
+    P = params.copy()
+    P["T"] = [f"{t:g}" + (" (extrap.)" if e else "") for t, e in zip(P.temp_c, P.extrapolated)]
+    tab = P[["device", "T", "vt0_v", "i_s_a", "n", "sigma", "vt0_gmid_v", "i_s_gmid_a", "n_gmid", "sigma_gmd_gm",
+             "plateau_flatness_pct", "fit_converged"]].copy()
+    tab["key"] = [k[:12] for k in P.cache_key]
+    dom = P[["device", "T", "vgs_min_v", "vgs_max_v", "vds_min_v", "vds_max_v", "heldout_max_err_pct",
+             "heldout_median_err_pct", "domain_max_err_pct", "domain_meets_bound"]].copy()
+    R = rep.set_index(["device", "temp_c"])
+    dom["err_0p30_max_pct"] = [R.loc[(d, t), "err_030_max_pct"] for d, t in zip(P.device, P.temp_c)]
+    dom["err_0p70_max_pct"] = [R.loc[(d, t), "err_070_max_pct"] for d, t in zip(P.device, P.temp_c)]
+    cmp_ = P[["device", "T"]].copy()
+    cmp_["dVT0_mV"] = (P.vt0_v - P.vt0_gmid_v) * 1e3
+    cmp_["IS_ratio"] = P.i_s_a / P.i_s_gmid_a
+    cmp_["dn"] = P.n - P.n_gmid
+    cmp_["sigma_fit/gmd_gm"] = P.sigma / P.sigma_gmd_gm
+    q = rep[["device", "temp_c", "nfev", "stderr_vt0_v", "stderr_i_s_a", "stderr_n", "stderr_sigma", "correl"]]
+    causes = []
+    for _, r in rep.iterrows():
+        causes.append(f"- **{r.device} {r.temp_c:g} C**" + (" (extrapolated)" if r.extrapolated else "") + ": "
+                      + "; ".join(f"{k[6:]}: {r[k]}" for k in rep.columns if k.startswith("cause_") and isinstance(r[k], str)))
+    fails = P[~P.domain_meets_bound.astype(bool)]
+    text = f"""# Device characterisation (issue 3)
+
+Regenerate: `make devices` (or `.venv/bin/python -m zapex devices --corners corners/default.corners -j 8`);
+golden values: `.venv/bin/python -m zapex.devices.stage golden -j 8`. Bulk data: `out/devices/`
+(`lut/*.npz|csv`, `params.csv`, `fit_report.csv`, `temp_laws.csv`, `fin_scaling.csv`). Every row names
+the ngspice cache key of its LUT (`key`, first 12 hex digits; full keys in `params.csv`). Temperatures below
+-40 C are outside the kit's qualified range and flagged **extrapolated**.
+
+## Method
+- **LUT**: one nested DC deck (`decks/dc_sweep.sp`) per device and temperature, VGS, VDS = 0..0.70 V, step 5 mV,
+  nfin = 1, L = 20 nm, TT card. gm/ID = d ln ID / dVGS by central finite differences of ln ID (smooth over the
+  decades; reltol 1e-6 keeps the relative noise ~1e-4 /V).
+- **gm/ID method** (thesis Annex A): separate sweep (`decks/dc_vgs.sp`) at VDS = phi_t/2, VGS = -0.20..0.70 V, 1 mV.
+  The constants 2.12 / 0.531 / 0.88 are computed from eq. 35 (`acm.threshold_invariants`, recomputed by a test).
+  n from the weak-inversion plateau = the longest VGS window where gm/ID stays within 2 % (max-min over median),
+  using only points with ID >= 1000 x the measured current resolution and gm/ID <= 1/phi_t. VT0 = VGS(gm/ID =
+  0.531 max) + sigma phi_t/2 (VP = 0 at i_f = 3), IS = ID(VT) / 0.88.
+- **Resolution floor (measured)**: ngspice's drain current is quantised in steps of 1.78e-15 A (2^-49 A), seen
+  as the smallest step between sorted currents below 1 pA. At -55 C on RVT the current near VGS = 0 is only a few
+  quanta, which is what puts the spike in gm/ID near VGS = 0.02-0.04 V: a naive max gives n < 0.9, the plateau
+  gives n = 1.024 (nmos_rvt). Currents below 1000 quanta (1.8e-12 A) are not fitted.
+- **sigma** (eq. 37): median of gmd/gm on the LUT, VDS 0.15..0.30 V, VGS from VT-0.15 to VT-0.05 V (weak inversion).
+- **lmfit**: VT0, ln IS, n, sigma by `least_squares` on residuals sign(r)|r|^4 with r = ln ID_4PM - ln ID_sim
+  (i.e. minimising sum r^8, close to the worst relative error the 5 % bound is about); 25 % of the domain's grid
+  points (seed 1) are held out. A fit is valid only with lmfit success; a non-converged fit writes NaN.
+- **Validity domain**: start at VGS, VDS in [vgs_min, 0.30] x [0.005, 0.30]; vgs_min rises in 5 mV steps
+  (up to 0.10 V above the resolution floor) until held-out AND all-domain error <= 5 %; then VGS max and
+  VDS max grow in 25 mV steps while the bound holds. If no vgs_min works, the best domain is kept and reported
+  as **not meeting** the bound (no widening).
+
+## Parameters (lmfit refined; `*_gmid` from the gm/ID method)
+{_md(tab)}
+
+## Validity domain and fit quality (errors in %, held-out = 25 % of the domain grid)
+{_md(dom)}
+
+`err_0p30`: worst error of the fitted 4PM over the whole 0..0.30 V square (incl. below vgs_min);
+`err_0p70`: over the whole 0..0.70 V grid -- how the model degrades beyond its domain.
+
+**Where the 5 % bound is not met on VGS, VDS up to 0.30 V** ({len(fails)} of {len(P)} rows):
+{", ".join(f"{d} {t:g} C ({e:.2f} %)" for d, t, e in zip(fails.device, fails.temp_c, fails.domain_max_err_pct)) or "none"}.
+Measured cause (worst point of each failing fit in `fit_report.csv`, columns worst_vgs_v/worst_vds_v):
+nmos_slvt (6.7-7.0 % at every temperature) and pmos_slvt at -55/-40 C miss at VGS = 0.30 V, VDS 0.09-0.18 V --
+moderate inversion, which a constant-n, linear-DIBL 4PM fitted also to
+the weak-inversion points does not follow; pmos_rvt at -55/-40 C, pmos_lvt at -55 C and pmos_slvt at 0/25 C miss at VDS = 0.005 V,
+VGS 0.10-0.18 V -- the deep-linear region, where the 4PM's VDS dependence and the fitted sigma disagree. The causes per edge follow.
+
+### Measured cause at each edge
+{chr(10).join(causes)}
+
+## gm/ID method against lmfit
+{_md(cmp_)}
+
+## Fit convergence (lmfit least_squares; stderr; correlations of the fitted parameters)
+{_md(q)}
+
+## Temperature laws (fitted on -40..125 C; deviation of the law at -55 C, extrapolated, in the last column)
+{_md(laws[["device", "param", "law", "a", "b", "max_abs_resid", "resid_kind", "extrapolated_dev"]])}
+
+Residual of `i_s` in %, others absolute (V or unitless). VT0, IS and n are strongly correlated in the fit
+(see correlations), which is why the lmfit IS scatters more with temperature than the gm/ID IS.
+
+## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, over the LUT grid, ID > 1 pA)
+{_md(fins[["device", "temp_c", "max_abs_dev_pct", "median_dev_pct", "max_abs_dev_0p30_pct"]])}
+
+## Plots
+![gm/ID R](devices/gmid_R.png) ![gm/ID L](devices/gmid_L.png) ![gm/ID SL](devices/gmid_SL.png)
+
+![params vs T](devices/params_vs_temp.png)
+
+## Golden values and tolerance (`reports/golden/devices_vt0.csv`)
+VT0 per device and temperature. Spread of the gm/ID VT0 = max-min over gm/ID sweep steps 0.5, 1, 2 mV (measured
+0.03-0.26 mV); spread of the lmfit VT0 = max-min over held-out seeds 1, 2, 3 (measured up to 2.2 mV). Tolerance =
+3 x spread, floored at the 1 mV step of the gm/ID sweep. The planted swapped card (nmos_rvt with the nmos_slvt
+card) moves VT0 by ~127 mV.
+"""
+    path.write_text(text)
+    return path
