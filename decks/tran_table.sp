@@ -19,5 +19,5 @@ CL {{out}} 0 {{c_load}}
 .measure tran delay2 trig v({{pin}}) val={{vmid}} fall=1 targ v({{out}}) val={{vmid}} {{out_edge2}}=1
 .measure tran slew2 trig v({{out}}) val={{vfrom_2}} {{out_edge2}}=1 targ v({{out}}) val={{vto_2}} {{out_edge2}}=1
 .measure tran qin1 integ i(Vin) from={{t1}} to={{t2}}
-.measure tran qin2 integ i(Vin) from={{t2}} to={{tstop}}
+.measure tran qin2 integ i(Vin) from={{t2}} to={{tq2}}
 .end

@@ -80,7 +80,8 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
     t1e = t1 + ramp
     t2 = t1e + window
     t2e = t2 + ramp
-    tstop = t2e + window
+    tq2 = t2e + window
+    tstop = tq2 + 0.05 * window   # end past the last measure window (ngspice failed with a breakpoint at tstop)
     pos = arc.timing_sense == "positive_unate"
     e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
@@ -89,7 +90,7 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
         "tran_table.sp", cell=net.name, pin=arc.related_pin, out=arc.pin, arc=arc.tag, vdd=f"{vdd:.6g}",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
         netlist=netlist, reltol=f"{RELTOL:g}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
-        tstop=f"{tstop:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
+        tstop=f"{tstop:.6g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
         vmid=f"{vdd / 2:.6g}", out_edge1=e1, out_edge2=e2,
         vfrom_1=f"{(lo if e1 == 'rise' else hi):.6g}", vto_1=f"{(hi if e1 == 'rise' else lo):.6g}",
         vfrom_2=f"{(lo if e2 == 'rise' else hi):.6g}", vto_2=f"{(hi if e2 == 'rise' else lo):.6g}")

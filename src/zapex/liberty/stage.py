@@ -138,7 +138,19 @@ def compare_report(results: list[CellResult], pin_rows: list[str]) -> list[dict]
             v = [float(r["rel_err"]) for r in rows if r["cell"] == c and r["table"] == k]
             if v:
                 L.append(f"| {c.split('_')[0]} {k} | {_stats(v)} | {_hist_text(v)} |")
-    L += ["", "![error histograms](liberty_vs_shipped.png)", "", "## Input pin capacitance (ZAPEX vs shipped, fF)", "",
+    L += ["", "## What lies above the ramp-driven INVx1 level (~4%)", "",
+          "- Every ZAPEX number is from the kit's plain CDL netlists, which carry no extracted parasitics; the shipped "
+          "tables were characterised on extracted netlists. The signed medians are negative (ZAPEX faster) for every cell, "
+          "and the largest errors are in the two-stage cells (XOR2xp5, BUFx4), whose internal node (net036 / AN) "
+          "carries no wiring capacitance here: the missing parasitic load is counted twice along their path. "
+          "(This is the cause inferred from the sign and the per-cell pattern; an internal-node capacitance sweep was not run.)",
+          "- Inputs: linear ramp (10-90% = index slew, full swing over slew/0.8) against Liberate's "
+          "`normalized_driver_waveform` (PreDriver20.5); the shape difference shows most at the largest slews and smallest loads, "
+          "where the worst entries of INVx1/NAND2 sit.",
+          "- Pin capacitance is compared below; ZAPEX's values come from the charge drawn by the ideal ramp source "
+          "(`.measure integ i(Vin)`) over each edge's window, at the 40 ps slew, smallest-load point, max over side states.",
+          "Nothing was tuned toward the shipped numbers.",
+          "", "![error histograms](liberty_vs_shipped.png)", "", "## Input pin capacitance (ZAPEX vs shipped, fF)", "",
           "| cell | pin | rise zapex | rise shipped | fall zapex | fall shipped |", "| --- | --- | --- | --- | --- | --- |"]
     L += pin_rows
     (REPORTS / "liberty_vs_shipped.md").write_text("\n".join(L) + "\n")
