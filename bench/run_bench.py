@@ -67,10 +67,10 @@ def floor_run(jobs, workdir: Path) -> tuple[float, dict[str, dict[str, float]]]:
         (workdir / n).write_text(j.deck)
         names.append(n)
     (workdir / "list").write_text("\n".join(names) + "\n")
-    cmd = f"xargs -P {PAR} -I{{}} sh -c '{ngspice_bin()} -b {{}} > {{}}.log 2>&1' < list"
+    cmd = f"xargs -P {PAR} -I{{}} {ngspice_bin()} -b -o {{}}.log {{}} < list"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     t0 = time.perf_counter()
-    subprocess.run(["sh", "-c", cmd], cwd=workdir, env=env, check=True)
+    subprocess.run(["sh", "-c", cmd], cwd=workdir, env=env, check=True, stdout=subprocess.DEVNULL)
     dt = time.perf_counter() - t0
     meas = {n: parse_measures((workdir / f"{n}.log").read_text())[0] for n in names}
     return dt, meas
@@ -148,7 +148,7 @@ def write_report(r: dict, path: Path) -> None:
         "columns alike; reps are interleaved floor/ZAPEX).", "",
         f"## INVx1 7x7 table, both edges, {CORNER}, {PAR} parallel processes, one thread each", "",
         "| what | runs (s) | median (s) |", "| --- | --- | --- |",
-        f"| floor: the same 49 decks as bare `ngspice -b` via `xargs -P {PAR}` | "
+        f"| floor: the same 49 decks as bare `ngspice -b -o log deck` via `xargs -P {PAR}` | "
         f"{', '.join(f'{x:.3f}' for x in fl)} | {statistics.median(fl):.3f} |",
         f"| ZAPEX `characterise_cell` (empty cache: netlist, probe, 49 decks, tables) | "
         f"{', '.join(f'{x:.3f}' for x in zp)} | {statistics.median(zp):.3f} |",
