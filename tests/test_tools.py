@@ -26,10 +26,9 @@ def merged_libs() -> dict[str, Path]:
     cl = load_corners()
     wanted = tuple(c for c in cl.liberty if c.name in CORNERS)
     assert [c.name for c in wanted] == list(CORNERS), "default corner list lacks the issue's Liberty corners"
-    missing = tuple(c for c in wanted if not tools.library_path(c.name).is_file())
-    if missing:
-        from zapex.liberty import stage   # expensive: characterises the seven cells
-        stage.run(dataclasses.replace(cl, liberty=missing), default_jobs())
+    if any(not tools.library_path(c.name).is_file() for c in wanted):
+        from zapex.liberty import stage   # expensive: characterises the seven cells (both corners,
+        stage.run(dataclasses.replace(cl, liberty=wanted), default_jobs())   # so its reports stay whole)
     return {c: tools.library_path(c) for c in CORNERS}
 
 
