@@ -76,6 +76,14 @@ def floor_run(jobs, workdir: Path) -> tuple[float, dict[str, dict[str, float]]]:
     return dt, meas
 
 
+def one_ps(jobs):
+    """The same decks with the transient step forced to 1 ps (the issue's reference setting)."""
+    import re
+    from zapex.sim import Job
+    return [Job(re.sub(r"^\.tran\s+\S+\s+(\S+)\s+0\s+\S+", r".tran 1p \1 0 1p", j.deck, flags=re.M),
+                j.includes, j.label, j.osdi, j.measures, j.keep_raw) for j in jobs]
+
+
 def zapex_table() -> tuple[float, object]:
     """Wall time of ZAPEX's full INVx1 table (probe + 49 decks + assembly) with an empty cache."""
     from zapex.cells.characterise import characterise_cell
@@ -105,19 +113,31 @@ def probe_only() -> float:
     return time.perf_counter() - t0
 
 
+def repo_copy() -> Path:
+    """A scratch copy of src/, decks/, corners/ so the stage's committed reports/ are not rewritten."""
+    d = Path(tempfile.mkdtemp(prefix="zapex_bench_repo_", dir="/tmp"))
+    for sub in ("src", "decks", "corners", "sta"):
+        shutil.copytree(REPO / sub, d / sub, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    (d / "reports").mkdir()
+    return d
+
+
 def full_run(jobs: int) -> dict:
-    """`python -m zapex lib -j N` from an empty ZAPEX_OUT: wall time and ngspice starts."""
+    """`python -m zapex lib -j N` from an empty ZAPEX_OUT (run from a scratch copy of the code)."""
     out = fresh_out(f"full_j{jobs}")
-    env = dict(os.environ, ZAPEX_OUT=str(out))
+    code = repo_copy()
+    env = dict(os.environ, ZAPEX_OUT=str(out), PYTHONPATH=str(code / "src"))
     t0 = time.perf_counter()
-    p = subprocess.run([sys.executable, "-m", "zapex", "lib", "-j", str(jobs)], cwd=REPO, env=env,
+    p = subprocess.run([sys.executable, "-m", "zapex", "lib", "-j", str(jobs)], cwd=code, env=env,
                        capture_output=True, text=True)
     dt = time.perf_counter() - t0
     decks = sum(1 for _ in (out / "cache").glob("*/*/meas.json")) if (out / "cache").is_dir() else 0
     libs = sorted(p.name for p in (out / "lib").glob("zapex_*.lib")) if (out / "lib").is_dir() else []
     res = {"jobs": jobs, "wall_s": dt, "status": p.returncode, "decks_run": decks, "merged": libs,
-           "stderr_tail": (p.stderr or "").strip().splitlines()[-5:]}
+           "stderr_tail": (p.stderr or "").strip().splitlines()[-5:],
+           "per_cell": [ln for ln in p.stdout.splitlines() if ln.startswith("lib: ")]}
     shutil.rmtree(out, ignore_errors=True)
+    shutil.rmtree(code, ignore_errors=True)
     return res
 
 
@@ -131,7 +151,8 @@ def machine() -> dict:
     except OSError:
         pass
     ng = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout
-    return {"cores": os.cpu_count(), "cpu": model, "python": platform.python_version(),
+    git = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=REPO, capture_output=True, text=True).stdout.strip()
+    return {"commit": git, "cores": os.cpu_count(), "cpu": model, "python": platform.python_version(),
             "ngspice": next((w for w in ng.split() if w.startswith("ngspice-")), "?"),
             "loadavg_1min_before": os.getloadavg()[0]}
 
@@ -143,13 +164,16 @@ def write_report(r: dict, path: Path) -> None:
     lines = [
         "# Speed bench (issue 5, step 8)", "",
         "Regenerate: `make bench` (`.venv/bin/python bench/run_bench.py`; `--no-full` skips the full run).", "",
-        f"Machine: {m['cores']} cores, {m['cpu']}; {m['ngspice']}; Python {m['python']}; "
+        f"Code: {m.get('commit', '?')}. Machine: {m['cores']} cores, {m['cpu']}; {m['ngspice']}; Python {m['python']}; "
         f"1-minute load average at start {m['loadavg_1min_before']:.1f} (other work on the machine inflates both "
         "columns alike; reps are interleaved floor/ZAPEX).", "",
         f"## INVx1 7x7 table, both edges, {CORNER}, {PAR} parallel processes, one thread each", "",
         "| what | runs (s) | median (s) |", "| --- | --- | --- |",
         f"| floor: the same 49 decks as bare `ngspice -b -o log deck` via `xargs -P {PAR}` | "
         f"{', '.join(f'{x:.3f}' for x in fl)} | {statistics.median(fl):.3f} |",
+        *([f"| for reference: the same decks with the step forced to 1 ps (`.tran 1p`), bare ngspice | "
+           f"{', '.join(f'{x:.3f}' for x in r['floor_1ps_s'])} | {statistics.median(r['floor_1ps_s']):.3f} |"]
+          if r.get("floor_1ps_s") else []),
         f"| ZAPEX `characterise_cell` (empty cache: netlist, probe, 49 decks, tables) | "
         f"{', '.join(f'{x:.3f}' for x in zp)} | {statistics.median(zp):.3f} |",
         f"| of which: probe deck alone | {', '.join(f'{x:.3f}' for x in r['probe_s'])} | "
@@ -165,13 +189,16 @@ def write_report(r: dict, path: Path) -> None:
         lines += r["notes"] + [""]
     if r.get("full"):
         lines += ["## Full `make lib` (two Liberty corners, seven cells), empty cache", "",
+                  *([f"(full-run numbers taken from an earlier run of this bench: `{r['full_from']}`, code "
+                     f"{r.get('full_commit', 'as of that run')})", ""] if r.get("full_from") else []),
                   "| -j | wall (s) | decks run | merged libraries | status |", "| --- | --- | --- | --- | --- |"]
         for f in r["full"]:
             lines.append(f"| {f['jobs']} | {f['wall_s']:.1f} | {f['decks_run']} | {', '.join(f['merged']) or '-'} | "
                          f"{'ok' if f['status'] == 0 else 'FAILED: ' + ' / '.join(f['stderr_tail'])} |")
         if len(r["full"]) == 2 and all(f["status"] == 0 for f in r["full"]):
             a, b = r["full"]
-            lines += ["", f"Speed-up -j{b['jobs']} over -j1: {a['wall_s'] / b['wall_s']:.2f}x."]
+            lines += ["", f"Speed-up -j{b['jobs']} over -j1: {a['wall_s'] / b['wall_s']:.2f}x.", "",
+                      f"Per cell and corner with -j{b['jobs']} (the stage's own log):", "", "```"] + b["per_cell"] + ["```"]
         lines.append("")
     path.write_text("\n".join(lines))
 
@@ -181,17 +208,23 @@ def main() -> None:
     ap.add_argument("--reps", type=int, default=5)
     ap.add_argument("-j", type=int, default=os.cpu_count() or 1, help="-jN of the full run")
     ap.add_argument("--no-full", action="store_true", help="skip the full two-corner run")
+    ap.add_argument("--full-j", type=int, nargs="+", default=None, help="-j values of the full run (default: 1 and -j)")
     ap.add_argument("--report", default=str(REPO / "reports" / "bench.md"))
+    ap.add_argument("--full-from", default=None,
+                    help="take the full-run results from an earlier bench.json instead of re-running them")
     args = ap.parse_args()
     from zapex.sim.runner import ngspice_version
     ngspice_version()   # one `ngspice -v` probe, outside every timed region
-    r: dict = {"machine": machine(), "floor_s": [], "zapex_s": [], "probe_s": [], "runner_s": []}
+    r: dict = {"machine": machine(), "floor_s": [], "zapex_s": [], "probe_s": [], "runner_s": [], "floor_1ps_s": []}
     scratch = fresh_out("decks")
     jobs = inv_jobs()          # renders the decks (its probe fills only this scratch cache)
     floor_meas = None
     for k in range(args.reps):
         fdir = Path(tempfile.mkdtemp(prefix="zapex_floor_", dir="/tmp"))
         dt, floor_meas = floor_run(jobs, fdir)
+        shutil.rmtree(fdir, ignore_errors=True)
+        fdir = Path(tempfile.mkdtemp(prefix="zapex_floor1ps_", dir="/tmp"))
+        r["floor_1ps_s"].append(floor_run(one_ps(jobs), fdir)[0])
         shutil.rmtree(fdir, ignore_errors=True)
         r["floor_s"].append(dt)
         o = fresh_out(f"zapex{k}")
@@ -221,8 +254,11 @@ def main() -> None:
     assert ns * len(res.loads_f) == len(names)
     r["max_rel_diff"] = worst
     shutil.rmtree(scratch, ignore_errors=True)
-    if not args.no_full:
-        r["full"] = [full_run(1), full_run(args.j)]
+    if args.full_from:
+        r["full"] = json.loads(Path(args.full_from).read_text())["full"]
+        r["full_from"] = args.full_from
+    elif not args.no_full:
+        r["full"] = [full_run(j) for j in (args.full_j or [1, args.j])]
         for f in r["full"]:
             print(f"full -j{f['jobs']}: {f['wall_s']:.1f} s, status {f['status']}, {f['decks_run']} decks", flush=True)
     out = Path(os.environ.get("ZAPEX_BENCH_JSON", REPO / "out" / "bench" / "bench.json"))
