@@ -56,18 +56,18 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.172711;
-      rise_capacitance : 0.172711;
-      fall_capacitance : 0.170116;
+      capacitance : 0.17272;
+      rise_capacitance : 0.17272;
+      fall_capacitance : 0.170127;
       max_transition : 320;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.1736;
-      rise_capacitance : 0.173581;
-      fall_capacitance : 0.1736;
+      capacitance : 0.173594;
+      rise_capacitance : 0.173587;
+      fall_capacitance : 0.173594;
       max_transition : 320;
     }
     pin (Y) {
@@ -82,46 +82,46 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
         timing_type : combinational;
         cell_rise (delay_template_7x7_l0p36) {
           values ( \
-            "7.34162, 11.0134, 18.2652, 32.71, 61.5501, 119.202, 234.49", \
-            "8.65782, 12.3244, 19.5886, 34.03, 62.876, 120.534, 235.825", \
-            "11.3492, 15.0653, 22.3024, 36.7449, 65.5675, 123.214, 238.506", \
-            "15.4913, 20.2603, 27.8829, 42.2606, 71.0587, 128.643, 243.893", \
-            "21.7991, 28.0098, 37.9779, 53.512, 82.1762, 139.686, 254.792", \
-            "31.9697, 39.9467, 52.9054, 73.3467, 104.764, 162.009, 276.942", \
-            "49.0733, 59.4135, 76.0716, 102.611, 144.044, 207.264, 321.67" \
+            "7.34258, 11.0163, 18.2743, 32.7113, 61.5176, 119.06, 234.223", \
+            "8.65788, 12.3253, 19.5927, 34.0471, 62.882, 120.476, 235.551", \
+            "11.349, 15.0652, 22.3032, 36.7508, 65.5963, 123.228, 238.397", \
+            "15.4913, 20.2601, 27.8823, 42.2618, 71.0686, 128.696, 243.922", \
+            "21.7991, 28.0098, 37.9777, 53.5107, 82.1786, 139.705, 254.897", \
+            "31.9698, 39.9467, 52.9054, 73.3463, 104.762, 162.012, 276.978", \
+            "49.0735, 59.4135, 76.0716, 102.611, 144.043, 207.26, 321.676" \
           );
         }
         cell_fall (delay_template_7x7_l0p36) {
           values ( \
-            "5.04179, 7.6627, 12.8597, 23.2252, 43.9407, 85.3629, 168.203", \
-            "5.75202, 8.43284, 13.6421, 24.0139, 44.7318, 86.1556, 168.996", \
-            "6.66544, 9.78696, 15.1803, 25.564, 46.2836, 87.7039, 170.544", \
-            "7.63921, 11.5703, 17.877, 28.6731, 49.4011, 90.8141, 173.634", \
-            "8.05074, 13.3644, 21.3969, 34.079, 55.6616, 97.0784, 179.87", \
-            "6.7307, 13.9847, 24.8508, 41.0785, 66.5052, 109.647, 192.436", \
-            "1.16323, 11.016, 25.884, 47.8629, 80.4713, 131.377, 217.63" \
+            "5.04086, 7.66203, 12.8605, 23.2258, 43.9253, 85.2693, 168.051", \
+            "5.75109, 8.43167, 13.6409, 24.0154, 44.7332, 86.1313, 168.833", \
+            "6.66529, 9.78624, 15.1795, 25.5632, 46.2876, 87.7077, 170.5", \
+            "7.6394, 11.5702, 17.876, 28.6706, 49.4002, 90.8218, 173.644", \
+            "8.05104, 13.3648, 21.397, 34.0778, 55.6583, 97.0762, 179.889", \
+            "6.73094, 13.9851, 24.8513, 41.0787, 66.5028, 109.642, 192.43", \
+            "1.16356, 11.0163, 25.8845, 47.864, 80.4716, 131.372, 217.616" \
           );
         }
         rise_transition (delay_template_7x7_l0p36) {
           values ( \
-            "10.7976, 18.8243, 34.9321, 67.1433, 131.547, 260.328, 517.861", \
-            "11.3823, 19.0631, 34.9352, 67.1429, 131.547, 260.328, 517.861", \
-            "13.2563, 20.4747, 35.6517, 67.1956, 131.547, 260.329, 517.861", \
-            "17.5923, 24.4371, 38.7112, 68.8514, 131.717, 260.334, 517.865", \
-            "24.3355, 32.8282, 46.8019, 75.1985, 135.254, 260.728, 517.867", \
-            "34.8905, 45.743, 63.2311, 91.5022, 148.165, 268.022, 518.753", \
-            "52.4316, 66.2011, 88.4615, 123.981, 180.867, 294.064, 533.59" \
+            "10.7962, 18.8238, 34.9324, 67.1434, 131.547, 260.329, 517.86", \
+            "11.3799, 19.0611, 34.9352, 67.1432, 131.547, 260.328, 517.859", \
+            "13.2541, 20.4722, 35.6468, 67.1893, 131.547, 260.33, 517.864", \
+            "17.5898, 24.4346, 38.7077, 68.844, 131.706, 260.329, 517.861", \
+            "24.3333, 32.8249, 46.7964, 75.1904, 135.237, 260.718, 517.862", \
+            "34.8894, 45.7406, 63.2268, 91.495, 148.149, 268.012, 518.718", \
+            "52.4292, 66.1992, 88.4579, 123.974, 180.855, 294.045, 533.525" \
           );
         }
         fall_transition (delay_template_7x7_l0p36) {
           values ( \
-            "7.06175, 12.5664, 23.772, 46.255, 91.2188, 181.147, 361.005", \
-            "7.63774, 12.9697, 23.9409, 46.2545, 91.2203, 181.148, 361.006", \
-            "9.38379, 14.2924, 24.816, 46.6618, 91.2297, 181.151, 361.005", \
-            "12.615, 17.8066, 27.6766, 48.5313, 92.0826, 181.203, 361.012", \
-            "18.8155, 24.3985, 34.7444, 54.4768, 95.9962, 182.946, 361.131", \
-            "29.7933, 36.4508, 47.894, 68.629, 108.08, 190.913, 364.671", \
-            "48.2149, 57.1997, 71.376, 94.7581, 136.373, 215.274, 380.753" \
+            "7.0599, 12.5653, 23.7731, 46.255, 91.219, 181.148, 361.011", \
+            "7.63505, 12.9676, 23.9364, 46.2554, 91.2195, 181.15, 361.01", \
+            "9.38143, 14.2881, 24.8087, 46.6509, 91.2253, 181.148, 361.011", \
+            "12.6131, 17.8021, 27.6704, 48.5235, 92.0712, 181.184, 361.006", \
+            "18.8133, 24.3952, 34.7381, 54.4655, 95.9689, 182.906, 361.088", \
+            "29.792, 36.4482, 47.8898, 68.6209, 108.055, 190.869, 364.577", \
+            "48.2134, 57.1983, 71.3719, 94.749, 136.355, 215.223, 380.663" \
           );
         }
       }
@@ -131,46 +131,46 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
         timing_type : combinational;
         cell_rise (delay_template_7x7_l0p36) {
           values ( \
-            "6.37089, 10.1301, 17.4554, 31.9455, 60.8111, 118.476, 233.771", \
-            "7.63055, 11.3681, 18.7192, 33.2322, 62.1224, 119.805, 235.111", \
-            "10.0801, 14.0353, 21.3496, 35.8811, 64.7736, 122.465, 237.782", \
-            "13.6893, 18.8917, 26.8409, 41.3069, 70.1958, 127.854, 243.147", \
-            "19.2045, 26.0113, 36.5182, 52.451, 81.217, 138.823, 254.003", \
-            "27.9686, 36.8728, 50.6528, 71.7733, 103.669, 161.035, 276.075", \
-            "42.2917, 54.1264, 72.1996, 99.9343, 142.284, 206.106, 320.672" \
+            "6.37107, 10.1323, 17.4628, 31.9468, 60.7827, 118.348, 233.557", \
+            "7.63039, 11.3683, 18.7224, 33.2471, 62.1279, 119.751, 234.853", \
+            "10.0798, 14.0348, 21.3503, 35.8864, 64.8019, 122.48, 237.678", \
+            "13.6892, 18.8915, 26.8406, 41.3075, 70.2064, 127.904, 243.176", \
+            "19.2046, 26.0113, 36.518, 52.4499, 81.2192, 138.842, 254.106", \
+            "27.9686, 36.8728, 50.6527, 71.773, 103.667, 161.04, 276.113", \
+            "42.2919, 54.1264, 72.1997, 99.9341, 142.283, 206.101, 320.68" \
           );
         }
         cell_fall (delay_template_7x7_l0p36) {
           values ( \
-            "4.81906, 7.44978, 12.65, 23.0212, 43.7395, 85.163, 168.004", \
-            "5.92348, 8.60044, 13.8111, 24.1761, 44.8942, 86.3195, 169.161", \
-            "7.31886, 10.7768, 16.1628, 26.5345, 47.2315, 88.6437, 171.483", \
-            "8.85826, 13.5221, 20.5014, 31.2837, 51.9789, 93.342, 176.142", \
-            "10.1825, 16.4761, 25.9279, 39.9575, 61.5267, 102.867, 185.558", \
-            "10.4241, 18.9209, 31.705, 50.7389, 78.873, 122.011, 204.652", \
-            "7.65016, 19.1021, 36.3834, 62.159, 100.361, 156.705, 242.98" \
+            "4.81941, 7.45206, 12.6574, 23.0225, 43.7127, 85.0454, 167.8", \
+            "5.92306, 8.60107, 13.8144, 24.1895, 44.899, 86.271, 168.932", \
+            "7.31918, 10.7767, 16.163, 26.539, 47.2552, 88.6556, 171.39", \
+            "8.85848, 13.5225, 20.5016, 31.2849, 51.9879, 93.3861, 176.168", \
+            "10.1829, 16.4765, 25.9286, 39.9581, 61.5276, 102.886, 185.65", \
+            "10.4243, 18.9212, 31.7056, 50.74, 78.8741, 122.012, 204.681", \
+            "7.6504, 19.1023, 36.3839, 62.16, 100.362, 156.707, 242.981" \
           );
         }
         rise_transition (delay_template_7x7_l0p36) {
           values ( \
-            "9.22647, 17.2591, 33.3534, 65.5403, 129.915, 258.666, 516.167", \
-            "9.88379, 17.4877, 33.3535, 65.5418, 129.916, 258.666, 516.167", \
-            "11.9069, 18.9768, 34.0572, 65.5793, 129.916, 258.666, 516.168", \
-            "16.2309, 23.1019, 37.2039, 67.2308, 130.068, 258.668, 516.167", \
-            "22.67, 31.4749, 45.4924, 73.6842, 133.599, 259.051, 516.174", \
-            "33.0204, 44.2, 61.998, 90.2761, 146.66, 266.364, 517.059", \
-            "50.3873, 64.6537, 87.2689, 123.056, 179.838, 292.613, 531.892" \
+            "9.22607, 17.2585, 33.3522, 65.5403, 129.916, 258.666, 516.169", \
+            "9.88185, 17.4862, 33.3524, 65.5404, 129.915, 258.667, 516.168", \
+            "11.9043, 18.9744, 34.0528, 65.5733, 129.915, 258.666, 516.168", \
+            "16.2281, 23.0986, 37.2001, 67.2246, 130.059, 258.667, 516.169", \
+            "22.6681, 31.4731, 45.4893, 73.6768, 133.592, 259.039, 516.17", \
+            "33.0192, 44.1975, 61.9933, 90.2686, 146.645, 266.336, 517.011", \
+            "50.3853, 64.6523, 87.2658, 123.05, 179.823, 292.589, 531.84" \
           );
         }
         fall_transition (delay_template_7x7_l0p36) {
           values ( \
-            "7.13749, 12.568, 23.7747, 46.2552, 91.219, 181.148, 361.005", \
-            "8.10027, 13.196, 23.9569, 46.2578, 91.2205, 181.148, 361.006", \
-            "10.6189, 15.235, 25.3363, 46.7349, 91.2245, 181.15, 361.007", \
-            "14.2078, 19.9333, 29.5132, 49.6272, 92.2894, 181.151, 361.014", \
-            "20.6447, 27.3629, 38.6357, 58.0756, 98.2155, 183.41, 361.03", \
-            "31.823, 40.2942, 53.7469, 76.127, 115.203, 195.413, 365.639", \
-            "51.0082, 62.4593, 79.6102, 106.547, 151.161, 229.451, 389.774" \
+            "7.13566, 12.5662, 23.7731, 46.2552, 91.2197, 181.15, 361.008", \
+            "8.0981, 13.1932, 23.9526, 46.2552, 91.2201, 181.148, 361.009", \
+            "10.6161, 15.231, 25.33, 46.7257, 91.219, 181.148, 361.011", \
+            "14.2048, 19.9291, 29.5081, 49.6177, 92.2742, 181.15, 361.011", \
+            "20.6424, 27.3603, 38.6289, 58.0653, 98.2023, 183.374, 361.005", \
+            "31.821, 40.2911, 53.7423, 76.12, 115.181, 195.375, 365.569", \
+            "51.0064, 62.4577, 79.6075, 106.541, 151.143, 229.41, 389.723" \
           );
         }
       }

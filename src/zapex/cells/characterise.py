@@ -24,7 +24,7 @@ from .function import Arc, liberty_arcs, state_arcs
 from .netlist import CellNetlist, load_cell, write_netlist
 
 SLEW_LO, SLEW_HI = 0.1, 0.9          # slew thresholds (fraction of VDD), as the shipped library
-STEPS_PER_EDGE = 160                  # max step = edge time / this (see the step-convergence report)
+STEPS_PER_EDGE = 320                  # max step = edge time / this (see the step-convergence report)
 RELTOL = 1e-4
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("delay1", "slew1", "delay2", "slew2", "qin1", "qin2")
@@ -50,6 +50,7 @@ class CellResult:
     arcs: list[ArcTables]
     pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)  # pin -> rise/fall/min/max (F)
     probe_keys: dict[str, str] = field(default_factory=dict)
+    wall_s: float = 0.0   # wall time of the characterisation (for the build notes)
 
     def liberty_arcs(self, net: CellNetlist) -> list[tuple[Arc, dict[str, np.ndarray]]]:
         """Arcs to write: `when` arcs and default arcs (entry-wise max over their states)."""
@@ -127,8 +128,10 @@ def point_plan(t_probe: float, slew: float, load: float, loads: tuple[float, ...
     t_edge = t_probe * (load + c0) / (loads[-1] + c0)
     ramp = slew / (SLEW_HI - SLEW_LO)
     window = 3.0 * t_edge + ramp
-    # the output edge lasts about t_edge, and at least ~0.1 of a slow input ramp
-    return window, min(max(t_edge, 0.1 * ramp), 10 * ramp) / steps_per_edge
+    # the output edge lasts about t_edge, and at least ~0.1 of a slow input ramp. The step is not
+    # tied to a fast input ramp: its corners are PWL breakpoints that ngspice steps onto anyway,
+    # and tying it made 0.30 V decks take ~10^5 steps (AOI22: 150 s -> 22 s for the full table).
+    return window, max(t_edge, 0.1 * ramp) / steps_per_edge
 
 
 def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = None, tag: str = "",

@@ -195,33 +195,60 @@ def step_convergence(corner: Corner, jobs: int, cells=CONV_CELLS, factor: int = 
     return lines
 
 
-def run(corners: CornerList, jobs: int) -> None:
-    """Characterise, write, merge, compare."""
+def reduced_grid(cell: str, keep: int):
+    """The cell's shipped index grid cut to `keep` points per axis (first, last, evenly between).
+
+    For the tool tests only: a library on a sub-grid is read and timed by the tools exactly like
+    the full one, at a fraction of the simulations. `make lib` always uses the full grid.
+    """
+    from .shipped import CellGrid, cell_grid
+    g = cell_grid(cell)
+    pick = lambda v: tuple(v[i] for i in sorted({round(k * (len(v) - 1) / (keep - 1)) for k in range(keep)}))
+    return CellGrid(pick(g.slews_s), pick(g.loads_f))
+
+
+def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dict[str, list[CellResult]]:
+    """Characterise the seven cells at every Liberty corner; write per-cell and merged libraries.
+
+    `grid_points` cuts each axis of the index grid (tests only; None = the full shipped grid).
+    """
     for cell in CELLS:
         net = load_cell(cell)
         bad = check_function(net, shipped_function(cell))
         if bad:
             raise ValueError(f"{cell}: derived function {function_string(net)} disagrees with shipped at {bad}")
     all_res: dict[str, list[CellResult]] = {}
-    ranges, timing = [], []
     for corner in corners.liberty:
         res_list = []
         for cell in CELLS:
             t0 = time.time()
-            res = characterise_cell(cell, corner, jobs)
-            timing.append((cell, corner.name, time.time() - t0))
+            grid = reduced_grid(cell, grid_points) if grid_points else None
+            res = characterise_cell(cell, corner, jobs, grid=grid)
             net = load_cell(cell)
             write_cell_lib(res, net)
             write_keys(res)
             res_list.append(res)
+            res.wall_s = time.time() - t0
             n, tot = out_of_range(res)
-            ranges.append(f"| {corner.name} | {cell} | {n} / {tot} |")
-            print(f"lib: {cell} {corner.name} {time.time() - t0:.1f} s, {n}/{tot} output transitions above index", flush=True)
+            print(f"lib: {cell} {corner.name} {res.wall_s:.1f} s, {n}/{tot} output transitions above index", flush=True)
         p = write_merged_lib([(r, load_cell(r.cell)) for r in res_list], corner)
         read_liberty(p)   # our own parser must read back what we wrote
+        all_res[corner.name] = res_list
+    return all_res
+
+
+def run(corners: CornerList, jobs: int) -> None:
+    """Characterise, write, merge (full grid), then compare and report."""
+    all_res = build(corners, jobs)
+    ranges, timing = [], []
+    for name, res_list in all_res.items():
+        for res in res_list:
+            n, tot = out_of_range(res)
+            ranges.append(f"| {name} | {res.cell} | {n} / {tot} |")
+            timing.append((res.cell, name, res.wall_s))
+        p = merged_lib_path(parse_corner_name(name))
         (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
         shutil.copyfile(p, REPORTS / "lib" / p.name)
-        all_res[corner.name] = res_list
     if COMPARE_CORNER in all_res:
         res = all_res[COMPARE_CORNER]
         rows = compare_report(res, [r for x in res for r in pin_cap_rows(x)])
