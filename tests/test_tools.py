@@ -1,12 +1,13 @@
 """Issue 5 step 5: OpenSTA and Yosys read ZAPEX's merged Liberty; the abc crash construct is absent.
 
-The merged libraries come from `zapex.liberty.stage.run` (built once per session if missing from
-out/lib). Planted faults are generated in tmp_path from those libraries or from the kit's shipped
+The merged libraries are the full ones in out/lib (`make lib`) or, if those are missing, built once
+per session by `zapex.liberty.stage.build` on a 3x3 sub-grid under out/tools_test. Planted faults are generated in tmp_path from those libraries or from the kit's shipped
 SIMPLE library, never stored in the repository.
 """
 from __future__ import annotations
 
 import dataclasses
+import os
 import re
 from pathlib import Path
 
@@ -20,16 +21,34 @@ from zapex.sim.runner import default_jobs
 CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")
 
 
+GRID_POINTS = 3   # sub-grid per index axis when the tests must build the libraries themselves
+
+
 @pytest.fixture(scope="session")
 def merged_libs() -> dict[str, Path]:
-    """Path of zapex_<corner>.lib for CORNERS; runs the Liberty stage for any that are missing."""
+    """zapex_<corner>.lib for CORNERS: the full ones from `make lib` if present in out/lib, else
+    built by `zapex.liberty.stage.build` on a 3x3 sub-grid of each cell's index grid, under
+    out/tools_test (its own ZAPEX_OUT and cache, so out/lib never holds a reduced library)."""
     cl = load_corners()
     wanted = tuple(c for c in cl.liberty if c.name in CORNERS)
     assert [c.name for c in wanted] == list(CORNERS), "default corner list lacks the issue's Liberty corners"
-    if any(not tools.library_path(c.name).is_file() for c in wanted):
-        from zapex.liberty import stage   # expensive: characterises the seven cells (both corners,
-        stage.run(dataclasses.replace(cl, liberty=wanted), default_jobs())   # so its reports stay whole)
-    return {c: tools.library_path(c) for c in CORNERS}
+    libs = {c: tools.library_path(c) for c in CORNERS}
+    if all(p.is_file() for p in libs.values()):
+        return libs
+    from zapex.liberty import stage   # characterises the seven cells
+    from zapex.sim.cache import out_dir
+    sub = out_dir() / "tools_test"
+    old = os.environ.get("ZAPEX_OUT")
+    os.environ["ZAPEX_OUT"] = str(sub)
+    try:
+        stage.build(dataclasses.replace(cl, liberty=wanted), default_jobs(), grid_points=GRID_POINTS)
+        libs = {c: tools.library_path(c) for c in CORNERS}
+    finally:
+        if old is None:
+            del os.environ["ZAPEX_OUT"]
+        else:
+            os.environ["ZAPEX_OUT"] = old
+    return libs
 
 
 @pytest.fixture(scope="session")

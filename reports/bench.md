@@ -73,6 +73,18 @@ this bench's files): bound the step by the ramp only while the ramp runs (the PW
 already breakpoints), e.g. a step bound from the expected output edge alone, then re-check the
 step-convergence study.
 
+## Re-run on later code (92774f9: step no longer tied to the input ramp)
+
+INVx1 table, 5 reps, load average 10-15 from other sessions' work: floor 1.487 s
+(runs 1.246, 1.254, 1.487, 1.522, 1.554), ZAPEX 1.601 s (runs 1.401, 1.292, 1.601, 1.700, 1.676),
+1 ps reference 0.713 s; ratio ZAPEX / floor
+**1.08** (PASS), tables identical to the floor's.
+
+Full `python -m zapex lib -j8` from an empty ZAPEX_OUT on this code **failed** after 248 s
+and 1549 cached decks: ngspice `Timestep too small; time = 3.05586e-09, timestep = 1.3e-24:
+trouble with node "vin#branch"` (the runner reported it as a failed run, as it must). The -j8/-j1
+numbers above are therefore from 94f90b6, the last code on which the full run completed here.
+
 ## Floor versus the issue's 0.53 s
 
 The issue's 0.53 s floor was measured with a 1 ps step. ZAPEX's decks bound the step by the ramp and
