@@ -68,10 +68,9 @@ AOI22xp5 `A1_A21B10B20` with `.tran 0.39p 91.4n`: the maximum step, set from the
 (`point_plan`: min(ramp, expected edge) / STEPS_PER_EDGE), is imposed over the whole 91 ns window
 that the slow 0.30 V output edge needs, so ngspice must take at least 234 000 steps. AOI22xp5 at
 0.30 V alone is 154 s of the 347 s -j8 run, and its few 10-23 s decks are also the tail that
-keeps the pool from finishing evenly. Cause and a possible fix (in `zapex.cells.characterise`, not
-this bench's files): bound the step by the ramp only while the ramp runs (the PWL corners are
-already breakpoints), e.g. a step bound from the expected output edge alone, then re-check the
-step-convergence study.
+keeps the pool from finishing evenly. Commit 92774f9 (`zapex.cells.characterise`) has since
+untied the step from the input ramp (its message: 0.30 V AOI22 table 150 s -> 22 s); see the
+re-run below.
 
 ## Re-run on later code (92774f9: step no longer tied to the input ramp)
 
