@@ -82,7 +82,10 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
     t2 = t1e + window
     t2e = t2 + ramp
     tq2 = t2e + window
-    tstop = tq2 + 0.05 * window   # end past the last measure window (ngspice failed with a breakpoint at tstop)
+    # End past the last measure window, on a whole number of maximum steps: a stop time a sliver
+    # beyond the last step made ngspice fail with "timestep too small" at tstop (BUFx4, 0.70 V).
+    tstep = float(f"{tstep:.4g}")
+    tstop = float(np.ceil((tq2 + 0.05 * window) / tstep) * tstep)
     pos = arc.timing_sense == "positive_unate"
     e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
     lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
@@ -91,7 +94,7 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
         "tran_table.sp", cell=net.name, pin=arc.related_pin, out=arc.pin, arc=arc.tag, vdd=f"{vdd:.6g}",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
         netlist=netlist, reltol=f"{RELTOL:g}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
-        tstop=f"{tstop:.6g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
+        tstop=f"{tstop:.10g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
         vmid=f"{vdd / 2:.6g}", out_edge1=e1, out_edge2=e2,
         vfrom_1=f"{(lo if e1 == 'rise' else hi):.6g}", vto_1=f"{(hi if e1 == 'rise' else lo):.6g}",
         vfrom_2=f"{(lo if e2 == 'rise' else hi):.6g}", vto_2=f"{(hi if e2 == 'rise' else lo):.6g}")
