@@ -3,8 +3,11 @@
 Unit convention: SI everywhere inside (V, A, F, s, K or C where named `temp_c`);
 Liberty units (ps, fF, ...) appear only in `zapex.liberty.writer`.
 """
+import os
 from pathlib import Path
 
 REPO_ROOT = Path(__file__).resolve().parents[2]
 DECKS_DIR = REPO_ROOT / "decks"
 OUT_DIR = REPO_ROOT / "out"
+# committed short reports (`reports/`); $ZAPEX_REPORTS redirects them, e.g. for tests on small corner lists
+REPORTS_DIR = Path(os.environ.get("ZAPEX_REPORTS", REPO_ROOT / "reports"))

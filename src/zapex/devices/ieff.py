@@ -25,7 +25,7 @@ from ..corners import CornerList, is_extrapolated
 from ..kit import DEVICES, FLAVOUR_VT, find_kit
 from ..sim import Job, render_deck, run_jobs
 from ..sim.cache import out_dir
-from .. import REPO_ROOT
+from .. import REPORTS_DIR
 
 L_GATE = "20n"
 I3_VDS_FRACTION = 0.05
@@ -312,7 +312,7 @@ def heldout(trows: list[dict], ieff_rows: list[dict], flavours: tuple[str, ...])
 
 def write_csv(path: Path, rows: list[dict], header: list[str] | None = None) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    cols = header or list(rows[0])
+    cols = header or (list(rows[0]) if rows else [])   # e.g. no held-out rows with a single flavour
     with open(path, "w", newline="") as fh:
         w = csv.DictWriter(fh, fieldnames=cols, extrasaction="ignore")
         w.writeheader()
@@ -408,7 +408,7 @@ def _md_table(head: list[str], rows: list[list]) -> str:
                       ["| " + " | ".join(fmt(v) for v in r) + " |" for r in rows])
 
 
-def write_report(paths: dict[str, Path], corners: CornerList, md: Path = REPO_ROOT / "reports" / "ieff.md",
+def write_report(paths: dict[str, Path], corners: CornerList, md: Path = REPORTS_DIR / "ieff.md",
                  one_set_rms_pct: float = 5.0) -> Path:
     """reports/ieff.md (and a copy of the plot) from the CSVs that `run` wrote."""
     irows, trows = read_csv(paths["ieff"]), read_csv(paths["tran"])

@@ -20,6 +20,7 @@ from ..corners import CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT, find_kit
 from ..sim import Job, RunResult, SimulationError, run_jobs
 from ..sim.cache import out_dir
+from .. import REPORTS_DIR
 from . import acm, extract, fit
 from .lut import Lut, lut_from_result, lut_job, polarity, vgs_sweep_job, write_lut
 from .params import write_params
@@ -174,7 +175,9 @@ def temp_laws(params: pd.DataFrame) -> pd.DataFrame:
                              temps_fitted=" ".join(f"{t:g}" for t in q.temp_c),
                              extrapolated_temps=" ".join(f"{t:g}" for t in ex.temp_c),
                              extrapolated_dev=" ".join(f"{v:.3g}" for v in dev_ext)))
-    return pd.DataFrame(rows)
+    cols = ["device", "param", "law", "a", "b", "max_abs_resid", "resid_kind", "temps_fitted",
+            "extrapolated_temps", "extrapolated_dev"]
+    return pd.DataFrame(rows, columns=cols)   # empty (with its columns) when < 3 qualified temperatures
 
 
 def run(corners: CornerList, jobs: int) -> None:
@@ -256,7 +259,7 @@ if __name__ == "__main__":   # python -m zapex.devices.stage golden [-j N]
         print(measure_golden(load_corners(), j).to_string())
 
 
-REPORT_MD = Path(__file__).resolve().parents[3] / "reports" / "devices.md"
+REPORT_MD = REPORTS_DIR / "devices.md"
 
 
 def _md(df: pd.DataFrame) -> str:

@@ -13,7 +13,7 @@ import time
 
 import numpy as np
 
-from .. import REPO_ROOT
+from .. import REPORTS_DIR
 from ..cells.characterise import STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
 from ..cells.function import check_function, function_string
 from ..cells.netlist import load_cell
@@ -27,7 +27,7 @@ CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", 
          "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
 COMPARE_CORNER = "tt_0p70v_25c"
 CONV_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L")
-REPORTS = REPO_ROOT / "reports"
+REPORTS = REPORTS_DIR
 CSV_COLS = ("cell", "pin", "related_pin", "table", "slew_ps", "load_ff", "zapex", "shipped", "rel_err")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import REPO_ROOT
+from .. import REPORTS_DIR
 from ..corners import CornerList
 from ..sim.runner import ngspice_version
 
@@ -65,7 +65,7 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
     from .stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_hist, plot_sweep, predictable_limit, spread
     rows = _rows(lib_csv)
     sw = _rows(sweep_csv)
-    rep = REPO_ROOT / "reports"
+    rep = REPORTS_DIR
     (rep / "predict").mkdir(parents=True, exist_ok=True)
     plot_hist(rows, rep / "predict" / "hist.png")
     plot_err_vs_slew(rows, rep / "predict" / "err_vs_slew.png")

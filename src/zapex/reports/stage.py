@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import REPO_ROOT
+from .. import REPORTS_DIR
 from ..corners import CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT
 from ..sim import run_jobs
@@ -208,6 +208,6 @@ def run(corners: CornerList, jobs: int) -> None:
         w.writerows(swing)
     full = write_report(corners, swing, sweep, params, out_dir() / "reports" / "space_report.md",
                         out_dir() / "reports" / "space", "space")
-    short = write_report(corners, swing, sweep, params, REPO_ROOT / "reports" / "space_report.md",
-                         REPO_ROOT / "reports" / "space", "space")
+    short = write_report(corners, swing, sweep, params, REPORTS_DIR / "space_report.md",
+                         REPORTS_DIR / "space", "space")
     print(f"report: wrote {full} and {short}")
