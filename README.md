@@ -41,3 +41,25 @@ SI units inside (V, A, F, s; temperatures in C as `temp_c`); Liberty units only 
 Corners are named `<process>_<vdd>v_<temp>c`, e.g. `tt_0p30v_m55c`. Set `-j`/`J=` for parallel
 ngspice processes (each runs one OpenMP thread); `ZAPEX_OUT` moves `out/`, `ZAPEX_NGSPICE`
 selects the ngspice binary.
+
+## Make targets
+| target | does |
+| --- | --- |
+| `make run` | everything below on the default corner list |
+| `make devices` | LUTs, gm/ID extraction, 4PM fit, effective currents, stack coefficients (`out/devices/`) |
+| `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables |
+| `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
+| `make report` | `out/reports/space_report.md` and the committed summaries |
+| `make sta` | OpenSTA and Yosys read and time/map with every merged library |
+| `make test` | the test suite |
+| `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
+
+Use another corner list with `make run CORNERS=path/to/list.corners`; the format is documented in
+`corners/default.corners`.
+
+## Reports (committed, short)
+`reports/devices.md` (4PM parameters, validity domains), `reports/ieff.md` (effective currents,
+stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
+`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/predict.md` (delay prediction),
+`reports/space_report.md` (the answer to the space team), `reports/bench.md` and
+`reports/bench_core.md` (speed). Each states the command that regenerates it.
