@@ -8,9 +8,13 @@ from zapex.cells.netlist import load_cell
 from zapex.predict import cv, delay, direct, model, topology
 from zapex.sim import run_job, run_jobs
 
-# Bound of the INVx1_R check at 0.30 V / 25 C with the test's own 4PM extraction over [0, 0.30] V:
-# measured 0.5 to 2.3 % on both edges (slews 10 and 100 ps); 10 % is the predictability bound.
-BOUND = 0.10
+# Bound of the INVx1_R check at 0.30 V / 25 C: the measured, reported one. `make predict` with the
+# device stage's 4PM parameters (out/devices/params.csv, 25 C) gives for INVx1_ASAP7_75t_R at
+# tt_0p30v_25c a worst |t_pred/t_lib - 1| of 1.59 % over all 98 table points of both edges
+# (reports/predict.md, per-cell table) and -1.23 % (fall) / +0.62 % (rise) at the sweep point
+# 20 ps / 1 fF (out/reports/predict_sweep.csv). The test re-derives the same parameters with the
+# device stage's own pipeline (`characterise`, identical to params.csv) and checks that point.
+BOUND = 0.016
 
 
 def test_integral_matches_closed_form():
@@ -60,17 +64,22 @@ def test_cv_charge_matches_transient_charge():
 
 @pytest.fixture(scope="session")
 def inv_params():
-    from zapex.predict.params import quick_params
-    return quick_params(("nmos_rvt", "pmos_rvt"), 25.0, 0.30, jobs=2)
+    """4PM parameters of nmos_rvt/pmos_rvt at 25 C from the device stage's pipeline (= params.csv)."""
+    from zapex.devices.stage import characterise
+    out, fails = characterise([("nmos_rvt", "R"), ("pmos_rvt", "R")], [25.0], "tt", 2)
+    assert not fails, fails
+    return {o["row"]["device"]: {k: float(o["row"][c]) for k, c in
+                                 (("vt0", "vt0_v"), ("i_s", "i_s_a"), ("n", "n"), ("sigma", "sigma"))}
+            for o in out}
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_inv_prediction_vs_direct_transient(inv_params, rising):
-    cell, vdd, t, slew, cl = "INVx1_ASAP7_75t_R", 0.30, 25.0, 20e-12, 2e-15
+    cell, vdd, t, slew, cl = "INVx1_ASAP7_75t_R", 0.30, 25.0, 20e-12, 1e-15
     net = load_cell(cell)
     spec = model.ArcSpec(cell, "A", (), rising)
     res = run_jobs(model.arc_jobs(net, spec, vdd, t), 2)
-    am = model.build_arc(net, spec, vdd, t, inv_params.params, res)
+    am = model.build_arc(net, spec, vdd, t, inv_params, res)
     tp = am.delay(slew, cl)
     r = run_job(direct.tran_job(cell, "A", {}, rising, am.out_rising, vdd, t, slew, cl, tp))
     td = r.measures["delay1"]

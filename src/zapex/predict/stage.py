@@ -269,6 +269,24 @@ def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None
                                      SWEEP_SLEW, SWEEP_LOAD, est, corners.process))
         tidx.append(k)
     tres = dict(zip(tidx, run_jobs(tjobs, jobs, strict=False)))
+    # A direct run that fails (seen: "timestep too small" within the first 0.1 ps, i.e. at the
+    # operating point) is retried once without the operating point (decks/tran_arc_uic.sp); the
+    # first failure stays in out/failed/ and the row says so (`direct_note`). If the retry fails
+    # too, the row stays failed.
+    retry = [k for k in tidx if isinstance(tres[k], SimulationError)]
+    notes = {}
+    if retry:
+        rj = []
+        for k in retry:
+            cell, spec, vdd, t, _ = items[k]
+            am = built[k][0]
+            tp = am.delay(SWEEP_SLEW, SWEEP_LOAD)
+            est = tp if np.isfinite(tp) else 1e-9
+            rj.append(direct.tran_job(cell, spec.pin, dict(spec.side), spec.input_rising, am.out_rising, vdd, t,
+                                      SWEEP_SLEW, SWEEP_LOAD, est, corners.process, uic=True))
+        for k, r in zip(retry, run_jobs(rj, jobs, strict=False)):
+            notes[k] = f"first direct run failed ({tres[k].reason}); retried without operating point (uic)"
+            tres[k] = r
     rows = []
     for k, ((cell, spec, vdd, t, _), (am, why)) in enumerate(zip(items, built)):
         fl = cell.rsplit("_", 1)[1]
@@ -285,21 +303,36 @@ def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None
                          load_ff=SWEEP_LOAD * 1e15, t_direct_ps=td * 1e12, t_pred_ps=tp * 1e12,
                          t_pred_ieff_ps=tb * 1e12, rel_err=tp / td - 1, rel_err_ieff=tb / td - 1,
                          direct_key=r.key if ok else "", cv_keys=" ".join(am.keys()) if am else "",
-                         param_keys=" ".join(pk[(fl, t)].keys.values()), failed_reason=reason))
+                         param_keys=" ".join(pk[(fl, t)].keys.values()), failed_reason=reason,
+                         direct_note=notes.get(k, "")))
     return rows
 
 
-def predictable_limit(rows: list[dict], flavour: str, temp_c: float, bound: float = PRED_BOUND) -> float:
-    """Lowest VDD such that every sweep arc at it and every higher VDD is within the bound."""
-    vdds = sorted({r["vdd_v"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c}, reverse=True)
-    last = float("nan")
+def _passes(rows: list[dict], flavour: str, temp_c: float, v: float, bound: float) -> bool:
+    errs = [r["rel_err"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c and r["vdd_v"] == v]
+    return bool(errs) and all(np.isfinite(e) and abs(e) <= bound for e in errs)
+
+
+def predictable_window(rows: list[dict], flavour: str, temp_c: float,
+                       bound: float = PRED_BOUND) -> tuple[float, float]:
+    """(lowest, highest) VDD of the longest run of consecutive list VDDs where every sweep arc is
+    within the bound (ties: the lower run). The 4PM is fitted at low |VGS|, so the window may end
+    below the top VDD; (nan, nan) if no VDD passes."""
+    vdds = sorted({r["vdd_v"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c})
+    best, cur = [], []
     for v in vdds:
-        errs = [r["rel_err"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c and r["vdd_v"] == v]
-        if all(np.isfinite(e) and abs(e) <= bound for e in errs):
-            last = v
+        if _passes(rows, flavour, temp_c, v, bound):
+            cur.append(v)
+            if len(cur) > len(best):
+                best = list(cur)
         else:
-            break
-    return last
+            cur = []
+    return (best[0], best[-1]) if best else (float("nan"), float("nan"))
+
+
+def predictable_limit(rows: list[dict], flavour: str, temp_c: float, bound: float = PRED_BOUND) -> float:
+    """Lowest VDD of the predictable window (see `predictable_window`)."""
+    return predictable_window(rows, flavour, temp_c, bound)[0]
 
 
 def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str) -> Path:
@@ -320,16 +353,17 @@ def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str) -> Path:
             lab = f"{t:g} C" + (" (extrapolated)" if is_extrapolated(t) else "")
             ax.semilogy(v, [r["t_direct_ps"] for r in sel], "-o", color=col, ms=3, label=lab + " direct")
             ax.semilogy(v, [r["t_pred_ps"] for r in sel], "--x", color=col, ms=3, label=lab + " predicted")
-            lim = predictable_limit(rows, flavour, t)
-            if np.isfinite(lim):
-                ax.axvline(lim, color=col, lw=0.8, ls=":")
+            lo, hi = predictable_window(rows, flavour, t)
+            if np.isfinite(lo):
+                ax.axvline(lo, color=col, lw=0.8, ls=":")
+                ax.axvline(hi, color=col, lw=0.8, ls=":")
         ax.set_title(f"{base}_{flavour}, fall, {SWEEP_SLEW * 1e12:g} ps / {SWEEP_LOAD * 1e15:g} fF")
         ax.set_xlabel("VDD (V)")
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("delay (ps)")
     axs[1].legend(fontsize=5, ncol=2)
-    fig.text(0.01, 0.005, f"{cmd}; model 7nm_TT.pm (BSIM-CMG OSDI), {ngspice_version()}; dotted: predictability "
-             f"limit (|err| <= 10 %)", fontsize=6)
+    fig.text(0.01, 0.005, f"{cmd}; model 7nm_TT.pm (BSIM-CMG OSDI), {ngspice_version()}; dotted: ends of the "
+             f"predictable window (all arcs |err| <= 10 %)", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path, dpi=70)
     plt.close(fig)

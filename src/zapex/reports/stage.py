@@ -20,7 +20,7 @@ from ..kit import FLAVOUR_VT
 from ..sim import run_jobs
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
-from .swing import CELLS, swing_metrics, transfer_job
+from .swing import CELLS, VARIANTS, swing_metrics, transfer_job
 
 EXT = " (extrapolated)"
 CMD = "make report"
@@ -36,26 +36,49 @@ def _t(t: float) -> str:
 
 
 def swing_table(corners: CornerList, jobs: int) -> list[dict]:
+    """DC transfer metrics of every cell, flavour, temperature, VDD. A run that fails or gives a
+    non-physical solution is retried with the next operating-point strategy (swing.VARIANTS); the
+    row says which strategy produced it, or why all failed."""
     items = [(fl, base, t, v) for fl in corners.flavours for base in CELLS for t in corners.temps_c
              for v in corners.vdd_v]
-    res = run_jobs([transfer_job(f"{b}_ASAP7_75t_{fl}", v, t, corners.process) for fl, b, t, v in items], jobs,
-                   strict=False)
-    rows = []
-    for (fl, b, t, v), r in zip(items, res):
-        if isinstance(r, SimulationError):
-            rows.append(dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, switches=False, gain=np.nan, leak_a=np.nan,
-                             vout_low_frac=np.nan, vout_high_frac=np.nan, key="", failed=r.reason))
-        else:
-            rows.append(dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, failed="",
-                             **swing_metrics(r, f"{b}_ASAP7_75t_{fl}", v)))
-    return rows
+    rows: dict[int, dict] = {}
+    todo = list(range(len(items)))
+    tried: dict[int, list[str]] = {k: [] for k in todo}
+    for var in range(len(VARIANTS)):
+        if not todo:
+            break
+        res = run_jobs([transfer_job(f"{items[k][1]}_ASAP7_75t_{items[k][0]}", items[k][3], items[k][2],
+                                     corners.process, var) for k in todo], jobs, strict=False)
+        left = []
+        for k, r in zip(todo, res):
+            fl, b, t, v = items[k]
+            try:
+                if isinstance(r, SimulationError):
+                    raise ValueError(r.reason)
+                m = swing_metrics(r, f"{b}_ASAP7_75t_{fl}", v)
+            except ValueError as exc:     # a non-physical solution is a failed run, not a number
+                tried[k].append(f"strategy {var}: {exc}")
+                left.append(k)
+                continue
+            rows[k] = dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, failed="", dc_strategy=var, **m)
+        todo = left
+    for k in todo:
+        fl, b, t, v = items[k]
+        rows[k] = dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, failed="; ".join(tried[k]), dc_strategy=-1,
+                       switches=False, gain=np.nan, leak_a=np.nan, vout_low_frac=np.nan, vout_high_frac=np.nan,
+                       key="")
+    cols = list(rows[min(k for k in rows if not rows[k]["failed"])].keys()) if any(
+        not r["failed"] for r in rows.values()) else list(rows[0].keys())
+    return [{c: rows[k].get(c, "") for c in cols} for k in range(len(items))]
 
 
-def lowest_switching(rows: list[dict], fl: str, t: float) -> tuple[float, str, str]:
-    """Lowest VDD (contiguous from the top) where every cell switches; the first failing cell below."""
+def lowest_switching(rows: list[dict], fl: str, t: float, skip_failed: bool = False) -> tuple[float, str, str]:
+    """Lowest VDD (contiguous from the top) where every cell switches; the first failing cell below.
+    skip_failed: runs that failed (no DC solution) are left out instead of ending the search."""
     last, key, why = float("nan"), "", "all switch at every VDD of the list"
     for v in sorted({r["vdd_v"] for r in rows}, reverse=True):
-        sel = [r for r in rows if r["flavour"] == fl and r["temp_c"] == t and r["vdd_v"] == v]
+        sel = [r for r in rows if r["flavour"] == fl and r["temp_c"] == t and r["vdd_v"] == v
+               and not (skip_failed and r["failed"])]
         bad = [r for r in sel if not r["switches"]]
         if bad:
             b = bad[0]
@@ -107,7 +130,7 @@ def temp_plot(params, sweep, swing, fl: str, path: Path) -> Path:
 
 def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], params: list[dict],
                  dest: Path, fig_dir: Path, fig_rel: str) -> Path:
-    from ..predict.stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_sweep, predictable_limit
+    from ..predict.stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_sweep, predictable_window
     fig_dir.mkdir(parents=True, exist_ok=True)
     L = ["# ZAPEX space report: how far below 0.70 V each flavour stays predictable, -55 to 125 C", "",
          f"Regenerate: `{CMD}` (after `make devices predict`). Model file `7nm_TT.pm` (BSIM-CMG OSDI), "
@@ -119,36 +142,56 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
          " reaches <= 10 % and >= 90 % of VDD at the two ends, and |dVout/dVin| > 1 where Vout crosses VDD/2."
          f" Cells: {', '.join(CELLS)} in the flavour's own netlists. VDD list: "
          + ", ".join(f"{v:.2f}" for v in corners.vdd_v) + " V.", "",
-         "| flavour | temperature | lowest VDD (V) | key (weakest cell there) | first failure below |", "|---|---|---|---|---|"]
+         "A run whose DC solution fails or is non-physical is retried with other operating-point strategies"
+         " (`swing.VARIANTS`); if all fail it is a failed run: the first column then says `none`, the second gives"
+         " the limit over the cells that were measured and names the unmeasured ones.", "",
+         "| flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs |",
+         "|---|---|---|---|---|---|"]
     for fl in corners.flavours:
         for t in corners.temps_c:
             v, key, why = lowest_switching(swing, fl, t)
-            L.append(f"| {fl} | {_t(t)} | {v:.2f} {_k(key)} | {_k(key)} | {why} |" if np.isfinite(v)
-                     else f"| {fl} | {_t(t)} | none | {_k(key)} | {why} |")
+            v2, key2, why2 = lowest_switching(swing, fl, t, skip_failed=True)
+            fails = [r for r in swing if r["flavour"] == fl and r["temp_c"] == t and r["failed"]]
+            fs = ", ".join(f"{r['cell']} {r['vdd_v']:.2f} V" for r in fails) or "-"
+            a = f"{v:.2f} {_k(key)}" if np.isfinite(v) else "none"
+            b = f"{v2:.2f} {_k(key2)}" if np.isfinite(v2) else "none"
+            L.append(f"| {fl} | {_t(t)} | {a} | {b} | {why if fails and not np.isfinite(v) and False else why2} | {fs} |")
     L += ["", f"## Lowest VDD at which the predicted delay stays within {100 * PRED_BOUND:g} % of the direct transient",
           "", f"INVx1 and NAND2xp33 (pin A, both edges), input slew {SWEEP_SLEW * 1e12:g} ps, load "
           f"{SWEEP_LOAD * 1e15:g} fF; prediction = integral C dV / I with fitted 4PM devices (see reports/predict.md)."
-          " The limit is the lowest VDD such that it and every higher VDD of the list stay within the bound.", "",
-          "| flavour | temperature | predictable down to | worst error just below (cell, edge) | cause below |",
-          "|---|---|---|---|---|"]
+          " Predictable window = the longest run of consecutive VDDs of the list where all four arcs are within the"
+          " bound; `lowest VDD of the list` means nothing breaks it below within the corner list. The 4PM is fitted"
+          " for |VGS|, |VDS| <= 0.30..0.40 V, so the window also has an upper end; the cause above it is stated too.",
+          "",
+          "| flavour | temperature | predictable from | up to | cause below | first failure above the window | cause above |",
+          "|---|---|---|---|---|---|---|"]
     for fl in corners.flavours:
         for t in sorted({r["temp_c"] for r in sweep}):
-            lim = predictable_limit(sweep, fl, t, PRED_BOUND)
+            lo, hi = predictable_window(sweep, fl, t, PRED_BOUND)
             sel = [r for r in sweep if r["flavour"] == fl and r["temp_c"] == t]
-            vs = sorted({r["vdd_v"] for r in sel}, reverse=True)
-            below = [v for v in vs if (not np.isfinite(lim)) or v < lim]
-            if not below or (np.isfinite(lim) and lim == min(vs)):
-                at = [r for r in sel if r["vdd_v"] == lim]
-                L.append(f"| {fl} | {_t(t)} | {lim:.2f} V {_k(at[0]['direct_key'] if at else '')} | none below "
-                         "(lowest VDD of the list) | - |")
+            vs = sorted({r["vdd_v"] for r in sel})
+            if not np.isfinite(lo):
+                L.append(f"| {fl} | {_t(t)} | none | none | - | - | - |")
                 continue
-            vb = below[0] if np.isfinite(lim) else vs[0]
-            bad = [r for r in sel if r["vdd_v"] == vb]
-            w = max(bad, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
-            cause = _cause(w, params)
-            lim_s = f"{lim:.2f} V" if np.isfinite(lim) else "not at the top VDD"
-            L.append(f"| {fl} | {_t(t)} | {lim_s} | {100 * w['rel_err']:+.1f} % at {vb:.2f} V ({w['cell']}, "
-                     f"{w['edge']}) {_k(w['direct_key'])} | {cause} |")
+            at_lo = [r for r in sel if r["vdd_v"] == lo]
+            k_lo = _k(max(at_lo, key=lambda r: abs(r["rel_err"]))["direct_key"])
+            below = [v for v in vs if v < lo]
+            if below:
+                w = _worst_at(sel, below[-1])
+                c_below = (f"{100 * w['rel_err']:+.1f} % at {below[-1]:.2f} V ({w['cell']}, {w['edge']}) "
+                           f"{_k(w['direct_key'])}: {_cause(w, params)}")
+            else:
+                c_below = "none below (lowest VDD of the list)"
+            above = [v for v in vs if v > hi]
+            if above:
+                w = _worst_at(sel, above[0])
+                f_above = f"{100 * w['rel_err']:+.1f} % at {above[0]:.2f} V ({w['cell']}, {w['edge']}) {_k(w['direct_key'])}"
+                c_above = _cause(w, params)
+            else:
+                f_above, c_above = "none (top VDD of the list)", "-"
+            at_hi = [r for r in sel if r["vdd_v"] == hi]
+            k_hi = _k(max(at_hi, key=lambda r: abs(r["rel_err"]))["direct_key"])
+            L.append(f"| {fl} | {_t(t)} | {lo:.2f} V {k_lo} | {hi:.2f} V {k_hi} | {c_below} | {f_above} | {c_above} |")
     L += ["", "## Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)", ""]
     for fl in corners.flavours:
         p = plot_sweep(sweep, fl, fig_dir / f"space_delay_{fl}.png", f"{CMD} (data: make predict)")
@@ -180,15 +223,22 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
     return dest
 
 
+def _worst_at(sel: list[dict], v: float) -> dict:
+    """Sweep row with the largest |error| at VDD v (a failed run counts as worst)."""
+    return max([r for r in sel if r["vdd_v"] == v],
+               key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
+
+
 def _cause(w: dict, params: list[dict]) -> str:
     """Measured cause at the first failing VDD: 4PM domain or the sweep run failure."""
-    if w.get("failed_reason"):
+    if isinstance(w.get("failed_reason"), str) and w["failed_reason"]:
         return f"run failed: {w['failed_reason']}"
     dev = ("pmos_" if w["edge"] == "rise" else "nmos_") + FLAVOUR_VT[w["flavour"]]
     pr = [r for r in params if r["device"] == dev and r["temp_c"] == w["temp_c"]]
     if pr and w["vdd_v"] > float(pr[0].get("vgs_max_v", np.inf)):
-        return (f"VDD {w['vdd_v']:.2f} V beyond the 4PM fit domain of {dev} (|VGS| <= {pr[0]['vgs_max_v']:.2f} V)"
-                f" {_k(str(pr[0]['cache_key']))}")
+        sign = "too fast" if w["rel_err"] < 0 else "too slow"
+        return (f"VDD {w['vdd_v']:.2f} V beyond the 4PM fit domain of {dev} (|VGS| <= {pr[0]['vgs_max_v']:.3f} V)"
+                f" {_k(str(pr[0]['cache_key']))}: predicted {sign}")
     return (f"4PM current/C-V mismatch at {w['vdd_v']:.2f} V inside the fit domain "
             f"(predicted {w['t_pred_ps']:.3g} ps vs direct {w['t_direct_ps']:.3g} ps) {_k(w['direct_key'])}")
 
