@@ -267,6 +267,6 @@ def run(corners: CornerList, jobs: int) -> None:
          "The 0.30 V corner uses the same index grid as 0.70 V; its output transitions mostly lie beyond it "
          "(tools extrapolate there).", "", "| corner | cell | entries above index / total |", "| --- | --- | --- |"] + ranges + [
          "", "## Area", "", f"From the kit LEF (`SIZE w BY h`): {lef_file('R').parent}.", "", "| cell | area um^2 |",
-         "| --- | --- |"] + areas + ["", "## Wall time per cell", "", "| cell | corner | s |", "| --- | --- | --- |"] + [
+         "| --- | --- |"] + areas + ["", "## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)", "", "| cell | corner | s |", "| --- | --- | --- |"] + [
          f"| {c} | {k} | {t:.1f} |" for c, k, t in timing]
     (REPORTS / "liberty_build.md").write_text("\n".join(L) + "\n")

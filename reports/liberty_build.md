@@ -8,10 +8,10 @@ Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; e
 
 | cell | corner | steps_per_edge | max change % | where |
 | --- | --- | --- | --- | --- |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 160 vs 640 | 0.087 | A_default cell_fall slew 5 ps, load 2.88 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 160 vs 640 | 0.074 | B_A1 cell_fall slew 5 ps, load 1.44 fF |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 160 vs 640 | 0.247 | A_default cell_fall slew 40 ps, load 0.72 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 160 vs 640 | 0.201 | A_B1 cell_fall slew 10 ps, load 0.36 fF |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 320 vs 1280 | 0.153 | A_default cell_fall slew 5 ps, load 23.04 fF |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 320 vs 1280 | 0.142 | B_A1 cell_fall slew 5 ps, load 11.52 fF |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 320 vs 1280 | 0.326 | A_default cell_rise slew 5 ps, load 0.72 fF |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 320 vs 1280 | 0.307 | A_B1 cell_fall slew 5 ps, load 2.88 fF |
 
 ## Output transitions above the largest index slew (320 ps)
 
@@ -52,17 +52,17 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 
 | cell | corner | s |
 | --- | --- | --- |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 1.6 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
 | NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 12.6 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 33.6 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 20.9 |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 12.0 |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 1.5 |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 5.5 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 7.4 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 7.7 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 149.4 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 20.7 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 21.5 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 9.8 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.0 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.1 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.1 |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.0 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.0 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 0.1 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.1 |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 0.1 |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
