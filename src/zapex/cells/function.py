@@ -118,11 +118,15 @@ def switch_eval(net: CellNetlist, inputs: dict[str, int], out: str | None = None
     raise FunctionError(f"{net.name}: {out} floats at {inputs}")
 
 
-_LIB_TOK = re.compile(r"\s*([A-Za-z_]\w*|[!()*+&|^']|1|0)")
+_LIB_TOK = re.compile(r"\s*([A-Za-z_][\w\[\]]*|[!()*+&|^']|1|0)")
 
 
 def eval_liberty_function(fn: str, values: dict[str, int]) -> int:
-    """Evaluate a Liberty function string (! ' * & + | ^, parentheses, juxtaposition = AND)."""
+    """Evaluate a Liberty function string for pin values (0/1).
+
+    Liberty precedence: inversion (! and postfix ') first, then ^, then AND (* & or juxtaposition),
+    then OR (+ |). An unknown pin name or unbalanced parentheses is a FunctionError.
+    """
     toks = [m.group(1) for m in _LIB_TOK.finditer(fn)]
     pos = 0
 
@@ -135,39 +139,44 @@ def eval_liberty_function(fn: str, values: dict[str, int]) -> int:
         return toks[pos - 1]
 
     def orx() -> int:
-        v = xorx()
+        v = andx()
         while peek() in ("+", "|"):
             take()
-            v = v | xorx()
-        return v
-
-    def xorx() -> int:
-        v = andx()
-        while peek() == "^":
-            take()
-            v = v ^ andx()
+            v = v | andx()
         return v
 
     def andx() -> int:
-        v = unary()
+        v = xorx()
         while peek() in ("*", "&") or (peek() is not None and peek() not in ("+", "|", "^", ")")):
             if peek() in ("*", "&"):
                 take()
-            v = v & unary()
+            v = v & xorx()
+        return v
+
+    def xorx() -> int:
+        v = unary()
+        while peek() == "^":
+            take()
+            v = v ^ unary()
         return v
 
     def unary() -> int:
+        if peek() is None:
+            raise FunctionError(f"cannot parse '{fn}': ends early")
         t = take()
         if t == "!":
             v = 1 - unary()
         elif t == "(":
             v = orx()
-            if take() != ")":
+            if peek() != ")":
                 raise FunctionError(f"unbalanced parentheses in '{fn}'")
+            take()
         elif t in ("0", "1"):
             v = int(t)
+        elif t in values:
+            v = int(values[t])
         else:
-            v = values[t]
+            raise FunctionError(f"function '{fn}' names unknown pin '{t}'")
         while peek() == "'":
             take()
             v = 1 - v

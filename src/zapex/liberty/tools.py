@@ -19,6 +19,7 @@ from itertools import product
 from pathlib import Path
 
 from .. import REPO_ROOT
+from ..cells.function import eval_liberty_function
 from ..sim.cache import out_dir
 
 STA_DIR = REPO_ROOT / "sta"
@@ -37,84 +38,9 @@ class ToolCheckError(RuntimeError):
 
 
 # ---------------------------------------------------------------- Liberty Boolean functions
-_FTOK = re.compile(r"\s*([A-Za-z_][\w\[\]]*|[01]|[!'*&+|^()])")
-
-
-def _ftokens(expr: str) -> list[str]:
-    """Tokens of a Liberty `function` string; juxtaposition (space) is AND, made explicit here."""
-    toks, pos = [], 0
-    expr = expr.strip()
-    while pos < len(expr):
-        m = _FTOK.match(expr, pos)
-        if not m:
-            raise ValueError(f"cannot read Liberty function '{expr}' at '{expr[pos:]}'")
-        toks.append(m.group(1))
-        pos = m.end()
-    out: list[str] = []
-    for t in toks:   # implicit AND between two operands: `A B`, `A (B)`, `(A) B`, `A' B`, `A !B`
-        if out and (out[-1] not in "!*&+|^(") and (t not in "*&+|^)'"):
-            out.append("*")
-        out.append(t)
-    return out
-
-
 def eval_function(expr: str, values: dict[str, bool]) -> bool:
-    """Value of a Liberty function (precedence ! ' > ^ > * & > + |) for given pin values."""
-    toks = _ftokens(expr)
-    i = 0
-
-    def peek() -> str | None:
-        return toks[i] if i < len(toks) else None
-
-    def take() -> str:
-        nonlocal i
-        i += 1
-        return toks[i - 1]
-
-    def atom() -> bool:
-        t = take()
-        if t == "!":
-            v = not atom()
-        elif t == "(":
-            v = orx()
-            if take() != ")":
-                raise ValueError(f"unbalanced parentheses in '{expr}'")
-        elif t in ("0", "1"):
-            v = t == "1"
-        elif t in values:
-            v = values[t]
-        else:
-            raise ValueError(f"function '{expr}' names unknown pin '{t}'")
-        while peek() == "'":
-            take()
-            v = not v
-        return v
-
-    def xorx() -> bool:
-        v = atom()
-        while peek() == "^":
-            take()
-            v = v != atom()
-        return v
-
-    def andx() -> bool:
-        v = xorx()
-        while peek() in ("*", "&"):
-            take()
-            v = xorx() and v
-        return v
-
-    def orx() -> bool:
-        v = andx()
-        while peek() in ("+", "|"):
-            take()
-            v = andx() or v
-        return v
-
-    v = orx()
-    if i != len(toks):
-        raise ValueError(f"trailing tokens in Liberty function '{expr}'")
-    return v
+    """Value of a Liberty function for given pin values (one evaluator: zapex.cells.function)."""
+    return bool(eval_liberty_function(expr, {k: int(v) for k, v in values.items()}))
 
 
 def truth_table(expr: str, inputs: tuple[str, ...]) -> tuple[bool, ...]:
