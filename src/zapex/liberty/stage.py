@@ -3,7 +3,7 @@ libraries, then compare against the shipped tables at tt_0p70v_25c.
 
 Outputs: out/lib/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
 out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/lib/zapex_<corner>.lib,
-reports/step_convergence.md.
+reports/liberty_build.md (step convergence, index range, area).
 """
 from __future__ import annotations
 
