@@ -4,7 +4,8 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CORNERS ?= corners/default.corners
 J       ?= $(shell nproc)
-ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J)
+CELLS   ?=
+ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)')
 
 .PHONY: setup run devices lib predict report sta test bench clean
 

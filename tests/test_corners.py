@@ -37,7 +37,12 @@ def test_names_round_trip():
     (GOOD.replace("temps_c", "temp_c"), 3, "unknown key 'temp_c'"),
     (GOOD.replace("-55 25 125", "-55 2x5 125"), 3, "needs numbers"),
     (GOOD.replace("tt_0p30v_m55c", "tt_0.30v_m55c"), 5, "not <process>"),
-    (GOOD.replace("process = tt", "process = xx"), 1, "process must be one of"),
+    (GOOD.replace("process = tt", "process = xx"), 1, "process must be one or more of"),
+    (GOOD.replace("process = tt", "process = tt tt"), 1, "duplicate"),
+    (GOOD.replace("tt_0p30v_m55c", "ss_0p30v_m55c"), 5, "which the 'process' line does not list"),
+    (GOOD + "cells = NAND2xp3_ASAP7_75t_L\n", 6, "nearest: NAND2xp33_ASAP7_75t_L"),
+    (GOOD + "cells = NAND9*\n", 6, "matches no cell"),
+    (GOOD + "sweep_cells = INVx1_ASAP7_75t_R\n", 6, "sweep_cells takes cell kinds"),
     (GOOD + "vdd_v = 0.5\n", 6, "repeated"),
     (GOOD.replace("flavours = R L SL", "flavours R L SL"), 2, "expected 'key = values'"),
     (GOOD.replace("-55 25 125", "-55 25 25"), 3, "duplicate"),
@@ -66,3 +71,18 @@ def test_missing_kit_is_a_clear_error(monkeypatch, tmp_path):
     finally:
         monkeypatch.undo()
         find_kit.cache_clear()
+
+
+def test_cells_key_names_patterns_families():
+    c = parse_corners(GOOD.replace("process = tt", "process = tt ss ff").replace("tt_0p30v_m55c", "ss_0p30v_m55c")
+                      + "cells = INVx1_ASAP7_75t_R NAND2*_ASAP7_75t_L INVBUF\n")
+    assert c.processes == ("tt", "ss", "ff") and [k.process for k in c.liberty] == ["tt", "ss"]
+    assert c.cells[0] == "INVx1_ASAP7_75t_R" and "NAND2xp33_ASAP7_75t_L" in c.cells
+    assert "BUFx4_ASAP7_75t_SL" in c.cells and c.cells.count("INVx1_ASAP7_75t_R") == 1
+    assert all(n.startswith("NAND2") for n in c.cells if n.endswith("_L") and "NAND" in n)
+
+
+def test_default_cells_are_the_seven():
+    from zapex.corners import DEFAULT_CELLS
+    assert parse_corners(GOOD).cells == DEFAULT_CELLS and len(DEFAULT_CELLS) == 7
+    assert load_corners().cells == DEFAULT_CELLS

@@ -12,7 +12,7 @@ from zapex.kit import find_kit
 from zapex.sim import Job, render_deck, run_job
 from zapex.sim.runner import default_jobs
 
-SUBSET = CornerList("tt", ("R", "L", "SL"), (25.0,), (0.70, 0.30), ())
+SUBSET = CornerList(("tt",), ("R", "L", "SL"), (25.0,), (0.70, 0.30), ())
 
 
 @pytest.fixture(scope="session")

@@ -10,7 +10,8 @@ from zapex.cells.netlist import load_cell
 from zapex.corners import parse_corner_name
 from zapex.liberty.parser import parse, read_liberty
 from zapex.liberty.shipped import CellGrid, cell_grid, shipped_function
-from zapex.liberty.stage import CELLS, compare_rows
+from zapex.corners import DEFAULT_CELLS
+from zapex.liberty.stage import compare_rows
 from zapex.liberty.writer import cell_area_um2, write_cell_lib
 
 NOM = parse_corner_name("tt_0p70v_25c")
@@ -41,7 +42,7 @@ def test_cell_grids_from_shipped():
     assert g.slews_s[0] == pytest.approx(5e-12) and g.slews_s[-1] == pytest.approx(320e-12)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", DEFAULT_CELLS)
 def test_function_matches_shipped(cell):
     net = load_cell(cell)
     assert check_function(net, shipped_function(cell)) == []

@@ -69,9 +69,9 @@ def test_merged_library_passes_opensta_and_yosys(checks, corner):
     assert chk.problems == [], "\n".join(chk.problems)
     assert chk.hazards == []
     pins = re.findall(r"^PIN \S+ (\S+) slack_max_rise=(\S+) slack_max_fall=(\S+)", chk.runs[0].log, re.M)
-    assert {c for c, _, _ in pins} == set(tools.SEVEN_CELLS)
+    assert {c for c, _, _ in pins} == set(tools.netlist_cells(tools.NETLIST))
     assert all(float(r) < 1000 and float(f) < 1000 for _, r, f in pins)   # finite, on a timed path
-    assert sum(chk.mapped.values()) >= 3 and set(chk.mapped) <= set(tools.SEVEN_CELLS)
+    assert sum(chk.mapped.values()) >= 3 and set(chk.mapped) <= set(tools.netlist_cells(tools.NETLIST))
     assert len(chk.runs) == 3 and chk.runs[2].problems == []   # mapped netlist timed as well
 
 
@@ -86,7 +86,7 @@ def test_low_vdd_paths_are_slower(checks):
 def test_merged_libraries_free_of_abc_hazard(merged_libs):
     for corner, lib in merged_libs.items():
         funcs = {f.cell: f for f in tools.cell_functions(lib.read_text())}
-        assert set(funcs) == set(tools.SEVEN_CELLS), corner
+        assert set(funcs) == set(tools.netlist_cells(tools.NETLIST)), corner
         assert tools.abc_hazards(lib.read_text()) == [], corner
 
 
@@ -143,17 +143,17 @@ def test_planted_faults_are_caught(merged_libs, tmp_path):
     assert m
     norel = tmp_path / "norel.lib"
     norel.write_text(text[:m.start()] + text[m.end():])
-    r = tools.run_sta(norel, tools.NETLIST, tools.NETLIST_TOP, tools.SEVEN_CELLS)
+    r = tools.run_sta(norel, tools.NETLIST, tools.NETLIST_TOP, tools.netlist_cells(tools.NETLIST))
     assert any("Warning" in p for p in r.problems), r.problems
     # 3. a table that names a template the library lacks: OpenSTA warns
     m = re.search(r"cell_rise\s*\(\s*(\w+)\s*\)", text)
     assert m
     notmpl = tmp_path / "notmpl.lib"
     notmpl.write_text(text[:m.start(1)] + "no_such_template" + text[m.end(1):])
-    r = tools.run_sta(notmpl, tools.NETLIST, tools.NETLIST_TOP, tools.SEVEN_CELLS)
+    r = tools.run_sta(notmpl, tools.NETLIST, tools.NETLIST_TOP, tools.netlist_cells(tools.NETLIST))
     assert any("no_such_template" in p for p in r.problems), r.problems
     # 4. no output delay: unconstrained endpoints are caught
     tcl = tmp_path / "unconstrained.tcl"
     tcl.write_text(re.sub(r"^set_output_delay.*$", "", tools.STA_TCL.read_text(), flags=re.M))
-    r = tools.run_sta(merged_libs["tt_0p70v_25c"], tools.NETLIST, tools.NETLIST_TOP, tools.SEVEN_CELLS, tcl=tcl)
+    r = tools.run_sta(merged_libs["tt_0p70v_25c"], tools.NETLIST, tools.NETLIST_TOP, tools.netlist_cells(tools.NETLIST), tcl=tcl)
     assert any("unconstrained" in p for p in r.problems), r.problems

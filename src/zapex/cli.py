@@ -9,7 +9,7 @@ import argparse
 import importlib
 import sys
 
-from .corners import CornerError, load_corners
+from .corners import CornerError, load_corners, with_cells
 from .kit import KitError
 from .sim.runner import SimulationError, default_jobs
 
@@ -27,9 +27,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("stage", choices=sorted(STAGES))
     ap.add_argument("--corners", default=None, help="corner list file (default corners/default.corners)")
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
+    ap.add_argument("--cells", default=None,
+                    help="override the corner list's `cells` (names, glob patterns, families), e.g. 'NAND2*_ASAP7_75t_L'")
     args = ap.parse_args(argv)
     try:
         corners = load_corners(args.corners)
+        if args.cells:
+            corners = with_cells(corners, args.cells)
         module = importlib.import_module(STAGES[args.stage])
         module.run(corners, args.jobs or default_jobs())
     except (CornerError, KitError, SimulationError) as exc:

@@ -6,7 +6,7 @@ its line number and the reason, so a typo never silently drops a corner.
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import REPO_ROOT
@@ -14,7 +14,13 @@ from .kit import FLAVOURS, PROCESSES
 
 QUALIFIED_TEMP_MIN_C = -40.0   # the kit's models are qualified from -40 C
 DEFAULT_CORNERS = REPO_ROOT / "corners" / "default.corners"
-_KEYS = ("process", "flavours", "temps_c", "vdd_v", "liberty")
+_KEYS = ("process", "flavours", "temps_c", "vdd_v", "liberty", "cells", "sweep_cells")
+_OPTIONAL = ("cells", "sweep_cells")
+# The default of the `cells` key: one cell of each kind the first round characterised.
+DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
+                 "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
+# The default of `sweep_cells`: cell kinds (no flavour suffix) run at every VDD and temperature of the list.
+DEFAULT_SWEEP_CELLS = ("INVx1", "NAND2xp33")
 _NAME_RE = re.compile(r"^(tt|ff|ss)_(\d+)p(\d+)v_(m?)(\d+)c$")
 
 
@@ -67,12 +73,28 @@ def parse_corner_name(name: str) -> Corner:
 
 @dataclass(frozen=True)
 class CornerList:
-    process: str
+    processes: tuple[str, ...]
     flavours: tuple[str, ...]
     temps_c: tuple[float, ...]
     vdd_v: tuple[float, ...]
     liberty: tuple[Corner, ...]
+    cells: tuple[str, ...] = DEFAULT_CELLS   # resolved kit cell names
+    sweep_cells: tuple[str, ...] = DEFAULT_SWEEP_CELLS   # cell kinds swept over every VDD and temperature
     source: str = field(default="", compare=False)
+
+    @property
+    def process(self) -> str:
+        """The first listed process (stages that do not yet loop over `processes` use it)."""
+        return self.processes[0]
+
+    def cell_bases(self) -> tuple[str, ...]:
+        """Cell names without the flavour suffix, in list order ('INVx1', 'NAND2xp33', ...)."""
+        out: list[str] = []
+        for c in self.cells:
+            b = c.rsplit("_ASAP7_75t_", 1)[0]
+            if b not in out:
+                out.append(b)
+        return tuple(out)
 
     def extrapolated_temps(self) -> list[float]:
         return [t for t in self.temps_c if is_extrapolated(t)]
@@ -103,13 +125,14 @@ def parse_corners(text: str, path: str = "<corners>") -> CornerList:
         if not vals:
             raise CornerError(f"{path}:{lineno}: key '{key}' has no value")
         seen[key] = (lineno, vals)
-    missing = [k for k in _KEYS if k not in seen]
+    missing = [k for k in _KEYS if k not in seen and k not in _OPTIONAL]
     if missing:
         raise CornerError(f"{path}: missing key(s) {', '.join(missing)}")
 
-    ln, (process, *extra) = seen["process"]
-    if extra or process not in PROCESSES:
-        raise CornerError(f"{path}:{ln}: process must be one of {', '.join(PROCESSES)}, got '{' '.join(seen['process'][1])}'")
+    ln, procs = seen["process"]
+    for p in procs:
+        if p not in PROCESSES:
+            raise CornerError(f"{path}:{ln}: process must be one or more of {', '.join(PROCESSES)}, got '{p}'")
     ln, fl = seen["flavours"]
     for f in fl:
         if f not in FLAVOURS:
@@ -131,14 +154,43 @@ def parse_corners(text: str, path: str = "<corners>") -> CornerList:
             c = parse_corner_name(name)
         except CornerError as exc:
             raise CornerError(f"{path}:{ln}: {exc}") from None
-        if c.process != process:
-            raise CornerError(f"{path}:{ln}: Liberty corner '{name}' is not of process '{process}'")
+        if c.process not in procs:
+            raise CornerError(f"{path}:{ln}: Liberty corner '{name}' is of process '{c.process}', "
+                              f"which the 'process' line does not list ({' '.join(procs)})")
         lib.append(c)
-    for lst, key in ((fl, "flavours"), (temps, "temps_c"), (vdds, "vdd_v")):
+    cells = DEFAULT_CELLS
+    if "cells" in seen:
+        from .cells.select import CellSelectError, resolve_cells
+        ln, specs = seen["cells"]
+        try:
+            cells = resolve_cells(tuple(specs), tuple(fl))
+        except CellSelectError as exc:
+            raise CornerError(f"{path}:{ln}: {exc}") from None
+    sweep = DEFAULT_SWEEP_CELLS
+    if "sweep_cells" in seen:
+        from .cells.select import kit_cells
+        ln, sweep = seen["sweep_cells"]
+        known = {c.rsplit("_ASAP7_75t_", 1)[0] for c in kit_cells("R")}
+        bad = [b for b in sweep if b not in known]
+        if bad:
+            raise CornerError(f"{path}:{ln}: sweep_cells takes cell kinds without flavour (e.g. INVx1); "
+                              f"unknown: {', '.join(bad)}")
+        sweep = tuple(sweep)
+    for lst, key in ((procs, "process"), (fl, "flavours"), (temps, "temps_c"), (vdds, "vdd_v"), (lv, "liberty")):
         if len(set(lst)) != len(lst):
             raise CornerError(f"{path}:{seen[key][0]}: duplicate entry in '{key}'")
-    return CornerList(process, tuple(fl), tuple(sorted(temps)), tuple(sorted(vdds, reverse=True)),
-                      tuple(lib), source=path)
+    return CornerList(tuple(procs), tuple(fl), tuple(sorted(temps)), tuple(sorted(vdds, reverse=True)),
+                      tuple(lib), cells, sweep, source=path)
+
+
+def with_cells(corners: CornerList, specs: str) -> CornerList:
+    """The corner list with its `cells` replaced by `specs` (the `make lib CELLS=...` shortcut)."""
+    from .cells.select import CellSelectError, resolve_cells
+    try:
+        cells = resolve_cells(tuple(specs.replace(",", " ").split()), corners.flavours)
+    except CellSelectError as exc:
+        raise CornerError(f"cells = {specs}: {exc}") from None
+    return replace(corners, cells=cells)
 
 
 def load_corners(path: str | Path | None = None) -> CornerList:

@@ -70,6 +70,14 @@ def shipped_cell(cell: str) -> tuple[str, Group]:
     raise LibertyError(f"{cell} is in none of the shipped {', '.join(GROUPS)} libraries")
 
 
+@lru_cache(maxsize=None)
+def shipped_corner(process: str, group: str = "SIMPLE", flavour: str = "R") -> "Corner":
+    """The corner a shipped library was characterised at (its nom_voltage and nom_temperature)."""
+    from ..corners import Corner
+    lib = parse(_cut(read_text(find_kit().shipped_liberty(group, flavour, process)), None))
+    return Corner(process, float(lib.attrs["nom_voltage"]), float(lib.attrs["nom_temperature"]))
+
+
 def header(cell: str) -> dict[str, str]:
     """Header attributes (units, thresholds, derate) of the library holding `cell`."""
     g, _ = shipped_cell(cell)

@@ -1,5 +1,5 @@
-"""`make lib`: characterise the seven cells at every Liberty corner, write per-cell and merged
-libraries, then compare against the shipped tables at tt_0p70v_25c.
+"""`make lib`: characterise the corner list's cells at every Liberty corner, write per-cell and merged
+libraries, then compare against the shipped tables at the shipped conditions (tt_0p70v_25c).
 
 Outputs: out/lib/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
 out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/lib/zapex_<corner>.lib,
@@ -20,13 +20,10 @@ from ..cells.netlist import load_cell
 from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
 from .parser import read_liberty
-from .shipped import shipped_cell, shipped_function
+from .shipped import shipped_cell, shipped_corner, shipped_function
 from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
 
-CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
-         "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
-COMPARE_CORNER = "tt_0p70v_25c"
-CONV_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L")
+N_CONV_CELLS = 2   # step convergence is checked on the first cells of the list
 REPORTS = REPORTS_DIR
 CSV_COLS = ("cell", "pin", "related_pin", "table", "slew_ps", "load_ff", "zapex", "shipped", "rel_err")
 
@@ -76,6 +73,11 @@ def compare_rows(res: CellResult) -> list[dict]:
     return rows
 
 
+def _cells(rows: list[dict]) -> list[str]:
+    """Cells of the comparison rows, in first-seen order."""
+    return list(dict.fromkeys(r["cell"] for r in rows))
+
+
 def _hist_png(rows: list[dict], path) -> None:
     import matplotlib
     matplotlib.use("Agg")
@@ -85,7 +87,7 @@ def _hist_png(rows: list[dict], path) -> None:
     for k in TABLES:
         e = [100 * float(r["rel_err"]) for r in rows if r["table"] == k]
         axes[0].hist(np.clip(e, -60, 60), bins=bins, histtype="step", label=k)
-    for c in CELLS:
+    for c in _cells(rows):
         e = [100 * float(r["rel_err"]) for r in rows if r["cell"] == c]
         axes[1].hist(np.clip(e, -60, 60), bins=bins, histtype="step", label=c.split("_")[0])
     for ax, t in zip(axes, ("per table kind", "per cell")):
@@ -129,11 +131,11 @@ def compare_report(results: list[CellResult], pin_rows: list[str]) -> list[dict]
     for k in TABLES:
         v = [float(r["rel_err"]) for r in rows if r["table"] == k]
         L.append(f"| {k} | {_stats(v)} | {_hist_text(v)} |")
-    for c in CELLS:
+    for c in _cells(rows):
         v = [float(r["rel_err"]) for r in rows if r["cell"] == c]
         if v:
             L.append(f"| {c} | {_stats(v)} | {_hist_text(v)} |")
-    for c in CELLS:
+    for c in _cells(rows):
         for k in TABLES:
             v = [float(r["rel_err"]) for r in rows if r["cell"] == c and r["table"] == k]
             if v:
@@ -177,7 +179,7 @@ def out_of_range(res: CellResult) -> tuple[int, int]:
     return n, tot
 
 
-def step_convergence(corner: Corner, jobs: int, cells=CONV_CELLS, factor: int = 4) -> list[str]:
+def step_convergence(corner: Corner, jobs: int, cells: tuple[str, ...], factor: int = 4) -> list[str]:
     """Max relative change of any table entry when the step is `factor` times finer (full grid)."""
     lines = []
     for cell in cells:
@@ -208,11 +210,11 @@ def reduced_grid(cell: str, keep: int):
 
 
 def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dict[str, list[CellResult]]:
-    """Characterise the seven cells at every Liberty corner; write per-cell and merged libraries.
+    """Characterise the corner list's cells at every Liberty corner; write per-cell and merged libraries.
 
     `grid_points` cuts each axis of the index grid (tests only; None = the full shipped grid).
     """
-    for cell in CELLS:
+    for cell in corners.cells:
         net = load_cell(cell)
         bad = check_function(net, shipped_function(cell))
         if bad:
@@ -220,7 +222,7 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
     all_res: dict[str, list[CellResult]] = {}
     for corner in corners.liberty:
         res_list = []
-        for cell in CELLS:
+        for cell in corners.cells:
             t0 = time.time()
             grid = reduced_grid(cell, grid_points) if grid_points else None
             res = characterise_cell(cell, corner, jobs, grid=grid)
@@ -249,14 +251,15 @@ def run(corners: CornerList, jobs: int) -> None:
         p = merged_lib_path(parse_corner_name(name))
         (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
         shutil.copyfile(p, REPORTS / "lib" / p.name)
-    if COMPARE_CORNER in all_res:
-        res = all_res[COMPARE_CORNER]
+    compare = shipped_corner("tt").name
+    if compare in all_res:
+        res = all_res[compare]
         rows = compare_report(res, [r for x in res for r in pin_cap_rows(x)])
         print(f"lib: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
     conv = []
     for corner in corners.liberty:
-        conv += step_convergence(corner, jobs)
-    areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in CELLS]
+        conv += step_convergence(corner, jobs, corners.cells[:N_CONV_CELLS])
+    areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in corners.cells]
     L = ["# Liberty build notes (step convergence, index range, area)", "",
          "Regenerate: `make lib`.", "",
          "## Step convergence (full 7x7 grid, every arc, both edges)", "",

@@ -29,8 +29,11 @@ NETLIST = STA_DIR / "zapex_netlist.v"
 NETLIST_TOP = "zapex_top"
 RTL = STA_DIR / "small_rtl.v"
 RTL_TOP = "zapex_rtl"
-SEVEN_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
-               "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
+
+
+def netlist_cells(netlist: Path) -> tuple[str, ...]:
+    """Cell types instantiated in a gate-level Verilog netlist (sorted, no repeats)."""
+    return tuple(sorted(set(re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+\w+\s*\(", netlist.read_text(), re.M))))
 
 
 class ToolCheckError(RuntimeError):
@@ -186,7 +189,7 @@ def check_library(lib: Path, workdir: Path) -> LibraryCheck:
     """Every tool check of one merged library (OpenSTA on both netlists, Yosys mapping)."""
     workdir.mkdir(parents=True, exist_ok=True)
     hazards = abc_hazards(lib.read_text())
-    runs = [run_sta(lib, NETLIST, NETLIST_TOP, SEVEN_CELLS)]
+    runs = [run_sta(lib, NETLIST, NETLIST_TOP, netlist_cells(NETLIST))]
     yrun, mapped = run_yosys(lib, workdir)
     runs.append(yrun)
     counts = mapped_cells(yrun.log) if not yrun.problems else {}

@@ -73,7 +73,7 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
     plot_err_vs_slew(rows, rep / "predict" / "err_vs_slew.png")
     plot_err_vs_slew(rows, rep / "predict" / "err_vs_load.png", "load_ff", "load (fF)", "slews")
     for fl in corners.flavours:
-        plot_sweep(sw, fl, rep / "predict" / f"sweep_{fl}.png", "make predict")
+        plot_sweep(sw, fl, rep / "predict" / f"sweep_{fl}.png", "make predict", corners.sweep_cells)
     L = ["# Model-predicted delay against the direct-run Liberty", "",
          "Regenerate: `make predict` (writes `out/reports/predict_vs_liberty.csv`, `out/reports/predict_sweep.csv`"
          " and this file). Model `7nm_TT.pm` (BSIM-CMG OSDI), " + ngspice_version() + ".", "",

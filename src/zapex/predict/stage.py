@@ -30,7 +30,6 @@ from . import direct, model
 from .params import stage_params
 from .topology import evaluate, parse_when, sensitising_states
 
-SWEEP_CELLS = ("INVx1", "NAND2xp33")
 SWEEP_SLEW = 20e-12
 SWEEP_LOAD = 1e-15
 PRED_BOUND = 0.10
@@ -229,10 +228,10 @@ def _write(path: Path, rows: list[dict]) -> None:
 
 # --- the VDD sweep against direct transients ------------------------------------------------------
 
-def sweep_arcs(flavour: str) -> list[tuple[str, str, tuple, bool]]:
-    """(cell, pin, side, input_rising) of the sweep: both edges of INVx1 and NAND2xp33 pin A."""
+def sweep_arcs(flavour: str, bases: tuple[str, ...]) -> list[tuple[str, str, tuple, bool]]:
+    """(cell, pin, side, input_rising) of the sweep: both edges of pin A of each cell kind in `bases`."""
     out = []
-    for base in SWEEP_CELLS:
+    for base in bases:
         cell = f"{base}_ASAP7_75t_{flavour}"
         net = load_cell(cell)
         side = tuple(sorted(sensitising_states(net, "A")[0].items()))
@@ -256,7 +255,7 @@ def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None
             ps = params_fn(fl, t)
             pk[(fl, t)] = ps
             for vdd in vdds:
-                for cell, pin, side, rising in sweep_arcs(fl):
+                for cell, pin, side, rising in sweep_arcs(fl, corners.sweep_cells):
                     items.append((cell, model.ArcSpec(cell, pin, side, rising), vdd, t, ps.params))
     built = build_arcs(items, jobs, corners.process)
     tjobs, tidx = [], []
@@ -335,15 +334,16 @@ def predictable_limit(rows: list[dict], flavour: str, temp_c: float, bound: floa
     return predictable_window(rows, flavour, temp_c, bound)[0]
 
 
-def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str) -> Path:
+def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str, bases: tuple[str, ...]) -> Path:
     """Delay vs VDD: a curve per temperature, direct (solid) and predicted (dashed), limit marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     temps = sorted({r["temp_c"] for r in rows if r["flavour"] == flavour})
-    fig, axs = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
+    fig, axs = plt.subplots(1, len(bases), figsize=(4.5 * len(bases), 3.8), sharey=True, squeeze=False)
+    axs = axs[0]
     cmap = plt.get_cmap("coolwarm")
-    for ax, base in zip(axs, SWEEP_CELLS):
+    for ax, base in zip(axs, bases):
         for k, t in enumerate(temps):
             col = cmap(k / max(1, len(temps) - 1))
             sel = [r for r in rows if r["flavour"] == flavour and r["temp_c"] == t and r["cell"].startswith(base + "_")

@@ -1,6 +1,6 @@
 """`make report`: the space-team report (out/reports/space_report.md and reports/space_report.md).
 
-Per flavour and temperature: the lowest VDD where all seven cells switch rail to rail (DC transfer
+Per flavour and temperature: the lowest VDD where all cells of the list switch rail to rail (DC transfer
 criterion of `swing.py`), the lowest VDD where the predicted delay stays within 10 % of the direct
 transient (from `make predict`'s sweep) and the measured cause below it, and how VT0, n, IS, delay
 and leakage move from -55 to 125 C. Every number carries the cache key of the run it comes from;
@@ -20,7 +20,7 @@ from ..kit import FLAVOUR_VT
 from ..sim import run_jobs
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
-from .swing import CELLS, VARIANTS, swing_metrics, transfer_job
+from .swing import VARIANTS, swing_metrics, transfer_job
 
 EXT = " (extrapolated)"
 CMD = "make report"
@@ -39,7 +39,7 @@ def swing_table(corners: CornerList, jobs: int) -> list[dict]:
     """DC transfer metrics of every cell, flavour, temperature, VDD. A run that fails or gives a
     non-physical solution is retried with the next operating-point strategy (swing.VARIANTS); the
     row says which strategy produced it, or why all failed."""
-    items = [(fl, base, t, v) for fl in corners.flavours for base in CELLS for t in corners.temps_c
+    items = [(fl, base, t, v) for fl in corners.flavours for base in corners.cell_bases() for t in corners.temps_c
              for v in corners.vdd_v]
     rows: dict[int, dict] = {}
     todo = list(range(len(items)))
@@ -137,10 +137,10 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
          f"{ngspice_version()}. Backquoted hex after a number = cache key (first 12 characters) of the ngspice "
          "run it comes from (`out/cache/<key>`). Temperatures below -40 C are outside the kit's qualified range:"
          f" every figure for them is marked{EXT}.", "",
-         "## Lowest VDD at which the seven cells switch rail to rail", "",
+         "## Lowest VDD at which the listed cells switch rail to rail", "",
          "Criterion (measured on DC transfer curves, input swept 0..VDD, side inputs sensitising): the output"
          " reaches <= 10 % and >= 90 % of VDD at the two ends, and |dVout/dVin| > 1 where Vout crosses VDD/2."
-         f" Cells: {', '.join(CELLS)} in the flavour's own netlists. VDD list: "
+         f" Cells: {', '.join(corners.cell_bases())} in the flavour's own netlists. VDD list: "
          + ", ".join(f"{v:.2f}" for v in corners.vdd_v) + " V.", "",
          "A run whose DC solution fails or is non-physical is retried with other operating-point strategies"
          " (`swing.VARIANTS`); if all fail it is a failed run: the first column then says `none`, the second gives"
@@ -194,7 +194,7 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
             L.append(f"| {fl} | {_t(t)} | {lo:.2f} V {k_lo} | {hi:.2f} V {k_hi} | {c_below} | {f_above} | {c_above} |")
     L += ["", "## Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)", ""]
     for fl in corners.flavours:
-        p = plot_sweep(sweep, fl, fig_dir / f"space_delay_{fl}.png", f"{CMD} (data: make predict)")
+        p = plot_sweep(sweep, fl, fig_dir / f"space_delay_{fl}.png", f"{CMD} (data: make predict)", corners.sweep_cells)
         L += [f"![delay vs VDD, {fl}]({fig_rel}/{p.name})", "",
               f"Figure: `{CMD}`; model 7nm_TT.pm; {ngspice_version()}; curves below -40 C labelled{EXT}.", ""]
     L += ["## From -55 to 125 C: VT0, n, IS, delay, leakage", "",

@@ -13,8 +13,6 @@ from ..kit import find_kit
 from ..predict.topology import evaluate, sensitising_states
 from ..sim import Job, RunResult, render_deck
 
-CELLS = ("INVx1", "NAND2xp33", "NOR3xp33", "AOI22xp5", "OAI211xp5", "XOR2xp5", "BUFx4")
-
 
 # (op options, sweep upwards?) tried in order until the DC solution is physical
 VARIANTS = (("* default operating point", True), (".option noopiter", True), (".option noopiter", False),

@@ -11,7 +11,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -179,26 +179,40 @@ def default_jobs() -> int:
     return int(env) if env else (os.cpu_count() or 1)
 
 
+_EXECUTOR: Executor | None = None   # set by `use_executor`; None = a local pool per call
+
+
+def use_executor(executor: Executor | None) -> None:
+    """Run every later `run_jobs` batch on `executor` (any concurrent.futures.Executor), or locally if None."""
+    global _EXECUTOR
+    _EXECUTOR = executor
+
+
+def run_one(job: Job) -> RunResult | SimulationError:
+    """One job with its failure returned, not raised (module-level, so remote executors can pickle it)."""
+    try:
+        return run_job(job)
+    except SimulationError as exc:
+        return exc
+
+
 def run_jobs(jobs: list[Job], n_jobs: int | None = None, strict: bool = True
              ) -> list[RunResult | SimulationError]:
     """Run decks in parallel (one ngspice thread each), results in input order.
 
-    With strict=True the first failure is raised after every other job has finished and been
-    cached, so nothing already computed is lost; otherwise failures are returned in place.
+    Jobs go to the executor set by `use_executor`, else to a local pool of `n_jobs` threads, each
+    waiting on one ngspice process. With strict=True the first failure is raised after every other
+    job has finished and been cached, so nothing already computed is lost; otherwise failures are
+    returned in place.
     """
     n = max(1, n_jobs or default_jobs())
-
-    def one(job: Job) -> RunResult | SimulationError:
-        try:
-            return run_job(job)
-        except SimulationError as exc:
-            return exc
-
-    if n == 1 or len(jobs) <= 1:
-        results = [one(j) for j in jobs]
+    if _EXECUTOR is not None and len(jobs) > 1:
+        results = list(_EXECUTOR.map(run_one, jobs))
+    elif n == 1 or len(jobs) <= 1:
+        results = [run_one(j) for j in jobs]
     else:
         with ThreadPoolExecutor(max_workers=n) as pool:
-            results = list(pool.map(one, jobs))
+            results = list(pool.map(run_one, jobs))
     if strict:
         errs = [r for r in results if isinstance(r, SimulationError)]
         if errs:
