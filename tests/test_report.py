@@ -52,3 +52,22 @@ def test_every_number_has_a_cache_key(report):
             assert keys, f"row without a source key: {ln}"
     assert "ngspice" in text and "make report" in text and "7nm_TT.pm" in text
     assert list((d / "space").glob("*.png"))
+
+
+def test_cold_transfer_curve_from_the_ramp_where_dc_fails():
+    """AOI22xp5_R at -55 C, 0.70 V: every DC strategy fails in ngspice (timestep too small at the
+    high-gain point); the quasi-static ramp gives the curve, and on INVx1_R, where the DC sweep works,
+    the two methods agree within the stated tolerance."""
+    from zapex.reports.swing import RAMP_TOL_FRAC, VARIANTS, swing_metrics, tran_transfer_table, transfer_job
+    from zapex.sim import run_jobs
+    from zapex.sim.runner import SimulationError
+    aoi = "AOI22xp5_ASAP7_75t_R"
+    dc = run_jobs([transfer_job(aoi, 0.70, -55, "tt", v) for v in range(len(VARIANTS))], 2, strict=False)
+    assert all(isinstance(r, SimulationError) for r in dc), "a DC strategy converged: the planted case is gone"
+    items = [("R", "AOI22xp5", -55.0, 0.70), ("R", "INVx1", -55.0, 0.70)]
+    tran = tran_transfer_table(items, "tt", 2)
+    assert "failed" not in tran[0] and tran[0]["switches"], tran[0]
+    assert 0.4 * 0.70 < tran[0]["v_switch"] < 0.6 * 0.70
+    inv_dc = swing_metrics(run_jobs([transfer_job("INVx1_ASAP7_75t_R", 0.70, -55, "tt", 0)], 1)[0],
+                           "INVx1_ASAP7_75t_R", 0.70)
+    assert abs(inv_dc["v_switch"] - tran[1]["v_switch"]) < 2 * RAMP_TOL_FRAC * 0.70

@@ -20,7 +20,7 @@ from ..kit import FLAVOUR_VT
 from ..sim import run_jobs
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
-from .swing import VARIANTS, swing_metrics, transfer_job
+from .swing import RAMP_TOL_FRAC, VARIANTS, swing_metrics, tran_transfer_table, transfer_job
 
 EXT = " (extrapolated)"
 CMD = "make report"
@@ -36,11 +36,14 @@ def _t(t: float) -> str:
 
 
 def swing_table(corners: CornerList, jobs: int) -> list[dict]:
-    """DC transfer metrics of every cell, flavour, temperature, VDD. A run that fails or gives a
-    non-physical solution is retried with the next operating-point strategy (swing.VARIANTS); the
-    row says which strategy produced it, or why all failed."""
+    """Transfer metrics of every cell, flavour, temperature, VDD, from two methods checked one against
+    the other: a slow transient ramp made quasi-static (swing.tran_transfer_table) and the DC sweep with
+    each operating-point strategy (swing.VARIANTS). A DC solution is kept if it is physical and its
+    switching voltage agrees with the ramp's within DC_RAMP_TOL_FRAC of VDD; otherwise the ramp stands
+    (method `tran`, with the DC attempts in `dc_note`). A row fails only if neither gives a curve."""
     items = [(fl, base, t, v) for fl in corners.flavours for base in corners.cell_bases() for t in corners.temps_c
              for v in corners.vdd_v]
+    tran = tran_transfer_table(items, corners.process, jobs)
     rows: dict[int, dict] = {}
     todo = list(range(len(items)))
     tried: dict[int, list[str]] = {k: [] for k in todo}
@@ -55,21 +58,51 @@ def swing_table(corners: CornerList, jobs: int) -> list[dict]:
             try:
                 if isinstance(r, SimulationError):
                     raise ValueError(r.reason)
-                m = swing_metrics(r, f"{b}_ASAP7_75t_{fl}", v)
-            except ValueError as exc:     # a non-physical solution is a failed run, not a number
-                tried[k].append(f"strategy {var}: {exc}")
+                m = swing_metrics(r, f"{b}_ASAP7_75t_{fl}", v)   # a non-physical solution raises
+                vt = tran[k].get("v_switch", np.nan)
+                if np.isfinite(vt) and not abs(m["v_switch"] - vt) <= DC_RAMP_TOL_FRAC * v:
+                    raise ValueError(f"switching voltage {m['v_switch']:.4g} V disagrees with the quasi-static "
+                                     f"ramp's {vt:.4g} V (wrong DC branch) in run {r.key[:12]}")
+            except ValueError as exc:
+                tried[k].append(f"DC strategy {var}: {exc}")
                 left.append(k)
                 continue
-            rows[k] = dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, failed="", dc_strategy=var, **m)
+            rows[k] = dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, failed="", method=f"dc{var}", **m)
         todo = left
-    for k in todo:
-        fl, b, t, v = items[k]
-        rows[k] = dict(flavour=fl, cell=b, temp_c=t, vdd_v=v, failed="; ".join(tried[k]), dc_strategy=-1,
-                       switches=False, gain=np.nan, leak_a=np.nan, vout_low_frac=np.nan, vout_high_frac=np.nan,
-                       key="")
-    cols = list(rows[min(k for k in rows if not rows[k]["failed"])].keys()) if any(
-        not r["failed"] for r in rows.values()) else list(rows[0].keys())
+    blank = dict(switches=False, gain=np.nan, leak_a=np.nan, vout_low_frac=np.nan, vout_high_frac=np.nan,
+                 v_switch=np.nan, key="")
+    for k, (fl, b, t, v) in enumerate(items):
+        tr = tran[k]
+        if k not in rows:
+            base = dict(flavour=fl, cell=b, temp_c=t, vdd_v=v)
+            rows[k] = (dict(base, failed="", method="tran", **{c: tr[c] for c in blank}) if "failed" not in tr else
+                       dict(base, failed="; ".join(tried[k] + [tr["failed"]]), method="none", **blank))
+        rows[k].update(v_switch_tran=tr.get("v_switch", np.nan), ramp_s=tr.get("ramp_s", np.nan),
+                       ramp_power_up=tr.get("power_up", ""), tran_failed=tr.get("failed", ""), dc_note="; ".join(tried[k]))
+    cols = list(rows[0].keys())
     return [{c: rows[k].get(c, "") for c in cols} for k in range(len(items))]
+
+
+DC_RAMP_TOL_FRAC = 2 * RAMP_TOL_FRAC   # DC and ramp agree: switching voltages within 1 % of VDD
+
+
+def dc_vs_ramp_lines(swing: list[dict]) -> list[str]:
+    """Report lines: the ramp's switching voltage against the DC sweep's, where both exist."""
+    both = [r for r in swing if str(r["method"]).startswith("dc") and np.isfinite(r["v_switch"])
+            and np.isfinite(r["v_switch_tran"])]
+    wrong = [r for r in swing if "wrong DC branch" in str(r["dc_note"])]
+    if not both:
+        return ["", "No row has both a DC and a ramp switching voltage: the ramp is unchecked."]
+    d = np.array([abs(r["v_switch_tran"] - r["v_switch"]) / r["vdd_v"] for r in both])
+    w = both[int(d.argmax())]
+    return ["", f"Check of one method against the other ({len(both)} rows with both a DC curve and a ramp): the "
+            f"switching voltages differ by median {100 * np.median(d):.3f} %, worst {100 * d.max():.3f} % of VDD "
+            f"({w['flavour']} {w['cell']}, {w['vdd_v']:.2f} V, {_t(w['temp_c'])}, DC {_k(w['key'])}). "
+            f"{len(wrong)} DC solutions were rejected because they disagreed with the ramp by more than "
+            f"{100 * DC_RAMP_TOL_FRAC:g} % of VDD (a wrong branch: e.g. output held at a mid-rail value);"
+            f" {sum(1 for r in swing if r['method'] == 'tran')} rows use the ramp because no DC strategy gave an "
+            f"accepted solution, {sum(1 for r in swing if r['method'] == 'tran' and r['ramp_power_up'] is True)} of them powered up from 0 V"
+            " because ngspice found no initial operating point either."]
 
 
 def lowest_switching(rows: list[dict], fl: str, t: float, skip_failed: bool = False) -> tuple[float, str, str]:
@@ -142,20 +175,24 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
          " reaches <= 10 % and >= 90 % of VDD at the two ends, and |dVout/dVin| > 1 where Vout crosses VDD/2."
          f" Cells: {', '.join(corners.cell_bases())} in the flavour's own netlists. VDD list: "
          + ", ".join(f"{v:.2f}" for v in corners.vdd_v) + " V.", "",
-         "A run whose DC solution fails or is non-physical is retried with other operating-point strategies"
-         " (`swing.VARIANTS`); if all fail it is a failed run: the first column then says `none`, the second gives"
-         " the limit over the cells that were measured and names the unmeasured ones.", "",
-         "| flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs |",
-         "|---|---|---|---|---|---|"]
+         "Each curve is a DC sweep where one of the operating-point strategies (`swing.VARIANTS`) gives a physical"
+         " solution, else a slow transient ramp of the input (`decks/tran_transfer.sp`), made 10x slower until the"
+         f" switching voltage moves by less than {100 * RAMP_TOL_FRAC:g} % of VDD (quasi-static). A row is a failed run"
+         " only if both fail; the first column then says `none`, the second gives the limit over the cells that were"
+         " measured.", "",
+         "| flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |",
+         "|---|---|---|---|---|---|---|"]
     for fl in corners.flavours:
         for t in corners.temps_c:
             v, key, why = lowest_switching(swing, fl, t)
             v2, key2, why2 = lowest_switching(swing, fl, t, skip_failed=True)
-            fails = [r for r in swing if r["flavour"] == fl and r["temp_c"] == t and r["failed"]]
-            fs = ", ".join(f"{r['cell']} {r['vdd_v']:.2f} V" for r in fails) or "-"
+            sel = [r for r in swing if r["flavour"] == fl and r["temp_c"] == t]
+            fs = ", ".join(f"{r['cell']} {r['vdd_v']:.2f} V" for r in sel if r["failed"]) or "-"
+            tr = ", ".join(f"{r['cell']} {r['vdd_v']:.2f} V" for r in sel if r["method"] == "tran") or "-"
             a = f"{v:.2f} {_k(key)}" if np.isfinite(v) else "none"
             b = f"{v2:.2f} {_k(key2)}" if np.isfinite(v2) else "none"
-            L.append(f"| {fl} | {_t(t)} | {a} | {b} | {why if fails and not np.isfinite(v) and False else why2} | {fs} |")
+            L.append(f"| {fl} | {_t(t)} | {a} | {b} | {why2} | {fs} | {tr} |")
+    L += dc_vs_ramp_lines(swing)
     L += ["", f"## Lowest VDD at which the predicted delay stays within {100 * PRED_BOUND:g} % of the direct transient",
           "", f"INVx1 and NAND2xp33 (pin A, both edges), input slew {SWEEP_SLEW * 1e12:g} ps, load "
           f"{SWEEP_LOAD * 1e15:g} fF; prediction = integral C dV / I with fitted 4PM devices (see reports/predict.md)."
