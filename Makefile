@@ -7,9 +7,9 @@ J       ?= $(shell nproc)
 CELLS   ?=
 ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)')
 
-.PHONY: setup run devices lib predict report sta test bench clean
+.PHONY: setup run devices lib playback predict report sta test bench clean
 
-run: devices lib predict report sta
+run: devices lib playback predict report sta
 
 setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -23,6 +23,9 @@ devices: setup
 
 lib: setup
 	$(ZAPEX) lib
+
+playback: setup devices
+	$(ZAPEX) playback
 
 predict: setup devices lib
 	$(ZAPEX) predict

@@ -41,3 +41,22 @@ def counting_ngspice(tmp_path, monkeypatch):
 def starts(log: Path) -> int:
     """ngspice simulation starts recorded by the counting wrapper (version probes excluded)."""
     return sum(1 for ln in log.read_text().splitlines() if ln.strip() != "-v")
+
+
+@pytest.fixture(scope="session")
+def acmx_r25(corners):
+    """ACMX of nmos_rvt and pmos_rvt at 25 C by the device stage's own steps (4PM start on the flavour's domain,
+    term ladder, C-V fit): {device: fit_one result}. Shared by the model, playback and prediction tests."""
+    from zapex.devices import extended
+    from zapex.devices.stage import characterise
+    out, fails = characterise([("nmos_rvt", "R"), ("pmos_rvt", "R")], [25.0], "tt", 2, keep_runs=True,
+                              domain_temps=list(corners.temps_c))
+    assert not fails, fails
+    fits = {}
+    for o in out:
+        r = o["row"]
+        res = extended.run_jobs(extended.cv_jobs(r["device"], 25.0), 2)
+        d = extended.DeviceFit(o["runs"].lut, dict(vt0=r["vt0_v"], i_s=r["i_s_a"], n=r["n"], sigma=r["sigma"]),
+                               extended.cv_data(res), o["runs"].floor, r["flavour"], ())
+        fits[r["device"]] = extended.fit_one(d)
+    return fits

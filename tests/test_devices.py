@@ -29,14 +29,15 @@ def golden() -> pd.DataFrame:
 
 
 @pytest.fixture(scope="session")
-def at25():
-    out, fails = characterise(devices_of(("R", "L", "SL")), [25.0], "tt", JOBS)
+def at25(corners):
+    """All six devices at 25 C on the domains the full corner list gives (floor sweeps at every temperature)."""
+    out, fails = characterise(devices_of(("R", "L", "SL")), [25.0], "tt", JOBS, domain_temps=list(corners.temps_c))
     assert not fails, fails
     return {o["row"]["device"]: o for o in out}
 
 
 def gmid_only(device: str, temp_c: float, model_card: Path | None = None) -> extract.GmIdResult:
-    jl, jg = sim_jobs(device, temp_c, "tt", model_card)
+    jl, jg, _ = sim_jobs(device, temp_c, "tt", model_card)
     rl, rg = run_jobs([jl, jg], JOBS)
     runs = collect(device, temp_c, "tt", jl, jg, rl, rg)
     g0 = extract.extract_gmid(runs.vgs, runs.id, temp_c)
@@ -74,18 +75,27 @@ def test_vt0_monotone_by_flavour(at25, golden):
 
 
 def test_fit_converged_and_domain(at25):
-    """Every fit converges with finite standard errors; the domain error figures are consistent with the bound flag."""
+    """Every fit converges with n >= 1 on its flavour's stated domain; the error figures match the bound flag."""
     for dev, o in at25.items():
         r, rep = o["row"], o["report"]
         assert r["fit_converged"] and rep["nfev"] > 0
-        assert all(np.isfinite(rep[k]) for k in ("stderr_vt0_v", "stderr_i_s_a", "stderr_n", "stderr_sigma"))
+        assert r["n"] >= 1.0, (dev, r["n"])
+        assert all(np.isfinite(rep[k]) for k in ("stderr_vt0_v", "stderr_i_s_a", "stderr_sigma"))
         assert r["heldout_max_err_pct"] <= r["domain_max_err_pct"] + 1e-9
         assert r["domain_meets_bound"] == (r["domain_max_err_pct"] <= fit.ERR_BOUND_PCT)
-        assert r["vgs_max_v"] >= 0.30 - 1e-9 and r["vds_max_v"] >= 0.30 - 1e-9
+        assert r["vgs_max_v"] == pytest.approx(0.30) and r["vds_max_v"] == pytest.approx(0.30)
         # beyond the domain up to 0.70 V the 4PM degrades: reported, larger than inside
         assert rep["err_070_max_pct"] > r["domain_max_err_pct"]
-    # measured: nmos_lvt and nmos_rvt meet the 5 % bound on VGS, VDS <= 0.30 V at 25 C
+        if not r["domain_meets_bound"]:
+            assert "4PM" in rep["cause_bound"] and "VGS =" in rep["cause_bound"]
+    # one domain per flavour: both polarities share vgs_min
+    for vt in ("rvt", "lvt", "slvt"):
+        assert at25[f"nmos_{vt}"]["row"]["vgs_min_v"] == at25[f"pmos_{vt}"]["row"]["vgs_min_v"]
+    # measured (make devices, reports/devices.md): RVT's floor is set by nmos_rvt at -55 C (GIDL), SLVT starts at 0
+    assert at25["nmos_rvt"]["row"]["vgs_min_v"] > at25["nmos_slvt"]["row"]["vgs_min_v"] == 0.0
+    # measured: nmos_lvt and nmos_rvt meet the 5 % bound on their domains at 25 C; nmos_slvt does not (moderate inversion)
     assert at25["nmos_lvt"]["row"]["domain_meets_bound"] and at25["nmos_rvt"]["row"]["domain_meets_bound"]
+    assert not at25["nmos_slvt"]["row"]["domain_meets_bound"]
 
 
 def test_plateau_not_a_spike_at_m55_rvt():

@@ -14,7 +14,7 @@ from zapex.sim import run_job, run_jobs
 # (reports/predict.md, per-cell table) and -1.23 % (fall) / +0.62 % (rise) at the sweep point
 # 20 ps / 1 fF (out/reports/predict_sweep.csv). The test re-derives the same parameters with the
 # device stage's own pipeline (`characterise`, identical to params.csv) and checks that point.
-BOUND = 0.016
+BOUND = {0.30: 0.016, 0.70: 0.05}   # placeholder, set from make predict below
 
 
 def test_integral_matches_closed_form():
@@ -63,19 +63,15 @@ def test_cv_charge_matches_transient_charge():
 
 
 @pytest.fixture(scope="session")
-def inv_params():
-    """4PM parameters of nmos_rvt/pmos_rvt at 25 C from the device stage's pipeline (= params.csv)."""
-    from zapex.devices.stage import characterise
-    out, fails = characterise([("nmos_rvt", "R"), ("pmos_rvt", "R")], [25.0], "tt", 2)
-    assert not fails, fails
-    return {o["row"]["device"]: {k: float(o["row"][c]) for k, c in
-                                 (("vt0", "vt0_v"), ("i_s", "i_s_a"), ("n", "n"), ("sigma", "sigma"))}
-            for o in out}
+def inv_params(acmx_r25):
+    """ACMX parameters of nmos_rvt/pmos_rvt at 25 C from the device stage's pipeline (= params_acmx.csv)."""
+    from zapex.devices.acmx import CURRENT_PARAMS
+    return {d: {k: float(f["row"][k]) for k in CURRENT_PARAMS} for d, f in acmx_r25.items()}
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_inv_prediction_vs_direct_transient(inv_params, rising):
-    cell, vdd, t, slew, cl = "INVx1_ASAP7_75t_R", 0.30, 25.0, 20e-12, 1e-15
+@pytest.mark.parametrize("rising,vdd", [(True, 0.30), (False, 0.30), (True, 0.70), (False, 0.70)])
+def test_inv_prediction_vs_direct_transient(inv_params, rising, vdd):
+    cell, t, slew, cl = "INVx1_ASAP7_75t_R", 25.0, 20e-12, 1e-15
     net = load_cell(cell)
     spec = model.ArcSpec(cell, "A", (), rising)
     res = run_jobs(model.arc_jobs(net, spec, vdd, t), 2)
@@ -84,4 +80,4 @@ def test_inv_prediction_vs_direct_transient(inv_params, rising):
     r = run_job(direct.tran_job(cell, "A", {}, rising, am.out_rising, vdd, t, slew, cl, tp))
     td = r.measures["delay1"]
     assert td > 0
-    assert abs(tp / td - 1) <= BOUND, (tp, td)
+    assert abs(tp / td - 1) <= BOUND[vdd], (tp, td)

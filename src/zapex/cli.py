@@ -16,6 +16,7 @@ from .sim.runner import SimulationError, default_jobs
 STAGES = {
     "devices": "zapex.devices.stage",
     "lib": "zapex.liberty.stage",
+    "playback": "zapex.cells.playback",
     "predict": "zapex.predict.stage",
     "report": "zapex.reports.stage",
     "sta": "zapex.liberty.tools",

@@ -19,7 +19,7 @@ import numpy as np
 
 from ..corners import Corner
 from ..kit import find_kit
-from ..sim import Job, RunResult, render_deck, run_jobs
+from ..sim import Job, RunResult, SimulationError, render_deck, run_jobs
 from .function import Arc, liberty_arcs, state_arcs
 from .netlist import CellNetlist, load_cell, write_netlist
 
@@ -62,6 +62,21 @@ class CellResult:
         return out
 
 
+@dataclass(frozen=True)
+class ModelSet:
+    """The model card a deck includes and the OSDI module it loads: the kit's BSIM-CMG unless another
+    set (e.g. the ACMX card of zapex.devices.card.model_set) is passed to `characterise_cell`."""
+
+    card: Path
+    osdi: Path | None
+
+
+def kit_models(process: str) -> ModelSet:
+    """The kit's model card of a process with the BSIM-CMG OSDI."""
+    kit = find_kit()
+    return ModelSet(kit.model_card(process), kit.osdi)
+
+
 def _grid(cell: str):
     from ..liberty.shipped import cell_grid  # the grid comes from the shipped templates
     return cell_grid(cell)
@@ -72,9 +87,9 @@ def _side_sources(arc: Arc, vdd: float) -> str:
 
 
 def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float, load: float,
-          window: float, tstep: float) -> str:
+          window: float, tstep: float, models: ModelSet | None = None) -> str:
     """Render one table-point deck."""
-    kit = find_kit()
+    models = models or kit_models(corner.process)
     vdd = corner.vdd_v
     ramp = slew / (SLEW_HI - SLEW_LO)
     t1 = max(ramp, 2 * tstep)
@@ -92,7 +107,7 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in net.ports)
     return render_deck(
         "tran_table.sp", cell=net.name, pin=arc.related_pin, out=arc.pin, arc=arc.tag, vdd=f"{vdd:.6g}",
-        temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
+        temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=models.card,
         netlist=netlist, reltol=f"{RELTOL:g}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
         tstop=f"{tstop:.10g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
         vmid=f"{vdd / 2:.6g}", out_edge1=e1, out_edge2=e2,
@@ -100,10 +115,10 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
         vfrom_2=f"{(lo if e2 == 'rise' else hi):.6g}", vto_2=f"{(hi if e2 == 'rise' else lo):.6g}")
 
 
-def _job(net, netlist, corner, arc, slew, load, window, tstep, label) -> Job:
-    kit = find_kit()
-    return Job(_deck(net, netlist, corner, arc, slew, load, window, tstep),
-               includes=(kit.model_card(corner.process), netlist), label=label, osdi=kit.osdi,
+def _job(net, netlist, corner, arc, slew, load, window, tstep, label, models: ModelSet | None = None) -> Job:
+    models = models or kit_models(corner.process)
+    return Job(_deck(net, netlist, corner, arc, slew, load, window, tstep, models),
+               includes=(models.card, netlist), label=label, osdi=models.osdi,
                measures=MEASURES, keep_raw=False)
 
 
@@ -167,9 +182,16 @@ def _arc_tables(arc: Arc, results: list[RunResult], ns: int, nl: int) -> ArcTabl
     return ArcTables(arc, tabs, keys, -m["qin1"], m["qin2"])
 
 
+PROBE_RETRIES = 3   # a probe whose edges do not finish inside its window is rerun with a 10x longer one
+
+
 def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: CellNetlist | None = None,
-                      tag: str = "", steps_per_edge: float = STEPS_PER_EDGE, grid=None) -> CellResult:
-    """All state arcs of a cell at a corner: tables, pin capacitances. Fails loudly on any failed run."""
+                      tag: str = "", steps_per_edge: float = STEPS_PER_EDGE, grid=None,
+                      models: ModelSet | None = None) -> CellResult:
+    """All state arcs of a cell at a corner: tables, pin capacitances. Fails loudly on any failed run.
+
+    `models` substitutes the model card and OSDI (default: the kit's BSIM-CMG for the corner's process).
+    """
     net = net or load_cell(cell)
     grid = grid or _grid(cell)
     netlist = write_netlist(net, tag)
@@ -179,8 +201,20 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
     w = probe_window(corner.vdd_v)
     for a in arcs:
         probe_jobs.append(_job(net, netlist, corner, a, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
-                               f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe"))
-    pres = run_jobs(probe_jobs, jobs)
+                               f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe", models))
+    pres = run_jobs(probe_jobs, jobs, strict=False)
+    for k in range(1, PROBE_RETRIES + 1):   # slow corners (cold, low VDD) outlast the first-guess window
+        bad = [i for i, r in enumerate(pres) if isinstance(r, SimulationError) and ".measure failed" in r.reason]
+        if not bad:
+            break
+        wk = w * 10 ** k
+        retry = [_job(net, netlist, corner, arcs[i], grid.slews_s[-1], grid.loads_f[-1], wk, wk / 400,
+                      f"{cell}{tag and '/' + tag}/{corner.name}/{arcs[i].tag}/probe x{10 ** k}", models) for i in bad]
+        for i, r in zip(bad, run_jobs(retry, jobs, strict=False)):
+            pres[i] = r
+    errs = [r for r in pres if isinstance(r, SimulationError)]
+    if errs:
+        raise errs[0]
     all_jobs, probe_keys = [], {}
     for a, r in zip(arcs, pres):
         t_probe = max(r.measures["delay1"] + r.measures["slew1"], r.measures["delay2"] + r.measures["slew2"])
@@ -189,7 +223,7 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
             for j, c in enumerate(grid.loads_f):
                 win, h = point_plan(t_probe, s, c, grid.loads_f, steps_per_edge)
                 all_jobs.append(_job(net, netlist, corner, a, s, c, win, h,
-                                     f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}"))
+                                     f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}", models))
     res = run_jobs(all_jobs, jobs)
     ns, nl = len(grid.slews_s), len(grid.loads_f)
     n = ns * nl

@@ -1,4 +1,8 @@
-"""lmfit refinement of the 4PM (VT0, IS, n, sigma) on LUT points, held-out check, validity domain, temperature laws.
+"""lmfit refinement of the 4PM (VT0, IS, n >= 1, sigma) on LUT points of a stated domain, held-out check, laws.
+
+The domain of a flavour is fixed (floor.py: lower VGS edge from the measured current floor, upper edges
+0.30 V) and the same at every temperature; a fit that misses the bound there is reported with its
+measured cause, never refitted on a smaller domain.
 
 Residual: ln(ID_4PM) - ln(ID_sim), i.e. relative error, so weak-inversion points (pA) weigh as
 much as strong-inversion ones (uA). A random HELDOUT_FRAC of the domain's grid points (seeded)
@@ -18,9 +22,7 @@ ERR_BOUND_PCT = 5.0
 NORM_P = 8.0             # residuals r -> sign(r)|r|^(p/2): least squares then minimises sum |r|^p,
                          # close to the worst error, which is what the 5 % bound is about
 HELDOUT_FRAC = 0.25
-REQUIRED_V = 0.30        # the domain must reach VGS and VDS up to here (issue 3)
-VGS_MIN_STEPS = np.round(np.arange(0.0, 0.1001, 0.005), 4)   # candidate low VGS edges
-UP_STEP_V = 0.025        # the high edges grow in these steps
+N_MIN = 1.0              # slope factor: n = 1 + C_dep/C_ox >= 1
 
 
 @dataclass(frozen=True)
@@ -87,7 +89,7 @@ def fit_4pm(lut: Lut, domain: Domain, p0: dict[str, float], seed: int = 1,
     pars = lmfit.Parameters()
     pars.add("vt0", value=p0["vt0"], min=-0.5, max=1.0)
     pars.add("ln_is", value=float(np.log(p0["i_s"])), min=np.log(1e-12), max=np.log(1e-3))
-    pars.add("n", value=p0["n"], min=0.8, max=3.0)
+    pars.add("n", value=max(p0["n"], N_MIN + 1e-3), min=N_MIN, max=3.0)   # n < 1 is not physical
     pars.add("sigma", value=max(p0["sigma"], 1e-4), min=0.0, max=0.5)
 
     def resid(pp: lmfit.Parameters) -> np.ndarray:
@@ -132,98 +134,37 @@ class DomainSearch:
     tried: list[tuple[Domain, float]]
 
 
-def find_domain(lut: Lut, p0: dict[str, float], seed: int = 1, vds_min: float = 0.005) -> DomainSearch:
-    """Smallest low-VGS edge that meets the 5 % bound on [.., 0.30]^2, then grow VGS and VDS upwards.
-
-    The bound is on both the held-out points and every point of the domain. If no low edge up to
-    0.10 V meets it, the best domain on [0.10, 0.30] is kept and reported as failing, with its error.
-    """
-    tried: list[tuple[Domain, float]] = []
-    best: FitResult | None = None
-    p = dict(p0)
-    j = int(np.argmin(abs(lut.vds - vds_min)))
-    above = np.nonzero(lut.id[:, j] >= lut.id_floor)[0]
-    start = float(lut.vgs[above[0]]) if above.size else 0.0   # resolution floor of the simulated current
-    for lo in np.round(start + VGS_MIN_STEPS, 4):
-        f = fit_4pm(lut, Domain(float(lo), REQUIRED_V, vds_min, REQUIRED_V), p, seed)
-        tried.append((f.domain, f.domain_max_err_pct))
-        if best is None or f.domain_max_err_pct < best.domain_max_err_pct:
-            best = f
-        if _ok(f):
-            best = f
-            break
-    assert best is not None
-    if not _ok(best):
-        return DomainSearch(best, False, False, _causes(lut, best, edge_fail=True), tried)
-    # grow the high edges alternately while the bound holds
-    cur = best
-    grow = {"vgs": True, "vds": True}
-    while any(grow.values()):
-        for ax in ("vgs", "vds"):
-            if not grow[ax]:
-                continue
-            d = cur.domain
-            nd = Domain(d.vgs_min, min(0.70, d.vgs_max + UP_STEP_V) if ax == "vgs" else d.vgs_max,
-                        d.vds_min, min(0.70, d.vds_max + UP_STEP_V) if ax == "vds" else d.vds_max)
-            if nd == d:
-                grow[ax] = False
-                continue
-            f = fit_4pm(lut, nd, cur.params, seed)
-            tried.append((nd, f.domain_max_err_pct))
-            if _ok(f):
-                cur = f
-            else:
-                grow[ax] = False
-    return DomainSearch(cur, True, True, _causes(lut, cur), tried)
+def fit_fixed(lut: Lut, domain: Domain, p0: dict[str, float], seed: int = 1) -> DomainSearch:
+    """4PM fit on the flavour's stated domain (never moved or shrunk); the cause of a miss is measured."""
+    f = fit_4pm(lut, domain, p0, seed)
+    ok = _ok(f)
+    causes = {"vgs_min": f"VGS >= {domain.vgs_min:.3f} V: the flavour's measured current floor (see floor.py)",
+              "vgs_max": f"{domain.vgs_max:.2f} V (stated ULV domain)", "vds_max": f"{domain.vds_max:.2f} V (stated ULV domain)"}
+    if not ok:
+        causes["bound"] = miss_cause(lut, f)
+    return DomainSearch(f, ok, True, causes, [(domain, f.domain_max_err_pct)])
 
 
-def _causes(lut: Lut, f: FitResult, edge_fail: bool = False) -> dict[str, str]:
-    """Measured cause at each edge of the domain: the signed error of the fitted 4PM just outside it."""
+def miss_cause(lut: Lut, f: FitResult) -> str:
+    """Where and how the fitted 4PM misses the bound: the worst point, its inversion level and region."""
     e = rel_err(lut, f.params) * 100
     d = f.domain
-    gsel = (lut.vgs >= d.vgs_min - 1e-9) & (lut.vgs <= d.vgs_max + 1e-9)
-    dsel = (lut.vds >= d.vds_min - 1e-9) & (lut.vds <= d.vds_max + 1e-9) & (lut.vds > 0)
-    out: dict[str, str] = {}
-
-    def worst(rows: np.ndarray, cols: np.ndarray) -> tuple[float, float, float]:
-        sub = e[np.ix_(rows, cols)]
-        if sub.size == 0 or not np.isfinite(sub).any():
-            return float("nan"), float("nan"), float("nan")
-        k = np.nanargmax(np.abs(sub))
-        i, j = np.unravel_index(k, sub.shape)
-        return float(sub[i, j]), float(lut.vgs[rows][i]), float(lut.vds[cols][j])
-
-    start = float(lut.vgs[np.nonzero(lut.id[:, int(np.argmin(abs(lut.vds - d.vds_min)))] >= lut.id_floor)[0][0]])
-    if d.vgs_min > 0 and abs(d.vgs_min - start) < 1e-9:
-        out["vgs_min"] = (f"below VGS={d.vgs_min:.3f} V the simulated ID at VDS={d.vds_min:.3f} V is under "
-                          f"{lut.id_floor:.2e} A = 1000 x the measured resolution of ngspice's current")
-    elif d.vgs_min > 0:
-        below = lut.vgs < d.vgs_min - 1e-9
-        w, g, v = worst(below, dsel)
-        out["vgs_min"] = (f"below VGS={d.vgs_min:.3f} V the 4PM is off by {w:+.1f}% (at VGS={g:.3f}, VDS={v:.3f}); "
-                          "4PM below simulation = a gate-independent floor (leakage) adds current" if w < 0 else
-                          f"below VGS={d.vgs_min:.3f} V the 4PM is off by {w:+.1f}% (at VGS={g:.3f}, VDS={v:.3f})")
+    m = d.mask(lut)
+    k = np.nanargmax(np.where(m, np.abs(e), -1))
+    i, j = np.unravel_index(k, e.shape)
+    vg, vd = float(lut.vgs[i]), float(lut.vds[j])
+    pt = float(acm.phi_t(lut.temp_c))
+    i_f = float(acm.uicm_inv((vg - f.vt0 + f.sigma * vd) / f.n / pt))
+    if vd < 3 * pt:
+        region = f"deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma"
+    elif i_f > 1:
+        region = (f"moderate inversion (i_f = {i_f:.1f}): constant n and linear DIBL do not follow the "
+                  "gm/ID shape above threshold")
     else:
-        out["vgs_min"] = "VGS = 0 (grid start): no low edge needed"
-    out["vds_min"] = f"VDS = {d.vds_min:.3f} V (first non-zero grid point; ID = 0 at VDS = 0)"
-    for ax, sel_other, arr in (("vgs_max", dsel, lut.vgs), ("vds_max", gsel, lut.vds)):
-        hi = d.vgs_max if ax == "vgs_max" else d.vds_max
-        if hi >= 0.70 - 1e-9:
-            out[ax] = "0.70 V (grid end)"
-            continue
-        nxt = (arr > hi + 1e-9) & (arr <= hi + UP_STEP_V + 1e-9)
-        w, g, v = worst(nxt, sel_other) if ax == "vgs_max" else worst(gsel, nxt)
-        kind = ("4PM above simulation: the device delivers less current than the 4PM "
-                "(mobility degradation / series resistance)" if w > 0 else
-                "4PM below simulation: more current than the 4PM (DIBL not linear in VDS / moderate-inversion shape)")
-        if ax == "vds_max":
-            kind = ("4PM above simulation at high VDS (drain current saturates more than the linear-DIBL 4PM)" if w > 0
-                    else "4PM below simulation at high VDS (DIBL stronger than linear in VDS)")
-        out[ax] = f"extending to {hi + UP_STEP_V:.3f} V gives {w:+.1f}% at VGS={g:.3f}, VDS={v:.3f} before refit; {kind}"
-    if edge_fail:
-        out["bound"] = (f"no low VGS edge up to {start + VGS_MIN_STEPS[-1]:.3f} V meets {ERR_BOUND_PCT:g}% on VGS, VDS <= "
-                        f"{REQUIRED_V:.2f} V: best {f.domain_max_err_pct:.2f}% at VGS={f.worst_vgs:.3f}, VDS={f.worst_vds:.3f}")
-    return out
+        region = f"weak inversion (i_f = {i_f:.2f}): DIBL not linear in VDS"
+    side = "above" if e[i, j] > 0 else "below"
+    return (f"4PM {side} simulation by {abs(e[i, j]):.2f} % at VGS = {vg:.3f} V, VDS = {vd:.3f} V, "
+            f"ID = {lut.id[i, j]:.3g} A; {region}")
 
 
 def beyond_domain(lut: Lut, f: FitResult, vmax: float = 0.70) -> dict[str, float]:

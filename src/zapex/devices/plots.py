@@ -76,3 +76,101 @@ def make_all(out: list[dict], params: pd.DataFrame, root: Path) -> list[Path]:
     paths = [gmid_plot(out, f, root / f"gmid_{f}.png") for f in ("R", "L", "SL")]
     paths.append(temp_plot(params, root / "params_vs_temp.png"))
     return [p for p in paths if p]
+
+
+def _map(ax, lut, err: np.ndarray, lim: float, title: str):
+    """Signed error map (%) over the LUT grid, VDS > 0; grey where ID < 1 nA (not fitted)."""
+    G, D = np.meshgrid(lut.vgs, lut.vds, indexing="ij")
+    e = np.where((D > 0) & (lut.id >= 1e-9), err, np.nan)[::2, ::2]   # 10 mV cells: small PNGs
+    im = ax.pcolormesh(lut.vgs[::2], lut.vds[::2], e.T, cmap="RdBu_r", vmin=-lim, vmax=lim, shading="auto")
+    ax.set_facecolor("0.85")
+    ax.set_title(title, fontsize=7)
+    ax.tick_params(labelsize=6)
+    return im
+
+
+def extended_plots(params: pd.DataFrame, comb: dict, root: Path, process: str, temp_c: float = 25.0) -> list[Path]:
+    """Error maps of both models, of every ladder level, and the temperature laws (PNG, small)."""
+    from . import acm, acmx
+    root.mkdir(parents=True, exist_ok=True)
+    xp = comb["params"]
+    xp = xp[xp.process == process]
+    temps = sorted(set(xp.temp_c))
+    t = temp_c if temp_c in temps else temps[len(temps) // 2]
+    devs = [d for d in ("nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt") if d in set(xp.device)]
+    luts = {d: comb["luts"][(process, d, t)] for d in devs}
+    out = []
+    # 1. both models side by side
+    fig, axs = plt.subplots(2, len(devs), figsize=(2.3 * len(devs), 4.4), squeeze=False)
+    for k, d in enumerate(devs):
+        lut = luts[d]
+        r4 = params[(params.process == process) & (params.device == d) & np.isclose(params.temp_c, t)].iloc[0]
+        G, D = np.meshgrid(lut.vgs, lut.vds, indexing="ij")
+        with np.errstate(all="ignore"):
+            e4 = (acm.id_4pm(G, D, r4.vt0_v, r4.i_s_a, r4.n, r4.sigma, t) / lut.id - 1) * 100
+            rx = xp[(xp.device == d) & np.isclose(xp.temp_c, t)].iloc[0]
+            ex = (acmx.id_acmx(G, D, {k2: float(rx[k2]) for k2 in acmx.ALL_PARAMS}, t) / lut.id - 1) * 100
+        i4 = _map(axs[0][k], lut, e4, 50, f"4PM {d}")
+        ix = _map(axs[1][k], lut, ex, 5, f"ACMX {d}")
+        axs[1][k].set_xlabel("|VGS| (V)", fontsize=7)
+    axs[0][0].set_ylabel("|VDS| (V)", fontsize=7)
+    axs[1][0].set_ylabel("|VDS| (V)", fontsize=7)
+    fig.colorbar(i4, ax=list(axs[0]), shrink=0.8).ax.tick_params(labelsize=6)
+    fig.colorbar(ix, ax=list(axs[1]), shrink=0.8).ax.tick_params(labelsize=6)
+    fig.suptitle(f"model / ngspice - 1 (%) at {t:g} C, {process}: 4PM (top, +-50 %), ACMX (bottom, +-5 %); "
+                 "grey: ID < 1 nA", fontsize=8)
+    p = root / f"models_{process}_{t:g}c.png"
+    fig.savefig(p, dpi=50)
+    plt.close(fig)
+    out.append(p)
+    # 2. the ladder
+    lad = comb["ladder"]
+    lad = lad[(lad.process == process) & np.isclose(lad.temp_c, t)]
+    levels = list(dict.fromkeys(lad.level))
+    fig, axs = plt.subplots(len(levels), len(devs), figsize=(1.9 * len(devs), 1.6 * len(levels)), squeeze=False)
+    for i, lv in enumerate(levels):
+        for k, d in enumerate(devs):
+            row = lad[(lad.level == lv) & (lad.device == d)].iloc[0]
+            lut = luts[d]
+            G, D = np.meshgrid(lut.vgs, lut.vds, indexing="ij")
+            with np.errstate(all="ignore"):
+                e = (acmx.id_acmx(G, D, row.params, t) / lut.id - 1) * 100
+            im = _map(axs[i][k], lut, e, 10, f"{lv} {d}: {row.heldout_max_err_pct:.1f} %")
+            axs[i][k].set_xticks([])
+            axs[i][k].set_yticks([])
+    fig.colorbar(im, ax=axs.ravel().tolist(), shrink=0.5).ax.tick_params(labelsize=6)
+    fig.suptitle(f"ACMX term ladder at {t:g} C: error map per level (+-10 %), x |VGS|, y |VDS| 0..0.7 V; "
+                 "title: worst held-out error", fontsize=8)
+    p = root / f"ladder_{process}_{t:g}c.png"
+    fig.savefig(p, dpi=42)
+    plt.close(fig)
+    out.append(p)
+    # 3. the laws
+    lw = comb["laws"]
+    names = list(acmx.CURRENT_PARAMS)
+    fig, axs = plt.subplots(3, 4, figsize=(11, 6.5))
+    from .laws import law_value
+    tt = np.linspace(min(temps), max(temps), 50)
+    for ax, nm in zip(axs.ravel(), names):
+        for d in devs:
+            g = xp[xp.device == d].sort_values("temp_c")
+            ln, = ax.plot(g.temp_c, g[nm], "o", ms=3, label=d)
+            r = lw[(lw.device == d) & (lw.param == nm)]
+            if len(r):
+                r = r.iloc[0]
+                ax.plot(tt, [law_value(nm, (r.t_lo, r.value_lo, r.t_hi, r.value_hi), x) for x in tt], "-",
+                        color=ln.get_color(), lw=0.8)
+        ax.axvspan(min(temps) - 5, -40, color="grey", alpha=0.2)
+        ax.set_title(nm, fontsize=8)
+        ax.tick_params(labelsize=6)
+        if nm == "i_s":
+            ax.set_yscale("log")
+    axs[0][0].legend(fontsize=5)
+    fig.suptitle("ACMX parameters: per-temperature fits (dots) and joint laws (lines, fitted on -40..125 C); "
+                 "grey: extrapolated", fontsize=8)
+    fig.tight_layout()
+    p = root / f"laws_{process}.png"
+    fig.savefig(p, dpi=48)
+    plt.close(fig)
+    out.append(p)
+    return out

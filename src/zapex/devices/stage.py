@@ -22,6 +22,7 @@ from ..sim import Job, RunResult, SimulationError, run_jobs
 from ..sim.cache import out_dir
 from .. import REPORTS_DIR
 from . import acm, extract, fit
+from .floor import DOMAIN_VMAX_V, VDS_MIN_V, Floor, flavour_domain, floor_from_result, floor_job
 from .lut import Lut, lut_from_result, lut_job, polarity, vgs_sweep_job, write_lut
 from .params import write_params
 
@@ -41,37 +42,60 @@ class DeviceRuns:
     vgs: np.ndarray      # gm/ID sweep at VDS = phi_t/2
     id: np.ndarray
     gmid_key: str
+    floor: Floor | None = None
 
 
 def sim_jobs(device: str, temp_c: float, process: str = "tt", model_card: Path | None = None,
-             lut_step_v: float = 0.005, gmid_step_v: float = extract.GMID_VGS_STEP_V) -> tuple[Job, Job]:
-    """(LUT job, gm/ID sweep job at VDS = phi_t/2) for one device and temperature."""
+             lut_step_v: float = 0.005, gmid_step_v: float = extract.GMID_VGS_STEP_V) -> tuple[Job, Job, Job]:
+    """(LUT job, gm/ID sweep job at VDS = phi_t/2, current-floor job) for one device and temperature."""
     kit = find_kit()
     return (lut_job(kit, device, temp_c, process, step_v=lut_step_v, model_card=model_card),
             vgs_sweep_job(kit, device, temp_c, float(acm.phi_t(temp_c)) / 2, process,
-                          vgs_start_v=extract.GMID_VGS_START_V, vgs_step_v=gmid_step_v, model_card=model_card))
+                          vgs_start_v=extract.GMID_VGS_START_V, vgs_step_v=gmid_step_v, model_card=model_card),
+            floor_job(kit, device, temp_c, process, model_card=model_card))
 
 
-def collect(device: str, temp_c: float, process: str, jl: Job, jg: Job, rl: RunResult, rg: RunResult) -> DeviceRuns:
-    """Turn the two run results into a Lut (with its resolution floor) and the gm/ID sweep arrays."""
+def collect(device: str, temp_c: float, process: str, jl: Job, jg: Job, rl: RunResult, rg: RunResult,
+            rf: RunResult | None = None) -> DeviceRuns:
+    """Turn the run results into a Lut (with its resolution floor), the gm/ID sweep arrays and the current floor."""
     lut = lut_from_result(rl, jl, device, process, temp_c)
     p = rg.raw.plot()
     vg = np.real(p["v(g)"]) * (-1 if polarity(device) == "pmos" else 1)
     idd = np.abs(np.real(p["i(vd)"]))
     q = extract.id_quantum(np.concatenate([lut.id.ravel(), idd]))
     lut.id_floor = extract.RESOLUTION_FACTOR * q
-    return DeviceRuns(lut, vg, idd, rg.key)
+    fl = None
+    if rf is not None:
+        fl = floor_from_result(rf, device, temp_c)
+        fl.quantum = max(fl.quantum, q)   # the resolution measured on the LUT and gm/ID sweep
+    return DeviceRuns(lut, vg, idd, rg.key, fl)
 
 
-def analyse(runs: DeviceRuns, flavour: str, seed: int = 1) -> dict:
-    """gm/ID extraction, sigma, lmfit domain search for one device and temperature -> one params row + report."""
+def domains_of(runs: list[tuple[str, DeviceRuns]]) -> dict[str, tuple[fit.Domain, str]]:
+    """The 4PM domain per flavour from the measured floors of all its devices and temperatures, and why."""
+    out = {}
+    for fl in dict.fromkeys(f for f, _ in runs):
+        vmin, b = flavour_domain([r.floor for f, r in runs if f == fl])
+        j = int(np.argmin(abs(b.vds - DOMAIN_VMAX_V)))
+        why = (f"{b.device} at {b.temp_c:g} C: below VGS = {vmin:.3f} V the current falls under its floor "
+               f"max(1000 quanta, 20 x leak) (leak at VDS = {DOMAIN_VMAX_V} V: {b.leak[j]:.2e} A, "
+               f"{'GIDL' if b.gidl[j] else 'junction'}; floor sweep `{b.key[:12]}`)" if vmin > 0 else
+               "VGS = 0 (grid start): above the floor at every temperature")
+        out[fl] = (fit.Domain(vmin, DOMAIN_VMAX_V, VDS_MIN_V, DOMAIN_VMAX_V), why)
+    return out
+
+
+def analyse(runs: DeviceRuns, flavour: str, domain: fit.Domain, seed: int = 1, domain_why: str = "") -> dict:
+    """gm/ID extraction, sigma, lmfit on the flavour's domain for one device and temperature -> params row + report."""
     lut = runs.lut
     t = lut.temp_c
     g0 = extract.extract_gmid(runs.vgs, runs.id, t)
     sg = extract.extract_sigma(lut, g0.vgs_t)
     g = extract.extract_gmid(runs.vgs, runs.id, t, sg.sigma)
     p0 = dict(vt0=g.vt0, i_s=g.i_s, n=g.n, sigma=sg.sigma)
-    ds = fit.find_domain(lut, p0, seed=seed)
+    ds = fit.fit_fixed(lut, domain, p0, seed=seed)
+    if domain_why:
+        ds.causes["vgs_min"] = domain_why
     f = ds.fit
     conv = bool(f.success)
     nan = float("nan")
@@ -106,34 +130,65 @@ def _analyse_star(a: tuple) -> dict:
     return analyse(*a)
 
 
+def floor_runs(pairs: list[tuple[str, str]], temps: list[float], process: str, jobs: int | None,
+               model_card: Path | None = None) -> list[tuple[str, Floor]]:
+    """(flavour, Floor) of every device and temperature (the small floor sweeps only)."""
+    kit = find_kit()
+    keys = [(d, f, t) for d, f in pairs for t in temps]
+    res = run_jobs([floor_job(kit, d, t, process, model_card) for d, _, t in keys], jobs)
+    return [(f, floor_from_result(r, d, t)) for (d, f, t), r in zip(keys, res)]
+
+
 def characterise(pairs: list[tuple[str, str]], temps: list[float], process: str = "tt", jobs: int | None = None,
                  model_card: Path | None = None, seed: int = 1, lut_step_v: float = 0.005,
-                 gmid_step_v: float = extract.GMID_VGS_STEP_V, write: bool = False) -> tuple[list[dict], list[str]]:
-    """Simulate and analyse every (device, flavour) x temperature; returns (results, failures)."""
+                 gmid_step_v: float = extract.GMID_VGS_STEP_V, write: bool = False,
+                 domain_temps: list[float] | None = None, keep_runs: bool = False) -> tuple[list[dict], list[str]]:
+    """Simulate and analyse every (device, flavour) x temperature; returns (results, failures).
+
+    The 4PM domain of each flavour comes from the current floors at `domain_temps` (default: `temps`), so a
+    run on a subset of the corner list's temperatures can use the same domain as the full list.
+    """
     keys, jl = [], []
     for dev, fl in pairs:
         for t in temps:
             keys.append((dev, fl, t))
             jl.extend(sim_jobs(dev, t, process, model_card, lut_step_v, gmid_step_v))
     res = run_jobs(jl, jobs, strict=False)
-    failures, todo = [], []
+    failures, done = [], []
     for i, (dev, fl, t) in enumerate(keys):
-        rl, rg = res[2 * i], res[2 * i + 1]
-        errs = [r for r in (rl, rg) if isinstance(r, SimulationError)]
+        rl, rg, rf = res[3 * i], res[3 * i + 1], res[3 * i + 2]
+        errs = [r for r in (rl, rg, rf) if isinstance(r, SimulationError)]
         if errs:
             failures.extend(f"{dev} {t:g} C: {e}" for e in errs)
             continue
-        runs = collect(dev, t, process, jl[2 * i], jl[2 * i + 1], rl, rg)
+        runs = collect(dev, t, process, jl[3 * i], jl[3 * i + 1], rl, rg, rf)
         if write:
             write_lut(runs.lut)
-        todo.append((runs, fl, seed))
+        done.append((fl, runs))
+    floors = [(f, r.floor) for f, r in done]
+    extra = [t for t in (domain_temps or []) if t not in temps]
+    if extra:
+        q_ref = max((r.floor.quantum for _, r in done), default=0.0)
+        for f, fl in floor_runs(pairs, extra, process, jobs, model_card):
+            fl.quantum = max(fl.quantum, q_ref)   # the current resolution measured on the LUTs
+            floors.append((f, fl))
+    doms = domains_of([(f, _FloorOnly(fl)) for f, fl in floors]) if floors else {}
+    todo = [(runs, fl, doms[fl][0], seed, doms[fl][1]) for fl, runs in done]
     n = max(1, min(jobs or 1, len(todo)))
     if n > 1:
         with ProcessPoolExecutor(max_workers=n) as ex:
             out = list(ex.map(_analyse_star, todo))
     else:
         out = [analyse(*a) for a in todo]
+    if keep_runs:
+        for o, (fl, runs) in zip(out, done):
+            o["runs"] = runs
     return out, failures
+
+
+@dataclass
+class _FloorOnly:
+    floor: Floor
 
 
 def fin_scaling(pairs: list[tuple[str, str]], process: str, temp_c: float, jobs: int | None) -> pd.DataFrame:
@@ -181,29 +236,52 @@ def temp_laws(params: pd.DataFrame) -> pd.DataFrame:
 
 
 def run(corners: CornerList, jobs: int) -> None:
-    """Run the whole devices stage for a corner list."""
+    """Run the whole devices stage for a corner list (every listed process)."""
+    from . import extended, plots
+    from .card import check_card
     root = out_dir() / "devices"
     root.mkdir(parents=True, exist_ok=True)
     pairs = devices_of(corners.flavours)
     temps = list(corners.temps_c)
-    out, failures = characterise(pairs, temps, corners.process, jobs, write=True)
-    params = pd.DataFrame([o["row"] for o in out]).sort_values(["device", "temp_c"], kind="stable")
+    out, failures, ext, doms, checks = [], [], [], {}, []
+    for process in corners.processes:
+        o, f = characterise(pairs, temps, process, jobs, write=True, keep_runs=True)
+        out += o
+        failures += f
+        doms[process] = {r["row"]["flavour"]: (r["row"]["vgs_min_v"], r["report"].get("cause_vgs_min", ""))
+                         for r in o}
+        x = extended.run_extended(o, process, jobs)
+        ext.append(x)
+        for c, (t, g) in zip(x["cards"], x["params"].groupby("temp_c")):
+            pp = {r.device: {k: float(getattr(r, k)) for k in extended.acmx.ALL_PARAMS} for r in g.itertuples()}
+            chk = check_card(c, float(t), pp, jobs=jobs)
+            checks.append(dict(process=process, temp_c=float(t), card=c.name, **chk))
+    for o in out:
+        o.pop("runs", None)
+    params = pd.DataFrame([o["row"] for o in out]).sort_values(["process", "device", "temp_c"], kind="stable")
     write_params(params, root / "params.csv")
     rep = pd.DataFrame([o["report"] for o in out])
     rep.to_csv(root / "fit_report.csv", index=False, float_format="%.6g")
     np.savez_compressed(root / "gmid_sweeps.npz", **{
         f"{o['row']['device']}__{o['row']['temp_c']:g}__{k}": np.asarray(v)
         for o in out for k, v in o["gmid"].items()})
-    laws = temp_laws(params)
+    laws = temp_laws(params[params.process == corners.process])
     laws.to_csv(root / "temp_laws.csv", index=False, float_format="%.6g")
+    comb = {k: pd.concat([x[k] for x in ext], ignore_index=True) for k in ("params", "ladder", "laws", "law_temps")}
+    comb["luts"] = {k: v for x in ext for k, v in x["luts"].items()}
+    extended.write_outputs(comb, root)
+    va = pd.DataFrame(checks)
+    va.to_csv(root / "va_check.csv", index=False, float_format="%.6g")
     fs_t = FIN_SCALING_TEMP_C if FIN_SCALING_TEMP_C in temps else temps[len(temps) // 2]
     fins = fin_scaling(pairs, corners.process, fs_t, jobs)
     fins.to_csv(root / "fin_scaling.csv", index=False, float_format="%.6g")
     (root / "failures.txt").write_text("\n".join(failures) + ("\n" if failures else ""))
-    from . import plots
     plots.make_all(out, params, root / "plots")
-    write_report(params, rep, laws, fins, root / "plots")
-    print(f"devices: {len(params)} rows -> {root / 'params.csv'}; {len(failures)} failed runs")
+    plots.extended_plots(params, comb, root / "plots", corners.process)
+    from .report import write_report
+    write_report(params, rep, laws, fins, root / "plots", comb, doms, va)
+    print(f"devices: {len(params)} rows -> {root / 'params.csv'}, {root / 'params_acmx.csv'}, "
+          f"{sum(len(x['cards']) for x in ext)} cards; {len(failures)} failed runs")
     if importlib.util.find_spec("zapex.devices.ieff") is not None:
         importlib.import_module("zapex.devices.ieff").run(corners, jobs)
     if failures:
@@ -259,121 +337,3 @@ if __name__ == "__main__":   # python -m zapex.devices.stage golden [-j N]
         print(measure_golden(load_corners(), j).to_string())
 
 
-REPORT_MD = REPORTS_DIR / "devices.md"
-
-
-def _md(df: pd.DataFrame) -> str:
-    cols = list(df.columns)
-    lines = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
-    for _, r in df.iterrows():
-        lines.append("| " + " | ".join(f"{v:.4g}" if isinstance(v, float) else str(v) for v in r) + " |")
-    return "\n".join(lines)
-
-
-def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fins: pd.DataFrame,
-                 plots_dir: Path, path: Path = REPORT_MD) -> Path:
-    """reports/devices.md: parameter table, domains with causes, fit quality, gm/ID vs lmfit, laws, fin scaling."""
-    import shutil
-    img = path.parent / "devices"
-    img.mkdir(parents=True, exist_ok=True)
-    for p in sorted(plots_dir.glob("*.png")):
-        shutil.copy(p, img / p.name)
-    P = params.copy()
-    P["T"] = [f"{t:g}" + (" (extrap.)" if e else "") for t, e in zip(P.temp_c, P.extrapolated)]
-    tab = P[["device", "T", "vt0_v", "i_s_a", "n", "sigma", "vt0_gmid_v", "i_s_gmid_a", "n_gmid", "sigma_gmd_gm",
-             "plateau_flatness_pct", "fit_converged"]].copy()
-    tab["key"] = [k[:12] for k in P.cache_key]
-    dom = P[["device", "T", "vgs_min_v", "vgs_max_v", "vds_min_v", "vds_max_v", "heldout_max_err_pct",
-             "heldout_median_err_pct", "domain_max_err_pct", "domain_meets_bound"]].copy()
-    R = rep.set_index(["device", "temp_c"])
-    dom["err_0p30_max_pct"] = [R.loc[(d, t), "err_030_max_pct"] for d, t in zip(P.device, P.temp_c)]
-    dom["err_0p70_max_pct"] = [R.loc[(d, t), "err_070_max_pct"] for d, t in zip(P.device, P.temp_c)]
-    cmp_ = P[["device", "T"]].copy()
-    cmp_["dVT0_mV"] = (P.vt0_v - P.vt0_gmid_v) * 1e3
-    cmp_["IS_ratio"] = P.i_s_a / P.i_s_gmid_a
-    cmp_["dn"] = P.n - P.n_gmid
-    cmp_["sigma_fit/gmd_gm"] = P.sigma / P.sigma_gmd_gm
-    q = rep[["device", "temp_c", "nfev", "stderr_vt0_v", "stderr_i_s_a", "stderr_n", "stderr_sigma", "correl"]]
-    causes = []
-    for _, r in rep.iterrows():
-        causes.append(f"- **{r.device} {r.temp_c:g} C**" + (" (extrapolated)" if r.extrapolated else "") + ": "
-                      + "; ".join(f"{k[6:]}: {r[k]}" for k in rep.columns if k.startswith("cause_") and isinstance(r[k], str)))
-    fails = P[~P.domain_meets_bound.astype(bool)]
-    text = f"""# Device characterisation (issue 3)
-
-Regenerate: `make devices` (or `.venv/bin/python -m zapex devices --corners corners/default.corners -j 8`);
-golden values: `.venv/bin/python -m zapex.devices.stage golden -j 8`. Bulk data: `out/devices/`
-(`lut/*.npz|csv`, `params.csv`, `fit_report.csv`, `temp_laws.csv`, `fin_scaling.csv`). Every row names
-the ngspice cache key of its LUT (`key`, first 12 hex digits; full keys in `params.csv`). Temperatures below
--40 C are outside the kit's qualified range and flagged **extrapolated**.
-
-## Method
-- **LUT**: one nested DC deck (`decks/dc_sweep.sp`) per device and temperature, VGS, VDS = 0..0.70 V, step 5 mV,
-  nfin = 1, L = 20 nm, TT card. gm/ID = d ln ID / dVGS by central finite differences of ln ID (smooth over the
-  decades; reltol 1e-6 keeps the relative noise ~1e-4 /V).
-- **gm/ID method** (thesis Annex A): separate sweep (`decks/dc_vgs.sp`) at VDS = phi_t/2, VGS = -0.20..0.70 V, 1 mV.
-  The constants 2.12 / 0.531 / 0.88 are computed from eq. 35 (`acm.threshold_invariants`, recomputed by a test).
-  n from the weak-inversion plateau = the longest VGS window where gm/ID stays within 2 % (max-min over median),
-  using only points with ID >= 1000 x the measured current resolution and gm/ID <= 1/phi_t. VT0 = VGS(gm/ID =
-  0.531 max) + sigma phi_t/2 (VP = 0 at i_f = 3), IS = ID(VT) / 0.88.
-- **Resolution floor (measured)**: ngspice's drain current is quantised in steps of 1.78e-15 A (2^-49 A), seen
-  as the smallest step between sorted currents below 1 pA. At -55 C on RVT the current near VGS = 0 is only a few
-  quanta, which is what puts the spike in gm/ID near VGS = 0.02-0.04 V: a naive max gives n < 0.9, the plateau
-  gives n = 1.024 (nmos_rvt). Currents below 1000 quanta (1.8e-12 A) are not fitted.
-- **sigma** (eq. 37): median of gmd/gm on the LUT, VDS 0.15..0.30 V, VGS from VT-0.15 to VT-0.05 V (weak inversion).
-- **lmfit**: VT0, ln IS, n, sigma by `least_squares` on residuals sign(r)|r|^4 with r = ln ID_4PM - ln ID_sim
-  (i.e. minimising sum r^8, close to the worst relative error the 5 % bound is about); 25 % of the domain's grid
-  points (seed 1) are held out. A fit is valid only with lmfit success; a non-converged fit writes NaN.
-- **Validity domain**: start at VGS, VDS in [vgs_min, 0.30] x [0.005, 0.30]; vgs_min rises in 5 mV steps
-  (up to 0.10 V above the resolution floor) until held-out AND all-domain error <= 5 %; then VGS max and
-  VDS max grow in 25 mV steps while the bound holds. If no vgs_min works, the best domain is kept and reported
-  as **not meeting** the bound (no widening).
-
-## Parameters (lmfit refined; `*_gmid` from the gm/ID method)
-{_md(tab)}
-
-## Validity domain and fit quality (errors in %, held-out = 25 % of the domain grid)
-{_md(dom)}
-
-`err_0p30`: worst error of the fitted 4PM over the whole 0..0.30 V square (incl. below vgs_min);
-`err_0p70`: over the whole 0..0.70 V grid -- how the model degrades beyond its domain.
-
-**Where the 5 % bound is not met on VGS, VDS up to 0.30 V** ({len(fails)} of {len(P)} rows):
-{", ".join(f"{d} {t:g} C ({e:.2f} %)" for d, t, e in zip(fails.device, fails.temp_c, fails.domain_max_err_pct)) or "none"}.
-Measured cause (worst point of each failing fit in `fit_report.csv`, columns worst_vgs_v/worst_vds_v):
-nmos_slvt (6.7-7.0 % at every temperature) and pmos_slvt at -55/-40 C miss at VGS = 0.30 V, VDS 0.09-0.18 V --
-moderate inversion, which a constant-n, linear-DIBL 4PM fitted also to
-the weak-inversion points does not follow; pmos_rvt at -55/-40 C, pmos_lvt at -55 C and pmos_slvt at 0/25 C miss at VDS = 0.005 V,
-VGS 0.10-0.18 V -- the deep-linear region, where the 4PM's VDS dependence and the fitted sigma disagree. The causes per edge follow.
-
-### Measured cause at each edge
-{chr(10).join(causes)}
-
-## gm/ID method against lmfit
-{_md(cmp_)}
-
-## Fit convergence (lmfit least_squares; stderr; correlations of the fitted parameters)
-{_md(q)}
-
-## Temperature laws (fitted on -40..125 C; deviation of the law at -55 C, extrapolated, in the last column)
-{_md(laws[["device", "param", "law", "a", "b", "max_abs_resid", "resid_kind", "extrapolated_dev"]])}
-
-Residual of `i_s` in %, others absolute (V or unitless). VT0, IS and n are strongly correlated in the fit
-(see correlations), which is why the lmfit IS scatters more with temperature than the gm/ID IS.
-
-## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, over the LUT grid, ID > 1 pA)
-{_md(fins[["device", "temp_c", "max_abs_dev_pct", "median_dev_pct", "max_abs_dev_0p30_pct"]])}
-
-## Plots
-![gm/ID R](devices/gmid_R.png) ![gm/ID L](devices/gmid_L.png) ![gm/ID SL](devices/gmid_SL.png)
-
-![params vs T](devices/params_vs_temp.png)
-
-## Golden values and tolerance (`reports/golden/devices_vt0.csv`)
-VT0 per device and temperature. Spread of the gm/ID VT0 = max-min over gm/ID sweep steps 0.5, 1, 2 mV (measured
-0.03-0.26 mV); spread of the lmfit VT0 = max-min over held-out seeds 1, 2, 3 (measured up to 2.2 mV). Tolerance =
-3 x spread, floored at the 1 mV step of the gm/ID sweep. The planted swapped card (nmos_rvt with the nmos_slvt
-card) moves VT0 by ~127 mV.
-"""
-    path.write_text(text)
-    return path

@@ -1,8 +1,9 @@
 """Model-predicted delay: t = integral (C_out(V) + C_load) dV / I(V), plus an input-slew term.
 
 Pure functions (no ngspice). The current I(V) of the switching network comes from
-(a) the 4PM devices (`zapex.devices.acm.id_4pm`, per-fin parameters scaled by nfin) with every
-    internal stack node solved from Kirchhoff's current law, or
+(a) the extended ACM devices (`zapex.devices.acmx.id_acmx`, per-fin parameters scaled by nfin; a
+    parameter set with only vt0, i_s, n, sigma is the 4PM exactly) with every internal stack node
+    solved from Kirchhoff's current law, or
 (b) the effective-current stack model I = c_h I_H + c_l I_L + c_3 I_3 (constant current).
 
 Input-slew term (derived here, stated in reports/predict.md): with a linear input ramp of full
@@ -24,10 +25,10 @@ import numpy as np
 from scipy.optimize import brentq
 
 from ..cells.netlist import Transistor
-from ..devices.acm import id_4pm
+from ..devices.acmx import id_scalar
 from .topology import Stage
 
-Params = dict[str, dict[str, float]]   # model name -> {vt0, i_s, n, sigma} per fin
+Params = dict[str, dict[str, float]]   # model name -> acmx parameters per fin (4PM: vt0, i_s, n, sigma)
 
 
 def integral_delay(v: np.ndarray, c: np.ndarray, i: np.ndarray, c_load: float) -> float:
@@ -39,13 +40,13 @@ def integral_delay(v: np.ndarray, c: np.ndarray, i: np.ndarray, c_load: float) -
 
 
 def device_current(t: Transistor, vd: float, vg: float, vs: float, p: dict[str, float], temp_c: float) -> float:
-    """Signed 4PM current from drain to source of one transistor (A), nfin fins in parallel.
+    """Signed model current from drain to source of one transistor (A), nfin fins in parallel.
 
-    The source is the lower terminal (NMOS) or the higher one (PMOS); magnitudes go into id_4pm.
+    The source is the lower terminal (NMOS) or the higher one (PMOS); magnitudes go into acmx.id_scalar.
     """
     hi, lo = max(vd, vs), min(vd, vs)
     vgs = vg - lo if t.polarity == "nmos" else hi - vg
-    i = t.nfin * float(id_4pm(vgs, hi - lo, p["vt0"], p["i_s"], p["n"], p["sigma"], temp_c))
+    i = t.nfin * id_scalar(vgs, hi - lo, p, temp_c)
     return i if vd >= vs else -i
 
 
@@ -64,7 +65,7 @@ def _node_sum(x: float, node: str, stage: Stage, v: dict[str, float], params: Pa
 
 def solve_internal(stage: Stage, fixed: dict[str, float], params: Params, temp_c: float,
                    vdd: float, guess: np.ndarray | None = None, tol_v: float = 1e-9) -> np.ndarray:
-    """Internal-node voltages of a stage from KCL with 4PM devices.
+    """Internal-node voltages of a stage from KCL with the model devices.
 
     The current into a node falls monotonically with its voltage, so each node is solved by
     bisection (brentq) with the others fixed, sweeping the nodes until no voltage moves > tol_v.

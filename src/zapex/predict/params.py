@@ -1,6 +1,7 @@
-"""4PM parameters for the prediction: the device stage's fitted table, or a small own extraction.
+"""Device parameters for the prediction: the device stage's fitted tables, or a small own extraction.
 
-`stage_params` reads `out/devices/params.csv` (issue 3, `make devices`); `quick_params` runs one
+`stage_params` reads `out/devices/params_acmx.csv` (the extended model over 0..0.70 V, `make devices`;
+model="4pm" reads the 4PM's `params.csv`); `quick_params` runs one
 coarse DC sweep per device and refines the 4PM with the device stage's `fit_4pm` over
 |VGS|, |VDS| in [0, vmax] (used by tests on a clean clone). Both return per-fin parameters.
 """
@@ -20,8 +21,10 @@ class ParamSet:
     source: str
 
 
-def stage_params(devices: tuple[str, ...], temp_c: float, process: str = "tt") -> ParamSet:
-    """Per-fin parameters from the device stage's params.csv (raises if `make devices` has not run)."""
+def stage_params(devices: tuple[str, ...], temp_c: float, process: str = "tt", model: str = "acmx") -> ParamSet:
+    """Per-fin parameters from the device stage's tables (raises if `make devices` has not run)."""
+    if model == "acmx":
+        return acmx_params(devices, temp_c, process)
     from ..devices.params import device_params, load_params   # lazy: issue-3 module
     df = load_params()
     df = df[df["process"] == process] if "process" in df.columns else df
@@ -32,6 +35,29 @@ def stage_params(devices: tuple[str, ...], temp_c: float, process: str = "tt") -
         row = df[(df["device"] == d) & (np.isclose(df["temp_c"].astype(float), temp_c))]
         keys[d] = str(row["cache_key"].iloc[0]) if "cache_key" in df.columns and len(row) else "params.csv"
     return ParamSet(out, keys, "out/devices/params.csv")
+
+
+def acmx_params(devices: tuple[str, ...], temp_c: float, process: str = "tt") -> ParamSet:
+    """Extended-model parameters per fin from out/devices/params_acmx.csv."""
+    import pandas as pd
+    from ..devices.acmx import CURRENT_PARAMS
+    from ..devices.params import ParamsError
+    from ..sim.cache import out_dir
+    path = out_dir() / "devices" / "params_acmx.csv"
+    if not path.is_file():
+        raise ParamsError(f"{path} not found (run `make devices`)")
+    df = pd.read_csv(path)
+    out, keys = {}, {}
+    for d in devices:
+        r = df[(df.device == d) & (df.process == process) & np.isclose(df.temp_c.astype(float), temp_c)]
+        if len(r) != 1:
+            raise ParamsError(f"{path}: no unique row for {d} {process} {temp_c:g} C ({len(r)} rows)")
+        row = r.iloc[0]
+        if not bool(row.fit_converged):
+            raise ParamsError(f"{d} {process} {temp_c:g} C: the extended-model fit did not converge")
+        out[d] = {k: float(row[k]) for k in CURRENT_PARAMS}
+        keys[d] = str(row.cache_key)
+    return ParamSet(out, keys, "out/devices/params_acmx.csv")
 
 
 def quick_params(devices: tuple[str, ...], temp_c: float, vmax: float, process: str = "tt",

@@ -24,14 +24,15 @@ def _rows(path: Path) -> list[dict]:
     return out
 
 
-def current_error_4pm(device: str, temp_c: float, vdd: float, params: dict) -> float:
-    """4PM current / LUT current - 1 at |VGS| = VDD, |VDS| = VDD/2 (the on-current of the edge)."""
-    from ..devices.acm import id_4pm
+def current_error(device: str, temp_c: float, vdd: float, params: dict, process: str = "tt") -> float:
+    """Model current / LUT current - 1 at |VGS| = VDD, |VDS| = VDD/2 (the on-current of the edge); params of
+    acmx (4PM: only vt0, i_s, n, sigma)."""
+    from ..devices.acmx import id_scalar
     from ..devices.lut import load_lut
-    lut = load_lut(device, "tt", temp_c)
+    lut = load_lut(device, process, temp_c)
     i_sim = float(np.exp(np.interp(vdd / 2, lut["vds"], np.log(np.maximum(
         [np.interp(vdd, lut["vgs"], lut["id"][:, k]) for k in range(len(lut["vds"]))], 1e-30)))))
-    return float(id_4pm(vdd, vdd / 2, params["vt0"], params["i_s"], params["n"], params["sigma"], temp_c)) / i_sim - 1
+    return id_scalar(vdd, vdd / 2, params, temp_c) / i_sim - 1
 
 
 def plot_err_vs_slew(rows: list[dict], path: Path, x: str = "slew_ps", xlabel: str = "input slew (ps)",
@@ -64,8 +65,12 @@ def plot_err_vs_slew(rows: list[dict], path: Path, x: str = "slew_ps", xlabel: s
 
 
 def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Path:
-    from .stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_hist, plot_sweep, predictable_window, spread
+    from .stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_hist, plot_sweep, spread, window_from_top
+    from ..cells.playback import read_csv
+    from ..sim.cache import out_dir
     rows = _rows(lib_csv)
+    pb_csv = out_dir() / "reports" / "playback.csv"
+    pb = read_csv(pb_csv) if pb_csv.is_file() else None
     sw = _rows(sweep_csv)
     rep = REPORTS_DIR
     (rep / "predict").mkdir(parents=True, exist_ok=True)
@@ -76,12 +81,13 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
         plot_sweep(sw, fl, rep / "predict" / f"sweep_{fl}.png", "make predict", corners.sweep_cells)
     L = ["# Model-predicted delay against the direct-run Liberty", "",
          "Regenerate: `make predict` (writes `out/reports/predict_vs_liberty.csv`, `out/reports/predict_sweep.csv`"
-         " and this file). Model `7nm_TT.pm` (BSIM-CMG OSDI), " + ngspice_version() + ".", "",
+         " and this file). Direct runs and Liberty: `7nm_TT.pm` (BSIM-CMG OSDI), " + ngspice_version() + "; prediction:"
+         " the extended ACM model (ACMX, `out/devices/params_acmx.csv`, reports/devices.md).", "",
          "## Method", "",
          "t = integral from the start value to VDD/2 of (C_out(V) + C_load) dV / I(V):",
          "- C_out(V): AC runs (`decks/cv_bias.sp`, 1 MHz, flat cell, inputs at the arc's final state), 21 biases.",
-         "- I(V), model (a): every transistor of the switching stage as a 4PM device (params.csv, IS scaled by"
-         " nfin), internal stack nodes solved from KCL (bisection per node); model (b): "
+         "- I(V), model (a): every transistor of the switching stage as an ACMX device (params_acmx.csv, fitted over"
+         " 0..0.70 V, current scaled by nfin), internal stack nodes solved from KCL (bisection per node); model (b): "
          "nfin (c_H I_H + c_L I_L + c_3 I_3) from `stack_coeffs.csv` / `ieff.csv` (column `t_pred_ieff_ps`).",
          "- Input-slew term (derived in `src/zapex/predict/delay.py`): with a ramp of t_r = slew/0.8 and a separable"
          " current I = g(v_in) I(VDD, V), the output reaches VDD/2 at t* with integral_0^t* g dt = t_step, delay ="
@@ -108,37 +114,41 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
     L += ["", "## Causes of bounds wider than 10 %", "", *_causes(rows), "",
           "![median error vs input slew](predict/err_vs_slew.png)", "",
           "![median error vs load](predict/err_vs_load.png)", "",
-          "Measured 4PM on-current error at |VGS| = VDD, |VDS| = VDD/2 against the device LUT (the current that"
-          " sets the integral):", "", "| device | corner | I_4PM / I_LUT - 1 (%) |", "|---|---|---|"]
+          "Measured on-current error at |VGS| = VDD, |VDS| = VDD/2 against the device LUT (the current that"
+          " sets the integral), the 4PM (fitted on its 0.30 V domain) beside the ACMX the prediction uses:", "",
+          "| device | corner | I_4PM / I_LUT - 1 (%) | I_ACMX / I_LUT - 1 (%) |", "|---|---|---|---|"]
     from .params import stage_params
     for cn in corners.liberty:
         for fl in corners.flavours:
             for d in (f"nmos_{fl_vt}" for fl_vt in [{"R": "rvt", "L": "lvt", "SL": "slvt"}[fl]]):
                 for dev in (d, d.replace("nmos", "pmos")):
-                    try:
-                        p = stage_params((dev,), cn.temp_c, cn.process).params[dev]
-                        e = 100 * current_error_4pm(dev, cn.temp_c, cn.vdd_v, p)
-                        L.append(f"| {dev} | {cn.name} | {e:+.1f} |")
-                    except Exception as exc:   # a missing LUT is stated, not hidden
-                        L.append(f"| {dev} | {cn.name} | n/a ({type(exc).__name__}) |")
-    L += ["", "The 4PM parameters are fitted (make devices) over |VGS|, |VDS| <= 0.30..0.40 V (`vgs_max_v` in"
-          " params.csv); at 0.70 V the devices run far outside that domain, and the 4PM current is too high by the"
-          " figures above (mobility degradation / series resistance are not in the 4PM), so every 0.70 V prediction"
-          " is too fast.",
-          "", f"## Down to where it breaks: INVx1 and NAND2xp33, slew {SWEEP_SLEW * 1e12:g} ps, load "
+                    cells = []
+                    for mdl in ("4pm", "acmx"):
+                        try:
+                            p = stage_params((dev,), cn.temp_c, cn.process, model=mdl).params[dev]
+                            cells.append(f"{100 * current_error(dev, cn.temp_c, cn.vdd_v, p, cn.process):+.1f}")
+                        except Exception as exc:   # a missing LUT or row is stated, not hidden
+                            cells.append(f"n/a ({type(exc).__name__})")
+                    L.append(f"| {dev} | {cn.name} | {cells[0]} | {cells[1]} |")
+    L += ["", f"## Down to where it breaks: INVx1 and NAND2xp33, slew {SWEEP_SLEW * 1e12:g} ps, load "
           f"{SWEEP_LOAD * 1e15:g} fF, against direct transients", "",
-          "Predictable window: the longest run of consecutive VDDs of the list at which all four arcs (both cells,"
-          " both edges) are within 10 % of the direct transient. `none below` = the window reaches the lowest VDD"
-          " of the list.", "",
-          "| flavour | temp C | predictable from (V) | up to (V) | worst error above the window | worst error below |",
-          "|---|---|---|---|---|---|"]
+          "Predictable window, read from the top VDD of the list down: every VDD from the top down to `predictable"
+          " down to` has all four arcs (both cells, both edges) within 10 % of the direct transient, and (when"
+          " `make playback` has run) the same cells on the ACMX card within 10 % of BSIM-CMG at every point of their"
+          " playback sub-grid. `first failure` is the VDD just below, with what left the bound there.", "",
+          "| flavour | temp C | predictable down to (V) | first failure (V) | what | worst prediction error there | worst playback error there |",
+          "|---|---|---|---|---|---|---|"]
     for fl in corners.flavours:
         for t in sorted({r["temp_c"] for r in sw}):
-            lo, hi = predictable_window(sw, fl, t, PRED_BOUND)
+            w = window_from_top(sw, fl, t, pb, PRED_BOUND)
             ex = " (extrapolated)" if t < -40 else ""
-            sel = [r for r in sw if r["flavour"] == fl and r["temp_c"] == t]
-            L.append(f"| {fl} | {t:g}{ex} | {lo:.2f} | {hi:.2f} | {_worst(sel, lambda v: v > hi)} | "
-                     f"{_worst(sel, lambda v: v < lo)} |")
+            lo = f"{w.lo:.2f}" if np.isfinite(w.lo) else "none (the top VDD fails)"
+            fv = f"{w.fail_vdd:.2f}" if np.isfinite(w.fail_vdd) else "none (bottom of the list)"
+            pe = _fmt(w.pred_row)
+            be = ("failed: " + w.play_row["failed_reason"] if w.play_row and w.play_row["failed_reason"] else
+                  (f"{100 * w.play_row['rel_err']:+.1f} % ({w.play_row['cell'].split('_')[0]} {w.play_row['table']})"
+                   if w.play_row else "-"))
+            L.append(f"| {fl} | {t:g}{ex} | {lo} | {fv} | {w.what or '-'} | {pe} | {be} |")
     notes = [r for r in sw if isinstance(r.get("direct_note"), str) and r["direct_note"]]
     if notes:
         L += ["", "Direct runs retried (first run failed, kept in out/failed/):", ""]
@@ -152,16 +162,13 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
     return p
 
 
-def _worst(sel: list[dict], where) -> str:
-    """Worst |error| of the sweep rows at VDDs selected by `where`, with cell/edge/VDD, or 'none'."""
+def _fmt(r: dict | None) -> str:
     import math
-    sub = [r for r in sel if where(r["vdd_v"])]
-    if not sub:
-        return "none"
-    w = max(sub, key=lambda r: abs(r["rel_err"]) if math.isfinite(r["rel_err"]) else math.inf)
-    if not math.isfinite(w["rel_err"]):
-        return f"run failed: {w['cell'].split('_')[0]} {w['edge']} {w['vdd_v']:.2f} V ({w['failed_reason']})"
-    return f"{100 * w['rel_err']:+.1f} % ({w['cell'].split('_')[0]} {w['edge']}, {w['vdd_v']:.2f} V)"
+    if r is None:
+        return "-"
+    if not math.isfinite(r["rel_err"]):
+        return f"run failed: {r['cell'].split('_')[0]} {r['edge']} ({r['failed_reason']})"
+    return f"{100 * r['rel_err']:+.1f} % ({r['cell'].split('_')[0]} {r['edge']})"
 
 
 def _causes(rows: list[dict]) -> list[str]:
@@ -184,12 +191,4 @@ def _causes(rows: list[dict]) -> list[str]:
         out.append(f"- **{cn}**: {len(big)} of {len(sel)} points beyond 10 %; {100 * neg:.0f} % of them predicted too"
                    f" fast; {100 * small_load:.0f} % at loads <= 0.72 fF; {100 * multi:.0f} % in XOR2/BUFx4/AOI22."
                    f" Worst: {ws}.")
-    out += ["", "Reading: at 0.30 V (inside the 4PM domain) the points beyond 10 % are predicted too slow and sit at"
-            " the two smallest loads, mostly in the multi-stage cells (XOR2, BUFx4: the internal stage's delay and its"
-            " 10-90 % slew handed to the next stage are both integral estimates) and AOI22 (stack-internal node"
-            " charge): where the cell's own C_out dominates the integral. At 0.70 V the offset is the 4PM on-current"
-            " error below (outside the fit domain), growing with input slew (err_vs_slew, right): the slew term uses"
-            " g(v_in) from the same too-strong 4PM, so the output is predicted to start early; the largest relative"
-            " errors are points where the Liberty delay itself is close to 0 ps (slow input ramp, small load), so"
-            " their relative error is not a meaningful figure; their absolute error is what is listed."]
     return out

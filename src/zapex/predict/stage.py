@@ -312,25 +312,52 @@ def _passes(rows: list[dict], flavour: str, temp_c: float, v: float, bound: floa
     return bool(errs) and all(np.isfinite(e) and abs(e) <= bound for e in errs)
 
 
-def predictable_window(rows: list[dict], flavour: str, temp_c: float,
-                       bound: float = PRED_BOUND) -> tuple[float, float]:
-    """(lowest, highest) VDD of the longest run of consecutive list VDDs where every sweep arc is
-    within the bound (ties: the lower run). The 4PM is fitted at low |VGS|, so the window may end
-    below the top VDD; (nan, nan) if no VDD passes."""
-    vdds = sorted({r["vdd_v"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c})
-    best, cur = [], []
+@dataclass(frozen=True)
+class Window:
+    """The predictable window of one flavour and temperature, read from the top VDD down."""
+
+    lo: float            # lowest VDD reached from the top with prediction and playback within the bound (nan: none)
+    hi: float            # the top VDD of the list
+    fail_vdd: float      # the first VDD below the window (nan: the window reaches the bottom of the list)
+    what: str            # 'prediction', 'playback', 'prediction and playback', or '' (no failure)
+    pred_row: dict | None     # worst prediction row at fail_vdd
+    play_row: dict | None     # worst playback row at fail_vdd
+
+
+def window_from_top(rows: list[dict], flavour: str, temp_c: float, playback: list[dict] | None = None,
+                    bound: float = PRED_BOUND) -> Window:
+    """From the top VDD of the list down to the VDD where the prediction or the playback first leaves the bound.
+
+    Prediction: every sweep arc (both cells, both edges) within `bound` of the direct transient. Playback (when
+    given, out/reports/playback.csv): the sweep cells on the ACMX card within `bound` of BSIM-CMG at every point
+    of their sub-grid. A failed run fails the VDD.
+    """
+    from ..cells.playback import corner_worst
+    vdds = sorted({r["vdd_v"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c}, reverse=True)
+    lo = float("nan")
     for v in vdds:
-        if _passes(rows, flavour, temp_c, v, bound):
-            cur.append(v)
-            if len(cur) > len(best):
-                best = list(cur)
-        else:
-            cur = []
-    return (best[0], best[-1]) if best else (float("nan"), float("nan"))
+        p_ok = _passes(rows, flavour, temp_c, v, bound)
+        pw = corner_worst(playback, flavour, temp_c, v) if playback else None
+        b_ok = pw is None or (np.isfinite(pw["rel_err"]) and abs(pw["rel_err"]) <= bound)
+        if p_ok and b_ok:
+            lo = v
+            continue
+        what = " and ".join(w for w, ok in (("prediction", p_ok), ("playback", b_ok)) if not ok)
+        sel = [r for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c and r["vdd_v"] == v]
+        pr = max(sel, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
+        return Window(lo, vdds[0], v, what, pr, pw)
+    return Window(lo, vdds[0] if vdds else float("nan"), float("nan"), "", None, None)
+
+
+def predictable_window(rows: list[dict], flavour: str, temp_c: float, bound: float = PRED_BOUND,
+                       playback: list[dict] | None = None) -> tuple[float, float]:
+    """(lowest, highest) VDD of the window read from the top (see `window_from_top`); (nan, top) if the top fails."""
+    w = window_from_top(rows, flavour, temp_c, playback, bound)
+    return (w.lo, w.hi) if np.isfinite(w.lo) else (float("nan"), float("nan"))
 
 
 def predictable_limit(rows: list[dict], flavour: str, temp_c: float, bound: float = PRED_BOUND) -> float:
-    """Lowest VDD of the predictable window (see `predictable_window`)."""
+    """Lowest VDD of the predictable window (see `window_from_top`)."""
     return predictable_window(rows, flavour, temp_c, bound)[0]
 
 
@@ -362,8 +389,8 @@ def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str, bases: tupl
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("delay (ps)")
     axs[1].legend(fontsize=5, ncol=2)
-    fig.text(0.01, 0.005, f"{cmd}; model 7nm_TT.pm (BSIM-CMG OSDI), {ngspice_version()}; dotted: ends of the "
-             f"predictable window (all arcs |err| <= 10 %)", fontsize=6)
+    fig.text(0.01, 0.005, f"{cmd}; direct: 7nm_TT.pm (BSIM-CMG OSDI), prediction: ACMX devices, {ngspice_version()};"
+             f" dotted: ends of the predictable window from 0.70 V down (all arcs |err| <= 10 %)", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path, dpi=70)
     plt.close(fig)

@@ -1,8 +1,9 @@
 """`make report`: the space-team report (out/reports/space_report.md and reports/space_report.md).
 
 Per flavour and temperature: the lowest VDD where all cells of the list switch rail to rail (DC transfer
-criterion of `swing.py`), the lowest VDD where the predicted delay stays within 10 % of the direct
-transient (from `make predict`'s sweep) and the measured cause below it, and how VT0, n, IS, delay
+criterion of `swing.py`), the predictable window read from 0.70 V down to where the prediction (from
+`make predict`'s sweep) or the playback on the ACMX card (`make playback`) first leaves 10 % of the direct
+transient, with the measured cause there, and how VT0, n, IS, delay
 and leakage move from -55 to 125 C. Every number carries the cache key of the run it comes from;
 every figure below -40 C is marked as an extrapolation.
 """
@@ -130,7 +131,7 @@ def temp_plot(params, sweep, swing, fl: str, path: Path) -> Path:
 
 def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], params: list[dict],
                  dest: Path, fig_dir: Path, fig_rel: str) -> Path:
-    from ..predict.stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_sweep, predictable_window
+    from ..predict.stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_sweep, window_from_top
     fig_dir.mkdir(parents=True, exist_ok=True)
     L = ["# ZAPEX space report: how far below 0.70 V each flavour stays predictable, -55 to 125 C", "",
          f"Regenerate: `{CMD}` (after `make devices predict`). Model file `7nm_TT.pm` (BSIM-CMG OSDI), "
@@ -156,42 +157,43 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
             a = f"{v:.2f} {_k(key)}" if np.isfinite(v) else "none"
             b = f"{v2:.2f} {_k(key2)}" if np.isfinite(v2) else "none"
             L.append(f"| {fl} | {_t(t)} | {a} | {b} | {why if fails and not np.isfinite(v) and False else why2} | {fs} |")
-    L += ["", f"## Lowest VDD at which the predicted delay stays within {100 * PRED_BOUND:g} % of the direct transient",
+    from ..cells.playback import read_csv
+    pb_csv = out_dir() / "reports" / "playback.csv"
+    pb = read_csv(pb_csv) if pb_csv.is_file() else None
+    L += ["", f"## Predictable window: from the top VDD down to where prediction or playback leaves {100 * PRED_BOUND:g} %",
           "", f"INVx1 and NAND2xp33 (pin A, both edges), input slew {SWEEP_SLEW * 1e12:g} ps, load "
-          f"{SWEEP_LOAD * 1e15:g} fF; prediction = integral C dV / I with fitted 4PM devices (see reports/predict.md)."
-          " Predictable window = the longest run of consecutive VDDs of the list where all four arcs are within the"
-          " bound; `lowest VDD of the list` means nothing breaks it below within the corner list. The 4PM is fitted"
-          " for |VGS|, |VDS| <= 0.30..0.40 V, so the window also has an upper end; the cause above it is stated too.",
-          "",
-          "| flavour | temperature | predictable from | up to | cause below | first failure above the window | cause above |",
+          f"{SWEEP_LOAD * 1e15:g} fF. Prediction = integral C dV / I with the extended ACM devices (ACMX, fitted over"
+          " 0..0.70 V, reports/devices.md) against the direct BSIM-CMG transient (reports/predict.md). Playback = the"
+          " same cells run on the ACMX drop-in card against BSIM-CMG on a 3x3 table sub-grid (reports/playback.md)"
+          + ("" if pb else "; **playback not run: the window reads the prediction only**") + ". The window starts"
+          " at the top VDD of the list and ends at the last VDD before the first one where either leaves the bound;"
+          " the cause there is measured.", "",
+          "| flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |",
           "|---|---|---|---|---|---|---|"]
     for fl in corners.flavours:
         for t in sorted({r["temp_c"] for r in sweep}):
-            lo, hi = predictable_window(sweep, fl, t, PRED_BOUND)
-            sel = [r for r in sweep if r["flavour"] == fl and r["temp_c"] == t]
-            vs = sorted({r["vdd_v"] for r in sel})
-            if not np.isfinite(lo):
-                L.append(f"| {fl} | {_t(t)} | none | none | - | - | - |")
+            w = window_from_top(sweep, fl, t, pb, PRED_BOUND)
+            at_hi = [r for r in sweep if r["flavour"] == fl and r["temp_c"] == t and r["vdd_v"] == w.hi]
+            hi_s = f"{w.hi:.2f} V {_k(max(at_hi, key=lambda r: abs(r['rel_err']) if np.isfinite(r['rel_err']) else np.inf)['direct_key'])}"
+            if not np.isfinite(w.lo):
+                lo_s = "none (the top VDD fails)"
+            else:
+                at_lo = [r for r in sweep if r["flavour"] == fl and r["temp_c"] == t and r["vdd_v"] == w.lo]
+                lo_s = f"{w.lo:.2f} V {_k(max(at_lo, key=lambda r: abs(r['rel_err']))['direct_key'])}"
+            if not np.isfinite(w.fail_vdd):
+                L.append(f"| {fl} | {_t(t)} | {hi_s} | {lo_s} | none (lowest VDD of the list) | - | - |")
                 continue
-            at_lo = [r for r in sel if r["vdd_v"] == lo]
-            k_lo = _k(max(at_lo, key=lambda r: abs(r["rel_err"]))["direct_key"])
-            below = [v for v in vs if v < lo]
-            if below:
-                w = _worst_at(sel, below[-1])
-                c_below = (f"{100 * w['rel_err']:+.1f} % at {below[-1]:.2f} V ({w['cell']}, {w['edge']}) "
-                           f"{_k(w['direct_key'])}: {_cause(w, params)}")
-            else:
-                c_below = "none below (lowest VDD of the list)"
-            above = [v for v in vs if v > hi]
-            if above:
-                w = _worst_at(sel, above[0])
-                f_above = f"{100 * w['rel_err']:+.1f} % at {above[0]:.2f} V ({w['cell']}, {w['edge']}) {_k(w['direct_key'])}"
-                c_above = _cause(w, params)
-            else:
-                f_above, c_above = "none (top VDD of the list)", "-"
-            at_hi = [r for r in sel if r["vdd_v"] == hi]
-            k_hi = _k(max(at_hi, key=lambda r: abs(r["rel_err"]))["direct_key"])
-            L.append(f"| {fl} | {_t(t)} | {lo:.2f} V {k_lo} | {hi:.2f} V {k_hi} | {c_below} | {f_above} | {c_above} |")
+            causes = []
+            if "prediction" in w.what:
+                r = w.pred_row
+                causes.append(f"prediction {100 * r['rel_err']:+.1f} % ({r['cell'].split('_')[0]}, {r['edge']}) "
+                              f"{_k(r['direct_key'])}: {_cause(r, params, corners.process)}")
+            if "playback" in w.what:
+                from ..cells.playback import cause as pb_cause
+                r = w.play_row
+                e = "failed" if r["failed_reason"] else f"{100 * r['rel_err']:+.1f} %"
+                causes.append(f"playback {e} ({r['cell'].split('_')[0]} {r['table']}): {pb_cause(r, corners.process)}")
+            L.append(f"| {fl} | {_t(t)} | {hi_s} | {lo_s} | {w.fail_vdd:.2f} V | {w.what} | {'; '.join(causes)} |")
     L += ["", "## Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)", ""]
     for fl in corners.flavours:
         p = plot_sweep(sweep, fl, fig_dir / f"space_delay_{fl}.png", f"{CMD} (data: make predict)", corners.sweep_cells)
@@ -229,18 +231,21 @@ def _worst_at(sel: list[dict], v: float) -> dict:
                key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
 
 
-def _cause(w: dict, params: list[dict]) -> str:
-    """Measured cause at the first failing VDD: 4PM domain or the sweep run failure."""
+def _cause(w: dict, params: list[dict], process: str = "tt") -> str:
+    """Measured cause at a failing sweep VDD: the run failure, or the ACMX on-current error of the edge's device."""
     if isinstance(w.get("failed_reason"), str) and w["failed_reason"]:
         return f"run failed: {w['failed_reason']}"
+    from ..predict.params import stage_params
+    from ..predict.report import current_error
     dev = ("pmos_" if w["edge"] == "rise" else "nmos_") + FLAVOUR_VT[w["flavour"]]
-    pr = [r for r in params if r["device"] == dev and r["temp_c"] == w["temp_c"]]
-    if pr and w["vdd_v"] > float(pr[0].get("vgs_max_v", np.inf)):
-        sign = "too fast" if w["rel_err"] < 0 else "too slow"
-        return (f"VDD {w['vdd_v']:.2f} V beyond the 4PM fit domain of {dev} (|VGS| <= {pr[0]['vgs_max_v']:.3f} V)"
-                f" {_k(str(pr[0]['cache_key']))}: predicted {sign}")
-    return (f"4PM current/C-V mismatch at {w['vdd_v']:.2f} V inside the fit domain "
-            f"(predicted {w['t_pred_ps']:.3g} ps vs direct {w['t_direct_ps']:.3g} ps) {_k(w['direct_key'])}")
+    sign = "too fast" if w["rel_err"] < 0 else "too slow"
+    try:
+        p = stage_params((dev,), w["temp_c"], process).params[dev]
+        e = 100 * current_error(dev, w["temp_c"], w["vdd_v"], p, process)
+        dev_s = f"ACMX on-current error of {dev} at |VGS| = VDD, |VDS| = VDD/2: {e:+.1f} %"
+    except Exception as exc:   # stated, not hidden
+        dev_s = f"device error not available ({type(exc).__name__})"
+    return f"predicted {sign} ({w['t_pred_ps']:.3g} ps vs direct {w['t_direct_ps']:.3g} ps); {dev_s}"
 
 
 def run(corners: CornerList, jobs: int) -> None:

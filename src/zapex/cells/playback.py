@@ -1,0 +1,298 @@
+"""Playback: the cells' Liberty arcs run on the ACMX drop-in card in place of BSIM-CMG, against BSIM-CMG.
+
+Two parts, both through `characterise_cell` with a substituted model set (nothing of the characterisation
+is copied):
+  - every Liberty arc of the corner list's cells on its full table grid at every Liberty corner;
+  - the corner list's `sweep_cells` of every flavour at every VDD and temperature, on a SWEEP_GRID x SWEEP_GRID
+    sub-grid of the shipped index grid (first, middle, last slew and load).
+No table point is a point the model was fitted on: ACMX is fitted on DC sweeps and AC capacitances of
+single devices, never on a transient.
+
+Writes out/reports/playback.csv (cell, flavour, corner, pin, related_pin, table, slew_ps, load_ff,
+t_model_ps, t_bsim_ps, rel_err, plus part, vdd_v, temp_c, extrapolated, failed_reason) and reports/playback.md.
+"""
+from __future__ import annotations
+
+import csv
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPORTS_DIR
+from ..corners import Corner, CornerList, is_extrapolated
+from ..kit import FLAVOUR_VT
+from ..sim.cache import out_dir
+from ..sim.runner import SimulationError, ngspice_version
+from .characterise import TABLES, CellResult, ModelSet, characterise_cell
+from .function import liberty_arcs
+from .netlist import load_cell
+
+BOUND = 0.05
+SWEEP_GRID = 3
+COLS = ("cell", "flavour", "corner", "pin", "related_pin", "table", "slew_ps", "load_ff", "t_model_ps", "t_bsim_ps",
+        "rel_err", "part", "vdd_v", "temp_c", "extrapolated", "failed_reason")
+CMD = "make playback"
+
+
+def _models(corner: Corner) -> ModelSet:
+    from ..devices.card import model_set
+    return model_set(corner.process, corner.temp_c)
+
+
+def _run(item: tuple) -> tuple[CellResult | None, CellResult | None, str]:
+    cell, corner, grid, jobs = item
+    try:
+        bs = characterise_cell(cell, corner, jobs, grid=grid)
+    except SimulationError as exc:
+        return None, None, f"BSIM-CMG run failed: {exc.reason} ({exc.deck_path})"
+    try:
+        ac = characterise_cell(cell, corner, jobs, grid=grid, models=_models(corner))
+    except SimulationError as exc:
+        return bs, None, f"ACMX run failed: {exc.reason} ({exc.deck_path})"
+    return bs, ac, ""
+
+
+def compare(cell: str, corner: Corner, part: str, bs: CellResult | None, ac: CellResult | None, why: str) -> list[dict]:
+    """One row per Liberty arc, table and index point (failed runs: one row per arc and table, no numbers)."""
+    net = load_cell(cell)
+    base = dict(cell=cell, flavour=net.flavour, corner=corner.name, part=part, vdd_v=corner.vdd_v,
+                temp_c=corner.temp_c, extrapolated=corner.extrapolated)
+    rows = []
+    if bs is None or ac is None:
+        for arc, _ in liberty_arcs(net):
+            rp = arc.related_pin + (f" when {arc.when}" if arc.when else "")
+            for k in TABLES:
+                rows.append(dict(base, pin=arc.pin, related_pin=rp, table=k, slew_ps="", load_ff="", t_model_ps="",
+                                 t_bsim_ps="", rel_err="", failed_reason=why))
+        return rows
+    for (arc, tb), (_, ta) in zip(bs.liberty_arcs(net), ac.liberty_arcs(net)):
+        rp = arc.related_pin + (f" when {arc.when}" if arc.when else "")
+        for k in TABLES:
+            for i, s in enumerate(bs.slews_s):
+                for j, c in enumerate(bs.loads_f):
+                    b, m = tb[k][i, j], ta[k][i, j]
+                    rows.append(dict(base, pin=arc.pin, related_pin=rp, table=k, slew_ps=f"{s * 1e12:g}",
+                                     load_ff=f"{c * 1e15:g}", t_model_ps=f"{m * 1e12:.5g}", t_bsim_ps=f"{b * 1e12:.5g}",
+                                     rel_err=f"{m / b - 1:.5f}", failed_reason=""))
+    return rows
+
+
+def items(corners: CornerList, jobs: int, liberty: bool = True, sweep: bool = True,
+          sweep_temps: tuple[float, ...] | None = None, sweep_vdds: tuple[float, ...] | None = None,
+          flavours: tuple[str, ...] | None = None) -> list[tuple[str, str, Corner, object]]:
+    """(part, cell, corner, grid) of every playback characterisation."""
+    from ..liberty.stage import reduced_grid
+    out = []
+    if liberty:
+        out += [("liberty", cell, c, None) for c in corners.liberty for cell in corners.cells]
+    if sweep:
+        for proc in corners.processes:
+            for fl in flavours or corners.flavours:
+                for t in sweep_temps or corners.temps_c:
+                    for v in sweep_vdds or corners.vdd_v:
+                        for base in corners.sweep_cells:
+                            cell = f"{base}_ASAP7_75t_{fl}"
+                            out.append(("sweep", cell, Corner(proc, v, t), reduced_grid(cell, SWEEP_GRID)))
+    return out
+
+
+def playback(its: list[tuple[str, str, Corner, object]], jobs: int) -> list[dict]:
+    """Run BSIM-CMG and ACMX for every item (one cell and corner per worker, one ngspice each)."""
+    rows = []
+    done = 0
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        for (part, cell, corner, grid), (bs, ac, why) in zip(its, ex.map(_run, [(c, k, g, 1) for _, c, k, g in its])):
+            rows += compare(cell, corner, part, bs, ac, why)
+            done += 1
+            if done % 20 == 0 or done == len(its):
+                print(f"playback: {done}/{len(its)} cell-corners", flush=True)
+    return rows
+
+
+def write_csv(rows: list[dict], path: Path | None = None) -> Path:
+    p = path or out_dir() / "reports" / "playback.csv"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with p.open("w", newline="") as fh:
+        w = csv.DictWriter(fh, COLS)
+        w.writeheader()
+        w.writerows(rows)
+    return p
+
+
+def read_csv(path: Path | None = None) -> list[dict]:
+    p = path or out_dir() / "reports" / "playback.csv"
+    with open(p) as fh:
+        rows = list(csv.DictReader(fh))
+    for r in rows:
+        for k in ("slew_ps", "load_ff", "t_model_ps", "t_bsim_ps", "rel_err", "vdd_v", "temp_c"):
+            r[k] = float(r[k]) if r[k] not in ("", None) else float("nan")
+        r["extrapolated"] = r["extrapolated"] == "True"
+    return rows
+
+
+def corner_worst(rows: list[dict], flavour: str, temp_c: float, vdd: float, part: str = "sweep") -> dict | None:
+    """The sweep row with the largest |rel_err| at one flavour, temperature and VDD (a failed run counts as worst)."""
+    sel = [r for r in rows if r["part"] == part and r["flavour"] == flavour and r["temp_c"] == temp_c
+           and abs(r["vdd_v"] - vdd) < 1e-9]
+    if not sel:
+        return None
+    return max(sel, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
+
+
+def device_error(flavour: str, process: str, temp_c: float, vdd: float) -> dict[str, float]:
+    """ACMX on-current error against the LUT at |VGS| = VDD, |VDS| = VDD/2, nmos and pmos (%), and the LUT current."""
+    import pandas as pd
+    from ..devices import acmx
+    from ..devices.lut import load_lut
+    df = pd.read_csv(out_dir() / "devices" / "params_acmx.csv")
+    out = {}
+    for pol in ("nmos", "pmos"):
+        dev = f"{pol}_{FLAVOUR_VT[flavour]}"
+        r = df[(df.device == dev) & (df.process == process) & np.isclose(df.temp_c, temp_c)].iloc[0]
+        lut = load_lut(dev, process, temp_c)
+        i = int(np.argmin(abs(lut["vgs"] - vdd)))
+        j = int(np.argmin(abs(lut["vds"] - vdd / 2)))
+        i_sim = float(lut["id"][i, j])
+        i_mod = float(acmx.id_acmx(lut["vgs"][i], lut["vds"][j], {k: float(r[k]) for k in acmx.ALL_PARAMS}, temp_c))
+        out[f"{pol}_err_pct"] = (i_mod / i_sim - 1) * 100
+        out[f"{pol}_id_a"] = i_sim
+        out[f"{pol}_cgg_med_pct"] = float(r["cgg_median_err_pct"])
+    return out
+
+
+def cause(w: dict, process: str) -> str:
+    """Measured cause of a playback miss: the failed run, or the device-level errors at that corner."""
+    if w["failed_reason"]:
+        return w["failed_reason"]
+    d = device_error(w["flavour"], process, w["temp_c"], w["vdd_v"])
+    pol = "pmos" if w["table"] in ("cell_rise", "rise_transition") else "nmos"
+    floor = " (below the 1 nA fit floor: not fitted)" if d[f"{pol}_id_a"] < 1e-9 else ""
+    return (f"{w['table']} drawn by {pol}: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 "
+            f"{d[f'{pol}_err_pct']:+.1f} % (ID {d[f'{pol}_id_a']:.3g} A/fin{floor}); other polarity "
+            f"{d[('nmos' if pol == 'pmos' else 'pmos') + '_err_pct']:+.1f} %; median Cgg fit error "
+            f"{d[f'{pol}_cgg_med_pct']:.1f} %")
+
+
+def _hist_png(rows: list[dict], path: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fls = sorted({r["flavour"] for r in rows}, key=lambda f: ("R", "L", "SL").index(f))
+    vdds = sorted({r["vdd_v"] for r in rows}, reverse=True)
+    fig, axs = plt.subplots(len(fls), len(vdds), figsize=(1.6 * len(vdds), 1.5 * len(fls)), squeeze=False,
+                            sharex=True)
+    bins = np.linspace(-20, 20, 41)
+    for i, fl in enumerate(fls):
+        for j, v in enumerate(vdds):
+            e = np.array([100 * r["rel_err"] for r in rows if r["flavour"] == fl and r["vdd_v"] == v], float)
+            e = e[np.isfinite(e)]
+            ax = axs[i][j]
+            ax.hist(np.clip(e, -20, 20), bins=bins, color="C0")
+            ax.axvspan(-100 * BOUND, 100 * BOUND, color="g", alpha=0.1)
+            ax.set_title(f"{fl} {v:.2f} V (n={e.size})", fontsize=6)
+            ax.tick_params(labelsize=5)
+    fig.text(0.01, 0.005, f"{CMD}; t_ACMX / t_BSIM - 1 (%), clipped to +-20; green: +-5 %; {ngspice_version()}",
+             fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=70)
+    plt.close(fig)
+    return path
+
+
+def _stats(vals) -> str:
+    a = np.abs(np.asarray([v for v in vals if np.isfinite(v)], float)) * 100
+    if a.size == 0:
+        return "0 | - | - | -"
+    return f"{a.size} | {np.median(a):.2f} | {np.percentile(a, 95):.2f} | {a.max():.2f}"
+
+
+def _arcs(rows: list[dict]) -> dict[tuple, list[dict]]:
+    out: dict[tuple, list[dict]] = {}
+    for r in rows:
+        out.setdefault((r["part"], r["cell"], r["corner"], r["pin"], r["related_pin"]), []).append(r)
+    return out
+
+
+def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "playback.md") -> Path:
+    """reports/playback.md: spreads and histograms per flavour and VDD, per-arc worst, misses with causes."""
+    fig_dir = path.parent / "playback"
+    fig_dir.mkdir(parents=True, exist_ok=True)
+    ok = [r for r in rows if not r["failed_reason"]]
+    failed = [r for r in rows if r["failed_reason"]]
+    png = _hist_png(ok, fig_dir / "hist.png")
+    arcs = _arcs(rows)
+    worst_arc = {k: max((abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf) for r in v) for k, v in arcs.items()}
+    n_over = sum(1 for w in worst_arc.values() if w > BOUND)
+    L = ["# Playback: the cells on the ACMX card against BSIM-CMG", "",
+         f"Regenerate: `{CMD}` (after `make devices lib`). Per-point data: `out/reports/playback.csv`. "
+         f"{ngspice_version()}; ACMX card `out/devices/models/acm_<process>_<temp>c.pm`, module `models/acmx.va`.", "",
+         "Every Liberty arc (all four tables) is characterised twice by the same code (`cells.characterise`), once on the kit's "
+         "BSIM-CMG card and once on the ACMX drop-in card (`ModelSet`), and compared point by point. Part `liberty`: the "
+         "corner list's cells on their full index grids at the Liberty corners. Part `sweep`: the `sweep_cells` of every "
+         f"flavour at every VDD and temperature of the list, on a {SWEEP_GRID}x{SWEEP_GRID} sub-grid (first, middle, last "
+         "slew and load). ACMX is fitted on single-device DC sweeps and AC capacitances only, so every point here is one "
+         f"the fit never saw. Bound: {100 * BOUND:g} % worst per arc. Temperatures below -40 C are extrapolated.", "",
+         f"**Arcs within {100 * BOUND:g} %: {len(worst_arc) - n_over} of {len(worst_arc)}.** Failed runs: "
+         f"{len({(r['part'], r['cell'], r['corner']) for r in failed})} cell-corners.", "",
+         "## Spread per flavour and VDD (|t_ACMX / t_BSIM - 1|, %)", "",
+         "| flavour | VDD (V) | points | median | p95 | worst | arcs over 5 % |", "|---|---|---|---|---|---|---|"]
+    for fl in corners.flavours:
+        for v in sorted({r["vdd_v"] for r in rows}, reverse=True):
+            sel = [r for r in ok if r["flavour"] == fl and r["vdd_v"] == v]
+            ks = [k for k, rr in arcs.items() if rr[0]["flavour"] == fl and rr[0]["vdd_v"] == v]
+            if not ks:
+                continue
+            L.append(f"| {fl} | {v:.2f} | {_stats([r['rel_err'] for r in sel])} | "
+                     f"{sum(worst_arc[k] > BOUND for k in ks)} / {len(ks)} |")
+    L += ["", f"![histograms per flavour and VDD](playback/{png.name})", "",
+          "## Per temperature (sweep part, worst |error| % over both cells, all tables)", "",
+          "| flavour | temperature | " + " | ".join(f"{v:.2f} V" for v in corners.vdd_v) + " |",
+          "|---|---|" + "---|" * len(corners.vdd_v)]
+    for fl in corners.flavours:
+        for t in corners.temps_c:
+            cells = []
+            for v in corners.vdd_v:
+                w = corner_worst(rows, fl, t, v)
+                cells.append("-" if w is None else ("failed" if w["failed_reason"] else f"{100 * abs(w['rel_err']):.1f}"))
+            L.append(f"| {fl} | {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} | " + " | ".join(cells) + " |")
+    L += ["", "## Liberty arcs at the Liberty corners (worst |error| % per arc, all four tables)", "",
+          "| cell | corner | pin | related_pin | worst % | worst table |", "|---|---|---|---|---|---|"]
+    for k, rr in arcs.items():
+        if k[0] != "liberty":
+            continue
+        w = max(rr, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
+        ws = "failed" if w["failed_reason"] else f"{100 * abs(w['rel_err']):.2f}"
+        L.append(f"| {k[1]} | {k[2]} | {k[3]} | {k[4]} | {ws} | {w['table']} |")
+    L += ["", "## Where the bound is missed: measured cause at the worst point of each flavour, temperature and VDD", ""]
+    miss = []
+    for fl in corners.flavours:
+        for t in corners.temps_c:
+            for v in corners.vdd_v:
+                w = corner_worst(rows, fl, t, v)
+                if w is None or (np.isfinite(w["rel_err"]) and abs(w["rel_err"]) <= BOUND):
+                    continue
+                e = "failed" if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
+                miss.append(f"- {fl} {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} {v:.2f} V: {e} "
+                            f"({w['cell']} {w['table']} slew {w['slew_ps']:g} ps load {w['load_ff']:g} fF): "
+                            f"{cause(w, corners.process)}")
+    for k, rr in arcs.items():
+        if k[0] == "liberty" and worst_arc[k] > BOUND:
+            w = max(rr, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
+            e = "failed" if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
+            miss.append(f"- Liberty {k[1]} {k[2]} {k[3]}<-{k[4]}: {e} ({w['table']} slew {w['slew_ps']:g} ps "
+                        f"load {w['load_ff']:g} fF): {cause(w, corners.process)}")
+    L += miss or ["- none"]
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def run(corners: CornerList, jobs: int) -> None:
+    """Playback of the Liberty arcs and the sweep cells; writes playback.csv and reports/playback.md."""
+    its = items(corners, jobs)
+    print(f"playback: {len(its)} cell-corners, each on BSIM-CMG and on ACMX", flush=True)
+    rows = playback(its, jobs)
+    p = write_csv(rows)
+    md = write_md(corners, read_csv(p))
+    bad = {(r["part"], r["cell"], r["corner"]) for r in rows if r["failed_reason"]}
+    print(f"playback: wrote {p} and {md}; {len(bad)} cell-corners failed")

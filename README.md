@@ -23,12 +23,13 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | folder | what lives there |
 | --- | --- |
 | `decks/` | SPICE deck templates (`{{name}}` placeholders) |
+| `models/` | the extended ACM device model in Verilog-A (`acmx.va`), compiled by openvaf into `out/` at run time |
 | `corners/` | corner lists (`default.corners`) |
 | `src/zapex/kit.py` | kit discovery (`$PDK_ROOT`, `$FLOW_HOME`) |
 | `src/zapex/corners.py` | corner list parsing, names, extrapolation flag |
 | `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
-| `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, effective currents |
-| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation |
+| `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, the extended ACM model (fit, laws, drop-in cards), effective currents |
+| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card |
 | `src/zapex/liberty/` | Liberty parser and writer, OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
 | `src/zapex/reports/` | reports and plots |
@@ -38,6 +39,7 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 
 ## Conventions
 SI units inside (V, A, F, s; temperatures in C as `temp_c`); Liberty units only in the writer.
+`openvaf` must be on PATH (the devices stage compiles `models/acmx.va`).
 Corners are named `<process>_<vdd>v_<temp>c`, e.g. `tt_0p30v_m55c`. Set `-j`/`J=` for parallel
 ngspice processes (each runs one OpenMP thread); `ZAPEX_OUT` moves `out/`, `ZAPEX_NGSPICE`
 selects the ngspice binary.
@@ -46,8 +48,9 @@ selects the ngspice binary.
 | target | does |
 | --- | --- |
 | `make run` | everything below on the default corner list |
-| `make devices` | LUTs, gm/ID extraction, 4PM fit, effective currents, stack coefficients (`out/devices/`) |
+| `make devices` | LUTs, gm/ID extraction, 4PM fit, the extended model (ACMX) with its laws, the compiled Verilog-A and drop-in cards `out/devices/models/acm_<process>_<temp>c.pm`, effective currents, stack coefficients (`out/devices/`) |
 | `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables |
+| `make playback` | every Liberty arc and the sweep cells on the ACMX card against BSIM-CMG (`out/reports/playback.csv`) |
 | `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
 | `make report` | `out/reports/space_report.md` and the committed summaries |
 | `make sta` | OpenSTA and Yosys read and time/map with every merged library |
@@ -58,7 +61,7 @@ Use another corner list with `make run CORNERS=path/to/list.corners`; the format
 `corners/default.corners`.
 
 ## Reports (committed, short)
-`reports/devices.md` (4PM parameters, validity domains), `reports/ieff.md` (effective currents,
+`reports/devices.md` (4PM on its domain and ACMX over 0..0.70 V, ladder, laws), `reports/playback.md`, `reports/ieff.md` (effective currents,
 stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
 `reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and

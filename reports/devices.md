@@ -1,274 +1,531 @@
-# Device characterisation (issue 3)
+# Device characterisation: the 4PM on a stated domain and the extended ACM model (ACMX) over 0..0.70 V
 
-Regenerate: `make devices` (or `.venv/bin/python -m zapex devices --corners corners/default.corners -j 8`);
-golden values: `.venv/bin/python -m zapex.devices.stage golden -j 8`. Bulk data: `out/devices/`
-(`lut/*.npz|csv`, `params.csv`, `fit_report.csv`, `temp_laws.csv`, `fin_scaling.csv`). Every row names
-the ngspice cache key of its LUT (`key`, first 12 hex digits; full keys in `params.csv`). Temperatures below
--40 C are outside the kit's qualified range and flagged **extrapolated**.
+Regenerate: `make devices` (or `.venv/bin/python -m zapex devices --corners corners/default.corners -j 2`);
+golden values: `.venv/bin/python -m zapex.devices.stage golden -j 2`. Bulk data under `out/devices/`: `lut/`,
+`params.csv` (4PM), `params_acmx.csv` (ACMX), `ladder.csv`, `laws_acmx.csv`, `laws_acmx_temps.csv`, `va_check.csv`,
+`fit_report.csv`, `models/acmx.osdi` and the drop-in cards `models/acm_<process>_<temp>c.pm`. Processes: tt.
+Temperatures below -40 C are outside the kit's qualified range: flagged **extrapolated** everywhere.
 
-## Method
-- **LUT**: one nested DC deck (`decks/dc_sweep.sp`) per device and temperature, VGS, VDS = 0..0.70 V, step 5 mV,
-  nfin = 1, L = 20 nm, TT card. gm/ID = d ln ID / dVGS by central finite differences of ln ID (smooth over the
-  decades; reltol 1e-6 keeps the relative noise ~1e-4 /V).
-- **gm/ID method** (thesis Annex A): separate sweep (`decks/dc_vgs.sp`) at VDS = phi_t/2, VGS = -0.20..0.70 V, 1 mV.
-  The constants 2.12 / 0.531 / 0.88 are computed from eq. 35 (`acm.threshold_invariants`, recomputed by a test).
-  n from the weak-inversion plateau = the longest VGS window where gm/ID stays within 2 % (max-min over median),
-  using only points with ID >= 1000 x the measured current resolution and gm/ID <= 1/phi_t. VT0 = VGS(gm/ID =
-  0.531 max) + sigma phi_t/2 (VP = 0 at i_f = 3), IS = ID(VT) / 0.88.
-- **Resolution floor (measured)**: ngspice's drain current is quantised in steps of 1.78e-15 A (2^-49 A), seen
-  as the smallest step between sorted currents below 1 pA. At -55 C on RVT the current near VGS = 0 is only a few
-  quanta, which is what puts the spike in gm/ID near VGS = 0.02-0.04 V: a naive max gives n < 0.9, the plateau
-  gives n = 1.024 (nmos_rvt). Currents below 1000 quanta (1.8e-12 A) are not fitted.
-- **sigma** (eq. 37): median of gmd/gm on the LUT, VDS 0.15..0.30 V, VGS from VT-0.15 to VT-0.05 V (weak inversion).
-- **lmfit**: VT0, ln IS, n, sigma by `least_squares` on residuals sign(r)|r|^4 with r = ln ID_4PM - ln ID_sim
-  (i.e. minimising sum r^8, close to the worst relative error the 5 % bound is about); 25 % of the domain's grid
-  points (seed 1) are held out. A fit is valid only with lmfit success; a non-converged fit writes NaN.
-- **Validity domain**: start at VGS, VDS in [vgs_min, 0.30] x [0.005, 0.30]; vgs_min rises in 5 mV steps
-  (up to 0.10 V above the resolution floor) until held-out AND all-domain error <= 5 %; then VGS max and
-  VDS max grow in 25 mV steps while the bound holds. If no vgs_min works, the best domain is kept and reported
-  as **not meeting** the bound (no widening).
+## 1. The 4PM (gm/ID method of the thesis, Annex A, then lmfit) on one stated domain per flavour
+- LUT: nested DC sweep (`decks/dc_sweep.sp`), VGS, VDS 0..0.70 V, 5 mV, nfin = 1, L = 20 nm. gm/ID sweep at
+  VDS = phi_t/2 (`decks/dc_vgs.sp`); 2.12 / 0.531 / 0.88 computed from eq. 35. n from the weak-inversion plateau.
+- lmfit on VT0, ln IS, n, sigma with **n >= 1** (n = 1 + C_dep/C_ox cannot be below 1); residual sign(r)|r|^4,
+  r = ln ID_4PM - ln ID_sim; 25 % of the domain's grid points (seed 1) held out.
+- **Domain per flavour, the same at every temperature**: VGS from vgs_min to 0.30 V, VDS 0.005..0.30 V. vgs_min is
+  set by a measured current floor (`decks/dc_floor.sp`, `floor.py`): at VGS = -0.20 V the channel is off and what
+  flows is the gate-independent leakage; the 4PM has no such term, so a point is usable only where that leakage is
+  at most 5 % of the current (and above 1000 quanta of ngspice's current resolution). vgs_min is the
+  smallest VGS above which every device of the flavour is above its floor at every VDS and listed temperature:
+- tt R: VGS 0.120..0.30 V, VDS 0.005..0.30 V -- nmos_rvt at -55 C: below VGS = 0.120 V the current falls under its floor max(1000 quanta, 20 x leak) (leak at VDS = 0.3 V: 6.25e-13 A, GIDL; floor sweep `72f51a8e0a16`)
+- tt L: VGS 0.050..0.30 V, VDS 0.005..0.30 V -- nmos_lvt at -55 C: below VGS = 0.050 V the current falls under its floor max(1000 quanta, 20 x leak) (leak at VDS = 0.3 V: 4.55e-13 A, GIDL; floor sweep `14b92048326d`)
+- tt SL: VGS 0.000..0.30 V, VDS 0.005..0.30 V -- VGS = 0 (grid start): above the floor at every temperature
+- The domain is never shrunk to pass: where the 4PM misses 5 % there, the row says so and the cause is measured.
 
-## Parameters (lmfit refined; `*_gmid` from the gm/ID method)
-| device | T | vt0_v | i_s_a | n | sigma | vt0_gmid_v | i_s_gmid_a | n_gmid | sigma_gmd_gm | plateau_flatness_pct | fit_converged | key |
+### 4PM parameters (lmfit; `*_gmid` from the gm/ID method)
+| process | device | T | vt0_v | i_s_a | n | sigma | vt0_gmid_v | i_s_gmid_a | n_gmid | sigma_gmd_gm | fit_converged | key |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nmos_lvt | -55 (extrap.) | 0.2824 | 2.618e-07 | 1.023 | 0.02175 | 0.2803 | 2.544e-07 | 1.025 | 0.01806 | 1.977 | True | 728d6d7b8c1b |
-| nmos_lvt | -40 | 0.2824 | 3.072e-07 | 1.025 | 0.02243 | 0.278 | 2.747e-07 | 1.025 | 0.01867 | 1.985 | True | d8d6dda9bc84 |
-| nmos_lvt | 0 | 0.2735 | 3.377e-07 | 1.023 | 0.02187 | 0.271 | 3.294e-07 | 1.025 | 0.02026 | 1.995 | True | c57749b921fe |
-| nmos_lvt | 25 | 0.2685 | 3.696e-07 | 1.023 | 0.02147 | 0.2662 | 3.637e-07 | 1.025 | 0.02139 | 1.975 | True | a8f16fcfb33b |
-| nmos_lvt | 85 | 0.2556 | 4.457e-07 | 1.021 | 0.0213 | 0.2538 | 4.467e-07 | 1.025 | 0.02448 | 1.988 | True | bc69a60819c2 |
-| nmos_lvt | 125 | 0.2454 | 4.85e-07 | 1.017 | 0.02184 | 0.2451 | 5.021e-07 | 1.025 | 0.02686 | 1.96 | True | 0908c1a92c41 |
-| nmos_rvt | -55 (extrap.) | 0.3491 | 2.546e-07 | 1.023 | 0.02137 | 0.3459 | 2.36e-07 | 1.024 | 0.0174 | 1.987 | True | 94482154bd10 |
-| nmos_rvt | -40 | 0.3472 | 2.759e-07 | 1.024 | 0.02168 | 0.3436 | 2.55e-07 | 1.024 | 0.018 | 1.957 | True | 1f8a11b97cd1 |
-| nmos_rvt | 0 | 0.3408 | 3.286e-07 | 1.024 | 0.02367 | 0.3367 | 3.059e-07 | 1.024 | 0.01958 | 1.972 | True | 39a1c8b93cb6 |
-| nmos_rvt | 25 | 0.3408 | 4.214e-07 | 1.025 | 0.02496 | 0.332 | 3.381e-07 | 1.024 | 0.0207 | 1.984 | True | 731bc616685a |
-| nmos_rvt | 85 | 0.3214 | 4.108e-07 | 1.021 | 0.02259 | 0.3198 | 4.154e-07 | 1.024 | 0.02385 | 1.968 | True | 2e5a963e413b |
-| nmos_rvt | 125 | 0.3123 | 4.571e-07 | 1.019 | 0.02249 | 0.3112 | 4.674e-07 | 1.024 | 0.02632 | 1.96 | True | f24a60ddd324 |
-| nmos_slvt | -55 (extrap.) | 0.215 | 2.223e-07 | 0.996 | 0.01946 | 0.2195 | 2.655e-07 | 1.026 | 0.01847 | 1.975 | True | 07885a672458 |
-| nmos_slvt | -40 | 0.2122 | 2.385e-07 | 0.9937 | 0.01936 | 0.2172 | 2.867e-07 | 1.026 | 0.019 | 1.987 | True | 45821ac68da5 |
-| nmos_slvt | 0 | 0.2059 | 2.958e-07 | 1.005 | 0.02027 | 0.2101 | 3.435e-07 | 1.026 | 0.02064 | 1.978 | True | ab995edc4cfd |
-| nmos_slvt | 25 | 0.2002 | 3.238e-07 | 1.002 | 0.01919 | 0.2053 | 3.792e-07 | 1.026 | 0.0217 | 1.986 | True | 20c1434b4453 |
-| nmos_slvt | 85 | 0.1859 | 3.929e-07 | 0.9998 | 0.01594 | 0.1928 | 4.657e-07 | 1.026 | 0.0248 | 1.953 | True | eaef4f3bdbb9 |
-| nmos_slvt | 125 | 0.1775 | 4.511e-07 | 1.011 | 0.01478 | 0.184 | 5.233e-07 | 1.026 | 0.02717 | 1.986 | True | c8878afca9f4 |
-| pmos_lvt | -55 (extrap.) | 0.2838 | 1.387e-07 | 1.021 | 0.02482 | 0.2828 | 1.396e-07 | 1.017 | 0.03167 | 1.96 | True | f829c474200b |
-| pmos_lvt | -40 | 0.2776 | 1.484e-07 | 1.022 | 0.02467 | 0.2761 | 1.468e-07 | 1.017 | 0.03191 | 1.986 | True | d5b1f8188f02 |
-| pmos_lvt | 0 | 0.2588 | 1.66e-07 | 1.022 | 0.0247 | 0.2573 | 1.65e-07 | 1.017 | 0.03265 | 1.977 | True | 666132ac64ba |
-| pmos_lvt | 25 | 0.2467 | 1.772e-07 | 1.022 | 0.02544 | 0.2451 | 1.759e-07 | 1.017 | 0.03315 | 1.964 | True | 1d319a906443 |
-| pmos_lvt | 85 | 0.2168 | 2.034e-07 | 1.026 | 0.02794 | 0.2143 | 2.007e-07 | 1.019 | 0.03465 | 1.963 | True | e475615b68de |
-| pmos_lvt | 125 | 0.1937 | 2.12e-07 | 1.023 | 0.02784 | 0.1927 | 2.157e-07 | 1.019 | 0.03629 | 1.978 | True | 9f6f749aef01 |
-| pmos_rvt | -55 (extrap.) | 0.3361 | 1.025e-07 | 1.011 | 0.02471 | 0.3406 | 1.31e-07 | 1.015 | 0.03082 | 1.991 | True | 52929ecc4a71 |
-| pmos_rvt | -40 | 0.3308 | 1.164e-07 | 1.012 | 0.02439 | 0.3339 | 1.377e-07 | 1.015 | 0.03111 | 1.954 | True | eb59f02c9f8b |
-| pmos_rvt | 0 | 0.3161 | 1.53e-07 | 1.02 | 0.02444 | 0.3151 | 1.545e-07 | 1.015 | 0.03183 | 1.971 | True | 325eecee902b |
-| pmos_rvt | 25 | 0.3046 | 1.666e-07 | 1.02 | 0.02453 | 0.3029 | 1.647e-07 | 1.015 | 0.03225 | 1.981 | True | d9cdfde3f9cf |
-| pmos_rvt | 85 | 0.2742 | 1.899e-07 | 1.022 | 0.02579 | 0.2721 | 1.873e-07 | 1.015 | 0.03381 | 1.985 | True | ea5cb389820f |
-| pmos_rvt | 125 | 0.2526 | 2.018e-07 | 1.024 | 0.02749 | 0.2506 | 2.016e-07 | 1.016 | 0.03545 | 1.991 | True | 06a18f732002 |
-| pmos_slvt | -55 (extrap.) | 0.2236 | 1.422e-07 | 1.022 | 0.02577 | 0.2228 | 1.445e-07 | 1.02 | 0.03207 | 1.983 | True | c61ef4d8bc3e |
-| pmos_slvt | -40 | 0.2172 | 1.504e-07 | 1.025 | 0.02671 | 0.2161 | 1.52e-07 | 1.02 | 0.0323 | 1.862 | True | fa56af3707b4 |
-| pmos_slvt | 0 | 0.1974 | 1.648e-07 | 1.018 | 0.02687 | 0.1973 | 1.71e-07 | 1.02 | 0.03305 | 1.954 | True | 848ac3b93ccb |
-| pmos_slvt | 25 | 0.1838 | 1.712e-07 | 1.01 | 0.02615 | 0.185 | 1.823e-07 | 1.021 | 0.03358 | 1.973 | True | 4529bd823b8f |
-| pmos_slvt | 85 | 0.1539 | 1.999e-07 | 1.021 | 0.0261 | 0.1542 | 2.08e-07 | 1.022 | 0.03496 | 1.978 | True | 7ab821e5ec86 |
-| pmos_slvt | 125 | 0.1285 | 2.036e-07 | 1.006 | 0.02308 | 0.1327 | 2.242e-07 | 1.023 | 0.03657 | 1.957 | True | 7ce702e2a2bb |
+| tt | nmos_lvt | -55 (extrap.) | 0.283 | 2.728e-07 | 1.022 | 0.02047 | 0.2803 | 2.544e-07 | 1.025 | 0.01806 | True | 728d6d7b8c1b |
+| tt | nmos_lvt | -40 | 0.2809 | 2.947e-07 | 1.022 | 0.02085 | 0.278 | 2.747e-07 | 1.025 | 0.01867 | True | d8d6dda9bc84 |
+| tt | nmos_lvt | 0 | 0.2744 | 3.503e-07 | 1.023 | 0.02173 | 0.271 | 3.294e-07 | 1.025 | 0.02026 | True | c57749b921fe |
+| tt | nmos_lvt | 25 | 0.2696 | 3.831e-07 | 1.023 | 0.0221 | 0.2662 | 3.637e-07 | 1.025 | 0.02139 | True | a8f16fcfb33b |
+| tt | nmos_lvt | 85 | 0.2563 | 4.557e-07 | 1.019 | 0.02124 | 0.2538 | 4.467e-07 | 1.025 | 0.02448 | True | bc69a60819c2 |
+| tt | nmos_lvt | 125 | 0.2458 | 4.947e-07 | 1.014 | 0.02002 | 0.2451 | 5.021e-07 | 1.025 | 0.02686 | True | 0908c1a92c41 |
+| tt | nmos_rvt | -55 (extrap.) | 0.3477 | 2.416e-07 | 1.021 | 0.02011 | 0.3459 | 2.36e-07 | 1.024 | 0.0174 | True | 94482154bd10 |
+| tt | nmos_rvt | -40 | 0.3452 | 2.576e-07 | 1.021 | 0.02017 | 0.3436 | 2.55e-07 | 1.024 | 0.018 | True | 1f8a11b97cd1 |
+| tt | nmos_rvt | 0 | 0.3409 | 3.36e-07 | 1.023 | 0.02081 | 0.3367 | 3.059e-07 | 1.024 | 0.01958 | True | 39a1c8b93cb6 |
+| tt | nmos_rvt | 25 | 0.3369 | 3.744e-07 | 1.023 | 0.02172 | 0.332 | 3.381e-07 | 1.024 | 0.0207 | True | 731bc616685a |
+| tt | nmos_rvt | 85 | 0.326 | 4.631e-07 | 1.023 | 0.02358 | 0.3198 | 4.154e-07 | 1.024 | 0.02385 | True | 2e5a963e413b |
+| tt | nmos_rvt | 125 | 0.3183 | 5.226e-07 | 1.023 | 0.02471 | 0.3112 | 4.674e-07 | 1.024 | 0.02632 | True | f24a60ddd324 |
+| tt | nmos_slvt | -55 (extrap.) | 0.2177 | 2.383e-07 | 1.015 | 0.02077 | 0.2195 | 2.655e-07 | 1.026 | 0.01847 | True | 07885a672458 |
+| tt | nmos_slvt | -40 | 0.2151 | 2.563e-07 | 1.014 | 0.021 | 0.2172 | 2.867e-07 | 1.026 | 0.019 | True | 45821ac68da5 |
+| tt | nmos_slvt | 0 | 0.207 | 3.028e-07 | 1.011 | 0.02103 | 0.2101 | 3.435e-07 | 1.026 | 0.02064 | True | ab995edc4cfd |
+| tt | nmos_slvt | 25 | 0.2015 | 3.316e-07 | 1.009 | 0.02041 | 0.2053 | 3.792e-07 | 1.026 | 0.0217 | True | 20c1434b4453 |
+| tt | nmos_slvt | 85 | 0.1869 | 3.993e-07 | 1.005 | 0.01713 | 0.1928 | 4.657e-07 | 1.026 | 0.0248 | True | eaef4f3bdbb9 |
+| tt | nmos_slvt | 125 | 0.1763 | 4.417e-07 | 1.001 | 0.01398 | 0.184 | 5.233e-07 | 1.026 | 0.02717 | True | c8878afca9f4 |
+| tt | pmos_lvt | -55 (extrap.) | 0.2822 | 1.31e-07 | 1.015 | 0.02537 | 0.2828 | 1.396e-07 | 1.017 | 0.03167 | True | f829c474200b |
+| tt | pmos_lvt | -40 | 0.2758 | 1.397e-07 | 1.016 | 0.02512 | 0.2761 | 1.468e-07 | 1.017 | 0.03191 | True | d5b1f8188f02 |
+| tt | pmos_lvt | 0 | 0.2591 | 1.676e-07 | 1.023 | 0.02446 | 0.2573 | 1.65e-07 | 1.017 | 0.03265 | True | 666132ac64ba |
+| tt | pmos_lvt | 25 | 0.2476 | 1.813e-07 | 1.025 | 0.02425 | 0.2451 | 1.759e-07 | 1.017 | 0.03315 | True | 1d319a906443 |
+| tt | pmos_lvt | 85 | 0.2171 | 2.057e-07 | 1.028 | 0.02457 | 0.2143 | 2.007e-07 | 1.019 | 0.03465 | True | e475615b68de |
+| tt | pmos_lvt | 125 | 0.1942 | 2.158e-07 | 1.023 | 0.02419 | 0.1927 | 2.157e-07 | 1.019 | 0.03629 | True | 9f6f749aef01 |
+| tt | pmos_rvt | -55 (extrap.) | 0.3353 | 9.835e-08 | 1.011 | 0.02455 | 0.3406 | 1.31e-07 | 1.015 | 0.03082 | True | 52929ecc4a71 |
+| tt | pmos_rvt | -40 | 0.3307 | 1.154e-07 | 1.013 | 0.0243 | 0.3339 | 1.377e-07 | 1.015 | 0.03111 | True | eb59f02c9f8b |
+| tt | pmos_rvt | 0 | 0.3164 | 1.537e-07 | 1.021 | 0.02364 | 0.3151 | 1.545e-07 | 1.015 | 0.03183 | True | 325eecee902b |
+| tt | pmos_rvt | 25 | 0.3055 | 1.702e-07 | 1.024 | 0.0232 | 0.3029 | 1.647e-07 | 1.015 | 0.03225 | True | d9cdfde3f9cf |
+| tt | pmos_rvt | 85 | 0.2771 | 2.022e-07 | 1.031 | 0.02262 | 0.2721 | 1.873e-07 | 1.015 | 0.03381 | True | ea5cb389820f |
+| tt | pmos_rvt | 125 | 0.2551 | 2.134e-07 | 1.03 | 0.02266 | 0.2506 | 2.016e-07 | 1.016 | 0.03545 | True | 06a18f732002 |
+| tt | pmos_slvt | -55 (extrap.) | 0.2229 | 1.397e-07 | 1.019 | 0.02592 | 0.2228 | 1.445e-07 | 1.02 | 0.03207 | True | c61ef4d8bc3e |
+| tt | pmos_slvt | -40 | 0.2164 | 1.479e-07 | 1.02 | 0.02578 | 0.2161 | 1.52e-07 | 1.02 | 0.0323 | True | fa56af3707b4 |
+| tt | pmos_slvt | 0 | 0.1982 | 1.683e-07 | 1.024 | 0.02656 | 0.1973 | 1.71e-07 | 1.02 | 0.03305 | True | 848ac3b93ccb |
+| tt | pmos_slvt | 25 | 0.186 | 1.792e-07 | 1.025 | 0.02697 | 0.185 | 1.823e-07 | 1.021 | 0.03358 | True | 4529bd823b8f |
+| tt | pmos_slvt | 85 | 0.154 | 2.002e-07 | 1.022 | 0.02611 | 0.1542 | 2.08e-07 | 1.022 | 0.03496 | True | 7ab821e5ec86 |
+| tt | pmos_slvt | 125 | 0.13 | 2.087e-07 | 1.012 | 0.02375 | 0.1327 | 2.242e-07 | 1.023 | 0.03657 | True | 7ce702e2a2bb |
 
-## Validity domain and fit quality (errors in %, held-out = 25 % of the domain grid)
-| device | T | vgs_min_v | vgs_max_v | vds_min_v | vds_max_v | heldout_max_err_pct | heldout_median_err_pct | domain_max_err_pct | domain_meets_bound | err_0p30_max_pct | err_0p70_max_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| nmos_lvt | -55 (extrap.) | 0.03 | 0.325 | 0.005 | 0.3 | 4.465 | 0.9719 | 4.959 | True | 27.15 | 173.7 |
-| nmos_lvt | -40 | 0.01 | 0.3 | 0.005 | 0.325 | 3.88 | 0.6528 | 4.77 | True | 10.88 | 184.7 |
-| nmos_lvt | 0 | 0 | 0.325 | 0.005 | 0.4 | 4.553 | 1.185 | 4.96 | True | 3.719 | 146.1 |
-| nmos_lvt | 25 | 0 | 0.325 | 0.005 | 0.475 | 3.896 | 1.339 | 4.843 | True | 3.53 | 135.7 |
-| nmos_lvt | 85 | 0 | 0.325 | 0.005 | 0.7 | 4.961 | 1.424 | 4.961 | True | 3.693 | 117.6 |
-| nmos_lvt | 125 | 0 | 0.325 | 0.005 | 0.7 | 4.892 | 1.392 | 4.938 | True | 4.275 | 106.3 |
-| nmos_rvt | -55 (extrap.) | 0.095 | 0.375 | 0.005 | 0.3 | 3.461 | 0.8618 | 4.912 | True | inf | inf |
-| nmos_rvt | -40 | 0.08 | 0.375 | 0.005 | 0.325 | 4.028 | 0.804 | 4.788 | True | 76.15 | 126 |
-| nmos_rvt | 0 | 0.025 | 0.375 | 0.005 | 0.3 | 3.502 | 0.9932 | 4.871 | True | 18.23 | 111.8 |
-| nmos_rvt | 25 | 0 | 0.3 | 0.005 | 0.3 | 4.398 | 0.9789 | 4.928 | True | 4.928 | 133.5 |
-| nmos_rvt | 85 | 0 | 0.4 | 0.005 | 0.45 | 4.199 | 1.579 | 4.923 | True | 4.199 | 82.22 |
-| nmos_rvt | 125 | 0 | 0.4 | 0.005 | 0.55 | 4.871 | 1.606 | 4.902 | True | 4.35 | 76.33 |
-| nmos_slvt | -55 (extrap.) | 0.1 | 0.3 | 0.005 | 0.3 | 6.661 | 2.302 | 7.015 | False | 19.57 | 183.8 |
-| nmos_slvt | -40 | 0.1 | 0.3 | 0.005 | 0.3 | 6.486 | 2.148 | 6.871 | False | 18.94 | 174.2 |
-| nmos_slvt | 0 | 0.04 | 0.3 | 0.005 | 0.3 | 6.695 | 2.125 | 6.695 | False | 8.013 | 157.1 |
-| nmos_slvt | 25 | 0.04 | 0.3 | 0.005 | 0.3 | 6.596 | 1.93 | 6.698 | False | 8.198 | 146.3 |
-| nmos_slvt | 85 | 0.025 | 0.3 | 0.005 | 0.3 | 6.254 | 1.933 | 6.792 | False | 6.869 | 126.1 |
-| nmos_slvt | 125 | 0.1 | 0.3 | 0.005 | 0.3 | 6.746 | 2.098 | 6.793 | False | 7.057 | 116.4 |
-| pmos_lvt | -55 (extrap.) | 0.1 | 0.3 | 0.005 | 0.3 | 5.199 | 2.095 | 5.211 | False | 31.8 | 75.4 |
-| pmos_lvt | -40 | 0.1 | 0.3 | 0.005 | 0.3 | 4.952 | 2.056 | 4.968 | True | 11.99 | 71.4 |
-| pmos_lvt | 0 | 0.03 | 0.325 | 0.005 | 0.3 | 4.957 | 2.003 | 4.959 | True | 7.162 | 58.98 |
-| pmos_lvt | 25 | 0 | 0.325 | 0.005 | 0.325 | 5 | 1.924 | 5 | True | 5 | 53.81 |
-| pmos_lvt | 85 | 0 | 0.325 | 0.005 | 0.375 | 4.96 | 1.921 | 4.976 | True | 4.71 | 44.57 |
-| pmos_lvt | 125 | 0 | 0.35 | 0.005 | 0.35 | 4.925 | 1.804 | 4.985 | True | 4.985 | 36.45 |
-| pmos_rvt | -55 (extrap.) | 0.1 | 0.3 | 0.005 | 0.3 | 5.706 | 2.237 | 6.336 | False | inf | inf |
-| pmos_rvt | -40 | 0.1 | 0.3 | 0.005 | 0.3 | 6.009 | 2.142 | 6.042 | False | 57.39 | inf |
-| pmos_rvt | 0 | 0.09 | 0.325 | 0.005 | 0.325 | 4.982 | 1.928 | 4.995 | True | 9.713 | 41.13 |
-| pmos_rvt | 25 | 0.06 | 0.375 | 0.005 | 0.325 | 4.976 | 1.902 | 4.978 | True | 7.91 | 39.84 |
-| pmos_rvt | 85 | 0 | 0.375 | 0.005 | 0.375 | 4.77 | 1.86 | 4.854 | True | 4.854 | 33.09 |
-| pmos_rvt | 125 | 0 | 0.4 | 0.005 | 0.375 | 4.707 | 1.931 | 4.932 | True | 4.695 | 28.07 |
-| pmos_slvt | -55 (extrap.) | 0.035 | 0.3 | 0.005 | 0.3 | 5.57 | 2.194 | 5.577 | False | 8.322 | 95.1 |
-| pmos_slvt | -40 | 0.1 | 0.3 | 0.005 | 0.3 | 5.551 | 2.002 | 5.551 | False | 8.635 | 88.58 |
-| pmos_slvt | 0 | 0.1 | 0.3 | 0.005 | 0.3 | 4.965 | 2.035 | 5.241 | False | 7.673 | 72.17 |
-| pmos_slvt | 25 | 0.1 | 0.3 | 0.005 | 0.3 | 4.819 | 1.983 | 5.012 | False | 10.68 | 63.81 |
-| pmos_slvt | 85 | 0 | 0.3 | 0.005 | 0.3 | 4.852 | 1.697 | 4.912 | True | 4.912 | 52.09 |
-| pmos_slvt | 125 | 0 | 0.325 | 0.005 | 0.3 | 4.766 | 1.644 | 4.783 | True | 4.741 | 41.93 |
+### 4PM fit quality on the stated domain (errors in %)
+| process | device | T | vgs_min_v | vgs_max_v | vds_max_v | heldout_max_err_pct | heldout_median_err_pct | domain_max_err_pct | domain_meets_bound | err_0p70_max_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nmos_lvt | -55 (extrap.) | 0.05 | 0.3 | 0.3 | 3.011 | 0.8267 | 3.011 | True | 184.3 |
+| tt | nmos_lvt | -40 | 0.05 | 0.3 | 0.3 | 2.694 | 0.8091 | 2.799 | True | 175.4 |
+| tt | nmos_lvt | 0 | 0.05 | 0.3 | 0.3 | 2.681 | 0.9587 | 2.752 | True | 154.2 |
+| tt | nmos_lvt | 25 | 0.05 | 0.3 | 0.3 | 2.847 | 1 | 2.864 | True | 143.4 |
+| tt | nmos_lvt | 85 | 0.05 | 0.3 | 0.3 | 3.167 | 0.8627 | 3.181 | True | 122.5 |
+| tt | nmos_lvt | 125 | 0.05 | 0.3 | 0.3 | 3.353 | 0.8884 | 3.359 | True | 110.5 |
+| tt | nmos_rvt | -55 (extrap.) | 0.12 | 0.3 | 0.3 | 3.039 | 0.6264 | 3.039 | True | inf |
+| tt | nmos_rvt | -40 | 0.12 | 0.3 | 0.3 | 3.091 | 0.6501 | 3.091 | True | 113.3 |
+| tt | nmos_rvt | 0 | 0.12 | 0.3 | 0.3 | 1.916 | 0.6529 | 1.99 | True | 115.7 |
+| tt | nmos_rvt | 25 | 0.12 | 0.3 | 0.3 | 1.894 | 0.7776 | 2.043 | True | 110.9 |
+| tt | nmos_rvt | 85 | 0.12 | 0.3 | 0.3 | 2.259 | 1.117 | 2.259 | True | 100.8 |
+| tt | nmos_rvt | 125 | 0.12 | 0.3 | 0.3 | 2.441 | 1.253 | 2.442 | True | 95.92 |
+| tt | nmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 7.455 | 2.492 | 7.477 | False | 191.6 |
+| tt | nmos_slvt | -40 | 0 | 0.3 | 0.3 | 7.069 | 2.553 | 7.184 | False | 181.5 |
+| tt | nmos_slvt | 0 | 0 | 0.3 | 0.3 | 6.633 | 2.381 | 6.807 | False | 159.4 |
+| tt | nmos_slvt | 25 | 0 | 0.3 | 0.3 | 6.766 | 2.197 | 6.78 | False | 148.5 |
+| tt | nmos_slvt | 85 | 0 | 0.3 | 0.3 | 6.89 | 1.987 | 6.89 | False | 127.5 |
+| tt | nmos_slvt | 125 | 0 | 0.3 | 0.3 | 6.856 | 2.094 | 7.01 | False | 116.2 |
+| tt | pmos_lvt | -55 (extrap.) | 0.05 | 0.3 | 0.3 | 6.502 | 2.186 | 6.502 | False | 67.26 |
+| tt | pmos_lvt | -40 | 0.05 | 0.3 | 0.3 | 6.023 | 2.094 | 6.033 | False | 63.37 |
+| tt | pmos_lvt | 0 | 0.05 | 0.3 | 0.3 | 4.731 | 1.95 | 4.739 | True | 59.96 |
+| tt | pmos_lvt | 25 | 0.05 | 0.3 | 0.3 | 4.326 | 1.891 | 4.326 | True | 55.94 |
+| tt | pmos_lvt | 85 | 0.05 | 0.3 | 0.3 | 3.96 | 1.688 | 4.003 | True | 45.2 |
+| tt | pmos_lvt | 125 | 0.05 | 0.3 | 0.3 | 3.721 | 1.602 | 3.896 | True | 38.08 |
+| tt | pmos_rvt | -55 (extrap.) | 0.12 | 0.3 | 0.3 | 6.974 | 2.17 | 6.974 | False | inf |
+| tt | pmos_rvt | -40 | 0.12 | 0.3 | 0.3 | 6.356 | 2.178 | 6.356 | False | inf |
+| tt | pmos_rvt | 0 | 0.12 | 0.3 | 0.3 | 4.556 | 1.957 | 4.569 | True | 41.39 |
+| tt | pmos_rvt | 25 | 0.12 | 0.3 | 0.3 | 4.118 | 1.846 | 4.124 | True | 41.34 |
+| tt | pmos_rvt | 85 | 0.12 | 0.3 | 0.3 | 3.366 | 1.755 | 3.38 | True | 38.02 |
+| tt | pmos_rvt | 125 | 0.12 | 0.3 | 0.3 | 3.28 | 1.548 | 3.28 | True | 32.34 |
+| tt | pmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 6.309 | 2.192 | 6.315 | False | 93.17 |
+| tt | pmos_slvt | -40 | 0 | 0.3 | 0.3 | 5.839 | 2.184 | 5.844 | False | 87.01 |
+| tt | pmos_slvt | 0 | 0 | 0.3 | 0.3 | 5.379 | 2.025 | 5.446 | False | 73.51 |
+| tt | pmos_slvt | 25 | 0 | 0.3 | 0.3 | 5.064 | 1.917 | 5.308 | False | 66.39 |
+| tt | pmos_slvt | 85 | 0 | 0.3 | 0.3 | 4.882 | 1.696 | 4.882 | True | 52.19 |
+| tt | pmos_slvt | 125 | 0 | 0.3 | 0.3 | 4.433 | 1.634 | 4.527 | True | 43.8 |
 
-`err_0p30`: worst error of the fitted 4PM over the whole 0..0.30 V square (incl. below vgs_min);
-`err_0p70`: over the whole 0..0.70 V grid -- how the model degrades beyond its domain.
+`err_0p70_max_pct`: the 4PM over the whole 0..0.70 V grid (outside its domain), for comparison with ACMX.
 
-**Where the 5 % bound is not met on VGS, VDS up to 0.30 V** (13 of 36 rows):
-nmos_slvt -55 C (7.02 %), nmos_slvt -40 C (6.87 %), nmos_slvt 0 C (6.70 %), nmos_slvt 25 C (6.70 %), nmos_slvt 85 C (6.79 %), nmos_slvt 125 C (6.79 %), pmos_lvt -55 C (5.21 %), pmos_rvt -55 C (6.34 %), pmos_rvt -40 C (6.04 %), pmos_slvt -55 C (5.58 %), pmos_slvt -40 C (5.55 %), pmos_slvt 0 C (5.24 %), pmos_slvt 25 C (5.01 %).
-Measured cause (worst point of each failing fit in `fit_report.csv`, columns worst_vgs_v/worst_vds_v):
-nmos_slvt (6.7-7.0 % at every temperature) and pmos_slvt at -55/-40 C miss at VGS = 0.30 V, VDS 0.09-0.18 V --
-moderate inversion, which a constant-n, linear-DIBL 4PM fitted also to
-the weak-inversion points does not follow; pmos_rvt at -55/-40 C, pmos_lvt at -55 C and pmos_slvt at 0/25 C miss at VDS = 0.005 V,
-VGS 0.10-0.18 V -- the deep-linear region, where the 4PM's VDS dependence and the fitted sigma disagree. The causes per edge follow.
+**Rows that miss the 5 % bound on the stated domain: 14 of 36.** Measured cause (worst grid point,
+its inversion level and region):
+- **nmos_slvt -55 C** (extrapolated): 4PM above simulation by 7.48 % at VGS = 0.300 V, VDS = 0.100 V, ID = 5.04e-06 A; moderate inversion (i_f = 24.3): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **nmos_slvt -40 C**: 4PM above simulation by 7.18 % at VGS = 0.300 V, VDS = 0.105 V, ID = 5.17e-06 A; moderate inversion (i_f = 23.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **nmos_slvt 0 C**: 4PM above simulation by 6.81 % at VGS = 0.300 V, VDS = 0.125 V, ID = 5.67e-06 A; moderate inversion (i_f = 21.2): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **nmos_slvt 25 C**: 4PM above simulation by 6.78 % at VGS = 0.300 V, VDS = 0.135 V, ID = 5.98e-06 A; moderate inversion (i_f = 20.3): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **nmos_slvt 85 C**: 4PM above simulation by 6.89 % at VGS = 0.300 V, VDS = 0.160 V, ID = 6.77e-06 A; moderate inversion (i_f = 19.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **nmos_slvt 125 C**: 4PM above simulation by 7.01 % at VGS = 0.300 V, VDS = 0.180 V, ID = 7.34e-06 A; moderate inversion (i_f = 18.7): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **pmos_lvt -55 C** (extrapolated): 4PM below simulation by 6.50 % at VGS = 0.120 V, VDS = 0.005 V, ID = 3.63e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
+- **pmos_lvt -40 C**: 4PM below simulation by 6.03 % at VGS = 0.110 V, VDS = 0.005 V, ID = 5.32e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
+- **pmos_rvt -55 C** (extrapolated): 4PM below simulation by 6.97 % at VGS = 0.300 V, VDS = 0.005 V, ID = 1.59e-08 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
+- **pmos_rvt -40 C**: 4PM below simulation by 6.36 % at VGS = 0.300 V, VDS = 0.005 V, ID = 2.27e-08 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
+- **pmos_slvt -55 C** (extrapolated): 4PM below simulation by 6.32 % at VGS = 0.065 V, VDS = 0.005 V, ID = 4.99e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
+- **pmos_slvt -40 C**: 4PM below simulation by 5.84 % at VGS = 0.065 V, VDS = 0.005 V, ID = 1.17e-10 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
+- **pmos_slvt 0 C**: 4PM above simulation by 5.45 % at VGS = 0.300 V, VDS = 0.105 V, ID = 3.33e-06 A; moderate inversion (i_f = 23.6): constant n and linear DIBL do not follow the gm/ID shape above threshold
+- **pmos_slvt 25 C**: 4PM above simulation by 5.31 % at VGS = 0.300 V, VDS = 0.115 V, ID = 3.66e-06 A; moderate inversion (i_f = 24.5): constant n and linear DIBL do not follow the gm/ID shape above threshold
 
-### Measured cause at each edge
-- **nmos_rvt -55 C** (extrapolated): vgs_min: below VGS=0.095 V the 4PM is off by +inf% (at VGS=0.000, VDS=0.140); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.400 V gives +10.1% at VGS=0.400, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.3% at VGS=0.095, VDS=0.305 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_rvt -40 C**: vgs_min: below VGS=0.080 V the 4PM is off by -81.1% (at VGS=0.000, VDS=0.310); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.400 V gives +10.0% at VGS=0.400, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.350 V gives -6.0% at VGS=0.085, VDS=0.350 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_rvt 0 C**: vgs_min: below VGS=0.025 V the 4PM is off by -18.2% (at VGS=0.000, VDS=0.295); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.400 V gives +9.3% at VGS=0.400, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -7.4% at VGS=0.025, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_rvt 25 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +3.4% at VGS=0.325, VDS=0.075 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.3% at VGS=0.000, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_rvt 85 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.425 V gives +9.4% at VGS=0.425, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.475 V gives -4.3% at VGS=0.000, VDS=0.475 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_rvt 125 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.425 V gives +9.1% at VGS=0.425, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.575 V gives +3.9% at VGS=0.190, VDS=0.575 before refit; 4PM above simulation at high VDS (drain current saturates more than the linear-DIBL 4PM)
-- **pmos_rvt -55 C** (extrapolated): vgs_min: below VGS=0.100 V the 4PM is off by +inf% (at VGS=0.000, VDS=0.250); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives -10.3% at VGS=0.325, VDS=0.005 before refit; 4PM below simulation: more current than the 4PM (DIBL not linear in VDS / moderate-inversion shape); vds_max: extending to 0.325 V gives -5.9% at VGS=0.145, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.110 V meets 5% on VGS, VDS <= 0.30 V: best 6.34% at VGS=0.180, VDS=0.005
-- **pmos_rvt -40 C**: vgs_min: below VGS=0.100 V the 4PM is off by +57.4% (at VGS=0.020, VDS=0.170); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives -8.6% at VGS=0.325, VDS=0.005 before refit; 4PM below simulation: more current than the 4PM (DIBL not linear in VDS / moderate-inversion shape); vds_max: extending to 0.325 V gives -5.8% at VGS=0.125, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 6.04% at VGS=0.165, VDS=0.005
-- **pmos_rvt 0 C**: vgs_min: below VGS=0.090 V the 4PM is off by +9.7% (at VGS=0.005, VDS=0.080); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives -4.6% at VGS=0.350, VDS=0.325 before refit; 4PM below simulation: more current than the 4PM (DIBL not linear in VDS / moderate-inversion shape); vds_max: extending to 0.350 V gives -4.7% at VGS=0.160, VDS=0.350 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_rvt 25 C**: vgs_min: below VGS=0.060 V the 4PM is off by +7.9% (at VGS=0.005, VDS=0.085); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.400 V gives +5.5% at VGS=0.400, VDS=0.105 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.350 V gives -4.8% at VGS=0.375, VDS=0.350 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_rvt 85 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.400 V gives +5.8% at VGS=0.400, VDS=0.130 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.400 V gives -5.0% at VGS=0.365, VDS=0.400 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_rvt 125 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.425 V gives +6.1% at VGS=0.425, VDS=0.160 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.400 V gives -5.1% at VGS=0.355, VDS=0.400 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_lvt -55 C** (extrapolated): vgs_min: below VGS=0.030 V the 4PM is off by -27.1% (at VGS=0.000, VDS=0.295); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +11.8% at VGS=0.350, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -6.8% at VGS=0.030, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_lvt -40 C**: vgs_min: below VGS=0.010 V the 4PM is off by -12.7% (at VGS=0.000, VDS=0.325); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +10.1% at VGS=0.325, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.350 V gives -6.2% at VGS=0.010, VDS=0.345 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_lvt 0 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +10.7% at VGS=0.350, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.425 V gives -5.1% at VGS=0.000, VDS=0.425 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_lvt 25 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +10.2% at VGS=0.350, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.500 V gives +4.3% at VGS=0.170, VDS=0.500 before refit; 4PM above simulation at high VDS (drain current saturates more than the linear-DIBL 4PM)
-- **nmos_lvt 85 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +9.3% at VGS=0.350, VDS=0.005 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: 0.70 V (grid end)
-- **nmos_lvt 125 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +8.7% at VGS=0.350, VDS=0.160 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: 0.70 V (grid end)
-- **pmos_lvt -55 C** (extrapolated): vgs_min: below VGS=0.100 V the 4PM is off by +31.8% (at VGS=0.005, VDS=0.275); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives -4.5% at VGS=0.325, VDS=0.300 before refit; 4PM below simulation: more current than the 4PM (DIBL not linear in VDS / moderate-inversion shape); vds_max: extending to 0.325 V gives -5.1% at VGS=0.155, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 5.21% at VGS=0.165, VDS=0.005
-- **pmos_lvt -40 C**: vgs_min: below VGS=0.100 V the 4PM is off by +12.0% (at VGS=0.005, VDS=0.085); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives -4.2% at VGS=0.325, VDS=0.300 before refit; 4PM below simulation: more current than the 4PM (DIBL not linear in VDS / moderate-inversion shape); vds_max: extending to 0.325 V gives -4.9% at VGS=0.145, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_lvt 0 C**: vgs_min: below VGS=0.030 V the 4PM is off by +7.2% (at VGS=0.005, VDS=0.090); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +5.9% at VGS=0.350, VDS=0.100 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -4.7% at VGS=0.325, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_lvt 25 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +6.1% at VGS=0.350, VDS=0.110 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.350 V gives -4.8% at VGS=0.320, VDS=0.350 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_lvt 85 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +6.3% at VGS=0.350, VDS=0.135 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.400 V gives -4.9% at VGS=0.305, VDS=0.400 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_lvt 125 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.375 V gives +6.2% at VGS=0.375, VDS=0.165 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.375 V gives -5.1% at VGS=0.290, VDS=0.375 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **nmos_slvt -55 C** (extrapolated): vgs_min: below VGS=0.100 V the 4PM is off by -19.6% (at VGS=0.000, VDS=0.300); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +13.6% at VGS=0.325, VDS=0.125 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives +5.1% at VGS=0.165, VDS=0.325 before refit; 4PM above simulation at high VDS (drain current saturates more than the linear-DIBL 4PM); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 7.02% at VGS=0.300, VDS=0.105
-- **nmos_slvt -40 C**: vgs_min: below VGS=0.100 V the 4PM is off by -18.9% (at VGS=0.000, VDS=0.295); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +13.1% at VGS=0.325, VDS=0.130 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -4.7% at VGS=0.245, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 6.87% at VGS=0.300, VDS=0.115
-- **nmos_slvt 0 C**: vgs_min: below VGS=0.040 V the 4PM is off by -8.0% (at VGS=0.000, VDS=0.300); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +12.3% at VGS=0.325, VDS=0.145 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -4.7% at VGS=0.235, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 6.70% at VGS=0.300, VDS=0.125
-- **nmos_slvt 25 C**: vgs_min: below VGS=0.040 V the 4PM is off by -8.2% (at VGS=0.000, VDS=0.300); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +11.9% at VGS=0.325, VDS=0.155 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -4.9% at VGS=0.230, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 6.70% at VGS=0.300, VDS=0.140
-- **nmos_slvt 85 C**: vgs_min: below VGS=0.025 V the 4PM is off by -6.9% (at VGS=0.000, VDS=0.300); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +11.4% at VGS=0.325, VDS=0.180 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.6% at VGS=0.210, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 6.79% at VGS=0.300, VDS=0.165
-- **nmos_slvt 125 C**: vgs_min: below VGS=0.100 V the 4PM is off by +7.1% (at VGS=0.055, VDS=0.075); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +11.1% at VGS=0.325, VDS=0.190 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.8% at VGS=0.200, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 6.79% at VGS=0.300, VDS=0.175
-- **pmos_slvt -55 C** (extrapolated): vgs_min: below VGS=0.035 V the 4PM is off by +8.3% (at VGS=0.005, VDS=0.070); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +8.5% at VGS=0.325, VDS=0.090 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.1% at VGS=0.285, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 5.58% at VGS=0.300, VDS=0.085
-- **pmos_slvt -40 C**: vgs_min: below VGS=0.100 V the 4PM is off by +8.6% (at VGS=0.005, VDS=0.085); vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +8.3% at VGS=0.325, VDS=0.095 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.0% at VGS=0.280, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 5.55% at VGS=0.300, VDS=0.090
-- **pmos_slvt 0 C**: vgs_min: below VGS=0.100 V the 4PM is off by -7.7% (at VGS=0.000, VDS=0.005); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +7.3% at VGS=0.325, VDS=0.115 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.0% at VGS=0.270, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 5.24% at VGS=0.100, VDS=0.005
-- **pmos_slvt 25 C**: vgs_min: below VGS=0.100 V the 4PM is off by -10.7% (at VGS=0.000, VDS=0.005); 4PM below simulation = a gate-independent floor (leakage) adds current; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +6.7% at VGS=0.325, VDS=0.130 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.0% at VGS=0.265, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS); bound: no low VGS edge up to 0.100 V meets 5% on VGS, VDS <= 0.30 V: best 5.01% at VGS=0.100, VDS=0.005
-- **pmos_slvt 85 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.325 V gives +6.4% at VGS=0.325, VDS=0.150 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.2% at VGS=0.235, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
-- **pmos_slvt 125 C**: vgs_min: VGS = 0 (grid start): no low edge needed; vds_min: VDS = 0.005 V (first non-zero grid point; ID = 0 at VDS = 0); vgs_max: extending to 0.350 V gives +6.1% at VGS=0.350, VDS=0.190 before refit; 4PM above simulation: the device delivers less current than the 4PM (mobility degradation / series resistance); vds_max: extending to 0.325 V gives -5.3% at VGS=0.220, VDS=0.325 before refit; 4PM below simulation at high VDS (DIBL stronger than linear in VDS)
+## 2. The extended ACM model (ACMX) over the whole 0..0.70 V square
+Equations: `src/zapex/devices/acmx.py` (docstring), the same in `models/acmx.va`. Fitted per device and temperature
+on every LUT point with VDS > 0 and ID >= 1e-09 A per fin; 25 % of those points (seed 1)
+never enter the fit; the bound (5 %) is on the worst held-out error (and on every point, `all_max`).
 
-## gm/ID method against lmfit
-| device | T | dVT0_mV | IS_ratio | dn | sigma_fit/gmd_gm |
-|---|---|---|---|---|---|
-| nmos_lvt | -55 (extrap.) | 2.13 | 1.029 | -0.00203 | 1.204 |
-| nmos_lvt | -40 | 4.468 | 1.118 | 0.0002767 | 1.201 |
-| nmos_lvt | 0 | 2.492 | 1.025 | -0.001603 | 1.079 |
-| nmos_lvt | 25 | 2.247 | 1.016 | -0.002076 | 1.004 |
-| nmos_lvt | 85 | 1.767 | 0.9978 | -0.004056 | 0.8698 |
-| nmos_lvt | 125 | 0.2639 | 0.9659 | -0.008444 | 0.8129 |
-| nmos_rvt | -55 (extrap.) | 3.187 | 1.079 | -0.0008722 | 1.229 |
-| nmos_rvt | -40 | 3.568 | 1.082 | -0.0002287 | 1.205 |
-| nmos_rvt | 0 | 4.048 | 1.074 | -0.0001122 | 1.209 |
-| nmos_rvt | 25 | 8.785 | 1.246 | 0.001171 | 1.205 |
-| nmos_rvt | 85 | 1.599 | 0.9889 | -0.003145 | 0.9469 |
-| nmos_rvt | 125 | 1.145 | 0.9781 | -0.004891 | 0.8545 |
-| nmos_slvt | -55 (extrap.) | -4.444 | 0.8371 | -0.02955 | 1.053 |
-| nmos_slvt | -40 | -4.989 | 0.8319 | -0.03193 | 1.019 |
-| nmos_slvt | 0 | -4.199 | 0.8612 | -0.02114 | 0.9819 |
-| nmos_slvt | 25 | -5.07 | 0.8539 | -0.02366 | 0.8843 |
-| nmos_slvt | 85 | -6.954 | 0.8436 | -0.02625 | 0.6428 |
-| nmos_slvt | 125 | -6.545 | 0.862 | -0.01503 | 0.5441 |
-| pmos_lvt | -55 (extrap.) | 1.03 | 0.994 | 0.003994 | 0.7839 |
-| pmos_lvt | -40 | 1.533 | 1.011 | 0.005403 | 0.7733 |
-| pmos_lvt | 0 | 1.459 | 1.006 | 0.004662 | 0.7565 |
-| pmos_lvt | 25 | 1.624 | 1.008 | 0.004976 | 0.7674 |
-| pmos_lvt | 85 | 2.45 | 1.013 | 0.00737 | 0.8064 |
-| pmos_lvt | 125 | 1.022 | 0.9827 | 0.004656 | 0.7672 |
-| pmos_rvt | -55 (extrap.) | -4.449 | 0.7822 | -0.00385 | 0.8016 |
-| pmos_rvt | -40 | -3.049 | 0.8456 | -0.002476 | 0.7838 |
-| pmos_rvt | 0 | 1.005 | 0.9902 | 0.004838 | 0.7678 |
-| pmos_rvt | 25 | 1.69 | 1.012 | 0.005401 | 0.7606 |
-| pmos_rvt | 85 | 2.107 | 1.014 | 0.006777 | 0.7628 |
-| pmos_rvt | 125 | 1.965 | 1.001 | 0.007584 | 0.7755 |
-| pmos_slvt | -55 (extrap.) | 0.8141 | 0.9844 | 0.002894 | 0.8036 |
-| pmos_slvt | -40 | 1.139 | 0.9895 | 0.004727 | 0.8267 |
-| pmos_slvt | 0 | 0.09153 | 0.9639 | -0.002141 | 0.8129 |
-| pmos_slvt | 25 | -1.255 | 0.9388 | -0.01055 | 0.7787 |
-| pmos_slvt | 85 | -0.3036 | 0.9608 | -0.0006431 | 0.7468 |
-| pmos_slvt | 125 | -4.175 | 0.9081 | -0.01635 | 0.6312 |
+### Term ladder: each term added because the residual of the level before asked for it
+Every level is refitted from the previous one, at 25 C (the other temperatures are continued from their
+neighbour's full fit); worst held-out error per level over the devices:
+| level | why | worst_25C_pct | median_25C_pct |
+|---|---|---|---|
+| zeta | the ACM's fifth parameter: velocity saturation with the drain charge limited at saturation | 47.04 | 10.87 |
+| +theta | 4PM/zeta too strong at high VGS in the linear region: charge-based mobility degradation | 11.32 | 3.045 |
+| +clm | model too flat against VDS in saturation: channel-length modulation beyond VDsat | 7.052 | 2.162 |
+| +nd | weak-inversion slope changes with VDS: drain-coupled slope factor n + nd VDS | 5.565 | 1.952 |
+| +sigma2 | DIBL not linear in VDS: sigma VDS + sigma2 VDS^2 | 5.328 | 1.529 |
+| +uc | hump of the error in moderate inversion: Coulomb scattering term peaking at q = qc | 4.694 | 1.423 |
 
-## Fit convergence (lmfit least_squares; stderr; correlations of the fitted parameters)
-| device | temp_c | nfev | stderr_vt0_v | stderr_i_s_a | stderr_n | stderr_sigma | correl |
+Per device at 25 C (worst held-out %):
+| device | zeta | +theta | +clm | +nd | +sigma2 | +uc |
+|---|---|---|---|---|---|---|
+| nmos_rvt | 33.11 | 6.042 | 4.653 | 4.626 | 3.628 | 3.771 |
+| pmos_rvt | 19.12 | 9.875 | 6.343 | 5.339 | 5.058 | 4.067 |
+| nmos_lvt | 38.86 | 6.28 | 4.803 | 4.913 | 3.63 | 3.634 |
+| pmos_lvt | 23.09 | 10.68 | 6.384 | 5.489 | 5.307 | 4.645 |
+| nmos_slvt | 47.04 | 6.482 | 4.824 | 4.805 | 4.103 | 3.833 |
+| pmos_slvt | 26.9 | 11.32 | 7.052 | 5.565 | 5.328 | 4.694 |
+
+![ladder](devices/ladder_tt_25c.png)
+
+The residual maps above are the "before and after" of every term: zeta alone leaves the strong-inversion corner
+(high VGS, low VDS) far too high; theta removes it; the saturated region's slope against VDS then shows (clm);
+then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2), a hump in moderate inversion
+(uc, qc), each visible as a band in the map of the level before it.
+
+### Both models side by side (same LUTs)
+| process | device | T | 4PM_domain_max_pct | 4PM_0..0.70_max_pct | ACMX_0..0.70_heldout_max_pct | ACMX_heldout_median_pct |
+|---|---|---|---|---|---|---|
+| tt | nmos_lvt | -55 (extrap.) | 3.011 | 184.3 | 4.227 | 1.28 |
+| tt | nmos_lvt | -40 | 2.799 | 175.4 | 4.11 | 1.311 |
+| tt | nmos_lvt | 0 | 2.752 | 154.2 | 3.735 | 1.288 |
+| tt | nmos_lvt | 25 | 2.864 | 143.4 | 3.634 | 1.222 |
+| tt | nmos_lvt | 85 | 3.181 | 122.5 | 3.09 | 1.162 |
+| tt | nmos_lvt | 125 | 3.359 | 110.5 | 3.303 | 1.056 |
+| tt | nmos_rvt | -55 (extrap.) | 3.039 | inf | 4.32 | 1.392 |
+| tt | nmos_rvt | -40 | 3.091 | 113.3 | 3.844 | 1.34 |
+| tt | nmos_rvt | 0 | 1.99 | 115.7 | 3.717 | 1.29 |
+| tt | nmos_rvt | 25 | 2.043 | 110.9 | 3.771 | 1.215 |
+| tt | nmos_rvt | 85 | 2.259 | 100.8 | 3.211 | 1.101 |
+| tt | nmos_rvt | 125 | 2.442 | 95.92 | 2.701 | 1.034 |
+| tt | nmos_slvt | -55 (extrap.) | 7.477 | 191.6 | 4.265 | 1.247 |
+| tt | nmos_slvt | -40 | 7.184 | 181.5 | 3.895 | 1.206 |
+| tt | nmos_slvt | 0 | 6.807 | 159.4 | 3.917 | 1.236 |
+| tt | nmos_slvt | 25 | 6.78 | 148.5 | 3.833 | 1.188 |
+| tt | nmos_slvt | 85 | 6.89 | 127.5 | 3.648 | 1.095 |
+| tt | nmos_slvt | 125 | 7.01 | 116.2 | 3.483 | 1.012 |
+| tt | pmos_lvt | -55 (extrap.) | 6.502 | 67.26 | 4.573 | 1.82 |
+| tt | pmos_lvt | -40 | 6.033 | 63.37 | 4.465 | 1.844 |
+| tt | pmos_lvt | 0 | 4.739 | 59.96 | 4.494 | 1.753 |
+| tt | pmos_lvt | 25 | 4.326 | 55.94 | 4.645 | 1.682 |
+| tt | pmos_lvt | 85 | 4.003 | 45.2 | 3.873 | 1.668 |
+| tt | pmos_lvt | 125 | 3.896 | 38.08 | 3.791 | 1.627 |
+| tt | pmos_rvt | -55 (extrap.) | 6.974 | inf | 4.501 | 1.779 |
+| tt | pmos_rvt | -40 | 6.356 | inf | 4.348 | 1.812 |
+| tt | pmos_rvt | 0 | 4.569 | 41.39 | 4.169 | 1.716 |
+| tt | pmos_rvt | 25 | 4.124 | 41.34 | 4.067 | 1.625 |
+| tt | pmos_rvt | 85 | 3.38 | 38.02 | 3.801 | 1.624 |
+| tt | pmos_rvt | 125 | 3.28 | 32.34 | 3.764 | 1.611 |
+| tt | pmos_slvt | -55 (extrap.) | 6.315 | 93.17 | 4.906 | 1.88 |
+| tt | pmos_slvt | -40 | 5.844 | 87.01 | 4.86 | 1.863 |
+| tt | pmos_slvt | 0 | 5.446 | 73.51 | 4.972 | 1.785 |
+| tt | pmos_slvt | 25 | 5.308 | 66.39 | 4.694 | 1.785 |
+| tt | pmos_slvt | 85 | 4.882 | 52.19 | 4.405 | 1.654 |
+| tt | pmos_slvt | 125 | 4.527 | 43.8 | 4.248 | 1.646 |
+
+![both models](devices/models_tt_25c.png)
+
+### ACMX fit quality (errors in %, held-out = 25 % of the points with ID >= 1 nA)
+| process | device | T | heldout_max_err_pct | heldout_median_err_pct | all_max_err_pct | worst_vgs_v | worst_vds_v | meets_bound | fit_converged |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | nmos_lvt | -55 (extrap.) | 4.227 | 1.28 | 4.227 | 0.315 | 0.005 | True | True |
+| tt | nmos_lvt | -40 | 4.11 | 1.311 | 4.11 | 0.31 | 0.005 | True | True |
+| tt | nmos_lvt | 0 | 3.735 | 1.288 | 3.793 | 0.08 | 0.7 | True | True |
+| tt | nmos_lvt | 25 | 3.634 | 1.222 | 3.637 | 0.3 | 0.005 | True | True |
+| tt | nmos_lvt | 85 | 3.09 | 1.162 | 3.189 | 0.305 | 0.005 | True | True |
+| tt | nmos_lvt | 125 | 3.303 | 1.056 | 3.303 | 0.7 | 0.005 | True | True |
+| tt | nmos_rvt | -55 (extrap.) | 4.32 | 1.392 | 4.32 | 0.2 | 0.7 | True | True |
+| tt | nmos_rvt | -40 | 3.844 | 1.34 | 4.145 | 0.375 | 0.005 | True | True |
+| tt | nmos_rvt | 0 | 3.717 | 1.29 | 3.907 | 0.15 | 0.695 | True | True |
+| tt | nmos_rvt | 25 | 3.771 | 1.215 | 3.771 | 0.125 | 0.7 | True | True |
+| tt | nmos_rvt | 85 | 3.211 | 1.101 | 3.426 | 0.07 | 0.7 | True | True |
+| tt | nmos_rvt | 125 | 2.701 | 1.034 | 3.089 | 0.165 | 0.005 | True | True |
+| tt | nmos_slvt | -55 (extrap.) | 4.265 | 1.247 | 4.265 | 0.7 | 0.005 | True | True |
+| tt | nmos_slvt | -40 | 3.895 | 1.206 | 4.047 | 0.68 | 0.005 | True | True |
+| tt | nmos_slvt | 0 | 3.917 | 1.236 | 3.917 | 0.7 | 0.005 | True | True |
+| tt | nmos_slvt | 25 | 3.833 | 1.188 | 3.833 | 0.7 | 0.005 | True | True |
+| tt | nmos_slvt | 85 | 3.648 | 1.095 | 3.847 | 0.675 | 0.005 | True | True |
+| tt | nmos_slvt | 125 | 3.483 | 1.012 | 3.849 | 0.66 | 0.005 | True | True |
+| tt | pmos_lvt | -55 (extrap.) | 4.573 | 1.82 | 4.983 | 0.4 | 0.1 | True | True |
+| tt | pmos_lvt | -40 | 4.465 | 1.844 | 5.052 | 0.4 | 0.105 | False | True |
+| tt | pmos_lvt | 0 | 4.494 | 1.753 | 4.88 | 0.125 | 0.01 | True | True |
+| tt | pmos_lvt | 25 | 4.645 | 1.682 | 4.852 | 0.09 | 0.015 | True | True |
+| tt | pmos_lvt | 85 | 3.873 | 1.668 | 4.085 | 0.35 | 0.115 | True | True |
+| tt | pmos_lvt | 125 | 3.791 | 1.627 | 4.03 | 0.14 | 0.005 | True | True |
+| tt | pmos_rvt | -55 (extrap.) | 4.501 | 1.779 | 4.707 | 0.455 | 0.095 | True | True |
+| tt | pmos_rvt | -40 | 4.348 | 1.812 | 4.667 | 0.46 | 0.11 | True | True |
+| tt | pmos_rvt | 0 | 4.169 | 1.716 | 4.657 | 0.435 | 0.105 | True | True |
+| tt | pmos_rvt | 25 | 4.067 | 1.625 | 4.559 | 0.425 | 0.11 | True | True |
+| tt | pmos_rvt | 85 | 3.801 | 1.624 | 3.918 | 0.215 | 0.005 | True | True |
+| tt | pmos_rvt | 125 | 3.764 | 1.611 | 3.786 | 0.2 | 0.005 | True | True |
+| tt | pmos_slvt | -55 (extrap.) | 4.906 | 1.88 | 5.277 | 0.11 | 0.015 | False | True |
+| tt | pmos_slvt | -40 | 4.86 | 1.863 | 5.202 | 0.7 | 0.695 | False | True |
+| tt | pmos_slvt | 0 | 4.972 | 1.785 | 5.17 | 0.7 | 0.7 | False | True |
+| tt | pmos_slvt | 25 | 4.694 | 1.785 | 4.913 | 0.695 | 0.7 | True | True |
+| tt | pmos_slvt | 85 | 4.405 | 1.654 | 4.619 | 0.005 | 0.7 | True | True |
+| tt | pmos_slvt | 125 | 4.248 | 1.646 | 4.611 | 0.005 | 0.7 | True | True |
+
+**Rows that miss 5 %: 4 of 36.** pmos_lvt -40 C: 4.46 % held-out, 5.05 % all, worst at VGS = 0.400 V, VDS = 0.105 V; pmos_slvt -55 C: 4.91 % held-out, 5.28 % all, worst at VGS = 0.110 V, VDS = 0.015 V; pmos_slvt -40 C: 4.86 % held-out, 5.20 % all, worst at VGS = 0.700 V, VDS = 0.695 V; pmos_slvt 0 C: 4.97 % held-out, 5.17 % all, worst at VGS = 0.700 V, VDS = 0.700 V
+
+### ACMX parameters (per fin; caps in F)
+| process | device | T | vt0 | i_s | n | sigma | zeta | theta | clm | nd | sigma2 | uc | qc | cinv | cgso | cgdo | cj |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nmos_lvt | -55 (extrap.) | 0.2886 | 3.715e-07 | 1.018 | 0.01867 | 0.02854 | 0.1248 | 0.4459 | 0.02816 | -0.01531 | 0.153 | 5 | 4.577e-17 | 1.126e-17 | 1.119e-17 | 2.232e-19 |
+| tt | nmos_lvt | -40 | 0.2877 | 4.149e-07 | 1.019 | 0.01948 | 0.02956 | 0.133 | 0.4435 | 0.02724 | -0.01632 | 0.2339 | 5 | 4.544e-17 | 1.126e-17 | 1.12e-17 | 2.35e-19 |
+| tt | nmos_lvt | 0 | 0.2843 | 5.298e-07 | 1.02 | 0.02142 | 0.03235 | 0.1513 | 0.4435 | 0.02654 | -0.019 | 0.38 | 5 | 4.469e-17 | 1.127e-17 | 1.122e-17 | 2.652e-19 |
+| tt | nmos_lvt | 25 | 0.2818 | 6.059e-07 | 1.021 | 0.02236 | 0.03404 | 0.1627 | 0.4439 | 0.02614 | -0.02028 | 0.4635 | 5 | 4.432e-17 | 1.129e-17 | 1.122e-17 | 2.815e-19 |
+| tt | nmos_lvt | 85 | 0.2754 | 8.047e-07 | 1.022 | 0.02453 | 0.03764 | 0.1906 | 0.4411 | 0.02484 | -0.02311 | 0.6739 | 5 | 4.365e-17 | 1.135e-17 | 1.122e-17 | 3.156e-19 |
+| tt | nmos_lvt | 125 | 0.2687 | 8.969e-07 | 1.021 | 0.0255 | 0.04019 | 0.1962 | 0.4394 | 0.02439 | -0.0247 | 0.6393 | 4.973 | 4.312e-17 | 1.137e-17 | 1.12e-17 | 3.46e-19 |
+| tt | nmos_rvt | -55 (extrap.) | 0.3513 | 3.145e-07 | 1.012 | 0.01898 | 0.02501 | 0.1059 | 0.405 | 0.01598 | -0.01391 | 0.1945 | 0.09174 | 4.379e-17 | 1.117e-17 | 1.125e-17 | 1.881e-19 |
+| tt | nmos_rvt | -40 | 0.3497 | 3.421e-07 | 1.012 | 0.01956 | 0.02585 | 0.1095 | 0.407 | 0.01768 | -0.01488 | 0.1752 | 0.08411 | 4.347e-17 | 1.117e-17 | 1.125e-17 | 1.986e-19 |
+| tt | nmos_rvt | 0 | 0.3445 | 4.165e-07 | 1.013 | 0.02115 | 0.02843 | 0.1181 | 0.4115 | 0.01915 | -0.01728 | 0.1601 | 0.07446 | 4.272e-17 | 1.117e-17 | 1.124e-17 | 2.248e-19 |
+| tt | nmos_rvt | 25 | 0.3408 | 4.633e-07 | 1.013 | 0.02195 | 0.02991 | 0.1232 | 0.4157 | 0.02044 | -0.01866 | 0.1531 | 0.06649 | 4.235e-17 | 1.117e-17 | 1.123e-17 | 2.399e-19 |
+| tt | nmos_rvt | 85 | 0.3313 | 5.803e-07 | 1.014 | 0.02357 | 0.0334 | 0.136 | 0.4163 | 0.02105 | -0.02086 | 0.141 | 0.05891 | 4.167e-17 | 1.117e-17 | 1.122e-17 | 2.735e-19 |
+| tt | nmos_rvt | 125 | 0.3244 | 6.589e-07 | 1.014 | 0.02403 | 0.03566 | 0.144 | 0.4314 | 0.02436 | -0.02281 | 0.1267 | 0.05394 | 4.137e-17 | 1.118e-17 | 1.12e-17 | 2.975e-19 |
+| tt | nmos_slvt | -55 (extrap.) | 0.2292 | 4.179e-07 | 1.018 | 0.01849 | 0.03098 | 0.1395 | 0.4532 | 0.03178 | -0.01542 | 0.4176 | 5 | 4.62e-17 | 1.172e-17 | 1.092e-17 | 3.305e-19 |
+| tt | nmos_slvt | -40 | 0.2284 | 4.674e-07 | 1.019 | 0.01935 | 0.03206 | 0.1487 | 0.4508 | 0.03084 | -0.0165 | 0.5086 | 5 | 4.591e-17 | 1.165e-17 | 1.099e-17 | 3.252e-19 |
+| tt | nmos_slvt | 0 | 0.2253 | 5.997e-07 | 1.02 | 0.02131 | 0.03515 | 0.1696 | 0.4488 | 0.02917 | -0.01909 | 0.6787 | 5 | 4.521e-17 | 1.158e-17 | 1.109e-17 | 3.367e-19 |
+| tt | nmos_slvt | 25 | 0.2222 | 6.705e-07 | 1.02 | 0.0221 | 0.03688 | 0.1775 | 0.45 | 0.02993 | -0.02056 | 0.7008 | 4.902 | 4.475e-17 | 1.157e-17 | 1.111e-17 | 3.541e-19 |
+| tt | nmos_slvt | 85 | 0.2156 | 8.782e-07 | 1.02 | 0.02467 | 0.04057 | 0.2037 | 0.4441 | 0.02722 | -0.02379 | 0.9104 | 5 | 4.392e-17 | 1.162e-17 | 1.114e-17 | 3.903e-19 |
+| tt | nmos_slvt | 125 | 0.2083 | 9.668e-07 | 1.018 | 0.02546 | 0.04247 | 0.2068 | 0.4438 | 0.02967 | -0.02576 | 0.87 | 5 | 4.33e-17 | 1.165e-17 | 1.112e-17 | 4.285e-19 |
+| tt | pmos_lvt | -55 (extrap.) | 0.288 | 1.935e-07 | 1 | 0.01469 | 0.009738 | 0.07559 | 0.8408 | 0.07321 | -0.005554 | 0.6528 | 0.8605 | 4.569e-17 | 1.133e-17 | 1.116e-17 | 5.748e-20 |
+| tt | pmos_lvt | -40 | 0.2813 | 2.016e-07 | 1 | 0.015 | 0.01009 | 0.07367 | 0.838 | 0.06819 | -0.006772 | 0.646 | 0.8084 | 4.534e-17 | 1.134e-17 | 1.115e-17 | 6.418e-20 |
+| tt | pmos_lvt | 0 | 0.2626 | 2.216e-07 | 1 | 0.0151 | 0.01094 | 0.06887 | 0.8394 | 0.05843 | -0.009339 | 0.6187 | 0.7071 | 4.458e-17 | 1.136e-17 | 1.113e-17 | 7.989e-20 |
+| tt | pmos_lvt | 25 | 0.2505 | 2.33e-07 | 1.001 | 0.01552 | 0.01132 | 0.06611 | 0.8358 | 0.05306 | -0.01103 | 0.5942 | 0.656 | 4.418e-17 | 1.138e-17 | 1.111e-17 | 8.806e-20 |
+| tt | pmos_lvt | 85 | 0.2216 | 2.638e-07 | 1.009 | 0.01788 | 0.01196 | 0.06255 | 0.8177 | 0.03813 | -0.01564 | 0.4925 | 0.6324 | 4.361e-17 | 1.143e-17 | 1.107e-17 | 1.019e-19 |
+| tt | pmos_lvt | 125 | 0.2006 | 2.808e-07 | 1.01 | 0.01972 | 0.01214 | 0.05956 | 0.8009 | 0.02946 | -0.01841 | 0.4699 | 0.6263 | 4.324e-17 | 1.146e-17 | 1.105e-17 | 1.132e-19 |
+| tt | pmos_rvt | -55 (extrap.) | 0.3456 | 1.786e-07 | 1 | 0.01547 | 0.007739 | 0.07067 | 0.8001 | 0.06677 | -0.00612 | 0.6157 | 0.8676 | 4.511e-17 | 1.127e-17 | 1.122e-17 | 5.827e-20 |
+| tt | pmos_rvt | -40 | 0.3389 | 1.856e-07 | 1.001 | 0.01555 | 0.00788 | 0.06857 | 0.7999 | 0.06258 | -0.007077 | 0.5974 | 0.8258 | 4.486e-17 | 1.127e-17 | 1.121e-17 | 6.377e-20 |
+| tt | pmos_rvt | 0 | 0.3202 | 2.032e-07 | 1 | 0.01569 | 0.008564 | 0.06355 | 0.8094 | 0.05444 | -0.009827 | 0.5736 | 0.7141 | 4.426e-17 | 1.128e-17 | 1.118e-17 | 7.747e-20 |
+| tt | pmos_rvt | 25 | 0.3078 | 2.129e-07 | 1 | 0.01584 | 0.008864 | 0.06051 | 0.8106 | 0.04977 | -0.01136 | 0.5537 | 0.6516 | 4.392e-17 | 1.128e-17 | 1.116e-17 | 8.438e-20 |
+| tt | pmos_rvt | 85 | 0.2793 | 2.435e-07 | 1.009 | 0.01884 | 0.009827 | 0.05832 | 0.7763 | 0.03305 | -0.01584 | 0.4685 | 0.6534 | 4.345e-17 | 1.131e-17 | 1.113e-17 | 9.13e-20 |
+| tt | pmos_rvt | 125 | 0.2593 | 2.62e-07 | 1.014 | 0.02084 | 0.01017 | 0.05664 | 0.7598 | 0.02465 | -0.0186 | 0.4198 | 0.6641 | 4.319e-17 | 1.134e-17 | 1.111e-17 | 9.539e-20 |
+| tt | pmos_slvt | -55 (extrap.) | 0.2281 | 2.042e-07 | 1 | 0.0146 | 0.01201 | 0.07903 | 0.856 | 0.07585 | -0.005583 | 0.7162 | 0.863 | 4.572e-17 | 1.151e-17 | 1.109e-17 | 4.671e-20 |
+| tt | pmos_slvt | -40 | 0.2214 | 2.125e-07 | 1 | 0.01491 | 0.01253 | 0.07689 | 0.847 | 0.06961 | -0.006626 | 0.707 | 0.7982 | 4.535e-17 | 1.151e-17 | 1.109e-17 | 5.633e-20 |
+| tt | pmos_slvt | 0 | 0.2029 | 2.348e-07 | 1 | 0.01559 | 0.01382 | 0.07258 | 0.8302 | 0.05694 | -0.009083 | 0.6894 | 0.7052 | 4.458e-17 | 1.152e-17 | 1.107e-17 | 7.812e-20 |
+| tt | pmos_slvt | 25 | 0.1915 | 2.498e-07 | 1.004 | 0.01649 | 0.01434 | 0.07108 | 0.8184 | 0.04894 | -0.0109 | 0.6403 | 0.6822 | 4.427e-17 | 1.153e-17 | 1.107e-17 | 8.749e-20 |
+| tt | pmos_slvt | 85 | 0.1603 | 2.763e-07 | 1 | 0.01765 | 0.01537 | 0.06504 | 0.812 | 0.03759 | -0.01471 | 0.6366 | 0.6613 | 4.346e-17 | 1.157e-17 | 1.102e-17 | 1.192e-19 |
+| tt | pmos_slvt | 125 | 0.1393 | 2.956e-07 | 1 | 0.02035 | 0.01597 | 0.06249 | 0.7905 | 0.02359 | -0.01884 | 0.623 | 0.7313 | 4.312e-17 | 1.162e-17 | 1.098e-17 | 1.408e-19 |
+
+### Below the floor (ID < 1 nA per fin): what dominates, counted over the grid points
+`quantum`: below 1000 current quanta of ngspice; `junction` / `gidl`: the gate-independent current at VGS = -0.20 V
+(flat / rising as VGS goes more negative) is at least half of the current; `channel`: neither, i.e. the
+subthreshold channel current itself (the model is simply not fitted there).
+| process | device | T | n_subfloor | subfloor_quantum | subfloor_junction | subfloor_gidl | subfloor_channel |
 |---|---|---|---|---|---|---|---|
-| nmos_rvt | -55 | 25 | 2.756e-05 | 2.752e-10 | 4.699e-05 | 2.66e-05 | {"ln_is:vt0": 0.959, "ln_is:n": 0.539, "ln_is:sigma": 0.131, "n:vt0": 0.7, "n:sigma": 0.035, "sigma:vt0": 0.256} |
-| nmos_rvt | -40 | 20 | 3.087e-05 | 3.188e-10 | 4.493e-05 | 2.48e-05 | {"ln_is:vt0": 0.969, "ln_is:n": 0.577, "ln_is:sigma": 0.151, "n:vt0": 0.708, "n:sigma": 0.059, "sigma:vt0": 0.266} |
-| nmos_rvt | 0 | 30 | 3.314e-05 | 3.369e-10 | 4.336e-05 | 3.252e-05 | {"ln_is:vt0": 0.967, "ln_is:n": 0.542, "ln_is:sigma": 0.254, "n:vt0": 0.674, "n:sigma": -0.004, "sigma:vt0": 0.352} |
-| nmos_rvt | 25 | 45 | 0.0001565 | 2.338e-09 | 5.618e-05 | 3.505e-05 | {"ln_is:vt0": 0.998, "ln_is:n": 0.691, "ln_is:sigma": -0.222, "n:vt0": 0.73, "n:sigma": -0.166, "sigma:vt0": -0.192} |
-| nmos_rvt | 85 | 65 | 3.172e-05 | 2.307e-10 | 7.049e-05 | 3.255e-05 | {"ln_is:vt0": 0.951, "ln_is:n": 0.755, "ln_is:sigma": 0.197, "n:vt0": 0.766, "n:sigma": -0.036, "sigma:vt0": 0.41} |
-| nmos_rvt | 125 | 55 | 3.552e-05 | 2.599e-10 | 7.951e-05 | 2.738e-05 | {"ln_is:vt0": 0.963, "ln_is:n": 0.8, "ln_is:sigma": 0.189, "n:vt0": 0.812, "n:sigma": -0.016, "sigma:vt0": 0.369} |
-| pmos_rvt | -55 | 126 | 0.0001653 | 8.071e-10 | 0.0001224 | 6.12e-05 | {"ln_is:vt0": 0.996, "ln_is:n": 0.662, "ln_is:sigma": 0.043, "n:vt0": 0.714, "n:sigma": -0.121, "sigma:vt0": 0.061} |
-| pmos_rvt | -40 | 116 | 0.000139 | 7.005e-10 | 0.0001258 | 6.166e-05 | {"ln_is:vt0": 0.994, "ln_is:n": 0.666, "ln_is:sigma": 0.107, "n:vt0": 0.728, "n:sigma": -0.034, "sigma:vt0": 0.135} |
-| pmos_rvt | 0 | 55 | 8.001e-05 | 4.132e-10 | 0.0001159 | 4.966e-05 | {"ln_is:vt0": 0.986, "ln_is:n": 0.678, "ln_is:sigma": 0.08, "n:vt0": 0.773, "n:sigma": 0.017, "sigma:vt0": 0.135} |
-| pmos_rvt | 25 | 50 | 3.979e-05 | 1.672e-10 | 9.694e-05 | 5.425e-05 | {"ln_is:vt0": 0.951, "ln_is:n": 0.738, "ln_is:sigma": -0.208, "n:vt0": 0.869, "n:sigma": -0.038, "sigma:vt0": -0.028} |
-| pmos_rvt | 85 | 65 | 4.039e-05 | 1.446e-10 | 0.0001014 | 6.665e-05 | {"ln_is:vt0": 0.933, "ln_is:n": 0.772, "ln_is:sigma": -0.248, "n:vt0": 0.906, "n:sigma": 0.083, "sigma:vt0": 0.027} |
-| pmos_rvt | 125 | 60 | 5.028e-05 | 1.438e-10 | 0.0001494 | 9.058e-05 | {"ln_is:vt0": 0.919, "ln_is:n": 0.811, "ln_is:sigma": 0.048, "n:vt0": 0.941, "n:sigma": 0.419, "sigma:vt0": 0.381} |
-| nmos_lvt | -55 | 30 | 2.708e-05 | 2.057e-10 | 6.105e-05 | 3.913e-05 | {"ln_is:vt0": 0.945, "ln_is:n": 0.71, "ln_is:sigma": 0.379, "n:vt0": 0.773, "n:sigma": 0.248, "sigma:vt0": 0.588} |
-| nmos_lvt | -40 | 50 | 4.322e-05 | 5.497e-10 | 4.455e-05 | 2.494e-05 | {"ln_is:vt0": 0.982, "ln_is:n": 0.499, "ln_is:sigma": 0.153, "n:vt0": 0.618, "n:sigma": 0.013, "sigma:vt0": 0.226} |
-| nmos_lvt | 0 | 50 | 3.313e-05 | 2.468e-10 | 6.109e-05 | 3.66e-05 | {"ln_is:vt0": 0.954, "ln_is:n": 0.737, "ln_is:sigma": 0.489, "n:vt0": 0.756, "n:sigma": 0.26, "sigma:vt0": 0.68} |
-| nmos_lvt | 25 | 65 | 3.373e-05 | 2.491e-10 | 7.137e-05 | 3.432e-05 | {"ln_is:vt0": 0.949, "ln_is:n": 0.734, "ln_is:sigma": 0.419, "n:vt0": 0.702, "n:sigma": 0.092, "sigma:vt0": 0.641} |
-| nmos_lvt | 85 | 60 | 3.67e-05 | 2.869e-10 | 7.971e-05 | 2.157e-05 | {"ln_is:vt0": 0.965, "ln_is:n": 0.806, "ln_is:sigma": 0.385, "n:vt0": 0.799, "n:sigma": 0.145, "sigma:vt0": 0.567} |
-| nmos_lvt | 125 | 50 | 4.406e-05 | 3.455e-10 | 0.0001123 | 2.169e-05 | {"ln_is:vt0": 0.979, "ln_is:n": 0.87, "ln_is:sigma": 0.273, "n:vt0": 0.875, "n:sigma": 0.107, "sigma:vt0": 0.406} |
-| pmos_lvt | -55 | 85 | 7.325e-05 | 4.322e-10 | 0.000132 | 5.118e-05 | {"ln_is:vt0": 0.985, "ln_is:n": 0.66, "ln_is:sigma": 0.042, "n:vt0": 0.76, "n:sigma": -0.021, "sigma:vt0": 0.095} |
-| pmos_lvt | -40 | 90 | 7.37e-05 | 4.216e-10 | 0.0001472 | 5.268e-05 | {"ln_is:vt0": 0.983, "ln_is:n": 0.698, "ln_is:sigma": -0.009, "n:vt0": 0.799, "n:sigma": -0.021, "sigma:vt0": 0.054} |
-| pmos_lvt | 0 | 25 | 3.839e-05 | 1.759e-10 | 0.0001021 | 5.782e-05 | {"ln_is:vt0": 0.948, "ln_is:n": 0.719, "ln_is:sigma": -0.201, "n:vt0": 0.86, "n:sigma": -0.035, "sigma:vt0": -0.018} |
-| pmos_lvt | 25 | 45 | 3.74e-05 | 1.603e-10 | 9.728e-05 | 5.763e-05 | {"ln_is:vt0": 0.943, "ln_is:n": 0.742, "ln_is:sigma": -0.217, "n:vt0": 0.878, "n:sigma": -0.012, "sigma:vt0": -0.008} |
-| pmos_lvt | 85 | 80 | 5.339e-05 | 1.821e-10 | 0.000174 | 8.907e-05 | {"ln_is:vt0": 0.937, "ln_is:n": 0.829, "ln_is:sigma": -0.023, "n:vt0": 0.942, "n:sigma": 0.329, "sigma:vt0": 0.27} |
-| pmos_lvt | 125 | 65 | 7.682e-05 | 2.183e-10 | 0.0002825 | 0.0001185 | {"ln_is:vt0": 0.959, "ln_is:n": 0.905, "ln_is:sigma": 0.382, "n:vt0": 0.966, "n:sigma": 0.604, "sigma:vt0": 0.596} |
-| nmos_slvt | -55 | 90 | 7.455e-05 | 4.188e-10 | 0.0004591 | 0.0001055 | {"ln_is:vt0": 0.971, "ln_is:n": 0.926, "ln_is:sigma": 0.453, "n:vt0": 0.926, "n:sigma": 0.454, "sigma:vt0": 0.616} |
-| nmos_slvt | -40 | 105 | 9.713e-05 | 5.612e-10 | 0.0006584 | 0.0001314 | {"ln_is:vt0": 0.981, "ln_is:n": 0.95, "ln_is:sigma": 0.497, "n:vt0": 0.945, "n:sigma": 0.505, "sigma:vt0": 0.621} |
-| nmos_slvt | 0 | 96 | 7.073e-05 | 4.434e-10 | 0.0003459 | 0.000113 | {"ln_is:vt0": 0.966, "ln_is:n": 0.904, "ln_is:sigma": 0.177, "n:vt0": 0.901, "n:sigma": 0.155, "sigma:vt0": 0.372} |
-| nmos_slvt | 25 | 98 | 9.01e-05 | 5.738e-10 | 0.0004478 | 0.0001326 | {"ln_is:vt0": 0.974, "ln_is:n": 0.927, "ln_is:sigma": 0.182, "n:vt0": 0.924, "n:sigma": 0.184, "sigma:vt0": 0.351} |
-| nmos_slvt | 85 | 90 | 0.0001303 | 8.293e-10 | 0.0005635 | 0.0001601 | {"ln_is:vt0": 0.982, "ln_is:n": 0.947, "ln_is:sigma": 0.368, "n:vt0": 0.948, "n:sigma": 0.394, "sigma:vt0": 0.503} |
-| nmos_slvt | 125 | 115 | 0.0005107 | 3.28e-09 | 0.002513 | 0.0005431 | {"ln_is:vt0": 0.998, "ln_is:n": 0.992, "ln_is:sigma": 0.92, "n:vt0": 0.992, "n:sigma": 0.93, "sigma:vt0": 0.941} |
-| pmos_slvt | -55 | 100 | 3.068e-05 | 1.315e-10 | 0.000124 | 7.047e-05 | {"ln_is:vt0": 0.918, "ln_is:n": 0.733, "ln_is:sigma": -0.21, "n:vt0": 0.887, "n:sigma": 0.072, "sigma:vt0": 0.069} |
-| pmos_slvt | -40 | 80 | 6.34e-05 | 2.293e-10 | 0.0003805 | 0.0001202 | {"ln_is:vt0": 0.959, "ln_is:n": 0.893, "ln_is:sigma": 0.228, "n:vt0": 0.961, "n:sigma": 0.472, "sigma:vt0": 0.45} |
-| pmos_slvt | 0 | 80 | 0.000106 | 3.588e-10 | 0.0006697 | 0.0001569 | {"ln_is:vt0": 0.982, "ln_is:n": 0.952, "ln_is:sigma": 0.511, "n:vt0": 0.979, "n:sigma": 0.651, "sigma:vt0": 0.641} |
-| pmos_slvt | 25 | 90 | 0.00014 | 4.595e-10 | 0.0009167 | 0.0001937 | {"ln_is:vt0": 0.989, "ln_is:n": 0.97, "ln_is:sigma": 0.655, "n:vt0": 0.984, "n:sigma": 0.749, "sigma:vt0": 0.742} |
-| pmos_slvt | 85 | 80 | 9.2e-05 | 2.689e-10 | 0.0004104 | 0.0001578 | {"ln_is:vt0": 0.969, "ln_is:n": 0.928, "ln_is:sigma": 0.526, "n:vt0": 0.972, "n:sigma": 0.697, "sigma:vt0": 0.695} |
-| pmos_slvt | 125 | 60 | 9.768e-05 | 2.722e-10 | 0.0004735 | 0.0001535 | {"ln_is:vt0": 0.977, "ln_is:n": 0.949, "ln_is:sigma": 0.534, "n:vt0": 0.964, "n:sigma": 0.632, "sigma:vt0": 0.676} |
+| tt | nmos_lvt | -55 (extrap.) | 3899 | 0 | 199 | 223 | 3477 |
+| tt | nmos_lvt | -40 | 3519 | 0 | 87 | 43 | 3389 |
+| tt | nmos_lvt | 0 | 2482 | 0 | 0 | 0 | 2482 |
+| tt | nmos_lvt | 25 | 1816 | 0 | 0 | 0 | 1816 |
+| tt | nmos_lvt | 85 | 190 | 0 | 0 | 0 | 190 |
+| tt | nmos_lvt | 125 | 15 | 0 | 0 | 0 | 15 |
+| tt | nmos_rvt | -55 (extrap.) | 5776 | 0 | 995 | 1047 | 3734 |
+| tt | nmos_rvt | -40 | 5405 | 0 | 609 | 837 | 3959 |
+| tt | nmos_rvt | 0 | 4380 | 0 | 256 | 55 | 4069 |
+| tt | nmos_rvt | 25 | 3721 | 0 | 7 | 0 | 3714 |
+| tt | nmos_rvt | 85 | 2097 | 0 | 0 | 0 | 2097 |
+| tt | nmos_rvt | 125 | 991 | 0 | 0 | 0 | 991 |
+| tt | nmos_slvt | -55 (extrap.) | 2160 | 0 | 0 | 0 | 2160 |
+| tt | nmos_slvt | -40 | 1786 | 0 | 0 | 0 | 1786 |
+| tt | nmos_slvt | 0 | 745 | 0 | 0 | 0 | 745 |
+| tt | nmos_slvt | 25 | 108 | 0 | 0 | 0 | 108 |
+| tt | nmos_slvt | 85 | 2 | 0 | 0 | 0 | 2 |
+| tt | nmos_slvt | 125 | 0 | 0 | 0 | 0 | 0 |
+| tt | pmos_lvt | -55 (extrap.) | 4195 | 0 | 0 | 0 | 4195 |
+| tt | pmos_lvt | -40 | 3734 | 0 | 0 | 0 | 3734 |
+| tt | pmos_lvt | 0 | 2477 | 0 | 0 | 0 | 2477 |
+| tt | pmos_lvt | 25 | 1675 | 0 | 0 | 0 | 1675 |
+| tt | pmos_lvt | 85 | 37 | 0 | 0 | 0 | 37 |
+| tt | pmos_lvt | 125 | 4 | 0 | 0 | 0 | 4 |
+| tt | pmos_rvt | -55 (extrap.) | 5695 | 2 | 0 | 23 | 5670 |
+| tt | pmos_rvt | -40 | 5387 | 0 | 0 | 8 | 5379 |
+| tt | pmos_rvt | 0 | 4156 | 0 | 0 | 0 | 4156 |
+| tt | pmos_rvt | 25 | 3360 | 0 | 0 | 0 | 3360 |
+| tt | pmos_rvt | 85 | 1389 | 0 | 0 | 0 | 1389 |
+| tt | pmos_rvt | 125 | 133 | 0 | 0 | 0 | 133 |
+| tt | pmos_slvt | -55 (extrap.) | 2483 | 0 | 0 | 0 | 2483 |
+| tt | pmos_slvt | -40 | 2019 | 0 | 0 | 0 | 2019 |
+| tt | pmos_slvt | 0 | 755 | 0 | 0 | 0 | 755 |
+| tt | pmos_slvt | 25 | 75 | 0 | 0 | 0 | 75 |
+| tt | pmos_slvt | 85 | 0 | 0 | 0 | 0 | 0 |
+| tt | pmos_slvt | 125 | 0 | 0 | 0 | 0 | 0 |
 
-## Temperature laws (fitted on -40..125 C; deviation of the law at -55 C, extrapolated, in the last column)
+### Capacitances (AC on gate and drain, `extended.cv_jobs`; VGS 0..0.70 V x VDS 0, 0.35, 0.70 V)
+cinv (ACM inversion charge, Ward-Dutton partition), cgso/cgdo (overlap + fringe) and cj (junction) by non-negative
+least squares on the relative errors of cgg, cgd, cdd, cdg. Errors in %:
+| process | device | T | cgg_median_err_pct | cgg_max_err_pct | cgd_median_err_pct | cgd_max_err_pct | cdd_median_err_pct | cdd_max_err_pct | cdg_median_err_pct | cdg_max_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nmos_lvt | -55 (extrap.) | 3.039 | 20.22 | 0.9456 | 21.02 | 1.164 | 8.352 | 3.657 | 26.62 |
+| tt | nmos_lvt | -40 | 3.159 | 19.26 | 1.015 | 17.39 | 1.409 | 8.66 | 3.781 | 24.73 |
+| tt | nmos_lvt | 0 | 3.349 | 17.11 | 1.117 | 12.73 | 1.81 | 10.28 | 3.537 | 20.56 |
+| tt | nmos_lvt | 25 | 3.065 | 16 | 1.113 | 12.3 | 1.991 | 11.3 | 3.505 | 18.45 |
+| tt | nmos_lvt | 85 | 3.057 | 13.85 | 1.285 | 14.09 | 2.3 | 12.94 | 3.659 | 15.79 |
+| tt | nmos_lvt | 125 | 3.067 | 12.96 | 1.326 | 17.24 | 2.389 | 13.3 | 3.505 | 14.92 |
+| tt | nmos_rvt | -55 (extrap.) | 2.335 | 16.71 | 0.3502 | 11.23 | 1.416 | 8.93 | 2.861 | 19.8 |
+| tt | nmos_rvt | -40 | 2.38 | 15.97 | 0.4942 | 11.94 | 1.488 | 9.658 | 3.022 | 19.15 |
+| tt | nmos_rvt | 0 | 2.395 | 14.34 | 0.6232 | 13.35 | 1.648 | 11.19 | 3.101 | 17.73 |
+| tt | nmos_rvt | 25 | 2.405 | 13.54 | 0.7308 | 13.9 | 1.722 | 11.9 | 2.966 | 16.97 |
+| tt | nmos_rvt | 85 | 2.858 | 12.05 | 0.8834 | 14.31 | 1.886 | 12.92 | 3.313 | 15.52 |
+| tt | nmos_rvt | 125 | 3.135 | 11.29 | 1.057 | 13.94 | 1.919 | 12.93 | 3.905 | 14.63 |
+| tt | nmos_slvt | -55 (extrap.) | 3.781 | 23.3 | 3.29 | 87.53 | 1.66 | 38.61 | 4.494 | 33.47 |
+| tt | nmos_slvt | -40 | 3.685 | 22.24 | 2.649 | 76.92 | 1.734 | 33.03 | 4.333 | 31.29 |
+| tt | nmos_slvt | 0 | 3.726 | 19.83 | 2.164 | 59.93 | 1.503 | 23.72 | 4.442 | 26.49 |
+| tt | nmos_slvt | 25 | 3.813 | 18.69 | 2.032 | 54.69 | 1.862 | 20.76 | 4.475 | 24.19 |
+| tt | nmos_slvt | 85 | 3.83 | 16.35 | 1.958 | 46.66 | 2.262 | 15.98 | 4.391 | 19.78 |
+| tt | nmos_slvt | 125 | 3.821 | 15.4 | 1.779 | 44.12 | 2.44 | 14.29 | 4.582 | 17.85 |
+| tt | pmos_lvt | -55 (extrap.) | 2.295 | 10.08 | 1.242 | 16.43 | 0.5491 | 12.11 | 2.552 | 10.87 |
+| tt | pmos_lvt | -40 | 1.965 | 9.803 | 1.207 | 18.48 | 0.6238 | 13.61 | 2.488 | 10.31 |
+| tt | pmos_lvt | 0 | 2.875 | 9.371 | 1.961 | 22.28 | 0.6577 | 16.18 | 2.289 | 9.421 |
+| tt | pmos_lvt | 25 | 2.745 | 9.269 | 1.836 | 23.44 | 0.7522 | 16.81 | 2.598 | 9.199 |
+| tt | pmos_lvt | 85 | 2.824 | 9.125 | 2.094 | 23.42 | 0.929 | 16.12 | 2.556 | 9.082 |
+| tt | pmos_lvt | 125 | 2.719 | 9.303 | 2.265 | 22.75 | 1.142 | 15.14 | 2.022 | 9.424 |
+| tt | pmos_rvt | -55 (extrap.) | 1.235 | 9.028 | 0.6175 | 9.334 | 0.3524 | 7.242 | 1.144 | 9.147 |
+| tt | pmos_rvt | -40 | 1.162 | 8.763 | 0.6368 | 9.449 | 0.5813 | 7.05 | 1.224 | 9.031 |
+| tt | pmos_rvt | 0 | 1.936 | 8.213 | 0.8932 | 8.917 | 0.5083 | 6.589 | 1.702 | 8.142 |
+| tt | pmos_rvt | 25 | 2.493 | 8.324 | 1.199 | 10.62 | 0.4437 | 8.076 | 1.965 | 8.011 |
+| tt | pmos_rvt | 85 | 2.094 | 7.742 | 1.588 | 16.76 | 0.6411 | 12.29 | 1.994 | 7.127 |
+| tt | pmos_rvt | 125 | 2.178 | 7.83 | 1.539 | 18.63 | 0.6997 | 13.28 | 1.839 | 7.358 |
+| tt | pmos_slvt | -55 (extrap.) | 2.93 | 11.19 | 1.953 | 33.64 | 1.283 | 23.47 | 3.028 | 12.53 |
+| tt | pmos_slvt | -40 | 3.214 | 10.92 | 2.142 | 32.58 | 1.216 | 22.63 | 2.854 | 11.94 |
+| tt | pmos_slvt | 0 | 3.332 | 10.45 | 2.076 | 29.94 | 1.139 | 20.4 | 3.029 | 10.93 |
+| tt | pmos_slvt | 25 | 3.174 | 10.24 | 1.965 | 28.24 | 1.106 | 18.94 | 2.959 | 10.59 |
+| tt | pmos_slvt | 85 | 3.156 | 10.31 | 2.58 | 25.12 | 1.608 | 16.83 | 2.856 | 10.7 |
+| tt | pmos_slvt | 125 | 3.116 | 10.35 | 2.804 | 23.62 | 2.137 | 15.5 | 2.551 | 10.93 |
+
+## 3. Temperature laws, fitted jointly on all qualified temperatures
+Every current parameter is linear in T (ln IS linear in ln T_K), fitted at once on the LUTs of -40..125 C
+(`laws.py`); law residual = law value minus the per-temperature fit (IS in %). ID errors on the held-out points:
+`pert` = the per-temperature fit, `law` = the joint laws, `loto` = the laws fitted without that temperature,
+predicting it. Rows below -40 C are extrapolations of the laws.
+| device | param | law | value_lo | value_hi | max_abs_resid | resid_kind | extrapolated |
+|---|---|---|---|---|---|---|---|
+| nmos_lvt | vt0 | vt0 linear in T | 0.2856 | 0.2768 | 0.008126 | abs | -55C: 0.2864 |
+| nmos_lvt | i_s | ln i_s linear in ln T_K | 3.8e-07 | 1.089e-06 | 21.42 | % | -55C: 3.334e-07 |
+| nmos_lvt | n | n linear in T | 1.017 | 1.027 | 0.005698 | abs | -55C: 1.016 |
+| nmos_lvt | sigma | sigma linear in T | 0.01894 | 0.02652 | 0.001027 | abs | -55C: 0.01825 |
+| nmos_lvt | zeta | zeta linear in T | 0.02977 | 0.03964 | 0.0005525 | abs | -55C: 0.02887 |
+| nmos_lvt | theta | theta linear in T | 0.1187 | 0.2426 | 0.04642 | abs | -55C: 0.1075 |
+| nmos_lvt | clm | clm linear in T | 0.4356 | 0.4551 | 0.01573 | abs | -55C: 0.4338 |
+| nmos_lvt | nd | nd linear in T | 0.02761 | 0.0227 | 0.001689 | abs | -55C: 0.02806 |
+| nmos_lvt | sigma2 | sigma2 linear in T | -0.01541 | -0.02633 | 0.001624 | abs | -55C: -0.01442 |
+| nmos_lvt | uc | uc linear in T | 0.0001982 | 1.293 | 0.6535 | abs | -55C: 0 |
+| nmos_lvt | qc | qc linear in T | 4.68 | 5 | 0.3198 | abs | -55C: 4.651 |
+| nmos_rvt | vt0 | vt0 linear in T | 0.3464 | 0.3293 | 0.004898 | abs | -55C: 0.3479 |
+| nmos_rvt | i_s | ln i_s linear in ln T_K | 3.19e-07 | 7.068e-07 | 7.274 | % | -55C: 2.89e-07 |
+| nmos_rvt | n | n linear in T | 1 | 1.023 | 0.01223 | abs | -55C: 1 |
+| nmos_rvt | sigma | sigma linear in T | 0.01771 | 0.02555 | 0.001844 | abs | -55C: 0.017 |
+| nmos_rvt | zeta | zeta linear in T | 0.02557 | 0.0364 | 0.0007437 | abs | -55C: 0.02459 |
+| nmos_rvt | theta | theta linear in T | 0.09818 | 0.1607 | 0.01667 | abs | -55C: 0.0925 |
+| nmos_rvt | clm | clm linear in T | 0.3838 | 0.4416 | 0.02317 | abs | -55C: 0.3786 |
+| nmos_rvt | nd | nd linear in T | 0.0155 | 0.02392 | 0.00218 | abs | -55C: 0.01474 |
+| nmos_rvt | sigma2 | sigma2 linear in T | -0.01147 | -0.02504 | 0.003408 | abs | -55C: -0.01024 |
+| nmos_rvt | uc | uc linear in T | 0.3929 | 2.885e-11 | 0.2177 | abs | -55C: 0.4286 |
+| nmos_rvt | qc | qc linear in T | 0.1059 | 0.1221 | 0.06819 | abs | -55C: 0.1045 |
+| nmos_slvt | vt0 | vt0 linear in T | 0.2265 | 0.2183 | 0.009946 | abs | -55C: 0.2273 |
+| nmos_slvt | i_s | ln i_s linear in ln T_K | 4.318e-07 | 1.217e-06 | 25.87 | % | -55C: 3.797e-07 |
+| nmos_slvt | n | n linear in T | 1.017 | 1.027 | 0.009104 | abs | -55C: 1.017 |
+| nmos_slvt | sigma | sigma linear in T | 0.01895 | 0.02687 | 0.001406 | abs | -55C: 0.01823 |
+| nmos_slvt | zeta | zeta linear in T | 0.03215 | 0.04243 | 0.0006767 | abs | -55C: 0.03122 |
+| nmos_slvt | theta | theta linear in T | 0.1349 | 0.2663 | 0.05954 | abs | -55C: 0.1229 |
+| nmos_slvt | clm | clm linear in T | 0.4353 | 0.4664 | 0.02261 | abs | -55C: 0.4325 |
+| nmos_slvt | nd | nd linear in T | 0.02954 | 0.02682 | 0.002847 | abs | -55C: 0.02979 |
+| nmos_slvt | sigma2 | sigma2 linear in T | -0.01536 | -0.02783 | 0.002071 | abs | -55C: -0.01422 |
+| nmos_slvt | uc | uc linear in T | 0.278 | 1.648 | 0.7781 | abs | -55C: 0.1535 |
+| nmos_slvt | qc | qc linear in T | 4.994 | 5 | 0.09399 | abs | -55C: 4.993 |
+| pmos_lvt | vt0 | vt0 linear in T | 0.2801 | 0.2185 | 0.01789 | abs | -55C: 0.2857 |
+| pmos_lvt | i_s | ln i_s linear in ln T_K | 1.906e-07 | 4.036e-07 | 43.74 | % | -55C: 1.737e-07 |
+| pmos_lvt | n | n linear in T | 1 | 1.034 | 0.02368 | abs | -55C: 1 |
+| pmos_lvt | sigma | sigma linear in T | 0.01647 | 0.01607 | 0.003647 | abs | -55C: 0.0165 |
+| pmos_lvt | zeta | zeta linear in T | 0.00981 | 0.01398 | 0.001835 | abs | -55C: 0.009431 |
+| pmos_lvt | theta | theta linear in T | 0.06744 | 0.1099 | 0.05031 | abs | -55C: 0.06358 |
+| pmos_lvt | clm | clm linear in T | 0.7214 | 0.8954 | 0.1167 | abs | -55C: 0.7055 |
+| pmos_lvt | nd | nd linear in T | 0.04844 | 0.03735 | 0.01976 | abs | -55C: 0.04944 |
+| pmos_lvt | sigma2 | sigma2 linear in T | -0.004249 | -0.01749 | 0.002523 | abs | -55C: -0.003045 |
+| pmos_lvt | uc | uc linear in T | 0.5994 | 0.9086 | 0.4387 | abs | -55C: 0.5713 |
+| pmos_lvt | qc | qc linear in T | 0.5516 | 2.231 | 1.605 | abs | -55C: 0.3989 |
+| pmos_rvt | vt0 | vt0 linear in T | 0.3372 | 0.2768 | 0.01752 | abs | -55C: 0.3426 |
+| pmos_rvt | i_s | ln i_s linear in ln T_K | 1.721e-07 | 3.846e-07 | 46.83 | % | -55C: 1.557e-07 |
+| pmos_rvt | n | n linear in T | 1 | 1.032 | 0.01794 | abs | -55C: 1 |
+| pmos_rvt | sigma | sigma linear in T | 0.01747 | 0.01666 | 0.004181 | abs | -55C: 0.01754 |
+| pmos_rvt | zeta | zeta linear in T | 0.007404 | 0.01272 | 0.002552 | abs | -55C: 0.006921 |
+| pmos_rvt | theta | theta linear in T | 0.0599 | 0.112 | 0.05535 | abs | -55C: 0.05517 |
+| pmos_rvt | clm | clm linear in T | 0.6878 | 0.8202 | 0.1121 | abs | -55C: 0.6757 |
+| pmos_rvt | nd | nd linear in T | 0.04293 | 0.0288 | 0.01965 | abs | -55C: 0.04421 |
+| pmos_rvt | sigma2 | sigma2 linear in T | -0.005396 | -0.01554 | 0.003068 | abs | -55C: -0.004475 |
+| pmos_rvt | uc | uc linear in T | 0.5487 | 0.9832 | 0.5634 | abs | -55C: 0.5092 |
+| pmos_rvt | qc | qc linear in T | 0.5153 | 2.171 | 1.507 | abs | -55C: 0.3649 |
+| pmos_slvt | vt0 | vt0 linear in T | 0.2204 | 0.1581 | 0.0188 | abs | -55C: 0.226 |
+| pmos_slvt | i_s | ln i_s linear in ln T_K | 2.028e-07 | 4.056e-07 | 37.22 | % | -55C: 1.861e-07 |
+| pmos_slvt | n | n linear in T | 1 | 1.04 | 0.04029 | abs | -55C: 1 |
+| pmos_slvt | sigma | sigma linear in T | 0.0145 | 0.02055 | 0.001428 | abs | -55C: 0.01394 |
+| pmos_slvt | zeta | zeta linear in T | 0.01218 | 0.01681 | 0.00084 | abs | -55C: 0.01175 |
+| pmos_slvt | theta | theta linear in T | 0.07194 | 0.1044 | 0.04189 | abs | -55C: 0.06899 |
+| pmos_slvt | clm | clm linear in T | 0.7421 | 0.894 | 0.1049 | abs | -55C: 0.7283 |
+| pmos_slvt | nd | nd linear in T | 0.05362 | 0.03253 | 0.01599 | abs | -55C: 0.05554 |
+| pmos_slvt | sigma2 | sigma2 linear in T | -0.002055 | -0.02244 | 0.004571 | abs | -55C: -0.0002014 |
+| pmos_slvt | uc | uc linear in T | 0.6447 | 0.7821 | 0.1591 | abs | -55C: 0.6322 |
+| pmos_slvt | qc | qc linear in T | 0.5685 | 2.128 | 1.397 | abs | -55C: 0.4267 |
+
+| device | T | pert_max_err_pct | law_max_err_pct | law_median_err_pct | loto_max_err_pct | loto_median_err_pct |
+|---|---|---|---|---|---|---|
+| nmos_lvt | -55 (extrap.) | 4.227 | 5.84 | 1.631 | nan | nan |
+| nmos_lvt | -40 | 4.11 | 3.985 | 1.287 | 5.897 | 1.441 |
+| nmos_lvt | 0 | 3.735 | 3.861 | 1.282 | 3.932 | 1.274 |
+| nmos_lvt | 25 | 3.634 | 3.672 | 1.223 | 3.624 | 1.223 |
+| nmos_lvt | 85 | 3.09 | 3.139 | 1.157 | 3.239 | 1.136 |
+| nmos_lvt | 125 | 3.303 | 3.809 | 1.11 | 4.694 | 1.151 |
+| nmos_rvt | -55 (extrap.) | 4.32 | 4.305 | 1.369 | nan | nan |
+| nmos_rvt | -40 | 3.844 | 3.963 | 1.3 | 6.28 | 1.501 |
+| nmos_rvt | 0 | 3.717 | 3.836 | 1.292 | 4.002 | 1.33 |
+| nmos_rvt | 25 | 3.771 | 4.259 | 1.186 | 4.352 | 1.182 |
+| nmos_rvt | 85 | 3.211 | 3.646 | 1.026 | 3.819 | 1.014 |
+| nmos_rvt | 125 | 2.701 | 3.384 | 1.061 | 4.265 | 1.236 |
+| nmos_slvt | -55 (extrap.) | 4.265 | 5.174 | 1.241 | nan | nan |
+| nmos_slvt | -40 | 3.895 | 4.208 | 1.172 | 5.446 | 1.279 |
+| nmos_slvt | 0 | 3.917 | 3.805 | 1.213 | 3.836 | 1.205 |
+| nmos_slvt | 25 | 3.833 | 3.536 | 1.218 | 3.639 | 1.221 |
+| nmos_slvt | 85 | 3.648 | 3.466 | 1.132 | 3.455 | 1.123 |
+| nmos_slvt | 125 | 3.483 | 4.033 | 1.098 | 4.917 | 1.116 |
+| pmos_lvt | -55 (extrap.) | 4.573 | 6.097 | 1.891 | nan | nan |
+| pmos_lvt | -40 | 4.465 | 5.657 | 1.672 | 7.918 | 2.185 |
+| pmos_lvt | 0 | 4.494 | 4.608 | 1.986 | 4.755 | 2.031 |
+| pmos_lvt | 25 | 4.645 | 4.362 | 2.019 | 4.625 | 2.108 |
+| pmos_lvt | 85 | 3.873 | 4.362 | 1.683 | 5.652 | 1.773 |
+| pmos_lvt | 125 | 3.791 | 4.763 | 1.618 | 6.284 | 1.976 |
+| pmos_rvt | -55 (extrap.) | 4.501 | 6.048 | 1.835 | nan | nan |
+| pmos_rvt | -40 | 4.348 | 5.537 | 1.647 | 7.759 | 2.097 |
+| pmos_rvt | 0 | 4.169 | 4.421 | 1.953 | 4.629 | 1.977 |
+| pmos_rvt | 25 | 4.067 | 4.384 | 1.946 | 4.498 | 1.998 |
+| pmos_rvt | 85 | 3.801 | 4.119 | 1.591 | 4.306 | 1.583 |
+| pmos_rvt | 125 | 3.764 | 4.793 | 1.669 | 6.235 | 1.992 |
+| pmos_slvt | -55 (extrap.) | 4.906 | 6.058 | 2.158 | nan | nan |
+| pmos_slvt | -40 | 4.86 | 5.246 | 1.861 | 7.945 | 2.241 |
+| pmos_slvt | 0 | 4.972 | 5.14 | 2.037 | 5.233 | 2.08 |
+| pmos_slvt | 25 | 4.694 | 5.185 | 2.138 | 5.382 | 2.254 |
+| pmos_slvt | 85 | 4.405 | 4.797 | 1.819 | 4.917 | 1.802 |
+| pmos_slvt | 125 | 4.248 | 5.602 | 1.614 | 7.087 | 1.829 |
+
+![laws](devices/laws_tt.png)
+
+VT0, IS and the mobility terms trade against each other, so a parameter's law residual can be large while
+the ID error of the law stays small; the ID columns are the figure of merit. The drop-in cards use the
+per-temperature fits.
+
+## 4. The model in Verilog-A and the drop-in cards
+`models/acmx.va` (module `acmx`), compiled at run time by openvaf into `out/devices/models/acmx.osdi`. One card per
+process and temperature, `out/devices/models/acm_<process>_<temp>c.pm`, defines `.model nmos_rvt` .. `.model pmos_slvt`
+with the kit's names; its header gives the ngspice line that loads the module (`osdi <path>` in .spiceinit, or
+`pre_osdi <path>` in a .control block). ngspice DC of the compiled model against the Python equations at random bias
+points (both VDS signs, nfin 1..4, every device of the card):
+| process | temp_c | card | n_points | max_err_pct | median_err_pct | worst |
+|---|---|---|---|---|---|---|
+| tt | -55 | acm_tt_m55c.pm | 120 | 0.0001705 | 1.446e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.21337e-13 A, Python 1.21338e-13 A |
+| tt | -40 | acm_tt_m40c.pm | 120 | 0.0001567 | 1.454e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 4.42119e-13 A, Python 4.42119e-13 A |
+| tt | 0 | acm_tt_0c.pm | 120 | 0.0001436 | 1.54e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 7.12805e-12 A, Python 7.12806e-12 A |
+| tt | 25 | acm_tt_25c.pm | 120 | 0.0001209 | 1.482e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.84371e-11 A, Python 2.84372e-11 A |
+| tt | 85 | acm_tt_85c.pm | 120 | 9.943e-05 | 1.504e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.72486e-10 A, Python 3.72486e-10 A |
+| tt | 125 | acm_tt_125c.pm | 120 | 8.733e-05 | 1.491e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.37826e-09 A, Python 1.37826e-09 A |
+
+## 5. 4PM temperature laws (per-temperature parameters, fitted on -40..125 C)
 | device | param | law | a | b | max_abs_resid | resid_kind | extrapolated_dev |
 |---|---|---|---|---|---|---|---|
-| nmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2682 | -0.000222 | 0.0007358 | abs | -0.00353 |
-| nmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.741e-07 | 0.8878 | 2.419 | % | -7.66 |
-| nmos_lvt | n | n(T) = a + b (T - 25 C) | 1.022 | -4.584e-05 | 0.001314 | abs | -0.00341 |
-| nmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02184 | -3.895e-06 | 0.0003906 | abs | -0.000402 |
-| nmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3356 | -0.00022 | 0.005235 | abs | -0.00412 |
-| nmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.634e-07 | 0.8923 | 15.97 | % | -7.42 |
-| nmos_rvt | n | n(T) = a + b (T - 25 C) | 1.023 | -2.907e-05 | 0.002222 | abs | -0.00236 |
-| nmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02309 | -6.952e-07 | 0.00187 | abs | -0.00177 |
-| nmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1994 | -0.0002164 | 0.001261 | abs | -0.00163 |
-| nmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.217e-07 | 1.162 | 1.794 | % | -0.669 |
-| nmos_slvt | n | n(T) = a + b (T - 25 C) | 1.001 | 7.172e-05 | 0.005709 | abs | 0.000474 |
-| nmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.01838 | -3.345e-05 | 0.001186 | abs | -0.00159 |
-| pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2458 | -0.0005065 | 0.001456 | abs | -0.00248 |
-| pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.765e-07 | 0.6854 | 1.67 | % | -2.6 |
-| pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.023 | 1.691e-05 | 0.00233 | abs | -0.00103 |
-| pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02579 | 2.354e-05 | 0.0007379 | abs | 0.00092 |
-| pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3024 | -0.0004804 | 0.002802 | abs | -0.00469 |
-| pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.582e-07 | 0.9822 | 6.317 | % | -12 |
-| pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.019 | 5.914e-05 | 0.002639 | abs | -0.00328 |
-| pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02507 | 1.875e-05 | 0.000552 | abs | 0.00114 |
-| pmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1836 | -0.0005324 | 0.002217 | abs | -0.00257 |
-| pmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.738e-07 | 0.6021 | 2.955 | % | -1.24 |
-| pmos_slvt | n | n(T) = a + b (T - 25 C) | 1.017 | -7.25e-05 | 0.008355 | abs | -0.000477 |
-| pmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02605 | -1.934e-05 | 0.001211 | abs | -0.00183 |
+| nmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2684 | -0.0002141 | 0.001375 | abs | -0.00251 |
+| nmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.787e-07 | 0.9697 | 1.312 | % | -2.49 |
+| nmos_lvt | n | n(T) = a + b (T - 25 C) | 1.021 | -5.265e-05 | 0.002227 | abs | -0.0034 |
+| nmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02127 | -6.048e-06 | 0.0008288 | abs | -0.00128 |
+| nmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3358 | -0.0001667 | 0.001394 | abs | -0.00141 |
+| nmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.658e-07 | 1.295 | 3.178 | % | -1.03 |
+| nmos_rvt | n | n(T) = a + b (T - 25 C) | 1.023 | 8.803e-06 | 0.0007306 | abs | -0.000569 |
+| nmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.0218 | 2.864e-05 | 0.0002683 | abs | 0.000607 |
+| nmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2007 | -0.0002362 | 0.0009449 | abs | -0.00188 |
+| nmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.304e-07 | 1.018 | 0.4208 | % | -0.849 |
+| nmos_slvt | n | n(T) = a + b (T - 25 C) | 1.009 | -7.885e-05 | 0.0001409 | abs | -0.000157 |
+| nmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.01933 | -4.436e-05 | 0.001213 | abs | -0.00211 |
+| pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2457 | -0.0004963 | 0.002171 | abs | -0.00318 |
+| pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.759e-07 | 0.8025 | 3.296 | % | -4.32 |
+| pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.023 | 4.296e-05 | 0.003516 | abs | -0.00422 |
+| pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02457 | -3.87e-06 | 0.0003202 | abs | 0.000495 |
+| pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3034 | -0.0004609 | 0.002678 | abs | -0.00498 |
+| pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.62e-07 | 1.124 | 6.046 | % | -13.7 |
+| pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.022 | 0.0001031 | 0.002771 | abs | -0.00352 |
+| pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02343 | -1.016e-05 | 0.0002487 | abs | 0.000308 |
+| pmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1843 | -0.0005248 | 0.00199 | abs | -0.00331 |
+| pmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.763e-07 | 0.6445 | 1.737 | % | -3.1 |
+| pmos_slvt | n | n(T) = a + b (T - 25 C) | 1.021 | -5.143e-05 | 0.004631 | abs | -0.00686 |
+| pmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.026 | -1.184e-05 | 0.001068 | abs | -0.00103 |
 
-Residual of `i_s` in %, others absolute (V or unitless). VT0, IS and n are strongly correlated in the fit
-(see correlations), which is why the lmfit IS scatters more with temperature than the gm/ID IS.
-
-## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, over the LUT grid, ID > 1 pA)
+## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, ID > 1 pA)
 | device | temp_c | max_abs_dev_pct | median_dev_pct | max_abs_dev_0p30_pct |
 |---|---|---|---|---|
 | nmos_rvt | 25 | 2.482 | -1.953e-05 | 2.046 |
@@ -278,13 +535,11 @@ Residual of `i_s` in %, others absolute (V or unitless). VT0, IS and n are stron
 | nmos_slvt | 25 | 0.01262 | -2.307e-05 | 0.01161 |
 | pmos_slvt | 25 | 0.01207 | -2.185e-05 | 0.006751 |
 
-## Plots
+## gm/ID plots
 ![gm/ID R](devices/gmid_R.png) ![gm/ID L](devices/gmid_L.png) ![gm/ID SL](devices/gmid_SL.png)
 
 ![params vs T](devices/params_vs_temp.png)
 
-## Golden values and tolerance (`reports/golden/devices_vt0.csv`)
-VT0 per device and temperature. Spread of the gm/ID VT0 = max-min over gm/ID sweep steps 0.5, 1, 2 mV (measured
-0.03-0.26 mV); spread of the lmfit VT0 = max-min over held-out seeds 1, 2, 3 (measured up to 2.2 mV). Tolerance =
-3 x spread, floored at the 1 mV step of the gm/ID sweep. The planted swapped card (nmos_rvt with the nmos_slvt
-card) moves VT0 by ~127 mV.
+## Golden values (`reports/golden/devices_vt0.csv`)
+VT0 per device and temperature; tolerance = 3 x the spread over gm/ID sweep steps 0.5/1/2 mV (gm/ID VT0) and over
+held-out seeds 1/2/3 (lmfit VT0), floored at the 1 mV gm/ID step.
