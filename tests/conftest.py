@@ -52,11 +52,12 @@ def acmx_r25(corners):
     out, fails = characterise([("nmos_rvt", "R"), ("pmos_rvt", "R")], [25.0], "tt", 2, keep_runs=True,
                               domain_temps=list(corners.temps_c))
     assert not fails, fails
-    fits = {}
+    from concurrent.futures import ProcessPoolExecutor
+    ds = []
     for o in out:
         r = o["row"]
         res = extended.run_jobs(extended.cv_jobs(r["device"], 25.0), 2)
-        d = extended.DeviceFit(o["runs"].lut, dict(vt0=r["vt0_v"], i_s=r["i_s_a"], n=r["n"], sigma=r["sigma"]),
-                               extended.cv_data(res), o["runs"].floor, r["flavour"], ())
-        fits[r["device"]] = extended.fit_one(d)
-    return fits
+        ds.append(extended.DeviceFit(o["runs"].lut, dict(vt0=r["vt0_v"], i_s=r["i_s_a"], n=r["n"], sigma=r["sigma"]),
+                                     extended.cv_data(res), o["runs"].floor, r["flavour"], ()))
+    with ProcessPoolExecutor(max_workers=2) as ex:
+        return {d.lut.device: f for d, f in zip(ds, ex.map(extended.fit_one, ds))}

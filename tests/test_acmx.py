@@ -107,5 +107,6 @@ def test_playback_one_arc_on_the_drop_in_card(fitted, tmp_path):
     assert load_cell(cell).spice().count(" nmos_rvt l=") == 1
 
 
-# measured by `make playback` for INVx1_ASAP7_75t_R at tt_0p70v_25c (reports/playback.md); set below
-PLAYBACK_BOUND = 0.05
+# measured by `make playback`: INVx1_ASAP7_75t_R at tt_0p70v_25c, worst 1.34 % over the full 7x7 grid and all four
+# tables (reports/playback.md); the 2x2 corners of that grid lie inside it
+PLAYBACK_BOUND = 0.015

@@ -8,13 +8,12 @@ from zapex.cells.netlist import load_cell
 from zapex.predict import cv, delay, direct, model, topology
 from zapex.sim import run_job, run_jobs
 
-# Bound of the INVx1_R check at 0.30 V / 25 C: the measured, reported one. `make predict` with the
-# device stage's 4PM parameters (out/devices/params.csv, 25 C) gives for INVx1_ASAP7_75t_R at
-# tt_0p30v_25c a worst |t_pred/t_lib - 1| of 1.59 % over all 98 table points of both edges
-# (reports/predict.md, per-cell table) and -1.23 % (fall) / +0.62 % (rise) at the sweep point
-# 20 ps / 1 fF (out/reports/predict_sweep.csv). The test re-derives the same parameters with the
-# device stage's own pipeline (`characterise`, identical to params.csv) and checks that point.
-BOUND = {0.30: 0.016, 0.70: 0.05}   # placeholder, set from make predict below
+# Bounds of the INVx1_R check at 25 C: the measured, reported ones. `make predict` with the device stage's
+# extended-model parameters (out/devices/params_acmx.csv, 25 C) gives for INVx1_ASAP7_75t_R at the sweep point
+# 20 ps / 1 fF (out/reports/predict_sweep.csv): +1.10 % (fall) / +2.29 % (rise) at 0.30 V and +3.39 % (fall) /
+# +3.33 % (rise) at 0.70 V (the 4PM gave 17-32 % too fast at 0.70 V). The test re-derives the same parameters
+# with the device stage's own pipeline (conftest `acmx_r25`, identical to params_acmx.csv) and checks that point.
+BOUND = {0.30: 0.025, 0.70: 0.036}
 
 
 def test_integral_matches_closed_form():
@@ -81,3 +80,25 @@ def test_inv_prediction_vs_direct_transient(inv_params, rising, vdd):
     td = r.measures["delay1"]
     assert td > 0
     assert abs(tp / td - 1) <= BOUND[vdd], (tp, td)
+
+
+def test_window_reads_from_the_top_down():
+    """The predictable window starts at the top VDD and ends before the first VDD where the prediction or the
+    playback leaves 10 %, even if lower VDDs pass again; a failed playback run fails its VDD."""
+    from zapex.predict.stage import window_from_top
+
+    def sw(v, e):
+        return dict(flavour="R", temp_c=25.0, vdd_v=v, rel_err=e, cell="INVx1_ASAP7_75t_R", edge="fall",
+                    failed_reason="", direct_key="k")
+
+    def pb(v, e, why=""):
+        return dict(part="sweep", flavour="R", temp_c=25.0, vdd_v=v, rel_err=e, table="cell_fall", slew_ps=20.0,
+                    load_ff=1.0, failed_reason=why, cell="INVx1_ASAP7_75t_R")
+
+    rows = [sw(0.7, 0.02), sw(0.5, 0.03), sw(0.3, 0.15), sw(0.2, 0.01)]
+    w = window_from_top(rows, "R", 25.0)
+    assert (w.hi, w.lo, w.fail_vdd, w.what) == (0.7, 0.5, 0.3, "prediction")
+    w = window_from_top(rows, "R", 25.0, [pb(0.7, 0.01), pb(0.5, 0.2), pb(0.3, 0.0), pb(0.2, 0.0)])
+    assert (w.lo, w.fail_vdd, w.what) == (0.7, 0.5, "playback")
+    w = window_from_top(rows[:2], "R", 25.0, [pb(0.7, float("nan"), "BSIM-CMG run failed")])
+    assert np.isnan(w.lo) and w.fail_vdd == 0.7 and w.what == "playback"

@@ -3,8 +3,9 @@
 Two parts, both through `characterise_cell` with a substituted model set (nothing of the characterisation
 is copied):
   - every Liberty arc of the corner list's cells on its full table grid at every Liberty corner;
-  - the corner list's `sweep_cells` of every flavour at every VDD and temperature, on a SWEEP_GRID x SWEEP_GRID
-    sub-grid of the shipped index grid (first, middle, last slew and load).
+  - the corner list's `sweep_cells` of every flavour at every VDD and temperature, on a 3 x 3 grid: the first and
+    last slew and load of the shipped index grid and, between them, the prediction sweep's own point (20 ps,
+    1 fF; `zapex.predict.stage.SWEEP_SLEW/LOAD`), so the predictable window compares like with like.
 No table point is a point the model was fitted on: ACMX is fitted on DC sweeps and AC capacitances of
 single devices, never on a transient.
 
@@ -24,12 +25,11 @@ from ..corners import Corner, CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
-from .characterise import TABLES, CellResult, ModelSet, characterise_cell
+from .characterise import STEPS_PER_EDGE, TABLES, CellResult, ModelSet, characterise_cell
 from .function import liberty_arcs
 from .netlist import load_cell
 
 BOUND = 0.05
-SWEEP_GRID = 3
 COLS = ("cell", "flavour", "corner", "pin", "related_pin", "table", "slew_ps", "load_ff", "t_model_ps", "t_bsim_ps",
         "rel_err", "part", "vdd_v", "temp_c", "extrapolated", "failed_reason")
 CMD = "make playback"
@@ -40,17 +40,48 @@ def _models(corner: Corner) -> ModelSet:
     return model_set(corner.process, corner.temp_c)
 
 
+RETRY_STEP_FACTOR = 4   # a run that does not converge is retried once with a 4x finer maximum step
+
+
+def _why(exc: SimulationError) -> str:
+    if ".measure failed" in exc.reason and "probe" in exc.label:
+        op = ("; the deck's operating point at t = 0 was not found (gmin and source stepping failed), so the"
+              " output started from an unsettled state" if "source stepping failed" in exc.log_tail else "")
+        return (f"{exc.reason}: no output edge within the probe window even at 1000x its first guess{op} "
+                f"({exc.deck_path})")
+    return f"{exc.reason} ({exc.deck_path})"
+
+
+def _characterise(cell: str, corner: Corner, jobs: int, grid, models: ModelSet | None) -> CellResult:
+    """characterise_cell, retried once with a finer step when a run does not converge."""
+    try:
+        return characterise_cell(cell, corner, jobs, grid=grid, models=models)
+    except SimulationError as exc:
+        if "non-convergence" not in exc.reason:
+            raise
+        return characterise_cell(cell, corner, jobs, grid=grid, models=models,
+                                 steps_per_edge=STEPS_PER_EDGE * RETRY_STEP_FACTOR)
+
+
 def _run(item: tuple) -> tuple[CellResult | None, CellResult | None, str]:
     cell, corner, grid, jobs = item
     try:
-        bs = characterise_cell(cell, corner, jobs, grid=grid)
+        bs = _characterise(cell, corner, jobs, grid, None)
     except SimulationError as exc:
-        return None, None, f"BSIM-CMG run failed: {exc.reason} ({exc.deck_path})"
+        return None, None, f"BSIM-CMG run failed: {_why(exc)}"
     try:
-        ac = characterise_cell(cell, corner, jobs, grid=grid, models=_models(corner))
+        ac = _characterise(cell, corner, jobs, grid, _models(corner))
     except SimulationError as exc:
-        return bs, None, f"ACMX run failed: {exc.reason} ({exc.deck_path})"
+        return bs, None, f"ACMX run failed: {_why(exc)}"
     return bs, ac, ""
+
+
+def sweep_grid(cell: str):
+    """First and last index slew and load of the cell's shipped grid, with the prediction sweep's point between."""
+    from ..liberty.shipped import CellGrid, cell_grid
+    from ..predict.stage import SWEEP_LOAD, SWEEP_SLEW
+    g = cell_grid(cell)
+    return CellGrid((g.slews_s[0], SWEEP_SLEW, g.slews_s[-1]), (g.loads_f[0], SWEEP_LOAD, g.loads_f[-1]))
 
 
 def compare(cell: str, corner: Corner, part: str, bs: CellResult | None, ac: CellResult | None, why: str) -> list[dict]:
@@ -82,7 +113,6 @@ def items(corners: CornerList, jobs: int, liberty: bool = True, sweep: bool = Tr
           sweep_temps: tuple[float, ...] | None = None, sweep_vdds: tuple[float, ...] | None = None,
           flavours: tuple[str, ...] | None = None) -> list[tuple[str, str, Corner, object]]:
     """(part, cell, corner, grid) of every playback characterisation."""
-    from ..liberty.stage import reduced_grid
     out = []
     if liberty:
         out += [("liberty", cell, c, None) for c in corners.liberty for cell in corners.cells]
@@ -93,7 +123,7 @@ def items(corners: CornerList, jobs: int, liberty: bool = True, sweep: bool = Tr
                     for v in sweep_vdds or corners.vdd_v:
                         for base in corners.sweep_cells:
                             cell = f"{base}_ASAP7_75t_{fl}"
-                            out.append(("sweep", cell, Corner(proc, v, t), reduced_grid(cell, SWEEP_GRID)))
+                            out.append(("sweep", cell, Corner(proc, v, t), sweep_grid(cell)))
     return out
 
 
@@ -140,6 +170,19 @@ def corner_worst(rows: list[dict], flavour: str, temp_c: float, vdd: float, part
     return max(sel, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
 
 
+def window_row(rows: list[dict], flavour: str, temp_c: float, vdd: float) -> dict | None:
+    """The worst sweep delay row (cell_rise/cell_fall) at the prediction sweep's slew and load: what the
+    predictable window compares (a failed run counts as worst)."""
+    from ..predict.stage import SWEEP_LOAD, SWEEP_SLEW
+    sel = [r for r in rows if r["part"] == "sweep" and r["flavour"] == flavour and r["temp_c"] == temp_c
+           and abs(r["vdd_v"] - vdd) < 1e-9 and (r["failed_reason"] or (
+               r["table"] in ("cell_rise", "cell_fall") and abs(r["slew_ps"] - SWEEP_SLEW * 1e12) < 1e-6
+               and abs(r["load_ff"] - SWEEP_LOAD * 1e15) < 1e-6))]
+    if not sel:
+        return None
+    return max(sel, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
+
+
 def device_error(flavour: str, process: str, temp_c: float, vdd: float) -> dict[str, float]:
     """ACMX on-current error against the LUT at |VGS| = VDD, |VDS| = VDD/2, nmos and pmos (%), and the LUT current."""
     import pandas as pd
@@ -167,8 +210,16 @@ def cause(w: dict, process: str) -> str:
         return w["failed_reason"]
     d = device_error(w["flavour"], process, w["temp_c"], w["vdd_v"])
     pol = "pmos" if w["table"] in ("cell_rise", "rise_transition") else "nmos"
+    ramp = w["slew_ps"] / 0.8
+    dt = w["t_model_ps"] - w["t_bsim_ps"]
+    near0 = ""
+    if w["table"].startswith("cell_") and abs(w["t_bsim_ps"]) < 0.05 * ramp:
+        near0 = (f"near-zero delay: t_BSIM = {w['t_bsim_ps']:.3g} ps, t_ACMX = {w['t_model_ps']:.3g} ps, |dt| = "
+                 f"{abs(dt):.3g} ps = {100 * abs(dt) / ramp:.2g} % of the {ramp:g} ps input ramp (the output crosses"
+                 " 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large"
+                 " fraction of the delay); ")
     floor = " (below the 1 nA fit floor: not fitted)" if d[f"{pol}_id_a"] < 1e-9 else ""
-    return (f"{w['table']} drawn by {pol}: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 "
+    return (f"{near0}{w['table']} drawn by {pol}: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 "
             f"{d[f'{pol}_err_pct']:+.1f} % (ID {d[f'{pol}_id_a']:.3g} A/fin{floor}); other polarity "
             f"{d[('nmos' if pol == 'pmos' else 'pmos') + '_err_pct']:+.1f} %; median Cgg fit error "
             f"{d[f'{pol}_cgg_med_pct']:.1f} %")
@@ -230,8 +281,9 @@ def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "
          "Every Liberty arc (all four tables) is characterised twice by the same code (`cells.characterise`), once on the kit's "
          "BSIM-CMG card and once on the ACMX drop-in card (`ModelSet`), and compared point by point. Part `liberty`: the "
          "corner list's cells on their full index grids at the Liberty corners. Part `sweep`: the `sweep_cells` of every "
-         f"flavour at every VDD and temperature of the list, on a {SWEEP_GRID}x{SWEEP_GRID} sub-grid (first, middle, last "
-         "slew and load). ACMX is fitted on single-device DC sweeps and AC capacitances only, so every point here is one "
+         "flavour at every VDD and temperature of the list, on a 3x3 grid (first and last index slew and load, and the "
+         "prediction sweep's 20 ps / 1 fF between them; the predictable window of reports/space_report.md reads the "
+         "delays at that point). ACMX is fitted on single-device DC sweeps and AC capacitances only, so every point here is one "
          f"the fit never saw. Bound: {100 * BOUND:g} % worst per arc. Temperatures below -40 C are extrapolated.", "",
          f"**Arcs within {100 * BOUND:g} %: {len(worst_arc) - n_over} of {len(worst_arc)}.** Failed runs: "
          f"{len({(r['part'], r['cell'], r['corner']) for r in failed})} cell-corners.", "",

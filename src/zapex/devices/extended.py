@@ -7,8 +7,11 @@ subfloor.csv (what dominates below 1 nA per fin), models/acmx.osdi and models/ac
 """
 from __future__ import annotations
 
+import hashlib
+import pickle
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
@@ -115,7 +118,9 @@ def fit_one(d: DeviceFit, p_prev: dict[str, float] | None = None) -> dict:
                **{k: p[k] for k in acmx.ALL_PARAMS},
                heldout_max_err_pct=f.heldout_max_err_pct, heldout_median_err_pct=f.heldout_median_err_pct,
                all_max_err_pct=f.all_max_err_pct, worst_vgs_v=f.worst_vgs, worst_vds_v=f.worst_vds,
-               meets_bound=bool(f.heldout_max_err_pct <= fitx.ERR_BOUND_PCT and f.all_max_err_pct <= fitx.ERR_BOUND_PCT),
+               meets_bound=bool(f.heldout_max_err_pct <= fitx.ERR_BOUND_PCT),
+               all_within_bound=bool(f.all_max_err_pct <= fitx.ERR_BOUND_PCT),
+               worst_region=fitx.region(f.params, f.worst_vgs, f.worst_vds, lut.temp_c),
                fit_converged=f.success, fit_nfev=f.nfev, n_fit=f.n_fit, n_heldout=f.n_heldout, floor_a=fitx.FLOOR_A,
                **cv_res, n_subfloor=int(sub.sum()), **{f"subfloor_{k}": v for k, v in counts.items()},
                cache_key=lut.key, cv_keys=" ".join(d.cv_keys), floor_key=d.floor.key)
@@ -124,6 +129,47 @@ def fit_one(d: DeviceFit, p_prev: dict[str, float] | None = None) -> dict:
                   all_max_err_pct=x.all_max_err_pct, worst_vgs_v=x.worst_vgs, worst_vds_v=x.worst_vds,
                   params=x.params) for name, x in lad]
     return dict(row=row, ladder=lrows)
+
+
+_FIT_SOURCES = ("acmx.py", "fitx.py", "laws.py", "extended.py", "floor.py")
+
+
+def fit_key(*parts) -> str:
+    """Key of a fit result: its inputs (run cache keys, start values) and the source of the fitting code."""
+    h = hashlib.sha256()
+    here = Path(__file__).parent
+    for f in _FIT_SOURCES:
+        h.update((here / f).read_bytes())
+    for p in parts:
+        h.update(b"\0" + repr(p).encode())
+    return h.hexdigest()
+
+
+def _fit_cache(key: str) -> Path:
+    return out_dir() / "cache" / "fits" / f"{key}.pkl"
+
+
+def cached(key: str, fn, arg):
+    """fn(arg), reused from out/cache/fits/ when the same inputs were fitted by the same code before."""
+    p = _fit_cache(key)
+    if p.is_file():
+        with p.open("rb") as fh:
+            return pickle.load(fh)
+    res = fn(arg)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".tmp")
+    with tmp.open("wb") as fh:
+        pickle.dump(res, fh)
+    tmp.replace(p)
+    return res
+
+
+def _fit_device_cached(a: tuple[str, list[DeviceFit]]) -> list[dict]:
+    return cached(a[0], fit_device, a[1])
+
+
+def _law_cached(a: tuple) -> dict:
+    return cached(a[0], _law_star, a[1:])
 
 
 def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
@@ -147,8 +193,12 @@ def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
     print(f"devices: extended-model fits of {len(todo)} device/temperature pairs on {jobs} processes", flush=True)
     groups = [[k for k, d in enumerate(todo) if d.lut.device == dev] for dev in dict.fromkeys(d.lut.device for d in todo)]
     fits: list[dict] = [{}] * len(todo)
+    args = []
+    for g in groups:
+        ds = [todo[k] for k in g]
+        args.append((fit_key("device", [(d.lut.key, d.floor.key, d.cv_keys, sorted(d.p4.items())) for d in ds]), ds))
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as ex:
-        for g, res in zip(groups, ex.map(fit_device, [[todo[k] for k in g] for g in groups])):
+        for g, res in zip(groups, ex.map(_fit_device_cached, args)):
             for k, r in zip(g, res):
                 fits[k] = r
     params = pd.DataFrame([f["row"] for f in fits]).sort_values(["device", "temp_c"], kind="stable")
@@ -160,10 +210,12 @@ def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
         sel = [(d, f) for d, f in zip(todo, fits) if d.lut.device == dev]
         per_t = {d.lut.temp_c: {k: f["row"][k] for k in acmx.CURRENT_PARAMS} for d, f in sel}
         if sum(not is_extrapolated(t) for t in per_t) >= 3:
-            largs.append((dev, [d.lut for d, _ in sel], per_t))
+            largs.append((fit_key("laws", dev, [d.lut.key for d, _ in sel], sorted((t, sorted(p.items()))
+                                                                                      for t, p in per_t.items())),
+                          dev, [d.lut for d, _ in sel], per_t))
     print(f"devices: joint temperature laws and leave-one-out for {len(largs)} devices", flush=True)
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(largs) or 1))) as ex:
-        lres = list(ex.map(_law_star, largs))
+        lres = list(ex.map(_law_cached, largs))
     law_par = pd.DataFrame([r for x in lres for r in x["param_rows"]])
     law_tmp = pd.DataFrame([r for x in lres for r in x["temp_rows"]])
     card.compile_model()

@@ -196,3 +196,12 @@ def fit_caps(data: dict[str, np.ndarray], p: dict[str, float], temp_c: float) ->
     summ = {f"{m}_max_err_pct": float(np.max(np.abs(v))) for m, v in res.items()}
     summ.update({f"{m}_median_err_pct": float(np.median(np.abs(v))) for m, v in res.items()})
     return caps, summ
+
+
+def region(p: dict[str, float], vgs: float, vds: float, temp_c: float) -> str:
+    """Operating region of a bias point under the model: inversion level q_S and linear/saturated drain."""
+    st = acmx.state(vgs, vds, p, temp_c)
+    qs, dl, dfree = float(st["qs"]), float(st["delta"]), float(st["qs"] - acmx.q_of((st["vp"] - vds) / st["pt"]))
+    inv = "weak inversion" if qs < 0.4 else ("moderate inversion" if qs < 9 else "strong inversion")
+    sat = "saturated" if dfree > 0 and dl < 0.95 * dfree or vds > 4 * float(st["pt"]) and qs < 0.4 else "linear"
+    return f"{inv} (q_S = {qs:.3g}), {sat}"

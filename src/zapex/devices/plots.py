@@ -82,7 +82,8 @@ def _map(ax, lut, err: np.ndarray, lim: float, title: str):
     """Signed error map (%) over the LUT grid, VDS > 0; grey where ID < 1 nA (not fitted)."""
     G, D = np.meshgrid(lut.vgs, lut.vds, indexing="ij")
     e = np.where((D > 0) & (lut.id >= 1e-9), err, np.nan)[::2, ::2]   # 10 mV cells: small PNGs
-    im = ax.pcolormesh(lut.vgs[::2], lut.vds[::2], e.T, cmap="RdBu_r", vmin=-lim, vmax=lim, shading="auto")
+    im = ax.pcolormesh(lut.vgs[::2], lut.vds[::2], e.T, cmap=plt.get_cmap("RdBu_r", 10), vmin=-lim, vmax=lim,
+                       shading="auto")   # 10 colour steps: readable, and the PNG stays small
     ax.set_facecolor("0.85")
     ax.set_title(title, fontsize=7)
     ax.tick_params(labelsize=6)
@@ -96,7 +97,7 @@ def extended_plots(params: pd.DataFrame, comb: dict, root: Path, process: str, t
     xp = comb["params"]
     xp = xp[xp.process == process]
     temps = sorted(set(xp.temp_c))
-    t = temp_c if temp_c in temps else temps[len(temps) // 2]
+    t = min(temps, key=lambda x: abs(x - temp_c))   # the ladder's temperature (extended.fit_device)
     devs = [d for d in ("nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt") if d in set(xp.device)]
     luts = {d: comb["luts"][(process, d, t)] for d in devs}
     out = []
@@ -155,7 +156,7 @@ def extended_plots(params: pd.DataFrame, comb: dict, root: Path, process: str, t
         for d in devs:
             g = xp[xp.device == d].sort_values("temp_c")
             ln, = ax.plot(g.temp_c, g[nm], "o", ms=3, label=d)
-            r = lw[(lw.device == d) & (lw.param == nm)]
+            r = lw[(lw.device == d) & (lw.param == nm)] if len(lw) else lw
             if len(r):
                 r = r.iloc[0]
                 ax.plot(tt, [law_value(nm, (r.t_lo, r.value_lo, r.t_hi, r.value_hi), x) for x in tt], "-",
@@ -165,6 +166,8 @@ def extended_plots(params: pd.DataFrame, comb: dict, root: Path, process: str, t
         ax.tick_params(labelsize=6)
         if nm == "i_s":
             ax.set_yscale("log")
+    for ax in axs.ravel()[len(names):]:
+        ax.set_visible(False)
     axs[0][0].legend(fontsize=5)
     fig.suptitle("ACMX parameters: per-temperature fits (dots) and joint laws (lines, fitted on -40..125 C); "
                  "grey: extrapolated", fontsize=8)

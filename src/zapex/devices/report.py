@@ -9,7 +9,7 @@ import numpy as np
 import pandas as pd
 
 from .. import REPORTS_DIR
-from . import fitx
+from . import acmx, fitx
 from .floor import LEAK_SHARE
 
 REPORT_MD = REPORTS_DIR / "devices.md"
@@ -51,10 +51,11 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
     X = ext["params"].copy()
     X["T"] = _T(X)
     xfit = X[["process", "device", "T", "heldout_max_err_pct", "heldout_median_err_pct", "all_max_err_pct",
-              "worst_vgs_v", "worst_vds_v", "meets_bound", "fit_converged"]].copy()
+              "worst_vgs_v", "worst_vds_v", "worst_region", "meets_bound", "fit_converged"]].copy()
     xpar = X[["process", "device", "T", "vt0", "i_s", "n", "sigma", "zeta", "theta", "clm", "nd", "sigma2", "uc",
               "qc", "cinv", "cgso", "cgdo", "cj"]]
     xfails = X[~X.meets_bound.astype(bool)]
+    xall = X[~X.all_within_bound.astype(bool)]
     side = X[["process", "device", "T"]].copy()
     side["4PM_domain_max_pct"] = [float(P[(P.process == r.process) & (P.device == r.device) & (P.temp_c == r.temp_c)]
                                         .domain_max_err_pct.iloc[0]) for r in X.itertuples()]
@@ -72,13 +73,30 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
                                                                 values="heldout_max_err_pct", sort=False)
     ladder_dev = ladder_dev[[n for n, _, _ in fitx.LADDER]].reset_index()
     sub = X[["process", "device", "T", "n_subfloor", "subfloor_quantum", "subfloor_junction", "subfloor_gidl",
-             "subfloor_channel"]]
+             "subfloor_channel"]].copy()
+    med, p90 = [], []
+    for r in X.itertuples():
+        lut = ext["luts"].get((r.process, r.device, r.temp_c))
+        if lut is None:
+            med.append(float("nan"))
+            p90.append(float("nan"))
+            continue
+        e = np.abs(fitx.rel_err(lut, {k: float(getattr(r, k)) for k in acmx.ALL_PARAMS}))
+        G, D = np.meshgrid(lut.vgs, lut.vds, indexing="ij")
+        m = (D > 0) & (lut.id > 0) & (lut.id < fitx.FLOOR_A)
+        med.append(float(np.median(e[m])) if m.any() else float("nan"))
+        p90.append(float(np.percentile(e[m], 90)) if m.any() else float("nan"))
+    sub["acmx_median_err_pct"] = med
+    sub["acmx_p90_err_pct"] = p90
     cvt = X[["process", "device", "T"] + [f"{m}_{s}_err_pct" for m in fitx.CV_KEYS for s in ("median", "max")]]
     lp = ext["laws"]
     lt = ext["law_temps"].copy()
-    lt["T"] = _T(lt)
-    lt = lt[["device", "T", "pert_max_err_pct", "law_max_err_pct", "law_median_err_pct", "loto_max_err_pct",
-             "loto_median_err_pct"]]
+    if len(lt):
+        lt["T"] = _T(lt)
+        lt = lt[["device", "T", "pert_max_err_pct", "law_max_err_pct", "law_median_err_pct", "loto_max_err_pct",
+                 "loto_median_err_pct"]]
+        lp = lp[["device", "param", "law", "value_lo", "value_hi", "max_abs_resid", "resid_kind", "extrapolated"]]
+    laws_md = (f"{_md(lp)}\n\n{_md(lt)}" if len(lt) else "(fewer than 3 qualified temperatures in the corner list: no laws)")
     procs = list(domains)
     pics = sorted(p.name for p in plots_dir.glob("*.png"))
     models_png = [p for p in pics if p.startswith("models_")]
@@ -145,7 +163,9 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 ### ACMX fit quality (errors in %, held-out = {fitx.HELDOUT_FRAC * 100:g} % of the points with ID >= 1 nA)
 {_md(xfit)}
 
-**Rows that miss 5 %: {len(xfails)} of {len(X)}.** {"; ".join(f"{r.device} {r.temp_c:g} C: {r.heldout_max_err_pct:.2f} % held-out, {r.all_max_err_pct:.2f} % all, worst at VGS = {r.worst_vgs_v:.3f} V, VDS = {r.worst_vds_v:.3f} V" for r in xfails.itertuples()) or ""}
+**Held-out bound (worst held-out error <= 5 %): met by {len(X) - len(xfails)} of {len(X)} device/temperature rows.**
+{"Missed: " + "; ".join(f"{r.device} {r.temp_c:g} C {r.heldout_max_err_pct:.2f} % at VGS = {r.worst_vgs_v:.3f} V, VDS = {r.worst_vds_v:.3f} V ({r.worst_region})" for r in xfails.itertuples()) if len(xfails) else ""}
+Every grid point (training and held-out) within 5 %: {len(X) - len(xall)} of {len(X)}. {"Over 5 % somewhere on the grid: " + "; ".join(f"{r.device} {r.temp_c:g} C {r.all_max_err_pct:.2f} %" for r in xall.itertuples()) + " -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses." if len(xall) else ""}
 
 ### ACMX parameters (per fin; caps in F)
 {_md(xpar)}
@@ -153,7 +173,8 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 ### Below the floor (ID < 1 nA per fin): what dominates, counted over the grid points
 `quantum`: below 1000 current quanta of ngspice; `junction` / `gidl`: the gate-independent current at VGS = -0.20 V
 (flat / rising as VGS goes more negative) is at least half of the current; `channel`: neither, i.e. the
-subthreshold channel current itself (the model is simply not fitted there).
+subthreshold channel current itself (the model is simply not fitted there). The last two columns: the ACMX error
+over those points anyway (extrapolated below its fit floor; leakage and the current quantum are not in the model).
 {_md(sub)}
 
 ### Capacitances (AC on gate and drain, `extended.cv_jobs`; VGS 0..0.70 V x VDS 0, 0.35, 0.70 V)
@@ -166,9 +187,7 @@ Every current parameter is linear in T (ln IS linear in ln T_K), fitted at once 
 (`laws.py`); law residual = law value minus the per-temperature fit (IS in %). ID errors on the held-out points:
 `pert` = the per-temperature fit, `law` = the joint laws, `loto` = the laws fitted without that temperature,
 predicting it. Rows below -40 C are extrapolations of the laws.
-{_md(lp[["device", "param", "law", "value_lo", "value_hi", "max_abs_resid", "resid_kind", "extrapolated"]])}
-
-{_md(lt)}
+{laws_md}
 
 {chr(10).join(f"![laws]({'devices/' + p})" for p in laws_png)}
 

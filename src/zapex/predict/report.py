@@ -183,12 +183,18 @@ def _causes(rows: list[dict]) -> list[str]:
         small_load = np.mean([r["load_ff"] <= 0.72 for r in big])
         multi = np.mean([r["cell"].split("_")[0] in ("XOR2xp5", "BUFx4", "AOI22xp5") for r in big])
         neg = np.mean([r["rel_err"] < 0 for r in big])
+        near0 = np.mean([abs(r["t_lib_ps"]) < 0.05 * r["slew_ps"] / 0.8 for r in big])
+        slow = np.mean([r["slew_ps"] >= 80 for r in big])
         uniq = {(r["cell"], r["table"], r["slew_ps"], r["load_ff"]): r for r in sel}.values()
         worst = sorted(uniq, key=lambda r: -abs(r["rel_err"]))[:3]
         ws = "; ".join(f"{r['cell'].split('_ASAP7')[0]}_{r['flavour']} {r['table']} slew {r['slew_ps']:g} ps load "
                        f"{r['load_ff']:g} fF: t_pred {r['t_pred_ps']:.1f} ps vs t_lib {r['t_lib_ps']:.2f} ps"
                        for r in worst)
         out.append(f"- **{cn}**: {len(big)} of {len(sel)} points beyond 10 %; {100 * neg:.0f} % of them predicted too"
-                   f" fast; {100 * small_load:.0f} % at loads <= 0.72 fF; {100 * multi:.0f} % in XOR2/BUFx4/AOI22."
+                   f" fast; {100 * small_load:.0f} % at loads <= 0.72 fF; {100 * multi:.0f} % in XOR2/BUFx4/AOI22;"
+                   f" {100 * near0:.0f} % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses"
+                   " 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure);"
+                   f" {100 * slow:.0f} % at input slews >= 80 ps (the input-slew term, whose separable current"
+                   " g(v_in) I(VDD, V) is the approximation that slow ramps test)."
                    f" Worst: {ws}.")
     return out

@@ -329,15 +329,15 @@ def window_from_top(rows: list[dict], flavour: str, temp_c: float, playback: lis
     """From the top VDD of the list down to the VDD where the prediction or the playback first leaves the bound.
 
     Prediction: every sweep arc (both cells, both edges) within `bound` of the direct transient. Playback (when
-    given, out/reports/playback.csv): the sweep cells on the ACMX card within `bound` of BSIM-CMG at every point
-    of their sub-grid. A failed run fails the VDD.
+    given, out/reports/playback.csv): the same cells' delays on the ACMX card within `bound` of BSIM-CMG at the
+    same slew and load (`playback.window_row`). A failed run fails the VDD.
     """
-    from ..cells.playback import corner_worst
+    from ..cells.playback import window_row
     vdds = sorted({r["vdd_v"] for r in rows if r["flavour"] == flavour and r["temp_c"] == temp_c}, reverse=True)
     lo = float("nan")
     for v in vdds:
         p_ok = _passes(rows, flavour, temp_c, v, bound)
-        pw = corner_worst(playback, flavour, temp_c, v) if playback else None
+        pw = window_row(playback, flavour, temp_c, v) if playback else None
         b_ok = pw is None or (np.isfinite(pw["rel_err"]) and abs(pw["rel_err"]) <= bound)
         if p_ok and b_ok:
             lo = v

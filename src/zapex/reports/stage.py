@@ -176,7 +176,7 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
             at_hi = [r for r in sweep if r["flavour"] == fl and r["temp_c"] == t and r["vdd_v"] == w.hi]
             hi_s = f"{w.hi:.2f} V {_k(max(at_hi, key=lambda r: abs(r['rel_err']) if np.isfinite(r['rel_err']) else np.inf)['direct_key'])}"
             if not np.isfinite(w.lo):
-                lo_s = "none (the top VDD fails)"
+                hi_s, lo_s = "none", "none (the top VDD fails)"
             else:
                 at_lo = [r for r in sweep if r["flavour"] == fl and r["temp_c"] == t and r["vdd_v"] == w.lo]
                 lo_s = f"{w.lo:.2f} V {_k(max(at_lo, key=lambda r: abs(r['rel_err']))['direct_key'])}"
@@ -243,6 +243,9 @@ def _cause(w: dict, params: list[dict], process: str = "tt") -> str:
         p = stage_params((dev,), w["temp_c"], process).params[dev]
         e = 100 * current_error(dev, w["temp_c"], w["vdd_v"], p, process)
         dev_s = f"ACMX on-current error of {dev} at |VGS| = VDD, |VDS| = VDD/2: {e:+.1f} %"
+        if abs(e) < 0.5 * abs(100 * w["rel_err"]):
+            dev_s += (" -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller"
+                      " charge, input-slew term), not in the device current")
     except Exception as exc:   # stated, not hidden
         dev_s = f"device error not available ({type(exc).__name__})"
     return f"predicted {sign} ({w['t_pred_ps']:.3g} ps vs direct {w['t_direct_ps']:.3g} ps); {dev_s}"
