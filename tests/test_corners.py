@@ -83,6 +83,10 @@ def test_cells_key_names_patterns_families():
 
 
 def test_default_cells_are_the_seven():
+    from zapex.cells.kinds import cell_kind
     from zapex.corners import DEFAULT_CELLS
     assert parse_corners(GOOD).cells == DEFAULT_CELLS and len(DEFAULT_CELLS) == 7
-    assert load_corners().cells == DEFAULT_CELLS
+    # the default list: the seven combinational cells, then the flops (issue 14)
+    cells = load_corners().cells
+    assert cells[:7] == DEFAULT_CELLS
+    assert {cell_kind(c) for c in cells[7:]} == {"flip_flop"} and "DFFLQNx1_ASAP7_75t_R" in cells

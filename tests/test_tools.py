@@ -15,33 +15,40 @@ import pytest
 
 from zapex.corners import load_corners
 from zapex.kit import find_kit, read_text
-from zapex.liberty import tools
+from zapex.corners import parse_corner_name
+from zapex.liberty import tools, tools_seq
 from zapex.sim.runner import default_jobs
 
 CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")
 
 
 GRID_POINTS = 3   # sub-grid per index axis when the tests must build the libraries themselves
+FLOP_GRID_POINTS = 1   # the flop's tables on one entry each (8 bisections per corner) in that case
+CI_FLOP = "DFFHQNx1_ASAP7_75t_R"   # the one flop the tests build (make lib builds the corner list's flops)
 
 
 @pytest.fixture(scope="session")
 def merged_libs() -> dict[str, Path]:
     """zapex_<corner>.lib for CORNERS: the full ones from `make lib` if present in out/lib, else
     built by `zapex.liberty.stage.build` on a 3x3 sub-grid of each cell's index grid, under
-    out/tools_test (its own ZAPEX_OUT and cache, so out/lib never holds a reduced library)."""
+    out/tools_test (its own ZAPEX_OUT and cache, so out/lib never holds a reduced library), with one flop
+    on a one-entry grid."""
     cl = load_corners()
     wanted = tuple(c for c in cl.liberty if c.name in CORNERS)
     assert [c.name for c in wanted] == list(CORNERS), "default corner list lacks the issue's Liberty corners"
     libs = {c: tools.library_path(c) for c in CORNERS}
-    if all(p.is_file() for p in libs.values()):
+    if all(p.is_file() and tools_seq.lib_flops(p.read_text()) for p in libs.values()):
         return libs
-    from zapex.liberty import stage   # characterises the seven cells
+    from zapex.cells.kinds import cell_kind
+    from zapex.liberty import stage   # characterises the seven cells and one flop
     from zapex.sim.cache import out_dir
     sub = out_dir() / "tools_test"
     old = os.environ.get("ZAPEX_OUT")
     os.environ["ZAPEX_OUT"] = str(sub)
     try:
-        stage.build(dataclasses.replace(cl, liberty=wanted), default_jobs(), grid_points=GRID_POINTS)
+        cells = tuple(c for c in cl.cells if cell_kind(c) == "combinational") + (CI_FLOP,)
+        stage.build(dataclasses.replace(cl, liberty=wanted, cells=cells), default_jobs(),
+                    grid_points={"combinational": GRID_POINTS, "flip_flop": FLOP_GRID_POINTS})
         libs = {c: tools.library_path(c) for c in CORNERS}
     finally:
         if old is None:
@@ -157,3 +164,71 @@ def test_planted_faults_are_caught(merged_libs, tmp_path):
     tcl.write_text(re.sub(r"^set_output_delay.*$", "", tools.STA_TCL.read_text(), flags=re.M))
     r = tools.run_sta(merged_libs["tt_0p70v_25c"], tools.NETLIST, tools.NETLIST_TOP, tools.netlist_cells(tools.NETLIST), tcl=tcl)
     assert any("unconstrained" in p for p in r.problems), r.problems
+
+
+# ---------------------------------------------------------------- registers (issue 14)
+@pytest.fixture(scope="session")
+def seq_checks(merged_libs, tmp_path_factory) -> dict[str, tools_seq.SeqCheck]:
+    wd = tmp_path_factory.mktemp("sta_seq")
+    return {c: tools_seq.check_sequential(p, wd / c, parse_corner_name(c).vdd_v) for c, p in merged_libs.items()}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_register_to_register_setup_and_hold_slack(seq_checks, corner):
+    """OpenSTA times flop -> seven cells -> flop with one clock, no warning; setup and hold slack per register;
+    Yosys maps the register design with dfflibmap and abc, and OpenSTA times that too."""
+    chk = seq_checks[corner]
+    assert chk.problems == [], "\n".join(chk.problems)
+    flops = {f.cell for f in tools_seq.lib_flops(chk.lib.read_text())}
+    assert len(chk.slacks) == len(flops) >= 1
+    for setup, hold in list(chk.slacks.values()) + list(chk.mapped_slacks.values()):
+        assert 0 < setup < chk.period_ps and hold > 0, (setup, hold)
+    path = tools._section(chk.runs[0].log, "setup")
+    assert all(c in path for c in tools.netlist_cells(tools.NETLIST)), path   # the path crosses all seven cells
+    assert sum(n for c, n in chk.mapped.items() if c in flops) == 3 and len(chk.mapped_slacks) == 3
+
+
+def test_low_vdd_register_paths_slower(seq_checks):
+    """Launch-to-capture data arrival (period - setup slack - setup time is not separable; use period - slack)
+    grows by more than 3x from 0.70 V to 0.30 V."""
+    arr = {c: {k: seq_checks[c].period_ps - s for k, (s, _) in seq_checks[c].slacks.items()} for c in CORNERS}
+    for k in arr["tt_0p70v_25c"]:
+        assert arr["tt_0p30v_25c"][k] > 3 * arr["tt_0p70v_25c"][k] > 0
+
+
+def test_flop_in_merged_library(merged_libs):
+    """The flop as written: ff group from the netlist, clock pin, setup/hold on the constraint template,
+    edge arcs on the delay template, the criterion in a comment."""
+    from zapex.liberty.parser import parse
+    text = merged_libs["tt_0p70v_25c"].read_text()
+    lib = parse(text)
+    for f in tools_seq.lib_flops(text):
+        c = lib.get("cell", f.cell)
+        ff = c.get("ff", "IQ, IQN").attrs
+        assert ff["next_state"] == "D" and ff["clocked_on"] in ("CLK", "!CLK")
+        edge = "rising" if ff["clocked_on"] == "CLK" else "falling"
+        assert c.get("pin", "CLK").attrs["clock"] == "true" and c.get("pin", "QN").attrs["function"] == "IQN"
+        kinds = {t.attrs["timing_type"] for p in c.find("pin") for t in p.find("timing")}
+        assert kinds == {f"{edge}_edge", f"setup_{edge}", f"hold_{edge}", "min_pulse_width"}
+        for t in c.get("pin", "D").find("timing"):
+            tmpl = lib.get("lu_table_template", t.find("rise_constraint")[0].name)
+            assert tmpl.attrs["variable_1"] == "constrained_pin_transition"
+    assert "pushout" in text and "bisection" in text
+
+
+def test_register_check_catches_missing_setup_hold(merged_libs, tmp_path):
+    """Planted: the flops' data-pin timing groups removed -> no register-to-register check, the check fails."""
+    text = merged_libs["tt_0p70v_25c"].read_text()
+    cut = text
+    for f in tools_seq.lib_flops(text):
+        (n, s, e), = [g for g in _groups(cut, "cell") if g[0] == f.cell]
+        body = cut[s:e]
+        (pn, ps_, pe), = [g for g in _groups(body, "pin") if g[0] == f.data]
+        pin = body[ps_:pe]
+        for tn, ts, te in reversed(_groups(pin, "timing")):
+            pin = pin[:ts] + pin[te:]
+        cut = cut[:s] + body[:ps_] + pin + body[pe:] + cut[e:]
+    lib = tmp_path / "nosetup.lib"
+    lib.write_text(cut)
+    chk = tools_seq.check_sequential(lib, tmp_path / "w", 0.7)
+    assert any(re.search(r"\b0 of \d+ registers have a setup/hold check", p) for p in chk.problems), chk.problems

@@ -15,7 +15,7 @@ import re
 from ..kit import read_text
 from .parser import Group, LibertyError, parse
 
-GROUPS = ("SIMPLE", "INVBUF", "AO", "OA")
+GROUPS = ("SIMPLE", "INVBUF", "AO", "OA", "SEQ")   # SEQ: flops and latches (zapex.liberty.shipped_seq)
 HEADER_ATTRS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
                 "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
                 "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",

@@ -16,10 +16,12 @@ import numpy as np
 from .. import REPORTS_DIR
 from ..cells.characterise import STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
 from ..cells.function import check_function, function_string
+from ..cells.kinds import cell_kind
 from ..cells.netlist import load_cell
 from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
 from .parser import read_liberty
+from .procedures import PROCEDURES
 from .shipped import shipped_cell, shipped_corner, shipped_function
 from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
 
@@ -209,12 +211,23 @@ def reduced_grid(cell: str, keep: int):
     return CellGrid(pick(g.slews_s), pick(g.loads_f))
 
 
-def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dict[str, list[CellResult]]:
+def build(corners: CornerList, jobs: int, grid_points: int | dict[str, int] | None = None,
+          others: dict[str, list] | None = None) -> dict[str, list[CellResult]]:
     """Characterise the corner list's cells at every Liberty corner; write per-cell and merged libraries.
 
-    `grid_points` cuts each axis of the index grid (tests only; None = the full shipped grid).
+    Combinational cells take the path below; cells of another kind go to that kind's procedure
+    (zapex.liberty.procedures), whose results land in `others` (corner -> list) when given; kinds
+    without a procedure are skipped with the reason printed.
+    `grid_points` cuts each axis of the index grid (tests only; None = the full shipped grid), for every
+    kind alike or per kind ({"combinational": 3, "flip_flop": 1}).
     """
-    for cell in corners.cells:
+    gp = (lambda k: grid_points.get(k)) if isinstance(grid_points, dict) else (lambda k: grid_points)
+    kinds = {c: cell_kind(c) for c in corners.cells}
+    for c, k in kinds.items():
+        if k != "combinational" and k not in PROCEDURES:
+            print(f"lib: {c} skipped: no characterisation procedure for {k} cells", flush=True)
+    comb = [c for c in corners.cells if kinds[c] == "combinational"]
+    for cell in comb:
         net = load_cell(cell)
         bad = check_function(net, shipped_function(cell))
         if bad:
@@ -222,9 +235,9 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
     all_res: dict[str, list[CellResult]] = {}
     for corner in corners.liberty:
         res_list = []
-        for cell in corners.cells:
+        for cell in comb:
             t0 = time.time()
-            grid = reduced_grid(cell, grid_points) if grid_points else None
+            grid = reduced_grid(cell, gp("combinational")) if gp("combinational") else None
             res = characterise_cell(cell, corner, jobs, grid=grid)
             net = load_cell(cell)
             write_cell_lib(res, net)
@@ -233,15 +246,22 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
             res.wall_s = time.time() - t0
             n, tot = out_of_range(res)
             print(f"lib: {cell} {corner.name} {res.wall_s:.1f} s, {n}/{tot} output transitions above index", flush=True)
-        p = write_merged_lib([(r, load_cell(r.cell)) for r in res_list], corner)
+        other = [(PROCEDURES[kinds[c]], PROCEDURES[kinds[c]].characterise(c, corner, jobs, gp(kinds[c])))
+                 for c in corners.cells if kinds[c] in PROCEDURES]
+        for proc, r in other:
+            proc.write(r)
+        p = write_merged_lib([(r, load_cell(r.cell)) for r in res_list], corner, [proc.lib_cell(r) for proc, r in other])
         read_liberty(p)   # our own parser must read back what we wrote
         all_res[corner.name] = res_list
+        if others is not None:
+            others[corner.name] = [r for _, r in other]
     return all_res
 
 
 def run(corners: CornerList, jobs: int) -> None:
     """Characterise, write, merge (full grid), then compare and report."""
-    all_res = build(corners, jobs)
+    other_res: dict[str, list] = {}
+    all_res = build(corners, jobs, others=other_res)
     ranges, timing = [], []
     for name, res_list in all_res.items():
         for res in res_list:
@@ -258,7 +278,7 @@ def run(corners: CornerList, jobs: int) -> None:
         print(f"lib: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
     conv = []
     for corner in corners.liberty:
-        conv += step_convergence(corner, jobs, corners.cells[:N_CONV_CELLS])
+        conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == "combinational"][:N_CONV_CELLS])
     areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in corners.cells]
     L = ["# Liberty build notes (step convergence, index range, area)", "",
          "Regenerate: `make lib`.", "",
@@ -273,3 +293,7 @@ def run(corners: CornerList, jobs: int) -> None:
          "| --- | --- |"] + areas + ["", "## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)", "", "| cell | corner | s |", "| --- | --- | --- |"] + [
          f"| {c} | {k} | {t:.1f} |" for c, k, t in timing]
     (REPORTS / "liberty_build.md").write_text("\n".join(L) + "\n")
+    for kind, proc in PROCEDURES.items():     # each other kind reports on its own cells
+        res_k = {k: [r for r in v if r.kind == kind] for k, v in other_res.items()}
+        if any(res_k.values()):
+            proc.report(res_k, corners, jobs)

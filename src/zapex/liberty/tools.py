@@ -64,11 +64,13 @@ class CellFunction:
 
 
 def cell_functions(lib_text: str) -> list[CellFunction]:
-    """(cell, input pins, output pin, function) for every single-output cell of a Liberty text."""
+    """(cell, input pins, output pin, function) for every single-output combinational cell of a Liberty text."""
     from .parser import parse   # the project's Liberty parser
     lib = parse(lib_text)
     out = []
     for cell in lib.find("cell"):
+        if cell.find("ff") or cell.find("latch"):     # state cells: their output function names state variables
+            continue
         pins = cell.find("pin")
         ins = tuple(p.name for p in pins if p.attrs.get("direction") == "input")
         outs = [p for p in pins if p.attrs.get("direction") == "output" and "function" in p.attrs]
@@ -229,17 +231,25 @@ def run(corners, jobs: int) -> None:
     """`make sta`: check every Liberty corner's merged library; exit non-zero on any problem."""
     rep = out_dir() / "reports"
     rep.mkdir(parents=True, exist_ok=True)
-    failed = []
+    failed, seq_checks = [], {}
     for c in corners.liberty:
         lib = library_path(c.name)
         if not lib.is_file():
             failed.append(f"{c.name}: {lib} missing (run `make lib` first)")
             continue
         chk = check_library(lib, out_dir() / "sta" / c.name)
+        text, problems = report_text(c.name, chk), list(chk.problems)
+        from .tools_seq import check_sequential, lib_flops, report_text as seq_text
+        if lib_flops(lib.read_text()):    # registers: register-to-register timing, dfflibmap (tools_seq)
+            sc = seq_checks[c.name] = check_sequential(lib, out_dir() / "sta" / c.name / "seq", c.vdd_v)
+            text, problems = text + seq_text(sc), problems + sc.problems
         path = rep / f"sta_{c.name}.txt"
-        path.write_text(report_text(c.name, chk))
-        print(f"sta {c.name}: {'PASS' if chk.ok else 'FAIL'} -> {path}")
-        if not chk.ok:
-            failed.append(f"{c.name}: " + "; ".join(chk.problems[:5]))
+        path.write_text(text)
+        print(f"sta {c.name}: {'PASS' if not problems else 'FAIL'} -> {path}")
+        if problems:
+            failed.append(f"{c.name}: " + "; ".join(problems[:5]))
+    if seq_checks:
+        from .tools_seq import write_report
+        write_report(seq_checks)
     if failed:
         raise SystemExit("zapex sta: FAIL\n  " + "\n  ".join(failed))

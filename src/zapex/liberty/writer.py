@@ -162,8 +162,15 @@ def write_cell_lib(res: CellResult, net: CellNetlist) -> Path:
     return _write(cell_lib_path(res.cell, res.corner), text + cell_text(res, net) + "}\n")
 
 
-def write_merged_lib(results: list[tuple[CellResult, CellNetlist]], corner: Corner) -> Path:
-    """out/lib/zapex_<corner>.lib with every cell of the corner."""
-    grids = [(r.slews_s, r.loads_f) for r, _ in results]
-    text = header_text(f"zapex_{corner.name}", corner, results[0][0].cell, grids)
-    return _write(merged_lib_path(corner), text + "".join(cell_text(r, n) for r, n in results) + "}\n")
+def write_merged_lib(results: list[tuple[CellResult, CellNetlist]], corner: Corner, others: list = ()) -> Path:
+    """out/lib/zapex_<corner>.lib with every cell of the corner.
+
+    `others`: cells of other kinds (e.g. writer_seq.FlopLibCell), each with `cell`, `grid` (slews, loads of
+    its delay tables), `templates()` (name -> template group text) and `text()` (its cell group).
+    """
+    grids = [(r.slews_s, r.loads_f) for r, _ in results] + [o.grid for o in others]
+    ref = results[0][0].cell if results else others[0].cell
+    text = header_text(f"zapex_{corner.name}", corner, ref, grids)
+    text += "".join({k: v for o in others for k, v in o.templates().items()}.values())
+    cells = "".join(cell_text(r, n) for r, n in results) + "".join(o.text() for o in others)
+    return _write(merged_lib_path(corner), text + cells + "}\n")

@@ -81,6 +81,8 @@ def liberty_tables(path: Path) -> list[LibTable]:
     for cell in lib.find("cell"):
         for pin in cell.find("pin"):
             for tg in pin.find("timing"):
+                if tg.attrs.get("timing_type", "combinational") != "combinational":
+                    continue    # clock-to-output arcs of flops: not a gate-delay prediction
                 for kind in ("cell_rise", "cell_fall"):
                     for t in tg.find(kind):
                         src = t if "index_1" in t.complex else templates[t.name]

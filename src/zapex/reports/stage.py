@@ -35,11 +35,17 @@ def _t(t: float) -> str:
     return f"{t:g} C" + (EXT if is_extrapolated(t) else "")
 
 
+def comb_bases(corners: CornerList) -> list[str]:
+    """Cell kinds of the list that the DC transfer check applies to: combinational (flops: reports/sequential.md)."""
+    from ..cells.kinds import cell_kind
+    return [b for b in corners.cell_bases() if cell_kind(f"{b}_ASAP7_75t_R") == "combinational"]
+
+
 def swing_table(corners: CornerList, jobs: int) -> list[dict]:
     """DC transfer metrics of every cell, flavour, temperature, VDD. A run that fails or gives a
     non-physical solution is retried with the next operating-point strategy (swing.VARIANTS); the
     row says which strategy produced it, or why all failed."""
-    items = [(fl, base, t, v) for fl in corners.flavours for base in corners.cell_bases() for t in corners.temps_c
+    items = [(fl, base, t, v) for fl in corners.flavours for base in comb_bases(corners) for t in corners.temps_c
              for v in corners.vdd_v]
     rows: dict[int, dict] = {}
     todo = list(range(len(items)))
@@ -140,7 +146,7 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
          "## Lowest VDD at which the listed cells switch rail to rail", "",
          "Criterion (measured on DC transfer curves, input swept 0..VDD, side inputs sensitising): the output"
          " reaches <= 10 % and >= 90 % of VDD at the two ends, and |dVout/dVin| > 1 where Vout crosses VDD/2."
-         f" Cells: {', '.join(corners.cell_bases())} in the flavour's own netlists. VDD list: "
+         f" Cells: {', '.join(comb_bases(corners))} in the flavour's own netlists. VDD list: "
          + ", ".join(f"{v:.2f}" for v in corners.vdd_v) + " V.", "",
          "A run whose DC solution fails or is non-physical is retried with other operating-point strategies"
          " (`swing.VARIANTS`); if all fail it is a failed run: the first column then says `none`, the second gives"

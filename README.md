@@ -28,7 +28,7 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/corners.py` | corner list parsing, names, extrapolation flag |
 | `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
 | `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, effective currents |
-| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation |
+| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation; cell kinds (`kinds.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
 | `src/zapex/liberty/` | Liberty parser and writer, OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
 | `src/zapex/reports/` | reports and plots |
@@ -47,10 +47,10 @@ selects the ngspice binary.
 | --- | --- |
 | `make run` | everything below on the default corner list |
 | `make devices` | LUTs, gm/ID extraction, 4PM fit, effective currents, stack coefficients (`out/devices/`) |
-| `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables |
+| `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables; each cell goes to its kind's procedure (flops: `reports/sequential.md`) |
 | `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
 | `make report` | `out/reports/space_report.md` and the committed summaries |
-| `make sta` | OpenSTA and Yosys read and time/map with every merged library |
+| `make sta` | OpenSTA and Yosys read and time/map with every merged library; with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
 | `make test` | the test suite |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
 
@@ -60,6 +60,7 @@ Use another corner list with `make run CORNERS=path/to/list.corners`; the format
 ## Reports (committed, short)
 `reports/devices.md` (4PM parameters, validity domains), `reports/ieff.md` (effective currents,
 stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
-`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/predict.md` (delay prediction),
+`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/sequential.md` (flops: clock-to-output, setup/hold
+by bisection, against the shipped SEQ tables) and `reports/sequential_sta.md` (registers in OpenSTA/Yosys), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and
 `reports/bench_core.md` (speed). Each states the command that regenerates it.
