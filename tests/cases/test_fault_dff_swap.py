@@ -50,3 +50,18 @@ def test_swapped_clock_and_data_caught_by_pin_capacitance(nominal):
             assert abs(c1[pin][e] / c0[pin][e] - 1) > TOL, (pin, e, c1[pin][e], c0[pin][e])
     for k in ("cell_rise", "cell_fall"):            # the same circuit: its delay does not move
         assert abs(v1[k] / v0[k] - 1) < TOL, k
+
+
+def test_swapped_copy_with_kit_pin_roles_is_a_failed_bracket():
+    """Driven as the kit names its pins (clock on CLK), the swapped copy captures at neither end of a setup
+    bracket: a failed run that names its deck, not a number."""
+    from zapex.cells.seqfunc import flop_function
+    from zapex.cells.sequential import ConstraintError, ConstraintPoint, bisect_points
+    from zapex.liberty.shipped_seq import constraint_grid
+    g, cg = delay_grid(CELL), constraint_grid(CELL)
+    ctx = make_context(CELL, CORNER, g.loads_f, g.slews_s, net=swap_clock_data(load_cell(CELL)), tag="fault_clk_d_swap", jobs=2)
+    ctx.func = flop_function(load_cell(CELL))            # the kit's roles: CLK is the clock
+    p = ConstraintPoint("setup", 1, cg.d_slews_s[3], cg.clk_slews_s[3], (3, 3))
+    with pytest.raises(ConstraintError, match="does not capture") as err:
+        bisect_points(ctx, [p], 2, "fault", progress=False)
+    assert err.value.deck_path.is_file()

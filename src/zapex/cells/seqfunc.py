@@ -161,17 +161,3 @@ def flop_function(net: CellNetlist) -> FlopFunction:
     if len(hits) != 1:
         raise FunctionError(f"{net.name}: behaves as {len(hits)} edge-triggered flops, expected exactly one")
     return hits[0]
-
-
-def is_sequential(net: CellNetlist) -> bool:
-    """True if the output depends on the input history (same inputs, different outputs)."""
-    ins = net.inputs
-    seen: dict[tuple[int, ...], set] = {}
-    vecs = list(itertools.product((0, 1), repeat=len(ins)))
-    for a in vecs:
-        for b in vecs:
-            sim = SwitchSim(net, dict(zip(ins, a)))
-            for p, v in zip(ins, b):
-                sim.set(**{p: v})
-            seen.setdefault(b, set()).add(sim.out())
-    return any(len(s) > 1 for s in seen.values())

@@ -49,7 +49,8 @@ def _flop(cell: str, corner: Corner, jobs: int, grid_points: int | None = None):
 
 
 def _flop_write(res) -> Path:
-    from .writer_seq import write_flop_lib
+    from .writer_seq import write_flop_keys, write_flop_lib
+    write_flop_keys(res)
     return write_flop_lib(res)
 
 

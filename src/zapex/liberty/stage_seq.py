@@ -14,8 +14,9 @@ import math
 import numpy as np
 
 from .. import REPORTS_DIR
+from ..cells.netlist import load_cell
 from ..cells.sequential import (CLK2Q_TABLES, PUSHOUT, TOL_ABS, TOL_REL, Bisection, ConstraintPoint, FlopResult,
-                                bisect_points, make_context, ramp, run_clk2q)
+                                bisect_points, clock_nodes, make_context, run_clk2q)
 from ..corners import CornerList
 from ..sim.cache import out_dir
 from .shipped import shipped_corner
@@ -26,6 +27,7 @@ CMD = "make lib"
 PS, FF = 1e-12, 1e-15
 CSV_COLS = ("cell", "table", "index_1", "index_2", "zapex", "shipped", "diff", "unit")
 NODE_CAPS_F = (0.0, 0.1e-15, 0.2e-15)    # parasitics experiment: capacitance added to every internal node
+CLOCK_NODE_CAP_F = 0.5e-15                # ... and to the clock nets (clkn, clkb) alone
 REF_POINT = (3, 3)                        # (data slew, clock slew) index of the point the experiments use
 STEP_FACTOR = 4                           # step convergence: every maximum step divided by this
 
@@ -105,7 +107,7 @@ def _summary(rows: list[dict]) -> list[str]:
 
 def _corner_table(results: dict[str, list[FlopResult]]) -> list[str]:
     L = ["| corner | cell | clk->out cell_rise ps | cell_fall ps | setup rise ps | setup fall ps | hold rise ps | "
-         "hold fall ps | mpw high ps | mpw low ps | C(clock) fF | C(data) fF | bounded by | wall s |",
+         "hold fall ps | mpw high ps | mpw low ps | C(clock) fF | C(data) fF | bounded by | decks |",
          "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for name, lst in results.items():
         for r in lst:
@@ -114,7 +116,7 @@ def _corner_table(results: dict[str, list[FlopResult]]) -> list[str]:
             L.append(f"| {name} | {r.cell} | {_rng(r.clk2q['cell_rise'])} | {_rng(r.clk2q['cell_fall'])} | "
                      f"{_rng(r.table('setup', 'rise'))} | {_rng(r.table('setup', 'fall'))} | {_rng(r.table('hold', 'rise'))} | "
                      f"{_rng(r.table('hold', 'fall'))} | {_rng(r.mpw_values('high'))} | {_rng(r.mpw_values('low'))} | "
-                     f"{r.pin_cap[f.clock]['rise'] / FF:.3f} | {r.pin_cap[f.data]['rise'] / FF:.3f} | {b} | {r.wall_s:.0f} |")
+                     f"{r.pin_cap[f.clock]['rise'] / FF:.3f} | {r.pin_cap[f.data]['rise'] / FF:.3f} | {b} | {r.n_decks()} |")
     return L
 
 
@@ -124,23 +126,30 @@ def _ref_index(r: FlopResult) -> tuple[int, int]:
 
 def _vdd_table(results: dict[str, list[FlopResult]]) -> list[str]:
     """Setup and hold at the reference point per corner, and the ratio to the highest-VDD corner."""
-    i, j = _ref_index(next(r for lst in results.values() for r in lst))
+    r0 = next(r for lst in results.values() for r in lst)
+    i, j = _ref_index(r0)
     names = sorted((n for n in results if results[n]), key=lambda n: -results[n][0].corner.vdd_v)
-    L = [f"At data slew index {i}, clock slew index {j} (ps values; ratio to {names[0]} in brackets):", "",
-         "| cell | corner | VDD V | setup rise | setup fall | hold rise | hold fall | clk->out cell_rise (load 1) |",
+    L = [f"Data slew {r0.cgrid.d_slews_s[i] / PS:g} ps, clock slew {r0.cgrid.clk_slews_s[j] / PS:g} ps; clock-to-output "
+         f"at clock slew {r0.slews_s[min(3, len(r0.slews_s) - 1)] / PS:g} ps, smallest load. Values in ps; in brackets the "
+         f"ratio to {names[0]} where both have the same sign and the {names[0]} value is at least 1 ps.", "",
+         "| cell | corner | VDD V | setup rise | setup fall | hold rise | hold fall | clock-to-output cell_rise |",
          "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     base = {r.cell: r for r in results[names[0]]}
+
+    def cell(v: float, b: float | None) -> str:
+        ok = b is not None and abs(b) >= 1e-12 and v * b > 0
+        return f"{v / PS:.1f}" + (f" ({v / b:.1f}x)" if ok else "")
+
     for name in names:
         for r in results[name]:
             b = base.get(r.cell)
-            cells = []
-            for test, e in (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")):
-                v = r.table(test, e)[i, j]
-                ratio = f" ({v / b.table(test, e)[i, j]:.1f}x)" if b is not None and b is not r and abs(b.table(test, e)[i, j]) > 1e-12 else ""
-                cells.append(f"{v / PS:.1f}{ratio}")
-            d = r.clk2q["cell_rise"][min(3, len(r.slews_s) - 1), 0]
-            cells.append(f"{d / PS:.1f}" + (f" ({d / b.clk2q['cell_rise'][min(3, len(b.slews_s) - 1), 0]:.1f}x)" if b is not None and b is not r else ""))
-            L.append(f"| {r.cell} | {name}{' (extrapolated)' if r.corner.extrapolated else ''} | {r.corner.vdd_v:g} | " + " | ".join(cells) + " |")
+            b = None if b is r else b
+            row = [cell(r.table(t, e)[i, j], b.table(t, e)[i, j] if b else None)
+                   for t, e in (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))]
+            a = min(3, len(r.slews_s) - 1)
+            row.append(cell(r.clk2q["cell_rise"][a, 0], b.clk2q["cell_rise"][a, 0] if b else None))
+            L.append(f"| {r.cell} | {name}{' (extrapolated)' if r.corner.extrapolated else ''} | {r.corner.vdd_v:g} | "
+                     + " | ".join(row) + " |")
     return L
 
 
@@ -182,14 +191,14 @@ def _points_at(r: FlopResult, i: int, j: int) -> list[ConstraintPoint]:
     return out
 
 
-def experiments(r: FlopResult, jobs: int) -> tuple[list[str], dict]:
+def experiments(r: FlopResult, jobs: int, flops: list[FlopResult]) -> tuple[list[str], dict]:
     """Measured causes at the shipped corner: internal-node capacitance sweep and capture-only criterion.
     Returns the report lines and the numbers the text quotes."""
     sh, sck, scc, _ = shipped_views(r)
     i, j = _ref_index(r)
     pts = _points_at(r, i, j)
     loads = r.loads_f
-    ck = [(0, 0), (min(3, len(r.slews_s) - 1), min(3, len(loads) - 1)), (len(r.slews_s) - 1, len(loads) - 1)]
+    ck = list(dict.fromkeys([(0, 0), (min(3, len(r.slews_s) - 1), min(3, len(loads) - 1)), (len(r.slews_s) - 1, len(loads) - 1)]))
     L = ["| added C per internal node fF | " + " | ".join(f"cell_rise s{a}l{b}" for a, b in ck) + " | "
          + " | ".join(f"{p.test} {p.d_edge}" for p in pts) + " |", "| --- |" + " --- |" * (len(ck) + len(pts))]
     shipped_row = [f"{sck('cell_rise', a, b) / PS:.1f}" for a, b in ck] + [f"{scc(p.test, p.d_edge, i, j) / PS:.1f}" for p in pts]
@@ -201,6 +210,15 @@ def experiments(r: FlopResult, jobs: int) -> tuple[list[str], dict]:
         bis = bisect_points(ctx, pts, jobs, f"{r.cell}/nodecap{c * 1e15:g}fF", progress=False)
         data["clk2q"][c], data["cons"][c] = vals, [b.value for b in bis]
         L.append(f"| {c / FF:g} | " + " | ".join(f"{v / PS:.1f}" for v in vals) + " | " + " | ".join(f"{b.value / PS:.1f}" for b in bis) + " |")
+    # the clock nets only: in the layout they run across the cell to every clocked gate
+    nodes = clock_nodes(load_cell(r.cell), r.func.clock)
+    ctx = make_context(r.cell, r.corner, r.loads_f, r.slews_s, jobs=jobs, node_cap_f=CLOCK_NODE_CAP_F, cap_nodes=nodes)
+    vals = [v["cell_rise"] for v, _ in run_clk2q(ctx, [(r.slews_s[a], loads[b], ctx.t_edge(loads[b]),
+                                                         f"{r.cell}/clocknodecap/clk2q{a}{b}") for a, b in ck], jobs)]
+    bis = bisect_points(ctx, pts, jobs, f"{r.cell}/clocknodecap", progress=False)
+    data["clock_nodes"] = (nodes, vals, [b.value for b in bis], [f"{p.test} {p.d_edge}" for p in pts])
+    L.append(f"| {CLOCK_NODE_CAP_F / FF:g} on {', '.join(nodes)} only | " + " | ".join(f"{v / PS:.1f}" for v in vals) + " | "
+             + " | ".join(f"{b.value / PS:.1f}" for b in bis) + " |")
     L.append("| shipped | " + " | ".join(shipped_row) + " |")
     # criterion: capture only against 10 % pushout, same decks
     ctx = make_context(r.cell, r.corner, r.loads_f, r.slews_s, jobs=jobs)
@@ -211,6 +229,7 @@ def experiments(r: FlopResult, jobs: int) -> tuple[list[str], dict]:
         lib_v = r.table(p.test, p.d_edge)[i, j]
         L.append(f"| {p.test} {p.d_edge} | {lib_v / PS:.2f} | {b.value / PS:.2f} | {scc(p.test, p.d_edge, i, j) / PS:.2f} |")
     data["capture_only"] = [(p, b.value, r.table(p.test, p.d_edge)[i, j]) for p, b in zip(pts, cap_only)]
+    data["flops"] = flops
     return L, data
 
 
@@ -222,6 +241,10 @@ def cause_text(rows: list[dict], data: dict) -> list[str]:
     caps = [float(x["diff"]) for x in rows if "capacitance" in x["table"]]
     moved = max(abs(a - b) for a, b in zip(data["cons"][c_hi], data["cons"][0.0]))
     crit = max(abs(v - lib) for _, v, lib in data["capture_only"])
+    cn = data["clock_nodes"]
+    dlt = {name: v - b for name, v, b in zip(cn[3], cn[2], data["cons"][0.0])}
+    hold_up = all(d > 0 for k, d in dlt.items() if k.startswith("hold"))
+    setup_down = all(d < 0 for k, d in dlt.items() if k.startswith("setup"))
     return [
         f"- Parasitics: the kit's CDL has none; the shipped tables come from extracted netlists. Clock-to-output "
         f"cell_rise is {rat(0, 0.0):.2f}x the shipped value at the smallest slew and load and {rat(-1, 0.0):.2f}x at "
@@ -230,10 +253,37 @@ def cause_text(rows: list[dict], data: dict) -> list[str]:
         f"slave latch), whose wiring is missing; at large load the output stage driving the load dominates. The clock "
         f"and data pin capacitances are {1 + np.median(caps):.2f}x the shipped ones (median), the same missing wiring "
         f"at the pins.",
-        f"- Setup/hold move by up to {moved / PS:.2f} ps with that added capacitance (table above).",
+        f"- Setup/hold move by up to {moved / PS:.2f} ps with that added capacitance (table above). With "
+        f"{CLOCK_NODE_CAP_F / FF:g} fF on the clock nets alone ({', '.join(cn[0])}), they move by "
+        + ", ".join(f"{name} {(v - b) / PS:+.1f} ps" for name, v, b in zip(cn[3], cn[2], data["cons"][0.0]))
+        + (": a later internal clock (clkb two inverters behind the pin) closes the master later, so hold grows "
+           "and setup shrinks; the extracted clock wiring is a candidate for the gaps the uniform sweep leaves."
+           if hold_up and setup_down else "."),
         f"- Criterion: the shipped library does not state its rule; capture-only against 10% pushout moves the four "
         f"values at this point by up to {crit / PS:.2f} ps (table above).",
-        "- Inputs are linear ramps; Liberate drove a `normalized_driver_waveform` (not measured separately here)."]
+        "- Inputs are linear ramps; Liberate drove a `normalized_driver_waveform` (not measured separately here).",
+        mpw_text(data["flops"])]
+
+
+def mpw_text(flops: list[FlopResult]) -> str:
+    """Pulse widths: the slew-limited entries against the shipped ones, as multiples of the slew."""
+    lim, free, top = [], [], []
+    for r in flops:
+        _, _, _, cm = shipped_views(r)
+        for level, e in (("high", "rise"), ("low", "fall")):
+            for k, b in enumerate(r.mpw[level]):
+                s = r.cgrid.mpw_slews_s[k]
+                (lim if b.slew_limited else free).append((b.value / s, cm(e, k) / s, b.value, cm(e, k)))
+            top.append(cm(e, len(r.cgrid.mpw_slews_s) - 1) / r.cgrid.mpw_slews_s[-1])
+    t = (f"- Pulse widths: {len(lim)} of {len(lim) + len(free)} entries are slew-limited: the shortest full-swing "
+         f"linear pulse (two ramps of slew/0.8, i.e. {lim[0][0]:.2f} x slew) already passes, where the shipped values "
+         f"are {min(x[1] for x in lim):.2f} .. {max(x[1] for x in lim):.2f} x slew; at the largest slew every shipped "
+         f"entry is {min(top):.3f} .. {max(top):.3f} x slew, the same kind of waveform limit for Liberate's driver." if lim else "")
+    if free:
+        t += (f" The others (smallest slews) are {min(x[2] for x in free) / PS:.1f} .. {max(x[2] for x in free) / PS:.1f} ps "
+              f"against shipped {min(x[3] for x in free) / PS:.1f} .. {max(x[3] for x in free) / PS:.1f} ps, shorter like "
+              "every internal delay here.")
+    return t
 
 
 def step_convergence(r: FlopResult, jobs: int) -> str:
@@ -241,7 +291,7 @@ def step_convergence(r: FlopResult, jobs: int) -> str:
     i, j = _ref_index(r)
     pts = _points_at(r, i, j)
     ctx = make_context(r.cell, r.corner, r.loads_f, r.slews_s, jobs=jobs, step_factor=STEP_FACTOR)
-    ck = [(0, 0), (len(r.slews_s) // 2, len(r.loads_f) // 2), (len(r.slews_s) - 1, len(r.loads_f) - 1)]
+    ck = list(dict.fromkeys([(0, 0), (len(r.slews_s) // 2, len(r.loads_f) // 2), (len(r.slews_s) - 1, len(r.loads_f) - 1)]))
     out = run_clk2q(ctx, [(r.slews_s[a], r.loads_f[b], ctx.t_edge(r.loads_f[b]),
                            f"{r.cell}/stepconv/{a}{b}") for a, b in ck], jobs)
     worst = 0.0
@@ -342,7 +392,7 @@ def report(results: dict[str, list[FlopResult]], corners: CornerList, jobs: int)
               f"On {first.cell if first.corner.name == compare else results[compare][0].cell}; the same decks with a capacitance "
               "added from every internal node (not a port) to VSS, as the missing extracted wiring would add:", ""]
         r0 = results[compare][0]
-        lines, data = experiments(r0, jobs)
+        lines, data = experiments(r0, jobs, results[compare])
         L += lines + [""] + cause_text([x for x in rows if x["cell"] == r0.cell], data)
         REPORTS_DIR.mkdir(parents=True, exist_ok=True)
         _png(results, compare, REPORTS_DIR / "sequential.png")

@@ -52,8 +52,8 @@ def lib_flops(lib_text: str) -> list[LibFlop]:
     return out
 
 
-def seq_netlist(lib_text: str) -> tuple[str, list[str]]:
-    """(Verilog, instance names of the flops): each flop's output runs through every combinational
+def seq_netlist(lib_text: str) -> tuple[str, dict[str, str]]:
+    """(Verilog, flop instance -> cell): each flop's output runs through every combinational
     cell of the library into the next flop's data pin (a ring; one flop feeds itself)."""
     flops = lib_flops(lib_text)
     combs = [f for f in cell_functions(lib_text) if f.inputs]
@@ -77,7 +77,7 @@ def seq_netlist(lib_text: str) -> tuple[str, list[str]]:
         j = (i + 1) % len(flops)
         regs.append(f"  {nxt.cell} r{j} (.{nxt.clock}(clk), .{nxt.data}({prev}), .{nxt.output}(q{j}));")
     L += [f"  wire {', '.join(wires)};"] + body + sorted(regs) + ["  assign y = q0;", "endmodule"]
-    return "\n".join(L) + "\n", [f"r{i}" for i in range(len(flops))]
+    return "\n".join(L) + "\n", {f"r{i}": f.cell for i, f in enumerate(flops)}
 
 
 def clock_period_ps(vdd: float) -> float:
@@ -151,6 +151,7 @@ class SeqCheck:
     slacks: dict[str, tuple[float, float]] = field(default_factory=dict)          # generated netlist
     mapped_slacks: dict[str, tuple[float, float]] = field(default_factory=dict)   # Yosys-mapped netlist
     mapped: dict[str, int] = field(default_factory=dict)
+    reg_cells: dict[str, str] = field(default_factory=dict)                        # generated instance -> flop cell
 
     @property
     def problems(self) -> list[str]:
@@ -168,7 +169,7 @@ def check_sequential(lib: Path, workdir: Path, vdd: float) -> SeqCheck:
     verilog, regs = seq_netlist(text)
     net = workdir / f"seq_{lib.stem}.v"
     net.write_text(verilog)
-    chk = SeqCheck(lib, clock_period_ps(vdd))
+    chk = SeqCheck(lib, clock_period_ps(vdd), reg_cells=regs)
     r = run_sta_seq(lib, net, NETLIST_SEQ_TOP, chk.period_ps, len(regs))
     chk.runs.append(r)
     chk.slacks = slacks(r.log)
@@ -218,7 +219,8 @@ def write_report(checks: dict[str, SeqCheck]) -> None:
          "| corner | verdict | period ps | register (data pin) | setup slack ps | hold slack ps |", "| --- | --- | --- | --- | --- | --- |"]
     for name, chk in checks.items():
         for k, (a, b) in sorted(chk.slacks.items()):
-            L.append(f"| {name} | {'PASS' if chk.ok else 'FAIL'} | {chk.period_ps:g} | {k} | {a:.2f} | {b:.2f} |")
+            cell = chk.reg_cells.get(k.split("/")[0], "")
+            L.append(f"| {name} | {'PASS' if chk.ok else 'FAIL'} | {chk.period_ps:g} | {k} ({cell}) | {a:.2f} | {b:.2f} |")
         for k, (a, b) in sorted(chk.mapped_slacks.items()):
             L.append(f"| {name} | {'PASS' if chk.ok else 'FAIL'} | {chk.period_ps:g} | mapped {k} | {a:.2f} | {b:.2f} |")
     L += ["", "Yosys mapping of `sta/small_rtl_seq.v` per corner:", ""]

@@ -136,3 +136,26 @@ def write_flop_lib(res: FlopResult) -> Path:
     text = header_text(f"{res.cell}__{res.corner.name}", res.corner, res.cell, [(res.slews_s, res.loads_f)])
     text += "".join(templates_text(res).values())
     return _write(cell_lib_path(res.cell, res.corner), text + cell_text(res) + "}\n")
+
+
+def write_flop_keys(res: FlopResult) -> Path:
+    """out/lib/<cell>__<corner>.keys.csv: the ngspice run behind every entry (constraints: the passing trial)."""
+    import csv
+    p = cell_lib_path(res.cell, res.corner).with_suffix(".keys.csv")
+    with p.open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["arc", "index_1_ps", "index_2", "key"])
+        for k in res.probe_keys:
+            w.writerow(["probe", "", "", k])
+        for i, s in enumerate(res.slews_s):
+            for j, c in enumerate(res.loads_f):
+                w.writerow([f"{res.func.edge}_edge", f"{s / PS:g}", f"{c / FF:g}fF", res.clk2q_keys[i][j]])
+        for (test, e), lst in res.constraints.items():
+            for b in lst:
+                key = next(t.key for t in reversed(b.trials) if t.skew == b.value)
+                w.writerow([f"{test}_{res.func.edge} {e}_constraint", f"{b.point.d_slew / PS:g}", f"{b.point.clk_slew / PS:g}ps", key])
+        for level, lst in res.mpw.items():
+            for b in lst:
+                key = next(t.key for t in reversed(b.trials) if t.skew == b.value)
+                w.writerow([f"min_pulse_width {level}", f"{b.point.clk_slew / PS:g}", "", key])
+    return p

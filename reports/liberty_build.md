@@ -47,22 +47,26 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 | OAI211xp5_ASAP7_75t_SL | 0.08748 |
 | XOR2xp5_ASAP7_75t_L | 0.13122 |
 | BUFx4_ASAP7_75t_R | 0.10206 |
+| DFFHQNx1_ASAP7_75t_R | 0.2916 |
+| DFFHQNx1_ASAP7_75t_L | 0.2916 |
+| DFFHQNx1_ASAP7_75t_SL | 0.2916 |
+| DFFLQNx1_ASAP7_75t_R | 0.2916 |
 
-## Wall time per cell
+## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)
 
 | cell | corner | s |
 | --- | --- | --- |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.0 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.1 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.1 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.1 |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.1 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.3 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.2 |
 | XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
 | BUFx4_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
 | INVx1_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.0 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 0.1 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.1 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.1 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.1 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 0.3 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.2 |
 | XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 0.1 |
 | BUFx4_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
