@@ -36,13 +36,19 @@ def _t(t: float) -> str:
     return f"{t:g} C" + (EXT if is_extrapolated(t) else "")
 
 
+def comb_bases(corners: CornerList) -> list[str]:
+    """Cell kinds of the list that the DC transfer check applies to: combinational (flops: reports/sequential.md)."""
+    from ..cells.kinds import cell_kind
+    return [b for b in corners.cell_bases() if cell_kind(f"{b}_ASAP7_75t_R") == "combinational"]
+
+
 def swing_table(corners: CornerList, jobs: int) -> list[dict]:
     """Transfer metrics of every cell, flavour, temperature, VDD, from two methods checked one against
     the other: a slow transient ramp made quasi-static (swing.tran_transfer_table) and the DC sweep with
     each operating-point strategy (swing.VARIANTS). A DC solution is kept if it is physical and its
     switching voltage agrees with the ramp's within DC_RAMP_TOL_FRAC of VDD; otherwise the ramp stands
     (method `tran`, with the DC attempts in `dc_note`). A row fails only if neither gives a curve."""
-    items = [(fl, base, t, v) for fl in corners.flavours for base in corners.cell_bases() for t in corners.temps_c
+    items = [(fl, base, t, v) for fl in corners.flavours for base in comb_bases(corners) for t in corners.temps_c
              for v in corners.vdd_v]
     tran = tran_transfer_table(items, corners.process, jobs)
     rows: dict[int, dict] = {}
@@ -174,7 +180,7 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
          "## Lowest VDD at which the listed cells switch rail to rail", "",
          "Criterion (measured on DC transfer curves, input swept 0..VDD, side inputs sensitising): the output"
          " reaches <= 10 % and >= 90 % of VDD at the two ends, and |dVout/dVin| > 1 where Vout crosses VDD/2."
-         f" Cells: {', '.join(corners.cell_bases())} in the flavour's own netlists. VDD list: "
+         f" Cells: {', '.join(comb_bases(corners))} in the flavour's own netlists. VDD list: "
          + ", ".join(f"{v:.2f}" for v in corners.vdd_v) + " V.", "",
          "Each curve is a DC sweep where one of the operating-point strategies (`swing.VARIANTS`) gives a physical"
          " solution, else a slow transient ramp of the input (`decks/tran_transfer.sp`), made 10x slower until the"

@@ -29,7 +29,7 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/corners.py` | corner list parsing, names, extrapolation flag |
 | `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
 | `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, the extended ACM model (fit, laws, drop-in cards), effective currents |
-| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card |
+| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kinds.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
 | `src/zapex/liberty/` | Liberty parser and writer, OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
 | `src/zapex/reports/` | reports and plots |
@@ -49,11 +49,11 @@ selects the ngspice binary.
 | --- | --- |
 | `make run` | everything below on the default corner list |
 | `make devices` | LUTs, gm/ID extraction, 4PM fit, the extended model (ACMX) with its laws, the compiled Verilog-A and drop-in cards `out/devices/models/acm_<process>_<temp>c.pm`, effective currents, stack coefficients (`out/devices/`) |
-| `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables |
+| `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables; each cell goes to its kind's procedure (flops: `reports/sequential.md`) |
 | `make playback` | every Liberty arc and the sweep cells on the ACMX card against BSIM-CMG (`out/reports/playback.csv`) |
 | `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
 | `make report` | `out/reports/space_report.md` and the committed summaries |
-| `make sta` | OpenSTA and Yosys read and time/map with every merged library |
+| `make sta` | OpenSTA and Yosys read and time/map with every merged library; with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
 | `make test` | the test suite |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
 
@@ -63,6 +63,7 @@ Use another corner list with `make run CORNERS=path/to/list.corners`; the format
 ## Reports (committed, short)
 `reports/devices.md` (4PM on its domain and ACMX over 0..0.70 V, ladder, laws), `reports/playback.md`, `reports/ieff.md` (effective currents,
 stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
-`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/predict.md` (delay prediction),
+`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/sequential.md` (flops: clock-to-output, setup/hold
+by bisection, against the shipped SEQ tables) and `reports/sequential_sta.md` (registers in OpenSTA/Yosys), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and
 `reports/bench_core.md` (speed). Each states the command that regenerates it.
