@@ -7,9 +7,9 @@ J       ?= $(shell nproc)
 CELLS   ?=
 ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)')
 
-.PHONY: setup run devices lib predict report sta test bench clean
+.PHONY: setup run devices lib predict report sta verify test bench clean
 
-run: devices lib predict report sta
+run: devices lib predict report sta verify
 
 setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -32,6 +32,9 @@ report: setup
 
 sta: setup
 	$(ZAPEX) sta
+
+verify: setup
+	$(ZAPEX) verify
 
 test: setup
 	$(PY) -m pytest -q

@@ -3,6 +3,9 @@
 * (the shipped library used Liberate's normalized_driver_waveform instead). First edge (rise) at t1,
 * opposite edge at t2 = t1 + ramp + window; side inputs are DC sources at their sensitising state.
 * Pin charge: integral of the source current during each edge's window gives the input capacitance.
+* Output crossings are the LAST ones inside each edge's window ([t1, t2] and [t2, end]): a fast input
+* couples through the gate-drain capacitance into the output of two-stage cells (XOR2 pin B at 0.30 V,
+* 5 ps: a 12% dip through the 90% level before the real edge), and the first crossing would time that glitch.
 .include {{model_card}}
 .include {{netlist}}
 .temp {{temp_c}}
@@ -14,10 +17,10 @@ Vin {{pin}} 0 pwl(0 0 {{t1}} 0 {{t1e}} {{vdd}} {{t2}} {{vdd}} {{t2e}} 0)
 X1 {{ports}} {{cell}}
 CL {{out}} 0 {{c_load}}
 .tran {{tstep}} {{tstop}} 0 {{tstep}}
-.measure tran delay1 trig v({{pin}}) val={{vmid}} rise=1 targ v({{out}}) val={{vmid}} {{out_edge1}}=1
-.measure tran slew1 trig v({{out}}) val={{vfrom_1}} {{out_edge1}}=1 targ v({{out}}) val={{vto_1}} {{out_edge1}}=1
-.measure tran delay2 trig v({{pin}}) val={{vmid}} fall=1 targ v({{out}}) val={{vmid}} {{out_edge2}}=1
-.measure tran slew2 trig v({{out}}) val={{vfrom_2}} {{out_edge2}}=1 targ v({{out}}) val={{vto_2}} {{out_edge2}}=1
+.measure tran delay1 trig v({{pin}}) val={{vmid}} rise=1 targ v({{out}}) val={{vmid}} {{out_edge1}}=LAST from={{t1}} to={{t2}}
+.measure tran slew1 trig v({{out}}) val={{vfrom_1}} {{out_edge1}}=LAST from={{t1}} to={{t2}} targ v({{out}}) val={{vto_1}} {{out_edge1}}=LAST from={{t1}} to={{t2}}
+.measure tran delay2 trig v({{pin}}) val={{vmid}} fall=1 targ v({{out}}) val={{vmid}} {{out_edge2}}=LAST from={{t2}}
+.measure tran slew2 trig v({{out}}) val={{vfrom_2}} {{out_edge2}}=LAST from={{t2}} targ v({{out}}) val={{vto_2}} {{out_edge2}}=LAST from={{t2}}
 .measure tran qin1 integ i(Vin) from={{t1}} to={{t2}}
 .measure tran qin2 integ i(Vin) from={{t2}} to={{tq2}}
 .end

@@ -103,7 +103,7 @@ def test_step_convergence_reduced_grid():
 
 def test_table_jobs_match_characterisation(inv):
     jobs = table_jobs("INVx1_ASAP7_75t_R", NOM, inv.arcs[0].arc)
-    assert len(jobs) == 49 and jobs[0].key == inv.arcs[0].keys[0][0]
+    assert len(jobs) == len(inv.slews_s) * len(inv.loads_f) and jobs[0].key == inv.arcs[0].keys[0][0]
 
 
 def test_short_window_is_a_failure():

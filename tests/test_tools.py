@@ -6,49 +6,15 @@ SIMPLE library, never stored in the repository.
 """
 from __future__ import annotations
 
-import dataclasses
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from zapex.corners import load_corners
 from zapex.kit import find_kit, read_text
 from zapex.liberty import tools
-from zapex.sim.runner import default_jobs
 
-CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")
-
-
-GRID_POINTS = 3   # sub-grid per index axis when the tests must build the libraries themselves
-
-
-@pytest.fixture(scope="session")
-def merged_libs() -> dict[str, Path]:
-    """zapex_<corner>.lib for CORNERS: the full ones from `make lib` if present in out/lib, else
-    built by `zapex.liberty.stage.build` on a 3x3 sub-grid of each cell's index grid, under
-    out/tools_test (its own ZAPEX_OUT and cache, so out/lib never holds a reduced library)."""
-    cl = load_corners()
-    wanted = tuple(c for c in cl.liberty if c.name in CORNERS)
-    assert [c.name for c in wanted] == list(CORNERS), "default corner list lacks the issue's Liberty corners"
-    libs = {c: tools.library_path(c) for c in CORNERS}
-    if all(p.is_file() for p in libs.values()):
-        return libs
-    from zapex.liberty import stage   # characterises the seven cells
-    from zapex.sim.cache import out_dir
-    sub = out_dir() / "tools_test"
-    old = os.environ.get("ZAPEX_OUT")
-    os.environ["ZAPEX_OUT"] = str(sub)
-    try:
-        stage.build(dataclasses.replace(cl, liberty=wanted), default_jobs(), grid_points=GRID_POINTS)
-        libs = {c: tools.library_path(c) for c in CORNERS}
-    finally:
-        if old is None:
-            del os.environ["ZAPEX_OUT"]
-        else:
-            os.environ["ZAPEX_OUT"] = old
-    return libs
+CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")   # the merged_libs fixture (conftest.py) builds these
 
 
 @pytest.fixture(scope="session")

@@ -11,6 +11,7 @@ import sys
 
 from .corners import CornerError, load_corners, with_cells
 from .kit import KitError
+from .liberty.sanity import TableSanityError
 from .sim.runner import SimulationError, default_jobs
 
 STAGES = {
@@ -19,6 +20,7 @@ STAGES = {
     "predict": "zapex.predict.stage",
     "report": "zapex.reports.stage",
     "sta": "zapex.liberty.tools",
+    "verify": "zapex.liberty.verify",
 }
 
 
@@ -36,7 +38,7 @@ def main(argv: list[str] | None = None) -> int:
             corners = with_cells(corners, args.cells)
         module = importlib.import_module(STAGES[args.stage])
         module.run(corners, args.jobs or default_jobs())
-    except (CornerError, KitError, SimulationError) as exc:
+    except (CornerError, KitError, SimulationError, TableSanityError) as exc:
         print(f"zapex {args.stage}: error: {exc}", file=sys.stderr)
         return 2
     return 0

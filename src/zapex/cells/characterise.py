@@ -20,6 +20,7 @@ import numpy as np
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, RunResult, render_deck, run_jobs
+from ..sim.refine import run_refining
 from .function import Arc, liberty_arcs, state_arcs
 from .netlist import CellNetlist, load_cell, write_netlist
 
@@ -51,6 +52,7 @@ class CellResult:
     pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)  # pin -> rise/fall/min/max (F)
     probe_keys: dict[str, str] = field(default_factory=dict)
     wall_s: float = 0.0   # wall time of the characterisation (for the build notes)
+    grid_note: str = ""   # how the index grid was made (zapex.liberty.grid; written in the Liberty header)
 
     def liberty_arcs(self, net: CellNetlist) -> list[tuple[Arc, dict[str, np.ndarray]]]:
         """Arcs to write: `when` arcs and default arcs (entry-wise max over their states)."""
@@ -62,9 +64,9 @@ class CellResult:
         return out
 
 
-def _grid(cell: str):
-    from ..liberty.shipped import cell_grid  # the grid comes from the shipped templates
-    return cell_grid(cell)
+def _grid(cell: str, corner: Corner, jobs: int | None = None):
+    from ..liberty.grid import cell_grid  # the one grid rule (shipped points, extended; see liberty.grid)
+    return cell_grid(cell, corner, jobs)
 
 
 def _side_sources(arc: Arc, vdd: float) -> str:
@@ -115,7 +117,7 @@ def probe_window(vdd: float) -> float:
 def probe(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, n_jobs: int | None = None,
           grid=None) -> tuple[float, str]:
     """Slowest output edge time (delay + slew, s) of an arc at the grid's largest slew and load."""
-    grid = grid or _grid(net.name)
+    grid = grid or _grid(net.name, corner, n_jobs)
     w = probe_window(corner.vdd_v)
     job = _job(net, netlist, corner, arc, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
                f"{net.name}/{corner.name}/{arc.tag}/probe")
@@ -127,14 +129,19 @@ def probe(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, n_jobs: int
 def point_plan(t_probe: float, slew: float, load: float, loads: tuple[float, ...],
                steps_per_edge: float = STEPS_PER_EDGE) -> tuple[float, float]:
     """(window after the ramp, max step) for one point from the probe's slowest edge time."""
-    c0 = loads[0]
-    t_edge = t_probe * (load + c0) / (loads[-1] + c0)
+    # c0 stands for the cell's own output capacitance: the smallest load of a 64x shipped-style grid;
+    # points extended below it (zapex.liberty.grid) are planned like it (their edge is mostly intrinsic)
+    c0 = max(loads[0], loads[-1] / 64)
+    t_edge = t_probe * (max(load, c0) + c0) / (loads[-1] + c0)
     ramp = slew / (SLEW_HI - SLEW_LO)
     window = 3.0 * t_edge + ramp
     # the output edge lasts about t_edge, and at least ~0.1 of a slow input ramp. The step is not
     # tied to a fast input ramp: its corners are PWL breakpoints that ngspice steps onto anyway,
     # and tying it made 0.30 V decks take ~10^5 steps (AOI22: 150 s -> 22 s for the full table).
-    return window, max(t_edge, 0.1 * ramp) / steps_per_edge
+    # Below c0 the edge keeps shrinking while the window must not: the step shrinks with the load, to
+    # 1/4 at most (INVx1 0.30 V, 5 ps, 0.069 fF: 1.9 % -> 0.13 % off a 16x finer step).
+    fine = max(load / c0, 0.25) if load < c0 else 1.0
+    return window, fine * max(t_edge, 0.1 * ramp) / steps_per_edge
 
 
 def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = None, tag: str = "",
@@ -143,7 +150,7 @@ def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = No
     """The 7x7 decks of one state arc (row-major: slew index, then load index). Runs the probe first."""
     net = net or load_cell(cell)
     netlist = write_netlist(net, tag)
-    grid = grid or _grid(cell)
+    grid = grid or _grid(cell, corner, n_jobs)
     t_probe, _ = probe(net, netlist, corner, arc, n_jobs, grid)
     jobs = []
     for i, s in enumerate(grid.slews_s):
@@ -171,32 +178,37 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
                       tag: str = "", steps_per_edge: float = STEPS_PER_EDGE, grid=None) -> CellResult:
     """All state arcs of a cell at a corner: tables, pin capacitances. Fails loudly on any failed run."""
     net = net or load_cell(cell)
-    grid = grid or _grid(cell)
+    grid = grid or _grid(cell, corner, jobs)
     netlist = write_netlist(net, tag)
     arcs = [a for lst in state_arcs(net).values() for a in lst]
-    # probes of all arcs in parallel, then all table decks in one pool
-    probe_jobs = []
+    # probes of all arcs in parallel, then all table decks in one pool; a deck that ngspice aborts with
+    # "timestep too small" is re-run at a smaller maximum step (zapex.sim.refine), never defaulted
     w = probe_window(corner.vdd_v)
-    for a in arcs:
-        probe_jobs.append(_job(net, netlist, corner, a, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
-                               f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe"))
-    pres = run_jobs(probe_jobs, jobs)
-    all_jobs, probe_keys = [], {}
+    probe_specs = [(a, grid.slews_s[-1], grid.loads_f[-1], w, w / 400, f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe")
+                   for a in arcs]
+    pres = run_refining(lambda k, f: _job(net, netlist, corner, *_refined(probe_specs[k], f)), len(probe_specs), jobs)
+    specs, probe_keys = [], {}
     for a, r in zip(arcs, pres):
         t_probe = max(r.measures["delay1"] + r.measures["slew1"], r.measures["delay2"] + r.measures["slew2"])
         probe_keys[a.tag] = r.key
         for i, s in enumerate(grid.slews_s):
             for j, c in enumerate(grid.loads_f):
                 win, h = point_plan(t_probe, s, c, grid.loads_f, steps_per_edge)
-                all_jobs.append(_job(net, netlist, corner, a, s, c, win, h,
-                                     f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}"))
-    res = run_jobs(all_jobs, jobs)
+                specs.append((a, s, c, win, h, f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}"))
+    res = run_refining(lambda k, f: _job(net, netlist, corner, *_refined(specs[k], f)), len(specs), jobs)
     ns, nl = len(grid.slews_s), len(grid.loads_f)
     n = ns * nl
     tabs = [_arc_tables(a, res[k * n:(k + 1) * n], ns, nl) for k, a in enumerate(arcs)]
-    out = CellResult(cell, corner, tuple(grid.slews_s), tuple(grid.loads_f), tabs, probe_keys=probe_keys)
+    out = CellResult(cell, corner, tuple(grid.slews_s), tuple(grid.loads_f), tabs, probe_keys=probe_keys,
+                     grid_note=getattr(grid, "note", ""))
     out.pin_cap = pin_capacitance(tabs, corner.vdd_v)
     return out
+
+
+def _refined(spec: tuple, f: int) -> tuple:
+    """(arc, slew, load, window, max step / f, label) of a deck spec."""
+    a, s, c, win, h, label = spec
+    return a, s, c, win, h / f, label + (f"/step/{f}" if f != 1 else "")
 
 
 CAP_REF = (3, 0)   # reference point for the pin capacitance: 4th slew index, smallest load

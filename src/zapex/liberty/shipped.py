@@ -29,6 +29,7 @@ class CellGrid:
 
     slews_s: tuple[float, ...]
     loads_f: tuple[float, ...]
+    note: str = ""          # how the grid was made (written as a comment on its lu_table_template)
 
 
 @lru_cache(maxsize=None)

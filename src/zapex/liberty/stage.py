@@ -20,6 +20,7 @@ from ..cells.netlist import load_cell
 from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
 from .parser import read_liberty
+from .shipped import cell_grid as shipped_grid
 from .shipped import shipped_cell, shipped_corner, shipped_function
 from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
 
@@ -54,6 +55,10 @@ def compare_rows(res: CellResult) -> list[dict]:
     for pin in sc.find("pin"):
         for t in pin.find("timing"):
             shipped[(pin.name, t.attrs["related_pin"], norm_when(t.attrs.get("when", "")))] = t
+    # our index holds the shipped points as a subset (zapex.liberty.grid): compare on those only
+    sg = shipped_grid(res.cell)
+    ii = _positions(sg.slews_s, res.slews_s, res.cell)
+    jj = _positions(sg.loads_f, res.loads_f, res.cell)
     rows = []
     for arc, tabs in res.liberty_arcs(net):
         st = shipped.get((arc.pin, arc.related_pin, norm_when(arc.when)))
@@ -62,15 +67,28 @@ def compare_rows(res: CellResult) -> list[dict]:
         for k in TABLES:
             g = st.find(k)[0]
             ref = np.array(g.table())
-            if ref.shape != tabs[k].shape:
-                raise ValueError(f"{res.cell} {k}: shipped table shape {ref.shape} != {tabs[k].shape}")
-            for i, s in enumerate(res.slews_s):
-                for j, c in enumerate(res.loads_f):
+            if ref.shape != (len(ii), len(jj)):
+                raise ValueError(f"{res.cell} {k}: shipped table shape {ref.shape} != its index {(len(ii), len(jj))}")
+            for a, i in enumerate(ii):
+                for b, j in enumerate(jj):
+                    s, c = res.slews_s[i], res.loads_f[j]
                     z = tabs[k][i, j] * 1e12
                     rows.append(dict(cell=res.cell, pin=arc.pin, related_pin=arc.related_pin + (f" when {arc.when}" if arc.when else ""),
                                      table=k, slew_ps=f"{s * 1e12:g}", load_ff=f"{c * 1e15:g}", zapex=f"{z:.4f}",
-                                     shipped=f"{ref[i, j]:.4f}", rel_err=f"{z / ref[i, j] - 1:.5f}"))
+                                     shipped=f"{ref[a, b]:.4f}", rel_err=f"{z / ref[a, b] - 1:.5f}"))
     return rows
+
+
+def _positions(shipped_index, ours, cell: str) -> list[int]:
+    """Where each shipped index point sits in our index (it must be there: the grid keeps them)."""
+    out = []
+    for v in shipped_index:
+        hit = [k for k, x in enumerate(ours) if abs(x / v - 1) < 1e-6]
+        if not hit:
+            raise ValueError(f"{cell}: shipped index point {v:g} is not in the characterised index; "
+                             "compare only at the shipped corner's grid")
+        out.append(hit[0])
+    return out
 
 
 def _cells(rows: list[dict]) -> list[str]:
@@ -170,11 +188,12 @@ def pin_cap_rows(res: CellResult) -> list[str]:
 
 
 def out_of_range(res: CellResult) -> tuple[int, int]:
-    """(output transitions above the largest index slew, total output transition entries)."""
+    """(output transitions outside the slew index, total output transition entries)."""
+    from .grid import outside
     n = tot = 0
     for a in res.arcs:
         for k in ("rise_transition", "fall_transition"):
-            n += int(np.sum(a.tables[k] > res.slews_s[-1] * (1 + 1e-9)))
+            n += outside(a.tables[k], res)
             tot += a.tables[k].size
     return n, tot
 
@@ -197,16 +216,33 @@ def step_convergence(corner: Corner, jobs: int, cells: tuple[str, ...], factor: 
     return lines
 
 
-def reduced_grid(cell: str, keep: int):
-    """The cell's shipped index grid cut to `keep` points per axis (first, last, evenly between).
+STEP_NOISE_CSV = "step_convergence.csv"
+
+
+def write_step_noise(lines: list[str]) -> None:
+    """out/reports/step_convergence.csv (cell, corner, max_change): the measured numerical noise per corner,
+    from which zapex.liberty.replay takes its tolerance at corners other than the golden one."""
+    d = out_dir() / "reports"
+    d.mkdir(parents=True, exist_ok=True)
+    with (d / STEP_NOISE_CSV).open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["cell", "corner", "max_change"])
+        for ln in lines:
+            cell, corner, _, pct, _ = [x.strip() for x in ln.strip("|").split("|")]
+            w.writerow([cell, corner, f"{float(pct) / 100:.3e}"])
+
+
+def reduced_grid(cell: str, keep: int, corner: Corner | None = None):
+    """The cell's index grid (zapex.liberty.grid) cut to `keep` points per axis (first, last, evenly between).
 
     For the tool tests only: a library on a sub-grid is read and timed by the tools exactly like
     the full one, at a fraction of the simulations. `make lib` always uses the full grid.
     """
-    from .shipped import CellGrid, cell_grid
-    g = cell_grid(cell)
+    from .grid import cell_grid
+    from .shipped import CellGrid
+    g = cell_grid(cell, corner or shipped_corner("tt"))
     pick = lambda v: tuple(v[i] for i in sorted({round(k * (len(v) - 1) / (keep - 1)) for k in range(keep)}))
-    return CellGrid(pick(g.slews_s), pick(g.loads_f))
+    return CellGrid(pick(g.slews_s), pick(g.loads_f), f"test sub-grid ({keep} points per axis) of: {g.note}")
 
 
 def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dict[str, list[CellResult]]:
@@ -224,7 +260,7 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
         res_list = []
         for cell in corners.cells:
             t0 = time.time()
-            grid = reduced_grid(cell, grid_points) if grid_points else None
+            grid = reduced_grid(cell, grid_points, corner) if grid_points else None
             res = characterise_cell(cell, corner, jobs, grid=grid)
             net = load_cell(cell)
             write_cell_lib(res, net)
@@ -232,7 +268,7 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
             res_list.append(res)
             res.wall_s = time.time() - t0
             n, tot = out_of_range(res)
-            print(f"lib: {cell} {corner.name} {res.wall_s:.1f} s, {n}/{tot} output transitions above index", flush=True)
+            print(f"lib: {cell} {corner.name} {res.wall_s:.1f} s, {n}/{tot} output transitions outside the slew index", flush=True)
         p = write_merged_lib([(r, load_cell(r.cell)) for r in res_list], corner)
         read_liberty(p)   # our own parser must read back what we wrote
         all_res[corner.name] = res_list
@@ -246,7 +282,7 @@ def run(corners: CornerList, jobs: int) -> None:
     for name, res_list in all_res.items():
         for res in res_list:
             n, tot = out_of_range(res)
-            ranges.append(f"| {name} | {res.cell} | {n} / {tot} |")
+            ranges.append(f"| {name} | {res.cell} | {n} / {tot} ({100 * n / tot:.1f} %) | {res.grid_note} |")
             timing.append((res.cell, name, res.wall_s))
         p = merged_lib_path(parse_corner_name(name))
         (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
@@ -259,16 +295,18 @@ def run(corners: CornerList, jobs: int) -> None:
     conv = []
     for corner in corners.liberty:
         conv += step_convergence(corner, jobs, corners.cells[:N_CONV_CELLS])
+    write_step_noise(conv)
     areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in corners.cells]
     L = ["# Liberty build notes (step convergence, index range, area)", "",
          "Regenerate: `make lib`.", "",
-         "## Step convergence (full 7x7 grid, every arc, both edges)", "",
+         "## Step convergence (full index grid, every arc, both edges)", "",
          "Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; expected edge time from a "
          "probe deck at the largest slew and load, scaled by load. Entry-wise max relative change when the step is 4x finer:", "",
          "| cell | corner | steps_per_edge | max change % | where |", "| --- | --- | --- | --- | --- |"] + conv + [
-         "", "## Output transitions above the largest index slew (320 ps)", "",
-         "The 0.30 V corner uses the same index grid as 0.70 V; its output transitions mostly lie beyond it "
-         "(tools extrapolate there).", "", "| corner | cell | entries above index / total |", "| --- | --- | --- |"] + ranges + [
+         "", "## Output transitions outside the slew index", "",
+         "Index grids come from `zapex.liberty.grid.cell_grid` (rule in each library's header comment): shipped slews at "
+         "0.70 V; below it the slew index reaches the cell's slowest output transition (bound: <= 5 % outside).", "",
+         "| corner | cell | entries outside index / total | index grid |", "| --- | --- | --- | --- |"] + ranges + [
          "", "## Area", "", f"From the kit LEF (`SIZE w BY h`): {lef_file('R').parent}.", "", "| cell | area um^2 |",
          "| --- | --- |"] + areas + ["", "## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)", "", "| cell | corner | s |", "| --- | --- | --- |"] + [
          f"| {c} | {k} | {t:.1f} |" for c, k, t in timing]

@@ -7,6 +7,7 @@ from the shipped library (`zapex.liberty.shipped`); every number in the tables i
 """
 from __future__ import annotations
 
+import hashlib
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -70,14 +71,15 @@ def _row(vals) -> str:
     return ", ".join(_num(v) for v in vals)
 
 
-def template_name(loads_f: tuple[float, ...]) -> str:
-    """Delay template per load grid, e.g. delay_template_7x7_l0p72."""
-    return f"delay_template_{7}x{len(loads_f)}_l{_num(loads_f[0] / FF).replace('.', 'p')}"
+def template_name(slews_s: tuple[float, ...], loads_f: tuple[float, ...]) -> str:
+    """Delay template per index grid, e.g. delay_template_7x10_3f9a2c (short hash of both indices)."""
+    h = hashlib.sha1(f"{_row(s / PS for s in slews_s)}|{_row(c / FF for c in loads_f)}".encode()).hexdigest()[:6]
+    return f"delay_template_{len(slews_s)}x{len(loads_f)}_{h}"
 
 
-def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple[tuple[float, ...], tuple[float, ...]]],
+def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple],
                 comment: str = "") -> str:
-    """Library header, operating conditions and one lu_table_template per grid."""
+    """Library header, operating conditions and one lu_table_template per grid ((slews, loads[, note]))."""
     h = header(ref_cell)
     if h.get("time_unit", "").strip('"') != "1ps" or h.get("capacitive_load_unit") != "1,ff":
         raise ValueError(f"shipped header units {h.get('time_unit')}, {h.get('capacitive_load_unit')} "
@@ -90,6 +92,8 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple[tupl
          "     Inputs driven by linear ramps (10-90% = index slew); the shipped library used a driver waveform. */"]
     if comment:
         L.append(f"  /* {comment} */")
+    from .grid import RULE
+    L.append(f"  /* Index grids (zapex.liberty.grid.cell_grid): {RULE} Each template below says what was done for it. */")
     L += ["  delay_model : table_lookup;",
           "  time_unit : \"1ps\";", "  voltage_unit : \"1V\";",
           f"  current_unit : \"{h.get('current_unit', '1mA').strip(chr(34))}\";",
@@ -100,18 +104,20 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple[tupl
               "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
               "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_derate_from_library"):
         L.append(f"  {k} : {h[k]};")
-    L += ["  default_max_transition : 320;", "  default_fanout_load : 1;", "  default_output_pin_cap : 0;",
+    L += [f"  default_max_transition : {_num(max(g[0][-1] for g in grids) / PS)};", "  default_fanout_load : 1;", "  default_output_pin_cap : 0;",
           "  default_cell_leakage_power : 0;", "  default_inout_pin_cap : 1;", "  default_input_pin_cap : 1;",
           "  nom_process : 1;", f"  nom_temperature : {t};", f"  nom_voltage : {v};",
           f"  voltage_map (VDD, {v});", "  voltage_map (VSS, 0);",
           f"  operating_conditions ({oc}) {{", "    process : 1;", f"    temperature : {t};", f"    voltage : {v};",
           "  }", f"  default_operating_conditions : {oc};"]
     seen = set()
-    for slews, loads in grids:
-        n = template_name(loads)
+    for slews, loads, *note in grids:
+        n = template_name(slews, loads)
         if n in seen:
             continue
         seen.add(n)
+        if note and note[0]:
+            L.append(f"  /* {n}: {note[0]} */")
         L += [f"  lu_table_template ({n}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
               f"    index_1 (\"{_row(s / PS for s in slews)}\");", f"    index_2 (\"{_row(c / FF for c in loads)}\");", "  }"]
@@ -121,7 +127,7 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple[tupl
 def cell_text(res: CellResult, net: CellNetlist) -> str:
     """The `cell ( ) { }` group of one characterised cell."""
     area, _ = cell_area_um2(res.cell)
-    tmpl = template_name(res.loads_f)
+    tmpl = template_name(res.slews_s, res.loads_f)
     out = net.outputs[0]
     L = [f"  cell ({res.cell}) {{", f"    area : {_num(area)};",
          "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "      direction : input;", "    }",
@@ -150,20 +156,23 @@ def cell_text(res: CellResult, net: CellNetlist) -> str:
 
 
 def _write(path: Path, text: str) -> Path:
+    """Write a library, then run the table sanity check on it (zapex.liberty.sanity; raises on a bad table)."""
+    from .sanity import assert_sane
     tmp = path.with_suffix(".tmp")
     tmp.write_text(text)
     tmp.replace(path)
+    assert_sane(path)
     return path
 
 
 def write_cell_lib(res: CellResult, net: CellNetlist) -> Path:
     """out/lib/<cell>__<corner>.lib: one cell in a complete library."""
-    text = header_text(f"{res.cell}__{res.corner.name}", res.corner, res.cell, [(res.slews_s, res.loads_f)])
+    text = header_text(f"{res.cell}__{res.corner.name}", res.corner, res.cell, [(res.slews_s, res.loads_f, res.grid_note)])
     return _write(cell_lib_path(res.cell, res.corner), text + cell_text(res, net) + "}\n")
 
 
 def write_merged_lib(results: list[tuple[CellResult, CellNetlist]], corner: Corner) -> Path:
     """out/lib/zapex_<corner>.lib with every cell of the corner."""
-    grids = [(r.slews_s, r.loads_f) for r, _ in results]
+    grids = [(r.slews_s, r.loads_f, r.grid_note) for r, _ in results]
     text = header_text(f"zapex_{corner.name}", corner, results[0][0].cell, grids)
     return _write(merged_lib_path(corner), text + "".join(cell_text(r, n) for r, n in results) + "}\n")

@@ -1,0 +1,333 @@
+"""`make verify`: is each merged Liberty right, as a timing engineer would check it?
+
+Per Liberty corner of the corner list, on out/lib/zapex_<corner>.lib:
+1. path replay (zapex.liberty.paths): OpenSTA against flat ngspice on sta/paths.v, every stage and end
+   to end, both start edges, two input slews; bound END_BOUND on the end-to-end error;
+2. SDF round trip: OpenSTA writes SDF, reads it back (no warning, every arc annotated), and the
+   annotated arrival must equal the Liberty-timed one;
+3. table sanity (zapex.liberty.sanity) with its margin;
+4. arc replay (zapex.liberty.replay) of every cell: at index points (tolerance from measured noise) and
+   between them (points the tables never saw; bound OFF_GRID_BOUND);
+5. index coverage: output transitions outside the slew index (bound 5 % below the nominal VDD).
+Writes out/reports/paths.csv, out/reports/arc_replay.csv, reports/paths.md (+ PNG); exits non-zero
+naming every bound missed.
+"""
+from __future__ import annotations
+
+import csv
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPORTS_DIR
+from ..corners import Corner, CornerList
+from ..sim.cache import out_dir
+from . import paths as P
+from . import replay as R
+from . import sanity as S
+from .grid import nominal_vdd
+from .writer import merged_lib_path
+
+PATH_COLS = ("corner", "path", "edge", "slew_ps", "stage", "t_sta_ps", "t_spice_ps", "rel_err")
+ARC_COLS = ("corner", "cell", "arc", "table", "grid", "slew_ps", "load_ff", "t_lib_ps", "t_spice_ps", "rel_err", "spice_edges")
+OUTSIDE_BOUND = 0.05
+SDF_TOL_PS = 1e-4     # SDF holds 6 decimals; OpenSTA keeps delays as 32-bit floats (~1e-5 ps at 100 ps)
+
+
+@dataclass
+class CornerResult:
+    corner: Corner
+    lib: Path
+    path_rows: list[dict] = field(default_factory=list)
+    sta_problems: list[str] = field(default_factory=list)
+    step_change: tuple[float, str] = (0.0, "")
+    sdf: list[tuple[str, float, int, int]] = field(default_factory=list)   # slew, max |d arrival| ps, annotated, total
+    sdf_problems: list[str] = field(default_factory=list)
+    findings: list[S.Finding] = field(default_factory=list)
+    worst_miss: tuple[float, str] = (0.0, "")
+    slow_drops: list[str] = field(default_factory=list)
+    diagnosis: dict | None = None
+    on_grid: list[tuple[str, R.Check]] = field(default_factory=list)
+    off_grid: list[tuple[str, R.Check]] = field(default_factory=list)
+    outside: list[tuple[str, int, int]] = field(default_factory=list)
+    seconds: float = 0.0
+
+    def end_rows(self) -> list[dict]:
+        return [r for r in self.path_rows if r["stage"] == "end"]
+
+    def worst_end(self) -> float:
+        return max((abs(float(r["rel_err"])) for r in self.end_rows()), default=float("nan"))
+
+    def misses(self) -> list[str]:
+        """Every bound or check this corner fails, as one line each."""
+        c = self.corner.name
+        out = [f"{c}: {p}" for p in self.sta_problems + self.sdf_problems]
+        if self.worst_end() > P.END_BOUND:
+            out.append(f"{c}: end-to-end path error {100 * self.worst_end():.1f} % > {100 * P.END_BOUND:g} %")
+        out += [f"{c}: table sanity: {f}" for f in self.findings]
+        bad = R.failures([k for _, k in self.on_grid], R.tolerance(c))
+        if bad:
+            out.append(f"{c}: {len(bad)} table values off their SPICE replay by more than {100 * R.tolerance(c):.2f} %, "
+                       f"worst {max(bad, key=lambda k: abs(k.rel_err))}")
+        off = R.failures([k for _, k in self.off_grid if not k.envelope], R.OFF_GRID_BOUND)
+        if off:
+            out.append(f"{c}: {len(off)} interpolated values between index points off SPICE by more than "
+                       f"{100 * R.OFF_GRID_BOUND:g} %, worst {max(off, key=lambda k: abs(k.rel_err))}")
+        if self.corner.vdd_v < nominal_vdd() - 1e-9:
+            for cell, n, tot in self.outside:
+                if n > OUTSIDE_BOUND * tot:
+                    out.append(f"{c}: {cell}: {n}/{tot} output transitions outside the slew index (> 5 %)")
+        return out
+
+
+def outside_counts(lib: Path) -> list[tuple[str, int, int]]:
+    """Per cell: output transitions outside its slew index (read from the header), total entries."""
+    counts: dict[str, list[int]] = {}
+    for cell, _, _, k, vals, s, _ in S.iter_tables(S.read_liberty(lib)):
+        if k.endswith("transition"):
+            n = int(np.sum(vals > s[-1] * (1 + 1e-9)) + np.sum(vals < s[0] * (1 - 1e-9)))
+            c = counts.setdefault(cell, [0, 0])
+            c[0] += n
+            c[1] += vals.size
+    return [(cell, n, tot) for cell, (n, tot) in counts.items()]
+
+
+def sdf_roundtrip(lib: Path, slews: list[str], load: str, workdir: Path, timed: P.StaRun
+                  ) -> tuple[list[tuple[str, float, int, int]], list[str]]:
+    """Write SDF per slew, read each back into a fresh OpenSTA, compare arrivals with the Liberty-timed ones."""
+    import re
+    w = P.run_sta(lib, slews, load, sdf_write=workdir)
+    probs = [f"SDF write: {p}" for p in w.problems]
+    rows = []
+    for s in slews:
+        f = workdir / f"{s}.sdf"
+        if not f.is_file():
+            probs.append(f"SDF write: {f} missing")
+            continue
+        r = P.run_sta(lib, [s], load, sdf_read=f)
+        probs += [f"SDF read ({s}): {p}" for p in r.problems]
+        m = re.search(r"^cell arcs\s+(\d+)\s+(\d+)\s+(\d+)", r.log, re.M)
+        tot, ann = (int(m.group(1)), int(m.group(2))) if m else (0, 0)
+        if not m or ann != tot:
+            probs.append(f"SDF read ({s}): {ann} of {tot} cell arcs annotated")
+        worst = 0.0
+        for key, pts in timed.paths.items():
+            if key[3] != s:
+                continue
+            got = r.paths.get(key)
+            if not got:
+                probs.append(f"SDF read ({s}): no path {key}")
+                continue
+            d = abs(got[-1].time - pts[-1].time) * 1e12
+            worst = max(worst, d)
+            if d > SDF_TOL_PS:
+                probs.append(f"SDF ({s}) {key[0]}->{key[1]} {key[2]}: annotated arrival {got[-1].time * 1e12:.6f} ps "
+                             f"!= Liberty-timed {pts[-1].time * 1e12:.6f} ps")
+        rows.append((s, worst, ann, tot))
+    return rows, probs
+
+
+def verify_corner(corner: Corner, lib: Path, cells: tuple[str, ...], jobs: int, paths=P.PATHS, slew_picks=None,
+                  arc_cells: tuple[str, ...] | None = None, convergence: bool = True) -> CornerResult:
+    """Every check of one merged library (see the module docstring)."""
+    t0 = time.time()
+    res = CornerResult(corner, lib)
+    if not lib.is_file():
+        raise FileNotFoundError(f"{lib} missing: run `make lib` first (verify checks the merged libraries)")
+    slews, slews_si = P.input_slews(lib, slew_picks)
+    load = P.load_lib_units(lib)
+    run = P.run_sta(lib, slews, load, paths=paths)
+    res.sta_problems = list(run.problems)
+    if not run.problems:
+        res.path_rows = P.compare(corner, run, slews_si, jobs)
+        res.sta_problems = list(run.problems)      # edge mismatches found by the replay
+        if convergence:
+            cases = [c for c, _ in P.cases_from_sta(run, slews_si)][:1]
+            a = P.replay_paths(corner, cases, jobs)[0]
+            b = P.replay_paths(corner, cases, jobs, finer=4)[0]
+            n = cases[0].nets[-1]
+            res.step_change = (abs(a[n] / b[n] - 1), f"{cases[0].start}->{cases[0].end} {cases[0].edge}, "
+                                                     f"{cases[0].slew * 1e12:.4g} ps")
+        res.diagnosis = P.diagnose(corner, run, slews_si, res.path_rows, jobs)
+        res.sdf, res.sdf_problems = sdf_roundtrip(lib, slews, load, out_dir() / "verify" / corner.name / "sdf", run)
+    res.findings = S.check_library(lib)
+    res.worst_miss = S.worst_outlier_miss(lib)
+    res.slow_drops = S.slow_input_drops(lib)
+    for cell in arc_cells if arc_cells is not None else cells:
+        arcs = R.lib_arcs(lib, cell)
+        res.on_grid += [(cell, k) for k in R.check_cell(lib, cell, corner, jobs=jobs, arcs=arcs)]
+        res.off_grid += [(cell, k) for k in R.check_cell(lib, cell, corner, jobs=jobs, arcs=arcs, off_grid=True)]
+    res.outside = outside_counts(lib)
+    res.seconds = time.time() - t0
+    return res
+
+
+# ------------------------------------------------------------------ reports
+def _write_csvs(results: list[CornerResult]) -> None:
+    d = out_dir() / "reports"
+    d.mkdir(parents=True, exist_ok=True)
+    with (d / "paths.csv").open("w", newline="") as fh:
+        w = csv.DictWriter(fh, PATH_COLS)
+        w.writeheader()
+        for r in results:
+            w.writerows(r.path_rows)
+    with (d / "arc_replay.csv").open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(ARC_COLS)
+        for r in results:
+            for grid, lst in (("on", r.on_grid), ("off", r.off_grid)):
+                for cell, k in lst:
+                    w.writerow([r.corner.name, cell, k.arc, k.table, grid, f"{k.slew_s * 1e12:.4g}", f"{k.load_f * 1e15:.4g}",
+                                f"{k.t_lib * 1e12:.4f}", f"{k.t_spice * 1e12:.4f}", f"{k.rel_err:.5f}", k.spice_edges])
+
+
+def _png(results: list[CornerResult], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(results), figsize=(4.2 * len(results), 3.0), dpi=75, squeeze=False)
+    for ax, r in zip(axes[0], results):
+        st = [r_ for r_ in r.path_rows if r_["stage"] != "end"]
+        en = r.end_rows()
+        ax.scatter([float(x["t_spice_ps"]) for x in st], [100 * float(x["rel_err"]) for x in st], s=8, c="0.6", label="stage")
+        ax.scatter([float(x["t_spice_ps"]) for x in en], [100 * float(x["rel_err"]) for x in en], s=22, c="C3", label="end to end")
+        ax.axhspan(-100 * P.END_BOUND, 100 * P.END_BOUND, color="C2", alpha=0.1)
+        ax.set_xscale("log")
+        ax.set_xlabel("SPICE time (ps)")
+        ax.set_ylabel("OpenSTA / SPICE - 1 (%)")
+        ax.set_title(r.corner.name, fontsize=9)
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def report_text(results: list[CornerResult], cmd: str = "make verify") -> str:
+    L = ["# Liberty verification: paths replayed in SPICE, SDF, table sanity, arc replay", "",
+         f"Regenerate: `{cmd}` (after `make lib`; this run: {sum(r.seconds for r in results):.0f} s, simulations cached "
+         "by deck hash; from an empty cache it took ~38 min at J=2 on a shared 8-core machine). "
+         "Per-stage data: `out/reports/paths.csv`; every arc-replay point: `out/reports/arc_replay.csv`.", "",
+         "## Path replay", "",
+         f"`sta/paths.v`: three paths, each through all seven cells ({', '.join(P.design_cells(P.read_design()))}), "
+         "fanouts 1 to 3 (off-path loads are real gates), side inputs held by `set_case_analysis` on `t0`/`t1`. "
+         f"OpenSTA (`sta/paths.tcl`) times each path for both start edges at two input slews (index points "
+         f"{', '.join(str(k + 1) for k in P.SLEW_PICKS)} of the first cell's slew index), {P.C_OUT * 1e15:g} fF on every output. "
+         "The SPICE reference is a flat deck built by `zapex.liberty.paths`, not by OpenSTA's `write_path_spice`. Tried on "
+         "this build, that command does put the off-path load gates in at transistor level, but it drops the output "
+         "port's `set_load`, takes the `.tran` stop time from the STA arrival (the reference would depend on the library "
+         "under test), writes no `.measure` and no OSDI load, and starts from the DC state. Here every gate a path net "
+         "drives is a transistor-level kit cell, with the same ramp (10-90 % = slew), output load and case values, no "
+         "wires on either side, window and step from a first SPICE run. The start port toggles (the "
+         "opposite edge first), so each stage switches with the internal charge its previous transition left, as in the "
+f"table decks. Bound: end-to-end worst |error| <= {100 * P.END_BOUND:g} %.", "",
+         "| corner | worst end-to-end | worst stage | end-to-end cases (STA / SPICE ps, error) | replay step check |",
+         "| --- | --- | --- | --- | --- |"]
+    for r in results:
+        st = [x for x in r.path_rows if x["stage"] != "end"]
+        ws = max(st, key=lambda x: abs(float(x["rel_err"])), default=None)
+        cases = "; ".join(f"{x['path']} {x['edge']} {x['slew_ps']} ps: {float(x['t_sta_ps']):.1f}/{float(x['t_spice_ps']):.1f} "
+                          f"({100 * float(x['rel_err']):+.1f} %)" for x in r.end_rows())
+        L.append(f"| {r.corner.name} | **{100 * r.worst_end():.1f} %** | "
+                 + (f"{100 * float(ws['rel_err']):+.1f} % ({ws['stage']}, {ws['path']} {ws['edge']} {ws['slew_ps']} ps)" if ws else "-")
+                 + f" | {cases} | 4x finer step: {100 * r.step_change[0]:.3f} % ({r.step_change[1]}) |")
+    L += ["", "Stage errors are larger than end-to-end ones. The worst stage of each corner, replayed from its input net "
+          "with the path's real loads, splits its error into: the waveform (an ideal ramp of the same 10-90 % slew "
+          "instead of the real curved edge), the slew (OpenSTA's propagated slew instead of SPICE's), and the load and "
+          "table (OpenSTA's value, with the Liberty pin capacitances as load):", "",
+          "| corner | stage | SPICE real waveform | ramp, SPICE slew | ramp, OpenSTA slew | OpenSTA | waveform | slew | load + table |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for r in results:
+        d = r.diagnosis
+        if d:
+            f = lambda a, b: f"{100 * (a / b - 1):+.1f} %"   # noqa: E731
+            L.append(f"| {r.corner.name} | {d['stage']} ({d['case']}) | {d['real'] * 1e12:.2f} ps | "
+                     f"{d['ramp_spice'] * 1e12:.2f} ps ({d['slew_spice'] * 1e12:.1f} ps) | {d['ramp_sta'] * 1e12:.2f} ps "
+                     f"({d['slew_sta'] * 1e12:.1f} ps) | {d['sta'] * 1e12:.2f} ps | {f(d['ramp_spice'], d['real'])} | "
+                     f"{f(d['ramp_sta'], d['ramp_spice'])} | {f(d['sta'], d['ramp_sta'])} |")
+    L += ["", "The tables are made with linear ramps (10-90 % = slew); a real edge is curved, slow at its ends and steep "
+          "in the middle, so a gate it drives switches sooner than under the ramp of equal 10-90 % slew. That, and the "
+          "pin capacitance (charge over the whole edge / VDD) exceeding the load a gate presents while its driver "
+          "switches, make OpenSTA pessimistic per stage; they partly cancel along a path through the slews.", "",
+          "![path errors](paths.png)", "",
+          "## SDF round trip", "",
+          "OpenSTA writes SDF (`write_sdf -digits 6`) for each corner and input slew, a fresh OpenSTA reads it back "
+          "(`read_sdf`, `report_annotated_delay`), and the annotated end-point arrivals are compared with the Liberty-timed ones "
+          f"(tolerance {SDF_TOL_PS:g} ps: 6 decimals in the file, 32-bit floats in OpenSTA).", "",
+          "| corner | slew | cell arcs annotated | max |annotated - Liberty-timed| arrival | warnings / problems |",
+          "| --- | --- | --- | --- | --- |"]
+    for r in results:
+        for s, d, ann, tot in r.sdf:
+            L.append(f"| {r.corner.name} | {s} | {ann} / {tot} | {d:.2g} ps | {len(r.sdf_problems) or 'none'} |")
+    L += ["", "## Table sanity (every library `zapex.liberty.writer` writes)", "",
+          f"Delay and transition may not fall with load by more than {100 * S.MONO_TOL:g} % (entry-wise numerical noise, "
+          f"of one sign along a row: <= 0.15 % at 0.70 V, <= 0.55 % at 0.30 V, reports/liberty_build.md); an entry may not miss both its row's and its column's neighbour line "
+          f"by more than {100 * S.OUTLIER_TOL:g} % (relative to the larger of it, the line and the two neighbours).", "",
+          f"Exception (physical, not a finding): an output transition may fall with load where the input slew is >= "
+          f"{S.SLOW_INPUT:g}x the transition (the later output crossing meets a further-driven input); such entries are listed.", "",
+          "| corner | findings | largest neighbour-line miss of a clean entry | slow-input transition drops |", "| --- | --- | --- | --- |"]
+    for r in results:
+        L.append(f"| {r.corner.name} | {len(r.findings)} | {100 * r.worst_miss[0]:.1f} % ({r.worst_miss[1]}) | "
+                 f"{'; '.join(r.slow_drops) or 'none'} |")
+    L += ["", "**XOR2xp5_ASAP7_75t_L pin B `when \"!A\"` fall_transition at 0.30 V, (5 ps, 0.36 fF)**: the table used to read "
+          "63.75 ps against 38.46 ps at the next load and 25.52 ps at the next slew. Root cause, from the waveform: with A = 0 "
+          "and a 5 ps fall on B, B couples through the gate-drain capacitance of MM10 (gate B, drain Y) and pulls Y from "
+          "0.300 V to 0.264 V, below the 90 % threshold (0.27 V), 1.6 ps after the edge; Y recovers to 0.325 V and only then "
+          "falls through net036. The measurement took the first 90 % crossing (the glitch). The table deck now takes the last "
+          "crossing of each threshold inside each edge's window (`decks/tran_table.sp`): 25.53 ps, in line with its row and "
+          "column. The sanity check flags the old value (tests/test_verify.py).", "",
+          "## Arc replay (each cell of the library against its own SPICE replay)", "",
+          "`zapex.liberty.replay`: every timing group and table of each cell, read as a tool reads it (units and indices from "
+          "the header, value by bilinear lookup, input edge from `timing_sense`, state from `when`), against "
+          "`decks/arc_replay.sp` (one measured edge, output direction measured, 4x finer step). At index points the "
+          f"tolerance is {R.NOISE_FACTOR} x the largest measured numerical noise of a table entry at the corner "
+          "(change under a 4x finer step: reports/golden/noise.csv at tt_0p70v_25c, the step-convergence check of `make lib` "
+          f"elsewhere): " + ", ".join(f"{r.corner.name} {100 * R.tolerance(r.corner.name):.2f} %" for r in results)
+          + f". Between index points (geometric midpoints, never simulated for the table) the bound is "
+          f"{100 * R.OFF_GRID_BOUND:g} %.", "",
+          "A default (no-`when`) arc of a pin with several sensitising states is the entry-wise maximum of its state "
+          "tables, an envelope: between index points its interpolated maximum can exceed the largest interpolated state. "
+          "Those points are compared with the worst SPICE state and listed apart; the bound applies to the state arcs.", "",
+          "| corner | points on the index | worst on the index | state-arc points between | worst between (bound 5 %) | "
+          "envelope points between | worst envelope between |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for r in results:
+        worst = lambda lst: max(lst, key=lambda k: abs(k.rel_err), default=None)   # noqa: E731
+        on = worst([k for _, k in r.on_grid])
+        st = [k for _, k in r.off_grid if not k.envelope]
+        env = [k for _, k in r.off_grid if k.envelope]
+        L.append(f"| {r.corner.name} | {len(r.on_grid)} | {on or '-'} | {len(st)} | {worst(st) or '-'} | {len(env)} | "
+                 f"{worst(env) or '-'} |")
+    L += ["", "## Index coverage (`zapex.liberty.grid`, stated in each library's header)", "",
+          "Output transitions outside the slew index of their cell (bound 5 % below the nominal VDD; at 0.70 V the index is "
+          "the shipped one, kept for the comparison with the shipped tables).", "",
+          "| corner | " + " | ".join(c.split("_ASAP7")[0] for c, _, _ in results[0].outside) + " |",
+          "| --- |" + " --- |" * len(results[0].outside)] if results and results[0].outside else []
+    for r in results:
+        L.append(f"| {r.corner.name} | " + " | ".join(f"{n}/{tot} ({100 * n / tot:.0f} %)" for _, n, tot in r.outside) + " |")
+    misses = [m for r in results for m in r.misses()]
+    L += ["", "## Bounds missed", ""] + ([f"- {m}" for m in misses] or ["None."])
+    return "\n".join(L) + "\n"
+
+
+def run(corners: CornerList, jobs: int) -> None:
+    """`make verify` on every Liberty corner of the list; exits non-zero naming every bound missed."""
+    results = []
+    for corner in corners.liberty:
+        lib = merged_lib_path(corner)
+        print(f"verify: {corner.name} ...", flush=True)
+        try:
+            r = verify_corner(corner, lib, corners.cells, jobs)
+        except FileNotFoundError as exc:
+            raise SystemExit(f"zapex verify: error: {exc}") from None
+        print(f"verify: {corner.name}: worst end-to-end {100 * r.worst_end():.1f} %, {len(r.misses())} problems, "
+              f"{r.seconds:.0f} s", flush=True)
+        results.append(r)
+    _write_csvs(results)
+    REPORTS_DIR.mkdir(parents=True, exist_ok=True)
+    _png(results, REPORTS_DIR / "paths.png")
+    (REPORTS_DIR / "paths.md").write_text(report_text(results))
+    misses = [m for r in results for m in r.misses()]
+    print(f"verify: {len(misses)} bound(s) missed" + ("" if not misses else ":\n  " + "\n  ".join(misses)))
+    if misses:
+        raise SystemExit(2)

@@ -1,0 +1,35 @@
+"""Re-run decks that ngspice aborts with "timestep too small" at a smaller maximum step.
+
+BSIM-CMG decks of this kit now and then collapse the time step (to ~1e-24 s) at a PWL corner or at the
+stop time, for one maximum step and not for a smaller one (e.g. AOI22xp5 at 0.30 V, path decks through
+BUFx4 at 0.70 V). Such a deck is run again with its maximum step REFINE times smaller; it is a new deck
+with its own cache entry, never a default value. Any other failure, or the last refinement failing too,
+is raised as before.
+"""
+from __future__ import annotations
+
+from typing import Callable
+
+from .runner import Job, RunResult, SimulationError, run_jobs
+
+REFINE = (1, 5, 25)
+
+
+def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None) -> list[RunResult]:
+    """Run build(k, 1) for k < n; a "timestep too small" failure is re-run as build(k, 5), then build(k, 25)."""
+    todo = list(range(n))
+    out: list = [None] * n
+    for f in REFINE:
+        res = run_jobs([build(k, f) for k in todo], jobs, strict=False)
+        again = []
+        for k, r in zip(todo, res):
+            if isinstance(r, SimulationError):
+                if "timestep too small" not in r.reason or f == REFINE[-1]:
+                    raise r
+                again.append(k)
+            else:
+                out[k] = r
+        todo = again
+        if not todo:
+            break
+    return out

@@ -51,6 +51,7 @@ selects the ngspice binary.
 | `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
 | `make report` | `out/reports/space_report.md` and the committed summaries |
 | `make sta` | OpenSTA and Yosys read and time/map with every merged library |
+| `make verify` | path replay (OpenSTA on `sta/paths.v` against flat ngspice), SDF round trip, table sanity, arc replay, index coverage (`reports/paths.md`, `out/reports/paths.csv`) |
 | `make test` | the test suite |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
 
@@ -60,6 +61,7 @@ Use another corner list with `make run CORNERS=path/to/list.corners`; the format
 ## Reports (committed, short)
 `reports/devices.md` (4PM parameters, validity domains), `reports/ieff.md` (effective currents,
 stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
-`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/predict.md` (delay prediction),
+`reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/paths.md` (Liberty verification: whole paths
+against SPICE, SDF, table sanity, arc replay), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and
 `reports/bench_core.md` (speed). Each states the command that regenerates it.

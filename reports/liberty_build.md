@@ -10,29 +10,29 @@ Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; e
 | --- | --- | --- | --- | --- |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 320 vs 1280 | 0.153 | A_default cell_fall slew 5 ps, load 23.04 fF |
 | NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 320 vs 1280 | 0.142 | B_A1 cell_fall slew 5 ps, load 11.52 fF |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 320 vs 1280 | 0.326 | A_default cell_rise slew 5 ps, load 0.72 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 320 vs 1280 | 0.307 | A_B1 cell_fall slew 5 ps, load 2.88 fF |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 320 vs 1280 | 0.549 | A_default cell_rise slew 5 ps, load 0.72 fF |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 320 vs 1280 | 0.390 | A_B1 cell_fall slew 5 ps, load 1.44 fF |
 
-## Output transitions above the largest index slew (320 ps)
+## Output transitions outside the slew index
 
-The 0.30 V corner uses the same index grid as 0.70 V; its output transitions mostly lie beyond it (tools extrapolate there).
+Index grids come from `zapex.liberty.grid.cell_grid` (rule in each library's header comment): shipped slews at 0.70 V; below it the slew index reaches the cell's slowest output transition (bound: <= 5 % outside).
 
-| corner | cell | entries above index / total |
-| --- | --- | --- |
-| tt_0p70v_25c | INVx1_ASAP7_75t_R | 8 / 98 |
-| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 28 / 196 |
-| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 21 / 294 |
-| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 60 / 1176 |
-| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 23 / 784 |
-| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 28 / 392 |
-| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 7 / 98 |
-| tt_0p30v_25c | INVx1_ASAP7_75t_R | 70 / 98 |
-| tt_0p30v_25c | NAND2xp33_ASAP7_75t_L | 112 / 196 |
-| tt_0p30v_25c | NOR3xp33_ASAP7_75t_SL | 84 / 294 |
-| tt_0p30v_25c | AOI22xp5_ASAP7_75t_R | 966 / 1176 |
-| tt_0p30v_25c | OAI211xp5_ASAP7_75t_SL | 238 / 784 |
-| tt_0p30v_25c | XOR2xp5_ASAP7_75t_L | 155 / 392 |
-| tt_0p30v_25c | BUFx4_ASAP7_75t_R | 84 / 98 |
+| corner | cell | entries outside index / total | index grid |
+| --- | --- | --- | --- |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 21 / 140 (15.0 %) | loads: shipped 0.72-46.08 fF kept, extended below by 0.108, 0.18, 0.36 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 35 / 252 (13.9 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 30 / 378 (7.9 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 77 / 1512 (5.1 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 24 / 1008 (2.4 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 62 / 504 (12.3 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 29 / 168 (17.3 %) | loads: shipped 2.88-184.32 fF kept, extended below by 0.108, 0.18, 0.36, 0.72, 1.44 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p30v_25c | INVx1_ASAP7_75t_R | 0 / 240 (0.0 %) | loads: shipped 0.72-46.08 fF kept, extended below by 0.069, 0.18, 0.36 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-8930 ps, 12 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 3 probe rounds). |
+| tt_0p30v_25c | NAND2xp33_ASAP7_75t_L | 0 / 396 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-3670 ps, 11 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | NOR3xp33_ASAP7_75t_SL | 2 / 540 (0.4 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-1810 ps, 10 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | AOI22xp5_ASAP7_75t_R | 0 / 2592 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-9410 ps, 12 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | OAI211xp5_ASAP7_75t_SL | 0 / 1440 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-1790 ps, 10 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | XOR2xp5_ASAP7_75t_L | 0 / 720 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-2540 ps, 10 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | BUFx4_ASAP7_75t_R | 0 / 288 (0.0 %) | loads: shipped 2.88-184.32 fF kept, extended below by 0.069, 0.18, 0.36, 0.72, 1.44 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-9010 ps, 12 points, ratio <= 2 (below the nominal 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 3 probe rounds). |
 
 ## Area
 
@@ -48,21 +48,21 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 | XOR2xp5_ASAP7_75t_L | 0.13122 |
 | BUFx4_ASAP7_75t_R | 0.10206 |
 
-## Wall time per cell
+## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)
 
 | cell | corner | s |
 | --- | --- | --- |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.0 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.1 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.1 |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.0 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 0.1 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.1 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 0.1 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2.4 |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 18.6 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 44.3 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 249.3 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 131.0 |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 87.2 |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 31.1 |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 2.6 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 8.3 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 54.2 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 247.9 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 175.9 |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 103.4 |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 32.9 |

@@ -9,3 +9,8 @@ generated at test time outside the repository (pytest's tmp_path), never committ
 | `missing_model.sp` | `tests/test_sim_core.py::test_missing_model_is_reported` |
 | a model card with one changed parameter (generated) | `tests/test_sim_core.py::test_cache_invalidated_when_model_changes` |
 | truncated raw file (generated) | `tests/test_sim_core.py::test_truncated_raw_is_an_error` |
+| NAND2xp33_L pin A with `cell_rise`/`cell_fall` swapped (generated, `liberty_faults.swap_tables`) | `tests/cases/test_fault_liberty.py::test_a_rise_fall_swapped` |
+| `capacitive_load_unit (1, pf)` instead of `(1, ff)` (generated, `liberty_faults.cap_unit_pf`) | `tests/cases/test_fault_liberty.py::test_b_capacitive_load_unit_off_by_1000` |
+| NAND2xp33_L pin B `timing_sense` flipped (generated, `liberty_faults.flip_sense`) | `tests/cases/test_fault_liberty.py::test_c_timing_sense_flipped` |
+| NAND2xp33_L MM0 (PMOS, gate A) with L doubled in a copy of the kit CDL (generated, `liberty_faults.cdl_length_doubled`) | `tests/cases/test_fault_liberty.py::test_d_transistor_length_doubled` |
+| XOR2 table with an entry 2.5x its row and column (synthetic) | `tests/test_verify.py::test_sanity_flags_a_planted_outlier_and_passes_smooth_tables` |
