@@ -1,6 +1,6 @@
 """Regenerate the committed golden sample for the planted-fault test (NAND2xp33, tt_0p70v_25c).
 
-Writes reports/golden/NAND2xp33_ASAP7_75t_L__tt_0p70v_25c.lib (ZAPEX's own tables) and
+Writes reports/golden/NAND2xp33_ASAP7_75t_L__tt_0p70v_25c.lib (ZAPEX's own tables on the shipped 7x7 points) and
 reports/golden/noise.csv: per table, the median and max |change| of the entries when the time step
 is 4x finer (measured numerical noise). The fault test's tolerance is derived from that noise.
 Run: .venv/bin/python tests/cases/nand2_golden.py
@@ -16,6 +16,7 @@ from zapex import REPO_ROOT
 from zapex.cells.characterise import STEPS_PER_EDGE, TABLES, characterise_cell
 from zapex.cells.netlist import load_cell
 from zapex.corners import parse_corner_name
+from zapex.liberty.shipped import cell_grid
 from zapex.liberty.writer import write_cell_lib
 
 CELL, CORNER = "NAND2xp33_ASAP7_75t_L", "tt_0p70v_25c"
@@ -24,8 +25,8 @@ GOLDEN = REPO_ROOT / "reports" / "golden"
 
 def main() -> None:
     corner = parse_corner_name(CORNER)
-    a = characterise_cell(CELL, corner)
-    b = characterise_cell(CELL, corner, steps_per_edge=STEPS_PER_EDGE * 4)
+    a = characterise_cell(CELL, corner, grid=cell_grid(CELL))   # the shipped 7x7 points (CI cost)
+    b = characterise_cell(CELL, corner, steps_per_edge=STEPS_PER_EDGE * 4, grid=cell_grid(CELL))
     GOLDEN.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(write_cell_lib(a, load_cell(CELL)), GOLDEN / f"{CELL}__{CORNER}.lib")
     with (GOLDEN / "noise.csv").open("w", newline="") as fh:

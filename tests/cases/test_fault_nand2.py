@@ -15,6 +15,7 @@ from zapex import REPO_ROOT
 from zapex.cells.characterise import characterise_cell
 from zapex.cells.netlist import load_cell
 from zapex.corners import parse_corner_name
+from zapex.liberty.shipped import cell_grid
 from zapex.liberty.parser import read_liberty
 
 CELL, CORNER = "NAND2xp33_ASAP7_75t_L", "tt_0p70v_25c"
@@ -47,14 +48,14 @@ def golden():
 
 
 def test_nominal_matches_golden(golden):
-    res = characterise_cell(CELL, parse_corner_name(CORNER))
+    res = characterise_cell(CELL, parse_corner_name(CORNER), grid=cell_grid(CELL))
     for key, ch in _median_change(res, golden).items():
         assert ch < _tolerance(), key
 
 
 def test_doubled_series_nmos_moves_fall_not_rise(golden):
     net = load_cell(CELL).with_nfin("MM3", 2 * next(t.nfin for t in load_cell(CELL).transistors if t.name == "MM3"))
-    res = characterise_cell(CELL, parse_corner_name(CORNER), net=net, tag="fault_MM3_nfin_x2")
+    res = characterise_cell(CELL, parse_corner_name(CORNER), net=net, tag="fault_MM3_nfin_x2", grid=cell_grid(CELL))
     ch = _median_change(res, golden)
     tol = _tolerance()
     assert ch[("A", "cell_fall")] > tol and ch[("B", "cell_fall")] > tol

@@ -138,10 +138,10 @@ def point_plan(t_probe: float, slew: float, load: float, loads: tuple[float, ...
     # the output edge lasts about t_edge, and at least ~0.1 of a slow input ramp. The step is not
     # tied to a fast input ramp: its corners are PWL breakpoints that ngspice steps onto anyway,
     # and tying it made 0.30 V decks take ~10^5 steps (AOI22: 150 s -> 22 s for the full table).
-    # Below c0 the edge keeps shrinking while the window must not: the step shrinks with the load, to
-    # 1/4 at most (INVx1 0.30 V, 5 ps, 0.069 fF: 1.9 % -> 0.13 % off a 16x finer step).
+    # Below c0 the edge keeps shrinking while the window must not: its part of the step shrinks with the
+    # load, to 1/4 at most (INVx1 0.30 V, 5 ps, 0.069 fF: 1.9 % -> 0.13 % off a 16x finer step).
     fine = max(load / c0, 0.25) if load < c0 else 1.0
-    return window, fine * max(t_edge, 0.1 * ramp) / steps_per_edge
+    return window, max(fine * t_edge, 0.1 * ramp) / steps_per_edge
 
 
 def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = None, tag: str = "",

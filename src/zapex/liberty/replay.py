@@ -4,13 +4,14 @@ For one cell of a written library: every timing group, every delay/transition ta
 The library is read as tools read it: units and index grids from its header, the table value by
 bilinear inter/extrapolation, the input edge that feeds each output edge from its `timing_sense`, the
 side-input state from its `when` (a default arc is the worst of the netlist's sensitising states).
-The reference is `decks/arc_replay.sp`: one input edge per deck, the output's direction measured, not
-assumed, a 4x finer step than the table decks, window and step planned from a generous first run (never
-from the library under test). A table value whose relative error exceeds the tolerance is a finding.
+The reference is `decks/arc_replay.sp`: one measured input edge per deck (a rise from the DC state, a
+fall after a rise, the history the table decks give their two edges), the output's direction measured,
+not assumed, a 4x finer step than the table decks, window and step planned from a generous first run
+(never from the library under test). A table value whose relative error exceeds the tolerance is a finding.
 
-Tolerance: NOISE_FACTOR x the largest entry-wise numerical noise measured for the table decks (change
-under a 4x finer time step, reports/golden/noise.csv). `make verify` also runs it off the grid, where
-the bound is the issue's 5 % for points the tables never saw.
+Tolerance: NOISE_FACTOR x the largest entry-wise numerical noise measured for the table decks at the
+corner (change under a 4x finer time step; `tolerance`). `make verify` also runs it between index
+points, where the bound is the issue's 5 % for points the tables never saw.
 """
 from __future__ import annotations
 

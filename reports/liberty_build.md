@@ -2,7 +2,7 @@
 
 Regenerate: `make lib`.
 
-## Step convergence (full 7x7 grid, every arc, both edges)
+## Step convergence (full index grid, every arc, both edges)
 
 Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; expected edge time from a probe deck at the largest slew and load, scaled by load. Entry-wise max relative change when the step is 4x finer:
 
@@ -52,17 +52,17 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 
 | cell | corner | s |
 | --- | --- | --- |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2.4 |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 18.6 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 44.3 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 249.3 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 131.0 |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 87.2 |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 31.1 |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 2.6 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 8.3 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 54.2 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 247.9 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 175.9 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 103.4 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 32.9 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 1.5 |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 2.5 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 5.1 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 23.8 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 18.9 |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 11.8 |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 3.4 |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 2.0 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 2.5 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 5.0 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 26.3 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 18.4 |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 11.3 |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 3.8 |

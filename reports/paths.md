@@ -1,6 +1,6 @@
 # Liberty verification: paths replayed in SPICE, SDF, table sanity, arc replay
 
-Regenerate: `make verify` (after `make lib`; this run: 596 s, simulations cached by deck hash; from an empty cache it took ~38 min at J=2 on a shared 8-core machine). Per-stage data: `out/reports/paths.csv`; every arc-replay point: `out/reports/arc_replay.csv`.
+Regenerate: `make verify` (after `make lib`; this run: 20 s, simulations cached by deck hash; from an empty cache it took ~38 min at J=2 on a shared 8-core machine). Per-stage data: `out/reports/paths.csv`; every arc-replay point: `out/reports/arc_replay.csv`.
 
 ## Path replay
 
@@ -28,8 +28,8 @@ OpenSTA writes SDF (`write_sdf -digits 6`) for each corner and input slew, a fre
 
 | corner | slew | cell arcs annotated | max |annotated - Liberty-timed| arrival | warnings / problems |
 | --- | --- | --- | --- | --- |
-| tt_0p70v_25c | 20 | 204 / 204 | 7e-06 ps | none |
-| tt_0p70v_25c | 160 | 204 / 204 | 8e-06 ps | none |
+| tt_0p70v_25c | 20 | 204 / 204 | 0 ps | none |
+| tt_0p70v_25c | 160 | 204 / 204 | 7e-06 ps | none |
 | tt_0p30v_25c | 19.5 | 204 / 204 | 6.1e-05 ps | none |
 | tt_0p30v_25c | 150 | 204 / 204 | 0 ps | none |
 
@@ -42,7 +42,7 @@ Exception (physical, not a finding): an output transition may fall with load whe
 | corner | findings | largest neighbour-line miss of a clean entry | slow-input transition drops |
 | --- | --- | --- | --- |
 | tt_0p70v_25c | 0 | 9.0 % (NAND2xp33_ASAP7_75t_L B  cell_fall at 320 ps, 0.108 fF) | none |
-| tt_0p30v_25c | 0 | 8.8 % (NAND2xp33_ASAP7_75t_L B  cell_fall at 3670 ps, 0.069 fF) | BUFx4_ASAP7_75t_R A  rise_transition at 9010 ps: 552.273 -> 549.281 from 0.069 to 0.18 fF (-0.54 %) |
+| tt_0p30v_25c | 0 | 8.8 % (NAND2xp33_ASAP7_75t_L B  cell_fall at 3670 ps, 0.069 fF) | BUFx4_ASAP7_75t_R A  rise_transition at 9010 ps: 552.274 -> 549.292 from 0.069 to 0.18 fF (-0.54 %) |
 
 **XOR2xp5_ASAP7_75t_L pin B `when "!A"` fall_transition at 0.30 V, (5 ps, 0.36 fF)**: the table used to read 63.75 ps against 38.46 ps at the next load and 25.52 ps at the next slew. Root cause, from the waveform: with A = 0 and a 5 ps fall on B, B couples through the gate-drain capacitance of MM10 (gate B, drain Y) and pulls Y from 0.300 V to 0.264 V, below the 90 % threshold (0.27 V), 1.6 ps after the edge; Y recovers to 0.325 V and only then falls through net036. The measurement took the first 90 % crossing (the glitch). The table deck now takes the last crossing of each threshold inside each edge's window (`decks/tran_table.sp`): 25.53 ps, in line with its row and column. The sanity check flags the old value (tests/test_verify.py).
 
