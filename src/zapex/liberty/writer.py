@@ -7,7 +7,6 @@ from the shipped library (`zapex.liberty.shipped`); every number in the tables i
 """
 from __future__ import annotations
 
-import hashlib
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -71,10 +70,16 @@ def _row(vals) -> str:
     return ", ".join(_num(v) for v in vals)
 
 
-def template_name(slews_s: tuple[float, ...], loads_f: tuple[float, ...]) -> str:
-    """Delay template per index grid, e.g. delay_template_7x10_3f9a2c (short hash of both indices)."""
-    h = hashlib.sha1(f"{_row(s / PS for s in slews_s)}|{_row(c / FF for c in loads_f)}".encode()).hexdigest()[:6]
-    return f"delay_template_{len(slews_s)}x{len(loads_f)}_{h}"
+SHIPPED_SLEWS_PS = (5, 10, 20, 40, 80, 160, 320)   # the shipped slew index, kept at and above the nominal VDD
+
+
+def template_name(loads_f: tuple[float, ...], slews_s: tuple[float, ...] | None = None) -> str:
+    """Delay template per index grid, e.g. delay_template_7x9_l0p108_23p04; a slew index other than the
+    shipped one (zapex.liberty.grid below the nominal VDD) adds its size and largest point (..._s9410)."""
+    tag = lambda v: _num(v).replace(".", "p")   # noqa: E731
+    std = slews_s is None or tuple(round(s / PS, 9) for s in slews_s) == SHIPPED_SLEWS_PS
+    name = f"delay_template_{7 if slews_s is None else len(slews_s)}x{len(loads_f)}_l{tag(loads_f[0] / FF)}_{tag(loads_f[-1] / FF)}"
+    return name if std else f"{name}_s{tag(slews_s[-1] / PS)}"
 
 
 def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple],
@@ -112,7 +117,7 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple],
           "  }", f"  default_operating_conditions : {oc};"]
     seen = set()
     for slews, loads, *note in grids:
-        n = template_name(slews, loads)
+        n = template_name(loads, slews)
         if n in seen:
             continue
         seen.add(n)
@@ -127,7 +132,7 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple],
 def cell_text(res: CellResult, net: CellNetlist) -> str:
     """The `cell ( ) { }` group of one characterised cell."""
     area, _ = cell_area_um2(res.cell)
-    tmpl = template_name(res.slews_s, res.loads_f)
+    tmpl = template_name(res.loads_f, res.slews_s)
     out = net.outputs[0]
     L = [f"  cell ({res.cell}) {{", f"    area : {_num(area)};",
          "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "      direction : input;", "    }",

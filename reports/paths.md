@@ -1,6 +1,6 @@
 # Liberty verification: paths replayed in SPICE, SDF, table sanity, arc replay
 
-Regenerate: `make verify` (after `make lib`; this run: 20 s, simulations cached by deck hash; from an empty cache it took ~38 min at J=2 on a shared 8-core machine). Per-stage data: `out/reports/paths.csv`; every arc-replay point: `out/reports/arc_replay.csv`.
+Regenerate: `make verify` (after `make lib`; this run: 23 s, simulations cached by deck hash; from an empty cache it took ~38 min at J=2 on a shared 8-core machine). Per-stage data: `out/reports/paths.csv`; every arc-replay point: `out/reports/arc_replay.csv`.
 
 ## Path replay
 
