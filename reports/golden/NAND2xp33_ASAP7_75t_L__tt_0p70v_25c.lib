@@ -1,6 +1,7 @@
 library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
   /* ZAPEX: ngspice (ngspice-45) transients of the kit's plain CDL netlists, corner tt_0p70v_25c.
      Inputs driven by linear ramps (10-90% = index slew); the shipped library used a driver waveform. */
+  /* Index grids (zapex.liberty.grid.cell_grid): load index = the shipped points of the cell, extended below by halving down to one minimum-size input (INVxp33 pin capacitance measured at the corner); slew index = the shipped points at and above the shipped nominal VDD, below it geometric (ratio <= 2) from the shipped smallest up to the cell's slowest output transition. Each template below says what was done for it. */
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -34,7 +35,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
     voltage : 0.7;
   }
   default_operating_conditions : PVT_TT_0P70V_25C;
-  lu_table_template (delay_template_7x7_l0p36) {
+  lu_table_template (delay_template_7x7_364022) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -80,7 +81,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_l0p36) {
+        cell_rise (delay_template_7x7_364022) {
           values ( \
             "7.34258, 11.0163, 18.2743, 32.7113, 61.5176, 119.06, 234.223", \
             "8.65788, 12.3253, 19.5927, 34.0471, 62.882, 120.476, 235.551", \
@@ -91,7 +92,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
             "49.0735, 59.4135, 76.0716, 102.611, 144.043, 207.26, 321.676" \
           );
         }
-        cell_fall (delay_template_7x7_l0p36) {
+        cell_fall (delay_template_7x7_364022) {
           values ( \
             "5.04086, 7.66203, 12.8605, 23.2258, 43.9253, 85.2693, 168.051", \
             "5.75109, 8.43167, 13.6409, 24.0154, 44.7332, 86.1313, 168.833", \
@@ -102,7 +103,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
             "1.16356, 11.0163, 25.8845, 47.864, 80.4716, 131.372, 217.616" \
           );
         }
-        rise_transition (delay_template_7x7_l0p36) {
+        rise_transition (delay_template_7x7_364022) {
           values ( \
             "10.7962, 18.8238, 34.9324, 67.1434, 131.547, 260.329, 517.86", \
             "11.3799, 19.0611, 34.9352, 67.1432, 131.547, 260.328, 517.859", \
@@ -113,7 +114,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
             "52.4292, 66.1992, 88.4579, 123.974, 180.855, 294.045, 533.525" \
           );
         }
-        fall_transition (delay_template_7x7_l0p36) {
+        fall_transition (delay_template_7x7_364022) {
           values ( \
             "7.0599, 12.5653, 23.7731, 46.255, 91.219, 181.148, 361.011", \
             "7.63505, 12.9676, 23.9364, 46.2554, 91.2195, 181.15, 361.01", \
@@ -129,7 +130,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_l0p36) {
+        cell_rise (delay_template_7x7_364022) {
           values ( \
             "6.37107, 10.1323, 17.4628, 31.9468, 60.7827, 118.348, 233.557", \
             "7.63039, 11.3683, 18.7224, 33.2471, 62.1279, 119.751, 234.853", \
@@ -140,7 +141,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
             "42.2919, 54.1264, 72.1997, 99.9341, 142.283, 206.101, 320.68" \
           );
         }
-        cell_fall (delay_template_7x7_l0p36) {
+        cell_fall (delay_template_7x7_364022) {
           values ( \
             "4.81941, 7.45206, 12.6574, 23.0225, 43.7127, 85.0454, 167.8", \
             "5.92306, 8.60107, 13.8144, 24.1895, 44.899, 86.271, 168.932", \
@@ -151,7 +152,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
             "7.6504, 19.1023, 36.3839, 62.16, 100.362, 156.707, 242.981" \
           );
         }
-        rise_transition (delay_template_7x7_l0p36) {
+        rise_transition (delay_template_7x7_364022) {
           values ( \
             "9.22607, 17.2585, 33.3522, 65.5403, 129.916, 258.666, 516.169", \
             "9.88185, 17.4862, 33.3524, 65.5404, 129.915, 258.667, 516.168", \
@@ -162,7 +163,7 @@ library (NAND2xp33_ASAP7_75t_L__tt_0p70v_25c) {
             "50.3853, 64.6523, 87.2658, 123.05, 179.823, 292.589, 531.84" \
           );
         }
-        fall_transition (delay_template_7x7_l0p36) {
+        fall_transition (delay_template_7x7_364022) {
           values ( \
             "7.13566, 12.5662, 23.7731, 46.2552, 91.2197, 181.15, 361.008", \
             "8.0981, 13.1932, 23.9526, 46.2552, 91.2201, 181.148, 361.009", \

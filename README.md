@@ -54,6 +54,7 @@ selects the ngspice binary.
 | `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
 | `make report` | `out/reports/space_report.md` and the committed summaries |
 | `make sta` | OpenSTA and Yosys read and time/map with every merged library; with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
+| `make verify` | path replay (OpenSTA on `sta/paths.v` against flat ngspice), SDF round trip, table sanity, arc replay, index coverage (`reports/paths.md`, `out/reports/paths.csv`) |
 | `make test` | the test suite |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
 
@@ -64,6 +65,7 @@ Use another corner list with `make run CORNERS=path/to/list.corners`; the format
 `reports/devices.md` (4PM on its domain and ACMX over 0..0.70 V, ladder, laws), `reports/playback.md`, `reports/ieff.md` (effective currents,
 stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
 `reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/sequential.md` (flops: clock-to-output, setup/hold
-by bisection, against the shipped SEQ tables) and `reports/sequential_sta.md` (registers in OpenSTA/Yosys), `reports/predict.md` (delay prediction),
+by bisection, against the shipped SEQ tables) and `reports/sequential_sta.md` (registers in OpenSTA/Yosys), `reports/paths.md` (Liberty verification: whole paths
+against SPICE, SDF, table sanity, arc replay), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and
 `reports/bench_core.md` (speed). Each states the command that regenerates it.
