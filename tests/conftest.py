@@ -4,6 +4,7 @@ from __future__ import annotations
 import dataclasses
 import os
 import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ from zapex.liberty import tools, tools_seq
 from zapex.sim.runner import default_jobs
 
 CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))   # the planted-fault generators there (liberty_faults, ...) for every test module
 
 
 @pytest.fixture(scope="session")

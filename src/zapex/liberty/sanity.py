@@ -112,7 +112,10 @@ def table_findings(vals: np.ndarray, slews: np.ndarray, loads: np.ndarray, trans
 
 
 def _templates(lib: Group) -> dict[str, tuple[np.ndarray, np.ndarray]]:
-    return {t.name: (np.array(t.floats("index_1")), np.array(t.floats("index_2"))) for t in lib.find("lu_table_template")}
+    """Delay templates (input slew x output load); constraint and pulse-width templates are not of this check."""
+    return {t.name: (np.array(t.floats("index_1")), np.array(t.floats("index_2"))) for t in lib.find("lu_table_template")
+            if t.attrs.get("variable_1") == "input_net_transition"
+            and t.attrs.get("variable_2") == "total_output_net_capacitance"}
 
 
 def iter_tables(lib: Group):
@@ -123,6 +126,9 @@ def iter_tables(lib: Group):
             for t in pin.find("timing"):
                 for k in TABLES:
                     for g in t.find(k):
+                        if g.name not in tmpl:
+                            raise KeyError(f"{cell.name} pin {pin.name}: {k} names template '{g.name}', which is not "
+                                           "an input_net_transition x total_output_net_capacitance template")
                         s, c = tmpl[g.name]
                         if "index_1" in g.complex:
                             s = np.array(g.floats("index_1"))

@@ -73,12 +73,12 @@ def _row(vals) -> str:
 SHIPPED_SLEWS_PS = (5, 10, 20, 40, 80, 160, 320)   # the shipped slew index, kept at and above the nominal VDD
 
 
-def template_name(loads_f: tuple[float, ...], slews_s: tuple[float, ...] | None = None) -> str:
+def template_name(loads_f: tuple[float, ...], slews_s: tuple[float, ...]) -> str:
     """Delay template per index grid, e.g. delay_template_7x9_l0p108_23p04; a slew index other than the
     shipped one (zapex.liberty.grid below the nominal VDD) adds its size and largest point (..._s9410)."""
     tag = lambda v: _num(v).replace(".", "p")   # noqa: E731
-    std = slews_s is None or tuple(round(s / PS, 9) for s in slews_s) == SHIPPED_SLEWS_PS
-    name = f"delay_template_{7 if slews_s is None else len(slews_s)}x{len(loads_f)}_l{tag(loads_f[0] / FF)}_{tag(loads_f[-1] / FF)}"
+    std = tuple(round(s / PS, 9) for s in slews_s) == SHIPPED_SLEWS_PS
+    name = f"delay_template_{len(slews_s)}x{len(loads_f)}_l{tag(loads_f[0] / FF)}_{tag(loads_f[-1] / FF)}"
     return name if std else f"{name}_s{tag(slews_s[-1] / PS)}"
 
 

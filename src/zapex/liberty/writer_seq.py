@@ -105,7 +105,7 @@ def cell_text(res: FlopResult) -> str:
           "      timing () {", f"        related_pin : \"{f.clock}\";", "        timing_sense : non_unate;",
           f"        timing_type : {f.edge}_edge;"]
     for k in CLK2Q_TABLES:
-        L += _table(k, template_name(res.loads_f), res.clk2q[k])
+        L += _table(k, template_name(res.loads_f, res.slews_s), res.clk2q[k])
     L += ["      }", "    }", "  }"]
     return "\n".join(L) + "\n"
 
