@@ -5,9 +5,9 @@ PY      := $(VENV)/bin/python
 CORNERS ?= corners/default.corners
 J       ?= $(shell nproc)
 CELLS   ?=
-ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)')
+ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR))
 
-.PHONY: setup run devices lib predict report sta test bench clean
+.PHONY: setup run devices lib predict report sta test bench clean coverage
 
 run: devices lib predict report sta
 
@@ -41,3 +41,12 @@ bench: setup
 
 clean:
 	rm -rf out
+
+# Every kit cell of corners/coverage.corners against the shipped tables (reports/coverage.md).
+# COVERAGE_POINTS=diag|full (index points of the shipped grid), COVERAGE_STEPS (max step = edge / N).
+COVERAGE_CORNERS ?= corners/coverage.corners
+COVERAGE_POINTS  ?= diag
+COVERAGE_STEPS   ?= 80
+coverage: setup
+	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) \
+	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage

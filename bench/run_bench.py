@@ -29,6 +29,7 @@ CELL = "INVx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 PAR = 8          # the floor: 49 decks 8 at a time
 BOUND = 1.5
+MARK = "\n<!-- throughput: written by bench/throughput.py -->\n"
 
 
 def fresh_out(tag: str) -> Path:
@@ -200,7 +201,9 @@ def write_report(r: dict, path: Path) -> None:
             lines += ["", f"Speed-up -j{b['jobs']} over -j1: {a['wall_s'] / b['wall_s']:.2f}x.", "",
                       f"Per cell and corner with -j{b['jobs']} (the stage's own log):", "", "```"] + b["per_cell"] + ["```"]
         lines.append("")
-    path.write_text("\n".join(lines))
+    # sections that other bench scripts own (bench/throughput.py) are kept as they are
+    keep = path.read_text().split(MARK, 1) if path.is_file() else []
+    path.write_text("\n".join(lines) + (MARK + keep[1] if len(keep) == 2 else ""))
 
 
 def main() -> None:

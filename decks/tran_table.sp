@@ -3,6 +3,8 @@
 * (the shipped library used Liberate's normalized_driver_waveform instead). First edge (rise) at t1,
 * opposite edge at t2 = t1 + ramp + window; side inputs are DC sources at their sensitising state.
 * Pin charge: integral of the source current during each edge's window gives the input capacitance.
+* Supply charge: integral of i(VDD) over the same windows, and i(VDD) at rest before each edge and at the
+* end (static leakage to subtract); zapex.cells.power turns them into internal energy.
 .include {{model_card}}
 .include {{netlist}}
 .temp {{temp_c}}
@@ -20,4 +22,11 @@ CL {{out}} 0 {{c_load}}
 .measure tran slew2 trig v({{out}}) val={{vfrom_2}} {{out_edge2}}=1 targ v({{out}}) val={{vto_2}} {{out_edge2}}=1
 .measure tran qin1 integ i(Vin) from={{t1}} to={{t2}}
 .measure tran qin2 integ i(Vin) from={{t2}} to={{tq2}}
+.measure tran qvdd1 integ i(VDD) from={{t1}} to={{t2}}
+.measure tran qvdd2 integ i(VDD) from={{t2}} to={{tq2}}
+.measure tran ivdd0 find i(VDD) at={{t1}}
+.measure tran ivdd1 find i(VDD) at={{t2}}
+.measure tran ivdd2 find i(VDD) at={{tq2}}
+.measure tran tw1 param='{{t2}}-{{t1}}'
+.measure tran tw2 param='{{tq2}}-{{t2}}'
 .end

@@ -45,4 +45,9 @@ foreach out [get_ports -filter "direction==output"] {
   puts "PATH [get_full_name $out] slack=[get_property $p slack]"
 }
 puts "ZAPEX-END paths"
+# Power groups (leakage_power, internal_power) must be read without a warning and used.
+puts "ZAPEX-BEGIN power"
+set_power_activity -input -activity 0.1 -duty 0.5
+report_power
+puts "ZAPEX-END power"
 exit

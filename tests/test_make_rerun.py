@@ -1,8 +1,9 @@
-"""A second `make devices` with nothing changed reuses the cache and starts no ngspice process."""
+"""A second `make devices` with nothing changed starts no ngspice process and recomputes nothing."""
 from __future__ import annotations
 
 import os
 import subprocess
+import time
 
 from zapex import REPO_ROOT
 
@@ -27,8 +28,11 @@ def test_second_make_starts_no_ngspice(tmp_path, counting_ngspice):
     n_first = starts(counting_ngspice)
     assert n_first > 10, "the first run must simulate"
     params = (tmp_path / "out" / "devices" / "params.csv").read_text()
+    t0 = time.time()
     second = subprocess.run(cmd, env=env, capture_output=True, text=True)
     assert second.returncode == 0, second.stderr[-3000:]
     assert starts(counting_ngspice) == n_first, "the re-run started ngspice"
+    assert "nothing to do" in second.stdout, "the stage result is cached by its inputs"
+    assert time.time() - t0 < 15, "a cached stage takes seconds"
     assert (tmp_path / "out" / "devices" / "params.csv").read_text() == params
     assert (tmp_path / "reports" / "devices.md").is_file() and not (tmp_path / "reports" / "space_report.md").exists()

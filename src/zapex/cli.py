@@ -11,7 +11,9 @@ import sys
 
 from .corners import CornerError, load_corners, with_cells
 from .kit import KitError
-from .sim.runner import SimulationError, default_jobs
+from .sim.executors import ExecutorError, make_executor
+from .sim.memo import Stage
+from .sim.runner import SimulationError, default_jobs, use_executor
 
 STAGES = {
     "devices": "zapex.devices.stage",
@@ -19,7 +21,10 @@ STAGES = {
     "predict": "zapex.predict.stage",
     "report": "zapex.reports.stage",
     "sta": "zapex.liberty.tools",
+    "coverage": "zapex.liberty.coverage",
 }
+# stages whose results are cached by their inputs (zapex.sim.memo.Stage), with the stages they read
+CACHED = {"devices": (), "lib": (), "predict": ("devices", "lib"), "report": ("devices", "predict"), "sta": ("lib",)}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -29,14 +34,30 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
     ap.add_argument("--cells", default=None,
                     help="override the corner list's `cells` (names, glob patterns, families), e.g. 'NAND2*_ASAP7_75t_L'")
+    ap.add_argument("--executor", default=None,
+                    help="run decks on an executor instead of local processes: dask://host:port (a dask scheduler)")
+    ap.add_argument("--no-stage-cache", action="store_true", help="recompute the stage even if its inputs are unchanged")
     args = ap.parse_args(argv)
+    client = None
     try:
         corners = load_corners(args.corners)
         if args.cells:
             corners = with_cells(corners, args.cells)
+        if args.executor:
+            executor, client = make_executor(args.executor)
+            use_executor(executor)
         module = importlib.import_module(STAGES[args.stage])
-        module.run(corners, args.jobs or default_jobs())
-    except (CornerError, KitError, SimulationError) as exc:
+        jobs = args.jobs or default_jobs()
+        if args.stage in CACHED and not args.no_stage_cache:
+            if not Stage(args.stage, CACHED[args.stage]).run(corners, lambda: module.run(corners, jobs)):
+                print(f"zapex {args.stage}: inputs unchanged, outputs intact: nothing to do")
+        else:
+            module.run(corners, jobs)
+    except (CornerError, KitError, SimulationError, ExecutorError) as exc:
         print(f"zapex {args.stage}: error: {exc}", file=sys.stderr)
         return 2
+    finally:
+        if client is not None:
+            use_executor(None)
+            client.close()
     return 0

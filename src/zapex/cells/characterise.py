@@ -19,7 +19,7 @@ import numpy as np
 
 from ..corners import Corner
 from ..kit import find_kit
-from ..sim import Job, RunResult, render_deck, run_jobs
+from ..sim import Job, RunResult, SimulationError, render_deck, run_jobs
 from .function import Arc, liberty_arcs, state_arcs
 from .netlist import CellNetlist, load_cell, write_netlist
 
@@ -28,6 +28,8 @@ STEPS_PER_EDGE = 320                  # max step = edge time / this (see the ste
 RELTOL = 1e-4
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("delay1", "slew1", "delay2", "slew2", "qin1", "qin2")
+# supply charge per edge window and the rest current before/between/after the edges (zapex.cells.power)
+POWER_MEASURES = ("qvdd1", "qvdd2", "ivdd0", "ivdd1", "ivdd2", "tw1", "tw2")
 
 
 @dataclass
@@ -39,6 +41,7 @@ class ArcTables:
     keys: list[list[str]]
     q_rise: np.ndarray      # charge into the pin during its rising edge (C), per point
     q_fall: np.ndarray
+    measures: dict[str, np.ndarray] = field(default_factory=dict)  # every .measure, [slew][load] (power)
 
 
 @dataclass
@@ -51,6 +54,8 @@ class CellResult:
     pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)  # pin -> rise/fall/min/max (F)
     probe_keys: dict[str, str] = field(default_factory=dict)
     wall_s: float = 0.0   # wall time of the characterisation (for the build notes)
+    leakage: list = field(default_factory=list)   # zapex.cells.power.LeakageState per input vector
+    step_retries: list[str] = field(default_factory=list)   # points re-run with a finer max step
 
     def liberty_arcs(self, net: CellNetlist) -> list[tuple[Arc, dict[str, np.ndarray]]]:
         """Arcs to write: `when` arcs and default arcs (entry-wise max over their states)."""
@@ -67,12 +72,21 @@ def _grid(cell: str):
     return cell_grid(cell)
 
 
+def _nodeset(net: CellNetlist, arc: Arc, vdd: float) -> str:
+    """`.nodeset` of every stage node at its logic level for the deck's t=0 state (related pin low): a
+    starting point for the initial operating point on retries (the solution itself is unchanged)."""
+    from .function import stage_nodes, switch_eval
+    state = {**dict(arc.side), arc.related_pin: 0}
+    sets = [f"v({n if n in net.ports else 'x1.' + n})={vdd * switch_eval(net, state, n):.6g}" for n in stage_nodes(net)]
+    return "\n.nodeset " + " ".join(sets) if sets else ""
+
+
 def _side_sources(arc: Arc, vdd: float) -> str:
     return "\n".join(f"V{p} {p} 0 {vdd if v else 0}" for p, v in arc.side) or "* no side inputs"
 
 
 def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float, load: float,
-          window: float, tstep: float) -> str:
+          window: float, tstep: float, op_options: str = "") -> str:
     """Render one table-point deck."""
     kit = find_kit()
     vdd = corner.vdd_v
@@ -93,18 +107,26 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
     return render_deck(
         "tran_table.sp", cell=net.name, pin=arc.related_pin, out=arc.pin, arc=arc.tag, vdd=f"{vdd:.6g}",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
-        netlist=netlist, reltol=f"{RELTOL:g}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
-        tstop=f"{tstop:.10g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd), ports=ports,
+        netlist=netlist, reltol=f"{RELTOL:g}{op_options}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
+        tstop=f"{tstop:.10g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd) + (_nodeset(net, arc, vdd) if op_options else ""), ports=ports,
         vmid=f"{vdd / 2:.6g}", out_edge1=e1, out_edge2=e2,
         vfrom_1=f"{(lo if e1 == 'rise' else hi):.6g}", vto_1=f"{(hi if e1 == 'rise' else lo):.6g}",
         vfrom_2=f"{(lo if e2 == 'rise' else hi):.6g}", vto_2=f"{(hi if e2 == 'rise' else lo):.6g}")
 
 
-def _job(net, netlist, corner, arc, slew, load, window, tstep, label) -> Job:
+# Retries help the initial operating point only (transient accuracy untouched): more iterations and a
+# `.nodeset` of the stage nodes at their logic levels (A2O1A1O1Ixp25, AO32x2 probes failed their initial
+# timepoint without them).
+# vntol 1e-5 V (default 1e-6; 3e-5 of the 0.35 V delay threshold) let AO333x1's probe past its initial
+# timepoint where iterations and the nodeset alone did not.
+RETRY_OP_OPTIONS = " itl1=1000 gminsteps=20 vntol=1e-5"
+
+
+def _job(net, netlist, corner, arc, slew, load, window, tstep, label, op_options: str = "") -> Job:
     kit = find_kit()
-    return Job(_deck(net, netlist, corner, arc, slew, load, window, tstep),
+    return Job(_deck(net, netlist, corner, arc, slew, load, window, tstep, op_options),
                includes=(kit.model_card(corner.process), netlist), label=label, osdi=kit.osdi,
-               measures=MEASURES, keep_raw=False)
+               measures=MEASURES + POWER_MEASURES, keep_raw=False)
 
 
 def probe_window(vdd: float) -> float:
@@ -154,7 +176,8 @@ def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = No
 
 
 def _arc_tables(arc: Arc, results: list[RunResult], ns: int, nl: int) -> ArcTables:
-    m = {k: np.array([r.measures[k] for r in results]).reshape(ns, nl) for k in MEASURES}
+    m = {k: np.array([r.measures[k] for r in results]).reshape(ns, nl) for k in MEASURES + POWER_MEASURES
+         if all(k in r.measures for r in results)}
     pos = arc.timing_sense == "positive_unate"
     # edge 1 = input rise, edge 2 = input fall
     rise_d, rise_s, fall_d, fall_s = ((m["delay1"], m["slew1"], m["delay2"], m["slew2"]) if pos
@@ -164,7 +187,7 @@ def _arc_tables(arc: Arc, results: list[RunResult], ns: int, nl: int) -> ArcTabl
         if not np.all(np.isfinite(v)) or np.any(v <= 0) and k.endswith("transition"):
             raise ValueError(f"{arc.tag}: non-positive {k} measured")
     keys = [[results[i * nl + j].key for j in range(nl)] for i in range(ns)]
-    return ArcTables(arc, tabs, keys, -m["qin1"], m["qin2"])
+    return ArcTables(arc, tabs, keys, -m["qin1"], m["qin2"], m)
 
 
 def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: CellNetlist | None = None,
@@ -175,28 +198,98 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
     netlist = write_netlist(net, tag)
     arcs = [a for lst in state_arcs(net).values() for a in lst]
     # probes of all arcs in parallel, then all table decks in one pool
-    probe_jobs = []
-    w = probe_window(corner.vdd_v)
-    for a in arcs:
-        probe_jobs.append(_job(net, netlist, corner, a, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
-                               f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe"))
-    pres = run_jobs(probe_jobs, jobs)
-    all_jobs, probe_keys = [], {}
+    pres = run_probes(net, netlist, corner, arcs, grid, jobs, f"{cell}{tag and '/' + tag}/{corner.name}")
+    points, probe_keys = [], {}
     for a, r in zip(arcs, pres):
         t_probe = max(r.measures["delay1"] + r.measures["slew1"], r.measures["delay2"] + r.measures["slew2"])
         probe_keys[a.tag] = r.key
         for i, s in enumerate(grid.slews_s):
             for j, c in enumerate(grid.loads_f):
                 win, h = point_plan(t_probe, s, c, grid.loads_f, steps_per_edge)
-                all_jobs.append(_job(net, netlist, corner, a, s, c, win, h,
-                                     f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}"))
-    res = run_jobs(all_jobs, jobs)
+                points.append((a, s, c, win, h, f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}"))
+    res, retried = run_points(net, netlist, corner, points, jobs)
     ns, nl = len(grid.slews_s), len(grid.loads_f)
     n = ns * nl
     tabs = [_arc_tables(a, res[k * n:(k + 1) * n], ns, nl) for k, a in enumerate(arcs)]
-    out = CellResult(cell, corner, tuple(grid.slews_s), tuple(grid.loads_f), tabs, probe_keys=probe_keys)
+    out = CellResult(cell, corner, tuple(grid.slews_s), tuple(grid.loads_f), tabs, probe_keys=probe_keys,
+                     step_retries=retried)
     out.pin_cap = pin_capacitance(tabs, corner.vdd_v)
     return out
+
+
+def run_probes(net: CellNetlist, netlist: Path, corner: Corner, arcs: list[Arc], grid, jobs: int | None,
+               prefix: str) -> list[RunResult]:
+    """Probe decks of every arc (largest slew and load). A probe whose output edge does not finish in
+    the first-guess window (AND5x1's 369 fF load) is re-run with the window x4, x16; one that stops
+    with "timestep too small" with the step / 2, / 4. Any other or persisting failure raises."""
+    w = probe_window(corner.vdd_v)
+    plan = [(w, w / 400, "")] * len(arcs)
+    mk = lambda k: _job(net, netlist, corner, arcs[k], grid.slews_s[-1], grid.loads_f[-1], plan[k][0], plan[k][1],
+                        f"{prefix}/{arcs[k].tag}/probe", plan[k][2])
+    res = run_jobs([mk(k) for k in range(len(arcs))], jobs, strict=False)
+    for _ in range(3):
+        bad = []
+        for k, r in enumerate(res):
+            if isinstance(r, SimulationError):
+                if r.reason.startswith(".measure failed"):
+                    plan[k] = (plan[k][0] * 4, plan[k][1] * 4, RETRY_OP_OPTIONS)
+                elif "timestep too small" in r.reason:
+                    plan[k] = (plan[k][0], plan[k][1] / 2, RETRY_OP_OPTIONS)
+                else:
+                    continue
+                bad.append(k)
+        if not bad:
+            break
+        for k, r in zip(bad, run_jobs([mk(k) for k in bad], jobs, strict=False)):
+            res[k] = r
+    errs = [r for r in res if isinstance(r, SimulationError)]
+    if errs:
+        raise errs[0]
+    return res
+
+
+RETRIES = 3   # a failed table point is re-run at most this many times, each with a new plan (run_points)
+
+
+def run_points(net: CellNetlist, netlist: Path, corner: Corner, points: list, jobs: int | None
+               ) -> tuple[list[RunResult], list[str]]:
+    """Run table points (arc, slew, load, window, max step, label); results in order, labels retried.
+
+    Two failures have a known numerical cause and are re-run (each retry also gives the initial
+    operating point more iterations, RETRY_OP_OPTIONS): "timestep too small" (gear at a fast ramp's
+    corner, AOI33xp33 5-10 ps slews at the largest loads) with the max step / 2, which only makes
+    the point more accurate; a `.measure` that does not complete (the output edge outlasts the
+    window: AO322x2 at the smallest load, where a two-stage cell's intrinsic delay beats the probe's
+    load scaling) with the window x 4. Any other failure, or one that persists, raises.
+    """
+    plan = [tuple(p) + ("",) for p in points]
+    res = run_jobs([_job(net, netlist, corner, *p) for p in plan], jobs, strict=False)
+    retried: dict[int, str] = {}
+    for _ in range(RETRIES):
+        bad = []
+        for k, r in enumerate(res):
+            if not isinstance(r, SimulationError):
+                continue
+            a, s, c, w, h, label, _ = plan[k]
+            if "timestep too small" in r.reason:
+                plan[k] = (a, s, c, w, h / 2, label, RETRY_OP_OPTIONS)
+            elif r.reason.startswith(".measure failed"):
+                plan[k] = (a, s, c, w * 4, h, label, RETRY_OP_OPTIONS)
+            else:
+                continue
+            bad.append(k)
+        if not bad:
+            break
+        for k, r in zip(bad, run_jobs([_job(net, netlist, corner, *plan[k]) for k in bad], jobs, strict=False)):
+            res[k] = r
+            if not isinstance(r, SimulationError):
+                p0, p1 = points[k], plan[k]
+                retried[k] = f"{p0[-1]} (window x {p1[3] / p0[3]:.0f}, max step / {p0[4] / p1[4]:.0f})"
+    errs = [r for r in res if isinstance(r, SimulationError)]
+    if errs:
+        raise SimulationError(errs[0].label, errs[0].reason + (f" (and {len(errs) - 1} more failed runs)" if len(errs) > 1 else ""),
+                              errs[0].deck_path, errs[0].log_tail)
+    return res, list(retried.values())
 
 
 CAP_REF = (3, 0)   # reference point for the pin capacitance: 4th slew index, smallest load

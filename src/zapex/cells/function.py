@@ -188,16 +188,16 @@ def eval_liberty_function(fn: str, values: dict[str, int]) -> int:
     return v
 
 
-def truth_table(net: CellNetlist) -> dict[tuple[int, ...], int]:
-    """Output for every input vector (inputs in port order) by switch-level evaluation."""
+def truth_table(net: CellNetlist, out: str | None = None) -> dict[tuple[int, ...], int]:
+    """Output `out` (default the first) for every input vector (inputs in port order), switch level."""
     ins = net.inputs
-    return {v: switch_eval(net, dict(zip(ins, v))) for v in itertools.product((0, 1), repeat=len(ins))}
+    return {v: switch_eval(net, dict(zip(ins, v)), out) for v in itertools.product((0, 1), repeat=len(ins))}
 
 
-def check_function(net: CellNetlist, fn: str) -> list[tuple[int, ...]]:
-    """Input vectors where the netlist and a function string disagree (empty = same function)."""
+def check_function(net: CellNetlist, fn: str, out: str | None = None) -> list[tuple[int, ...]]:
+    """Input vectors where the netlist's output `out` and a function string disagree (empty = same)."""
     ins = net.inputs
-    return [v for v, y in truth_table(net).items() if eval_liberty_function(fn, dict(zip(ins, v))) != y]
+    return [v for v, y in truth_table(net, out).items() if eval_liberty_function(fn, dict(zip(ins, v))) != y]
 
 
 @dataclass(frozen=True)
@@ -210,11 +210,12 @@ class Arc:
     side: tuple[tuple[str, int], ...]  # side-input state; () for the default arc
     when: str = ""
     sdf_cond: str = ""
+    multi_output: bool = False        # the cell has several outputs: the tag names the output too
 
     @property
     def tag(self) -> str:
         s = "".join(f"{p}{v}" for p, v in self.side)
-        return f"{self.related_pin}_{s or 'default'}"
+        return f"{self.related_pin}_{s or 'default'}" + (f"_to_{self.pin}" if self.multi_output else "")
 
 
 def _when(side: tuple[tuple[str, int], ...]) -> tuple[str, str]:
@@ -226,26 +227,26 @@ def _when(side: tuple[tuple[str, int], ...]) -> tuple[str, str]:
 
 
 def state_arcs(net: CellNetlist) -> dict[str, list[Arc]]:
-    """Per input pin, one arc per sensitising side-input state."""
-    tt = truth_table(net)
+    """Per input pin, one arc per output and sensitising side-input state (outputs in port order)."""
     ins = net.inputs
-    out = net.outputs[0]
-    arcs: dict[str, list[Arc]] = {}
-    for k, pin in enumerate(ins):
-        others = [p for p in ins if p != pin]
-        lst = []
-        for state in itertools.product((0, 1), repeat=len(others)):
-            vec = dict(zip(others, state))
-            y0 = tt[tuple(0 if p == pin else vec[p] for p in ins)]
-            y1 = tt[tuple(1 if p == pin else vec[p] for p in ins)]
-            if y0 == y1:
-                continue
-            side = tuple(zip(others, state))
-            w, s = _when(side) if side else ("", "")
-            lst.append(Arc(out, pin, "positive_unate" if y1 else "negative_unate", side, w, s))
+    multi = len(net.outputs) > 1
+    arcs: dict[str, list[Arc]] = {pin: [] for pin in ins}
+    for out in net.outputs:
+        tt = truth_table(net, out)
+        for pin in ins:
+            others = [p for p in ins if p != pin]
+            for state in itertools.product((0, 1), repeat=len(others)):
+                vec = dict(zip(others, state))
+                y0 = tt[tuple(0 if p == pin else vec[p] for p in ins)]
+                y1 = tt[tuple(1 if p == pin else vec[p] for p in ins)]
+                if y0 == y1:
+                    continue
+                side = tuple(zip(others, state))
+                w, s = _when(side) if side else ("", "")
+                arcs[pin].append(Arc(out, pin, "positive_unate" if y1 else "negative_unate", side, w, s, multi))
+    for pin, lst in arcs.items():
         if not lst:
-            raise FunctionError(f"{net.name}: output never depends on {pin}")
-        arcs[pin] = lst
+            raise FunctionError(f"{net.name}: no output depends on {pin}")
     return arcs
 
 
@@ -256,11 +257,13 @@ def liberty_arcs(net: CellNetlist) -> list[tuple[Arc, list[Arc]]]:
     sources; a pin with a single sensitising state gets only the default arc (as the kit does).
     """
     res = []
-    for pin, lst in state_arcs(net).items():
-        senses = {a.timing_sense for a in lst}
-        sense = senses.pop() if len(senses) == 1 else "non_unate"
-        default = Arc(lst[0].pin, pin, sense, ())
-        if len(lst) > 1:
-            res.extend((a, [a]) for a in lst)
-        res.append((default, lst))
+    for pin, all_arcs in state_arcs(net).items():
+        for out in dict.fromkeys(a.pin for a in all_arcs):
+            lst = [a for a in all_arcs if a.pin == out]
+            senses = {a.timing_sense for a in lst}
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            default = Arc(out, pin, sense, (), multi_output=lst[0].multi_output)
+            if len(lst) > 1:
+                res.extend((a, [a]) for a in lst)
+            res.append((default, lst))
     return res

@@ -49,7 +49,9 @@ class CellNetlist:
 
     @property
     def outputs(self) -> tuple[str, ...]:
-        return tuple(p for p in self.ports if p in ("Y", "Z", "QN", "Q", "CON", "SN"))
+        """Signal ports on a transistor channel (drain or source); the rest are gate-only inputs."""
+        channel = {x for t in self.transistors for x in (t.drain, t.source)}
+        return tuple(p for p in self.ports if p not in ("VDD", "VSS") and p in channel)
 
     def spice(self) -> str:
         """The subcircuit in ngspice/OSDI form (instances N..., no w=)."""

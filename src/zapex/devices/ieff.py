@@ -34,6 +34,11 @@ C_LOAD_F = 1e-15      # fixed external load
 RELTOL = 1e-4
 PUBLISHED = {1: (0.45, 0.48, 0.07), 2: (0.18, 0.38, 0.44), 3: (0.08, 0.36, 0.56)}  # von Arnim, compare only
 
+# Kept on purpose (issue 12): this is not a list of cells to characterise but the definition of the
+# stack model's fitting vehicles. The contract's stack_coeffs.csv has stacks 1, 2, 3 (inverter,
+# NAND2/NOR2, NAND3/NOR3), and each vehicle fixes which edge is fitted, the polarity of its stack and
+# the switching pin at the rail; the corner list's `cells` says what a user wants characterised and
+# must not change what the coefficients mean.
 # cell base -> (stack depth of the fitted edge, polarity of the stack, output edge, switching pin)
 # The switching pin is the stack transistor next to the rail (farthest from the output): its
 # internal nodes are precharged, the worst case.

@@ -118,3 +118,12 @@ def shipped_function(cell: str) -> str:
         if "function" in pin.attrs:
             return pin.attrs["function"]
     raise LibertyError(f"shipped {cell} has no function")
+
+
+def shipped_functions(cell: str) -> dict[str, str]:
+    """Function of every output pin of the shipped cell (FAx1 and HAxp5 have two)."""
+    _, c = shipped_cell(cell)
+    out = {pin.name: pin.attrs["function"] for pin in c.find("pin") if "function" in pin.attrs}
+    if not out:
+        raise LibertyError(f"shipped {cell} has no function")
+    return out

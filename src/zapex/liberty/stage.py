@@ -16,11 +16,13 @@ import numpy as np
 from .. import REPORTS_DIR
 from ..cells.characterise import STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
 from ..cells.function import check_function, function_string
+from ..cells.kind import classify
 from ..cells.netlist import load_cell
+from ..cells.power import leakage
 from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
 from .parser import read_liberty
-from .shipped import shipped_cell, shipped_corner, shipped_function
+from .shipped import shipped_cell, shipped_corner, shipped_functions
 from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
 
 N_CONV_CELLS = 2   # step convergence is checked on the first cells of the list
@@ -216,9 +218,13 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
     """
     for cell in corners.cells:
         net = load_cell(cell)
-        bad = check_function(net, shipped_function(cell))
-        if bad:
-            raise ValueError(f"{cell}: derived function {function_string(net)} disagrees with shipped at {bad}")
+        kind = classify(net)
+        if not kind.characterised:
+            raise ValueError(f"{cell}: {kind.reason}; `make lib` characterises combinational cells only")
+        for out, fn in shipped_functions(cell).items():
+            bad = check_function(net, fn, out)
+            if bad:
+                raise ValueError(f"{cell}: derived function of {out} {function_string(net, out)} disagrees with shipped at {bad}")
     all_res: dict[str, list[CellResult]] = {}
     for corner in corners.liberty:
         res_list = []
@@ -227,6 +233,7 @@ def build(corners: CornerList, jobs: int, grid_points: int | None = None) -> dic
             grid = reduced_grid(cell, grid_points) if grid_points else None
             res = characterise_cell(cell, corner, jobs, grid=grid)
             net = load_cell(cell)
+            res.leakage = leakage(net, corner, jobs)
             write_cell_lib(res, net)
             write_keys(res)
             res_list.append(res)

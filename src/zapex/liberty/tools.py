@@ -123,6 +123,9 @@ def sta_problems(log: str, cells_expected: tuple[str, ...] = ()) -> list[str]:
             probs.append(f"OpenSTA: {pin} ({cell}) lies on no constrained path ({rest})")
     if "ZAPEX-END paths" not in log:
         probs.append("OpenSTA: the Tcl script did not reach its end")
+    tot = re.search(r"ZAPEX-BEGIN power.*?^Total\s+(\S+)\s+(\S+)\s+(\S+)", log, re.S | re.M)
+    if "ZAPEX-BEGIN power" in log and (not tot or float(tot.group(1)) <= 0 or float(tot.group(3)) <= 0):
+        probs.append("OpenSTA: report_power shows no internal or no leakage power (power groups not read)")
     timed = {cell for _, cell, _ in pins}
     probs += [f"OpenSTA: cell {c} not timed" for c in cells_expected if c not in timed]
     return probs
@@ -212,7 +215,7 @@ def report_text(corner_name: str, chk: LibraryCheck) -> str:
     lines += ["problems:"] + [f"  {p}" for p in chk.problems or ["none"]] + [""]
     lines += ["abc hazards (see reports/sta.md): " + ("; ".join(chk.hazards) or "none"), ""]
     sta = chk.runs[0].log
-    for sec in ("check_setup", "unconstrained", "pins", "paths", "max", "min"):
+    for sec in ("check_setup", "unconstrained", "pins", "paths", "max", "min", "power"):
         lines += [f"--- OpenSTA {sec} ({NETLIST.name}) ---", _section(sta, sec), ""]
     lines += ["--- Yosys abc -liberty mapping of sta/small_rtl.v ---"]
     lines += [f"  {n} x {c}" for c, n in sorted(chk.mapped.items())] or ["  (no mapping)"]

@@ -20,6 +20,7 @@ from ..corners import Corner
 from ..kit import find_kit
 from ..sim.cache import out_dir
 from ..sim.runner import ngspice_version
+from .power_text import internal_power_text, leakage_text, power_template
 from .shipped import header
 
 PS, FF = 1e-12, 1e-15       # Liberty time_unit 1ps, capacitive_load_unit (1,ff)
@@ -115,6 +116,7 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple[tupl
         L += [f"  lu_table_template ({n}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
               f"    index_1 (\"{_row(s / PS for s in slews)}\");", f"    index_2 (\"{_row(c / FF for c in loads)}\");", "  }"]
+        L += power_template(n, slews, loads)
     return "\n".join(L) + "\n"
 
 
@@ -122,10 +124,10 @@ def cell_text(res: CellResult, net: CellNetlist) -> str:
     """The `cell ( ) { }` group of one characterised cell."""
     area, _ = cell_area_um2(res.cell)
     tmpl = template_name(res.loads_f)
-    out = net.outputs[0]
     L = [f"  cell ({res.cell}) {{", f"    area : {_num(area)};",
          "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "      direction : input;", "    }",
          "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "      direction : input;", "    }"]
+    L += leakage_text(res)
     for pin in net.inputs:
         c = res.pin_cap[pin]
         L += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
@@ -133,19 +135,25 @@ def cell_text(res: CellResult, net: CellNetlist) -> str:
               f"      capacitance : {_num(max(c['rise'], c['fall']) / FF)};",
               f"      rise_capacitance : {_num(c['rise'] / FF)};", f"      fall_capacitance : {_num(c['fall'] / FF)};",
               f"      max_transition : {_num(res.slews_s[-1] / PS)};", "    }"]
-    L += [f"    pin ({out}) {{", "      direction : output;", f"      function : \"{function_string(net, out)}\";",
-          "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-          f"      max_capacitance : {_num(res.loads_f[-1] / FF)};"]
-    for arc, tabs in res.liberty_arcs(net):
-        L += ["      timing () {", f"        related_pin : \"{arc.related_pin}\";",
-              f"        timing_sense : {arc.timing_sense};", "        timing_type : combinational;"]
-        if arc.when:
-            L += [f"        when : \"{arc.when}\";", f"        sdf_cond : \"{arc.sdf_cond}\";"]
-        for k in TABLES:
-            rows = ", \\\n".join(f"            \"{_row(r / PS)}\"" for r in np.asarray(tabs[k]))
-            L += [f"        {k} ({tmpl}) {{", f"          values ( \\\n{rows} \\\n          );", "        }"]
-        L.append("      }")
-    L += ["    }", "  }"]
+    arcs = res.liberty_arcs(net)
+    for out in net.outputs:   # every output pin, each with its own arcs
+        L += [f"    pin ({out}) {{", "      direction : output;", f"      function : \"{function_string(net, out)}\";",
+              "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+              f"      max_capacitance : {_num(res.loads_f[-1] / FF)};"]
+        for arc, tabs in arcs:
+            if arc.pin != out:
+                continue
+            L += ["      timing () {", f"        related_pin : \"{arc.related_pin}\";",
+                  f"        timing_sense : {arc.timing_sense};", "        timing_type : combinational;"]
+            if arc.when:
+                L += [f"        when : \"{arc.when}\";", f"        sdf_cond : \"{arc.sdf_cond}\";"]
+            for k in TABLES:
+                rows = ", \\\n".join(f"            \"{_row(r / PS)}\"" for r in np.asarray(tabs[k]))
+                L += [f"        {k} ({tmpl}) {{", f"          values ( \\\n{rows} \\\n          );", "        }"]
+            L.append("      }")
+        L += internal_power_text(res, net, out, tmpl)
+        L.append("    }")
+    L.append("  }")
     return "\n".join(L) + "\n"
 
 

@@ -78,3 +78,22 @@ def commit(workdir: Path, key: str, measures: dict[str, float]) -> Path:
     except OSError:  # another process committed the same key first: keep theirs
         shutil.rmtree(workdir, ignore_errors=True)
     return dest
+
+
+def failure_path(key: str) -> Path:
+    return cache_root() / key[:2] / f"{key}.failed.json"
+
+
+def commit_failure(key: str, info: dict) -> None:
+    """Remember a reproducible failure of a deck (written atomically beside the entries)."""
+    p = failure_path(key)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(info, sort_keys=True))
+    os.replace(tmp, p)
+
+
+def lookup_failure(key: str) -> dict | None:
+    """The remembered failure of a deck, or None."""
+    p = failure_path(key)
+    return json.loads(p.read_text()) if p.is_file() else None

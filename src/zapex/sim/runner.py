@@ -118,6 +118,11 @@ def parse_measures(log: str) -> tuple[dict[str, float], set[str]]:
     return vals, failed
 
 
+# Failures that the same deck, includes and ngspice reproduce exactly: remembered in the cache, so a
+# re-run reports them again without starting ngspice (a time-out or a missing binary is not remembered).
+DETERMINISTIC_FAILURES = ("non-convergence", "simulation aborted", ".measure failed", "no raw data written")
+
+
 def _fail(job: Job, workdir: Path, reason: str, log: str) -> SimulationError:
     dest = cache.out_dir() / "failed" / job.key[:16]
     if dest.exists():
@@ -125,7 +130,11 @@ def _fail(job: Job, workdir: Path, reason: str, log: str) -> SimulationError:
     dest.parent.mkdir(parents=True, exist_ok=True)
     shutil.move(str(workdir), dest)
     (dest / "reason.txt").write_text(f"{job.label}\n{reason}\n")
-    return SimulationError(job.label, reason, dest / "deck.sp", _tail(log))
+    err = SimulationError(job.label, reason, dest / "deck.sp", _tail(log))
+    if reason.startswith(DETERMINISTIC_FAILURES):
+        cache.commit_failure(job.key, {"label": job.label, "reason": reason, "deck": str(dest / "deck.sp"),
+                                       "log_tail": err.log_tail})
+    return err
 
 
 def run_job(job: Job, use_cache: bool = True) -> RunResult:
@@ -133,6 +142,9 @@ def run_job(job: Job, use_cache: bool = True) -> RunResult:
     key = job.key
     if use_cache and (hit := cache.lookup(key)):
         return RunResult(key, job.label, hit, json.loads((hit / "meas.json").read_text()), True)
+    if use_cache and (known := cache.lookup_failure(key)):
+        raise SimulationError(job.label, known["reason"] + " (remembered failure; the deck is unchanged)",
+                              Path(known["deck"]), known["log_tail"])
     wd = cache.new_workdir()
     (wd / "deck.sp").write_text(job.deck)
     (wd / ".spiceinit").write_text(job.spiceinit())

@@ -1,0 +1,88 @@
+"""Power from real ngspice runs: leakage per state, internal energy per edge, Liberty groups read by OpenSTA."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from zapex.cells.characterise import characterise_cell
+from zapex.cells.netlist import load_cell
+from zapex.cells.power import cell_leakage_w, edge_energy, leakage, state_power
+from zapex.corners import parse_corner_name
+from zapex.liberty.parser import parse
+from zapex.liberty.samples import check_with_opensta
+from zapex.liberty.stage import reduced_grid
+from zapex.liberty.shipped import shipped_cell
+from zapex.liberty.writer import write_cell_lib
+
+NOM = parse_corner_name("tt_0p70v_25c")
+INV = "INVx1_ASAP7_75t_R"
+HA = "HAxp5_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def inv():
+    net = load_cell(INV)
+    res = characterise_cell(INV, NOM, 2, grid=reduced_grid(INV, 2))
+    res.leakage = leakage(net, NOM, 2)
+    return res, net
+
+
+def test_leakage_op_agrees_with_transient_rest_current(inv):
+    """Two independent measurements of one current: the .op per state and the table deck at rest."""
+    res, _ = inv
+    by_a = {dict(s.values)["A"]: s.power_w for s in res.leakage}
+    m = res.arcs[0].measures      # INVx1: edge 1 = A rising; at rest A=0 before it, A=1 after it
+    p_a0 = -m["ivdd0"] * NOM.vdd_v
+    p_a1 = -m["ivdd1"] * NOM.vdd_v
+    assert np.allclose(p_a0, by_a[0], rtol=0.01) and np.allclose(p_a1, by_a[1], rtol=0.01)
+    assert cell_leakage_w(res.leakage) == pytest.approx((by_a[0] + by_a[1]) / 2)
+
+
+def test_internal_energy_books_the_load_as_switching(inv):
+    """Rise energy minus C V^2 stays near the shipped internal energy; keeping the load's share fails."""
+    res, _ = inv
+    at = res.arcs[0]
+    p = state_power(at, NOM.vdd_v, res.slews_s, res.loads_f)
+    _, sc = shipped_cell(INV)
+    ip = [g for g in sc.get("pin", "Y").find("internal_power") if g.attrs["related_pg_pin"] == "VDD"][0]
+    ref = np.array(ip.find("rise_power")[0].table())[[0, -1]][:, [0, -1]] * 1e-15
+    # measured: 0.115 fJ vs 0.122 fJ at (5 ps, 0.72 fF); the table's corners within 40 % of the shipped peak
+    assert np.all(np.abs(p["rise_power"] - ref) < 0.4 * np.abs(ref).max())
+    # planted fault: the load's C V^2 left in the internal energy is caught (it is 3 to 190 x the internal energy)
+    kept = edge_energy(at.measures, 2, True, NOM.vdd_v, np.asarray(res.slews_s)[:, None], 0.0)
+    assert np.all(np.abs(kept - ref) > 0.4 * np.abs(ref).max())
+    # the falling output draws little from VDD: short-circuit and coupling only, below the rise energy
+    assert np.all(np.abs(p["fall_power"]) < p["rise_power"])
+
+
+def test_written_power_groups_read_by_opensta(inv, tmp_path, monkeypatch):
+    res, net = inv
+    monkeypatch.setenv("ZAPEX_OUT", str(tmp_path))
+    lib = write_cell_lib(res, net)
+    cell = parse(lib.read_text()).get("cell", INV)
+    assert float(cell.attrs["cell_leakage_power"]) > 0 and len(cell.find("leakage_power")) == 2
+    assert {g.attrs["when"] for g in cell.find("leakage_power")} == {"(A * !Y)", "(!A * Y)"}
+    ip = cell.get("pin", "Y").find("internal_power")
+    assert len(ip) == 1 and np.array(ip[0].find("rise_power")[0].table()).shape == (2, 2)
+    log = check_with_opensta(lib, (INV,))
+    assert "Total" in log
+
+
+def test_multi_output_cell_written_whole(tmp_path, monkeypatch):
+    """HAxp5: both outputs, every arc with timing and power, read back by OpenSTA without a warning."""
+    net = load_cell(HA)
+    res = characterise_cell(HA, NOM, 2, grid=reduced_grid(HA, 2))
+    res.leakage = leakage(net, NOM, 2)
+    monkeypatch.setenv("ZAPEX_OUT", str(tmp_path))
+    lib = write_cell_lib(res, net)
+    cell = parse(lib.read_text()).get("cell", HA)
+    outs = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"]
+    assert [p.name for p in outs] == ["CON", "SN"]
+    for p in outs:
+        t = p.find("timing")
+        assert {g.attrs["related_pin"] for g in t} == {"A", "B"}
+        assert len(p.find("internal_power")) == len(t)
+        d = np.array(t[0].find("cell_rise")[0].table())
+        assert np.all(d > 0) and np.all(d < 500)   # ps at 0.70 V (measured 7 to 248 ps on the 2x2 corners)
+    assert len(cell.find("leakage_power")) == 4
+    check_with_opensta(lib, (HA,))

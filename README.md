@@ -52,10 +52,53 @@ selects the ngspice binary.
 | `make report` | `out/reports/space_report.md` and the committed summaries |
 | `make sta` | OpenSTA and Yosys read and time/map with every merged library |
 | `make test` | the test suite |
+| `make coverage` | every kit cell of `corners/coverage.corners` (3 flavours) against the shipped tables: timing, internal and leakage power (`reports/coverage.md`) |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
 
 Use another corner list with `make run CORNERS=path/to/list.corners`; the format is documented in
 `corners/default.corners`.
+
+## Which cells, and what a library holds
+`cells = ...` in the corner list (or `make lib CELLS='NAND2*_ASAP7_75t_L AO'`) takes kit cell names,
+glob patterns and families. What a cell is comes from its transistors (`zapex.cells.kind`): output
+pins are the signal ports on a transistor channel; tie, decap, tap/filler cells and cells with a
+feedback loop (flip-flops, latches, clock gates: their own procedure) are not characterised as
+combinational logic, and `make coverage` lists them with the reason. Multi-output cells (FAx1,
+HAxp5) get every output, arc and power group. Every library carries `cell_leakage_power` and a
+`leakage_power` per input state (DC supply current, `decks/dc_leakage.sp`) and an `internal_power`
+per timing arc from the same table transients (`zapex.cells.power` says how the load's charge,
+short-circuit current and the input pin's charge are booked). `make coverage` compares the whole kit
+with the shipped tables; `COVERAGE_POINTS=full` runs all 49 index points (tens of CPU-hours: see
+`reports/bench.md`), the default compares 3.
+
+## Cached re-runs
+Simulations are cached by deck (`out/cache/`); a deck that fails reproducibly (non-convergence, a
+failed `.measure`) is remembered too and reported again without running. The pure-Python stages
+(`devices`, `lib`, `predict`, `report`, `sta`) are cached by their inputs (`zapex.sim.memo`): the
+corner list, the package source, decks and Tcl, the kit files, the ngspice binary and the outputs of
+the stages they read. A second `make run` with nothing changed starts no ngspice and recomputes
+nothing; `--no-stage-cache` forces a stage to run.
+
+## Running decks on several machines
+`--executor dask://host:port` (Make: `EXECUTOR=dask://host:port`) sends every deck to a dask
+distributed cluster through the standard `concurrent.futures.Executor` interface; results are the
+same, bit for bit, as a local `-j1` run. Install the extra with `pip install -e '.[dask]'` on every
+machine. The machines must share, at the same paths: the repository (for the deck templates), the
+kit (`$PDK_ROOT`, `$FLOW_HOME`) and the output folder (`$ZAPEX_OUT`, e.g. on NFS), and run the same
+ngspice. Then:
+
+```sh
+# on the head node
+.venv/bin/dask scheduler --port 8786
+# on every worker machine (one single-threaded process per core you want to give)
+export ZAPEX_OUT=/shared/zapex/out PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow
+.venv/bin/dask worker head-node:8786 --nworkers 16 --nthreads 1   # the repository's venv: workers import zapex
+# on the head node, from the shared repository
+make coverage EXECUTOR=dask://head-node:8786 COVERAGE_POINTS=full
+```
+
+Workers write into the shared cache as they go; an interrupted run resumes from it, and a later
+local run finds every result there.
 
 ## Reports (committed, short)
 `reports/devices.md` (4PM parameters, validity domains), `reports/ieff.md` (effective currents,
