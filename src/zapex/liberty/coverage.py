@@ -426,9 +426,11 @@ def write_reports(outs: list[CellOutcome], corner: Corner, which: str, steps: in
         pr = [r for r in prow if r["cell"].endswith("_" + fl)]
         L.append(f"| {fl} | {_power_stats(pr, 'rise_power')[1]} | {_power_stats(pr, 'fall_power')[1]} | "
                  f"{_leak_stats(pr, 'cell_leakage_power')[3]} |")
-    L += ["", f"Step retries: {retries} points stopped with 'timestep too small' at the coverage step and were re-run "
-          "with a finer max step (zapex.cells.characterise.run_points)."]
-    L += causes(outs) + extra
+    L += ["", f"Retried points: {retries} table points failed with a known numerical cause and passed on a re-run "
+          "(zapex.cells.characterise.run_points: 'timestep too small' -> max step / 2; output edge beyond the window "
+          "-> window x 4; each retry also helps the initial operating point: more iterations, `.nodeset` of the stage "
+          "nodes, vntol 1e-5 V). Probes likewise (run_probes)."]
+    L += causes(outs) + list(extra)
     (REPORTS_DIR / "coverage.md").write_text("\n".join(L) + "\n")
 
 
@@ -475,6 +477,20 @@ def causes(outs: list[CellOutcome]) -> list[str]:
                  f"{100 * np.max(np.abs(rest)):.2f} % ({rest.size} states). The difference is in the device model as "
                  "ngspice runs it (the OSDI BSIM-CMG ignores the card's `version`, `coremod`, `capmod`, `nseg`: see any "
                  "ngspice log) or in the shipped characterisation's model; which one was not isolated.")
+    prow = [r for o in ok for r in o.power_rows if r["table"] in POWER_TABLES and r["shipped_peak_fj"]]
+    pts = sorted({(r["slew_idx"], r["load_idx"]) for r in prow})
+    if prow:
+        cells = []
+        for k in POWER_TABLES:
+            for p in pts:
+                e = [(r["zapex_fj"] - r["shipped_fj"]) / r["shipped_peak_fj"] for r in prow if r["table"] == k
+                     and (r["slew_idx"], r["load_idx"]) == p]
+                if e:
+                    cells.append(f"{k} at {p}: {100 * np.median(e):+.1f} %")
+        L.append("- Internal power, median signed (ZAPEX - shipped) / peak by index point: " + "; ".join(cells) + ". "
+                 "The excess grows with the input slew. Inferred, not isolated: short-circuit energy under a linear "
+                 "ramp differs from Liberate's driver waveform of the same 10-90 % time; the missing parasitics "
+                 "would make ZAPEX lower, not higher.")
     return L
 
 

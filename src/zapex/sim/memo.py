@@ -96,7 +96,7 @@ def memo(name: str, key: str, compute: Callable[[], object]) -> object:
 
 
 # ------------------------------------------------------------------------------------------ stages
-_SKIP = ("cache", "failed")
+_SKIP = ("cache", "failed", "netlists")
 
 
 def _snapshot(roots: Iterable[Path]) -> dict[str, tuple[int, int]]:
@@ -106,7 +106,9 @@ def _snapshot(roots: Iterable[Path]) -> dict[str, tuple[int, int]]:
             continue
         for dirpath, dirnames, filenames in os.walk(root):
             if Path(dirpath) == out_dir():
+                # the caches, and files at the top of out/ (logs a user redirects there), are no stage's output
                 dirnames[:] = [d for d in dirnames if d not in _SKIP]
+                filenames = []
             for f in filenames:
                 p = os.path.join(dirpath, f)
                 try:
