@@ -92,10 +92,18 @@ def main() -> None:
     ap.add_argument("--cells", nargs="*", default=list(CELLS))
     ap.add_argument("--one", default=None, help="(internal) run one cell and print its timing as JSON")
     ap.add_argument("--farm", action="store_true", help="also time the -jN/-j1 ratio with farm-bench")
+    ap.add_argument("--farm-only", action="store_true", help="only append farm-bench's ratio for the first cell")
     ap.add_argument("--report", default=str(REPO / "reports" / "bench.md"))
     args = ap.parse_args()
     if args.one:
         print(json.dumps(one(args.one, args.jobs)))
+        return
+    if args.farm_only:   # append farm-bench's ratio to the existing throughput section
+        path = Path(args.report)
+        text = path.read_text().split("\nfarm-bench, ", 1)[0].rstrip("\n")
+        path.write_text(text + f"\n\nfarm-bench, {args.cells[0]}, -j{args.jobs} (A) against -j1 (B), fresh cache each run "
+                        f"(`bench/throughput.py --farm-only --jobs {args.jobs} --cells {args.cells[0]}`):\n\n```\n"
+                        + farm(args.cells[0], args.jobs) + "\n```\n")
         return
     rows = []
     for cell in args.cells:

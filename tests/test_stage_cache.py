@@ -29,7 +29,7 @@ def test_memo_value_computed_once(fresh):
 
 
 def test_stage_skipped_only_when_inputs_and_outputs_unchanged(fresh):
-    out = fresh / "out" / "a.txt"
+    out = fresh / "out" / "stage" / "a.txt"
     runs = []
 
     def compute(text="1"):
@@ -44,7 +44,7 @@ def test_stage_skipped_only_when_inputs_and_outputs_unchanged(fresh):
     assert not up.run(b, compute)
     out.write_text("edited")                                  # an output changed by hand
     assert up.run(b, compute) and out.read_text() == "1"
-    log = fresh / "out" / "down.txt"
+    log = fresh / "out" / "stage" / "down.txt"
     assert down.run(b, lambda: log.write_text("d")) and not down.run(b, lambda: log.write_text("d"))
     out.write_text("x")                                       # upstream output damaged: it runs again and
     assert up.run(b, lambda: compute("2"))                    # writes another result ...
