@@ -26,7 +26,7 @@ import numpy as np
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck, run_jobs
-from .function import liberty_arcs, switch_eval
+from .function import liberty_arcs, stage_nodes, switch_eval
 from .netlist import CellNetlist, write_netlist
 
 COPIES_PER_DECK = 1   # one state per deck: a 32-copy .op took ~80 s (gmin stepping over all copies), 32 single decks 1 s
@@ -60,20 +60,33 @@ def _copies(net: CellNetlist, vectors: list[tuple[int, ...]], vdd: float) -> str
     return "\n".join(lines)
 
 
-def _leak_job(net: CellNetlist, corner: Corner, netlist, vectors: list[tuple[int, ...]], options: str, label: str) -> Job:
+def _nodeset(net: CellNetlist, vectors: list[tuple[int, ...]], vdd: float) -> str:
+    """`.nodeset` of every copy's stage nodes at their logic levels (a starting point for the .op)."""
+    sets = []
+    for k, vec in enumerate(vectors):
+        ins = dict(zip(net.inputs, vec))
+        sets += [f"v({n + '_' + str(k) if n in net.ports else f'x{k}.{n}'})={vdd * switch_eval(net, ins, n):.6g}"
+                 for n in stage_nodes(net)]
+    return "\n.nodeset " + " ".join(sets) if sets else ""
+
+
+def _leak_job(net: CellNetlist, corner: Corner, netlist, vectors: list[tuple[int, ...]], options: str, label: str,
+              nodeset: bool = False) -> Job:
     kit = find_kit()
     card = kit.model_card(corner.process)
+    copies = _copies(net, vectors, corner.vdd_v) + (_nodeset(net, vectors, corner.vdd_v) if nodeset else "")
     deck = render_deck("dc_leakage.sp", cell=net.name, vdd=f"{corner.vdd_v:.6g}", temp_c=f"{corner.temp_c:g}",
-                       model_card=card, netlist=netlist, options=options, copies=_copies(net, vectors, corner.vdd_v))
+                       model_card=card, netlist=netlist, options=options, copies=copies)
     return Job(deck, (card, netlist), label, osdi=kit.osdi)
 
 
 def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: str = "") -> list[LeakageState]:
     """Leakage power of every input vector.
 
-    First COPIES_PER_DECK vectors per deck; a deck whose .op fails is split into one deck per vector,
-    each tried with every OP_OPTIONS set (one ill-conditioned state, e.g. FAx1 A=B=CI=1 with its
-    off PMOS stacks, fails the whole multi-copy deck). A vector that fails under every set raises.
+    COPIES_PER_DECK vectors per deck; a deck whose .op fails is split into one deck per vector, each
+    tried with every OP_OPTIONS set, then again with a `.nodeset` of the stage nodes at their logic
+    levels (ill-conditioned states: FAx1 A=B=CI=1 with its off PMOS stacks). The solution is the same
+    operating point; a vector that fails under every attempt raises.
     """
     netlist = write_netlist(net, tag)
     vectors = list(itertools.product((0, 1), repeat=len(net.inputs)))
@@ -81,39 +94,56 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
     name = f"{net.name}/{corner.name}/leakage"
     res = run_jobs([_leak_job(net, corner, netlist, c, OP_OPTIONS[0], f"{name}/{k}") for k, c in enumerate(chunks)],
                    n_jobs, strict=False)
-    solved: list[tuple[list[tuple[int, ...]], object]] = []
+    solved: list[tuple[list[tuple[int, ...]], list[LeakageState]]] = []
     single = []
     for c, r in zip(chunks, res):
-        if isinstance(r, SimulationError):
+        states = None if isinstance(r, SimulationError) else _states(net, c, r, corner.vdd_v)
+        if states is None:
             single += [[v] for v in c]
         else:
-            solved.append((c, r))
+            solved.append((c, states))
     err = None
-    for opts in OP_OPTIONS:
+    # then with `.nodeset` of the stage nodes (OA333x1 111011011 and OR5x1 01111 need it)
+    for opts, ns in [(o, False) for o in OP_OPTIONS] + [(o, True) for o in OP_OPTIONS]:
         if not single:
             break
-        rr = run_jobs([_leak_job(net, corner, netlist, c, opts, f"{name}/{''.join(map(str, c[0]))}") for c in single],
+        rr = run_jobs([_leak_job(net, corner, netlist, c, opts, f"{name}/{''.join(map(str, c[0]))}", ns) for c in single],
                       n_jobs, strict=False)
         left = []
         for c, r in zip(single, rr):
-            if isinstance(r, SimulationError):
+            states = None if isinstance(r, SimulationError) else _states(net, c, r, corner.vdd_v)
+            if states is None:
                 left.append(c)
-                err = r
+                err = r if isinstance(r, SimulationError) else SimulationError(
+                    r.label, "non-physical operating point (outputs off their logic level or leakage out of "
+                    "0..1 uW)", r.dir / "deck.sp", "")
             else:
-                solved.append((c, r))
+                solved.append((c, states))
         single = left
     if single:
         raise err
-    out = []
-    for chunk, r in solved:
-        plot = r.raw.plot("operating")
-        for k, vec in enumerate(chunk):
-            i_vdd = -float(np.real(plot[f"i(vdd{k})"][0]))
-            ins = dict(zip(net.inputs, vec))
-            outs = [(o, switch_eval(net, ins, o)) for o in net.outputs]
-            out.append(LeakageState(tuple(ins.items()) + tuple(outs), corner.vdd_v * i_vdd, r.key))
+    out = [s for _, states in solved for s in states]
     order = {v: k for k, v in enumerate(vectors)}
     return sorted(out, key=lambda s: order[tuple(v for _, v in s.values[:len(net.inputs)])])
+
+
+def _states(net: CellNetlist, chunk: list[tuple[int, ...]], r, vdd: float) -> list[LeakageState] | None:
+    """Leakage states of a solved deck, or None if its operating point is not physical: an output more
+    than 10 % of VDD off its logic level, or a leakage outside 0..1 uW (OR5x1 01111 once "converged"
+    to -4e23 W under reltol 1e-3 and a nodeset)."""
+    plot = r.raw.plot("operating")
+    out = []
+    for k, vec in enumerate(chunk):
+        ins = dict(zip(net.inputs, vec))
+        outs = [(o, switch_eval(net, ins, o)) for o in net.outputs]
+        for o, v in outs:
+            if abs(float(np.real(plot[f"v({o.lower()}_{k})"][0])) - v * vdd) > 0.1 * vdd:
+                return None
+        p = -float(np.real(plot[f"i(vdd{k})"][0])) * vdd
+        if not 0.0 < p < 1e-6:
+            return None
+        out.append(LeakageState(tuple(ins.items()) + tuple(outs), p, r.key))
+    return out
 
 
 def cell_leakage_w(states: list[LeakageState]) -> float:

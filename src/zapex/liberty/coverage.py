@@ -471,10 +471,11 @@ def causes(outs: list[CellOutcome]) -> list[str]:
          "BUF, XOR, HA/FA) miss the internal node's wiring capacitance twice along their path and sit highest."]
     if ratio.size:
         L.append(f"- Leakage: ZAPEX / shipped per `when` state: median {np.median(ratio):.2f}, 10-90 % "
-                 f"{np.percentile(ratio, 10):.2f}-{np.percentile(ratio, 90):.2f} over {ratio.size} states. Not a solver "
-                 "artefact: the table decks' rest current before the first edge (a transient, another deck) agrees with "
-                 f"the .op of the same input state within median {100 * np.median(np.abs(rest)):.2f} %, max "
-                 f"{100 * np.max(np.abs(rest)):.2f} % ({rest.size} states). The difference is in the device model as "
+                 f"{np.percentile(ratio, 10):.2f}-{np.percentile(ratio, 90):.2f} over {ratio.size} states. "
+                 + (f"Not a solver artefact: the table decks' rest current before the first edge (a transient, another "
+                    f"deck) agrees with the .op of the same input state within median {100 * np.median(np.abs(rest)):.2f} %, "
+                    f"max {100 * np.max(np.abs(rest)):.2f} % ({rest.size} states). " if rest.size else "")
+                 + "The difference is in the device model as "
                  "ngspice runs it (the OSDI BSIM-CMG ignores the card's `version`, `coremod`, `capmod`, `nseg`: see any "
                  "ngspice log) or in the shipped characterisation's model; which one was not isolated.")
     prow = [r for o in ok for r in o.power_rows if r["table"] in POWER_TABLES and r["shipped_peak_fj"]]
