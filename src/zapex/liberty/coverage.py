@@ -227,7 +227,12 @@ def cover_cell(cell: str, corner: Corner, which: str, steps: int, jobs: int) -> 
             return CellOutcome(cell, corner.name, "skipped", kind.reason)
         net, pts, tabs, n_retry, n_decks = characterise_points(cell, corner, which, steps, jobs)
         n_arcs, errs, by_table, power, missing = compare_cell(cell, corner, net, pts, tabs)
-        leak, rest = _leak_rows(cell, net, corner, jobs, tabs)
+        try:
+            leak, rest = _leak_rows(cell, net, corner, jobs, tabs)
+        except SimulationError as exc:   # timing and internal power stand; leakage is reported as failed
+            leak, rest, note = [], [], f"leakage failed: {exc.reason} (deck {exc.deck_path})"
+        else:
+            note = ""
         power += leak
     except SimulationError as exc:
         return CellOutcome(cell, corner.name, "failed", f"{exc.reason} (deck {exc.deck_path})", wall_s=time.time() - t0)
@@ -236,7 +241,7 @@ def cover_cell(cell: str, corner: Corner, which: str, steps: int, jobs: int) -> 
     if not errs:
         return CellOutcome(cell, corner.name, "failed", "no shipped timing table matched any arc", n_arcs=n_arcs,
                            missing=missing, wall_s=time.time() - t0)
-    return CellOutcome(cell, corner.name, "ok", "", n_arcs, errs, by_table, power, missing, n_retry,
+    return CellOutcome(cell, corner.name, "ok", note, n_arcs, errs, by_table, power, missing, n_retry,
                        time.time() - t0, n_decks, rest)
 
 
@@ -389,6 +394,10 @@ def write_reports(outs: list[CellOutcome], corner: Corner, which: str, steps: in
           f"{100 * np.median(o.timing_err):+.1f} |" for o in worst_cells]
     L += ["", "## Cells that failed", ""]
     L += [f"- {o.cell}: {o.reason}" for o in by_status["failed"]] or ["None."]
+    part = [o for o in ok if o.reason]
+    if part:
+        L += ["", "Compared, with a part that failed (timing and internal power compared; the failed part not):", ""]
+        L += [f"- {o.cell}: {o.reason}" for o in part]
     L += ["", "## Cells skipped (not combinational logic)", "", "| reason | cells |", "| --- | --- |"]
     reasons: dict[str, list[str]] = {}
     for o in by_status["skipped"]:
