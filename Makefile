@@ -47,6 +47,7 @@ clean:
 COVERAGE_CORNERS ?= corners/coverage.corners
 COVERAGE_POINTS  ?= diag
 COVERAGE_STEPS   ?= 80
+COVERAGE_TIMEOUT ?= 120   # s per deck (the slowest coverage deck takes seconds; a stuck run is retried)
 coverage: setup
-	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) \
+	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) ZAPEX_RUN_TIMEOUT=$(COVERAGE_TIMEOUT) \
 	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage

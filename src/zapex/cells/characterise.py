@@ -221,7 +221,9 @@ def run_probes(net: CellNetlist, netlist: Path, corner: Corner, arcs: list[Arc],
                prefix: str) -> list[RunResult]:
     """Probe decks of every arc (largest slew and load). A probe whose output edge does not finish in
     the first-guess window (AND5x1's 369 fF load) is re-run with the window x4, x16; one that stops
-    with "timestep too small" with the step / 2, / 4. Any other or persisting failure raises."""
+    with "timestep too small" with the step / 2, / 4; one that runs out of time (OA222x2_L: its initial
+    operating point came out at 4e20 A and the run crawled) again with the operating-point help of
+    RETRY_OP_OPTIONS and the nodeset. Any other or persisting failure raises."""
     w = probe_window(corner.vdd_v)
     plan = [(w, w / 400, "")] * len(arcs)
     mk = lambda k: _job(net, netlist, corner, arcs[k], grid.slews_s[-1], grid.loads_f[-1], plan[k][0], plan[k][1],
@@ -235,6 +237,8 @@ def run_probes(net: CellNetlist, netlist: Path, corner: Corner, arcs: list[Arc],
                     plan[k] = (plan[k][0] * 4, plan[k][1] * 4, RETRY_OP_OPTIONS)
                 elif "timestep too small" in r.reason:
                     plan[k] = (plan[k][0], plan[k][1] / 2, RETRY_OP_OPTIONS)
+                elif "did not finish" in r.reason:   # crawling from a non-physical initial point
+                    plan[k] = (plan[k][0], plan[k][1], RETRY_OP_OPTIONS)
                 else:
                     continue
                 bad.append(k)
@@ -270,11 +274,13 @@ def run_points(net: CellNetlist, netlist: Path, corner: Corner, points: list, jo
         for k, r in enumerate(res):
             if not isinstance(r, SimulationError):
                 continue
-            a, s, c, w, h, label, _ = plan[k]
+            a, s, c, w, h, label, op = plan[k]
             if "timestep too small" in r.reason:
                 plan[k] = (a, s, c, w, h / 2, label, RETRY_OP_OPTIONS)
             elif r.reason.startswith(".measure failed"):
                 plan[k] = (a, s, c, w * 4, h, label, RETRY_OP_OPTIONS)
+            elif "did not finish" in r.reason and not op:
+                plan[k] = (a, s, c, w, h, label, RETRY_OP_OPTIONS)
             else:
                 continue
             bad.append(k)

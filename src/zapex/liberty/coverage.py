@@ -148,14 +148,22 @@ def compare_cell(cell: str, corner: Corner, net, pts, tabs: dict) -> tuple[int, 
         t = {k: np.maximum.reduce([x[k] for x in src]) for k in TIMING}
         t.update({k: np.mean([x[k] for x in src], axis=0) for k in POWER_TABLES})
         ours[(arc.pin, arc.related_pin, norm_when(arc.when))] = t
+    states: dict[tuple, list[frozenset]] = {}
     for lst in state_arcs(net).values():    # every single state, for shipped ORed `when`s
         for a in lst:
             ours.setdefault((a.pin, a.related_pin, norm_when(a.when)), tabs[a.tag])
+            states.setdefault((a.pin, a.related_pin), []).append(norm_when(a.when))
+
+    def matches(pin: str, rel: str, st: frozenset) -> list[dict]:
+        """Our tables for a shipped state: the exact state, or every full state a don't-care `when` covers."""
+        if (pin, rel, st) in ours:
+            return [ours[(pin, rel, st)]]
+        return [ours[(pin, rel, f)] for f in states.get((pin, rel), []) if st and st <= f]
     errs, by_table, missing = [], {k: [] for k in TIMING}, []
-    for pin, rel, states, g in _shipped_timing(sc):
-        for st in states:
-            z = ours.get((pin, rel, st))
-            if z is None:
+    for pin, rel, sh_states, g in _shipped_timing(sc):
+        for st in sh_states:
+            zs = matches(pin, rel, st)
+            if not zs:
                 missing.append(dict(cell=cell, kind="timing", pin=pin, related_pin=rel, when=g.attrs.get("when", "")))
                 break
             for k in TIMING:
@@ -164,9 +172,10 @@ def compare_cell(cell: str, corner: Corner, net, pts, tabs: dict) -> tuple[int, 
                     continue
                 ref = np.array(tg[0].table())
                 s = np.array([ref[i, j] for i, j, _, _ in pts]) * 1e-12
-                e = (z[k] / s - 1).tolist()
-                errs += e
-                by_table[k] += e
+                for z in zs:
+                    e = (z[k] / s - 1).tolist()
+                    errs += e
+                    by_table[k] += e
     power = []
     for pin in sc.find("pin"):
         for ip in pin.find("internal_power"):
@@ -177,10 +186,11 @@ def compare_cell(cell: str, corner: Corner, net, pts, tabs: dict) -> tuple[int, 
                 missing.append(dict(cell=cell, kind="input-pin internal_power", pin=pin.name, related_pin=rel, when=when))
                 continue
             for st in when_states(when):
-                z = ours.get((pin.name, rel, st))
-                if z is None:
+                zs = matches(pin.name, rel, st)
+                if not zs:
                     missing.append(dict(cell=cell, kind="internal_power", pin=pin.name, related_pin=rel, when=when))
                     break
+                z = zs[0]
                 for k in POWER_TABLES:
                     tg = ip.find(k)
                     if not tg:
@@ -363,10 +373,11 @@ def write_reports(outs: list[CellOutcome], corner: Corner, which: str, steps: in
          "(cells taken from the cache count ~0 s).", "",
          f"Index points compared: (slew, load) indices {pts} of each cell's shipped 7x7 grid "
          f"(`ZAPEX_COVERAGE_POINTS={which}`)" + (f", only (3,3) for cells with more than {HEAVY_ARCS} state arcs "
-         "(the 33x AO/OA cells: 85 % of the library's decks)" if which == "diag" else "") + "; every state arc of every output; max step = edge time / {steps} "
+         "(the 33x AO/OA cells: 85 % of the library's decks)" if which == "diag" else "") + f"; every state arc of every output; max step = edge time / {steps} "
          f"(`ZAPEX_COVERAGE_STEPS`; `make lib` uses 320, see 'Step' below). Timing error = ZAPEX / shipped - 1 "
          "per entry; a shipped `when` that ORs several states is compared state by state; default arcs are the "
-         "entry-wise worst state (timing) and the mean (power), as written by the Liberty writer.", "",
+         "entry-wise worst state (timing) and the mean (power), as written by the Liberty writer. A shipped `when` "
+         "that leaves a side pin out (don't care) is compared with every ZAPEX state it covers.", "",
          "## Median timing error per cell, by family and flavour", "",
          "| family | flavour | cells ok | failed | median of cell medians % | worst cell median % | worst entry % | "
          "cells by median abs % (0-2/2-5/5-10/10-15/15-25/25-50/>50) |",
@@ -483,7 +494,9 @@ def causes(outs: list[CellOutcome]) -> list[str]:
                  f"{np.percentile(ratio, 10):.2f}-{np.percentile(ratio, 90):.2f} over {ratio.size} states. "
                  + (f"Not a solver artefact: the table decks' rest current before the first edge (a transient, another "
                     f"deck) agrees with the .op of the same input state within median {100 * np.median(np.abs(rest)):.2f} %, "
-                    f"max {100 * np.max(np.abs(rest)):.2f} % ({rest.size} states). " if rest.size else "")
+                    f"99th percentile {100 * np.percentile(np.abs(rest), 99):.1f} %, max {100 * np.max(np.abs(rest)):.0f} % "
+                    f"({rest.size} states; {int(np.sum(np.abs(rest) > 0.05))} differ by more than 5 %, not investigated). "
+                    if rest.size else "")
                  + "The difference is in the device model as "
                  "ngspice runs it (the OSDI BSIM-CMG ignores the card's `version`, `coremod`, `capmod`, `nseg`: see any "
                  "ngspice log) or in the shipped characterisation's model; which one was not isolated.")

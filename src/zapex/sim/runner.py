@@ -43,6 +43,11 @@ class SimulationError(RuntimeError):
                          f"  last lines of ngspice log:\n{log_tail}")
 
 
+def run_timeout_s() -> float:
+    """Longest one ngspice run may take ($ZAPEX_RUN_TIMEOUT, default 3600 s)."""
+    return float(os.environ.get("ZAPEX_RUN_TIMEOUT", "3600"))
+
+
 def ngspice_bin() -> str:
     return os.environ.get("ZAPEX_NGSPICE", "ngspice")
 
@@ -154,13 +159,14 @@ def run_job(job: Job, use_cache: bool = True) -> RunResult:
     cmd = [ngspice_bin(), "-b", "-r", "out.raw", "deck.sp"] if plain_raw else [ngspice_bin(), "-b", "deck.sp"]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(cmd, cwd=wd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env, timeout=3600)
+        proc = subprocess.run(cmd, cwd=wd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env,
+                              timeout=run_timeout_s())
         log = proc.stdout + proc.stderr
         rc = proc.returncode
     except subprocess.TimeoutExpired as exc:
         log, rc = (exc.stdout or "") if isinstance(exc.stdout, str) else "", -1
         (wd / "ngspice.log").write_text(log)
-        raise _fail(job, wd, "ngspice did not finish within 3600 s", log) from None
+        raise _fail(job, wd, f"ngspice did not finish within {run_timeout_s():g} s", log) from None
     (wd / "ngspice.log").write_text(log)
     for pat, reason in _FAIL_PATTERNS:
         if pat.search(log):
