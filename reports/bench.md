@@ -46,3 +46,46 @@ lib: XOR2xp5_ASAP7_75t_L tt_0p30v_25c 9.1 s, 155/392 output transitions above in
 lib: BUFx4_ASAP7_75t_R tt_0p30v_25c 0.8 s, 84/98 output transitions above index
 lib: median |error| vs shipped 6.0%
 ```
+
+<!-- throughput: written by bench/throughput.py -->
+## Throughput: cells and table points per hour (issue 12)
+
+Regenerate: `.venv/bin/python bench/throughput.py --jobs 4`. Machine: 8 cores shared with other work (1-minute load average 16.1 at the end); 3.11.7. Each row: one cell on its full shipped 7x7 grid at tt_0p70v_25c, steps 320 (as `make lib`), every state arc, probes, then leakage of every input vector, from an empty cache.
+
+| cell | -j | arcs | table points | table s | leakage s | cells/h | table points/h | s per point (x j = CPU) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| INVx1_ASAP7_75t_R | 1 | 1 | 49 | 18.9 | 0.1 | 189 | 9333 | 0.386 |
+| INVx1_ASAP7_75t_R | 4 | 1 | 49 | 7.1 | 0.0 | 506 | 24930 | 0.144 |
+| NAND2xp33_ASAP7_75t_R | 1 | 2 | 98 | 44.3 | 0.1 | 81 | 7958 | 0.452 |
+| NAND2xp33_ASAP7_75t_R | 4 | 2 | 98 | 19.6 | 0.2 | 181 | 17961 | 0.200 |
+| XOR2xp5_ASAP7_75t_R | 1 | 4 | 196 | 143.1 | 0.1 | 25 | 4932 | 0.730 |
+| XOR2xp5_ASAP7_75t_R | 4 | 4 | 196 | 105.4 | 0.1 | 34 | 6696 | 0.538 |
+
+Speed-up -jN over -j1 per cell: INVx1 2.67x, NAND2xp33 2.26x, XOR2xp5 1.36x.
+
+A full-grid library of every combinational kit cell runs 901404 table points (R: 300468, L: 300468, SL: 300468). At the measured -j1 mean of 0.52 CPU-s per point (these cells; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 131 CPU-hours: 16 h on this 8-core machine, 2.0 h on 64 cores of dask workers (`--executor dask://host:port`). This is why `make coverage` compares 3 index points per arc by default (reports/coverage.md).
+
+farm-bench, INVx1_ASAP7_75t_R, -j4 (A) against -j1 (B), fresh cache each run (`bench/throughput.py --farm-only --jobs 4 --cells INVx1_ASAP7_75t_R`):
+
+```
+farm-bench 3 | 2026-12-16, 8c/24GiB | Intel(R) Xeon(R) Processor | not pinned (no --pin CPUS) | peak floor about 11.8 MiB | quote the median
+A = /work/wt/i12/.venv/bin/python /work/wt/i12/bench/throughput.py --one INVx1_ASAP7_75t_R --jobs 4
+B = /work/wt/i12/.venv/bin/python /work/wt/i12/bench/throughput.py --one INVx1_ASAP7_75t_R --jobs 1
+runs counted: A 3, B 3, in turn (A B A B ...); warm-up runs asked for, not counted: 0 each; the whole call stops at 900 s (change it with --timeout)
+A exit 0 (3 of 3); its output was read and thrown away (164 bytes in the last run)
+B exit 0 (3 of 3); its output was read and thrown away (164 bytes in the last run)
+                     min      median         max   n: A 3, B 3; whole process
+A user s           7.794       8.015       8.936
+A sys s            0.485       0.504       0.538
+A cpu s            8.279       8.519       9.474
+A wall s           5.725       5.844       6.085
+A peak MiB          40.0        40.1        40.2
+B user s           7.970       8.398       8.444
+B sys s            0.438       0.444       0.579
+B cpu s            8.408       8.842       9.023
+B wall s          12.359      12.370      13.453
+B peak MiB          39.7        39.7        39.8
+A/B user          0.9543      0.9779      1.0584
+A/B cpu           0.9635      0.9847      1.0500
+A/B wall          0.4256      0.4728      0.4919
+```
