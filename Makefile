@@ -5,9 +5,9 @@ PY      := $(VENV)/bin/python
 CORNERS ?= corners/default.corners
 J       ?= $(shell nproc)
 CELLS   ?=
-ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)')
+ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR))
 
-.PHONY: setup run devices lib playback predict report sta verify test bench clean
+.PHONY: setup run devices lib playback predict report sta verify test bench clean coverage
 
 run: devices lib playback predict report sta verify
 
@@ -47,3 +47,13 @@ bench: setup
 
 clean:
 	rm -rf out
+
+# Every kit cell of corners/coverage.corners against the shipped tables (reports/coverage.md).
+# COVERAGE_POINTS=diag|full (index points of the shipped grid), COVERAGE_STEPS (max step = edge / N).
+COVERAGE_CORNERS ?= corners/coverage.corners
+COVERAGE_POINTS  ?= diag
+COVERAGE_STEPS   ?= 80
+COVERAGE_TIMEOUT ?= 120   # s per deck (the slowest coverage deck takes seconds; a stuck run is retried)
+coverage: setup
+	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) ZAPEX_RUN_TIMEOUT=$(COVERAGE_TIMEOUT) \
+	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage

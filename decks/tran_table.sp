@@ -6,6 +6,8 @@
 * Output crossings are the LAST ones inside each edge's window ([t1, t2] and [t2, end]): a fast input
 * couples through the gate-drain capacitance into the output of two-stage cells (XOR2 pin B at 0.30 V,
 * 5 ps: a 12% dip through the 90% level before the real edge), and the first crossing would time that glitch.
+* Supply charge: integral of i(VDD) over the same windows, and i(VDD) at rest before each edge and at the
+* end (static leakage to subtract); zapex.cells.power turns them into internal energy.
 .include {{model_card}}
 .include {{netlist}}
 .temp {{temp_c}}
@@ -23,4 +25,11 @@ CL {{out}} 0 {{c_load}}
 .measure tran slew2 trig v({{out}}) val={{vfrom_2}} {{out_edge2}}=LAST from={{t2}} targ v({{out}}) val={{vto_2}} {{out_edge2}}=LAST from={{t2}}
 .measure tran qin1 integ i(Vin) from={{t1}} to={{t2}}
 .measure tran qin2 integ i(Vin) from={{t2}} to={{tq2}}
+.measure tran qvdd1 integ i(VDD) from={{t1}} to={{t2}}
+.measure tran qvdd2 integ i(VDD) from={{t2}} to={{tq2}}
+.measure tran ivdd0 find i(VDD) at={{t1}}
+.measure tran ivdd1 find i(VDD) at={{t2}}
+.measure tran ivdd2 find i(VDD) at={{tq2}}
+.measure tran tw1 param='{{t2}}-{{t1}}'
+.measure tran tw2 param='{{tq2}}-{{t2}}'
 .end

@@ -86,7 +86,7 @@ def merged_libs() -> dict[str, Path]:
     libs = {c: tools.library_path(c) for c in CORNERS}
     if all(p.is_file() and tools_seq.lib_flops(p.read_text()) for p in libs.values()):
         return libs
-    from zapex.cells.kinds import cell_kind
+    from zapex.cells.kind import cell_kind
     from zapex.liberty import stage   # characterises the seven cells and one flop
     from zapex.sim.cache import out_dir
     sub = out_dir() / "tools_test"

@@ -83,7 +83,7 @@ def test_cells_key_names_patterns_families():
 
 
 def test_default_cells_are_the_seven():
-    from zapex.cells.kinds import cell_kind
+    from zapex.cells.kind import cell_kind
     from zapex.corners import DEFAULT_CELLS
     assert parse_corners(GOOD).cells == DEFAULT_CELLS and len(DEFAULT_CELLS) == 7
     # the default list: the seven combinational cells, then the flops (issue 14)

@@ -11,7 +11,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from zapex.cells.kinds import cell_kind
+from zapex.cells.kind import cell_kind
 from zapex.cells.netlist import load_cell
 from zapex.cells.seqfunc import flop_function
 from zapex.cells.sequential import (PUSHOUT, ConstraintGrid, ConstraintPoint, bisect_points, make_context,
@@ -40,7 +40,7 @@ def test_cell_kinds():
     assert cell_kind("NAND2xp33_ASAP7_75t_L") == "combinational"
     assert cell_kind("DFFLQNx1_ASAP7_75t_R") == "flip_flop"
     assert cell_kind("DHLx1_ASAP7_75t_R") == "sequential"      # a latch: no procedure yet
-    assert cell_kind("TIEHIx1_ASAP7_75t_R") == "other"
+    assert cell_kind("TIEHIx1_ASAP7_75t_R") == "tie"
 
 
 @pytest.fixture(scope="module")

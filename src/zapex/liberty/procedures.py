@@ -1,4 +1,4 @@
-"""Characterisation procedures by cell kind (zapex.cells.kinds), for the Liberty stage to dispatch to.
+"""Characterisation procedures by cell kind (zapex.cells.kind), for the Liberty stage to dispatch to.
 
 Combinational cells keep the stage's own path (zapex.cells.characterise); every other kind that has a
 procedure is listed in PROCEDURES: characterise (cell, corner, jobs, grid_points) -> result, write the

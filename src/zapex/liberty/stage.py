@@ -16,14 +16,14 @@ import numpy as np
 from .. import REPORTS_DIR
 from ..cells.characterise import STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
 from ..cells.function import check_function, function_string
-from ..cells.kinds import cell_kind
+from ..cells.kind import COMBINATIONAL, classify, cell_kind
 from ..cells.netlist import load_cell
+from ..cells.power import leakage
 from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
 from .parser import read_liberty
 from .procedures import PROCEDURES
-from .shipped import cell_grid as shipped_grid
-from .shipped import shipped_cell, shipped_corner, shipped_function
+from .shipped import shipped_cell, shipped_corner, shipped_functions
 from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
 
 N_CONV_CELLS = 2   # step convergence is checked on the first cells of the list
@@ -258,16 +258,17 @@ def build(corners: CornerList, jobs: int, grid_points: int | dict[str, int] | No
     kind alike or per kind ({"combinational": 3, "flip_flop": 1}).
     """
     gp = (lambda k: grid_points.get(k)) if isinstance(grid_points, dict) else (lambda k: grid_points)
-    kinds = {c: cell_kind(c) for c in corners.cells}
+    kinds = {c: classify(load_cell(c)) for c in corners.cells}
     for c, k in kinds.items():
-        if k != "combinational" and k not in PROCEDURES:
-            print(f"lib: {c} skipped: no characterisation procedure for {k} cells", flush=True)
-    comb = [c for c in corners.cells if kinds[c] == "combinational"]
+        if k.kind != COMBINATIONAL and k.kind not in PROCEDURES:
+            print(f"lib: {c} skipped: {k.reason}", flush=True)
+    comb = [c for c in corners.cells if kinds[c].kind == COMBINATIONAL]
     for cell in comb:
         net = load_cell(cell)
-        bad = check_function(net, shipped_function(cell))
-        if bad:
-            raise ValueError(f"{cell}: derived function {function_string(net)} disagrees with shipped at {bad}")
+        for out, fn in shipped_functions(cell).items():
+            bad = check_function(net, fn, out)
+            if bad:
+                raise ValueError(f"{cell}: derived function of {out} {function_string(net, out)} disagrees with shipped at {bad}")
     all_res: dict[str, list[CellResult]] = {}
     for corner in corners.liberty:
         res_list = []
@@ -276,14 +277,15 @@ def build(corners: CornerList, jobs: int, grid_points: int | dict[str, int] | No
             grid = reduced_grid(cell, gp("combinational"), corner) if gp("combinational") else None
             res = characterise_cell(cell, corner, jobs, grid=grid)
             net = load_cell(cell)
+            res.leakage = leakage(net, corner, jobs)
             write_cell_lib(res, net)
             write_keys(res)
             res_list.append(res)
             res.wall_s = time.time() - t0
             n, tot = out_of_range(res)
             print(f"lib: {cell} {corner.name} {res.wall_s:.1f} s, {n}/{tot} output transitions outside the slew index", flush=True)
-        other = [(PROCEDURES[kinds[c]], PROCEDURES[kinds[c]].characterise(c, corner, jobs, gp(kinds[c])))
-                 for c in corners.cells if kinds[c] in PROCEDURES]
+        other = [(PROCEDURES[kinds[c].kind], PROCEDURES[kinds[c].kind].characterise(c, corner, jobs, gp(kinds[c].kind)))
+                 for c in corners.cells if kinds[c].kind in PROCEDURES]
         for proc, r in other:
             proc.write(r)
         p = write_merged_lib([(r, load_cell(r.cell)) for r in res_list], corner, [proc.lib_cell(r) for proc, r in other])
@@ -314,7 +316,7 @@ def run(corners: CornerList, jobs: int) -> None:
         print(f"lib: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
     conv = []
     for corner in corners.liberty:
-        conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == "combinational"][:N_CONV_CELLS])
+        conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])
     write_step_noise(conv)
     areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in corners.cells]
     L = ["# Liberty build notes (step convergence, index range, area)", "",

@@ -38,7 +38,7 @@ def _t(t: float) -> str:
 
 def comb_bases(corners: CornerList) -> list[str]:
     """Cell kinds of the list that the DC transfer check applies to: combinational (flops: reports/sequential.md)."""
-    from ..cells.kinds import cell_kind
+    from ..cells.kind import cell_kind
     return [b for b in corners.cell_bases() if cell_kind(f"{b}_ASAP7_75t_R") == "combinational"]
 
 

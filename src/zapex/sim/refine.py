@@ -15,12 +15,8 @@ from .runner import Job, RunResult, SimulationError, run_jobs
 REFINE = (1, 5, 25)
 
 
-def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None,
-                 strict: bool = True) -> list[RunResult | SimulationError]:
-    """Run build(k, 1) for k < n; a "timestep too small" failure is re-run as build(k, 5), then build(k, 25).
-
-    Any other failure (or the last refinement failing) is raised, or with strict=False returned in place.
-    """
+def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None) -> list[RunResult]:
+    """Run build(k, 1) for k < n; a "timestep too small" failure is re-run as build(k, 5), then build(k, 25)."""
     todo = list(range(n))
     out: list = [None] * n
     for f in REFINE:
@@ -29,10 +25,7 @@ def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = No
         for k, r in zip(todo, res):
             if isinstance(r, SimulationError):
                 if "timestep too small" not in r.reason or f == REFINE[-1]:
-                    if strict:
-                        raise r
-                    out[k] = r
-                    continue
+                    raise r
                 again.append(k)
             else:
                 out[k] = r

@@ -43,6 +43,11 @@ class SimulationError(RuntimeError):
                          f"  last lines of ngspice log:\n{log_tail}")
 
 
+def run_timeout_s() -> float:
+    """Longest one ngspice run may take ($ZAPEX_RUN_TIMEOUT, default 3600 s)."""
+    return float(os.environ.get("ZAPEX_RUN_TIMEOUT", "3600"))
+
+
 def ngspice_bin() -> str:
     return os.environ.get("ZAPEX_NGSPICE", "ngspice")
 
@@ -118,6 +123,11 @@ def parse_measures(log: str) -> tuple[dict[str, float], set[str]]:
     return vals, failed
 
 
+# Failures that the same deck, includes and ngspice reproduce exactly: remembered in the cache, so a
+# re-run reports them again without starting ngspice (a time-out or a missing binary is not remembered).
+DETERMINISTIC_FAILURES = ("non-convergence", "simulation aborted", ".measure failed", "no raw data written")
+
+
 def _fail(job: Job, workdir: Path, reason: str, log: str) -> SimulationError:
     dest = cache.out_dir() / "failed" / job.key[:16]
     if dest.exists():
@@ -125,7 +135,11 @@ def _fail(job: Job, workdir: Path, reason: str, log: str) -> SimulationError:
     dest.parent.mkdir(parents=True, exist_ok=True)
     shutil.move(str(workdir), dest)
     (dest / "reason.txt").write_text(f"{job.label}\n{reason}\n")
-    return SimulationError(job.label, reason, dest / "deck.sp", _tail(log))
+    err = SimulationError(job.label, reason, dest / "deck.sp", _tail(log))
+    if reason.startswith(DETERMINISTIC_FAILURES):
+        cache.commit_failure(job.key, {"label": job.label, "reason": reason, "deck": str(dest / "deck.sp"),
+                                       "log_tail": err.log_tail})
+    return err
 
 
 def run_job(job: Job, use_cache: bool = True) -> RunResult:
@@ -133,6 +147,9 @@ def run_job(job: Job, use_cache: bool = True) -> RunResult:
     key = job.key
     if use_cache and (hit := cache.lookup(key)):
         return RunResult(key, job.label, hit, json.loads((hit / "meas.json").read_text()), True)
+    if use_cache and (known := cache.lookup_failure(key)):
+        raise SimulationError(job.label, known["reason"] + " (remembered failure; the deck is unchanged)",
+                              Path(known["deck"]), known["log_tail"])
     wd = cache.new_workdir()
     (wd / "deck.sp").write_text(job.deck)
     (wd / ".spiceinit").write_text(job.spiceinit())
@@ -142,13 +159,14 @@ def run_job(job: Job, use_cache: bool = True) -> RunResult:
     cmd = [ngspice_bin(), "-b", "-r", "out.raw", "deck.sp"] if plain_raw else [ngspice_bin(), "-b", "deck.sp"]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(cmd, cwd=wd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env, timeout=3600)
+        proc = subprocess.run(cmd, cwd=wd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env,
+                              timeout=run_timeout_s())
         log = proc.stdout + proc.stderr
         rc = proc.returncode
     except subprocess.TimeoutExpired as exc:
         log, rc = (exc.stdout or "") if isinstance(exc.stdout, str) else "", -1
         (wd / "ngspice.log").write_text(log)
-        raise _fail(job, wd, "ngspice did not finish within 3600 s", log) from None
+        raise _fail(job, wd, f"ngspice did not finish within {run_timeout_s():g} s", log) from None
     (wd / "ngspice.log").write_text(log)
     for pat, reason in _FAIL_PATTERNS:
         if pat.search(log):

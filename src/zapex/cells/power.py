@@ -1,0 +1,195 @@
+"""Power of combinational cells: leakage per input state from DC supply current, internal energy per
+arc from the same table-point transients as the delays.
+
+Leakage: deck `dc_leakage.sp`, one `.op` with one copy of the cell per input vector (its own VDD
+source), P = VDD * I(VDD). `cell_leakage_power` is the mean over all input vectors (equiprobable).
+
+Internal energy of one output edge, from the window of `tran_table.sp` that holds it:
+    E = VDD * (Q_VDD - Q_rest) - E_load,  E_load = C_load * VDD^2 for a rising output, 0 for a falling one
+Q_VDD is the charge the VDD source delivers in the window; Q_rest is the rest (leakage) current
+before the output crossing times that time plus the rest current after it times the remaining
+window, so leakage is not booked twice. C_load * VDD^2 is all the charge the supply puts into the
+load on a rise: the tool books it as switching power (1/2 C V^2 per transition). What remains and is
+booked here: short-circuit current during the edge, charging of the cell's internal nodes and its
+own output diffusion, and the charge that the input edge couples through the gates into VDD (which
+makes some entries negative, as in the shipped tables). The input pin's own charge comes from the
+driver, not from VDD: it is booked as pin capacitance (switching power of the input net), not here.
+Default (no `when`) arcs take the mean over their side-input states.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..corners import Corner
+from ..kit import find_kit
+from ..sim import Job, SimulationError, render_deck, run_jobs
+from .function import liberty_arcs, stage_nodes, switch_eval
+from .netlist import CellNetlist, write_netlist
+
+COPIES_PER_DECK = 1   # one state per deck: a 32-copy .op took ~80 s (gmin stepping over all copies), 32 single decks 1 s
+# .op option sets, tried in order on a deck whose operating point does not converge. Measured on HAxp5
+# (R): the values of states that converged under several sets agreed within 0.15 % (reltol 1e-4 multi-copy
+# against 1e-6 single-copy: 0.4 %); reltol 1e-6 alone fails on some states of HAxp5 and FAx1.
+OP_OPTIONS = ("reltol=1e-4 abstol=1e-16", "reltol=1e-4 abstol=1e-13", "reltol=1e-4", "reltol=1e-3 abstol=1e-16")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+@dataclass(frozen=True)
+class LeakageState:
+    """Leakage of one input vector: pin values (inputs and outputs), power (W), cache key."""
+
+    values: tuple[tuple[str, int], ...]
+    power_w: float
+    key: str
+
+    @property
+    def when(self) -> str:
+        return "(" + " * ".join(p if v else f"!{p}" for p, v in self.values) + ")"
+
+
+def _copies(net: CellNetlist, vectors: list[tuple[int, ...]], vdd: float) -> str:
+    lines = []
+    for k, vec in enumerate(vectors):
+        conn = {"VDD": f"vdd{k}", "VSS": "0", **{p: f"{p}_{k}" for p in net.ports if p not in ("VDD", "VSS")}}
+        lines.append(f"VDD{k} vdd{k} 0 {vdd:.6g}")
+        lines += [f"V{p}_{k} {p}_{k} 0 {vdd * v:.6g}" for p, v in zip(net.inputs, vec)]
+        lines.append(f"X{k} {' '.join(conn[p] for p in net.ports)} {net.name}")
+    return "\n".join(lines)
+
+
+def _nodeset(net: CellNetlist, vectors: list[tuple[int, ...]], vdd: float) -> str:
+    """`.nodeset` of every copy's stage nodes at their logic levels (a starting point for the .op)."""
+    sets = []
+    for k, vec in enumerate(vectors):
+        ins = dict(zip(net.inputs, vec))
+        sets += [f"v({n + '_' + str(k) if n in net.ports else f'x{k}.{n}'})={vdd * switch_eval(net, ins, n):.6g}"
+                 for n in stage_nodes(net)]
+    return "\n.nodeset " + " ".join(sets) if sets else ""
+
+
+def _leak_job(net: CellNetlist, corner: Corner, netlist, vectors: list[tuple[int, ...]], options: str, label: str,
+              nodeset: bool = False) -> Job:
+    kit = find_kit()
+    card = kit.model_card(corner.process)
+    copies = _copies(net, vectors, corner.vdd_v) + (_nodeset(net, vectors, corner.vdd_v) if nodeset else "")
+    deck = render_deck("dc_leakage.sp", cell=net.name, vdd=f"{corner.vdd_v:.6g}", temp_c=f"{corner.temp_c:g}",
+                       model_card=card, netlist=netlist, options=options, copies=copies)
+    return Job(deck, (card, netlist), label, osdi=kit.osdi)
+
+
+def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: str = "") -> list[LeakageState]:
+    """Leakage power of every input vector.
+
+    COPIES_PER_DECK vectors per deck; a deck whose .op fails is split into one deck per vector, each
+    tried with every OP_OPTIONS set, then again with a `.nodeset` of the stage nodes at their logic
+    levels (ill-conditioned states: FAx1 A=B=CI=1 with its off PMOS stacks). The solution is the same
+    operating point; a vector that fails under every attempt raises.
+    """
+    netlist = write_netlist(net, tag)
+    vectors = list(itertools.product((0, 1), repeat=len(net.inputs)))
+    chunks = [vectors[s:s + COPIES_PER_DECK] for s in range(0, len(vectors), COPIES_PER_DECK)]
+    name = f"{net.name}/{corner.name}/leakage"
+    res = run_jobs([_leak_job(net, corner, netlist, c, OP_OPTIONS[0], f"{name}/{k}") for k, c in enumerate(chunks)],
+                   n_jobs, strict=False)
+    solved: list[tuple[list[tuple[int, ...]], list[LeakageState]]] = []
+    single = []
+    for c, r in zip(chunks, res):
+        states = None if isinstance(r, SimulationError) else _states(net, c, r, corner.vdd_v)
+        if states is None:
+            single += [[v] for v in c]
+        else:
+            solved.append((c, states))
+    err = None
+    # then with `.nodeset` of the stage nodes (OA333x1 111011011 and OR5x1 01111 need it)
+    for opts, ns in [(o, False) for o in OP_OPTIONS] + [(o, True) for o in OP_OPTIONS]:
+        if not single:
+            break
+        rr = run_jobs([_leak_job(net, corner, netlist, c, opts, f"{name}/{''.join(map(str, c[0]))}", ns) for c in single],
+                      n_jobs, strict=False)
+        left = []
+        for c, r in zip(single, rr):
+            states = None if isinstance(r, SimulationError) else _states(net, c, r, corner.vdd_v)
+            if states is None:
+                left.append(c)
+                err = r if isinstance(r, SimulationError) else SimulationError(
+                    r.label, "non-physical operating point (outputs off their logic level or leakage out of "
+                    "0..1 uW)", r.dir / "deck.sp", "")
+            else:
+                solved.append((c, states))
+        single = left
+    if single:
+        raise err
+    out = [s for _, states in solved for s in states]
+    order = {v: k for k, v in enumerate(vectors)}
+    return sorted(out, key=lambda s: order[tuple(v for _, v in s.values[:len(net.inputs)])])
+
+
+def _states(net: CellNetlist, chunk: list[tuple[int, ...]], r, vdd: float) -> list[LeakageState] | None:
+    """Leakage states of a solved deck, or None if its operating point is not physical: an output more
+    than 10 % of VDD off its logic level, or a leakage outside 0..1 uW (OR5x1 01111 once "converged"
+    to -4e23 W under reltol 1e-3 and a nodeset)."""
+    plot = r.raw.plot("operating")
+    out = []
+    for k, vec in enumerate(chunk):
+        ins = dict(zip(net.inputs, vec))
+        outs = [(o, switch_eval(net, ins, o)) for o in net.outputs]
+        for o, v in outs:
+            if abs(float(np.real(plot[f"v({o.lower()}_{k})"][0])) - v * vdd) > 0.1 * vdd:
+                return None
+        p = -float(np.real(plot[f"i(vdd{k})"][0])) * vdd
+        if not 0.0 < p < 1e-6:
+            return None
+        out.append(LeakageState(tuple(ins.items()) + tuple(outs), p, r.key))
+    return out
+
+
+def cell_leakage_w(states: list[LeakageState]) -> float:
+    """Mean leakage over all input vectors (each equally likely)."""
+    return float(np.mean([s.power_w for s in states]))
+
+
+def edge_energy(m: dict[str, np.ndarray], edge: int, out_rises: bool, vdd: float, slew, load) -> np.ndarray:
+    """Internal energy (J) of table window `edge` (1 = related pin rising, 2 = falling).
+
+    `slew` (10-90 %, s) and `load` (F) broadcast against the measure arrays ([slew][load] grids or
+    point lists alike).
+    """
+    q = -m[f"qvdd{edge}"]                         # charge delivered by the VDD source
+    i_before, i_after = -m[f"ivdd{edge - 1}"], -m[f"ivdd{edge}"]
+    tw = m[f"tw{edge}"]
+    ramp = np.asarray(slew) / 0.8                 # 10-90 % slew -> full ramp (as in the deck)
+    t_cross = np.clip(ramp / 2 + m[f"delay{edge}"], 0.0, tw)
+    q_rest = i_before * t_cross + i_after * (tw - t_cross)
+    e_load = np.asarray(load) * vdd ** 2 if out_rises else 0.0
+    return vdd * (q - q_rest) - e_load
+
+
+def point_power(arc, m: dict[str, np.ndarray], vdd: float, slew, load) -> dict[str, np.ndarray]:
+    """rise_power / fall_power (J per output edge) of one state arc from its measures."""
+    pos = arc.timing_sense == "positive_unate"
+    e1 = edge_energy(m, 1, pos, vdd, slew, load)       # related pin rises
+    e2 = edge_energy(m, 2, not pos, vdd, slew, load)   # related pin falls
+    return {"rise_power": e1, "fall_power": e2} if pos else {"rise_power": e2, "fall_power": e1}
+
+
+def state_power(at, vdd: float, slews_s, loads_f) -> dict[str, np.ndarray]:
+    """rise_power / fall_power of one state arc's ArcTables on its [slew][load] grid."""
+    return point_power(at.arc, at.measures, vdd, np.asarray(slews_s)[:, None], np.asarray(loads_f)[None, :])
+
+
+def has_power(res) -> bool:
+    """True when every state arc carries the supply measures (decks run with POWER_MEASURES)."""
+    return all("qvdd1" in a.measures for a in res.arcs)
+
+
+def arc_power(res, net: CellNetlist) -> list[tuple[object, dict[str, np.ndarray]]]:
+    """Power tables per written arc: `when` arcs their own, default arcs the mean over their states."""
+    by_tag = {a.arc.tag: state_power(a, res.corner.vdd_v, res.slews_s, res.loads_f) for a in res.arcs}
+    out = []
+    for arc, sources in liberty_arcs(net):
+        tabs = [by_tag[s.tag] for s in sources]
+        out.append((arc, {k: np.mean([t[k] for t in tabs], axis=0) for k in POWER_TABLES}))
+    return out
