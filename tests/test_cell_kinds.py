@@ -4,7 +4,7 @@ from __future__ import annotations
 import pytest
 
 from zapex.cells.function import check_function, liberty_arcs, state_arcs
-from zapex.cells.kind import COMBINATIONAL, DECAP, PHYSICAL, SEQUENTIAL, TIE, classify
+from zapex.cells.kind import COMBINATIONAL, DECAP, FLIP_FLOP, PHYSICAL, SEQUENTIAL, TIE, classify
 from zapex.cells.netlist import CellNetlist, Transistor, load_cell
 from zapex.liberty.shipped import shipped_cell, shipped_functions
 
@@ -19,7 +19,7 @@ def test_outputs_from_the_transistors(cell, outputs):
 
 @pytest.mark.parametrize("cell, kind", [("TIEHIx1_ASAP7_75t_R", TIE), ("TIELOx1_ASAP7_75t_L", TIE),
                                         ("DECAPx1_ASAP7_75t_R", DECAP), ("TAPCELL_ASAP7_75t_R", PHYSICAL),
-                                        ("DFFHQNx1_ASAP7_75t_R", SEQUENTIAL), ("DHLx1_ASAP7_75t_SL", SEQUENTIAL),
+                                        ("DFFHQNx1_ASAP7_75t_R", FLIP_FLOP), ("DFFLQNx1_ASAP7_75t_L", FLIP_FLOP), ("DHLx1_ASAP7_75t_SL", SEQUENTIAL),
                                         ("ICGx1_ASAP7_75t_R", SEQUENTIAL), ("CKINVDCx10_ASAP7_75t_R", COMBINATIONAL),
                                         ("FAx1_ASAP7_75t_R", COMBINATIONAL), ("AOI333xp33_ASAP7_75t_L", COMBINATIONAL)])
 def test_kinds(cell, kind):

@@ -11,7 +11,7 @@ from zapex.corners import parse_corner_name
 from zapex.liberty.parser import parse
 from zapex.liberty.samples import check_with_opensta
 from zapex.liberty.stage import reduced_grid
-from zapex.liberty.shipped import shipped_cell
+from zapex.liberty.shipped import CellGrid, cell_grid, shipped_cell
 from zapex.liberty.writer import write_cell_lib
 
 NOM = parse_corner_name("tt_0p70v_25c")
@@ -22,7 +22,8 @@ HA = "HAxp5_ASAP7_75t_R"
 @pytest.fixture(scope="module")
 def inv():
     net = load_cell(INV)
-    res = characterise_cell(INV, NOM, 2, grid=reduced_grid(INV, 2))
+    sg = cell_grid(INV)   # the shipped index corners, so the tables compare point for point
+    res = characterise_cell(INV, NOM, 2, grid=CellGrid((sg.slews_s[0], sg.slews_s[-1]), (sg.loads_f[0], sg.loads_f[-1])))
     res.leakage = leakage(net, NOM, 2)
     return res, net
 

@@ -27,7 +27,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import REPORTS_DIR
-from ..cells.characterise import _grid, point_plan, run_points, run_probes
+from ..cells.characterise import point_plan, run_points, run_probes
 from ..cells.function import FunctionError, liberty_arcs, state_arcs
 from ..cells.kind import classify
 from ..cells.netlist import CellError, load_cell, split_cell_name, write_netlist
@@ -39,6 +39,7 @@ from ..sim.cache import out_dir
 from ..sim.memo import kit_stamp, make_key, memo, ngspice_stamp, tree_digest, PACKAGE_DIR
 from .. import DECKS_DIR
 from .parser import LibertyError
+from .shipped import cell_grid as shipped_grid
 from .shipped import shipped_cell
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -90,7 +91,7 @@ HEAVY_ARCS = 100   # with `diag`, a cell with more state arcs than this (the 33x
 
 
 def _points(cell: str, which: str, n_arcs: int = 0):
-    g = _grid(cell)
+    g = shipped_grid(cell)   # compared with the shipped tables at their own index points
     idx = ((3, 3),) if which == "diag" and n_arcs > HEAVY_ARCS else POINTS[which]
     return g, [(i, j, g.slews_s[i], g.loads_f[j]) for i, j in idx]
 

@@ -23,6 +23,7 @@ from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
 from .parser import read_liberty
 from .procedures import PROCEDURES
+from .shipped import cell_grid as shipped_grid
 from .shipped import shipped_cell, shipped_corner, shipped_functions
 from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
 
