@@ -25,7 +25,7 @@ from ..corners import Corner, CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
-from .characterise import STEPS_PER_EDGE, TABLES, CellResult, ModelSet, characterise_cell
+from .characterise import TABLES, CellResult, ModelSet, characterise_cell
 from .function import liberty_arcs
 from .netlist import load_cell
 
@@ -40,9 +40,6 @@ def _models(corner: Corner) -> ModelSet:
     return model_set(corner.process, corner.temp_c)
 
 
-RETRY_STEP_FACTOR = 4   # a run that does not converge is retried once with a 4x finer maximum step
-
-
 def _why(exc: SimulationError) -> str:
     if ".measure failed" in exc.reason and "probe" in exc.label:
         op = ("; the deck's operating point at t = 0 was not found (gmin and source stepping failed), so the"
@@ -52,25 +49,14 @@ def _why(exc: SimulationError) -> str:
     return f"{exc.reason} ({exc.deck_path})"
 
 
-def _characterise(cell: str, corner: Corner, jobs: int, grid, models: ModelSet | None) -> CellResult:
-    """characterise_cell, retried once with a finer step when a run does not converge."""
-    try:
-        return characterise_cell(cell, corner, jobs, grid=grid, models=models)
-    except SimulationError as exc:
-        if "non-convergence" not in exc.reason:
-            raise
-        return characterise_cell(cell, corner, jobs, grid=grid, models=models,
-                                 steps_per_edge=STEPS_PER_EDGE * RETRY_STEP_FACTOR)
-
-
 def _run(item: tuple) -> tuple[CellResult | None, CellResult | None, str]:
     cell, corner, grid, jobs = item
     try:
-        bs = _characterise(cell, corner, jobs, grid, None)
+        bs = characterise_cell(cell, corner, jobs, grid=grid)
     except SimulationError as exc:
         return None, None, f"BSIM-CMG run failed: {_why(exc)}"
     try:
-        ac = _characterise(cell, corner, jobs, grid, _models(corner))
+        ac = characterise_cell(cell, corner, jobs, grid=grid, models=_models(corner))
     except SimulationError as exc:
         return bs, None, f"ACMX run failed: {_why(exc)}"
     return bs, ac, ""
