@@ -47,6 +47,10 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 | OAI211xp5_ASAP7_75t_SL | 0.08748 |
 | XOR2xp5_ASAP7_75t_L | 0.13122 |
 | BUFx4_ASAP7_75t_R | 0.10206 |
+| DFFHQNx1_ASAP7_75t_R | 0.2916 |
+| DFFHQNx1_ASAP7_75t_L | 0.2916 |
+| DFFHQNx1_ASAP7_75t_SL | 0.2916 |
+| DFFLQNx1_ASAP7_75t_R | 0.2916 |
 
 ## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)
 
@@ -54,15 +58,15 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 | --- | --- | --- |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.2 |
 | NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.2 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.5 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.4 |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 0.2 |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 0.1 |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 0.2 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.3 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.4 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 1.5 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.6 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 0.4 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 0.1 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 22.5 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 113.4 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 75.4 |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 49.2 |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 8.5 |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 4.5 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 11.1 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 23.7 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 124.1 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 91.0 |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 53.4 |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 11.2 |
