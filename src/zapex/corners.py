@@ -87,6 +87,20 @@ class CornerList:
         """The first listed process (stages that do not yet loop over `processes` use it)."""
         return self.processes[0]
 
+    def for_process(self, process: str) -> "CornerList":
+        """The list narrowed to one process (its Liberty corners only): for stages that run per process."""
+        if process not in self.processes:
+            raise CornerError(f"process '{process}' is not in the corner list ({' '.join(self.processes)})")
+        return replace(self, processes=(process,), liberty=tuple(c for c in self.liberty if c.process == process))
+
+    def temps_of(self, process: str) -> tuple[float, ...]:
+        """The list's temperatures plus those of the process's Liberty corners (devices run at all of them)."""
+        return tuple(sorted(set(self.temps_c) | {c.temp_c for c in self.liberty if c.process == process}))
+
+    def vdds_of(self, process: str) -> tuple[float, ...]:
+        """The list's VDDs plus those of the process's Liberty corners (highest first)."""
+        return tuple(sorted(set(self.vdd_v) | {c.vdd_v for c in self.liberty if c.process == process}, reverse=True))
+
     def cell_bases(self) -> tuple[str, ...]:
         """Cell names without the flavour suffix, in list order ('INVx1', 'NAND2xp33', ...)."""
         out: list[str] = []

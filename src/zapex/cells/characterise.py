@@ -202,7 +202,7 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
     for a in arcs:
         probe_jobs.append(_job(net, netlist, corner, a, grid.slews_s[-1], grid.loads_f[-1], w, w / 400,
                                f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/probe", models))
-    pres = run_jobs(probe_jobs, jobs, strict=False)
+    pres = retry_failed(probe_jobs, run_jobs(probe_jobs, jobs, strict=False), jobs)
     for k in range(1, PROBE_RETRIES + 1):   # slow corners (cold, low VDD) outlast the first-guess window
         bad = [i for i, r in enumerate(pres) if isinstance(r, SimulationError) and ".measure failed" in r.reason]
         if not bad:
@@ -210,7 +210,7 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
         wk = w * 10 ** k
         retry = [_job(net, netlist, corner, arcs[i], grid.slews_s[-1], grid.loads_f[-1], wk, wk / 400,
                       f"{cell}{tag and '/' + tag}/{corner.name}/{arcs[i].tag}/probe x{10 ** k}", models) for i in bad]
-        for i, r in zip(bad, run_jobs(retry, jobs, strict=False)):
+        for i, r in zip(bad, retry_failed(retry, run_jobs(retry, jobs, strict=False), jobs)):
             pres[i] = r
     errs = [r for r in pres if isinstance(r, SimulationError)]
     if errs:
@@ -224,7 +224,10 @@ def characterise_cell(cell: str, corner: Corner, jobs: int | None = None, net: C
                 win, h = point_plan(t_probe, s, c, grid.loads_f, steps_per_edge)
                 all_jobs.append(_job(net, netlist, corner, a, s, c, win, h,
                                      f"{cell}{tag and '/' + tag}/{corner.name}/{a.tag}/s{i}c{j}", models))
-    res = run_jobs(all_jobs, jobs)
+    res = retry_failed(all_jobs, run_jobs(all_jobs, jobs, strict=False), jobs)
+    errs = [r for r in res if isinstance(r, SimulationError)]
+    if errs:
+        raise errs[0]
     ns, nl = len(grid.slews_s), len(grid.loads_f)
     n = ns * nl
     tabs = [_arc_tables(a, res[k * n:(k + 1) * n], ns, nl) for k, a in enumerate(arcs)]
@@ -248,3 +251,71 @@ def pin_capacitance(tabs: list[ArcTables], vdd: float) -> dict[str, dict[str, fl
         d["min"] = min(d["min"], float(min(cr.min(), cf.min())))
         d["max"] = max(d["max"], float(max(cr.max(), cf.max())))
     return caps
+
+
+# Operating-point strategies for the point at t = 0, tried in turn only for runs whose operating point failed
+# (more Newton iterations, more gmin/source steps, more DC iterations). Seen on AOI22xp5_R at tt_0p30v_m55c:
+# net29 between two off NMOS is held by leakage alone and the default strategy fails. Whatever strategy finds it,
+# the point is a converged DC solution: on the first such deck the first strategy and a .nodeset of the logic
+# levels gave the same delays to 1e-5.
+OP_RETRY_OPTIONS = ("itl1=2000 gminsteps=100 srcsteps=100 ", "itl1=10000 itl2=10000 gminsteps=100 srcsteps=100 ",
+                    "itl1=10000 itl2=10000 ")
+
+
+STEP_RETRY_FACTORS = (4, 16)   # a run that stops mid-transient ("timestep too small; time = ...") is rerun
+# with its .tran step and maximum step divided by these in turn. Seen: XOR2xp5_L at ff_0p77v_0c (s0c0, at tstop)
+# and at tt_0p30v_m55c (probe, at 0.74 ns); with the step / 4 both complete, and / 16 moves the probe's delays
+# by 0.4 % (the probe only sets windows) and the table point's by 0.003 %.
+
+
+def _op_failed(r) -> bool:
+    return isinstance(r, SimulationError) and any(
+        m in r.log_tail.lower() for m in ("op failed", "stepping failed", "initial timepoint"))
+
+
+def _nodeset_output(deck: str) -> str:
+    """The deck with a .nodeset of the output at its logic level before the first input edge (read from the
+    delay1 measure: an output that falls first starts at VDD). Seen: INVx1_L at ff_0p70v_m40c, where the operating
+    point converged to a false root (v(Y) = -0.05 V with 1e11 A through the input source)."""
+    import re
+    m = re.search(r"^\.measure tran delay1 trig v\(\S+\) val=\S+ \w+=1 targ v\((\S+)\) val=\S+ (rise|fall)=1", deck, re.M)
+    v = re.search(r"^VDD vdd 0 (\S+)", deck, re.M)
+    if not m or not v:
+        return deck
+    level = v.group(1) if m.group(2) == "fall" else "0"
+    return re.sub(r"^(\.tran .*)$", rf"\1\n.nodeset v({m.group(1)})={level}", deck, count=1, flags=re.M)
+
+
+def _step_failed(r) -> bool:
+    return isinstance(r, SimulationError) and "timestep too small; time =" in r.log_tail.lower()
+
+
+def _finer(deck: str, factor: float) -> str:
+    """The deck with its `.tran step stop 0 maxstep` step and maximum step divided by `factor`."""
+    import re
+    m = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)", deck, re.M)
+    if not m:
+        return deck
+    return deck.replace(m.group(0), f".tran {float(m.group(1)) / factor:.4g} {m.group(2)} 0 "
+                                    f"{float(m.group(3)) / factor:.4g}", 1)
+
+
+def retry_failed(jobs_in: list[Job], results: list, n_jobs: int | None) -> list:
+    """Rerun failed jobs with another numerical strategy, others unchanged: an operating point at t = 0 that
+    failed with each of OP_RETRY_OPTIONS in turn, a transient that stopped mid-run with each STEP_RETRY_FACTORS.
+    Every failed attempt stays in out/failed/ (deck and log); a job that fails them all stays failed."""
+    from dataclasses import replace
+    out = list(results)
+    ladder = [("op", k, _op_failed, lambda d, o=o: d.replace(".option ", ".option " + o, 1))
+              for k, o in enumerate(OP_RETRY_OPTIONS)]
+    ladder += [("op", len(OP_RETRY_OPTIONS), _op_failed, _nodeset_output)]
+    ladder += [("step", k, _step_failed, lambda d, f=f: _finer(d, f)) for k, f in enumerate(STEP_RETRY_FACTORS)]
+    for kind, k, failed, change in ladder:
+        bad = [i for i, r in enumerate(out) if failed(r)]
+        if not bad:
+            continue
+        again = [replace(jobs_in[i], deck=change(jobs_in[i].deck), label=jobs_in[i].label + f" ({kind} retry {k + 1})")
+                 for i in bad]
+        for i, r in zip(bad, run_jobs(again, n_jobs, strict=False)):
+            out[i] = r
+    return out

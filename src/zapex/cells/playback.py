@@ -265,6 +265,11 @@ def _arcs(rows: list[dict]) -> dict[tuple, list[dict]]:
     return out
 
 
+def _proc(r: dict) -> str:
+    """The process of a playback row (from its corner name)."""
+    return str(r["corner"]).split("_")[0]
+
+
 def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "playback.md") -> Path:
     """reports/playback.md: spreads and histograms per flavour and VDD, per-arc worst, misses with causes."""
     fig_dir = path.parent / "playback"
@@ -287,27 +292,28 @@ def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "
          f"the fit never saw. Bound: {100 * BOUND:g} % worst per arc. Temperatures below -40 C are extrapolated.", "",
          f"**Arcs within {100 * BOUND:g} %: {len(worst_arc) - n_over} of {len(worst_arc)}.** Failed runs: "
          f"{len({(r['part'], r['cell'], r['corner']) for r in failed})} cell-corners.", "",
-         "## Spread per flavour and VDD (|t_ACMX / t_BSIM - 1|, %)", "",
-         "| flavour | VDD (V) | points | median | p95 | worst | arcs over 5 % |", "|---|---|---|---|---|---|---|"]
-    for fl in corners.flavours:
+         "## Spread per process, flavour and VDD (|t_ACMX / t_BSIM - 1|, %)", "",
+         "| process | flavour | VDD (V) | points | median | p95 | worst | arcs over 5 % |", "|---|---|---|---|---|---|---|---|"]
+    for proc, fl in ((p, f) for p in corners.processes for f in corners.flavours):
         for v in sorted({r["vdd_v"] for r in rows}, reverse=True):
-            sel = [r for r in ok if r["flavour"] == fl and r["vdd_v"] == v]
-            ks = [k for k, rr in arcs.items() if rr[0]["flavour"] == fl and rr[0]["vdd_v"] == v]
+            sel = [r for r in ok if r["flavour"] == fl and r["vdd_v"] == v and _proc(r) == proc]
+            ks = [k for k, rr in arcs.items() if rr[0]["flavour"] == fl and rr[0]["vdd_v"] == v and _proc(rr[0]) == proc]
             if not ks:
                 continue
-            L.append(f"| {fl} | {v:.2f} | {_stats([r['rel_err'] for r in sel])} | "
+            L.append(f"| {proc} | {fl} | {v:.2f} | {_stats([r['rel_err'] for r in sel])} | "
                      f"{sum(worst_arc[k] > BOUND for k in ks)} / {len(ks)} |")
     L += ["", f"![histograms per flavour and VDD](playback/{png.name})", "",
-          "## Per temperature (sweep part, worst |error| % over both cells, all tables)", "",
-          "| flavour | temperature | " + " | ".join(f"{v:.2f} V" for v in corners.vdd_v) + " |",
-          "|---|---|" + "---|" * len(corners.vdd_v)]
-    for fl in corners.flavours:
+          "## Per process and temperature (sweep part, worst |error| % over both cells, all tables)", "",
+          "| process | flavour | temperature | " + " | ".join(f"{v:.2f} V" for v in corners.vdd_v) + " |",
+          "|---|---|---|" + "---|" * len(corners.vdd_v)]
+    for proc, fl in ((p, f) for p in corners.processes for f in corners.flavours):
+        prow = [r for r in rows if _proc(r) == proc]
         for t in corners.temps_c:
             cells = []
             for v in corners.vdd_v:
-                w = corner_worst(rows, fl, t, v)
+                w = corner_worst(prow, fl, t, v)
                 cells.append("-" if w is None else ("failed" if w["failed_reason"] else f"{100 * abs(w['rel_err']):.1f}"))
-            L.append(f"| {fl} | {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} | " + " | ".join(cells) + " |")
+            L.append(f"| {proc} | {fl} | {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} | " + " | ".join(cells) + " |")
     L += ["", "## Liberty arcs at the Liberty corners (worst |error| % per arc, all four tables)", "",
           "| cell | corner | pin | related_pin | worst % | worst table |", "|---|---|---|---|---|---|"]
     for k, rr in arcs.items():
@@ -318,22 +324,23 @@ def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "
         L.append(f"| {k[1]} | {k[2]} | {k[3]} | {k[4]} | {ws} | {w['table']} |")
     L += ["", "## Where the bound is missed: measured cause at the worst point of each flavour, temperature and VDD", ""]
     miss = []
-    for fl in corners.flavours:
+    for proc, fl in ((p, f) for p in corners.processes for f in corners.flavours):
+        prow = [r for r in rows if _proc(r) == proc]
         for t in corners.temps_c:
             for v in corners.vdd_v:
-                w = corner_worst(rows, fl, t, v)
+                w = corner_worst(prow, fl, t, v)
                 if w is None or (np.isfinite(w["rel_err"]) and abs(w["rel_err"]) <= BOUND):
                     continue
                 e = "failed" if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
-                miss.append(f"- {fl} {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} {v:.2f} V: {e} "
+                miss.append(f"- {proc} {fl} {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} {v:.2f} V: {e} "
                             f"({w['cell']} {w['table']} slew {w['slew_ps']:g} ps load {w['load_ff']:g} fF): "
-                            f"{cause(w, corners.process)}")
+                            f"{cause(w, proc)}")
     for k, rr in arcs.items():
         if k[0] == "liberty" and worst_arc[k] > BOUND:
             w = max(rr, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
             e = "failed" if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
             miss.append(f"- Liberty {k[1]} {k[2]} {k[3]}<-{k[4]}: {e} ({w['table']} slew {w['slew_ps']:g} ps "
-                        f"load {w['load_ff']:g} fF): {cause(w, corners.process)}")
+                        f"load {w['load_ff']:g} fF): {cause(w, _proc(w))}")
     L += miss or ["- none"]
     path.write_text("\n".join(L) + "\n")
     return path

@@ -216,8 +216,8 @@ def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
     print(f"devices: joint temperature laws and leave-one-out for {len(largs)} devices", flush=True)
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(largs) or 1))) as ex:
         lres = list(ex.map(_law_cached, largs))
-    law_par = pd.DataFrame([r for x in lres for r in x["param_rows"]])
-    law_tmp = pd.DataFrame([r for x in lres for r in x["temp_rows"]])
+    law_par = pd.DataFrame([dict(r, process=process) for x in lres for r in x["param_rows"]])
+    law_tmp = pd.DataFrame([dict(r, process=process) for x in lres for r in x["temp_rows"]])
     card.compile_model()
     cards = []
     for t, g in params.groupby("temp_c"):

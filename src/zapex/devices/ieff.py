@@ -14,7 +14,7 @@ from __future__ import annotations
 
 import csv
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -379,24 +379,38 @@ def plot_fit(trows: list[dict], ieff_rows: list[dict], fits: list[FitRow], path:
 
 def run(corners: CornerList, jobs: int, dest: Path | None = None, check_timestep: bool = True,
         report: bool | None = None) -> dict[str, Path]:
-    """Effective currents, stack transients, coefficient fits, held-out check and plot under dest;
-    reports/ieff.md too when writing to the default out/devices (report=None) or report=True."""
+    """Effective currents, stack transients, coefficient fits, held-out check and plot under dest, per process
+    of the list (rows carry `process`); reports/ieff.md too when writing to the default out/devices
+    (report=None) or report=True. I_H, I_L, I_3 also cover the temperatures and VDDs of the Liberty corners."""
     report = dest is None if report is None else report
     dest = dest or out_dir() / "devices"
-    irows = compute_ieff(corners, jobs)
-    trows = compute_transients(corners, jobs, irows)
-    fits, resid = fit_all(trows, irows, corners.process)
-    ho = heldout(trows, irows, corners.flavours)
+    irows, trows, fits, resid, ho, ts = [], [], [], [], [], []
+    for p in corners.processes:
+        sub = corners.for_process(p)
+        ir = compute_ieff(replace(sub, temps_c=sub.temps_of(p), vdd_v=sub.vdds_of(p)), jobs)
+        tr = compute_transients(sub, jobs, ir)
+        f, r = fit_all(tr, ir, p)
+        irows += ir
+        trows += tr
+        fits += f
+        resid += [dict(x, process=p) for x in r]
+        ho += [dict(x, process=p) for x in heldout(tr, ir, sub.flavours)]
+        if check_timestep:
+            ts += [dict(x, process=p) for x in timestep_check(sub, jobs, ir)]
     paths = {
         "ieff": write_csv(dest / "ieff.csv", irows, IEFF_COLS),
         "tran": write_csv(dest / "stack_tran.csv", trows),
         "coeffs": write_csv(dest / "stack_coeffs.csv", [f.as_dict() for f in fits], COEFF_COLS),
         "resid": write_csv(dest / "stack_fit_residuals.csv", resid),
         "heldout": write_csv(dest / "stack_heldout.csv", ho),
-        "plot": plot_fit(trows, irows, fits, dest / "stack_fit.png"),
     }
+    for p in corners.processes:
+        name = "stack_fit.png" if p == corners.processes[0] else f"stack_fit_{p}.png"
+        paths["plot" if p == corners.processes[0] else f"plot_{p}"] = plot_fit(
+            [r for r in trows if r["process"] == p], [r for r in irows if r["process"] == p],
+            [f for f in fits if f.process == p], dest / name)
     if check_timestep:
-        paths["tstep"] = write_csv(dest / "stack_tstep_check.csv", timestep_check(corners, jobs, irows))
+        paths["tstep"] = write_csv(dest / "stack_tstep_check.csv", ts)
     if report:
         paths["report"] = write_report(paths, corners)
     return paths
@@ -410,12 +424,28 @@ def _md_table(head: list[str], rows: list[list]) -> str:
 
 def write_report(paths: dict[str, Path], corners: CornerList, md: Path = REPORTS_DIR / "ieff.md",
                  one_set_rms_pct: float = 5.0) -> Path:
-    """reports/ieff.md (and a copy of the plot) from the CSVs that `run` wrote."""
-    irows, trows = read_csv(paths["ieff"]), read_csv(paths["tran"])
-    fits, resid, ho = read_csv(paths["coeffs"]), read_csv(paths["resid"]), read_csv(paths["heldout"])
-    png = md.parent / "ieff_stack_fit.png"
+    """reports/ieff.md (and a copy of each plot) from the CSVs that `run` wrote: one section per process."""
+    text = ""
+    for k, p in enumerate(corners.processes):
+        t = _process_report(paths, corners.for_process(p), md, one_set_rms_pct, first=k == 0)
+        if k:   # later processes: their own section, definitions given once above
+            t = t[t.index("## One coefficient set"):].replace("\n## ", "\n### ")
+            t = f"\n## Process {p}: the same fits on 7nm_{p.upper()}.pm\n\n### " + t[3:]
+        text += t
+    md.write_text(text)
+    return md
+
+
+def _process_report(paths: dict[str, Path], corners: CornerList, md: Path, one_set_rms_pct: float,
+                    first: bool = True) -> str:
+    """The report text of one process (corners narrowed to it) from the CSVs that `run` wrote."""
+    proc = corners.process
+    keep = lambda rows: [r for r in rows if r.get("process", proc) == proc]
+    irows, trows = keep(read_csv(paths["ieff"])), keep(read_csv(paths["tran"]))
+    fits, resid, ho = keep(read_csv(paths["coeffs"])), keep(read_csv(paths["resid"])), keep(read_csv(paths["heldout"]))
+    png = md.parent / ("ieff_stack_fit.png" if first else f"ieff_stack_fit_{proc}.png")
     md.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(paths["plot"], png)
+    shutil.copyfile(paths["plot" if first else f"plot_{proc}"], png)
     glob = [f for f in fits if f["fit_scope"] == "global"]
     L = ["# Effective currents and stack coefficients (ASAP7, refitted)", "",
          "Regenerate: `python -m zapex.devices.ieff --corners corners/default.corners -j 8 --report` "
@@ -502,7 +532,7 @@ def write_report(paths: dict[str, Path], corners: CornerList, md: Path = REPORTS
           "determined (per-VDD sets jump between c_3 = 0 and c_3 ~ 1 at neighbouring VDDs at similar residual); "
           "read the coefficients as a set, not one by one.", ""]
     if "tstep" in paths:
-        ts = read_csv(paths["tstep"])
+        ts = keep(read_csv(paths["tstep"]))
         L += ["## Time-step check", "",
               f"{len(ts)} edges (first flavour, extreme VDDs and temperatures) rerun with a 10x smaller max step and "
               f"reltol 1e-5: largest change of t_pd {max(abs(r['t_pd_change_pct']) for r in ts):.2f}%, of I_meas "
@@ -518,8 +548,7 @@ def write_report(paths: dict[str, Path], corners: CornerList, md: Path = REPORTS
           f"INVx1_{inv['flavour']} falling at {inv['vdd_v']:.2f} V, {inv['temp_c']:g} C: t_pd = {inv['t_pd_s'] * 1e12:.3g} ps, "
           f"C_out = {inv['c_out_f'] * 1e15:.3g} fF, key `{inv['cache_key']}`.",
           f"{len(irows)} ieff rows, {len(trows)} transient edges; no run failed.", ""]
-    md.write_text("\n".join(L))
-    return md
+    return "\n".join(L)
 
 
 if __name__ == "__main__":

@@ -148,6 +148,7 @@ def extended_plots(params: pd.DataFrame, comb: dict, root: Path, process: str, t
     out.append(p)
     # 3. the laws
     lw = comb["laws"]
+    lw = lw[lw.process == process] if "process" in lw.columns else lw
     names = list(acmx.CURRENT_PARAMS)
     fig, axs = plt.subplots(3, 4, figsize=(11, 6.5))
     from .laws import law_value

@@ -36,16 +36,18 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
         shutil.copy(p, img / p.name)
     P = params.copy()
     P["T"] = _T(P)
+    first = list(domains)[0] if domains else P.process.iloc[0]   # the corner list's first process
     tab = P[["process", "device", "T", "vt0_v", "i_s_a", "n", "sigma", "vt0_gmid_v", "i_s_gmid_a", "n_gmid",
              "sigma_gmd_gm", "fit_converged"]].copy()
     tab["key"] = [k[:12] for k in P.cache_key]
-    R = rep.set_index(["device", "temp_c"])
+    R = rep.set_index(["process", "device", "temp_c"]) if "process" in rep.columns else \
+        rep.assign(process=P.process.iloc[0]).set_index(["process", "device", "temp_c"])
     dom = P[["process", "device", "T", "vgs_min_v", "vgs_max_v", "vds_max_v", "heldout_max_err_pct",
              "heldout_median_err_pct", "domain_max_err_pct", "domain_meets_bound"]].copy()
-    dom["err_0p70_max_pct"] = [R.loc[(d, t), "err_070_max_pct"] for d, t in zip(P.device, P.temp_c)]
+    dom["err_0p70_max_pct"] = [R.loc[(p, d, t), "err_070_max_pct"] for p, d, t in zip(P.process, P.device, P.temp_c)]
     fails = P[~P.domain_meets_bound.astype(bool)]
-    miss = [f"- **{r.device} {r.temp_c:g} C**" + (" (extrapolated)" if r.extrapolated else "") + f": "
-            f"{R.loc[(r.device, r.temp_c), 'cause_bound']}" for r in fails.itertuples()]
+    miss = [f"- **{r.process} {r.device} {r.temp_c:g} C**" + (" (extrapolated)" if r.extrapolated else "") + f": "
+            f"{R.loc[(r.process, r.device, r.temp_c), 'cause_bound']}" for r in fails.itertuples()]
     dom_lines = [f"- {proc} {fl}: VGS {v:.3f}..0.30 V, VDS 0.005..0.30 V -- {why}"
                  for proc, d in domains.items() for fl, (v, why) in d.items()]
     X = ext["params"].copy()
@@ -59,10 +61,11 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
     side = X[["process", "device", "T"]].copy()
     side["4PM_domain_max_pct"] = [float(P[(P.process == r.process) & (P.device == r.device) & (P.temp_c == r.temp_c)]
                                         .domain_max_err_pct.iloc[0]) for r in X.itertuples()]
-    side["4PM_0..0.70_max_pct"] = [R.loc[(r.device, r.temp_c), "err_070_max_pct"] for r in X.itertuples()]
+    side["4PM_0..0.70_max_pct"] = [R.loc[(r.process, r.device, r.temp_c), "err_070_max_pct"] for r in X.itertuples()]
     side["ACMX_0..0.70_heldout_max_pct"] = X.heldout_max_err_pct
     side["ACMX_heldout_median_pct"] = X.heldout_median_err_pct
     lad = ext["ladder"]
+    lad = lad[lad.process == first]   # the ladder is built on the first process
     t_lad = 25.0 if 25.0 in set(lad.temp_c) else sorted(set(lad.temp_c))[len(set(lad.temp_c)) // 2]
     lsum = []
     for name, _, why in fitx.LADDER:
@@ -93,9 +96,9 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
     lt = ext["law_temps"].copy()
     if len(lt):
         lt["T"] = _T(lt)
-        lt = lt[["device", "T", "pert_max_err_pct", "law_max_err_pct", "law_median_err_pct", "loto_max_err_pct",
+        lt = lt[["process", "device", "T", "pert_max_err_pct", "law_max_err_pct", "law_median_err_pct", "loto_max_err_pct",
                  "loto_median_err_pct"]]
-        lp = lp[["device", "param", "law", "value_lo", "value_hi", "max_abs_resid", "resid_kind", "extrapolated"]]
+        lp = lp[["process", "device", "param", "law", "value_lo", "value_hi", "max_abs_resid", "resid_kind", "extrapolated"]]
     laws_md = (f"{_md(lp)}\n\n{_md(lt)}" if len(lt) else "(fewer than 3 qualified temperatures in the corner list: no laws)")
     procs = list(domains)
     pics = sorted(p.name for p in plots_dir.glob("*.png"))
@@ -141,7 +144,7 @@ on every LUT point with VDS > 0 and ID >= {fitx.FLOOR_A:g} A per fin; {fitx.HELD
 never enter the fit; the bound ({fitx.ERR_BOUND_PCT:g} %) is on the worst held-out error (and on every point, `all_max`).
 
 ### Term ladder: each term added because the residual of the level before asked for it
-Every level is refitted from the previous one, at {t_lad:g} C (the other temperatures are continued from their
+Built on process {first}. Every level is refitted from the previous one, at {t_lad:g} C (the other temperatures are continued from their
 neighbour's full fit); worst held-out error per level over the devices:
 {_md(pd.DataFrame(lsum))}
 
@@ -164,8 +167,8 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 {_md(xfit)}
 
 **Held-out bound (worst held-out error <= 5 %): met by {len(X) - len(xfails)} of {len(X)} device/temperature rows.**
-{"Missed: " + "; ".join(f"{r.device} {r.temp_c:g} C {r.heldout_max_err_pct:.2f} % at VGS = {r.worst_vgs_v:.3f} V, VDS = {r.worst_vds_v:.3f} V ({r.worst_region})" for r in xfails.itertuples()) if len(xfails) else ""}
-Every grid point (training and held-out) within 5 %: {len(X) - len(xall)} of {len(X)}. {"Over 5 % somewhere on the grid: " + "; ".join(f"{r.device} {r.temp_c:g} C {r.all_max_err_pct:.2f} %" for r in xall.itertuples()) + " -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses." if len(xall) else ""}
+{"Missed: " + "; ".join(f"{r.process} {r.device} {r.temp_c:g} C {r.heldout_max_err_pct:.2f} % at VGS = {r.worst_vgs_v:.3f} V, VDS = {r.worst_vds_v:.3f} V ({r.worst_region})" for r in xfails.itertuples()) if len(xfails) else ""}
+Every grid point (training and held-out) within 5 %: {len(X) - len(xall)} of {len(X)}. {"Over 5 % somewhere on the grid: " + "; ".join(f"{r.process} {r.device} {r.temp_c:g} C {r.all_max_err_pct:.2f} %" for r in xall.itertuples()) + " -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses." if len(xall) else ""}
 
 ### ACMX parameters (per fin; caps in F)
 {_md(xpar)}
@@ -204,12 +207,12 @@ points (both VDS signs, nfin 1..4, every device of the card):
 {_md(va[["process", "temp_c", "card", "n_points", "max_err_pct", "median_err_pct", "worst"]]) if len(va) else "(not run)"}
 
 ## 5. 4PM temperature laws (per-temperature parameters, fitted on -40..125 C)
-{_md(laws[["device", "param", "law", "a", "b", "max_abs_resid", "resid_kind", "extrapolated_dev"]]) if len(laws) else "(fewer than 3 qualified temperatures)"}
+{_md(laws[["process", "device", "param", "law", "a", "b", "max_abs_resid", "resid_kind", "extrapolated_dev"]]) if len(laws) else "(fewer than 3 qualified temperatures)"}
 
 ## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, ID > 1 pA)
-{_md(fins[["device", "temp_c", "max_abs_dev_pct", "median_dev_pct", "max_abs_dev_0p30_pct"]])}
+{_md(fins[["process", "device", "temp_c", "max_abs_dev_pct", "median_dev_pct", "max_abs_dev_0p30_pct"]])}
 
-## gm/ID plots
+## gm/ID plots (process {first}; trends of every process: reports/trends.md)
 ![gm/ID R](devices/gmid_R.png) ![gm/ID L](devices/gmid_L.png) ![gm/ID SL](devices/gmid_SL.png)
 
 ![params vs T](devices/params_vs_temp.png)

@@ -111,7 +111,7 @@ def analyse(runs: DeviceRuns, flavour: str, domain: fit.Domain, seed: int = 1, d
                fit_nfev=f.nfev, plateau_flatness_pct=g.plateau.flatness_pct, cache_key=lut.key,
                cache_key_gmid=runs.gmid_key)
     beyond = fit.beyond_domain(lut, f)
-    report = dict(device=lut.device, temp_c=t, extrapolated=is_extrapolated(t), fit_success=f.success,
+    report = dict(device=lut.device, process=lut.process, temp_c=t, extrapolated=is_extrapolated(t), fit_success=f.success,
                   fit_message=f.message, nfev=f.nfev, n_fit=f.n_fit, n_heldout=f.n_heldout, seed=f.seed,
                   stderr_vt0_v=f.stderr["vt0"], stderr_i_s_a=f.stderr["i_s"], stderr_n=f.stderr["n"],
                   stderr_sigma=f.stderr["sigma"], correl=json.dumps({k: round(v, 3) for k, v in f.correl.items()}),
@@ -236,15 +236,16 @@ def temp_laws(params: pd.DataFrame) -> pd.DataFrame:
 
 
 def run(corners: CornerList, jobs: int) -> None:
-    """Run the whole devices stage for a corner list (every listed process)."""
-    from . import extended, plots
+    """Run the whole devices stage for a corner list (every listed process, each at the list's temperatures
+    plus those of its Liberty corners, e.g. 100 C for ss_0p63v_100c)."""
+    from . import extended, plots, trends
     from .card import check_card
     root = out_dir() / "devices"
     root.mkdir(parents=True, exist_ok=True)
     pairs = devices_of(corners.flavours)
-    temps = list(corners.temps_c)
-    out, failures, ext, doms, checks = [], [], [], {}, []
+    out, failures, ext, doms, checks, laws, fins = [], [], [], {}, [], [], []
     for process in corners.processes:
+        temps = list(corners.temps_of(process))
         o, f = characterise(pairs, temps, process, jobs, write=True, keep_runs=True)
         out += o
         failures += f
@@ -256,6 +257,8 @@ def run(corners: CornerList, jobs: int) -> None:
             pp = {r.device: {k: float(getattr(r, k)) for k in extended.acmx.ALL_PARAMS} for r in g.itertuples()}
             chk = check_card(c, float(t), pp, jobs=jobs)
             checks.append(dict(process=process, temp_c=float(t), card=c.name, **chk))
+        fs_t = FIN_SCALING_TEMP_C if FIN_SCALING_TEMP_C in temps else temps[len(temps) // 2]
+        fins.append(fin_scaling(pairs, process, fs_t, jobs))
     for o in out:
         o.pop("runs", None)
     params = pd.DataFrame([o["row"] for o in out]).sort_values(["process", "device", "temp_c"], kind="stable")
@@ -263,23 +266,30 @@ def run(corners: CornerList, jobs: int) -> None:
     rep = pd.DataFrame([o["report"] for o in out])
     rep.to_csv(root / "fit_report.csv", index=False, float_format="%.6g")
     np.savez_compressed(root / "gmid_sweeps.npz", **{
-        f"{o['row']['device']}__{o['row']['temp_c']:g}__{k}": np.asarray(v)
+        f"{o['row']['process']}__{o['row']['device']}__{o['row']['temp_c']:g}__{k}": np.asarray(v)
         for o in out for k, v in o["gmid"].items()})
-    laws = temp_laws(params[params.process == corners.process])
+    for process in corners.processes:
+        lw = temp_laws(params[params.process == process])
+        lw.insert(1, "process", process)
+        laws.append(lw)
+    laws = pd.concat(laws, ignore_index=True)
     laws.to_csv(root / "temp_laws.csv", index=False, float_format="%.6g")
     comb = {k: pd.concat([x[k] for x in ext], ignore_index=True) for k in ("params", "ladder", "laws", "law_temps")}
     comb["luts"] = {k: v for x in ext for k, v in x["luts"].items()}
     extended.write_outputs(comb, root)
     va = pd.DataFrame(checks)
     va.to_csv(root / "va_check.csv", index=False, float_format="%.6g")
-    fs_t = FIN_SCALING_TEMP_C if FIN_SCALING_TEMP_C in temps else temps[len(temps) // 2]
-    fins = fin_scaling(pairs, corners.process, fs_t, jobs)
+    fins = pd.concat(fins, ignore_index=True)
     fins.to_csv(root / "fin_scaling.csv", index=False, float_format="%.6g")
     (root / "failures.txt").write_text("\n".join(failures) + ("\n" if failures else ""))
-    plots.make_all(out, params, root / "plots")
-    plots.extended_plots(params, comb, root / "plots", corners.process)
+    first = corners.processes[0]   # the gm/ID pictures show the first process; trends show every process
+    plots.make_all([o for o in out if o["row"]["process"] == first], params[params.process == first],
+                   root / "plots")
+    for process in corners.processes:
+        plots.extended_plots(params, comb, root / "plots", process)
     from .report import write_report
     write_report(params, rep, laws, fins, root / "plots", comb, doms, va)
+    trends.write_trends(params, comb["params"])
     print(f"devices: {len(params)} rows -> {root / 'params.csv'}, {root / 'params_acmx.csv'}, "
           f"{sum(len(x['cards']) for x in ext)} cards; {len(failures)} failed runs")
     if importlib.util.find_spec("zapex.devices.ieff") is not None:

@@ -1,5 +1,6 @@
 """`make lib`: characterise the corner list's cells at every Liberty corner, write per-cell and merged
-libraries, then compare against the shipped tables at the shipped conditions (tt_0p70v_25c).
+libraries, then compare against the shipped tables at every Liberty corner that equals a shipped corner
+(tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c: `zapex.liberty.compare`).
 
 Outputs: out/lib/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
 out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/lib/zapex_<corner>.lib,
@@ -251,11 +252,9 @@ def run(corners: CornerList, jobs: int) -> None:
         p = merged_lib_path(parse_corner_name(name))
         (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
         shutil.copyfile(p, REPORTS / "lib" / p.name)
-    compare = shipped_corner("tt").name
-    if compare in all_res:
-        res = all_res[compare]
-        rows = compare_report(res, [r for x in res for r in pin_cap_rows(x)])
-        print(f"lib: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
+    from .compare import compare_all   # every Liberty corner that equals a shipped corner (TT, SS, FF)
+    for name, rows in compare_all(all_res).items():
+        print(f"lib: {name}: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
     conv = []
     for corner in corners.liberty:
         conv += step_convergence(corner, jobs, corners.cells[:N_CONV_CELLS])

@@ -84,7 +84,8 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple[tupl
                          "are not 1ps/1ff as this writer assumes")
     v, t = _num(corner.vdd_v), _num(corner.temp_c)
     oc = f"PVT_{corner.name.upper()}"
-    extra = " EXTRAPOLATED: below the kit's qualified -40 C." if corner.extrapolated else ""
+    extra = (f" extrapolated: {corner.temp_c:g} C lies below the kit's qualified -40 C (EXTRAPOLATED)."
+             if corner.extrapolated else "")
     L = [f"library ({name}) {{",
          f"  /* ZAPEX: ngspice ({ngspice_version()}) transients of the kit's plain CDL netlists, corner {corner.name}.{extra}",
          "     Inputs driven by linear ramps (10-90% = index slew); the shipped library used a driver waveform. */"]
@@ -123,7 +124,10 @@ def cell_text(res: CellResult, net: CellNetlist) -> str:
     area, _ = cell_area_um2(res.cell)
     tmpl = template_name(res.loads_f)
     out = net.outputs[0]
-    L = [f"  cell ({res.cell}) {{", f"    area : {_num(area)};",
+    L = [f"  cell ({res.cell}) {{"]
+    if res.corner.extrapolated:   # every cell below -40 C says so, not only the file header
+        L.append(f"    /* extrapolated: {res.corner.name}, {res.corner.temp_c:g} C is below the kit's qualified -40 C */")
+    L += [f"    area : {_num(area)};",
          "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "      direction : input;", "    }",
          "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "      direction : input;", "    }"]
     for pin in net.inputs:

@@ -65,7 +65,7 @@ def plot_err_vs_slew(rows: list[dict], path: Path, x: str = "slew_ps", xlabel: s
 
 
 def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Path:
-    from .stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_hist, plot_sweep, spread, window_from_top
+    from .stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, of_process, plot_hist, plot_sweep, spread, window_from_top
     from ..cells.playback import read_csv
     from ..sim.cache import out_dir
     rows = _rows(lib_csv)
@@ -77,11 +77,13 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
     plot_hist(rows, rep / "predict" / "hist.png")
     plot_err_vs_slew(rows, rep / "predict" / "err_vs_slew.png")
     plot_err_vs_slew(rows, rep / "predict" / "err_vs_load.png", "load_ff", "load (fF)", "slews")
-    for fl in corners.flavours:
-        plot_sweep(sw, fl, rep / "predict" / f"sweep_{fl}.png", "make predict", corners.sweep_cells)
+    procs = corners.processes
+    for fl in corners.flavours:   # the pictures show the first process; the window table every process
+        plot_sweep(of_process(sw, procs[0], procs[0]), fl, rep / "predict" / f"sweep_{fl}.png", "make predict",
+                   corners.sweep_cells)
     L = ["# Model-predicted delay against the direct-run Liberty", "",
          "Regenerate: `make predict` (writes `out/reports/predict_vs_liberty.csv`, `out/reports/predict_sweep.csv`"
-         " and this file). Direct runs and Liberty: `7nm_TT.pm` (BSIM-CMG OSDI), " + ngspice_version() + "; prediction:"
+         " and this file). Direct runs and Liberty: the kit's card of each corner's process, `7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm` (BSIM-CMG OSDI), " + ngspice_version() + "; prediction:"
          " the extended ACM model (ACMX, `out/devices/params_acmx.csv`, reports/devices.md).", "",
          "## Method", "",
          "t = integral from the start value to VDD/2 of (C_out(V) + C_load) dV / I(V):",
@@ -136,11 +138,12 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
           " down to` has all four arcs (both cells, both edges) within 10 % of the direct transient, and (when"
           " `make playback` has run) the same cells on the ACMX card within 10 % of BSIM-CMG at every point of their"
           " playback sub-grid. `first failure` is the VDD just below, with what left the bound there.", "",
-          "| flavour | temp C | predictable down to (V) | first failure (V) | what | worst prediction error there | worst playback error there |",
-          "|---|---|---|---|---|---|---|"]
-    for fl in corners.flavours:
-        for t in sorted({r["temp_c"] for r in sw}):
-            w = window_from_top(sw, fl, t, pb, PRED_BOUND)
+          "| process | flavour | temp C | predictable down to (V) | first failure (V) | what | worst prediction error there | worst playback error there |",
+          "|---|---|---|---|---|---|---|---|"]
+    for proc, fl in ((p, f) for p in procs for f in corners.flavours):
+        swp, pbp = of_process(sw, proc, procs[0]), of_process(pb, proc)
+        for t in sorted({r["temp_c"] for r in swp}):
+            w = window_from_top(swp, fl, t, pbp, PRED_BOUND)
             ex = " (extrapolated)" if t < -40 else ""
             lo = f"{w.lo:.2f}" if np.isfinite(w.lo) else "none (the top VDD fails)"
             fv = f"{w.fail_vdd:.2f}" if np.isfinite(w.fail_vdd) else "none (bottom of the list)"
@@ -148,11 +151,11 @@ def write_predict_md(corners: CornerList, lib_csv: Path, sweep_csv: Path) -> Pat
             be = ("failed: " + w.play_row["failed_reason"] if w.play_row and w.play_row["failed_reason"] else
                   (f"{100 * w.play_row['rel_err']:+.1f} % ({w.play_row['cell'].split('_')[0]} {w.play_row['table']})"
                    if w.play_row else "-"))
-            L.append(f"| {fl} | {t:g}{ex} | {lo} | {fv} | {w.what or '-'} | {pe} | {be} |")
+            L.append(f"| {proc} | {fl} | {t:g}{ex} | {lo} | {fv} | {w.what or '-'} | {pe} | {be} |")
     notes = [r for r in sw if isinstance(r.get("direct_note"), str) and r["direct_note"]]
     if notes:
         L += ["", "Direct runs retried (first run failed, kept in out/failed/):", ""]
-        L += [f"- {r['cell']} {r['edge']} {r['vdd_v']:.2f} V {r['temp_c']:g} C: {r['direct_note']}; retry "
+        L += [f"- {r.get('process', procs[0])} {r['cell']} {r['edge']} {r['vdd_v']:.2f} V {r['temp_c']:g} C: {r['direct_note']}; retry "
               + (f"key `{r['direct_key'][:12]}`" if r["direct_key"] else f"failed too: {r['failed_reason']}")
               for r in notes]
     for fl in corners.flavours:

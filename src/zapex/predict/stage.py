@@ -361,7 +361,8 @@ def predictable_limit(rows: list[dict], flavour: str, temp_c: float, bound: floa
     return predictable_window(rows, flavour, temp_c, bound)[0]
 
 
-def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str, bases: tuple[str, ...]) -> Path:
+def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str, bases: tuple[str, ...],
+               card: str = "7nm_TT.pm") -> Path:
     """Delay vs VDD: a curve per temperature, direct (solid) and predicted (dashed), limit marked."""
     import matplotlib
     matplotlib.use("Agg")
@@ -389,7 +390,7 @@ def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str, bases: tupl
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("delay (ps)")
     axs[1].legend(fontsize=5, ncol=2)
-    fig.text(0.01, 0.005, f"{cmd}; direct: 7nm_TT.pm (BSIM-CMG OSDI), prediction: ACMX devices, {ngspice_version()};"
+    fig.text(0.01, 0.005, f"{cmd}; direct: {card} (BSIM-CMG OSDI), prediction: ACMX devices, {ngspice_version()};"
              f" dotted: ends of the predictable window from 0.70 V down (all arcs |err| <= 10 %)", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path, dpi=70)
@@ -427,10 +428,19 @@ def spread(errs) -> dict[str, float]:
                 p95=float(np.percentile(e, 95)), worst=float(e[np.argmax(np.abs(e))]))
 
 
+def of_process(rows: list[dict] | None, process: str, default: str = "tt") -> list[dict] | None:
+    """The rows of one process: sweep rows by their `process` (rows without one are `default`'s), playback
+    rows by their corner name."""
+    if rows is None:
+        return None
+    return [r for r in rows if (r["process"] if "process" in r else
+                                str(r["corner"]).split("_")[0] if "corner" in r else default) == process]
+
+
 def run(corners: CornerList, jobs: int) -> None:
     from .report import write_predict_md
     lib_csv = predict_liberty(corners, jobs)
-    rows = sweep(corners, jobs)
+    rows = [dict(r, process=p) for p in corners.processes for r in sweep(corners.for_process(p), jobs)]
     sp = reports_dir() / "predict_sweep.csv"
     _write(sp, rows)
     write_predict_md(corners, lib_csv, sp)

@@ -135,7 +135,7 @@ def _read(path: Path) -> list[dict]:
     return rows
 
 
-def temp_plot(params, sweep, swing, fl: str, path: Path) -> Path:
+def temp_plot(params, sweep, swing, fl: str, path: Path, card: str = "7nm_TT.pm") -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -155,7 +155,7 @@ def temp_plot(params, sweep, swing, fl: str, path: Path) -> Path:
         ax.axvspan(-60, -40, color="grey", alpha=0.2, label="extrapolated (< -40 C)")
         ax.set_xlabel("T (C)")
         ax.legend(fontsize=5)
-    fig.text(0.01, 0.005, f"{CMD}; model 7nm_TT.pm, {ngspice_version()}", fontsize=6)
+    fig.text(0.01, 0.005, f"{CMD}; model {card}, {ngspice_version()}", fontsize=6)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(path, dpi=70)
     plt.close(fig)
@@ -164,14 +164,41 @@ def temp_plot(params, sweep, swing, fl: str, path: Path) -> Path:
 
 def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], params: list[dict],
                  dest: Path, fig_dir: Path, fig_rel: str) -> Path:
-    from ..predict.stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_sweep, window_from_top
+    """The space report: with several processes, the per-process summary (zapex.reports.space) first, then
+    one section per process; rows without a `process` belong to the first process of the list."""
+    from ..cells.playback import read_csv
+    from ..predict.stage import of_process
+    from .space import summary_lines
     fig_dir.mkdir(parents=True, exist_ok=True)
+    procs = corners.processes
+    pb_csv = out_dir() / "reports" / "playback.csv"
+    pb = read_csv(pb_csv) if pb_csv.is_file() else None
+    cards = ", ".join(f"`7nm_{p.upper()}.pm`" for p in procs)
     L = ["# ZAPEX space report: how far below 0.70 V each flavour stays predictable, -55 to 125 C", "",
-         f"Regenerate: `{CMD}` (after `make devices predict`). Model file `7nm_TT.pm` (BSIM-CMG OSDI), "
-         f"{ngspice_version()}. Backquoted hex after a number = cache key (first 12 characters) of the ngspice "
-         "run it comes from (`out/cache/<key>`). Temperatures below -40 C are outside the kit's qualified range:"
-         f" every figure for them is marked{EXT}.", "",
-         "## Lowest VDD at which the listed cells switch rail to rail", "",
+         f"Regenerate: `{CMD}` (after `make devices predict`). Model file{'s' if len(procs) > 1 else ''} {cards} "
+         f"(BSIM-CMG OSDI), {ngspice_version()}. Backquoted hex after a number = cache key (first 12 characters) of "
+         "the ngspice run it comes from (`out/cache/<key>`). Temperatures below -40 C are outside the kit's qualified"
+         f" range: every figure for them is marked{EXT}.", ""]
+    if len(procs) > 1:
+        L += summary_lines(corners, swing, sweep, pb, fig_dir, fig_rel)
+    for k, p in enumerate(procs):
+        body = _process_body(corners.for_process(p), of_process(swing, p, procs[0]), of_process(sweep, p, procs[0]),
+                             [r for r in params if r.get("process", procs[0]) == p], of_process(pb, p),
+                             fig_dir, fig_rel, "" if k == 0 else f"_{p}")
+        if len(procs) > 1:
+            body = [f"## Process {p} (`7nm_{p.upper()}.pm`)", ""] + [("#" + x if x.startswith("## ") else x) for x in body]
+        L += body
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text("\n".join(L) + "\n")
+    return dest
+
+
+def _process_body(corners: CornerList, swing: list[dict], sweep: list[dict], params: list[dict],
+                  pb: list[dict] | None, fig_dir: Path, fig_rel: str, suffix: str) -> list[str]:
+    """The report sections of one process (corners narrowed to it); figures named with `suffix`."""
+    from ..predict.stage import PRED_BOUND, SWEEP_LOAD, SWEEP_SLEW, plot_sweep, window_from_top
+    card = f"7nm_{corners.process.upper()}.pm"
+    L = ["## Lowest VDD at which the listed cells switch rail to rail", "",
          "Criterion (measured on DC transfer curves, input swept 0..VDD, side inputs sensitising): the output"
          " reaches <= 10 % and >= 90 % of VDD at the two ends, and |dVout/dVin| > 1 where Vout crosses VDD/2."
          f" Cells: {', '.join(corners.cell_bases())} in the flavour's own netlists. VDD list: "
@@ -194,9 +221,6 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
             b = f"{v2:.2f} {_k(key2)}" if np.isfinite(v2) else "none"
             L.append(f"| {fl} | {_t(t)} | {a} | {b} | {why2} | {fs} | {tr} |")
     L += dc_vs_ramp_lines(swing)
-    from ..cells.playback import read_csv
-    pb_csv = out_dir() / "reports" / "playback.csv"
-    pb = read_csv(pb_csv) if pb_csv.is_file() else None
     L += ["", f"## Predictable window: from the top VDD down to where prediction or playback leaves {100 * PRED_BOUND:g} %",
           "", f"INVx1 and NAND2xp33 (pin A, both edges), input slew {SWEEP_SLEW * 1e12:g} ps, load "
           f"{SWEEP_LOAD * 1e15:g} fF. Prediction = integral C dV / I with the extended ACM devices (ACMX, fitted over"
@@ -233,9 +257,10 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
             L.append(f"| {fl} | {_t(t)} | {hi_s} | {lo_s} | {w.fail_vdd:.2f} V | {w.what} | {'; '.join(causes)} |")
     L += ["", "## Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)", ""]
     for fl in corners.flavours:
-        p = plot_sweep(sweep, fl, fig_dir / f"space_delay_{fl}.png", f"{CMD} (data: make predict)", corners.sweep_cells)
+        p = plot_sweep(sweep, fl, fig_dir / f"space_delay_{fl}{suffix}.png", f"{CMD} (data: make predict)",
+                       corners.sweep_cells, card)
         L += [f"![delay vs VDD, {fl}]({fig_rel}/{p.name})", "",
-              f"Figure: `{CMD}`; model 7nm_TT.pm; {ngspice_version()}; curves below -40 C labelled{EXT}.", ""]
+              f"Figure: `{CMD}`; model {card}; {ngspice_version()}; curves below -40 C labelled{EXT}.", ""]
     L += ["## From -55 to 125 C: VT0, n, IS, delay, leakage", "",
           "| flavour | device | temperature | VT0 (V) | n | IS (A/fin) | key |", "|---|---|---|---|---|---|---|"]
     for fl in corners.flavours:
@@ -254,12 +279,10 @@ def write_report(corners: CornerList, swing: list[dict], sweep: list[dict], para
             ls = f"{lk[0]['leak_a']:.3e} | {_k(lk[0]['key'])}" if lk else "n/a | `-`"
             L.append(f"| {fl} | {_t(t)} | {ds} | {ls} |")
     for fl in corners.flavours:
-        p = temp_plot(params, sweep, swing, fl, fig_dir / f"space_temp_{fl}.png")
+        p = temp_plot(params, sweep, swing, fl, fig_dir / f"space_temp_{fl}{suffix}.png", card)
         L += ["", f"![temperature trends {fl}]({fig_rel}/{p.name})", "",
-              f"Figure: `{CMD}`; model 7nm_TT.pm; {ngspice_version()}; shaded band below -40 C{EXT}."]
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text("\n".join(L) + "\n")
-    return dest
+              f"Figure: `{CMD}`; model {card}; {ngspice_version()}; shaded band below -40 C{EXT}."]
+    return L + [""]
 
 
 def _worst_at(sel: list[dict], v: float) -> dict:
@@ -291,12 +314,12 @@ def _cause(w: dict, params: list[dict], process: str = "tt") -> str:
 def run(corners: CornerList, jobs: int) -> None:
     from ..devices.params import load_params
     params = load_params().to_dict("records")
-    params = [r for r in params if r.get("process", corners.process) == corners.process]
+    params = [r for r in params if r.get("process", corners.process) in corners.processes]
     sweep_csv = out_dir() / "reports" / "predict_sweep.csv"
     if not sweep_csv.is_file():
         raise FileNotFoundError(f"{sweep_csv} missing: run `make predict` first")
     sweep = _read(sweep_csv)
-    swing = swing_table(corners, jobs)
+    swing = [dict(r, process=p) for p in corners.processes for r in swing_table(corners.for_process(p), jobs)]
     with open(out_dir() / "reports" / "swing.csv", "w", newline="") as fh:
         w = csv.DictWriter(fh, fieldnames=list(swing[0].keys()))
         w.writeheader()

@@ -40,7 +40,7 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 ## Conventions
 SI units inside (V, A, F, s; temperatures in C as `temp_c`); Liberty units only in the writer.
 `openvaf` must be on PATH (the devices stage compiles `models/acmx.va`).
-Corners are named `<process>_<vdd>v_<temp>c`, e.g. `tt_0p30v_m55c`. Set `-j`/`J=` for parallel
+Corners are named `<process>_<vdd>v_<temp>c`, e.g. `tt_0p30v_m55c`. `process = tt ss ff` runs every stage per process on the kit's `7nm_<PROCESS>.pm`; a Liberty corner equal to a shipped one (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c, read from the shipped headers) is compared with the shipped library of its process. Set `-j`/`J=` for parallel
 ngspice processes (each runs one OpenMP thread); `ZAPEX_OUT` moves `out/`, `ZAPEX_NGSPICE`
 selects the ngspice binary.
 
@@ -61,7 +61,7 @@ Use another corner list with `make run CORNERS=path/to/list.corners`; the format
 `corners/default.corners`.
 
 ## Reports (committed, short)
-`reports/devices.md` (4PM on its domain and ACMX over 0..0.70 V, ladder, laws), `reports/playback.md`, `reports/ieff.md` (effective currents,
+`reports/devices.md` (4PM on its domain and ACMX over 0..0.70 V, ladder, laws), `reports/trends.md` (VT0, n, IS and ACMX parameters against temperature per process, VT0 slope in mV/K), `reports/playback.md`, `reports/ieff.md` (effective currents,
 stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.md` (Liberty),
 `reports/sta.md` (OpenSTA/Yosys, the abc crash), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and

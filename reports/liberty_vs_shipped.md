@@ -1,6 +1,22 @@
-# ZAPEX Liberty against the shipped ASAP7 tables (tt_0p70v_25c)
+# ZAPEX Liberty against the shipped ASAP7 tables (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c)
 
 Regenerate: `make lib` (or `.venv/bin/python -m zapex lib`). Per-entry data: `out/reports/liberty_vs_shipped.csv`; cache key of each ZAPEX entry: `out/lib/<cell>__<corner>.keys.csv`.
+
+## Every shipped corner in the list
+
+Same rules at every corner: the kit's plain CDL netlists, linear input ramps, the kit's card of the corner's process (7nm_TT/SS/FF.pm) at the shipped library's own nom_voltage and nom_temperature, read from its header; nothing tuned toward the shipped numbers. Per-entry data (with `corner`): `out/reports/liberty_vs_shipped.csv`.
+
+| corner | entries | median abs % | worst abs % | median signed % | near-zero delay entries | worst abs % of the others |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_0p70v_25c | 7252 | 6.0 | 86.4 | -5.7 | 54 | 43.2 |
+| ss_0p63v_100c | 7252 | 5.8 | 163.0 | -5.0 | 33 | 46.2 |
+| ff_0p77v_0c | 7252 | 6.2 | 5378.0 | -6.1 | 102 | 41.6 |
+
+Near-zero delay entries: |shipped cell_rise/cell_fall| < 5 % of the input ramp (slew/0.8); they stay in every statistic, the last column only shows what the worst is without them.
+
+![error histograms per corner](liberty_vs_shipped_corners.png)
+
+## tt_0p70v_25c against the shipped TT library
 
 Overall: 7252 entries, median |error| **6.0%** (bound 25%).
 
@@ -76,3 +92,145 @@ Nothing was tuned toward the shipped numbers.
 | XOR2xp5_ASAP7_75t_L | A | 0.5733 | 1.02719 | 0.5692 | 1.02639 |
 | XOR2xp5_ASAP7_75t_L | B | 0.4857 | 1.0243 | 0.4858 | 0.920383 |
 | BUFx4_ASAP7_75t_R | A | 0.2172 | 0.538751 | 0.2172 | 0.538594 |
+
+## ss_0p63v_100c against the shipped SS library
+
+7252 entries: median |error| **5.8 %**, worst 163.0 %, median signed -5.0 %; worst entry +163.0 %: OAI211xp5_ASAP7_75t_SL Y<-C when (!A1 * A2 * B) cell_fall at slew 320 ps, load 0.36 fF (ZAPEX -1.0347 ps, shipped -0.3935 ps). 33 entries are near-zero delays (|shipped| < 5 % of the input ramp slew/0.8: the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay and the relative error says little); over the other 7219 the worst entry -46.2 %: XOR2xp5_ASAP7_75t_L Y<-B when !A cell_fall at slew 5 ps, load 0.36 fF (ZAPEX 10.2965 ps, shipped 19.1484 ps).
+
+Measured split (all 7252 entries that also exist at tt_0p70v_25c): the same entries miss the shipped TT table by median 6.0 %; the corner scaling (ZAPEX ss_0p63v_100c/TT ratio against the shipped ratio) differs by median 1.6 % (signed +1.2 %). Most of the error is already there at TT, i.e. it has the TT causes below (plain netlists without parasitics, ramp against driver waveform), not a process-card cause.
+
+| group | entries | median abs % | worst abs % | median signed % | histogram abs % (0-2/2-5/5-10/10-15/15-25/25-50/>50) | median abs TT error of the same entries % | median abs scaling error % | worst abs scaling error % |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | 1813 | 7.0 | 41.7 | -7.0 | 374 / 365 / 382 / 270 / 331 / 91 / 0 | 7.0 | 1.5 | 6.5 |
+| cell_fall | 1813 | 5.0 | 163.0 | -1.4 | 359 / 541 / 453 / 164 / 195 / 99 / 2 | 4.3 | 1.9 | 380.1 |
+| rise_transition | 1813 | 6.8 | 38.3 | -6.8 | 464 / 332 / 381 / 245 / 311 / 80 / 0 | 7.8 | 1.4 | 4.6 |
+| fall_transition | 1813 | 5.4 | 43.8 | -4.7 | 345 / 489 / 467 / 237 / 199 / 76 / 0 | 5.2 | 2.1 | 10.9 |
+| INVx1_ASAP7_75t_R | 196 | 5.0 | 21.3 | -2.7 | 38 / 63 / 61 / 22 / 12 / 0 / 0 | 4.0 | 2.3 | 5.3 |
+| NAND2xp33_ASAP7_75t_L | 392 | 4.5 | 27.1 | -2.7 | 103 / 112 / 77 / 48 / 50 / 2 / 0 | 4.5 | 1.5 | 8.1 |
+| NOR3xp33_ASAP7_75t_SL | 588 | 6.1 | 35.4 | -5.8 | 155 / 113 / 112 / 81 / 90 / 37 / 0 | 6.8 | 1.2 | 36.0 |
+| AOI22xp5_ASAP7_75t_R | 3136 | 5.4 | 29.9 | -3.4 | 628 / 847 / 865 / 369 / 403 / 24 / 0 | 5.0 | 1.8 | 10.9 |
+| OAI211xp5_ASAP7_75t_SL | 1960 | 6.0 | 163.0 | -5.8 | 433 / 429 / 430 / 288 / 311 / 67 / 2 | 6.8 | 1.3 | 380.1 |
+| XOR2xp5_ASAP7_75t_L | 784 | 9.5 | 46.2 | -9.5 | 150 / 138 / 112 / 91 / 124 / 169 / 0 | 10.0 | 1.5 | 10.5 |
+| BUFx4_ASAP7_75t_R | 196 | 13.8 | 38.4 | -13.8 | 35 / 25 / 26 / 17 / 46 / 47 / 0 | 14.8 | 2.4 | 5.7 |
+| INVx1 cell_rise | 49 | 5.0 | 21.3 | -5.0 | 10 / 15 / 13 / 8 / 3 / 0 / 0 | 4.7 | 1.8 | 3.1 |
+| INVx1 cell_fall | 49 | 4.3 | 17.9 | +0.3 | 11 / 17 / 15 / 4 / 2 / 0 / 0 | 3.3 | 2.7 | 3.6 |
+| INVx1 rise_transition | 49 | 3.2 | 18.1 | -3.2 | 11 / 18 / 12 / 4 / 4 / 0 / 0 | 5.1 | 1.7 | 4.5 |
+| INVx1 fall_transition | 49 | 5.6 | 17.9 | -2.6 | 6 / 13 / 21 / 6 / 3 / 0 / 0 | 4.0 | 3.0 | 5.3 |
+| NAND2xp33 cell_rise | 98 | 5.8 | 27.1 | -5.8 | 26 / 19 / 19 / 14 / 18 / 2 / 0 | 5.9 | 1.3 | 2.9 |
+| NAND2xp33 cell_fall | 98 | 4.6 | 24.8 | +0.9 | 20 / 32 / 29 / 9 / 8 / 0 / 0 | 3.3 | 2.0 | 8.1 |
+| NAND2xp33 rise_transition | 98 | 5.3 | 23.8 | -5.3 | 36 / 13 / 17 / 15 / 17 / 0 / 0 | 7.4 | 1.3 | 3.2 |
+| NAND2xp33 fall_transition | 98 | 3.7 | 21.4 | -1.9 | 21 / 48 / 12 / 10 / 7 / 0 / 0 | 2.8 | 2.3 | 3.3 |
+| NOR3xp33 cell_rise | 147 | 8.8 | 35.4 | -8.8 | 34 / 20 / 29 / 18 / 30 / 16 / 0 | 8.8 | 1.1 | 6.5 |
+| NOR3xp33 cell_fall | 147 | 4.6 | 29.8 | -2.2 | 38 / 37 / 27 / 20 / 20 / 5 / 0 | 5.3 | 1.3 | 36.0 |
+| NOR3xp33 rise_transition | 147 | 7.0 | 31.3 | -7.0 | 39 / 20 / 25 / 26 / 27 / 10 / 0 | 7.9 | 1.0 | 3.3 |
+| NOR3xp33 fall_transition | 147 | 4.5 | 31.8 | -4.5 | 44 / 36 / 31 / 17 / 13 / 6 / 0 | 4.9 | 1.9 | 2.8 |
+| AOI22xp5 cell_rise | 784 | 5.2 | 29.9 | -5.2 | 170 / 209 / 157 / 120 / 119 / 9 / 0 | 5.8 | 1.6 | 4.8 |
+| AOI22xp5 cell_fall | 784 | 4.9 | 25.8 | +0.5 | 164 / 235 / 278 / 58 / 45 / 4 / 0 | 3.7 | 2.0 | 6.7 |
+| AOI22xp5 rise_transition | 784 | 5.9 | 27.1 | -5.9 | 198 / 178 / 166 / 81 / 154 / 7 / 0 | 7.0 | 1.5 | 4.4 |
+| AOI22xp5 fall_transition | 784 | 5.9 | 25.5 | -4.4 | 96 / 225 / 264 / 110 / 85 / 4 / 0 | 5.0 | 3.0 | 10.9 |
+| OAI211xp5 cell_rise | 490 | 7.9 | 34.2 | -7.9 | 91 / 73 / 130 / 81 / 103 / 12 / 0 | 7.9 | 1.3 | 4.3 |
+| OAI211xp5 cell_fall | 490 | 4.2 | 163.0 | -1.4 | 102 / 176 / 71 / 48 / 81 / 10 / 2 | 4.5 | 1.4 | 380.1 |
+| OAI211xp5 rise_transition | 490 | 7.4 | 34.2 | -7.4 | 106 / 71 / 121 / 100 / 72 / 20 / 0 | 8.4 | 1.2 | 2.8 |
+| OAI211xp5 fall_transition | 490 | 5.0 | 30.6 | -5.0 | 134 / 109 / 108 / 59 / 55 / 25 / 0 | 5.0 | 1.7 | 3.3 |
+| XOR2xp5 cell_rise | 196 | 10.9 | 41.7 | -10.9 | 39 / 26 / 27 / 22 / 42 / 40 / 0 | 11.6 | 1.5 | 6.0 |
+| XOR2xp5 cell_fall | 196 | 11.5 | 46.2 | -11.5 | 20 / 42 / 27 / 23 / 25 / 59 / 0 | 12.0 | 2.0 | 10.5 |
+| XOR2xp5 rise_transition | 196 | 7.5 | 38.3 | -7.5 | 54 / 26 / 33 / 17 / 30 / 36 / 0 | 8.8 | 1.4 | 3.5 |
+| XOR2xp5 fall_transition | 196 | 7.6 | 43.8 | -7.6 | 37 / 44 / 25 / 29 / 27 / 34 / 0 | 8.5 | 1.8 | 3.5 |
+| BUFx4 cell_rise | 49 | 17.8 | 36.2 | -17.8 | 4 / 3 / 7 / 7 / 16 / 12 / 0 | 18.5 | 1.9 | 2.8 |
+| BUFx4 cell_fall | 49 | 23.0 | 38.4 | -23.0 | 4 / 2 / 6 / 2 / 14 / 21 / 0 | 21.2 | 2.2 | 5.7 |
+| BUFx4 rise_transition | 49 | 3.7 | 26.9 | -3.7 | 20 / 6 / 7 / 2 / 7 / 7 / 0 | 6.7 | 2.9 | 4.6 |
+| BUFx4 fall_transition | 49 | 5.6 | 32.0 | -5.6 | 7 / 14 / 6 / 6 / 9 / 7 / 0 | 7.9 | 2.6 | 4.2 |
+
+Input pin capacitance (fF):
+
+| corner | cell | pin | rise zapex | rise shipped | fall zapex | fall shipped |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_0p63v_100c | INVx1_ASAP7_75t_R | A | 0.2848 | 0.578766 | 0.2848 | 0.578112 |
+| ss_0p63v_100c | NAND2xp33_ASAP7_75t_L | A | 0.1495 | 0.325086 | 0.1484 | 0.321305 |
+| ss_0p63v_100c | NAND2xp33_ASAP7_75t_L | B | 0.1505 | 0.335357 | 0.1505 | 0.334972 |
+| ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | A | 0.2714 | 0.516355 | 0.2714 | 0.515141 |
+| ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | B | 0.2699 | 0.468541 | 0.2699 | 0.471065 |
+| ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | C | 0.2690 | 0.48171 | 0.2690 | 0.48357 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | A1 | 0.2781 | 0.471418 | 0.2729 | 0.469587 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | A2 | 0.2796 | 0.505055 | 0.2796 | 0.509718 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | B1 | 0.2833 | 0.508004 | 0.2783 | 0.501465 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | B2 | 0.2848 | 0.542195 | 0.2848 | 0.541389 |
+| ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | A1 | 0.2670 | 0.478892 | 0.2670 | 0.480048 |
+| ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | A2 | 0.2680 | 0.514767 | 0.2680 | 0.513882 |
+| ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | B | 0.2673 | 0.461993 | 0.2670 | 0.461594 |
+| ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | C | 0.2663 | 0.465916 | 0.2656 | 0.463674 |
+| ss_0p63v_100c | XOR2xp5_ASAP7_75t_L | A | 0.5015 | 0.953491 | 0.4994 | 0.949859 |
+| ss_0p63v_100c | XOR2xp5_ASAP7_75t_L | B | 0.4247 | 0.950186 | 0.4251 | 0.860258 |
+| ss_0p63v_100c | BUFx4_ASAP7_75t_R | A | 0.1899 | 0.511385 | 0.1899 | 0.510635 |
+
+
+## ff_0p77v_0c against the shipped FF library
+
+7252 entries: median |error| **6.2 %**, worst 5378.0 %, median signed -6.1 %; worst entry +5378.0 %: OAI211xp5_ASAP7_75t_SL Y<-C when (!A1 * A2 * B) cell_fall at slew 160 ps, load 0.36 fF (ZAPEX -1.3454 ps, shipped -0.0246 ps). 102 entries are near-zero delays (|shipped| < 5 % of the input ramp slew/0.8: the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay and the relative error says little); over the other 7150 the worst entry -41.6 %: XOR2xp5_ASAP7_75t_L Y<-A when !B fall_transition at slew 5 ps, load 0.36 fF (ZAPEX 3.0858 ps, shipped 5.2868 ps).
+
+Measured split (all 7252 entries that also exist at tt_0p70v_25c): the same entries miss the shipped TT table by median 6.0 %; the corner scaling (ZAPEX ff_0p77v_0c/TT ratio against the shipped ratio) differs by median 1.2 % (signed -0.6 %). Most of the error is already there at TT, i.e. it has the TT causes below (plain netlists without parasitics, ramp against driver waveform), not a process-card cause.
+
+| group | entries | median abs % | worst abs % | median signed % | histogram abs % (0-2/2-5/5-10/10-15/15-25/25-50/>50) | median abs TT error of the same entries % | median abs scaling error % | worst abs scaling error % |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | 1813 | 7.0 | 38.7 | -7.0 | 246 / 418 / 514 / 301 / 270 / 64 / 0 | 7.0 | 1.1 | 6.8 |
+| cell_fall | 1813 | 4.7 | 5378.0 | -3.2 | 529 / 411 / 354 / 190 / 231 / 89 / 9 | 4.3 | 1.4 | 10605.3 |
+| rise_transition | 1813 | 8.1 | 38.1 | -8.1 | 260 / 303 / 543 / 340 / 304 / 63 / 0 | 7.8 | 1.2 | 4.8 |
+| fall_transition | 1813 | 5.4 | 41.6 | -5.4 | 358 / 483 / 499 / 214 / 197 / 62 / 0 | 5.2 | 1.6 | 6.3 |
+| INVx1_ASAP7_75t_R | 196 | 4.8 | 20.6 | -4.0 | 53 / 46 / 62 / 25 / 10 / 0 / 0 | 4.0 | 1.9 | 3.4 |
+| NAND2xp33_ASAP7_75t_L | 392 | 5.0 | 93.6 | -4.7 | 113 / 84 / 92 / 47 / 52 / 2 / 2 | 4.5 | 1.2 | 93.0 |
+| NOR3xp33_ASAP7_75t_SL | 588 | 6.6 | 297.6 | -6.1 | 95 / 142 / 136 / 84 / 104 / 25 / 2 | 6.8 | 1.0 | 574.7 |
+| AOI22xp5_ASAP7_75t_R | 3136 | 5.4 | 27.7 | -5.2 | 769 / 705 / 853 / 455 / 336 / 18 / 0 | 5.0 | 1.4 | 4.9 |
+| OAI211xp5_ASAP7_75t_SL | 1960 | 6.8 | 5378.0 | -6.7 | 279 / 473 / 566 / 309 / 274 / 54 / 5 | 6.8 | 1.1 | 10605.3 |
+| XOR2xp5_ASAP7_75t_L | 784 | 10.5 | 41.6 | -10.5 | 84 / 142 / 152 / 102 / 156 / 148 / 0 | 10.0 | 1.1 | 7.7 |
+| BUFx4_ASAP7_75t_R | 196 | 15.2 | 32.7 | -15.2 | 0 / 23 / 49 / 23 / 70 / 31 / 0 | 14.8 | 2.3 | 5.5 |
+| INVx1 cell_rise | 49 | 4.8 | 20.6 | -4.8 | 12 / 13 / 16 / 6 / 2 / 0 / 0 | 4.7 | 1.3 | 2.8 |
+| INVx1 cell_fall | 49 | 3.3 | 19.0 | -1.1 | 17 / 14 / 11 / 5 / 2 / 0 / 0 | 3.3 | 1.8 | 3.1 |
+| INVx1 rise_transition | 49 | 6.6 | 20.0 | -6.6 | 11 / 8 / 19 / 7 / 4 / 0 / 0 | 5.1 | 1.9 | 3.3 |
+| INVx1 fall_transition | 49 | 5.2 | 18.9 | -5.2 | 13 / 11 / 16 / 7 / 2 / 0 / 0 | 4.0 | 2.3 | 3.4 |
+| NAND2xp33 cell_rise | 98 | 6.4 | 25.8 | -6.4 | 16 / 23 / 30 / 17 / 11 / 1 / 0 | 5.9 | 1.0 | 2.2 |
+| NAND2xp33 cell_fall | 98 | 3.9 | 93.6 | -1.7 | 37 / 19 / 18 / 7 / 14 / 1 / 2 | 3.3 | 1.4 | 93.0 |
+| NAND2xp33 rise_transition | 98 | 8.0 | 24.5 | -8.0 | 22 / 16 / 24 / 15 / 21 / 0 / 0 | 7.4 | 0.9 | 2.4 |
+| NAND2xp33 fall_transition | 98 | 3.5 | 22.5 | -3.5 | 38 / 26 / 20 / 8 / 6 / 0 / 0 | 2.8 | 1.4 | 3.4 |
+| NOR3xp33 cell_rise | 147 | 9.2 | 32.6 | -9.2 | 14 / 28 / 39 / 21 / 37 / 8 / 0 | 8.8 | 0.8 | 3.5 |
+| NOR3xp33 cell_fall | 147 | 5.6 | 297.6 | -3.5 | 31 / 36 / 30 / 18 / 23 / 7 / 2 | 5.3 | 1.0 | 574.7 |
+| NOR3xp33 rise_transition | 147 | 8.8 | 29.0 | -8.8 | 16 / 33 / 30 / 31 / 31 / 6 / 0 | 7.9 | 0.8 | 4.1 |
+| NOR3xp33 fall_transition | 147 | 4.7 | 31.1 | -4.7 | 34 / 45 / 37 / 14 / 13 / 4 / 0 | 4.9 | 1.4 | 4.0 |
+| AOI22xp5 cell_rise | 784 | 5.6 | 27.7 | -5.6 | 159 / 201 / 208 / 131 / 83 / 2 / 0 | 5.8 | 1.2 | 3.3 |
+| AOI22xp5 cell_fall | 784 | 3.2 | 25.7 | -1.6 | 266 / 226 / 168 / 78 / 42 / 4 / 0 | 3.7 | 1.5 | 2.8 |
+| AOI22xp5 rise_transition | 784 | 7.3 | 26.9 | -7.3 | 146 / 110 / 243 / 149 / 130 / 6 / 0 | 7.0 | 1.2 | 4.5 |
+| AOI22xp5 fall_transition | 784 | 5.3 | 26.7 | -5.3 | 198 / 168 / 234 / 97 / 81 / 6 / 0 | 5.0 | 2.1 | 4.9 |
+| OAI211xp5 cell_rise | 490 | 7.4 | 31.8 | -7.4 | 33 / 113 / 175 / 90 / 73 / 6 / 0 | 7.9 | 0.9 | 3.1 |
+| OAI211xp5 cell_fall | 490 | 5.3 | 5378.0 | -3.9 | 149 / 91 / 85 / 50 / 86 / 24 / 5 | 4.5 | 1.3 | 10605.3 |
+| OAI211xp5 rise_transition | 490 | 8.4 | 33.2 | -8.4 | 42 / 93 / 168 / 109 / 67 / 11 / 0 | 8.4 | 1.1 | 4.8 |
+| OAI211xp5 fall_transition | 490 | 5.3 | 29.0 | -5.3 | 55 / 176 / 138 / 60 / 48 / 13 / 0 | 5.0 | 1.2 | 6.3 |
+| XOR2xp5 cell_rise | 196 | 12.1 | 38.7 | -12.1 | 12 / 40 / 34 / 27 / 45 / 38 / 0 | 11.6 | 1.0 | 6.8 |
+| XOR2xp5 cell_fall | 196 | 12.3 | 39.8 | -12.3 | 29 / 22 / 34 / 27 / 40 / 44 / 0 | 12.0 | 1.5 | 7.7 |
+| XOR2xp5 rise_transition | 196 | 9.8 | 38.1 | -9.8 | 23 / 36 / 41 / 23 / 39 / 34 / 0 | 8.8 | 1.0 | 4.3 |
+| XOR2xp5 fall_transition | 196 | 8.9 | 41.6 | -8.9 | 20 / 44 / 43 / 25 / 32 / 32 / 0 | 8.5 | 1.5 | 3.9 |
+| BUFx4 cell_rise | 49 | 17.9 | 32.3 | -17.9 | 0 / 0 / 12 / 9 / 19 / 9 / 0 | 18.5 | 1.5 | 3.9 |
+| BUFx4 cell_fall | 49 | 19.7 | 32.7 | -19.7 | 0 / 3 / 8 / 5 / 24 / 9 / 0 | 21.2 | 2.0 | 5.5 |
+| BUFx4 rise_transition | 49 | 9.6 | 28.9 | -9.6 | 0 / 7 / 18 / 6 / 12 / 6 / 0 | 6.7 | 2.8 | 3.8 |
+| BUFx4 fall_transition | 49 | 10.2 | 29.8 | -10.2 | 0 / 13 / 11 / 3 / 15 / 7 / 0 | 7.9 | 2.3 | 3.4 |
+
+Input pin capacitance (fF):
+
+| corner | cell | pin | rise zapex | rise shipped | fall zapex | fall shipped |
+| --- | --- | --- | --- | --- | --- | --- |
+| ff_0p77v_0c | INVx1_ASAP7_75t_R | A | 0.3887 | 0.683678 | 0.3887 | 0.683716 |
+| ff_0p77v_0c | NAND2xp33_ASAP7_75t_L | A | 0.2072 | 0.385349 | 0.2044 | 0.378271 |
+| ff_0p77v_0c | NAND2xp33_ASAP7_75t_L | B | 0.2081 | 0.393865 | 0.2081 | 0.393714 |
+| ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | A | 0.3714 | 0.617283 | 0.3714 | 0.617602 |
+| ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | B | 0.3680 | 0.567384 | 0.3680 | 0.572676 |
+| ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | C | 0.3667 | 0.57979 | 0.3667 | 0.584806 |
+| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | A1 | 0.3776 | 0.572493 | 0.3709 | 0.572256 |
+| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | A2 | 0.3798 | 0.607441 | 0.3798 | 0.615126 |
+| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | B1 | 0.3864 | 0.613453 | 0.3799 | 0.604446 |
+| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | B2 | 0.3887 | 0.647479 | 0.3887 | 0.647777 |
+| ff_0p77v_0c | OAI211xp5_ASAP7_75t_SL | A1 | 0.3684 | 0.582664 | 0.3683 | 0.5834 |
+| ff_0p77v_0c | OAI211xp5_ASAP7_75t_SL | A2 | 0.3706 | 0.618484 | 0.3706 | 0.618111 |
+| ff_0p77v_0c | OAI211xp5_ASAP7_75t_SL | B | 0.3699 | 0.566899 | 0.3679 | 0.564601 |
+| ff_0p77v_0c | OAI211xp5_ASAP7_75t_SL | C | 0.3691 | 0.569882 | 0.3666 | 0.566969 |
+| ff_0p77v_0c | XOR2xp5_ASAP7_75t_L | A | 0.6929 | 1.15087 | 0.6884 | 1.14951 |
+| ff_0p77v_0c | XOR2xp5_ASAP7_75t_L | B | 0.5785 | 1.14248 | 0.5785 | 1.00683 |
+| ff_0p77v_0c | BUFx4_ASAP7_75t_R | A | 0.2591 | 0.581966 | 0.2591 | 0.581489 |
+
