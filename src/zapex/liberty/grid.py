@@ -4,7 +4,8 @@ Loads: the shipped points are kept (so the comparison with the shipped tables st
 the index is extended below the smallest one, halving, down to one minimum-size input: the input
 capacitance of INVxp33 (smallest over the flavours, measured at the corner), since a single-gate
 load lies below the shipped indices (0.36 fF, 0.72 fF for INVx1, 2.88 fF for BUFx4).
-Slews: the shipped points at the shipped library's nominal VDD and above. Below it the largest slew
+Slews: the shipped points at and above the nominal VDD of the shipped library of the corner's process
+(0.70 V TT, 0.63 V SS, 0.77 V FF). Below it the largest slew
 is the slowest output transition of the cell (all state arcs at the largest slew and load, iterated
 to a fixed point), and the index runs geometrically from the shipped smallest slew to it in steps
 no larger than the shipped ratio, so that no table transition lies outside the index.
@@ -101,11 +102,6 @@ def slowest_transition(cell: str, corner: Corner, slew: float, load: float, jobs
     return max(max(r.measures["slew1"], r.measures["slew2"]) for r in res)
 
 
-def nominal_vdd() -> float:
-    """VDD of the shipped TT library (0.70 V): the grid keeps the shipped slews at and above it."""
-    return shipped_corner("tt").vdd_v
-
-
 @lru_cache(maxsize=None)
 def cell_grid(cell: str, corner: Corner, jobs: int | None = None) -> CellGrid:
     """The index grid of `cell` at `corner` (SI), with a note saying how it was made."""
@@ -117,7 +113,7 @@ def cell_grid(cell: str, corner: Corner, jobs: int | None = None) -> CellGrid:
             f"{', '.join(f'{c / 1e-15:g}' for c in ext)} fF (smallest = one minimum-size input: {c_cell} pin A, "
             f"{c_min / 1e-15:.4g} fF at this corner). ")
     slews = tuple(ship.slews_s)
-    if corner.vdd_v < nominal_vdd() - 1e-9:
+    if corner.vdd_v < shipped_corner(corner.process).vdd_v - 1e-9:
         s, n_probe = ship.slews_s[-1], 0
         for _ in range(FIX_ITER):
             t = slowest_transition(cell, corner, s, loads[-1], jobs)
@@ -128,7 +124,7 @@ def cell_grid(cell: str, corner: Corner, jobs: int | None = None) -> CellGrid:
         if s > ship.slews_s[-1]:
             slews = geometric(ship.slews_s[0], s)
             note += (f"slews: {slews[0] / 1e-12:g}-{slews[-1] / 1e-12:g} ps, {len(slews)} points, ratio <= {MAX_RATIO:g} "
-                     f"(below the nominal {nominal_vdd():g} V the largest slew is the slowest output transition of the "
+                     f"(below the shipped {corner.process.upper()} library's {shipped_corner(corner.process).vdd_v:g} V the largest slew is the slowest output transition of the "
                      f"cell at the largest slew and load, {n_probe} probe rounds).")
         else:
             note += "slews: shipped (the slowest output transition stays inside it)."

@@ -1,5 +1,6 @@
 """`make lib`: characterise the corner list's cells at every Liberty corner, write per-cell and merged
-libraries, then compare against the shipped tables at the shipped conditions (tt_0p70v_25c).
+libraries, then compare against the shipped tables at every Liberty corner that equals a shipped corner
+(tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c: `zapex.liberty.compare`).
 
 Outputs: out/lib/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
 out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/lib/zapex_<corner>.lib,
@@ -21,6 +22,7 @@ from ..cells.netlist import load_cell
 from ..cells.power import leakage
 from ..corners import Corner, CornerList, parse_corner_name
 from ..sim.cache import out_dir
+from .compare import CSV_COLS, compare_rows
 from .parser import read_liberty
 from .procedures import PROCEDURES
 from .shipped import cell_grid as shipped_grid
@@ -29,12 +31,6 @@ from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, wr
 
 N_CONV_CELLS = 2   # step convergence is checked on the first cells of the list
 REPORTS = REPORTS_DIR
-CSV_COLS = ("cell", "pin", "related_pin", "table", "slew_ps", "load_ff", "zapex", "shipped", "rel_err")
-
-
-def norm_when(when: str) -> frozenset[str]:
-    """'(A2 * !B1 * B2)' -> {'A2', '!B1', 'B2'} (order-free comparison of `when`)."""
-    return frozenset(t.strip() for t in when.replace("(", "").replace(")", "").split("*") if t.strip())
 
 
 def write_keys(res: CellResult) -> None:
@@ -48,50 +44,6 @@ def write_keys(res: CellResult) -> None:
             for i, s in enumerate(res.slews_s):
                 for j, c in enumerate(res.loads_f):
                     w.writerow([a.arc.tag, f"{s * 1e12:g}", f"{c * 1e15:g}", a.keys[i][j]])
-
-
-def compare_rows(res: CellResult) -> list[dict]:
-    """Entry-wise comparison with the shipped cell (matching related_pin and `when`)."""
-    net = load_cell(res.cell)
-    _, sc = shipped_cell(res.cell)
-    shipped = {}
-    for pin in sc.find("pin"):
-        for t in pin.find("timing"):
-            shipped[(pin.name, t.attrs["related_pin"], norm_when(t.attrs.get("when", "")))] = t
-    # our index holds the shipped points as a subset (zapex.liberty.grid): compare on those only
-    sg = shipped_grid(res.cell)
-    ii = _positions(sg.slews_s, res.slews_s, res.cell)
-    jj = _positions(sg.loads_f, res.loads_f, res.cell)
-    rows = []
-    for arc, tabs in res.liberty_arcs(net):
-        st = shipped.get((arc.pin, arc.related_pin, norm_when(arc.when)))
-        if st is None:
-            continue
-        for k in TABLES:
-            g = st.find(k)[0]
-            ref = np.array(g.table())
-            if ref.shape != (len(ii), len(jj)):
-                raise ValueError(f"{res.cell} {k}: shipped table shape {ref.shape} != its index {(len(ii), len(jj))}")
-            for a, i in enumerate(ii):
-                for b, j in enumerate(jj):
-                    s, c = res.slews_s[i], res.loads_f[j]
-                    z = tabs[k][i, j] * 1e12
-                    rows.append(dict(cell=res.cell, pin=arc.pin, related_pin=arc.related_pin + (f" when {arc.when}" if arc.when else ""),
-                                     table=k, slew_ps=f"{s * 1e12:g}", load_ff=f"{c * 1e15:g}", zapex=f"{z:.4f}",
-                                     shipped=f"{ref[a, b]:.4f}", rel_err=f"{z / ref[a, b] - 1:.5f}"))
-    return rows
-
-
-def _positions(shipped_index, ours, cell: str) -> list[int]:
-    """Where each shipped index point sits in our index (it must be there: the grid keeps them)."""
-    out = []
-    for v in shipped_index:
-        hit = [k for k, x in enumerate(ours) if abs(x / v - 1) < 1e-6]
-        if not hit:
-            raise ValueError(f"{cell}: shipped index point {v:g} is not in the characterised index; "
-                             "compare only at the shipped corner's grid")
-        out.append(hit[0])
-    return out
 
 
 def _cells(rows: list[dict]) -> list[str]:
@@ -310,11 +262,9 @@ def run(corners: CornerList, jobs: int) -> None:
         p = merged_lib_path(parse_corner_name(name))
         (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
         shutil.copyfile(p, REPORTS / "lib" / p.name)
-    compare = shipped_corner("tt").name
-    if compare in all_res:
-        res = all_res[compare]
-        rows = compare_report(res, [r for x in res for r in pin_cap_rows(x)])
-        print(f"lib: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
+    from .compare import compare_all   # every Liberty corner that equals a shipped corner (TT, SS, FF)
+    for name, rows in compare_all(all_res).items():
+        print(f"lib: {name}: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
     conv = []
     for corner in corners.liberty:
         conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])

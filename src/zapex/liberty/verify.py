@@ -27,7 +27,7 @@ from ..sim.cache import out_dir
 from . import paths as P
 from . import replay as R
 from . import sanity as S
-from .grid import nominal_vdd
+from .shipped import shipped_corner
 from .writer import merged_lib_path
 
 PATH_COLS = ("corner", "path", "edge", "slew_ps", "stage", "t_sta_ps", "t_spice_ps", "rel_err")
@@ -75,7 +75,7 @@ class CornerResult:
         if off:
             out.append(f"{c}: {len(off)} interpolated values between index points off SPICE by more than "
                        f"{100 * R.OFF_GRID_BOUND:g} %, worst {max(off, key=lambda k: abs(k.rel_err))}")
-        if self.corner.vdd_v < nominal_vdd() - 1e-9:
+        if self.corner.vdd_v < shipped_corner(self.corner.process).vdd_v - 1e-9:
             for cell, n, tot in self.outside:
                 if n > OUTSIDE_BOUND * tot:
                     out.append(f"{c}: {cell}: {n}/{tot} output transitions outside the slew index (> 5 %)")
