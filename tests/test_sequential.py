@@ -81,3 +81,23 @@ def test_setup_and_hold_bisection_converge(ctx):
         ship = sh[(f"{b.point.test}_rising", b.point.d_edge)][3, 3]
         assert abs(b.value - ship) < 10 * PS, (b.point.test, b.value / PS, ship / PS)
     assert len(t) >= 10                                                     # a real bisection, not a guess
+
+
+def test_flop_operating_point_failure_recovered_by_retry():
+    """DFFHQNx1_R on 7nm_FF.pm at 0.77 V, 0 C: the smallest-point probe's initial operating point (two latches)
+    fails gmin and source stepping with the default options; run_nudged reruns it with characterise's
+    OP_RETRY_OPTIONS and gets a physical clock-to-output, never a default."""
+    from zapex.cells import sequential as sq
+    from zapex.cells.characterise import op_failed
+    from zapex.sim import run_jobs
+    cell, corner = "DFFHQNx1_ASAP7_75t_R", parse_corner_name("ff_0p77v_0c")
+    g = delay_grid(cell)
+    net = load_cell(cell)
+    ctx = sq.FlopContext(cell, corner, net, flop_function(net), sq.write_netlist(net), loads_f=tuple(g.loads_f))
+    plan = sq.clk2q_job(ctx, g.slews_s[0], g.loads_f[0], sq.probe_window(corner.vdd_v), "test flop op")
+    assert op_failed(run_jobs([plan.job], 1, strict=False)[0]), "the default operating point converged: case gone"
+    (r, p), = sq.run_nudged(lambda i, nudge: (sq.clk2q_job(ctx, g.slews_s[0], g.loads_f[0],
+                                                            sq.probe_window(corner.vdd_v), "test flop op",
+                                                            nudge=nudge).job, plan), 1, 1)
+    v = sq.clk2q_values(p, r)
+    assert 5e-12 < v["cell_rise"] < 100e-12 and 5e-12 < v["cell_fall"] < 100e-12, v

@@ -362,7 +362,7 @@ STEP_RETRY_FACTORS = (4, 16)   # a run that stops mid-transient ("timestep too s
 # by 0.4 % (the probe only sets windows) and the table point's by 0.003 %.
 
 
-def _op_failed(r) -> bool:
+def op_failed(r) -> bool:
     return isinstance(r, SimulationError) and any(
         m in r.log_tail.lower() for m in ("op failed", "stepping failed", "initial timepoint"))
 
@@ -397,7 +397,7 @@ def _finer(deck: str, factor: float) -> str:
 def last_resort(results: list, make_job, n_jobs: int | None) -> list:
     """After the planned retries: runs still failed at their operating point or mid-transient go through
     retry_failed's ladder (make_job(k) rebuilds run k's deck as last planned)."""
-    bad = [k for k, r in enumerate(results) if _op_failed(r) or _step_failed(r)]
+    bad = [k for k, r in enumerate(results) if op_failed(r) or _step_failed(r)]
     if not bad:
         return results
     out = list(results)
@@ -412,9 +412,9 @@ def retry_failed(jobs_in: list[Job], results: list, n_jobs: int | None) -> list:
     Every failed attempt stays in out/failed/ (deck and log); a job that fails them all stays failed."""
     from dataclasses import replace
     out = list(results)
-    ladder = [("op", k, _op_failed, lambda d, o=o: d.replace(".option ", ".option " + o, 1))
+    ladder = [("op", k, op_failed, lambda d, o=o: d.replace(".option ", ".option " + o, 1))
               for k, o in enumerate(OP_RETRY_OPTIONS)]
-    ladder += [("op", len(OP_RETRY_OPTIONS), _op_failed, _nodeset_output)]
+    ladder += [("op", len(OP_RETRY_OPTIONS), op_failed, _nodeset_output)]
     ladder += [("step", k, _step_failed, lambda d, f=f: _finer(d, f)) for k, f in enumerate(STEP_RETRY_FACTORS)]
     for kind, k, failed, change in ladder:
         bad = [i for i, r in enumerate(out) if failed(r)]

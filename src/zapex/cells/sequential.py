@@ -16,7 +16,7 @@ from __future__ import annotations
 import math
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable, TypeVar
 
@@ -25,6 +25,7 @@ import numpy as np
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, RunResult, SimulationError, render_deck, run_jobs
+from .characterise import OP_RETRY_OPTIONS, op_failed
 from .netlist import CellNetlist, load_cell, write_netlist
 from .seqfunc import FlopFunction, flop_function
 
@@ -144,26 +145,41 @@ def _end_failure(err: SimulationError, job: Job) -> bool:
             and abs(float(m.group(1)) - float(t.group(2))) <= max(float(t.group(1)), 1e-5 * float(t.group(2))))
 
 
+def _with_op(job: Job, level: int) -> Job:
+    """The job with the operating-point options of OP_RETRY_OPTIONS[level - 1] (level 0: unchanged). Seen:
+    DFFHQNx1_R at ff_0p77v_0c, whose initial point (two latches, either state) failed gmin and source stepping
+    with the defaults and the first two option sets, and converged with itl1=itl2=10000."""
+    if level == 0:
+        return job
+    return replace(job, deck=job.deck.replace(".option ", ".option " + OP_RETRY_OPTIONS[level - 1], 1),
+                   label=f"{job.label} (op retry {level})")
+
+
 def run_nudged(build: Callable[[int, int], tuple[Job, T]], n: int, jobs: int | None) -> list[tuple[RunResult, T]]:
     """Run n decks made by build(i, nudge) in parallel, results in order.
 
     A few flop decks stop with 'timestep too small' exactly at their stop time (ngspice's last step shrinks
     to ~1e-24 s; which decks depends on where the stop time falls against the step sequence, not on the
     circuit). Such a deck is rebuilt with the next stop offset (END_OFFSETS) and run again as a new deck;
+    one whose initial operating point fails is rerun with each of characterise's OP_RETRY_OPTIONS in turn;
     any other failure, or the same one at every offset, is raised with its deck.
     """
     built = [build(i, 0) for i in range(n)]
-    nudge = [0] * n
+    nudge, op = [0] * n, [0] * n
     out: list = [None] * n
     todo = list(range(n))
     while todo:
-        res = run_jobs([built[i][0] for i in todo], jobs, strict=False)
+        res = run_jobs([_with_op(built[i][0], op[i]) for i in todo], jobs, strict=False)
         again = []
         for i, r in zip(todo, res):
             if isinstance(r, SimulationError):
                 if _end_failure(r, built[i][0]) and nudge[i] + 1 < len(END_OFFSETS):
                     nudge[i] += 1
                     built[i] = build(i, nudge[i])
+                    again.append(i)
+                    continue
+                if op_failed(r) and op[i] < len(OP_RETRY_OPTIONS):
+                    op[i] += 1
                     again.append(i)
                     continue
                 raise r

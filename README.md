@@ -29,8 +29,8 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/corners.py` | corner list parsing, names, extrapolation flag |
 | `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
 | `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, the extended ACM model (fit, laws, drop-in cards), effective currents |
-| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kinds.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
-| `src/zapex/liberty/` | Liberty parser and writer, OpenSTA/Yosys checks |
+| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kind.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
+| `src/zapex/liberty/` | Liberty parser and writer, index grids, comparison with the shipped tables (`compare.py`), path replay and table sanity (`verify.py`, `paths.py`, `sanity.py`), OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
 | `src/zapex/reports/` | reports and plots |
 | `sta/` | Tcl for OpenSTA, Yosys scripts |
@@ -111,4 +111,4 @@ stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.
 by bisection, against the shipped SEQ tables) and `reports/sequential_sta.md` (registers in OpenSTA/Yosys), `reports/paths.md` (Liberty verification: whole paths
 against SPICE, SDF, table sanity, arc replay), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and
-`reports/bench_core.md` (speed). Each states the command that regenerates it.
+`reports/bench_core.md` (speed), `reports/corner_cost.md` (what the process and temperature corners cost). Each states the command that regenerates it.
