@@ -88,6 +88,7 @@ class FlopContext:
     loads_f: tuple[float, ...] = ()
     steps: float = STEPS_PER_EDGE              # clock-to-output decks
     trial_steps: float = TRIAL_STEPS_PER_EDGE  # constraint trials
+    op_level: int = 0        # operating-point options in use (run_nudged, OP_RETRY_OPTIONS)
 
     @property
     def vdd(self) -> float:
@@ -155,17 +156,19 @@ def _with_op(job: Job, level: int) -> Job:
                    label=f"{job.label} (op retry {level})")
 
 
-def run_nudged(build: Callable[[int, int], tuple[Job, T]], n: int, jobs: int | None) -> list[tuple[RunResult, T]]:
+def run_nudged(build: Callable[[int, int], tuple[Job, T]], n: int, jobs: int | None,
+               ctx: "FlopContext | None" = None) -> list[tuple[RunResult, T]]:
     """Run n decks made by build(i, nudge) in parallel, results in order.
 
     A few flop decks stop with 'timestep too small' exactly at their stop time (ngspice's last step shrinks
     to ~1e-24 s; which decks depends on where the stop time falls against the step sequence, not on the
     circuit). Such a deck is rebuilt with the next stop offset (END_OFFSETS) and run again as a new deck;
-    one whose initial operating point fails is rerun with each of characterise's OP_RETRY_OPTIONS in turn;
+    one whose initial operating point fails is rerun with each of characterise's OP_RETRY_OPTIONS in turn
+    (with `ctx`, later decks of the same flop and corner start at the level that converged);
     any other failure, or the same one at every offset, is raised with its deck.
     """
     built = [build(i, 0) for i in range(n)]
-    nudge, op = [0] * n, [0] * n
+    nudge, op = [0] * n, [ctx.op_level if ctx else 0] * n
     out: list = [None] * n
     todo = list(range(n))
     while todo:
@@ -184,6 +187,8 @@ def run_nudged(build: Callable[[int, int], tuple[Job, T]], n: int, jobs: int | N
                     continue
                 raise r
             out[i] = (r, built[i][1])
+            if ctx and op[i] > ctx.op_level:   # the flop's later decks start at the level that converged
+                ctx.op_level = op[i]
         todo = again
     return out
 
@@ -234,7 +239,7 @@ def clk2q_job(ctx: FlopContext, slew: float, load: float, t_edge: float, label: 
 def run_clk2q(ctx: FlopContext, specs: list[tuple[float, float, float, str]], jobs: int | None
               ) -> list[tuple[dict[str, float], RunResult]]:
     """Clock-to-output decks for (clock slew, load, expected edge time, label): (table values, run) each."""
-    res = run_nudged(lambda i, nudge: (lambda p: (p.job, p))(clk2q_job(ctx, *specs[i], nudge=nudge)), len(specs), jobs)
+    res = run_nudged(lambda i, nudge: (lambda p: (p.job, p))(clk2q_job(ctx, *specs[i], nudge=nudge)), len(specs), jobs, ctx)
     return [(clk2q_values(p, r), r) for r, p in res]
 
 
@@ -444,7 +449,7 @@ def bisect_points(ctx: FlopContext, points: list[ConstraintPoint], jobs: int | N
             b, s = items[k]
             return trial_job(ctx, b.point, s, f"{label}/{b.point.test}{b.point.captured}"
                              f"/d{b.point.index[0]}c{b.point.index[1]}/{step}", nudge)
-        res = run_nudged(build, len(items), jobs)
+        res = run_nudged(build, len(items), jobs, ctx)
         for r, _ in res:
             if "qend" not in r.measures:
                 raise SimulationError(r.label, "no final output value (.measure qend)", _deck_path(r), "")
