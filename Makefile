@@ -7,7 +7,7 @@ J       ?= $(shell nproc)
 CELLS   ?=
 ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR))
 
-.PHONY: setup run devices lib playback predict report sta verify test bench clean coverage
+.PHONY: setup run devices lib playback predict report sta verify test bench clean coverage space
 
 run: devices lib playback predict report sta verify
 
@@ -57,3 +57,10 @@ COVERAGE_TIMEOUT ?= 120   # s per deck (the slowest coverage deck takes seconds;
 coverage: setup
 	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) ZAPEX_RUN_TIMEOUT=$(COVERAGE_TIMEOUT) \
 	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage
+
+# Liberty at the reduced-VDD corners across temperature (corners/space.corners): characterised, read by
+# OpenSTA and Yosys, replayed on whole paths. Its summaries go to reports/space_corners/ (the default
+# run's reports are untouched); simulations share out/cache.
+SPACE_CORNERS ?= corners/space.corners
+space: setup
+	ZAPEX_REPORTS=reports/space_corners $(MAKE) --no-print-directory lib sta verify CORNERS=$(SPACE_CORNERS)

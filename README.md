@@ -55,6 +55,7 @@ selects the ngspice binary.
 | `make report` | `out/reports/space_report.md` and the committed summaries |
 | `make sta` | OpenSTA and Yosys read and time/map with every merged library; with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
 | `make verify` | path replay (OpenSTA on `sta/paths.v` against flat ngspice), SDF round trip, table sanity, arc replay, index coverage (`reports/paths.md`, `out/reports/paths.csv`) |
+| `make space` | Liberty at the reduced-VDD corners across temperature (`corners/space.corners`: TT 0.30 V at -55/-40/125 C, SS 0.30 V -55 C, FF 0.30 V 125 C), read by OpenSTA/Yosys and replayed on paths; summaries in `reports/space_corners/` |
 | `make test` | the test suite |
 | `make coverage` | every kit cell of `corners/coverage.corners` (3 flavours) against the shipped tables: timing, internal and leakage power (`reports/coverage.md`) |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
