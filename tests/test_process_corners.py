@@ -112,3 +112,23 @@ def test_false_operating_point_recovered_by_retry():
     r = ch.retry_failed([job], first, 1)[0]
     assert not isinstance(r, SimulationError), r
     assert 50e-12 < r.measures["delay1"] < 1e-9 and 50e-12 < r.measures["delay2"] < 1e-9
+
+
+def test_grid_probe_operating_point_recovered():
+    """AOI22xp5_R at tt_0p30v_m55c: a grid probe's initial operating point fails with the defaults (an internal
+    node between two off NMOS is held by leakage alone). The index-grid rule runs its probes through the retry
+    ladder and gets a physical output transition, never a default."""
+    from zapex.cells import characterise as ch
+    from zapex.cells.characterise import op_failed
+    from zapex.cells.function import state_arcs
+    from zapex.cells.netlist import write_netlist
+    from zapex.liberty.grid import slowest_transition
+    from zapex.sim import run_jobs
+    cell, corner = "AOI22xp5_ASAP7_75t_R", parse_corner_name("tt_0p30v_m55c")
+    net, g = load_cell(cell), cell_grid(cell)
+    w = ch.probe_window(corner.vdd_v)
+    arc = [a for lst in state_arcs(net).values() for a in lst if a.tag == "A2_A11B10B20"][0]
+    job = ch._job(net, write_netlist(net), corner, arc, g.slews_s[-1], g.loads_f[-1], w, w / 400, "test grid op")
+    assert op_failed(run_jobs([job], 1, strict=False)[0]), "the default operating point converged: case gone"
+    t = slowest_transition(cell, corner, g.slews_s[-1], g.loads_f[-1], 2)
+    assert g.slews_s[-1] < t < 1e-6, t
