@@ -87,3 +87,18 @@ def test_multi_output_cell_written_whole(tmp_path, monkeypatch):
         assert np.all(d > 0) and np.all(d < 500)   # ps at 0.70 V (measured 7 to 248 ps on the 2x2 corners)
     assert len(cell.find("leakage_power")) == 4
     check_with_opensta(lib, (HA,))
+
+
+def test_cold_leakage_unsolvable_op_settled_by_transient():
+    """AOI22xp5_R at tt_0p30v_m55c: state 0000's .op fails under every option set and A1 A2 !B1 B2's .op
+    "converges" 1000x too high; both come from the power-up transient (decks/tran_leakage.sp), and the 16
+    states then spread like the -40 C ones (< 30x), each at its own transient's cache key."""
+    from zapex.sim.cache import out_dir
+    cell = load_cell("AOI22xp5_ASAP7_75t_R")
+    cold, m40 = (leakage(cell, parse_corner_name(c), 2) for c in ("tt_0p30v_m55c", "tt_0p30v_m40c"))
+    p = np.array([s.power_w for s in cold])
+    assert len(p) == 16 and np.all(p > 0) and p.max() / np.median(p) < 30, p
+    assert p.max() < max(s.power_w for s in m40), "colder must leak less than -40 C"
+    for k in (0b0000, 0b1101):
+        deck = out_dir() / "cache" / cold[k].key[:2] / cold[k].key / "deck.sp"
+        assert "power-up transient" in deck.read_text(), (k, deck)

@@ -33,7 +33,10 @@ COPIES_PER_DECK = 1   # one state per deck: a 32-copy .op took ~80 s (gmin stepp
 # .op option sets, tried in order on a deck whose operating point does not converge. Measured on HAxp5
 # (R): the values of states that converged under several sets agreed within 0.15 % (reltol 1e-4 multi-copy
 # against 1e-6 single-copy: 0.4 %); reltol 1e-6 alone fails on some states of HAxp5 and FAx1.
-OP_OPTIONS = ("reltol=1e-4 abstol=1e-16", "reltol=1e-4 abstol=1e-13", "reltol=1e-4", "reltol=1e-3 abstol=1e-16")
+# The last set (more Newton iterations): AOI22xp5_R state 1111 at tt_0p30v_m55c, whose node between two off
+# PMOS (x0.net29) failed every other set; with it the .op converged, the same with or without gmin/source steps.
+OP_OPTIONS = ("reltol=1e-4 abstol=1e-16", "reltol=1e-4 abstol=1e-13", "reltol=1e-4", "reltol=1e-3 abstol=1e-16",
+              "reltol=1e-4 abstol=1e-16 itl1=10000 itl2=10000")
 POWER_TABLES = ("rise_power", "fall_power")
 
 
@@ -86,7 +89,8 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
     COPIES_PER_DECK vectors per deck; a deck whose .op fails is split into one deck per vector, each
     tried with every OP_OPTIONS set, then again with a `.nodeset` of the stage nodes at their logic
     levels (ill-conditioned states: FAx1 A=B=CI=1 with its off PMOS stacks). The solution is the same
-    operating point; a vector that fails under every attempt raises.
+    operating point. A vector that fails under every attempt is settled by a power-up transient
+    (decks/tran_leakage.sp; AOI22xp5_R 0000 at tt_0p30v_m55c); one that does not settle raises.
     """
     netlist = write_netlist(net, tag)
     vectors = list(itertools.product((0, 1), repeat=len(net.inputs)))
@@ -102,7 +106,6 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
             single += [[v] for v in c]
         else:
             solved.append((c, states))
-    err = None
     # then with `.nodeset` of the stage nodes (OA333x1 111011011 and OR5x1 01111 need it)
     for opts, ns in [(o, False) for o in OP_OPTIONS] + [(o, True) for o in OP_OPTIONS]:
         if not single:
@@ -112,19 +115,87 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
         left = []
         for c, r in zip(single, rr):
             states = None if isinstance(r, SimulationError) else _states(net, c, r, corner.vdd_v)
-            if states is None:
+            if states is None:   # failed, or non-physical (an output off its level, leakage out of 0..1 uW)
                 left.append(c)
-                err = r if isinstance(r, SimulationError) else SimulationError(
-                    r.label, "non-physical operating point (outputs off their logic level or leakage out of "
-                    "0..1 uW)", r.dir / "deck.sp", "")
             else:
                 solved.append((c, states))
         single = left
-    if single:
-        raise err
+    if single:   # the .op failed under every option set: the same state settled by a power-up transient
+        rr = run_jobs([_tran_leak_job(net, corner, netlist, c[0], f"{name}/{''.join(map(str, c[0]))}/tran")
+                       for c in single], n_jobs, strict=False)
+        for c, r in zip(single, rr):
+            if isinstance(r, SimulationError):
+                raise r
+            solved.append((c, [_tran_state(net, c[0], r, corner.vdd_v)]))
     out = [s for _, states in solved for s in states]
+    out = _check_outliers(net, corner, netlist, out, n_jobs, name)
     order = {v: k for k, v in enumerate(vectors)}
     return sorted(out, key=lambda s: order[tuple(v for _, v in s.values[:len(net.inputs)])])
+
+
+TRAN_LEAK_STOP_S = 100e-6   # power-up transient length (settling of leakage-held nodes at -55 C, 0.30 V)
+SETTLE_TOL = 0.01           # the last two fifths of the run agree within this (relative)
+
+
+def _tran_leak_job(net: CellNetlist, corner: Corner, netlist, vec: tuple[int, ...], label: str) -> Job:
+    """Power-up transient of one copy of the cell in state `vec` (decks/tran_leakage.sp)."""
+    kit = find_kit()
+    card = kit.model_card(corner.process)
+    v, t = corner.vdd_v, TRAN_LEAK_STOP_S
+    ramp = lambda lvl: f"pwl(0 0 1n {lvl:.6g})"
+    conn = {"VDD": "vdd0", "VSS": "0", **{p: f"{p}_0" for p in net.ports if p not in ("VDD", "VSS")}}
+    copies = "\n".join([f"VDD0 vdd0 0 {ramp(v)}"] + [f"V{p}_0 {p}_0 0 {ramp(v * b)}" for p, b in zip(net.inputs, vec)]
+                        + [f"X0 {' '.join(conn[p] for p in net.ports)} {net.name}"])
+    outs = "\n".join(f".measure tran v_{o.lower()} find v({o}_0) at={t:.6g}" for o in net.outputs)
+    deck = render_deck("tran_leakage.sp", cell=net.name, vdd=f"{v:.6g}", temp_c=f"{corner.temp_c:g}",
+                       state="".join(map(str, vec)), model_card=card, netlist=netlist, copies=copies,
+                       tstep=f"{t / 1000:.4g}", tstop=f"{t:.6g}", tmax=f"{t / 200:.4g}", t_late=f"{0.8 * t:.6g}",
+                       t_early=f"{0.6 * t:.6g}", out_measures=outs)
+    return Job(deck, includes=(card, netlist), label=label, osdi=kit.osdi,
+               measures=("i_late", "i_early") + tuple(f"v_{o.lower()}" for o in net.outputs), keep_raw=False)
+
+
+def _tran_state(net: CellNetlist, vec: tuple[int, ...], r, vdd: float) -> LeakageState:
+    """The leakage state of a settled power-up transient; a run that has not settled, ends with an output off
+    its logic level, or gives a leakage outside 0..1 uW raises (no default)."""
+    ins = dict(zip(net.inputs, vec))
+    outs = [(o, switch_eval(net, ins, o)) for o in net.outputs]
+    m = r.measures
+    p = -m["i_late"] * vdd
+    why = ""
+    if abs(m["i_late"] / m["i_early"] - 1) > SETTLE_TOL:
+        why = f"not settled: supply current {m['i_early']:.4g} A then {m['i_late']:.4g} A"
+    elif any(abs(m[f"v_{o.lower()}"] - b * vdd) > 0.1 * vdd for o, b in outs):
+        why = "an output is off its logic level at the end"
+    elif not 0.0 < p < 1e-6:
+        why = f"leakage {p:.4g} W outside 0..1 uW"
+    if why:
+        raise SimulationError(r.label, f"power-up leakage transient: {why}", r.dir / "deck.sp", "")
+    return LeakageState(tuple(ins.items()) + tuple(outs), p, r.key)
+
+
+OUTLIER = 100.0   # a state leaking more than this times the cell's median is re-solved by the transient
+
+
+def _check_outliers(net: CellNetlist, corner: Corner, netlist, states: list[LeakageState], n_jobs: int | None,
+                    name: str) -> list[LeakageState]:
+    """States whose .op leakage lies OUTLIER x above the median of the cell are settled again by the power-up
+    transient, whose value replaces theirs. Seen: AOI22xp5_R A1 A2 !B1 B2 at tt_0p30v_m55c, 5.3e-8 W from an
+    .op that "converged" under the last option sets, against 1e-13 W at -40 C; states across the cell spread
+    by < 10x at -40 and 25 C, so 100x flags only such points (a false flag only costs one transient)."""
+    med = float(np.median([s.power_w for s in states]))
+    bad = [k for k, s in enumerate(states) if s.power_w > OUTLIER * med]
+    if not bad:
+        return states
+    vecs = [tuple(v for _, v in states[k].values[:len(net.inputs)]) for k in bad]
+    rr = run_jobs([_tran_leak_job(net, corner, netlist, v, f"{name}/{''.join(map(str, v))}/tran") for v in vecs],
+                  n_jobs, strict=False)
+    out = list(states)
+    for k, v, r in zip(bad, vecs, rr):
+        if isinstance(r, SimulationError):
+            raise r
+        out[k] = _tran_state(net, v, r, corner.vdd_v)
+    return out
 
 
 def _states(net: CellNetlist, chunk: list[tuple[int, ...]], r, vdd: float) -> list[LeakageState] | None:
