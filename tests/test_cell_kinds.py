@@ -58,3 +58,17 @@ def test_multi_output_functions_and_arcs(cell):
             if t.attrs["related_pin"] in net.inputs and "+" not in t.attrs.get("when", ""):
                 key = (pin.name, t.attrs["related_pin"], t.attrs.get("when", "").replace(" ", ""))
                 assert key in ours, key
+
+
+def test_playback_and_replay_take_only_combinational_cells():
+    """A corner list with flops: the stages built on combinational arcs (playback, prediction, arc replay) take the
+    combinational cells only, in list order (the default run stopped in playback on DFFHQNx1: QN floats)."""
+    from zapex.cells.kind import combinational_cells
+    from zapex.cells.playback import items
+    from zapex.corners import load_corners
+    corners = load_corners()
+    assert any(c.startswith("DFF") for c in corners.cells)
+    comb = combinational_cells(corners.cells)
+    assert comb and not any(c.startswith("DFF") for c in comb)
+    its = items(corners, 1, sweep=False)
+    assert {c for _, c, _, _ in its} == set(comb) and len(its) == len(comb) * len(corners.liberty)

@@ -116,3 +116,9 @@ def classify(net: CellNetlist) -> CellKind:
 def cell_kind(cell: str) -> str:
     """The kind of a kit cell by name (classify on its CDL netlist)."""
     return classify(load_cell(cell)).kind
+
+
+def combinational_cells(cells: tuple[str, ...] | list[str]) -> tuple[str, ...]:
+    """The combinational cells of a list, in order: what the stages built on combinational arcs take (playback,
+    prediction, arc replay); flops have their own procedure (zapex.cells.sequential)."""
+    return tuple(c for c in cells if cell_kind(c) == COMBINATIONAL)

@@ -25,6 +25,7 @@ from ..corners import Corner, CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
+from .kind import combinational_cells
 from .characterise import TABLES, CellResult, ModelSet, characterise_cell
 from .function import liberty_arcs
 from .netlist import load_cell
@@ -101,7 +102,8 @@ def items(corners: CornerList, jobs: int, liberty: bool = True, sweep: bool = Tr
     """(part, cell, corner, grid) of every playback characterisation."""
     out = []
     if liberty:
-        out += [("liberty", cell, c, None) for c in corners.liberty for cell in corners.cells]
+        out += [("liberty", cell, c, None) for c in corners.liberty
+                for cell in combinational_cells(corners.cells)]
     if sweep:
         for proc in corners.processes:
             for fl in flavours or corners.flavours:

@@ -24,6 +24,7 @@ import numpy as np
 from .. import REPORTS_DIR
 from ..corners import Corner, CornerList
 from ..sim.cache import out_dir
+from ..cells.kind import combinational_cells
 from . import paths as P
 from . import replay as R
 from . import sanity as S
@@ -317,7 +318,7 @@ def run(corners: CornerList, jobs: int) -> None:
         lib = merged_lib_path(corner)
         print(f"verify: {corner.name} ...", flush=True)
         try:
-            r = verify_corner(corner, lib, corners.cells, jobs)
+            r = verify_corner(corner, lib, combinational_cells(corners.cells), jobs)   # flops: no arc replay yet
         except FileNotFoundError as exc:
             raise SystemExit(f"zapex verify: error: {exc}") from None
         print(f"verify: {corner.name}: worst end-to-end {100 * r.worst_end():.1f} %, {len(r.misses())} problems, "

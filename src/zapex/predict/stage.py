@@ -26,6 +26,8 @@ from ..kit import FLAVOUR_VT
 from ..sim import run_jobs
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
+from ..cells.kind import combinational_cells
+from ..liberty.writer import cell_lib_path
 from . import direct, model
 from .params import stage_params
 from .topology import evaluate, parse_when, sensitising_states
@@ -173,9 +175,10 @@ def _devices(flavour: str) -> tuple[str, str]:
 def predict_liberty(corners: CornerList, jobs: int) -> Path:
     rows = []
     for corner in corners.liberty:
-        lib_files = sorted((out_dir() / "lib").glob(f"*__{corner.name}.lib"))
-        if not lib_files:
-            raise FileNotFoundError(f"no per-cell Liberty for {corner.name} under {out_dir() / 'lib'} (run make lib)")
+        lib_files = [cell_lib_path(c, corner) for c in combinational_cells(corners.cells)]
+        missing = [p for p in lib_files if not p.is_file()]
+        if missing:
+            raise FileNotFoundError(f"no per-cell Liberty {missing[0]} for {corner.name} (run make lib)")
         tables = [t for f in lib_files for t in liberty_tables(f)]
         items, index = [], []
         pcache = {}
