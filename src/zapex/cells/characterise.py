@@ -406,13 +406,21 @@ def last_resort(results: list, make_job, n_jobs: int | None) -> list:
     return out
 
 
+def with_options(deck: str, options: str) -> str:
+    """The deck with `options` appended to its first `.option` line: appended, so that they override what the
+    line already sets (ngspice keeps the last value; RETRY_OP_OPTIONS' itl1=1000 had overridden the ladder's
+    itl1=10000 on AOI22xp5_R at ss_0p30v_m55c, which converges with it)."""
+    import re
+    return re.sub(r"^(\.option .*)$", lambda m: m.group(1).rstrip() + " " + options.strip(), deck, count=1, flags=re.M)
+
+
 def retry_failed(jobs_in: list[Job], results: list, n_jobs: int | None) -> list:
     """Rerun failed jobs with another numerical strategy, others unchanged: an operating point at t = 0 that
     failed with each of OP_RETRY_OPTIONS in turn, a transient that stopped mid-run with each STEP_RETRY_FACTORS.
     Every failed attempt stays in out/failed/ (deck and log); a job that fails them all stays failed."""
     from dataclasses import replace
     out = list(results)
-    ladder = [("op", k, op_failed, lambda d, o=o: d.replace(".option ", ".option " + o, 1))
+    ladder = [("op", k, op_failed, lambda d, o=o: with_options(d, o))
               for k, o in enumerate(OP_RETRY_OPTIONS)]
     ladder += [("op", len(OP_RETRY_OPTIONS), op_failed, _nodeset_output)]
     ladder += [("step", k, _step_failed, lambda d, f=f: _finer(d, f)) for k, f in enumerate(STEP_RETRY_FACTORS)]
