@@ -133,7 +133,8 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
     return sorted(out, key=lambda s: order[tuple(v for _, v in s.values[:len(net.inputs)])])
 
 
-TRAN_LEAK_STOP_S = 100e-6   # power-up transient length (settling of leakage-held nodes at -55 C, 0.30 V)
+TRAN_LEAK_STOP_S = 1e-3     # power-up transient length: AOI22xp5_R 0100 at ss_0p30v_m55c still moved 1.3 % between
+# the last two fifths of a 100 us run, 0.04 % in a 1 ms run (leakage-held nodes, time constants ~100 us)
 SETTLE_TOL = 0.01           # the last two fifths of the run agree within this (relative)
 
 
