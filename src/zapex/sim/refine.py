@@ -16,14 +16,21 @@ REFINE = (1, 5, 25)
 
 
 def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None) -> list[RunResult]:
-    """Run build(k, 1) for k < n; a "timestep too small" failure is re-run as build(k, 5), then build(k, 25)."""
+    """Run build(k, 1) for k < n; a "timestep too small" failure is re-run as build(k, 5), then build(k, 25).
+    One whose initial operating point fails (a smaller step cannot help it) goes through the operating-point
+    ladder of zapex.cells.characterise.retry_failed instead (path decks at ff_0p77v_0c and tt_0p30v_m55c)."""
+    from ..cells.characterise import op_failed, retry_failed   # the ladder lives with the cell decks
     todo = list(range(n))
     out: list = [None] * n
+    op_bad: list[tuple[int, SimulationError]] = []
     for f in REFINE:
         res = run_jobs([build(k, f) for k in todo], jobs, strict=False)
         again = []
         for k, r in zip(todo, res):
             if isinstance(r, SimulationError):
+                if op_failed(r):
+                    op_bad.append((k, r))
+                    continue
                 if "timestep too small" not in r.reason or f == REFINE[-1]:
                     raise r
                 again.append(k)
@@ -32,4 +39,10 @@ def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = No
         todo = again
         if not todo:
             break
+    if op_bad:
+        res = retry_failed([build(k, 1) for k, _ in op_bad], [r for _, r in op_bad], jobs)
+        for (k, _), r in zip(op_bad, res):
+            if isinstance(r, SimulationError):
+                raise r
+            out[k] = r
     return out
