@@ -312,8 +312,10 @@ f"table decks. Bound: end-to-end worst |error| <= {100 * P.END_BOUND:g} %.", "",
 
 
 def run(corners: CornerList, jobs: int) -> None:
-    """`make verify` on every Liberty corner of the list; exits non-zero naming every bound missed."""
-    results = []
+    """`make verify` on every Liberty corner of the list; exits non-zero naming every bound missed and every
+    corner whose replay failed (deck and reason; the other corners are still verified and reported)."""
+    from ..sim import SimulationError
+    results, failed = [], []
     for corner in corners.liberty:
         lib = merged_lib_path(corner)
         print(f"verify: {corner.name} ...", flush=True)
@@ -321,14 +323,21 @@ def run(corners: CornerList, jobs: int) -> None:
             r = verify_corner(corner, lib, combinational_cells(corners.cells), jobs)   # flops: no arc replay yet
         except FileNotFoundError as exc:
             raise SystemExit(f"zapex verify: error: {exc}") from None
+        except SimulationError as exc:
+            failed.append(f"{corner.name}: replay failed: {exc.label}: {exc.reason} (deck {exc.deck_path})")
+            print(f"verify: {failed[-1]}", flush=True)
+            continue
         print(f"verify: {corner.name}: worst end-to-end {100 * r.worst_end():.1f} %, {len(r.misses())} problems, "
               f"{r.seconds:.0f} s", flush=True)
         results.append(r)
     _write_csvs(results)
     REPORTS_DIR.mkdir(parents=True, exist_ok=True)
     _png(results, REPORTS_DIR / "paths.png")
-    (REPORTS_DIR / "paths.md").write_text(report_text(results))
-    misses = [m for r in results for m in r.misses()]
-    print(f"verify: {len(misses)} bound(s) missed" + ("" if not misses else ":\n  " + "\n  ".join(misses)))
+    text = report_text(results)
+    if failed:
+        text += "\n## Corners whose replay failed (no number is given for them)\n\n" + "".join(f"- {f}\n" for f in failed)
+    (REPORTS_DIR / "paths.md").write_text(text)
+    misses = [m for r in results for m in r.misses()] + failed
+    print(f"verify: {len(misses)} bound(s) missed or replay(s) failed" + ("" if not misses else ":\n  " + "\n  ".join(misses)))
     if misses:
         raise SystemExit(2)

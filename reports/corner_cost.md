@@ -24,3 +24,21 @@ Step-convergence reruns and the comparison are not included (they follow the per
 | ff_0p77v_0c | ff | 0.77 | 0 | 433 | 24 | AOI22xp5_ASAP7_75t_R 227 |
 
 The two first-round corners (tt_0p30v_25c, tt_0p70v_25c) took 764 s; the 2 added corners 1031 s (1.4x the first-round cost).
+
+## Measured in the merged run (2026-12-16, 8 cores, two runs sharing them)
+
+Read from the stage logs of `make run` (default list: tt ss ff, Liberty tt_0p70v_25c tt_0p30v_25c ss_0p63v_100c
+ff_0p77v_0c, 7 combinational cells + 4 flops) and `make space` (5 reduced-VDD corners, 7 combinational cells).
+Wall times; the machine was shared between the two runs (-j5 and -j3) for most of it.
+
+| what | cost |
+|---|---|
+| devices, 3 processes (114 rows, 19 cards) | ~12 min at -j6 (the TT part cached) |
+| combinational cells, one shipped-VDD corner (ss_0p63v_100c, ff_0p77v_0c) | ~4 min at -j6..8 |
+| combinational cells, one 0.30 V corner across temperature | 10-13 min at -j3 (AOI22xp5_R alone 370 s at tt_0p30v_m40c) |
+| one flop at one corner | 5-7 min at -j8; 20-23 min when every deck needs the operating-point retry (DFFHQNx1_R, DFFLQNx1_R at ff_0p77v_0c) |
+| playback, 1000 cell-corners (3 processes x 3 flavours x 6 T x 9 VDD x 2 cells + Liberty arcs) | ~27 min at -j5 (TT part cached) |
+| verify, per corner | 340 s (ss_0p63v_100c) to 1036 s (tt_0p30v_25c) at -j5 |
+
+Flops at the five reduced-VDD corners (4 flops x 5 corners, ~8 min each) would add ~2.7 h at -j8; they also fail
+at -40/-55 C today (reports/space_corners/README.md). That is why those corners are a list of their own.
