@@ -2,7 +2,7 @@
 
 Regenerate: `make lib`.
 
-## Step convergence (full 7x7 grid, every arc, both edges)
+## Step convergence (full index grid, every arc, both edges)
 
 Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; expected edge time from a probe deck at the largest slew and load, scaled by load. Entry-wise max relative change when the step is 4x finer:
 
@@ -10,92 +10,47 @@ Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; e
 | --- | --- | --- | --- | --- |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 320 vs 1280 | 0.153 | A_default cell_fall slew 5 ps, load 23.04 fF |
 | NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 320 vs 1280 | 0.142 | B_A1 cell_fall slew 5 ps, load 11.52 fF |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 320 vs 1280 | 0.326 | A_default cell_rise slew 5 ps, load 0.72 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 320 vs 1280 | 0.307 | A_B1 cell_fall slew 5 ps, load 2.88 fF |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 320 vs 1280 | 0.549 | A_default cell_rise slew 5 ps, load 0.72 fF |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 320 vs 1280 | 0.390 | A_B1 cell_fall slew 5 ps, load 1.44 fF |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | 320 vs 1280 | 0.209 | A_default cell_fall slew 5 ps, load 23.04 fF |
 | NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | 320 vs 1280 | 0.185 | A_B1 cell_fall slew 5 ps, load 11.52 fF |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | 320 vs 1280 | 0.175 | A_default cell_fall slew 5 ps, load 46.08 fF |
 | NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | 320 vs 1280 | 0.134 | B_A1 cell_fall slew 5 ps, load 23.04 fF |
-| INVx1_ASAP7_75t_R | tt_0p30v_m55c | 320 vs 1280 | 0.580 | A_default cell_fall slew 20 ps, load 1.44 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_m55c | 320 vs 1280 | 0.565 | A_B1 cell_fall slew 10 ps, load 2.88 fF |
-| INVx1_ASAP7_75t_R | tt_0p30v_m40c | 320 vs 1280 | 0.453 | A_default cell_fall slew 40 ps, load 5.76 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_m40c | 320 vs 1280 | 0.487 | A_B1 cell_fall slew 5 ps, load 0.72 fF |
-| INVx1_ASAP7_75t_R | tt_0p30v_125c | 320 vs 1280 | 0.246 | A_default cell_rise slew 5 ps, load 5.76 fF |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_125c | 320 vs 1280 | 0.226 | A_B1 cell_fall slew 20 ps, load 23.04 fF |
-| INVx1_ASAP7_75t_R | ss_0p30v_m55c | 320 vs 1280 | 0.386 | A_default cell_fall slew 80 ps, load 5.76 fF |
-| NAND2xp33_ASAP7_75t_L | ss_0p30v_m55c | 320 vs 1280 | 0.513 | A_B1 cell_fall slew 10 ps, load 1.44 fF |
-| INVx1_ASAP7_75t_R | ff_0p30v_125c | 320 vs 1280 | 0.247 | A_default cell_fall slew 5 ps, load 5.76 fF |
-| NAND2xp33_ASAP7_75t_L | ff_0p30v_125c | 320 vs 1280 | 0.213 | A_B1 cell_fall slew 20 ps, load 23.04 fF |
 
-## Output transitions above the largest index slew (320 ps)
+## Output transitions outside the slew index
 
-The 0.30 V corner uses the same index grid as 0.70 V; its output transitions mostly lie beyond it (tools extrapolate there).
+Index grids come from `zapex.liberty.grid.cell_grid` (rule in each library's header comment): shipped slews at 0.70 V; below it the slew index reaches the cell's slowest output transition (bound: <= 5 % outside).
 
-| corner | cell | entries above index / total |
-| --- | --- | --- |
-| tt_0p70v_25c | INVx1_ASAP7_75t_R | 8 / 98 |
-| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 28 / 196 |
-| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 21 / 294 |
-| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 60 / 1176 |
-| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 23 / 784 |
-| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 28 / 392 |
-| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 7 / 98 |
-| tt_0p30v_25c | INVx1_ASAP7_75t_R | 70 / 98 |
-| tt_0p30v_25c | NAND2xp33_ASAP7_75t_L | 112 / 196 |
-| tt_0p30v_25c | NOR3xp33_ASAP7_75t_SL | 84 / 294 |
-| tt_0p30v_25c | AOI22xp5_ASAP7_75t_R | 966 / 1176 |
-| tt_0p30v_25c | OAI211xp5_ASAP7_75t_SL | 238 / 784 |
-| tt_0p30v_25c | XOR2xp5_ASAP7_75t_L | 155 / 392 |
-| tt_0p30v_25c | BUFx4_ASAP7_75t_R | 84 / 98 |
-| ss_0p63v_100c | INVx1_ASAP7_75t_R | 21 / 98 |
-| ss_0p63v_100c | NAND2xp33_ASAP7_75t_L | 42 / 196 |
-| ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | 42 / 294 |
-| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | 224 / 1176 |
-| ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | 126 / 784 |
-| ss_0p63v_100c | XOR2xp5_ASAP7_75t_L | 42 / 392 |
-| ss_0p63v_100c | BUFx4_ASAP7_75t_R | 21 / 98 |
-| ff_0p77v_0c | INVx1_ASAP7_75t_R | 0 / 98 |
-| ff_0p77v_0c | NAND2xp33_ASAP7_75t_L | 14 / 196 |
-| ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | 3 / 294 |
-| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | 0 / 1176 |
-| ff_0p77v_0c | OAI211xp5_ASAP7_75t_SL | 2 / 784 |
-| ff_0p77v_0c | XOR2xp5_ASAP7_75t_L | 0 / 392 |
-| ff_0p77v_0c | BUFx4_ASAP7_75t_R | 0 / 98 |
-| tt_0p30v_m55c | INVx1_ASAP7_75t_R | 98 / 98 |
-| tt_0p30v_m55c | NAND2xp33_ASAP7_75t_L | 126 / 196 |
-| tt_0p30v_m55c | NOR3xp33_ASAP7_75t_SL | 84 / 294 |
-| tt_0p30v_m55c | AOI22xp5_ASAP7_75t_R | 1176 / 1176 |
-| tt_0p30v_m55c | OAI211xp5_ASAP7_75t_SL | 238 / 784 |
-| tt_0p30v_m55c | XOR2xp5_ASAP7_75t_L | 238 / 392 |
-| tt_0p30v_m55c | BUFx4_ASAP7_75t_R | 98 / 98 |
-| tt_0p30v_m40c | INVx1_ASAP7_75t_R | 98 / 98 |
-| tt_0p30v_m40c | NAND2xp33_ASAP7_75t_L | 126 / 196 |
-| tt_0p30v_m40c | NOR3xp33_ASAP7_75t_SL | 84 / 294 |
-| tt_0p30v_m40c | AOI22xp5_ASAP7_75t_R | 1176 / 1176 |
-| tt_0p30v_m40c | OAI211xp5_ASAP7_75t_SL | 238 / 784 |
-| tt_0p30v_m40c | XOR2xp5_ASAP7_75t_L | 182 / 392 |
-| tt_0p30v_m40c | BUFx4_ASAP7_75t_R | 98 / 98 |
-| tt_0p30v_125c | INVx1_ASAP7_75t_R | 56 / 98 |
-| tt_0p30v_125c | NAND2xp33_ASAP7_75t_L | 85 / 196 |
-| tt_0p30v_125c | NOR3xp33_ASAP7_75t_SL | 84 / 294 |
-| tt_0p30v_125c | AOI22xp5_ASAP7_75t_R | 648 / 1176 |
-| tt_0p30v_125c | OAI211xp5_ASAP7_75t_SL | 238 / 784 |
-| tt_0p30v_125c | XOR2xp5_ASAP7_75t_L | 128 / 392 |
-| tt_0p30v_125c | BUFx4_ASAP7_75t_R | 56 / 98 |
-| ss_0p30v_m55c | INVx1_ASAP7_75t_R | 98 / 98 |
-| ss_0p30v_m55c | NAND2xp33_ASAP7_75t_L | 140 / 196 |
-| ss_0p30v_m55c | NOR3xp33_ASAP7_75t_SL | 126 / 294 |
-| ss_0p30v_m55c | AOI22xp5_ASAP7_75t_R | 1176 / 1176 |
-| ss_0p30v_m55c | OAI211xp5_ASAP7_75t_SL | 350 / 784 |
-| ss_0p30v_m55c | XOR2xp5_ASAP7_75t_L | 238 / 392 |
-| ss_0p30v_m55c | BUFx4_ASAP7_75t_R | 98 / 98 |
-| ff_0p30v_125c | INVx1_ASAP7_75t_R | 50 / 98 |
-| ff_0p30v_125c | NAND2xp33_ASAP7_75t_L | 84 / 196 |
-| ff_0p30v_125c | NOR3xp33_ASAP7_75t_SL | 66 / 294 |
-| ff_0p30v_125c | AOI22xp5_ASAP7_75t_R | 644 / 1176 |
-| ff_0p30v_125c | OAI211xp5_ASAP7_75t_SL | 180 / 784 |
-| ff_0p30v_125c | XOR2xp5_ASAP7_75t_L | 100 / 392 |
-| ff_0p30v_125c | BUFx4_ASAP7_75t_R | 56 / 98 |
+| corner | cell | entries outside index / total | index grid |
+| --- | --- | --- | --- |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 21 / 140 (15.0 %) | loads: shipped 0.72-46.08 fF kept, extended below by 0.108, 0.18, 0.36 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 35 / 252 (13.9 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 30 / 378 (7.9 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 77 / 1512 (5.1 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 24 / 1008 (2.4 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 62 / 504 (12.3 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.108, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 29 / 168 (17.3 %) | loads: shipped 2.88-184.32 fF kept, extended below by 0.108, 0.18, 0.36, 0.72, 1.44 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.1083 fF at this corner). slews: shipped. |
+| tt_0p30v_25c | INVx1_ASAP7_75t_R | 0 / 240 (0.0 %) | loads: shipped 0.72-46.08 fF kept, extended below by 0.069, 0.18, 0.36 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-8930 ps, 12 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 3 probe rounds). |
+| tt_0p30v_25c | NAND2xp33_ASAP7_75t_L | 0 / 396 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-3670 ps, 11 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | NOR3xp33_ASAP7_75t_SL | 2 / 540 (0.4 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-1810 ps, 10 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | AOI22xp5_ASAP7_75t_R | 0 / 2592 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-9410 ps, 12 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | OAI211xp5_ASAP7_75t_SL | 0 / 1440 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-1790 ps, 10 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | XOR2xp5_ASAP7_75t_L | 0 / 720 (0.0 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.069, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-2540 ps, 10 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 4 probe rounds). |
+| tt_0p30v_25c | BUFx4_ASAP7_75t_R | 0 / 288 (0.0 %) | loads: shipped 2.88-184.32 fF kept, extended below by 0.069, 0.18, 0.36, 0.72, 1.44 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.06905 fF at this corner). slews: 5-9010 ps, 12 points, ratio <= 2 (below the shipped TT library's 0.7 V the largest slew is the slowest output transition of the cell at the largest slew and load, 3 probe rounds). |
+| ss_0p63v_100c | INVx1_ASAP7_75t_R | 30 / 140 (21.4 %) | loads: shipped 0.72-46.08 fF kept, extended below by 0.0927, 0.18, 0.36 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ss_0p63v_100c | NAND2xp33_ASAP7_75t_L | 45 / 252 (17.9 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.0927, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | 48 / 378 (12.7 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.0927, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | 228 / 1512 (15.1 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.0927, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | 126 / 1008 (12.5 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.0927, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ss_0p63v_100c | XOR2xp5_ASAP7_75t_L | 56 / 504 (11.1 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.0927, 0.18 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ss_0p63v_100c | BUFx4_ASAP7_75t_R | 21 / 168 (12.5 %) | loads: shipped 2.88-184.32 fF kept, extended below by 0.0927, 0.18, 0.36, 0.72, 1.44 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.09274 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | INVx1_ASAP7_75t_R | 11 / 126 (8.7 %) | loads: shipped 0.72-46.08 fF kept, extended below by 0.13, 0.36 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | NAND2xp33_ASAP7_75t_L | 21 / 224 (9.4 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.13 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | 11 / 336 (3.3 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.13 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | 20 / 1344 (1.5 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.13 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | OAI211xp5_ASAP7_75t_SL | 7 / 896 (0.8 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.13 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | XOR2xp5_ASAP7_75t_L | 41 / 448 (9.2 %) | loads: shipped 0.36-23.04 fF kept, extended below by 0.13 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
+| ff_0p77v_0c | BUFx4_ASAP7_75t_R | 30 / 154 (19.5 %) | loads: shipped 2.88-184.32 fF kept, extended below by 0.13, 0.36, 0.72, 1.44 fF (smallest = one minimum-size input: INVxp33_ASAP7_75t_R pin A, 0.13 fF at this corner). slews: shipped. |
 
 ## Area
 
@@ -110,71 +65,40 @@ From the kit LEF (`SIZE w BY h`): /opt/orfs/flow/platforms/asap7/lef.
 | OAI211xp5_ASAP7_75t_SL | 0.08748 |
 | XOR2xp5_ASAP7_75t_L | 0.13122 |
 | BUFx4_ASAP7_75t_R | 0.10206 |
+| DFFHQNx1_ASAP7_75t_R | 0.2916 |
+| DFFHQNx1_ASAP7_75t_L | 0.2916 |
+| DFFHQNx1_ASAP7_75t_SL | 0.2916 |
+| DFFLQNx1_ASAP7_75t_R | 0.2916 |
 
 ## Wall time per cell (this run; cache hits count as ~0 s — see reports/bench.md for cold timings)
 
 | cell | corner | s |
 | --- | --- | --- |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 0.3 |
 | NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.3 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 0.1 |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 0.0 |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 0.3 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 0.1 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 0.0 |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | 0.0 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 0.2 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 0.6 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 0.4 |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 0.2 |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 0.1 |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 0.1 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 0.2 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.3 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 1.1 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.6 |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 0.3 |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 0.1 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 0.1 |
 | NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | 0.3 |
-| OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | 0.1 |
-| BUFx4_ASAP7_75t_R | ss_0p63v_100c | 0.0 |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | 0.0 |
+| NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | 0.2 |
+| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | 0.6 |
+| OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | 0.4 |
+| XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | 0.3 |
+| BUFx4_ASAP7_75t_R | ss_0p63v_100c | 0.1 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | 0.1 |
 | NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | ff_0p77v_0c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | 0.3 |
-| OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | 0.6 |
-| BUFx4_ASAP7_75t_R | ff_0p77v_0c | 0.0 |
-| INVx1_ASAP7_75t_R | tt_0p30v_m55c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_m55c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_m55c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_m55c | 40.5 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_m55c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_m55c | 0.2 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_m55c | 0.0 |
-| INVx1_ASAP7_75t_R | tt_0p30v_m40c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_m40c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_m40c | 0.2 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_m40c | 35.7 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_m40c | 0.6 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_m40c | 0.2 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_m40c | 0.0 |
-| INVx1_ASAP7_75t_R | tt_0p30v_125c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_125c | 0.1 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_125c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_125c | 0.3 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_125c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_125c | 0.1 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_125c | 0.0 |
-| INVx1_ASAP7_75t_R | ss_0p30v_m55c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | ss_0p30v_m55c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | ss_0p30v_m55c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | ss_0p30v_m55c | 51.5 |
-| OAI211xp5_ASAP7_75t_SL | ss_0p30v_m55c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | ss_0p30v_m55c | 0.2 |
-| BUFx4_ASAP7_75t_R | ss_0p30v_m55c | 0.0 |
-| INVx1_ASAP7_75t_R | ff_0p30v_125c | 0.0 |
-| NAND2xp33_ASAP7_75t_L | ff_0p30v_125c | 0.0 |
-| NOR3xp33_ASAP7_75t_SL | ff_0p30v_125c | 0.1 |
-| AOI22xp5_ASAP7_75t_R | ff_0p30v_125c | 0.3 |
-| OAI211xp5_ASAP7_75t_SL | ff_0p30v_125c | 0.2 |
-| XOR2xp5_ASAP7_75t_L | ff_0p30v_125c | 0.1 |
-| BUFx4_ASAP7_75t_R | ff_0p30v_125c | 0.0 |
+| NOR3xp33_ASAP7_75t_SL | ff_0p77v_0c | 0.2 |
+| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | 0.6 |
+| OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | 0.5 |
+| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | 0.2 |
+| BUFx4_ASAP7_75t_R | ff_0p77v_0c | 0.1 |

@@ -151,9 +151,9 @@ Input pin capacitance (fF):
 | ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | A | 0.2714 | 0.516355 | 0.2714 | 0.515141 |
 | ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | B | 0.2699 | 0.468541 | 0.2699 | 0.471065 |
 | ss_0p63v_100c | NOR3xp33_ASAP7_75t_SL | C | 0.2690 | 0.48171 | 0.2690 | 0.48357 |
-| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | A1 | 0.2781 | 0.471418 | 0.2729 | 0.469587 |
-| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | A2 | 0.2796 | 0.505055 | 0.2796 | 0.509718 |
-| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | B1 | 0.2833 | 0.508004 | 0.2783 | 0.501465 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | A1 | 0.2782 | 0.471418 | 0.2730 | 0.469587 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | A2 | 0.2797 | 0.505055 | 0.2797 | 0.509718 |
+| ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | B1 | 0.2833 | 0.508004 | 0.2784 | 0.501465 |
 | ss_0p63v_100c | AOI22xp5_ASAP7_75t_R | B2 | 0.2848 | 0.542195 | 0.2848 | 0.541389 |
 | ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | A1 | 0.2670 | 0.478892 | 0.2670 | 0.480048 |
 | ss_0p63v_100c | OAI211xp5_ASAP7_75t_SL | A2 | 0.2680 | 0.514767 | 0.2680 | 0.513882 |
@@ -166,7 +166,7 @@ Input pin capacitance (fF):
 
 ## ff_0p77v_0c against the shipped FF library
 
-7252 entries: median |error| **6.2 %**, worst 5378.0 %, median signed -6.1 %; worst entry +5378.0 %: OAI211xp5_ASAP7_75t_SL Y<-C when (!A1 * A2 * B) cell_fall at slew 160 ps, load 0.36 fF (ZAPEX -1.3454 ps, shipped -0.0246 ps). 102 entries are near-zero delays (|shipped| < 5 % of the input ramp slew/0.8: the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay and the relative error says little); over the other 7150 the worst entry -41.6 %: XOR2xp5_ASAP7_75t_L Y<-A when !B fall_transition at slew 5 ps, load 0.36 fF (ZAPEX 3.0858 ps, shipped 5.2868 ps).
+7252 entries: median |error| **6.2 %**, worst 5378.0 %, median signed -6.1 %; worst entry +5378.0 %: OAI211xp5_ASAP7_75t_SL Y<-C when (!A1 * A2 * B) cell_fall at slew 160 ps, load 0.36 fF (ZAPEX -1.3454 ps, shipped -0.0246 ps). 102 entries are near-zero delays (|shipped| < 5 % of the input ramp slew/0.8: the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay and the relative error says little); over the other 7150 the worst entry -41.6 %: XOR2xp5_ASAP7_75t_L Y<-A when !B fall_transition at slew 5 ps, load 0.36 fF (ZAPEX 3.0859 ps, shipped 5.2868 ps).
 
 Measured split (all 7252 entries that also exist at tt_0p70v_25c): the same entries miss the shipped TT table by median 6.0 %; the corner scaling (ZAPEX ff_0p77v_0c/TT ratio against the shipped ratio) differs by median 1.2 % (signed -0.6 %). Most of the error is already there at TT, i.e. it has the TT causes below (plain netlists without parasitics, ramp against driver waveform), not a process-card cause.
 
@@ -222,7 +222,7 @@ Input pin capacitance (fF):
 | ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | A | 0.3714 | 0.617283 | 0.3714 | 0.617602 |
 | ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | B | 0.3680 | 0.567384 | 0.3680 | 0.572676 |
 | ff_0p77v_0c | NOR3xp33_ASAP7_75t_SL | C | 0.3667 | 0.57979 | 0.3667 | 0.584806 |
-| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | A1 | 0.3776 | 0.572493 | 0.3709 | 0.572256 |
+| ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | A1 | 0.3776 | 0.572493 | 0.3710 | 0.572256 |
 | ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | A2 | 0.3798 | 0.607441 | 0.3798 | 0.615126 |
 | ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | B1 | 0.3864 | 0.613453 | 0.3799 | 0.604446 |
 | ff_0p77v_0c | AOI22xp5_ASAP7_75t_R | B2 | 0.3887 | 0.647479 | 0.3887 | 0.647777 |

@@ -15,33 +15,18 @@ t = integral from the start value to VDD/2 of (C_out(V) + C_load) dV / I(V):
 
 | flavour | corner | points | median % | 5th % | 95th % | worst % | share |err| > 10 % | median % (b) | worst % (b) |
 |---|---|---|---|---|---|---|---|---|---|
-| R | ff_0p30v_125c | 1764 | 1.6 | 0.0 | 10.8 | 41.2 | 6 % | 12.3 | 78.3 |
-| R | ff_0p77v_0c | 1764 | 1.2 | -39.9 | 14.8 | 201710.1 | 20 % | 26.5 | 240196.3 |
-| R | ss_0p30v_m55c | 1764 | 1.7 | -0.7 | 11.0 | 17.4 | 7 % | 8.1 | 54.3 |
-| R | ss_0p63v_100c | 1764 | 1.5 | -3.6 | 8.7 | -38.4 | 6 % | 17.9 | 61.3 |
-| R | tt_0p30v_125c | 1764 | 1.4 | -0.2 | 10.6 | 54.8 | 6 % | 10.9 | 92.4 |
-| R | tt_0p30v_25c | 1764 | 2.3 | 0.4 | 14.5 | 25.3 | 10 % | 10.8 | 68.4 |
-| R | tt_0p30v_m40c | 1764 | 1.7 | -0.3 | 15.5 | 38.3 | 12 % | 9.5 | 58.9 |
-| R | tt_0p30v_m55c | 1764 | 1.6 | -0.9 | 12.3 | 19.8 | 9 % | 8.5 | 54.9 |
-| R | tt_0p70v_25c | 1764 | 1.7 | -3.1 | 12.4 | 40.0 | 10 % | 21.5 | 98.9 |
-| L | ff_0p30v_125c | 784 | 0.8 | -8.0 | 11.6 | -39.5 | 11 % | 14.3 | 37.1 |
-| L | ff_0p77v_0c | 784 | -0.3 | -127.3 | 14.8 | -46467.8 | 35 % | 23.5 | -38059.1 |
-| L | ss_0p30v_m55c | 784 | 2.5 | -1.0 | 12.9 | 22.2 | 9 % | 9.5 | 30.1 |
-| L | ss_0p63v_100c | 784 | 0.7 | -61.4 | 11.0 | -165.3 | 25 % | 16.7 | -145.5 |
-| L | tt_0p30v_125c | 784 | 0.7 | -4.6 | 10.5 | -32.0 | 7 % | 12.4 | 31.8 |
-| L | tt_0p30v_25c | 784 | 2.8 | -0.3 | 19.6 | 34.3 | 18 % | 12.9 | 46.8 |
-| L | tt_0p30v_m40c | 784 | 2.8 | -0.5 | 11.1 | 20.5 | 7 % | 10.2 | 30.2 |
-| L | tt_0p30v_m55c | 784 | 2.5 | -0.7 | 10.9 | 17.6 | 5 % | 9.4 | 26.8 |
-| L | tt_0p70v_25c | 784 | 0.7 | -76.6 | 12.6 | -1449.9 | 27 % | 21.6 | -947.0 |
-| SL | ff_0p30v_125c | 1274 | 0.1 | -53.3 | 4.2 | -205.9 | 17 % | 18.7 | -176.8 |
-| SL | ff_0p77v_0c | 1274 | -4.4 | -216.1 | 4.4 | 144393.1 | 38 % | 22.7 | 114184.2 |
-| SL | ss_0p30v_m55c | 1274 | 2.2 | -0.8 | 7.1 | 22.8 | 2 % | 18.5 | 58.4 |
-| SL | ss_0p63v_100c | 1274 | -0.9 | -132.8 | 3.2 | 6739.2 | 27 % | 16.2 | 4869.6 |
-| SL | tt_0p30v_125c | 1274 | 0.0 | -38.8 | 4.1 | -167.9 | 14 % | 16.5 | -141.1 |
-| SL | tt_0p30v_25c | 1274 | 1.5 | -1.3 | 6.1 | 16.0 | 1 % | 21.6 | 57.6 |
-| SL | tt_0p30v_m40c | 1274 | 2.2 | -0.7 | 7.0 | 22.5 | 2 % | 20.8 | 59.6 |
-| SL | tt_0p30v_m55c | 1274 | 2.3 | -0.6 | 7.2 | 23.8 | 2 % | 20.3 | 59.6 |
-| SL | tt_0p70v_25c | 1274 | -2.6 | -162.0 | 3.7 | -21755.0 | 32 % | 23.7 | -17610.9 |
+| R | ff_0p77v_0c | 2072 | 1.2 | -73.9 | 30.8 | 262355.2 | 29 % | 27.3 | 299254.8 |
+| R | ss_0p63v_100c | 2324 | 1.7 | -8.4 | 18.9 | -163.5 | 20 % | 19.6 | 88.9 |
+| R | tt_0p30v_25c | 3984 | 2.5 | 0.2 | 21.1 | 41.6 | 15 % | 9.8 | 85.3 |
+| R | tt_0p70v_25c | 2324 | 2.2 | -7.8 | 25.1 | -108.8 | 26 % | 23.3 | 137.3 |
+| L | ff_0p77v_0c | 896 | -0.2 | -160.1 | 20.2 | -46467.8 | 42 % | 23.9 | -38059.1 |
+| L | ss_0p63v_100c | 1008 | 0.8 | -99.7 | 18.6 | -2022.0 | 36 % | 17.2 | -1713.6 |
+| L | tt_0p30v_25c | 1476 | 2.8 | -1.4 | 23.5 | -52.5 | 23 % | 11.9 | 59.0 |
+| L | tt_0p70v_25c | 1008 | 0.8 | -117.2 | 20.6 | -13830.4 | 39 % | 22.2 | -11203.3 |
+| SL | ff_0p77v_0c | 1456 | -4.6 | -277.7 | 9.3 | 144393.1 | 43 % | 22.7 | 114184.2 |
+| SL | ss_0p63v_100c | 1638 | -1.0 | -227.5 | 7.9 | 20172.5 | 35 % | 16.2 | 18378.6 |
+| SL | tt_0p30v_25c | 2340 | 0.7 | -58.0 | 11.6 | -749.4 | 20 % | 19.3 | -614.9 |
+| SL | tt_0p70v_25c | 1638 | -2.6 | -237.3 | 10.7 | -21755.0 | 41 % | 23.7 | -18660.0 |
 
 ![error histogram per flavour](predict/hist.png)
 
@@ -49,81 +34,41 @@ Per cell (model a):
 
 | cell | corner | median % | 5th % | 95th % | worst % |
 |---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | ff_0p30v_125c | 1.3 | -0.0 | 9.4 | 18.9 |
-| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | 1.2 | -22.4 | 11.3 | -86.1 |
-| AOI22xp5_ASAP7_75t_R | ss_0p30v_m55c | 1.7 | -0.4 | 10.9 | 17.4 |
-| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | 1.5 | -3.3 | 8.3 | -38.4 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_125c | 1.1 | -0.2 | 9.2 | 18.4 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 2.3 | 0.3 | 14.7 | 25.3 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_m40c | 1.7 | -0.0 | 12.9 | 20.9 |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_m55c | 1.6 | -0.6 | 11.6 | 19.8 |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 1.7 | -3.2 | 10.6 | -35.4 |
-| BUFx4_ASAP7_75t_R | ff_0p30v_125c | 8.1 | 2.3 | 31.8 | 41.2 |
-| BUFx4_ASAP7_75t_R | ff_0p77v_0c | 8810.9 | -30724.9 | 142838.2 | 201710.1 |
-| BUFx4_ASAP7_75t_R | ss_0p30v_m55c | 4.0 | -0.7 | 11.8 | 12.3 |
-| BUFx4_ASAP7_75t_R | ss_0p63v_100c | 3.1 | -6.9 | 16.2 | 21.8 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_125c | 9.1 | 2.0 | 43.4 | 54.8 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 5.2 | 1.7 | 14.0 | 16.6 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_m40c | 13.4 | 1.2 | 35.9 | 38.3 |
-| BUFx4_ASAP7_75t_R | tt_0p30v_m55c | 6.4 | -0.9 | 18.7 | 19.5 |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 8.5 | 0.5 | 31.3 | 40.0 |
-| INVx1_ASAP7_75t_R | ff_0p30v_125c | 2.0 | 1.1 | 2.8 | 3.1 |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | -1.3 | -20.8 | 5.2 | -74.2 |
-| INVx1_ASAP7_75t_R | ss_0p30v_m55c | 0.2 | -1.6 | 1.7 | 1.8 |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | 0.5 | -3.4 | 3.1 | -27.3 |
-| INVx1_ASAP7_75t_R | tt_0p30v_125c | 1.7 | 1.0 | 2.6 | 2.8 |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 1.5 | 0.9 | 2.5 | 2.8 |
-| INVx1_ASAP7_75t_R | tt_0p30v_m40c | 0.5 | -0.9 | 1.5 | 1.7 |
-| INVx1_ASAP7_75t_R | tt_0p30v_m55c | 0.1 | -1.9 | 1.7 | 1.9 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | -0.4 | -4.4 | 4.5 | -27.9 |
-| NAND2xp33_ASAP7_75t_L | ff_0p30v_125c | 0.8 | -1.6 | 3.0 | -13.7 |
-| NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | -2.7 | -79.7 | 3.8 | -46467.8 |
-| NAND2xp33_ASAP7_75t_L | ss_0p30v_m55c | 2.2 | -1.1 | 3.7 | 6.6 |
-| NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | -0.2 | -32.4 | 2.3 | -162.2 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_125c | 0.9 | -0.7 | 2.7 | -7.7 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 2.3 | -0.3 | 4.4 | 8.2 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_m40c | 2.4 | -0.6 | 4.3 | 8.6 |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_m55c | 2.2 | -0.7 | 4.0 | 7.8 |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | -0.9 | -41.3 | 2.9 | -1449.9 |
-| NOR3xp33_ASAP7_75t_SL | ff_0p30v_125c | -1.1 | -60.4 | 4.4 | -205.9 |
-| NOR3xp33_ASAP7_75t_SL | ff_0p77v_0c | -2.5 | -231.0 | 6.3 | 2536.6 |
-| NOR3xp33_ASAP7_75t_SL | ss_0p30v_m55c | 2.8 | -0.9 | 8.0 | 22.8 |
-| NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | -0.8 | -143.5 | 3.8 | -2070.7 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_125c | -1.0 | -43.8 | 4.2 | -167.9 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 1.7 | -1.5 | 6.3 | 16.0 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_m40c | 2.7 | -0.7 | 7.6 | 22.5 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_m55c | 2.7 | -0.6 | 8.5 | 23.8 |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | -1.1 | -174.1 | 5.0 | -1671.6 |
-| OAI211xp5_ASAP7_75t_SL | ff_0p30v_125c | 0.2 | -50.7 | 4.1 | -190.6 |
-| OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | -4.7 | -211.1 | 4.1 | 144393.1 |
-| OAI211xp5_ASAP7_75t_SL | ss_0p30v_m55c | 2.1 | -0.8 | 6.9 | 14.8 |
-| OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | -0.9 | -132.4 | 3.0 | 6739.2 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_125c | 0.1 | -37.6 | 3.9 | -129.9 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 1.4 | -0.9 | 6.0 | 12.5 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_m40c | 2.1 | -0.5 | 6.8 | 14.4 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_m55c | 2.2 | -0.5 | 7.0 | 14.8 |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | -2.7 | -157.8 | 3.7 | -21755.0 |
-| XOR2xp5_ASAP7_75t_L | ff_0p30v_125c | 0.7 | -9.6 | 12.4 | -39.5 |
-| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | 0.3 | -144.7 | 16.9 | -703.5 |
-| XOR2xp5_ASAP7_75t_L | ss_0p30v_m55c | 3.4 | -0.9 | 13.8 | 22.2 |
-| XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | 0.9 | -74.9 | 12.1 | -165.3 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_125c | 0.6 | -6.3 | 10.8 | -32.0 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 4.1 | -0.2 | 21.5 | 34.3 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_m40c | 3.2 | -0.4 | 13.0 | 20.5 |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_m55c | 2.9 | -0.5 | 11.6 | 17.6 |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 1.0 | -86.9 | 14.3 | -210.3 |
+| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | 1.3 | -29.5 | 17.0 | -150.1 |
+| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | 1.7 | -8.3 | 16.5 | -87.8 |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 2.4 | 0.2 | 20.1 | 41.6 |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 2.0 | -7.8 | 19.6 | -64.9 |
+| BUFx4_ASAP7_75t_R | ff_0p77v_0c | 8810.9 | -53794.8 | 199463.9 | 262355.2 |
+| BUFx4_ASAP7_75t_R | ss_0p63v_100c | 7.3 | -5.5 | 37.7 | 46.6 |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 5.8 | -6.9 | 29.9 | 36.5 |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 16.9 | 1.0 | 53.7 | 64.8 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | -1.1 | -72.8 | 20.6 | -378.0 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 0.6 | -27.4 | 16.9 | -163.5 |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 1.8 | 0.3 | 7.4 | 16.7 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | -0.1 | -25.0 | 23.1 | -108.8 |
+| NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | -2.6 | -104.2 | 15.8 | -46467.8 |
+| NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | -0.1 | -78.8 | 8.5 | -2022.0 |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 1.8 | -1.1 | 9.7 | -52.5 |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | -0.6 | -79.9 | 13.6 | -13830.4 |
+| NOR3xp33_ASAP7_75t_SL | ff_0p77v_0c | -2.7 | -295.5 | 12.7 | -4513.0 |
+| NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | -1.2 | -247.8 | 10.1 | -3592.6 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 0.7 | -77.2 | 12.8 | -521.7 |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | -1.2 | -274.6 | 13.9 | -15043.2 |
+| OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | -4.7 | -261.8 | 8.4 | 144393.1 |
+| OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | -1.0 | -218.3 | 7.5 | 20172.5 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 0.6 | -56.0 | 11.0 | -749.4 |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | -2.7 | -224.3 | 9.6 | -21755.0 |
+| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | 0.3 | -165.4 | 20.8 | -2321.6 |
+| XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | 1.0 | -101.7 | 19.9 | -279.5 |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 4.0 | -1.6 | 26.7 | 47.1 |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 1.1 | -124.8 | 21.7 | -406.3 |
 
 ## Causes of bounds wider than 10 %
 
-- **ff_0p30v_125c**: 408 of 3822 points beyond 10 %; 58 % of them predicted too fast; 66 % at loads <= 0.72 fF; 47 % in XOR2/BUFx4/AOI22; 0 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 64 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: NOR3xp33_SL cell_rise slew 320 ps load 0.36 fF: t_pred -26.5 ps vs t_lib 27.66 ps; OAI211xp5_SL cell_rise slew 320 ps load 0.36 fF: t_pred -7.2 ps vs t_lib 51.00 ps; NOR3xp33_SL cell_rise slew 320 ps load 0.72 fF: t_pred -5.0 ps vs t_lib 41.30 ps.
-- **ff_0p77v_0c**: 1106 of 3822 points beyond 10 %; 78 % of them predicted too fast; 51 % at loads <= 0.72 fF; 52 % in XOR2/BUFx4/AOI22; 10 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 74 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: BUFx4_R cell_fall slew 5 ps load 2.88 fF: t_pred 25743.3 ps vs t_lib 12.76 ps; BUFx4_R cell_fall slew 10 ps load 2.88 fF: t_pred 25744.9 ps vs t_lib 14.21 ps; BUFx4_R cell_fall slew 5 ps load 5.76 fF: t_pred 26210.0 ps vs t_lib 15.03 ps.
-- **ss_0p30v_m55c**: 211 of 3822 points beyond 10 %; 0 % of them predicted too fast; 87 % at loads <= 0.72 fF; 90 % in XOR2/BUFx4/AOI22; 0 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 31 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: NOR3xp33_SL cell_rise slew 5 ps load 0.36 fF: t_pred 49.0 ps vs t_lib 39.95 ps; NOR3xp33_SL cell_rise slew 10 ps load 0.36 fF: t_pred 50.8 ps vs t_lib 42.04 ps; NOR3xp33_SL cell_rise slew 20 ps load 0.36 fF: t_pred 54.2 ps vs t_lib 46.22 ps.
-- **ss_0p63v_100c**: 636 of 3822 points beyond 10 %; 81 % of them predicted too fast; 59 % at loads <= 0.72 fF; 43 % in XOR2/BUFx4/AOI22; 5 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 81 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -40.4 ps vs t_lib 1.02 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -29.4 ps vs t_lib 7.58 ps; NOR3xp33_SL cell_rise slew 320 ps load 0.36 fF: t_pred -49.6 ps vs t_lib 22.31 ps.
-- **tt_0p30v_125c**: 340 of 3822 points beyond 10 %; 56 % of them predicted too fast; 65 % at loads <= 0.72 fF; 46 % in XOR2/BUFx4/AOI22; 0 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 64 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: NOR3xp33_SL cell_rise slew 320 ps load 0.36 fF: t_pred -16.5 ps vs t_lib 30.06 ps; OAI211xp5_SL cell_rise slew 320 ps load 0.36 fF: t_pred 3.1 ps vs t_lib 53.58 ps; NOR3xp33_SL cell_rise slew 320 ps load 0.72 fF: t_pred 7.0 ps vs t_lib 46.28 ps.
-- **tt_0p30v_25c**: 336 of 3822 points beyond 10 %; 0 % of them predicted too fast; 80 % at loads <= 0.72 fF; 97 % in XOR2/BUFx4/AOI22; 0 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 26 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: XOR2xp5_L cell_fall slew 10 ps load 0.36 fF: t_pred 67.7 ps vs t_lib 53.32 ps; XOR2xp5_L cell_fall slew 5 ps load 0.36 fF: t_pred 65.8 ps vs t_lib 51.90 ps; XOR2xp5_L cell_fall slew 20 ps load 0.36 fF: t_pred 71.6 ps vs t_lib 56.64 ps.
-- **tt_0p30v_m40c**: 286 of 3822 points beyond 10 %; 0 % of them predicted too fast; 75 % at loads <= 0.72 fF; 92 % in XOR2/BUFx4/AOI22; 0 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 29 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: BUFx4_R cell_fall slew 5 ps load 2.88 fF: t_pred 1611.1 ps vs t_lib 1164.93 ps; BUFx4_R cell_fall slew 10 ps load 2.88 fF: t_pred 1613.8 ps vs t_lib 1167.99 ps; BUFx4_R cell_fall slew 20 ps load 2.88 fF: t_pred 1619.0 ps vs t_lib 1172.79 ps.
-- **tt_0p30v_m55c**: 229 of 3822 points beyond 10 %; 0 % of them predicted too fast; 82 % at loads <= 0.72 fF; 89 % in XOR2/BUFx4/AOI22; 0 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 29 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: NOR3xp33_SL cell_rise slew 5 ps load 0.36 fF: t_pred 40.9 ps vs t_lib 32.99 ps; NOR3xp33_SL cell_rise slew 10 ps load 0.36 fF: t_pred 42.6 ps vs t_lib 35.06 ps; BUFx4_R cell_fall slew 20 ps load 2.88 fF: t_pred 2094.4 ps vs t_lib 1753.15 ps.
-- **tt_0p70v_25c**: 797 of 3822 points beyond 10 %; 74 % of them predicted too fast; 57 % at loads <= 0.72 fF; 45 % in XOR2/BUFx4/AOI22; 8 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 76 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -36.8 ps vs t_lib 0.17 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -45.2 ps vs t_lib -4.71 ps; OAI211xp5_SL cell_fall slew 160 ps load 0.36 fF: t_pred -11.2 ps vs t_lib 2.98 ps.
+- **ff_0p77v_0c**: 1587 of 4424 points beyond 10 %; 68 % of them predicted too fast; 65 % at loads <= 0.72 fF; 55 % in XOR2/BUFx4/AOI22; 12 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 66 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: BUFx4_R cell_fall slew 5 ps load 0.13 fF: t_pred 24969.4 ps vs t_lib 9.51 ps; BUFx4_R cell_fall slew 5 ps load 0.36 fF: t_pred 25060.2 ps vs t_lib 9.93 ps; BUFx4_R cell_fall slew 5 ps load 0.72 fF: t_pred 25190.1 ps vs t_lib 10.47 ps.
+- **ss_0p63v_100c**: 1410 of 4970 points beyond 10 %; 60 % of them predicted too fast; 81 % at loads <= 0.72 fF; 53 % in XOR2/BUFx4/AOI22; 7 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 64 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -40.4 ps vs t_lib 1.02 ps; NAND2xp33_L cell_fall slew 320 ps load 0.0927 fF: t_pred -33.2 ps vs t_lib 1.73 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.18 fF: t_pred -46.9 ps vs t_lib -2.67 ps.
+- **tt_0p30v_25c**: 1420 of 7800 points beyond 10 %; 24 % of them predicted too fast; 89 % at loads <= 0.72 fF; 64 % in XOR2/BUFx4/AOI22; 3 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 44 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: NOR3xp33_SL cell_rise slew 1810 ps load 0.069 fF: t_pred -129.6 ps vs t_lib 58.28 ps; NOR3xp33_SL cell_rise slew 1810 ps load 0.18 fF: t_pred -87.2 ps vs t_lib 83.68 ps; OAI211xp5_SL cell_fall slew 1790 ps load 0.069 fF: t_pred -61.3 ps vs t_lib 65.08 ps.
+- **tt_0p70v_25c**: 1662 of 4970 points beyond 10 %; 55 % of them predicted too fast; 79 % at loads <= 0.72 fF; 54 % in XOR2/BUFx4/AOI22; 10 % are near-zero delays (|t_lib| < 5 % of the input ramp, where the output crosses 50 % while the slow input is itself near 50 %: a relative error there is not a meaningful figure); 61 % at input slews >= 80 ps (the input-slew term, whose separable current g(v_in) I(VDD, V) is the approximation that slow ramps test). Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -36.8 ps vs t_lib 0.17 ps; OAI211xp5_SL cell_fall slew 160 ps load 0.108 fF: t_pred -15.6 ps vs t_lib -0.09 ps; NAND2xp33_L cell_fall slew 320 ps load 0.18 fF: t_pred -28.7 ps vs t_lib 0.21 ps.
 
 ![median error vs input slew](predict/err_vs_slew.png)
 
@@ -157,36 +102,6 @@ Measured on-current error at |VGS| = VDD, |VDS| = VDD/2 against the device LUT (
 | pmos_lvt | ff_0p77v_0c | +99.1 | +20.1 |
 | nmos_slvt | ff_0p77v_0c | +210.4 | +11.1 |
 | pmos_slvt | ff_0p77v_0c | +112.3 | +15.9 |
-| nmos_rvt | tt_0p30v_m55c | -0.8 | -2.9 |
-| pmos_rvt | tt_0p30v_m55c | +1.9 | +1.0 |
-| nmos_lvt | tt_0p30v_m55c | -0.6 | -2.9 |
-| pmos_lvt | tt_0p30v_m55c | -0.8 | -3.3 |
-| nmos_slvt | tt_0p30v_m55c | +5.6 | -2.1 |
-| pmos_slvt | tt_0p30v_m55c | +1.6 | -2.3 |
-| nmos_rvt | tt_0p30v_m40c | -0.9 | -2.7 |
-| pmos_rvt | tt_0p30v_m40c | +1.7 | +0.0 |
-| nmos_lvt | tt_0p30v_m40c | -0.1 | -2.8 |
-| pmos_lvt | tt_0p30v_m40c | -0.8 | -3.4 |
-| nmos_slvt | tt_0p30v_m40c | +5.8 | -1.9 |
-| pmos_slvt | tt_0p30v_m40c | +2.3 | -1.5 |
-| nmos_rvt | tt_0p30v_125c | +1.1 | -0.7 |
-| pmos_rvt | tt_0p30v_125c | +2.3 | +0.2 |
-| nmos_lvt | tt_0p30v_125c | +3.2 | -0.2 |
-| pmos_lvt | tt_0p30v_125c | +3.5 | +2.6 |
-| nmos_slvt | tt_0p30v_125c | +6.6 | +1.8 |
-| pmos_slvt | tt_0p30v_125c | +4.4 | +3.5 |
-| nmos_rvt | ss_0p30v_m55c | -0.5 | -3.0 |
-| pmos_rvt | ss_0p30v_m55c | +2.1 | +0.6 |
-| nmos_lvt | ss_0p30v_m55c | -0.7 | -2.0 |
-| pmos_lvt | ss_0p30v_m55c | -1.1 | -3.4 |
-| nmos_slvt | ss_0p30v_m55c | +4.8 | -2.6 |
-| pmos_slvt | ss_0p30v_m55c | +1.5 | -2.2 |
-| nmos_rvt | ff_0p30v_125c | +1.2 | -1.1 |
-| pmos_rvt | ff_0p30v_125c | +2.5 | -0.1 |
-| nmos_lvt | ff_0p30v_125c | +3.5 | +0.1 |
-| pmos_lvt | ff_0p30v_125c | +3.6 | +2.5 |
-| nmos_slvt | ff_0p30v_125c | +6.7 | +1.8 |
-| pmos_slvt | ff_0p30v_125c | +4.3 | +3.6 |
 
 ## Down to where it breaks: INVx1 and NAND2xp33, slew 20 ps, load 1 fF, against direct transients
 
@@ -194,14 +109,14 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 
 | process | flavour | temp C | predictable down to (V) | first failure (V) | what | worst prediction error there | worst playback error there |
 |---|---|---|---|---|---|---|---|
-| tt | R | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
-| tt | R | -40 | 0.15 | none (bottom of the list) | - | - | - |
-| tt | R | 0 | 0.15 | none (bottom of the list) | - | - | - |
-| tt | R | 25 | 0.15 | none (bottom of the list) | - | - | - |
-| tt | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | R | -55 (extrapolated) | 0.30 | 0.25 | playback | +2.2 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/7463b50e654375e8/deck.sp) |
+| tt | R | -40 | 0.30 | 0.25 | playback | +2.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8ad66b015ecce9ed/deck.sp) |
+| tt | R | 0 | 0.25 | 0.20 | playback | +4.7 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/98edae2076a40f57/deck.sp) |
+| tt | R | 25 | 0.20 | 0.15 | playback | +5.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/c1812174de6d0003/deck.sp) |
+| tt | R | 85 | 0.20 | 0.15 | playback | +4.0 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/244026c599fa8634/deck.sp) |
 | tt | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| tt | L | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
-| tt | L | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | -55 (extrapolated) | 0.20 | 0.15 | playback | +5.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp) |
+| tt | L | -40 | 0.20 | 0.15 | playback | +5.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/cd8c7979d8080c73/deck.sp) |
 | tt | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
@@ -212,14 +127,14 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 | tt | SL | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | SL | 85 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | SL | 125 | none (the top VDD fails) | 0.70 | prediction | -12.3 % (INVx1 rise) | -0.8 % (NAND2xp33 cell_rise) |
-| ss | R | -55 (extrapolated) | 0.20 | 0.15 | playback | +9.0 % (NAND2xp33 fall) | +12.1 % (NAND2xp33 cell_fall) |
-| ss | R | -40 | 0.15 | none (bottom of the list) | - | - | - |
-| ss | R | 0 | 0.15 | none (bottom of the list) | - | - | - |
-| ss | R | 25 | 0.15 | none (bottom of the list) | - | - | - |
-| ss | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | -55 (extrapolated) | 0.30 | 0.25 | playback | +2.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp) |
+| ss | R | -40 | 0.30 | 0.25 | playback | +2.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp) |
+| ss | R | 0 | 0.25 | 0.20 | playback | +4.4 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8239d8cebd6b9339/deck.sp) |
+| ss | R | 25 | 0.25 | 0.20 | playback | +4.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/398aa0e75ec3c586/deck.sp) |
+| ss | R | 85 | 0.20 | 0.15 | playback | +3.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/1dc50762de0a1f16/deck.sp) |
 | ss | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| ss | L | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
-| ss | L | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | L | -55 (extrapolated) | 0.25 | 0.20 | playback | +3.5 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/9859a7ad54fe1c08/deck.sp) |
+| ss | L | -40 | 0.25 | 0.20 | playback | +4.7 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/fbad8aaf3aa961f6/deck.sp) |
 | ss | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
@@ -230,15 +145,15 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 | ss | SL | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | SL | 85 | 0.35 | 0.30 | prediction | run failed: INVx1 rise (non-convergence: timestep too small) | +1.3 % (INVx1 cell_fall) |
 | ss | SL | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | R | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
-| ff | R | -40 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | R | 0 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | R | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | R | -55 (extrapolated) | 0.25 | 0.20 | playback | +2.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/558d49cbf98e1962/deck.sp) |
+| ff | R | -40 | 0.25 | 0.20 | playback | +2.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/e5b20ed63d946ac8/deck.sp) |
+| ff | R | 0 | 0.25 | 0.20 | playback | +5.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/565715f853e5076c/deck.sp) |
+| ff | R | 25 | 0.20 | 0.15 | playback | +5.5 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/2cffbe7db9672e27/deck.sp) |
 | ff | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | L | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
-| ff | L | -40 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | -55 (extrapolated) | 0.20 | 0.15 | playback | +5.4 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp) |
+| ff | L | -40 | 0.20 | 0.15 | playback | +5.8 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/4983fb3d3cd65ab7/deck.sp) |
+| ff | L | 0 | 0.20 | 0.15 | playback | +5.4 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/c02dc536cdafdca8/deck.sp) |
 | ff | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | L | 125 | 0.15 | none (bottom of the list) | - | - | - |
@@ -251,24 +166,24 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 
 Direct runs retried (first run failed, kept in out/failed/):
 
-- tt NAND2xp33_ASAP7_75t_R rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `c0e627a59ded`
-- tt NAND2xp33_ASAP7_75t_R rise 0.30 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `6373ba847325`
-- ss INVx1_ASAP7_75t_R fall 0.50 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `196163877a99`
-- ss INVx1_ASAP7_75t_L rise 0.25 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `8468861974e1`
-- ss NAND2xp33_ASAP7_75t_L rise 0.30 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `3603ef1eda7c`
-- ss NAND2xp33_ASAP7_75t_SL rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `8295880530b6`
-- ss NAND2xp33_ASAP7_75t_SL rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `5a82e1e1efe2`
-- ss INVx1_ASAP7_75t_SL rise 0.40 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `46ac7af64e10`
+- tt NAND2xp33_ASAP7_75t_R rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `c799a568d287`
+- tt NAND2xp33_ASAP7_75t_R rise 0.30 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `5ac209e10bbe`
+- ss INVx1_ASAP7_75t_R fall 0.50 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `23fc7d725d59`
+- ss INVx1_ASAP7_75t_L rise 0.25 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `6551fa40787e`
+- ss NAND2xp33_ASAP7_75t_L rise 0.30 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d5db5beaa7ba`
+- ss NAND2xp33_ASAP7_75t_SL rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `fc11eaa92e3a`
+- ss NAND2xp33_ASAP7_75t_SL rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7847bf236260`
+- ss INVx1_ASAP7_75t_SL rise 0.40 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `0c51539785fd`
 - ss INVx1_ASAP7_75t_SL rise 0.30 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry failed too: non-convergence: timestep too small
-- ss INVx1_ASAP7_75t_SL rise 0.70 V 125 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7968ac39316d`
-- ff INVx1_ASAP7_75t_R rise 0.50 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `8cf818216322`
-- ff INVx1_ASAP7_75t_R rise 0.40 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `3782d307f7d9`
-- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `000772f52429`
-- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `3db2f20513e1`
-- ff INVx1_ASAP7_75t_L fall 0.70 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d281f9af155f`
-- ff NAND2xp33_ASAP7_75t_L rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `cb14c3fa1e80`
-- ff INVx1_ASAP7_75t_L fall 0.35 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `e4b413bc6541`
-- ff INVx1_ASAP7_75t_L rise 0.35 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `380bb6f0992a`
+- ss INVx1_ASAP7_75t_SL rise 0.70 V 125 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `9b7b6db75a28`
+- ff INVx1_ASAP7_75t_R rise 0.50 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7e50fef4d477`
+- ff INVx1_ASAP7_75t_R rise 0.40 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d8825d6721b5`
+- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d0e6e94065b7`
+- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `b4c1b3d9e92c`
+- ff INVx1_ASAP7_75t_L fall 0.70 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `445868d22050`
+- ff NAND2xp33_ASAP7_75t_L rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `1dcff0f2af0e`
+- ff INVx1_ASAP7_75t_L fall 0.35 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `6e576e751808`
+- ff INVx1_ASAP7_75t_L rise 0.35 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7d53aa3da06f`
 
 ![sweep R](predict/sweep_R.png)
 

@@ -25,21 +25,37 @@ Regenerate: `make lib` (the flops of the corner list's `cells`, every Liberty co
 | tt_0p30v_25c | DFFHQNx1_ASAP7_75t_L | 126.0 .. 1469.8 | 140.8 .. 1168.1 | -20.5 .. 135.2 | -93.6 .. 125.5 | -104.6 .. 44.0 | -74.0 .. 127.3 | 99.6 .. 400.0 | 50.4 .. 400.0 | 0.158 | 0.219 | pushout 205, slew-limited 5 | 3294 |
 | tt_0p30v_25c | DFFHQNx1_ASAP7_75t_SL | 52.0 .. 621.1 | 58.4 .. 478.3 | -8.8 .. 56.8 | -48.4 .. 59.8 | -38.2 .. 10.7 | -27.0 .. 54.3 | 39.6 .. 400.0 | 21.3 .. 400.0 | 0.181 | 0.262 | pushout 202, slew-limited 8 | 3187 |
 | tt_0p30v_25c | DFFLQNx1_ASAP7_75t_R | 573.4 .. 5175.3 | 607.6 .. 5704.4 | -103.4 .. 181.9 | 99.1 .. 273.6 | -91.5 .. 220.7 | -183.4 .. 64.0 | 206.0 .. 421.1 | 398.8 .. 467.4 | 0.142 | 0.189 | pushout 210 | 3542 |
+| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_R | 31.9 .. 376.9 | 35.8 .. 322.7 | -10.0 .. 37.3 | -32.3 .. 28.8 | -27.8 .. 10.6 | -10.4 .. 37.9 | 23.8 .. 400.0 | 12.2 .. 400.0 | 0.190 | 0.273 | capture 5, pushout 196, slew-limited 9 | 3115 |
+| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_L | 24.4 .. 284.5 | 26.3 .. 240.1 | 0.7 .. 19.1 | -7.4 .. 24.2 | -10.8 .. -0.3 | -7.9 .. 20.3 | 16.9 .. 400.0 | 9.6 .. 400.0 | 0.203 | 0.297 | capture 12, pushout 187, slew-limited 11 | 3053 |
+| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_SL | 20.3 .. 230.9 | 20.8 .. 195.1 | 2.8 .. 14.5 | -1.4 .. 25.7 | -12.4 .. 1.0 | 1.6 .. 13.9 | 13.2 .. 400.0 | 8.2 .. 400.0 | 0.216 | 0.320 | capture 2, pushout 197, slew-limited 11 | 3025 |
+| ss_0p63v_100c | DFFLQNx1_ASAP7_75t_R | 33.2 .. 376.8 | 37.0 .. 312.7 | -14.2 .. 34.6 | -0.8 .. 28.5 | -17.5 .. 34.1 | -18.6 .. 0.6 | 10.0 .. 400.0 | 22.1 .. 400.0 | 0.190 | 0.273 | capture 7, pushout 192, slew-limited 11 | 3096 |
+| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_R | 17.4 .. 156.7 | 18.2 .. 149.7 | 0.0 .. 13.9 | -4.3 .. 24.4 | -9.3 .. 0.0 | -15.3 .. 17.7 | 11.9 .. 400.0 | 6.7 .. 400.0 | 0.259 | 0.370 | capture 31, pushout 168, slew-limited 11 | 3005 |
+| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_L | 14.7 .. 127.2 | 14.8 .. 120.7 | 1.9 .. 8.0 | -0.2 .. 25.5 | -8.1 .. 0.7 | -13.3 .. 7.7 | 9.6 .. 400.0 | 6.2 .. 400.0 | 0.278 | 0.404 | capture 27, pushout 170, slew-limited 13 | 2960 |
+| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_SL | 13.2 .. 112.8 | 12.9 .. 106.4 | 1.6 .. 12.6 | 0.7 .. 27.9 | -12.0 .. 6.3 | -2.6 .. 5.3 | 8.4 .. 400.0 | 6.2 .. 400.0 | 0.297 | 0.437 | capture 15, pushout 182, slew-limited 13 | 2952 |
+| ff_0p77v_0c | DFFLQNx1_ASAP7_75t_R | 17.8 .. 170.9 | 18.3 .. 155.4 | -11.1 .. 13.4 | -7.6 .. 24.4 | -3.9 .. 28.2 | -19.8 .. 7.3 | 6.2 .. 400.0 | 11.6 .. 400.0 | 0.259 | 0.370 | capture 36, pushout 162, slew-limited 12 | 2984 |
 
 ## Setup and hold at reduced VDD
 
-Data slew 40 ps, clock slew 40 ps; clock-to-output at clock slew 40 ps, smallest load. Values in ps; in brackets the ratio to tt_0p70v_25c where both have the same sign and the tt_0p70v_25c value is at least 1 ps.
+Data slew 40 ps, clock slew 40 ps; clock-to-output at clock slew 40 ps, smallest load. Values in ps; in brackets the ratio to ff_0p77v_0c where both have the same sign and the ff_0p77v_0c value is at least 1 ps.
 
 | cell | corner | VDD V | setup rise | setup fall | hold rise | hold fall | clock-to-output cell_rise |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | 5.3 | 0.6 | -3.8 | 5.0 | 30.2 |
-| DFFHQNx1_ASAP7_75t_L | tt_0p70v_25c | 0.7 | 3.1 | 1.2 | -2.1 | 4.7 | 22.9 |
-| DFFHQNx1_ASAP7_75t_SL | tt_0p70v_25c | 0.7 | 2.8 | 2.4 | -1.7 | 4.9 | 18.8 |
-| DFFLQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | -2.7 | 6.2 | 8.1 | -4.8 | 32.6 |
-| DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 142.9 (27.2x) | 23.0 | -57.1 (14.9x) | 74.1 (14.8x) | 613.2 (20.3x) |
-| DFFHQNx1_ASAP7_75t_L | tt_0p30v_25c | 0.3 | 35.0 (11.1x) | 12.4 (10.1x) | -17.9 (8.3x) | 7.2 (1.5x) | 141.5 (6.2x) |
-| DFFHQNx1_ASAP7_75t_SL | tt_0p30v_25c | 0.3 | 14.2 (5.1x) | 4.7 (2.0x) | -9.2 (5.5x) | 5.0 (1.0x) | 64.6 (3.4x) |
-| DFFLQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 30.3 | 133.7 (21.6x) | 66.9 (8.2x) | -53.7 (11.2x) | 589.5 (18.1x) |
+| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.77 | 3.4 | 0.7 | -2.6 | 4.3 | 22.9 |
+| DFFHQNx1_ASAP7_75t_L | ff_0p77v_0c | 0.77 | 2.3 | 1.8 | -1.7 | 3.9 | 18.0 |
+| DFFHQNx1_ASAP7_75t_SL | ff_0p77v_0c | 0.77 | 2.5 | 2.7 | -1.6 | 4.4 | 15.5 |
+| DFFLQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.77 | -2.6 | 4.2 | 7.7 | -3.4 | 25.4 |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | 5.3 (1.5x) | 0.6 | -3.8 (1.5x) | 5.0 (1.2x) | 30.2 (1.3x) |
+| DFFHQNx1_ASAP7_75t_L | tt_0p70v_25c | 0.7 | 3.1 (1.4x) | 1.2 (0.7x) | -2.1 (1.3x) | 4.7 (1.2x) | 22.9 (1.3x) |
+| DFFHQNx1_ASAP7_75t_SL | tt_0p70v_25c | 0.7 | 2.8 (1.1x) | 2.4 (0.9x) | -1.7 (1.1x) | 4.9 (1.1x) | 18.8 (1.2x) |
+| DFFLQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | -2.7 (1.0x) | 6.2 (1.5x) | 8.1 (1.1x) | -4.8 (1.4x) | 32.6 (1.3x) |
+| DFFHQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.63 | 7.8 (2.3x) | 0.5 | -5.3 (2.1x) | 6.8 (1.6x) | 41.4 (1.8x) |
+| DFFHQNx1_ASAP7_75t_L | ss_0p63v_100c | 0.63 | 4.7 (2.0x) | 0.8 (0.4x) | -3.0 (1.8x) | 6.7 (1.7x) | 30.6 (1.7x) |
+| DFFHQNx1_ASAP7_75t_SL | ss_0p63v_100c | 0.63 | 4.0 (1.6x) | 2.1 (0.8x) | -2.1 (1.3x) | 6.8 (1.5x) | 24.5 (1.6x) |
+| DFFLQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.63 | -1.6 (0.6x) | 8.5 (2.0x) | 8.9 (1.2x) | -6.2 (1.9x) | 43.2 (1.7x) |
+| DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 142.9 (41.8x) | 23.0 | -57.1 (21.9x) | 74.1 (17.2x) | 613.2 (26.8x) |
+| DFFHQNx1_ASAP7_75t_L | tt_0p30v_25c | 0.3 | 35.0 (15.1x) | 12.4 (6.8x) | -17.9 (10.6x) | 7.2 (1.8x) | 141.5 (7.9x) |
+| DFFHQNx1_ASAP7_75t_SL | tt_0p30v_25c | 0.3 | 14.2 (5.8x) | 4.7 (1.7x) | -9.2 (5.8x) | 5.0 (1.1x) | 64.6 (4.2x) |
+| DFFLQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 30.3 | 133.7 (31.5x) | 66.9 (8.7x) | -53.7 (16.0x) | 589.5 (23.2x) |
 
 ## Against the shipped SEQ tables (tt_0p70v_25c)
 
@@ -156,27 +172,27 @@ DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c: `setup` capturing 1 (data rise), data slew
 
 Converged: setup = **5.261 ps** (the passing end), bracket width 0.084 ps <= max(0.1 ps, 0.5% of the value) = 0.100 ps; bounded by `pushout`.
 
-DFFHQNx1_ASAP7_75t_R at tt_0p30v_25c: `setup` capturing 1 (data rise), data slew 40 ps, clock slew 40 ps; relaxed clock-to-output 593.090 ps, limit 652.399 ps.
+DFFHQNx1_ASAP7_75t_R at ss_0p63v_100c: `setup` capturing 1 (data rise), data slew 40 ps, clock slew 40 ps; relaxed clock-to-output 45.705 ps, limit 50.275 ps.
 
 | trial | skew ps | captured | clock-to-output ps | verdict | bracket after (fail .. pass) ps | width ps |
 | --- | --- | --- | --- | --- | --- | --- |
-| bracket, relaxed end | 1806.915 | yes | 593.090 | pass | .. 1806.915 |  |
-| bracket, tight end | -1806.915 | no |  | fail: capture | -1806.915 .. 1806.915 | 3613.830 |
-| step 1 | 0.000 | no |  | fail: capture | 0.000 .. 1806.915 | 1806.915 |
-| step 2 | 903.457 | yes | 595.918 | pass | 0.000 .. 903.457 | 903.457 |
-| step 3 | 451.729 | yes | 600.047 | pass | 0.000 .. 451.729 | 451.729 |
-| step 4 | 225.864 | yes | 606.951 | pass | 0.000 .. 225.864 | 225.864 |
-| step 5 | 112.932 | yes | 816.153 | fail: pushout | 112.932 .. 225.864 | 112.932 |
-| step 6 | 169.398 | yes | 619.197 | pass | 112.932 .. 169.398 | 56.466 |
-| step 7 | 141.165 | yes | 656.470 | fail: pushout | 141.165 .. 169.398 | 28.233 |
-| step 8 | 155.282 | yes | 631.323 | pass | 141.165 .. 155.282 | 14.117 |
-| step 9 | 148.223 | yes | 641.932 | pass | 141.165 .. 148.223 | 7.058 |
-| step 10 | 144.694 | yes | 648.611 | pass | 141.165 .. 144.694 | 3.529 |
-| step 11 | 142.930 | yes | 652.055 | pass | 141.165 .. 142.930 | 1.765 |
-| step 12 | 142.048 | yes | 654.258 | fail: pushout | 142.048 .. 142.930 | 0.882 |
-| step 13 | 142.489 | yes | 653.207 | fail: pushout | 142.489 .. 142.930 | 0.441 |
+| bracket, relaxed end | 206.456 | yes | 45.705 | pass | .. 206.456 |  |
+| bracket, tight end | -206.456 | no |  | fail: capture | -206.456 .. 206.456 | 412.913 |
+| step 1 | 0.000 | no |  | fail: capture | 0.000 .. 206.456 | 206.456 |
+| step 2 | 103.228 | yes | 45.720 | pass | 0.000 .. 103.228 | 103.228 |
+| step 3 | 51.614 | yes | 45.734 | pass | 0.000 .. 51.614 | 51.614 |
+| step 4 | 25.807 | yes | 45.434 | pass | 0.000 .. 25.807 | 25.807 |
+| step 5 | 12.904 | yes | 44.382 | pass | 0.000 .. 12.904 | 12.904 |
+| step 6 | 6.452 | no |  | fail: capture | 6.452 .. 12.904 | 6.452 |
+| step 7 | 9.678 | yes | 45.158 | pass | 6.452 .. 9.678 | 3.226 |
+| step 8 | 8.065 | yes | 48.082 | pass | 6.452 .. 8.065 | 1.613 |
+| step 9 | 7.258 | no |  | fail: capture | 7.258 .. 8.065 | 0.806 |
+| step 10 | 7.661 | yes | 52.018 | fail: pushout | 7.661 .. 8.065 | 0.403 |
+| step 11 | 7.863 | yes | 49.425 | pass | 7.661 .. 7.863 | 0.202 |
+| step 12 | 7.762 | yes | 50.451 | fail: pushout | 7.762 .. 7.863 | 0.101 |
+| step 13 | 7.813 | yes | 49.863 | pass | 7.762 .. 7.813 | 0.050 |
 
-Converged: setup = **142.930 ps** (the passing end), bracket width 0.441 ps <= max(0.1 ps, 0.5% of the value) = 0.715 ps; bounded by `pushout`.
+Converged: setup = **7.813 ps** (the passing end), bracket width 0.050 ps <= max(0.1 ps, 0.5% of the value) = 0.100 ps; bounded by `pushout`.
 
 ## Step convergence
 
@@ -186,3 +202,5 @@ Every maximum step divided by 4 (clock-to-output decks: 3 grid points, all four 
 | --- | --- | --- | --- | --- |
 | DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.063% | 0.084 ps | 0.100 ps |
 | DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.085% | 0.671 ps | 0.717 ps |
+| DFFHQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.086% | 0.102 ps | 0.100 ps |
+| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.066% | 0.074 ps | 0.100 ps |
