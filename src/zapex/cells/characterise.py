@@ -414,6 +414,15 @@ def with_options(deck: str, options: str) -> str:
     return re.sub(r"^(\.option .*)$", lambda m: m.group(1).rstrip() + " " + options.strip(), deck, count=1, flags=re.M)
 
 
+def run_retrying(jobs_in: list[Job], n_jobs: int | None) -> list[RunResult]:
+    """Run jobs, pass failures through retry_failed's ladder, raise the first that fails every strategy."""
+    res = retry_failed(jobs_in, run_jobs(jobs_in, n_jobs, strict=False), n_jobs)
+    errs = [r for r in res if isinstance(r, SimulationError)]
+    if errs:
+        raise errs[0]
+    return res
+
+
 def retry_failed(jobs_in: list[Job], results: list, n_jobs: int | None) -> list:
     """Rerun failed jobs with another numerical strategy, others unchanged: an operating point at t = 0 that
     failed with each of OP_RETRY_OPTIONS in turn, a transient that stopped mid-run with each STEP_RETRY_FACTORS.

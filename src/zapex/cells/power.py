@@ -121,12 +121,8 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
                 solved.append((c, states))
         single = left
     if single:   # the .op failed under every option set: the same state settled by a power-up transient
-        rr = run_jobs([_tran_leak_job(net, corner, netlist, c[0], f"{name}/{''.join(map(str, c[0]))}/tran")
-                       for c in single], n_jobs, strict=False)
-        for c, r in zip(single, rr):
-            if isinstance(r, SimulationError):
-                raise r
-            solved.append((c, [_tran_state(net, c[0], r, corner.vdd_v)]))
+        settled = _settle(net, corner, netlist, [c[0] for c in single], n_jobs, name)
+        solved += [(c, [st]) for c, st in zip(single, settled)]
     out = [s for _, states in solved for s in states]
     out = _check_outliers(net, corner, netlist, out, n_jobs, name)
     order = {v: k for k, v in enumerate(vectors)}
@@ -175,6 +171,17 @@ def _tran_state(net: CellNetlist, vec: tuple[int, ...], r, vdd: float) -> Leakag
     return LeakageState(tuple(ins.items()) + tuple(outs), p, r.key)
 
 
+def _settle(net: CellNetlist, corner: Corner, netlist, vecs: list[tuple[int, ...]], n_jobs: int | None,
+            name: str) -> list[LeakageState]:
+    """Leakage of each state in `vecs` from its power-up transient, in order; a failed run raises with its deck."""
+    rr = run_jobs([_tran_leak_job(net, corner, netlist, v, f"{name}/{''.join(map(str, v))}/tran") for v in vecs],
+                  n_jobs, strict=False)
+    for r in rr:
+        if isinstance(r, SimulationError):
+            raise r
+    return [_tran_state(net, v, r, corner.vdd_v) for v, r in zip(vecs, rr)]
+
+
 OUTLIER = 100.0   # a state leaking more than this times the cell's median is re-solved by the transient
 
 
@@ -189,13 +196,9 @@ def _check_outliers(net: CellNetlist, corner: Corner, netlist, states: list[Leak
     if not bad:
         return states
     vecs = [tuple(v for _, v in states[k].values[:len(net.inputs)]) for k in bad]
-    rr = run_jobs([_tran_leak_job(net, corner, netlist, v, f"{name}/{''.join(map(str, v))}/tran") for v in vecs],
-                  n_jobs, strict=False)
     out = list(states)
-    for k, v, r in zip(bad, vecs, rr):
-        if isinstance(r, SimulationError):
-            raise r
-        out[k] = _tran_state(net, v, r, corner.vdd_v)
+    for k, st in zip(bad, _settle(net, corner, netlist, vecs, n_jobs, name)):
+        out[k] = st
     return out
 
 

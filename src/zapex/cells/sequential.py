@@ -25,7 +25,7 @@ import numpy as np
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, RunResult, SimulationError, render_deck, run_jobs
-from .characterise import OP_RETRY_OPTIONS, op_failed
+from .characterise import OP_RETRY_OPTIONS, op_failed, with_options
 from .netlist import CellNetlist, load_cell, write_netlist
 from .seqfunc import FlopFunction, flop_function
 
@@ -152,7 +152,7 @@ def _with_op(job: Job, level: int) -> Job:
     with the defaults and the first two option sets, and converged with itl1=itl2=10000."""
     if level == 0:
         return job
-    return replace(job, deck=job.deck.replace(".option ", ".option " + OP_RETRY_OPTIONS[level - 1], 1),
+    return replace(job, deck=with_options(job.deck, OP_RETRY_OPTIONS[level - 1]),
                    label=f"{job.label} (op retry {level})")
 
 

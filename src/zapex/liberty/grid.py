@@ -63,23 +63,10 @@ def min_input_cap(corner: Corner, jobs: int | None = None) -> tuple[float, str]:
         jobs_.append(ch._job(net, write_netlist(net), corner, arc, CAP_SLEW_S, shipped_grid(cell).loads_f[0],
                              w, w / 400, f"{cell}/{corner.name}/min_input_cap"))
         cells.append(cell)
-    res = _with_retries(jobs_, jobs)
+    res = ch.run_retrying(jobs_, jobs)   # cold corners: see characterise.retry_failed
     caps = [max(-r.measures["qin1"], r.measures["qin2"]) / corner.vdd_v for r in res]
     k = min(range(len(caps)), key=caps.__getitem__)
     return caps[k], cells[k]
-
-
-def _with_retries(todo: list, jobs: int | None) -> list:
-    """Run grid-probe decks; one whose operating point or transient step fails goes through characterise's
-    retry ladder (seen: AOI22xp5_R at tt_0p30v_m55c, an internal node held by leakage alone). A run that
-    fails every strategy raises with its deck."""
-    from ..cells import characterise as ch
-    from ..sim import SimulationError, run_jobs
-    res = ch.retry_failed(todo, run_jobs(todo, jobs, strict=False), jobs)
-    errs = [r for r in res if isinstance(r, SimulationError)]
-    if errs:
-        raise errs[0]
-    return res
 
 
 def extend_loads(loads: tuple[float, ...], c_min: float) -> tuple[float, ...]:
@@ -110,7 +97,7 @@ def slowest_transition(cell: str, corner: Corner, slew: float, load: float, jobs
     arcs = [a for lst in state_arcs(net).values() for a in lst]
     todo = [ch._job(net, netlist, corner, a, slew, load, w, w / 400, f"{cell}/{corner.name}/{a.tag}/probe")
             for a in arcs]
-    res = _with_retries(todo, jobs)
+    res = ch.run_retrying(todo, jobs)
     return max(max(r.measures["slew1"], r.measures["slew2"]) for r in res)
 
 
