@@ -7,9 +7,10 @@ J       ?= $(shell nproc)
 CELLS   ?=
 ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR))
 
-.PHONY: setup run devices lib playback predict report sta verify test bench clean coverage space
+.PHONY: setup run devices lib playback predict report sta verify gates test bench clean coverage space
 
-run: devices lib playback predict report sta verify
+# `make run` ends with `gates`: every measured figure against reports/unmet.md (exit 3 on a miss without its row)
+run: devices lib playback predict report sta verify gates
 
 setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -39,6 +40,9 @@ sta: setup
 verify: setup
 	$(ZAPEX) verify
 
+gates: setup
+	$(ZAPEX) gates
+
 test: setup
 	$(PY) -m pytest -q
 
@@ -57,10 +61,11 @@ COVERAGE_TIMEOUT ?= 120   # s per deck (the slowest coverage deck takes seconds;
 coverage: setup
 	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) ZAPEX_RUN_TIMEOUT=$(COVERAGE_TIMEOUT) \
 	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage
+	$(PY) -m zapex --corners $(COVERAGE_CORNERS) gates
 
 # Liberty at the reduced-VDD corners across temperature (corners/space.corners): characterised, read by
 # OpenSTA and Yosys, replayed on whole paths. Its summaries go to reports/space_corners/ (the default
 # run's reports are untouched); simulations share out/cache.
 SPACE_CORNERS ?= corners/space.corners
 space: setup
-	ZAPEX_REPORTS=reports/space_corners $(MAKE) --no-print-directory lib sta verify CORNERS=$(SPACE_CORNERS)
+	ZAPEX_REPORTS=reports/space_corners $(MAKE) --no-print-directory lib sta verify gates CORNERS=$(SPACE_CORNERS)

@@ -12,7 +12,7 @@ from zapex.sim.executors import ExecutorError, make_executor
 
 from conftest import starts
 
-distributed = pytest.importorskip("distributed")
+import distributed   # the test extra (pyproject `test`): a missing package is an error, not a skip
 CELL = "NAND2xp33_ASAP7_75t_R"
 NOM = parse_corner_name("tt_0p70v_25c")
 

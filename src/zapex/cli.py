@@ -1,7 +1,9 @@
 """Command line: `python -m zapex <stage> [--corners FILE] [-j N]` (the Makefile's targets call this).
 
 Each stage lives in its own package and exposes `run(corners, jobs) -> None`; errors from the kit,
-the corner list or a failed simulation are printed as one clear message with exit status 2.
+the corner list or a failed simulation are printed as one clear message with exit status 2. After a stage
+(run or found unchanged) its gated figures are held against reports/unmet.md (zapex.gates): a miss without
+its row, or a listed figure that is met, exits with status 3.
 """
 from __future__ import annotations
 
@@ -10,6 +12,7 @@ import importlib
 import sys
 
 from .corners import CornerError, load_corners, with_cells
+from .gates.core import GateError, check, forget, gates_dir, recorded
 from .kit import KitError
 from .liberty.sanity import TableSanityError
 from .sim.executors import ExecutorError, make_executor
@@ -25,7 +28,10 @@ STAGES = {
     "sta": "zapex.liberty.tools",
     "verify": "zapex.liberty.verify",
     "coverage": "zapex.liberty.coverage",
+    "gates": "zapex.gates.stage",
 }
+# stages that measure gated figures (zapex.gates): each must record them, and they must pass or be listed
+GATED = ("devices", "lib", "playback", "predict", "verify", "coverage")
 # stages whose results are cached by their inputs (zapex.sim.memo.Stage), with the stages they read
 CACHED = {"devices": (), "lib": (), "playback": ("devices", "lib"), "predict": ("devices", "lib"),
           "report": ("devices", "predict", "playback"), "sta": ("lib",), "verify": ("lib",)}
@@ -52,11 +58,24 @@ def main(argv: list[str] | None = None) -> int:
             use_executor(executor)
         module = importlib.import_module(STAGES[args.stage])
         jobs = args.jobs or default_jobs()
+        def compute() -> None:
+            if args.stage in GATED:
+                forget(args.stage, corners)    # figures of an earlier run never stand for this one
+            module.run(corners, jobs)
+
         if args.stage in CACHED and not args.no_stage_cache:
-            if not Stage(args.stage, CACHED[args.stage]).run(corners, lambda: module.run(corners, jobs)):
+            if not Stage(args.stage, CACHED[args.stage]).run(corners, compute):
                 print(f"zapex {args.stage}: inputs unchanged, outputs intact: nothing to do")
         else:
-            module.run(corners, jobs)
+            compute()
+        if args.stage in GATED:   # the stage's gated figures against reports/unmet.md, whether it ran or not
+            if not (gates_dir(corners) / f"{args.stage}.csv").is_file():
+                raise GateError(f"{args.stage} recorded no figures ({gates_dir(corners) / (args.stage + '.csv')}): "
+                                "rerun it with --no-stage-cache")
+            check(recorded(corners, [args.stage]), f"zapex {args.stage}")
+    except GateError as exc:
+        print(f"zapex {args.stage}: gate: {exc}", file=sys.stderr)
+        return 3
     except (CornerError, KitError, SimulationError, TableSanityError, ExecutorError) as exc:
         print(f"zapex {args.stage}: error: {exc}", file=sys.stderr)
         return 2

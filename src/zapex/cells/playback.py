@@ -27,10 +27,13 @@ from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
 from .kind import combinational_cells
 from .characterise import TABLES, CellResult, ModelSet, characterise_cell
+from ..gates.catalogue import GATES
+from ..gates.core import record
+from ..gates.figures import playback_figures
 from .function import liberty_arcs
 from .netlist import load_cell
 
-BOUND = 0.05
+BOUND = GATES["playback.arcs"].limit
 COLS = ("cell", "flavour", "corner", "pin", "related_pin", "table", "slew_ps", "load_ff", "t_model_ps", "t_bsim_ps",
         "rel_err", "part", "vdd_v", "temp_c", "extrapolated", "failed_reason")
 CMD = "make playback"
@@ -341,5 +344,6 @@ def run(corners: CornerList, jobs: int) -> None:
     rows = playback(its, jobs)
     p = write_csv(rows)
     md = write_md(corners, read_csv(p))
+    record("playback", corners, playback_figures(rows, [c.name for c in corners.liberty]))
     bad = {(r["part"], r["cell"], r["corner"]) for r in rows if r["failed_reason"]}
     print(f"playback: wrote {p} and {md}; {len(bad)} cell-corners failed")

@@ -17,8 +17,9 @@ import numpy as np
 
 from . import acm
 from .lut import Lut
+from ..gates.catalogue import GATES
 
-ERR_BOUND_PCT = 5.0
+ERR_BOUND_PCT = 100 * GATES["devices.heldout_4pm"].limit
 NORM_P = 8.0             # residuals r -> sign(r)|r|^(p/2): least squares then minimises sum |r|^p,
                          # close to the worst error, which is what the 5 % bound is about
 HELDOUT_FRAC = 0.25

@@ -17,9 +17,10 @@ from scipy.optimize import least_squares, nnls
 
 from . import acmx
 from .lut import Lut
+from ..gates.catalogue import GATES
 
 FLOOR_A = 1e-9            # fit and bound wherever ID >= 1 nA per fin
-ERR_BOUND_PCT = 5.0
+ERR_BOUND_PCT = 100 * GATES["devices.heldout_acmx"].limit
 HELDOUT_FRAC = 0.25
 NORM_P = 8.0
 BASE = ("vt0", "i_s", "n", "sigma")

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from ..gates.core import record
 from ..corners import CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT, find_kit
 from ..sim import Job, RunResult, SimulationError, run_jobs
@@ -235,6 +236,26 @@ def temp_laws(params: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(rows, columns=cols)   # empty (with its columns) when < 3 qualified temperatures
 
 
+def device_gates(params: pd.DataFrame, acmx_params: pd.DataFrame, processes: tuple[str, ...],
+                 flavours: tuple[str, ...], temps: dict[str, tuple[float, ...]]) -> list:
+    """Held-out error of the 4PM and of ACMX per process, and the VT0 order SL < L < R when the list has all
+    three flavours (zapex.gates). A fit that did not converge counts as a failed point, whatever its error."""
+    from ..gates.catalogue import GATES
+    from ..gates.figures import heldout_figures, vt0_order_figures
+
+    def rows(df: pd.DataFrame) -> list[dict]:
+        out = df.to_dict("records")
+        for r in out:
+            if "fit_converged" in r and not bool(r["fit_converged"]):
+                r["heldout_max_err_pct"] = float("nan")
+        return out
+    expected = {p: [(d, t) for d, _ in devices_of(flavours) for t in temps[p]] for p in processes}
+    return (heldout_figures(GATES["devices.heldout_4pm"], rows(params), expected)
+            + heldout_figures(GATES["devices.heldout_acmx"], rows(acmx_params), expected)
+            + (vt0_order_figures(params.to_dict("records"), processes)
+               if {"R", "L", "SL"} <= set(flavours) else []))
+
+
 def run(corners: CornerList, jobs: int) -> None:
     """Run the whole devices stage for a corner list (every listed process, each at the list's temperatures
     plus those of its Liberty corners, e.g. 100 C for ss_0p63v_100c)."""
@@ -290,6 +311,8 @@ def run(corners: CornerList, jobs: int) -> None:
     from .report import write_report
     write_report(params, rep, laws, fins, root / "plots", comb, doms, va)
     trends.write_trends(params, comb["params"])
+    record("devices", corners, device_gates(params, comb["params"], corners.processes, corners.flavours,
+                                            {p: corners.temps_of(p) for p in corners.processes}))
     print(f"devices: {len(params)} rows -> {root / 'params.csv'}, {root / 'params_acmx.csv'}, "
           f"{sum(len(x['cards']) for x in ext)} cards; {len(failures)} failed runs")
     if importlib.util.find_spec("zapex.devices.ieff") is not None:

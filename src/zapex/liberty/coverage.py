@@ -27,6 +27,9 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import REPORTS_DIR
+from ..gates.catalogue import GATES
+from ..gates.core import record
+from ..gates.figures import count_figure
 from ..cells.characterise import point_plan, run_points, run_probes
 from ..cells.function import FunctionError, liberty_arcs, state_arcs
 from ..cells.kind import classify
@@ -525,10 +528,12 @@ def run(corners: CornerList, jobs: int) -> None:
     own = runner._EXECUTOR is None
     if own:   # one pool of `jobs` ngspice processes shared by the cells in flight
         runner.use_executor(ThreadPoolExecutor(max_workers=jobs))
+    figs = []
     try:
         for corner in corners.liberty:
             t0 = time.time()
             outs = cover(corners.cells, corner, jobs, which, steps)
+            figs.append(failed_figure(corner.name, outs))
             wall = time.time() - t0
             write_reports(outs, corner, which, steps, wall, jobs, list(step_check(corner, which, steps, jobs)))
             n_fail = sum(o.status == "failed" for o in outs)
@@ -538,3 +543,12 @@ def run(corners: CornerList, jobs: int) -> None:
         if own:
             runner._EXECUTOR.shutdown()
             runner.use_executor(None)
+    record("coverage", corners, figs)
+
+
+def failed_figure(corner: str, outs: list[CellOutcome]):
+    """Cells that failed, or were compared with a part that failed (e.g. their leakage), at one corner."""
+    bad = [f"{o.cell}: {o.reason}" for o in outs if o.status == "failed" or (o.status == "ok" and o.reason)]
+    if not any(o.status == "ok" for o in outs):   # nothing compared: no number, not zero failures
+        return GATES["coverage.failed"].figure(corner, float("nan"), f"no cell compared ({len(outs)} outcomes)")
+    return count_figure(GATES["coverage.failed"], corner, bad)

@@ -33,6 +33,7 @@ from ..sim import Job, SimulationError, render_deck
 from ..sim.refine import run_refining
 from .replay import cap_scale, time_scale
 from .tools import STA_DIR
+from ..gates.catalogue import GATES
 
 DESIGN = STA_DIR / "paths.v"
 TOP = "zapex_paths"
@@ -41,7 +42,7 @@ PATHS = (("a", "y0"), ("b", "y1"), ("c", "y2"))
 TIES = {"t0": 0, "t1": 1}            # set_case_analysis values (sta/paths.tcl)
 C_OUT = 1.0e-15                      # load on every output port (F)
 SLEW_PICKS = (2, 5)                  # input slews: these points of the first path cell's slew index
-END_BOUND = 0.10                     # issue 11: end-to-end worst |error|
+END_BOUND = GATES["paths.end_to_end"].limit   # end-to-end worst |error| (zapex.gates)
 STEPS_PER_STAGE = 80                 # max step = max(fastest stage time, ramp/10) / this; 4x finer moved no
                                      # end time by more than 0.003 % (tt_0p70v_25c; `make verify` re-checks)
 

@@ -32,12 +32,13 @@ from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck
 from ..sim.refine import run_refining
 from .parser import Group, LibertyError, read_liberty
+from ..gates.catalogue import GATES
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NOISE_CSV = REPO_ROOT / "reports" / "golden" / "noise.csv"
 NOISE_FACTOR = 10
 FINER = 4                      # the replay's step is this much finer than the table decks'
-OFF_GRID_BOUND = 0.05          # issue 11: worst error over points the tables never saw
+OFF_GRID_BOUND = GATES["replay.off_grid"].limit   # worst error over points the tables never saw (zapex.gates)
 MEASURES = ("tin", "tmid", "tlo", "thi", "vinit", "vfinal")
 
 

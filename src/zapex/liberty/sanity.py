@@ -24,9 +24,11 @@ import numpy as np
 
 from .parser import Group, read_liberty
 
+from ..gates.catalogue import GATES
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-MONO_TOL = 0.005
-OUTLIER_TOL = 0.25
+MONO_TOL = GATES["sanity.falls_with_load"].limit
+OUTLIER_TOL = GATES["sanity.outlier"].limit
 OUTLIER_MIN_POINTS = 5   # an axis with fewer points (test sub-grids) is too coarse to predict an entry from
 SLOW_INPUT = 4.0 # see the module docstring: transition drops with load where slew >= 4 x transition
 FLOOR = 0.02     # relative comparisons divide by at least 2 % of the table's largest |entry|
@@ -89,6 +91,24 @@ def outlier_miss(vals: np.ndarray, slews: np.ndarray, loads: np.ndarray) -> np.n
     return out
 
 
+def load_drops(vals: np.ndarray, slews: np.ndarray, transition: bool = True) -> np.ndarray:
+    """Per pair of load neighbours: the relative change from the smaller load (negative: falls with load);
+    slow-input transition compression (physical, see the module docstring) counts as 0."""
+    fl = _floor(vals)
+    drop = (vals[:, 1:] - vals[:, :-1]) / np.maximum(np.maximum(np.abs(vals[:, 1:]), np.abs(vals[:, :-1])), fl)
+    if transition:
+        drop[slews[:, None] >= SLOW_INPUT * vals[:, 1:]] = 0.0
+    return drop
+
+
+def worst_fall(vals: np.ndarray, slews: np.ndarray, transition: bool = True) -> float:
+    """Largest fall of an entry below its smaller-load neighbour (0 for a table that never falls;
+    NaN for a table with a non-finite entry, or a non-positive transition)."""
+    if not np.all(np.isfinite(vals)) or (transition and np.any(vals <= 0)):
+        return float("nan")
+    return float(max(0.0, -np.min(load_drops(vals, slews, transition)))) if vals.shape[1] > 1 else 0.0
+
+
 def table_findings(vals: np.ndarray, slews: np.ndarray, loads: np.ndarray, transition: bool = True
                    ) -> list[tuple[int, int, str, str]]:
     """(slew index, load index, kind, detail) of every bad entry of one table (delays may be negative)."""
@@ -98,10 +118,7 @@ def table_findings(vals: np.ndarray, slews: np.ndarray, loads: np.ndarray, trans
         for i, j in zip(*np.nonzero(bad)):
             found.append((int(i), int(j), "not finite" if not np.isfinite(vals[i, j]) else "not positive", f"{vals[i, j]}"))
         return found
-    fl = _floor(vals)
-    drop = (vals[:, 1:] - vals[:, :-1]) / np.maximum(np.maximum(np.abs(vals[:, 1:]), np.abs(vals[:, :-1])), fl)
-    if transition:
-        drop[slews[:, None] >= SLOW_INPUT * vals[:, 1:]] = 0.0    # slow-input compression (physical)
+    drop = load_drops(vals, slews, transition)
     for i, j in zip(*np.nonzero(drop < -MONO_TOL)):
         found.append((int(i), int(j) + 1, "falls with load",
                       f"{100 * drop[i, j]:+.1f}% from {vals[i, j]:g} at the next smaller load"))
@@ -161,12 +178,26 @@ def slow_input_drops(path: Path) -> list[str]:
     return out
 
 
+def worst_fall_of(path: Path) -> tuple[float, str]:
+    """Largest fall with load over the library's delay/transition tables and where (NaN: a bad entry)."""
+    worst, where = 0.0, "no entry falls with load"
+    for cell, pin, t, k, vals, s, c in iter_tables(read_liberty(path)):
+        w = worst_fall(vals, s, k.endswith("transition"))
+        if not np.isfinite(w) or w > worst:
+            worst, where = w, f"{cell} {t.attrs.get('related_pin')} {t.attrs.get('when', '')} {k}"
+            if not np.isfinite(w):
+                break
+    return worst, where
+
+
 def worst_outlier_miss(path: Path) -> tuple[float, str]:
     """Largest outlier miss over the library's tables and where (for the report's margin line)."""
     lib = read_liberty(path)
     worst, where = 0.0, ""
     for cell, pin, t, k, vals, s, c in iter_tables(lib):
         m = outlier_miss(vals, s, c)
+        if not np.all(np.isfinite(m)):   # a non-finite entry: no number, the gate fails
+            return float("nan"), f"{cell} {t.attrs.get('related_pin')} {t.attrs.get('when', '')} {k}: non-finite entry"
         if m.max() > worst:
             i, j = np.unravel_index(m.argmax(), m.shape)
             worst = float(m.max())

@@ -21,6 +21,8 @@ from ..cells.kind import COMBINATIONAL, classify, cell_kind
 from ..cells.netlist import load_cell
 from ..cells.power import leakage
 from ..corners import Corner, CornerList, parse_corner_name
+from ..gates.core import record
+from ..gates.figures import shipped_figures
 from ..sim.cache import out_dir
 from .compare import CSV_COLS, compare_rows
 from .parser import read_liberty
@@ -249,6 +251,25 @@ def build(corners: CornerList, jobs: int, grid_points: int | dict[str, int] | No
     return all_res
 
 
+def comb_of(corners: CornerList) -> list[str]:
+    return [c for c in corners.cells if cell_kind(c) == COMBINATIONAL]
+
+
+def shipped_gates(corners: CornerList, comb: bool, flops: bool) -> list:
+    """The merged library of every shipped corner of the list against the shipped one, per kind of entry
+    (zapex.liberty.against_shipped): median |error| within the mission's bound (zapex.gates)."""
+    from .against_shipped import compare_library
+    from .compare import is_shipped_corner
+    kinds = (("delay", "transition", "capacitance") + (("power", "leakage") if comb else ())
+             + (("constraint",) if flops else ()))
+    entries, expected = {}, {}
+    for corner in corners.liberty:
+        if is_shipped_corner(corner):
+            expected[corner.name] = kinds
+            entries[corner.name] = compare_library(merged_lib_path(corner), corner.process)
+    return shipped_figures(entries, expected)
+
+
 def run(corners: CornerList, jobs: int) -> None:
     """Characterise, write, merge (full grid), then compare and report."""
     other_res: dict[str, list] = {}
@@ -265,6 +286,8 @@ def run(corners: CornerList, jobs: int) -> None:
     from .compare import compare_all   # every Liberty corner that equals a shipped corner (TT, SS, FF)
     for name, rows in compare_all(all_res).items():
         print(f"lib: {name}: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
+    record("lib", corners, shipped_gates(corners, bool(comb_of(corners)),
+                                         any(cell_kind(c) in PROCEDURES for c in corners.cells)))
     conv = []
     for corner in corners.liberty:
         conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])

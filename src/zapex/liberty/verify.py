@@ -23,6 +23,9 @@ import numpy as np
 
 from .. import REPORTS_DIR
 from ..corners import Corner, CornerList
+from ..gates.catalogue import GATES
+from ..gates.core import record
+from ..gates.figures import count_figure, per_scope, worst_abs
 from ..sim.cache import out_dir
 from ..cells.kind import combinational_cells
 from . import paths as P
@@ -33,8 +36,10 @@ from .writer import merged_lib_path
 
 PATH_COLS = ("corner", "path", "edge", "slew_ps", "stage", "t_sta_ps", "t_spice_ps", "rel_err")
 ARC_COLS = ("corner", "cell", "arc", "table", "grid", "slew_ps", "load_ff", "t_lib_ps", "t_spice_ps", "rel_err", "spice_edges")
-OUTSIDE_BOUND = 0.05
-SDF_TOL_PS = 1e-4     # SDF holds 6 decimals; OpenSTA keeps delays as 32-bit floats (~1e-5 ps at 100 ps)
+OUTSIDE_BOUND = GATES["index.outside"].limit
+SDF_TOL_PS = round(GATES["sdf.arrival"].limit * 1e12, 12)   # 6 decimals in SDF; OpenSTA's 32-bit floats ~1e-5 ps
+VERIFY_GATES = ("paths.end_to_end", "paths.problems", "sdf.arrival", "sdf.problems", "sanity.falls_with_load",
+                "sanity.outlier", "replay.on_grid", "replay.off_grid", "index.outside")
 
 
 @dataclass
@@ -48,6 +53,7 @@ class CornerResult:
     sdf_problems: list[str] = field(default_factory=list)
     findings: list[S.Finding] = field(default_factory=list)
     worst_miss: tuple[float, str] = (0.0, "")
+    worst_fall: tuple[float, str] = (0.0, "")
     slow_drops: list[str] = field(default_factory=list)
     diagnosis: dict | None = None
     on_grid: list[tuple[str, R.Check]] = field(default_factory=list)
@@ -61,12 +67,53 @@ class CornerResult:
     def worst_end(self) -> float:
         return max((abs(float(r["rel_err"])) for r in self.end_rows()), default=float("nan"))
 
+    def below_nominal(self) -> bool:
+        """The index-coverage bound applies below the nominal VDD of the corner's process."""
+        return self.corner.vdd_v < shipped_corner(self.corner.process).vdd_v - 1e-9
+
+    def figures(self) -> list:
+        """Every gated figure of this corner (zapex.gates): NaN where nothing was measured."""
+        c = self.corner.name
+        worst = lambda lst: (max(lst, key=lambda k: abs(k.rel_err)) if lst and   # noqa: E731
+                             all(np.isfinite(k.rel_err) for k in lst) else None)
+        ends = self.end_rows()
+        end_labels = [f"{x['path']} {x['edge']} {x['slew_ps']} ps: STA {float(x['t_sta_ps']):.1f} / SPICE "
+                      f"{float(x['t_spice_ps']):.1f} ps" for x in ends]
+        on = [k for _, k in self.on_grid]
+        tol = R.tolerance(c) if on else float("nan")
+        off = [k for _, k in self.off_grid if not k.envelope]
+        won, woff = worst(on), worst(off)
+        sdf = worst_abs([d for _, d, _, _ in self.sdf]) * 1e-12   # NaN if a slew compared no path
+        out = per_scope(GATES["paths.end_to_end"], ends, [c], lambda r: c, lambda r: r["rel_err"],
+                        lambda r: end_labels[ends.index(r)])
+        out += [count_figure(GATES["paths.problems"], c, self.sta_problems),
+                GATES["sdf.arrival"].figure(c, sdf, f"{len(self.sdf)} slews" if self.sdf else "no SDF round trip"),
+                count_figure(GATES["sdf.problems"], c, self.sdf_problems),   # unannotated arcs are among them
+                GATES["sanity.falls_with_load"].figure(c, self.worst_fall[0], self.worst_fall[1]),
+                GATES["sanity.outlier"].figure(c, self.worst_miss[0], self.worst_miss[1]),
+                GATES["replay.on_grid"].figure(c, abs(won.rel_err) / tol if won else float("nan"),
+                                               f"{len(on)} points, tolerance {100 * tol:.2f} %; worst {won}" if won
+                                               else f"{len(on)} points, none or a failed one"),
+                GATES["replay.off_grid"].figure(c, abs(woff.rel_err) if woff else float("nan"),
+                                                f"{len(off)} points; worst {woff}" if woff
+                                                else f"{len(off)} points, none or a failed one")]
+        if self.below_nominal():
+            shares = [(n / tot if tot else float("nan"), f"{cell} {n}/{tot}") for cell, n, tot in self.outside]
+            w = max(shares, key=lambda x: x[0] if np.isfinite(x[0]) else 1e9, default=(float("nan"), "no cells"))
+            out.append(GATES["index.outside"].figure(c, w[0] if all(np.isfinite(x) for x, _ in shares) else float("nan"),
+                                                     f"{len(shares)} cells; largest {w[1]}"))
+        return out
+
     def misses(self) -> list[str]:
         """Every bound or check this corner fails, as one line each."""
         c = self.corner.name
         out = [f"{c}: {p}" for p in self.sta_problems + self.sdf_problems]
-        if self.worst_end() > P.END_BOUND:
-            out.append(f"{c}: end-to-end path error {100 * self.worst_end():.1f} % > {100 * P.END_BOUND:g} %")
+        if not worst_abs([d for _, d, _, _ in self.sdf]) <= SDF_TOL_PS:
+            out.append(f"{c}: SDF-annotated arrivals off the Liberty-timed ones by more than {SDF_TOL_PS:g} ps "
+                       f"(or not compared): {self.sdf}")
+        if not self.worst_end() <= P.END_BOUND:
+            out.append(f"{c}: end-to-end path error {100 * self.worst_end():.1f} % > {100 * P.END_BOUND:g} %"
+                       if np.isfinite(self.worst_end()) else f"{c}: no end-to-end path measured")
         out += [f"{c}: table sanity: {f}" for f in self.findings]
         bad = R.failures([k for _, k in self.on_grid], R.tolerance(c))
         if bad:
@@ -76,11 +123,16 @@ class CornerResult:
         if off:
             out.append(f"{c}: {len(off)} interpolated values between index points off SPICE by more than "
                        f"{100 * R.OFF_GRID_BOUND:g} %, worst {max(off, key=lambda k: abs(k.rel_err))}")
-        if self.corner.vdd_v < shipped_corner(self.corner.process).vdd_v - 1e-9:
+        if self.below_nominal():
             for cell, n, tot in self.outside:
                 if n > OUTSIDE_BOUND * tot:
                     out.append(f"{c}: {cell}: {n}/{tot} output transitions outside the slew index (> 5 %)")
         return out
+
+
+def outside_of(transitions: np.ndarray, slews: np.ndarray) -> int:
+    """Output transitions of one table above the largest or below the smallest input slew of the index."""
+    return int(np.sum(transitions > slews[-1] * (1 + 1e-9)) + np.sum(transitions < slews[0] * (1 - 1e-9)))
 
 
 def outside_counts(lib: Path) -> list[tuple[str, int, int]]:
@@ -88,11 +140,16 @@ def outside_counts(lib: Path) -> list[tuple[str, int, int]]:
     counts: dict[str, list[int]] = {}
     for cell, _, _, k, vals, s, _ in S.iter_tables(S.read_liberty(lib)):
         if k.endswith("transition"):
-            n = int(np.sum(vals > s[-1] * (1 + 1e-9)) + np.sum(vals < s[0] * (1 - 1e-9)))
+            n = outside_of(vals, s)
             c = counts.setdefault(cell, [0, 0])
             c[0] += n
             c[1] += vals.size
     return [(cell, n, tot) for cell, (n, tot) in counts.items()]
+
+
+def arrival_diff_ps(annotated_s: float, timed_s: float) -> float:
+    """|SDF-annotated - Liberty-timed| arrival of one end point, in ps (the SDF gate's measure)."""
+    return abs(annotated_s - timed_s) * 1e12
 
 
 def sdf_roundtrip(lib: Path, slews: list[str], load: str, workdir: Path, timed: P.StaRun
@@ -113,7 +170,7 @@ def sdf_roundtrip(lib: Path, slews: list[str], load: str, workdir: Path, timed: 
         tot, ann = (int(m.group(1)), int(m.group(2))) if m else (0, 0)
         if not m or ann != tot:
             probs.append(f"SDF read ({s}): {ann} of {tot} cell arcs annotated")
-        worst = 0.0
+        diffs = []    # the arrival tolerance is the sdf.arrival gate's, not a problem line
         for key, pts in timed.paths.items():
             if key[3] != s:
                 continue
@@ -121,12 +178,8 @@ def sdf_roundtrip(lib: Path, slews: list[str], load: str, workdir: Path, timed: 
             if not got:
                 probs.append(f"SDF read ({s}): no path {key}")
                 continue
-            d = abs(got[-1].time - pts[-1].time) * 1e12
-            worst = max(worst, d)
-            if d > SDF_TOL_PS:
-                probs.append(f"SDF ({s}) {key[0]}->{key[1]} {key[2]}: annotated arrival {got[-1].time * 1e12:.6f} ps "
-                             f"!= Liberty-timed {pts[-1].time * 1e12:.6f} ps")
-        rows.append((s, worst, ann, tot))
+            diffs.append(arrival_diff_ps(got[-1].time, pts[-1].time))
+        rows.append((s, max(diffs) if diffs else float("nan"), ann, tot))   # no path compared: NaN, not 0
     return rows, probs
 
 
@@ -155,6 +208,7 @@ def verify_corner(corner: Corner, lib: Path, cells: tuple[str, ...], jobs: int, 
         res.sdf, res.sdf_problems = sdf_roundtrip(lib, slews, load, out_dir() / "verify" / corner.name / "sdf", run)
     res.findings = S.check_library(lib)
     res.worst_miss = S.worst_outlier_miss(lib)
+    res.worst_fall = S.worst_fall_of(lib)
     res.slow_drops = S.slow_input_drops(lib)
     for cell in arc_cells if arc_cells is not None else cells:
         arcs = R.lib_arcs(lib, cell)
@@ -315,7 +369,7 @@ def run(corners: CornerList, jobs: int) -> None:
     """`make verify` on every Liberty corner of the list; exits non-zero naming every bound missed and every
     corner whose replay failed (deck and reason; the other corners are still verified and reported)."""
     from ..sim import SimulationError
-    results, failed = [], []
+    results, failed, figs = [], [], []
     for corner in corners.liberty:
         lib = merged_lib_path(corner)
         print(f"verify: {corner.name} ...", flush=True)
@@ -326,7 +380,9 @@ def run(corners: CornerList, jobs: int) -> None:
         except SimulationError as exc:
             failed.append(f"{corner.name}: replay failed: {exc.label}: {exc.reason} (deck {exc.deck_path})")
             print(f"verify: {failed[-1]}", flush=True)
+            figs += failed_figures(corner, failed[-1])
             continue
+        figs += r.figures()
         print(f"verify: {corner.name}: worst end-to-end {100 * r.worst_end():.1f} %, {len(r.misses())} problems, "
               f"{r.seconds:.0f} s", flush=True)
         results.append(r)
@@ -339,5 +395,12 @@ def run(corners: CornerList, jobs: int) -> None:
     (REPORTS_DIR / "paths.md").write_text(text)
     misses = [m for r in results for m in r.misses()] + failed
     print(f"verify: {len(misses)} bound(s) missed or replay(s) failed" + ("" if not misses else ":\n  " + "\n  ".join(misses)))
-    if misses:
-        raise SystemExit(2)
+    record("verify", corners, figs)   # the gates decide, against reports/unmet.md (zapex.gates)
+
+
+def failed_figures(corner: Corner, reason: str, below_nominal: bool | None = None) -> list:
+    """A corner whose replay failed: every gate of it measured nothing (NaN fails), with the reason."""
+    if below_nominal is None:
+        below_nominal = corner.vdd_v < shipped_corner(corner.process).vdd_v - 1e-9
+    return [GATES[g].figure(corner.name, float("nan"), reason) for g in VERIFY_GATES
+            if g != "index.outside" or below_nominal]

@@ -27,6 +27,9 @@ from ..sim import run_jobs
 from ..sim.cache import out_dir
 from ..sim.runner import SimulationError, ngspice_version
 from ..cells.kind import combinational_cells
+from ..gates.catalogue import GATES
+from ..gates.core import record
+from ..gates.figures import predict_figures
 from ..liberty.writer import cell_lib_path
 from . import direct, model
 from .params import stage_params
@@ -34,7 +37,7 @@ from .topology import evaluate, parse_when, sensitising_states
 
 SWEEP_SLEW = 20e-12
 SWEEP_LOAD = 1e-15
-PRED_BOUND = 0.10
+PRED_BOUND = GATES["predict.arcs"].limit
 
 
 def reports_dir() -> Path:
@@ -449,4 +452,5 @@ def run(corners: CornerList, jobs: int) -> None:
     sp = reports_dir() / "predict_sweep.csv"
     _write(sp, rows)
     write_predict_md(corners, lib_csv, sp)
+    record("predict", corners, predict_figures(_read_csv(lib_csv), [c.name for c in corners.liberty]))
     print(f"predict: wrote {lib_csv}, {sp}")

@@ -15,6 +15,10 @@ make run     # sets up .venv, then runs everything on corners/default.corners
 make test    # the test suite (what .ci/run calls)
 ```
 
+`make run` ends with `make gates`: every bound is a gate, and it prints the one list of figures not yet met
+(`reports/unmet.md`). It exits 0 when every miss has its row there, and 3 on a miss without its row or on a
+row whose figure is now met (see "Gates" below).
+
 Outputs go under `out/` (git-ignored); short summaries under `reports/`. A re-run with nothing
 changed reuses the simulation cache (`out/cache/`, keyed by the deck's hash and the content of
 every model, OSDI and netlist file it loads) and starts no ngspice process.
@@ -32,10 +36,11 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kind.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
 | `src/zapex/liberty/` | Liberty parser and writer, index grids, comparison with the shipped tables (`compare.py`), path replay and table sanity (`verify.py`, `paths.py`, `sanity.py`), OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
+| `src/zapex/gates/` | every bound as a gate (`catalogue.py`), figures from stage rows (`figures.py`), the unmet list and `make gates` |
 | `src/zapex/reports/` | reports and plots |
 | `sta/` | Tcl for OpenSTA, Yosys scripts |
 | `bench/` | benchmarks (`make bench`) |
-| `tests/`, `tests/cases/` | tests and planted faults |
+| `tests/`, `tests/cases/`, `tests/fixtures/` | tests, planted faults and gate cases (`gate_cases.py`), committed fixtures cut from real runs |
 
 ## Conventions
 SI units inside (V, A, F, s; temperatures in C as `temp_c`); Liberty units only in the writer.
@@ -56,6 +61,7 @@ selects the ngspice binary.
 | `make sta` | OpenSTA and Yosys read and time/map with every merged library; with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
 | `make verify` | path replay (OpenSTA on `sta/paths.v` against flat ngspice), SDF round trip, table sanity, arc replay, index coverage (`reports/paths.md`, `out/reports/paths.csv`) |
 | `make space` | Liberty at the reduced-VDD corners across temperature (`corners/space.corners`: TT 0.30 V at -55/-40/125 C, SS 0.30 V -55 C, FF 0.30 V 125 C), read by OpenSTA/Yosys and replayed on paths; summaries in `reports/space_corners/` |
+| `make gates` | every figure the stages measured (`out/gates/<corner list>/<stage>.csv`) against `reports/unmet.md`; writes `reports/figures.csv`, prints the list; exit 3 on an unlisted miss or a met row |
 | `make test` | the test suite |
 | `make coverage` | every kit cell of `corners/coverage.corners` (3 flavours) against the shipped tables: timing, internal and leakage power (`reports/coverage.md`) |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
@@ -104,6 +110,21 @@ make coverage EXECUTOR=dask://head-node:8786 COVERAGE_POINTS=full
 
 Workers write into the shared cache as they go; an interrupted run resumes from it, and a later
 local run finds every result there.
+
+## Gates and the unmet list
+Every bound is a `Gate` in `src/zapex/gates/catalogue.py` (limit, side, unit, the command that measures it);
+the stages take their limits from there. Each stage records its measured figures (one per gate and corner,
+process or kind; NaN, an empty set or a missing corner measures NaN and fails) and, run or found unchanged,
+holds them against `reports/unmet.md`: the one list of figures not yet met, a table
+`figure | bound | measured | cause | issue | command`. A miss is allowed only while its row is there; a row
+whose figure is met must be removed. `make gates` keeps each listed row's measured value current and the
+record of every measured figure in `reports/figures.csv` (`reports/space_corners/figures.csv` for
+`make space`), which `tests/test_gates.py` holds against the list. `reports/gates.md` lists every gate with a
+case just inside and one just past its limit, per side and kind, built from real outputs
+(`tests/fixtures/gates/`) by `tests/cases/gate_cases.py`.
+
+**Release rule: no release while `reports/unmet.md` holds a row.** The version in `pyproject.toml` stays a
+development version (`X.Y.Z.devN`) until the list is empty; a test fails on a release version with rows left.
 
 ## Reports (committed, short)
 `reports/devices.md` (4PM on its domain and ACMX over 0..0.70 V, ladder, laws), `reports/trends.md` (VT0, n, IS and ACMX parameters against temperature per process, VT0 slope in mV/K), `reports/playback.md`, `reports/ieff.md` (effective currents,

@@ -322,20 +322,20 @@ Every Liberty arc (all four tables) is characterised twice by the same code (`ce
 
 ## Where the bound is missed: measured cause at the worst point of each flavour, temperature and VDD
 
-- tt R -55 C (extrapolated) 0.25 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/7463b50e654375e8/deck.sp)
+- tt R -55 C (extrapolated) 0.25 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/f5114d3dd24b7dfd/deck.sp)
 - tt R -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/67188bd318404063/deck.sp)
 - tt R -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 2 more failed runs) (/work/main/out/failed/9f2b5694fa2f224d/deck.sp)
-- tt R -40 C 0.25 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8ad66b015ecce9ed/deck.sp)
-- tt R -40 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/228e9e0f501f35de/deck.sp)
-- tt R -40 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 2 more failed runs) (/work/main/out/failed/f96a4c647d37d6ad/deck.sp)
-- tt R 0 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/98edae2076a40f57/deck.sp)
-- tt R 0 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/f6199d6066ea9ad5/deck.sp)
-- tt R 25 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/c1812174de6d0003/deck.sp)
-- tt R 85 C 0.15 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/244026c599fa8634/deck.sp)
+- tt R -40 C 0.25 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/32d5d60724256480/deck.sp)
+- tt R -40 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/228e9e0f501f35de/deck.sp)
+- tt R -40 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 2 more failed runs) (/work/main/out/failed/f96a4c647d37d6ad/deck.sp)
+- tt R 0 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/4ada77d691aabcdd/deck.sp)
+- tt R 0 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/f6199d6066ea9ad5/deck.sp)
+- tt R 25 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/c1812174de6d0003/deck.sp)
+- tt R 85 C 0.15 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/244026c599fa8634/deck.sp)
 - tt L -55 C (extrapolated) 0.70 V: +12.7 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 4.7 ps, t_ACMX = 5.3 ps, |dt| = 0.596 ps = 0.15 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.0 % (ID 4.09e-05 A/fin); other polarity +3.9 %; median Cgg fit error 3.0 %
-- tt L -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp)
+- tt L -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp)
 - tt L -40 C 0.70 V: +14.2 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 4.21 ps, t_ACMX = 4.8 ps, |dt| = 0.599 ps = 0.15 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.3 % (ID 4.02e-05 A/fin); other polarity +4.0 %; median Cgg fit error 3.2 %
-- tt L -40 C 0.15 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/cd8c7979d8080c73/deck.sp)
+- tt L -40 C 0.15 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/03e5bd0190911269/deck.sp)
 - tt L 0 C 0.70 V: +25.2 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 2.47 ps, t_ACMX = 3.09 ps, |dt| = 0.623 ps = 0.16 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.8 % (ID 3.86e-05 A/fin); other polarity +4.0 %; median Cgg fit error 3.3 %
 - tt L 25 C 0.70 V: +55.4 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 1.16 ps, t_ACMX = 1.81 ps, |dt| = 0.645 ps = 0.16 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.0 % (ID 3.77e-05 A/fin); other polarity +3.9 %; median Cgg fit error 3.1 %
 - tt L 85 C 0.70 V: -30.0 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -2.44 ps, t_ACMX = -1.71 ps, |dt| = 0.732 ps = 0.18 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.1 % (ID 3.6e-05 A/fin); other polarity +3.6 %; median Cgg fit error 3.1 %
@@ -362,23 +362,23 @@ Every Liberty arc (all four tables) is characterised twice by the same code (`ce
 - tt SL 125 C 0.60 V: -544.8 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 1 fF): near-zero delay: t_BSIM = -0.276 ps, t_ACMX = 1.23 ps, |dt| = 1.5 ps = 0.38 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.1 % (ID 3.09e-05 A/fin); other polarity +1.8 %; median Cgg fit error 3.8 %
 - tt SL 125 C 0.50 V: +34.0 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 2.86 ps, t_ACMX = 3.83 ps, |dt| = 0.972 ps = 0.24 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.6 % (ID 2.25e-05 A/fin); other polarity +1.9 %; median Cgg fit error 3.8 %
 - tt SL 125 C 0.40 V: +14.6 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 7.65 ps, t_ACMX = 8.77 ps, |dt| = 1.12 ps = 0.28 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.6 % (ID 1.43e-05 A/fin); other polarity +2.8 %; median Cgg fit error 3.8 %
-- ss R -55 C (extrapolated) 0.25 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp)
-- ss R -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/e411f7506ed8c585/deck.sp)
-- ss R -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 5 more failed runs) (/work/main/out/failed/624c1ef5d472e9cd/deck.sp)
-- ss R -40 C 0.25 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp)
-- ss R -40 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/6f316de2132378b2/deck.sp)
-- ss R -40 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 3 more failed runs) (/work/main/out/failed/d11812a15d52a69b/deck.sp)
-- ss R 0 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8239d8cebd6b9339/deck.sp)
-- ss R 0 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/c4da6334deec1195/deck.sp)
-- ss R 25 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/398aa0e75ec3c586/deck.sp)
-- ss R 25 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/ad8122c2883ce18f/deck.sp)
-- ss R 85 C 0.15 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/1dc50762de0a1f16/deck.sp)
+- ss R -55 C (extrapolated) 0.25 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp)
+- ss R -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/e411f7506ed8c585/deck.sp)
+- ss R -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 5 more failed runs) (/work/main/out/failed/624c1ef5d472e9cd/deck.sp)
+- ss R -40 C 0.25 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp)
+- ss R -40 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/6b1e2c6fb7e4d5fa/deck.sp)
+- ss R -40 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 3 more failed runs) (/work/main/out/failed/d11812a15d52a69b/deck.sp)
+- ss R 0 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/da1e1d937d23e881/deck.sp)
+- ss R 0 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/c4da6334deec1195/deck.sp)
+- ss R 25 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/40911718fd83d2b8/deck.sp)
+- ss R 25 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/ad8122c2883ce18f/deck.sp)
+- ss R 85 C 0.15 V: failed (NAND2xp33_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/91df639e1d78f35e/deck.sp)
 - ss L -55 C (extrapolated) 0.70 V: +5.5 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 10.6 ps, t_ACMX = 11.2 ps, |dt| = 0.583 ps = 0.15 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.7 % (ID 3.27e-05 A/fin); other polarity +3.9 %; median Cgg fit error 2.7 %
-- ss L -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/9859a7ad54fe1c08/deck.sp)
-- ss L -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/2d3a9359e776dd2c/deck.sp)
+- ss L -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/3d406ed38025e3ab/deck.sp)
+- ss L -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/2d3a9359e776dd2c/deck.sp)
 - ss L -40 C 0.70 V: +5.9 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 10.2 ps, t_ACMX = 10.8 ps, |dt| = 0.604 ps = 0.15 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.9 % (ID 3.21e-05 A/fin); other polarity +3.9 %; median Cgg fit error 2.8 %
-- ss L -40 C 0.20 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/fbad8aaf3aa961f6/deck.sp)
-- ss L -40 C 0.15 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/47dde8f90ec9bfba/deck.sp)
+- ss L -40 C 0.20 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/389db765ac9adb0a/deck.sp)
+- ss L -40 C 0.15 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/47dde8f90ec9bfba/deck.sp)
 - ss L 0 C 0.70 V: +7.5 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 8.64 ps, t_ACMX = 9.29 ps, |dt| = 0.651 ps = 0.16 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.2 % (ID 3.08e-05 A/fin); other polarity +4.0 %; median Cgg fit error 3.0 %
 - ss L 25 C 0.70 V: +9.3 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 7.34 ps, t_ACMX = 8.03 ps, |dt| = 0.686 ps = 0.17 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.3 % (ID 3.01e-05 A/fin); other polarity +3.9 %; median Cgg fit error 3.0 %
 - ss L 85 C 0.70 V: +22.4 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 3.56 ps, t_ACMX = 4.36 ps, |dt| = 0.798 ps = 0.2 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.4 % (ID 2.88e-05 A/fin); other polarity +3.6 %; median Cgg fit error 3.2 %
@@ -401,20 +401,20 @@ Every Liberty arc (all four tables) is characterised twice by the same code (`ce
 - ss SL 125 C 0.60 V: +88.0 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 0.963 ps, t_ACMX = 1.81 ps, |dt| = 0.848 ps = 0.21 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.5 % (ID 2.49e-05 A/fin); other polarity +1.7 %; median Cgg fit error 2.2 %
 - ss SL 125 C 0.50 V: +98.0 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 1.41 ps, t_ACMX = 2.79 ps, |dt| = 1.38 ps = 0.34 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.7 % (ID 1.79e-05 A/fin); other polarity +1.7 %; median Cgg fit error 2.2 %
 - ss SL 125 C 0.40 V: +5.8 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 17.7 ps, t_ACMX = 18.8 ps, |dt| = 1.02 ps = 0.26 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.4 % (ID 1.12e-05 A/fin); other polarity +2.5 %; median Cgg fit error 2.2 %
-- ff R -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/558d49cbf98e1962/deck.sp)
-- ff R -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 2 more failed runs) (/work/main/out/failed/29964d6276c2bb04/deck.sp)
-- ff R -40 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/e5b20ed63d946ac8/deck.sp)
-- ff R -40 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/86c728956d4ab854/deck.sp)
-- ff R 0 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/565715f853e5076c/deck.sp)
-- ff R 0 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/2ab6b2156e46b282/deck.sp)
-- ff R 25 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/2cffbe7db9672e27/deck.sp)
+- ff R -55 C (extrapolated) 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/558d49cbf98e1962/deck.sp)
+- ff R -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 2 more failed runs) (/work/main/out/failed/29964d6276c2bb04/deck.sp)
+- ff R -40 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/30adc84c770bc4e3/deck.sp)
+- ff R -40 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/86c728956d4ab854/deck.sp)
+- ff R 0 C 0.20 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/565715f853e5076c/deck.sp)
+- ff R 0 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/2ab6b2156e46b282/deck.sp)
+- ff R 25 C 0.15 V: failed (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/cddf2c554a82416b/deck.sp)
 - ff L -55 C (extrapolated) 0.70 V: -456.4 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -0.113 ps, t_ACMX = 0.402 ps, |dt| = 0.515 ps = 0.13 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.2 % (ID 5.15e-05 A/fin); other polarity +3.9 %; median Cgg fit error 4.4 %
-- ff L -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp)
+- ff L -55 C (extrapolated) 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp)
 - ff L -40 C 0.70 V: -84.3 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -0.617 ps, t_ACMX = -0.097 ps, |dt| = 0.52 ps = 0.13 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.5 % (ID 5.06e-05 A/fin); other polarity +4.0 %; median Cgg fit error 4.4 %
-- ff L -40 C 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/4983fb3d3cd65ab7/deck.sp)
+- ff L -40 C 0.15 V: failed (INVx1_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/11da1999aca88a00/deck.sp)
 - ff L 0 C 0.70 V: -24.9 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -2.25 ps, t_ACMX = -1.69 ps, |dt| = 0.561 ps = 0.14 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.9 % (ID 4.85e-05 A/fin); other polarity +4.0 %; median Cgg fit error 4.3 %
 - ff L 0 C 0.60 V: +5.5 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 9.61 ps, t_ACMX = 10.1 ps, |dt| = 0.527 ps = 0.13 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.5 % (ID 3.67e-05 A/fin); other polarity +2.1 %; median Cgg fit error 4.3 %
-- ff L 0 C 0.15 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/c02dc536cdafdca8/deck.sp)
+- ff L 0 C 0.15 V: failed (NAND2xp33_ASAP7_75t_L cell_rise slew nan ps load nan fF): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/b0ec925271795a6e/deck.sp)
 - ff L 25 C 0.70 V: -17.2 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -3.43 ps, t_ACMX = -2.84 ps, |dt| = 0.589 ps = 0.15 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +2.0 % (ID 4.74e-05 A/fin); other polarity +3.9 %; median Cgg fit error 4.8 %
 - ff L 25 C 0.60 V: +7.4 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 7.68 ps, t_ACMX = 8.25 ps, |dt| = 0.571 ps = 0.14 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.7 % (ID 3.59e-05 A/fin); other polarity +2.2 %; median Cgg fit error 4.8 %
 - ff L 85 C 0.70 V: +11.8 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 1 fF): near-zero delay: t_BSIM = 7.31 ps, t_ACMX = 8.17 ps, |dt| = 0.86 ps = 0.21 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at |VGS| = VDD, |VDS| = VDD/2 +1.9 % (ID 4.5e-05 A/fin); other polarity +3.5 %; median Cgg fit error 5.5 %

@@ -109,14 +109,14 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 
 | process | flavour | temp C | predictable down to (V) | first failure (V) | what | worst prediction error there | worst playback error there |
 |---|---|---|---|---|---|---|---|
-| tt | R | -55 (extrapolated) | 0.30 | 0.25 | playback | +2.2 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/7463b50e654375e8/deck.sp) |
-| tt | R | -40 | 0.30 | 0.25 | playback | +2.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8ad66b015ecce9ed/deck.sp) |
-| tt | R | 0 | 0.25 | 0.20 | playback | +4.7 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/98edae2076a40f57/deck.sp) |
-| tt | R | 25 | 0.20 | 0.15 | playback | +5.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/c1812174de6d0003/deck.sp) |
-| tt | R | 85 | 0.20 | 0.15 | playback | +4.0 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/244026c599fa8634/deck.sp) |
+| tt | R | -55 (extrapolated) | 0.30 | 0.25 | playback | +2.2 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/f5114d3dd24b7dfd/deck.sp) |
+| tt | R | -40 | 0.30 | 0.25 | playback | +2.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/32d5d60724256480/deck.sp) |
+| tt | R | 0 | 0.25 | 0.20 | playback | +4.7 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/4ada77d691aabcdd/deck.sp) |
+| tt | R | 25 | 0.20 | 0.15 | playback | +5.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/c1812174de6d0003/deck.sp) |
+| tt | R | 85 | 0.20 | 0.15 | playback | +4.0 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/244026c599fa8634/deck.sp) |
 | tt | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| tt | L | -55 (extrapolated) | 0.20 | 0.15 | playback | +5.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp) |
-| tt | L | -40 | 0.20 | 0.15 | playback | +5.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/cd8c7979d8080c73/deck.sp) |
+| tt | L | -55 (extrapolated) | 0.20 | 0.15 | playback | +5.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp) |
+| tt | L | -40 | 0.20 | 0.15 | playback | +5.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/03e5bd0190911269/deck.sp) |
 | tt | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
@@ -127,14 +127,14 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 | tt | SL | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | SL | 85 | 0.15 | none (bottom of the list) | - | - | - |
 | tt | SL | 125 | none (the top VDD fails) | 0.70 | prediction | -12.3 % (INVx1 rise) | -0.8 % (NAND2xp33 cell_rise) |
-| ss | R | -55 (extrapolated) | 0.30 | 0.25 | playback | +2.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp) |
-| ss | R | -40 | 0.30 | 0.25 | playback | +2.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp) |
-| ss | R | 0 | 0.25 | 0.20 | playback | +4.4 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8239d8cebd6b9339/deck.sp) |
-| ss | R | 25 | 0.25 | 0.20 | playback | +4.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/398aa0e75ec3c586/deck.sp) |
-| ss | R | 85 | 0.20 | 0.15 | playback | +3.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/1dc50762de0a1f16/deck.sp) |
+| ss | R | -55 (extrapolated) | 0.30 | 0.25 | playback | +2.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp) |
+| ss | R | -40 | 0.30 | 0.25 | playback | +2.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp) |
+| ss | R | 0 | 0.25 | 0.20 | playback | +4.4 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/da1e1d937d23e881/deck.sp) |
+| ss | R | 25 | 0.25 | 0.20 | playback | +4.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/40911718fd83d2b8/deck.sp) |
+| ss | R | 85 | 0.20 | 0.15 | playback | +3.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/91df639e1d78f35e/deck.sp) |
 | ss | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| ss | L | -55 (extrapolated) | 0.25 | 0.20 | playback | +3.5 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/9859a7ad54fe1c08/deck.sp) |
-| ss | L | -40 | 0.25 | 0.20 | playback | +4.7 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/fbad8aaf3aa961f6/deck.sp) |
+| ss | L | -55 (extrapolated) | 0.25 | 0.20 | playback | +3.5 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/3d406ed38025e3ab/deck.sp) |
+| ss | L | -40 | 0.25 | 0.20 | playback | +4.7 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/389db765ac9adb0a/deck.sp) |
 | ss | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
@@ -143,17 +143,17 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 | ss | SL | -40 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | SL | 0 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | SL | 25 | 0.15 | none (bottom of the list) | - | - | - |
-| ss | SL | 85 | 0.35 | 0.30 | prediction | run failed: INVx1 rise (non-convergence: timestep too small) | +1.3 % (INVx1 cell_fall) |
+| ss | SL | 85 | 0.35 | 0.30 | prediction | run failed: INVx1 rise (non-convergence: timestep too small (remembered failure; the deck is unchanged)) | +1.3 % (INVx1 cell_fall) |
 | ss | SL | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | R | -55 (extrapolated) | 0.25 | 0.20 | playback | +2.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/558d49cbf98e1962/deck.sp) |
-| ff | R | -40 | 0.25 | 0.20 | playback | +2.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/e5b20ed63d946ac8/deck.sp) |
-| ff | R | 0 | 0.25 | 0.20 | playback | +5.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/565715f853e5076c/deck.sp) |
-| ff | R | 25 | 0.20 | 0.15 | playback | +5.5 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/2cffbe7db9672e27/deck.sp) |
+| ff | R | -55 (extrapolated) | 0.25 | 0.20 | playback | +2.3 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/558d49cbf98e1962/deck.sp) |
+| ff | R | -40 | 0.25 | 0.20 | playback | +2.9 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/30adc84c770bc4e3/deck.sp) |
+| ff | R | 0 | 0.25 | 0.20 | playback | +5.1 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/565715f853e5076c/deck.sp) |
+| ff | R | 25 | 0.20 | 0.15 | playback | +5.5 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/cddf2c554a82416b/deck.sp) |
 | ff | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
-| ff | L | -55 (extrapolated) | 0.20 | 0.15 | playback | +5.4 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp) |
-| ff | L | -40 | 0.20 | 0.15 | playback | +5.8 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/4983fb3d3cd65ab7/deck.sp) |
-| ff | L | 0 | 0.20 | 0.15 | playback | +5.4 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (/work/main/out/failed/c02dc536cdafdca8/deck.sp) |
+| ff | L | -55 (extrapolated) | 0.20 | 0.15 | playback | +5.4 % (NAND2xp33 fall) | failed: BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp) |
+| ff | L | -40 | 0.20 | 0.15 | playback | +5.8 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/11da1999aca88a00/deck.sp) |
+| ff | L | 0 | 0.20 | 0.15 | playback | +5.4 % (NAND2xp33 fall) | failed: ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/b0ec925271795a6e/deck.sp) |
 | ff | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | L | 125 | 0.15 | none (bottom of the list) | - | - | - |
@@ -166,24 +166,24 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 
 Direct runs retried (first run failed, kept in out/failed/):
 
-- tt NAND2xp33_ASAP7_75t_R rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `c799a568d287`
-- tt NAND2xp33_ASAP7_75t_R rise 0.30 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `5ac209e10bbe`
-- ss INVx1_ASAP7_75t_R fall 0.50 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `23fc7d725d59`
-- ss INVx1_ASAP7_75t_L rise 0.25 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `6551fa40787e`
-- ss NAND2xp33_ASAP7_75t_L rise 0.30 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d5db5beaa7ba`
-- ss NAND2xp33_ASAP7_75t_SL rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `fc11eaa92e3a`
-- ss NAND2xp33_ASAP7_75t_SL rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7847bf236260`
-- ss INVx1_ASAP7_75t_SL rise 0.40 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `0c51539785fd`
-- ss INVx1_ASAP7_75t_SL rise 0.30 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry failed too: non-convergence: timestep too small
-- ss INVx1_ASAP7_75t_SL rise 0.70 V 125 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `9b7b6db75a28`
-- ff INVx1_ASAP7_75t_R rise 0.50 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7e50fef4d477`
-- ff INVx1_ASAP7_75t_R rise 0.40 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d8825d6721b5`
-- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `d0e6e94065b7`
-- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 25 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `b4c1b3d9e92c`
-- ff INVx1_ASAP7_75t_L fall 0.70 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `445868d22050`
-- ff NAND2xp33_ASAP7_75t_L rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `1dcff0f2af0e`
-- ff INVx1_ASAP7_75t_L fall 0.35 V -40 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `6e576e751808`
-- ff INVx1_ASAP7_75t_L rise 0.35 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `7d53aa3da06f`
+- tt NAND2xp33_ASAP7_75t_R rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `c799a568d287`
+- tt NAND2xp33_ASAP7_75t_R rise 0.30 V 0 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `5ac209e10bbe`
+- ss INVx1_ASAP7_75t_R fall 0.50 V -55 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `23fc7d725d59`
+- ss INVx1_ASAP7_75t_L rise 0.25 V 0 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `6551fa40787e`
+- ss NAND2xp33_ASAP7_75t_L rise 0.30 V 25 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `d5db5beaa7ba`
+- ss NAND2xp33_ASAP7_75t_SL rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `fc11eaa92e3a`
+- ss NAND2xp33_ASAP7_75t_SL rise 0.15 V -40 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `7847bf236260`
+- ss INVx1_ASAP7_75t_SL rise 0.40 V 25 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `0c51539785fd`
+- ss INVx1_ASAP7_75t_SL rise 0.30 V 85 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry failed too: non-convergence: timestep too small (remembered failure; the deck is unchanged)
+- ss INVx1_ASAP7_75t_SL rise 0.70 V 125 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `9b7b6db75a28`
+- ff INVx1_ASAP7_75t_R rise 0.50 V -55 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `7e50fef4d477`
+- ff INVx1_ASAP7_75t_R rise 0.40 V -55 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `d8825d6721b5`
+- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 0 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `d0e6e94065b7`
+- ff NAND2xp33_ASAP7_75t_R rise 0.15 V 25 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `b4c1b3d9e92c`
+- ff INVx1_ASAP7_75t_L fall 0.70 V -40 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `445868d22050`
+- ff NAND2xp33_ASAP7_75t_L rise 0.40 V -40 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `1dcff0f2af0e`
+- ff INVx1_ASAP7_75t_L fall 0.35 V -40 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `6e576e751808`
+- ff INVx1_ASAP7_75t_L rise 0.35 V 85 C: first direct run failed (non-convergence: timestep too small (remembered failure; the deck is unchanged)); retried without operating point (uic); retry key `7d53aa3da06f`
 
 ![sweep R](predict/sweep_R.png)
 

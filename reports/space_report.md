@@ -129,14 +129,14 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `ebbccf7a8845` | 0.30 V `b3bf5406f6ca` | 0.25 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/7463b50e654375e8/deck.sp) |
-| R | -40 C | 0.70 V `1f9aebd65f5c` | 0.30 V `cdd248494a90` | 0.25 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8ad66b015ecce9ed/deck.sp) |
-| R | 0 C | 0.70 V `01a59d2f3c13` | 0.25 V `760de01f13ce` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/98edae2076a40f57/deck.sp) |
-| R | 25 C | 0.70 V `4f0a2e89328f` | 0.20 V `b6a2da7469e4` | 0.15 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/c1812174de6d0003/deck.sp) |
-| R | 85 C | 0.70 V `5b43cedb8e93` | 0.20 V `2cb10c9d91ef` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/244026c599fa8634/deck.sp) |
+| R | -55 C (extrapolated) | 0.70 V `ebbccf7a8845` | 0.30 V `b3bf5406f6ca` | 0.25 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/f5114d3dd24b7dfd/deck.sp) |
+| R | -40 C | 0.70 V `1f9aebd65f5c` | 0.30 V `cdd248494a90` | 0.25 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/32d5d60724256480/deck.sp) |
+| R | 0 C | 0.70 V `01a59d2f3c13` | 0.25 V `760de01f13ce` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/4ada77d691aabcdd/deck.sp) |
+| R | 25 C | 0.70 V `4f0a2e89328f` | 0.20 V `b6a2da7469e4` | 0.15 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/c1812174de6d0003/deck.sp) |
+| R | 85 C | 0.70 V `5b43cedb8e93` | 0.20 V `2cb10c9d91ef` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/244026c599fa8634/deck.sp) |
 | R | 125 C | 0.70 V `21430fa5295e` | 0.15 V `4d341930a1b2` | none (lowest VDD of the list) | - | - |
-| L | -55 C (extrapolated) | 0.70 V `7e8f1722b8fc` | 0.20 V `d901fb6015ff` | 0.15 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp) |
-| L | -40 C | 0.70 V `91e3e625f63e` | 0.20 V `b725829688f7` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/cd8c7979d8080c73/deck.sp) |
+| L | -55 C (extrapolated) | 0.70 V `7e8f1722b8fc` | 0.20 V `d901fb6015ff` | 0.15 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/4abb5e81723da3f8/deck.sp) |
+| L | -40 C | 0.70 V `91e3e625f63e` | 0.20 V `b725829688f7` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/03e5bd0190911269/deck.sp) |
 | L | 0 C | 0.70 V `1ea8048f6aff` | 0.15 V `daae4750a988` | none (lowest VDD of the list) | - | - |
 | L | 25 C | 0.70 V `f217a12866b4` | 0.15 V `fe65b1b5f858` | none (lowest VDD of the list) | - | - |
 | L | 85 C | 0.70 V `ad47671f5b05` | 0.15 V `97a5584d8376` | none (lowest VDD of the list) | - | - |
@@ -273,14 +273,14 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `6202001a2a3e` | 0.30 V `8b6aedd4d69e` | 0.25 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp) |
-| R | -40 C | 0.70 V `f0ce41788e06` | 0.30 V `365991b3bad2` | 0.25 V | playback | playback failed (NAND2xp33 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp) |
-| R | 0 C | 0.70 V `33bb973be455` | 0.25 V `d45d675d1faf` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/8239d8cebd6b9339/deck.sp) |
-| R | 25 C | 0.70 V `db0749104692` | 0.25 V `905c1e400423` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/398aa0e75ec3c586/deck.sp) |
-| R | 85 C | 0.70 V `99a8191471f9` | 0.20 V `9b9b634e4477` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/1dc50762de0a1f16/deck.sp) |
+| R | -55 C (extrapolated) | 0.70 V `6202001a2a3e` | 0.30 V `8b6aedd4d69e` | 0.25 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/0bfbe7d9b755c56f/deck.sp) |
+| R | -40 C | 0.70 V `f0ce41788e06` | 0.30 V `365991b3bad2` | 0.25 V | playback | playback failed (NAND2xp33 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/1d6afb5454cd4d5d/deck.sp) |
+| R | 0 C | 0.70 V `33bb973be455` | 0.25 V `d45d675d1faf` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/da1e1d937d23e881/deck.sp) |
+| R | 25 C | 0.70 V `db0749104692` | 0.25 V `905c1e400423` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/40911718fd83d2b8/deck.sp) |
+| R | 85 C | 0.70 V `99a8191471f9` | 0.20 V `9b9b634e4477` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/91df639e1d78f35e/deck.sp) |
 | R | 125 C | 0.70 V `f1959e44ccce` | 0.15 V `59766f149d78` | none (lowest VDD of the list) | - | - |
-| L | -55 C (extrapolated) | 0.70 V `e0d9a9a245f1` | 0.25 V `d0567c758c25` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/9859a7ad54fe1c08/deck.sp) |
-| L | -40 C | 0.70 V `7f79130182ed` | 0.25 V `74b3fc653c85` | 0.20 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/fbad8aaf3aa961f6/deck.sp) |
+| L | -55 C (extrapolated) | 0.70 V `e0d9a9a245f1` | 0.25 V `d0567c758c25` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/3d406ed38025e3ab/deck.sp) |
+| L | -40 C | 0.70 V `7f79130182ed` | 0.25 V `74b3fc653c85` | 0.20 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/389db765ac9adb0a/deck.sp) |
 | L | 0 C | 0.70 V `2d9bdf27264d` | 0.15 V `4d53ad991b28` | none (lowest VDD of the list) | - | - |
 | L | 25 C | 0.70 V `1cd7de41f5bb` | 0.15 V `5f8ea17581e7` | none (lowest VDD of the list) | - | - |
 | L | 85 C | 0.70 V `5f3a1dec79e5` | 0.15 V `f84941901031` | none (lowest VDD of the list) | - | - |
@@ -289,7 +289,7 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 | SL | -40 C | 0.70 V `baf9d46a0768` | 0.15 V `3dd0d2d94d6c` | none (lowest VDD of the list) | - | - |
 | SL | 0 C | 0.70 V `bbbb9fe08cb4` | 0.15 V `117a51b6c43d` | none (lowest VDD of the list) | - | - |
 | SL | 25 C | 0.70 V `8dccb51ebef3` | 0.15 V `25cce5654cdc` | none (lowest VDD of the list) | - | - |
-| SL | 85 C | 0.70 V `ac8da89d93a3` | 0.35 V `4f1b02922148` | 0.30 V | prediction | prediction +nan % (INVx1, rise) `-`: run failed: non-convergence: timestep too small |
+| SL | 85 C | 0.70 V `ac8da89d93a3` | 0.35 V `4f1b02922148` | 0.30 V | prediction | prediction +nan % (INVx1, rise) `-`: run failed: non-convergence: timestep too small (remembered failure; the deck is unchanged) |
 | SL | 125 C | 0.70 V `9b7b6db75a28` | 0.15 V `7e91d7f0cd6d` | none (lowest VDD of the list) | - | - |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
@@ -423,15 +423,15 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `196a3b31b7a1` | 0.25 V `699cafe6c65e` | 0.20 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/558d49cbf98e1962/deck.sp) |
-| R | -40 C | 0.70 V `d199ead14599` | 0.25 V `8d85a2d7d29d` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/e5b20ed63d946ac8/deck.sp) |
-| R | 0 C | 0.70 V `9145d1d42955` | 0.25 V `72c63e481d06` | 0.20 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (/work/main/out/failed/565715f853e5076c/deck.sp) |
-| R | 25 C | 0.70 V `1c0a0204596f` | 0.20 V `4c4d3f4d786d` | 0.15 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/2cffbe7db9672e27/deck.sp) |
+| R | -55 C (extrapolated) | 0.70 V `196a3b31b7a1` | 0.25 V `699cafe6c65e` | 0.20 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/558d49cbf98e1962/deck.sp) |
+| R | -40 C | 0.70 V `d199ead14599` | 0.25 V `8d85a2d7d29d` | 0.20 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/30adc84c770bc4e3/deck.sp) |
+| R | 0 C | 0.70 V `9145d1d42955` | 0.25 V `72c63e481d06` | 0.20 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/565715f853e5076c/deck.sp) |
+| R | 25 C | 0.70 V `1c0a0204596f` | 0.20 V `4c4d3f4d786d` | 0.15 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/cddf2c554a82416b/deck.sp) |
 | R | 85 C | 0.70 V `46511b60e4b5` | 0.15 V `357df0b344fa` | none (lowest VDD of the list) | - | - |
 | R | 125 C | 0.70 V `96f385a3408d` | 0.15 V `9b4d10ca8a25` | none (lowest VDD of the list) | - | - |
-| L | -55 C (extrapolated) | 0.70 V `b0ada6fc36d3` | 0.20 V `aacbc78b7941` | 0.15 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp) |
-| L | -40 C | 0.70 V `445868d22050` | 0.20 V `abc1b73650c3` | 0.15 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/4983fb3d3cd65ab7/deck.sp) |
-| L | 0 C | 0.70 V `52ab35f09198` | 0.20 V `379456eceabc` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (/work/main/out/failed/c02dc536cdafdca8/deck.sp) |
+| L | -55 C (extrapolated) | 0.70 V `b0ada6fc36d3` | 0.20 V `aacbc78b7941` | 0.15 V | playback | playback failed (INVx1 cell_rise): BSIM-CMG run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (and 1 more failed runs) (/work/main/out/failed/cbec16515f28a490/deck.sp) |
+| L | -40 C | 0.70 V `445868d22050` | 0.20 V `abc1b73650c3` | 0.15 V | playback | playback failed (INVx1 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/11da1999aca88a00/deck.sp) |
+| L | 0 C | 0.70 V `52ab35f09198` | 0.20 V `379456eceabc` | 0.15 V | playback | playback failed (NAND2xp33 cell_rise): ACMX run failed: .measure failed: delay2 (remembered failure; the deck is unchanged) (/work/main/out/failed/b0ec925271795a6e/deck.sp) |
 | L | 25 C | 0.70 V `98814069e506` | 0.15 V `ce3fb829b577` | none (lowest VDD of the list) | - | - |
 | L | 85 C | 0.70 V `8ad77f6de9bc` | 0.15 V `5043cb6c6731` | none (lowest VDD of the list) | - | - |
 | L | 125 C | 0.70 V `7307022ef32b` | 0.15 V `1f973804dc46` | none (lowest VDD of the list) | - | - |

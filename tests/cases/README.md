@@ -16,3 +16,4 @@ generated at test time outside the repository (pytest's tmp_path), never committ
 | NAND2xp33_L pin B `timing_sense` flipped (generated, `liberty_faults.flip_sense`) | `tests/cases/test_fault_liberty.py::test_c_timing_sense_flipped` |
 | NAND2xp33_L MM0 (PMOS, gate A) with L doubled in a copy of the kit CDL (generated, `liberty_faults.cdl_length_doubled`) | `tests/cases/test_fault_liberty.py::test_d_transistor_length_doubled` |
 | XOR2 table with an entry 2.5x its row and column (synthetic) | `tests/test_verify.py::test_sanity_flags_a_planted_outlier_and_passes_smooth_tables` |
+| every gate of `zapex.gates.catalogue`, just inside and just past its limit, per side and kind (real outputs of `tests/fixtures/gates/` scaled or moved: `gate_cases.py`) | `tests/test_gates.py::test_case_just_inside_passes_just_past_fails` |

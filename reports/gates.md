@@ -1,0 +1,73 @@
+# Gates: every bound, with a case just inside and one just past it
+
+Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (checked by `tests/test_gates.py`). Each case is built from real outputs (`tests/fixtures/gates/`, cut from a `make run` by `make_fixtures.py`) scaled or moved to just inside / just past the limit, and measured by the same function the stage uses. The measured figures of the last run: `reports/figures.csv`; the misses: `reports/unmet.md`.
+
+| gate | limit | measured by | side | kind | case | just inside | just past |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `shipped.delay` | <= 25.00 % | `make lib` | high | delay | fixture library's delay entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.delay` | <= 25.00 % | `make lib` | low | delay | fixture library's delay entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.transition` | <= 25.00 % | `make lib` | high | transition | fixture library's transition entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.transition` | <= 25.00 % | `make lib` | low | transition | fixture library's transition entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.capacitance` | <= 25.00 % | `make lib` | high | capacitance | fixture library's capacitance entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.capacitance` | <= 25.00 % | `make lib` | low | capacitance | fixture library's capacitance entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.power` | <= 25.00 % | `make lib` | high | power | fixture library's power entries + d x table peak (median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.power` | <= 25.00 % | `make lib` | low | power | fixture library's power entries + d x table peak (median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.leakage` | <= 25.00 % | `make lib` | high | leakage | fixture library's leakage entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.leakage` | <= 25.00 % | `make lib` | low | leakage | fixture library's leakage entries x k (median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.constraint` | <= 25.00 % | `make lib` | high | constraint | fixture library's constraint entries + d x table peak (median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.constraint` | <= 25.00 % | `make lib` | low | constraint | fixture library's constraint entries + d x table peak (median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped) | 24.50 % (pass) | 25.50 % (fail) |
+| `devices.heldout_4pm` | <= 5.00 % | `make devices` | high | held-out row | real tt rows (misses capped at 4.5 %), the worst set to 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
+| `devices.heldout_4pm` | <= 5.00 % | `make devices` | high | held-out point | one LUT point: 4PM high of it by 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
+| `devices.heldout_4pm` | <= 5.00 % | `make devices` | low | held-out point | one LUT point: 4PM low of it by 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
+| `devices.heldout_acmx` | <= 5.00 % | `make devices` | high | held-out row | real tt ACMX rows, the worst set to 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
+| `devices.vt0_order` | >= 0.00 mV | `make devices` | high | VT0 | nmos_lvt VT0 at 25 C moved to 1 mV below R (inside) / above R (past) | 1.00 mV (pass) | -1.00 mV (fail) |
+| `devices.vt0_order` | >= 0.00 mV | `make devices` | low | VT0 | nmos_lvt VT0 at 25 C moved to 1 mV above SL (inside) / below SL (past) | 1.00 mV (pass) | -1.00 mV (fail) |
+| `playback.arcs` | <= 5.00 % | `make playback` | high | delay | the real rows of playback.csv within the bound, one set to t_model_ps = (1 + bound x 0.98 / 1.02) x t_bsim_ps | 4.90 % (pass) | 5.10 % (fail) |
+| `playback.arcs` | <= 5.00 % | `make playback` | low | delay | the real rows of playback.csv within the bound, one set to t_model_ps = (1 - bound x 0.98 / 1.02) x t_bsim_ps | 4.90 % (pass) | 5.10 % (fail) |
+| `predict.arcs` | <= 10.00 % | `make predict` | high | delay | the real rows of predict.csv within the bound, one set to t_pred_ps = (1 + bound x 0.98 / 1.02) x t_lib_ps | 9.80 % (pass) | 10.20 % (fail) |
+| `predict.arcs` | <= 10.00 % | `make predict` | low | delay | the real rows of predict.csv within the bound, one set to t_pred_ps = (1 - bound x 0.98 / 1.02) x t_lib_ps | 9.80 % (pass) | 10.20 % (fail) |
+| `paths.end_to_end` | <= 10.00 % | `make verify` | high | delay | one real end-to-end path: STA = (1 +- 9.8 / 10.2 %) x SPICE | 9.80 % (pass) | 10.20 % (fail) |
+| `sdf.arrival` | <= 0.0001 ps | `make verify` | high | delay | a real end arrival annotated 0.98 / 1.02 x 1e-4 ps late | 9.8e-05 ps (pass) | 0.000102 ps (fail) |
+| `paths.end_to_end` | <= 10.00 % | `make verify` | low | delay | one real end-to-end path: STA = (1 +- 9.8 / 10.2 %) x SPICE | 9.80 % (pass) | 10.20 % (fail) |
+| `sdf.arrival` | <= 0.0001 ps | `make verify` | low | delay | a real end arrival annotated 0.98 / 1.02 x 1e-4 ps early | 9.8e-05 ps (pass) | 0.000102 ps (fail) |
+| `paths.problems` | <= 0 | `make verify` | high | count | no problem (inside) / one problem line (past) | 0 (pass) | 1 (fail) |
+| `sdf.problems` | <= 0 | `make verify` | high | count | no problem (inside) / one problem line (past) | 0 (pass) | 1 (fail) |
+| `coverage.failed` | <= 0 | `make coverage` | high | count | no problem (inside) / one problem line (past) | 0 (pass) | 1 (fail) |
+| `sanity.falls_with_load` | <= 0.50 % | `make verify` | low | delay | INVx1 delay entry 0.98 / 1.02 x 0.5 % below its neighbour | 0.49 % (pass) | 0.51 % (fail) |
+| `sanity.outlier` | <= 25.00 % | `make verify` | high | delay | INVx1 delay entry (3,3) moved high to miss both lines by 24.5 / 25.5 % | 24.50 % (pass) | 25.50 % (fail) |
+| `sanity.outlier` | <= 25.00 % | `make verify` | low | delay | INVx1 delay entry (3,3) moved low to miss both lines by 24.5 / 25.5 % | 24.50 % (pass) | 25.50 % (fail) |
+| `sanity.falls_with_load` | <= 0.50 % | `make verify` | low | transition | INVx1 transition entry 0.98 / 1.02 x 0.5 % below its neighbour | 0.49 % (pass) | 0.51 % (fail) |
+| `sanity.outlier` | <= 25.00 % | `make verify` | high | transition | INVx1 transition entry (3,3) moved high to miss both lines by 24.5 / 25.5 % | 24.50 % (pass) | 25.50 % (fail) |
+| `sanity.outlier` | <= 25.00 % | `make verify` | low | transition | INVx1 transition entry (3,3) moved low to miss both lines by 24.5 / 25.5 % | 24.50 % (pass) | 25.50 % (fail) |
+| `replay.on_grid` | <= 1 x tolerance | `make verify` | high | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 0.98 x tolerance (pass) | 1.02 x tolerance (fail) |
+| `replay.on_grid` | <= 1 x tolerance | `make verify` | low | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 0.98 x tolerance (pass) | 1.02 x tolerance (fail) |
+| `replay.off_grid` | <= 5.00 % | `make verify` | high | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 4.90 % (pass) | 5.10 % (fail) |
+| `replay.off_grid` | <= 5.00 % | `make verify` | low | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 4.90 % (pass) | 5.10 % (fail) |
+| `index.outside` | <= 5.00 % | `make verify` | high | transition | INVx1 at 0.30 V: output transitions just above the largest slew, share just under / over 5 % | 5.00 % (pass) | 5.42 % (fail) |
+| `index.outside` | <= 5.00 % | `make verify` | low | transition | INVx1 at 0.30 V: output transitions just below the smallest slew, share just under / over 5 % | 5.00 % (pass) | 5.42 % (fail) |
+
+## What each gate measures
+
+| gate | figure |
+| --- | --- |
+| `shipped.delay` | median \|ZAPEX/shipped - 1\| of cell_rise/cell_fall entries (combinational and clock-to-output) at a shipped corner |
+| `shipped.transition` | median \|ZAPEX/shipped - 1\| of rise/fall_transition entries at a shipped corner |
+| `shipped.capacitance` | median \|ZAPEX/shipped - 1\| of input pin rise/fall_capacitance at a shipped corner |
+| `shipped.power` | median \|ZAPEX - shipped\| / peak \|shipped\| of internal_power entries at a shipped corner |
+| `shipped.leakage` | median \|ZAPEX/shipped - 1\| of leakage_power per state at a shipped corner |
+| `shipped.constraint` | median \|ZAPEX - shipped\| / peak \|shipped\| of setup/hold/min_pulse_width entries at a shipped corner |
+| `devices.heldout_4pm` | worst held-out \|error\| of the 4PM fit over every device and temperature of a process (on its validity domain) |
+| `devices.heldout_acmx` | worst held-out \|error\| of the extended ACM (ACMX) over every device and temperature of a process (0..0.70 V, ID >= 1 nA/fin) |
+| `devices.vt0_order` | smallest of VT0(L) - VT0(SL) and VT0(R) - VT0(L) (fitted 4PM) per polarity over the temperatures of a process: SL < L < R |
+| `playback.arcs` | worst \|t_ACMX/t_BSIM - 1\| over every Liberty arc and table point of a corner |
+| `predict.arcs` | worst \|t_pred/t_lib - 1\| of the integral C dV / I prediction over every Liberty arc and table point of a corner |
+| `paths.end_to_end` | worst \|OpenSTA/SPICE - 1\| of whole-path arrival over the paths, edges and slews of a corner |
+| `paths.problems` | OpenSTA warnings or errors and end-edge mismatches on the path replay of a corner |
+| `sdf.arrival` | largest \|SDF-annotated - Liberty-timed\| path arrival (6 decimals in the file, 32-bit floats in OpenSTA) |
+| `sdf.problems` | SDF write/read warnings and cell arcs left unannotated |
+| `sanity.falls_with_load` | largest fall of a delay/transition entry below its smaller-load neighbour (slow-input transition compression excepted) |
+| `sanity.outlier` | largest miss of a delay/transition entry against both its row and column neighbour lines |
+| `replay.on_grid` | worst \|table/SPICE - 1\| at index points over the corner's tolerance (10 x the measured step noise), as a ratio |
+| `replay.off_grid` | worst \|interpolated table/SPICE - 1\| between index points (state arcs) |
+| `index.outside` | largest share of one cell's output transitions outside its slew index, below the nominal VDD |
+| `coverage.failed` | kit cells whose characterisation or comparison failed |
