@@ -133,4 +133,6 @@ stack coefficients), `reports/liberty_vs_shipped.md` and `reports/liberty_build.
 by bisection, against the shipped SEQ tables) and `reports/sequential_sta.md` (registers in OpenSTA/Yosys), `reports/paths.md` (Liberty verification: whole paths
 against SPICE, SDF, table sanity, arc replay), `reports/predict.md` (delay prediction),
 `reports/space_report.md` (the answer to the space team), `reports/bench.md` and
-`reports/bench_core.md` (speed), `reports/corner_cost.md` (what the process and temperature corners cost). Each states the command that regenerates it.
+`reports/bench_core.md` (speed), `reports/corner_cost.md` (what the process and temperature corners cost),
+`reports/unmet.md` (the figures not yet met), `reports/gates.md` (every gate with its cases) and `reports/figures.csv`
+(every measured figure of the last run). Each states the command that regenerates it.

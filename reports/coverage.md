@@ -2,7 +2,7 @@
 
 Regenerate: `make coverage` (`make coverage J=4`; the corner list is `corners/coverage.corners`). Per cell: `out/reports/coverage.csv`; power entries `out/reports/coverage_power.csv`; shipped groups with no counterpart `out/reports/coverage_missing.csv`.
 
-This run: 627 cells, 501 ok, 0 failed, 126 skipped; 47646 decks, wall 8 min with -j 4 (cells taken from the cache count ~0 s).
+This run: 627 cells, 501 ok, 0 failed, 126 skipped; 47646 decks, wall 70 min with -j 4 (cells taken from the cache count ~0 s).
 
 Index points compared: (slew, load) indices (0,0), (3,3), (6,6) of each cell's shipped 7x7 grid (`ZAPEX_COVERAGE_POINTS=diag`), only (3,3) for cells with more than 100 state arcs (the 33x AO/OA cells: 85 % of the library's decks); every state arc of every output; max step = edge time / 80 (`ZAPEX_COVERAGE_STEPS`; `make lib` uses 320, see 'Step' below). Timing error = ZAPEX / shipped - 1 per entry; a shipped `when` that ORs several states is compared state by state; default arcs are the entry-wise worst state (timing) and the mean (power), as written by the Liberty writer. A shipped `when` that leaves a side pin out (don't care) is compared with every ZAPEX state it covers.
 
@@ -55,22 +55,97 @@ None.
 
 Compared, with a part that failed (timing and internal power compared; the failed part not):
 
-- OA332x1_ASAP7_75t_R: leakage failed: non-physical operating point (outputs off their logic level or leakage out of 0..1 uW) (deck /work/wt/i12/out/cache/f3/f326eb564cfe2e6aac6f360ddb4df415989d9d837377540193fc7a0e7ec8ac1b/deck.sp)
-- OA332x2_ASAP7_75t_R: leakage failed: non-physical operating point (outputs off their logic level or leakage out of 0..1 uW) (deck /work/wt/i12/out/cache/3d/3d4823a79fb5a01f868b340e553d5f9372b8027ac3f2091094a9c10b605036e1/deck.sp)
-- OA333x1_ASAP7_75t_R: leakage failed: non-physical operating point (outputs off their logic level or leakage out of 0..1 uW) (deck /work/wt/i12/out/cache/ef/ef11a27b3297e3865e0eaeb43959cbcc60ff9bb5b711f370a97919935a005df0/deck.sp)
-- OA333x2_ASAP7_75t_R: leakage failed: non-physical operating point (outputs off their logic level or leakage out of 0..1 uW) (deck /work/wt/i12/out/cache/23/23160c7771f5d6457affaf4738577157d593a1d69427a87b4557378010a6492b/deck.sp)
-- OAI333xp33_ASAP7_75t_R: leakage failed: non-convergence: timestep too small (remembered failure; the deck is unchanged) (deck /work/wt/i12/out/failed/f0b72e33e7b25aad/deck.sp)
-- NOR5xp2_ASAP7_75t_L: leakage failed: non-physical operating point (outputs off their logic level or leakage out of 0..1 uW) (deck /work/wt/i12/out/cache/a3/a33a4172b775eab8e0902556e105cd813774583e72e21f42f64c6e873c69cb6f/deck.sp)
+- NOR5xp2_ASAP7_75t_R: leakage failed: non-convergence: timestep too small (deck /work/main/out/failed/1136cba9b362d710/deck.sp)
+- OA332x1_ASAP7_75t_R: leakage failed: non-convergence: timestep too small (deck /work/main/out/failed/cd568d8e9dcdf8da/deck.sp)
+- OA332x2_ASAP7_75t_R: leakage failed: non-convergence: timestep too small (deck /work/main/out/failed/d7791080239b34d3/deck.sp)
+- OA333x2_ASAP7_75t_R: leakage failed: non-convergence: timestep too small (deck /work/main/out/failed/ca770cc326c969e2/deck.sp)
+- OAI333xp33_ASAP7_75t_R: leakage failed: non-convergence: timestep too small (deck /work/main/out/failed/2ecb27272d530829/deck.sp)
+- NOR5xp2_ASAP7_75t_L: leakage failed: non-convergence: timestep too small (deck /work/main/out/failed/8e8cdc97bece2240/deck.sp)
 
 ## Cells skipped (not combinational logic)
 
 | reason | cells |
 | --- | --- |
 | no signal pins (decap cell): only leakage, no timing arcs | 18: DECAPx1 DECAPx10 DECAPx2 DECAPx2b DECAPx4 DECAPx6 |
-| feedback loop between stages (latch, flip-flop or clock gate): left to the sequential procedure | 99: DFFASRHQNx1 DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFLQNx1 DFFLQNx2 DFFLQNx3 DFFLQx4 DHLx1 DHLx2 DHLx3 DLLx1 DLLx2 DLLx3 ICGx1 ICGx2 ICGx2p67DC ICGx3 ICGx4 ICGx4DC ICGx5 ICGx5p33DC ICGx6p67DC ICGx8DC SDFHx1 SDFHx2 SDFHx3 SDFHx4 SDFLx1 SDFLx2 SDFLx3 SDFLx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DFFASRHQNx1_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'RESETn', 'SETn'), outputs ('QN',))) | 1: DFFASRHQNx1 |
+| edge-triggered flip-flop: the flip-flop procedure (zapex.cells.sequential) | 24: DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFLQNx1 DFFLQNx2 DFFLQNx3 DFFLQx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx1_ASAP7_75t_R: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx2_ASAP7_75t_R: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx3_ASAP7_75t_R: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx1_ASAP7_75t_R: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx2_ASAP7_75t_R: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx3_ASAP7_75t_R: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx1_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx2_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx2p67DC_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx2p67DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx3_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx4DC_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx4DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx4_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx5_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx5 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx5p33DC_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx5p33DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx6p67DC_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx6p67DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx8DC_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx8DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx1_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx2_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx3_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx4_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx1_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx2_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx3_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx4_ASAP7_75t_R: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx4 |
 | constant output H (tie cell): no input, no timing arc | 3: TIEHIx1 |
 | constant output L (tie cell): no input, no timing arc | 3: TIELOx1 |
 | no transistors (tap or filler cell): nothing to characterise | 3: TAPCELL |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DFFASRHQNx1_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'RESETn', 'SETn'), outputs ('QN',))) | 1: DFFASRHQNx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx1_ASAP7_75t_L: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx2_ASAP7_75t_L: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx3_ASAP7_75t_L: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx1_ASAP7_75t_L: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx2_ASAP7_75t_L: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx3_ASAP7_75t_L: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx1_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx2_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx2p67DC_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx2p67DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx3_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx4DC_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx4DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx4_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx5_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx5 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx5p33DC_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx5p33DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx6p67DC_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx6p67DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx8DC_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx8DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx1_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx2_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx3_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx4_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx1_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx2_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx3_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx4_ASAP7_75t_L: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DFFASRHQNx1_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'RESETn', 'SETn'), outputs ('QN',))) | 1: DFFASRHQNx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx1_ASAP7_75t_SL: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx2_ASAP7_75t_SL: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DHLx3_ASAP7_75t_SL: behaves as 0 edge-triggered flops, expected exactly one) | 1: DHLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx1_ASAP7_75t_SL: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx2_ASAP7_75t_SL: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (DLLx3_ASAP7_75t_SL: behaves as 0 edge-triggered flops, expected exactly one) | 1: DLLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx1_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx2_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx2p67DC_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx2p67DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx3_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx4DC_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx4DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx4_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx5_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx5 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx5p33DC_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx5p33DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx6p67DC_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx6p67DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (ICGx8DC_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'ENA', 'SE'), outputs ('GCLK',))) | 1: ICGx8DC |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx1_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx2_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx3_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFHx4_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFHx4 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx1_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx1 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx2_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx2 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx3_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx3 |
+| feedback loop between stages that is not a plain flip-flop (latch, scan or set/reset flop, clock gate): no procedure yet (SDFLx4_ASAP7_75t_SL: not a one-data-input flop (inputs ('CLK', 'D', 'SE', 'SI'), outputs ('QN',))) | 1: SDFLx4 |
 
 ## Shipped groups with no counterpart
 
@@ -85,8 +160,8 @@ Internal energy per output edge = VDD x (charge from VDD in the edge's window - 
 | --- | --- | --- | --- | --- |
 | rise_power (of peak) | 29196 | 9.3 | 33.5 | +7.3 |
 | fall_power (of peak) | 29196 | 10.8 | 58.4 | +4.1 |
-| leakage_power (ratio - 1) | 21542 | 30.7 | 42.8 | -30.7 |
-| cell_leakage_power (ratio - 1) | 495 | 31.3 | 35.3 | -31.3 |
+| leakage_power (ratio - 1) | 22022 | 30.6 | 42.8 | -30.6 |
+| cell_leakage_power (ratio - 1) | 495 | 31.3 | 35.2 | -31.3 |
 
 Per flavour:
 
@@ -101,7 +176,7 @@ Retried points: 142 table points failed with a known numerical cause and passed 
 ## Measured causes
 
 - Timing: 96 % of all compared entries are faster than shipped (ZAPEX / shipped < 1). The kit's CDL netlists carry no extracted parasitics and the inputs are linear ramps, where Liberate used extracted netlists and its normalized driver waveform (reports/liberty_vs_shipped.md); two-stage cells (AND/OR, AO/OA, BUF, XOR, HA/FA) miss the internal node's wiring capacitance twice along their path and sit highest.
-- Leakage: ZAPEX / shipped per `when` state: median 0.69, 10-90 % 0.57-0.80 over 21542 states. Not a solver artefact: the table decks' rest current before the first edge (a transient, another deck) agrees with the .op of the same input state within median 0.02 %, 99th percentile 1.5 %, max 98 % (16620 states; 36 differ by more than 5 %, not investigated). The difference is in the device model as ngspice runs it (the OSDI BSIM-CMG ignores the card's `version`, `coremod`, `capmod`, `nseg`: see any ngspice log) or in the shipped characterisation's model; which one was not isolated.
+- Leakage: ZAPEX / shipped per `when` state: median 0.69, 10-90 % 0.57-0.80 over 22022 states. Not a solver artefact: the table decks' rest current before the first edge (a transient, another deck) agrees with the .op of the same input state within median 0.03 %, 99th percentile 1.5 %, max 98 % (17056 states; 36 differ by more than 5 %, not investigated). The difference is in the device model as ngspice runs it (the OSDI BSIM-CMG ignores the card's `version`, `coremod`, `capmod`, `nseg`: see any ngspice log) or in the shipped characterisation's model; which one was not isolated.
 - Internal power, median signed (ZAPEX - shipped) / peak by index point: rise_power at (0, 0): +3.1 %; rise_power at (3, 3): +5.9 %; rise_power at (6, 6): +29.9 %; fall_power at (0, 0): -3.7 %; fall_power at (3, 3): +4.0 %; fall_power at (6, 6): +21.4 %. The excess grows with the input slew. Inferred, not isolated: short-circuit energy under a linear ramp differs from Liberate's driver waveform of the same 10-90 % time; the missing parasitics would make ZAPEX lower, not higher.
 
 ## Step: 80 against 320 steps per edge (make lib)

@@ -29,3 +29,4 @@ inside and just past: `reports/gates.md`. Regenerate the measured values: `make 
 | `shipped.leakage ff_0p77v_0c` | <= 25.00 % | 33.26 % | ZAPEX below shipped in 32 of 52 states (signed median -33.3 %); make coverage: ZAPEX/shipped median 0.69 over 21542 states. Not the solver: the DC .op and the table decks' transient rest current agree within median 0.02 %. The kit's OSDI BSIM-CMG is 111.0 and ignores the cards' version = 107, coremod, capmod, nseg (every ngspice log); the shipped library was made with the 107 model. Which of the two moves leakage was not isolated | none filed: needs the 107 model to isolate | make lib |
 | `shipped.leakage ss_0p63v_100c` | <= 25.00 % | 37.94 % | ZAPEX below shipped in 31 of 52 states (signed median -37.9 %); make coverage: ZAPEX/shipped median 0.69 over 21542 states. Not the solver: the DC .op and the table decks' transient rest current agree within median 0.02 %. The kit's OSDI BSIM-CMG is 111.0 and ignores the cards' version = 107, coremod, capmod, nseg (every ngspice log); the shipped library was made with the 107 model. Which of the two moves leakage was not isolated | none filed: needs the 107 model to isolate | make lib |
 | `shipped.leakage tt_0p70v_25c` | <= 25.00 % | 31.49 % | ZAPEX below shipped in 31 of 52 states (signed median -31.5 %); make coverage: ZAPEX/shipped median 0.69 over 21542 states. Not the solver: the DC .op and the table decks' transient rest current agree within median 0.02 %. The kit's OSDI BSIM-CMG is 111.0 and ignores the cards' version = 107, coremod, capmod, nseg (every ngspice log); the shipped library was made with the 107 model. Which of the two moves leakage was not isolated | none filed: needs the 107 model to isolate | make lib |
+| `coverage.failed tt_0p70v_25c` | <= 0 | 6 | 6 kit cells compared with their leakage failed (NOR5xp2 R and L, OA332x1_R, OA332x2_R, OA333x2_R, OAI333xp33_R): one input state's .op fails every option set, and the power-up transient that replaces it (decks/tran_leakage.sp: 1 ns supply ramp, 1 us step, 5 us max step, to 1 ms, abstol 1e-15) stops with 'timestep too small' inside the ramp (NOR5xp2_R state 10110: 0.32 ns, 6.25e-18 s step, node x0.net29); every deck is named in reports/coverage.md. Their timing and internal power were compared | none filed | make coverage |
