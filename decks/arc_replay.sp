@@ -1,4 +1,4 @@
-* ZAPEX arc replay: {{cell}} pin {{pin}} ({{in_edge}}) -> {{out}} at VDD={{vdd}} V, {{temp_c}} C, slew={{slew}} s, load={{c_load}} F
+* ZAPEX arc replay: {{cell}} pin {{pin}} ({{in_edge}}) -> {{out}} at VDD={{vdd}} V, {{temp_c}} C, slew={{slew}} s, load={{c_load}} F{{start_note}}
 * An independent check of one Liberty table point: one measured input edge (a linear ramp whose 10-90%
 * time is the slew); as in the table decks, a rising edge starts from the DC state and a falling edge
 * follows a rising one (internal nodes then hold the charge that edge left); side inputs at the state of
@@ -9,7 +9,7 @@
 .include {{netlist}}
 .temp {{temp_c}}
 .option reltol={{reltol}} method=gear trtol=1
-VDD vdd 0 {{vdd}}
+VDD vdd 0 {{vdd_source}}
 VSS vss 0 0
 Vin {{pin}} 0 pwl({{pwl}})
 {{side_sources}}

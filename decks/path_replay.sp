@@ -4,11 +4,12 @@
 * (OpenSTA times the same design without parasitics). The start port toggles: the opposite edge first,
 * then the measured edge at t1, so every stage switches with the charge its previous transition left.
 * Each net's time is its last 50% crossing; `settled` checks the end point is at a rail before and after.
+* Start: {{start_note}}
 .include {{model_card}}
 {{includes}}
 .temp {{temp_c}}
 .option reltol={{reltol}} method=gear trtol=1
-VDD vdd 0 {{vdd}}
+VDD vdd 0 {{vdd_source}}
 VSS vss 0 0
 Vstart {{start}} 0 pwl({{pwl}})
 {{sources}}

@@ -17,6 +17,7 @@ from zapex.liberty import sanity as S
 from zapex.liberty import verify as V
 from zapex.liberty.shipped import cell_grid as shipped_grid
 from zapex.sim import run_jobs
+from zapex.sim.refine import run_refining
 
 NOM, LOW = parse_corner_name("tt_0p70v_25c"), parse_corner_name("tt_0p30v_25c")
 
@@ -134,3 +135,98 @@ def test_grid_rule_keeps_shipped_points_and_extends_to_one_input():
     assert np.all(np.diff(np.log(low.slews_s)) <= np.log(G.MAX_RATIO) + 1e-9)
     # the largest slew covers the slowest output transition of the cell there (fixed point of the rule)
     assert G.slowest_transition("INVx1_ASAP7_75t_R", LOW, low.slews_s[-1], low.loads_f[-1]) <= low.slews_s[-1] * 1.02
+
+
+def _planted_failure(label: str):
+    from pathlib import Path
+    from zapex.sim import SimulationError
+
+    def fail(*a, **k):
+        raise SimulationError(label, "initial timepoint failed (planted)", Path("out/failed/planted/deck.sp"), "")
+    return fail
+
+
+def test_failed_path_replay_is_reported_and_the_other_checks_still_run(merged_libs, monkeypatch):
+    """A corner whose path deck fails (tt_0p30v_m55c in make space) keeps its SDF, sanity and arc-replay figures;
+    only the path gate measures nothing, with the deck and reason."""
+    monkeypatch.setattr(P, "compare", _planted_failure("paths/planted"))
+    monkeypatch.setattr(V.R, "check_cell", _planted_failure("arc_replay/planted"))
+    res = V.verify_corner(LOW, merged_libs[LOW.name], (), 2, paths=(P.PATHS[0],), slew_picks=(1,),
+                          arc_cells=("INVx1_ASAP7_75t_R",), convergence=False)
+    assert res.path_rows == [] and "paths/planted" in res.path_failure and "deck.sp" in res.path_failure
+    assert res.sdf and res.sdf_problems == [] and res.outside
+    assert len(res.replay_failures) == 1 and "INVx1_ASAP7_75t_R" in res.replay_failures[0]
+    figs = {f.gate.name: f for f in res.figures()}
+    assert not figs["paths.end_to_end"].passed and "paths/planted" in figs["paths.end_to_end"].detail
+    assert not figs["replay.on_grid"].passed and "INVx1_ASAP7_75t_R" in figs["replay.on_grid"].detail
+    assert figs["sdf.arrival"].passed and figs["sdf.problems"].passed      # measured, not lost with the replay
+    assert figs["sanity.outlier"].passed and figs["sanity.falls_with_load"].passed
+    assert any("paths/planted" in m for m in res.misses()) and any("arc replay" in m for m in res.misses())
+    assert "**failed**" in V.report_text([res])
+
+
+def test_power_up_rung_runs_only_after_the_whole_op_ladder_fails(monkeypatch):
+    """run_refining: a deck whose operating point fails every option rung is rebuilt by its power-up builder; one
+    that converges on a rung, or fails otherwise, never is (no ngspice: the runner stands in)."""
+    from pathlib import Path
+    from zapex.cells import characterise as CH
+    from zapex.sim import Job, SimulationError, refine
+
+    def fake_run(jobs_in, n_jobs=None, strict=True):
+        out = []
+        for j in jobs_in:
+            if "power-up" in j.label or ("rescued" in j.label and "itl1=10000 itl2=10000" in j.deck):
+                out.append(j.label)                     # a result stands in for RunResult
+            elif "broken" in j.label:
+                out.append(SimulationError(j.label, "simulation aborted", Path("deck.sp"), "no raw data"))
+            else:
+                out.append(SimulationError(j.label, "non-convergence", Path("deck.sp"),
+                                           "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble"))
+        return out
+    monkeypatch.setattr(refine, "run_jobs", fake_run)
+    monkeypatch.setattr(CH, "run_jobs", fake_run)
+    names = ["cold", "rescued"]
+    build = lambda k, f: Job(".option reltol=1e-4\n.tran 1p 1n\n.end\n", (), names[k])   # noqa: E731
+    pu = lambda k: Job("* power-up\n.tran 1p 1n uic\n.end\n", (), names[k] + " power-up")   # noqa: E731
+    assert refine.run_refining(build, 2, 1, power_up=pu) == ["cold power-up", "rescued (op retry 2)"]
+    with pytest.raises(SimulationError, match="initial timepoint|non-convergence"):
+        refine.run_refining(build, 2, 1)                # without a power-up builder the op failure is raised
+    names[:] = ["broken"]
+    with pytest.raises(SimulationError, match="simulation aborted"):
+        refine.run_refining(build, 1, 1, power_up=pu)   # not an op failure: no power-up, raised as it came
+
+
+def test_power_up_path_deck_times_like_the_dc_start(merged_libs):
+    """Where both converge (tt_0p30v_25c), the power-up start of a path deck (every source from 0 V, settled for
+    half a window) gives the same stage times as the DC operating-point start: the rung changes the start only."""
+    lib = merged_libs[LOW.name]
+    slews, slews_si = P.input_slews(lib, (1,))
+    run = P.run_sta(lib, slews, P.load_lib_units(lib), paths=(P.PATHS[0],))
+    case = next(c for c, _ in P.cases_from_sta(run, slews_si) if c.edge == "rise")
+    insts = P.path_instances(P.read_design(), set(case.nets))
+    w = 4e-9     # the path settles in about 1 ns at 0.30 V, 25 C; the power-up lasts probe_window (109 ns) at least
+    build = lambda k, f: P.path_job(LOW, case.start, case.end, case.edge, case.slew, list(case.nets[1:]), insts,  # noqa: E731
+                                    w, 2e-12 / f, "/test", k == 1)
+    assert "Start: power-up" in build(1, 1).deck and "pwl(0 0 " in build(1, 1).deck and "Start: DC" in build(0, 1).deck
+    dc, pu = (r.measures for r in run_refining(build, 2, 2))     # the retry plan of every path deck
+    for n in case.nets[1:]:
+        t_dc, t_pu = dc[f"t_{n}"] - dc["t_start"], pu[f"t_{n}"] - pu["t_start"]
+        assert t_pu == pytest.approx(t_dc, rel=1e-3, abs=0.2e-12), n   # measured: within 0.1 ps (2 ps step)
+    assert abs(pu["vfinal"] - dc["vfinal"]) < 0.01 * LOW.vdd_v
+
+
+def test_power_up_arc_replay_times_like_the_dc_start():
+    """The arc replay's power-up start (supply and side inputs from 0 V) gives the DC start's delay and transition
+    where both converge, for a rising edge (from the settled state) and a falling one (after a rising edge)."""
+    from zapex.liberty import replay as R
+    net = load_cell("NAND2xp33_ASAP7_75t_L")
+    nl = write_netlist(net)
+    for edge in ("rise", "fall"):
+        build = lambda k, f: R._job(net, nl, LOW, "A", {"B": 1}, edge, 20e-12, 1e-15, 1e-9, 0.5e-12 / f,  # noqa: E731
+                                    f"test/{edge}", k == 1)
+        assert "power-up start" in build(1, 1).deck and "power-up" not in build(0, 1).deck
+        dc, pu = (r.measures for r in run_refining(build, 2, 2))
+        for m in (dc, pu):
+            assert min(abs(m["vinit"]), abs(m["vinit"] - LOW.vdd_v)) < 0.01 * LOW.vdd_v   # settled before the edge
+        assert pu["tmid"] - pu["tin"] == pytest.approx(dc["tmid"] - dc["tin"], rel=1e-3, abs=0.05e-12), edge
+        assert pu["thi"] - pu["tlo"] == pytest.approx(dc["thi"] - dc["tlo"], rel=1e-3, abs=0.05e-12), edge

@@ -30,7 +30,7 @@ from ..cells.netlist import load_cell, write_netlist
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck
-from ..sim.refine import run_refining
+from ..sim.refine import MEAS_DIGITS_POWER_UP, run_refining
 from .replay import cap_scale, time_scale
 from .tools import STA_DIR
 from ..gates.catalogue import GATES
@@ -174,31 +174,44 @@ def _spice_line(i: Instance) -> str:
 
 
 def path_job(corner: Corner, start: str, end: str, edge: str, slew: float, stage_nets: list[str],
-             insts: list[Instance], window: float, tstep: float, tag: str = "") -> Job:
-    """One flat deck: the start port toggles (opposite edge, then `edge` at t1); every path net timed."""
+             insts: list[Instance], window: float, tstep: float, tag: str = "", power_up: bool = False) -> Job:
+    """One flat deck: the start port toggles (opposite edge, then `edge` at t1); every path net timed.
+
+    power_up=True is for a deck whose initial operating point fails every rung of the retry ladder (the cold
+    0.30 V corners): every source starts at 0 V (a trivial operating point), the supply, side inputs and start
+    port rise over half the settling time (the window, at least the slowest-point window `probe_window`) and the
+    circuit settles for the other half before the opposite edge."""
     kit = find_kit()
     vdd = corner.vdd_v
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
     tstep = float(f"{tstep:.4g}")
-    t0 = max(ramp, 2 * tstep)
+    t_pu = float(np.ceil(max(window, ch.probe_window(vdd)) / tstep) * tstep) if power_up else 0.0   # as replay._job
+    t0 = t_pu + max(ramp, 2 * tstep)
     t1 = t0 + ramp + window
     tstop = float(np.ceil((t1 + ramp + window) / tstep) * tstep)
     lo, hi = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     pwl = (0, hi, t0, hi, t0 + ramp, lo, t1, lo, t1 + ramp, hi)     # opposite edge at t0, measured edge at t1
+    if power_up:
+        pwl = (0, 0.0, t_pu / 2) + pwl[1:]
+    level = (lambda v: f"pwl(0 0 {t_pu / 2:.6g} {v:.6g})") if power_up else (lambda v: f"{v:.6g}")   # noqa: E731
     netlists = sorted({write_netlist(load_cell(i.cell)) for i in insts})
-    sources = "\n".join(f"V{p} {p} 0 {vdd if v else 0}" for p, v in TIES.items())
+    sources = "\n".join(f"V{p} {p} 0 {level(vdd if v else 0)}" for p, v in TIES.items())
     measures = "\n".join(f".measure tran {q}_{n} when v({n})={f * vdd:.6g} cross=LAST"
                          for n in stage_nets for q, f in (("t", 0.5), ("lo", ch.SLEW_LO), ("hi", ch.SLEW_HI)))
     deck = render_deck(
         "path_replay.sp", design=DESIGN.name, path=f"{start}->{end}", edge=edge, start=start, end=end, vdd=f"{vdd:.6g}",
+        vdd_source=level(vdd), start_note=(f"power-up: every source from 0 V, supply, side inputs and start port up "
+                                           f"by {t_pu / 2:.6g} s, settled until {t_pu:.6g} s") if power_up
+        else "DC operating point",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_out=f"{C_OUT:.6g}", model_card=kit.model_card(corner.process),
         includes="\n".join(f".include {p}" for p in netlists), reltol=f"{ch.RELTOL:g}",
         pwl=" ".join(f"{x:.6g}" for x in pwl), sources=sources, instances="\n".join(_spice_line(i) for i in insts),
         loads=f"Cout {end} 0 {C_OUT:.6g}", tstep=f"{tstep:.4g}", tstop=f"{tstop:.10g}", vmid=f"{vdd / 2:.6g}",
         measures=measures, t1=f"{t1:.6g}", tfinal=f"{tstop - 2 * tstep:.10g}")
+    tag += "/power-up" if power_up else ""
     return Job(deck, includes=(kit.model_card(corner.process), *netlists), label=f"paths/{corner.name}/{start}{edge}/s{slew:.3g}{tag}",
                osdi=kit.osdi, measures=("t_start", "vinit", "vfinal") + tuple(f"{q}_{n}" for n in stage_nets for q in ("t", "lo", "hi")),
-               keep_raw=False)
+               keep_raw=False, meas_digits=MEAS_DIGITS_POWER_UP if power_up else None)
 
 
 @dataclass(frozen=True)
@@ -219,13 +232,13 @@ def replay_paths(corner: Corner, cases: list[PathCase], jobs: int | None = None,
     w0 = ch.probe_window(corner.vdd_v)
     per = [path_instances(insts, set(c.nets)) for c in cases]
 
-    def first(k: int, f: int) -> Job:
+    def first(k: int, f: int, power_up: bool = False) -> Job:
         c = cases[k]
         return path_job(corner, c.start, c.end, c.edge, c.slew, list(c.nets[1:]), per[k], w0 + c.slew / 0.8,
-                        min(w0 / 400, 0.1 * c.slew / 0.8) / f, "/plan")
-    plan = run_refining(first, len(cases), jobs)
+                        min(w0 / 400, 0.1 * c.slew / 0.8) / f, "/plan", power_up)
+    plan = run_refining(first, len(cases), jobs, power_up=lambda k: first(k, 1, True))
 
-    def second(k: int, f: int) -> Job:
+    def second(k: int, f: int, power_up: bool = False) -> Job:
         c, r = cases[k], plan[k]
         t = [r.measures[f"t_{n}"] - r.measures["t_start"] for n in c.nets[1:]]
         total = max(max(t), 1e-13)
@@ -234,9 +247,9 @@ def replay_paths(corner: Corner, cases: list[PathCase], jobs: int | None = None,
         ramp = c.slew / 0.8
         h = max(edge_t, 0.1 * ramp) / (STEPS_PER_STAGE * finer * f)
         return path_job(corner, c.start, c.end, c.edge, c.slew, list(c.nets[1:]), per[k], 4 * total + ramp, h,
-                        f"{'/x%g' % finer if finer != 1 else ''}")
+                        f"{'/x%g' % finer if finer != 1 else ''}", power_up)
     out = []
-    for c, r in zip(cases, run_refining(second, len(cases), jobs)):
+    for c, r in zip(cases, run_refining(second, len(cases), jobs, power_up=lambda k: second(k, 1, True))):
         m = r.measures
         vdd = corner.vdd_v
         rails = [min(abs(v), abs(v - vdd)) for v in (m["vinit"], m["vfinal"])]

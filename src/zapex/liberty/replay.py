@@ -30,7 +30,7 @@ from ..cells.netlist import CellNetlist, load_cell, write_netlist
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck
-from ..sim.refine import run_refining
+from ..sim.refine import MEAS_DIGITS_POWER_UP, run_refining
 from .parser import Group, LibertyError, read_liberty
 from ..gates.catalogue import GATES
 
@@ -157,34 +157,43 @@ class EdgeRun:
 
 
 def _deck(net: CellNetlist, netlist: Path, corner: Corner, pin: str, side: dict, in_edge: str, slew: float,
-          load: float, t0: float, t1: float, tstop: float, tstep: float) -> str:
+          load: float, t0: float, t1: float, tstop: float, tstep: float, t_pu: float = 0.0) -> str:
+    """The arc-replay deck; t_pu > 0: every source starts at 0 V, the supply and side inputs rise over t_pu / 2
+    (the power-up start of a deck whose operating point fails every option rung; the input is at 0 V already).
+    The settling lasts at least the cell's slowest-point window (zapex.cells.characterise.probe_window): a node
+    that an NMOS pulls high settles slowly (NAND2xp33_L at 0.30 V, 25 C: A-rise delay 0.6 % short after 0.5 ns,
+    0.2 % after 2 ns, within 0.01 ps after 8 ns, against the DC start)."""
     kit = find_kit()
     vdd = corner.vdd_v
+    level = (lambda v: f"pwl(0 0 {t_pu / 2:.6g} {v:.6g})") if t_pu else (lambda v: f"{v:.6g}")   # noqa: E731
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
     if in_edge == "rise":       # from the DC state, like the table decks' first edge
         pwl = (0, 0, t1, 0, t1 + ramp, vdd)
     else:                       # after a rising edge at t0, like the table decks' second edge
         pwl = (0, 0, t0, 0, t0 + ramp, vdd, t1, vdd, t1 + ramp, 0)
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in net.ports)
-    sides = "\n".join(f"V{p} {p} 0 {vdd if v else 0}" for p, v in sorted(side.items())) or "* no side inputs"
+    sides = "\n".join(f"V{p} {p} 0 {level(vdd if v else 0)}" for p, v in sorted(side.items())) or "* no side inputs"
     return render_deck(
         "arc_replay.sp", cell=net.name, pin=pin, out=net.outputs[0], in_edge=in_edge, vdd=f"{vdd:.6g}",
+        vdd_source=level(vdd), start_note=(f"; power-up start: every source from 0 V, supply and side inputs up by "
+                                           f"{t_pu / 2:.6g} s, settled until {t_pu:.6g} s") if t_pu else "",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
         netlist=netlist, reltol=f"{ch.RELTOL:g}", pwl=" ".join(f"{x:.6g}" for x in pwl), t1=f"{t1:.6g}",
         side_sources=sides, ports=ports, tstep=f"{tstep:.4g}", tstop=f"{tstop:.10g}", tfinal=f"{tstop - 2 * tstep:.10g}", vmid=f"{vdd / 2:.6g}",
         vlo=f"{ch.SLEW_LO * vdd:.6g}", vhi=f"{ch.SLEW_HI * vdd:.6g}")
 
 
-def _job(net, netlist, corner, pin, side, in_edge, slew, load, window, tstep, label) -> Job:
+def _job(net, netlist, corner, pin, side, in_edge, slew, load, window, tstep, label, power_up: bool = False) -> Job:
     kit = find_kit()
     tstep = float(f"{tstep:.4g}")
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
-    t0 = max(ramp, 2 * tstep)          # the opposite (preconditioning) edge, then the measured one at t1
+    t_pu = float(np.ceil(max(window, ch.probe_window(corner.vdd_v)) / tstep) * tstep) if power_up else 0.0
+    t0 = t_pu + max(ramp, 2 * tstep)   # the opposite (preconditioning) edge, then the measured one at t1
     t1 = t0 if in_edge == "rise" else t0 + ramp + window
     tstop = float(np.ceil((t1 + ramp + window) / tstep) * tstep)
-    deck = _deck(net, netlist, corner, pin, side, in_edge, slew, load, t0, t1, tstop, tstep)
-    return Job(deck, includes=(kit.model_card(corner.process), netlist), label=label, osdi=kit.osdi,
-               measures=MEASURES, keep_raw=False)
+    deck = _deck(net, netlist, corner, pin, side, in_edge, slew, load, t0, t1, tstop, tstep, t_pu)
+    return Job(deck, includes=(kit.model_card(corner.process), netlist), label=label + ("/power-up" if power_up else ""),
+               osdi=kit.osdi, measures=MEASURES, keep_raw=False, meas_digits=MEAS_DIGITS_POWER_UP if power_up else None)
 
 
 def replay(net: CellNetlist, corner: Corner, runs: list[tuple[str, dict, str, float, float]], jobs: int | None = None,
@@ -194,14 +203,14 @@ def replay(net: CellNetlist, corner: Corner, runs: list[tuple[str, dict, str, fl
     lab = f"{net.name}{tag and '/' + tag}/{corner.name}/replay"
     w0 = ch.probe_window(corner.vdd_v)
 
-    def first(k: int, f: int) -> Job:
+    def first(k: int, f: int, power_up: bool = False) -> Job:
         pin, side, e, s, c = runs[k]
         w = w0 * max(1.0, c / 46e-15) + s / (ch.SLEW_HI - ch.SLEW_LO)
         h = min(w / 400, 0.1 * s / (ch.SLEW_HI - ch.SLEW_LO)) / f
-        return _job(net, netlist, corner, pin, side, e, s, c, w, h, f"{lab}/{pin}{e}/plan")
-    plan = run_refining(first, len(runs), jobs)
+        return _job(net, netlist, corner, pin, side, e, s, c, w, h, f"{lab}/{pin}{e}/plan", power_up)
+    plan = run_refining(first, len(runs), jobs, power_up=lambda k: first(k, 1, True))
 
-    def second(k: int, f: int) -> Job:
+    def second(k: int, f: int, power_up: bool = False) -> Job:
         pin, side, e, s, c = runs[k]
         m = plan[k].measures
         ramp = s / (ch.SLEW_HI - ch.SLEW_LO)
@@ -209,9 +218,9 @@ def replay(net: CellNetlist, corner: Corner, runs: list[tuple[str, dict, str, fl
         t_last = max(m["tmid"], m["tlo"], m["thi"]) - m["tin"] + ramp / 2
         window = 6.0 * t_last + ramp      # also lets the preconditioning edge (up to ~3x slower) settle
         h = max(t_out, 0.1 * ramp) / (ch.STEPS_PER_EDGE * FINER * f)
-        return _job(net, netlist, corner, pin, side, e, s, c, window, h, f"{lab}/{pin}{e}/s{s:.3g}c{c:.3g}")
+        return _job(net, netlist, corner, pin, side, e, s, c, window, h, f"{lab}/{pin}{e}/s{s:.3g}c{c:.3g}", power_up)
     out = []
-    for r in run_refining(second, len(runs), jobs):
+    for r in run_refining(second, len(runs), jobs, power_up=lambda k: second(k, 1, True)):
         m = r.measures
         vdd = corner.vdd_v
         for v, what in ((m["vinit"], "before the measured edge"), (m["vfinal"], "at the end")):

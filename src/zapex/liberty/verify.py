@@ -21,11 +21,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import REPORTS_DIR
+from .. import REPO_ROOT, REPORTS_DIR
 from ..corners import Corner, CornerList
 from ..gates.catalogue import GATES
 from ..gates.core import record
 from ..gates.figures import count_figure, per_scope, worst_abs
+from ..sim import SimulationError
 from ..sim.cache import out_dir
 from ..cells.kind import combinational_cells
 from . import paths as P
@@ -59,6 +60,8 @@ class CornerResult:
     on_grid: list[tuple[str, R.Check]] = field(default_factory=list)
     off_grid: list[tuple[str, R.Check]] = field(default_factory=list)
     outside: list[tuple[str, int, int]] = field(default_factory=list)
+    path_failure: str = ""      # the path replay's failed deck and reason; the other checks still ran
+    replay_failures: list[str] = field(default_factory=list)   # cells whose arc replay failed (deck, reason)
     seconds: float = 0.0
 
     def end_rows(self) -> list[dict]:
@@ -79,13 +82,16 @@ class CornerResult:
         ends = self.end_rows()
         end_labels = [f"{x['path']} {x['edge']} {x['slew_ps']} ps: STA {float(x['t_sta_ps']):.1f} / SPICE "
                       f"{float(x['t_spice_ps']):.1f} ps" for x in ends]
+        failed_cells = "".join(f"; {f}" for f in self.replay_failures)
         on = [k for _, k in self.on_grid]
         tol = R.tolerance(c) if on else float("nan")
         off = [k for _, k in self.off_grid if not k.envelope]
-        won, woff = worst(on), worst(off)
+        won, woff = (None, None) if self.replay_failures else (worst(on), worst(off))
         sdf = worst_abs([d for _, d, _, _ in self.sdf]) * 1e-12   # NaN if a slew compared no path
         out = per_scope(GATES["paths.end_to_end"], ends, [c], lambda r: c, lambda r: r["rel_err"],
                         lambda r: end_labels[ends.index(r)])
+        if self.path_failure:     # a failed replay measures nothing, whatever rows came before it
+            out = [GATES["paths.end_to_end"].figure(c, float("nan"), self.path_failure)]
         out += [count_figure(GATES["paths.problems"], c, self.sta_problems),
                 GATES["sdf.arrival"].figure(c, sdf, f"{len(self.sdf)} slews" if self.sdf else "no SDF round trip"),
                 count_figure(GATES["sdf.problems"], c, self.sdf_problems),   # unannotated arcs are among them
@@ -93,10 +99,10 @@ class CornerResult:
                 GATES["sanity.outlier"].figure(c, self.worst_miss[0], self.worst_miss[1]),
                 GATES["replay.on_grid"].figure(c, abs(won.rel_err) / tol if won else float("nan"),
                                                f"{len(on)} points, tolerance {100 * tol:.2f} %; worst {won}" if won
-                                               else f"{len(on)} points, none or a failed one"),
+                                               else f"{len(on)} points, none or a failed one" + failed_cells),
                 GATES["replay.off_grid"].figure(c, abs(woff.rel_err) if woff else float("nan"),
                                                 f"{len(off)} points; worst {woff}" if woff
-                                                else f"{len(off)} points, none or a failed one")]
+                                                else f"{len(off)} points, none or a failed one" + failed_cells)]
         if self.below_nominal():
             shares = [(n / tot if tot else float("nan"), f"{cell} {n}/{tot}") for cell, n, tot in self.outside]
             w = max(shares, key=lambda x: x[0] if np.isfinite(x[0]) else 1e9, default=(float("nan"), "no cells"))
@@ -108,6 +114,7 @@ class CornerResult:
         """Every bound or check this corner fails, as one line each."""
         c = self.corner.name
         out = [f"{c}: {p}" for p in self.sta_problems + self.sdf_problems]
+        out += [f"{c}: {f}" for f in ([self.path_failure] if self.path_failure else []) + self.replay_failures]
         if not worst_abs([d for _, d, _, _ in self.sdf]) <= SDF_TOL_PS:
             out.append(f"{c}: SDF-annotated arrivals off the Liberty-timed ones by more than {SDF_TOL_PS:g} ps "
                        f"(or not compared): {self.sdf}")
@@ -115,7 +122,7 @@ class CornerResult:
             out.append(f"{c}: end-to-end path error {100 * self.worst_end():.1f} % > {100 * P.END_BOUND:g} %"
                        if np.isfinite(self.worst_end()) else f"{c}: no end-to-end path measured")
         out += [f"{c}: table sanity: {f}" for f in self.findings]
-        bad = R.failures([k for _, k in self.on_grid], R.tolerance(c))
+        bad = R.failures([k for _, k in self.on_grid], R.tolerance(c)) if self.on_grid else []
         if bad:
             out.append(f"{c}: {len(bad)} table values off their SPICE replay by more than {100 * R.tolerance(c):.2f} %, "
                        f"worst {max(bad, key=lambda k: abs(k.rel_err))}")
@@ -195,16 +202,12 @@ def verify_corner(corner: Corner, lib: Path, cells: tuple[str, ...], jobs: int, 
     run = P.run_sta(lib, slews, load, paths=paths)
     res.sta_problems = list(run.problems)
     if not run.problems:
-        res.path_rows = P.compare(corner, run, slews_si, jobs)
-        res.sta_problems = list(run.problems)      # edge mismatches found by the replay
-        if convergence:
-            cases = [c for c, _ in P.cases_from_sta(run, slews_si)][:1]
-            a = P.replay_paths(corner, cases, jobs)[0]
-            b = P.replay_paths(corner, cases, jobs, finer=4)[0]
-            n = cases[0].nets[-1]
-            res.step_change = (abs(a[n] / b[n] - 1), f"{cases[0].start}->{cases[0].end} {cases[0].edge}, "
-                                                     f"{cases[0].slew * 1e12:.4g} ps")
-        res.diagnosis = P.diagnose(corner, run, slews_si, res.path_rows, jobs)
+        try:
+            _replay_paths_of(res, run, slews_si, jobs, convergence)
+        except SimulationError as exc:   # reported with its deck; SDF, sanity and arc replay still run
+            res.path_rows, res.diagnosis = [], None
+            res.path_failure = f"path replay failed: {exc.label}: {exc.reason} (deck {exc.deck_path})"
+            print(f"verify: {corner.name}: {res.path_failure}", flush=True)
         res.sdf, res.sdf_problems = sdf_roundtrip(lib, slews, load, out_dir() / "verify" / corner.name / "sdf", run)
     res.findings = S.check_library(lib)
     res.worst_miss = S.worst_outlier_miss(lib)
@@ -212,11 +215,34 @@ def verify_corner(corner: Corner, lib: Path, cells: tuple[str, ...], jobs: int, 
     res.slow_drops = S.slow_input_drops(lib)
     for cell in arc_cells if arc_cells is not None else cells:
         arcs = R.lib_arcs(lib, cell)
-        res.on_grid += [(cell, k) for k in R.check_cell(lib, cell, corner, jobs=jobs, arcs=arcs)]
-        res.off_grid += [(cell, k) for k in R.check_cell(lib, cell, corner, jobs=jobs, arcs=arcs, off_grid=True)]
+        try:
+            on = [(cell, k) for k in R.check_cell(lib, cell, corner, jobs=jobs, arcs=arcs)]
+            off = [(cell, k) for k in R.check_cell(lib, cell, corner, jobs=jobs, arcs=arcs, off_grid=True)]
+        except SimulationError as exc:   # that cell is reported failed; the other cells are still replayed
+            res.replay_failures.append(f"arc replay of {cell} failed: {exc.label}: {exc.reason} (deck {exc.deck_path})")
+            print(f"verify: {corner.name}: {res.replay_failures[-1]}", flush=True)
+            continue
+        res.on_grid += on
+        res.off_grid += off
     res.outside = outside_counts(lib)
     res.seconds = time.time() - t0
     return res
+
+
+def _replay_paths_of(res: CornerResult, run: P.StaRun, slews_si: dict[str, float], jobs: int,
+                     convergence: bool) -> None:
+    """Path replay of one corner into `res`: stage and end rows, the step-convergence check, the diagnosis."""
+    corner = res.corner
+    res.path_rows = P.compare(corner, run, slews_si, jobs)
+    res.sta_problems = list(run.problems)      # edge mismatches found by the replay
+    if convergence:
+        cases = [c for c, _ in P.cases_from_sta(run, slews_si)][:1]
+        a = P.replay_paths(corner, cases, jobs)[0]
+        b = P.replay_paths(corner, cases, jobs, finer=4)[0]
+        n = cases[0].nets[-1]
+        res.step_change = (abs(a[n] / b[n] - 1), f"{cases[0].start}->{cases[0].end} {cases[0].edge}, "
+                                                 f"{cases[0].slew * 1e12:.4g} ps")
+    res.diagnosis = P.diagnose(corner, run, slews_si, res.path_rows, jobs)
 
 
 # ------------------------------------------------------------------ reports
@@ -280,6 +306,9 @@ f"table decks. Bound: end-to-end worst |error| <= {100 * P.END_BOUND:g} %.", "",
          "| corner | worst end-to-end | worst stage | end-to-end cases (STA / SPICE ps, error) | replay step check |",
          "| --- | --- | --- | --- | --- |"]
     for r in results:
+        if r.path_failure:
+            L.append(f"| {r.corner.name} | **failed** | - | {r.path_failure} | - |")
+            continue
         st = [x for x in r.path_rows if x["stage"] != "end"]
         ws = max(st, key=lambda x: abs(float(x["rel_err"])), default=None)
         cases = "; ".join(f"{x['path']} {x['edge']} {x['slew_ps']} ps: {float(x['t_sta_ps']):.1f}/{float(x['t_spice_ps']):.1f} "
@@ -338,7 +367,8 @@ f"table decks. Bound: end-to-end worst |error| <= {100 * P.END_BOUND:g} %.", "",
           "`decks/arc_replay.sp` (one measured edge, output direction measured, 4x finer step). At index points the "
           f"tolerance is {R.NOISE_FACTOR} x the largest measured numerical noise of a table entry at the corner "
           "(change under a 4x finer step: reports/golden/noise.csv at tt_0p70v_25c, the step-convergence check of `make lib` "
-          f"elsewhere): " + ", ".join(f"{r.corner.name} {100 * R.tolerance(r.corner.name):.2f} %" for r in results)
+          f"elsewhere): " + ", ".join(f"{r.corner.name} {100 * R.tolerance(r.corner.name):.2f} %" for r in results
+                                 if r.on_grid)
           + f". Between index points (geometric midpoints, never simulated for the table) the bound is "
           f"{100 * R.OFF_GRID_BOUND:g} %.", "",
           "A default (no-`when`) arc of a pin with several sensitising states is the entry-wise maximum of its state "
@@ -368,7 +398,6 @@ f"table decks. Bound: end-to-end worst |error| <= {100 * P.END_BOUND:g} %.", "",
 def run(corners: CornerList, jobs: int) -> None:
     """`make verify` on every Liberty corner of the list; exits non-zero naming every bound missed and every
     corner whose replay failed (deck and reason; the other corners are still verified and reported)."""
-    from ..sim import SimulationError
     results, failed, figs = [], [], []
     for corner in corners.liberty:
         lib = merged_lib_path(corner)
@@ -389,7 +418,10 @@ def run(corners: CornerList, jobs: int) -> None:
     _write_csvs(results)
     REPORTS_DIR.mkdir(parents=True, exist_ok=True)
     _png(results, REPORTS_DIR / "paths.png")
-    text = report_text(results)
+    src = Path(corners.source) if corners.source else None
+    cmd = "make verify" + (f" CORNERS=corners/{src.name}" if src and src.resolve().parent ==
+                           (REPO_ROOT / "corners").resolve() and src.name != "default.corners" else "")
+    text = report_text(results, cmd)
     if failed:
         text += "\n## Corners whose replay failed (no number is given for them)\n\n" + "".join(f"- {f}\n" for f in failed)
     (REPORTS_DIR / "paths.md").write_text(text)

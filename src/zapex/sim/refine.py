@@ -13,12 +13,16 @@ from typing import Callable
 from .runner import Job, RunResult, SimulationError, run_jobs
 
 REFINE = (1, 5, 25)
+MEAS_DIGITS_POWER_UP = 10   # a power-up deck's edges come after the settling (>= 109 ns at 0.30 V), where ngspice's
+# default 5 digits of a .measure time are 1 ps; 10 digits keep it below 1e-5 ps
 
 
-def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None) -> list[RunResult]:
+def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None,
+                 power_up: Callable[[int], Job] | None = None) -> list[RunResult]:
     """Run build(k, 1) for k < n; a "timestep too small" failure is re-run as build(k, 5), then build(k, 25).
     One whose initial operating point fails (a smaller step cannot help it) goes through the operating-point
-    ladder of zapex.cells.characterise.retry_failed instead (path decks at ff_0p77v_0c and tt_0p30v_m55c)."""
+    ladder of zapex.cells.characterise.retry_failed instead (path decks at ff_0p77v_0c), and, when that fails
+    too, as power_up(k): the same circuit started from 0 V on every source (path decks at tt_0p30v_m40c)."""
     from ..cells.characterise import op_failed, retry_failed   # the ladder lives with the cell decks
     todo = list(range(n))
     out: list = [None] * n
@@ -41,6 +45,10 @@ def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = No
             break
     if op_bad:
         res = retry_failed([build(k, 1) for k, _ in op_bad], [r for _, r in op_bad], jobs)
+        last = [(k, r) for (k, _), r in zip(op_bad, res) if isinstance(r, SimulationError) and op_failed(r)]
+        if last and power_up is not None:
+            again = run_jobs([power_up(k) for k, _ in last], jobs, strict=False)
+            res = [dict(zip([k for k, _ in last], again)).get(k, r) for (k, _), r in zip(op_bad, res)]
         for (k, _), r in zip(op_bad, res):
             if isinstance(r, SimulationError):
                 raise r

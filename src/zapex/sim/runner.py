@@ -74,6 +74,9 @@ class Job:
     osdi: Path | None = None
     measures: tuple[str, ...] = ()   # .measure names that must come back with a number
     keep_raw: bool = True   # False for .measure-only decks (no raw file is written or read)
+    meas_digits: int | None = None   # digits after the point of .measure results (ngspice prints 5 unless
+    # NGSPICE_MEAS_PRECISION says otherwise): a power-up deck measures edges ~100 ns into the run, where 5 digits
+    # are 1 ps; part of the key when set
 
     def __post_init__(self) -> None:
         if self.keep_raw and self.measures and ".control" not in self.deck:
@@ -89,7 +92,8 @@ class Job:
     @property
     def key(self) -> str:
         inc = list(self.includes) + ([self.osdi] if self.osdi else [])
-        return cache.deck_key(self.deck, inc, self.spiceinit() + ngspice_version() + str(self.keep_raw))
+        return cache.deck_key(self.deck, inc, self.spiceinit() + ngspice_version() + str(self.keep_raw)
+                              + (f"meas_digits={self.meas_digits}" if self.meas_digits else ""))
 
 
 @dataclass
@@ -158,6 +162,9 @@ def run_job(job: Job, use_cache: bool = True) -> RunResult:
     plain_raw = job.keep_raw and ".control" not in job.deck
     cmd = [ngspice_bin(), "-b", "-r", "out.raw", "deck.sp"] if plain_raw else [ngspice_bin(), "-b", "deck.sp"]
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    env.pop("NGSPICE_MEAS_PRECISION", None)      # only the job says how many digits its measures carry
+    if job.meas_digits:
+        env["NGSPICE_MEAS_PRECISION"] = str(job.meas_digits)
     try:
         proc = subprocess.run(cmd, cwd=wd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env,
                               timeout=run_timeout_s())

@@ -90,6 +90,15 @@ corner list, the package source, decks and Tcl, the kit files, the ngspice binar
 the stages they read. A second `make run` with nothing changed starts no ngspice and recomputes
 nothing; `--no-stage-cache` forces a stage to run.
 
+## When a deck does not converge
+A failed run is reported with its deck (`out/failed/<key>/deck.sp`) and reason, never given a default. Before that,
+the simulation layer retries by count: a transient that stops ("timestep too small") with a smaller maximum step
+(up to 25x); an initial operating point that fails with more iterations and gmin/source steps, then a `.nodeset` of
+the output; and, for path and arc-replay decks whose operating point fails all of those (the cold 0.30 V corners),
+a power-up start: every source from 0 V, the supply and inputs ramped up and settled for at least the slowest-point
+window before the measured edges (`zapex.sim.refine`, `reports/space_corners/README.md`). In `make verify` a failed
+path or arc replay fails its own gate only; the corner's other checks are still measured.
+
 ## Running decks on several machines
 `--executor dask://host:port` (Make: `EXECUTOR=dask://host:port`) sends every deck to a dask
 distributed cluster through the standard `concurrent.futures.Executor` interface; results are the

@@ -23,6 +23,8 @@ inside and just past: `reports/gates.md`. Regenerate the measured values: `make 
 | `predict.arcs ss_0p63v_100c` | <= 10.00 % | 20172.53 % | 1410 of 4970 table points beyond 10 %: 7 % of them near-zero delays (relative error not meaningful there), 64 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
 | `predict.arcs tt_0p30v_25c` | <= 10.00 % | 749.36 % | 1420 of 7800 table points beyond 10 %: 3 % of them near-zero delays (relative error not meaningful there), 44 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
 | `predict.arcs tt_0p70v_25c` | <= 10.00 % | 21755.04 % | 1662 of 4970 table points beyond 10 %: 10 % of them near-zero delays (relative error not meaningful there), 61 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
+| `sdf.arrival tt_0p30v_m40c` | <= 0.0001 ps | 0.000245 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrivals here are 1.96-2.45 ns (sta/paths.v at 0.30 V), where one step is 2.2e-4 ps (numpy.spacing(float32(3e-9 s))); above 0.94 ns a step is 1.1e-4 ps or more, above the bound. SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning. The bound was set on the default corners' sub-ns arrivals; it is below what the check resolves here (make space, reports/space_corners/paths.md) | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
+| `sdf.arrival tt_0p30v_m55c` | <= 0.0001 ps | 0.000244 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrivals here are 2.62-3.62 ns (sta/paths.v at 0.30 V), where one step is 2.2e-4 ps (numpy.spacing(float32(3e-9 s))); above 0.94 ns a step is 1.1e-4 ps or more, above the bound. SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning. The bound was set on the default corners' sub-ns arrivals; it is below what the check resolves here (make space, reports/space_corners/paths.md) | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
 | `shipped.capacitance ff_0p77v_0c` | <= 25.00 % | 39.91 % | every input pin below shipped (50 of 50, signed median -39.9 %); ZAPEX's pin charge comes from the kit's plain CDL netlists, which carry no wiring (gate contacts, LIG/M1) while the shipped tables were made on extracted netlists; the flop experiment in reports/sequential.md adds 0.1-0.5 fF per internal node and moves the tables toward shipped. Inferred from the sign and pattern, the per-pin wiring not yet extracted | #21 (extracted netlists), #18 | make lib |
 | `shipped.capacitance ss_0p63v_100c` | <= 25.00 % | 47.41 % | every input pin below shipped (50 of 50, signed median -47.4 %); ZAPEX's pin charge comes from the kit's plain CDL netlists, which carry no wiring (gate contacts, LIG/M1) while the shipped tables were made on extracted netlists; the flop experiment in reports/sequential.md adds 0.1-0.5 fF per internal node and moves the tables toward shipped. Inferred from the sign and pattern, the per-pin wiring not yet extracted | #21 (extracted netlists), #18 | make lib |
 | `shipped.capacitance tt_0p70v_25c` | <= 25.00 % | 44.16 % | every input pin below shipped (50 of 50, signed median -44.2 %); ZAPEX's pin charge comes from the kit's plain CDL netlists, which carry no wiring (gate contacts, LIG/M1) while the shipped tables were made on extracted netlists; the flop experiment in reports/sequential.md adds 0.1-0.5 fF per internal node and moves the tables toward shipped. Inferred from the sign and pattern, the per-pin wiring not yet extracted | #21 (extracted netlists), #18 | make lib |
