@@ -197,8 +197,9 @@ def test_power_up_rung_runs_only_after_the_whole_op_ladder_fails(monkeypatch):
 
 
 def test_power_up_path_deck_times_like_the_dc_start(merged_libs):
-    """Where both converge (tt_0p30v_25c), the power-up start of a path deck (every source from 0 V, settled for
-    half a window) gives the same stage times as the DC operating-point start: the rung changes the start only."""
+    """Where both converge (tt_0p30v_25c), the power-up start of a path deck (every source from 0 V, settled for at
+    least the slowest-point window) gives the same stage times as the DC operating-point start: the rung changes the
+    start only."""
     lib = merged_libs[LOW.name]
     slews, slews_si = P.input_slews(lib, (1,))
     run = P.run_sta(lib, slews, P.load_lib_units(lib), paths=(P.PATHS[0],))

@@ -30,7 +30,7 @@ from ..cells.netlist import load_cell, write_netlist
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck
-from ..sim.refine import MEAS_DIGITS_POWER_UP, run_refining
+from ..sim.refine import MEAS_DIGITS_POWER_UP, power_up_settle, run_refining, source_level
 from .replay import cap_scale, time_scale
 from .tools import STA_DIR
 from ..gates.catalogue import GATES
@@ -185,7 +185,7 @@ def path_job(corner: Corner, start: str, end: str, edge: str, slew: float, stage
     vdd = corner.vdd_v
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
     tstep = float(f"{tstep:.4g}")
-    t_pu = float(np.ceil(max(window, ch.probe_window(vdd)) / tstep) * tstep) if power_up else 0.0   # as replay._job
+    t_pu = power_up_settle(window, ch.probe_window(vdd), tstep) if power_up else 0.0
     t0 = t_pu + max(ramp, 2 * tstep)
     t1 = t0 + ramp + window
     tstop = float(np.ceil((t1 + ramp + window) / tstep) * tstep)
@@ -193,7 +193,7 @@ def path_job(corner: Corner, start: str, end: str, edge: str, slew: float, stage
     pwl = (0, hi, t0, hi, t0 + ramp, lo, t1, lo, t1 + ramp, hi)     # opposite edge at t0, measured edge at t1
     if power_up:
         pwl = (0, 0.0, t_pu / 2) + pwl[1:]
-    level = (lambda v: f"pwl(0 0 {t_pu / 2:.6g} {v:.6g})") if power_up else (lambda v: f"{v:.6g}")   # noqa: E731
+    level = source_level(t_pu)
     netlists = sorted({write_netlist(load_cell(i.cell)) for i in insts})
     sources = "\n".join(f"V{p} {p} 0 {level(vdd if v else 0)}" for p, v in TIES.items())
     measures = "\n".join(f".measure tran {q}_{n} when v({n})={f * vdd:.6g} cross=LAST"

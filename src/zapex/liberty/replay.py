@@ -30,7 +30,7 @@ from ..cells.netlist import CellNetlist, load_cell, write_netlist
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck
-from ..sim.refine import MEAS_DIGITS_POWER_UP, run_refining
+from ..sim.refine import MEAS_DIGITS_POWER_UP, power_up_settle, run_refining, source_level
 from .parser import Group, LibertyError, read_liberty
 from ..gates.catalogue import GATES
 
@@ -160,12 +160,12 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, pin: str, side: dict,
           load: float, t0: float, t1: float, tstop: float, tstep: float, t_pu: float = 0.0) -> str:
     """The arc-replay deck; t_pu > 0: every source starts at 0 V, the supply and side inputs rise over t_pu / 2
     (the power-up start of a deck whose operating point fails every option rung; the input is at 0 V already).
-    The settling lasts at least the cell's slowest-point window (zapex.cells.characterise.probe_window): a node
-    that an NMOS pulls high settles slowly (NAND2xp33_L at 0.30 V, 25 C: A-rise delay 0.6 % short after 0.5 ns,
-    0.2 % after 2 ns, within 0.01 ps after 8 ns, against the DC start)."""
+    The settling lasts at least the cell's slowest-point window (zapex.sim.refine.power_up_settle): NAND2xp33_L
+    at 0.30 V, 25 C, A-rise delay 0.6 % short after 0.5 ns, 0.2 % after 2 ns, within 0.01 ps after 8 ns, against
+    the DC start."""
     kit = find_kit()
     vdd = corner.vdd_v
-    level = (lambda v: f"pwl(0 0 {t_pu / 2:.6g} {v:.6g})") if t_pu else (lambda v: f"{v:.6g}")   # noqa: E731
+    level = source_level(t_pu)
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
     if in_edge == "rise":       # from the DC state, like the table decks' first edge
         pwl = (0, 0, t1, 0, t1 + ramp, vdd)
@@ -187,7 +187,7 @@ def _job(net, netlist, corner, pin, side, in_edge, slew, load, window, tstep, la
     kit = find_kit()
     tstep = float(f"{tstep:.4g}")
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
-    t_pu = float(np.ceil(max(window, ch.probe_window(corner.vdd_v)) / tstep) * tstep) if power_up else 0.0
+    t_pu = power_up_settle(window, ch.probe_window(corner.vdd_v), tstep) if power_up else 0.0
     t0 = t_pu + max(ramp, 2 * tstep)   # the opposite (preconditioning) edge, then the measured one at t1
     t1 = t0 if in_edge == "rise" else t0 + ramp + window
     tstop = float(np.ceil((t1 + ramp + window) / tstep) * tstep)

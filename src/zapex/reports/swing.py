@@ -13,6 +13,7 @@ from ..cells.netlist import load_cell, write_netlist
 from ..kit import find_kit
 from ..predict.topology import evaluate, sensitising_states
 from ..sim import Job, RunResult, render_deck, run_jobs
+from ..sim.refine import source_level
 from ..sim.runner import SimulationError
 
 
@@ -64,7 +65,7 @@ def transfer_tran_job(cell: str, vdd: float, temp_c: float, process: str = "tt",
     side = sensitising_states(net, pin)[0]
     t_ramp = ramp_time(vdd, slow)
     t_hold = t_ramp if power_up else 0.0
-    level = (lambda v: f"pwl(0 0 {t_hold / 2:.6g} {v:.6g})") if power_up else (lambda v: f"{v:.6g}")
+    level = source_level(t_hold)
     deck = render_deck("tran_transfer.sp", cell=cell, pin=pin, vdd=vdd, temp_c=temp_c, model_card=card,
                        netlist=path, side_sources="\n".join(f"V_{p} {p} 0 {level(vdd * v)}" for p, v in side.items()),
                        ports=" ".join(net.ports), out=out, v_start=0, v_stop=vdd, vdd_source=level(vdd),

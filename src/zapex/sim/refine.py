@@ -10,11 +10,27 @@ from __future__ import annotations
 
 from typing import Callable
 
+import numpy as np
+
 from .runner import Job, RunResult, SimulationError, run_jobs
 
 REFINE = (1, 5, 25)
 MEAS_DIGITS_POWER_UP = 10   # a power-up deck's edges come after the settling (>= 109 ns at 0.30 V), where ngspice's
 # default 5 digits of a .measure time are 1 ps; 10 digits keep it below 1e-5 ps
+
+
+def power_up_settle(window: float, slowest: float, tstep: float) -> float:
+    """Settling time (s) of a power-up start: the deck's window, at least `slowest` (a cell's slowest-point window),
+    on the deck's step grid. A short settling is not enough: a node an NMOS pulls high settles slowly."""
+    return float(np.ceil(max(window, slowest) / tstep) * tstep)
+
+
+def source_level(t_settle: float) -> Callable[[float], str]:
+    """A source's value as a deck writes it: DC for t_settle = 0, else a ramp from 0 V over the first half of
+    the settling (the power-up start: every source from 0 V is a trivial operating point)."""
+    if t_settle:
+        return lambda v: f"pwl(0 0 {t_settle / 2:.6g} {v:.6g})"
+    return lambda v: f"{v:.6g}"
 
 
 def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = None,
@@ -45,12 +61,13 @@ def run_refining(build: Callable[[int, int], Job], n: int, jobs: int | None = No
             break
     if op_bad:
         res = retry_failed([build(k, 1) for k, _ in op_bad], [r for _, r in op_bad], jobs)
-        last = [(k, r) for (k, _), r in zip(op_bad, res) if isinstance(r, SimulationError) and op_failed(r)]
-        if last and power_up is not None:
-            again = run_jobs([power_up(k) for k, _ in last], jobs, strict=False)
-            res = [dict(zip([k for k, _ in last], again)).get(k, r) for (k, _), r in zip(op_bad, res)]
         for (k, _), r in zip(op_bad, res):
-            if isinstance(r, SimulationError):
-                raise r
             out[k] = r
+        last = [k for k, _ in op_bad if op_failed(out[k])]
+        if last and power_up is not None:
+            for k, r in zip(last, run_jobs([power_up(k) for k in last], jobs, strict=False)):
+                out[k] = r
+        for k, _ in op_bad:
+            if isinstance(out[k], SimulationError):
+                raise out[k]
     return out
