@@ -48,7 +48,7 @@ def compile_model(force: bool = False) -> Path:
     if exe is None:
         raise ModelBuildError("openvaf not found on PATH: install OpenVAF to compile models/acmx.va")
     tmp = out.with_suffix(".tmp.osdi")
-    proc = subprocess.run([exe, str(VA_FILE), "-o", str(tmp)], capture_output=True, text=True, timeout=300)
+    proc = subprocess.run([exe, str(VA_FILE), "-o", str(tmp)], capture_output=True, text=True)
     if proc.returncode != 0 or not tmp.is_file():
         raise ModelBuildError(f"openvaf failed on {VA_FILE} (status {proc.returncode}):\n{proc.stdout}{proc.stderr}")
     tmp.replace(out)

@@ -126,7 +126,7 @@ def run_sta(lib: Path, slews_lib: list[str], load_lib: str, sdf_write: Path | No
     if sdf_read:
         env["ZAPEX_SDF_READ"] = str(sdf_read)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL, timeout=600)
+                       stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     probs = [f"OpenSTA: {m.group(0).strip()}" for m in _BAD.finditer(log)]
     if p.returncode != 0:

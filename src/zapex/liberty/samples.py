@@ -50,7 +50,7 @@ def check_with_opensta(lib: Path, cells: tuple[str, ...]) -> str:
                        "set_load 1.44 [all_outputs]\nset_power_activity -input -activity 0.1 -duty 0.5\n"
                        "report_power\nreport_power -instances [get_cells *]\nexit\n")
         p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, timeout=300)
+                           stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     bad = re.findall(r"^.*\b(?:Warning|Error)\b.*$", log, re.M)
     if p.returncode != 0 or bad or not re.search(r"^Total\s", log, re.M):

@@ -137,7 +137,7 @@ def run_sta(lib: Path, netlist: Path, top: str, cells_expected: tuple[str, ...] 
     """Run sta/sta.tcl (or another Tcl with the same protocol) on one library and netlist."""
     env = dict(os.environ, ZAPEX_LIB=str(lib), ZAPEX_NETLIST=str(netlist), ZAPEX_TOP=top)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL, timeout=600)
+                       text=True, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     probs = sta_problems(log, cells_expected)
     if p.returncode != 0:
@@ -156,7 +156,7 @@ def run_yosys(lib: Path, workdir: Path) -> tuple[ToolRun, Path]:
                ZAPEX_RTL=str(RTL), ZAPEX_MAPPED=str(mapped))
     try:
         p = subprocess.run(["yosys", "-c", str(YOSYS_TCL)], env=env, capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, timeout=600)
+                           stdin=subprocess.DEVNULL)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     log = p.stdout + p.stderr

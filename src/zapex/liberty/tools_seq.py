@@ -94,7 +94,7 @@ def slacks(log: str) -> dict[str, tuple[float, float]]:
 def run_sta_seq(lib: Path, netlist: Path, top: str, period_ps: float, n_regs: int) -> ToolRun:
     env = dict(os.environ, ZAPEX_LIB=str(lib), ZAPEX_NETLIST=str(netlist), ZAPEX_TOP=top, ZAPEX_PERIOD=f"{period_ps:g}")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SEQ_TCL)], env=env, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL, timeout=600)
+                       text=True, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     probs = [x for x in sta_problems(log) if "did not reach its end" not in x]
     if "ZAPEX-END slack" not in log:
@@ -121,7 +121,7 @@ def run_yosys_seq(lib: Path, workdir: Path) -> tuple[ToolRun, Path]:
                ZAPEX_RTL=str(RTL_SEQ), ZAPEX_RTL_TOP=RTL_SEQ_TOP, ZAPEX_MAPPED=str(mapped))
     try:
         p = subprocess.run(["yosys", "-c", str(YOSYS_SEQ_TCL)], env=env, capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, timeout=600)
+                           stdin=subprocess.DEVNULL)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     log = p.stdout + p.stderr
