@@ -9,8 +9,10 @@ ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(
 
 .PHONY: setup run devices lib playback predict report sta verify gates test bench clean coverage space
 
-# `make run` ends with `gates`: every measured figure against reports/unmet.md (exit 3 on a miss without its row)
-run: devices lib playback predict report sta verify gates
+# `make run` ends with `gates`: every measured figure against reports/unmet.md (exit 3 on a miss without its row,
+# or on any accuracy miss in what is written). `verify` judges the candidate libraries and writes what passes,
+# so it comes before `sta` (which reads the written libraries) and `report`.
+run: devices lib playback predict verify sta report gates
 
 setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -68,4 +70,4 @@ coverage: setup
 # run's reports are untouched); simulations share out/cache.
 SPACE_CORNERS ?= corners/space.corners
 space: setup
-	ZAPEX_REPORTS=reports/space_corners $(MAKE) --no-print-directory lib sta verify gates CORNERS=$(SPACE_CORNERS)
+	ZAPEX_REPORTS=reports/space_corners $(MAKE) --no-print-directory lib verify sta gates CORNERS=$(SPACE_CORNERS)

@@ -73,40 +73,42 @@ def test_nan_empty_and_missing_scope_fail():
     assert not failed.passed and "1 failed" in failed.detail
 
 
-def test_verify_corner_without_path_rows_fails():
+def test_verify_corner_without_path_rows_fails_and_its_library_is_left_out():
     res = GC._result(GC.LOW)
     f = GC._fig(res, "paths.end_to_end")
     assert math.isnan(f.measured) and not f.passed
-    from zapex.liberty.verify import failed_figures
-    figs = failed_figures(GC.parse_corner_name(GC.LOW), "replay failed: planted")
-    assert figs and not any(f.passed for f in figs) and {f.gate.name for f in figs} >= {"paths.end_to_end", "index.outside"}
+    from zapex.liberty.verify import paths_judgement
+    lo = paths_judgement(res, "zapex_tt_0p30v_25c.lib")
+    assert lo and lo.what == "library" and math.isnan(lo.measured) and lo.cause == "no path timed"
+    res.path_failure = "path replay failed: planted (deck x.sp)"
+    assert paths_judgement(res, "zapex_tt_0p30v_25c.lib").cause == res.path_failure
 
 
 # ------------------------------------------------------------------ the unmet list
 def _fig_rows(pairs: list[tuple[str, float]]) -> list[dict]:
-    g = GATES["paths.end_to_end"]
-    return [g.figure(s, v).row("verify") for s, v in pairs]
+    g = GATES["predict.arcs"]      # a gate the list may hold (an accuracy gate never stands on it)
+    return [g.figure(s, v).row("predict") for s, v in pairs]
 
 
 def test_reconcile_unlisted_miss_and_stale_row_fail():
     rows = _fig_rows([("a", 0.05), ("b", 0.2), ("c", 0.3)])
-    unmet = [dict(figure="paths.end_to_end b"), dict(figure="paths.end_to_end a")]
+    unmet = [dict(figure="predict.arcs b"), dict(figure="predict.arcs a")]
     v = core.reconcile(rows, unmet)
-    assert [r["figure"] for r in v.unlisted] == ["paths.end_to_end c"]
-    assert [r["figure"] for r in v.stale] == ["paths.end_to_end a"]
-    assert [r["figure"] for r in v.listed] == ["paths.end_to_end b"] and not v.ok
+    assert [r["figure"] for r in v.unlisted] == ["predict.arcs c"]
+    assert [r["figure"] for r in v.stale] == ["predict.arcs a"]
+    assert [r["figure"] for r in v.listed] == ["predict.arcs b"] and not v.ok
     assert core.reconcile(rows[1:2], unmet[:1]).ok
 
 
 def test_check_raises_and_unmet_file_is_validated(tmp_path):
     p = tmp_path / "unmet.md"
     p.write_text("| figure | bound | measured | cause | issue | command |\n| --- | --- | --- | --- | --- | --- |\n"
-                 "| `paths.end_to_end b` | <= 10.00 % | 20.00 % | planted | #17 | make verify |\n")
+                 "| `predict.arcs b` | <= 10.00 % | 20.00 % | planted | #17 | make predict |\n")
     rows = _fig_rows([("b", 0.2)])
     assert core.check(rows, "t", p).ok
-    with pytest.raises(core.GateError, match="UNLISTED MISS paths.end_to_end c"):
+    with pytest.raises(core.GateError, match="UNLISTED MISS predict.arcs c"):
         core.check(_fig_rows([("b", 0.2), ("c", 0.3)]), "t", p)
-    with pytest.raises(core.GateError, match="MET BUT LISTED paths.end_to_end b"):
+    with pytest.raises(core.GateError, match="MET BUT LISTED predict.arcs b"):
         core.check(_fig_rows([("b", 0.01)]), "t", p)
     p.write_text("| figure | bound |\n| --- | --- |\n")
     with pytest.raises(core.GateError, match="columns"):
@@ -167,23 +169,43 @@ def test_make_gates_exits_0_on_listed_misses_and_3_on_an_unlisted_one(tmp_path, 
     from zapex.corners import load_corners
     cl = load_corners(corners)
     assert core.run_label(cl) == "@mini"        # an ad-hoc list: its figures are labelled, never the project's
-    for mod in (core, gstage):                  # from here on, stand in for the project's own list
+    from zapex.gates import judge as gjudge
+    for mod in (core, gstage, gjudge):          # from here on, stand in for the project's own list
         monkeypatch.setattr(mod, "run_label", lambda c: "")
-    g = GATES["paths.end_to_end"]
-    core.record("verify", cl, [g.figure("tt_0p70v_25c", 0.02), g.figure("tt_0p30v_25c", 0.102, "planted")])
+    g = GATES["predict.arcs"]
+    core.record("predict", cl, [g.figure("tt_0p70v_25c", 0.02), g.figure("tt_0p30v_25c", 0.102, "planted")])
     head = "| figure | bound | measured | cause | issue | command |\n| --- | --- | --- | --- | --- | --- |\n"
     (tmp_path / "unmet.md").write_text(head)
     assert cli.main(["gates", "--corners", str(corners)]) == 3
-    assert "UNLISTED MISS paths.end_to_end tt_0p30v_25c" in capsys.readouterr().err
-    (tmp_path / "unmet.md").write_text(head + "| `paths.end_to_end tt_0p30v_25c` | <= 10.00 % | old | planted | #17 | "
-                                              "make verify |\n")
+    assert "UNLISTED MISS predict.arcs tt_0p30v_25c" in capsys.readouterr().err
+    (tmp_path / "unmet.md").write_text(head + "| `predict.arcs tt_0p30v_25c` | <= 10.00 % | old | planted | #17 | "
+                                              "make predict |\n")
     assert cli.main(["gates", "--corners", str(corners)]) == 0
     out = capsys.readouterr().out
-    assert "paths.end_to_end tt_0p30v_25c" in out and "10.20 %" in (tmp_path / "unmet.md").read_text()
+    assert "predict.arcs tt_0p30v_25c" in out and "10.20 %" in (tmp_path / "unmet.md").read_text()
     assert (tmp_path / "reports" / "figures.csv").is_file()
-    core.record("verify", cl, [g.figure("tt_0p70v_25c", 0.02), g.figure("tt_0p30v_25c", 0.098)])
+    # an accuracy miss in what is written fails whatever the list says; the items left out are listed by name
+    from zapex.gates.judge import LeftOut, record_left_out
+    acc = GATES["paths.end_to_end"]
+    core.record("verify", cl, [acc.figure("tt_0p70v_25c", 0.02)])
+    record_left_out("verify", cl, [LeftOut("INVx1_ASAP7_75t_R", "tt_0p30v_25c", "cell", "replay.off_grid", 0.051,
+                                           "planted", "make verify")])
+    monkeypatch.setattr(gstage, "committed_left_out", lambda: gstage.read_rows(tmp_path / "reports" / "left_out.csv"))
+    assert cli.main(["gates", "--corners", str(corners)]) == 0
+    text = (tmp_path / "unmet.md").read_text()
+    assert "## Left out of what ZAPEX writes" in text and "| INVx1_ASAP7_75t_R | tt_0p30v_25c | cell | replay.off_grid " \
+        "| 5.10 % | <= 5.00 % | planted | make verify |" in text
+    assert core.read_unmet(tmp_path / "unmet.md")[0]["figure"] == "predict.arcs tt_0p30v_25c"
+    core.record("verify", cl, [acc.figure("tt_0p70v_25c", 0.02), acc.figure("tt_0p30v_25c", 0.102, "planted")])
     assert cli.main(["gates", "--corners", str(corners)]) == 3
-    assert "MET BUT LISTED paths.end_to_end tt_0p30v_25c" in capsys.readouterr().err
+    assert "UNLISTED MISS paths.end_to_end tt_0p30v_25c" in capsys.readouterr().err
+    record_left_out("verify", cl, [])                       # no longer left out: its row leaves the list
+    core.record("verify", cl, [acc.figure("tt_0p70v_25c", 0.02)])
+    assert cli.main(["gates", "--corners", str(corners)]) == 0
+    assert "INVx1_ASAP7_75t_R" not in (tmp_path / "unmet.md").read_text()
+    core.record("predict", cl, [g.figure("tt_0p70v_25c", 0.02), g.figure("tt_0p30v_25c", 0.098)])
+    assert cli.main(["gates", "--corners", str(corners)]) == 3
+    assert "MET BUT LISTED predict.arcs tt_0p30v_25c" in capsys.readouterr().err
 
 
 def test_ad_hoc_runs_are_labelled_and_the_default_list_is_not():
@@ -207,3 +229,16 @@ def test_device_gates_fail_a_missing_row_and_a_fit_that_did_not_converge():
     only_r = [r for r in params if r["flavour"] == "R"]
     names = [f.gate.name for f in GC._device_figures(only_r, [r for r in acmx if r["device"].endswith("rvt")], ("R",))]
     assert "devices.vt0_order" not in names     # the order needs all three flavours
+
+
+def test_committed_unmet_list_names_every_item_left_out():
+    """The list's section 'Left out of what ZAPEX writes' is exactly the committed record of what the stages left
+    out (reports/**/left_out.csv), each item with its measured error or, for one that needs another or was not
+    judged, its cause; no such item is an accuracy figure row."""
+    from zapex.gates import stage as gstage
+    rows = gstage.committed_left_out(ROOT / "reports")
+    text = (ROOT / "reports" / "unmet.md").read_text()
+    assert gstage.left_out_section(rows) in text, "reports/unmet.md's left-out section is stale: make gates writes it"
+    for r in rows:
+        assert r["cause"], r
+        assert (r["gate"] in GATES and r["measured"] and r["bound"]) or (not r["gate"] and r["cause"]), r

@@ -13,6 +13,7 @@ import sys
 
 from .corners import CornerError, load_corners, with_cells
 from .gates.core import GateError, check, forget, gates_dir, recorded
+from .gates.judge import forget_left_out
 from .kit import KitError
 from .liberty.sanity import TableSanityError
 from .sim.executors import ExecutorError, make_executor
@@ -31,10 +32,10 @@ STAGES = {
     "gates": "zapex.gates.stage",
 }
 # stages that measure gated figures (zapex.gates): each must record them, and they must pass or be listed
-GATED = ("devices", "lib", "playback", "predict", "verify", "coverage")
+GATED = ("devices", "lib", "playback", "predict", "verify", "sta", "coverage")
 # stages whose results are cached by their inputs (zapex.sim.memo.Stage), with the stages they read
 CACHED = {"devices": (), "lib": (), "playback": ("devices", "lib"), "predict": ("devices", "lib"),
-          "report": ("devices", "predict", "playback"), "sta": ("lib",), "verify": ("lib",)}
+          "report": ("devices", "predict", "playback", "verify"), "sta": ("lib", "verify"), "verify": ("lib",)}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -60,7 +61,8 @@ def main(argv: list[str] | None = None) -> int:
         jobs = args.jobs or default_jobs()
         def compute() -> None:
             if args.stage in GATED:
-                forget(args.stage, corners)    # figures of an earlier run never stand for this one
+                forget(args.stage, corners)    # figures and left-out items of an earlier run never stand for this one
+                forget_left_out(args.stage, corners)
             module.run(corners, jobs)
 
         if args.stage in CACHED and not args.no_stage_cache:

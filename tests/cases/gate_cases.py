@@ -23,8 +23,7 @@ if str(ROOT / "src") not in sys.path:
 from zapex.corners import parse_corner_name                      # noqa: E402
 from zapex.gates.catalogue import GATES                           # noqa: E402
 from zapex.gates.core import Figure                               # noqa: E402
-from zapex.gates.figures import (heldout_figures, median_abs, playback_figures, predict_figures,  # noqa: E402
-                                 shipped_figures)
+from zapex.gates.figures import heldout_figures, median_abs, playback_reach_figures, predict_figures  # noqa: E402
 from zapex.liberty import against_shipped as A                    # noqa: E402
 from zapex.liberty import replay as R                             # noqa: E402
 from zapex.liberty import sanity as S                             # noqa: E402
@@ -75,17 +74,41 @@ def shipped_entries() -> tuple:
     return tuple(A.compare_library(FIX / f"lib_{CORNER}.lib", "tt"))
 
 
-def _shipped_case(kind: str, side: str, inside: bool) -> Figure:
-    rows = list(shipped_entries())
-    mine = [e for e in rows if e.kind == kind]
-    sign = lambda x: float(np.median([e.err for e in A.moved(mine, x, kind)]))   # noqa: E731
+def _item_at(entries: list, target: float, side: str) -> list:
+    """One item's entries moved so that its median |error| equals `target`, ZAPEX above ('high') or below the kit."""
+    kind = entries[0].kind
+    sign = lambda x: float(np.median([e.err for e in A.moved(entries, x, kind)]))   # noqa: E731
     centre = _bisect(sign, -0.99, 3.0, 0.0)       # the move that puts the signed median at zero
     far = centre + (1.0 if side == "high" else -0.9 * (1 + centre) if kind not in A.RELATIVE_TO_PEAK else -1.0)
-    g = GATES[f"shipped.{kind}"]
-    med = lambda x: median_abs(e.err for e in A.moved(mine, x, kind))   # noqa: E731
-    x = _bisect(med, centre, far, _targets(g, inside)) if side == "high" else \
-        _bisect(lambda y: -med(y), far, centre, -_targets(g, inside))
-    return shipped_figures({CORNER: A.moved(rows, x, kind)}, {CORNER: (kind,)})[0]
+    med = lambda x: median_abs(e.err for e in A.moved(entries, x, kind))   # noqa: E731
+    x = _bisect(med, centre, far, target) if side == "high" else _bisect(lambda y: -med(y), far, centre, -target)
+    return A.moved(entries, x, kind)
+
+
+def shipped_items(kind: str) -> dict[tuple, list]:
+    """The fixture library's entries of one kind per judged item (cell, what)."""
+    out: dict[tuple, list] = {}
+    for e in shipped_entries():
+        if e.kind == kind:
+            out.setdefault(A.item_of(e), []).append(e)
+    return out
+
+
+def centred(entries: list) -> list:
+    """An item's entries moved so that their signed median is zero (the item's own spread stays)."""
+    kind = entries[0].kind
+    x = _bisect(lambda y: float(np.median([e.err for e in A.moved(entries, y, kind)])), -0.99, 3.0, 0.0)
+    return A.moved(entries, x, kind)
+
+
+def _shipped_case(kind: str, side: str, inside: bool) -> Figure:
+    """A written library: every item of the kind centred on the kit's values, one (the first) moved to just
+    inside / just past the bound; the figure is the largest item median over what is written."""
+    items = shipped_items(kind)
+    first = sorted(items)[0]
+    rows = [e for k in sorted(items) if k != first for e in centred(items[k])]
+    rows += _item_at(items[first], _targets(GATES[f"shipped.{kind}"], inside), side)
+    return next(f for f in A.written_figures(rows, CORNER) if f.gate.name == f"shipped.{kind}")
 
 
 # ------------------------------------------------------------------ devices: real rows, the worst moved to the limit
@@ -158,7 +181,10 @@ def _ratio_case(gate_name: str, fixture: str, num: str, den: str, side: str, ins
     if gate_name == "paths.end_to_end":
         res = V.CornerResult(parse_corner_name(CORNER), FIX / f"lib_{CORNER}.lib", path_rows=rows)
         return next(f for f in res.figures() if f.gate.name == gate_name)
-    return (playback_figures if gate_name == "playback.arcs" else predict_figures)(rows, [CORNER])[0]
+    if gate_name == "playback.arcs":   # the card's stated reach: the fixture's cells at the corner
+        reach = [dict(cell=c, corner=CORNER) for c in sorted({x["cell"] for x in rows})]
+        return playback_reach_figures(reach, rows, [CORNER])[0]
+    return predict_figures(rows, [CORNER])[0]
 
 
 # ------------------------------------------------------------------ verify: a CornerResult holding the moved value
@@ -274,8 +300,9 @@ def all_cases() -> list[Case]:
     for kind in A.KINDS:
         move = "+ d x table peak" if kind in A.RELATIVE_TO_PEAK else "x k"
         for side in SIDES:
-            both(f"shipped.{kind}", side, kind, f"fixture library's {kind} entries {move} (median abs error at 0.98 / 1.02 "
-                 f"x the bound, ZAPEX {'above' if side == 'high' else 'below'} shipped)",
+            both(f"shipped.{kind}", side, kind, f"fixture library's {kind} items centred, the first one's entries {move} "
+                 f"(its median abs error at 0.98 / 1.02 x the bound, ZAPEX {'above' if side == 'high' else 'below'} "
+                 "shipped): the largest item median over what is written",
                  lambda i, kind=kind, side=side: _shipped_case(kind, side, i))
     both("devices.heldout_4pm", "high", "held-out row", "real tt rows (misses capped at 4.5 %), the worst set to 4.9 / 5.1 %",
          lambda i: _heldout_case("devices.heldout_4pm", i))

@@ -3,23 +3,26 @@
 `compile_model()` builds out/devices/models/acmx.osdi (rebuilt when the .va is newer; never committed).
 `write_card()` writes out/devices/models/acm_<process>_<temp>c.pm with `.model nmos_rvt` .. `.model pmos_slvt`
 (the kit's names), so a kit netlist with instances like `N1 d g s b nmos_rvt l=20n nfin=3` runs on it by
-including this card instead of the kit's 7nm_<P>.pm. `model_set()` gives the (card, osdi) pair that the
-cell characterisation takes in place of the kit's.
+including this card instead of the kit's 7nm_<P>.pm. A card carries only the devices whose ACMX row passed its
+held-out gate (zapex.devices.written). `model_set()` gives the (card, osdi) pair that the cell characterisation
+takes in place of the kit's, or raises LeftOutError for a device that was left out.
 """
 from __future__ import annotations
 
 import shutil
 import subprocess
 from pathlib import Path
+from typing import Iterable
 
 import numpy as np
 
 from .. import REPO_ROOT
-from ..corners import is_extrapolated, temp_tag
+from ..corners import is_extrapolated
 from ..kit import KitError
 from ..sim import Job, render_deck, run_jobs
 from ..sim.cache import out_dir
 from . import acmx
+from .written import card_name
 
 VA_FILE = REPO_ROOT / "models" / "acmx.va"
 MODULE = "acmx"
@@ -56,7 +59,7 @@ def compile_model(force: bool = False) -> Path:
 
 
 def card_path(process: str, temp_c: float) -> Path:
-    return models_dir() / f"acm_{process}_{temp_tag(temp_c)}c.pm"
+    return models_dir() / card_name(process, temp_c)
 
 
 def model_line(device: str, p: dict[str, float]) -> str:
@@ -89,12 +92,32 @@ def write_card(process: str, temp_c: float, params: dict[str, dict[str, float]],
     return p
 
 
-def model_set(process: str, temp_c: float):
-    """The card and OSDI of the extended model at one process and temperature (for characterise_cell)."""
+def card_devices(card: Path) -> tuple[str, ...]:
+    """The device names a written card defines (`.model <device> ...`)."""
+    return tuple(ln.split()[1] for ln in Path(card).read_text().splitlines()
+                 if ln.lower().startswith(".model ") and len(ln.split()) > 1)
+
+
+def model_set(process: str, temp_c: float, devices: Iterable[str] | None = None):
+    """The card and OSDI of the extended model at one process and temperature (for characterise_cell).
+
+    A card carries only the devices whose ACMX row passed its held-out gate: when one of `devices` is not on it
+    (or no device passed there, so no card was written) this raises LeftOutError naming each device left out with
+    its measured error; KitError when `make devices` has not run at all."""
     from ..cells.characterise import ModelSet
+    from .params import LeftOutError, candidates_path, left_out_reason
     card = card_path(process, temp_c)
+    want = tuple(devices or ())
     if not card.is_file():
-        raise KitError(f"extended-model card {card} not found (run `make devices`)")
+        if not candidates_path("acmx").is_file():
+            raise KitError(f"extended-model card {card} not found (run `make devices`)")
+        miss = want or tuple(f"{p}_{v}" for v in ("rvt", "lvt", "slvt") for p in ("nmos", "pmos"))
+        raise LeftOutError(process, temp_c, "acmx", {d: left_out_reason("acmx", d, process, temp_c) for d in miss},
+                           where=f"the card {card.name} (not written: no device passed there)")
+    have = set(card_devices(card))
+    miss = [d for d in want if d not in have]
+    if miss:
+        raise LeftOutError(process, temp_c, "acmx", {d: left_out_reason("acmx", d, process, temp_c) for d in miss})
     return ModelSet(card, compile_model())
 
 

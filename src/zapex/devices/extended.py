@@ -1,9 +1,10 @@
 """The extended-model part of `make devices`: ACMX fits per device and temperature, C-V fits, joint
 temperature laws with leave-one-out, the compiled Verilog-A module and the drop-in cards.
 
-Writes under out/devices/: params_acmx.csv (one row per device, process, temperature), ladder.csv (the term
-ladder's errors), laws_acmx.csv and laws_acmx_temps.csv (laws, their residuals, leave-one-temperature-out),
-subfloor.csv (what dominates below 1 nA per fin), models/acmx.osdi and models/acm_<process>_<temp>c.pm.
+Writes under out/devices/: params_acmx.csv (one row per device, process, temperature whose held-out worst error
+passes its bound; every row in candidates/params_acmx.csv), ladder.csv (the term ladder's errors), laws_acmx.csv
+and laws_acmx_temps.csv (laws, their residuals, leave-one-temperature-out), subfloor.csv (what dominates below
+1 nA per fin), models/acmx.osdi and models/acm_<process>_<temp>c.pm (the written rows only).
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ from ..corners import is_extrapolated
 from ..kit import find_kit
 from ..sim import Job, RunResult, render_deck, run_jobs
 from ..sim.cache import out_dir
-from . import acmx, card, fitx, laws
+from . import acmx, card, fitx, laws, written
 from .floor import Floor, subfloor_cause
 from .lut import Lut, polarity
 
@@ -175,7 +176,11 @@ def _law_cached(a: tuple) -> dict:
 def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
     """ACMX fits for every device and temperature of the 4PM results (with runs kept), laws, cards.
 
-    Returns dict(params, ladder, laws, law_temps, cards) as DataFrames / paths; raises on failed C-V runs.
+    Each row is judged on its own held-out worst error (zapex.devices.written.judge_acmx): `params` holds the rows
+    that pass, `candidates` every row (column `written`), `left_out` the LeftOut of each other row. The laws are
+    fitted on the written rows' temperatures and each card (`cards`: temperature -> path) carries the written rows
+    of its temperature only; a temperature with none gets no card.
+    Returns dict(params, candidates, ladder, laws, law_temps, cards, left_out, luts); raises on failed C-V runs.
     """
     items = [o for o in out4 if "runs" in o]
     jl = [j for o in items for j in cv_jobs(o["row"]["device"], o["row"]["temp_c"], process)]
@@ -201,13 +206,18 @@ def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
         for g, res in zip(groups, ex.map(_fit_device_cached, args)):
             for k, r in zip(g, res):
                 fits[k] = r
-    params = pd.DataFrame([f["row"] for f in fits]).sort_values(["device", "temp_c"], kind="stable")
+    cand = pd.DataFrame([f["row"] for f in fits]).sort_values(["device", "temp_c"], kind="stable")
     lad = pd.DataFrame([r for f in fits for r in f["ladder"]])
-    # joint temperature laws per device (parallel over devices)
+    # judge each row on its own held-out error: only the rows that pass are written, carded and enter the laws
+    verdicts = [written.judge_acmx(r) for r in cand.to_dict("records")]
+    cand = cand.assign(written=[v is None for v in verdicts])
+    params = cand[cand.written].drop(columns=["written"])
+    kept = set(zip(params.device, params.temp_c))
+    # joint temperature laws per device (parallel over devices), on the written rows' temperatures
     devs = list(dict.fromkeys(params.device))
     largs = []
     for dev in devs:
-        sel = [(d, f) for d, f in zip(todo, fits) if d.lut.device == dev]
+        sel = [(d, f) for d, f in zip(todo, fits) if d.lut.device == dev and (dev, d.lut.temp_c) in kept]
         per_t = {d.lut.temp_c: {k: f["row"][k] for k in acmx.CURRENT_PARAMS} for d, f in sel}
         if sum(not is_extrapolated(t) for t in per_t) >= 3:
             largs.append((fit_key("laws", dev, [d.lut.key for d, _ in sel], sorted((t, sorted(p.items()))
@@ -219,11 +229,15 @@ def run_extended(out4: list[dict], process: str, jobs: int) -> dict:
     law_par = pd.DataFrame([dict(r, process=process) for x in lres for r in x["param_rows"]])
     law_tmp = pd.DataFrame([dict(r, process=process) for x in lres for r in x["temp_rows"]])
     card.compile_model()
-    cards = []
-    for t, g in params.groupby("temp_c"):
+    cards = {}
+    for t, g in params.groupby("temp_c"):   # a temperature with no written row gets no card
         pp = {r.device: {k: float(getattr(r, k)) for k in acmx.ALL_PARAMS} for r in g.itertuples()}
-        cards.append(card.write_card(process, float(t), pp, provenance="Fitted per temperature (params_acmx.csv)."))
-    return dict(params=params, ladder=lad, laws=law_par, law_temps=law_tmp, cards=cards,
+        out = sorted(d for d in cand[np.isclose(cand.temp_c, t)].device if d not in pp)
+        cards[float(t)] = card.write_card(
+            process, float(t), pp, provenance="Fitted per temperature (params_acmx.csv); only the devices whose "
+            "held-out worst error passes its bound" + (f"; left out here: {', '.join(out)}." if out else "."))
+    return dict(params=params, candidates=cand, ladder=lad, laws=law_par, law_temps=law_tmp, cards=cards,
+                left_out=[v for v in verdicts if v is not None],
                 luts={(d.lut.process, d.lut.device, d.lut.temp_c): d.lut for d in todo})
 
 
@@ -233,8 +247,11 @@ def _law_star(a: tuple) -> dict:
 
 
 def write_outputs(res: dict, root=None) -> None:
-    """params_acmx.csv, ladder.csv, laws_acmx.csv, laws_acmx_temps.csv under out/devices/ (appending processes)."""
-    root = root or out_dir() / "devices"
+    """params_acmx.csv (the written rows), candidates/params_acmx.csv (every row, with `written`), ladder.csv,
+    laws_acmx.csv, laws_acmx_temps.csv under out/devices/."""
+    root = Path(root or out_dir() / "devices")
+    (root / "candidates").mkdir(parents=True, exist_ok=True)
+    res["candidates"].to_csv(root / "candidates" / "params_acmx.csv", index=False, float_format="%.9g")
     res["params"].to_csv(root / "params_acmx.csv", index=False, float_format="%.9g")
     res["ladder"].drop(columns=["params"]).to_csv(root / "ladder.csv", index=False, float_format="%.6g")
     res["laws"].to_csv(root / "laws_acmx.csv", index=False, float_format="%.6g")

@@ -105,10 +105,13 @@ def lut_paths(device: str, process: str, temp_c: float, root: Path | None = None
 
 
 def write_lut(lut: Lut, root: Path | None = None) -> tuple[Path, Path]:
-    """Write the .npz and the .csv (long format, `#` header with provenance)."""
+    """Write the .npz (with the resolution floor and the run's key) and the .csv (long format, `#` header with
+    provenance)."""
     npz, csv = lut_paths(lut.device, lut.process, lut.temp_c, root)
     npz.parent.mkdir(parents=True, exist_ok=True)
-    np.savez_compressed(npz, vgs=lut.vgs, vds=lut.vds, id=lut.id, gm_id=lut.gm_id)
+    # id_floor and key: what zapex.devices.written needs to recompute a written row's held-out error on this LUT
+    np.savez_compressed(npz, vgs=lut.vgs, vds=lut.vds, id=lut.id, gm_id=lut.gm_id, id_floor=float(lut.id_floor),
+                        key=str(lut.key))
     step = float(lut.vgs[1] - lut.vgs[0])
     hdr = [f"# device: {lut.device}", f"# model file: {lut.model_card}", f"# process: {lut.process}",
            f"# temperature: {lut.temp_c:g} C" + (" (extrapolated: below -40 C)" if lut.temp_c < -40 else ""),

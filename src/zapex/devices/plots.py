@@ -91,28 +91,36 @@ def _map(ax, lut, err: np.ndarray, lim: float, title: str):
 
 
 def extended_plots(params: pd.DataFrame, comb: dict, root: Path, process: str, temp_c: float = 25.0) -> list[Path]:
-    """Error maps of both models, of every ladder level, and the temperature laws (PNG, small)."""
+    """Error maps of both models (written rows; a row left out is an empty panel marked so), of every ladder level
+    (the candidates' fits), and the temperature laws with the written per-temperature rows (PNG, small)."""
     from . import acm, acmx
     root.mkdir(parents=True, exist_ok=True)
     xp = comb["params"]
     xp = xp[xp.process == process]
-    temps = sorted(set(xp.temp_c))
+    cx = comb.get("candidates", comb["params"])
+    temps = sorted(set(cx[cx.process == process].temp_c))
     t = min(temps, key=lambda x: abs(x - temp_c))   # the ladder's temperature (extended.fit_device)
-    devs = [d for d in ("nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt") if d in set(xp.device)]
+    devs = [d for d in ("nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt")
+            if (process, d, t) in comb["luts"]]
     luts = {d: comb["luts"][(process, d, t)] for d in devs}
     out = []
     # 1. both models side by side
     fig, axs = plt.subplots(2, len(devs), figsize=(2.3 * len(devs), 4.4), squeeze=False)
+    i4 = ix = None
     for k, d in enumerate(devs):
         lut = luts[d]
-        r4 = params[(params.process == process) & (params.device == d) & np.isclose(params.temp_c, t)].iloc[0]
+        r4 = params[(params.process == process) & (params.device == d) & np.isclose(params.temp_c, t)]
+        rx = xp[(xp.device == d) & np.isclose(xp.temp_c, t)]
         G, D = np.meshgrid(lut.vgs, lut.vds, indexing="ij")
+        nan = np.full(G.shape, np.nan)   # a row left out of what is written: no map, the title says so
         with np.errstate(all="ignore"):
-            e4 = (acm.id_4pm(G, D, r4.vt0_v, r4.i_s_a, r4.n, r4.sigma, t) / lut.id - 1) * 100
-            rx = xp[(xp.device == d) & np.isclose(xp.temp_c, t)].iloc[0]
-            ex = (acmx.id_acmx(G, D, {k2: float(rx[k2]) for k2 in acmx.ALL_PARAMS}, t) / lut.id - 1) * 100
-        i4 = _map(axs[0][k], lut, e4, 50, f"4PM {d}")
-        ix = _map(axs[1][k], lut, ex, 5, f"ACMX {d}")
+            e4 = nan if not len(r4) else (acm.id_4pm(G, D, r4.vt0_v.iloc[0], r4.i_s_a.iloc[0], r4.n.iloc[0],
+                                                     r4.sigma.iloc[0], t) / lut.id - 1) * 100
+            ex = nan if not len(rx) else (acmx.id_acmx(G, D, {k2: float(rx[k2].iloc[0]) for k2 in acmx.ALL_PARAMS},
+                                                       t) / lut.id - 1) * 100
+        a = _map(axs[0][k], lut, e4, 50, f"4PM {d}" + ("" if len(r4) else " (left out)"))
+        b = _map(axs[1][k], lut, ex, 5, f"ACMX {d}" + ("" if len(rx) else " (left out)"))
+        i4, ix = (a if len(r4) or i4 is None else i4), (b if len(rx) or ix is None else ix)
         axs[1][k].set_xlabel("|VGS| (V)", fontsize=7)
     axs[0][0].set_ylabel("|VDS| (V)", fontsize=7)
     axs[1][0].set_ylabel("|VDS| (V)", fontsize=7)

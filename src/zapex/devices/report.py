@@ -1,5 +1,6 @@
 """reports/devices.md: the 4PM on its stated domain and the extended model (ACMX) over 0..0.70 V, side by side,
-with the term ladder, residual maps, sub-floor causes, C-V fit, temperature laws and the Verilog-A check."""
+with the term ladder, residual maps, sub-floor causes, C-V fit, temperature laws and the Verilog-A check.
+Counts and tables are of the written rows; the rows left out are listed by name with their measured error."""
 from __future__ import annotations
 
 import shutil
@@ -9,7 +10,7 @@ import numpy as np
 import pandas as pd
 
 from .. import REPORTS_DIR
-from . import acmx, fitx
+from . import acmx, fit, fitx
 from .floor import LEAK_SHARE
 
 REPORT_MD = REPORTS_DIR / "devices.md"
@@ -27,9 +28,31 @@ def _T(df: pd.DataFrame) -> list[str]:
     return [f"{t:g}" + (" (extrap.)" if e else "") for t, e in zip(df.temp_c, df.extrapolated.astype(bool))]
 
 
+def _per_process(written: pd.DataFrame, cand: pd.DataFrame) -> str:
+    """'tt 22 of 36, ss 28 of 42': written rows of the candidates, per process."""
+    return ", ".join(f"{p} {int((written.process == p).sum())} of {int((cand.process == p).sum())}"
+                     for p in dict.fromkeys(cand.process))
+
+
+def left_out_lines(left_out: list, what: str) -> list[str]:
+    """One Markdown bullet per row left out of `what` ('4PM', 'ACMX'): item, process, measured error, cause."""
+    out = []
+    for lo in left_out:
+        if not lo.what.startswith(what):
+            continue
+        out.append(f"- **{lo.scope} {lo.item}**: {lo.shown()} held-out worst"
+                   + (f" -- {lo.cause}" if lo.cause else "") + f" ({lo.what})")
+    return out or ["- none"]
+
+
 def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fins: pd.DataFrame,
-                 plots_dir: Path, ext: dict, domains: dict, va: pd.DataFrame, path: Path = REPORT_MD) -> Path:
-    """Write reports/devices.md (plots copied to reports/devices/)."""
+                 plots_dir: Path, ext: dict, domains: dict, va: pd.DataFrame, path: Path = REPORT_MD,
+                 left_out: list | None = None, candidates: pd.DataFrame | None = None) -> Path:
+    """Write reports/devices.md (plots copied to reports/devices/): the written rows (those that pass their
+    held-out gate), counted as written, and every row left out by name with its measured error and cause."""
+    left_out = list(left_out or [])
+    cand4 = candidates if candidates is not None else params
+    candx = ext.get("candidates", ext["params"])
     img = path.parent / "devices"
     img.mkdir(parents=True, exist_ok=True)
     for p in sorted(plots_dir.glob("*.png")):
@@ -47,7 +70,9 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
     dom["err_0p70_max_pct"] = [R.loc[(p, d, t), "err_070_max_pct"] for p, d, t in zip(P.process, P.device, P.temp_c)]
     fails = P[~P.domain_meets_bound.astype(bool)]
     miss = [f"- **{r.process} {r.device} {r.temp_c:g} C**" + (" (extrapolated)" if r.extrapolated else "") + f": "
-            f"{R.loc[(r.process, r.device, r.temp_c), 'cause_bound']}" for r in fails.itertuples()]
+            f"{R.loc[(r.process, r.device, r.temp_c), 'cause_bound']}" for r in fails.itertuples()
+            if (r.process, r.device, r.temp_c) in R.index and isinstance(R.loc[(r.process, r.device, r.temp_c),
+                                                                                  'cause_bound'], str)]
     dom_lines = [f"- {proc} {fl}: VGS {v:.3f}..0.30 V, VDS 0.005..0.30 V -- {why}"
                  for proc, d in domains.items() for fl, (v, why) in d.items()]
     X = ext["params"].copy()
@@ -56,11 +81,13 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
               "worst_vgs_v", "worst_vds_v", "worst_region", "meets_bound", "fit_converged"]].copy()
     xpar = X[["process", "device", "T", "vt0", "i_s", "n", "sigma", "zeta", "theta", "clm", "nd", "sigma2", "uc",
               "qc", "cinv", "cgso", "cgdo", "cj"]]
-    xfails = X[~X.meets_bound.astype(bool)]
     xall = X[~X.all_within_bound.astype(bool)]
     side = X[["process", "device", "T"]].copy()
-    side["4PM_domain_max_pct"] = [float(P[(P.process == r.process) & (P.device == r.device) & (P.temp_c == r.temp_c)]
-                                        .domain_max_err_pct.iloc[0]) for r in X.itertuples()]
+
+    def _p4(r) -> float:   # the 4PM of the same row, if it was written
+        m = P[(P.process == r.process) & (P.device == r.device) & (P.temp_c == r.temp_c)]
+        return float(m.domain_max_err_pct.iloc[0]) if len(m) else float("nan")
+    side["4PM_domain_max_pct"] = [_p4(r) for r in X.itertuples()]
     side["4PM_0..0.70_max_pct"] = [R.loc[(r.process, r.device, r.temp_c), "err_070_max_pct"] for r in X.itertuples()]
     side["ACMX_0..0.70_heldout_max_pct"] = X.heldout_max_err_pct
     side["ACMX_heldout_median_pct"] = X.heldout_median_err_pct
@@ -100,6 +127,14 @@ def write_report(params: pd.DataFrame, rep: pd.DataFrame, laws: pd.DataFrame, fi
                  "loto_median_err_pct"]]
         lp = lp[["process", "device", "param", "law", "value_lo", "value_hi", "max_abs_resid", "resid_kind", "extrapolated"]]
     laws_md = (f"{_md(lp)}\n\n{_md(lt)}" if len(lt) else "(fewer than 3 qualified temperatures in the corner list: no laws)")
+    def _nolaw(w: pd.DataFrame, c: pd.DataFrame) -> str:   # devices with < 3 written qualified temperatures
+        out = []
+        for (pr, d), g in c.groupby(["process", "device"], sort=False):
+            q = w[(w.process == pr) & (w.device == d) & (w.temp_c >= -40)]
+            if len(q) < 3:
+                out.append(f"{pr} {d} ({len(q)} written of {int((g.temp_c >= -40).sum())})")
+        return ("No law where fewer than 3 qualified temperatures are written: " + ", ".join(out) + ".") if out \
+            else "Every device has at least 3 written qualified temperatures."
     procs = list(domains)
     pics = sorted(p.name for p in plots_dir.glob("*.png"))
     models_png = [p for p in pics if p.startswith("models_")]
@@ -126,16 +161,24 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 {chr(10).join(dom_lines)}
 - The domain is never shrunk to pass: where the 4PM misses 5 % there, the row says so and the cause is measured.
 
-### 4PM parameters (lmfit; `*_gmid` from the gm/ID method)
+### What is written, and what is left out
+A row is written to `params.csv` only when its own worst held-out error on the stated domain is within
+{fit.ERR_BOUND_PCT:g} % (a fit that did not converge is left out); every candidate row stays in
+`out/devices/candidates/params.csv`. **Written: {len(P)} of {len(cand4)} rows** ({_per_process(P, cand4)}).
+The tables below hold the written rows only. **Left out ({sum(lo.what.startswith("4PM") for lo in left_out)} rows)**,
+with the measured held-out worst error and the worst held-out point, its inversion level and region:
+{chr(10).join(left_out_lines(left_out, "4PM"))}
+
+### 4PM parameters (lmfit; `*_gmid` from the gm/ID method), written rows
 {_md(tab)}
 
-### 4PM fit quality on the stated domain (errors in %)
+### 4PM fit quality on the stated domain (errors in %), written rows
 {_md(dom)}
 
 `err_0p70_max_pct`: the 4PM over the whole 0..0.70 V grid (outside its domain), for comparison with ACMX.
 
-**Rows that miss the 5 % bound on the stated domain: {len(fails)} of {len(P)}.** Measured cause (worst grid point,
-its inversion level and region):
+**Written rows over 5 % somewhere on the stated domain (training points included; the bound is on the held-out
+points): {len(fails)} of {len(P)}.** Measured cause (worst grid point, its inversion level and region):
 {chr(10).join(miss) or "- none"}
 
 ## 2. The extended ACM model (ACMX) over the whole 0..0.70 V square
@@ -158,17 +201,27 @@ The residual maps above are the "before and after" of every term: zeta alone lea
 then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2), a hump in moderate inversion
 (uc, qc), each visible as a band in the map of the level before it.
 
-### Both models side by side (same LUTs)
+### Both models side by side (same LUTs; written ACMX rows, `nan` where the 4PM row was left out)
 {_md(side)}
 
 {chr(10).join(f"![both models]({'devices/' + p})" for p in models_png)}
 
-### ACMX fit quality (errors in %, held-out = {fitx.HELDOUT_FRAC * 100:g} % of the points with ID >= 1 nA)
+### What is written, and what is left out
+A row is written to `params_acmx.csv` and its card only when its own worst held-out error is within
+{fitx.ERR_BOUND_PCT:g} %; a card carries only the written rows of its process and temperature (none written: no card).
+Every candidate stays in `out/devices/candidates/params_acmx.csv`. **Written: {len(X)} of {len(candx)} rows**
+({_per_process(X, candx)}). **Left out ({sum(lo.what.startswith("ACMX") for lo in left_out)} rows)**, with the
+measured held-out worst error and the worst held-out point and region under the model:
+{chr(10).join(left_out_lines(left_out, "ACMX"))}
+
+The held-out figures of both models are measured over what is written: `zapex.devices.written` reads the written
+files, recomputes each row's held-out worst error from its written parameters on its LUT, and checks every card
+model against its row (`out/devices/written_check.csv`).
+
+### ACMX fit quality (errors in %, held-out = {fitx.HELDOUT_FRAC * 100:g} % of the points with ID >= 1 nA), written rows
 {_md(xfit)}
 
-**Held-out bound (worst held-out error <= 5 %): met by {len(X) - len(xfails)} of {len(X)} device/temperature rows.**
-{"Missed: " + "; ".join(f"{r.process} {r.device} {r.temp_c:g} C {r.heldout_max_err_pct:.2f} % at VGS = {r.worst_vgs_v:.3f} V, VDS = {r.worst_vds_v:.3f} V ({r.worst_region})" for r in xfails.itertuples()) if len(xfails) else ""}
-Every grid point (training and held-out) within 5 %: {len(X) - len(xall)} of {len(X)}. {"Over 5 % somewhere on the grid: " + "; ".join(f"{r.process} {r.device} {r.temp_c:g} C {r.all_max_err_pct:.2f} %" for r in xall.itertuples()) + " -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses." if len(xall) else ""}
+Written rows with every grid point (training and held-out) within 5 %: {len(X) - len(xall)} of {len(X)}. {"Over 5 % somewhere on the grid: " + "; ".join(f"{r.process} {r.device} {r.temp_c:g} C {r.all_max_err_pct:.2f} %" for r in xall.itertuples()) + " -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses." if len(xall) else ""}
 
 ### ACMX parameters (per fin; caps in F)
 {_md(xpar)}
@@ -189,7 +242,8 @@ least squares on the relative errors of cgg, cgd, cdd, cdg. Errors in %:
 Every current parameter is linear in T (ln IS linear in ln T_K), fitted at once on the LUTs of -40..125 C
 (`laws.py`); law residual = law value minus the per-temperature fit (IS in %). ID errors on the held-out points:
 `pert` = the per-temperature fit, `law` = the joint laws, `loto` = the laws fitted without that temperature,
-predicting it. Rows below -40 C are extrapolations of the laws.
+predicting it. Rows below -40 C are extrapolations of the laws. The laws are fitted on the temperatures whose
+per-temperature row is written (those left out are listed in section 2). {_nolaw(X, candx)}
 {laws_md}
 
 {chr(10).join(f"![laws]({'devices/' + p})" for p in laws_png)}
@@ -200,13 +254,16 @@ per-temperature fits.
 
 ## 4. The model in Verilog-A and the drop-in cards
 `models/acmx.va` (module `acmx`), compiled at run time by openvaf into `out/devices/models/acmx.osdi`. One card per
-process and temperature, `out/devices/models/acm_<process>_<temp>c.pm`, defines `.model nmos_rvt` .. `.model pmos_slvt`
-with the kit's names; its header gives the ngspice line that loads the module (`osdi <path>` in .spiceinit, or
+process and temperature, `out/devices/models/acm_<process>_<temp>c.pm`, defines the written devices among
+`.model nmos_rvt` .. `.model pmos_slvt` with the kit's names (a device left out is not on the card, and a stage that
+needs it reports that combination as left out); its header gives the ngspice line that loads the module (`osdi <path>` in .spiceinit, or
 `pre_osdi <path>` in a .control block). ngspice DC of the compiled model against the Python equations at random bias
 points (both VDS signs, nfin 1..4, every device of the card):
 {_md(va[["process", "temp_c", "card", "n_points", "max_err_pct", "median_err_pct", "worst"]]) if len(va) else "(not run)"}
 
 ## 5. 4PM temperature laws (per-temperature parameters, fitted on -40..125 C)
+Fitted on the written rows. {_nolaw(P, cand4)}
+
 {_md(laws[["process", "device", "param", "law", "a", "b", "max_abs_resid", "resid_kind", "extrapolated_dev"]]) if len(laws) else "(fewer than 3 qualified temperatures)"}
 
 ## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, ID > 1 pA)

@@ -1,8 +1,9 @@
 """The `devices` stage: LUTs, gm/ID extraction, sigma, lmfit refinement, validity domain, temperature laws.
 
-`run(corners, jobs)` writes under out/devices/: lut/*.npz|csv, params.csv, fit_report.csv,
-temp_laws.csv, fin_scaling.csv, gmid_sweeps.npz and plots/*.png, then calls zapex.devices.ieff
-(if present). Every row carries the cache keys of the runs it comes from.
+`run(corners, jobs)` writes under out/devices/: lut/*.npz|csv, params.csv and params_acmx.csv (the rows that pass
+their held-out gate; every row under candidates/), the cards, fit_report.csv, temp_laws.csv, fin_scaling.csv,
+written_check.csv, gmid_sweeps.npz and plots/*.png, then calls zapex.devices.ieff (if present). Every row carries
+the cache keys of the runs it comes from.
 """
 from __future__ import annotations
 
@@ -17,12 +18,13 @@ import numpy as np
 import pandas as pd
 
 from ..gates.core import record
+from ..gates.judge import record_left_out
 from ..corners import CornerList, is_extrapolated
 from ..kit import FLAVOUR_VT, find_kit
 from ..sim import Job, RunResult, SimulationError, run_jobs
 from ..sim.cache import out_dir
 from .. import REPORTS_DIR
-from . import acm, extract, fit
+from . import acm, extract, fit, written
 from .floor import DOMAIN_VMAX_V, VDS_MIN_V, Floor, flavour_domain, floor_from_result, floor_job
 from .lut import Lut, lut_from_result, lut_job, polarity, vgs_sweep_job, write_lut
 from .params import write_params
@@ -110,7 +112,7 @@ def analyse(runs: DeviceRuns, flavour: str, domain: fit.Domain, seed: int = 1, d
                heldout_median_err_pct=f.heldout_median_err_pct, domain_max_err_pct=f.domain_max_err_pct,
                domain_meets_bound=ds.meets_bound, reaches_0p30v=ds.reaches_required, fit_converged=conv,
                fit_nfev=f.nfev, plateau_flatness_pct=g.plateau.flatness_pct, cache_key=lut.key,
-               cache_key_gmid=runs.gmid_key)
+               cache_key_gmid=runs.gmid_key, **written.cause_4pm(lut, f.params, f.domain))
     beyond = fit.beyond_domain(lut, f)
     report = dict(device=lut.device, process=lut.process, temp_c=t, extrapolated=is_extrapolated(t), fit_success=f.success,
                   fit_message=f.message, nfev=f.nfev, n_fit=f.n_fit, n_heldout=f.n_heldout, seed=f.seed,
@@ -236,10 +238,26 @@ def temp_laws(params: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(rows, columns=cols)   # empty (with its columns) when < 3 qualified temperatures
 
 
+def vt0_figures(candidates: pd.DataFrame, processes: tuple[str, ...], flavours: tuple[str, ...]) -> list:
+    """devices.vt0_order per process (the specification's invariant on fitted VT0, SL < L < R) over every converged
+    4PM fit, written or left out: not an accuracy gate, so it holds over the candidates (none when the list lacks
+    a flavour)."""
+    from ..gates.figures import vt0_order_figures
+    if not {"R", "L", "SL"} <= set(flavours):
+        return []
+    conv = candidates[candidates.fit_converged.astype(str).str.lower().isin(("true", "1"))]
+    return [f.gate.figure(f.scope, f.measured, "over every converged 4PM fit (out/devices/candidates/params.csv: "
+                          f"{int((conv.process == f.scope).sum())} of {int((candidates.process == f.scope).sum())} "
+                          f"rows), written or left out; {f.detail}")
+            for f in vt0_order_figures(conv.to_dict("records"), processes)]
+
+
 def device_gates(params: pd.DataFrame, acmx_params: pd.DataFrame, processes: tuple[str, ...],
                  flavours: tuple[str, ...], temps: dict[str, tuple[float, ...]]) -> list:
-    """Held-out error of the 4PM and of ACMX per process, and the VT0 order SL < L < R when the list has all
-    three flavours (zapex.gates). A fit that did not converge counts as a failed point, whatever its error."""
+    """Held-out error of the 4PM and of ACMX per process from the rows' own held-out column over every expected
+    row, and the VT0 order SL < L < R when the list has all three flavours. A fit that did not converge, or a
+    missing row, counts as a failed point. The gate cases (tests/cases/gate_cases.py) use this; the stage itself
+    measures the held-out figures over what it writes (zapex.devices.written.check_written)."""
     from ..gates.catalogue import GATES
     from ..gates.figures import heldout_figures, vt0_order_figures
 
@@ -258,23 +276,34 @@ def device_gates(params: pd.DataFrame, acmx_params: pd.DataFrame, processes: tup
 
 def run(corners: CornerList, jobs: int) -> None:
     """Run the whole devices stage for a corner list (every listed process, each at the list's temperatures
-    plus those of its Liberty corners, e.g. 100 C for ss_0p63v_100c)."""
+    plus those of its Liberty corners, e.g. 100 C for ss_0p63v_100c).
+
+    Each 4PM and ACMX row is judged on its own held-out worst error (zapex.devices.written): every row goes to
+    out/devices/candidates/, only the rows that pass to params.csv, params_acmx.csv and the cards; the others are
+    recorded as left out, by name. The held-out figures are then measured over the written files."""
     from . import extended, plots, trends
-    from .card import check_card
+    from .card import check_card, models_dir
     root = out_dir() / "devices"
     root.mkdir(parents=True, exist_ok=True)
+    for old in [*models_dir().glob("acm_*.pm"), models_dir() / "reach.csv"]:   # cards of an earlier run, and
+        old.unlink(missing_ok=True)               # the reach playback stated for them, never stand for this one
     pairs = devices_of(corners.flavours)
     out, failures, ext, doms, checks, laws, fins = [], [], [], {}, [], [], []
+    failed_why: dict[tuple[str, str, float], str] = {}
     for process in corners.processes:
         temps = list(corners.temps_of(process))
         o, f = characterise(pairs, temps, process, jobs, write=True, keep_runs=True)
         out += o
         failures += f
+        for msg in f:   # '<device> <T> C: <error>'
+            dev, t = msg.split()[:2]
+            failed_why.setdefault((process, dev, float(t)), f"its ngspice run failed: {msg.split(': ', 1)[-1]}")
         doms[process] = {r["row"]["flavour"]: (r["row"]["vgs_min_v"], r["report"].get("cause_vgs_min", ""))
                          for r in o}
         x = extended.run_extended(o, process, jobs)
         ext.append(x)
-        for c, (t, g) in zip(x["cards"], x["params"].groupby("temp_c")):
+        for t, g in x["params"].groupby("temp_c"):
+            c = x["cards"][float(t)]
             pp = {r.device: {k: float(getattr(r, k)) for k in extended.acmx.ALL_PARAMS} for r in g.itertuples()}
             chk = check_card(c, float(t), pp, jobs=jobs)
             checks.append(dict(process=process, temp_c=float(t), card=c.name, **chk))
@@ -282,9 +311,13 @@ def run(corners: CornerList, jobs: int) -> None:
         fins.append(fin_scaling(pairs, process, fs_t, jobs))
     for o in out:
         o.pop("runs", None)
-    params = pd.DataFrame([o["row"] for o in out]).sort_values(["process", "device", "temp_c"], kind="stable")
-    write_params(params, root / "params.csv")
+    srt = sorted(out, key=lambda o: (o["row"]["process"], o["row"]["device"], o["row"]["temp_c"]))
+    verdicts = [written.judge_4pm(o["row"], o["report"]) for o in srt]
+    cand = pd.DataFrame([o["row"] for o in srt]).assign(written=[v is None for v in verdicts])
     rep = pd.DataFrame([o["report"] for o in out])
+    params = cand[cand.written].drop(columns=["written"])
+    write_params(cand, root / written.CANDIDATES / written.PARAMS_4PM)
+    write_params(params, root / written.PARAMS_4PM)
     rep.to_csv(root / "fit_report.csv", index=False, float_format="%.6g")
     np.savez_compressed(root / "gmid_sweeps.npz", **{
         f"{o['row']['process']}__{o['row']['device']}__{o['row']['temp_c']:g}__{k}": np.asarray(v)
@@ -295,9 +328,14 @@ def run(corners: CornerList, jobs: int) -> None:
         laws.append(lw)
     laws = pd.concat(laws, ignore_index=True)
     laws.to_csv(root / "temp_laws.csv", index=False, float_format="%.6g")
-    comb = {k: pd.concat([x[k] for x in ext], ignore_index=True) for k in ("params", "ladder", "laws", "law_temps")}
+    comb = {k: pd.concat([x[k] for x in ext], ignore_index=True)
+            for k in ("params", "candidates", "ladder", "laws", "law_temps")}
     comb["luts"] = {k: v for x in ext for k, v in x["luts"].items()}
     extended.write_outputs(comb, root)
+    expected = [(p, d, float(t)) for p in corners.processes for d, _ in pairs for t in corners.temps_of(p)]
+    left = ([v for v in verdicts if v is not None] + [v for x in ext for v in x["left_out"]]
+            + written.failed_runs(expected, set(zip(cand.process, cand.device, cand.temp_c.astype(float))),
+                                  failed_why))
     va = pd.DataFrame(checks)
     va.to_csv(root / "va_check.csv", index=False, float_format="%.6g")
     fins = pd.concat(fins, ignore_index=True)
@@ -309,12 +347,17 @@ def run(corners: CornerList, jobs: int) -> None:
     for process in corners.processes:
         plots.extended_plots(params, comb, root / "plots", process)
     from .report import write_report
-    write_report(params, rep, laws, fins, root / "plots", comb, doms, va)
-    trends.write_trends(params, comb["params"])
-    record("devices", corners, device_gates(params, comb["params"], corners.processes, corners.flavours,
-                                            {p: corners.temps_of(p) for p in corners.processes}))
-    print(f"devices: {len(params)} rows -> {root / 'params.csv'}, {root / 'params_acmx.csv'}, "
-          f"{sum(len(x['cards']) for x in ext)} cards; {len(failures)} failed runs")
+    write_report(params, rep, laws, fins, root / "plots", comb, doms, va, left_out=left, candidates=cand)
+    trends.write_trends(params, comb["params"], left_out=left)
+    n_cand = {"4pm": cand.groupby("process").size().to_dict(),
+              "acmx": comb["candidates"].groupby("process").size().to_dict()}
+    figs, _ = written.check_written(root, corners.processes, n_cand)
+    record("devices", corners, figs + vt0_figures(cand, corners.processes, corners.flavours))
+    record_left_out("devices", corners, left)
+    print(f"devices: written {len(params)} of {len(cand)} 4PM rows -> {root / 'params.csv'}, "
+          f"{len(comb['params'])} of {len(comb['candidates'])} ACMX rows -> {root / 'params_acmx.csv'}, "
+          f"{sum(len(x['cards']) for x in ext)} cards; candidates in {root / written.CANDIDATES}; "
+          f"{len(failures)} failed runs")
     if importlib.util.find_spec("zapex.devices.ieff") is not None:
         importlib.import_module("zapex.devices.ieff").run(corners, jobs)
     if failures:

@@ -2,8 +2,8 @@
 
 Writes out/devices/trends.csv (one row per process, device, model and parameter: linear slope fitted on the
 qualified temperatures -40..125 C, its residual, and how far the extrapolated rows lie from the line),
-reports/trends.md and reports/trends/*.png. Nothing is simulated here: the inputs are params.csv and
-params_acmx.csv of `make devices`.
+reports/trends.md and reports/trends/*.png. Nothing is simulated here: the inputs are the written rows of
+params.csv and params_acmx.csv of `make devices` (the rows left out are named, not used).
 """
 from __future__ import annotations
 
@@ -115,11 +115,28 @@ def _t(t: float) -> str:
     return f"{t:g}" + (" (extrap.)" if is_extrapolated(t) else "")
 
 
-def write_trends(p4: pd.DataFrame, px: pd.DataFrame, root: Path | None = None, md_dir: Path | None = None) -> Path:
-    """trends.csv under out/devices and reports/trends.md with its plots."""
+def left_out_md(left_out: list) -> list[str]:
+    """The rows left out of what is written, by name, with the measured held-out error (the trends skip them)."""
+    rows = [lo for lo in left_out if lo.what.startswith(("4PM", "ACMX"))]
+    out = ["## Rows left out of what is written", "",
+           "The trends use the written rows only (`params.csv`, `params_acmx.csv`: held-out worst error within its "
+           "bound). Left out, with the measured held-out worst error (the cause of each: reports/devices.md "
+           f"section 1 and 2): {len(rows)} rows.", ""]
+    if not rows:
+        return out + ["none", ""]
+    out += ["| process | row | model | held-out worst |", "|---|---|---|---|"]
+    out += [f"| {lo.scope} | {lo.item} | {lo.what.split()[0]} | {lo.shown()} |" for lo in rows]
+    return out + [""]
+
+
+def write_trends(p4: pd.DataFrame, px: pd.DataFrame, root: Path | None = None, md_dir: Path | None = None,
+                 left_out: list | None = None) -> Path:
+    """trends.csv under out/devices and reports/trends.md with its plots, from the written rows; the rows left out
+    are named (`left_out`: zapex.gates.judge.LeftOut of the devices stage)."""
     from ..sim.cache import out_dir
     root = root or out_dir() / "devices"
     md_dir = md_dir or REPORTS_DIR
+    lo_md = left_out_md(list(left_out or []))
     order = lambda df: df.sort_values(["process", "device", "temp_c"], kind="stable",
                                       key=lambda c: c.map(PROCESS_ORDER.index) if c.name == "process" else c)
     p4, px = order(p4), order(px)
@@ -130,8 +147,8 @@ def write_trends(p4: pd.DataFrame, px: pd.DataFrame, root: Path | None = None, m
         md_dir.mkdir(parents=True, exist_ok=True)
         dest = md_dir / MD
         dest.write_text("# Device parameters against temperature, per process\n\n"
-                        f"Regenerate: `{CMD}`. No trend: every device has fewer than {MIN_TEMPS} converged fits at "
-                        "qualified temperatures (-40..125 C) in this corner list.\n")
+                        f"Regenerate: `{CMD}`. No trend: every device has fewer than {MIN_TEMPS} written rows at "
+                        "qualified temperatures (-40..125 C) in this corner list.\n\n" + "\n".join(lo_md))
         return dest
     fig = md_dir / "trends"
     a = plot_4pm(p4, fig / "trends_4pm.png")
@@ -139,7 +156,9 @@ def write_trends(p4: pd.DataFrame, px: pd.DataFrame, root: Path | None = None, m
     L = ["# Device parameters against temperature, per process", "",
          f"Regenerate: `{CMD}` (data: `out/devices/params.csv`, `params_acmx.csv`; slopes: `out/devices/trends.csv`). "
          f"Processes: {', '.join(procs)} (kit cards `7nm_<PROCESS>.pm`). Temperatures below -40 C are outside the "
-         "kit's qualified range and marked **extrapolated**; they are not used for the slopes.", "",
+         "kit's qualified range and marked **extrapolated**; they are not used for the slopes. Only written rows "
+         f"(held-out worst error within its bound) enter; a device with fewer than {MIN_TEMPS} written qualified "
+         "temperatures has no slope. The rows left out are listed at the end.", "",
          "## Slope of VT0 with temperature (mV/K), per device", "",
          "Least-squares line VT0 = a + b T over the qualified temperatures (-40..125 C) of each process; residual = "
          "the per-temperature VT0 minus the line (mV), max and rms; `-55 C off the line` = how far the extrapolated "
@@ -181,6 +200,7 @@ def write_trends(p4: pd.DataFrame, px: pd.DataFrame, root: Path | None = None, m
     tx = px[["process", "device", "temp_c"] + list(CURRENT_PARAMS)].copy()
     tx["temp_c"] = [_t(t) for t in tx.temp_c]
     L += _md(tx)
+    L += [""] + lo_md
     p = md_dir / MD
     p.write_text("\n".join(L) + "\n")
     return p

@@ -9,34 +9,42 @@ from .core import Gate
 SHIPPED_BOUND = 0.25   # the mission: median |error| against the kit's own tables, plain netlists
 
 _G = (
-    # make lib: the written library against the shipped one of its process (zapex.liberty.against_shipped)
-    Gate("shipped.delay", "median |ZAPEX/shipped - 1| of cell_rise/cell_fall entries (combinational and "
-         "clock-to-output) at a shipped corner", SHIPPED_BOUND, "%", "make lib"),
-    Gate("shipped.transition", "median |ZAPEX/shipped - 1| of rise/fall_transition entries at a shipped corner",
-         SHIPPED_BOUND, "%", "make lib"),
-    Gate("shipped.capacitance", "median |ZAPEX/shipped - 1| of input pin rise/fall_capacitance at a shipped corner",
-         SHIPPED_BOUND, "%", "make lib"),
-    Gate("shipped.power", "median |ZAPEX - shipped| / peak |shipped| of internal_power entries at a shipped corner",
-         SHIPPED_BOUND, "%", "make lib"),
-    Gate("shipped.leakage", "median |ZAPEX/shipped - 1| of leakage_power per state at a shipped corner",
-         SHIPPED_BOUND, "%", "make lib"),
-    Gate("shipped.constraint", "median |ZAPEX - shipped| / peak |shipped| of setup/hold/min_pulse_width entries "
-         "at a shipped corner", SHIPPED_BOUND, "%", "make lib"),
+    # make lib judges each cell of the candidates by the kit's table of the same cell; make verify holds the gate
+    # over what is written: per kind, the largest median of an item written (a cell; a flop's constraint arc)
+    # (zapex.liberty.against_shipped)
+    Gate("shipped.delay", "median |ZAPEX/shipped - 1| of a cell's cell_rise/cell_fall entries (combinational and "
+         "clock-to-output) at a shipped corner, largest over the cells written", SHIPPED_BOUND, "%", "make verify",
+         accuracy=True, label="delay, median"),
+    Gate("shipped.transition", "median |ZAPEX/shipped - 1| of a cell's rise/fall_transition entries at a shipped "
+         "corner, largest over the cells written", SHIPPED_BOUND, "%", "make verify", accuracy=True,
+         label="transition, median"),
+    Gate("shipped.capacitance", "median |ZAPEX/shipped - 1| of a cell's input pin rise/fall_capacitance at a shipped "
+         "corner, largest over the cells written", SHIPPED_BOUND, "%", "make verify", accuracy=True,
+         label="pin capacitance, median"),
+    Gate("shipped.power", "median |ZAPEX - shipped| / peak |shipped| of a cell's internal_power entries at a shipped "
+         "corner, largest over the cells written with power", SHIPPED_BOUND, "%", "make verify", accuracy=True,
+         label="internal power, median of peak"),
+    Gate("shipped.leakage", "median |ZAPEX/shipped - 1| of a cell's leakage_power per state at a shipped corner, "
+         "largest over the cells written with leakage", SHIPPED_BOUND, "%", "make verify", accuracy=True,
+         label="leakage, median"),
+    Gate("shipped.constraint", "median |ZAPEX - shipped| / peak |shipped| of one setup/hold/min_pulse_width arc's "
+         "entries at a shipped corner, largest over the arcs written", SHIPPED_BOUND, "%", "make verify",
+         accuracy=True, label="constraint, median of peak"),
     # make devices
     Gate("devices.heldout_4pm", "worst held-out |error| of the 4PM fit over every device and temperature of a "
-         "process (on its validity domain)", 0.05, "%", "make devices"),
+         "process (on its validity domain)", 0.05, "%", "make devices", accuracy=True, label="4PM held-out, worst"),
     Gate("devices.heldout_acmx", "worst held-out |error| of the extended ACM (ACMX) over every device and "
-         "temperature of a process (0..0.70 V, ID >= 1 nA/fin)", 0.05, "%", "make devices"),
+         "temperature of a process (0..0.70 V, ID >= 1 nA/fin)", 0.05, "%", "make devices", accuracy=True, label="ACMX held-out, worst"),
     Gate("devices.vt0_order", "smallest of VT0(L) - VT0(SL) and VT0(R) - VT0(L) (fitted 4PM) per polarity over "
          "the temperatures of a process: SL < L < R", 0.0, "mV", "make devices", upper=False),
     # make playback, make predict
     Gate("playback.arcs", "worst |t_ACMX/t_BSIM - 1| over every Liberty arc and table point of a corner",
-         0.05, "%", "make playback"),
+         0.05, "%", "make playback", accuracy=True, label="ACMX playback, worst"),
     Gate("predict.arcs", "worst |t_pred/t_lib - 1| of the integral C dV / I prediction over every Liberty arc "
          "and table point of a corner", 0.10, "%", "make predict"),
     # make verify
     Gate("paths.end_to_end", "worst |OpenSTA/SPICE - 1| of whole-path arrival over the paths, edges and slews "
-         "of a corner", 0.10, "%", "make verify"),
+         "of a corner", 0.10, "%", "make verify", accuracy=True, label="whole paths, worst"),
     Gate("paths.problems", "OpenSTA warnings or errors and end-edge mismatches on the path replay of a corner",
          0, "count", "make verify"),
     Gate("sdf.arrival", "largest |SDF-annotated - Liberty-timed| path arrival (6 decimals in the file, "
@@ -47,9 +55,9 @@ _G = (
     Gate("sanity.outlier", "largest miss of a delay/transition entry against both its row and column neighbour "
          "lines", 0.25, "%", "make verify"),
     Gate("replay.on_grid", "worst |table/SPICE - 1| at index points over the corner's tolerance "
-         "(10 x the measured step noise), as a ratio", 1.0, "x", "make verify"),
+         "(10 x the measured step noise), as a ratio", 1.0, "x", "make verify", accuracy=True, label="arc replay on the index, worst"),
     Gate("replay.off_grid", "worst |interpolated table/SPICE - 1| between index points (state arcs)",
-         0.05, "%", "make verify"),
+         0.05, "%", "make verify", accuracy=True, label="arc replay between index points, worst"),
     Gate("index.outside", "largest share of one cell's output transitions outside its slew index, below the "
          "nominal VDD", 0.05, "%", "make verify"),
     # make coverage
@@ -57,3 +65,7 @@ _G = (
 )
 
 GATES: dict[str, Gate] = {g.name: g for g in _G}
+ACCURACY: tuple[str, ...] = tuple(g.name for g in _G if g.accuracy)
+"""The accuracy gates: a median against the kit's tables, a worst error over points a fit never saw, a worst error
+over whole timed paths. Never on the unmet list; an item whose model misses one is left out of what ZAPEX writes
+(zapex.gates.judge) and listed by name."""

@@ -37,6 +37,8 @@ class Gate:
     unit: str          # '%' (a fraction shown in %), 'ps', 'mV', 'x' (a ratio to a tolerance), 'count'
     command: str       # the command that measures it
     upper: bool = True
+    accuracy: bool = False   # against an independent reference: never listed; a miss leaves the item out
+    label: str = ""          # a few words for the left-out lines ('pin capacitance, median')
 
     def passes(self, measured: float) -> bool:
         """True when the measured value is a number on the right side of the limit (NaN fails)."""
@@ -99,27 +101,48 @@ def _cells(line: str) -> list[str]:
     return [c.strip() for c in line.strip().strip("|").split("|")]
 
 
+def tables(text: str) -> list[tuple[tuple[str, ...], list[list[str]]]]:
+    """Every Markdown table of a text: (lower-cased header, rows of cells), in order."""
+    out, cur = [], None
+    for ln in text.splitlines():
+        if ln.lstrip().startswith("|"):
+            c = _cells(ln)
+            if cur is None:
+                cur = (tuple(x.lower() for x in c), [])
+                out.append(cur)
+            elif not all(re.fullmatch(r":?-+:?", x) for x in c):
+                cur[1].append(c)
+        else:
+            cur = None
+    return out
+
+
 def read_unmet(path: Path | None = None) -> list[dict]:
-    """Rows of the unmet list's table (figure ids without backticks); a malformed table is an error."""
+    """Rows of the unmet list's figure table (figure ids without backticks); a malformed table is an error, and
+    so is a row for an accuracy gate: a miss there leaves its item out of what ZAPEX writes instead."""
     p = path or unmet_path()
     if not p.is_file():
         raise GateError(f"{p} missing: the unmet list must exist (a table with columns {' | '.join(UNMET_COLS)})")
-    lines = [ln for ln in p.read_text().splitlines() if ln.lstrip().startswith("|")]
-    if not lines:
+    tabs = tables(p.read_text())
+    if not tabs:
         raise GateError(f"{p}: no table; expected columns {' | '.join(UNMET_COLS)}")
-    head = tuple(c.lower() for c in _cells(lines[0]))
-    if head != UNMET_COLS:
-        raise GateError(f"{p}: table columns {head}, expected {UNMET_COLS}")
+    figs = [t for t in tabs if t[0] == UNMET_COLS]
+    if not figs:
+        raise GateError(f"{p}: table columns {tabs[0][0]}, expected {UNMET_COLS}")
     rows = []
-    for ln in lines[2:]:
-        c = _cells(ln)
+    for c in figs[0][1]:
         if len(c) != len(UNMET_COLS):
-            raise GateError(f"{p}: row '{ln.strip()}' has {len(c)} cells, expected {len(UNMET_COLS)}")
+            raise GateError(f"{p}: row '| {' | '.join(c)} |' has {len(c)} cells, expected {len(UNMET_COLS)}")
         rows.append(dict(zip(UNMET_COLS, [x.strip("`") if k == "figure" else x for k, x in zip(UNMET_COLS, c)])))
     ids = [r["figure"] for r in rows]
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
         raise GateError(f"{p}: figures listed twice: {', '.join(dup)}")
+    from .catalogue import GATES
+    acc = [r["figure"] for r in rows if getattr(GATES.get(r["figure"].split()[0]), "accuracy", False)]
+    if acc:
+        raise GateError(f"{p}: accuracy gates never stand on the list: {', '.join(acc)}; what misses is left out of "
+                        "what ZAPEX writes and listed by name under 'Left out' (zapex.gates.judge)")
     return rows
 
 
@@ -190,19 +213,38 @@ def gates_dir(corners) -> Path:
     return out_dir() / "gates" / (stem + ("+cells" if lab.endswith("+cells") else ""))
 
 
+def write_rows(path: Path, cols: tuple[str, ...], rows: Iterable[dict]) -> Path:
+    """A CSV of dict rows with a fixed header (the records under out/gates/ and reports/)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as fh:
+        w = csv.DictWriter(fh, cols)
+        w.writeheader()
+        w.writerows(rows)
+    return path
+
+
+def read_rows(path: Path) -> list[dict]:
+    with path.open() as fh:
+        return list(csv.DictReader(fh))
+
+
+def recorded_files(corners, suffix: str, stages: Iterable[str] | None = None) -> list[dict]:
+    """Rows of a corner list's records <stage><suffix> (every stage, or the ones named)."""
+    d = gates_dir(corners)
+    if not d.is_dir():
+        return []
+    files = (sorted(p for p in d.glob(f"*{suffix}") if p.name.count(".") == suffix.count("."))
+             if stages is None else [d / f"{s}{suffix}" for s in stages])
+    return [r for p in files if p.is_file() for r in read_rows(p)]
+
+
 def record(stage: str, corners, figures: list[Figure]) -> Path:
     """Write a stage's figures (replacing its earlier ones for the same corner list) and print them; the
     scopes of an ad-hoc run carry its label (`run_label`)."""
     lab = run_label(corners)
     if lab:
         figures = [Figure(f.gate, f"{f.scope} {lab}", f.measured, f.detail) for f in figures]
-    d = gates_dir(corners)
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{stage}.csv"
-    with p.open("w", newline="") as fh:
-        w = csv.DictWriter(fh, FIGURE_COLS)
-        w.writeheader()
-        w.writerows(f.row(stage) for f in figures)
+    p = write_rows(gates_dir(corners) / f"{stage}.csv", FIGURE_COLS, (f.row(stage) for f in figures))
     n_bad = sum(not f.passed for f in figures)
     print(f"{stage}: {len(figures)} gated figures, {n_bad} not met", flush=True)
     return p
@@ -213,18 +255,9 @@ def forget(stage: str, corners) -> None:
     (gates_dir(corners) / f"{stage}.csv").unlink(missing_ok=True)
 
 
-def read_figures(path: Path) -> list[dict]:
-    with path.open() as fh:
-        return list(csv.DictReader(fh))
-
-
 def recorded(corners, stages: Iterable[str] | None = None) -> list[dict]:
     """Figure rows recorded for a corner list (every stage, or the ones named)."""
-    d = gates_dir(corners)
-    if not d.is_dir():
-        return []
-    files = sorted(d.glob("*.csv")) if stages is None else [d / f"{s}.csv" for s in stages]
-    return [r for p in files if p.is_file() for r in read_figures(p)]
+    return recorded_files(corners, ".csv", stages)
 
 
 def check(rows: list[dict], label: str, unmet: Path | None = None) -> Verdict:

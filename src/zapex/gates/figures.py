@@ -129,12 +129,54 @@ def _arc_label(r: dict) -> str:
             + (f" failed: {r['failed_reason']}" if r.get("failed_reason") else ""))
 
 
-def playback_figures(rows: Iterable[dict], corners: Iterable[str]) -> list[Figure]:
-    """Worst |t_ACMX/t_BSIM - 1| per Liberty corner over its Liberty-arc rows (out/reports/playback.csv)."""
-    return per_scope(GATES["playback.arcs"], [r for r in rows if r["part"] == "liberty"], corners,
-                     lambda r: r["corner"], lambda r: r["rel_err"], _arc_label)
+def playback_reach_figures(reach: Iterable[dict], rows: Iterable[dict], corners: Iterable[str]) -> list[Figure]:
+    """Worst |t_ACMX/t_BSIM - 1| per Liberty corner over the Liberty-arc rows of the cells the written reach
+    states for it (out/devices/models/reach.csv, zapex.cells.playback): the gate holds over what is written.
+    A stated cell without rows measures NaN; a corner with no cell in reach has no figure (its cells stand
+    left out by name)."""
+    g = GATES["playback.arcs"]
+    stated = {(str(r["cell"]), str(r["corner"])) for r in reach}
+    sel = [r for r in rows if r["part"] == "liberty" and (r["cell"], r["corner"]) in stated]
+    have = {(r["cell"], r["corner"]) for r in sel}
+    sel += [dict(cell=c, corner=k, pin="", related_pin="", table="", slew_ps="", load_ff="", rel_err=float("nan"),
+                 failed_reason="stated in the reach, no playback rows") for c, k in sorted(stated - have)]
+    out = []
+    for f in per_scope(g, sel, [c for c in corners if any(k == c for _, k in stated)], lambda r: r["corner"],
+                       lambda r: r["rel_err"], _arc_label):
+        cells = sorted(c for c, k in stated if k == f.scope)
+        out.append(Figure(f.gate, f.scope, f.measured, f"{len(cells)} cell(s) in the stated reach "
+                          f"({', '.join(c.replace('_ASAP7_75t', '') for c in cells)}); {f.detail}"))
+    return out
+
+
+def flavour_spread_detail(rows: Iterable[dict]) -> str:
+    """'R: median 2.1 %, p90 18.0 %, worst +262.3 % (2072 points); L: ...': the spread of |error| per flavour
+    (the flavour column, or the cell name's suffix), as the specification asks it reported."""
+    by: dict[str, list[float]] = defaultdict(list)
+    for r in rows:
+        by[str(r.get("flavour") or str(r["cell"]).rsplit("_", 1)[-1])].append(_num(r["rel_err"]))
+    parts = []
+    for fl in sorted(by, key=lambda f: ("R", "L", "SL").index(f) if f in ("R", "L", "SL") else 9):
+        a = np.array(by[fl], float)
+        fin = a[np.isfinite(a)]
+        if not fin.size:
+            parts.append(f"{fl}: no number ({a.size} points)")
+            continue
+        k = int(np.argmax(np.abs(fin)))
+        parts.append(f"{fl}: median {100 * np.median(np.abs(fin)):.1f} %, p90 {100 * np.percentile(np.abs(fin), 90):.1f}"
+                     f" %, worst {100 * fin[k]:+.1f} % ({fin.size} points" + (f", {a.size - fin.size} failed" if
+                                                                                a.size > fin.size else "") + ")")
+    return "; ".join(parts)
 
 
 def predict_figures(rows: Iterable[dict], corners: Iterable[str]) -> list[Figure]:
-    """Worst |t_pred/t_lib - 1| per Liberty corner over every table point (out/reports/predict_vs_liberty.csv)."""
-    return per_scope(GATES["predict.arcs"], rows, corners, lambda r: r["corner"], lambda r: r["rel_err"], _arc_label)
+    """Worst |t_pred/t_lib - 1| per Liberty corner over every table point (out/reports/predict_vs_liberty.csv);
+    the detail carries the spread per flavour at that corner."""
+    rows = list(rows)
+    out = []
+    for f in per_scope(GATES["predict.arcs"], rows, corners, lambda r: r["corner"], lambda r: r["rel_err"],
+                       _arc_label):
+        sel = [r for r in rows if r["corner"] == f.scope]
+        out.append(Figure(f.gate, f.scope, f.measured, f"{f.detail}; per flavour: {flavour_spread_detail(sel)}"
+                          if sel else f.detail))
+    return out

@@ -192,3 +192,82 @@ def compare_library(path: Path, process: str, cells: tuple[str, ...] | None = No
             continue
         rows += compare_cell(lib, cell, ref_lib, ref_cell)
     return rows
+
+
+# ------------------------------------------------------------------ judge each cell, gate what is written
+# What leaves when a kind misses (zapex.liberty.release): timing or pin capacitance take the cell (STA cannot
+# time it without them); power and leakage take their groups; a flop's constraint table takes its arc.
+# The measured causes, per kind, on the kit's plain CDL netlists (KIT_NOTES, fourth round):
+CAUSES = {
+    "capacitance": "the plain CDL netlist carries no wiring on the input net; the kit's tables come from its "
+                   "extracted netlists (INVx1_R A: +0.21 fF extracted on 0.33 fF plain, kit 0.62 fF)",
+    "delay": "the plain CDL netlist: no wiring on internal and input nets (extracted INVx1/BUFx4/NAND2/FAx1 "
+             "3.1 % median against 5.6 % plain, BSIM-CMG 111)",
+    "transition": "the plain CDL netlist: no wiring on internal and input nets (as for delay)",
+    "leakage": "the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 "
+               "against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version)",
+    "power": "internal power from ZAPEX's own booking of the table transients (zapex.cells.power) on the plain netlist",
+    "constraint": "constraint from bisection on the plain netlist (clock nets carry no wiring: CLK 0.217 fF "
+                  "against the kit's 0.475 fF)",
+}
+
+
+def item_of(e: Entry) -> tuple[str, str]:
+    """(cell, what) an entry belongs to when it is judged (zapex.liberty.release names)."""
+    from .release import WHAT_CELL, WHAT_LEAKAGE, WHAT_POWER, what_arc
+    if e.kind == "constraint":
+        rel, tt = (e.related_pin.split() + [""])[:2]
+        return e.cell, what_arc(e.pin, rel, tt)
+    return e.cell, {"leakage": WHAT_LEAKAGE, "power": WHAT_POWER}.get(e.kind, WHAT_CELL)
+
+
+def item_medians(entries: list[Entry]) -> dict[tuple[str, str, str], tuple[float, float, int]]:
+    """{(cell, what, kind): (median |error|, median signed error, entries)}: the gate's metric on each item."""
+    by: dict[tuple[str, str, str], list[float]] = {}
+    for e in entries:
+        by.setdefault(item_of(e) + (e.kind,), []).append(e.err)
+    out = {}
+    for k, errs in by.items():
+        a = np.array(errs, float)
+        ok = a.size and np.all(np.isfinite(a))
+        out[k] = (float(np.median(np.abs(a))) if ok else float("nan"), float(np.median(a)) if ok else float("nan"),
+                  int(a.size))
+    return out
+
+
+def judge_cells(entries: list[Entry], corner: str, cells: tuple[str, ...] = ()) -> list:
+    """Each (cell, kind) of a candidate library at a shipped corner against the kit's table of the same cell, by
+    the gate's own median: the LeftOut items (zapex.gates.judge) of what misses. A cell of `cells` with no
+    matched entry at all is left out too (nothing compared it)."""
+    from ..gates.catalogue import GATES
+    from ..gates.judge import LeftOut, judge
+    from .release import WHAT_CELL
+    out = []
+    for (cell, what, kind), (med, signed, n) in sorted(item_medians(entries).items()):
+        cause = f"signed median {100 * signed:+.1f} % over {n} entries; {CAUSES[kind]}"
+        lo = judge(GATES[f"shipped.{kind}"], cell, corner, what, med, cause)
+        if lo:
+            out.append(lo)
+    seen = {e.cell for e in entries}
+    out += [LeftOut(c, corner, WHAT_CELL, "", float("nan"), "no entry matched the kit's table of the cell", "make lib")
+            for c in cells if c not in seen]
+    return out
+
+
+def written_figures(entries: list[Entry], corner: str) -> list:
+    """The shipped.* gates over a written library: per kind, the largest item median among the items written
+    (a cell, or a flop's constraint arc). Each written item passes its gate, so each figure passes; a kind with
+    no written item records no figure (its items stand left out)."""
+    from ..gates.catalogue import GATES
+    med = item_medians(entries)
+    out = []
+    for kind in KINDS:
+        items = {k: v for k, v in med.items() if k[2] == kind}
+        if not items:
+            continue
+        (cell, what, _), (m, s, n) = max(items.items(), key=lambda kv: kv[1][0] if np.isfinite(kv[1][0]) else 1e9)
+        g = GATES[f"shipped.{kind}"]
+        worst = m if all(np.isfinite(v[0]) for v in items.values()) else float("nan")
+        out.append(g.figure(corner, worst, f"{len(items)} items written; largest median {g.show(m)} at {cell} "
+                                            f"({what}, {n} entries, signed {100 * s:+.1f} %)"))
+    return out

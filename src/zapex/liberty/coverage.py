@@ -29,6 +29,7 @@ import numpy as np
 from .. import REPORTS_DIR
 from ..gates.catalogue import GATES
 from ..gates.core import record
+from ..gates.judge import record_left_out
 from ..gates.figures import count_figure
 from ..cells.characterise import point_plan, run_points, run_probes
 from ..cells.function import FunctionError, liberty_arcs, state_arcs
@@ -366,15 +367,21 @@ def write_reports(outs: list[CellOutcome], corner: Corner, which: str, steps: in
     REPORTS_DIR.mkdir(parents=True, exist_ok=True)
     _hist_png(outs, REPORTS_DIR / "coverage.png")
     ok = [o for o in outs if o.status == "ok"]
+    judged = coverage_judgements(outs, corner.name)
     by_status = {s: [o for o in outs if o.status == s] for s in ("ok", "failed", "skipped")}
     pts = ", ".join(f"({i},{j})" for i, j in POINTS[which])
     L = [f"# Coverage: every kit cell against the shipped ASAP7 tables ({corner.name})", "",
          f"Regenerate: `{CMD}` (`make coverage J=4`; the corner list is `corners/coverage.corners`). Per cell: "
          "`out/reports/coverage.csv`; power entries `out/reports/coverage_power.csv`; shipped groups with no "
          "counterpart `out/reports/coverage_missing.csv`.", "",
-         f"This run: {len(outs)} cells, {len(by_status['ok'])} ok, {len(by_status['failed'])} failed, "
+         f"This run: {len(outs)} cells, {len(by_status['ok'])} compared, {len(by_status['failed'])} failed, "
          f"{len(by_status['skipped'])} skipped; {sum(o.n_decks for o in ok)} decks, wall {wall_s / 60:.0f} min with -j {jobs} "
          "(cells taken from the cache count ~0 s).", "",
+         f"**Covered: {len(ok) - len(judged)} of {len(ok)} compared cells** are within every kit-table bound at the "
+         "compared points (median delay, transition and leakage |ZAPEX/shipped - 1| and internal power |ZAPEX - "
+         "shipped| / peak, each <= 25 %; pin capacitance is not compared here); the other "
+         f"{len(judged)} are left out of the count and stand by name in `reports/unmet.md` with their measured "
+         "medians. The tables below show every compared cell.", "",
          f"Index points compared: (slew, load) indices {pts} of each cell's shipped 7x7 grid "
          f"(`ZAPEX_COVERAGE_POINTS={which}`)" + (f", only (3,3) for cells with more than {HEAVY_ARCS} state arcs "
          "(the 33x AO/OA cells: 85 % of the library's decks)" if which == "diag" else "") + f"; every state arc of every output; max step = edge time / {steps} "
@@ -528,12 +535,13 @@ def run(corners: CornerList, jobs: int) -> None:
     own = runner._EXECUTOR is None
     if own:   # one pool of `jobs` ngspice processes shared by the cells in flight
         runner.use_executor(ThreadPoolExecutor(max_workers=jobs))
-    figs = []
+    figs, left = [], []
     try:
         for corner in corners.liberty:
             t0 = time.time()
             outs = cover(corners.cells, corner, jobs, which, steps)
             figs.append(failed_figure(corner.name, outs))
+            left += coverage_judgements(outs, corner.name)
             wall = time.time() - t0
             write_reports(outs, corner, which, steps, wall, jobs, list(step_check(corner, which, steps, jobs)))
             n_fail = sum(o.status == "failed" for o in outs)
@@ -544,6 +552,39 @@ def run(corners: CornerList, jobs: int) -> None:
             runner._EXECUTOR.shutdown()
             runner.use_executor(None)
     record("coverage", corners, figs)
+
+
+def cell_medians(o: CellOutcome) -> dict[str, float]:
+    """The kit-table gates' metrics on one compared cell (zapex.gates): median |ZAPEX/shipped - 1| of its delay and
+    transition entries and of its leakage per state, median |ZAPEX - shipped| / peak of its internal power."""
+    med = lambda v: float(np.median(np.abs(v))) if len(v) else float("nan")   # noqa: E731
+    by = o.timing_by_table
+    pw = [(r["zapex_fj"] - r["shipped_fj"]) / r["shipped_peak_fj"] for r in o.power_rows
+          if r["table"] in POWER_TABLES and r.get("shipped_peak_fj")]
+    lk = [r["zapex_pw"] / r["shipped_pw"] - 1 for r in o.power_rows
+          if r["table"] == "leakage_power" and r.get("shipped_pw") not in ("", 0, 0.0, None)]
+    return {"delay": med(by.get("cell_rise", []) + by.get("cell_fall", [])),
+            "transition": med(by.get("rise_transition", []) + by.get("fall_transition", [])),
+            "power": med(pw), "leakage": med(lk)}
+
+
+def coverage_judgements(outs: list[CellOutcome], corner: str) -> list:
+    """Each compared cell by the kit-table gates (at the compared index points): a cell that misses any is left out
+    of the coverage count, one item per cell naming its worst miss, every miss in its cause. A kind with no
+    compared entry (a failed leakage) is not judged here: the cell stands among the failures (coverage.failed)."""
+    from ..gates.judge import LeftOut
+    out = []
+    for o in outs:
+        if o.status != "ok":
+            continue
+        miss = [(k, v) for k, v in cell_medians(o).items()
+                if np.isfinite(v) and not GATES[f"shipped.{k}"].passes(v)]
+        if miss:
+            k, v = max(miss, key=lambda kv: kv[1] / GATES[f"shipped.{kv[0]}"].limit)
+            why = ", ".join(f"{kk} {100 * vv:.1f} %" for kk, vv in miss)
+            out.append(LeftOut(o.cell, corner, "coverage count", f"shipped.{k}", v,
+                               f"median at the compared index points: {why} (bound 25 %)", CMD))
+    return out
 
 
 def failed_figure(corner: str, outs: list[CellOutcome]):

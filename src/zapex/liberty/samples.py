@@ -1,5 +1,8 @@
 """Committed Liberty samples of the new cell kinds: multi-output cells with every output, arc and power.
 
+They are candidates (`make lib`'s tables before any judge), committed to show the format; the judged library of
+the corner is `out/lib/zapex_<corner>.lib` (zapex.liberty.verify).
+
 `python -m zapex.liberty.samples [-j N]` characterises SAMPLE_CELLS on their full shipped grid exactly
 as `make lib` does (tt_0p70v_25c, steps 320, leakage), writes reports/lib/samples/zapex_samples_<corner>.lib
 and reads it back with OpenSTA (read_liberty, a netlist using every sample cell, report_power): any
@@ -73,7 +76,9 @@ def main(argv: list[str] | None = None) -> int:
     d.mkdir(parents=True, exist_ok=True)
     lib = d / f"zapex_samples_{CORNER}.lib"
     text = header_text(f"zapex_samples_{CORNER}", corner, SAMPLE_CELLS[0], [(r.slews_s, r.loads_f) for r, _ in parts],
-                       "Samples: multi-output cells (every output, every arc) with leakage and internal power.")
+                       "Samples: multi-output cells (every output, every arc) with leakage and internal power. "
+                       "Candidate tables, shown for the format: not judged, not a library to time with (what ZAPEX "
+                       "writes at this corner, and what it leaves out, is in out/lib/ and reports/unmet.md).")
     lib.write_text(text + "".join(cell_text(r, n) for r, n in parts) + "}\n")
     read_liberty(lib)
     log = check_with_opensta(lib, SAMPLE_CELLS)

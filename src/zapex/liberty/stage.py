@@ -1,15 +1,16 @@
 """`make lib`: characterise the corner list's cells at every Liberty corner, write per-cell and merged
-libraries, then compare against the shipped tables at every Liberty corner that equals a shipped corner
-(tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c: `zapex.liberty.compare`).
+candidate libraries, then compare them against the shipped tables at every Liberty corner that equals a shipped
+corner (tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c: `zapex.liberty.compare`) and judge each cell there by the
+kit's tables (zapex.liberty.against_shipped.judge_cells): what misses is left out (zapex.gates.judge). The
+written libraries out/lib/zapex_<corner>.lib come from `make verify`, which adds the replay's judgement.
 
-Outputs: out/lib/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
-out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/lib/zapex_<corner>.lib,
-reports/liberty_build.md (step convergence, index range, area).
+Outputs: out/lib/candidates/*.lib, out/lib/<cell>__<corner>.keys.csv (cache key of every table entry),
+out/reports/liberty_vs_shipped.csv, reports/liberty_vs_shipped.md (+ PNG), reports/liberty_build.md (step
+convergence, index range, area).
 """
 from __future__ import annotations
 
 import csv
-import shutil
 import time
 
 import numpy as np
@@ -20,16 +21,16 @@ from ..cells.function import check_function, function_string
 from ..cells.kind import COMBINATIONAL, classify, cell_kind
 from ..cells.netlist import load_cell
 from ..cells.power import leakage
-from ..corners import Corner, CornerList, parse_corner_name
+from ..corners import Corner, CornerList
 from ..gates.core import record
-from ..gates.figures import shipped_figures
+from ..gates.judge import record_left_out
 from ..sim.cache import out_dir
 from .compare import CSV_COLS, compare_rows
 from .parser import read_liberty
 from .procedures import PROCEDURES
 from .shipped import cell_grid as shipped_grid
 from .shipped import shipped_cell, shipped_corner, shipped_functions
-from .writer import cell_area_um2, lef_file, merged_lib_path, write_cell_lib, write_merged_lib
+from .writer import cell_area_um2, candidate_lib_path, lef_file, write_cell_lib, write_merged_lib
 
 N_CONV_CELLS = 2   # step convergence is checked on the first cells of the list
 REPORTS = REPORTS_DIR
@@ -255,19 +256,37 @@ def comb_of(corners: CornerList) -> list[str]:
     return [c for c in corners.cells if cell_kind(c) == COMBINATIONAL]
 
 
-def shipped_gates(corners: CornerList, comb: bool, flops: bool) -> list:
-    """The merged library of every shipped corner of the list against the shipped one, per kind of entry
-    (zapex.liberty.against_shipped): median |error| within the mission's bound (zapex.gates)."""
-    from .against_shipped import compare_library
+def shipped_judgements(corners: CornerList) -> tuple[list, list[str]]:
+    """Each cell of every shipped corner's candidate library against the kit's table of the same cell, per kind
+    of entry, by the gate's own median (zapex.liberty.against_shipped.judge_cells): the items left out, and the
+    report section that shows every item's median with its verdict."""
+    from .against_shipped import KINDS, compare_library, item_medians, judge_cells
     from .compare import is_shipped_corner
-    kinds = (("delay", "transition", "capacitance") + (("power", "leakage") if comb else ())
-             + (("constraint",) if flops else ()))
-    entries, expected = {}, {}
+    left, L = [], ["", "## Judged by the kit's tables: what is written, what is left out", "",
+                   "Each cell of the candidate library at a shipped corner, per kind of entry, by the gate's own "
+                   "metric on that cell (median |ZAPEX/shipped - 1|; power and constraint relative to the table's "
+                   "peak; a flop's constraint per arc), bound 25 % (the specification's, plain netlists). A cell whose "
+                   "timing or pin capacitance misses is left out of the written library; leakage or internal power "
+                   "alone: those groups; a constraint arc: that arc (`reports/unmet.md`). What stays is judged again "
+                   "by its arc and path replay (`make verify`, reports/paths.md).", "",
+                   "| corner | cell | " + " | ".join(KINDS) + " | verdict |", "|" + " --- |" * (len(KINDS) + 3)]
     for corner in corners.liberty:
-        if is_shipped_corner(corner):
-            expected[corner.name] = kinds
-            entries[corner.name] = compare_library(merged_lib_path(corner), corner.process)
-    return shipped_figures(entries, expected)
+        if not is_shipped_corner(corner):
+            continue
+        entries = compare_library(candidate_lib_path(corner), corner.process)
+        lo = judge_cells(entries, corner.name, tuple(corners.cells))
+        left += lo
+        med = item_medians(entries)
+        for cell in dict.fromkeys(e.cell for e in entries):
+            cols = []
+            for k in KINDS:
+                v = [m for (c, _, kk), (m, _, _) in med.items() if c == cell and kk == k]
+                cols.append(f"{100 * max(v):.1f}" + ("*" if max(v) > 0.25 else "") if v else "-")
+            out = sorted({x.what for x in lo if x.item == cell})
+            L.append(f"| {corner.name} | {cell} | " + " | ".join(cols) + " | "
+                     + (("left out: " + ", ".join(out)) if out else "kept for the replay") + " |")
+    L += ["", "`*`: beyond the bound (for constraints, the worst arc's median is shown)."]
+    return left, L
 
 
 def run(corners: CornerList, jobs: int) -> None:
@@ -280,14 +299,15 @@ def run(corners: CornerList, jobs: int) -> None:
             n, tot = out_of_range(res)
             ranges.append(f"| {name} | {res.cell} | {n} / {tot} ({100 * n / tot:.1f} %) | {res.grid_note} |")
             timing.append((res.cell, name, res.wall_s))
-        p = merged_lib_path(parse_corner_name(name))
-        (REPORTS / "lib").mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(p, REPORTS / "lib" / p.name)
     from .compare import compare_all   # every Liberty corner that equals a shipped corner (TT, SS, FF)
     for name, rows in compare_all(all_res).items():
         print(f"lib: {name}: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
-    record("lib", corners, shipped_gates(corners, bool(comb_of(corners)),
-                                         any(cell_kind(c) in PROCEDURES for c in corners.cells)))
+    left, section = shipped_judgements(corners)
+    if section[-3:] and any(ln.startswith("| ") and "verdict" not in ln for ln in section):
+        md = REPORTS / "liberty_vs_shipped.md"
+        md.write_text(md.read_text() + "\n".join(section) + "\n")
+    record_left_out("lib", corners, left)
+    record("lib", corners, [])    # the shipped.* gates are held over the written libraries by `make verify`
     conv = []
     for corner in corners.liberty:
         conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])

@@ -344,8 +344,11 @@ def report(results: dict[str, list[FlopResult]], corners: CornerList, jobs: int)
     first = next(r for lst in results.values() for r in lst)
     L = ["# Flip-flops: clock-to-output, setup and hold by bisection, pulse widths", "",
          f"Regenerate: `{CMD}` (the flops of the corner list's `cells`, every Liberty corner). Per-entry comparison: "
-         "`out/reports/sequential_vs_shipped.csv`; libraries: `out/lib/<cell>__<corner>.lib`, merged into "
-         "`out/lib/zapex_<corner>.lib` (samples in `reports/lib/`). Tool checks: `make sta` (reports/sequential_sta.md).", "",
+         "`out/reports/sequential_vs_shipped.csv`; candidate libraries: `out/lib/candidates/<cell>__<corner>.lib`, "
+         "merged into `out/lib/candidates/zapex_<corner>.lib`; a flop is written to `out/lib/zapex_<corner>.lib` "
+         "(copies in `reports/lib/`) only where the kit's tables judge it within the bound (`make lib`; at corners "
+         "without kit tables a flop has no independent replay yet and stays out: `reports/unmet.md`). Tool checks: "
+         "`make sta` (reports/sequential_sta.md).", "",
          "## Method", "",
          "- Function from the netlist: a switch-level simulation with stored charge (src/zapex/cells/seqfunc.py) applies "
          "input sequences and finds the clock pin, the capturing edge and the output polarity; it is checked against the "

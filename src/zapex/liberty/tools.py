@@ -231,14 +231,31 @@ def library_path(corner_name: str) -> Path:
 
 
 def run(corners, jobs: int) -> None:
-    """`make sta`: check every Liberty corner's merged library; exit non-zero on any problem."""
+    """`make sta`: check every Liberty corner's written library; exit non-zero on any problem. A corner whose
+    library was left out (`make verify`), or whose library lacks a cell the timed netlist needs, is left out of
+    the check by name (zapex.gates.judge), not failed on empty input."""
+    from ..gates.core import record
+    from ..gates.judge import needs, record_left_out, recorded_left_out
     rep = out_dir() / "reports"
     rep.mkdir(parents=True, exist_ok=True)
-    failed, seq_checks = [], {}
+    failed, seq_checks, left = [], {}, []
+    withdrawn = {r["scope"].split()[0] for r in recorded_left_out(corners, ["verify"]) if r["what"] == "library"}
     for c in corners.liberty:
         lib = library_path(c.name)
         if not lib.is_file():
-            failed.append(f"{c.name}: {lib} missing (run `make lib` first)")
+            if c.name in withdrawn:
+                left.append(needs("OpenSTA and Yosys checks", c.name, "tool check", [lib.name], "make sta"))
+                (rep / f"sta_{c.name}.txt").write_text(f"ZAPEX tool check, corner {c.name}\n{left[-1].line()}\n")
+                print(f"sta {c.name}: {left[-1].line()}")
+            else:
+                failed.append(f"{c.name}: {lib} missing (run `make lib` and `make verify` first)")
+            continue
+        from .release import cells_of
+        missing = set(netlist_cells(NETLIST)) - set(cells_of(lib.read_text()))
+        if missing:
+            left.append(needs("OpenSTA and Yosys checks", c.name, "tool check", missing, "make sta"))
+            (rep / f"sta_{c.name}.txt").write_text(f"ZAPEX tool check, corner {c.name}\n{left[-1].line()}\n")
+            print(f"sta {c.name}: {left[-1].line()}")
             continue
         chk = check_library(lib, out_dir() / "sta" / c.name)
         text, problems = report_text(c.name, chk), list(chk.problems)
@@ -251,8 +268,11 @@ def run(corners, jobs: int) -> None:
         print(f"sta {c.name}: {'PASS' if not problems else 'FAIL'} -> {path}")
         if problems:
             failed.append(f"{c.name}: " + "; ".join(problems[:5]))
-    if seq_checks:
+    from ..cells.kind import COMBINATIONAL, cell_kind
+    if seq_checks or any(cell_kind(x) != COMBINATIONAL for x in corners.cells):   # the list's flops: where they are
         from .tools_seq import write_report
         write_report(seq_checks)
+    record_left_out("sta", corners, left)
+    record("sta", corners, [])    # the tool checks fail the stage themselves; no bound is measured here
     if failed:
         raise SystemExit("zapex sta: FAIL\n  " + "\n  ".join(failed))

@@ -217,16 +217,22 @@ def write_report(checks: dict[str, SeqCheck]) -> None:
          "error, an unconstrained endpoint, a register without setup/hold check or timed path, any Yosys warning, or "
          "a register left unmapped.", "",
          "| corner | verdict | period ps | register (data pin) | setup slack ps | hold slack ps |", "| --- | --- | --- | --- | --- | --- |"]
+    if not checks:
+        L += ["| (none) | - | - | no written library holds a flop | - | - |", "",
+              "Every flop of the list is left out of what ZAPEX writes (`reports/unmet.md`, 'Left out'): at the "
+              "shipped corners by the kit's tables, at the others not judged (a flop's tables have no independent "
+              "replay yet). The same register checks run on the candidate libraries in the test suite "
+              "(`tests/test_tools.py`)."]
     for name, chk in checks.items():
         for k, (a, b) in sorted(chk.slacks.items()):
             cell = chk.reg_cells.get(k.split("/")[0], "")
             L.append(f"| {name} | {'PASS' if chk.ok else 'FAIL'} | {chk.period_ps:g} | {k} ({cell}) | {a:.2f} | {b:.2f} |")
         for k, (a, b) in sorted(chk.mapped_slacks.items()):
             L.append(f"| {name} | {'PASS' if chk.ok else 'FAIL'} | {chk.period_ps:g} | mapped {k} | {a:.2f} | {b:.2f} |")
-    L += ["", "Yosys mapping of `sta/small_rtl_seq.v` per corner:", ""]
+    L += ["", "Yosys mapping of `sta/small_rtl_seq.v` per corner:", ""] if checks else []
     for name, chk in checks.items():
         L.append(f"- {name}: " + ", ".join(f"{n} x {c}" for c, n in sorted(chk.mapped.items())))
     probs = [f"- {name}: {p}" for name, chk in checks.items() for p in chk.problems]
-    L += ["", "Problems:", ""] + (probs or ["none"])
+    L += (["", "Problems:", ""] + (probs or ["none"])) if checks else []
     REPORTS_DIR.mkdir(parents=True, exist_ok=True)
     (REPORTS_DIR / "sequential_sta.md").write_text("\n".join(L) + "\n")

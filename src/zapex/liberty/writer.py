@@ -1,7 +1,9 @@
 """Liberty writer: the only place where SI values become Liberty units (ps, fF, V).
 
-Writes one plain NLDM library per cell and corner (`out/lib/<cell>__<corner>.lib`) and the merge
-per corner (`out/lib/zapex_<corner>.lib`, library `zapex_<corner>`). Header conventions (units,
+Writes candidates: one plain NLDM library per cell and corner (`out/lib/candidates/<cell>__<corner>.lib`) and
+their merge per corner (`out/lib/candidates/zapex_<corner>.lib`, library `zapex_<corner>`). What is written for
+use, `out/lib/zapex_<corner>.lib`, is the merge with every item a judge left out removed (`write_released`,
+zapex.liberty.release); a corner with nothing left has no written library. Header conventions (units,
 50% delay and 10/90% slew thresholds, slew_derate_from_library) and the per-cell index grids come
 from the shipped library (`zapex.liberty.shipped`); every number in the tables is ZAPEX's own.
 """
@@ -33,11 +35,25 @@ def lib_dir() -> Path:
     return d
 
 
+def candidate_dir() -> Path:
+    """out/lib/candidates/: every table ZAPEX measured, before the judges (the comparison reports read these)."""
+    d = lib_dir() / "candidates"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
 def cell_lib_path(cell: str, corner: Corner) -> Path:
-    return lib_dir() / f"{cell}__{corner.name}.lib"
+    """A candidate: one cell in a complete library."""
+    return candidate_dir() / f"{cell}__{corner.name}.lib"
+
+
+def candidate_lib_path(corner: Corner) -> Path:
+    """The candidate merge of every cell of a corner."""
+    return candidate_dir() / f"zapex_{corner.name}.lib"
 
 
 def merged_lib_path(corner: Corner) -> Path:
+    """The written library of a corner: only what passed its judges (absent when nothing did)."""
     return lib_dir() / f"zapex_{corner.name}.lib"
 
 
@@ -189,7 +205,7 @@ def write_cell_lib(res: CellResult, net: CellNetlist) -> Path:
 
 
 def write_merged_lib(results: list[tuple[CellResult, CellNetlist]], corner: Corner, others: list = ()) -> Path:
-    """out/lib/zapex_<corner>.lib with every cell of the corner.
+    """The candidate merge (out/lib/candidates/zapex_<corner>.lib) with every cell of the corner.
 
     `others`: cells of other kinds (e.g. writer_seq.FlopLibCell), each with `cell`, `grid` (slews, loads of
     its delay tables), `templates()` (name -> template group text) and `text()` (its cell group).
@@ -199,4 +215,15 @@ def write_merged_lib(results: list[tuple[CellResult, CellNetlist]], corner: Corn
     text = header_text(f"zapex_{corner.name}", corner, ref, grids)
     text += "".join({k: v for o in others for k, v in o.templates().items()}.values())
     cells = "".join(cell_text(r, n) for r, n in results) + "".join(o.text() for o in others)
-    return _write(merged_lib_path(corner), text + cells + "}\n")
+    return _write(candidate_lib_path(corner), text + cells + "}\n")
+
+
+def write_released(corner: Corner, text: str) -> Path:
+    """out/lib/zapex_<corner>.lib: the judged text (zapex.liberty.release), table sanity checked like every
+    library ZAPEX writes."""
+    return _write(merged_lib_path(corner), text)
+
+
+def withdraw(corner: Corner) -> None:
+    """Remove a corner's written library (its corner is left out)."""
+    merged_lib_path(corner).unlink(missing_ok=True)

@@ -1,8 +1,13 @@
 """C-V data from ngspice AC runs: device gate capacitance vs bias, cell node capacitance vs voltage.
 
 C = Im(I)/(2 pi f) of the AC current through the DC source that holds the probed node, one AC
-point per bias (`decks/cv_bias.sp`, quasi-static at 1 MHz). Cells are written flat (every node
+point per bias (`decks/cv_bias_op.sp`, quasi-static at 1 MHz). Cells are written flat (every node
 addressable) so that internal stage outputs (BUFx4's AN, XOR2's NOR node) can be probed too.
+
+Each bias's operating point is written beside its AC point and checked (`check_operating_points`): ngspice can
+report convergence on a point off the circuit's branch, where a device's current has run away (seen: 7.8e6 A
+through VDD of BUFx4_R at ff 0.77 V 0 C with a stage output left floating); such a bias is a failed run, never
+a capacitance.
 """
 from __future__ import annotations
 
@@ -15,6 +20,10 @@ from ..kit import find_kit
 from ..sim import Job, RunResult, render_deck
 
 FREQ_HZ = 1e6
+I_PER_FIN_BOUND = 1e-3
+"""A, per fin of the cell: no DC source of a C-V deck may carry more. Measured: a kit fin's largest current in the
+device tables is 67 uA (nmos_slvt, ff, -55 C, |VGS| = |VDS| = 0.70 V); BUFx4_R's C-V decks at ff 0.77 V 0 C peak
+at 0.68 mA over its 28 fins; a runaway operating point carries 1e6 A and more."""
 
 
 def _src(node: str) -> str:
@@ -41,16 +50,22 @@ def _bias_list(v: np.ndarray) -> str:
     return " ".join(f"{x:.6g}" for x in v)
 
 
+def _op_saves(fixed: dict[str, float], omit: tuple[str, ...] = ()) -> str:
+    """The currents of every DC source of a flat circuit (`flat_circuit`), for the operating-point check."""
+    return " ".join(["i(VDD)", "i(VSS)"] + [f"i({_src(n)})" for n in fixed if n not in omit + ("VDD", "VSS")])
+
+
 def node_cv_job(net: CellNetlist, node: str, state: dict[str, float], vdd: float, temp_c: float,
                 v_bias: np.ndarray, process: str = "tt") -> Job:
     """AC job: capacitance of `node` against its voltage, other listed nodes held at `state` (V)."""
     kit = find_kit()
     card = kit.model_card(process)
     fixed = {**state, node: float(v_bias[0])}
-    deck = render_deck("cv_bias.sp", title=f"C({node}) of {net.name} state {state} VDD={vdd}",
-                       model_card=card, netlist_include="", temp_c=temp_c,
+    deck = render_deck("cv_bias_op.sp", title=f"C({node}) of {net.name} state {state} VDD={vdd}",
+                       model_card=card, temp_c=temp_c,
                        circuit=flat_circuit(net, vdd, fixed, ac_node=node), bias_list=_bias_list(v_bias),
-                       bias_source=_src(node), freq_hz=f"{FREQ_HZ:g}", saves=f"i({_src(node)})")
+                       bias_source=_src(node), freq_hz=f"{FREQ_HZ:g}", saves=f"i({_src(node)})",
+                       op_saves=_op_saves(fixed))
     return Job(deck, (card,), f"cv {net.name} {node} {temp_c}C {vdd}V", osdi=kit.osdi)
 
 
@@ -61,10 +76,11 @@ def miller_job(net: CellNetlist, trigger: str, out: str, state: dict[str, float]
     kit = find_kit()
     card = kit.model_card(process)
     fixed = {**state, trigger: float(v_in[0]), out: v_out}
-    deck = render_deck("cv_bias.sp", title=f"Cm {trigger}->{out} of {net.name} VDD={vdd}",
-                       model_card=card, netlist_include="", temp_c=temp_c,
+    deck = render_deck("cv_bias_op.sp", title=f"Cm {trigger}->{out} of {net.name} VDD={vdd}",
+                       model_card=card, temp_c=temp_c,
                        circuit=flat_circuit(net, vdd, fixed, ac_node=trigger), bias_list=_bias_list(v_in),
-                       bias_source=_src(trigger), freq_hz=f"{FREQ_HZ:g}", saves=f"i({_src(out)})")
+                       bias_source=_src(trigger), freq_hz=f"{FREQ_HZ:g}", saves=f"i({_src(out)})",
+                       op_saves=_op_saves(fixed))
     return Job(deck, (card,), f"cm {net.name} {trigger}->{out} {temp_c}C {vdd}V", osdi=kit.osdi)
 
 
@@ -87,10 +103,31 @@ def _branch(plot, src: str) -> np.ndarray:
     raise KeyError(f"no current of {src} in plot (have {plot.names})")
 
 
+def check_operating_points(res: RunResult, i_bound: float) -> None:
+    """RuntimeError when any bias's operating point drives more than `i_bound` (A) through a DC source: a point
+    off the circuit's branch that ngspice reported as converged (`I_PER_FIN_BOUND`)."""
+    ops = [p for p in res.raw.plots if p.plotname.lower().startswith("operating point")]
+    if not ops:
+        raise RuntimeError(f"C-V run {res.key[:12]}: no operating-point plots to check")
+    for k, p in enumerate(ops):
+        for name in (n for n in p.names if n.lower().startswith("i(") or n.lower().endswith("#branch")):
+            i = float(np.max(np.abs(np.real(p[name]))))
+            if not np.isfinite(i) or i > i_bound:
+                raise RuntimeError(f"C-V run {res.key[:12]}: operating point {k} off the circuit's branch: |{name}| = "
+                                   f"{i:.3g} A > {i_bound:.3g} A (reported converged by ngspice; deck in the cache)")
+
+
+def current_bound(net: CellNetlist) -> float:
+    """The largest DC source current a C-V deck of this cell may carry (A): `I_PER_FIN_BOUND` x its fins."""
+    return I_PER_FIN_BOUND * sum(t.nfin for t in net.transistors)
+
+
 def capacitances(res: RunResult, src: str) -> np.ndarray:
     """|Im(I)|/(2 pi f) of source `src`, one value per AC plot (bias) in the raw file."""
     out = []
     for p in res.raw.plots:
+        if not p.plotname.lower().startswith("ac"):
+            continue
         i = _branch(p, src)[0]
         out.append(abs(np.imag(i)) / (2 * np.pi * FREQ_HZ))
     return np.array(out)

@@ -18,6 +18,7 @@ from ..sim import Job, RunResult
 from . import cv
 from .delay import StageModel, current_curve, effective_current_delay, slew_time, stage_current
 from .topology import Stage, StageEvent, arc_events
+from .topology import stages as cell_stages
 
 N_CV = 21
 N_I = 41
@@ -36,11 +37,24 @@ def _state_volts(ev: StageEvent, net: CellNetlist, vdd: float) -> dict[str, floa
     return {p: vdd * ev.after[p] for p in net.inputs}
 
 
+def held_stage_outputs(net: CellNetlist, ev: StageEvent, vdd: float) -> dict[str, float]:
+    """Every other stage output of the cell at the value the stage model assumes while `ev` switches (V): the
+    stages before it at their final value, the stages after it at their start value (they switch later; their
+    own Miller term books the coupling). The C-V decks hold these by sources: left floating, the operating point
+    of a bias could converge off the circuit's branch (BUFx4_R at ff 0.77 V 0 C: Y at 0.09 V with AN at 0.04 V
+    and 1e7 A through VDD, so C(AN) read 13 pF and the arc 25 ns instead of 9.5 ps)."""
+    order = [s.out for s in cell_stages(net)]
+    k = order.index(ev.stage.out)
+    return {o: vdd * (ev.after[o] if i < k else ev.before[o]) for i, o in enumerate(order)
+            if o != ev.stage.out and o not in net.inputs}
+
+
 def arc_jobs(net: CellNetlist, spec: ArcSpec, vdd: float, temp_c: float, process: str = "tt") -> list[Job]:
-    """The C-V jobs of every switching stage: node C(V) and trigger-to-output Miller C."""
+    """The C-V jobs of every switching stage: node C(V) and trigger-to-output Miller C, every other stage
+    output held (`held_stage_outputs`)."""
     jobs = []
     for ev in arc_events(net, spec.pin, dict(spec.side), spec.input_rising):
-        st = _state_volts(ev, net, vdd)
+        st = {**_state_volts(ev, net, vdd), **held_stage_outputs(net, ev, vdd)}
         vb = np.linspace(0, vdd, N_CV)
         jobs.append(cv.node_cv_job(net, ev.stage.out, {k: v for k, v in st.items() if k != ev.stage.out},
                                    vdd, temp_c, vb, process))
@@ -141,8 +155,11 @@ def build_arc(net: CellNetlist, spec: ArcSpec, vdd: float, temp_c: float, params
     """Stage models of an arc from its C-V results (in `arc_jobs` order) and 4PM parameters."""
     stages = []
     evs = arc_events(net, spec.pin, dict(spec.side), spec.input_rising)
+    bound = cv.current_bound(net)
     for k, ev in enumerate(evs):
         r_cv, r_cm = results[2 * k], results[2 * k + 1]
+        cv.check_operating_points(r_cv, bound)   # a runaway operating point is a failed run, not a capacitance
+        cv.check_operating_points(r_cm, bound)
         vb = np.linspace(0, vdd, N_CV)
         cvd = cv.node_cv(r_cv, ev.stage.out, vb)
         cm = float(np.mean(cv.capacitances(r_cm, cv._src(ev.stage.out))))

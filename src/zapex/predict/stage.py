@@ -406,19 +406,24 @@ def plot_sweep(rows: list[dict], flavour: str, path: Path, cmd: str, bases: tupl
     return path
 
 
-def plot_hist(rows: list[dict], path: Path) -> Path:
-    """Histogram of rel_err per flavour (R, L, SL) of the Liberty comparison."""
+def plot_hist(rows: list[dict], path: Path, clip: float = 50.0) -> Path:
+    """Histogram of rel_err per flavour (R, L, SL) of the Liberty comparison, per corner, on +-clip % (points
+    outside are counted in the title, not dropped silently)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fls = sorted({r["flavour"] for r in rows})
+    fls = sorted({r["flavour"] for r in rows}, key=lambda f: ("R", "L", "SL").index(f) if f in ("R", "L", "SL") else 9)
     fig, axs = plt.subplots(1, len(fls), figsize=(3.2 * len(fls), 2.8), squeeze=False)
+    bins = np.linspace(-clip, clip, 41)
     for ax, fl in zip(axs[0], fls):
+        outside = 0
         for cn in sorted({r["corner"] for r in rows}):
             e = np.array([100 * r["rel_err"] for r in rows if r["flavour"] == fl and r["corner"] == cn], float)
             e = e[np.isfinite(e)]
-            ax.hist(e, bins=30, alpha=0.6, label=cn)
-        ax.set_title(f"flavour {fl}")
+            outside += int(np.sum(np.abs(e) > clip))
+            ax.hist(np.clip(e, -clip, clip), bins=bins, alpha=0.6, label=cn)
+        ax.axvspan(-10, 10, color="g", alpha=0.08)
+        ax.set_title(f"flavour {fl} ({outside} beyond +-{clip:g} %, at the edges)", fontsize=7)
         ax.set_xlabel("t_pred / t_lib - 1 (%)")
         ax.legend(fontsize=6)
     fig.text(0.01, 0.005, f"make predict; model 7nm_TT.pm, {ngspice_version()}", fontsize=6)

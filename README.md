@@ -15,9 +15,10 @@ make run     # sets up .venv, then runs everything on corners/default.corners
 make test    # the test suite (what .ci/run calls)
 ```
 
-`make run` ends with `make gates`: every bound is a gate, and it prints the one list of figures not yet met
-(`reports/unmet.md`). It exits 0 when every miss has its row there, and 3 on a miss without its row or on a
-row whose figure is now met (see "Gates" below).
+`make run` ends with `make gates`: every bound is a gate, and it prints the one list of what is not yet met
+(`reports/unmet.md`). It exits 0 when every miss has its row there, and 3 on a miss without its row, on a
+row whose figure is met, or on any accuracy miss in what ZAPEX writes (see "Gates" below). What ZAPEX writes
+holds only what passes its accuracy gates; the rest is left out, by name, with its measured error.
 
 Outputs go under `out/` (git-ignored); short summaries under `reports/`. A re-run with nothing
 changed reuses the simulation cache (`out/cache/`, keyed by the deck's hash and the content of
@@ -34,9 +35,9 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
 | `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, the extended ACM model (fit, laws, drop-in cards), effective currents |
 | `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kind.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
-| `src/zapex/liberty/` | Liberty parser and writer, index grids, comparison with the shipped tables (`compare.py`), path replay and table sanity (`verify.py`, `paths.py`, `sanity.py`), OpenSTA/Yosys checks |
+| `src/zapex/liberty/` | Liberty parser and writer, index grids, comparison with the shipped tables and the judge of each cell by them (`compare.py`, `against_shipped.py`), what leaves a written library (`release.py`), path replay, arc replay and table sanity (`verify.py`, `paths.py`, `replay.py`, `sanity.py`), OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
-| `src/zapex/gates/` | every bound as a gate (`catalogue.py`), figures from stage rows (`figures.py`), the unmet list and `make gates` |
+| `src/zapex/gates/` | every bound as a gate (`catalogue.py`), figures from stage rows (`figures.py`), the judge of one item and the record of what is left out (`judge.py`), the unmet list and `make gates` |
 | `src/zapex/reports/` | reports and plots |
 | `sta/` | Tcl for OpenSTA, Yosys scripts |
 | `bench/` | benchmarks (`make bench`) |
@@ -53,15 +54,15 @@ selects the ngspice binary.
 | target | does |
 | --- | --- |
 | `make run` | everything below on the default corner list |
-| `make devices` | LUTs, gm/ID extraction, 4PM fit, the extended model (ACMX) with its laws, the compiled Verilog-A and drop-in cards `out/devices/models/acm_<process>_<temp>c.pm`, effective currents, stack coefficients (`out/devices/`) |
-| `make lib` | per-cell Liberty per corner, merged `out/lib/zapex_<corner>.lib`, comparison with the shipped tables; each cell goes to its kind's procedure (flops: `reports/sequential.md`) |
+| `make devices` | LUTs, gm/ID extraction, 4PM fit, the extended model (ACMX) with its laws, the compiled Verilog-A and drop-in cards `out/devices/models/acm_<process>_<temp>c.pm`, effective currents, stack coefficients (`out/devices/`); a device row whose held-out error misses its bound is left out of `params.csv`, `params_acmx.csv` and the cards (all rows: `out/devices/candidates/`) |
+| `make lib` | candidate Liberty per cell and corner and their merge (`out/lib/candidates/`), comparison with the shipped tables, and each cell judged there by the kit's table of the same cell (what misses is left out); each cell goes to its kind's procedure (flops: `reports/sequential.md`) |
 | `make playback` | every Liberty arc and the sweep cells on the ACMX card against BSIM-CMG (`out/reports/playback.csv`) |
 | `make predict` | model-predicted delay per arc against the direct-run Liberty, VDD sweep |
 | `make report` | `out/reports/space_report.md` and the committed summaries |
-| `make sta` | OpenSTA and Yosys read and time/map with every merged library; with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
-| `make verify` | path replay (OpenSTA on `sta/paths.v` against flat ngspice), SDF round trip, table sanity, arc replay, index coverage (`reports/paths.md`, `out/reports/paths.csv`) |
-| `make space` | Liberty at the reduced-VDD corners across temperature (`corners/space.corners`: TT 0.30 V at -55/-40/125 C, SS 0.30 V -55 C, FF 0.30 V 125 C), read by OpenSTA/Yosys and replayed on paths; summaries in `reports/space_corners/` |
-| `make gates` | every figure the stages measured (`out/gates/<corner list>/<stage>.csv`) against `reports/unmet.md`; writes `reports/figures.csv`, prints the list; exit 3 on an unlisted miss or a met row |
+| `make sta` | OpenSTA and Yosys read and time/map with every written library (a corner with none, or one lacking a cell of the timed netlist, is left out by name); with flops also register-to-register setup/hold slack and `dfflibmap` + `abc` mapping (`reports/sequential_sta.md`) |
+| `make verify` | judges each candidate library by SPICE and writes what passes, `out/lib/zapex_<corner>.lib` (copies in `reports/lib/`): arc replay per cell (a cell that misses is left out; a flop at a corner without kit tables has no replay yet and stays out), path replay of the corner (OpenSTA on `sta/paths.v` against flat ngspice: a corner that misses is not written), SDF round trip, table sanity, index coverage (`reports/paths.md`, `out/reports/paths.csv`) |
+| `make space` | Liberty at the reduced-VDD corners across temperature (`corners/space.corners`: TT 0.30 V at -55/-40/125 C, SS 0.30 V -55 C, FF 0.30 V 125 C), judged by arc and path replay, read by OpenSTA/Yosys; summaries in `reports/space_corners/` |
+| `make gates` | every figure the stages measured (`out/gates/<corner list>/<stage>.csv`) against `reports/unmet.md`; writes `reports/figures.csv` and `reports/left_out.csv` (every item left out), the list's section of items left out, prints the list; exit 3 on an unlisted miss, a met row or an accuracy miss in what is written |
 | `make test` | the test suite |
 | `make coverage` | every kit cell of `corners/coverage.corners` (3 flavours) against the shipped tables: timing, internal and leakage power (`reports/coverage.md`) |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
@@ -75,7 +76,7 @@ glob patterns and families. What a cell is comes from its transistors (`zapex.ce
 pins are the signal ports on a transistor channel; tie, decap, tap/filler cells and cells with a
 feedback loop (flip-flops, latches, clock gates: their own procedure) are not characterised as
 combinational logic, and `make coverage` lists them with the reason. Multi-output cells (FAx1,
-HAxp5) get every output, arc and power group. Every library carries `cell_leakage_power` and a
+HAxp5) get every output, arc and power group. Every candidate library carries `cell_leakage_power` and a
 `leakage_power` per input state (DC supply current, `decks/dc_leakage.sp`) and an `internal_power`
 per timing arc from the same table transients (`zapex.cells.power` says how the load's charge,
 short-circuit current and the input pin's charge are booked). `make coverage` compares the whole kit
@@ -124,13 +125,28 @@ local run finds every result there.
 Every bound is a `Gate` in `src/zapex/gates/catalogue.py` (limit, side, unit, the command that measures it);
 the stages take their limits from there. Each stage records its measured figures (one per gate and corner,
 process or kind; NaN, an empty set or a missing corner measures NaN and fails) and, run or found unchanged,
-holds them against `reports/unmet.md`: the one list of figures not yet met, a table
-`figure | bound | measured | cause | issue | command`. A miss is allowed only while its row is there; a row
-whose figure is met must be removed. `make gates` keeps each listed row's measured value current and the
-record of every measured figure in `reports/figures.csv` (`reports/space_corners/figures.csv` for
-`make space`), which `tests/test_gates.py` holds against the list. `reports/gates.md` lists every gate with a
-case just inside and one just past its limit, per side and kind, built from real outputs
-(`tests/fixtures/gates/`) by `tests/cases/gate_cases.py`.
+holds them against `reports/unmet.md`, the one list of what is not yet met: a table
+`figure | bound | measured | cause | issue | command` of figures that miss, and a table of every item left out.
+A miss is allowed only while its row is there; a row whose figure is met must be removed.
+
+**Accuracy gates never stand on the list** (`accuracy=True` in the catalogue: the medians against the kit's
+tables, the worst held-out device errors, the ACMX playback, the arc replay and the whole-path replay). Each item
+ZAPEX would write is judged by the gate's own metric on that item (`zapex.gates.judge`): a cell at a corner
+(`make lib` against the kit's tables, `make verify` by its arc replay), a corner's library (`make verify`, by its
+whole paths), a device row (`make devices`), a cell in the ACMX card's reach (`make playback`). What misses is
+left out of the written libraries, parameter files and cards, and of every count: a cell whose timing or pin
+capacitance misses leaves the library, one whose leakage or internal power alone misses keeps its timing and loses
+those groups, a flop's constraint arc that misses leaves alone. Its candidate stays under `out/` (the comparison
+reports show it) and `make gates` lists it by name, with its measured error and cause, in `reports/unmet.md`
+("Left out of what ZAPEX writes", from `reports/**/left_out.csv`). The accuracy figures are then measured over
+what is written, read back from the written files; a miss there cannot be listed, so it fails `make run` and CI.
+A written library's header comment names what was left out of it.
+
+`make gates` keeps each listed row's measured value current and the record of every measured figure in
+`reports/figures.csv` (`reports/space_corners/figures.csv` for `make space`), which `tests/test_gates.py` holds
+against the list. `reports/gates.md` lists every gate with a case just inside and one just past its limit, per
+side and kind, built from real outputs (`tests/fixtures/gates/`) by `tests/cases/gate_cases.py`;
+`tests/test_judge.py` holds the judges: one item of several just past its bound is left out while the others stay.
 
 **Release rule: no release while `reports/unmet.md` holds a row.** The version in `pyproject.toml` stays a
 development version (`X.Y.Z.devN`) until the list is empty; a test fails on a release version with rows left.
