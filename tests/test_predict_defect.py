@@ -100,3 +100,29 @@ def test_bufx4_ff_prediction_against_the_liberty():
                  and float(r["load_ff"]) == 0.13)
     tp = arcs["cell_fall"].delay(5e-12, 0.13e-15)
     assert abs(tp / (float(named["t_lib_ps"]) * 1e-12) - 1) <= BOUND, tp
+
+
+def test_a_left_out_device_leaves_its_prediction_out_by_name(corners):
+    """A flavour and temperature whose ACMX row was left out by make devices is not predicted: its sweep rows carry
+    'needs <device> ... (measured error)' and one left-out item names it; no number is made up for it."""
+    import math
+    from zapex.devices.params import LeftOutError
+    from zapex.predict import stage as PS
+
+    def params_fn(fl, t):
+        raise LeftOutError("ss", t, "acmx", {"pmos_slvt": "ACMX held-out, worst 5.27 % (<= 5.00 %)"},
+                           where="params_acmx.csv")
+
+    rows = PS.sweep(corners.for_process("tt"), 1, temps=(25.0,), vdds=(0.7, 0.3), flavours=("SL",), params_fn=params_fn)
+    assert rows and all(r["failed_reason"].startswith(PS.NEEDS) and math.isnan(r["rel_err"]) for r in rows)
+    assert {r["vdd_v"] for r in rows} == {0.7, 0.3}
+    items = PS.left_out_items(rows, lambda r: "ss")
+    assert [(i.item, i.scope) for i in items] == [("prediction sweep SL", "ss 25 C")]
+    assert "pmos_slvt at ss 25 C (ACMX held-out, worst 5.27 %" in items[0].cause and items[0].gate == ""
+    from zapex.gates.figures import predict_figures
+    lib = [dict(corner="ss_0p63v_100c", cell="NOR3xp33_ASAP7_75t_SL", pin="Y", related_pin="A", table="cell_fall",
+                slew_ps="5", load_ff="1", rel_err="nan", failed_reason=rows[0]["failed_reason"], flavour="SL"),
+           dict(corner="ss_0p63v_100c", cell="INVx1_ASAP7_75t_R", pin="Y", related_pin="A", table="cell_fall",
+                slew_ps="5", load_ff="1", rel_err="0.02", failed_reason="", flavour="R")]
+    f = predict_figures(lib, ["ss_0p63v_100c"])[0]
+    assert abs(f.measured - 0.02) < 1e-12        # the left-out point is listed by name, not a NaN in the figure

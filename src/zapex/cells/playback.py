@@ -254,6 +254,11 @@ def cause(w: dict, process: str) -> str:
 
 
 # ------------------------------------------------------------------ the card's stated reach
+def _failed(r: dict) -> str:
+    """How a report names a point with no number: a device left out of the card, or a failed run."""
+    return "left out (device)" if r["failed_reason"].startswith(NEEDS) else "failed"
+
+
 def near_zero(r: dict) -> bool:
     """A delay point whose BSIM-CMG delay is below 5 % of the input ramp (slew/0.8): the output crosses 50 %
     while the slow input is itself near 50 %, so a sub-ps shift of the switching point is a large fraction."""
@@ -483,7 +488,7 @@ def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "
             cells = []
             for v in corners.vdd_v:
                 w = corner_worst(prow, fl, t, v)
-                cells.append("-" if w is None else ("failed" if w["failed_reason"] else f"{100 * abs(w['rel_err']):.1f}"))
+                cells.append("-" if w is None else (_failed(w) if w["failed_reason"] else f"{100 * abs(w['rel_err']):.1f}"))
             L.append(f"| {proc} | {fl} | {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} | " + " | ".join(cells) + " |")
     L += ["", "## Liberty arcs at the Liberty corners (worst |error| % per arc, all four tables)", "",
           "| cell | corner | pin | related_pin | worst % | worst table |", "|---|---|---|---|---|---|"]
@@ -491,7 +496,7 @@ def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "
         if k[0] != "liberty":
             continue
         w = max(rr, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
-        ws = "failed" if w["failed_reason"] else f"{100 * abs(w['rel_err']):.2f}"
+        ws = _failed(w) if w["failed_reason"] else f"{100 * abs(w['rel_err']):.2f}"
         L.append(f"| {k[1]} | {k[2]} | {k[3]} | {k[4]} | {ws} | {w['table']} |")
     L += ["", "## Where the bound is missed: measured cause at the worst point of each flavour, temperature and VDD", ""]
     miss = []
@@ -502,14 +507,14 @@ def write_md(corners: CornerList, rows: list[dict], path: Path = REPORTS_DIR / "
                 w = corner_worst(prow, fl, t, v)
                 if w is None or (np.isfinite(w["rel_err"]) and abs(w["rel_err"]) <= BOUND):
                     continue
-                e = "failed" if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
+                e = _failed(w) if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
                 miss.append(f"- {proc} {fl} {t:g} C{' (extrapolated)' if is_extrapolated(t) else ''} {v:.2f} V: {e} "
                             f"({w['cell']} {w['table']} slew {w['slew_ps']:g} ps load {w['load_ff']:g} fF): "
                             f"{cause(w, proc)}")
     for k, rr in arcs.items():
         if k[0] == "liberty" and worst_arc[k] > BOUND:
             w = max(rr, key=lambda r: abs(r["rel_err"]) if np.isfinite(r["rel_err"]) else np.inf)
-            e = "failed" if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
+            e = _failed(w) if w["failed_reason"] else f"{100 * w['rel_err']:+.1f} %"
             miss.append(f"- Liberty {k[1]} {k[2]} {k[3]}<-{k[4]}: {e} ({w['table']} slew {w['slew_ps']:g} ps "
                         f"load {w['load_ff']:g} fF): {cause(w, _proc(w))}")
     L += miss or ["- none"]

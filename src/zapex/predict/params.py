@@ -39,24 +39,21 @@ def stage_params(devices: tuple[str, ...], temp_c: float, process: str = "tt", m
 
 def acmx_params(devices: tuple[str, ...], temp_c: float, process: str = "tt") -> ParamSet:
     """Extended-model parameters per fin from out/devices/params_acmx.csv."""
-    import pandas as pd
     from ..devices.acmx import CURRENT_PARAMS
-    from ..devices.params import ParamsError
-    from ..sim.cache import out_dir
-    path = out_dir() / "devices" / "params_acmx.csv"
-    if not path.is_file():
-        raise ParamsError(f"{path} not found (run `make devices`)")
-    df = pd.read_csv(path)
-    out, keys = {}, {}
+    from ..devices.params import LeftOutError, ParamsError, acmx_row
+    out, keys, gone = {}, {}, {}
     for d in devices:
-        r = df[(df.device == d) & (df.process == process) & np.isclose(df.temp_c.astype(float), temp_c)]
-        if len(r) != 1:
-            raise ParamsError(f"{path}: no unique row for {d} {process} {temp_c:g} C ({len(r)} rows)")
-        row = r.iloc[0]
-        if not bool(row.fit_converged):
+        try:
+            row = acmx_row(d, process, temp_c)      # LeftOutError (with its measured error) when left out
+        except LeftOutError as exc:
+            gone.update(exc.reasons)
+            continue
+        if not bool(row["fit_converged"]):
             raise ParamsError(f"{d} {process} {temp_c:g} C: the extended-model fit did not converge")
         out[d] = {k: float(row[k]) for k in CURRENT_PARAMS}
-        keys[d] = str(row.cache_key)
+        keys[d] = str(row["cache_key"])
+    if gone:      # every device the caller needs that was left out, in one error
+        raise LeftOutError(process, temp_c, "acmx", gone, where="params_acmx.csv")
     return ParamSet(out, keys, "out/devices/params_acmx.csv")
 
 

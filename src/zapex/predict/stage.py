@@ -32,7 +32,8 @@ from ..gates.core import record
 from ..gates.figures import predict_figures
 from ..liberty.writer import cell_lib_path
 from . import direct, model
-from .params import stage_params
+from ..devices.params import LeftOutError
+from .params import ParamSet, stage_params
 from .topology import evaluate, parse_when, sensitising_states
 
 SWEEP_SLEW = 20e-12
@@ -189,7 +190,13 @@ def predict_liberty(corners: CornerList, jobs: int) -> Path:
             net = load_cell(tb.cell)
             fl = net.flavour
             if fl not in pcache:
-                pcache[fl] = stage_params(_devices(fl), corner.temp_c, corner.process)
+                try:
+                    pcache[fl] = stage_params(_devices(fl), corner.temp_c, corner.process)
+                except LeftOutError as exc:     # a device the cell uses was left out of what make devices wrote
+                    pcache[fl] = exc
+            if isinstance(pcache[fl], LeftOutError):
+                index.append((tb, None))
+                continue
             states = [parse_when(tb.when)] if tb.when else sensitising_states(net, tb.related_pin)
             specs = []
             for st in states:
@@ -204,8 +211,11 @@ def predict_liberty(corners: CornerList, jobs: int) -> Path:
             net = load_cell(tb.cell)
             ps = pcache[net.flavour]
             co, ie = ieff_inputs(corner.process, corner.temp_c, corner.vdd_v)
-            arcs = [built[k][0] for k in specs]
-            why = "; ".join(built[k][1] for k in specs if built[k][0] is None)
+            if specs is None:
+                arcs, why, ps = [], left_out_reason(ps), ParamSet({}, {}, "")
+            else:
+                arcs = [built[k][0] for k in specs]
+                why = "; ".join(built[k][1] for k in specs if built[k][0] is None)
             for i, s in enumerate(tb.slews):
                 for j, c in enumerate(tb.loads):
                     if why:
@@ -258,9 +268,14 @@ def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None
     params_fn = params_fn or (lambda fl, t: stage_params(_devices(fl), t, corners.process))
     items = []
     pk = {}
+    gone: dict[tuple[str, float], str] = {}
     for fl in flavours:
         for t in temps:
-            ps = params_fn(fl, t)
+            try:
+                ps = params_fn(fl, t)
+            except LeftOutError as exc:     # no prediction without the device: the rows say which and why
+                gone[(fl, t)] = left_out_reason(exc)
+                continue
             pk[(fl, t)] = ps
             for vdd in vdds:
                 for cell, pin, side, rising in sweep_arcs(fl, corners.sweep_cells):
@@ -312,7 +327,40 @@ def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None
                          direct_key=r.key if ok else "", cv_keys=" ".join(am.keys()) if am else "",
                          param_keys=" ".join(pk[(fl, t)].keys.values()), failed_reason=reason,
                          direct_note=notes.get(k, "")))
+    nan = float("nan")
+    for (fl, t), why in gone.items():
+        for vdd in vdds:
+            for cell, pin, side, rising in sweep_arcs(fl, corners.sweep_cells):
+                rows.append(dict(cell=cell, flavour=fl, pin=pin, edge="fall" if rising else "rise", vdd_v=vdd, temp_c=t,
+                                 extrapolated=is_extrapolated(t), slew_ps=SWEEP_SLEW * 1e12,
+                                 load_ff=SWEEP_LOAD * 1e15, t_direct_ps=nan, t_pred_ps=nan, t_pred_ieff_ps=nan,
+                                 rel_err=nan, rel_err_ieff=nan, direct_key="", cv_keys="", param_keys="",
+                                 failed_reason=why, direct_note=""))
     return rows
+
+
+NEEDS = "needs "    # a failed_reason so begun: a device the prediction needs was left out by make devices
+
+
+def left_out_reason(exc: LeftOutError) -> str:
+    """'needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), ...)': the row's failed reason."""
+    return NEEDS + "; ".join(f"{d} at {exc.process} {exc.temp_c:g} C ({why})" for d, why in exc.reasons.items())
+
+
+def left_out_items(rows: list[dict], process_of) -> list:
+    """One left-out item per (flavour, process and temperature) of the sweep, and per (cell, corner) of the Liberty
+    comparison, whose prediction needs a device left out (zapex.gates.judge)."""
+    from ..gates.judge import needs
+    seen: dict[tuple[str, str, str], str] = {}
+    for r in rows:
+        if str(r.get("failed_reason", "")).startswith(NEEDS):
+            if "corner" in r:
+                key = (r["cell"], r["corner"], "predicted delay (Liberty arcs)")
+            else:
+                key = (f"prediction sweep {r['flavour']}", f"{process_of(r)} {float(r['temp_c']):g} C",
+                       "predicted delay (predictable window)")
+            seen.setdefault(key, r["failed_reason"][len(NEEDS):])
+    return [needs(i, s, w, [m], "make predict") for (i, s, w), m in sorted(seen.items())]
 
 
 def _passes(rows: list[dict], flavour: str, temp_c: float, v: float, bound: float) -> bool:
@@ -457,5 +505,8 @@ def run(corners: CornerList, jobs: int) -> None:
     sp = reports_dir() / "predict_sweep.csv"
     _write(sp, rows)
     write_predict_md(corners, lib_csv, sp)
+    from ..gates.judge import record_left_out
+    record_left_out("predict", corners, left_out_items(rows, lambda r: r["process"])
+                    + left_out_items(_read_csv(lib_csv), lambda r: r["corner"].split("_")[0]))
     record("predict", corners, predict_figures(_read_csv(lib_csv), [c.name for c in corners.liberty]))
     print(f"predict: wrote {lib_csv}, {sp}")
