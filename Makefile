@@ -7,7 +7,7 @@ J       ?= $(shell nproc)
 CELLS   ?=
 ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR))
 
-.PHONY: setup run devices lib playback predict report sta verify gates test bench clean coverage space
+.PHONY: setup run devices lib playback predict report sta verify gates test bench clean coverage space steps
 
 # `make run` ends with `gates`: every measured figure against reports/unmet.md (exit 3 on a miss without its row,
 # or on any accuracy miss in what is written). `verify` judges the candidate libraries and writes what passes,
@@ -58,12 +58,18 @@ clean:
 # COVERAGE_POINTS=diag|full (index points of the shipped grid), COVERAGE_STEPS (max step = edge / N).
 COVERAGE_CORNERS ?= corners/coverage.corners
 COVERAGE_POINTS  ?= diag
-COVERAGE_STEPS   ?= 80
+COVERAGE_STEPS   ?= 40
 COVERAGE_TIMEOUT ?= 120   # s per deck (the slowest coverage deck takes seconds; a stuck run is retried)
 coverage: setup
 	ZAPEX_COVERAGE_POINTS=$(COVERAGE_POINTS) ZAPEX_COVERAGE_STEPS=$(COVERAGE_STEPS) ZAPEX_RUN_TIMEOUT=$(COVERAGE_TIMEOUT) \
 	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage
 	$(PY) -m zapex --corners $(COVERAGE_CORNERS) gates
+
+# The table decks' time step against an 8x finer one: every combinational cell of the list, full grid, at the
+# tt Liberty corners of 0.70 V and 0.30 V (reports/steps.md; gates step.*).
+steps: setup
+	$(ZAPEX) steps
+	$(PY) -m zapex --corners $(CORNERS) gates
 
 # Liberty at the reduced-VDD corners across temperature (corners/space.corners): characterised, read by
 # OpenSTA and Yosys, replayed on whole paths. Its summaries go to reports/space_corners/ (the default

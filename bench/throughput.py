@@ -1,10 +1,9 @@
 """Throughput: cells per hour and table points per hour, -j1 against -jN, and what a whole library costs.
 
 `.venv/bin/python bench/throughput.py [--jobs N] [--cells ...]` characterises each cell on its full
-shipped grid exactly as `make lib` does (steps 320, leakage), from an empty cache, once with -j1
+shipped grid exactly as `make lib` does (its time step, leakage), from an empty cache, once with -j1
 and once with -jN, and writes the section of reports/bench.md after the throughput marker (the rest
-of the file is bench/run_bench.py's). With --farm it also times the -jN/-j1 ratio of the first cell
-with `farm-bench` (pairs of runs from fresh caches). The cost of the whole combinational library is
+of the file is bench/run_bench.py's). The cost of the whole combinational library is
 extrapolated from the measured seconds per table point times each cell's arcs x 49 points.
 """
 from __future__ import annotations
@@ -46,6 +45,9 @@ def one(cell: str, jobs: int) -> dict:
                 probes=len(res.arcs), leak_vectors=len(res.leakage))
 
 
+from zapex.cells.characterise import STEPS_PER_EDGE  # noqa: E402
+
+
 def library_points() -> dict[str, int]:
     """State arcs x 49 per flavour over every combinational kit cell (what a full-grid library runs)."""
     from zapex.cells.function import state_arcs
@@ -61,14 +63,6 @@ def library_points() -> dict[str, int]:
                 n += sum(len(v) for v in state_arcs(net).values()) * 49
         out[fl] = n
     return out
-
-
-def farm(cell: str, jobs: int) -> str:
-    """farm-bench's median ratio -jN / -j1 for one cell (each run in a fresh cache)."""
-    cmd = lambda j: f"{sys.executable} {__file__} --one {cell} --jobs {j}"
-    p = subprocess.run(["farm-bench", "-n", "3", "--warmup", "0", "--timeout", "900", "--vs", cmd(1), "--"]
-                       + cmd(jobs).split(), capture_output=True, text=True)
-    return p.stdout.strip()
 
 
 def coverage_stats() -> list[str]:
@@ -91,19 +85,10 @@ def main() -> None:
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--cells", nargs="*", default=list(CELLS))
     ap.add_argument("--one", default=None, help="(internal) run one cell and print its timing as JSON")
-    ap.add_argument("--farm", action="store_true", help="also time the -jN/-j1 ratio with farm-bench")
-    ap.add_argument("--farm-only", action="store_true", help="only append farm-bench's ratio for the first cell")
     ap.add_argument("--report", default=str(REPO / "reports" / "bench.md"))
     args = ap.parse_args()
     if args.one:
         print(json.dumps(one(args.one, args.jobs)))
-        return
-    if args.farm_only:   # append farm-bench's ratio to the existing throughput section
-        path = Path(args.report)
-        text = path.read_text().split("\nfarm-bench, ", 1)[0].rstrip("\n")
-        path.write_text(text + f"\n\nfarm-bench, {args.cells[0]}, -j{args.jobs} (A) against -j1 (B), fresh cache each run "
-                        f"(`bench/throughput.py --farm-only --jobs {args.jobs} --cells {args.cells[0]}`):\n\n```\n"
-                        + farm(args.cells[0], args.jobs) + "\n```\n")
         return
     rows = []
     for cell in args.cells:
@@ -115,9 +100,9 @@ def main() -> None:
     pts = library_points()
     load = os.getloadavg()[0]
     L = ["## Throughput: cells and table points per hour (issue 12)", "",
-         f"Regenerate: `.venv/bin/python bench/throughput.py --jobs {args.jobs}{' --farm' if args.farm else ''}`. "
+         f"Regenerate: `.venv/bin/python bench/throughput.py --jobs {args.jobs}`. "
          f"Machine: {os.cpu_count()} cores shared with other work (1-minute load average {load:.1f} at the end); "
-         f"{platform.python_version()}. Each row: one cell on its full shipped 7x7 grid at {CORNER}, steps 320 "
+         f"{platform.python_version()}. Each row: one cell on its full shipped 7x7 grid at {CORNER}, steps {STEPS_PER_EDGE} "
          "(as `make lib`), every state arc, probes, then leakage of every input vector, from an empty cache.", "",
          "| cell | -j | arcs | table points | table s | leakage s | cells/h | table points/h | s per point (x j = CPU) |",
          "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -137,9 +122,6 @@ def main() -> None:
           f"{tot * mean / 3600 / 64:.1f} h on 64 cores of dask workers (`--executor dask://host:port`). "
           "This is why `make coverage` compares 3 index points per arc by default (reports/coverage.md)."]
     L += [""] + coverage_stats()
-    if args.farm:
-        L += ["", f"farm-bench, {args.cells[0]}, -j{args.jobs} (A) against -j1 (B), fresh cache each run:", "", "```",
-              farm(args.cells[0], args.jobs), "```"]
     path = Path(args.report)
     head = path.read_text().split(MARK, 1)[0] if path.is_file() else "# Speed bench\n"
     path.write_text(head.rstrip("\n") + "\n" + MARK + "\n".join(L) + "\n")

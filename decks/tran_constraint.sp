@@ -15,6 +15,8 @@ VSS vss 0 0
 Vclk {{clock}} 0 pwl({{clk_pwl}})
 Vd {{data}} 0 pwl({{d_pwl}})
 X1 {{ports}} {{cell}}
+* the corner's initial state at this data level (zapex.cells.sequential.initial_state)
+{{ic}}
 CL {{out}} 0 {{c_load}}
 .tran {{tstep}} {{tstop}} 0 {{tstep}}
 .measure tran tq when v({{out}})={{vmid}} {{q_edge}}=1 td={{td}}

@@ -11,10 +11,12 @@
 .include {{model_card}}
 .include {{netlist}}
 .temp {{temp_c}}
-.option reltol={{reltol}} method=gear trtol=1
+* chgtol: the truncation-error control sees the cell's charges (zapex.cells.characterise, the step study)
+.option reltol={{reltol}} method=gear trtol=1 chgtol={{chgtol}}
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
-Vin {{pin}} 0 pwl(0 0 {{t1}} 0 {{t1e}} {{vdd}} {{t2}} {{vdd}} {{t2e}} 0)
+* (one more point just after each ramp corner, on the same line: zapex.cells.characterise.input_pwl)
+Vin {{pin}} 0 {{vin_pwl}}
 {{side_sources}}
 X1 {{ports}} {{cell}}
 CL {{out}} 0 {{c_load}}

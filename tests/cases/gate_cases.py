@@ -289,6 +289,58 @@ def _outside_case(side: str, inside: bool) -> Figure:
     return _fig(res, "index.outside")
 
 
+# ------------------------------------------------------------------ the time step (zapex.cells.step_study)
+STEP_CASE = ROOT / "tests" / "cases" / "step_case" / "INVx1_ASAP7_75t_R__tt_0p70v_25c.csv"
+STEP_COLS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+STEP_ENTRY = {"delay": ("cell_fall", None), "transition": ("rise_transition", None), "charge": ("q_rise", None),
+              "energy": ("qvdd2", None)}
+
+
+def load_step_case(path: Path = STEP_CASE) -> dict:
+    """The committed case as two result-like objects (product, fine) that zapex.cells.step_study reads."""
+    from types import SimpleNamespace as NS
+    rows = list(csv.DictReader(path.open()))
+    out = {}
+    for step in ("product", "fine"):
+        rs = [r for r in rows if r["step"] == step]
+        ni, nj = max(int(r["i"]) for r in rs) + 1, max(int(r["j"]) for r in rs) + 1
+        arcs = []
+        for tag in dict.fromkeys(r["arc"] for r in rs):
+            a = {k: np.zeros((ni, nj)) for k in STEP_COLS + ("q_rise", "q_fall", "qvdd1", "qvdd2")}
+            for r in rs:
+                if r["arc"] == tag:
+                    for k in a:
+                        a[k][int(r["i"]), int(r["j"])] = float(r[k])
+            arcs.append(NS(arc=NS(tag=tag), tables={k: a[k] for k in STEP_COLS}, q_rise=a["q_rise"],
+                           q_fall=a["q_fall"], measures={"qvdd1": a["qvdd1"], "qvdd2": a["qvdd2"]}))
+        slews = tuple(sorted({float(r["slew_s"]) for r in rs}))
+        loads = tuple(sorted({float(r["load_f"]) for r in rs}))
+        out[step] = NS(cell="INVx1_ASAP7_75t_R", arcs=arcs, slews_s=slews, loads_f=loads)
+    return out
+
+
+def set_step_error(case: dict, quantity: str, err: float, at: tuple[int, int] = (2, 3)) -> None:
+    """Move one product entry of `quantity` so that its error against the fine one is `err` (signed: the product
+    above or below); every other entry keeps its measured error."""
+    k, _ = STEP_ENTRY[quantity]
+    a, b = case["product"].arcs[0], case["fine"].arcs[0]
+    if quantity in ("delay", "transition"):
+        a.tables[k][at] = b.tables[k][at] * (1 + err)
+    elif quantity == "charge":
+        a.q_rise[at] = b.q_rise[at] * (1 + err)
+    else:
+        a.measures[k][at] = b.measures[k][at] + err * np.max(np.abs(b.measures[k]))
+
+
+def _step_case(quantity: str, side: str, inside: bool) -> Figure:
+    from zapex.cells import step_study
+    case = load_step_case()
+    lim = GATES[f"step.{quantity}"].limit
+    set_step_error(case, quantity, SIDES[side] * lim * (1 - JUST if inside else 1 + JUST))
+    w = step_study.worst(step_study.entry_errors(case["product"], case["fine"]))
+    return next(f for f in step_study.figures(CORNER, w, "320 steps per edge") if f.gate.name == f"step.{quantity}")
+
+
 # ------------------------------------------------------------------ the catalogue of cases
 def all_cases() -> list[Case]:
     out: list[Case] = []
@@ -338,6 +390,11 @@ def all_cases() -> list[Case]:
         for side in SIDES:
             both(gate, side, "delay", "a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE",
                  lambda i, g=gate, side=side: _replay_case(g, side, i))
+    for q in ("delay", "transition", "energy", "charge"):
+        for side in SIDES:
+            both(f"step.{q}", side, q, f"INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one "
+                 f"entry moved {'above' if side == 'high' else 'below'} the fine one by 0.98 / 1.02 x the bound",
+                 lambda i, q=q, side=side: _step_case(q, side, i))
     for side in SIDES:
         both("index.outside", side, "transition", "INVx1 at 0.30 V: output transitions just "
              + ("above the largest" if side == "high" else "below the smallest") + " slew, share just under / over 5 %",

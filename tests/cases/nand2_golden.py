@@ -2,7 +2,7 @@
 
 Writes reports/golden/NAND2xp33_ASAP7_75t_L__tt_0p70v_25c.lib (ZAPEX's own tables on the shipped 7x7 points) and
 reports/golden/noise.csv: per table, the median and max |change| of the entries when the time step
-is 4x finer (measured numerical noise). The fault test's tolerance is derived from that noise.
+is the step study's fine one (zapex.cells.step_study.FINE_STEPS_PER_EDGE; measured numerical noise). The fault test's tolerance is derived from that noise.
 Run: .venv/bin/python tests/cases/nand2_golden.py
 """
 from __future__ import annotations
@@ -14,6 +14,7 @@ import numpy as np
 
 from zapex import REPO_ROOT
 from zapex.cells.characterise import STEPS_PER_EDGE, TABLES, characterise_cell
+from zapex.cells.step_study import FINE_STEPS_PER_EDGE
 from zapex.cells.netlist import load_cell
 from zapex.corners import parse_corner_name
 from zapex.liberty.shipped import cell_grid
@@ -26,7 +27,7 @@ GOLDEN = REPO_ROOT / "reports" / "golden"
 def main() -> None:
     corner = parse_corner_name(CORNER)
     a = characterise_cell(CELL, corner, grid=cell_grid(CELL))   # the shipped 7x7 points (CI cost)
-    b = characterise_cell(CELL, corner, steps_per_edge=STEPS_PER_EDGE * 4, grid=cell_grid(CELL))
+    b = characterise_cell(CELL, corner, steps_per_edge=FINE_STEPS_PER_EDGE, grid=cell_grid(CELL))
     GOLDEN.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(write_cell_lib(a, load_cell(CELL)), GOLDEN / f"{CELL}__{CORNER}.lib")
     with (GOLDEN / "noise.csv").open("w", newline="") as fh:
@@ -35,7 +36,7 @@ def main() -> None:
         for x, y in zip(a.arcs, b.arcs):
             for k in TABLES:
                 e = np.abs(x.tables[k] / y.tables[k] - 1)
-                w.writerow([x.arc.tag, k, f"{np.median(e):.3e}", f"{e.max():.3e}", STEPS_PER_EDGE, STEPS_PER_EDGE * 4])
+                w.writerow([x.arc.tag, k, f"{np.median(e):.3e}", f"{e.max():.3e}", STEPS_PER_EDGE, FINE_STEPS_PER_EDGE])
 
 
 if __name__ == "__main__":

@@ -7,8 +7,17 @@ capacitor; it measures both edges (delay 50%-50%, output slew 10-90%) and the ch
 Time window and step: a probe deck at the grid's largest slew and load (window generous for the
 corner's VDD, loose step) gives the slowest output edge T_p; every point then gets a window after
 its ramp of 3 * T_p * (C + C_min) / (C_max + C_min) + ramp, and a maximum step of
-max(expected edge time, ramp / 10) / STEPS_PER_EDGE. A `.measure` that does not complete inside the
+max(expected edge time, ramp * RAMP_SHARE) / STEPS_PER_EDGE. A `.measure` that does not complete inside the
 window is a failed run (SimulationError), never a default value.
+
+The step rule and the charge tolerance come from the step study (`make steps`, reports/steps.md): every
+default cell, full grid, both edges, at 0.70 V and 0.30 V, against the same decks at 320 steps per edge.
+ngspice's truncation-error control compares a capacitor's charge error with reltol * |q| + chgtol; at the
+default chgtol (1e-14 C) a cell's node charges (1e-17 to 1e-14 C) sit below it, so the control was off and
+only the forced maximum step kept the edges accurate (320 steps per edge: 0.38 CPU-s per INVx1 point, and
+still 1.6 % off on pin charge at 46 fF). With chgtol = 1e-18 C the control works and 80 steps per edge hold
+every entry within the budget (zapex.cells.step_study) at about a third of the CPU.
+
 """
 from __future__ import annotations
 
@@ -24,7 +33,15 @@ from .function import Arc, liberty_arcs, state_arcs
 from .netlist import CellNetlist, load_cell, write_netlist
 
 SLEW_LO, SLEW_HI = 0.1, 0.9          # slew thresholds (fraction of VDD), as the shipped library
-STEPS_PER_EDGE = 320                  # max step = edge time / this (see the step-convergence report)
+STEPS_PER_EDGE = 80                   # max step = edge time / this (the step study, reports/steps.md): at 40 the
+# worst entries were 0.63 % (OAI211xp5_SL pin C cell_fall, 320 ps, 0.72 fF) and 0.64 % (XOR2xp5_L fall_transition at
+# 0.30 V, 2.5 ns, 2.88 fF), at 60 0.53 % (XOR2xp5_L fall_transition at 0.30 V, 1.25 ns, 1.44 fF: the probe-scaled
+# edge time overstates a small-load edge that follows a slow ramp), past the 0.5 % budget
+RAMP_SHARE = 1 / 40                   # a slow ramp bounds the step from below at this share of its length
+# (1/10 before: a fast output edge under a slow ramp then had ~5 steps; NAND2xp33_L cell_fall at 320 ps,
+# 0.18 fF, a 0.3 ps delay, moved 4.6 % at 40 steps per edge, 0.3 % with 1/40; 1/80 changed no worst entry)
+CHGTOL = 1e-18                        # C: lets the truncation-error control see the cell's charges (above)
+GUARD = 1 / 200                       # a PWL point this share of the ramp after each ramp corner (input_pwl)
 RELTOL = 1e-4
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("delay1", "slew1", "delay2", "slew2", "qin1", "qin2")
@@ -101,13 +118,28 @@ def _side_sources(arc: Arc, vdd: float) -> str:
     return "\n".join(f"V{p} {p} 0 {vdd if v else 0}" for p, v in arc.side) or "* no side inputs"
 
 
+def input_pwl(t1: float, t2: float, ramp: float, vdd: float) -> str:
+    """The related pin's source: a rise at t1 and a fall at t2, each a linear ramp of `ramp`, with one more PWL point
+    GUARD x ramp after each corner, on the same line. The current into the pin jumps at a corner (C dV/dt starts or
+    stops); ngspice lands a step on every PWL point, so the guard point bounds the step that straddles the jump,
+    and the trapezoid of `.measure integ` over it. Without it the pin charge of AOI22xp5_R at 0.30 V, 5 ps, 23 fF
+    was 1.3 % low at 40 steps per edge (one 480 ps step after the corner); with it, 0.02 % (same CPU)."""
+    d = GUARD * ramp
+    pts = [(0.0, 0.0), (t1, 0.0), (t1 + d, GUARD * vdd), (t1 + ramp, vdd), (t1 + ramp + d, vdd),
+           (t2, vdd), (t2 + d, (1 - GUARD) * vdd), (t2 + ramp, 0.0), (t2 + ramp + d, 0.0)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
+
+
 def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float, load: float,
           window: float, tstep: float, models: ModelSet | None = None, op_options: str = "") -> str:
     """Render one table-point deck."""
     models = models or kit_models(corner.process)
     vdd = corner.vdd_v
     ramp = slew / (SLEW_HI - SLEW_LO)
-    t1 = max(ramp, 2 * tstep)
+    # the first edge starts one ramp in, whatever the step: a start at 2 x the maximum step (before) moved the edge
+    # with the step, and with it the pin charge of INVx1_R at 0.30 V, 5 ps, 23 fF by 0.6 % between 40 and 320 steps
+    # per edge (the same deck at both steps agrees to 0.01 %)
+    t1 = ramp
     t1e = t1 + ramp
     t2 = t1e + window
     t2e = t2 + ramp
@@ -123,7 +155,8 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
     return render_deck(
         "tran_table.sp", cell=net.name, pin=arc.related_pin, out=arc.pin, arc=arc.tag, vdd=f"{vdd:.6g}",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=models.card,
-        netlist=netlist, reltol=f"{RELTOL:g}{op_options}", t1=f"{t1:.6g}", t1e=f"{t1e:.6g}", t2=f"{t2:.6g}", t2e=f"{t2e:.6g}",
+        netlist=netlist, reltol=f"{RELTOL:g}{op_options}", chgtol=f"{CHGTOL:g}", t1=f"{t1:.6g}", t2=f"{t2:.6g}",
+        vin_pwl=input_pwl(float(f"{t1:.6g}"), float(f"{t2:.6g}"), ramp, vdd),   # the edges where the measures say
         tstop=f"{tstop:.10g}", tq2=f"{tq2:.6g}", tstep=f"{tstep:.4g}", side_sources=_side_sources(arc, vdd) + (_nodeset(net, arc, vdd) if op_options else ""), ports=ports,
         vmid=f"{vdd / 2:.6g}", out_edge1=e1, out_edge2=e2,
         vfrom_1=f"{(lo if e1 == 'rise' else hi):.6g}", vto_1=f"{(hi if e1 == 'rise' else lo):.6g}",
@@ -178,7 +211,7 @@ def point_plan(t_probe: float, slew: float, load: float, loads: tuple[float, ...
     # Below c0 the edge keeps shrinking while the window must not: its part of the step shrinks with the
     # load, to 1/4 at most (INVx1 0.30 V, 5 ps, 0.069 fF: 1.9 % -> 0.13 % off a 16x finer step).
     fine = max(load / c0, 0.25) if load < c0 else 1.0
-    return window, max(fine * t_edge, 0.1 * ramp) / steps_per_edge
+    return window, max(fine * t_edge, RAMP_SHARE * ramp) / steps_per_edge
 
 
 def table_jobs(cell: str, corner: Corner, arc: Arc, net: CellNetlist | None = None, tag: str = "",

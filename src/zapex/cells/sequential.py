@@ -33,7 +33,10 @@ T = TypeVar("T")
 SLEW_LO, SLEW_HI = 0.1, 0.9        # slew thresholds (fraction of VDD), as the shipped library
 RELTOL = 1e-4
 STEPS_PER_EDGE = 160               # clock-to-output decks: max step = expected output edge time / this
-TRIAL_STEPS_PER_EDGE = 40          # constraint trials (convergence of both: reports/sequential.md)
+TRIAL_STEPS_PER_EDGE = 10          # constraint trials (convergence of both: reports/sequential.md). 40 before:
+# DFFHQNx1_R at tt_0p70v_25c on 2 points per axis, every setup/hold/pulse width within 0.25 ps of the 40-step values
+# (bisection tolerance 0.1 ps per search), at 0.42x the CPU; a trial deck at 4 ps against 1 ps: the same clock-to-QN
+# to 0.01 ps in 0.23 s against 1.24 s
 PUSHOUT = 0.10                     # constraint criterion: clock-to-output degrades by 10 %
 TOL_ABS, TOL_REL = 0.1e-12, 0.005  # bisection stops at 0.1 ps or 0.5 % of the value
 D_SLEW = 20e-12                    # data slew of the clock-to-output and pulse-width decks (data relaxed)
@@ -89,6 +92,7 @@ class FlopContext:
     steps: float = STEPS_PER_EDGE              # clock-to-output decks
     trial_steps: float = TRIAL_STEPS_PER_EDGE  # constraint trials
     op_level: int = 0        # operating-point options in use (run_nudged, OP_RETRY_OPTIONS)
+    ic: dict[int, str] = field(default_factory=dict)   # data level at t = 0 -> `.ic` line (initial_state)
 
     @property
     def vdd(self) -> float:
@@ -118,10 +122,13 @@ class FlopContext:
         return " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in self.net.ports)
 
     def job(self, template: str, label: str, measures: tuple[str, ...], **values) -> Job:
+        """A deck of this flop; it starts from the initial state of its data level at t = 0 (`ic`)."""
         kit = find_kit()
+        d0 = round(float(values["d_pwl"].split()[1]) / self.vdd)
         deck = render_deck(template, cell=self.cell, clock=self.func.clock, data=self.func.data, out=self.func.output,
                            vdd=f"{self.vdd:.6g}", temp_c=f"{self.corner.temp_c:g}", model_card=kit.model_card(self.corner.process),
-                           netlist=self.netlist, reltol=f"{RELTOL:g}", ports=self.ports(), vmid=f"{self.vdd / 2:.6g}", **values)
+                           netlist=self.netlist, reltol=f"{RELTOL:g}", ports=self.ports(), vmid=f"{self.vdd / 2:.6g}",
+                           ic=self.ic.get(d0, ""), **values)
         return Job(deck, includes=(kit.model_card(self.corner.process), self.netlist), label=label, osdi=kit.osdi,
                    measures=measures, keep_raw=False)
 
@@ -267,6 +274,7 @@ def make_context(cell: str, corner: Corner, loads_f: tuple[float, ...], slews_s:
     path = write_netlist(net, tag) if not node_cap_f else write_netlist_with_node_caps(net, node_cap_f, tag, cap_nodes)
     ctx = FlopContext(cell, corner, net, flop_function(net), path, loads_f=tuple(loads_f),
                       steps=STEPS_PER_EDGE * step_factor, trial_steps=TRIAL_STEPS_PER_EDGE * step_factor)
+    ctx.ic = initial_state(ctx, jobs)
     w = probe_window(corner.vdd_v)
     lbl = f"{cell}{tag and '/' + tag}/{corner.name}"
     res = run_clk2q(ctx, [(slews_s[0], loads_f[0], w, f"{lbl}/probe_small"),
@@ -275,6 +283,35 @@ def make_context(cell: str, corner: Corner, loads_f: tuple[float, ...], slews_s:
                               for v, _ in res)
     ctx.probe_keys = tuple(r.key for _, r in res)
     return ctx
+
+
+def initial_state(ctx: FlopContext, jobs: int | None = None) -> dict[int, str]:
+    """`.ic` lines (every netlist node and the output) of the flop's operating point at the idle clock, per data
+    level: the state every deck of the corner starts from (decks/op_flop.sp). A deck's own operating point then
+    converges in a few iterations: without it DFFHQNx1_R at ff_0p77v_0c needed the operating-point ladder's
+    itl1=10000 (30,000 iterations, 4 s of a 5 s trial deck). Solved with the same ladder, once per level; a level
+    that fails every option set raises with its deck."""
+    kit = find_kit()
+    out = {}
+    for level in (0, 1):
+        deck = render_deck("op_flop.sp", cell=ctx.cell, clock=ctx.func.clock, data=ctx.func.data,
+                           vdd=f"{ctx.vdd:.6g}", temp_c=f"{ctx.corner.temp_c:g}",
+                           model_card=kit.model_card(ctx.corner.process), netlist=ctx.netlist, reltol=f"{RELTOL:g}",
+                           ports=ctx.ports(), clk=f"{ctx.idle:.6g}", d=f"{level * ctx.vdd:.6g}")
+        job = Job(deck, includes=(kit.model_card(ctx.corner.process), ctx.netlist),
+                  label=f"{ctx.cell}/{ctx.corner.name}/initial_state_d{level}", osdi=kit.osdi)
+        r = run_jobs([job], jobs, strict=False)[0]
+        k = 0
+        while isinstance(r, SimulationError) and op_failed(r) and k < len(OP_RETRY_OPTIONS):
+            k += 1
+            r = run_jobs([_with_op(job, k)], jobs, strict=False)[0]
+        if isinstance(r, SimulationError):
+            raise r
+        p = r.raw.plot()
+        nodes = [n for n in p.names if n.lower().startswith("v(x1.") and "#" not in n
+                 or n.lower() == f"v({ctx.func.output.lower()})"]
+        out[level] = ".ic " + " ".join(f"{n}={float(p[n][0]):.6g}" for n in nodes)
+    return out
 
 
 # ------------------------------------------------------------------------------- constraint trials

@@ -6,11 +6,11 @@ bilinear inter/extrapolation, the input edge that feeds each output edge from it
 side-input state from its `when` (a default arc is the worst of the netlist's sensitising states).
 The reference is `decks/arc_replay.sp`: one measured input edge per deck (a rise from the DC state, a
 fall after a rise, the history the table decks give their two edges), the output's direction measured,
-not assumed, a 4x finer step than the table decks, window and step planned from a generous first run
-(never from the library under test). A table value whose relative error exceeds the tolerance is a finding.
+not assumed, its own fine step (STEPS_PER_EDGE_REPLAY per output edge, 16x the table decks' 80), window and
+step planned from a generous first run (never from the library under test). A table value whose relative error exceeds the tolerance is a finding.
 
 Tolerance: NOISE_FACTOR x the largest entry-wise numerical noise measured for the table decks at the
-corner (change under a 4x finer time step; `tolerance`). `make verify` also runs it between index
+corner (change under the step study's fine step, 320 per edge, zapex.cells.step_study; `tolerance`). `make verify` also runs it between index
 points, where the bound is the issue's 5 % for points the tables never saw.
 """
 from __future__ import annotations
@@ -37,7 +37,8 @@ from ..gates.catalogue import GATES
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NOISE_CSV = REPO_ROOT / "reports" / "golden" / "noise.csv"
 NOISE_FACTOR = 10
-FINER = 4                      # the replay's step is this much finer than the table decks'
+STEPS_PER_EDGE_REPLAY = 1280   # the replay's maximum step = max(output edge, ramp/10) / this: its own, as fine as it
+# was when the table decks took 320 steps per edge and the replay 4x that (its decks unchanged by the table step rule)
 OFF_GRID_BOUND = GATES["replay.off_grid"].limit   # worst error over points the tables never saw (zapex.gates)
 MEASURES = ("tin", "tmid", "tlo", "thi", "vinit", "vfinal")
 
@@ -48,8 +49,8 @@ GOLDEN_CORNER = "tt_0p70v_25c"   # the corner of reports/golden/noise.csv
 @lru_cache(maxsize=None)
 def tolerance(corner: str = GOLDEN_CORNER) -> float:
     """NOISE_FACTOR x the largest measured numerical noise of a table entry at `corner`: reports/golden/noise.csv
-    (NAND2xp33_L, every entry, 4x finer step) at the golden corner; elsewhere the step-convergence check of
-    `make lib` (out/reports/step_convergence.csv, full grids of the list's first cells, 4x finer step)."""
+    (NAND2xp33_L, every entry, 320 steps per edge) at the golden corner; elsewhere the step-convergence check of
+    `make lib` (out/reports/step_convergence.csv, full grids of the list's first cells, 320 steps per edge)."""
     if corner == GOLDEN_CORNER:
         with NOISE_CSV.open() as fh:
             return NOISE_FACTOR * max(float(r["max_abs_change"]) for r in csv.DictReader(fh))
@@ -217,7 +218,7 @@ def replay(net: CellNetlist, corner: Corner, runs: list[tuple[str, dict, str, fl
         t_out = max(abs(m["thi"] - m["tlo"]), abs(m["tmid"] - m["tin"]), 1e-13)
         t_last = max(m["tmid"], m["tlo"], m["thi"]) - m["tin"] + ramp / 2
         window = 6.0 * t_last + ramp      # also lets the preconditioning edge (up to ~3x slower) settle
-        h = max(t_out, 0.1 * ramp) / (ch.STEPS_PER_EDGE * FINER * f)
+        h = max(t_out, 0.1 * ramp) / (STEPS_PER_EDGE_REPLAY * f)
         return _job(net, netlist, corner, pin, side, e, s, c, window, h, f"{lab}/{pin}{e}/s{s:.3g}c{c:.3g}", power_up)
     out = []
     for r in run_refining(second, len(runs), jobs, power_up=lambda k: second(k, 1, True)):

@@ -16,7 +16,8 @@ import time
 import numpy as np
 
 from .. import REPORTS_DIR
-from ..cells.characterise import STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
+from ..cells import step_study
+from ..cells.characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
 from ..cells.function import check_function, function_string
 from ..cells.kind import COMBINATIONAL, classify, cell_kind
 from ..cells.netlist import load_cell
@@ -156,22 +157,21 @@ def out_of_range(res: CellResult) -> tuple[int, int]:
     return n, tot
 
 
-def step_convergence(corner: Corner, jobs: int, cells: tuple[str, ...], factor: int = 4) -> list[str]:
-    """Max relative change of any table entry when the step is `factor` times finer (full grid)."""
-    lines = []
+def step_convergence(corner: Corner, jobs: int, cells: tuple[str, ...]) -> tuple[list[str], list]:
+    """The step budget on the full grid of `cells` at one corner (zapex.cells.step_study): the product's step
+    against the fine one (320 steps per edge). Report lines (cell, corner, worst per quantity) and the step.* figures."""
+    lines, parts = [], []
     for cell in cells:
         a = characterise_cell(cell, corner, jobs)
-        b = characterise_cell(cell, corner, jobs, steps_per_edge=STEPS_PER_EDGE * factor)
-        worst = 0.0
-        where = ""
-        for x, y in zip(a.arcs, b.arcs):
-            for k in TABLES:
-                e = np.abs(x.tables[k] / y.tables[k] - 1)
-                if e.max() > worst:
-                    i, j = np.unravel_index(e.argmax(), e.shape)
-                    worst, where = float(e.max()), f"{x.arc.tag} {k} slew {a.slews_s[i] * 1e12:g} ps, load {a.loads_f[j] * 1e15:g} fF"
-        lines.append(f"| {cell} | {corner.name} | {STEPS_PER_EDGE} vs {STEPS_PER_EDGE * factor} | {100 * worst:.3f} | {where} |")
-    return lines
+        b = characterise_cell(cell, corner, jobs, steps_per_edge=step_study.FINE_STEPS_PER_EDGE)
+        w = step_study.worst(step_study.entry_errors(a, b))
+        parts.append(w)
+        lines.append(f"| {cell} | {corner.name} | {STEPS_PER_EDGE} vs {step_study.FINE_STEPS_PER_EDGE} | "
+                     + " | ".join(f"{100 * w[q].value:.3f}" for q in step_study.QUANTITIES)
+                     + f" | {max(w.values(), key=lambda s: s.value).where} |")
+    figs = step_study.figures(corner.name, step_study.merge(parts),
+                              f"{step_study.FINE_STEPS_PER_EDGE} steps per edge ({', '.join(cells)})")
+    return lines, figs
 
 
 STEP_NOISE_CSV = "step_convergence.csv"
@@ -186,8 +186,8 @@ def write_step_noise(lines: list[str]) -> None:
         w = csv.writer(fh)
         w.writerow(["cell", "corner", "max_change"])
         for ln in lines:
-            cell, corner, _, pct, _ = [x.strip() for x in ln.strip("|").split("|")]
-            w.writerow([cell, corner, f"{float(pct) / 100:.3e}"])
+            cell, corner, _, delay, transition = [x.strip() for x in ln.strip("|").split("|")][:5]
+            w.writerow([cell, corner, f"{max(float(delay), float(transition)) / 100:.3e}"])
 
 
 def reduced_grid(cell: str, keep: int, corner: Corner | None = None):
@@ -307,18 +307,25 @@ def run(corners: CornerList, jobs: int) -> None:
         md = REPORTS / "liberty_vs_shipped.md"
         md.write_text(md.read_text() + "\n".join(section) + "\n")
     record_left_out("lib", corners, left)
-    record("lib", corners, [])    # the shipped.* gates are held over the written libraries by `make verify`
-    conv = []
+    conv, step_figs = [], []
     for corner in corners.liberty:
-        conv += step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])
+        lines, figs = step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])
+        conv += lines
+        step_figs += figs
     write_step_noise(conv)
+    # the shipped.* gates are held over the written libraries by `make verify`; here the step budget
+    record("lib", corners, step_figs)
     areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in corners.cells]
     L = ["# Liberty build notes (step convergence, index range, area)", "",
          "Regenerate: `make lib`.", "",
          "## Step convergence (full index grid, every arc, both edges)", "",
-         "Max step per point = max(expected output edge time, ramp/10) / steps_per_edge; expected edge time from a "
-         "probe deck at the largest slew and load, scaled by load. Entry-wise max relative change when the step is 4x finer:", "",
-         "| cell | corner | steps_per_edge | max change % | where |", "| --- | --- | --- | --- | --- |"] + conv + [
+         f"Max step per point = max(expected output edge time, ramp x {RAMP_SHARE:.3g}) / steps_per_edge, chgtol "
+         f"{CHGTOL:g} C (zapex.cells.characterise); expected edge time from a probe deck at the largest slew and load, "
+         f"scaled by load. Worst error per entry against the same decks at {step_study.FINE_STEPS_PER_EDGE} steps per edge "
+         "(gates step.*: delay and transition 0.5 %, energy 1 % of the arc's peak, pin charge 0.5 %; every default "
+         "cell at 0.70 V and 0.30 V: `make steps`, reports/steps.md):", "",
+         "| cell | corner | steps_per_edge | delay % | transition % | energy % | pin charge % | worst at |",
+         "| --- | --- | --- | --- | --- | --- | --- | --- |"] + conv + [
          "", "## Output transitions outside the slew index", "",
          "Index grids come from `zapex.liberty.grid.cell_grid` (rule in each library's header comment): shipped slews at "
          "0.70 V; below it the slew index reaches the cell's slowest output transition (bound: <= 5 % outside).", "",

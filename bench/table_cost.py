@@ -1,0 +1,125 @@
+"""What a table point and a flop constraint point cost, before and after a change, and what a library costs.
+
+    .venv/bin/python bench/table_cost.py --old <checkout of the earlier commit> [--jobs 8] [--run-log FILE]
+
+Runs bench/point_cpu.py with each checkout's src/ in turn (from an empty cache each time) on the default
+combinational cells at tt_0p70v_25c and tt_0p30v_25c and on DFFHQNx1_ASAP7_75t_R (2 points per axis), and writes
+the section below its marker in reports/bench.md: CPU per table point and per constraint trial, the ratios, the
+projected cost of a whole-grid combinational library (every kit cell of a flavour, and of the three) at the
+measured CPU per point, and the wall time of `make run` from an empty out/ when --run-log names a log of
+`( time make run J=8 ) > FILE 2>&1` run on an empty out/.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "src"))
+sys.path.insert(0, str(REPO / "bench"))
+
+from zapex.cells.characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE  # noqa: E402
+from zapex.cells.sequential import TRIAL_STEPS_PER_EDGE  # noqa: E402
+
+MARK = "<!-- table cost: written by bench/table_cost.py -->\n"
+CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
+         "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
+CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+CELL_RE = re.compile(r"^(\S+) (\S+): (\d+) points, ngspice CPU ([\d.]+) s", re.M)
+FLOP_RE = re.compile(r"^(\S+) (\S+): (\d+) constraint points, (\d+) trials, [\d.]+ trials per point, ngspice CPU ([\d.]+) s", re.M)
+REAL = re.compile(r"^real\s+(\d+)m([\d.]+)s", re.M)
+
+
+def point_cpu(src: Path, cells: list[str], corner: str, jobs: int) -> str:
+    env = dict(os.environ, PYTHONPATH=str(src))
+    return subprocess.run([sys.executable, str(REPO / "bench" / "point_cpu.py"), ",".join(cells), corner, str(jobs)],
+                          env=env, capture_output=True, text=True, check=True).stdout
+
+
+def measure(src: Path, jobs: int) -> tuple[dict, dict]:
+    cells, flops = {}, {}
+    for corner in CORNERS:
+        out = point_cpu(src, list(CELLS) + [FLOP], corner, jobs)
+        for c, k, n, cpu in CELL_RE.findall(out):
+            if c != "all":
+                cells[(c, k)] = (int(n), float(cpu))
+        for c, k, npt, ntr, cpu in FLOP_RE.findall(out):
+            flops[(c, k)] = (int(npt), int(ntr), float(cpu))
+    return cells, flops
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--old", required=True, help="checkout of the earlier commit (its src/ is imported)")
+    ap.add_argument("--jobs", type=int, default=8)
+    ap.add_argument("--run-log", default=None)
+    ap.add_argument("--report", default=str(REPO / "reports" / "bench.md"))
+    args = ap.parse_args()
+    old_rev = subprocess.run(["git", "-C", args.old, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    new_rev = subprocess.run(["git", "-C", str(REPO), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    new_c, new_f = measure(REPO / "src", args.jobs)
+    old_c, old_f = measure(Path(args.old) / "src", args.jobs)
+    L = ["## Table points at a fraction of the CPU (issue \"Table points at a fraction of today's CPU\")", "",
+         f"Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of {old_rev}> --jobs {args.jobs}"
+         f"{' --run-log ' + args.run_log if args.run_log else ''}`. Each figure is ngspice's CPU (user + system of the "
+         f"finished processes, probes included), from an empty cache, {os.cpu_count()} cores shared with other work "
+         f"(1-minute load average {os.getloadavg()[0]:.1f} at the end). Before: {old_rev} (320 steps per edge, "
+         f"ramp/10 floor, default chgtol, first edge at 2 steps; flop trials at 40 steps per edge, initial state "
+         f"by the operating-point ladder). After: this checkout ({new_rev}+; {STEPS_PER_EDGE} steps per edge, ramp x "
+         f"{RAMP_SHARE:.3g} floor, chgtol {CHGTOL:g} C, a guard point after each ramp corner, first edge one ramp in; flop "
+         f"trials at {TRIAL_STEPS_PER_EDGE} steps per edge, initial state held by .ic). Accuracy of the new step: "
+         "reports/steps.md.", "",
+         "| corner | cell | points | CPU s/point before | after | ratio |", "| --- | --- | --- | --- | --- | --- |"]
+    tot = {k: [0, 0.0, 0.0] for k in CORNERS}
+    for corner in CORNERS:
+        for cell in CELLS:
+            if (cell, corner) not in new_c or (cell, corner) not in old_c:
+                continue
+            (n, a), (m, b) = new_c[(cell, corner)], old_c[(cell, corner)]
+            L.append(f"| {corner} | {cell} | {n} | {b / m:.4f} | {a / n:.4f} | {b / m / (a / n):.2f}x |")
+            tot[corner][0] += n
+            tot[corner][1] += a
+            tot[corner][2] += b * n / m
+    for corner, (n, a, b) in tot.items():
+        if n:
+            L.append(f"| {corner} | **all seven** | {n} | {b / n:.4f} | {a / n:.4f} | **{b / a:.2f}x** |")
+    L += ["", "| corner | flop (2 points per axis) | constraint points | trials per point before | after | "
+              "CPU s in all before | after | ratio |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS:
+        k = (FLOP, corner)
+        if k in new_f and k in old_f:
+            (p1, t1, c1), (p0, t0, c0) = new_f[k], old_f[k]
+            L.append(f"| {corner} | {FLOP} | {p1} | {t0 / p0:.2f} | {t1 / p1:.2f} | {c0:.1f} | {c1:.1f} | {c0 / c1:.2f}x |")
+    from throughput import library_points
+    pts = library_points()
+    n70, a70, _ = tot[CORNERS[0]]
+    per = a70 / n70 if n70 else float("nan")
+    all3 = sum(pts.values())
+    L += ["", f"A whole-grid combinational library (every characterised kit cell, its state arcs x 49 points) is "
+          f"{pts['R']} points for the R flavour and {all3} for the three. At the measured {per:.4f} CPU-s per point "
+          f"(the seven cells at {CORNERS[0]}; the 9-input AO/OA cells have 2-3x the transistors, so a lower bound) "
+          f"that is {pts['R'] * per / 3600:.1f} CPU-h for R ({pts['R'] * per / 3600 / 8:.1f} h at -j8) and "
+          f"{all3 * per / 3600:.1f} CPU-h for the three ({all3 * per / 3600 / 8:.1f} h at -j8) per corner. "
+          "On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue \"The cells as "
+          "laid out\")."]
+    if args.run_log:
+        t = Path(args.run_log).read_text(errors="replace")
+        m = REAL.findall(t)
+        if m:
+            mins = int(m[-1][0]) + float(m[-1][1]) / 60
+            L += ["", f"`make run` from an empty out/ at -j8 (log {args.run_log}): {mins:.1f} min wall."]
+    path = Path(args.report)
+    text = path.read_text() if path.is_file() else "# Speed bench\n"
+    head, _, rest = text.partition(MARK)
+    tail = rest.split("\n<!-- ", 1)[1] if "\n<!-- " in rest else ""
+    path.write_text(head.rstrip("\n") + "\n\n" + MARK + "\n".join(L) + "\n" + ("\n<!-- " + tail if tail else ""))
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

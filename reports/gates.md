@@ -43,6 +43,14 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 | `replay.on_grid` | <= 1 x tolerance | `make verify` | low | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 0.98 x tolerance (pass) | 1.02 x tolerance (fail) |
 | `replay.off_grid` | <= 5.00 % | `make verify` | high | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 4.90 % (pass) | 5.10 % (fail) |
 | `replay.off_grid` | <= 5.00 % | `make verify` | low | delay | a real replay point: library = (1 +- bound x 0.98 / 1.02) x SPICE | 4.90 % (pass) | 5.10 % (fail) |
+| `step.delay` | <= 0.50 % | `make lib` | high | delay | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved above the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
+| `step.delay` | <= 0.50 % | `make lib` | low | delay | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved below the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
+| `step.transition` | <= 0.50 % | `make lib` | high | transition | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved above the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
+| `step.transition` | <= 0.50 % | `make lib` | low | transition | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved below the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
+| `step.energy` | <= 1.00 % | `make lib` | high | energy | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved above the fine one by 0.98 / 1.02 x the bound | 0.98 % (pass) | 1.02 % (fail) |
+| `step.energy` | <= 1.00 % | `make lib` | low | energy | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved below the fine one by 0.98 / 1.02 x the bound | 0.98 % (pass) | 1.02 % (fail) |
+| `step.charge` | <= 0.50 % | `make lib` | high | charge | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved above the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
+| `step.charge` | <= 0.50 % | `make lib` | low | charge | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved below the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
 | `index.outside` | <= 5.00 % | `make verify` | high | transition | INVx1 at 0.30 V: output transitions just above the largest slew, share just under / over 5 % | 5.00 % (pass) | 5.42 % (fail) |
 | `index.outside` | <= 5.00 % | `make verify` | low | transition | INVx1 at 0.30 V: output transitions just below the smallest slew, share just under / over 5 % | 5.00 % (pass) | 5.42 % (fail) |
 
@@ -70,4 +78,8 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 | `replay.on_grid` | worst \|table/SPICE - 1\| at index points over the corner's tolerance (10 x the measured step noise), as a ratio |
 | `replay.off_grid` | worst \|interpolated table/SPICE - 1\| between index points (state arcs) |
 | `index.outside` | largest share of one cell's output transitions outside its slew index, below the nominal VDD |
+| `step.delay` | worst \|delay/fine - 1\| of a cell_rise/cell_fall entry against the same deck at 320 steps per edge |
+| `step.transition` | worst \|transition/fine - 1\| of a rise/fall_transition entry against the same deck at 320 steps per edge |
+| `step.energy` | worst \|supply charge - fine\| of an edge over the arc's largest \|fine\| of that edge (internal energy), against 320 steps per edge |
+| `step.charge` | worst \|pin charge/fine - 1\| of an edge (pin capacitance), against 320 steps per edge |
 | `coverage.failed` | kit cells whose characterisation or comparison failed |
