@@ -41,9 +41,9 @@ def point_cpu(src: Path, cells: list[str], corner: str, jobs: int) -> str:
                           env=env, capture_output=True, text=True, check=True).stdout
 
 
-def measure(src: Path, jobs: int) -> tuple[dict, dict]:
+def measure(src: Path, jobs: int, corners: tuple[str, ...] = CORNERS) -> tuple[dict, dict]:
     cells, flops = {}, {}
-    for corner in CORNERS:
+    for corner in corners:
         out = point_cpu(src, list(CELLS) + [FLOP], corner, jobs)
         for c, k, n, cpu in CELL_RE.findall(out):
             if c != "all":
@@ -58,14 +58,18 @@ def main() -> None:
     ap.add_argument("--old", required=True, help="checkout of the earlier commit (its src/ is imported)")
     ap.add_argument("--jobs", type=int, default=8)
     ap.add_argument("--run-log", default=None)
+    ap.add_argument("--run-note", default="", help="a sentence on the timed run (what it left out)")
+    ap.add_argument("--corners", default=",".join(CORNERS), help="comma-separated (default: both)")
     ap.add_argument("--report", default=str(REPO / "reports" / "bench.md"))
     args = ap.parse_args()
     old_rev = subprocess.run(["git", "-C", args.old, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     new_rev = subprocess.run(["git", "-C", str(REPO), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    new_c, new_f = measure(REPO / "src", args.jobs)
-    old_c, old_f = measure(Path(args.old) / "src", args.jobs)
+    corners = tuple(args.corners.split(","))
+    new_c, new_f = measure(REPO / "src", args.jobs, corners)
+    old_c, old_f = measure(Path(args.old) / "src", args.jobs, corners)
     L = ["## Table points at a fraction of the CPU (issue \"Table points at a fraction of today's CPU\")", "",
-         f"Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of {old_rev}> --jobs {args.jobs}"
+         f"Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of {old_rev}> --jobs {args.jobs} "
+         f"--corners {args.corners}"
          f"{' --run-log ' + args.run_log if args.run_log else ''}`. Each figure is ngspice's CPU (user + system of the "
          f"finished processes, probes included), from an empty cache, {os.cpu_count()} cores shared with other work "
          f"(1-minute load average {os.getloadavg()[0]:.1f} at the end). Before: {old_rev} (320 steps per edge, "
@@ -75,8 +79,8 @@ def main() -> None:
          f"trials at {TRIAL_STEPS_PER_EDGE} steps per edge, initial state held by .ic). Accuracy of the new step: "
          "reports/steps.md.", "",
          "| corner | cell | points | CPU s/point before | after | ratio |", "| --- | --- | --- | --- | --- | --- |"]
-    tot = {k: [0, 0.0, 0.0] for k in CORNERS}
-    for corner in CORNERS:
+    tot = {k: [0, 0.0, 0.0] for k in corners}
+    for corner in corners:
         for cell in CELLS:
             if (cell, corner) not in new_c or (cell, corner) not in old_c:
                 continue
@@ -90,19 +94,19 @@ def main() -> None:
             L.append(f"| {corner} | **all seven** | {n} | {b / n:.4f} | {a / n:.4f} | **{b / a:.2f}x** |")
     L += ["", "| corner | flop (2 points per axis) | constraint points | trials per point before | after | "
               "CPU s in all before | after | ratio |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for corner in CORNERS:
+    for corner in corners:
         k = (FLOP, corner)
         if k in new_f and k in old_f:
             (p1, t1, c1), (p0, t0, c0) = new_f[k], old_f[k]
             L.append(f"| {corner} | {FLOP} | {p1} | {t0 / p0:.2f} | {t1 / p1:.2f} | {c0:.1f} | {c1:.1f} | {c0 / c1:.2f}x |")
     from throughput import library_points
     pts = library_points()
-    n70, a70, _ = tot[CORNERS[0]]
+    n70, a70, _ = tot[corners[0]]
     per = a70 / n70 if n70 else float("nan")
     all3 = sum(pts.values())
     L += ["", f"A whole-grid combinational library (every characterised kit cell, its state arcs x 49 points) is "
           f"{pts['R']} points for the R flavour and {all3} for the three. At the measured {per:.4f} CPU-s per point "
-          f"(the seven cells at {CORNERS[0]}; the 9-input AO/OA cells have 2-3x the transistors, so a lower bound) "
+          f"(the seven cells at {corners[0]}; the 9-input AO/OA cells have 2-3x the transistors, so a lower bound) "
           f"that is {pts['R'] * per / 3600:.1f} CPU-h for R ({pts['R'] * per / 3600 / 8:.1f} h at -j8) and "
           f"{all3 * per / 3600:.1f} CPU-h for the three ({all3 * per / 3600 / 8:.1f} h at -j8) per corner. "
           "On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue \"The cells as "
@@ -112,7 +116,7 @@ def main() -> None:
         m = REAL.findall(t)
         if m:
             mins = int(m[-1][0]) + float(m[-1][1]) / 60
-            L += ["", f"`make run` from an empty out/ at -j8 (log {args.run_log}): {mins:.1f} min wall."]
+            L += ["", f"`make run` from an empty out/ at -j8: {mins:.1f} min wall (target 30 min: not met). {args.run_note}"]
     path = Path(args.report)
     text = path.read_text() if path.is_file() else "# Speed bench\n"
     head, _, rest = text.partition(MARK)

@@ -242,3 +242,23 @@ def test_committed_unmet_list_names_every_item_left_out():
     for r in rows:
         assert r["cause"], r
         assert (r["gate"] in GATES and r["measured"] and r["bound"]) or (not r["gate"] and r["cause"]), r
+
+
+def test_merging_drops_a_figure_its_stage_no_longer_records_and_keeps_other_stages(tmp_path):
+    """The committed record after a run: a stage measured now replaces all its rows (a figure it stopped recording
+    goes), rows of stages not run now (make coverage, make steps) stay."""
+    from zapex.gates import stage as gstage
+    from zapex.gates.core import FIGURE_COLS, read_rows, write_rows
+
+    def row(fig, stage, measured="1"):
+        return {c: "" for c in FIGURE_COLS} | {"figure": fig, "gate": fig.split()[0], "stage": stage,
+                                                "measured": measured, "passed": "1"}
+    p = tmp_path / "figures.csv"
+    write_rows(p, FIGURE_COLS, [row("shipped.delay tt_0p70v_25c", "lib"), row("step.delay tt_0p70v_25c", "lib", "1"),
+                                row("step.delay tt_0p70v_25c every default cell", "steps"),
+                                row("coverage.failed tt_0p70v_25c", "coverage")])
+    gstage.merge_figures([row("step.delay tt_0p70v_25c", "lib", "2")], p)
+    got = {r["figure"]: r for r in read_rows(p)}
+    assert "shipped.delay tt_0p70v_25c" not in got
+    assert got["step.delay tt_0p70v_25c"]["measured"] == "2"
+    assert {"step.delay tt_0p70v_25c every default cell", "coverage.failed tt_0p70v_25c"} <= set(got)

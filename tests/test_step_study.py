@@ -82,3 +82,22 @@ def test_results_of_different_grids_are_refused():
     other.loads_f = other.loads_f[:-1] + (1.0,)
     with pytest.raises(ValueError, match="differ in arcs or grid"):
         S.entry_errors(case["product"], other)
+
+
+def _near_zero_case(fine_ps: float, change_fs: float):
+    case = GC.load_step_case()
+    a, b = case["product"].arcs[0], case["fine"].arcs[0]
+    b.tables["cell_fall"][6, 0] = fine_ps * 1e-12              # a delay under a slow ramp crossing mid-rail
+    a.tables["cell_fall"][6, 0] = fine_ps * 1e-12 + change_fs * 1e-15
+    return _figs(case)["delay"]
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_near_zero_delay_is_judged_on_one_picosecond(sign):
+    """0.07 ps moved by 0.4 fs (0.6 % of itself, 0.04 % of 1 ps) passes; moved by 5.1 fs (0.51 % of 1 ps) fails;
+    a 2 ps delay moved by 10.2 fs (0.51 % of itself) fails: the floor only acts below 1 ps."""
+    assert _near_zero_case(0.07, sign * 0.4).passed
+    f = _near_zero_case(0.07, sign * 5.1)
+    assert not f.passed and f.measured == pytest.approx(5.1e-3, rel=1e-3)
+    assert _near_zero_case(0.07, sign * 4.9).passed
+    assert not _near_zero_case(2.0, sign * 10.2).passed and _near_zero_case(2.0, sign * 9.8).passed

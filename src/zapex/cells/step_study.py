@@ -3,7 +3,7 @@
 The table decks' maximum step (zapex.cells.characterise: STEPS_PER_EDGE, RAMP_SHARE, CHGTOL) is chosen by this
 comparison: every entry of a cell at the product's step against the same deck at FINE_STEPS_PER_EDGE (320 steps per
 edge, the step every table used before the rule; 4x finer than the product's 80). The budget per entry is the gates
-step.delay, step.transition (|new/fine - 1|), step.charge (pin charge, |new/fine - 1|) and step.energy (supply
+step.delay, step.transition (|new - fine| / max(|fine|, 1 ps)), step.charge (pin charge, |new/fine - 1|) and step.energy (supply
 charge of an edge, |new - fine| over the arc's largest |fine| of that edge: an edge whose output does not draw
 from the supply has a near-zero charge, so the error is taken against the arc's peak, as shipped.power).
 
@@ -17,6 +17,10 @@ from dataclasses import dataclass
 import numpy as np
 
 FINE_STEPS_PER_EDGE = 320     # the fine reference: the step every table used before the rule
+T_FLOOR = 1e-12               # s: a delay or transition below 1 ps is judged on 0.5 % of 1 ps (5 fs). Such delays are
+# 50 % crossings of a fast output edge under a slow input ramp (NAND2xp33_L pin B cell_fall at ff_0p77v_0c, 320 ps,
+# 0.36 fF: 0.0698 ps), where a relative change says nothing of the step: it moved 0.4 fs there (0.60 %), and 1.1 fs
+# on OAI211xp5_SL pin C at 0.70 V with 40 steps per edge
 QUANTITIES = ("delay", "transition", "energy", "charge")
 _TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
 
@@ -46,7 +50,7 @@ def entry_errors(res, fine) -> dict[str, list[tuple[float, str]]]:
         tag = a.arc.tag
         for q, names in _TABLES.items():
             for k in names:
-                e = np.abs(a.tables[k] / b.tables[k] - 1)
+                e = np.abs(a.tables[k] - b.tables[k]) / np.maximum(np.abs(b.tables[k]), T_FLOOR)
                 out[q] += [(float(e[i, j]), _where(res, tag, k, i, j)) for i, j in np.ndindex(e.shape)]
         for k, x, y in (("pin charge (input rise)", a.q_rise, b.q_rise), ("pin charge (input fall)", a.q_fall, b.q_fall)):
             e = np.abs(x / y - 1)

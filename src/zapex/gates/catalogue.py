@@ -63,10 +63,10 @@ _G = (
     # make lib (the list's first cells at each Liberty corner), make steps (every default cell at 0.70 V and 0.30 V):
     # the table decks' time step against 320 steps per edge (zapex.cells.step_study); the budget of issue "Table
     # points at a fraction of today's CPU": a few tenths of a percent, where the tables' own accuracy is asked
-    Gate("step.delay", "worst |delay/fine - 1| of a cell_rise/cell_fall entry against the same deck at 320 "
-         "steps per edge", 0.005, "%", "make lib"),
-    Gate("step.transition", "worst |transition/fine - 1| of a rise/fall_transition entry against the same deck "
-         "at 320 steps per edge", 0.005, "%", "make lib"),
+    Gate("step.delay", "worst |delay - fine| / max(|fine|, 1 ps) of a cell_rise/cell_fall entry against the same "
+         "deck at 320 steps per edge", 0.005, "%", "make lib"),
+    Gate("step.transition", "worst |transition - fine| / max(|fine|, 1 ps) of a rise/fall_transition entry "
+         "against the same deck at 320 steps per edge", 0.005, "%", "make lib"),
     Gate("step.energy", "worst |supply charge - fine| of an edge over the arc's largest |fine| of that edge "
          "(internal energy), against 320 steps per edge", 0.01, "%", "make lib"),
     Gate("step.charge", "worst |pin charge/fine - 1| of an edge (pin capacitance), against 320 steps per edge",

@@ -23,8 +23,11 @@ LIST_COLS = ("item", "scope", "what", "gate", "measured", "bound", "cause", "com
 
 
 def merge_figures(rows: list[dict], path: Path) -> list[dict]:
-    """Replace the figures measured now in the committed record, keep the others; sorted by figure."""
-    old = {r["figure"]: r for r in read_rows(path)} if path.is_file() else {}
+    """Replace the figures of the stages measured now in the committed record (a stage's figure it no longer
+    records goes with it: the shipped.* figures moved from `make lib` to `make verify`), keep the other stages'
+    rows (e.g. `make coverage`, `make steps`); sorted by figure."""
+    stages = {r["stage"] for r in rows}
+    old = {r["figure"]: r for r in read_rows(path) if r["stage"] not in stages} if path.is_file() else {}
     old.update({r["figure"]: r for r in rows})
     merged = [old[k] for k in sorted(old)]
     write_rows(path, FIGURE_COLS, merged)

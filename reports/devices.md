@@ -27,7 +27,56 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 - ff SL: VGS 0.000..0.30 V, VDS 0.005..0.30 V -- VGS = 0 (grid start): above the floor at every temperature
 - The domain is never shrunk to pass: where the 4PM misses 5 % there, the row says so and the cause is measured.
 
-### 4PM parameters (lmfit; `*_gmid` from the gm/ID method)
+### What is written, and what is left out
+A row is written to `params.csv` only when its own worst held-out error on the stated domain is within
+5 % (a fit that did not converge is left out); every candidate row stays in
+`out/devices/candidates/params.csv`. **Written: 72 of 114 rows** (ff 22 of 36, ss 28 of 42, tt 22 of 36).
+The tables below hold the written rows only. **Left out (42 rows)**,
+with the measured held-out worst error and the worst held-out point, its inversion level and region:
+- **ff nmos_slvt -55 C (extrapolated)**: 7.74 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 27.0) (4PM row (params.csv))
+- **ff nmos_slvt -40 C**: 7.33 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 25.6) (4PM row (params.csv))
+- **ff nmos_slvt 0 C**: 6.93 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 23.6) (4PM row (params.csv))
+- **ff nmos_slvt 25 C**: 6.99 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 22.5) (4PM row (params.csv))
+- **ff nmos_slvt 85 C**: 7.00 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 20.9) (4PM row (params.csv))
+- **ff nmos_slvt 125 C**: 6.93 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 20.0) (4PM row (params.csv))
+- **ff pmos_lvt -55 C (extrapolated)**: 6.79 % held-out worst -- worst held-out point VGS = 0.120 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ff pmos_lvt -40 C**: 6.28 % held-out worst -- worst held-out point VGS = 0.120 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ff pmos_rvt -55 C (extrapolated)**: 7.29 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ff pmos_rvt -40 C**: 6.55 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ff pmos_slvt -55 C (extrapolated)**: 6.53 % held-out worst -- worst held-out point VGS = 0.070 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ff pmos_slvt -40 C**: 6.47 % held-out worst -- worst held-out point VGS = 0.005 V, VDS = 0.080 V, weak inversion (i_f = 0.00019) (4PM row (params.csv))
+- **ff pmos_slvt 0 C**: 5.37 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 23.2) (4PM row (params.csv))
+- **ff pmos_slvt 25 C**: 5.05 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 24.0) (4PM row (params.csv))
+- **ss nmos_slvt -55 C (extrapolated)**: 6.84 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 21.1) (4PM row (params.csv))
+- **ss nmos_slvt -40 C**: 6.50 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 20.1) (4PM row (params.csv))
+- **ss nmos_slvt 0 C**: 5.84 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 18.5) (4PM row (params.csv))
+- **ss nmos_slvt 25 C**: 6.07 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 17.8) (4PM row (params.csv))
+- **ss nmos_slvt 85 C**: 6.32 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 16.9) (4PM row (params.csv))
+- **ss nmos_slvt 100 C**: 6.38 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 16.7) (4PM row (params.csv))
+- **ss nmos_slvt 125 C**: 6.42 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 16.6) (4PM row (params.csv))
+- **ss pmos_lvt -55 C (extrapolated)**: 6.20 % held-out worst -- worst held-out point VGS = 0.125 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ss pmos_lvt -40 C**: 5.73 % held-out worst -- worst held-out point VGS = 0.125 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ss pmos_rvt -55 C (extrapolated)**: 5.78 % held-out worst -- worst held-out point VGS = 0.195 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ss pmos_rvt -40 C**: 5.51 % held-out worst -- worst held-out point VGS = 0.175 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ss pmos_slvt -55 C (extrapolated)**: 6.07 % held-out worst -- worst held-out point VGS = 0.070 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ss pmos_slvt -40 C**: 5.69 % held-out worst -- worst held-out point VGS = 0.070 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **ss pmos_slvt 0 C**: 5.23 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 23.6) (4PM row (params.csv))
+- **tt nmos_slvt -55 C (extrapolated)**: 7.46 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 24.2) (4PM row (params.csv))
+- **tt nmos_slvt -40 C**: 7.07 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 23.0) (4PM row (params.csv))
+- **tt nmos_slvt 0 C**: 6.63 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 21.3) (4PM row (params.csv))
+- **tt nmos_slvt 25 C**: 6.77 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 20.4) (4PM row (params.csv))
+- **tt nmos_slvt 85 C**: 6.89 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 19.1) (4PM row (params.csv))
+- **tt nmos_slvt 125 C**: 6.86 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.160 V, moderate inversion (i_f = 18.6) (4PM row (params.csv))
+- **tt pmos_lvt -55 C (extrapolated)**: 6.50 % held-out worst -- worst held-out point VGS = 0.120 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **tt pmos_lvt -40 C**: 6.02 % held-out worst -- worst held-out point VGS = 0.120 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **tt pmos_rvt -55 C (extrapolated)**: 6.97 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **tt pmos_rvt -40 C**: 6.36 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **tt pmos_slvt -55 C (extrapolated)**: 6.31 % held-out worst -- worst held-out point VGS = 0.070 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **tt pmos_slvt -40 C**: 5.84 % held-out worst -- worst held-out point VGS = 0.070 V, VDS = 0.005 V, deep linear region (VDS < 3 phi_t) (4PM row (params.csv))
+- **tt pmos_slvt 0 C**: 5.38 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 23.5) (4PM row (params.csv))
+- **tt pmos_slvt 25 C**: 5.06 % held-out worst -- worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 24.3) (4PM row (params.csv))
+
+### 4PM parameters (lmfit; `*_gmid` from the gm/ID method), written rows
 | process | device | T | vt0_v | i_s_a | n | sigma | vt0_gmid_v | i_s_gmid_a | n_gmid | sigma_gmd_gm | fit_converged | key |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ff | nmos_lvt | -55 (extrap.) | 0.2774 | 3.323e-07 | 1.021 | 0.02178 | 0.2746 | 3.113e-07 | 1.024 | 0.01927 | True | d098884a7180 |
@@ -42,28 +91,14 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 | ff | nmos_rvt | 25 | 0.3307 | 4.616e-07 | 1.023 | 0.0228 | 0.3257 | 4.147e-07 | 1.023 | 0.02168 | True | 9507feddce3d |
 | ff | nmos_rvt | 85 | 0.3198 | 5.671e-07 | 1.023 | 0.02472 | 0.3134 | 5.073e-07 | 1.023 | 0.02488 | True | db981f914a88 |
 | ff | nmos_rvt | 125 | 0.3122 | 6.375e-07 | 1.023 | 0.02583 | 0.3049 | 5.688e-07 | 1.024 | 0.02728 | True | c2d9ea02bfb6 |
-| ff | nmos_slvt | -55 (extrap.) | 0.2117 | 2.866e-07 | 1.013 | 0.02192 | 0.2138 | 3.229e-07 | 1.025 | 0.0196 | True | 7345170d2b0a |
-| ff | nmos_slvt | -40 | 0.2088 | 3.074e-07 | 1.012 | 0.02213 | 0.2113 | 3.48e-07 | 1.025 | 0.02011 | True | 0f667bd15d7e |
-| ff | nmos_slvt | 0 | 0.2003 | 3.618e-07 | 1.008 | 0.02222 | 0.2039 | 4.154e-07 | 1.025 | 0.02176 | True | 1c6fb930644c |
-| ff | nmos_slvt | 25 | 0.1946 | 3.955e-07 | 1.006 | 0.02162 | 0.1989 | 4.576e-07 | 1.025 | 0.02289 | True | a4a6bba556a5 |
-| ff | nmos_slvt | 85 | 0.1799 | 4.742e-07 | 1.001 | 0.01834 | 0.1864 | 5.593e-07 | 1.025 | 0.02598 | True | 8380b5fc17a8 |
-| ff | nmos_slvt | 125 | 0.17 | 5.288e-07 | 1 | 0.01565 | 0.1777 | 6.267e-07 | 1.026 | 0.02839 | True | ebada97592ac |
-| ff | pmos_lvt | -55 (extrap.) | 0.2832 | 1.663e-07 | 1.014 | 0.02875 | 0.2838 | 1.776e-07 | 1.016 | 0.03577 | True | e73aed76a6f2 |
-| ff | pmos_lvt | -40 | 0.2769 | 1.775e-07 | 1.016 | 0.02849 | 0.2771 | 1.868e-07 | 1.016 | 0.03608 | True | bcf0697eefde |
 | ff | pmos_lvt | 0 | 0.2602 | 2.122e-07 | 1.022 | 0.02778 | 0.2586 | 2.109e-07 | 1.017 | 0.03689 | True | 26211829e4a0 |
 | ff | pmos_lvt | 25 | 0.2488 | 2.303e-07 | 1.025 | 0.02749 | 0.2465 | 2.25e-07 | 1.017 | 0.03734 | True | 68774bd8fff4 |
 | ff | pmos_lvt | 85 | 0.2189 | 2.643e-07 | 1.027 | 0.02723 | 0.216 | 2.574e-07 | 1.017 | 0.03884 | True | 981f4c1e8318 |
 | ff | pmos_lvt | 125 | 0.1968 | 2.802e-07 | 1.025 | 0.02679 | 0.1947 | 2.778e-07 | 1.018 | 0.0405 | True | 60af8269a442 |
-| ff | pmos_rvt | -55 (extrap.) | 0.3362 | 1.252e-07 | 1.01 | 0.02775 | 0.3415 | 1.678e-07 | 1.014 | 0.03479 | True | 58721b80eafd |
-| ff | pmos_rvt | -40 | 0.332 | 1.488e-07 | 1.013 | 0.0275 | 0.3349 | 1.767e-07 | 1.014 | 0.03515 | True | 7620473b3585 |
 | ff | pmos_rvt | 0 | 0.3177 | 1.982e-07 | 1.021 | 0.02685 | 0.3164 | 1.99e-07 | 1.014 | 0.03588 | True | ee64bacb2af9 |
 | ff | pmos_rvt | 25 | 0.3069 | 2.187e-07 | 1.024 | 0.02645 | 0.3043 | 2.124e-07 | 1.014 | 0.03638 | True | a4172905e84f |
 | ff | pmos_rvt | 85 | 0.2785 | 2.59e-07 | 1.03 | 0.02568 | 0.2739 | 2.425e-07 | 1.015 | 0.03791 | True | b2a5ba2b38f8 |
 | ff | pmos_rvt | 125 | 0.2573 | 2.772e-07 | 1.03 | 0.02541 | 0.2527 | 2.619e-07 | 1.016 | 0.0395 | True | c4dfd3018e65 |
-| ff | pmos_slvt | -55 (extrap.) | 0.2239 | 1.762e-07 | 1.018 | 0.02919 | 0.2237 | 1.828e-07 | 1.018 | 0.03621 | True | 590f270145e4 |
-| ff | pmos_slvt | -40 | 0.2175 | 1.874e-07 | 1.02 | 0.02901 | 0.217 | 1.926e-07 | 1.019 | 0.03651 | True | dcddba9aa3ae |
-| ff | pmos_slvt | 0 | 0.1995 | 2.142e-07 | 1.024 | 0.02908 | 0.1985 | 2.174e-07 | 1.019 | 0.03732 | True | 02088228ce35 |
-| ff | pmos_slvt | 25 | 0.1875 | 2.288e-07 | 1.025 | 0.02932 | 0.1864 | 2.323e-07 | 1.02 | 0.03782 | True | 8e8171986978 |
 | ff | pmos_slvt | 85 | 0.1559 | 2.574e-07 | 1.022 | 0.02858 | 0.1559 | 2.661e-07 | 1.021 | 0.03924 | True | bda85d27dde9 |
 | ff | pmos_slvt | 125 | 0.1328 | 2.714e-07 | 1.015 | 0.02672 | 0.1347 | 2.879e-07 | 1.022 | 0.04081 | True | d1fa01814f13 |
 | ss | nmos_lvt | -55 (extrap.) | 0.2903 | 2.249e-07 | 1.022 | 0.01927 | 0.2871 | 2.054e-07 | 1.024 | 0.01682 | True | 83757b9980e4 |
@@ -80,30 +115,16 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 | ss | nmos_rvt | 85 | 0.3346 | 3.731e-07 | 1.023 | 0.02238 | 0.3286 | 3.357e-07 | 1.024 | 0.02267 | True | db6119486fa5 |
 | ss | nmos_rvt | 100 | 0.3318 | 3.914e-07 | 1.023 | 0.0228 | 0.3255 | 3.517e-07 | 1.024 | 0.02354 | True | 368c15cb7b1a |
 | ss | nmos_rvt | 125 | 0.327 | 4.215e-07 | 1.023 | 0.02344 | 0.3201 | 3.783e-07 | 1.024 | 0.02505 | True | 509d8d6a015d |
-| ss | nmos_slvt | -55 (extrap.) | 0.2252 | 1.979e-07 | 1.017 | 0.01969 | 0.2264 | 2.155e-07 | 1.025 | 0.01711 | True | eea4627a2b11 |
-| ss | nmos_slvt | -40 | 0.223 | 2.13e-07 | 1.016 | 0.01993 | 0.2244 | 2.33e-07 | 1.025 | 0.0177 | True | fc35dac331ac |
-| ss | nmos_slvt | 0 | 0.2159 | 2.526e-07 | 1.013 | 0.02009 | 0.2182 | 2.8e-07 | 1.025 | 0.0193 | True | 929b1cf28e1d |
-| ss | nmos_slvt | 25 | 0.2108 | 2.772e-07 | 1.011 | 0.01964 | 0.2137 | 3.097e-07 | 1.025 | 0.0204 | True | dd5eb1d55a7a |
-| ss | nmos_slvt | 85 | 0.197 | 3.351e-07 | 1.008 | 0.0167 | 0.2017 | 3.816e-07 | 1.025 | 0.02347 | True | ab98d48d969f |
-| ss | nmos_slvt | 100 | 0.1932 | 3.49e-07 | 1.007 | 0.01571 | 0.1985 | 3.997e-07 | 1.026 | 0.0243 | True | ce8440de4efe |
-| ss | nmos_slvt | 125 | 0.1867 | 3.716e-07 | 1.005 | 0.01379 | 0.193 | 4.299e-07 | 1.026 | 0.02578 | True | 786ca7b567b7 |
-| ss | pmos_lvt | -55 (extrap.) | 0.2817 | 1.027e-07 | 1.015 | 0.02215 | 0.2824 | 1.093e-07 | 1.017 | 0.02769 | True | 765d50fe0136 |
-| ss | pmos_lvt | -40 | 0.2753 | 1.096e-07 | 1.016 | 0.02193 | 0.2756 | 1.148e-07 | 1.017 | 0.02791 | True | 0a21709ebba6 |
 | ss | pmos_lvt | 0 | 0.2586 | 1.319e-07 | 1.023 | 0.0213 | 0.2567 | 1.287e-07 | 1.017 | 0.02858 | True | 496c4e6a4f81 |
 | ss | pmos_lvt | 25 | 0.247 | 1.423e-07 | 1.026 | 0.02117 | 0.2443 | 1.37e-07 | 1.018 | 0.02907 | True | 9b3cf176a85e |
 | ss | pmos_lvt | 85 | 0.2161 | 1.6e-07 | 1.028 | 0.02194 | 0.2133 | 1.559e-07 | 1.019 | 0.03063 | True | cb43e9c0fdd8 |
 | ss | pmos_lvt | 100 | 0.2077 | 1.632e-07 | 1.027 | 0.02207 | 0.2052 | 1.601e-07 | 1.018 | 0.03117 | True | 3203b2aae6f4 |
 | ss | pmos_lvt | 125 | 0.193 | 1.672e-07 | 1.023 | 0.02142 | 0.1916 | 1.673e-07 | 1.019 | 0.03228 | True | 2da51d838b9e |
-| ss | pmos_rvt | -55 (extrap.) | 0.3357 | 8.037e-08 | 1.011 | 0.02143 | 0.3401 | 1.018e-07 | 1.014 | 0.027 | True | 757fef3ea0ae |
-| ss | pmos_rvt | -40 | 0.3307 | 9.236e-08 | 1.013 | 0.02118 | 0.3333 | 1.069e-07 | 1.015 | 0.02723 | True | cb31f022fba4 |
 | ss | pmos_rvt | 0 | 0.3158 | 1.199e-07 | 1.022 | 0.0205 | 0.3145 | 1.198e-07 | 1.015 | 0.0279 | True | 66ce77107c69 |
 | ss | pmos_rvt | 25 | 0.3049 | 1.325e-07 | 1.025 | 0.0201 | 0.3021 | 1.275e-07 | 1.015 | 0.02832 | True | d57800924aa9 |
 | ss | pmos_rvt | 85 | 0.2763 | 1.57e-07 | 1.031 | 0.01991 | 0.2711 | 1.446e-07 | 1.016 | 0.02991 | True | cdbe47d4fb48 |
 | ss | pmos_rvt | 100 | 0.2683 | 1.606e-07 | 1.031 | 0.02011 | 0.2631 | 1.488e-07 | 1.016 | 0.03046 | True | 571b8922e486 |
 | ss | pmos_rvt | 125 | 0.254 | 1.645e-07 | 1.03 | 0.02008 | 0.2495 | 1.556e-07 | 1.017 | 0.03155 | True | 5283da51705d |
-| ss | pmos_slvt | -55 (extrap.) | 0.2225 | 1.101e-07 | 1.019 | 0.02273 | 0.2224 | 1.135e-07 | 1.02 | 0.02806 | True | edea6dab18b7 |
-| ss | pmos_slvt | -40 | 0.2158 | 1.162e-07 | 1.02 | 0.02265 | 0.2156 | 1.193e-07 | 1.02 | 0.02826 | True | 615f284a16b4 |
-| ss | pmos_slvt | 0 | 0.1976 | 1.318e-07 | 1.025 | 0.02395 | 0.1967 | 1.339e-07 | 1.021 | 0.02898 | True | 001f290d28c6 |
 | ss | pmos_slvt | 25 | 0.1853 | 1.402e-07 | 1.026 | 0.02438 | 0.1843 | 1.426e-07 | 1.021 | 0.02948 | True | 9aa299d3822c |
 | ss | pmos_slvt | 85 | 0.1528 | 1.556e-07 | 1.021 | 0.02349 | 0.1532 | 1.62e-07 | 1.021 | 0.03089 | True | 828f17cd6561 |
 | ss | pmos_slvt | 100 | 0.144 | 1.583e-07 | 1.018 | 0.0228 | 0.1452 | 1.668e-07 | 1.022 | 0.03142 | True | 8ad3a3d2dfda |
@@ -120,32 +141,18 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 | tt | nmos_rvt | 25 | 0.3369 | 3.744e-07 | 1.023 | 0.02172 | 0.332 | 3.381e-07 | 1.024 | 0.0207 | True | 731bc616685a |
 | tt | nmos_rvt | 85 | 0.326 | 4.631e-07 | 1.023 | 0.02358 | 0.3198 | 4.154e-07 | 1.024 | 0.02385 | True | 2e5a963e413b |
 | tt | nmos_rvt | 125 | 0.3183 | 5.226e-07 | 1.023 | 0.02471 | 0.3112 | 4.674e-07 | 1.024 | 0.02632 | True | f24a60ddd324 |
-| tt | nmos_slvt | -55 (extrap.) | 0.2177 | 2.383e-07 | 1.015 | 0.02077 | 0.2195 | 2.655e-07 | 1.026 | 0.01847 | True | 07885a672458 |
-| tt | nmos_slvt | -40 | 0.2151 | 2.563e-07 | 1.014 | 0.021 | 0.2172 | 2.867e-07 | 1.026 | 0.019 | True | 45821ac68da5 |
-| tt | nmos_slvt | 0 | 0.207 | 3.028e-07 | 1.011 | 0.02103 | 0.2101 | 3.435e-07 | 1.026 | 0.02064 | True | ab995edc4cfd |
-| tt | nmos_slvt | 25 | 0.2015 | 3.316e-07 | 1.009 | 0.02041 | 0.2053 | 3.792e-07 | 1.026 | 0.0217 | True | 20c1434b4453 |
-| tt | nmos_slvt | 85 | 0.1869 | 3.993e-07 | 1.005 | 0.01713 | 0.1928 | 4.657e-07 | 1.026 | 0.0248 | True | eaef4f3bdbb9 |
-| tt | nmos_slvt | 125 | 0.1763 | 4.417e-07 | 1.001 | 0.01398 | 0.184 | 5.233e-07 | 1.026 | 0.02717 | True | c8878afca9f4 |
-| tt | pmos_lvt | -55 (extrap.) | 0.2822 | 1.31e-07 | 1.015 | 0.02537 | 0.2828 | 1.396e-07 | 1.017 | 0.03167 | True | f829c474200b |
-| tt | pmos_lvt | -40 | 0.2758 | 1.397e-07 | 1.016 | 0.02512 | 0.2761 | 1.468e-07 | 1.017 | 0.03191 | True | d5b1f8188f02 |
 | tt | pmos_lvt | 0 | 0.2591 | 1.676e-07 | 1.023 | 0.02446 | 0.2573 | 1.65e-07 | 1.017 | 0.03265 | True | 666132ac64ba |
 | tt | pmos_lvt | 25 | 0.2476 | 1.813e-07 | 1.025 | 0.02425 | 0.2451 | 1.759e-07 | 1.017 | 0.03315 | True | 1d319a906443 |
 | tt | pmos_lvt | 85 | 0.2171 | 2.057e-07 | 1.028 | 0.02457 | 0.2143 | 2.007e-07 | 1.019 | 0.03465 | True | e475615b68de |
 | tt | pmos_lvt | 125 | 0.1942 | 2.158e-07 | 1.023 | 0.02419 | 0.1927 | 2.157e-07 | 1.019 | 0.03629 | True | 9f6f749aef01 |
-| tt | pmos_rvt | -55 (extrap.) | 0.3353 | 9.835e-08 | 1.011 | 0.02455 | 0.3406 | 1.31e-07 | 1.015 | 0.03082 | True | 52929ecc4a71 |
-| tt | pmos_rvt | -40 | 0.3307 | 1.154e-07 | 1.013 | 0.0243 | 0.3339 | 1.377e-07 | 1.015 | 0.03111 | True | eb59f02c9f8b |
 | tt | pmos_rvt | 0 | 0.3164 | 1.537e-07 | 1.021 | 0.02364 | 0.3151 | 1.545e-07 | 1.015 | 0.03183 | True | 325eecee902b |
 | tt | pmos_rvt | 25 | 0.3055 | 1.702e-07 | 1.024 | 0.0232 | 0.3029 | 1.647e-07 | 1.015 | 0.03225 | True | d9cdfde3f9cf |
 | tt | pmos_rvt | 85 | 0.2771 | 2.022e-07 | 1.031 | 0.02262 | 0.2721 | 1.873e-07 | 1.015 | 0.03381 | True | ea5cb389820f |
 | tt | pmos_rvt | 125 | 0.2551 | 2.134e-07 | 1.03 | 0.02266 | 0.2506 | 2.016e-07 | 1.016 | 0.03545 | True | 06a18f732002 |
-| tt | pmos_slvt | -55 (extrap.) | 0.2229 | 1.397e-07 | 1.019 | 0.02592 | 0.2228 | 1.445e-07 | 1.02 | 0.03207 | True | c61ef4d8bc3e |
-| tt | pmos_slvt | -40 | 0.2164 | 1.479e-07 | 1.02 | 0.02578 | 0.2161 | 1.52e-07 | 1.02 | 0.0323 | True | fa56af3707b4 |
-| tt | pmos_slvt | 0 | 0.1982 | 1.683e-07 | 1.024 | 0.02656 | 0.1973 | 1.71e-07 | 1.02 | 0.03305 | True | 848ac3b93ccb |
-| tt | pmos_slvt | 25 | 0.186 | 1.792e-07 | 1.025 | 0.02697 | 0.185 | 1.823e-07 | 1.021 | 0.03358 | True | 4529bd823b8f |
 | tt | pmos_slvt | 85 | 0.154 | 2.002e-07 | 1.022 | 0.02611 | 0.1542 | 2.08e-07 | 1.022 | 0.03496 | True | 7ab821e5ec86 |
 | tt | pmos_slvt | 125 | 0.13 | 2.087e-07 | 1.012 | 0.02375 | 0.1327 | 2.242e-07 | 1.023 | 0.03657 | True | 7ce702e2a2bb |
 
-### 4PM fit quality on the stated domain (errors in %)
+### 4PM fit quality on the stated domain (errors in %), written rows
 | process | device | T | vgs_min_v | vgs_max_v | vds_max_v | heldout_max_err_pct | heldout_median_err_pct | domain_max_err_pct | domain_meets_bound | err_0p70_max_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ff | nmos_lvt | -55 (extrap.) | 0.05 | 0.3 | 0.3 | 3.245 | 0.8893 | 3.245 | True | 182.2 |
@@ -160,28 +167,14 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 | ff | nmos_rvt | 25 | 0.12 | 0.3 | 0.3 | 1.965 | 0.7822 | 2.096 | True | 117.1 |
 | ff | nmos_rvt | 85 | 0.12 | 0.3 | 0.3 | 2.342 | 1.097 | 2.342 | True | 106 |
 | ff | nmos_rvt | 125 | 0.12 | 0.3 | 0.3 | 2.494 | 1.201 | 2.494 | True | 100.9 |
-| ff | nmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 7.742 | 2.787 | 7.774 | False | 185.7 |
-| ff | nmos_slvt | -40 | 0 | 0.3 | 0.3 | 7.33 | 2.768 | 7.462 | False | 175.5 |
-| ff | nmos_slvt | 0 | 0 | 0.3 | 0.3 | 6.927 | 2.443 | 7.051 | False | 153.5 |
-| ff | nmos_slvt | 25 | 0 | 0.3 | 0.3 | 6.986 | 2.302 | 6.986 | False | 142.6 |
-| ff | nmos_slvt | 85 | 0 | 0.3 | 0.3 | 6.997 | 2.027 | 7.004 | False | 121.9 |
-| ff | nmos_slvt | 125 | 0 | 0.3 | 0.3 | 6.932 | 2.177 | 7.092 | False | 111.6 |
-| ff | pmos_lvt | -55 (extrap.) | 0.05 | 0.3 | 0.3 | 6.786 | 2.316 | 6.786 | False | 75.4 |
-| ff | pmos_lvt | -40 | 0.05 | 0.3 | 0.3 | 6.284 | 2.304 | 6.291 | False | 70.38 |
 | ff | pmos_lvt | 0 | 0.05 | 0.3 | 0.3 | 4.98 | 2.086 | 4.986 | True | 63.44 |
 | ff | pmos_lvt | 25 | 0.05 | 0.3 | 0.3 | 4.541 | 1.979 | 4.541 | True | 58.22 |
 | ff | pmos_lvt | 85 | 0.05 | 0.3 | 0.3 | 3.933 | 1.818 | 3.985 | True | 45.64 |
 | ff | pmos_lvt | 125 | 0.05 | 0.3 | 0.3 | 3.776 | 1.67 | 3.812 | True | 37.95 |
-| ff | pmos_rvt | -55 (extrap.) | 0.12 | 0.3 | 0.3 | 7.295 | 2.352 | 7.295 | False | inf |
-| ff | pmos_rvt | -40 | 0.12 | 0.3 | 0.3 | 6.552 | 2.429 | 6.552 | False | 164.9 |
 | ff | pmos_rvt | 0 | 0.12 | 0.3 | 0.3 | 4.813 | 2.151 | 4.83 | True | 45.85 |
 | ff | pmos_rvt | 25 | 0.12 | 0.3 | 0.3 | 4.376 | 2.005 | 4.378 | True | 44.35 |
 | ff | pmos_rvt | 85 | 0.12 | 0.3 | 0.3 | 3.576 | 1.854 | 3.58 | True | 38.3 |
 | ff | pmos_rvt | 125 | 0.12 | 0.3 | 0.3 | 3.326 | 1.695 | 3.335 | True | 32.77 |
-| ff | pmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 6.528 | 2.325 | 6.532 | False | 100.2 |
-| ff | pmos_slvt | -40 | 0 | 0.3 | 0.3 | 6.467 | 2.272 | 6.48 | False | 92.78 |
-| ff | pmos_slvt | 0 | 0 | 0.3 | 0.3 | 5.371 | 2.152 | 5.443 | False | 75.83 |
-| ff | pmos_slvt | 25 | 0 | 0.3 | 0.3 | 5.054 | 2.032 | 5.299 | False | 66.96 |
 | ff | pmos_slvt | 85 | 0 | 0.3 | 0.3 | 4.799 | 1.842 | 4.828 | True | 51.12 |
 | ff | pmos_slvt | 125 | 0 | 0.3 | 0.3 | 4.379 | 1.7 | 4.43 | True | 42.94 |
 | ss | nmos_lvt | -55 (extrap.) | 0.055 | 0.3 | 0.3 | 2.747 | 0.645 | 2.755 | True | 183.9 |
@@ -198,30 +191,16 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 | ss | nmos_rvt | 85 | 0.125 | 0.3 | 0.3 | 2.162 | 1.108 | 2.162 | True | 96.41 |
 | ss | nmos_rvt | 100 | 0.125 | 0.3 | 0.3 | 2.224 | 1.178 | 2.231 | True | 94.54 |
 | ss | nmos_rvt | 125 | 0.125 | 0.3 | 0.3 | 2.331 | 1.247 | 2.331 | True | 91.74 |
-| ss | nmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 6.844 | 1.941 | 6.844 | False | 193 |
-| ss | nmos_slvt | -40 | 0 | 0.3 | 0.3 | 6.499 | 2.108 | 6.54 | False | 182.9 |
-| ss | nmos_slvt | 0 | 0 | 0.3 | 0.3 | 5.837 | 2.134 | 6.148 | False | 160.9 |
-| ss | nmos_slvt | 25 | 0 | 0.3 | 0.3 | 6.068 | 1.995 | 6.137 | False | 150 |
-| ss | nmos_slvt | 85 | 0 | 0.3 | 0.3 | 6.315 | 1.783 | 6.325 | False | 129.2 |
-| ss | nmos_slvt | 100 | 0 | 0.3 | 0.3 | 6.381 | 1.854 | 6.381 | False | 124.7 |
-| ss | nmos_slvt | 125 | 0 | 0.3 | 0.3 | 6.419 | 1.933 | 6.491 | False | 117.9 |
-| ss | pmos_lvt | -55 (extrap.) | 0.055 | 0.3 | 0.3 | 6.202 | 1.969 | 6.202 | False | 64.42 |
-| ss | pmos_lvt | -40 | 0.055 | 0.3 | 0.3 | 5.733 | 1.907 | 5.758 | False | 61.64 |
 | ss | pmos_lvt | 0 | 0.055 | 0.3 | 0.3 | 4.444 | 1.817 | 4.469 | True | 59.8 |
 | ss | pmos_lvt | 25 | 0.055 | 0.3 | 0.3 | 4.082 | 1.784 | 4.083 | True | 56.08 |
 | ss | pmos_lvt | 85 | 0.055 | 0.3 | 0.3 | 3.947 | 1.552 | 3.947 | True | 45.44 |
 | ss | pmos_lvt | 100 | 0.055 | 0.3 | 0.3 | 3.887 | 1.569 | 3.9 | True | 42.89 |
 | ss | pmos_lvt | 125 | 0.055 | 0.3 | 0.3 | 3.689 | 1.538 | 3.759 | True | 38.45 |
-| ss | pmos_rvt | -55 (extrap.) | 0.125 | 0.3 | 0.3 | 5.782 | 1.979 | 5.926 | False | inf |
-| ss | pmos_rvt | -40 | 0.125 | 0.3 | 0.3 | 5.51 | 1.998 | 5.531 | False | 89.93 |
 | ss | pmos_rvt | 0 | 0.125 | 0.3 | 0.3 | 4.266 | 1.836 | 4.267 | True | 40.87 |
 | ss | pmos_rvt | 25 | 0.125 | 0.3 | 0.3 | 3.822 | 1.724 | 3.84 | True | 41.36 |
 | ss | pmos_rvt | 85 | 0.125 | 0.3 | 0.3 | 3.219 | 1.581 | 3.222 | True | 38.64 |
 | ss | pmos_rvt | 100 | 0.125 | 0.3 | 0.3 | 3.191 | 1.495 | 3.218 | True | 36.72 |
 | ss | pmos_rvt | 125 | 0.125 | 0.3 | 0.3 | 3.191 | 1.444 | 3.191 | True | 32.73 |
-| ss | pmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 6.071 | 2.026 | 6.081 | False | 90.81 |
-| ss | pmos_slvt | -40 | 0 | 0.3 | 0.3 | 5.691 | 2.032 | 5.707 | False | 85.01 |
-| ss | pmos_slvt | 0 | 0 | 0.3 | 0.3 | 5.232 | 2.015 | 5.309 | False | 72.61 |
 | ss | pmos_slvt | 25 | 0 | 0.3 | 0.3 | 4.928 | 1.929 | 5.191 | False | 66.02 |
 | ss | pmos_slvt | 85 | 0 | 0.3 | 0.3 | 4.753 | 1.68 | 4.836 | True | 52.37 |
 | ss | pmos_slvt | 100 | 0 | 0.3 | 0.3 | 4.616 | 1.609 | 4.748 | True | 49.24 |
@@ -238,78 +217,22 @@ Temperatures below -40 C are outside the kit's qualified range: flagged **extrap
 | tt | nmos_rvt | 25 | 0.12 | 0.3 | 0.3 | 1.894 | 0.7776 | 2.043 | True | 110.9 |
 | tt | nmos_rvt | 85 | 0.12 | 0.3 | 0.3 | 2.259 | 1.117 | 2.259 | True | 100.8 |
 | tt | nmos_rvt | 125 | 0.12 | 0.3 | 0.3 | 2.441 | 1.253 | 2.442 | True | 95.92 |
-| tt | nmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 7.455 | 2.492 | 7.477 | False | 191.6 |
-| tt | nmos_slvt | -40 | 0 | 0.3 | 0.3 | 7.069 | 2.553 | 7.184 | False | 181.5 |
-| tt | nmos_slvt | 0 | 0 | 0.3 | 0.3 | 6.633 | 2.381 | 6.807 | False | 159.4 |
-| tt | nmos_slvt | 25 | 0 | 0.3 | 0.3 | 6.766 | 2.197 | 6.78 | False | 148.5 |
-| tt | nmos_slvt | 85 | 0 | 0.3 | 0.3 | 6.89 | 1.987 | 6.89 | False | 127.5 |
-| tt | nmos_slvt | 125 | 0 | 0.3 | 0.3 | 6.856 | 2.094 | 7.01 | False | 116.2 |
-| tt | pmos_lvt | -55 (extrap.) | 0.05 | 0.3 | 0.3 | 6.502 | 2.186 | 6.502 | False | 67.26 |
-| tt | pmos_lvt | -40 | 0.05 | 0.3 | 0.3 | 6.023 | 2.094 | 6.033 | False | 63.37 |
 | tt | pmos_lvt | 0 | 0.05 | 0.3 | 0.3 | 4.731 | 1.95 | 4.739 | True | 59.96 |
 | tt | pmos_lvt | 25 | 0.05 | 0.3 | 0.3 | 4.326 | 1.891 | 4.326 | True | 55.94 |
 | tt | pmos_lvt | 85 | 0.05 | 0.3 | 0.3 | 3.96 | 1.688 | 4.003 | True | 45.2 |
 | tt | pmos_lvt | 125 | 0.05 | 0.3 | 0.3 | 3.721 | 1.602 | 3.896 | True | 38.08 |
-| tt | pmos_rvt | -55 (extrap.) | 0.12 | 0.3 | 0.3 | 6.974 | 2.17 | 6.974 | False | inf |
-| tt | pmos_rvt | -40 | 0.12 | 0.3 | 0.3 | 6.356 | 2.178 | 6.356 | False | inf |
 | tt | pmos_rvt | 0 | 0.12 | 0.3 | 0.3 | 4.556 | 1.957 | 4.569 | True | 41.39 |
 | tt | pmos_rvt | 25 | 0.12 | 0.3 | 0.3 | 4.118 | 1.846 | 4.124 | True | 41.34 |
 | tt | pmos_rvt | 85 | 0.12 | 0.3 | 0.3 | 3.366 | 1.755 | 3.38 | True | 38.02 |
 | tt | pmos_rvt | 125 | 0.12 | 0.3 | 0.3 | 3.28 | 1.548 | 3.28 | True | 32.34 |
-| tt | pmos_slvt | -55 (extrap.) | 0 | 0.3 | 0.3 | 6.309 | 2.192 | 6.315 | False | 93.17 |
-| tt | pmos_slvt | -40 | 0 | 0.3 | 0.3 | 5.839 | 2.184 | 5.844 | False | 87.01 |
-| tt | pmos_slvt | 0 | 0 | 0.3 | 0.3 | 5.379 | 2.025 | 5.446 | False | 73.51 |
-| tt | pmos_slvt | 25 | 0 | 0.3 | 0.3 | 5.064 | 1.917 | 5.308 | False | 66.39 |
 | tt | pmos_slvt | 85 | 0 | 0.3 | 0.3 | 4.882 | 1.696 | 4.882 | True | 52.19 |
 | tt | pmos_slvt | 125 | 0 | 0.3 | 0.3 | 4.433 | 1.634 | 4.527 | True | 43.8 |
 
 `err_0p70_max_pct`: the 4PM over the whole 0..0.70 V grid (outside its domain), for comparison with ACMX.
 
-**Rows that miss the 5 % bound on the stated domain: 43 of 114.** Measured cause (worst grid point,
-its inversion level and region):
-- **ff nmos_slvt -55 C** (extrapolated): 4PM above simulation by 7.77 % at VGS = 0.300 V, VDS = 0.100 V, ID = 6.65e-06 A; moderate inversion (i_f = 27.0): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff nmos_slvt -40 C**: 4PM above simulation by 7.46 % at VGS = 0.300 V, VDS = 0.105 V, ID = 6.81e-06 A; moderate inversion (i_f = 25.7): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff nmos_slvt 0 C**: 4PM above simulation by 7.05 % at VGS = 0.300 V, VDS = 0.125 V, ID = 7.43e-06 A; moderate inversion (i_f = 23.4): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff nmos_slvt 25 C**: 4PM above simulation by 6.99 % at VGS = 0.300 V, VDS = 0.140 V, ID = 7.88e-06 A; moderate inversion (i_f = 22.5): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff nmos_slvt 85 C**: 4PM above simulation by 7.00 % at VGS = 0.300 V, VDS = 0.165 V, ID = 8.79e-06 A; moderate inversion (i_f = 20.9): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff nmos_slvt 125 C**: 4PM above simulation by 7.09 % at VGS = 0.300 V, VDS = 0.180 V, ID = 9.38e-06 A; moderate inversion (i_f = 20.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff pmos_lvt -55 C** (extrapolated): 4PM below simulation by 6.79 % at VGS = 0.120 V, VDS = 0.005 V, ID = 4.37e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ff pmos_lvt -40 C**: 4PM below simulation by 6.29 % at VGS = 0.115 V, VDS = 0.005 V, ID = 8.2e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ff pmos_rvt -55 C** (extrapolated): 4PM below simulation by 7.29 % at VGS = 0.300 V, VDS = 0.005 V, ID = 1.95e-08 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ff pmos_rvt -40 C**: 4PM below simulation by 6.55 % at VGS = 0.300 V, VDS = 0.005 V, ID = 2.8e-08 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ff pmos_slvt -55 C** (extrapolated): 4PM below simulation by 6.53 % at VGS = 0.065 V, VDS = 0.005 V, ID = 5.98e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ff pmos_slvt -40 C**: 4PM above simulation by 6.48 % at VGS = 0.005 V, VDS = 0.075 V, ID = 3.26e-11 A; weak inversion (i_f = 0.00): DIBL not linear in VDS
-- **ff pmos_slvt 0 C**: 4PM above simulation by 5.44 % at VGS = 0.300 V, VDS = 0.105 V, ID = 4.19e-06 A; moderate inversion (i_f = 23.3): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ff pmos_slvt 25 C**: 4PM above simulation by 5.30 % at VGS = 0.300 V, VDS = 0.115 V, ID = 4.62e-06 A; moderate inversion (i_f = 24.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt -55 C** (extrapolated): 4PM above simulation by 6.84 % at VGS = 0.300 V, VDS = 0.095 V, ID = 3.65e-06 A; moderate inversion (i_f = 21.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt -40 C**: 4PM above simulation by 6.54 % at VGS = 0.300 V, VDS = 0.100 V, ID = 3.75e-06 A; moderate inversion (i_f = 20.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt 0 C**: 4PM above simulation by 6.15 % at VGS = 0.300 V, VDS = 0.120 V, ID = 4.14e-06 A; moderate inversion (i_f = 18.4): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt 25 C**: 4PM above simulation by 6.14 % at VGS = 0.300 V, VDS = 0.130 V, ID = 4.38e-06 A; moderate inversion (i_f = 17.7): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt 85 C**: 4PM above simulation by 6.32 % at VGS = 0.300 V, VDS = 0.155 V, ID = 5.03e-06 A; moderate inversion (i_f = 16.9): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt 100 C**: 4PM above simulation by 6.38 % at VGS = 0.300 V, VDS = 0.160 V, ID = 5.19e-06 A; moderate inversion (i_f = 16.7): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss nmos_slvt 125 C**: 4PM above simulation by 6.49 % at VGS = 0.300 V, VDS = 0.175 V, ID = 5.52e-06 A; moderate inversion (i_f = 16.6): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **ss pmos_lvt -55 C** (extrapolated): 4PM below simulation by 6.20 % at VGS = 0.125 V, VDS = 0.005 V, ID = 3.78e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ss pmos_lvt -40 C**: 4PM below simulation by 5.76 % at VGS = 0.115 V, VDS = 0.005 V, ID = 5.46e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ss pmos_rvt -55 C** (extrapolated): 4PM below simulation by 5.93 % at VGS = 0.185 V, VDS = 0.005 V, ID = 3.92e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ss pmos_rvt -40 C**: 4PM below simulation by 5.53 % at VGS = 0.170 V, VDS = 0.005 V, ID = 4.38e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ss pmos_slvt -55 C** (extrapolated): 4PM below simulation by 6.08 % at VGS = 0.065 V, VDS = 0.005 V, ID = 4.02e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ss pmos_slvt -40 C**: 4PM below simulation by 5.71 % at VGS = 0.060 V, VDS = 0.005 V, ID = 7.39e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **ss pmos_slvt 0 C**: 4PM above simulation by 5.31 % at VGS = 0.300 V, VDS = 0.105 V, ID = 2.62e-06 A; moderate inversion (i_f = 23.7): constant n and linear DIBL do not follow the gm/ID shape above threshold
+**Written rows over 5 % somewhere on the stated domain (training points included; the bound is on the held-out
+points): 1 of 72.** Measured cause (worst grid point, its inversion level and region):
 - **ss pmos_slvt 25 C**: 4PM above simulation by 5.19 % at VGS = 0.300 V, VDS = 0.115 V, ID = 2.88e-06 A; moderate inversion (i_f = 24.6): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt nmos_slvt -55 C** (extrapolated): 4PM above simulation by 7.48 % at VGS = 0.300 V, VDS = 0.100 V, ID = 5.04e-06 A; moderate inversion (i_f = 24.3): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt nmos_slvt -40 C**: 4PM above simulation by 7.18 % at VGS = 0.300 V, VDS = 0.105 V, ID = 5.17e-06 A; moderate inversion (i_f = 23.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt nmos_slvt 0 C**: 4PM above simulation by 6.81 % at VGS = 0.300 V, VDS = 0.125 V, ID = 5.67e-06 A; moderate inversion (i_f = 21.2): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt nmos_slvt 25 C**: 4PM above simulation by 6.78 % at VGS = 0.300 V, VDS = 0.135 V, ID = 5.98e-06 A; moderate inversion (i_f = 20.3): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt nmos_slvt 85 C**: 4PM above simulation by 6.89 % at VGS = 0.300 V, VDS = 0.160 V, ID = 6.77e-06 A; moderate inversion (i_f = 19.1): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt nmos_slvt 125 C**: 4PM above simulation by 7.01 % at VGS = 0.300 V, VDS = 0.180 V, ID = 7.34e-06 A; moderate inversion (i_f = 18.7): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt pmos_lvt -55 C** (extrapolated): 4PM below simulation by 6.50 % at VGS = 0.120 V, VDS = 0.005 V, ID = 3.63e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **tt pmos_lvt -40 C**: 4PM below simulation by 6.03 % at VGS = 0.110 V, VDS = 0.005 V, ID = 5.32e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **tt pmos_rvt -55 C** (extrapolated): 4PM below simulation by 6.97 % at VGS = 0.300 V, VDS = 0.005 V, ID = 1.59e-08 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **tt pmos_rvt -40 C**: 4PM below simulation by 6.36 % at VGS = 0.300 V, VDS = 0.005 V, ID = 2.27e-08 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **tt pmos_slvt -55 C** (extrapolated): 4PM below simulation by 6.32 % at VGS = 0.065 V, VDS = 0.005 V, ID = 4.99e-11 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **tt pmos_slvt -40 C**: 4PM below simulation by 5.84 % at VGS = 0.065 V, VDS = 0.005 V, ID = 1.17e-10 A; deep linear region (VDS < 3 phi_t): the 4PM's VDS dependence with linear DIBL sigma
-- **tt pmos_slvt 0 C**: 4PM above simulation by 5.45 % at VGS = 0.300 V, VDS = 0.105 V, ID = 3.33e-06 A; moderate inversion (i_f = 23.6): constant n and linear DIBL do not follow the gm/ID shape above threshold
-- **tt pmos_slvt 25 C**: 4PM above simulation by 5.31 % at VGS = 0.300 V, VDS = 0.115 V, ID = 3.66e-06 A; moderate inversion (i_f = 24.5): constant n and linear DIBL do not follow the gm/ID shape above threshold
 
 ## 2. The extended ACM model (ACMX) over the whole 0..0.70 V square
 Equations: `src/zapex/devices/acmx.py` (docstring), the same in `models/acmx.va`. Fitted per device and temperature
@@ -326,17 +249,17 @@ neighbour's full fit); worst held-out error per level over the devices:
 | +clm | model too flat against VDS in saturation: channel-length modulation beyond VDsat | 7.052 | 2.162 |
 | +nd | weak-inversion slope changes with VDS: drain-coupled slope factor n + nd VDS | 5.565 | 1.952 |
 | +sigma2 | DIBL not linear in VDS: sigma VDS + sigma2 VDS^2 | 5.328 | 1.529 |
-| +uc | hump of the error in moderate inversion: Coulomb scattering term peaking at q = qc | 4.694 | 1.423 |
+| +uc | hump of the error in moderate inversion: Coulomb scattering term peaking at q = qc | 4.693 | 1.423 |
 
 Per device at 25 C (worst held-out %):
 | device | zeta | +theta | +clm | +nd | +sigma2 | +uc |
 |---|---|---|---|---|---|---|
 | nmos_rvt | 33.11 | 6.042 | 4.653 | 4.626 | 3.628 | 3.771 |
-| pmos_rvt | 19.12 | 9.875 | 6.343 | 5.339 | 5.058 | 4.067 |
+| pmos_rvt | 19.12 | 9.875 | 6.343 | 5.339 | 5.058 | 4.066 |
 | nmos_lvt | 38.86 | 6.28 | 4.803 | 4.913 | 3.63 | 3.634 |
-| pmos_lvt | 23.09 | 10.68 | 6.384 | 5.489 | 5.307 | 4.645 |
+| pmos_lvt | 23.09 | 10.68 | 6.384 | 5.489 | 5.307 | 4.545 |
 | nmos_slvt | 47.04 | 6.482 | 4.824 | 4.805 | 4.103 | 3.833 |
-| pmos_slvt | 26.9 | 11.32 | 7.052 | 5.565 | 5.328 | 4.694 |
+| pmos_slvt | 26.9 | 11.32 | 7.052 | 5.565 | 5.328 | 4.693 |
 
 ![ladder](devices/ladder_ff_25c.png)
 ![ladder](devices/ladder_ss_25c.png)
@@ -347,7 +270,7 @@ The residual maps above are the "before and after" of every term: zeta alone lea
 then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2), a hump in moderate inversion
 (uc, qc), each visible as a band in the map of the level before it.
 
-### Both models side by side (same LUTs)
+### Both models side by side (same LUTs; written ACMX rows, `nan` where the 4PM row was left out)
 | process | device | T | 4PM_domain_max_pct | 4PM_0..0.70_max_pct | ACMX_0..0.70_heldout_max_pct | ACMX_heldout_median_pct |
 |---|---|---|---|---|---|---|
 | tt | nmos_lvt | -55 (extrap.) | 3.011 | 184.3 | 4.227 | 1.28 |
@@ -362,28 +285,28 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 | tt | nmos_rvt | 25 | 2.043 | 110.9 | 3.771 | 1.215 |
 | tt | nmos_rvt | 85 | 2.259 | 100.8 | 3.211 | 1.101 |
 | tt | nmos_rvt | 125 | 2.442 | 95.92 | 2.701 | 1.034 |
-| tt | nmos_slvt | -55 (extrap.) | 7.477 | 191.6 | 4.265 | 1.247 |
-| tt | nmos_slvt | -40 | 7.184 | 181.5 | 3.895 | 1.206 |
-| tt | nmos_slvt | 0 | 6.807 | 159.4 | 3.917 | 1.236 |
-| tt | nmos_slvt | 25 | 6.78 | 148.5 | 3.833 | 1.188 |
-| tt | nmos_slvt | 85 | 6.89 | 127.5 | 3.648 | 1.095 |
-| tt | nmos_slvt | 125 | 7.01 | 116.2 | 3.483 | 1.012 |
-| tt | pmos_lvt | -55 (extrap.) | 6.502 | 67.26 | 4.573 | 1.82 |
-| tt | pmos_lvt | -40 | 6.033 | 63.37 | 4.465 | 1.844 |
+| tt | nmos_slvt | -55 (extrap.) | nan | 191.6 | 4.265 | 1.247 |
+| tt | nmos_slvt | -40 | nan | 181.5 | 3.895 | 1.206 |
+| tt | nmos_slvt | 0 | nan | 159.4 | 3.917 | 1.236 |
+| tt | nmos_slvt | 25 | nan | 148.5 | 3.833 | 1.188 |
+| tt | nmos_slvt | 85 | nan | 127.5 | 3.648 | 1.095 |
+| tt | nmos_slvt | 125 | nan | 116.2 | 3.483 | 1.012 |
+| tt | pmos_lvt | -55 (extrap.) | nan | 67.26 | 4.573 | 1.82 |
+| tt | pmos_lvt | -40 | nan | 63.37 | 4.465 | 1.844 |
 | tt | pmos_lvt | 0 | 4.739 | 59.96 | 4.494 | 1.753 |
-| tt | pmos_lvt | 25 | 4.326 | 55.94 | 4.645 | 1.682 |
+| tt | pmos_lvt | 25 | 4.326 | 55.94 | 4.545 | 1.755 |
 | tt | pmos_lvt | 85 | 4.003 | 45.2 | 3.873 | 1.668 |
 | tt | pmos_lvt | 125 | 3.896 | 38.08 | 3.791 | 1.627 |
-| tt | pmos_rvt | -55 (extrap.) | 6.974 | inf | 4.501 | 1.779 |
-| tt | pmos_rvt | -40 | 6.356 | inf | 4.348 | 1.812 |
+| tt | pmos_rvt | -55 (extrap.) | nan | inf | 4.501 | 1.779 |
+| tt | pmos_rvt | -40 | nan | inf | 4.348 | 1.812 |
 | tt | pmos_rvt | 0 | 4.569 | 41.39 | 4.169 | 1.716 |
-| tt | pmos_rvt | 25 | 4.124 | 41.34 | 4.067 | 1.625 |
+| tt | pmos_rvt | 25 | 4.124 | 41.34 | 4.066 | 1.625 |
 | tt | pmos_rvt | 85 | 3.38 | 38.02 | 3.801 | 1.624 |
 | tt | pmos_rvt | 125 | 3.28 | 32.34 | 3.764 | 1.611 |
-| tt | pmos_slvt | -55 (extrap.) | 6.315 | 93.17 | 4.906 | 1.88 |
-| tt | pmos_slvt | -40 | 5.844 | 87.01 | 4.86 | 1.863 |
-| tt | pmos_slvt | 0 | 5.446 | 73.51 | 4.972 | 1.785 |
-| tt | pmos_slvt | 25 | 5.308 | 66.39 | 4.694 | 1.785 |
+| tt | pmos_slvt | -55 (extrap.) | nan | 93.17 | 4.906 | 1.88 |
+| tt | pmos_slvt | -40 | nan | 87.01 | 4.86 | 1.863 |
+| tt | pmos_slvt | 0 | nan | 73.51 | 4.972 | 1.785 |
+| tt | pmos_slvt | 25 | nan | 66.39 | 4.693 | 1.786 |
 | tt | pmos_slvt | 85 | 4.882 | 52.19 | 4.405 | 1.654 |
 | tt | pmos_slvt | 125 | 4.527 | 43.8 | 4.248 | 1.646 |
 | ss | nmos_lvt | -55 (extrap.) | 2.755 | 183.9 | 4.104 | 1.295 |
@@ -400,31 +323,27 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 | ss | nmos_rvt | 85 | 2.162 | 96.41 | 3.264 | 1.147 |
 | ss | nmos_rvt | 100 | 2.231 | 94.54 | 3.108 | 1.128 |
 | ss | nmos_rvt | 125 | 2.331 | 91.74 | 3.11 | 1.078 |
-| ss | nmos_slvt | -55 (extrap.) | 6.844 | 193 | 4.338 | 1.287 |
-| ss | nmos_slvt | -40 | 6.54 | 182.9 | 4.214 | 1.344 |
-| ss | nmos_slvt | 0 | 6.148 | 160.9 | 3.957 | 1.288 |
-| ss | nmos_slvt | 25 | 6.137 | 150 | 3.758 | 1.309 |
-| ss | nmos_slvt | 85 | 6.325 | 129.2 | 3.701 | 1.161 |
-| ss | nmos_slvt | 100 | 6.381 | 124.7 | 3.856 | 1.129 |
-| ss | nmos_slvt | 125 | 6.491 | 117.9 | 3.566 | 1.111 |
-| ss | pmos_lvt | -55 (extrap.) | 6.202 | 64.42 | 4.517 | 1.81 |
-| ss | pmos_lvt | -40 | 5.758 | 61.64 | 4.467 | 1.802 |
+| ss | nmos_slvt | -55 (extrap.) | nan | 193 | 4.338 | 1.287 |
+| ss | nmos_slvt | -40 | nan | 182.9 | 4.214 | 1.344 |
+| ss | nmos_slvt | 0 | nan | 160.9 | 3.957 | 1.288 |
+| ss | nmos_slvt | 25 | nan | 150 | 3.758 | 1.309 |
+| ss | nmos_slvt | 85 | nan | 129.2 | 3.701 | 1.161 |
+| ss | nmos_slvt | 100 | nan | 124.7 | 3.856 | 1.129 |
+| ss | nmos_slvt | 125 | nan | 117.9 | 3.566 | 1.111 |
+| ss | pmos_lvt | -55 (extrap.) | nan | 64.42 | 4.517 | 1.81 |
+| ss | pmos_lvt | -40 | nan | 61.64 | 4.467 | 1.802 |
 | ss | pmos_lvt | 0 | 4.469 | 59.8 | 4.313 | 1.724 |
 | ss | pmos_lvt | 25 | 4.083 | 56.08 | 4.355 | 1.724 |
 | ss | pmos_lvt | 85 | 3.947 | 45.44 | 4.166 | 1.634 |
 | ss | pmos_lvt | 100 | 3.9 | 42.89 | 3.717 | 1.578 |
 | ss | pmos_lvt | 125 | 3.759 | 38.45 | 3.88 | 1.553 |
-| ss | pmos_rvt | -55 (extrap.) | 5.926 | inf | 4.4 | 1.777 |
-| ss | pmos_rvt | -40 | 5.531 | 89.93 | 4.52 | 1.767 |
+| ss | pmos_rvt | -55 (extrap.) | nan | inf | 4.4 | 1.777 |
+| ss | pmos_rvt | -40 | nan | 89.93 | 4.52 | 1.767 |
 | ss | pmos_rvt | 0 | 4.267 | 40.87 | 4.132 | 1.643 |
 | ss | pmos_rvt | 25 | 3.84 | 41.36 | 4.253 | 1.658 |
 | ss | pmos_rvt | 85 | 3.222 | 38.64 | 3.655 | 1.568 |
 | ss | pmos_rvt | 100 | 3.218 | 36.72 | 3.644 | 1.535 |
 | ss | pmos_rvt | 125 | 3.191 | 32.73 | 3.484 | 1.556 |
-| ss | pmos_slvt | -55 (extrap.) | 6.081 | 90.81 | 5.217 | 1.908 |
-| ss | pmos_slvt | -40 | 5.707 | 85.01 | 5.016 | 1.914 |
-| ss | pmos_slvt | 0 | 5.309 | 72.61 | 5.271 | 1.819 |
-| ss | pmos_slvt | 25 | 5.191 | 66.02 | 5.184 | 1.723 |
 | ss | pmos_slvt | 85 | 4.836 | 52.37 | 4.567 | 1.682 |
 | ss | pmos_slvt | 100 | 4.748 | 49.24 | 4.405 | 1.674 |
 | ss | pmos_slvt | 125 | 4.462 | 44.18 | 4.25 | 1.631 |
@@ -440,28 +359,26 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 | ff | nmos_rvt | 25 | 2.096 | 117.1 | 3.324 | 1.216 |
 | ff | nmos_rvt | 85 | 2.342 | 106 | 2.908 | 1.121 |
 | ff | nmos_rvt | 125 | 2.494 | 100.9 | 2.649 | 1.061 |
-| ff | nmos_slvt | -55 (extrap.) | 7.774 | 185.7 | 4.095 | 1.215 |
-| ff | nmos_slvt | -40 | 7.462 | 175.5 | 4.384 | 1.173 |
-| ff | nmos_slvt | 0 | 7.051 | 153.5 | 4.123 | 1.114 |
-| ff | nmos_slvt | 25 | 6.986 | 142.6 | 4.297 | 1.09 |
-| ff | nmos_slvt | 85 | 7.004 | 121.9 | 3.638 | 0.9233 |
-| ff | nmos_slvt | 125 | 7.092 | 111.6 | 3.675 | 0.8899 |
-| ff | pmos_lvt | -55 (extrap.) | 6.786 | 75.4 | 4.976 | 1.786 |
-| ff | pmos_lvt | -40 | 6.291 | 70.38 | 4.845 | 1.812 |
+| ff | nmos_slvt | -55 (extrap.) | nan | 185.7 | 4.095 | 1.215 |
+| ff | nmos_slvt | -40 | nan | 175.5 | 4.384 | 1.173 |
+| ff | nmos_slvt | 0 | nan | 153.5 | 4.123 | 1.114 |
+| ff | nmos_slvt | 25 | nan | 142.6 | 4.297 | 1.09 |
+| ff | nmos_slvt | 85 | nan | 121.9 | 3.638 | 0.9233 |
+| ff | nmos_slvt | 125 | nan | 111.6 | 3.675 | 0.8899 |
+| ff | pmos_lvt | -55 (extrap.) | nan | 75.4 | 4.976 | 1.786 |
+| ff | pmos_lvt | -40 | nan | 70.38 | 4.845 | 1.812 |
 | ff | pmos_lvt | 0 | 4.986 | 63.44 | 4.446 | 1.788 |
-| ff | pmos_lvt | 25 | 4.541 | 58.22 | 4.264 | 1.772 |
+| ff | pmos_lvt | 25 | 4.541 | 58.22 | 4.258 | 1.771 |
 | ff | pmos_lvt | 85 | 3.985 | 45.64 | 4.018 | 1.736 |
 | ff | pmos_lvt | 125 | 3.812 | 37.95 | 4.07 | 1.692 |
-| ff | pmos_rvt | -55 (extrap.) | 7.295 | inf | 4.715 | 1.793 |
-| ff | pmos_rvt | -40 | 6.552 | 164.9 | 5.319 | 1.852 |
+| ff | pmos_rvt | -55 (extrap.) | nan | inf | 4.715 | 1.793 |
 | ff | pmos_rvt | 0 | 4.83 | 45.85 | 4.363 | 1.771 |
 | ff | pmos_rvt | 25 | 4.378 | 44.35 | 4.866 | 1.77 |
 | ff | pmos_rvt | 85 | 3.58 | 38.3 | 4.065 | 1.764 |
 | ff | pmos_rvt | 125 | 3.335 | 32.77 | 4.037 | 1.721 |
-| ff | pmos_slvt | -55 (extrap.) | 6.532 | 100.2 | 5.729 | 1.88 |
-| ff | pmos_slvt | -40 | 6.48 | 92.78 | 4.844 | 1.857 |
-| ff | pmos_slvt | 0 | 5.443 | 75.83 | 4.523 | 1.787 |
-| ff | pmos_slvt | 25 | 5.299 | 66.96 | 4.93 | 1.778 |
+| ff | pmos_slvt | -40 | nan | 92.78 | 4.844 | 1.857 |
+| ff | pmos_slvt | 0 | nan | 75.83 | 4.523 | 1.787 |
+| ff | pmos_slvt | 25 | nan | 66.96 | 4.93 | 1.778 |
 | ff | pmos_slvt | 85 | 4.828 | 51.12 | 4.424 | 1.681 |
 | ff | pmos_slvt | 125 | 4.43 | 42.94 | 4.302 | 1.664 |
 
@@ -469,7 +386,24 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 ![both models](devices/models_ss_25c.png)
 ![both models](devices/models_tt_25c.png)
 
-### ACMX fit quality (errors in %, held-out = 25 % of the points with ID >= 1 nA)
+### What is written, and what is left out
+A row is written to `params_acmx.csv` and its card only when its own worst held-out error is within
+5 %; a card carries only the written rows of its process and temperature (none written: no card).
+Every candidate stays in `out/devices/candidates/params_acmx.csv`. **Written: 108 of 114 rows**
+(tt 36 of 36, ss 38 of 42, ff 34 of 36). **Left out (6 rows)**, with the
+measured held-out worst error and the worst held-out point and region under the model:
+- **ss pmos_slvt -55 C (extrapolated)**: 5.22 % held-out worst -- worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated (ACMX row (params_acmx.csv, card acm_ss_m55c.pm))
+- **ss pmos_slvt -40 C**: 5.02 % held-out worst -- worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated (ACMX row (params_acmx.csv, card acm_ss_m40c.pm))
+- **ss pmos_slvt 0 C**: 5.27 % held-out worst -- worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated (ACMX row (params_acmx.csv, card acm_ss_0c.pm))
+- **ss pmos_slvt 25 C**: 5.18 % held-out worst -- worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated (ACMX row (params_acmx.csv, card acm_ss_25c.pm))
+- **ff pmos_rvt -40 C**: 5.32 % held-out worst -- worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear (ACMX row (params_acmx.csv, card acm_ff_m40c.pm))
+- **ff pmos_slvt -55 C (extrapolated)**: 5.73 % held-out worst -- worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear (ACMX row (params_acmx.csv, card acm_ff_m55c.pm))
+
+The held-out figures of both models are measured over what is written: `zapex.devices.written` reads the written
+files, recomputes each row's held-out worst error from its written parameters on its LUT, and checks every card
+model against its row (`out/devices/written_check.csv`).
+
+### ACMX fit quality (errors in %, held-out = 25 % of the points with ID >= 1 nA), written rows
 | process | device | T | heldout_max_err_pct | heldout_median_err_pct | all_max_err_pct | worst_vgs_v | worst_vds_v | worst_region | meets_bound | fit_converged |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | nmos_lvt | -55 (extrap.) | 4.227 | 1.28 | 4.227 | 0.315 | 0.005 | moderate inversion (q_S = 1.8), linear | True | True |
@@ -493,19 +427,19 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 | tt | pmos_lvt | -55 (extrap.) | 4.573 | 1.82 | 4.983 | 0.4 | 0.1 | moderate inversion (q_S = 5.32), linear | True | True |
 | tt | pmos_lvt | -40 | 4.465 | 1.844 | 5.052 | 0.4 | 0.105 | moderate inversion (q_S = 5.28), linear | True | True |
 | tt | pmos_lvt | 0 | 4.494 | 1.753 | 4.88 | 0.125 | 0.01 | weak inversion (q_S = 0.00786), linear | True | True |
-| tt | pmos_lvt | 25 | 4.645 | 1.682 | 4.852 | 0.09 | 0.015 | weak inversion (q_S = 0.00533), linear | True | True |
+| tt | pmos_lvt | 25 | 4.545 | 1.755 | 4.814 | 0.09 | 0.015 | weak inversion (q_S = 0.00508), linear | True | True |
 | tt | pmos_lvt | 85 | 3.873 | 1.668 | 4.085 | 0.35 | 0.115 | moderate inversion (q_S = 3.83), linear | True | True |
 | tt | pmos_lvt | 125 | 3.791 | 1.627 | 4.03 | 0.14 | 0.005 | weak inversion (q_S = 0.339), linear | True | True |
 | tt | pmos_rvt | -55 (extrap.) | 4.501 | 1.779 | 4.707 | 0.455 | 0.095 | moderate inversion (q_S = 5.21), linear | True | True |
 | tt | pmos_rvt | -40 | 4.348 | 1.812 | 4.667 | 0.46 | 0.11 | moderate inversion (q_S = 5.38), linear | True | True |
 | tt | pmos_rvt | 0 | 4.169 | 1.716 | 4.657 | 0.435 | 0.105 | moderate inversion (q_S = 4.43), linear | True | True |
-| tt | pmos_rvt | 25 | 4.067 | 1.625 | 4.559 | 0.425 | 0.11 | moderate inversion (q_S = 4.17), linear | True | True |
+| tt | pmos_rvt | 25 | 4.066 | 1.625 | 4.559 | 0.425 | 0.11 | moderate inversion (q_S = 4.17), linear | True | True |
 | tt | pmos_rvt | 85 | 3.801 | 1.624 | 3.918 | 0.215 | 0.005 | weak inversion (q_S = 0.265), linear | True | True |
 | tt | pmos_rvt | 125 | 3.764 | 1.611 | 3.786 | 0.2 | 0.005 | weak inversion (q_S = 0.349), linear | True | True |
 | tt | pmos_slvt | -55 (extrap.) | 4.906 | 1.88 | 5.277 | 0.11 | 0.015 | weak inversion (q_S = 0.00515), linear | True | True |
 | tt | pmos_slvt | -40 | 4.86 | 1.863 | 5.202 | 0.7 | 0.695 | strong inversion (q_S = 21), saturated | True | True |
 | tt | pmos_slvt | 0 | 4.972 | 1.785 | 5.17 | 0.7 | 0.7 | strong inversion (q_S = 18.6), saturated | True | True |
-| tt | pmos_slvt | 25 | 4.694 | 1.785 | 4.913 | 0.695 | 0.7 | strong inversion (q_S = 17.3), saturated | True | True |
+| tt | pmos_slvt | 25 | 4.693 | 1.786 | 4.912 | 0.695 | 0.7 | strong inversion (q_S = 17.3), saturated | True | True |
 | tt | pmos_slvt | 85 | 4.405 | 1.654 | 4.619 | 0.005 | 0.7 | weak inversion (q_S = 0.0232), saturated | True | True |
 | tt | pmos_slvt | 125 | 4.248 | 1.646 | 4.611 | 0.005 | 0.7 | weak inversion (q_S = 0.0627), saturated | True | True |
 | ss | nmos_lvt | -55 (extrap.) | 4.104 | 1.295 | 4.45 | 0.145 | 0.69 | weak inversion (q_S = 0.00182), saturated | True | True |
@@ -543,10 +477,6 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 | ss | pmos_rvt | 85 | 3.655 | 1.568 | 3.737 | 0.4 | 0.12 | moderate inversion (q_S = 3.72), linear | True | True |
 | ss | pmos_rvt | 100 | 3.644 | 1.535 | 3.644 | 0.205 | 0.005 | weak inversion (q_S = 0.286), linear | True | True |
 | ss | pmos_rvt | 125 | 3.484 | 1.556 | 3.534 | 0.395 | 0.135 | moderate inversion (q_S = 3.73), linear | True | True |
-| ss | pmos_slvt | -55 (extrap.) | 5.217 | 1.908 | 5.217 | 0.7 | 0.7 | strong inversion (q_S = 22.2), saturated | False | True |
-| ss | pmos_slvt | -40 | 5.016 | 1.914 | 5.255 | 0.695 | 0.7 | strong inversion (q_S = 20.9), saturated | False | True |
-| ss | pmos_slvt | 0 | 5.271 | 1.819 | 5.271 | 0.7 | 0.7 | strong inversion (q_S = 18.7), saturated | False | True |
-| ss | pmos_slvt | 25 | 5.184 | 1.723 | 5.269 | 0.7 | 0.695 | strong inversion (q_S = 17.6), saturated | False | True |
 | ss | pmos_slvt | 85 | 4.567 | 1.682 | 4.756 | 0.7 | 0.69 | strong inversion (q_S = 15.6), saturated | True | True |
 | ss | pmos_slvt | 100 | 4.405 | 1.674 | 4.725 | 0.005 | 0.7 | weak inversion (q_S = 0.0348), saturated | True | True |
 | ss | pmos_slvt | 125 | 4.25 | 1.631 | 4.627 | 0.005 | 0.7 | weak inversion (q_S = 0.0635), saturated | True | True |
@@ -571,25 +501,21 @@ then the weak-inversion VDS dependence of the slope (nd), DIBL curvature (sigma2
 | ff | pmos_lvt | -55 (extrap.) | 4.976 | 1.786 | 5.518 | 0.165 | 0.015 | weak inversion (q_S = 0.00344), linear | True | True |
 | ff | pmos_lvt | -40 | 4.845 | 1.812 | 5.501 | 0.17 | 0.005 | weak inversion (q_S = 0.00922), linear | True | True |
 | ff | pmos_lvt | 0 | 4.446 | 1.788 | 5.138 | 0.115 | 0.015 | weak inversion (q_S = 0.00451), linear | True | True |
-| ff | pmos_lvt | 25 | 4.264 | 1.772 | 4.903 | 0.385 | 0.12 | moderate inversion (q_S = 4.56), linear | True | True |
+| ff | pmos_lvt | 25 | 4.258 | 1.771 | 4.91 | 0.385 | 0.12 | moderate inversion (q_S = 4.57), linear | True | True |
 | ff | pmos_lvt | 85 | 4.018 | 1.736 | 4.239 | 0.365 | 0.13 | moderate inversion (q_S = 4.08), linear | True | True |
 | ff | pmos_lvt | 125 | 4.07 | 1.692 | 4.118 | 0.01 | 0.005 | weak inversion (q_S = 0.00957), linear | True | True |
 | ff | pmos_rvt | -55 (extrap.) | 4.715 | 1.793 | 5.126 | 0.235 | 0.01 | weak inversion (q_S = 0.00662), linear | True | True |
-| ff | pmos_rvt | -40 | 5.319 | 1.852 | 5.319 | 0.215 | 0.01 | weak inversion (q_S = 0.00497), linear | False | True |
 | ff | pmos_rvt | 0 | 4.363 | 1.771 | 4.951 | 0.445 | 0.11 | moderate inversion (q_S = 4.66), linear | True | True |
 | ff | pmos_rvt | 25 | 4.866 | 1.77 | 4.866 | 0.15 | 0.01 | weak inversion (q_S = 0.00502), linear | True | True |
 | ff | pmos_rvt | 85 | 4.065 | 1.764 | 4.105 | 0.23 | 0.005 | weak inversion (q_S = 0.338), linear | True | True |
 | ff | pmos_rvt | 125 | 4.037 | 1.721 | 4.037 | 0.205 | 0.005 | weak inversion (q_S = 0.345), linear | True | True |
-| ff | pmos_slvt | -55 (extrap.) | 5.729 | 1.88 | 5.729 | 0.11 | 0.01 | weak inversion (q_S = 0.00445), linear | False | True |
 | ff | pmos_slvt | -40 | 4.844 | 1.857 | 5.656 | 0.11 | 0.005 | weak inversion (q_S = 0.00924), linear | True | True |
 | ff | pmos_slvt | 0 | 4.523 | 1.787 | 5.17 | 0.325 | 0.105 | moderate inversion (q_S = 4.53), linear | True | True |
 | ff | pmos_slvt | 25 | 4.93 | 1.778 | 4.93 | 0.03 | 0.01 | weak inversion (q_S = 0.00451), linear | True | True |
 | ff | pmos_slvt | 85 | 4.424 | 1.681 | 4.737 | 0.005 | 0.005 | weak inversion (q_S = 0.0152), linear | True | True |
 | ff | pmos_slvt | 125 | 4.302 | 1.664 | 4.665 | 0.005 | 0.7 | weak inversion (q_S = 0.0589), saturated | True | True |
 
-**Held-out bound (worst held-out error <= 5 %): met by 108 of 114 device/temperature rows.**
-Missed: ss pmos_slvt -55 C 5.22 % at VGS = 0.700 V, VDS = 0.700 V (strong inversion (q_S = 22.2), saturated); ss pmos_slvt -40 C 5.02 % at VGS = 0.695 V, VDS = 0.700 V (strong inversion (q_S = 20.9), saturated); ss pmos_slvt 0 C 5.27 % at VGS = 0.700 V, VDS = 0.700 V (strong inversion (q_S = 18.7), saturated); ss pmos_slvt 25 C 5.18 % at VGS = 0.700 V, VDS = 0.695 V (strong inversion (q_S = 17.6), saturated); ff pmos_rvt -40 C 5.32 % at VGS = 0.215 V, VDS = 0.010 V (weak inversion (q_S = 0.00497), linear); ff pmos_slvt -55 C 5.73 % at VGS = 0.110 V, VDS = 0.010 V (weak inversion (q_S = 0.00445), linear)
-Every grid point (training and held-out) within 5 %: 98 of 114. Over 5 % somewhere on the grid: tt pmos_lvt -40 C 5.05 %; tt pmos_slvt -55 C 5.28 %; tt pmos_slvt -40 C 5.20 %; tt pmos_slvt 0 C 5.17 %; ss pmos_slvt -55 C 5.22 %; ss pmos_slvt -40 C 5.26 %; ss pmos_slvt 0 C 5.27 %; ss pmos_slvt 25 C 5.27 %; ff pmos_lvt -55 C 5.52 %; ff pmos_lvt -40 C 5.50 %; ff pmos_lvt 0 C 5.14 %; ff pmos_rvt -55 C 5.13 %; ff pmos_rvt -40 C 5.32 %; ff pmos_slvt -55 C 5.73 %; ff pmos_slvt -40 C 5.66 %; ff pmos_slvt 0 C 5.17 % -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses.
+Written rows with every grid point (training and held-out) within 5 %: 98 of 108. Over 5 % somewhere on the grid: tt pmos_lvt -40 C 5.05 %; tt pmos_slvt -55 C 5.28 %; tt pmos_slvt -40 C 5.20 %; tt pmos_slvt 0 C 5.17 %; ff pmos_lvt -55 C 5.52 %; ff pmos_lvt -40 C 5.50 %; ff pmos_lvt 0 C 5.14 %; ff pmos_rvt -55 C 5.13 %; ff pmos_slvt -40 C 5.66 %; ff pmos_slvt 0 C 5.17 % -- the worst point of each row is in the table (region from the model's own charges); the margin to the held-out figure is what a random 25 % draw misses.
 
 ### ACMX parameters (per fin; caps in F)
 | process | device | T | vt0 | i_s | n | sigma | zeta | theta | clm | nd | sigma2 | uc | qc | cinv | cgso | cgdo | cj |
@@ -615,19 +541,19 @@ Every grid point (training and held-out) within 5 %: 98 of 114. Over 5 % somewhe
 | tt | pmos_lvt | -55 (extrap.) | 0.288 | 1.935e-07 | 1 | 0.01469 | 0.009738 | 0.07559 | 0.8408 | 0.07321 | -0.005554 | 0.6528 | 0.8605 | 4.569e-17 | 1.133e-17 | 1.116e-17 | 5.748e-20 |
 | tt | pmos_lvt | -40 | 0.2813 | 2.016e-07 | 1 | 0.015 | 0.01009 | 0.07367 | 0.838 | 0.06819 | -0.006772 | 0.646 | 0.8084 | 4.534e-17 | 1.134e-17 | 1.115e-17 | 6.418e-20 |
 | tt | pmos_lvt | 0 | 0.2626 | 2.216e-07 | 1 | 0.0151 | 0.01094 | 0.06887 | 0.8394 | 0.05843 | -0.009339 | 0.6187 | 0.7071 | 4.458e-17 | 1.136e-17 | 1.113e-17 | 7.989e-20 |
-| tt | pmos_lvt | 25 | 0.2505 | 2.33e-07 | 1.001 | 0.01552 | 0.01132 | 0.06611 | 0.8358 | 0.05306 | -0.01103 | 0.5942 | 0.656 | 4.418e-17 | 1.138e-17 | 1.111e-17 | 8.806e-20 |
+| tt | pmos_lvt | 25 | 0.2526 | 2.443e-07 | 1.006 | 0.01593 | 0.01154 | 0.07171 | 0.8334 | 0.05109 | -0.0112 | 0.5842 | 0.8673 | 4.441e-17 | 1.14e-17 | 1.113e-17 | 8.153e-20 |
 | tt | pmos_lvt | 85 | 0.2216 | 2.638e-07 | 1.009 | 0.01788 | 0.01196 | 0.06255 | 0.8177 | 0.03813 | -0.01564 | 0.4925 | 0.6324 | 4.361e-17 | 1.143e-17 | 1.107e-17 | 1.019e-19 |
 | tt | pmos_lvt | 125 | 0.2006 | 2.808e-07 | 1.01 | 0.01972 | 0.01214 | 0.05956 | 0.8009 | 0.02946 | -0.01841 | 0.4699 | 0.6263 | 4.324e-17 | 1.146e-17 | 1.105e-17 | 1.132e-19 |
 | tt | pmos_rvt | -55 (extrap.) | 0.3456 | 1.786e-07 | 1 | 0.01547 | 0.007739 | 0.07067 | 0.8001 | 0.06677 | -0.00612 | 0.6157 | 0.8676 | 4.511e-17 | 1.127e-17 | 1.122e-17 | 5.827e-20 |
 | tt | pmos_rvt | -40 | 0.3389 | 1.856e-07 | 1.001 | 0.01555 | 0.00788 | 0.06857 | 0.7999 | 0.06258 | -0.007077 | 0.5974 | 0.8258 | 4.486e-17 | 1.127e-17 | 1.121e-17 | 6.377e-20 |
 | tt | pmos_rvt | 0 | 0.3202 | 2.032e-07 | 1 | 0.01569 | 0.008564 | 0.06355 | 0.8094 | 0.05444 | -0.009827 | 0.5736 | 0.7141 | 4.426e-17 | 1.128e-17 | 1.118e-17 | 7.747e-20 |
-| tt | pmos_rvt | 25 | 0.3078 | 2.129e-07 | 1 | 0.01584 | 0.008864 | 0.06051 | 0.8106 | 0.04977 | -0.01136 | 0.5537 | 0.6516 | 4.392e-17 | 1.128e-17 | 1.116e-17 | 8.438e-20 |
+| tt | pmos_rvt | 25 | 0.3078 | 2.129e-07 | 1 | 0.01584 | 0.008861 | 0.0605 | 0.8107 | 0.04978 | -0.01136 | 0.5536 | 0.6515 | 4.392e-17 | 1.128e-17 | 1.116e-17 | 8.44e-20 |
 | tt | pmos_rvt | 85 | 0.2793 | 2.435e-07 | 1.009 | 0.01884 | 0.009827 | 0.05832 | 0.7763 | 0.03305 | -0.01584 | 0.4685 | 0.6534 | 4.345e-17 | 1.131e-17 | 1.113e-17 | 9.13e-20 |
 | tt | pmos_rvt | 125 | 0.2593 | 2.62e-07 | 1.014 | 0.02084 | 0.01017 | 0.05664 | 0.7598 | 0.02465 | -0.0186 | 0.4198 | 0.6641 | 4.319e-17 | 1.134e-17 | 1.111e-17 | 9.539e-20 |
 | tt | pmos_slvt | -55 (extrap.) | 0.2281 | 2.042e-07 | 1 | 0.0146 | 0.01201 | 0.07903 | 0.856 | 0.07585 | -0.005583 | 0.7162 | 0.863 | 4.572e-17 | 1.151e-17 | 1.109e-17 | 4.671e-20 |
 | tt | pmos_slvt | -40 | 0.2214 | 2.125e-07 | 1 | 0.01491 | 0.01253 | 0.07689 | 0.847 | 0.06961 | -0.006626 | 0.707 | 0.7982 | 4.535e-17 | 1.151e-17 | 1.109e-17 | 5.633e-20 |
 | tt | pmos_slvt | 0 | 0.2029 | 2.348e-07 | 1 | 0.01559 | 0.01382 | 0.07258 | 0.8302 | 0.05694 | -0.009083 | 0.6894 | 0.7052 | 4.458e-17 | 1.152e-17 | 1.107e-17 | 7.812e-20 |
-| tt | pmos_slvt | 25 | 0.1915 | 2.498e-07 | 1.004 | 0.01649 | 0.01434 | 0.07108 | 0.8184 | 0.04894 | -0.0109 | 0.6403 | 0.6822 | 4.427e-17 | 1.153e-17 | 1.107e-17 | 8.749e-20 |
+| tt | pmos_slvt | 25 | 0.1915 | 2.498e-07 | 1.004 | 0.01649 | 0.01434 | 0.0711 | 0.8184 | 0.04892 | -0.01091 | 0.6402 | 0.683 | 4.427e-17 | 1.153e-17 | 1.107e-17 | 8.746e-20 |
 | tt | pmos_slvt | 85 | 0.1603 | 2.763e-07 | 1 | 0.01765 | 0.01537 | 0.06504 | 0.812 | 0.03759 | -0.01471 | 0.6366 | 0.6613 | 4.346e-17 | 1.157e-17 | 1.102e-17 | 1.192e-19 |
 | tt | pmos_slvt | 125 | 0.1393 | 2.956e-07 | 1 | 0.02035 | 0.01597 | 0.06249 | 0.7905 | 0.02359 | -0.01884 | 0.623 | 0.7313 | 4.312e-17 | 1.162e-17 | 1.098e-17 | 1.408e-19 |
 | ss | nmos_lvt | -55 (extrap.) | 0.2906 | 2.613e-07 | 1.004 | 0.0184 | 0.03143 | 0.09618 | 0.3864 | 0.01626 | -0.01356 | 0.3062 | 0.09451 | 3.647e-17 | 1.052e-17 | 1.053e-17 | 2.256e-19 |
@@ -665,14 +591,10 @@ Every grid point (training and held-out) within 5 %: 98 of 114. Over 5 % somewhe
 | ss | pmos_rvt | 85 | 0.276 | 1.791e-07 | 1.004 | 0.0147 | 0.01103 | 0.05011 | 0.788 | 0.03706 | -0.01633 | 0.4372 | 0.523 | 3.578e-17 | 1.062e-17 | 1.045e-17 | 6.97e-20 |
 | ss | pmos_rvt | 100 | 0.2688 | 1.851e-07 | 1.007 | 0.01587 | 0.01122 | 0.05011 | 0.7727 | 0.03215 | -0.0175 | 0.4123 | 0.5273 | 3.573e-17 | 1.063e-17 | 1.045e-17 | 6.938e-20 |
 | ss | pmos_rvt | 125 | 0.256 | 1.931e-07 | 1.011 | 0.01701 | 0.01124 | 0.04914 | 0.7655 | 0.02748 | -0.01927 | 0.3732 | 0.5264 | 3.564e-17 | 1.066e-17 | 1.044e-17 | 7.05e-20 |
-| ss | pmos_slvt | -55 (extrap.) | 0.2267 | 1.526e-07 | 1 | 0.01329 | 0.01392 | 0.06681 | 0.8207 | 0.06929 | -0.00763 | 0.6294 | 0.7231 | 3.728e-17 | 1.075e-17 | 1.045e-17 | 3.903e-20 |
-| ss | pmos_slvt | -40 | 0.2201 | 1.598e-07 | 1 | 0.01372 | 0.01455 | 0.06585 | 0.8069 | 0.06249 | -0.008546 | 0.6366 | 0.6885 | 3.703e-17 | 1.075e-17 | 1.045e-17 | 4.433e-20 |
-| ss | pmos_slvt | 0 | 0.2013 | 1.77e-07 | 1 | 0.01432 | 0.01608 | 0.06291 | 0.7892 | 0.05035 | -0.01066 | 0.6364 | 0.6058 | 3.648e-17 | 1.077e-17 | 1.044e-17 | 5.752e-20 |
-| ss | pmos_slvt | 25 | 0.1889 | 1.862e-07 | 1 | 0.01441 | 0.01669 | 0.06079 | 0.7838 | 0.04526 | -0.01173 | 0.6278 | 0.5556 | 3.619e-17 | 1.079e-17 | 1.043e-17 | 6.478e-20 |
 | ss | pmos_slvt | 85 | 0.1581 | 2.08e-07 | 1 | 0.01654 | 0.01797 | 0.05691 | 0.7586 | 0.02908 | -0.01569 | 0.5977 | 0.5576 | 3.567e-17 | 1.084e-17 | 1.04e-17 | 8.17e-20 |
 | ss | pmos_slvt | 100 | 0.1501 | 2.132e-07 | 1 | 0.01722 | 0.01821 | 0.05598 | 0.7566 | 0.02498 | -0.01709 | 0.59 | 0.5744 | 3.557e-17 | 1.086e-17 | 1.039e-17 | 8.725e-20 |
 | ss | pmos_slvt | 125 | 0.1366 | 2.214e-07 | 1 | 0.01872 | 0.01854 | 0.05439 | 0.7487 | 0.01637 | -0.01973 | 0.5795 | 0.6112 | 3.542e-17 | 1.089e-17 | 1.037e-17 | 9.746e-20 |
-| ff | nmos_lvt | -55 (extrap.) | 0.2824 | 4.42e-07 | 1.018 | 0.0189 | 0.02431 | 0.1285 | 0.4596 | 0.02839 | -0.01439 | 0.02249 | 5 | 5.85e-17 | 1.216e-17 | 1.156e-17 | 2.692e-19 |
+| ff | nmos_lvt | -55 (extrap.) | 0.2824 | 4.42e-07 | 1.018 | 0.0189 | 0.02431 | 0.1285 | 0.4596 | 0.02839 | -0.01439 | 0.02248 | 5 | 5.85e-17 | 1.216e-17 | 1.156e-17 | 2.692e-19 |
 | ff | nmos_lvt | -40 | 0.2814 | 4.959e-07 | 1.019 | 0.01974 | 0.02531 | 0.1374 | 0.4568 | 0.02679 | -0.01542 | 0.1188 | 5 | 5.805e-17 | 1.206e-17 | 1.167e-17 | 2.718e-19 |
 | ff | nmos_lvt | 0 | 0.2774 | 6.283e-07 | 1.02 | 0.02143 | 0.02784 | 0.1544 | 0.4551 | 0.02646 | -0.01782 | 0.2605 | 5 | 5.686e-17 | 1.194e-17 | 1.178e-17 | 3.041e-19 |
 | ff | nmos_lvt | 25 | 0.2747 | 7.158e-07 | 1.02 | 0.02245 | 0.02924 | 0.165 | 0.4557 | 0.02666 | -0.01939 | 0.3463 | 4.997 | 5.624e-17 | 1.192e-17 | 1.181e-17 | 3.263e-19 |
@@ -693,16 +615,14 @@ Every grid point (training and held-out) within 5 %: 98 of 114. Over 5 % somewhe
 | ff | pmos_lvt | -55 (extrap.) | 0.2908 | 2.707e-07 | 1 | 0.01763 | 0.007973 | 0.0946 | 0.8386 | 0.07316 | -0.004037 | 0.8617 | 1.062 | 5.87e-17 | 1.205e-17 | 1.18e-17 | 7.451e-20 |
 | ff | pmos_lvt | -40 | 0.2842 | 2.804e-07 | 1 | 0.01772 | 0.008231 | 0.09123 | 0.8423 | 0.06909 | -0.00522 | 0.8314 | 1.001 | 5.814e-17 | 1.205e-17 | 1.179e-17 | 8.562e-20 |
 | ff | pmos_lvt | 0 | 0.2663 | 3.082e-07 | 1.002 | 0.01849 | 0.008849 | 0.08485 | 0.8331 | 0.05752 | -0.008155 | 0.7585 | 0.9069 | 5.698e-17 | 1.206e-17 | 1.176e-17 | 1.081e-19 |
-| ff | pmos_lvt | 25 | 0.2551 | 3.282e-07 | 1.005 | 0.01958 | 0.009384 | 0.08272 | 0.8221 | 0.04933 | -0.01019 | 0.7218 | 0.9 | 5.647e-17 | 1.207e-17 | 1.175e-17 | 1.186e-19 |
+| ff | pmos_lvt | 25 | 0.255 | 3.271e-07 | 1.005 | 0.01954 | 0.009279 | 0.08233 | 0.8235 | 0.0497 | -0.01022 | 0.7157 | 0.8923 | 5.645e-17 | 1.207e-17 | 1.175e-17 | 1.19e-19 |
 | ff | pmos_lvt | 85 | 0.227 | 3.718e-07 | 1.012 | 0.02223 | 0.009994 | 0.07782 | 0.8061 | 0.03548 | -0.01516 | 0.6214 | 0.8955 | 5.555e-17 | 1.211e-17 | 1.17e-17 | 1.43e-19 |
 | ff | pmos_lvt | 125 | 0.2061 | 3.926e-07 | 1.013 | 0.02383 | 0.01019 | 0.07295 | 0.7939 | 0.02791 | -0.01784 | 0.5948 | 0.8612 | 5.492e-17 | 1.212e-17 | 1.166e-17 | 1.63e-19 |
 | ff | pmos_rvt | -55 (extrap.) | 0.3482 | 2.501e-07 | 1 | 0.0184 | 0.006434 | 0.08761 | 0.7968 | 0.06602 | -0.004676 | 0.8186 | 1.034 | 5.78e-17 | 1.195e-17 | 1.189e-17 | 7.848e-20 |
-| ff | pmos_rvt | -40 | 0.3418 | 2.605e-07 | 1 | 0.01864 | 0.006606 | 0.08507 | 0.798 | 0.06249 | -0.005898 | 0.7975 | 1.011 | 5.739e-17 | 1.195e-17 | 1.188e-17 | 8.683e-20 |
 | ff | pmos_rvt | 0 | 0.3238 | 2.852e-07 | 1.002 | 0.01922 | 0.007234 | 0.0784 | 0.7962 | 0.05184 | -0.00866 | 0.7314 | 0.9025 | 5.642e-17 | 1.195e-17 | 1.185e-17 | 1.047e-19 |
 | ff | pmos_rvt | 25 | 0.3125 | 3.029e-07 | 1.004 | 0.02021 | 0.00758 | 0.07618 | 0.7888 | 0.04521 | -0.01066 | 0.6908 | 0.8995 | 5.598e-17 | 1.195e-17 | 1.183e-17 | 1.123e-19 |
 | ff | pmos_rvt | 85 | 0.2846 | 3.463e-07 | 1.011 | 0.02283 | 0.008492 | 0.07281 | 0.7616 | 0.03018 | -0.01487 | 0.6191 | 0.9095 | 5.516e-17 | 1.198e-17 | 1.179e-17 | 1.25e-19 |
 | ff | pmos_rvt | 125 | 0.2651 | 3.722e-07 | 1.016 | 0.02486 | 0.0089 | 0.07028 | 0.7495 | 0.02211 | -0.01781 | 0.5724 | 0.9177 | 5.474e-17 | 1.201e-17 | 1.176e-17 | 1.338e-19 |
-| ff | pmos_slvt | -55 (extrap.) | 0.2308 | 2.825e-07 | 1 | 0.01689 | 0.009625 | 0.09802 | 0.8674 | 0.07878 | -0.00374 | 0.9032 | 1.051 | 5.874e-17 | 1.231e-17 | 1.166e-17 | 6.087e-20 |
 | ff | pmos_slvt | -40 | 0.2242 | 2.925e-07 | 1 | 0.01714 | 0.009993 | 0.09447 | 0.8648 | 0.07358 | -0.004946 | 0.8707 | 0.9787 | 5.82e-17 | 1.229e-17 | 1.167e-17 | 7.675e-20 |
 | ff | pmos_slvt | 0 | 0.207 | 3.286e-07 | 1.004 | 0.01828 | 0.01107 | 0.09085 | 0.8486 | 0.05911 | -0.008017 | 0.8156 | 0.9427 | 5.722e-17 | 1.227e-17 | 1.167e-17 | 1.084e-19 |
 | ff | pmos_slvt | 25 | 0.1959 | 3.495e-07 | 1.008 | 0.01927 | 0.01153 | 0.08861 | 0.8432 | 0.05224 | -0.01026 | 0.7633 | 0.9361 | 5.676e-17 | 1.227e-17 | 1.166e-17 | 1.261e-19 |
@@ -737,19 +657,19 @@ over those points anyway (extrapolated below its fit floor; leakage and the curr
 | tt | pmos_lvt | -55 (extrap.) | 4195 | 0 | 0 | 0 | 4195 | 5.885 | 17.24 |
 | tt | pmos_lvt | -40 | 3734 | 0 | 0 | 0 | 3734 | 4.84 | 13.42 |
 | tt | pmos_lvt | 0 | 2477 | 0 | 0 | 0 | 2477 | 2.959 | 5.597 |
-| tt | pmos_lvt | 25 | 1675 | 0 | 0 | 0 | 1675 | 2.225 | 4.062 |
+| tt | pmos_lvt | 25 | 1675 | 0 | 0 | 0 | 1675 | 2.409 | 4.405 |
 | tt | pmos_lvt | 85 | 37 | 0 | 0 | 0 | 37 | 4.382 | 5.255 |
 | tt | pmos_lvt | 125 | 4 | 0 | 0 | 0 | 4 | 3.935 | 4.15 |
 | tt | pmos_rvt | -55 (extrap.) | 5695 | 2 | 0 | 23 | 5670 | 7.407 | 28.97 |
 | tt | pmos_rvt | -40 | 5387 | 0 | 0 | 8 | 5379 | 5.935 | 17.74 |
 | tt | pmos_rvt | 0 | 4156 | 0 | 0 | 0 | 4156 | 3.614 | 9.5 |
-| tt | pmos_rvt | 25 | 3360 | 0 | 0 | 0 | 3360 | 2.762 | 6.494 |
+| tt | pmos_rvt | 25 | 3360 | 0 | 0 | 0 | 3360 | 2.765 | 6.497 |
 | tt | pmos_rvt | 85 | 1389 | 0 | 0 | 0 | 1389 | 1.342 | 3.025 |
 | tt | pmos_rvt | 125 | 133 | 0 | 0 | 0 | 133 | 1.345 | 4.185 |
 | tt | pmos_slvt | -55 (extrap.) | 2483 | 0 | 0 | 0 | 2483 | 4.338 | 9.63 |
 | tt | pmos_slvt | -40 | 2019 | 0 | 0 | 0 | 2019 | 3.343 | 6.142 |
 | tt | pmos_slvt | 0 | 755 | 0 | 0 | 0 | 755 | 1.674 | 4.373 |
-| tt | pmos_slvt | 25 | 75 | 0 | 0 | 0 | 75 | 2.354 | 6.137 |
+| tt | pmos_slvt | 25 | 75 | 0 | 0 | 0 | 75 | 2.353 | 6.137 |
 | tt | pmos_slvt | 85 | 0 | 0 | 0 | 0 | 0 | nan | nan |
 | tt | pmos_slvt | 125 | 0 | 0 | 0 | 0 | 0 | nan | nan |
 | ss | nmos_lvt | -55 (extrap.) | 4213 | 0 | 190 | 346 | 3677 | 8.111 | 42.38 |
@@ -787,10 +707,6 @@ over those points anyway (extrapolated below its fit floor; leakage and the curr
 | ss | pmos_rvt | 85 | 1623 | 0 | 0 | 0 | 1623 | 1.627 | 2.553 |
 | ss | pmos_rvt | 100 | 1131 | 0 | 0 | 0 | 1131 | 1.331 | 2.489 |
 | ss | pmos_rvt | 125 | 300 | 0 | 0 | 0 | 300 | 1.027 | 3.929 |
-| ss | pmos_slvt | -55 (extrap.) | 2633 | 0 | 0 | 0 | 2633 | 3.873 | 9.124 |
-| ss | pmos_slvt | -40 | 2182 | 0 | 0 | 0 | 2182 | 2.722 | 5.492 |
-| ss | pmos_slvt | 0 | 939 | 0 | 0 | 0 | 939 | 1.238 | 4.579 |
-| ss | pmos_slvt | 25 | 168 | 0 | 0 | 0 | 168 | 2.668 | 5.91 |
 | ss | pmos_slvt | 85 | 0 | 0 | 0 | 0 | 0 | nan | nan |
 | ss | pmos_slvt | 100 | 0 | 0 | 0 | 0 | 0 | nan | nan |
 | ss | pmos_slvt | 125 | 0 | 0 | 0 | 0 | 0 | nan | nan |
@@ -815,16 +731,14 @@ over those points anyway (extrapolated below its fit floor; leakage and the curr
 | ff | pmos_lvt | -55 (extrap.) | 4060 | 0 | 0 | 0 | 4060 | 6.106 | 17.97 |
 | ff | pmos_lvt | -40 | 3589 | 0 | 0 | 0 | 3589 | 4.995 | 14.07 |
 | ff | pmos_lvt | 0 | 2314 | 0 | 0 | 0 | 2314 | 3.146 | 6.195 |
-| ff | pmos_lvt | 25 | 1498 | 0 | 0 | 0 | 1498 | 2.204 | 4.205 |
+| ff | pmos_lvt | 25 | 1498 | 0 | 0 | 0 | 1498 | 2.228 | 4.25 |
 | ff | pmos_lvt | 85 | 26 | 0 | 0 | 0 | 26 | 4.469 | 5.098 |
 | ff | pmos_lvt | 125 | 2 | 0 | 0 | 0 | 2 | 4.307 | 4.369 |
 | ff | pmos_rvt | -55 (extrap.) | 5647 | 5 | 0 | 24 | 5618 | 7.643 | 28.41 |
-| ff | pmos_rvt | -40 | 5255 | 0 | 0 | 3 | 5252 | 5.973 | 17.09 |
 | ff | pmos_rvt | 0 | 3989 | 0 | 0 | 0 | 3989 | 3.607 | 9.733 |
-| ff | pmos_rvt | 25 | 3179 | 0 | 0 | 0 | 3179 | 2.897 | 7.212 |
+| ff | pmos_rvt | 25 | 3179 | 0 | 0 | 0 | 3179 | 2.896 | 7.212 |
 | ff | pmos_rvt | 85 | 1184 | 0 | 0 | 0 | 1184 | 1.58 | 3.394 |
 | ff | pmos_rvt | 125 | 67 | 0 | 0 | 0 | 67 | 3.115 | 4.211 |
-| ff | pmos_slvt | -55 (extrap.) | 2347 | 0 | 0 | 0 | 2347 | 4.602 | 10.25 |
 | ff | pmos_slvt | -40 | 1878 | 0 | 0 | 0 | 1878 | 3.841 | 7.226 |
 | ff | pmos_slvt | 0 | 597 | 0 | 0 | 0 | 597 | 2.138 | 3.687 |
 | ff | pmos_slvt | 25 | 38 | 0 | 0 | 0 | 38 | 4.914 | 6.238 |
@@ -857,19 +771,19 @@ least squares on the relative errors of cgg, cgd, cdd, cdg. Errors in %:
 | tt | pmos_lvt | -55 (extrap.) | 2.295 | 10.08 | 1.242 | 16.43 | 0.5491 | 12.11 | 2.552 | 10.87 |
 | tt | pmos_lvt | -40 | 1.965 | 9.803 | 1.207 | 18.48 | 0.6238 | 13.61 | 2.488 | 10.31 |
 | tt | pmos_lvt | 0 | 2.875 | 9.371 | 1.961 | 22.28 | 0.6577 | 16.18 | 2.289 | 9.421 |
-| tt | pmos_lvt | 25 | 2.745 | 9.269 | 1.836 | 23.44 | 0.7522 | 16.81 | 2.598 | 9.199 |
+| tt | pmos_lvt | 25 | 2.681 | 8.955 | 1.947 | 22.52 | 0.6446 | 16.15 | 2.215 | 8.888 |
 | tt | pmos_lvt | 85 | 2.824 | 9.125 | 2.094 | 23.42 | 0.929 | 16.12 | 2.556 | 9.082 |
 | tt | pmos_lvt | 125 | 2.719 | 9.303 | 2.265 | 22.75 | 1.142 | 15.14 | 2.022 | 9.424 |
 | tt | pmos_rvt | -55 (extrap.) | 1.235 | 9.028 | 0.6175 | 9.334 | 0.3524 | 7.242 | 1.144 | 9.147 |
 | tt | pmos_rvt | -40 | 1.162 | 8.763 | 0.6368 | 9.449 | 0.5813 | 7.05 | 1.224 | 9.031 |
 | tt | pmos_rvt | 0 | 1.936 | 8.213 | 0.8932 | 8.917 | 0.5083 | 6.589 | 1.702 | 8.142 |
-| tt | pmos_rvt | 25 | 2.493 | 8.324 | 1.199 | 10.62 | 0.4437 | 8.076 | 1.965 | 8.011 |
+| tt | pmos_rvt | 25 | 2.493 | 8.325 | 1.199 | 10.62 | 0.4437 | 8.077 | 1.964 | 8.011 |
 | tt | pmos_rvt | 85 | 2.094 | 7.742 | 1.588 | 16.76 | 0.6411 | 12.29 | 1.994 | 7.127 |
 | tt | pmos_rvt | 125 | 2.178 | 7.83 | 1.539 | 18.63 | 0.6997 | 13.28 | 1.839 | 7.358 |
 | tt | pmos_slvt | -55 (extrap.) | 2.93 | 11.19 | 1.953 | 33.64 | 1.283 | 23.47 | 3.028 | 12.53 |
 | tt | pmos_slvt | -40 | 3.214 | 10.92 | 2.142 | 32.58 | 1.216 | 22.63 | 2.854 | 11.94 |
 | tt | pmos_slvt | 0 | 3.332 | 10.45 | 2.076 | 29.94 | 1.139 | 20.4 | 3.029 | 10.93 |
-| tt | pmos_slvt | 25 | 3.174 | 10.24 | 1.965 | 28.24 | 1.106 | 18.94 | 2.959 | 10.59 |
+| tt | pmos_slvt | 25 | 3.174 | 10.23 | 1.966 | 28.24 | 1.106 | 18.94 | 2.958 | 10.58 |
 | tt | pmos_slvt | 85 | 3.156 | 10.31 | 2.58 | 25.12 | 1.608 | 16.83 | 2.856 | 10.7 |
 | tt | pmos_slvt | 125 | 3.116 | 10.35 | 2.804 | 23.62 | 2.137 | 15.5 | 2.551 | 10.93 |
 | ss | nmos_lvt | -55 (extrap.) | 2.701 | 15.39 | 0.7762 | 10.33 | 1.812 | 9.069 | 3.322 | 18.28 |
@@ -907,10 +821,6 @@ least squares on the relative errors of cgg, cgd, cdd, cdg. Errors in %:
 | ss | pmos_rvt | 85 | 1.597 | 6.206 | 1.255 | 14.52 | 0.7003 | 10.56 | 1.255 | 5.888 |
 | ss | pmos_rvt | 100 | 1.628 | 6.206 | 1.318 | 15.21 | 0.7389 | 10.96 | 1.413 | 5.746 |
 | ss | pmos_rvt | 125 | 1.601 | 6.305 | 1.443 | 16.2 | 0.767 | 11.44 | 1.44 | 5.834 |
-| ss | pmos_slvt | -55 (extrap.) | 2.129 | 8.8 | 1.887 | 27.05 | 0.6843 | 18.92 | 2.36 | 9.054 |
-| ss | pmos_slvt | -40 | 2.177 | 8.612 | 1.881 | 26.68 | 0.6453 | 18.57 | 2.12 | 8.669 |
-| ss | pmos_slvt | 0 | 2.593 | 8.321 | 1.68 | 25.35 | 0.6233 | 17.28 | 1.979 | 8.113 |
-| ss | pmos_slvt | 25 | 2.346 | 8.299 | 1.865 | 24.42 | 0.6636 | 16.34 | 2.171 | 8.081 |
 | ss | pmos_slvt | 85 | 2.438 | 8.386 | 2.282 | 21.8 | 1.28 | 14.3 | 2.04 | 8.37 |
 | ss | pmos_slvt | 100 | 2.574 | 8.429 | 2.385 | 21.15 | 1.296 | 13.98 | 2.182 | 8.519 |
 | ss | pmos_slvt | 125 | 2.367 | 8.514 | 2.181 | 20.39 | 1.543 | 13.27 | 1.911 | 8.801 |
@@ -935,16 +845,14 @@ least squares on the relative errors of cgg, cgd, cdd, cdg. Errors in %:
 | ff | pmos_lvt | -55 (extrap.) | 2.934 | 13.9 | 1.654 | 24.64 | 1.033 | 18.22 | 3.609 | 15.64 |
 | ff | pmos_lvt | -40 | 3.418 | 13.23 | 1.743 | 26.04 | 1.025 | 19.21 | 3.292 | 14.78 |
 | ff | pmos_lvt | 0 | 3.993 | 12.33 | 2.518 | 28.1 | 1.061 | 20.5 | 3.905 | 13.2 |
-| ff | pmos_lvt | 25 | 3.802 | 11.99 | 2.362 | 28.26 | 1.087 | 20.41 | 3.83 | 12.54 |
+| ff | pmos_lvt | 25 | 3.816 | 12.02 | 2.25 | 28.33 | 1.1 | 20.46 | 3.861 | 12.57 |
 | ff | pmos_lvt | 85 | 4.232 | 11.64 | 2.758 | 27.45 | 1.265 | 19.13 | 3.609 | 11.91 |
 | ff | pmos_lvt | 125 | 4.127 | 11.81 | 2.814 | 26.49 | 1.469 | 17.88 | 2.86 | 12.1 |
 | ff | pmos_rvt | -55 (extrap.) | 2.027 | 12.97 | 0.9204 | 12.84 | 0.3028 | 10.45 | 1.862 | 12.91 |
-| ff | pmos_rvt | -40 | 2.082 | 12.51 | 1.004 | 12.36 | 0.5798 | 10.17 | 2.463 | 12.36 |
-| ff | pmos_rvt | 0 | 2.528 | 11.05 | 1.264 | 10.8 | 0.6376 | 8.958 | 2.816 | 10.79 |
+| ff | pmos_rvt | 0 | 2.528 | 11.05 | 1.265 | 10.8 | 0.6376 | 8.958 | 2.816 | 10.79 |
 | ff | pmos_rvt | 25 | 3.086 | 11.07 | 1.486 | 13.25 | 0.6763 | 10.16 | 2.598 | 10.79 |
 | ff | pmos_rvt | 85 | 3.015 | 10.05 | 1.922 | 20 | 0.8433 | 14.81 | 3.152 | 9.573 |
 | ff | pmos_rvt | 125 | 3.171 | 10.08 | 1.969 | 21.99 | 0.8548 | 15.87 | 2.683 | 9.642 |
-| ff | pmos_slvt | -55 (extrap.) | 4.595 | 14.93 | 2.799 | 44.11 | 2.291 | 30.7 | 4.012 | 17.96 |
 | ff | pmos_slvt | -40 | 4.629 | 14.52 | 2.781 | 41.68 | 2.138 | 28.92 | 3.721 | 17.02 |
 | ff | pmos_slvt | 0 | 4.561 | 13.58 | 2.928 | 36.34 | 1.852 | 24.84 | 4.156 | 15.13 |
 | ff | pmos_slvt | 25 | 4.732 | 13.2 | 3.016 | 33.82 | 1.766 | 22.79 | 4.181 | 14.43 |
@@ -955,7 +863,8 @@ least squares on the relative errors of cgg, cgd, cdd, cdg. Errors in %:
 Every current parameter is linear in T (ln IS linear in ln T_K), fitted at once on the LUTs of -40..125 C
 (`laws.py`); law residual = law value minus the per-temperature fit (IS in %). ID errors on the held-out points:
 `pert` = the per-temperature fit, `law` = the joint laws, `loto` = the laws fitted without that temperature,
-predicting it. Rows below -40 C are extrapolations of the laws.
+predicting it. Rows below -40 C are extrapolations of the laws. The laws are fitted on the temperatures whose
+per-temperature row is written (those left out are listed in section 2). Every device has at least 3 written qualified temperatures.
 | process | device | param | law | value_lo | value_hi | max_abs_resid | resid_kind | extrapolated |
 |---|---|---|---|---|---|---|---|---|
 | tt | nmos_lvt | vt0 | vt0 linear in T | 0.2856 | 0.2768 | 0.008126 | abs | -55C: 0.2864 |
@@ -978,7 +887,7 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | tt | nmos_rvt | clm | clm linear in T | 0.3838 | 0.4416 | 0.02317 | abs | -55C: 0.3786 |
 | tt | nmos_rvt | nd | nd linear in T | 0.0155 | 0.02392 | 0.00218 | abs | -55C: 0.01474 |
 | tt | nmos_rvt | sigma2 | sigma2 linear in T | -0.01147 | -0.02504 | 0.003408 | abs | -55C: -0.01024 |
-| tt | nmos_rvt | uc | uc linear in T | 0.3929 | 2.885e-11 | 0.2177 | abs | -55C: 0.4286 |
+| tt | nmos_rvt | uc | uc linear in T | 0.3929 | 2.883e-11 | 0.2177 | abs | -55C: 0.4286 |
 | tt | nmos_rvt | qc | qc linear in T | 0.1059 | 0.1221 | 0.06819 | abs | -55C: 0.1045 |
 | tt | nmos_slvt | vt0 | vt0 linear in T | 0.2265 | 0.2183 | 0.009946 | abs | -55C: 0.2273 |
 | tt | nmos_slvt | i_s | ln i_s linear in ln T_K | 4.318e-07 | 1.217e-06 | 25.87 | % | -55C: 3.797e-07 |
@@ -1033,7 +942,7 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | ss | nmos_lvt | clm | clm linear in T | 0.337 | 0.4441 | 0.05809 | abs | -55C: 0.3273 |
 | ss | nmos_lvt | nd | nd linear in T | 0.006392 | 0.02643 | 0.01077 | abs | -55C: 0.00457 |
 | ss | nmos_lvt | sigma2 | sigma2 linear in T | -0.01054 | -0.02768 | 0.005655 | abs | -55C: -0.008986 |
-| ss | nmos_lvt | uc | uc linear in T | 0.4301 | 1.965e-10 | 0.2584 | abs | -55C: 0.4692 |
+| ss | nmos_lvt | uc | uc linear in T | 0.4301 | 1.964e-10 | 0.2584 | abs | -55C: 0.4692 |
 | ss | nmos_lvt | qc | qc linear in T | 0.09008 | 0.102 | 0.03569 | abs | -55C: 0.089 |
 | ss | nmos_rvt | vt0 | vt0 linear in T | 0.3531 | 0.3392 | 0.00656 | abs | -55C: 0.3543 |
 | ss | nmos_rvt | i_s | ln i_s linear in ln T_K | 2.501e-07 | 5.779e-07 | 9.843 | % | -55C: 2.254e-07 |
@@ -1079,17 +988,17 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | ss | pmos_rvt | sigma2 | sigma2 linear in T | -0.004799 | -0.01736 | 0.003648 | abs | -55C: -0.003658 |
 | ss | pmos_rvt | uc | uc linear in T | 0.4776 | 0.7812 | 0.4079 | abs | -55C: 0.45 |
 | ss | pmos_rvt | qc | qc linear in T | 0.442 | 2.213 | 1.687 | abs | -55C: 0.2809 |
-| ss | pmos_slvt | vt0 | vt0 linear in T | 0.2191 | 0.1487 | 0.01216 | abs | -55C: 0.2255 |
-| ss | pmos_slvt | i_s | ln i_s linear in ln T_K | 1.538e-07 | 2.555e-07 | 15.4 | % | -55C: 1.443e-07 |
-| ss | pmos_slvt | n | n linear in T | 1 | 1.036 | 0.03581 | abs | -55C: 1 |
-| ss | pmos_slvt | sigma | sigma linear in T | 0.01152 | 0.01765 | 0.0022 | abs | -55C: 0.01096 |
-| ss | pmos_slvt | zeta | zeta linear in T | 0.01399 | 0.01825 | 0.001058 | abs | -55C: 0.0136 |
-| ss | pmos_slvt | theta | theta linear in T | 0.06215 | 0.07064 | 0.01625 | abs | -55C: 0.06137 |
-| ss | pmos_slvt | clm | clm linear in T | 0.7009 | 0.8413 | 0.106 | abs | -55C: 0.6881 |
-| ss | pmos_slvt | nd | nd linear in T | 0.04887 | 0.02726 | 0.01362 | abs | -55C: 0.05083 |
-| ss | pmos_slvt | sigma2 | sigma2 linear in T | -0.001849 | -0.0211 | 0.006697 | abs | -55C: -9.881e-05 |
-| ss | pmos_slvt | uc | uc linear in T | 0.6009 | 0.3102 | 0.2694 | abs | -55C: 0.6273 |
-| ss | pmos_slvt | qc | qc linear in T | 0.457 | 1.285 | 0.6742 | abs | -55C: 0.3817 |
+| ss | pmos_slvt | vt0 | vt0 linear in T | 0.158 | 0.1368 | 0.0002499 | abs |  |
+| ss | pmos_slvt | i_s | ln i_s linear in ln T_K | 2.08e-07 | 2.223e-07 | 0.3902 | % |  |
+| ss | pmos_slvt | n | n linear in T | 1 | 1 | 0.0002969 | abs |  |
+| ss | pmos_slvt | sigma | sigma linear in T | 0.01671 | 0.0188 | 0.0002741 | abs |  |
+| ss | pmos_slvt | zeta | zeta linear in T | 0.01804 | 0.01865 | 0.00011 | abs |  |
+| ss | pmos_slvt | theta | theta linear in T | 0.05687 | 0.05476 | 0.0003665 | abs |  |
+| ss | pmos_slvt | clm | clm linear in T | 0.7523 | 0.7466 | 0.006445 | abs |  |
+| ss | pmos_slvt | nd | nd linear in T | 0.02796 | 0.01586 | 0.001551 | abs |  |
+| ss | pmos_slvt | sigma2 | sigma2 linear in T | -0.01567 | -0.01967 | 7.862e-05 | abs |  |
+| ss | pmos_slvt | uc | uc linear in T | 0.6079 | 0.5803 | 0.01022 | abs |  |
+| ss | pmos_slvt | qc | qc linear in T | 0.5548 | 0.625 | 0.01372 | abs |  |
 | ff | nmos_lvt | vt0 | vt0 linear in T | 0.2803 | 0.268 | 0.006281 | abs | -55C: 0.2814 |
 | ff | nmos_lvt | i_s | ln i_s linear in ln T_K | 4.731e-07 | 1.235e-06 | 16.19 | % | -55C: 4.199e-07 |
 | ff | nmos_lvt | n | n linear in T | 1.018 | 1.025 | 0.004727 | abs | -55C: 1.017 |
@@ -1134,28 +1043,28 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | ff | pmos_lvt | sigma2 | sigma2 linear in T | -0.004078 | -0.01744 | 0.001142 | abs | -55C: -0.002863 |
 | ff | pmos_lvt | uc | uc linear in T | 0.7287 | 1.333 | 0.7378 | abs | -55C: 0.6738 |
 | ff | pmos_lvt | qc | qc linear in T | 0.7293 | 2.231 | 1.37 | abs | -55C: 0.5928 |
-| ff | pmos_rvt | vt0 | vt0 linear in T | 0.3394 | 0.2842 | 0.01918 | abs | -55C: 0.3444 |
-| ff | pmos_rvt | i_s | ln i_s linear in ln T_K | 2.336e-07 | 5.838e-07 | 56.84 | % | -55C: 2.085e-07 |
-| ff | pmos_rvt | n | n linear in T | 1 | 1.03 | 0.01464 | abs | -55C: 1 |
-| ff | pmos_rvt | sigma | sigma linear in T | 0.02122 | 0.02044 | 0.004422 | abs | -55C: 0.0213 |
-| ff | pmos_rvt | zeta | zeta linear in T | 0.006165 | 0.01126 | 0.002365 | abs | -55C: 0.005701 |
-| ff | pmos_rvt | theta | theta linear in T | 0.07031 | 0.1458 | 0.0755 | abs | -55C: 0.06345 |
-| ff | pmos_rvt | clm | clm linear in T | 0.7017 | 0.8102 | 0.09629 | abs | -55C: 0.6919 |
-| ff | pmos_rvt | nd | nd linear in T | 0.04316 | 0.02761 | 0.01933 | abs | -55C: 0.04457 |
-| ff | pmos_rvt | sigma2 | sigma2 linear in T | -0.005519 | -0.01503 | 0.002784 | abs | -55C: -0.004654 |
-| ff | pmos_rvt | uc | uc linear in T | 0.6564 | 1.438 | 0.8658 | abs | -55C: 0.5853 |
-| ff | pmos_rvt | qc | qc linear in T | 0.6892 | 2.144 | 1.226 | abs | -55C: 0.557 |
-| ff | pmos_slvt | vt0 | vt0 linear in T | 0.2227 | 0.1663 | 0.02187 | abs | -55C: 0.2279 |
-| ff | pmos_slvt | i_s | ln i_s linear in ln T_K | 2.747e-07 | 6.153e-07 | 49.76 | % | -55C: 2.485e-07 |
-| ff | pmos_slvt | n | n linear in T | 1 | 1.041 | 0.04141 | abs | -55C: 1 |
-| ff | pmos_slvt | sigma | sigma linear in T | 0.01837 | 0.02359 | 0.001994 | abs | -55C: 0.01789 |
-| ff | pmos_slvt | zeta | zeta linear in T | 0.009846 | 0.0142 | 0.001055 | abs | -55C: 0.00945 |
-| ff | pmos_slvt | theta | theta linear in T | 0.08651 | 0.1392 | 0.06281 | abs | -55C: 0.08172 |
-| ff | pmos_slvt | clm | clm linear in T | 0.7572 | 0.9153 | 0.1118 | abs | -55C: 0.7428 |
-| ff | pmos_slvt | nd | nd linear in T | 0.05363 | 0.03707 | 0.01995 | abs | -55C: 0.05514 |
-| ff | pmos_slvt | sigma2 | sigma2 linear in T | -0.002295 | -0.02258 | 0.004947 | abs | -55C: -0.0004504 |
-| ff | pmos_slvt | uc | uc linear in T | 0.7901 | 1.222 | 0.452 | abs | -55C: 0.7508 |
-| ff | pmos_slvt | qc | qc linear in T | 0.7528 | 2.239 | 1.3 | abs | -55C: 0.6177 |
+| ff | pmos_rvt | vt0 | vt0 linear in T | 0.322 | 0.2752 | 0.01012 | abs | -55C: 0.3425 |
+| ff | pmos_rvt | i_s | ln i_s linear in ln T_K | 2.67e-07 | 4.698e-07 | 26.21 | % | -55C: 1.905e-07 |
+| ff | pmos_rvt | n | n linear in T | 1 | 1.024 | 0.008423 | abs | -55C: 1 |
+| ff | pmos_rvt | sigma | sigma linear in T | 0.02024 | 0.02275 | 0.002108 | abs | -55C: 0.01913 |
+| ff | pmos_rvt | zeta | zeta linear in T | 0.006803 | 0.01036 | 0.001463 | abs | -55C: 0.005237 |
+| ff | pmos_rvt | theta | theta linear in T | 0.0698 | 0.1057 | 0.03539 | abs | -55C: 0.05401 |
+| ff | pmos_rvt | clm | clm linear in T | 0.7425 | 0.7891 | 0.05366 | abs | -55C: 0.722 |
+| ff | pmos_rvt | nd | nd linear in T | 0.04446 | 0.02512 | 0.007377 | abs | -55C: 0.05297 |
+| ff | pmos_rvt | sigma2 | sigma2 linear in T | -0.007853 | -0.01694 | 0.0009896 | abs | -55C: -0.003855 |
+| ff | pmos_rvt | uc | uc linear in T | 0.6545 | 0.9442 | 0.3718 | abs | -55C: 0.5271 |
+| ff | pmos_rvt | qc | qc linear in T | 0.6997 | 1.632 | 0.7143 | abs | -55C: 0.2895 |
+| ff | pmos_slvt | vt0 | vt0 linear in T | 0.2227 | 0.1663 | 0.02187 | abs |  |
+| ff | pmos_slvt | i_s | ln i_s linear in ln T_K | 2.747e-07 | 6.153e-07 | 49.76 | % |  |
+| ff | pmos_slvt | n | n linear in T | 1 | 1.041 | 0.04141 | abs |  |
+| ff | pmos_slvt | sigma | sigma linear in T | 0.01837 | 0.02359 | 0.001994 | abs |  |
+| ff | pmos_slvt | zeta | zeta linear in T | 0.009846 | 0.0142 | 0.001055 | abs |  |
+| ff | pmos_slvt | theta | theta linear in T | 0.08651 | 0.1392 | 0.06281 | abs |  |
+| ff | pmos_slvt | clm | clm linear in T | 0.7572 | 0.9153 | 0.1118 | abs |  |
+| ff | pmos_slvt | nd | nd linear in T | 0.05363 | 0.03707 | 0.01995 | abs |  |
+| ff | pmos_slvt | sigma2 | sigma2 linear in T | -0.002295 | -0.02258 | 0.004947 | abs |  |
+| ff | pmos_slvt | uc | uc linear in T | 0.7901 | 1.222 | 0.452 | abs |  |
+| ff | pmos_slvt | qc | qc linear in T | 0.7528 | 2.239 | 1.3 | abs |  |
 
 | process | device | T | pert_max_err_pct | law_max_err_pct | law_median_err_pct | loto_max_err_pct | loto_median_err_pct |
 |---|---|---|---|---|---|---|---|
@@ -1180,19 +1089,19 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | tt | pmos_lvt | -55 (extrap.) | 4.573 | 6.097 | 1.891 | nan | nan |
 | tt | pmos_lvt | -40 | 4.465 | 5.657 | 1.672 | 7.918 | 2.185 |
 | tt | pmos_lvt | 0 | 4.494 | 4.608 | 1.986 | 4.755 | 2.031 |
-| tt | pmos_lvt | 25 | 4.645 | 4.362 | 2.019 | 4.625 | 2.108 |
+| tt | pmos_lvt | 25 | 4.545 | 4.362 | 2.019 | 4.625 | 2.108 |
 | tt | pmos_lvt | 85 | 3.873 | 4.362 | 1.683 | 5.652 | 1.773 |
 | tt | pmos_lvt | 125 | 3.791 | 4.763 | 1.618 | 6.284 | 1.976 |
 | tt | pmos_rvt | -55 (extrap.) | 4.501 | 6.048 | 1.835 | nan | nan |
 | tt | pmos_rvt | -40 | 4.348 | 5.537 | 1.647 | 7.759 | 2.097 |
 | tt | pmos_rvt | 0 | 4.169 | 4.421 | 1.953 | 4.629 | 1.977 |
-| tt | pmos_rvt | 25 | 4.067 | 4.384 | 1.946 | 4.498 | 1.998 |
+| tt | pmos_rvt | 25 | 4.066 | 4.384 | 1.946 | 4.498 | 1.998 |
 | tt | pmos_rvt | 85 | 3.801 | 4.119 | 1.591 | 4.306 | 1.583 |
 | tt | pmos_rvt | 125 | 3.764 | 4.793 | 1.669 | 6.235 | 1.992 |
 | tt | pmos_slvt | -55 (extrap.) | 4.906 | 6.058 | 2.158 | nan | nan |
 | tt | pmos_slvt | -40 | 4.86 | 5.246 | 1.861 | 7.945 | 2.241 |
 | tt | pmos_slvt | 0 | 4.972 | 5.14 | 2.037 | 5.233 | 2.08 |
-| tt | pmos_slvt | 25 | 4.694 | 5.185 | 2.138 | 5.382 | 2.254 |
+| tt | pmos_slvt | 25 | 4.693 | 5.185 | 2.138 | 5.382 | 2.254 |
 | tt | pmos_slvt | 85 | 4.405 | 4.797 | 1.819 | 4.917 | 1.802 |
 | tt | pmos_slvt | 125 | 4.248 | 5.602 | 1.614 | 7.087 | 1.829 |
 | ss | nmos_lvt | -55 (extrap.) | 4.104 | 5.625 | 1.401 | nan | nan |
@@ -1230,13 +1139,9 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | ss | pmos_rvt | 85 | 3.655 | 4.068 | 1.619 | 4.19 | 1.609 |
 | ss | pmos_rvt | 100 | 3.644 | 4.076 | 1.538 | 4.169 | 1.558 |
 | ss | pmos_rvt | 125 | 3.484 | 4.936 | 1.654 | 5.79 | 1.79 |
-| ss | pmos_slvt | -55 (extrap.) | 5.217 | 7.157 | 2.642 | nan | nan |
-| ss | pmos_slvt | -40 | 5.016 | 5.408 | 2.093 | 8.977 | 2.646 |
-| ss | pmos_slvt | 0 | 5.271 | 5.438 | 2.156 | 5.418 | 2.202 |
-| ss | pmos_slvt | 25 | 5.184 | 5.615 | 2.214 | 5.693 | 2.328 |
-| ss | pmos_slvt | 85 | 4.567 | 5.1 | 1.779 | 5.182 | 1.801 |
-| ss | pmos_slvt | 100 | 4.405 | 5.003 | 1.64 | 5.232 | 1.637 |
-| ss | pmos_slvt | 125 | 4.25 | 5.794 | 1.619 | 6.865 | 1.814 |
+| ss | pmos_slvt | 85 | 4.567 | 4.63 | 1.672 | 4.768 | 1.599 |
+| ss | pmos_slvt | 100 | 4.405 | 4.433 | 1.709 | 4.436 | 1.715 |
+| ss | pmos_slvt | 125 | 4.25 | 4.39 | 1.625 | 4.743 | 1.509 |
 | ff | nmos_lvt | -55 (extrap.) | 3.683 | 5.123 | 1.664 | nan | nan |
 | ff | nmos_lvt | -40 | 3.763 | 3.755 | 1.272 | 5.307 | 1.73 |
 | ff | nmos_lvt | 0 | 3.412 | 3.493 | 1.205 | 3.517 | 1.21 |
@@ -1258,16 +1163,14 @@ predicting it. Rows below -40 C are extrapolations of the laws.
 | ff | pmos_lvt | -55 (extrap.) | 4.976 | 5.855 | 1.938 | nan | nan |
 | ff | pmos_lvt | -40 | 4.845 | 5.164 | 1.815 | 6.401 | 2.321 |
 | ff | pmos_lvt | 0 | 4.446 | 4.637 | 1.965 | 4.77 | 2.001 |
-| ff | pmos_lvt | 25 | 4.264 | 4.614 | 1.989 | 4.758 | 2.018 |
+| ff | pmos_lvt | 25 | 4.258 | 4.614 | 1.989 | 4.758 | 2.018 |
 | ff | pmos_lvt | 85 | 4.018 | 4.411 | 1.685 | 5.595 | 1.746 |
 | ff | pmos_lvt | 125 | 4.07 | 4.869 | 1.648 | 5.882 | 1.911 |
-| ff | pmos_rvt | -55 (extrap.) | 4.715 | 6.204 | 2.062 | nan | nan |
-| ff | pmos_rvt | -40 | 5.319 | 5.893 | 1.849 | 6.446 | 2.205 |
-| ff | pmos_rvt | 0 | 4.363 | 4.656 | 1.97 | 4.769 | 1.992 |
-| ff | pmos_rvt | 25 | 4.866 | 4.677 | 1.955 | 4.868 | 1.972 |
-| ff | pmos_rvt | 85 | 4.065 | 4.425 | 1.688 | 4.72 | 1.671 |
-| ff | pmos_rvt | 125 | 4.037 | 4.698 | 1.755 | 5.875 | 1.957 |
-| ff | pmos_slvt | -55 (extrap.) | 5.729 | 5.385 | 1.981 | nan | nan |
+| ff | pmos_rvt | -55 (extrap.) | 4.715 | 8.304 | 2.793 | nan | nan |
+| ff | pmos_rvt | 0 | 4.363 | 5.122 | 1.661 | 5.238 | 1.967 |
+| ff | pmos_rvt | 25 | 4.866 | 4.358 | 1.834 | 4.688 | 1.939 |
+| ff | pmos_rvt | 85 | 4.065 | 4.211 | 1.855 | 4.45 | 1.915 |
+| ff | pmos_rvt | 125 | 4.037 | 4.356 | 1.584 | 6.34 | 1.583 |
 | ff | pmos_slvt | -40 | 4.844 | 5.301 | 1.791 | 6.464 | 2.226 |
 | ff | pmos_slvt | 0 | 4.523 | 4.677 | 1.975 | 4.747 | 2.002 |
 | ff | pmos_slvt | 25 | 4.93 | 4.584 | 2.05 | 5.382 | 2.131 |
@@ -1284,33 +1187,36 @@ per-temperature fits.
 
 ## 4. The model in Verilog-A and the drop-in cards
 `models/acmx.va` (module `acmx`), compiled at run time by openvaf into `out/devices/models/acmx.osdi`. One card per
-process and temperature, `out/devices/models/acm_<process>_<temp>c.pm`, defines `.model nmos_rvt` .. `.model pmos_slvt`
-with the kit's names; its header gives the ngspice line that loads the module (`osdi <path>` in .spiceinit, or
+process and temperature, `out/devices/models/acm_<process>_<temp>c.pm`, defines the written devices among
+`.model nmos_rvt` .. `.model pmos_slvt` with the kit's names (a device left out is not on the card, and a stage that
+needs it reports that combination as left out); its header gives the ngspice line that loads the module (`osdi <path>` in .spiceinit, or
 `pre_osdi <path>` in a .control block). ngspice DC of the compiled model against the Python equations at random bias
 points (both VDS signs, nfin 1..4, every device of the card):
 | process | temp_c | card | n_points | max_err_pct | median_err_pct | worst |
 |---|---|---|---|---|---|---|
-| tt | -55 | acm_tt_m55c.pm | 120 | 0.0001705 | 1.446e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.21337e-13 A, Python 1.21338e-13 A |
-| tt | -40 | acm_tt_m40c.pm | 120 | 0.0001567 | 1.454e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 4.42119e-13 A, Python 4.42119e-13 A |
-| tt | 0 | acm_tt_0c.pm | 120 | 0.0001436 | 1.54e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 7.12805e-12 A, Python 7.12806e-12 A |
-| tt | 25 | acm_tt_25c.pm | 120 | 0.0001209 | 1.482e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.84371e-11 A, Python 2.84372e-11 A |
-| tt | 85 | acm_tt_85c.pm | 120 | 9.943e-05 | 1.504e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.72486e-10 A, Python 3.72486e-10 A |
-| tt | 125 | acm_tt_125c.pm | 120 | 8.733e-05 | 1.491e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.37826e-09 A, Python 1.37826e-09 A |
-| ss | -55 | acm_ss_m55c.pm | 120 | 0.0001736 | 1.462e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 6.36061e-14 A, Python 6.36062e-14 A |
-| ss | -40 | acm_ss_m40c.pm | 120 | 0.0001639 | 1.487e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.31326e-13 A, Python 2.31327e-13 A |
-| ss | 0 | acm_ss_0c.pm | 120 | 0.0001462 | 1.538e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.92444e-12 A, Python 3.92445e-12 A |
-| ss | 25 | acm_ss_25c.pm | 120 | 0.0001304 | 1.47e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.6105e-11 A, Python 1.6105e-11 A |
-| ss | 85 | acm_ss_85c.pm | 120 | 0.0001053 | 1.491e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.23767e-10 A, Python 2.23768e-10 A |
-| ss | 100 | acm_ss_100c.pm | 120 | 0.0001009 | 1.489e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.80689e-10 A, Python 3.8069e-10 A |
-| ss | 125 | acm_ss_125c.pm | 120 | 9.225e-05 | 1.521e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 8.51763e-10 A, Python 8.51764e-10 A |
-| ff | -55 | acm_ff_m55c.pm | 120 | 0.0001679 | 1.423e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.13809e-13 A, Python 2.13809e-13 A |
-| ff | -40 | acm_ff_m40c.pm | 120 | 0.0001685 | 1.474e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 7.59534e-13 A, Python 7.59535e-13 A |
-| ff | 0 | acm_ff_0c.pm | 120 | 0.0001336 | 1.442e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.17331e-11 A, Python 1.17331e-11 A |
-| ff | 25 | acm_ff_25c.pm | 120 | 0.000125 | 1.487e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 4.63751e-11 A, Python 4.63752e-11 A |
-| ff | 85 | acm_ff_85c.pm | 120 | 9.663e-05 | 1.485e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 5.68267e-10 A, Python 5.68268e-10 A |
-| ff | 125 | acm_ff_125c.pm | 120 | 8.92e-05 | 1.489e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.02867e-09 A, Python 2.02867e-09 A |
+| tt | -55 | acm_tt_m55c.pm | 120 | 0.0001709 | 1.47e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.21337e-13 A, Python 1.21338e-13 A |
+| tt | -40 | acm_tt_m40c.pm | 120 | 0.000157 | 1.433e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 4.42119e-13 A, Python 4.42119e-13 A |
+| tt | 0 | acm_tt_0c.pm | 120 | 0.0001334 | 1.512e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 7.12805e-12 A, Python 7.12806e-12 A |
+| tt | 25 | acm_tt_25c.pm | 120 | 0.0001171 | 1.436e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.84371e-11 A, Python 2.84372e-11 A |
+| tt | 85 | acm_tt_85c.pm | 120 | 9.939e-05 | 1.497e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.72486e-10 A, Python 3.72486e-10 A |
+| tt | 125 | acm_tt_125c.pm | 120 | 8.762e-05 | 1.452e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.37826e-09 A, Python 1.37826e-09 A |
+| ss | -55 | acm_ss_m55c.pm | 100 | 0.0001877 | 1.493e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 6.3606e-14 A, Python 6.36062e-14 A |
+| ss | -40 | acm_ss_m40c.pm | 100 | 0.0001714 | 1.446e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.31326e-13 A, Python 2.31327e-13 A |
+| ss | 0 | acm_ss_0c.pm | 100 | 0.0001425 | 1.438e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.92444e-12 A, Python 3.92445e-12 A |
+| ss | 25 | acm_ss_25c.pm | 100 | 0.0001269 | 1.436e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.6105e-11 A, Python 1.6105e-11 A |
+| ss | 85 | acm_ss_85c.pm | 120 | 0.0001029 | 1.501e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.23767e-10 A, Python 2.23768e-10 A |
+| ss | 100 | acm_ss_100c.pm | 120 | 9.758e-05 | 1.491e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 3.80689e-10 A, Python 3.8069e-10 A |
+| ss | 125 | acm_ss_125c.pm | 120 | 8.825e-05 | 1.483e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 8.51763e-10 A, Python 8.51764e-10 A |
+| ff | -55 | acm_ff_m55c.pm | 100 | 0.0001682 | 1.393e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.13809e-13 A, Python 2.13809e-13 A |
+| ff | -40 | acm_ff_m40c.pm | 100 | 0.0001632 | 1.429e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 7.59534e-13 A, Python 7.59535e-13 A |
+| ff | 0 | acm_ff_0c.pm | 120 | 0.000129 | 1.46e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 1.17331e-11 A, Python 1.17331e-11 A |
+| ff | 25 | acm_ff_25c.pm | 120 | 0.0001212 | 1.447e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 4.63751e-11 A, Python 4.63752e-11 A |
+| ff | 85 | acm_ff_85c.pm | 120 | 9.645e-05 | 1.481e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 5.68267e-10 A, Python 5.68268e-10 A |
+| ff | 125 | acm_ff_125c.pm | 120 | 8.895e-05 | 1.447e-05 | nmos_rvt VGS=0.0171 VDS=0.3571 nfin=2: ngspice 2.02867e-09 A, Python 2.02867e-09 A |
 
 ## 5. 4PM temperature laws (per-temperature parameters, fitted on -40..125 C)
+Fitted on the written rows. No law where fewer than 3 qualified temperatures are written: ff nmos_slvt (0 written of 5), ff pmos_slvt (2 written of 5), ss nmos_slvt (0 written of 6), tt nmos_slvt (0 written of 5), tt pmos_slvt (2 written of 5).
+
 | process | device | param | law | a | b | max_abs_resid | resid_kind | extrapolated_dev |
 |---|---|---|---|---|---|---|---|---|
 | tt | nmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2684 | -0.0002141 | 0.001375 | abs | -0.00251 |
@@ -1321,22 +1227,14 @@ points (both VDS signs, nfin 1..4, every device of the card):
 | tt | nmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.658e-07 | 1.295 | 3.178 | % | -1.03 |
 | tt | nmos_rvt | n | n(T) = a + b (T - 25 C) | 1.023 | 8.803e-06 | 0.0007306 | abs | -0.000569 |
 | tt | nmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.0218 | 2.864e-05 | 0.0002683 | abs | 0.000607 |
-| tt | nmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2007 | -0.0002362 | 0.0009449 | abs | -0.00188 |
-| tt | nmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.304e-07 | 1.018 | 0.4208 | % | -0.849 |
-| tt | nmos_slvt | n | n(T) = a + b (T - 25 C) | 1.009 | -7.885e-05 | 0.0001409 | abs | -0.000157 |
-| tt | nmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.01933 | -4.436e-05 | 0.001213 | abs | -0.00211 |
-| tt | pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2457 | -0.0004963 | 0.002171 | abs | -0.00318 |
-| tt | pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.759e-07 | 0.8025 | 3.296 | % | -4.32 |
-| tt | pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.023 | 4.296e-05 | 0.003516 | abs | -0.00422 |
-| tt | pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02457 | -3.87e-06 | 0.0003202 | abs | 0.000495 |
-| tt | pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3034 | -0.0004609 | 0.002678 | abs | -0.00498 |
-| tt | pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.62e-07 | 1.124 | 6.046 | % | -13.7 |
-| tt | pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.022 | 0.0001031 | 0.002771 | abs | -0.00352 |
-| tt | pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02343 | -1.016e-05 | 0.0002487 | abs | 0.000308 |
-| tt | pmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1843 | -0.0005248 | 0.00199 | abs | -0.00331 |
-| tt | pmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.763e-07 | 0.6445 | 1.737 | % | -3.1 |
-| tt | pmos_slvt | n | n(T) = a + b (T - 25 C) | 1.021 | -5.143e-05 | 0.004631 | abs | -0.00686 |
-| tt | pmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.026 | -1.184e-05 | 0.001068 | abs | -0.00103 |
+| tt | pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.247 | -0.0005185 | 0.001182 | abs |  |
+| tt | pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.797e-07 | 0.672 | 1.248 | % |  |
+| tt | pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.025 | 7.05e-06 | 0.002604 | abs |  |
+| tt | pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02439 | -8.073e-07 | 0.0002222 | abs |  |
+| tt | pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.305 | -0.0004882 | 0.001375 | abs |  |
+| tt | pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.684e-07 | 0.8813 | 2.175 | % |  |
+| tt | pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.024 | 7.475e-05 | 0.002074 | abs |  |
+| tt | pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.0233 | -7.963e-06 | 0.0002028 | abs |  |
 | ss | nmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2773 | -0.0001874 | 0.001441 | abs | -0.00196 |
 | ss | nmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.136e-07 | 1.07 | 1.226 | % | 0.187 |
 | ss | nmos_lvt | n | n(T) = a + b (T - 25 C) | 1.022 | -4.251e-06 | 0.001377 | abs | -0.000505 |
@@ -1345,22 +1243,18 @@ points (both VDS signs, nfin 1..4, every device of the card):
 | ss | nmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.944e-07 | 1.286 | 2.524 | % | -1.39 |
 | ss | nmos_rvt | n | n(T) = a + b (T - 25 C) | 1.022 | 8.95e-06 | 0.0006888 | abs | -0.000719 |
 | ss | nmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02067 | 2.738e-05 | 0.0003582 | abs | 0.000505 |
-| ss | nmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2098 | -0.0002216 | 0.001203 | abs | -0.00235 |
-| ss | nmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.762e-07 | 1.041 | 0.4433 | % | -0.826 |
-| ss | nmos_slvt | n | n(T) = a + b (T - 25 C) | 1.012 | -6.577e-05 | 0.000106 | abs | -0.000168 |
-| ss | nmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.01858 | -3.875e-05 | 0.001165 | abs | -0.00199 |
-| ss | pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2451 | -0.0005003 | 0.002303 | abs | -0.00337 |
-| ss | pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.376e-07 | 0.7729 | 3.689 | % | -4.96 |
-| ss | pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.023 | 4.053e-05 | 0.004113 | abs | -0.00471 |
-| ss | pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02161 | 8.866e-07 | 0.0004453 | abs | 0.000611 |
-| ss | pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3029 | -0.0004661 | 0.002492 | abs | -0.00448 |
-| ss | pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.267e-07 | 1.063 | 5.316 | % | -11.6 |
-| ss | pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.023 | 0.0001035 | 0.003301 | abs | -0.00368 |
-| ss | pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02046 | -6.002e-06 | 0.0003606 | abs | 0.000495 |
-| ss | pmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1835 | -0.0005293 | 0.002069 | abs | -0.00335 |
-| ss | pmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.378e-07 | 0.6184 | 1.825 | % | -3.06 |
-| ss | pmos_slvt | n | n(T) = a + b (T - 25 C) | 1.021 | -5.586e-05 | 0.005162 | abs | -0.00707 |
-| ss | pmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02326 | -9.827e-06 | 0.0014 | abs | -0.00132 |
+| ss | pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2465 | -0.0005227 | 0.001198 | abs |  |
+| ss | pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.409e-07 | 0.636 | 1.303 | % |  |
+| ss | pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.025 | 3.107e-06 | 0.002714 | abs |  |
+| ss | pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02139 | 4.469e-06 | 0.0004171 | abs |  |
+| ss | pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3044 | -0.0004903 | 0.001442 | abs |  |
+| ss | pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.312e-07 | 0.8641 | 2.364 | % |  |
+| ss | pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.025 | 7.517e-05 | 0.002242 | abs |  |
+| ss | pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02026 | -2.788e-06 | 0.0001782 | abs |  |
+| ss | pmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1857 | -0.000563 | 0.0008571 | abs |  |
+| ss | pmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 1.407e-07 | 0.5088 | 0.7546 | % |  |
+| ss | pmos_slvt | n | n(T) = a + b (T - 25 C) | 1.027 | -0.0001402 | 0.002442 | abs |  |
+| ss | pmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02474 | -3.154e-05 | 0.0007068 | abs |  |
 | ff | nmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2619 | -0.0002192 | 0.001054 | abs | -0.00206 |
 | ff | nmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 4.553e-07 | 0.9376 | 1.121 | % | -2.18 |
 | ff | nmos_lvt | n | n(T) = a + b (T - 25 C) | 1.019 | -6.311e-05 | 0.00187 | abs | -0.00333 |
@@ -1369,22 +1263,14 @@ points (both VDS signs, nfin 1..4, every device of the card):
 | ff | nmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 4.508e-07 | 1.261 | 3.338 | % | -1.38 |
 | ff | nmos_rvt | n | n(T) = a + b (T - 25 C) | 1.022 | 8.014e-06 | 0.0008195 | abs | -0.000522 |
 | ff | nmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02274 | 3.16e-05 | 8.245e-05 | abs | 0.000766 |
-| ff | nmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1941 | -0.0002367 | 0.0006263 | abs | -0.00128 |
-| ff | nmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 3.947e-07 | 1.01 | 0.189 | % | -0.45 |
-| ff | nmos_slvt | n | n(T) = a + b (T - 25 C) | 1.006 | -7.533e-05 | 0.001098 | abs | 0.000865 |
-| ff | nmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02057 | -4.166e-05 | 0.001157 | abs | -0.00199 |
-| ff | pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2471 | -0.0004873 | 0.00193 | abs | -0.00288 |
-| ff | pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.245e-07 | 0.8455 | 2.706 | % | -3.57 |
-| ff | pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.022 | 5.519e-05 | 0.00291 | abs | -0.00348 |
-| ff | pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02769 | -9.29e-06 | 0.0002013 | abs | 0.000318 |
-| ff | pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3049 | -0.0004563 | 0.002576 | abs | -0.00516 |
-| ff | pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.087e-07 | 1.129 | 5.857 | % | -14.6 |
-| ff | pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.022 | 0.0001046 | 0.00233 | abs | -0.00337 |
-| ff | pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02656 | -1.279e-05 | 0.0001338 | abs | 0.000171 |
-| ff | pmos_slvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.1859 | -0.0005146 | 0.0018 | abs | -0.00318 |
-| ff | pmos_slvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.255e-07 | 0.6896 | 1.536 | % | -3.1 |
-| ff | pmos_slvt | n | n(T) = a + b (T - 25 C) | 1.021 | -3.294e-05 | 0.003675 | abs | -0.00617 |
-| ff | pmos_slvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02872 | -1.285e-05 | 0.00072 | abs | -0.000562 |
+| ff | pmos_lvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.2483 | -0.000507 | 0.001026 | abs |  |
+| ff | pmos_lvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.284e-07 | 0.7387 | 1.04 | % |  |
+| ff | pmos_lvt | n | n(T) = a + b (T - 25 C) | 1.024 | 2.546e-05 | 0.001985 | abs |  |
+| ff | pmos_lvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02757 | -7.235e-06 | 9.751e-05 | abs |  |
+| ff | pmos_rvt | vt0 | vt0(T) = a + b (T - 25 C) | 0.3064 | -0.0004826 | 0.001066 | abs |  |
+| ff | pmos_rvt | i_s | i_s(T) = a (T_K / 298.15 K)^b | 2.167e-07 | 0.894 | 1.438 | % |  |
+| ff | pmos_rvt | n | n(T) = a + b (T - 25 C) | 1.023 | 8.084e-05 | 0.001599 | abs |  |
+| ff | pmos_rvt | sigma | sigma(T) = a + b (T - 25 C) | 0.02649 | -1.164e-05 | 0.0001147 | abs |  |
 
 ## Fin scaling (ID of nfin = 3 against 3 x ID of nfin = 1, ID > 1 pA)
 | process | device | temp_c | max_abs_dev_pct | median_dev_pct | max_abs_dev_0p30_pct |

@@ -78,8 +78,8 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 | `replay.on_grid` | worst \|table/SPICE - 1\| at index points over the corner's tolerance (10 x the measured step noise), as a ratio |
 | `replay.off_grid` | worst \|interpolated table/SPICE - 1\| between index points (state arcs) |
 | `index.outside` | largest share of one cell's output transitions outside its slew index, below the nominal VDD |
-| `step.delay` | worst \|delay/fine - 1\| of a cell_rise/cell_fall entry against the same deck at 320 steps per edge |
-| `step.transition` | worst \|transition/fine - 1\| of a rise/fall_transition entry against the same deck at 320 steps per edge |
+| `step.delay` | worst \|delay - fine\| / max(\|fine\|, 1 ps) of a cell_rise/cell_fall entry against the same deck at 320 steps per edge |
+| `step.transition` | worst \|transition - fine\| / max(\|fine\|, 1 ps) of a rise/fall_transition entry against the same deck at 320 steps per edge |
 | `step.energy` | worst \|supply charge - fine\| of an edge over the arc's largest \|fine\| of that edge (internal energy), against 320 steps per edge |
 | `step.charge` | worst \|pin charge/fine - 1\| of an edge (pin capacitance), against 320 steps per edge |
 | `coverage.failed` | kit cells whose characterisation or comparison failed |

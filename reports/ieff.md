@@ -170,7 +170,7 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ## Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 5.6 ps, C_out = 1.09 fF, key `40c810a64bd836fa797d8fb801f98ef3b9d9b4078549f4c1f9ad189c9386bf83`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 5.6 ps, C_out = 1.09 fF, key `5f73a5359ff9957d8fd8409d3960dd9e28bc0828187d24b4ae29e599f7f1c275`.
 324 ieff rows, 1620 transient edges; no run failed.
 
 ## Process ss: the same fits on 7nm_SS.pm
@@ -334,7 +334,7 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ### Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 6.63 ps, C_out = 1.08 fF, key `93daaed5d5ccc49b4fc282e71df2cfb575604813131e1b792d318000d779369c`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 6.63 ps, C_out = 1.08 fF, key `5a3657669aafb307d44b3247533305bdb0182ce267dbf5eab8c1e2d457551763`.
 420 ieff rows, 1620 transient edges; no run failed.
 
 ## Process ff: the same fits on 7nm_FF.pm
@@ -498,5 +498,5 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ### Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 4.77 ps, C_out = 1.12 fF, key `ef2d07776cf8ec41f0d960b6cc8acfeb5966fb739db2decf88fed4b69c09b4de`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 4.77 ps, C_out = 1.12 fF, key `de098142d898366b38a18666bfd95d9f4b1236df38640bfa46f0066e8300c8b9`.
 360 ieff rows, 1620 transient edges; no run failed.
