@@ -70,7 +70,7 @@ def main() -> None:
     L = ["## Table points at a fraction of the CPU (issue \"Table points at a fraction of today's CPU\")", "",
          f"Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of {old_rev}> --jobs {args.jobs} "
          f"--corners {args.corners}"
-         f"{' --run-log ' + args.run_log if args.run_log else ''}`. Each figure is ngspice's CPU (user + system of the "
+         f"{' --run-log LOG' if args.run_log else ''}` (LOG: the output of `( time make run J=8 )` on an empty out/). Each figure is ngspice's CPU (user + system of the "
          f"finished processes, probes included), from an empty cache, {os.cpu_count()} cores shared with other work "
          f"(1-minute load average {os.getloadavg()[0]:.1f} at the end). Before: {old_rev} (320 steps per edge, "
          f"ramp/10 floor, default chgtol, first edge at 2 steps; flop trials at 40 steps per edge, initial state "

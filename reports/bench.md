@@ -65,27 +65,26 @@ Speed-up -jN over -j1 per cell: INVx1 2.67x, NAND2xp33 2.26x, XOR2xp5 1.36x.
 
 A full-grid library of every combinational kit cell runs 901404 table points (R: 300468, L: 300468, SL: 300468). At the measured -j1 mean of 0.52 CPU-s per point (these cells; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 131 CPU-hours: 16 h on this 8-core machine, 2.0 h on 64 cores of dask workers (`--executor dask://host:port`). This is why `make coverage` compares 3 index points per arc by default (reports/coverage.md).
 
-farm-bench, INVx1_ASAP7_75t_R, -j4 (A) against -j1 (B), fresh cache each run (`bench/throughput.py --farm-only --jobs 4 --cells INVx1_ASAP7_75t_R`):
+<!-- table cost: written by bench/table_cost.py -->
+## Table points at a fraction of the CPU (issue "Table points at a fraction of today's CPU")
 
-```
-farm-bench 3 | 2026-12-16, 8c/24GiB | Intel(R) Xeon(R) Processor | not pinned (no --pin CPUS) | peak floor about 11.8 MiB | quote the median
-A = /work/wt/i12/.venv/bin/python /work/wt/i12/bench/throughput.py --one INVx1_ASAP7_75t_R --jobs 4
-B = /work/wt/i12/.venv/bin/python /work/wt/i12/bench/throughput.py --one INVx1_ASAP7_75t_R --jobs 1
-runs counted: A 3, B 3, in turn (A B A B ...); warm-up runs asked for, not counted: 0 each; the whole call stops at 900 s (change it with --timeout)
-A exit 0 (3 of 3); its output was read and thrown away (164 bytes in the last run)
-B exit 0 (3 of 3); its output was read and thrown away (164 bytes in the last run)
-                     min      median         max   n: A 3, B 3; whole process
-A user s           7.794       8.015       8.936
-A sys s            0.485       0.504       0.538
-A cpu s            8.279       8.519       9.474
-A wall s           5.725       5.844       6.085
-A peak MiB          40.0        40.1        40.2
-B user s           7.970       8.398       8.444
-B sys s            0.438       0.444       0.579
-B cpu s            8.408       8.842       9.023
-B wall s          12.359      12.370      13.453
-B peak MiB          39.7        39.7        39.8
-A/B user          0.9543      0.9779      1.0584
-A/B cpu           0.9635      0.9847      1.0500
-A/B wall          0.4256      0.4728      0.4919
-```
+Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of a2876ac> --jobs 8 --corners tt_0p70v_25c --run-log LOG` (LOG: the output of `( time make run J=8 )` on an empty out/). Each figure is ngspice's CPU (user + system of the finished processes, probes included), from an empty cache, 8 cores shared with other work (1-minute load average 6.1 at the end). Before: a2876ac (320 steps per edge, ramp/10 floor, default chgtol, first edge at 2 steps; flop trials at 40 steps per edge, initial state by the operating-point ladder). After: this checkout (68cd9b7+; 80 steps per edge, ramp x 0.025 floor, chgtol 1e-18 C, a guard point after each ramp corner, first edge one ramp in; flop trials at 10 steps per edge, initial state held by .ic). Accuracy of the new step: reports/steps.md.
+
+| corner | cell | points | CPU s/point before | after | ratio |
+| --- | --- | --- | --- | --- | --- |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 70 | 0.3806 | 0.1709 | 2.23x |
+| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 126 | 0.5437 | 0.2079 | 2.61x |
+| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 189 | 0.7759 | 0.3161 | 2.45x |
+| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 756 | 0.8444 | 0.3817 | 2.21x |
+| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 504 | 0.9942 | 0.3775 | 2.63x |
+| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 252 | 1.1821 | 0.5637 | 2.10x |
+| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 84 | 0.6781 | 0.3701 | 1.83x |
+| tt_0p70v_25c | **all seven** | 1981 | 0.8764 | 0.3786 | **2.32x** |
+
+| corner | flop (2 points per axis) | constraint points | trials per point before | after | CPU s in all before | after | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | 24 | 12.46 | 12.46 | 282.1 | 134.8 | 2.09x |
+
+A whole-grid combinational library (every characterised kit cell, its state arcs x 49 points) is 300468 points for the R flavour and 901404 for the three. At the measured 0.3786 CPU-s per point (the seven cells at tt_0p70v_25c; the 9-input AO/OA cells have 2-3x the transistors, so a lower bound) that is 31.6 CPU-h for R (3.9 h at -j8) and 94.8 CPU-h for the three (11.8 h at -j8) per corner. On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue "The cells as laid out").
+
+`make run` from an empty out/ at -j8: 66.5 min wall (target 30 min: not met). Its predict stage was skipped there (the lib stage's step.delay at ff_0p77v_0c, a 0.07 ps delay, missed before delays below 1 ps were judged on 1 ps) and took 5.7 min in the re-run; by stage: devices about 9 min, lib 37 min (the 16 flop characterisations 28 of them), playback 7, verify, sta, report and gates 13.

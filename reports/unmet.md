@@ -26,6 +26,8 @@ issue "The unmet list names every part of the specification not yet built").
 
 | part | what is missing | issue |
 | --- | --- | --- |
+| CPU per table point at least 3x below the earlier commit's | measured 2.32x (0.876 -> 0.379 ngspice CPU-s per point over the seven default cells at tt_0p70v_25c; flop 2.09x), reports/bench.md: 80 steps per edge is what holds every entry within the step budget (at 60, XOR2xp5_L fall_transition at 0.30 V missed by 0.53 %); the rest of a point is ngspice's start and model load (about 10 ms) and the output edge the rule overestimates at small loads | "Table points at a fraction of today's CPU" |
+| `make run` from an empty out/ within 30 min at -j8 | measured 66.5 min plus 5.7 min of predict (reports/bench.md); the 16 flop characterisations take 28 min of it (12.5 bisection trials per constraint point) | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
 | CPU per table point on the kit's extracted netlists | ZAPEX reads only the plain CDL netlists, so the cost of a point on the extracted ones (4-8x the equations) is neither measured nor projected; reports/bench.md projects the plain library only | "Table points at a fraction of today's CPU" (after "The cells as laid out") |
 | several table points per ngspice session | measured: a deck that only loads the model card, OSDI and netlist takes about 10 ms of CPU against 20-30 ms for a whole INVx1 point at 80 steps per edge, a visible share for the smallest cells; one session per deck is still the rule | "Table points at a fraction of today's CPU" |
 | flop constraint search in fewer trials | bisection still takes 12.4 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c, 2 points per axis); a pushout-secant search was tried and saved 2 of 299 trials (the pushout is flat over picoseconds near the limit); the trials themselves cost 0.42x (10 steps per edge, .ic start) | "Flip-flops where the space team needs them" |
