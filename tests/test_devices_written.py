@@ -107,11 +107,26 @@ def test_the_item_names_an_extrapolated_row_and_its_cause():
 
 # ------------------------------------------------------------------ the check over what is written
 def _copy(tmp: Path) -> Path:
-    """A copy of the written case: params files, LUTs, and the card written by ZAPEX from the ACMX rows."""
+    """A copy of the written case: params files, LUTs (the committed text turned into the stage's npz), and the
+    card written by ZAPEX from the ACMX rows."""
     root = tmp / "devices"
     shutil.copytree(CASE, root)
+    for p in (root / "lut").glob("*.csv"):
+        _lut_npz(p)
+        p.unlink()
     _write_card(root)
     return root
+
+
+def _lut_npz(path: Path) -> Path:
+    """The stage's npz (vgs, vds, id, id_floor, key) from a LUT written by tests/cases/make_devices_written.py."""
+    head = dict(kv.split("=", 1) for kv in path.read_text().splitlines()[0].lstrip("# ").split())
+    d = pd.read_csv(path, comment="#")
+    vgs, vds = np.unique(d["vgs_v"].to_numpy()), np.unique(d["vds_v"].to_numpy())
+    npz = path.with_suffix(".npz")
+    np.savez_compressed(npz, vgs=vgs, vds=vds, id=d["id_a"].to_numpy().reshape(len(vgs), len(vds)),
+                        id_floor=float(head["id_floor_a"]), key=head["key"])
+    return npz
 
 
 def _write_card(root: Path) -> Path:

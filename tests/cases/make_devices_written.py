@@ -4,8 +4,8 @@ nmos_rvt and pmos_rvt at tt, 25 C: the device stage's own runs (LUT, gm/ID sweep
 of flavour R from the floors of every temperature of corners/default.corners), the LUT cut to every 7th grid point
 (35 mV steps, 21 x 21, so the case stays a few kB), then the stage's own fits on that cut LUT: the 4PM
 (zapex.devices.fit.fit_4pm, seed 1) and ACMX (zapex.devices.extended.fit_one: term ladder and C-V fit). The rows
-are written as the stage writes them (params.csv, params_acmx.csv) and the cut LUTs as the stage's npz (with the
-resolution floor and the run's key).
+are written as the stage writes them (params.csv, params_acmx.csv) and the cut LUTs as text (write_lut_csv: the
+stage's npz values, with the resolution floor and the run's key).
 
 Regenerate: `.venv/bin/python tests/cases/make_devices_written.py` (ngspice runs come from the cache when present).
 """
@@ -24,6 +24,15 @@ from zapex.devices.params import write_params
 from zapex.devices.stage import characterise
 
 HERE = Path(__file__).parent / "devices_written"
+
+
+def write_lut_csv(path: Path, vgs, vds, id_a, id_floor: float, key: str) -> None:
+    """A cut LUT as text (the stage's npz is a binary the repository does not hold): one row per (VGS, VDS) point;
+    the resolution floor and the run's key in the first line. tests/test_devices_written.py turns it back into the
+    stage's npz in its copy of the case."""
+    lines = [f"# id_floor_a={id_floor!r} key={key}", "vgs_v,vds_v,id_a"]
+    lines += [f"{g!r},{d!r},{float(id_a[i, j])!r}" for i, g in enumerate(vgs.tolist()) for j, d in enumerate(vds.tolist())]
+    path.write_text("\n".join(lines) + "\n")
 EVERY = 7          # 5 mV x 7 = 35 mV
 JOBS = 2
 
@@ -56,7 +65,7 @@ def main() -> None:
                                tuple(x.key for x in cv))
         rowsx.append(extended.fit_one(d)["row"])
         npz, _ = lut_paths(lut.device, "tt", 25.0, HERE / "lut")
-        np.savez_compressed(npz, vgs=lut.vgs, vds=lut.vds, id=lut.id, id_floor=float(lut.id_floor), key=str(lut.key))
+        write_lut_csv(npz.with_suffix(".csv"), lut.vgs, lut.vds, lut.id, float(lut.id_floor), str(lut.key))
     write_params(pd.DataFrame(rows4), HERE / written.PARAMS_4PM)
     pd.DataFrame(rowsx).to_csv(HERE / written.PARAMS_ACMX, index=False, float_format="%.9g")
     for r4, rx in zip(rows4, rowsx):
