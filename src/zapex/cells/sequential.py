@@ -25,7 +25,7 @@ import numpy as np
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, RunResult, SimulationError, render_deck, run_jobs
-from .characterise import OP_RETRY_OPTIONS, op_failed, with_options
+from .characterise import OP_RETRY_OPTIONS, op_failed, run_retrying, with_options
 from .netlist import CellNetlist, load_cell, write_netlist
 from .seqfunc import FlopFunction, flop_function
 
@@ -121,10 +121,9 @@ class FlopContext:
     def ports(self) -> str:
         return " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in self.net.ports)
 
-    def job(self, template: str, label: str, measures: tuple[str, ...], **values) -> Job:
-        """A deck of this flop; it starts from the initial state of its data level at t = 0 (`ic`)."""
+    def job(self, template: str, label: str, measures: tuple[str, ...], d0: int, **values) -> Job:
+        """A deck of this flop; it starts from the initial state of its data level `d0` at t = 0 (`ic`)."""
         kit = find_kit()
-        d0 = round(float(values["d_pwl"].split()[1]) / self.vdd)
         deck = render_deck(template, cell=self.cell, clock=self.func.clock, data=self.func.data, out=self.func.output,
                            vdd=f"{self.vdd:.6g}", temp_c=f"{self.corner.temp_c:g}", model_card=kit.model_card(self.corner.process),
                            netlist=self.netlist, reltol=f"{RELTOL:g}", ports=self.ports(), vmid=f"{self.vdd / 2:.6g}",
@@ -231,7 +230,7 @@ def clk2q_job(ctx: FlopContext, slew: float, load: float, t_edge: float, label: 
     d_first_rises = c1 == 1
     d1, d2 = t0 + 1.5 * h, t1 + 1.5 * h
     d_r, d_f = (d1, d2) if d_first_rises else (d2, d1)
-    job = ctx.job("tran_clk2q.sp", label, CLK2Q_MEASURES, slew=f"{slew:.6g}", c_load=f"{load:.6g}",
+    job = ctx.job("tran_clk2q.sp", label, CLK2Q_MEASURES, c0, slew=f"{slew:.6g}", c_load=f"{load:.6g}",
                   clk_pwl=pwl(ctx.idle, clk), d_pwl=pwl(c0 * v, d), tstep=f"{tstep:.4g}",
                   tstop=f"{_tstop(t2 + h, tstep, nudge):.10g}", q_edge1="rise", q_edge2="fall",
                   td1=f"{t1 - rc / 2:.6g}", td2=f"{t2 - rc / 2:.6g}",
@@ -289,24 +288,17 @@ def initial_state(ctx: FlopContext, jobs: int | None = None) -> dict[int, str]:
     """`.ic` lines (every netlist node and the output) of the flop's operating point at the idle clock, per data
     level: the state every deck of the corner starts from (decks/op_flop.sp). A deck's own operating point then
     converges in a few iterations: without it DFFHQNx1_R at ff_0p77v_0c needed the operating-point ladder's
-    itl1=10000 (30,000 iterations, 4 s of a 5 s trial deck). Solved with the same ladder, once per level; a level
-    that fails every option set raises with its deck."""
+    itl1=10000 (30,000 iterations, 4 s of a 5 s trial deck). Solved once per level through the cells' one retry
+    ladder (zapex.cells.characterise.run_retrying); a level that fails every strategy raises with its deck."""
     kit = find_kit()
+    card = kit.model_card(ctx.corner.process)
+    ops = [Job(render_deck("op_flop.sp", cell=ctx.cell, clock=ctx.func.clock, data=ctx.func.data, vdd=f"{ctx.vdd:.6g}",
+                           temp_c=f"{ctx.corner.temp_c:g}", model_card=card, netlist=ctx.netlist, reltol=f"{RELTOL:g}",
+                           ports=ctx.ports(), clk=f"{ctx.idle:.6g}", d=f"{level * ctx.vdd:.6g}"),
+               includes=(card, ctx.netlist), label=f"{ctx.cell}/{ctx.corner.name}/initial_state_d{level}", osdi=kit.osdi)
+           for level in (0, 1)]
     out = {}
-    for level in (0, 1):
-        deck = render_deck("op_flop.sp", cell=ctx.cell, clock=ctx.func.clock, data=ctx.func.data,
-                           vdd=f"{ctx.vdd:.6g}", temp_c=f"{ctx.corner.temp_c:g}",
-                           model_card=kit.model_card(ctx.corner.process), netlist=ctx.netlist, reltol=f"{RELTOL:g}",
-                           ports=ctx.ports(), clk=f"{ctx.idle:.6g}", d=f"{level * ctx.vdd:.6g}")
-        job = Job(deck, includes=(kit.model_card(ctx.corner.process), ctx.netlist),
-                  label=f"{ctx.cell}/{ctx.corner.name}/initial_state_d{level}", osdi=kit.osdi)
-        r = run_jobs([job], jobs, strict=False)[0]
-        k = 0
-        while isinstance(r, SimulationError) and op_failed(r) and k < len(OP_RETRY_OPTIONS):
-            k += 1
-            r = run_jobs([_with_op(job, k)], jobs, strict=False)[0]
-        if isinstance(r, SimulationError):
-            raise r
+    for level, r in enumerate(run_retrying(ops, jobs)):
         p = r.raw.plot()
         nodes = [n for n in p.names if n.lower().startswith("v(x1.") and "#" not in n
                  or n.lower() == f"v({ctx.func.output.lower()})"]
@@ -412,7 +404,7 @@ def trial_job(ctx: FlopContext, p: ConstraintPoint, skew: float, label: str, nud
     tstop = _tstop(tc + after + h, tstep, nudge)
     out_rises = ctx.out_level(c) == 1
     # no required measures: `tq` is absent when the flop does not capture (checked in _trial)
-    job = ctx.job("tran_constraint.sp", label, (), test=p.test, d_slew=f"{p.d_slew:.6g}",
+    job = ctx.job("tran_constraint.sp", label, (), 1 - c, test=p.test, d_slew=f"{p.d_slew:.6g}",
                   slew=f"{p.clk_slew:.6g}", skew=f"{skew:.6g}", c_load=f"{load:.6g}", t_test=f"{tc:.6g}",
                   clk_pwl=pwl(ctx.idle, clk), d_pwl=pwl((1 - c) * v, d), tstep=f"{tstep:.4g}",
                   tstop=f"{tstop:.10g}", q_edge="rise" if out_rises else "fall", td=f"{tc - rc / 2:.6g}",
