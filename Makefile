@@ -65,7 +65,7 @@ coverage: setup
 	  $(PY) -m zapex --corners $(COVERAGE_CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR)) coverage
 	$(PY) -m zapex --corners $(COVERAGE_CORNERS) gates
 
-# The table decks' time step against an 8x finer one: every combinational cell of the list, full grid, at the
+# The table decks' time step against 320 steps per edge: every combinational cell of the list, full grid, at the
 # tt Liberty corners of 0.70 V and 0.30 V (reports/steps.md; gates step.*).
 steps: setup
 	$(ZAPEX) steps

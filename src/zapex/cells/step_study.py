@@ -87,6 +87,31 @@ def merge(parts: list[dict[str, StepError]]) -> dict[str, StepError]:
     return out
 
 
+@dataclass(frozen=True)
+class CellSteps:
+    """One cell at one corner at the product's step against the fine one: the worst per quantity, the table
+    points, and ngspice's CPU for each (0 where the cache held the runs)."""
+
+    cell: str
+    corner: str
+    worst: dict[str, StepError]
+    points: int
+    cpu_s: float
+    cpu_fine_s: float
+
+
+def compare_cell(cell: str, corner, jobs: int) -> CellSteps:
+    """Characterise a cell at the product's step and at FINE_STEPS_PER_EDGE and compare every entry."""
+    from .characterise import characterise_cell
+    c0 = _cpu()
+    a = characterise_cell(cell, corner, jobs)
+    c1 = _cpu()
+    b = characterise_cell(cell, corner, jobs, steps_per_edge=FINE_STEPS_PER_EDGE)
+    c2 = _cpu()
+    return CellSteps(cell, corner.name, worst(entry_errors(a, b)), sum(x.tables["cell_rise"].size for x in a.arcs),
+                     c1 - c0, c2 - c1)
+
+
 def figures(scope: str, w: dict[str, StepError], fine_label: str) -> list:
     """Figures of the gates step.<quantity> for one scope (a corner, or a corner's every default cell)."""
     from ..gates.catalogue import GATES
@@ -139,7 +164,7 @@ def run(corners, jobs: int) -> None:
 
     from .. import REPORTS_DIR
     from ..gates.core import record
-    from .characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE, characterise_cell
+    from .characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE
     from .kind import COMBINATIONAL, cell_kind
     cells = [c for c in corners.cells if cell_kind(c) == COMBINATIONAL]
     study = [c for c in corners.liberty if c.process == "tt" and round(c.vdd_v, 2) in STUDY_VDDS]
@@ -151,16 +176,11 @@ def run(corners, jobs: int) -> None:
     for corner in study:
         parts = []
         for cell in cells:
-            c0 = _cpu()
-            a = characterise_cell(cell, corner, jobs)
-            c1 = _cpu()
-            b = characterise_cell(cell, corner, jobs, steps_per_edge=FINE_STEPS_PER_EDGE)
-            c2 = _cpu()
-            w = worst(entry_errors(a, b))
-            parts.append(w)
-            n = sum(x.tables["cell_rise"].size for x in a.arcs)
-            rows.append(f"| {corner.name} | {cell} | {n} | " + " | ".join(f"{100 * w[q].value:.3f}" for q in QUANTITIES)
-                        + f" | {(c1 - c0) / n:.3f} | {(c2 - c1) / n:.3f} |")
+            c = compare_cell(cell, corner, jobs)
+            parts.append(c.worst)
+            rows.append(f"| {corner.name} | {cell} | {c.points} | "
+                        + " | ".join(f"{100 * c.worst[q].value:.3f}" for q in QUANTITIES)
+                        + f" | {c.cpu_s / c.points:.3f} | {c.cpu_fine_s / c.points:.3f} |")
             done += 1
             el = time.time() - t0
             print(f"steps: {done}/{total} {cell} {corner.name}, {el:.0f} s so far, about {el / done * (total - done):.0f} s left",

@@ -157,37 +157,37 @@ def out_of_range(res: CellResult) -> tuple[int, int]:
     return n, tot
 
 
-def step_convergence(corner: Corner, jobs: int, cells: tuple[str, ...]) -> tuple[list[str], list]:
-    """The step budget on the full grid of `cells` at one corner (zapex.cells.step_study): the product's step
-    against the fine one (320 steps per edge). Report lines (cell, corner, worst per quantity) and the step.* figures."""
-    lines, parts = [], []
-    for cell in cells:
-        a = characterise_cell(cell, corner, jobs)
-        b = characterise_cell(cell, corner, jobs, steps_per_edge=step_study.FINE_STEPS_PER_EDGE)
-        w = step_study.worst(step_study.entry_errors(a, b))
-        parts.append(w)
-        lines.append(f"| {cell} | {corner.name} | {STEPS_PER_EDGE} vs {step_study.FINE_STEPS_PER_EDGE} | "
-                     + " | ".join(f"{100 * w[q].value:.3f}" for q in step_study.QUANTITIES)
-                     + f" | {max(w.values(), key=lambda s: s.value).where} |")
-    figs = step_study.figures(corner.name, step_study.merge(parts),
+def step_convergence(corner: Corner, jobs: int, cells: tuple[str, ...]) -> tuple[list[step_study.CellSteps], list]:
+    """The step budget on the full grid of `cells` at one corner (zapex.cells.step_study.compare_cell): each cell's
+    comparison and the corner's step.* figures."""
+    res = [step_study.compare_cell(cell, corner, jobs) for cell in cells]
+    figs = step_study.figures(corner.name, step_study.merge([c.worst for c in res]),
                               f"{step_study.FINE_STEPS_PER_EDGE} steps per edge ({', '.join(cells)})")
-    return lines, figs
+    return res, figs
+
+
+def step_line(c: step_study.CellSteps) -> str:
+    """A row of the build notes' step table: the worst per quantity (%) and where the largest is."""
+    return (f"| {c.cell} | {c.corner} | {STEPS_PER_EDGE} vs {step_study.FINE_STEPS_PER_EDGE} | "
+            + " | ".join(f"{100 * c.worst[q].value:.3f}" for q in step_study.QUANTITIES)
+            + f" | {max(c.worst.values(), key=lambda s: s.value).where} |")
 
 
 STEP_NOISE_CSV = "step_convergence.csv"
 
 
-def write_step_noise(lines: list[str]) -> None:
-    """out/reports/step_convergence.csv (cell, corner, max_change): the measured numerical noise per corner,
-    from which zapex.liberty.replay takes its tolerance at corners other than the golden one."""
+def write_step_noise(res: list[step_study.CellSteps]) -> None:
+    """out/reports/step_convergence.csv (cell, corner, max_change): the measured numerical noise per corner (the
+    larger of the worst delay and transition change, to 0.001 %), from which zapex.liberty.replay takes its
+    tolerance at corners other than the golden one."""
     d = out_dir() / "reports"
     d.mkdir(parents=True, exist_ok=True)
     with (d / STEP_NOISE_CSV).open("w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["cell", "corner", "max_change"])
-        for ln in lines:
-            cell, corner, _, delay, transition = [x.strip() for x in ln.strip("|").split("|")][:5]
-            w.writerow([cell, corner, f"{max(float(delay), float(transition)) / 100:.3e}"])
+        for c in res:
+            pct = max(round(100 * c.worst[q].value, 3) for q in ("delay", "transition"))
+            w.writerow([c.cell, c.corner, f"{pct / 100:.3e}"])
 
 
 def reduced_grid(cell: str, keep: int, corner: Corner | None = None):
@@ -309,8 +309,8 @@ def run(corners: CornerList, jobs: int) -> None:
     record_left_out("lib", corners, left)
     conv, step_figs = [], []
     for corner in corners.liberty:
-        lines, figs = step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])
-        conv += lines
+        res, figs = step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])
+        conv += res
         step_figs += figs
     write_step_noise(conv)
     # the shipped.* gates are held over the written libraries by `make verify`; here the step budget
@@ -325,7 +325,7 @@ def run(corners: CornerList, jobs: int) -> None:
          "(gates step.*: delay and transition 0.5 %, energy 1 % of the arc's peak, pin charge 0.5 %; every default "
          "cell at 0.70 V and 0.30 V: `make steps`, reports/steps.md):", "",
          "| cell | corner | steps_per_edge | delay % | transition % | energy % | pin charge % | worst at |",
-         "| --- | --- | --- | --- | --- | --- | --- | --- |"] + conv + [
+         "| --- | --- | --- | --- | --- | --- | --- | --- |"] + [step_line(c) for c in conv] + [
          "", "## Output transitions outside the slew index", "",
          "Index grids come from `zapex.liberty.grid.cell_grid` (rule in each library's header comment): shipped slews at "
          "0.70 V; below it the slew index reaches the cell's slowest output transition (bound: <= 5 % outside).", "",
