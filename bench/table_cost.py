@@ -99,17 +99,10 @@ def main() -> None:
         if k in new_f and k in old_f:
             (p1, t1, c1), (p0, t0, c0) = new_f[k], old_f[k]
             L.append(f"| {corner} | {FLOP} | {p1} | {t0 / p0:.2f} | {t1 / p1:.2f} | {c0:.1f} | {c1:.1f} | {c0 / c1:.2f}x |")
-    from throughput import library_points
-    pts = library_points()
+    from throughput import library_cost, library_points
     n70, a70, _ = tot[corners[0]]
-    per = a70 / n70 if n70 else float("nan")
-    all3 = sum(pts.values())
-    L += ["", f"A whole-grid combinational library (every characterised kit cell, its state arcs x 49 points) is "
-          f"{pts['R']} points for the R flavour and {all3} for the three. At the measured {per:.4f} CPU-s per point "
-          f"(the seven cells at {corners[0]}; the 9-input AO/OA cells have 2-3x the transistors, so a lower bound) "
-          f"that is {pts['R'] * per / 3600:.1f} CPU-h for R ({pts['R'] * per / 3600 / 8:.1f} h at -j8) and "
-          f"{all3 * per / 3600:.1f} CPU-h for the three ({all3 * per / 3600 / 8:.1f} h at -j8) per corner. "
-          "On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue \"The cells as "
+    L += ["", library_cost(library_points(), a70 / n70 if n70 else float("nan"), f"the seven cells at {corners[0]}")
+          + " On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue \"The cells as "
           "laid out\")."]
     if args.run_log:
         t = Path(args.run_log).read_text(errors="replace")

@@ -48,6 +48,16 @@ def one(cell: str, jobs: int) -> dict:
 from zapex.cells.characterise import STEPS_PER_EDGE  # noqa: E402
 
 
+def library_cost(pts: dict[str, int], per_point: float, basis: str) -> str:
+    """The projected CPU of a whole-grid combinational library from a measured CPU per table point."""
+    tot = sum(pts.values())
+    return (f"A full-grid library of every combinational kit cell (its state arcs x 49 points) runs {tot} table points "
+            f"({', '.join(f'{k}: {v}' for k, v in pts.items())}). At {per_point:.4f} CPU-s per point ({basis}; the "
+            f"9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is {tot * per_point / 3600:.1f} "
+            f"CPU-hours per corner: {tot * per_point / 3600 / 8:.1f} h on this 8-core machine for the three flavours, "
+            f"{pts['R'] * per_point / 3600 / 8:.1f} h for R alone.")
+
+
 def library_points() -> dict[str, int]:
     """State arcs x 49 per flavour over every combinational kit cell (what a full-grid library runs)."""
     from zapex.cells.function import state_arcs
@@ -114,12 +124,8 @@ def main() -> None:
         f"{a['cell'].split('_')[0]} {a['tables_s'] / b['tables_s']:.2f}x" for a, b in zip(rows[::2], rows[1::2])) + "."]
     cpu_per_point = [r["tables_s"] * r["jobs"] / r["points"] for r in rows if r["jobs"] == 1]
     mean = sum(cpu_per_point) / len(cpu_per_point)
-    tot = sum(pts.values())
-    L += ["", f"A full-grid library of every combinational kit cell runs {tot} table points "
-          f"({', '.join(f'{k}: {v}' for k, v in pts.items())}). At the measured -j1 mean of {mean:.2f} CPU-s per point "
-          f"(these cells; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is "
-          f"{tot * mean / 3600:.0f} CPU-hours: {tot * mean / 3600 / 8:.0f} h on this 8-core machine, "
-          f"{tot * mean / 3600 / 64:.1f} h on 64 cores of dask workers (`--executor dask://host:port`). "
+    L += ["", library_cost(pts, mean, "the measured -j1 mean of these cells") +
+          f" On 64 cores of dask workers (`--executor dask://host:port`): {sum(pts.values()) * mean / 3600 / 64:.1f} h. "
           "This is why `make coverage` compares 3 index points per arc by default (reports/coverage.md)."]
     L += [""] + coverage_stats()
     path = Path(args.report)

@@ -85,6 +85,6 @@ Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of a2876ac> --
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | 24 | 12.46 | 12.46 | 282.1 | 134.8 | 2.09x |
 
-A whole-grid combinational library (every characterised kit cell, its state arcs x 49 points) is 300468 points for the R flavour and 901404 for the three. At the measured 0.3786 CPU-s per point (the seven cells at tt_0p70v_25c; the 9-input AO/OA cells have 2-3x the transistors, so a lower bound) that is 31.6 CPU-h for R (3.9 h at -j8) and 94.8 CPU-h for the three (11.8 h at -j8) per corner. On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue "The cells as laid out").
+A full-grid library of every combinational kit cell (its state arcs x 49 points) runs 901404 table points (R: 300468, L: 300468, SL: 300468). At 0.3786 CPU-s per point (the seven cells at tt_0p70v_25c; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 94.8 CPU-hours per corner: 11.8 h on this 8-core machine for the three flavours, 3.9 h for R alone. On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue "The cells as laid out").
 
 `make run` from an empty out/ at -j8: 66.5 min wall (target 30 min: not met). Its predict stage was skipped there (the lib stage's step.delay at ff_0p77v_0c, a 0.07 ps delay, missed before delays below 1 ps were judged on 1 ps) and took 5.7 min in the re-run; by stage: devices about 9 min, lib 37 min (the 16 flop characterisations 28 of them), playback 7, verify, sta, report and gates 13.
