@@ -38,7 +38,7 @@ from .characterise import TABLES, CellResult, ModelSet, characterise_cell
 from ..gates.catalogue import GATES
 from ..gates.core import Figure, record
 from ..gates.figures import playback_reach_figures, worst_abs
-from ..gates.judge import LeftOut, judge, needs, record_left_out
+from ..gates.judge import NEEDS, LeftOut, judge, needs, record_left_out
 from .function import liberty_arcs
 from .netlist import load_cell
 
@@ -48,7 +48,6 @@ COLS = ("cell", "flavour", "corner", "pin", "related_pin", "table", "slew_ps", "
 CMD = "make playback"
 REACH_COLS = ("process", "temp_c", "corner", "vdd_v", "cell", "flavour", "worst_err", "points")
 REACH_WHAT = "ACMX card's reach"
-NEEDS = "needs "          # a failed_reason starting so: the card lacks a device row the cell uses (left out)
 
 
 class CardLeftOut(RuntimeError):

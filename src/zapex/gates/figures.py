@@ -173,7 +173,8 @@ def predict_figures(rows: Iterable[dict], corners: Iterable[str]) -> list[Figure
     """Worst |t_pred/t_lib - 1| per Liberty corner over every table point (out/reports/predict_vs_liberty.csv);
     the detail carries the spread per flavour at that corner. A point whose prediction needs a device left out of
     what make devices wrote ('needs ...') is not predicted: it stands left out by name, not here."""
-    rows = [r for r in rows if not str(r.get("failed_reason", "")).startswith("needs ")]
+    from .judge import NEEDS
+    rows = [r for r in rows if not str(r.get("failed_reason", "")).startswith(NEEDS)]
     out = []
     for f in per_scope(GATES["predict.arcs"], rows, corners, lambda r: r["corner"], lambda r: r["rel_err"],
                        _arc_label):

@@ -65,12 +65,16 @@ def judge(gate: Gate, item: str, scope: str, what: str, measured: float, cause: 
     return LeftOut(item, scope, what, gate.name, float(measured), cause, gate.command)
 
 
+NEEDS = "needs "   # how a reason begins when an item is not made because something it needs was left out (the row's
+# failed_reason in playback and predict, the cause of a `needs` item): reports and figures read it by this prefix
+
+
 def needs(item: str, scope: str, what: str, missing: Iterable[str], command: str) -> LeftOut | None:
     """An item left out because items it needs are not in what is written (None when none is missing)."""
     miss = sorted(set(missing))
     if not miss:
         return None
-    return LeftOut(item, scope, what, "", float("nan"), f"needs {', '.join(miss)}: not in what is written", command)
+    return LeftOut(item, scope, what, "", float("nan"), f"{NEEDS}{', '.join(miss)}: not in what is written", command)
 
 
 # ------------------------------------------------------------------ the record of a run

@@ -30,6 +30,7 @@ from ..cells.kind import combinational_cells
 from ..gates.catalogue import GATES
 from ..gates.core import record
 from ..gates.figures import predict_figures
+from ..gates.judge import NEEDS, needs, record_left_out
 from ..liberty.writer import cell_lib_path
 from . import direct, model
 from ..devices.params import LeftOutError
@@ -339,9 +340,6 @@ def sweep(corners: CornerList, jobs: int, temps: tuple[float, ...] | None = None
     return rows
 
 
-NEEDS = "needs "    # a failed_reason so begun: a device the prediction needs was left out by make devices
-
-
 def left_out_reason(exc: LeftOutError) -> str:
     """'needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), ...)': the row's failed reason."""
     return NEEDS + "; ".join(f"{d} at {exc.process} {exc.temp_c:g} C ({why})" for d, why in exc.reasons.items())
@@ -350,7 +348,6 @@ def left_out_reason(exc: LeftOutError) -> str:
 def left_out_items(rows: list[dict], process_of) -> list:
     """One left-out item per (flavour, process and temperature) of the sweep, and per (cell, corner) of the Liberty
     comparison, whose prediction needs a device left out (zapex.gates.judge)."""
-    from ..gates.judge import needs
     seen: dict[tuple[str, str, str], str] = {}
     for r in rows:
         if str(r.get("failed_reason", "")).startswith(NEEDS):
@@ -505,7 +502,6 @@ def run(corners: CornerList, jobs: int) -> None:
     sp = reports_dir() / "predict_sweep.csv"
     _write(sp, rows)
     write_predict_md(corners, lib_csv, sp)
-    from ..gates.judge import record_left_out
     record_left_out("predict", corners, left_out_items(rows, lambda r: r["process"])
                     + left_out_items(_read_csv(lib_csv), lambda r: r["corner"].split("_")[0]))
     record("predict", corners, predict_figures(_read_csv(lib_csv), [c.name for c in corners.liberty]))
