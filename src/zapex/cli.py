@@ -10,6 +10,7 @@ from __future__ import annotations
 import argparse
 import importlib
 import sys
+import time
 
 from .corners import CornerError, load_corners, with_cells
 from .gates.core import GateError, check, forget, gates_dir, recorded
@@ -51,6 +52,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--no-stage-cache", action="store_true", help="recompute the stage even if its inputs are unchanged")
     args = ap.parse_args(argv)
     client = None
+    t_start = time.monotonic()      # shown only (the stage's wall time in the run's log), never part of a result
     try:
         corners = load_corners(args.corners)
         if args.cells:
@@ -76,6 +78,7 @@ def main(argv: list[str] | None = None) -> int:
                 raise GateError(f"{args.stage} recorded no figures ({gates_dir(corners) / (args.stage + '.csv')}): "
                                 "rerun it with --no-stage-cache")
             check(recorded(corners, [args.stage]), f"zapex {args.stage}")
+        print(f"zapex {args.stage}: done in {time.monotonic() - t_start:.0f} s", flush=True)
     except GateError as exc:
         print(f"zapex {args.stage}: gate: {exc}", file=sys.stderr)
         return 3

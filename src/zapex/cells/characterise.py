@@ -37,9 +37,11 @@ STEPS_PER_EDGE = 80                   # max step = edge time / this (the step st
 # worst entries were 0.63 % (OAI211xp5_SL pin C cell_fall, 320 ps, 0.72 fF) and 0.64 % (XOR2xp5_L fall_transition at
 # 0.30 V, 2.5 ns, 2.88 fF), at 60 0.53 % (XOR2xp5_L fall_transition at 0.30 V, 1.25 ns, 1.44 fF: the probe-scaled
 # edge time overstates a small-load edge that follows a slow ramp), past the 0.5 % budget
-RAMP_SHARE = 1 / 40                   # a slow ramp bounds the step from below at this share of its length
-# (1/10 before: a fast output edge under a slow ramp then had ~5 steps; NAND2xp33_L cell_fall at 320 ps,
-# 0.18 fF, a 0.3 ps delay, moved 4.6 % at 40 steps per edge, 0.3 % with 1/40; 1/80 changed no worst entry)
+RAMP_SHARE = 1 / 10                   # a slow ramp bounds the step from below at this share of its length: the
+# truncation-error control (chgtol below) shortens the step on a fast output edge under a slow ramp by itself.
+# Measured against max(edge, ramp/40)/320 steps on every default cell, full grid, 0.70 V and 0.30 V: at 1/10 the
+# worst delay 0.24 % (NOR3xp33_SL pin B cell_fall, 320 ps, 0.18 fF), transition 0.38 %, at 1/4 of the CPU of 1/40;
+# at 1/5 1.1 % (NOR3xp33_SL pin B cell_fall, 320 ps, 0.11 fF), at 2/5 3.7 % (NAND2xp33_L pin B cell_fall, 320 ps, 0.18 fF)
 CHGTOL = 1e-18                        # C: lets the truncation-error control see the cell's charges (above)
 GUARD = 1 / 200                       # a PWL point this share of the ramp after each ramp corner (input_pwl)
 RELTOL = 1e-4
