@@ -1,7 +1,9 @@
 """CPU per NLDM table point: cells' full grids at one corner, every arc, from an empty cache.
 
-`python bench/point_cpu.py [CELL,CELL,...] [CORNER] [JOBS]` prints, per cell and in all, the table points and
-ngspice's CPU seconds (user + system of the finished ngspice processes, probes included) per point. A flop
+`python bench/point_cpu.py [CELL,CELL,...] [CORNER] [JOBS] [NETLISTS]` prints, per cell and in all, the table points,
+ngspice's CPU seconds (user + system of the finished ngspice processes, probes included) per point and the nodes of
+the cell's netlist; NETLISTS is plain or extracted (the corner list's `netlists`; omitted: the package's own
+default, so that an earlier checkout without the switch runs too). A flop
 (`DFF...`) is characterised on 2 points per axis of its grids and prints its constraint trials per point and the
 CPU per trial. To compare two commits, run it with PYTHONPATH set to each checkout's src/ in turn
 (bench/table_cost.py does, and writes reports/bench.md).
@@ -16,6 +18,23 @@ import tempfile
 CELLS = (sys.argv[1] if len(sys.argv) > 1 else "INVx1_ASAP7_75t_R").split(",")
 CORNER = sys.argv[2] if len(sys.argv) > 2 else "tt_0p70v_25c"
 JOBS = int(sys.argv[3]) if len(sys.argv) > 3 else 1
+NETLISTS = sys.argv[4] if len(sys.argv) > 4 else ""
+
+
+def nodes(text: str) -> int:
+    """Distinct nets of a cell netlist in ngspice form (every subcircuit's own, ground shared)."""
+    out, sub = set(), ""
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            sub = w[1]
+            out |= {(sub, n.lower()) for n in w[2:]}
+        elif w[0][0].lower() in "rcn":
+            k = 4 if w[0][0].lower() == "n" else 2
+            out |= {(sub, n.lower()) for n in w[1:1 + k]}
+    return len(out)
 
 
 def _cpu() -> float:
@@ -26,7 +45,11 @@ def _cpu() -> float:
 def main() -> None:
     with tempfile.TemporaryDirectory(prefix="zapex_point_cpu_") as d:
         os.environ["ZAPEX_OUT"] = d            # an empty cache: every deck runs
+        if NETLISTS:
+            from zapex.cells.netlist import use_netlists
+            use_netlists(NETLISTS)
         from zapex.cells.characterise import characterise_cell
+        from zapex.cells.netlist import load_cell
         from zapex.corners import parse_corner_name
         from zapex.liberty.grid import cell_grid
         corner = parse_corner_name(CORNER)
@@ -41,7 +64,8 @@ def main() -> None:
             cpu = _cpu() - c0
             n = sum(a.tables["cell_rise"].size for a in r.arcs)
             tot_n, tot_cpu = tot_n + n, tot_cpu + cpu
-            print(f"{cell} {CORNER}: {n} points, ngspice CPU {cpu:.2f} s, {cpu / n:.4f} s per point", flush=True)
+            print(f"{cell} {CORNER}: {n} points, ngspice CPU {cpu:.2f} s, {cpu / n:.4f} s per point, "
+                  f"{nodes(load_cell(cell).spice())} nodes", flush=True)
         if tot_n:
             print(f"all {CORNER}: {tot_n} points, ngspice CPU {tot_cpu:.2f} s, {tot_cpu / tot_n:.4f} s per point")
 

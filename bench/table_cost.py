@@ -32,22 +32,30 @@ CORNERS = ("tt_0p70v_25c", "tt_0p30v_25c")
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CELL_RE = re.compile(r"^(\S+) (\S+): (\d+) points, ngspice CPU ([\d.]+) s", re.M)
 FLOP_RE = re.compile(r"^(\S+) (\S+): (\d+) constraint points, (\d+) trials, [\d.]+ trials per point, ngspice CPU ([\d.]+) s", re.M)
-REAL = re.compile(r"^real\s+(\d+)m([\d.]+)s", re.M)
+NODES_RE = re.compile(r"^(\S+) \S+: \d+ points, .*, (\d+) nodes$", re.M)
+REAL = re.compile(r"^(?:\S+ )?real\s+(\d+)m([\d.]+)s", re.M)
+STAGE = re.compile(r"zapex (\w+): done in (\d+) s", re.M)
+TARGET_MIN = 30.0       # the issue's target: `make run` from an empty out/ within 30 min at -j8
 
 
-def point_cpu(src: Path, cells: list[str], corner: str, jobs: int) -> str:
+def point_cpu(src: Path, cells: list[str], corner: str, jobs: int, netlists: str = "") -> str:
     env = dict(os.environ, PYTHONPATH=str(src))
-    return subprocess.run([sys.executable, str(REPO / "bench" / "point_cpu.py"), ",".join(cells), corner, str(jobs)],
-                          env=env, capture_output=True, text=True, check=True).stdout
+    return subprocess.run([sys.executable, str(REPO / "bench" / "point_cpu.py"), ",".join(cells), corner, str(jobs)]
+                          + ([netlists] if netlists else []), env=env, capture_output=True, text=True, check=True).stdout
 
 
-def measure(src: Path, jobs: int, corners: tuple[str, ...] = CORNERS) -> tuple[dict, dict]:
+def measure(src: Path, jobs: int, corners: tuple[str, ...] = CORNERS, netlists: str = "",
+            nodes: dict | None = None) -> tuple[dict, dict]:
+    """{(cell, corner): (points, CPU s)} and {(flop, corner): (constraint points, trials, CPU s)}; `nodes` gets
+    each cell's netlist nodes where the checkout prints them."""
     cells, flops = {}, {}
     for corner in corners:
-        out = point_cpu(src, list(CELLS) + [FLOP], corner, jobs)
+        out = point_cpu(src, list(CELLS) + [FLOP], corner, jobs, netlists)
         for c, k, n, cpu in CELL_RE.findall(out):
             if c != "all":
                 cells[(c, k)] = (int(n), float(cpu))
+        if nodes is not None:
+            nodes.update({c: int(v) for c, v in NODES_RE.findall(out)})
         for c, k, npt, ntr, cpu in FLOP_RE.findall(out):
             flops[(c, k)] = (int(npt), int(ntr), float(cpu))
     return cells, flops
@@ -65,7 +73,9 @@ def main() -> None:
     old_rev = subprocess.run(["git", "-C", args.old, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     new_rev = subprocess.run(["git", "-C", str(REPO), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     corners = tuple(args.corners.split(","))
-    new_c, new_f = measure(REPO / "src", args.jobs, corners)
+    nodes_plain, nodes_ext = {}, {}
+    new_c, new_f = measure(REPO / "src", args.jobs, corners, "plain", nodes_plain)
+    ext_c, ext_f = measure(REPO / "src", args.jobs, corners[:1], "extracted", nodes_ext)
     old_c, old_f = measure(Path(args.old) / "src", args.jobs, corners)
     L = ["## Table points at a fraction of the CPU (issue \"Table points at a fraction of today's CPU\")", "",
          f"Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of {old_rev}> --jobs {args.jobs} "
@@ -99,17 +109,37 @@ def main() -> None:
         if k in new_f and k in old_f:
             (p1, t1, c1), (p0, t0, c0) = new_f[k], old_f[k]
             L.append(f"| {corner} | {FLOP} | {p1} | {t0 / p0:.2f} | {t1 / p1:.2f} | {c0:.1f} | {c1:.1f} | {c0 / c1:.2f}x |")
+    corner = corners[0]
+    L += ["", f"The kit's extracted netlists against the plain ones (this checkout, {corner}, full grids; nodes: the "
+              "distinct nets of the cell's netlist, parasitic subcircuits included):", "",
+          "| cell | nodes plain | extracted | CPU s/point plain | extracted | ratio |", "| --- | --- | --- | --- | --- | --- |"]
+    te = [0, 0.0, 0, 0.0]
+    for cell in CELLS:
+        if (cell, corner) in new_c and (cell, corner) in ext_c:
+            (n, a), (m, b) = new_c[(cell, corner)], ext_c[(cell, corner)]
+            L.append(f"| {cell} | {nodes_plain.get(cell, '-')} | {nodes_ext.get(cell, '-')} | {a / n:.4f} | {b / m:.4f} "
+                     f"| {b / m / (a / n):.2f}x |")
+            te = [te[0] + n, te[1] + a, te[2] + m, te[3] + b]
+    if te[0] and te[2]:
+        L.append(f"| **all seven** | | | {te[1] / te[0]:.4f} | {te[3] / te[2]:.4f} | **{te[3] / te[2] / (te[1] / te[0]):.2f}x** |")
+    k = (FLOP, corner)
+    if k in new_f and k in ext_f:
+        (p1, t1, c1), (p2, t2, c2) = new_f[k], ext_f[k]
+        L += ["", f"{FLOP} at {corner} (2 points per axis): {t1 / p1:.2f} trials per constraint point plain, "
+                  f"{t2 / p2:.2f} extracted; CPU {c1:.1f} s plain, {c2:.1f} s extracted ({c2 / c1:.2f}x)."]
     from throughput import library_cost, library_points
-    n70, a70, _ = tot[corners[0]]
-    L += ["", library_cost(library_points(), a70 / n70 if n70 else float("nan"), f"the seven cells at {corners[0]}")
-          + " On the kit's extracted netlists: not measured yet (ZAPEX does not read them; the issue \"The cells as "
-          "laid out\")."]
+    n70, a70, _ = tot[corner]
+    L += ["", library_cost(library_points(), a70 / n70 if n70 else float("nan"), f"the seven cells at {corner}, plain")]
+    if te[2]:
+        L += ["", library_cost(library_points(), te[3] / te[2], f"the seven cells at {corner}, extracted netlists")]
     if args.run_log:
         t = Path(args.run_log).read_text(errors="replace")
         m = REAL.findall(t)
         if m:
             mins = int(m[-1][0]) + float(m[-1][1]) / 60
-            L += ["", f"`make run` from an empty out/ at -j8: {mins:.1f} min wall (target 30 min: not met). {args.run_note}"]
+            stages = ", ".join(f"{name} {int(s) / 60:.1f}" for name, s in STAGE.findall(t))
+            L += ["", f"`make run` from an empty out/ at -j8: {mins:.1f} min wall (target {TARGET_MIN:.0f} min: "
+                      f"{'met' if mins <= TARGET_MIN else 'not met'}); by stage (min): {stages}. {args.run_note}"]
     path = Path(args.report)
     text = path.read_text() if path.is_file() else "# Speed bench\n"
     head, _, rest = text.partition(MARK)

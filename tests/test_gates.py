@@ -39,7 +39,7 @@ def test_case_just_inside_passes_just_past_fails(case):
 def test_every_gate_has_both_cases_on_each_of_its_sides():
     """One-sided limits (a count, a fall with load) have one side; every ratio or median has both."""
     have = {(c.gate, c.side, c.inside) for c in CASES}
-    two_sided = {g for g in GATES if g.split(".")[0] in ("shipped", "playback", "predict", "paths", "sdf", "replay",
+    two_sided = {g for g in GATES if g.split(".")[0] in ("shipped", "shipped_plain", "playback", "predict", "paths", "sdf", "replay",
                                                          "index") and g not in ("paths.problems", "sdf.problems")}
     two_sided |= {"devices.vt0_order", "sanity.outlier"}
     for g in GATES:
@@ -50,8 +50,9 @@ def test_every_gate_has_both_cases_on_each_of_its_sides():
 
 
 def test_shipped_cases_cover_every_kind_of_entry():
-    kinds = {c.kind for c in CASES if c.gate.startswith("shipped.")}
-    assert kinds == {"delay", "transition", "capacitance", "power", "leakage", "constraint"}
+    for prefix in ("shipped.", "shipped_plain."):
+        kinds = {c.kind for c in CASES if c.gate.startswith(prefix)}
+        assert kinds == {"delay", "transition", "capacitance", "power", "leakage", "constraint"}, prefix
 
 
 def test_gates_report_is_current():

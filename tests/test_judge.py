@@ -15,7 +15,7 @@ import pytest
 
 import gate_cases as GC
 from zapex.gates import core
-from zapex.gates.catalogue import ACCURACY, GATES
+from zapex.gates.catalogue import ACCURACY, GATES, shipped_gate
 from zapex.gates.judge import LeftOut, judge, needs
 from zapex.liberty import against_shipped as A
 from zapex.liberty import release as RL
@@ -45,9 +45,11 @@ def test_needs_names_what_is_missing():
 
 
 # ------------------------------------------------------------------ the kit's tables: one cell of several
-def _entries_with(kind: str, target: float | None, side: str, which: int = 0) -> tuple[list, tuple]:
-    """Every item of a kind centred on the kit, item number `which` (sorted) at median |error| `target`."""
-    items = GC.shipped_items(kind)
+def _entries_with(kind: str, target: float | None, side: str, which: int = 0,
+                  spread: float = BOUND / 4) -> tuple[list, tuple]:
+    """Every item of a kind centred on the kit (its spread at most `spread`), item number `which` (sorted) at
+    median |error| `target`."""
+    items = {k: GC.tightened(v, spread) for k, v in GC.shipped_items(kind).items()}
     keys = sorted(items)
     pick = keys[which]
     rows = [e for k in keys if k != pick for e in GC.centred(items[k])]
@@ -55,18 +57,27 @@ def _entries_with(kind: str, target: float | None, side: str, which: int = 0) ->
     return rows, pick
 
 
+@pytest.mark.parametrize("netlists", ["extracted", "plain"])
 @pytest.mark.parametrize("side", ["high", "low"])
 @pytest.mark.parametrize("kind", ["capacitance", "delay", "transition", "leakage", "power", "constraint"])
-def test_one_item_just_past_is_left_out_while_the_others_stay(kind, side):
+def test_one_item_just_past_is_left_out_while_the_others_stay(kind, side, netlists):
+    g = shipped_gate(kind, netlists)
     for which in (0, -1):     # the moved item first and last of the list: no order decides the verdict
-        rows, pick = _entries_with(kind, BOUND * 1.02, side, which)
-        left = A.judge_cells(rows, GC.CORNER)
+        rows, pick = _entries_with(kind, g.limit * 1.02, side, which, g.limit / 4)
+        left = A.judge_cells(rows, GC.CORNER, netlists=netlists)
         assert [(x.item, x.what) for x in left] == [pick], (kind, side, [x.line() for x in left])
-        assert left[0].gate == f"shipped.{kind}" and abs(left[0].measured - BOUND * 1.02) < 1e-3
+        assert left[0].gate == g.name and abs(left[0].measured - g.limit * 1.02) < 1e-3
         expect = {"leakage": RL.WHAT_LEAKAGE, "power": RL.WHAT_POWER}.get(kind, RL.WHAT_CELL)
         assert left[0].what == expect if kind != "constraint" else left[0].what.startswith("timing arc ")
-        rows, _ = _entries_with(kind, BOUND * 0.98, side, which)
-        assert A.judge_cells(rows, GC.CORNER) == []
+        rows, _ = _entries_with(kind, g.limit * 0.98, side, which, g.limit / 4)
+        assert A.judge_cells(rows, GC.CORNER, netlists=netlists) == []
+
+
+def test_the_netlists_choose_the_bound():
+    """The same item at 15 %: within plain netlists' 25 %, past extracted netlists' 10 %."""
+    rows, pick = _entries_with("delay", 0.15, "high")
+    assert A.judge_cells(rows, GC.CORNER, netlists="plain") == []
+    assert [(x.item, x.gate) for x in A.judge_cells(rows, GC.CORNER, netlists="extracted")] == [(pick[0], "shipped.delay")]
 
 
 def test_written_figure_is_the_largest_item_median_in_either_order():
@@ -148,18 +159,21 @@ def _kit_copy(tmp_path: Path, cells: tuple[str, ...], cap_factor: dict[str, floa
     return p
 
 
-@pytest.mark.parametrize("factor,passes", [(1.255, False), (1.245, True), (0.745, False), (0.755, True)])
-def test_a_planted_miss_in_a_written_library_fails_its_gate(tmp_path, factor, passes):
+@pytest.mark.parametrize("netlists,factor,passes", [
+    ("plain", 1.255, False), ("plain", 1.245, True), ("plain", 0.745, False), ("plain", 0.755, True),
+    ("extracted", 1.102, False), ("extracted", 1.098, True), ("extracted", 0.898, False), ("extracted", 0.902, True)])
+def test_a_planted_miss_in_a_written_library_fails_its_gate(tmp_path, netlists, factor, passes):
     cells = ("INVx1_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
+    name = shipped_gate("capacitance", netlists).name
     for planted in (cells[0], cells[-1]):
         p = _kit_copy(tmp_path, cells, {planted: factor})
         entries = A.compare_library(p, "tt")
         assert {e.cell for e in entries} == set(cells)
-        figs = {f.gate.name: f for f in A.written_figures(entries, "tt_0p70v_25c")}
-        cap = figs["shipped.capacitance"]
+        figs = {f.gate.name: f for f in A.written_figures(entries, "tt_0p70v_25c", netlists)}
+        cap = figs[name]
         assert cap.passed == passes and abs(cap.measured - abs(factor - 1)) < 1e-3, cap.detail
         assert planted in cap.detail
-        assert all(f.passed for n, f in figs.items() if n != "shipped.capacitance")   # the kit against itself
+        assert all(f.passed for n, f in figs.items() if n != name)   # the kit against itself
 
 
 def test_unmet_list_refuses_a_row_for_an_accuracy_gate(tmp_path):

@@ -12,6 +12,7 @@ import importlib
 import sys
 import time
 
+from .cells.netlist import use_netlists
 from .corners import CornerError, load_corners, with_cells
 from .gates.core import GateError, check, forget, gates_dir, recorded
 from .gates.judge import forget_left_out
@@ -51,12 +52,13 @@ def main(argv: list[str] | None = None) -> int:
                     help="run decks on an executor instead of local processes: dask://host:port (a dask scheduler)")
     ap.add_argument("--no-stage-cache", action="store_true", help="recompute the stage even if its inputs are unchanged")
     args = ap.parse_args(argv)
-    client = None
+    client, netlists_before = None, None
     t_start = time.monotonic()      # shown only (the stage's wall time in the run's log), never part of a result
     try:
         corners = load_corners(args.corners)
         if args.cells:
             corners = with_cells(corners, args.cells)
+        netlists_before = use_netlists(corners.netlists)
         if args.executor:
             executor, client = make_executor(args.executor)
             use_executor(executor)
@@ -86,6 +88,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"zapex {args.stage}: error: {exc}", file=sys.stderr)
         return 2
     finally:
+        if netlists_before is not None:
+            use_netlists(netlists_before)
         if client is not None:
             use_executor(None)
             client.close()

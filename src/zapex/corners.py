@@ -14,8 +14,10 @@ from .kit import FLAVOURS, PROCESSES
 
 QUALIFIED_TEMP_MIN_C = -40.0   # the kit's models are qualified from -40 C
 DEFAULT_CORNERS = REPO_ROOT / "corners" / "default.corners"
-_KEYS = ("process", "flavours", "temps_c", "vdd_v", "liberty", "cells", "sweep_cells")
-_OPTIONAL = ("cells", "sweep_cells")
+_KEYS = ("process", "flavours", "temps_c", "vdd_v", "liberty", "cells", "sweep_cells", "netlists")
+_OPTIONAL = ("cells", "sweep_cells", "netlists")
+NETLISTS = ("plain", "extracted")   # the kit's CDL (devices only) or its extracted netlists (the cells as laid out)
+DEFAULT_NETLISTS = "extracted"
 # The default of the `cells` key: one cell of each kind the first round characterised.
 DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_R",
                  "OAI211xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_L", "BUFx4_ASAP7_75t_R")
@@ -80,6 +82,7 @@ class CornerList:
     liberty: tuple[Corner, ...]
     cells: tuple[str, ...] = DEFAULT_CELLS   # resolved kit cell names
     sweep_cells: tuple[str, ...] = DEFAULT_SWEEP_CELLS   # cell kinds swept over every VDD and temperature
+    netlists: str = DEFAULT_NETLISTS   # which of the kit's netlists every cell simulation reads (zapex.cells.netlist)
     source: str = field(default="", compare=False)
 
     @property
@@ -190,11 +193,17 @@ def parse_corners(text: str, path: str = "<corners>") -> CornerList:
             raise CornerError(f"{path}:{ln}: sweep_cells takes cell kinds without flavour (e.g. INVx1); "
                               f"unknown: {', '.join(bad)}")
         sweep = tuple(sweep)
+    netlists = DEFAULT_NETLISTS
+    if "netlists" in seen:
+        ln, nv = seen["netlists"]
+        if len(nv) != 1 or nv[0] not in NETLISTS:
+            raise CornerError(f"{path}:{ln}: netlists takes one of {', '.join(NETLISTS)}, got '{' '.join(nv)}'")
+        netlists = nv[0]
     for lst, key in ((procs, "process"), (fl, "flavours"), (temps, "temps_c"), (vdds, "vdd_v"), (lv, "liberty")):
         if len(set(lst)) != len(lst):
             raise CornerError(f"{path}:{seen[key][0]}: duplicate entry in '{key}'")
     return CornerList(tuple(procs), tuple(fl), tuple(sorted(temps)), tuple(sorted(vdds, reverse=True)),
-                      tuple(lib), cells, sweep, source=path)
+                      tuple(lib), cells, sweep, netlists, source=path)
 
 
 def with_cells(corners: CornerList, specs: str) -> CornerList:

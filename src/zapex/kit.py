@@ -53,6 +53,13 @@ class Kit:
         return _need(self.root / "netlist" / f"asap7sc7p5t_28_{flavour}.cdl",
                      f"cell netlist for flavour {flavour}", "PDK_ROOT")
 
+    def extracted(self, flavour: str) -> Path:
+        """The kit's extracted netlists of a flavour (Calibre xACT 3D, RC corner typical_27): the cells as laid out."""
+        if flavour not in FLAVOURS:
+            raise KitError(f"unknown flavour '{flavour}' (expected one of {', '.join(FLAVOURS)})")
+        return _need(self.root / "netlist" / f"asap7sc7p5t_28_{flavour}.sp",
+                     f"extracted cell netlist for flavour {flavour}", "PDK_ROOT")
+
     def shipped_liberty(self, group: str, flavour: str, process: str = "tt") -> Path:
         """Shipped NLDM file of a cell group (SIMPLE, INVBUF, AO, OA) for a flavour and process."""
         pattern = f"asap7sc7p5t_{group}_{FLAVOUR_LIB[flavour]}_{process.upper()}_nldm_*.lib*"

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 import csv
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 from typing import Callable
@@ -21,7 +21,7 @@ if str(ROOT / "src") not in sys.path:
     sys.path.insert(0, str(ROOT / "src"))
 
 from zapex.corners import parse_corner_name                      # noqa: E402
-from zapex.gates.catalogue import GATES                           # noqa: E402
+from zapex.gates.catalogue import GATES, shipped_gate                           # noqa: E402
 from zapex.gates.core import Figure                               # noqa: E402
 from zapex.gates.figures import heldout_figures, median_abs, playback_reach_figures, predict_figures  # noqa: E402
 from zapex.liberty import against_shipped as A                    # noqa: E402
@@ -101,14 +101,28 @@ def centred(entries: list) -> list:
     return A.moved(entries, x, kind)
 
 
-def _shipped_case(kind: str, side: str, inside: bool) -> Figure:
-    """A written library: every item of the kind centred on the kit's values, one (the first) moved to just
-    inside / just past the bound; the figure is the largest item median over what is written."""
+def tightened(entries: list, to: float) -> list:
+    """An item's entries with every error scaled down so that their median |error| is at most `to` (the fixture
+    library is from plain netlists: some items spread past the extracted netlists' 10 % however they are moved)."""
+    m = median_abs(e.err for e in entries)
+    if m <= to:
+        return entries
+    k = to / m
+    if entries[0].kind in A.RELATIVE_TO_PEAK:
+        return [replace(e, zapex=e.shipped + e.err * k * e.scale) for e in entries]
+    return [replace(e, zapex=e.shipped * (1 + e.err * k)) for e in entries]
+
+
+def _shipped_case(kind: str, side: str, inside: bool, netlists: str = "extracted") -> Figure:
+    """A written library from `netlists`: every item of the kind centred on the kit's values (its spread at most a
+    quarter of the bound), one (the first) moved to just inside / just past that netlists' bound; the figure is the
+    largest item median over what is written."""
     items = shipped_items(kind)
     first = sorted(items)[0]
-    rows = [e for k in sorted(items) if k != first for e in centred(items[k])]
-    rows += _item_at(items[first], _targets(GATES[f"shipped.{kind}"], inside), side)
-    return next(f for f in A.written_figures(rows, CORNER) if f.gate.name == f"shipped.{kind}")
+    g = shipped_gate(kind, netlists)
+    rows = [e for k in sorted(items) if k != first for e in centred(tightened(items[k], g.limit / 4))]
+    rows += _item_at(tightened(items[first], g.limit / 4), _targets(g, inside), side)
+    return next(f for f in A.written_figures(rows, CORNER, netlists) if f.gate.name == g.name)
 
 
 # ------------------------------------------------------------------ devices: real rows, the worst moved to the limit
@@ -349,13 +363,15 @@ def all_cases() -> list[Case]:
         for inside in (True, False):
             out.append(Case(gate, side, kind, inside, how, lambda fn=fn, inside=inside: fn(inside)))
 
-    for kind in A.KINDS:
-        move = "+ d x table peak" if kind in A.RELATIVE_TO_PEAK else "x k"
-        for side in SIDES:
-            both(f"shipped.{kind}", side, kind, f"fixture library's {kind} items centred, the first one's entries {move} "
-                 f"(its median abs error at 0.98 / 1.02 x the bound, ZAPEX {'above' if side == 'high' else 'below'} "
-                 "shipped): the largest item median over what is written",
-                 lambda i, kind=kind, side=side: _shipped_case(kind, side, i))
+    for netlists in ("extracted", "plain"):
+        for kind in A.KINDS:
+            move = "+ d x table peak" if kind in A.RELATIVE_TO_PEAK else "x k"
+            for side in SIDES:
+                both(shipped_gate(kind, netlists).name, side, kind, f"fixture library's {kind} items centred, the first "
+                     f"one's entries {move} (its median abs error at 0.98 / 1.02 x the bound, ZAPEX "
+                     f"{'above' if side == 'high' else 'below'} shipped): the largest item median over what is written "
+                     f"from {netlists} netlists",
+                     lambda i, kind=kind, side=side, n=netlists: _shipped_case(kind, side, i, n))
     both("devices.heldout_4pm", "high", "held-out row", "real tt rows (misses capped at 4.5 %), the worst set to 4.9 / 5.1 %",
          lambda i: _heldout_case("devices.heldout_4pm", i))
     for side in SIDES:

@@ -1,6 +1,10 @@
-"""Cell netlists from the kit's CDL: parse one subcircuit, rename BSIM-CMG instances to `N...`.
+"""Cell netlists from the kit: the CDL (plain: devices only) or the extracted netlist (the cell as laid out).
 
-The kit's CDL names transistors `M...` and gives `w=`, which the OSDI BSIM-CMG takes neither of.
+The kit's netlists name transistors `M...` and give `w=`, which the OSDI BSIM-CMG takes neither of: devices
+become `N...` instances with `l` and `nfin`. The transistors always come from the CDL (the cell's function,
+kinds and flop nodes are read from them); which netlist is simulated is the corner list's `netlists`
+(`use_netlists`): the extracted one keeps every parasitic resistor and capacitor of the kit's file, with its
+top subcircuit's ports put in the CDL's order so that every deck instantiates either netlist alike.
 Generated netlists go under `out/netlists/` (never into the repository) and are hashed into
 the cache key of every deck that includes them.
 """
@@ -8,12 +12,21 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field, replace
+from functools import lru_cache
 from pathlib import Path
 
+from ..corners import NETLISTS
 from ..kit import Kit, find_kit
 from ..sim.cache import out_dir
 
 _CELL_RE = re.compile(r"^([A-Za-z0-9]+)_ASAP7_75t_(R|L|SL)$")
+MIN_R_OHM = 1e-3    # extracted resistors below this are raised to it: the kit's 1e-5 ohm resistors (on the clock
+# inverter's output of DFFHQNx1, in BUFx4, FAx1 and about 60 other R cells) stall ngspice's operating point; at
+# 1e-3 ohm every node voltage and table value moved by at most 0.1 % (the kit notes, "the kit's own extracted netlists")
+_netlists = "plain"
+NETLIST_WORDS = {"plain": "the kit's plain CDL netlists (devices only, no parasitics)",
+                 "extracted": "the kit's extracted netlists (Calibre xACT 3D, RC corner typical_27: every parasitic "
+                              f"R and C, resistors below {MIN_R_OHM:g} ohm raised to it)"}
 
 
 class CellError(ValueError):
@@ -42,6 +55,12 @@ class CellNetlist:
     flavour: str
     ports: tuple[str, ...]
     transistors: tuple[Transistor, ...] = field(default=())
+    laid_out: str = ""      # the extracted netlist in ngspice form ("" for the plain CDL)
+
+    @property
+    def source(self) -> str:
+        """Which of the kit's netlists this is: 'plain' (CDL) or 'extracted'."""
+        return "extracted" if self.laid_out else "plain"
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -54,7 +73,9 @@ class CellNetlist:
         return tuple(p for p in self.ports if p not in ("VDD", "VSS") and p in channel)
 
     def spice(self) -> str:
-        """The subcircuit in ngspice/OSDI form (instances N..., no w=)."""
+        """The subcircuit in ngspice/OSDI form (instances N..., no w=): the extracted one where read."""
+        if self.laid_out:
+            return self.laid_out
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for t in self.transistors:
             lines.append(f"N{t.name[1:] if t.name[:1].upper() == 'M' else t.name} {t.drain} {t.gate} {t.source} "
@@ -101,19 +122,105 @@ def parse_cdl_subckt(text: str, cell: str) -> CellNetlist:
     return CellNetlist(cell, flavour, ports, tuple(ts))
 
 
-def load_cell(cell: str, kit: Kit | None = None) -> CellNetlist:
-    """Read a cell from the kit's CDL netlist of its flavour."""
+def _logical_lines(lines: list[str]) -> list[str]:
+    """SPICE lines with `+` continuations joined and `$` annotations (coordinates, layers) dropped."""
+    out: list[str] = []
+    for ln in lines:
+        ln = ln.split(" $", 1)[0].rstrip() if " $" in ln else ln.rstrip()
+        if ln.startswith("+"):
+            if out:
+                out[-1] += " " + ln[1:].strip()
+            continue
+        out.append(ln)
+    return [" ".join(w for w in ln.split() if not w.startswith("$")) for ln in out]
+
+
+def parse_extracted(text: str, cell: str, ports: tuple[str, ...]) -> str:
+    """One cell of the kit's extracted netlist in ngspice form: its per-net parasitic subcircuits (`PM_<cell>%<net>`)
+    and its top subcircuit, devices as OSDI instances (N..., l, nfin; w dropped), resistors below MIN_R_OHM raised
+    to it, the top subcircuit's ports in `ports`' order (the CDL's)."""
+    _, flavour = split_cell_name(cell)
+    lines = text.splitlines()
+    heads = [i for i, ln in enumerate(lines) if ln[:7].lower() == ".subckt"]
+    mine = [i for i in heads if lines[i].split()[1] == cell or lines[i].split()[1].startswith(f"PM_{cell}%")]
+    if not any(lines[i].split()[1] == cell for i in mine):
+        raise CellError(f"cell {cell} not found in the {flavour} extracted netlist (check the name)")
+    out = []
+    for i in mine:
+        end = next(j for j in range(i + 1, len(lines)) if lines[j][:5].lower() == ".ends")
+        block = _logical_lines(lines[i:end + 1])
+        for ln in block:
+            w = ln.split()
+            if not w or w[0].startswith("*"):
+                continue
+            k = w[0][0].lower()
+            if w[0].lower() == ".subckt" and w[1] == cell:
+                if sorted(w[2:]) != sorted(ports):
+                    raise CellError(f"{cell}: the extracted netlist's ports {' '.join(w[2:])} differ from the "
+                                    f"CDL's {' '.join(ports)}")
+                ln = f".subckt {cell} {' '.join(ports)}"
+            elif k == "m":
+                params = dict(p.split("=", 1) for p in w[6:] if "=" in p)
+                params = {a.lower(): b for a, b in params.items()}
+                ln = f"N{w[0][1:]} {' '.join(w[1:6])} l={params.get('l', '20n')} nfin={params.get('nfin', '1')}"
+            elif k == "r":
+                ln = f"{w[0]} {w[1]} {w[2]} {max(_value(w[3]), MIN_R_OHM):.6g}"
+            elif k == "c" or k == "x" or w[0].lower() in (".subckt", ".ends"):
+                ln = " ".join(w)
+            else:
+                raise CellError(f"{cell}: unexpected line in the extracted netlist: '{ln.strip()}'")
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _value(tok: str) -> float:
+    """A SPICE number with an optional one-letter scale (1e-05, 0.0149941f, 2k)."""
+    t = tok.lower()
+    return float(t[:-1]) * _SCALE[t[-1]] if t[-1] in _SCALE else float(t)
+
+
+def use_netlists(kind: str) -> str:
+    """Which of the kit's netlists every later load_cell reads ('plain' or 'extracted'): the corner list's
+    `netlists`, set for the length of a stage (zapex.cli restores the earlier one). Returns the earlier one."""
+    global _netlists
+    if kind not in NETLISTS:
+        raise CellError(f"unknown netlists '{kind}' (expected one of {', '.join(NETLISTS)})")
+    before, _netlists = _netlists, kind
+    return before
+
+
+def current_netlists() -> str:
+    """The netlists load_cell reads now ('plain' or 'extracted'): what every cell simulation of this stage ran on."""
+    return _netlists
+
+
+@lru_cache(maxsize=None)
+def _extracted(path: Path, cell: str, ports: tuple[str, ...]) -> str:
+    """parse_extracted of the kit's file, once per cell (the file is 7 MB per flavour)."""
+    return parse_extracted(path.read_text(), cell, ports)
+
+
+def load_cell(cell: str, kit: Kit | None = None, netlists: str | None = None) -> CellNetlist:
+    """Read a cell from the kit: its transistors from the CDL of its flavour, and where `netlists` (default: the
+    one set by use_netlists) is 'extracted', the netlist to simulate from the kit's extracted netlist."""
     _, flavour = split_cell_name(cell)
     kit = kit or find_kit()
-    return parse_cdl_subckt(kit.cdl(flavour).read_text(), cell)
+    net = parse_cdl_subckt(kit.cdl(flavour).read_text(), cell)
+    if (netlists or _netlists) == "extracted":
+        net = replace(net, laid_out=_extracted(kit.extracted(flavour), cell, net.ports))
+    return net
 
 
 def write_netlist(net: CellNetlist, tag: str = "") -> Path:
-    """Write the ngspice form under out/netlists/ (content-addressed by name+tag); returns the path."""
+    """Write the ngspice form under out/netlists/ (content-addressed by name, netlist and tag); returns the path."""
     d = out_dir() / "netlists"
     d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{net.name}{('__' + tag) if tag else ''}.sp"
-    text = f"* generated by zapex from the kit CDL: {net.name}\n" + net.spice()
+    kind = "__extracted" if net.laid_out else ""
+    p = d / f"{net.name}{kind}{('__' + tag) if tag else ''}.sp"
+    text = f"* generated by zapex from the kit {'extracted netlist' if net.laid_out else 'CDL'}: {net.name}\n" + net.spice()
     if not p.exists() or p.read_text() != text:
         tmp = p.with_suffix(".tmp")
         tmp.write_text(text)

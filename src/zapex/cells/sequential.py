@@ -269,7 +269,8 @@ def make_context(cell: str, corner: Corner, loads_f: tuple[float, ...], slews_s:
     `node_cap_f` adds that capacitance from every internal node (or from `cap_nodes`) to VSS (the
     parasitics experiments); `step_factor` divides every maximum step (the step-convergence check).
     """
-    net = net or load_cell(cell)
+    # the node-capacitance study adds what the plain netlist lacks: it runs on the plain netlist
+    net = net or load_cell(cell, netlists="plain" if node_cap_f else None)
     path = write_netlist(net, tag) if not node_cap_f else write_netlist_with_node_caps(net, node_cap_f, tag, cap_nodes)
     ctx = FlopContext(cell, corner, net, flop_function(net), path, loads_f=tuple(loads_f),
                       steps=STEPS_PER_EDGE * step_factor, trial_steps=TRIAL_STEPS_PER_EDGE * step_factor)
@@ -430,6 +431,8 @@ def clock_nodes(net: CellNetlist, clock: str) -> list[str]:
 def write_netlist_with_node_caps(net: CellNetlist, c_f: float, tag: str = "", nodes: list[str] | None = None) -> Path:
     """The ngspice netlist with `c_f` from every internal node (or from `nodes`) to VSS, under out/netlists/."""
     from ..sim.cache import out_dir
+    if net.laid_out:
+        raise ValueError(f"{net.name}: node capacitances are added to the plain netlist only (the extracted one has its own)")
     which = "each internal node" if nodes is None else "nodes " + " ".join(nodes)
     nodes = sorted({x for t in net.transistors for x in (t.drain, t.source, t.gate)} - set(net.ports)) if nodes is None else nodes
     caps = "".join(f"Cpx_{n} {n} VSS {c_f:.6g}\n" for n in nodes)

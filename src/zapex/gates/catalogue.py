@@ -6,30 +6,42 @@ from __future__ import annotations
 
 from .core import Gate
 
-SHIPPED_BOUND = 0.25   # the mission: median |error| against the kit's own tables, plain netlists
+# the specification's CI check: median error against the kit's shipped timing tables at most 10 % from extracted
+# netlists, 25 % from plain ones (the corner list's `netlists`)
+SHIPPED_BOUNDS = {"extracted": 0.10, "plain": 0.25}
+SHIPPED_BOUND = SHIPPED_BOUNDS["plain"]
+
+
+# kind -> (what is measured, the items its figure is the largest over, label)
+_SHIPPED_KINDS = {
+    "delay": ("median |ZAPEX/shipped - 1| of a cell's cell_rise/cell_fall entries (combinational and clock-to-output)",
+              "cells written", "delay, median"),
+    "transition": ("median |ZAPEX/shipped - 1| of a cell's rise/fall_transition entries", "cells written",
+                   "transition, median"),
+    "capacitance": ("median |ZAPEX/shipped - 1| of a cell's input pin rise/fall_capacitance", "cells written",
+                    "pin capacitance, median"),
+    "power": ("median |ZAPEX - shipped| / peak |shipped| of a cell's internal_power entries", "cells written with power",
+              "internal power, median of peak"),
+    "leakage": ("median |ZAPEX/shipped - 1| of a cell's leakage_power per state", "cells written with leakage",
+                "leakage, median"),
+    "constraint": ("median |ZAPEX - shipped| / peak |shipped| of one setup/hold/min_pulse_width arc's entries",
+                   "arcs written", "constraint, median of peak"),
+}
+
+
+def _shipped_gates(prefix: str, netlists: str) -> tuple[Gate, ...]:
+    """The kit-table gates of one kind of netlist (`shipped.*`: extracted, the default; `shipped_plain.*`)."""
+    return tuple(Gate(f"{prefix}.{kind}", f"{what} at a shipped corner, largest over the {over}, {netlists} netlists",
+                      SHIPPED_BOUNDS[netlists], "%", "make verify", accuracy=True, label=label)
+                 for kind, (what, over, label) in _SHIPPED_KINDS.items())
+
 
 _G = (
     # make lib judges each cell of the candidates by the kit's table of the same cell; make verify holds the gate
     # over what is written: per kind, the largest median of an item written (a cell; a flop's constraint arc)
     # (zapex.liberty.against_shipped)
-    Gate("shipped.delay", "median |ZAPEX/shipped - 1| of a cell's cell_rise/cell_fall entries (combinational and "
-         "clock-to-output) at a shipped corner, largest over the cells written", SHIPPED_BOUND, "%", "make verify",
-         accuracy=True, label="delay, median"),
-    Gate("shipped.transition", "median |ZAPEX/shipped - 1| of a cell's rise/fall_transition entries at a shipped "
-         "corner, largest over the cells written", SHIPPED_BOUND, "%", "make verify", accuracy=True,
-         label="transition, median"),
-    Gate("shipped.capacitance", "median |ZAPEX/shipped - 1| of a cell's input pin rise/fall_capacitance at a shipped "
-         "corner, largest over the cells written", SHIPPED_BOUND, "%", "make verify", accuracy=True,
-         label="pin capacitance, median"),
-    Gate("shipped.power", "median |ZAPEX - shipped| / peak |shipped| of a cell's internal_power entries at a shipped "
-         "corner, largest over the cells written with power", SHIPPED_BOUND, "%", "make verify", accuracy=True,
-         label="internal power, median of peak"),
-    Gate("shipped.leakage", "median |ZAPEX/shipped - 1| of a cell's leakage_power per state at a shipped corner, "
-         "largest over the cells written with leakage", SHIPPED_BOUND, "%", "make verify", accuracy=True,
-         label="leakage, median"),
-    Gate("shipped.constraint", "median |ZAPEX - shipped| / peak |shipped| of one setup/hold/min_pulse_width arc's "
-         "entries at a shipped corner, largest over the arcs written", SHIPPED_BOUND, "%", "make verify",
-         accuracy=True, label="constraint, median of peak"),
+    *_shipped_gates("shipped", "extracted"),
+    *_shipped_gates("shipped_plain", "plain"),
     # make devices
     Gate("devices.heldout_4pm", "worst held-out |error| of the 4PM fit over every device and temperature of a "
          "process (on its validity domain)", 0.05, "%", "make devices", accuracy=True, label="4PM held-out, worst"),
@@ -76,6 +88,11 @@ _G = (
 )
 
 GATES: dict[str, Gate] = {g.name: g for g in _G}
+
+
+def shipped_gate(kind: str, netlists: str) -> Gate:
+    """The kit-table gate of one kind of entry for the netlists a library was characterised from."""
+    return GATES[f"{'shipped' if netlists == 'extracted' else 'shipped_plain'}.{kind}"]
 ACCURACY: tuple[str, ...] = tuple(g.name for g in _G if g.accuracy)
 """The accuracy gates: a median against the kit's tables, a worst error over points a fit never saw, a worst error
 over whole timed paths. Never on the unmet list; an item whose model misses one is left out of what ZAPEX writes

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..corners import DEFAULT_NETLISTS
 from .parser import Group, LibertyError, read_liberty
 from .shipped import _unit_scale
 
@@ -197,19 +198,36 @@ def compare_library(path: Path, process: str, cells: tuple[str, ...] | None = No
 # ------------------------------------------------------------------ judge each cell, gate what is written
 # What leaves when a kind misses (zapex.liberty.release): timing or pin capacitance take the cell (STA cannot
 # time it without them); power and leakage take their groups; a flop's constraint table takes its arc.
-# The measured causes, per kind, on the kit's plain CDL netlists (KIT_NOTES, fourth round):
+# The measured causes, per kind and netlist (KIT_NOTES, fourth round: the kit's extracted netlists, the model version)
+_MODEL = ("the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: "
+          "extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow "
+          "rising inputs and the smallest load)")
 CAUSES = {
-    "capacitance": "the plain CDL netlist carries no wiring on the input net; the kit's tables come from its "
-                   "extracted netlists (INVx1_R A: +0.21 fF extracted on 0.33 fF plain, kit 0.62 fF)",
-    "delay": "the plain CDL netlist: no wiring on internal and input nets (extracted INVx1/BUFx4/NAND2/FAx1 "
-             "3.1 % median against 5.6 % plain, BSIM-CMG 111)",
-    "transition": "the plain CDL netlist: no wiring on internal and input nets (as for delay)",
-    "leakage": "the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 "
-               "against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version)",
-    "power": "internal power from ZAPEX's own booking of the table transients (zapex.cells.power) on the plain netlist",
-    "constraint": "constraint from bisection on the plain netlist (clock nets carry no wiring: CLK 0.217 fF "
-                  "against the kit's 0.475 fF)",
+    "plain": {
+        "capacitance": "the plain CDL netlist carries no wiring on the input net; the kit's tables come from its "
+                       "extracted netlists (INVx1_R A: +0.21 fF extracted on 0.33 fF plain, kit 0.62 fF)",
+        "delay": "the plain CDL netlist: no wiring on internal and input nets (extracted INVx1/BUFx4/NAND2/FAx1 "
+                 "3.1 % median against 5.6 % plain, BSIM-CMG 111)",
+        "transition": "the plain CDL netlist: no wiring on internal and input nets (as for delay)",
+        "power": "internal power from ZAPEX's own booking of the table transients (zapex.cells.power) on the plain netlist",
+        "constraint": "constraint from bisection on the plain netlist (clock nets carry no wiring: CLK 0.217 fF "
+                      "against the kit's 0.475 fF)",
+    },
+    "extracted": {
+        "capacitance": "pin charge of an ideal linear ramp on the kit's extracted netlist; " + _MODEL,
+        "delay": "linear input ramps against the kit's driver waveform; " + _MODEL,
+        "transition": "linear input ramps against the kit's driver waveform; " + _MODEL,
+        "power": "internal power from ZAPEX's own booking of the table transients (zapex.cells.power); " + _MODEL,
+        "constraint": "constraint from bisection with ZAPEX's criterion (clock-to-output +10 %); " + _MODEL,
+    },
 }
+_LEAKAGE = ("the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 "
+            "against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version)")
+
+
+def causes(netlists: str) -> dict[str, str]:
+    """The measured cause of a miss per kind of entry, for the netlists a library came from."""
+    return {**CAUSES[netlists], "leakage": _LEAKAGE}
 
 
 def item_of(e: Entry) -> tuple[str, str]:
@@ -235,17 +253,18 @@ def item_medians(entries: list[Entry]) -> dict[tuple[str, str, str], tuple[float
     return out
 
 
-def judge_cells(entries: list[Entry], corner: str, cells: tuple[str, ...] = ()) -> list:
+def judge_cells(entries: list[Entry], corner: str, cells: tuple[str, ...] = (),
+                netlists: str = DEFAULT_NETLISTS) -> list:
     """Each (cell, kind) of a candidate library at a shipped corner against the kit's table of the same cell, by
-    the gate's own median: the LeftOut items (zapex.gates.judge) of what misses. A cell of `cells` with no
-    matched entry at all is left out too (nothing compared it)."""
-    from ..gates.catalogue import GATES
+    the gate's own median for the netlists it came from: the LeftOut items (zapex.gates.judge) of what misses. A
+    cell of `cells` with no matched entry at all is left out too (nothing compared it)."""
+    from ..gates.catalogue import shipped_gate
     from ..gates.judge import LeftOut, judge
     from .release import WHAT_CELL
     out = []
     for (cell, what, kind), (med, signed, n) in sorted(item_medians(entries).items()):
-        cause = f"signed median {100 * signed:+.1f} % over {n} entries; {CAUSES[kind]}"
-        lo = judge(GATES[f"shipped.{kind}"], cell, corner, what, med, cause)
+        cause = f"signed median {100 * signed:+.1f} % over {n} entries; {causes(netlists)[kind]}"
+        lo = judge(shipped_gate(kind, netlists), cell, corner, what, med, cause)
         if lo:
             out.append(lo)
     seen = {e.cell for e in entries}
@@ -254,11 +273,11 @@ def judge_cells(entries: list[Entry], corner: str, cells: tuple[str, ...] = ()) 
     return out
 
 
-def written_figures(entries: list[Entry], corner: str) -> list:
+def written_figures(entries: list[Entry], corner: str, netlists: str = DEFAULT_NETLISTS) -> list:
     """The shipped.* gates over a written library: per kind, the largest item median among the items written
     (a cell, or a flop's constraint arc). Each written item passes its gate, so each figure passes; a kind with
     no written item records no figure (its items stand left out)."""
-    from ..gates.catalogue import GATES
+    from ..gates.catalogue import shipped_gate
     med = item_medians(entries)
     out = []
     for kind in KINDS:
@@ -266,7 +285,7 @@ def written_figures(entries: list[Entry], corner: str) -> list:
         if not items:
             continue
         (cell, what, _), (m, s, n) = max(items.items(), key=lambda kv: kv[1][0] if np.isfinite(kv[1][0]) else 1e9)
-        g = GATES[f"shipped.{kind}"]
+        g = shipped_gate(kind, netlists)
         worst = m if all(np.isfinite(v[0]) for v in items.values()) else float("nan")
         out.append(g.figure(corner, worst, f"{len(items)} items written; largest median {g.show(m)} at {cell} "
                                             f"({what}, {n} entries, signed {100 * s:+.1f} %)"))

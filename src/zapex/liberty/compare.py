@@ -22,7 +22,7 @@ import numpy as np
 
 from .. import REPORTS_DIR
 from ..cells.characterise import TABLES, CellResult
-from ..cells.netlist import load_cell, split_cell_name
+from ..cells.netlist import NETLIST_WORDS, current_netlists, load_cell, split_cell_name
 from ..corners import Corner
 from ..kit import find_kit, read_text
 from ..sim.cache import out_dir
@@ -219,8 +219,9 @@ def corner_section(name: str, rows: list[dict], sc: list[dict] | None, pins: lis
         L += [f"Measured split (all {len(sc)} entries that also exist at tt_0p70v_25c): the same entries miss the shipped "
               f"TT table by median {100 * e_tt:.1f} %; the corner scaling (ZAPEX {name}/TT ratio against the shipped "
               f"ratio) differs by median {100 * e_sc:.1f} % (signed {100 * sgn_sc:+.1f} %). "
-              + ("Most of the error is already there at TT, i.e. it has the TT causes below (plain netlists without "
-                 "parasitics, ramp against driver waveform), not a process-card cause." if e_tt >= e_sc else
+              + ("Most of the error is already there at TT, i.e. it has the TT causes below ("
+                 + ("plain netlists without parasitics" if current_netlists() == "plain" else "the model version")
+                 + ", ramp against driver waveform), not a process-card cause." if e_tt >= e_sc else
                  "The corner scaling is the larger part: ZAPEX's runs on the kit's "
                  f"7nm_{name.split('_')[0].upper()}.pm card move the tables from TT to this corner differently from "
                  "the shipped library (its own characterisation of the corner)."), ""]
@@ -251,7 +252,7 @@ def compare_all(all_res: dict[str, list[CellResult]]) -> dict[str, list[dict]]:
     if others:
         L[0] = "# ZAPEX Liberty against the shipped ASAP7 tables (" + ", ".join(by_corner) + ")"
         summ = ["", "## Every shipped corner in the list", "",
-                "Same rules at every corner: the kit's plain CDL netlists, linear input ramps, the kit's card of the "
+                f"Same rules at every corner: {NETLIST_WORDS[current_netlists()]}, linear input ramps, the kit's card of the "
                 "corner's process (7nm_TT/SS/FF.pm) at the shipped library's own nom_voltage and nom_temperature, read "
                 "from its header; nothing tuned toward the shipped numbers. Per-entry data (with `corner`): "
                 "`out/reports/liberty_vs_shipped.csv`.", "",

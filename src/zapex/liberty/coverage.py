@@ -27,14 +27,14 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import REPORTS_DIR
-from ..gates.catalogue import GATES
+from ..gates.catalogue import GATES, shipped_gate
 from ..gates.core import record
 from ..gates.judge import record_left_out
 from ..gates.figures import count_figure
 from ..cells.characterise import point_plan, run_points, run_probes
 from ..cells.function import FunctionError, liberty_arcs, state_arcs
 from ..cells.kind import classify
-from ..cells.netlist import CellError, load_cell, split_cell_name, write_netlist
+from ..cells.netlist import CellError, current_netlists, load_cell, split_cell_name, write_netlist
 from ..cells.power import POWER_TABLES, cell_leakage_w, leakage, point_power
 from ..cells.select import family_of
 from ..corners import Corner, CornerList
@@ -578,12 +578,14 @@ def coverage_judgements(outs: list[CellOutcome], corner: str) -> list:
         if o.status != "ok":
             continue
         miss = [(k, v) for k, v in cell_medians(o).items()
-                if np.isfinite(v) and not GATES[f"shipped.{k}"].passes(v)]
+                if np.isfinite(v) and not shipped_gate(k, current_netlists()).passes(v)]
         if miss:
-            k, v = max(miss, key=lambda kv: kv[1] / GATES[f"shipped.{kv[0]}"].limit)
+            k, v = max(miss, key=lambda kv: kv[1] / shipped_gate(kv[0], current_netlists()).limit)
+            g = shipped_gate(k, current_netlists())
             why = ", ".join(f"{kk} {100 * vv:.1f} %" for kk, vv in miss)
-            out.append(LeftOut(o.cell, corner, "coverage count", f"shipped.{k}", v,
-                               f"median at the compared index points: {why} (bound 25 %)", CMD))
+            out.append(LeftOut(o.cell, corner, "coverage count", g.name, v,
+                               f"median at the compared index points: {why} ({g.bound}, {current_netlists()} "
+                               "netlists)", CMD))
     return out
 
 

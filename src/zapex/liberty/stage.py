@@ -20,9 +20,10 @@ from ..cells import step_study
 from ..cells.characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE, TABLES, CellResult, characterise_cell
 from ..cells.function import check_function, function_string
 from ..cells.kind import COMBINATIONAL, classify, cell_kind
-from ..cells.netlist import load_cell
+from ..cells.netlist import NETLIST_WORDS, current_netlists, load_cell
 from ..cells.power import leakage
 from ..corners import Corner, CornerList
+from ..gates.catalogue import shipped_gate
 from ..gates.core import record
 from ..gates.judge import record_left_out
 from ..sim.cache import out_dir
@@ -118,11 +119,16 @@ def compare_report(results: list[CellResult], pin_rows: list[str]) -> list[dict]
             if v:
                 L.append(f"| {c.split('_')[0]} {k} | {_stats(v)} | {_hist_text(v)} |")
     L += ["", "## What lies above the ramp-driven INVx1 level (~4%)", "",
-          "- Every ZAPEX number is from the kit's plain CDL netlists, which carry no extracted parasitics; the shipped "
-          "tables were characterised on extracted netlists. The signed medians are negative (ZAPEX faster) for every cell, "
-          "and the largest errors are in the two-stage cells (XOR2xp5, BUFx4), whose internal node (net036 / AN) "
-          "carries no wiring capacitance here: the missing parasitic load is counted twice along their path. "
-          "(This is the cause inferred from the sign and the per-cell pattern; an internal-node capacitance sweep was not run.)",
+          (f"- Every ZAPEX number is from {NETLIST_WORDS['plain']}; the shipped "
+           "tables were characterised on extracted netlists. The signed medians are negative (ZAPEX faster) for every cell, "
+           "and the largest errors are in the two-stage cells (XOR2xp5, BUFx4), whose internal node (net036 / AN) "
+           "carries no wiring capacitance here: the missing parasitic load is counted twice along their path. "
+           "(This is the cause inferred from the sign and the per-cell pattern; an internal-node capacitance sweep was not run.)"
+           if current_netlists() == "plain" else
+           f"- Every ZAPEX number is from {NETLIST_WORDS['extracted']}, the kind of netlist the shipped tables were "
+           "characterised from. What remains differs in the model: the kit's BSIM-CMG here is 111, the shipped tables "
+           "were made with 107 (the kit notes, the model version: on four cells 1.3 % median with 107 against 3.1 % with "
+           "111, the worst points at slow rising inputs and the smallest load)."),
           "- Inputs: linear ramp (10-90% = index slew, full swing over slew/0.8) against Liberate's "
           "`normalized_driver_waveform` (PreDriver20.5); the shape difference shows most at the largest slews and smallest loads, "
           "where the worst entries of INVx1/NAND2 sit.",
@@ -265,7 +271,8 @@ def shipped_judgements(corners: CornerList) -> tuple[list, list[str]]:
     left, L = [], ["", "## Judged by the kit's tables: what is written, what is left out", "",
                    "Each cell of the candidate library at a shipped corner, per kind of entry, by the gate's own "
                    "metric on that cell (median |ZAPEX/shipped - 1|; power and constraint relative to the table's "
-                   "peak; a flop's constraint per arc), bound 25 % (the specification's, plain netlists). A cell whose "
+                   f"peak; a flop's constraint per arc), bound {shipped_gate('delay', corners.netlists).bound} (the "
+                   f"specification's CI check for {corners.netlists} netlists). A cell whose "
                    "timing or pin capacitance misses is left out of the written library; leakage or internal power "
                    "alone: those groups; a constraint arc: that arc (`reports/unmet.md`). What stays is judged again "
                    "by its arc and path replay (`make verify`, reports/paths.md).", "",
@@ -274,14 +281,15 @@ def shipped_judgements(corners: CornerList) -> tuple[list, list[str]]:
         if not is_shipped_corner(corner):
             continue
         entries = compare_library(candidate_lib_path(corner), corner.process)
-        lo = judge_cells(entries, corner.name, tuple(corners.cells))
+        lo = judge_cells(entries, corner.name, tuple(corners.cells), corners.netlists)
         left += lo
         med = item_medians(entries)
         for cell in dict.fromkeys(e.cell for e in entries):
             cols = []
             for k in KINDS:
                 v = [m for (c, _, kk), (m, _, _) in med.items() if c == cell and kk == k]
-                cols.append(f"{100 * max(v):.1f}" + ("*" if max(v) > 0.25 else "") if v else "-")
+                cols.append(f"{100 * max(v):.1f}" + ("*" if not shipped_gate(k, corners.netlists).passes(max(v)) else "")
+                            if v else "-")
             out = sorted({x.what for x in lo if x.item == cell})
             L.append(f"| {corner.name} | {cell} | " + " | ".join(cols) + " | "
                      + (("left out: " + ", ".join(out)) if out else "kept for the replay") + " |")

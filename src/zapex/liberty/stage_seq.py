@@ -14,7 +14,7 @@ import math
 import numpy as np
 
 from .. import REPORTS_DIR
-from ..cells.netlist import load_cell
+from ..cells.netlist import NETLIST_WORDS, current_netlists, load_cell
 from ..cells.sequential import (CLK2Q_TABLES, PUSHOUT, TOL_ABS, TOL_REL, Bisection, ConstraintPoint, FlopResult,
                                 bisect_points, clock_nodes, make_context, run_clk2q)
 from ..corners import CornerList
@@ -203,6 +203,28 @@ def experiments(r: FlopResult, jobs: int, flops: list[FlopResult]) -> tuple[list
          + " | ".join(f"{p.test} {p.d_edge}" for p in pts) + " |", "| --- |" + " --- |" * (len(ck) + len(pts))]
     shipped_row = [f"{sck('cell_rise', a, b) / PS:.1f}" for a, b in ck] + [f"{scc(p.test, p.d_edge, i, j) / PS:.1f}" for p in pts]
     data: dict = {"ck": ck, "clk2q": {}, "cons": {}, "shipped_clk2q": [sck("cell_rise", a, b) for a, b in ck]}
+    if current_netlists() == "plain":
+        L += node_cap_sweep(r, jobs, pts, ck, data) + ["| shipped | " + " | ".join(shipped_row) + " |"]
+    else:   # the sweep stands for the wiring the plain netlist lacks; the extracted one carries it
+        L = ["The node-capacitance sweep belongs to the plain netlists (`netlists = plain`): this library is from "
+             f"{NETLIST_WORDS['extracted']}, which carry that wiring."]
+    # criterion: capture only against 10 % pushout, same decks
+    ctx = make_context(r.cell, r.corner, r.loads_f, r.slews_s, jobs=jobs)
+    cap_only = bisect_points(ctx, pts, jobs, f"{r.cell}/capture_only", progress=False, pushout=math.inf)
+    L += ["", "Criterion at the same point (ps): 10% pushout (the library) against capture only (any delay), and shipped:", "",
+          "| test | 10% pushout | capture only | shipped |", "| --- | --- | --- | --- |"]
+    for p, b in zip(pts, cap_only):
+        lib_v = r.table(p.test, p.d_edge)[i, j]
+        L.append(f"| {p.test} {p.d_edge} | {lib_v / PS:.2f} | {b.value / PS:.2f} | {scc(p.test, p.d_edge, i, j) / PS:.2f} |")
+    data["capture_only"] = [(p, b.value, r.table(p.test, p.d_edge)[i, j]) for p, b in zip(pts, cap_only)]
+    data["flops"] = flops
+    return L, data
+
+
+def node_cap_sweep(r: FlopResult, jobs: int, pts: list, ck: list, data: dict) -> list[str]:
+    """The plain netlist with capacitance added on every internal node, then on the clock nets only: clock-to-output
+    and the constraints at one point (what the missing wiring would do). Fills `data`; returns the table rows."""
+    loads, L = r.loads_f, []
     for c in NODE_CAPS_F:
         ctx = make_context(r.cell, r.corner, r.loads_f, r.slews_s, jobs=jobs, node_cap_f=c)
         vals = [v["cell_rise"] for v, _ in run_clk2q(ctx, [(r.slews_s[a], loads[b], ctx.t_edge(loads[b]),
@@ -219,28 +241,27 @@ def experiments(r: FlopResult, jobs: int, flops: list[FlopResult]) -> tuple[list
     data["clock_nodes"] = (nodes, vals, [b.value for b in bis], [f"{p.test} {p.d_edge}" for p in pts])
     L.append(f"| {CLOCK_NODE_CAP_F / FF:g} on {', '.join(nodes)} only | " + " | ".join(f"{v / PS:.1f}" for v in vals) + " | "
              + " | ".join(f"{b.value / PS:.1f}" for b in bis) + " |")
-    L.append("| shipped | " + " | ".join(shipped_row) + " |")
-    # criterion: capture only against 10 % pushout, same decks
-    ctx = make_context(r.cell, r.corner, r.loads_f, r.slews_s, jobs=jobs)
-    cap_only = bisect_points(ctx, pts, jobs, f"{r.cell}/capture_only", progress=False, pushout=math.inf)
-    L += ["", "Criterion at the same point (ps): 10% pushout (the library) against capture only (any delay), and shipped:", "",
-          "| test | 10% pushout | capture only | shipped |", "| --- | --- | --- | --- |"]
-    for p, b in zip(pts, cap_only):
-        lib_v = r.table(p.test, p.d_edge)[i, j]
-        L.append(f"| {p.test} {p.d_edge} | {lib_v / PS:.2f} | {b.value / PS:.2f} | {scc(p.test, p.d_edge, i, j) / PS:.2f} |")
-    data["capture_only"] = [(p, b.value, r.table(p.test, p.d_edge)[i, j]) for p, b in zip(pts, cap_only)]
-    data["flops"] = flops
-    return L, data
+    return L
 
 
 def cause_text(rows: list[dict], data: dict) -> list[str]:
     """The measured-cause bullets, every number from this run."""
+    crit = max(abs(v - lib) for _, v, lib in data["capture_only"])
+    common = [
+        f"- Criterion: the shipped library does not state its rule; capture-only against 10% pushout moves the four "
+        f"values at this point by up to {crit / PS:.2f} ps (table above).",
+        "- Inputs are linear ramps; Liberate drove a `normalized_driver_waveform` (not measured separately here).",
+        mpw_text(data["flops"])]
+    if not data["clk2q"]:       # extracted netlists: no node-capacitance sweep
+        caps = [float(x["diff"]) for x in rows if "capacitance" in x["table"]]
+        return [f"- Netlist: {NETLIST_WORDS['extracted']}; the clock and data pin capacitances are "
+                f"{1 + np.median(caps):.2f}x the shipped ones (median)." if caps else
+                f"- Netlist: {NETLIST_WORDS['extracted']}."] + common
     z, sh = data["clk2q"], data["shipped_clk2q"]
     c_hi = max(z)
     rat = lambda k, c: z[c][k] / sh[k]
     caps = [float(x["diff"]) for x in rows if "capacitance" in x["table"]]
     moved = max(abs(a - b) for a, b in zip(data["cons"][c_hi], data["cons"][0.0]))
-    crit = max(abs(v - lib) for _, v, lib in data["capture_only"])
     cn = data["clock_nodes"]
     dlt = {name: v - b for name, v, b in zip(cn[3], cn[2], data["cons"][0.0])}
     hold_up = all(d > 0 for k, d in dlt.items() if k.startswith("hold"))
@@ -259,10 +280,7 @@ def cause_text(rows: list[dict], data: dict) -> list[str]:
         + (": a later internal clock (clkb two inverters behind the pin) closes the master later, so hold grows "
            "and setup shrinks; the extracted clock wiring is a candidate for the gaps the uniform sweep leaves."
            if hold_up and setup_down else "."),
-        f"- Criterion: the shipped library does not state its rule; capture-only against 10% pushout moves the four "
-        f"values at this point by up to {crit / PS:.2f} ps (table above).",
-        "- Inputs are linear ramps; Liberate drove a `normalized_driver_waveform` (not measured separately here).",
-        mpw_text(data["flops"])]
+        *common]
 
 
 def mpw_text(flops: list[FlopResult]) -> str:
@@ -392,8 +410,9 @@ def report(results: dict[str, list[FlopResult]], corners: CornerList, jobs: int)
             L += ["The tables were built on a reduced grid; only entries on the shipped grid are compared.", ""]
         L += [
               *_summary(rows), "", "### Measured causes", "",
-              f"On {first.cell if first.corner.name == compare else results[compare][0].cell}; the same decks with a capacitance "
-              "added from every internal node (not a port) to VSS, as the missing extracted wiring would add:", ""]
+              f"On {first.cell if first.corner.name == compare else results[compare][0].cell}"
+              + ("; the same decks with a capacitance added from every internal node (not a port) to VSS, as the "
+                 "missing extracted wiring would add:" if current_netlists() == "plain" else ":"), ""]
         r0 = results[compare][0]
         lines, data = experiments(r0, jobs, results[compare])
         L += lines + [""] + cause_text([x for x in rows if x["cell"] == r0.cell], data)

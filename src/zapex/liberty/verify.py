@@ -32,6 +32,7 @@ import numpy as np
 
 from .. import REPO_ROOT, REPORTS_DIR
 from ..corners import Corner, CornerList
+from ..cells.netlist import current_netlists
 from ..gates.catalogue import GATES
 from ..gates.core import record
 from ..gates.judge import LeftOut, judge, needs, record_left_out, recorded_left_out
@@ -572,7 +573,7 @@ def judge_corner(corner: Corner, jobs: int, lib_rows: list[dict], convergence: b
             return res, left
     check_tables(res, lib)
     if is_shipped_corner(corner):
-        res.shipped = written_figures(compare_library(lib, corner.process), c)
+        res.shipped = written_figures(compare_library(lib, corner.process), c, current_netlists())
     res.seconds = time.time() - t0
     return res, left
 

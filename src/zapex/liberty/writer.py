@@ -17,7 +17,7 @@ import numpy as np
 
 from ..cells.characterise import TABLES, CellResult
 from ..cells.function import function_string
-from ..cells.netlist import CellNetlist, split_cell_name
+from ..cells.netlist import NETLIST_WORDS, CellNetlist, current_netlists, split_cell_name
 from ..corners import Corner
 from ..kit import find_kit
 from ..sim.cache import out_dir
@@ -111,7 +111,8 @@ def header_text(name: str, corner: Corner, ref_cell: str, grids: list[tuple],
     extra = (f" extrapolated: {corner.temp_c:g} C lies below the kit's qualified -40 C (EXTRAPOLATED)."
              if corner.extrapolated else "")
     L = [f"library ({name}) {{",
-         f"  /* ZAPEX: ngspice ({ngspice_version()}) transients of the kit's plain CDL netlists, corner {corner.name}.{extra}",
+         f"  /* ZAPEX: ngspice ({ngspice_version()}) transients of {NETLIST_WORDS[current_netlists()]}, corner "
+         f"{corner.name}.{extra}",
          "     Inputs driven by linear ramps (10-90% = index slew); the shipped library used a driver waveform. */"]
     if comment:
         L.append(f"  /* {comment} */")

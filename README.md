@@ -34,7 +34,7 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/corners.py` | corner list parsing, names, extrapolation flag |
 | `src/zapex/sim/` | ngspice runner, raw-file reader, deck-hash cache, process pool |
 | `src/zapex/devices/` | LUTs, gm/ID extraction, 4PM fit, the extended ACM model (fit, laws, drop-in cards), effective currents |
-| `src/zapex/cells/` | cell netlists from the kit CDL, functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kind.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
+| `src/zapex/cells/` | cell netlists from the kit (CDL or extracted), functions, arcs, characterisation, playback on the ACMX card; cell kinds (`kind.py`); flops (`seqfunc.py`: function by switch-level sequences, `sequential.py`: clock-to-output, setup/hold by bisection) |
 | `src/zapex/liberty/` | Liberty parser and writer, index grids, comparison with the shipped tables and the judge of each cell by them (`compare.py`, `against_shipped.py`), what leaves a written library (`release.py`), path replay, arc replay and table sanity (`verify.py`, `paths.py`, `replay.py`, `sanity.py`), OpenSTA/Yosys checks |
 | `src/zapex/predict/` | delay from integral C dV / I |
 | `src/zapex/gates/` | every bound as a gate (`catalogue.py`), figures from stage rows (`figures.py`), the judge of one item and the record of what is left out (`judge.py`), the unmet list and `make gates` |
@@ -70,6 +70,14 @@ selects the ngspice binary.
 
 Use another corner list with `make run CORNERS=path/to/list.corners`; the format is documented in
 `corners/default.corners`.
+
+## Which netlists
+`netlists = extracted` (the default) simulates every cell from the kit's extracted netlists
+(`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp`: the cells as laid out, every parasitic resistor and
+capacitor); `netlists = plain` from the kit's CDL (devices only). The function, arcs and kinds of a cell come
+from its CDL either way (`zapex.cells.netlist`). Every library header and report names the netlists it came
+from, and the kit-table gates take the specification's bound for each: 10 % median for extracted, 25 % for
+plain (`shipped.*` and `shipped_plain.*`).
 
 ## Which cells, and what a library holds
 `cells = ...` in the corner list (or `make lib CELLS='NAND2*_ASAP7_75t_L AO'`) takes kit cell names,

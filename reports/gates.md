@@ -4,18 +4,30 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 
 | gate | limit | measured by | side | kind | case | just inside | just past |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| `shipped.delay` | <= 25.00 % | `make verify` | high | delay | fixture library's delay items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.delay` | <= 25.00 % | `make verify` | low | delay | fixture library's delay items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.transition` | <= 25.00 % | `make verify` | high | transition | fixture library's transition items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.transition` | <= 25.00 % | `make verify` | low | transition | fixture library's transition items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.capacitance` | <= 25.00 % | `make verify` | high | capacitance | fixture library's capacitance items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.capacitance` | <= 25.00 % | `make verify` | low | capacitance | fixture library's capacitance items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.power` | <= 25.00 % | `make verify` | high | power | fixture library's power items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.power` | <= 25.00 % | `make verify` | low | power | fixture library's power items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.leakage` | <= 25.00 % | `make verify` | high | leakage | fixture library's leakage items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.leakage` | <= 25.00 % | `make verify` | low | leakage | fixture library's leakage items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.constraint` | <= 25.00 % | `make verify` | high | constraint | fixture library's constraint items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
-| `shipped.constraint` | <= 25.00 % | `make verify` | low | constraint | fixture library's constraint items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped.delay` | <= 10.00 % | `make verify` | high | delay | fixture library's delay items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.delay` | <= 10.00 % | `make verify` | low | delay | fixture library's delay items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.transition` | <= 10.00 % | `make verify` | high | transition | fixture library's transition items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.transition` | <= 10.00 % | `make verify` | low | transition | fixture library's transition items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.capacitance` | <= 10.00 % | `make verify` | high | capacitance | fixture library's capacitance items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.capacitance` | <= 10.00 % | `make verify` | low | capacitance | fixture library's capacitance items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.power` | <= 10.00 % | `make verify` | high | power | fixture library's power items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.power` | <= 10.00 % | `make verify` | low | power | fixture library's power items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.leakage` | <= 10.00 % | `make verify` | high | leakage | fixture library's leakage items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.leakage` | <= 10.00 % | `make verify` | low | leakage | fixture library's leakage items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.constraint` | <= 10.00 % | `make verify` | high | constraint | fixture library's constraint items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped.constraint` | <= 10.00 % | `make verify` | low | constraint | fixture library's constraint items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from extracted netlists | 9.80 % (pass) | 10.20 % (fail) |
+| `shipped_plain.delay` | <= 25.00 % | `make verify` | high | delay | fixture library's delay items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.delay` | <= 25.00 % | `make verify` | low | delay | fixture library's delay items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.transition` | <= 25.00 % | `make verify` | high | transition | fixture library's transition items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.transition` | <= 25.00 % | `make verify` | low | transition | fixture library's transition items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.capacitance` | <= 25.00 % | `make verify` | high | capacitance | fixture library's capacitance items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.capacitance` | <= 25.00 % | `make verify` | low | capacitance | fixture library's capacitance items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.power` | <= 25.00 % | `make verify` | high | power | fixture library's power items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.power` | <= 25.00 % | `make verify` | low | power | fixture library's power items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.leakage` | <= 25.00 % | `make verify` | high | leakage | fixture library's leakage items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.leakage` | <= 25.00 % | `make verify` | low | leakage | fixture library's leakage items centred, the first one's entries x k (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.constraint` | <= 25.00 % | `make verify` | high | constraint | fixture library's constraint items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX above shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
+| `shipped_plain.constraint` | <= 25.00 % | `make verify` | low | constraint | fixture library's constraint items centred, the first one's entries + d x table peak (its median abs error at 0.98 / 1.02 x the bound, ZAPEX below shipped): the largest item median over what is written from plain netlists | 24.50 % (pass) | 25.50 % (fail) |
 | `devices.heldout_4pm` | <= 5.00 % | `make devices` | high | held-out row | real tt rows (misses capped at 4.5 %), the worst set to 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
 | `devices.heldout_4pm` | <= 5.00 % | `make devices` | high | held-out point | one LUT point: 4PM high of it by 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
 | `devices.heldout_4pm` | <= 5.00 % | `make devices` | low | held-out point | one LUT point: 4PM low of it by 4.9 / 5.1 % | 4.90 % (pass) | 5.10 % (fail) |
@@ -58,12 +70,18 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 
 | gate | figure |
 | --- | --- |
-| `shipped.delay` | median \|ZAPEX/shipped - 1\| of a cell's cell_rise/cell_fall entries (combinational and clock-to-output) at a shipped corner, largest over the cells written |
-| `shipped.transition` | median \|ZAPEX/shipped - 1\| of a cell's rise/fall_transition entries at a shipped corner, largest over the cells written |
-| `shipped.capacitance` | median \|ZAPEX/shipped - 1\| of a cell's input pin rise/fall_capacitance at a shipped corner, largest over the cells written |
-| `shipped.power` | median \|ZAPEX - shipped\| / peak \|shipped\| of a cell's internal_power entries at a shipped corner, largest over the cells written with power |
-| `shipped.leakage` | median \|ZAPEX/shipped - 1\| of a cell's leakage_power per state at a shipped corner, largest over the cells written with leakage |
-| `shipped.constraint` | median \|ZAPEX - shipped\| / peak \|shipped\| of one setup/hold/min_pulse_width arc's entries at a shipped corner, largest over the arcs written |
+| `shipped.delay` | median \|ZAPEX/shipped - 1\| of a cell's cell_rise/cell_fall entries (combinational and clock-to-output) at a shipped corner, largest over the cells written, extracted netlists |
+| `shipped.transition` | median \|ZAPEX/shipped - 1\| of a cell's rise/fall_transition entries at a shipped corner, largest over the cells written, extracted netlists |
+| `shipped.capacitance` | median \|ZAPEX/shipped - 1\| of a cell's input pin rise/fall_capacitance at a shipped corner, largest over the cells written, extracted netlists |
+| `shipped.power` | median \|ZAPEX - shipped\| / peak \|shipped\| of a cell's internal_power entries at a shipped corner, largest over the cells written with power, extracted netlists |
+| `shipped.leakage` | median \|ZAPEX/shipped - 1\| of a cell's leakage_power per state at a shipped corner, largest over the cells written with leakage, extracted netlists |
+| `shipped.constraint` | median \|ZAPEX - shipped\| / peak \|shipped\| of one setup/hold/min_pulse_width arc's entries at a shipped corner, largest over the arcs written, extracted netlists |
+| `shipped_plain.delay` | median \|ZAPEX/shipped - 1\| of a cell's cell_rise/cell_fall entries (combinational and clock-to-output) at a shipped corner, largest over the cells written, plain netlists |
+| `shipped_plain.transition` | median \|ZAPEX/shipped - 1\| of a cell's rise/fall_transition entries at a shipped corner, largest over the cells written, plain netlists |
+| `shipped_plain.capacitance` | median \|ZAPEX/shipped - 1\| of a cell's input pin rise/fall_capacitance at a shipped corner, largest over the cells written, plain netlists |
+| `shipped_plain.power` | median \|ZAPEX - shipped\| / peak \|shipped\| of a cell's internal_power entries at a shipped corner, largest over the cells written with power, plain netlists |
+| `shipped_plain.leakage` | median \|ZAPEX/shipped - 1\| of a cell's leakage_power per state at a shipped corner, largest over the cells written with leakage, plain netlists |
+| `shipped_plain.constraint` | median \|ZAPEX - shipped\| / peak \|shipped\| of one setup/hold/min_pulse_width arc's entries at a shipped corner, largest over the arcs written, plain netlists |
 | `devices.heldout_4pm` | worst held-out \|error\| of the 4PM fit over every device and temperature of a process (on its validity domain) |
 | `devices.heldout_acmx` | worst held-out \|error\| of the extended ACM (ACMX) over every device and temperature of a process (0..0.70 V, ID >= 1 nA/fin) |
 | `devices.vt0_order` | smallest of VT0(L) - VT0(SL) and VT0(R) - VT0(L) (fitted 4PM) per polarity over the temperatures of a process: SL < L < R |
