@@ -130,7 +130,9 @@ def tran_job(base: str, flavour: str, process: str, temp_c: float, vdd: float, i
              refine: float = 1.0, reltol: float = RELTOL) -> tuple[Job, dict]:
     """Transient deck for one cell/flavour/corner (refine>1 divides the max step); job and metadata."""
     kit = find_kit()
-    cell = load_cell(f"{base}_ASAP7_75t_{flavour}")
+    # the stack coefficient is the transistors' own (devices stage): the plain netlist, whatever the list's netlists,
+    # keeps the cell's wiring out of it (and the extracted NAND3xp33_R at -55 C stops at its initial timepoint)
+    cell = load_cell(f"{base}_ASAP7_75t_{flavour}", netlists="plain")
     net = write_netlist(cell)
     nf = _stack_nfin(cell)
     vt = FLAVOUR_VT[flavour]
