@@ -47,7 +47,10 @@ def main(paths: list[str]) -> Path:
          "sessions running): the load average at the start of each run is given; wall times include their contention.", "",
          f"Corner list `{cl.source}`: processes {' '.join(cl.processes)}, flavours {' '.join(cl.flavours)}, "
          f"{len(cl.temps_c)} temperatures, {len(cl.vdd_v)} VDDs, {len(cl.liberty)} Liberty corners "
-         f"({' '.join(c.name for c in cl.liberty)}), {len(cl.cells)} cells.", "",
+         f"({' '.join(c.name for c in cl.liberty)}), {len(cl.cells)} cells."
+         + (f" {', '.join(c.name for c in cl.liberty if c.extrapolated)} lie below the kit's qualified -40 C: their "
+            "figures are extrapolations (their cost is measured all the same)."
+            if any(c.extrapolated for c in cl.liberty) else ""), "",
          "## Wall time per stage", "",
          "| log | stage | -j | load at start | wall (s) | wall (min) | finished |", "|---|---|---|---|---|---|---|"]
     for g in logs:

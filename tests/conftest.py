@@ -11,7 +11,6 @@ import pytest
 
 from zapex.corners import load_corners
 from zapex.kit import find_kit
-from zapex.liberty import tools, tools_seq
 from zapex.sim.runner import default_jobs
 
 CASES = Path(__file__).parent / "cases"
@@ -77,30 +76,31 @@ CI_FLOP = "DFFHQNx1_ASAP7_75t_R"   # the one flop the tests build (make lib buil
 @pytest.fixture(scope="session")
 def merged_libs() -> dict[str, Path]:
     """The candidate merges zapex_<corner>.lib for CORNERS (every cell as measured, before the judges: the tools
-    and the replay must read and time them whatever the judges later leave out): the full ones from `make lib` if
-    present in out/lib/candidates, else built by `zapex.liberty.stage.build` on a 3x3 sub-grid of each cell's
-    index grid, under out/tools_test (its own ZAPEX_OUT and cache, so out/lib never holds a reduced library), with
-    one flop on a one-entry grid."""
+    and the replay must read and time them whatever the judges later leave out), written afresh by
+    `zapex.liberty.stage.build` on a fixed sample (a 3x3 sub-grid of each cell's index grid, one flop on a one-entry
+    grid; the plain netlists, the quick sample: the extracted ones are characterised in tests/test_extracted.py)
+    under out/tools_test (its own ZAPEX_OUT and cache: never what a run left in out/lib, which never holds a
+    reduced library)."""
+    from zapex.cells.netlist import use_netlists
     from zapex.corners import parse_corner_name
     from zapex.liberty.writer import candidate_lib_path
     cl = load_corners()
     wanted = tuple(c for c in cl.liberty if c.name in CORNERS)
     assert [c.name for c in wanted] == list(CORNERS), "default corner list lacks the issue's Liberty corners"
-    libs = {c: candidate_lib_path(parse_corner_name(c)) for c in CORNERS}
-    if all(p.is_file() and tools_seq.lib_flops(p.read_text()) for p in libs.values()):
-        return libs
     from zapex.cells.kind import cell_kind
     from zapex.liberty import stage   # characterises the seven cells and one flop
     from zapex.sim.cache import out_dir
     sub = out_dir() / "tools_test"
     old = os.environ.get("ZAPEX_OUT")
     os.environ["ZAPEX_OUT"] = str(sub)
+    before = use_netlists("plain")
     try:
         cells = tuple(c for c in cl.cells if cell_kind(c) == "combinational") + (CI_FLOP,)
         stage.build(dataclasses.replace(cl, liberty=wanted, cells=cells), default_jobs(),
                     grid_points={"combinational": GRID_POINTS, "flip_flop": FLOP_GRID_POINTS})
         libs = {c: candidate_lib_path(parse_corner_name(c)) for c in CORNERS}
     finally:
+        use_netlists(before)
         if old is None:
             del os.environ["ZAPEX_OUT"]
         else:

@@ -2,7 +2,7 @@
 
 Runs a subset: all six devices at 25 C (full extraction and lmfit domain search), the RVT pair at
 -55 C (leakage/resolution floor near VGS = 0), fin scaling on two devices. Golden values and their
-tolerances come from reports/golden/devices_vt0.csv (python -m zapex.devices.stage golden).
+tolerances come from tests/cases/golden/devices_vt0.csv (python -m zapex.devices.stage golden).
 """
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
 """The devices stage writes only the rows that pass their held-out gate, and the gate holds over what is written.
 
-Judging (zapex.devices.written.select) on the real tt rows of tests/fixtures/gates/: one row of several pushed just
+Judging (zapex.devices.written.select) on the real tt rows of tests/cases/gates/: one row of several pushed just
 past 5 % is left out while the others stay, just inside it stays, a fit that did not converge is left out; in
 both orders of the rows. The check over the written files (check_written) on tests/cases/devices_written/ (two
 rows fitted by ZAPEX on its own cut LUTs, made by tests/cases/make_devices_written.py), in a copy: it recomputes
@@ -23,7 +23,7 @@ from zapex.devices import card, written
 from zapex.devices.params import LeftOutError, acmx_row, device_params
 from zapex.gates.catalogue import GATES
 
-FIX = Path(__file__).parent / "fixtures" / "gates"
+FIX = Path(__file__).parent / "cases" / "gates"
 CASE = Path(__file__).parent / "cases" / "devices_written"
 BOUND_PCT = 100 * GATES["devices.heldout_4pm"].limit
 assert BOUND_PCT == 100 * GATES["devices.heldout_acmx"].limit == 5.0

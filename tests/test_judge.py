@@ -1,6 +1,6 @@
 """Judge each item, write only what passes (zapex.gates.judge, zapex.liberty.release, against_shipped.judge_cells).
 
-Cases from the committed fixture library (a ZAPEX run's tt_0p70v_25c merge, tests/fixtures/gates/) and, for the
+Cases from the committed fixture library (a ZAPEX run's tt_0p70v_25c merge, tests/cases/gates/) and, for the
 check over what is written, from copies of the kit's own cells made in tmp_path (never committed): one item of
 several pushed just past the bound on each side is left out while the others stay; just inside, it stays; a
 planted miss in a written library fails its gate; the unmet list refuses a row for an accuracy gate.

@@ -1,7 +1,7 @@
 """The ACMX card's stated reach: each (cell, Liberty corner) judged by `playback.arcs` on its own worst point,
 the pairs within written beside the cards, the figure measured on what is written.
 
-Real rows of out/reports/playback.csv (tests/fixtures/reach/playback.csv, cut by make_fixtures.py there): the
+Real rows of out/reports/playback.csv (tests/cases/reach/playback.csv, cut by make_fixtures.py there): the
 Liberty arcs of three cells at one corner. A case moves one real point just inside or just past 5 % (2 % of
 the limit either side, as tests/cases/gate_cases.py does), in a copy.
 """
@@ -18,7 +18,7 @@ from zapex.cells import playback as P
 from zapex.corners import parse_corner_name
 from zapex.gates.catalogue import GATES
 
-FIX = Path(__file__).parent / "fixtures" / "reach"
+FIX = Path(__file__).parent / "cases" / "reach"
 LIMIT = GATES["playback.arcs"].limit
 JUST = 0.02
 

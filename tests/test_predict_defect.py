@@ -7,7 +7,7 @@ biases, the first stage's 10-90 % integral became 25 ns, and so did the second s
 every other stage output at the value the stage model assumes (`model.held_stage_outputs`) and checks every
 bias's operating point against a physical current bound (`cv.check_operating_points`).
 
-Fixtures (tests/fixtures/predict/, cut from a real run by make_fixtures.py there): the direct-run Liberty of
+Fixtures (tests/cases/predict/, cut from a real run by make_fixtures.py there): the direct-run Liberty of
 BUFx4_R at ff_0p77v_0c (`bufx4_ff.csv`) and the ACMX parameters of nmos_rvt/pmos_rvt at ff, 0 C.
 """
 from __future__ import annotations
@@ -24,7 +24,7 @@ from zapex.devices.acmx import CURRENT_PARAMS
 from zapex.predict import cv, model, topology
 from zapex.sim import run_jobs
 
-FIX = Path(__file__).parent / "fixtures" / "predict"
+FIX = Path(__file__).parent / "cases" / "predict"
 CELL, PROCESS, VDD, TEMP = "BUFx4_ASAP7_75t_R", "ff", 0.77, 0.0
 BOUND = 0.10            # the specification's bound for the prediction
 SLOW_SLEW_PS = 80.0     # from here the stated slow-ramp cause applies (reports/predict.md); below it, 10 % holds

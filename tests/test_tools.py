@@ -191,4 +191,27 @@ def test_register_check_catches_missing_setup_hold(merged_libs, tmp_path):
     lib = tmp_path / "nosetup.lib"
     lib.write_text(cut)
     chk = tools_seq.check_sequential(lib, tmp_path / "w", 0.7)
-    assert any(re.search(r"\b0 of \d+ registers have a setup/hold check", p) for p in chk.problems), chk.problems
+    assert any("no flop of the library has both a setup and a hold arc" in p for p in chk.problems), chk.problems
+    assert chk.partial == sorted(f.cell for f in tools_seq.lib_flops(text)) and not chk.ok
+
+
+def test_register_check_leaves_out_a_flop_without_its_hold_arc(merged_libs, tmp_path):
+    """Planted: one flop's hold arcs removed (as the accuracy rule leaves out an arc): the register check runs on the
+    other flops, passes, and names the one left out."""
+    text = merged_libs["tt_0p70v_25c"].read_text()
+    f = tools_seq.lib_flops(text)[0]
+    (n, s, e), = [g for g in _groups(text, "cell") if g[0] == f.cell]
+    twin = text[s:e].replace(f"cell ({f.cell})", f"cell ({f.cell}_twin)", 1)   # a second, whole flop
+    text = text[:e] + "\n" + twin + text[e:]
+    (n, s, e), = [g for g in _groups(text, "cell") if g[0] == f.cell]
+    body = text[s:e]
+    (pn, ps_, pe), = [g for g in _groups(body, "pin") if g[0] == f.data]
+    pin = body[ps_:pe]
+    for tn, ts, te in reversed(_groups(pin, "timing")):
+        if "hold" in pin[ts:te]:
+            pin = pin[:ts] + pin[te:]
+    lib = tmp_path / "nohold.lib"
+    lib.write_text(text[:s] + body[:ps_] + pin + body[pe:] + text[e:])
+    chk = tools_seq.check_sequential(lib, tmp_path / "w", 0.7)
+    assert chk.partial == [f.cell] and f.cell not in chk.reg_cells.values()
+    assert f"{f.cell}_twin" in chk.reg_cells.values() and chk.ok, chk.problems

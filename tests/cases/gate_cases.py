@@ -1,5 +1,5 @@
 """For every gate of zapex.gates: a case just inside its limit (must pass) and one just past it (must fail), for
-each side and kind, built from real outputs (tests/fixtures/gates/, cut from a `make run`) scaled or moved
+each side and kind, built from real outputs (tests/cases/gates/, cut from a `make run`) scaled or moved
 just enough. Each case goes through the same function the stage uses to measure the figure.
 
 Regenerate reports/gates.md: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md`.
@@ -16,7 +16,7 @@ from typing import Callable
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-FIX = ROOT / "tests" / "fixtures" / "gates"
+FIX = ROOT / "tests" / "cases" / "gates"
 if str(ROOT / "src") not in sys.path:
     sys.path.insert(0, str(ROOT / "src"))
 
@@ -421,7 +421,7 @@ def all_cases() -> list[Case]:
 def markdown() -> str:
     L = ["# Gates: every bound, with a case just inside and one just past it", "",
          "Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (checked by "
-         "`tests/test_gates.py`). Each case is built from real outputs (`tests/fixtures/gates/`, cut from a `make run` "
+         "`tests/test_gates.py`). Each case is built from real outputs (`tests/cases/gates/`, cut from a `make run` "
          "by `make_fixtures.py`) scaled or moved to just inside / just past the limit, and measured by the same "
          "function the stage uses. The measured figures of the last run: `reports/figures.csv`; the misses: "
          "`reports/unmet.md`.", "",

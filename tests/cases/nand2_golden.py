@@ -1,6 +1,6 @@
 """Regenerate the committed golden sample for the planted-fault test (NAND2xp33, tt_0p70v_25c).
 
-Writes reports/golden/NAND2xp33_ASAP7_75t_L__tt_0p70v_25c.lib (ZAPEX's own tables on the shipped 7x7 points) and
+Writes tests/cases/golden/NAND2xp33_ASAP7_75t_L__tt_0p70v_25c.lib (ZAPEX's own tables on the shipped 7x7 points) and
 reports/golden/noise.csv: per table, the median and max |change| of the entries when the time step
 is the step study's fine one (zapex.cells.step_study.FINE_STEPS_PER_EDGE; measured numerical noise). The fault test's tolerance is derived from that noise.
 Run: .venv/bin/python tests/cases/nand2_golden.py
@@ -21,7 +21,8 @@ from zapex.liberty.shipped import cell_grid
 from zapex.liberty.writer import write_cell_lib
 
 CELL, CORNER = "NAND2xp33_ASAP7_75t_L", "tt_0p70v_25c"
-GOLDEN = REPO_ROOT / "reports" / "golden"
+GOLDEN = REPO_ROOT / "tests" / "cases" / "golden"      # the test input
+NOISE = REPO_ROOT / "reports" / "golden" / "noise.csv"   # a measured figure the product reads too (liberty.replay)
 
 
 def main() -> None:
@@ -30,7 +31,7 @@ def main() -> None:
     b = characterise_cell(CELL, corner, steps_per_edge=FINE_STEPS_PER_EDGE, grid=cell_grid(CELL))
     GOLDEN.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(write_cell_lib(a, load_cell(CELL)), GOLDEN / f"{CELL}__{CORNER}.lib")
-    with (GOLDEN / "noise.csv").open("w", newline="") as fh:
+    with NOISE.open("w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["arc", "table", "median_abs_change", "max_abs_change", "steps_per_edge", "finer"])
         for x, y in zip(a.arcs, b.arcs):

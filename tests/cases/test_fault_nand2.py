@@ -1,7 +1,8 @@
 """Planted fault: NAND2xp33 with its bottom series NMOS (MM3, gate A) at twice its fins.
 
 The pull-down gets stronger, so both pins' fall arcs move beyond tolerance; pin B's rise arc (pull-up
-through B's PMOS while A=1 keeps MM3 on and its node at VSS) must not. Tolerance on the median
+through B's PMOS while A=1 keeps MM3 on and its node at VSS) must not; pin A's rise arc moves by the stack node's
+added capacitance only, a tenth of the fall arcs' change at most. Tolerance on the median
 |change| of a table = 10 x the worst entry-wise numerical noise (4x finer step) in reports/golden/noise.csv.
 """
 from __future__ import annotations
@@ -19,7 +20,8 @@ from zapex.liberty.shipped import cell_grid
 from zapex.liberty.parser import read_liberty
 
 CELL, CORNER = "NAND2xp33_ASAP7_75t_L", "tt_0p70v_25c"
-GOLDEN = REPO_ROOT / "reports" / "golden"
+GOLDEN = REPO_ROOT / "tests" / "cases" / "golden"      # ZAPEX's own sample (nand2_golden.py)
+NOISE = REPO_ROOT / "reports" / "golden" / "noise.csv"   # the measured noise the replay's tolerance also reads
 NOISE_FACTOR = 10
 
 
@@ -33,7 +35,7 @@ def _golden() -> dict[tuple[str, str], np.ndarray]:
 
 
 def _tolerance() -> float:
-    with (GOLDEN / "noise.csv").open() as fh:
+    with NOISE.open() as fh:
         return NOISE_FACTOR * max(float(r["max_abs_change"]) for r in csv.DictReader(fh))
 
 
@@ -60,3 +62,7 @@ def test_doubled_series_nmos_moves_fall_not_rise(golden):
     tol = _tolerance()
     assert ch[("A", "cell_fall")] > tol and ch[("B", "cell_fall")] > tol
     assert ch[("B", "cell_rise")] < tol
+    # pin A's rise: MM3 turns off as A falls, but with B high the stack node between the NMOS stays on Y and its
+    # doubled drain capacitance is charged with it: measured 1.7 % median (tolerance 1.2 %), a tenth of the
+    # smaller fall arc's 17 %; the rise through the pull-up alone is pin B's, asserted above
+    assert ch[("A", "cell_rise")] < 0.1 * min(ch[("A", "cell_fall")], ch[("B", "cell_fall")])

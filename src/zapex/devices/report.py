@@ -274,7 +274,7 @@ Fitted on the written rows. {_nolaw(P, cand4)}
 
 ![params vs T](devices/params_vs_temp.png)
 
-## Golden values (`reports/golden/devices_vt0.csv`)
+## Golden values (`tests/cases/golden/devices_vt0.csv`)
 VT0 per device and temperature; tolerance = 3 x the spread over gm/ID sweep steps 0.5/1/2 mV (gm/ID VT0) and over
 held-out seeds 1/2/3 (lmfit VT0), floored at the 1 mV gm/ID step.
 """

@@ -364,7 +364,7 @@ def run(corners: CornerList, jobs: int) -> None:
         raise SimulationError("devices stage", f"{len(failures)} runs failed: " + "; ".join(failures[:3]), None, "")
 
 
-GOLDEN_DIR = Path(__file__).resolve().parents[3] / "reports" / "golden"
+GOLDEN_DIR = Path(__file__).resolve().parents[3] / "tests" / "cases" / "golden"   # a test input ZAPEX writes
 GOLDEN_GMID_STEPS_V = (0.0005, 0.001, 0.002)
 GOLDEN_SEEDS = (1, 2, 3)
 GOLDEN_K = 3.0   # tolerance = 3 x the measured spread (but never below the gm/ID sweep step, 1 mV)

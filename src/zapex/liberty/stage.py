@@ -103,7 +103,8 @@ def compare_report(results: list[CellResult], pin_rows: list[str]) -> list[dict]
     L = ["# ZAPEX Liberty against the shipped ASAP7 tables (tt_0p70v_25c)", "",
          "Regenerate: `make lib` (or `.venv/bin/python -m zapex lib`). Per-entry data: "
          "`out/reports/liberty_vs_shipped.csv`; cache key of each ZAPEX entry: `out/lib/<cell>__<corner>.keys.csv`.", "",
-         f"Overall: {len(allv)} entries, median |error| **{100 * np.median(np.abs(allv)):.1f}%** (bound 25%).", "",
+         f"Overall: {len(allv)} entries, median |error| **{100 * np.median(np.abs(allv)):.1f}%** (bound "
+         f"{shipped_gate('delay', current_netlists()).bound} per cell and kind of entry, {current_netlists()} netlists).", "",
          "| group | entries | median abs % | p90 abs % | max abs % | median signed % | histogram abs % (0-2/2-5/5-10/10-15/15-25/25-50/>50) |",
          "| --- | --- | --- | --- | --- | --- | --- |"]
     for k in TABLES:
@@ -324,8 +325,10 @@ def run(corners: CornerList, jobs: int) -> None:
     # the shipped.* gates are held over the written libraries by `make verify`; here the step budget
     record("lib", corners, step_figs)
     areas = [f"| {c} | {cell_area_um2(c)[0]:.5g} |" for c in corners.cells]
+    cold = [c.name for c in corners.liberty if c.extrapolated]
     L = ["# Liberty build notes (step convergence, index range, area)", "",
-         "Regenerate: `make lib`.", "",
+         "Regenerate: `make lib`." + (f" Extrapolated: {', '.join(cold)} lie below the kit's qualified -40 C; every "
+                                       "figure at them extrapolates the models." if cold else ""), "",
          "## Step convergence (full index grid, every arc, both edges)", "",
          f"Max step per point = max(expected output edge time, ramp x {RAMP_SHARE:.3g}) / steps_per_edge, chgtol "
          f"{CHGTOL:g} C (zapex.cells.characterise); expected edge time from a probe deck at the largest slew and load, "

@@ -114,8 +114,19 @@ class ToolRun:
 _STA_BAD = re.compile(r"^.*\b(Warning|Error)\b.*$", re.M)
 
 
-def sta_problems(log: str, cells_expected: tuple[str, ...] = ()) -> list[str]:
-    """Reasons an OpenSTA log fails: warnings/errors, unconstrained endpoints or cell pins, missing cells."""
+def power_held(lib_text: str, cells: tuple[str, ...] | None = None) -> tuple[bool, bool]:
+    """(internal, leakage): whether the library's `cells` (default: all) hold internal_power and leakage groups (what
+    the accuracy rule left out of a written library is not there for report_power to find)."""
+    from .parser import parse
+    groups = [c for c in parse(lib_text).find("cell") if cells is None or c.name in cells]
+    internal = any(t for c in groups for p in c.find("pin") for t in p.find("internal_power"))
+    leak = any(c.find("leakage_power") or "cell_leakage_power" in c.attrs for c in groups)
+    return internal, leak
+
+
+def sta_problems(log: str, cells_expected: tuple[str, ...] = (), power: tuple[bool, bool] = (True, True)) -> list[str]:
+    """Reasons an OpenSTA log fails: warnings/errors, unconstrained endpoints or cell pins, missing cells, no power
+    where the library holds power groups (`power`: internal, leakage)."""
     probs = [f"OpenSTA: {m.group(0).strip()}" for m in _STA_BAD.finditer(log)]
     if re.search(r"group unconstrained|\(unconstrained\)", log):
         probs.append("OpenSTA: unconstrained paths reported by report_checks -unconstrained")
@@ -126,7 +137,8 @@ def sta_problems(log: str, cells_expected: tuple[str, ...] = ()) -> list[str]:
     if "ZAPEX-END paths" not in log:
         probs.append("OpenSTA: the Tcl script did not reach its end")
     tot = re.search(r"ZAPEX-BEGIN power.*?^Total\s+(\S+)\s+(\S+)\s+(\S+)", log, re.S | re.M)
-    if "ZAPEX-BEGIN power" in log and (not tot or float(tot.group(1)) <= 0 or float(tot.group(3)) <= 0):
+    if "ZAPEX-BEGIN power" in log and any(power) and (not tot or (power[0] and float(tot.group(1)) <= 0)
+                                                      or (power[1] and float(tot.group(3)) <= 0)):
         probs.append("OpenSTA: report_power shows no internal or no leakage power (power groups not read)")
     timed = {cell for _, cell, _ in pins}
     probs += [f"OpenSTA: cell {c} not timed" for c in cells_expected if c not in timed]
@@ -139,7 +151,7 @@ def run_sta(lib: Path, netlist: Path, top: str, cells_expected: tuple[str, ...] 
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
-    probs = sta_problems(log, cells_expected)
+    probs = sta_problems(log, cells_expected, power_held(lib.read_text(), netlist_cells(netlist)))
     if p.returncode != 0:
         probs.append(f"OpenSTA exited with status {p.returncode}")
     return ToolRun(f"sta {netlist.name}", log, probs)

@@ -19,7 +19,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tools import STA_DIR, ToolRun, _YOSYS_BAD, cell_functions, sta_problems
+from .tools import STA_DIR, ToolRun, _YOSYS_BAD, cell_functions, power_held, sta_problems
 
 STA_SEQ_TCL = STA_DIR / "sta_seq.tcl"
 YOSYS_SEQ_TCL = STA_DIR / "yosys_map_seq.tcl"
@@ -36,14 +36,20 @@ class LibFlop:
     output: str
 
 
-def lib_flops(lib_text: str) -> list[LibFlop]:
-    """Flops (cells with an `ff` group) of a Liberty text: clock, data and output pins."""
+def lib_flops(lib_text: str, whole: bool = False) -> list[LibFlop]:
+    """Flops (cells with an `ff` group) of a Liberty text: clock, data and output pins. `whole`: only those whose
+    data pin holds both a setup and a hold arc (a constraint arc the accuracy rule left out leaves its flop out of
+    the register check, which needs both)."""
     from .parser import parse
     out = []
     for c in parse(lib_text).find("cell"):
         if not c.find("ff"):
             continue
         pins = c.find("pin")
+        if whole:
+            types = {t.attrs.get("timing_type", "") for p in pins for t in p.find("timing")}
+            if not any(x.startswith("setup") for x in types) or not any(x.startswith("hold") for x in types):
+                continue
         clk = [p.name for p in pins if p.attrs.get("clock") == "true"]
         data = [p.name for p in pins if p.attrs.get("direction") == "input" and p.attrs.get("clock") != "true"]
         outs = [p.name for p in pins if p.attrs.get("direction") == "output"]
@@ -55,7 +61,7 @@ def lib_flops(lib_text: str) -> list[LibFlop]:
 def seq_netlist(lib_text: str) -> tuple[str, dict[str, str]]:
     """(Verilog, flop instance -> cell): each flop's output runs through every combinational
     cell of the library into the next flop's data pin (a ring; one flop feeds itself)."""
-    flops = lib_flops(lib_text)
+    flops = lib_flops(lib_text, whole=True)
     combs = [f for f in cell_functions(lib_text) if f.inputs]
     if not flops or not combs:
         raise ValueError("the library needs at least one flop and one combinational cell for a register-to-register path")
@@ -96,7 +102,7 @@ def run_sta_seq(lib: Path, netlist: Path, top: str, period_ps: float, n_regs: in
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SEQ_TCL)], env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
-    probs = [x for x in sta_problems(log) if "did not reach its end" not in x]
+    probs = [x for x in sta_problems(log, power=power_held(lib.read_text())) if "did not reach its end" not in x]
     if "ZAPEX-END slack" not in log:
         probs.append("OpenSTA: sta_seq.tcl did not reach its end")
     m = re.search(r"^REGISTERS (\d+)", log, re.M)
@@ -152,6 +158,7 @@ class SeqCheck:
     mapped_slacks: dict[str, tuple[float, float]] = field(default_factory=dict)   # Yosys-mapped netlist
     mapped: dict[str, int] = field(default_factory=dict)
     reg_cells: dict[str, str] = field(default_factory=dict)                        # generated instance -> flop cell
+    partial: list[str] = field(default_factory=list)   # flops without both a setup and a hold arc: not in the checks
 
     @property
     def problems(self) -> list[str]:
@@ -164,12 +171,23 @@ class SeqCheck:
 
 def check_sequential(lib: Path, workdir: Path, vdd: float) -> SeqCheck:
     """OpenSTA on the generated register netlist, Yosys mapping with registers, OpenSTA on its result."""
+    from .release import WHAT_CELL, release_text
     workdir.mkdir(parents=True, exist_ok=True)
     text = lib.read_text()
+    partial = sorted({f.cell for f in lib_flops(text)} - {f.cell for f in lib_flops(text, whole=True)})
+    if partial and not lib_flops(text, whole=True):
+        return SeqCheck(lib, clock_period_ps(vdd), [ToolRun("sta_seq", "", [
+            f"OpenSTA: no flop of the library has both a setup and a hold arc ({', '.join(partial)}): no "
+            "register-to-register check"])], partial=partial)
+    if partial:     # the registers are timed on the written library less the flops that lack a constraint arc
+        text = release_text(text, [(c, WHAT_CELL) for c in partial],
+                            [f"register checks: {c} left out (a constraint arc of it is not written)" for c in partial])
+        lib = workdir / f"whole_flops_{lib.name}"
+        lib.write_text(text)
     verilog, regs = seq_netlist(text)
     net = workdir / f"seq_{lib.stem}.v"
     net.write_text(verilog)
-    chk = SeqCheck(lib, clock_period_ps(vdd), reg_cells=regs)
+    chk = SeqCheck(lib, clock_period_ps(vdd), reg_cells=regs, partial=partial)
     r = run_sta_seq(lib, net, NETLIST_SEQ_TOP, chk.period_ps, len(regs))
     chk.runs.append(r)
     chk.slacks = slacks(r.log)
@@ -193,6 +211,8 @@ def report_text(chk: SeqCheck) -> str:
     from .tools import _section
     L = ["", "=== registers (zapex.liberty.tools_seq) ===", f"clock period {chk.period_ps:g} ps; verdict "
          f"{'PASS' if chk.ok else 'FAIL'}", "problems:"] + [f"  {p}" for p in chk.problems or ["none"]]
+    L += [f"flops left out of the register checks (a setup or hold arc of theirs is not written): {', '.join(chk.partial)}"
+          if chk.partial else "every flop of the library has its setup and hold arcs"]
     L += ["", "register-to-register slack, generated netlist (ps): register setup hold"]
     L += [f"  {k} {a:.3f} {b:.3f}" for k, (a, b) in sorted(chk.slacks.items())]
     L += ["", "Yosys dfflibmap + abc -liberty of sta/small_rtl_seq.v:"] + [f"  {n} x {c}" for c, n in sorted(chk.mapped.items())]

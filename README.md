@@ -41,7 +41,7 @@ every model, OSDI and netlist file it loads) and starts no ngspice process.
 | `src/zapex/reports/` | reports and plots |
 | `sta/` | Tcl for OpenSTA, Yosys scripts |
 | `bench/` | benchmarks (`make bench`) |
-| `tests/`, `tests/cases/`, `tests/fixtures/` | tests, planted faults and gate cases (`gate_cases.py`), committed fixtures cut from real runs |
+| `tests/`, `tests/cases/`, `tests/fixtures/` | tests; in `tests/cases/` what ZAPEX writes itself (planted faults, gate cases `gate_cases.py`, fixtures cut from its own runs, golden samples); `tests/fixtures/` is for files taken from elsewhere (none today) |
 
 ## Conventions
 SI units inside (V, A, F, s; temperatures in C as `temp_c`); Liberty units only in the writer.
@@ -154,7 +154,7 @@ A written library's header comment names what was left out of it.
 `make gates` keeps each listed row's measured value current and the record of every measured figure in
 `reports/figures.csv` (`reports/space_corners/figures.csv` for `make space`), which `tests/test_gates.py` holds
 against the list. `reports/gates.md` lists every gate with a case just inside and one just past its limit, per
-side and kind, built from real outputs (`tests/fixtures/gates/`) by `tests/cases/gate_cases.py`;
+side and kind, built from real outputs (`tests/cases/gates/`) by `tests/cases/gate_cases.py`;
 `tests/test_judge.py` holds the judges: one item of several just past its bound is left out while the others stay.
 
 **Release rule: no release while `reports/unmet.md` holds a row.** The version in `pyproject.toml` stays a

@@ -2,7 +2,7 @@
 
 Regenerate: time each stage into a log, `( uptime; time make <stage> J=2 ) > out/bench/cost_<stage>.log 2>&1`, then `.venv/bin/python bench/corner_cost.py out/bench/cost_*.log`. The machine is shared (8 cores, other sessions running): the load average at the start of each run is given; wall times include their contention.
 
-Corner list `/work/wt/i13/corners/default.corners`: processes tt ss ff, flavours R L SL, 6 temperatures, 9 VDDs, 9 Liberty corners (tt_0p70v_25c tt_0p30v_25c ss_0p63v_100c ff_0p77v_0c tt_0p30v_m55c tt_0p30v_m40c tt_0p30v_125c ss_0p30v_m55c ff_0p30v_125c), 7 cells.
+Corner list `/work/wt/i13/corners/default.corners`: processes tt ss ff, flavours R L SL, 6 temperatures, 9 VDDs, 9 Liberty corners (tt_0p70v_25c tt_0p30v_25c ss_0p63v_100c ff_0p77v_0c tt_0p30v_m55c tt_0p30v_m40c tt_0p30v_125c ss_0p30v_m55c ff_0p30v_125c), 7 cells. tt_0p30v_m55c, ss_0p30v_m55c lie below the kit's qualified -40 C: their figures are extrapolations (their cost is measured all the same).
 
 ## Wall time per stage
 

@@ -1,6 +1,6 @@
 # Gates: every bound, with a case just inside and one just past it
 
-Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (checked by `tests/test_gates.py`). Each case is built from real outputs (`tests/fixtures/gates/`, cut from a `make run` by `make_fixtures.py`) scaled or moved to just inside / just past the limit, and measured by the same function the stage uses. The measured figures of the last run: `reports/figures.csv`; the misses: `reports/unmet.md`.
+Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (checked by `tests/test_gates.py`). Each case is built from real outputs (`tests/cases/gates/`, cut from a `make run` by `make_fixtures.py`) scaled or moved to just inside / just past the limit, and measured by the same function the stage uses. The measured figures of the last run: `reports/figures.csv`; the misses: `reports/unmet.md`.
 
 | gate | limit | measured by | side | kind | case | just inside | just past |
 | --- | --- | --- | --- | --- | --- | --- | --- |

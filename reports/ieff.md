@@ -22,7 +22,7 @@ Regenerate: `python -m zapex.devices.ieff --corners corners/default.corners -j 8
 | 3 | nmos | 0.284 | 0.376 | 0 | 2.77 | 12.8 | 162 | 0.08/0.36/0.56 |
 | 3 | pmos | 0.274 | 0.269 | 0.0489 | 2.33 | 8.51 | 162 | 0.08/0.36/0.56 |
 
-Published values (von Arnim, IEDM 2007, via the lecture seed) are for another process and are shown for comparison only.
+Published values (von Arnim, IEDM 2007, via the lecture "Standard Cells") are for another process and are shown for comparison only.
 
 ### Residual of that one set, per VDD (rms % / max % / mean %)
 
@@ -170,7 +170,7 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ## Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 5.6 ps, C_out = 1.09 fF, key `5f73a5359ff9957d8fd8409d3960dd9e28bc0828187d24b4ae29e599f7f1c275`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 5.6 ps, C_out = 1.09 fF, key `24ab709acc2b0db13fb0bccf7e55af023c167e76c67b7577af88becc541824cd`.
 324 ieff rows, 1620 transient edges; no run failed.
 
 ## Process ss: the same fits on 7nm_SS.pm
@@ -186,7 +186,7 @@ Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `st
 | 3 | nmos | 0.288 | 0.42 | 0 | 3.59 | 16.6 | 162 | 0.08/0.36/0.56 |
 | 3 | pmos | 0.287 | 0.266 | 0.0213 | 2.16 | 5.99 | 162 | 0.08/0.36/0.56 |
 
-Published values (von Arnim, IEDM 2007, via the lecture seed) are for another process and are shown for comparison only.
+Published values (von Arnim, IEDM 2007, via the lecture "Standard Cells") are for another process and are shown for comparison only.
 
 ### Residual of that one set, per VDD (rms % / max % / mean %)
 
@@ -334,7 +334,7 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ### Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 6.63 ps, C_out = 1.08 fF, key `5a3657669aafb307d44b3247533305bdb0182ce267dbf5eab8c1e2d457551763`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 6.63 ps, C_out = 1.08 fF, key `12b0452ba3780ad0ee6ccc363fa67ff4f1fc3ccf6cd72a6c9a48489f9ec77037`.
 420 ieff rows, 1620 transient edges; no run failed.
 
 ## Process ff: the same fits on 7nm_FF.pm
@@ -350,7 +350,7 @@ Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `st
 | 3 | nmos | 0.278 | 0.347 | 0 | 2.38 | 12.1 | 162 | 0.08/0.36/0.56 |
 | 3 | pmos | 0.26 | 0.277 | 0.0841 | 2.72 | 10.8 | 162 | 0.08/0.36/0.56 |
 
-Published values (von Arnim, IEDM 2007, via the lecture seed) are for another process and are shown for comparison only.
+Published values (von Arnim, IEDM 2007, via the lecture "Standard Cells") are for another process and are shown for comparison only.
 
 ### Residual of that one set, per VDD (rms % / max % / mean %)
 
@@ -498,5 +498,5 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ### Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 4.77 ps, C_out = 1.12 fF, key `de098142d898366b38a18666bfd95d9f4b1236df38640bfa46f0066e8300c8b9`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 4.77 ps, C_out = 1.12 fF, key `402fa405f7e5c5c76a021db8ab59ef41b519a7806afa0ba1f7ccd279c95c379b`.
 360 ieff rows, 1620 transient edges; no run failed.

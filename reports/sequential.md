@@ -17,22 +17,22 @@ Regenerate: `make lib` (the flops of the corner list's `cells`, every Liberty co
 
 | corner | cell | clk->out cell_rise ps | cell_fall ps | setup rise ps | setup fall ps | hold rise ps | hold fall ps | mpw high ps | mpw low ps | C(clock) fF | C(data) fF | bounded by | decks |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | 22.6 .. 236.0 | 24.4 .. 214.2 | -5.0 .. 24.0 | -10.7 .. 28.3 | -17.6 .. 5.1 | -15.8 .. 27.2 | 16.1 .. 400.0 | 8.5 .. 400.0 | 0.217 | 0.309 | capture 11, pushout 188, slew-limited 11 | 3032 |
-| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_L | 18.3 .. 183.4 | 18.9 .. 165.5 | 2.1 .. 9.6 | -2.8 .. 24.4 | -7.3 .. -1.5 | -13.5 .. 12.3 | 12.1 .. 400.0 | 7.1 .. 400.0 | 0.233 | 0.337 | capture 22, pushout 177, slew-limited 11 | 3005 |
-| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_SL | 15.7 .. 155.0 | 15.6 .. 139.5 | 2.2 .. 11.8 | 0.2 .. 26.1 | -11.2 .. 4.1 | -5.7 .. 6.9 | 10.0 .. 400.0 | 6.3 .. 400.0 | 0.248 | 0.365 | capture 14, pushout 184, slew-limited 12 | 2976 |
-| tt_0p70v_25c | DFFLQNx1_ASAP7_75t_R | 23.3 .. 245.8 | 24.8 .. 214.3 | -13.3 .. 23.3 | -6.4 .. 28.0 | -10.8 .. 32.7 | -21.1 .. 6.2 | 7.5 .. 400.0 | 15.2 .. 400.0 | 0.217 | 0.309 | capture 23, pushout 176, slew-limited 11 | 3045 |
-| tt_0p30v_25c | DFFHQNx1_ASAP7_75t_R | 597.4 .. 5206.7 | 577.6 .. 5676.4 | 109.4 .. 290.1 | -115.6 .. 168.9 | -192.8 .. 61.8 | -75.1 .. 230.1 | 412.3 .. 482.3 | 204.3 .. 406.2 | 0.141 | 0.191 | pushout 210 | 3511 |
-| tt_0p30v_25c | DFFHQNx1_ASAP7_75t_L | 126.0 .. 1469.7 | 140.8 .. 1168.1 | -19.9 .. 134.6 | -92.4 .. 124.9 | -103.7 .. 43.6 | -73.1 .. 126.3 | 99.6 .. 400.0 | 50.4 .. 400.0 | 0.158 | 0.219 | pushout 205, slew-limited 5 | 3294 |
-| tt_0p30v_25c | DFFHQNx1_ASAP7_75t_SL | 52.0 .. 621.1 | 58.4 .. 478.3 | -8.9 .. 56.4 | -48.0 .. 59.4 | -37.8 .. 10.7 | -26.7 .. 53.9 | 39.6 .. 400.0 | 21.4 .. 400.0 | 0.181 | 0.262 | pushout 202, slew-limited 8 | 3187 |
-| tt_0p30v_25c | DFFLQNx1_ASAP7_75t_R | 573.4 .. 5175.3 | 607.6 .. 5704.4 | -102.3 .. 181.5 | 99.4 .. 274.6 | -90.7 .. 220.7 | -183.4 .. 61.4 | 206.9 .. 421.1 | 400.7 .. 467.4 | 0.142 | 0.189 | pushout 210 | 3541 |
-| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_R | 31.9 .. 376.9 | 35.8 .. 322.7 | -10.0 .. 37.2 | -29.8 .. 28.7 | -27.6 .. 10.6 | -10.3 .. 37.8 | 23.7 .. 400.0 | 12.2 .. 400.0 | 0.190 | 0.273 | capture 7, pushout 194, slew-limited 9 | 3115 |
-| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_L | 24.4 .. 284.5 | 26.3 .. 240.1 | 0.7 .. 19.1 | -7.3 .. 24.1 | -10.7 .. -0.3 | -7.9 .. 20.3 | 16.9 .. 400.0 | 9.6 .. 400.0 | 0.203 | 0.297 | capture 10, pushout 189, slew-limited 11 | 3053 |
-| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_SL | 20.3 .. 230.9 | 20.8 .. 195.1 | 2.8 .. 14.6 | -1.3 .. 25.7 | -12.6 .. 1.1 | 1.6 .. 14.1 | 13.2 .. 400.0 | 8.2 .. 400.0 | 0.216 | 0.320 | capture 6, pushout 193, slew-limited 11 | 3025 |
-| ss_0p63v_100c | DFFLQNx1_ASAP7_75t_R | 33.2 .. 376.8 | 37.0 .. 312.7 | -14.2 .. 34.5 | -0.8 .. 28.3 | -17.4 .. 34.0 | -18.4 .. 0.6 | 10.0 .. 400.0 | 22.1 .. 400.0 | 0.190 | 0.273 | capture 6, pushout 193, slew-limited 11 | 3096 |
-| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_R | 17.4 .. 156.7 | 18.2 .. 149.7 | 0.0 .. 13.9 | -4.3 .. 24.3 | -9.3 .. 0.0 | -15.3 .. 17.6 | 11.9 .. 400.0 | 6.7 .. 400.0 | 0.259 | 0.370 | capture 26, pushout 173, slew-limited 11 | 3005 |
-| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_L | 14.7 .. 127.2 | 14.8 .. 120.7 | 1.9 .. 8.1 | -0.2 .. 25.9 | -8.1 .. 0.8 | -13.2 .. 7.7 | 9.6 .. 400.0 | 6.2 .. 400.0 | 0.278 | 0.404 | capture 31, pushout 166, slew-limited 13 | 2960 |
-| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_SL | 13.2 .. 112.8 | 12.9 .. 106.4 | 1.6 .. 12.7 | 0.8 .. 28.3 | -12.1 .. 6.3 | -2.6 .. 5.3 | 8.4 .. 400.0 | 6.2 .. 400.0 | 0.297 | 0.437 | capture 13, pushout 184, slew-limited 13 | 2952 |
-| ff_0p77v_0c | DFFLQNx1_ASAP7_75t_R | 17.8 .. 170.9 | 18.3 .. 155.4 | -11.0 .. 13.3 | -7.6 .. 24.4 | -3.8 .. 28.2 | -19.7 .. 7.2 | 6.2 .. 400.0 | 11.6 .. 400.0 | 0.259 | 0.370 | capture 39, pushout 159, slew-limited 12 | 2984 |
+| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | 48.9 .. 288.8 | 48.2 .. 265.7 | -11.9 .. 42.5 | -46.7 .. 42.7 | -27.8 .. 15.5 | -8.4 .. 55.4 | 36.2 .. 400.0 | 25.9 .. 400.0 | 0.470 | 0.545 | capture 3, pushout 199, slew-limited 8 | 3141 |
+| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_L | 38.1 .. 222.5 | 36.6 .. 203.4 | -0.1 .. 22.9 | -24.4 .. 32.9 | -11.5 .. 2.1 | 4.6 .. 35.5 | 27.7 .. 400.0 | 20.4 .. 400.0 | 0.485 | 0.578 | capture 3, pushout 198, slew-limited 9 | 3126 |
+| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_SL | 31.9 .. 185.0 | 29.7 .. 169.1 | 3.0 .. 19.5 | -8.5 .. 31.1 | -9.4 .. -0.5 | 7.6 .. 35.3 | 22.5 .. 400.0 | 17.3 .. 400.0 | 0.500 | 0.610 | capture 2, pushout 198, slew-limited 10 | 3096 |
+| tt_0p70v_25c | DFFLQNx1_ASAP7_75t_R | 48.7 .. 301.7 | 54.5 .. 279.9 | -59.6 .. 32.8 | -18.2 .. 43.4 | -13.3 .. 64.0 | -30.0 .. 21.4 | 20.5 .. 400.0 | 36.1 .. 400.0 | 0.472 | 0.542 | capture 3, pushout 199, slew-limited 8 | 3157 |
+| tt_0p30v_25c | DFFHQNx1_ASAP7_75t_R | 1633.2 .. 6392.5 | 1511.7 .. 6769.1 | 340.4 .. 634.6 | -157.7 .. 128.6 | -262.6 .. 21.6 | 251.6 .. 559.4 | 1134.6 .. 1155.2 | 736.2 .. 817.5 | 0.393 | 0.424 | capture 7, pushout 203 | 3518 |
+| tt_0p30v_25c | DFFHQNx1_ASAP7_75t_L | 326.5 .. 1715.9 | 329.7 .. 1431.7 | 1.8 .. 217.6 | -117.1 .. 132.9 | -142.2 .. 67.4 | -27.9 .. 214.3 | 241.3 .. 400.0 | 183.0 .. 400.0 | 0.411 | 0.455 | capture 6, pushout 202, slew-limited 2 | 3403 |
+| tt_0p30v_25c | DFFHQNx1_ASAP7_75t_SL | 124.0 .. 740.8 | 125.8 .. 605.1 | -15.6 .. 101.9 | -83.9 .. 86.0 | -63.7 .. 32.1 | -9.1 .. 116.5 | 92.7 .. 400.0 | 73.2 .. 400.0 | 0.434 | 0.503 | capture 5, pushout 200, slew-limited 5 | 3280 |
+| tt_0p30v_25c | DFFLQNx1_ASAP7_75t_R | 1441.0 .. 6197.0 | 1695.4 .. 6967.9 | -158.1 .. 129.9 | 267.0 .. 515.0 | 194.5 .. 511.9 | -220.1 .. 69.2 | 776.7 .. 865.3 | 1055.9 .. 1078.0 | 0.396 | 0.421 | capture 7, pushout 203 | 3592 |
+| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_R | 73.3 .. 452.3 | 74.7 .. 400.3 | -16.3 .. 63.2 | -61.7 .. 48.0 | -41.3 .. 23.4 | 4.7 .. 77.3 | 55.7 .. 400.0 | 42.0 .. 400.0 | 0.442 | 0.511 | capture 4, pushout 199, slew-limited 7 | 3221 |
+| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_L | 54.1 .. 339.3 | 53.7 .. 296.1 | -4.1 .. 38.1 | -35.7 .. 36.1 | -20.7 .. 7.9 | 10.9 .. 59.0 | 40.5 .. 400.0 | 31.2 .. 400.0 | 0.455 | 0.540 | capture 3, pushout 199, slew-limited 8 | 3182 |
+| ss_0p63v_100c | DFFHQNx1_ASAP7_75t_SL | 43.7 .. 273.5 | 41.8 .. 237.9 | 3.1 .. 32.4 | -14.4 .. 34.4 | -11.7 .. 0.7 | 10.8 .. 54.7 | 31.5 .. 400.0 | 25.2 .. 400.0 | 0.468 | 0.566 | capture 3, pushout 199, slew-limited 8 | 3155 |
+| ss_0p63v_100c | DFFLQNx1_ASAP7_75t_R | 74.3 .. 457.4 | 87.1 .. 412.5 | -69.7 .. 44.4 | -14.8 .. 49.7 | -15.9 .. 78.5 | -29.4 .. 20.7 | 30.5 .. 400.0 | 59.0 .. 400.0 | 0.445 | 0.509 | capture 1, pushout 202, slew-limited 7 | 3251 |
+| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_R | 34.7 .. 193.5 | 33.6 .. 184.7 | -5.1 .. 25.9 | -31.0 .. 33.6 | -16.3 .. 6.8 | -8.8 .. 36.5 | 25.6 .. 400.0 | 17.6 .. 400.0 | 0.512 | 0.607 | capture 5, pushout 196, slew-limited 9 | 3104 |
+| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_L | 28.6 .. 155.2 | 26.9 .. 147.4 | 2.1 .. 14.6 | -11.3 .. 28.8 | -6.3 .. -0.3 | 4.9 .. 25.7 | 20.5 .. 400.0 | 14.6 .. 400.0 | 0.531 | 0.645 | capture 9, pushout 191, slew-limited 10 | 3069 |
+| ff_0p77v_0c | DFFHQNx1_ASAP7_75t_SL | 25.0 .. 134.0 | 22.9 .. 127.3 | 2.8 .. 17.6 | -3.5 .. 27.8 | -10.3 .. 0.7 | 6.0 .. 30.2 | 17.4 .. 400.0 | 12.9 .. 400.0 | 0.549 | 0.682 | capture 2, pushout 198, slew-limited 10 | 3053 |
+| ff_0p77v_0c | DFFLQNx1_ASAP7_75t_R | 34.4 .. 208.9 | 37.0 .. 198.6 | -45.3 .. 20.1 | -15.8 .. 34.3 | -6.1 .. 48.3 | -25.5 .. 17.5 | 14.8 .. 400.0 | 25.4 .. 400.0 | 0.514 | 0.604 | capture 8, pushout 193, slew-limited 9 | 3107 |
 
 ## Setup and hold at reduced VDD
 
@@ -40,159 +40,153 @@ Data slew 40 ps, clock slew 40 ps; clock-to-output at clock slew 40 ps, smallest
 
 | cell | corner | VDD V | setup rise | setup fall | hold rise | hold fall | clock-to-output cell_rise |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.77 | 3.4 | 0.7 | -2.6 | 4.3 | 22.9 |
-| DFFHQNx1_ASAP7_75t_L | ff_0p77v_0c | 0.77 | 2.3 | 1.9 | -1.7 | 3.9 | 18.0 |
-| DFFHQNx1_ASAP7_75t_SL | ff_0p77v_0c | 0.77 | 2.5 | 2.7 | -1.6 | 4.4 | 15.5 |
-| DFFLQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.77 | -2.6 | 4.2 | 7.7 | -3.4 | 25.4 |
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | 5.3 (1.5x) | 0.6 | -3.8 (1.4x) | 5.0 (1.2x) | 30.2 (1.3x) |
-| DFFHQNx1_ASAP7_75t_L | tt_0p70v_25c | 0.7 | 3.1 (1.4x) | 1.3 (0.7x) | -2.1 (1.3x) | 4.8 (1.2x) | 22.9 (1.3x) |
-| DFFHQNx1_ASAP7_75t_SL | tt_0p70v_25c | 0.7 | 2.8 (1.1x) | 2.4 (0.9x) | -1.7 (1.1x) | 4.9 (1.1x) | 18.8 (1.2x) |
-| DFFLQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | -2.7 (1.0x) | 6.2 (1.5x) | 8.1 (1.1x) | -4.7 (1.4x) | 32.6 (1.3x) |
-| DFFHQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.63 | 7.8 (2.3x) | 0.5 | -5.3 (2.0x) | 6.9 (1.6x) | 41.4 (1.8x) |
-| DFFHQNx1_ASAP7_75t_L | ss_0p63v_100c | 0.63 | 4.7 (2.0x) | 0.8 (0.4x) | -3.0 (1.8x) | 6.7 (1.7x) | 30.6 (1.7x) |
-| DFFHQNx1_ASAP7_75t_SL | ss_0p63v_100c | 0.63 | 4.0 (1.6x) | 2.2 (0.8x) | -2.2 (1.4x) | 6.9 (1.6x) | 24.5 (1.6x) |
-| DFFLQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.63 | -1.6 (0.6x) | 8.5 (2.0x) | 8.8 (1.1x) | -6.2 (1.8x) | 43.2 (1.7x) |
-| DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 143.4 (41.9x) | 23.2 | -57.1 (21.9x) | 73.9 (17.1x) | 613.2 (26.8x) |
-| DFFHQNx1_ASAP7_75t_L | tt_0p30v_25c | 0.3 | 35.0 (15.1x) | 12.4 (6.5x) | -17.8 (10.5x) | 7.2 (1.8x) | 141.5 (7.9x) |
-| DFFHQNx1_ASAP7_75t_SL | tt_0p30v_25c | 0.3 | 14.1 (5.7x) | 4.7 (1.7x) | -9.0 (5.7x) | 5.0 (1.1x) | 64.6 (4.2x) |
-| DFFLQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 30.4 | 133.7 (31.5x) | 67.1 (8.7x) | -53.7 (16.0x) | 589.5 (23.2x) |
+| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.77 | 6.6 | -0.7 | -3.1 | 12.3 | 42.9 |
+| DFFHQNx1_ASAP7_75t_L | ff_0p77v_0c | 0.77 | 4.1 | 0.6 | -1.7 | 11.4 | 34.1 |
+| DFFHQNx1_ASAP7_75t_SL | ff_0p77v_0c | 0.77 | 3.4 | 1.9 | -1.2 | 12.0 | 29.0 |
+| DFFLQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.77 | -6.3 | 6.4 | 13.3 | -3.0 | 44.1 |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | 10.6 (1.6x) | -0.4 | -4.8 (1.5x) | 15.7 (1.3x) | 59.0 (1.4x) |
+| DFFHQNx1_ASAP7_75t_L | tt_0p70v_25c | 0.7 | 6.5 (1.6x) | 0.3 | -2.6 (1.6x) | 14.1 (1.2x) | 45.4 (1.3x) |
+| DFFHQNx1_ASAP7_75t_SL | tt_0p70v_25c | 0.7 | 4.6 (1.3x) | 1.7 (0.9x) | -1.4 (1.2x) | 14.2 (1.2x) | 37.2 (1.3x) |
+| DFFLQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.7 | -6.6 (1.1x) | 9.9 (1.6x) | 16.0 (1.2x) | -4.6 (1.5x) | 59.6 (1.3x) |
+| DFFHQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.63 | 17.2 (2.6x) | 1.2 | -7.1 (2.3x) | 21.8 (1.8x) | 84.5 (2.0x) |
+| DFFHQNx1_ASAP7_75t_L | ss_0p63v_100c | 0.63 | 10.8 (2.6x) | 1.1 | -4.0 (2.4x) | 19.4 (1.7x) | 62.8 (1.8x) |
+| DFFHQNx1_ASAP7_75t_SL | ss_0p63v_100c | 0.63 | 7.7 (2.2x) | 2.1 (1.1x) | -2.1 (1.8x) | 19.1 (1.6x) | 50.3 (1.7x) |
+| DFFLQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.63 | -7.2 (1.1x) | 15.1 (2.4x) | 20.9 (1.6x) | -6.2 (2.0x) | 85.0 (1.9x) |
+| DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | 482.5 (73.4x) | -7.3 | -114.7 (36.5x) | 408.8 (33.3x) | 1648.4 (38.4x) |
+| DFFHQNx1_ASAP7_75t_L | tt_0p30v_25c | 0.3 | 92.3 (22.4x) | 13.6 | -28.1 (16.9x) | 76.2 (6.7x) | 341.7 (10.0x) |
+| DFFHQNx1_ASAP7_75t_SL | tt_0p30v_25c | 0.3 | 32.9 (9.5x) | 7.5 (3.9x) | -12.1 (10.3x) | 28.2 (2.3x) | 136.8 (4.7x) |
+| DFFLQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.3 | -10.8 (1.7x) | 370.0 (58.2x) | 366.6 (27.5x) | -82.5 (27.2x) | 1456.6 (33.0x) |
 
 ## Against the shipped SEQ tables (tt_0p70v_25c)
 
-Clock-to-output delay as relative error (median |error| 36.1% over 392 entries, signed median -36.1%); setup/hold as ZAPEX - shipped in ps (median |diff| 4.86 ps over 784 entries, signed median -3.61 ps).
+Clock-to-output delay as relative error (median |error| 4.3% over 392 entries, signed median +4.3%); setup/hold as ZAPEX - shipped in ps (median |diff| 1.74 ps over 784 entries, signed median -1.09 ps).
 
 | cell | table | n | median abs | max abs | signed median |
 | --- | --- | --- | --- | --- | --- |
-| DFFHQNx1_ASAP7_75t_R | rising_edge cell_rise | 49 | 36.8% | 51.7% | -36.8% |
-| DFFHQNx1_ASAP7_75t_R | rising_edge cell_fall | 49 | 35.1% | 46.3% | -35.1% |
-| DFFHQNx1_ASAP7_75t_R | rising_edge rise_transition | 49 | 10.9% | 36.5% | -10.9% |
-| DFFHQNx1_ASAP7_75t_R | rising_edge fall_transition | 49 | 17.0% | 40.8% | -17.0% |
-| DFFHQNx1_ASAP7_75t_R | setup_rising rise_constraint | 49 | 5.65 ps | 15.22 ps | -5.65 ps |
-| DFFHQNx1_ASAP7_75t_R | setup_rising fall_constraint | 49 | 4.20 ps | 36.14 ps | -0.47 ps |
-| DFFHQNx1_ASAP7_75t_R | hold_rising rise_constraint | 49 | 1.95 ps | 6.01 ps | -0.51 ps |
-| DFFHQNx1_ASAP7_75t_R | hold_rising fall_constraint | 49 | 12.12 ps | 22.76 ps | -12.12 ps |
-| DFFHQNx1_ASAP7_75t_R | min_pulse_width rise_constraint | 7 | 19.27 ps | 78.95 ps | 9.72 ps |
-| DFFHQNx1_ASAP7_75t_R | min_pulse_width fall_constraint | 7 | 17.43 ps | 78.95 ps | 9.72 ps |
-| DFFHQNx1_ASAP7_75t_R | CLK rise_capacitance | 1 | 54.2% | 54.2% | -54.2% |
-| DFFHQNx1_ASAP7_75t_R | CLK fall_capacitance | 1 | 54.3% | 54.3% | -54.3% |
-| DFFHQNx1_ASAP7_75t_R | D rise_capacitance | 1 | 44.8% | 44.8% | -44.8% |
-| DFFHQNx1_ASAP7_75t_R | D fall_capacitance | 1 | 43.3% | 43.3% | -43.3% |
-| DFFHQNx1_ASAP7_75t_L | rising_edge cell_rise | 49 | 36.4% | 50.6% | -36.4% |
-| DFFHQNx1_ASAP7_75t_L | rising_edge cell_fall | 49 | 34.5% | 45.6% | -34.5% |
-| DFFHQNx1_ASAP7_75t_L | rising_edge rise_transition | 49 | 11.2% | 35.7% | -11.2% |
-| DFFHQNx1_ASAP7_75t_L | rising_edge fall_transition | 49 | 16.7% | 38.4% | -16.7% |
-| DFFHQNx1_ASAP7_75t_L | setup_rising rise_constraint | 49 | 4.04 ps | 12.03 ps | -4.04 ps |
-| DFFHQNx1_ASAP7_75t_L | setup_rising fall_constraint | 49 | 2.87 ps | 26.42 ps | -0.35 ps |
-| DFFHQNx1_ASAP7_75t_L | hold_rising rise_constraint | 49 | 2.26 ps | 5.15 ps | -2.23 ps |
-| DFFHQNx1_ASAP7_75t_L | hold_rising fall_constraint | 49 | 13.26 ps | 24.61 ps | -13.26 ps |
-| DFFHQNx1_ASAP7_75t_L | min_pulse_width rise_constraint | 7 | 15.97 ps | 78.95 ps | 9.72 ps |
-| DFFHQNx1_ASAP7_75t_L | min_pulse_width fall_constraint | 7 | 13.94 ps | 78.95 ps | 9.72 ps |
-| DFFHQNx1_ASAP7_75t_L | CLK rise_capacitance | 1 | 52.6% | 52.6% | -52.6% |
-| DFFHQNx1_ASAP7_75t_L | CLK fall_capacitance | 1 | 52.6% | 52.6% | -52.6% |
-| DFFHQNx1_ASAP7_75t_L | D rise_capacitance | 1 | 43.0% | 43.0% | -43.0% |
-| DFFHQNx1_ASAP7_75t_L | D fall_capacitance | 1 | 42.1% | 42.1% | -42.1% |
-| DFFHQNx1_ASAP7_75t_SL | rising_edge cell_rise | 49 | 35.3% | 53.3% | -35.3% |
-| DFFHQNx1_ASAP7_75t_SL | rising_edge cell_fall | 49 | 33.2% | 46.0% | -33.2% |
-| DFFHQNx1_ASAP7_75t_SL | rising_edge rise_transition | 49 | 11.5% | 38.2% | -11.5% |
-| DFFHQNx1_ASAP7_75t_SL | rising_edge fall_transition | 49 | 15.8% | 38.3% | -15.8% |
-| DFFHQNx1_ASAP7_75t_SL | setup_rising rise_constraint | 49 | 4.21 ps | 15.20 ps | -4.21 ps |
-| DFFHQNx1_ASAP7_75t_SL | setup_rising fall_constraint | 49 | 3.96 ps | 18.53 ps | -0.99 ps |
-| DFFHQNx1_ASAP7_75t_SL | hold_rising rise_constraint | 49 | 2.08 ps | 4.98 ps | -2.03 ps |
-| DFFHQNx1_ASAP7_75t_SL | hold_rising fall_constraint | 49 | 11.69 ps | 34.46 ps | -11.69 ps |
-| DFFHQNx1_ASAP7_75t_SL | min_pulse_width rise_constraint | 7 | 13.22 ps | 78.95 ps | 9.72 ps |
-| DFFHQNx1_ASAP7_75t_SL | min_pulse_width fall_constraint | 7 | 12.01 ps | 78.95 ps | 9.72 ps |
-| DFFHQNx1_ASAP7_75t_SL | CLK rise_capacitance | 1 | 51.0% | 51.0% | -51.0% |
-| DFFHQNx1_ASAP7_75t_SL | CLK fall_capacitance | 1 | 51.3% | 51.3% | -51.3% |
-| DFFHQNx1_ASAP7_75t_SL | D rise_capacitance | 1 | 41.1% | 41.1% | -41.1% |
-| DFFHQNx1_ASAP7_75t_SL | D fall_capacitance | 1 | 40.7% | 40.7% | -40.7% |
-| DFFLQNx1_ASAP7_75t_R | falling_edge cell_rise | 49 | 36.6% | 50.1% | -36.6% |
-| DFFLQNx1_ASAP7_75t_R | falling_edge cell_fall | 49 | 40.7% | 51.8% | -40.7% |
-| DFFLQNx1_ASAP7_75t_R | falling_edge rise_transition | 49 | 11.2% | 38.4% | -11.2% |
-| DFFLQNx1_ASAP7_75t_R | falling_edge fall_transition | 49 | 16.8% | 40.3% | -16.8% |
-| DFFLQNx1_ASAP7_75t_R | setup_falling rise_constraint | 49 | 3.86 ps | 50.89 ps | 3.83 ps |
-| DFFLQNx1_ASAP7_75t_R | setup_falling fall_constraint | 49 | 5.18 ps | 16.02 ps | -4.62 ps |
-| DFFLQNx1_ASAP7_75t_R | hold_falling rise_constraint | 49 | 10.96 ps | 30.59 ps | -10.96 ps |
-| DFFLQNx1_ASAP7_75t_R | hold_falling fall_constraint | 49 | 3.68 ps | 16.98 ps | -2.39 ps |
-| DFFLQNx1_ASAP7_75t_R | min_pulse_width rise_constraint | 7 | 14.43 ps | 78.95 ps | 9.72 ps |
-| DFFLQNx1_ASAP7_75t_R | min_pulse_width fall_constraint | 7 | 19.62 ps | 78.95 ps | 4.68 ps |
-| DFFLQNx1_ASAP7_75t_R | CLK rise_capacitance | 1 | 54.8% | 54.8% | -54.8% |
-| DFFLQNx1_ASAP7_75t_R | CLK fall_capacitance | 1 | 54.8% | 54.8% | -54.8% |
-| DFFLQNx1_ASAP7_75t_R | D rise_capacitance | 1 | 44.7% | 44.7% | -44.7% |
-| DFFLQNx1_ASAP7_75t_R | D fall_capacitance | 1 | 43.3% | 43.3% | -43.3% |
+| DFFHQNx1_ASAP7_75t_R | rising_edge cell_rise | 49 | 3.7% | 10.5% | 3.7% |
+| DFFHQNx1_ASAP7_75t_R | rising_edge cell_fall | 49 | 5.4% | 11.0% | 5.4% |
+| DFFHQNx1_ASAP7_75t_R | rising_edge rise_transition | 49 | 2.4% | 3.1% | 2.4% |
+| DFFHQNx1_ASAP7_75t_R | rising_edge fall_transition | 49 | 4.0% | 4.9% | 4.0% |
+| DFFHQNx1_ASAP7_75t_R | setup_rising rise_constraint | 49 | 2.24 ps | 8.53 ps | -0.21 ps |
+| DFFHQNx1_ASAP7_75t_R | setup_rising fall_constraint | 49 | 1.55 ps | 9.25 ps | -0.79 ps |
+| DFFHQNx1_ASAP7_75t_R | hold_rising rise_constraint | 49 | 1.92 ps | 8.27 ps | -1.02 ps |
+| DFFHQNx1_ASAP7_75t_R | hold_rising fall_constraint | 49 | 0.85 ps | 7.67 ps | 0.06 ps |
+| DFFHQNx1_ASAP7_75t_R | min_pulse_width rise_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFHQNx1_ASAP7_75t_R | min_pulse_width fall_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFHQNx1_ASAP7_75t_R | CLK rise_capacitance | 1 | 1.0% | 1.0% | -1.0% |
+| DFFHQNx1_ASAP7_75t_R | CLK fall_capacitance | 1 | 1.0% | 1.0% | -1.0% |
+| DFFHQNx1_ASAP7_75t_R | D rise_capacitance | 1 | 2.5% | 2.5% | -2.5% |
+| DFFHQNx1_ASAP7_75t_R | D fall_capacitance | 1 | 0.4% | 0.4% | -0.4% |
+| DFFHQNx1_ASAP7_75t_L | rising_edge cell_rise | 49 | 3.2% | 11.4% | 3.2% |
+| DFFHQNx1_ASAP7_75t_L | rising_edge cell_fall | 49 | 5.1% | 12.5% | 5.1% |
+| DFFHQNx1_ASAP7_75t_L | rising_edge rise_transition | 49 | 1.7% | 2.2% | 1.7% |
+| DFFHQNx1_ASAP7_75t_L | rising_edge fall_transition | 49 | 2.9% | 4.1% | 2.9% |
+| DFFHQNx1_ASAP7_75t_L | setup_rising rise_constraint | 49 | 1.38 ps | 6.99 ps | -0.86 ps |
+| DFFHQNx1_ASAP7_75t_L | setup_rising fall_constraint | 49 | 0.85 ps | 8.82 ps | -0.49 ps |
+| DFFHQNx1_ASAP7_75t_L | hold_rising rise_constraint | 49 | 2.48 ps | 7.42 ps | -2.43 ps |
+| DFFHQNx1_ASAP7_75t_L | hold_rising fall_constraint | 49 | 1.60 ps | 5.76 ps | -0.58 ps |
+| DFFHQNx1_ASAP7_75t_L | min_pulse_width rise_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFHQNx1_ASAP7_75t_L | min_pulse_width fall_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFHQNx1_ASAP7_75t_L | CLK rise_capacitance | 1 | 1.1% | 1.1% | -1.1% |
+| DFFHQNx1_ASAP7_75t_L | CLK fall_capacitance | 1 | 1.0% | 1.0% | -1.0% |
+| DFFHQNx1_ASAP7_75t_L | D rise_capacitance | 1 | 2.3% | 2.3% | -2.3% |
+| DFFHQNx1_ASAP7_75t_L | D fall_capacitance | 1 | 0.9% | 0.9% | -0.9% |
+| DFFHQNx1_ASAP7_75t_SL | rising_edge cell_rise | 49 | 2.8% | 10.8% | 2.8% |
+| DFFHQNx1_ASAP7_75t_SL | rising_edge cell_fall | 49 | 4.4% | 12.8% | 4.4% |
+| DFFHQNx1_ASAP7_75t_SL | rising_edge rise_transition | 49 | 1.1% | 1.2% | 1.1% |
+| DFFHQNx1_ASAP7_75t_SL | rising_edge fall_transition | 49 | 2.2% | 2.8% | 2.2% |
+| DFFHQNx1_ASAP7_75t_SL | setup_rising rise_constraint | 49 | 1.82 ps | 4.64 ps | -1.82 ps |
+| DFFHQNx1_ASAP7_75t_SL | setup_rising fall_constraint | 49 | 2.10 ps | 6.85 ps | -1.92 ps |
+| DFFHQNx1_ASAP7_75t_SL | hold_rising rise_constraint | 49 | 2.11 ps | 6.19 ps | -2.11 ps |
+| DFFHQNx1_ASAP7_75t_SL | hold_rising fall_constraint | 49 | 2.30 ps | 4.83 ps | -1.10 ps |
+| DFFHQNx1_ASAP7_75t_SL | min_pulse_width rise_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFHQNx1_ASAP7_75t_SL | min_pulse_width fall_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFHQNx1_ASAP7_75t_SL | CLK rise_capacitance | 1 | 1.1% | 1.1% | -1.1% |
+| DFFHQNx1_ASAP7_75t_SL | CLK fall_capacitance | 1 | 1.6% | 1.6% | -1.6% |
+| DFFHQNx1_ASAP7_75t_SL | D rise_capacitance | 1 | 1.6% | 1.6% | -1.6% |
+| DFFHQNx1_ASAP7_75t_SL | D fall_capacitance | 1 | 1.1% | 1.1% | -1.1% |
+| DFFLQNx1_ASAP7_75t_R | falling_edge cell_rise | 49 | 2.7% | 4.3% | 2.7% |
+| DFFLQNx1_ASAP7_75t_R | falling_edge cell_fall | 49 | 4.4% | 5.8% | 4.4% |
+| DFFLQNx1_ASAP7_75t_R | falling_edge rise_transition | 49 | 2.2% | 3.1% | 2.2% |
+| DFFLQNx1_ASAP7_75t_R | falling_edge fall_transition | 49 | 4.0% | 4.4% | 4.0% |
+| DFFLQNx1_ASAP7_75t_R | setup_falling rise_constraint | 49 | 1.01 ps | 7.32 ps | 0.10 ps |
+| DFFLQNx1_ASAP7_75t_R | setup_falling fall_constraint | 49 | 0.96 ps | 3.16 ps | -0.80 ps |
+| DFFLQNx1_ASAP7_75t_R | hold_falling rise_constraint | 49 | 2.55 ps | 8.58 ps | -2.55 ps |
+| DFFLQNx1_ASAP7_75t_R | hold_falling fall_constraint | 49 | 2.17 ps | 3.95 ps | -2.17 ps |
+| DFFLQNx1_ASAP7_75t_R | min_pulse_width rise_constraint | 7 | 9.72 ps | 78.95 ps | 9.72 ps |
+| DFFLQNx1_ASAP7_75t_R | min_pulse_width fall_constraint | 7 | 4.68 ps | 78.95 ps | 4.68 ps |
+| DFFLQNx1_ASAP7_75t_R | CLK rise_capacitance | 1 | 1.6% | 1.6% | -1.6% |
+| DFFLQNx1_ASAP7_75t_R | CLK fall_capacitance | 1 | 1.7% | 1.7% | -1.7% |
+| DFFLQNx1_ASAP7_75t_R | D rise_capacitance | 1 | 2.9% | 2.9% | -2.9% |
+| DFFLQNx1_ASAP7_75t_R | D fall_capacitance | 1 | 0.7% | 0.7% | -0.7% |
 
 ### Measured causes
 
-On DFFHQNx1_ASAP7_75t_R; the same decks with a capacitance added from every internal node (not a port) to VSS, as the missing extracted wiring would add:
+On DFFHQNx1_ASAP7_75t_R:
 
-| added C per internal node fF | cell_rise s0l0 | cell_rise s3l3 | cell_rise s6l6 | setup rise | setup fall | hold rise | hold fall |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 22.6 | 52.7 | 236.0 | 5.3 | 0.6 | -3.8 | 5.0 |
-| 0.1 | 26.7 | 58.6 | 245.5 | 9.0 | 5.1 | -5.6 | 5.4 |
-| 0.2 | 30.5 | 64.0 | 253.9 | 12.5 | 9.6 | -6.9 | 5.5 |
-| 0.5 on clkn, clkb only | 31.3 | 63.8 | 260.1 | 0.3 | -9.7 | 1.7 | 15.6 |
-| shipped | 46.9 | 83.4 | 274.4 | 10.9 | 0.0 | -4.0 | 15.6 |
+The node-capacitance sweep belongs to the plain netlists (`netlists = plain`): this library is from the kit's extracted netlists (Calibre xACT 3D, RC corner typical_27: every parasitic R and C, resistors below 0.001 ohm raised to it), which carry that wiring.
 
 Criterion at the same point (ps): 10% pushout (the library) against capture only (any delay), and shipped:
 
 | test | 10% pushout | capture only | shipped |
 | --- | --- | --- | --- |
-| setup rise | 5.26 | 5.09 | 10.86 |
-| setup fall | 0.58 | -0.92 | 0.00 |
-| hold rise | -3.76 | -3.92 | -3.98 |
-| hold fall | 5.01 | 4.09 | 15.63 |
+| setup rise | 10.60 | 8.81 | 10.86 |
+| setup fall | -0.40 | -4.03 | 0.00 |
+| hold rise | -4.84 | -5.47 | -3.98 |
+| hold fall | 15.66 | 11.81 | 15.63 |
 
-- Parasitics: the kit's CDL has none; the shipped tables come from extracted netlists. Clock-to-output cell_rise is 0.48x the shipped value at the smallest slew and load and 0.86x at the largest; with 0.2 fF added on every internal node these become 0.65x and 0.93x. The small-load delay is the internal stages' (clock inverters, transmission gates, slave latch), whose wiring is missing; at large load the output stage driving the load dominates. The clock and data pin capacitances are 0.50x the shipped ones (median), the same missing wiring at the pins.
-- Setup/hold move by up to 8.97 ps with that added capacitance (table above). With 0.5 fF on the clock nets alone (clkn, clkb), they move by setup rise -5.0 ps, setup fall -10.3 ps, hold rise +5.5 ps, hold fall +10.6 ps: a later internal clock (clkb two inverters behind the pin) closes the master later, so hold grows and setup shrinks; the extracted clock wiring is a candidate for the gaps the uniform sweep leaves.
-- Criterion: the shipped library does not state its rule; capture-only against 10% pushout moves the four values at this point by up to 1.50 ps (table above).
+- Netlist: the kit's extracted netlists (Calibre xACT 3D, RC corner typical_27: every parasitic R and C, resistors below 0.001 ohm raised to it); the clock and data pin capacitances are 0.99x the shipped ones (median).
+- Criterion: the shipped library does not state its rule; capture-only against 10% pushout moves the four values at this point by up to 3.86 ps (table above).
 - Inputs are linear ramps; Liberate drove a `normalized_driver_waveform` (not measured separately here).
-- Pulse widths: 45 of 56 entries are slew-limited: the shortest full-swing linear pulse (two ramps of slew/0.8, i.e. 1.25 x slew) already passes, where the shipped values are 1.00 .. 2.59 x slew; at the largest slew every shipped entry is 1.003 .. 1.003 x slew, the same kind of waveform limit for Liberate's driver. The others (smallest slews) are 6.3 .. 16.7 ps against shipped 18.3 .. 35.7 ps, shorter like every internal delay here.
+- Pulse widths: 35 of 56 entries are slew-limited: the shortest full-swing linear pulse (two ramps of slew/0.8, i.e. 1.25 x slew) already passes, where the shipped values are 1.00 .. 1.16 x slew; at the largest slew every shipped entry is 1.003 .. 1.003 x slew, the same kind of waveform limit for Liberate's driver. The others (smallest slews) are 17.3 .. 38.3 ps against shipped 18.3 .. 39.2 ps, shorter like every internal delay here.
 
 ![clock-to-output and constraints](sequential.png)
 
 ## Bisection convergence on one point
 
-DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c: `setup` capturing 1 (data rise), data slew 40 ps, clock slew 40 ps; relaxed clock-to-output 32.568 ps, limit 35.825 ps.
+DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c: `setup` capturing 1 (data rise), data slew 40 ps, clock slew 40 ps; relaxed clock-to-output 58.396 ps, limit 64.236 ps.
 
 | trial | skew ps | captured | clock-to-output ps | verdict | bracket after (fail .. pass) ps | width ps |
 | --- | --- | --- | --- | --- | --- | --- |
-| bracket, relaxed end | 171.020 | yes | 32.568 | pass | .. 171.020 |  |
-| bracket, tight end | -171.020 | no |  | fail: capture | -171.020 .. 171.020 | 342.039 |
-| step 1 | 0.000 | no |  | fail: capture | 0.000 .. 171.020 | 171.020 |
-| step 2 | 85.510 | yes | 32.572 | pass | 0.000 .. 85.510 | 85.510 |
-| step 3 | 42.755 | yes | 32.571 | pass | 0.000 .. 42.755 | 42.755 |
-| step 4 | 21.377 | yes | 32.324 | pass | 0.000 .. 21.377 | 21.377 |
-| step 5 | 10.689 | yes | 31.072 | pass | 0.000 .. 10.689 | 10.689 |
-| step 6 | 5.344 | yes | 34.407 | pass | 0.000 .. 5.344 | 5.344 |
-| step 7 | 2.672 | no |  | fail: capture | 2.672 .. 5.344 | 2.672 |
-| step 8 | 4.008 | no |  | fail: capture | 4.008 .. 5.344 | 1.336 |
-| step 9 | 4.676 | no |  | fail: capture | 4.676 .. 5.344 | 0.668 |
-| step 10 | 5.010 | no |  | fail: capture | 5.010 .. 5.344 | 0.334 |
-| step 11 | 5.177 | yes | 36.966 | fail: pushout | 5.177 .. 5.344 | 0.167 |
-| step 12 | 5.261 | yes | 35.278 | pass | 5.177 .. 5.261 | 0.084 |
+| bracket, relaxed end | 235.889 | yes | 58.396 | pass | .. 235.889 |  |
+| bracket, tight end | -235.889 | no |  | fail: capture | -235.889 .. 235.889 | 471.777 |
+| step 1 | 0.000 | no |  | fail: capture | 0.000 .. 235.889 | 235.889 |
+| step 2 | 117.944 | yes | 58.397 | pass | 0.000 .. 117.944 | 117.944 |
+| step 3 | 58.972 | yes | 58.397 | pass | 0.000 .. 58.972 | 58.972 |
+| step 4 | 29.486 | yes | 58.015 | pass | 0.000 .. 29.486 | 29.486 |
+| step 5 | 14.743 | yes | 58.740 | pass | 0.000 .. 14.743 | 14.743 |
+| step 6 | 7.372 | no |  | fail: capture | 7.372 .. 14.743 | 7.372 |
+| step 7 | 11.057 | yes | 62.868 | pass | 7.372 .. 11.057 | 3.686 |
+| step 8 | 9.214 | yes | 73.607 | fail: pushout | 9.214 .. 11.057 | 1.843 |
+| step 9 | 10.136 | yes | 65.733 | fail: pushout | 10.136 .. 11.057 | 0.921 |
+| step 10 | 10.597 | yes | 64.062 | pass | 10.136 .. 10.597 | 0.461 |
+| step 11 | 10.366 | yes | 64.823 | fail: pushout | 10.366 .. 10.597 | 0.230 |
+| step 12 | 10.481 | yes | 64.437 | fail: pushout | 10.481 .. 10.597 | 0.115 |
+| step 13 | 10.539 | yes | 64.253 | fail: pushout | 10.539 .. 10.597 | 0.058 |
 
-Converged: setup = **5.261 ps** (the passing end), bracket width 0.084 ps <= max(0.1 ps, 0.5% of the value) = 0.100 ps; bounded by `pushout`.
+Converged: setup = **10.597 ps** (the passing end), bracket width 0.058 ps <= max(0.1 ps, 0.5% of the value) = 0.100 ps; bounded by `pushout`.
 
-DFFHQNx1_ASAP7_75t_R at ss_0p63v_100c: `setup` capturing 1 (data rise), data slew 40 ps, clock slew 40 ps; relaxed clock-to-output 45.643 ps, limit 50.208 ps.
+DFFHQNx1_ASAP7_75t_R at ss_0p63v_100c: `setup` capturing 1 (data rise), data slew 40 ps, clock slew 40 ps; relaxed clock-to-output 85.813 ps, limit 94.395 ps.
 
 | trial | skew ps | captured | clock-to-output ps | verdict | bracket after (fail .. pass) ps | width ps |
 | --- | --- | --- | --- | --- | --- | --- |
-| bracket, relaxed end | 206.434 | yes | 45.643 | pass | .. 206.434 |  |
-| bracket, tight end | -206.434 | no |  | fail: capture | -206.434 .. 206.434 | 412.869 |
-| step 1 | 0.000 | no |  | fail: capture | 0.000 .. 206.434 | 206.434 |
-| step 2 | 103.217 | yes | 45.660 | pass | 0.000 .. 103.217 | 103.217 |
-| step 3 | 51.609 | yes | 45.677 | pass | 0.000 .. 51.609 | 51.609 |
-| step 4 | 25.804 | yes | 45.394 | pass | 0.000 .. 25.804 | 25.804 |
-| step 5 | 12.902 | yes | 44.368 | pass | 0.000 .. 12.902 | 12.902 |
-| step 6 | 6.451 | no |  | fail: capture | 6.451 .. 12.902 | 6.451 |
-| step 7 | 9.677 | yes | 45.132 | pass | 6.451 .. 9.677 | 3.226 |
-| step 8 | 8.064 | yes | 47.968 | pass | 6.451 .. 8.064 | 1.613 |
-| step 9 | 7.257 | no |  | fail: capture | 7.257 .. 8.064 | 0.806 |
-| step 10 | 7.661 | yes | 51.645 | fail: pushout | 7.661 .. 8.064 | 0.403 |
-| step 11 | 7.862 | yes | 49.206 | pass | 7.661 .. 7.862 | 0.202 |
-| step 12 | 7.761 | yes | 50.159 | pass | 7.661 .. 7.761 | 0.101 |
-| step 13 | 7.711 | yes | 50.868 | fail: pushout | 7.711 .. 7.761 | 0.050 |
+| bracket, relaxed end | 314.677 | yes | 85.813 | pass | .. 314.677 |  |
+| bracket, tight end | -314.677 | no |  | fail: capture | -314.677 .. 314.677 | 629.353 |
+| step 1 | 0.000 | no |  | fail: capture | 0.000 .. 314.677 | 314.677 |
+| step 2 | 157.338 | yes | 85.912 | pass | 0.000 .. 157.338 | 157.338 |
+| step 3 | 78.669 | yes | 85.961 | pass | 0.000 .. 78.669 | 78.669 |
+| step 4 | 39.335 | yes | 85.725 | pass | 0.000 .. 39.335 | 39.335 |
+| step 5 | 19.667 | yes | 90.503 | pass | 0.000 .. 19.667 | 19.667 |
+| step 6 | 9.834 | no |  | fail: capture | 9.834 .. 19.667 | 9.834 |
+| step 7 | 14.750 | yes | 103.220 | fail: pushout | 14.750 .. 19.667 | 4.917 |
+| step 8 | 17.209 | yes | 94.231 | pass | 14.750 .. 17.209 | 2.458 |
+| step 9 | 15.980 | yes | 97.440 | fail: pushout | 15.980 .. 17.209 | 1.229 |
+| step 10 | 16.594 | yes | 95.616 | fail: pushout | 16.594 .. 17.209 | 0.615 |
+| step 11 | 16.902 | yes | 94.898 | fail: pushout | 16.902 .. 17.209 | 0.307 |
+| step 12 | 17.055 | yes | 94.555 | fail: pushout | 17.055 .. 17.209 | 0.154 |
+| step 13 | 17.132 | yes | 94.398 | fail: pushout | 17.132 .. 17.209 | 0.077 |
 
-Converged: setup = **7.761 ps** (the passing end), bracket width 0.050 ps <= max(0.1 ps, 0.5% of the value) = 0.100 ps; bounded by `pushout`.
+Converged: setup = **17.209 ps** (the passing end), bracket width 0.077 ps <= max(0.1 ps, 0.5% of the value) = 0.100 ps; bounded by `pushout`.
 
 ## Step convergence
 
@@ -200,7 +194,7 @@ Every maximum step divided by 4 (clock-to-output decks: 3 grid points, all four 
 
 | cell | corner | clock-to-output max change | constraint max change | bisection tolerance |
 | --- | --- | --- | --- | --- |
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.061% | 0.083 ps | 0.100 ps |
-| DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.086% | 0.660 ps | 0.715 ps |
-| DFFHQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.086% | 0.051 ps | 0.100 ps |
-| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.057% | 0.001 ps | 0.100 ps |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 0.091% | 0.014 ps | 0.100 ps |
+| DFFHQNx1_ASAP7_75t_R | tt_0p30v_25c | 0.111% | 0.499 ps | 2.413 ps |
+| DFFHQNx1_ASAP7_75t_R | ss_0p63v_100c | 0.079% | 0.026 ps | 0.109 ps |
+| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | 0.098% | 0.003 ps | 0.100 ps |

@@ -8,24 +8,24 @@ Predictable = from the top VDD of the list down, INVx1 and NAND2xp33 (pin A, bot
 
 | flavour | temperature | tt: predictable down to (V) | tt: rail to rail (V) | ss: predictable down to (V) | ss: rail to rail (V) | ff: predictable down to (V) | ff: rail to rail (V) |
 |---|---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `10867d24f4bb` | 0.15 `6403c7e3d966` | 0.20 `ed0cf7b90365` | 0.15 `9e9b000fa484` | 0.15 `30b38aa0ad1e` | 0.15 `e46025773810` |
-| R | -40 C | 0.15 `f69a91b97732` | 0.15 `e99e01c107f3` | 0.15 `7faf879328f7` | 0.15 `5c175e97583c` | none (0.70 V fails: prediction and playback) | 0.40 `bc834efa5cce` |
-| R | 0 C | 0.15 `43d9f7532169` | 0.15 `af77eee35c55` | 0.15 `2451962123a4` | 0.15 `fa91b665f337` | 0.15 `863e7bc0af32` | 0.15 `74a4c464dcc7` |
-| R | 25 C | 0.15 `f1140e58db90` | 0.15 `8a00c0868c12` | 0.15 `d556da73a268` | 0.15 `dd58f261162b` | 0.15 `048fa5e0574a` | 0.15 `d7218d629907` |
-| R | 85 C | 0.15 `6e27e6250546` | 0.15 `cfd6c13421f5` | 0.15 `7c1238a9e88e` | 0.15 `d9225a281b6a` | 0.15 `fccf3cb4751a` | 0.15 `ae709c423f13` |
-| R | 125 C | 0.15 `875bb406ca88` | 0.15 `6e5cdcf76199` | 0.15 `e75c7245fc39` | 0.15 `f58410cc7aa3` | 0.15 `5f59349b4114` | 0.15 `72ed806fc65a` |
-| L | -55 C (extrapolated) | 0.15 `0cd5af2b1e4d` | 0.15 `a83e276c4521` | 0.15 `9dc55ea47c7f` | 0.15 `86cc716ec1c2` | 0.15 `62a5a3123c52` | 0.15 `efc90ec1b861` |
-| L | -40 C | 0.15 `a52e25397038` | 0.15 `4404b5a254f1` | 0.15 `c6167a0aa9d8` | 0.15 `79838a7e95e4` | 0.15 `4c8c0bd6f779` | 0.15 `d4a070879e2b` |
-| L | 0 C | 0.15 `ff51a2d596a8` | 0.15 `3fea32cdbc69` | 0.15 `5ec7312bf176` | 0.15 `f28590b80c1e` | 0.15 `8e912758b3ab` | 0.15 `26c7d79255bc` |
-| L | 25 C | 0.15 `0e194c731f8e` | 0.15 `b3e82abf5ede` | 0.15 `09078d38f00c` | 0.15 `a1aa7afdb3e0` | 0.15 `df3afc900061` | 0.15 `a2ff142166a4` |
-| L | 85 C | 0.15 `9f904180f6a2` | 0.15 `f998610c8bf1` | 0.15 `b1b557460a41` | 0.15 `dba6c55e38fd` | 0.15 `39596a9b3b33` | 0.15 `e4894a0b577d` |
-| L | 125 C | 0.15 `3264db1df8ed` | 0.15 `857c3eada3ce` | 0.15 `635d4ce6b6e4` | 0.15 `c82dd1111d69` | 0.15 `5a625484c4d6` | 0.15 `ec7328f1a45c` |
-| SL | -55 C (extrapolated) | 0.15 `11cfc8ff6576` | 0.15 `334ec99b7fc4` | none (0.70 V fails: prediction and playback) | 0.15 `95ff124f2e6b` | none (0.70 V fails: prediction and playback) | 0.15 `c430b771841c` |
-| SL | -40 C | 0.15 `6876f1eb6d22` | 0.15 `2386fd2695ca` | none (0.70 V fails: prediction and playback) | 0.15 `9b1174c66448` | 0.15 `028d9e5625ea` | 0.15 `4b51c615d2c4` |
-| SL | 0 C | 0.15 `41da8d449ce3` | 0.15 `a7553e84871b` | none (0.70 V fails: prediction and playback) | 0.15 `c4fe18499701` | 0.15 `bed50eab0361` | 0.15 `caed75d20854` |
-| SL | 25 C | 0.15 `021bde570c11` | 0.15 `57162cea654a` | none (0.70 V fails: prediction and playback) | 0.15 `6c4bb288e244` | 0.15 `d76702ba44c2` | 0.15 `604634be0cc2` |
-| SL | 85 C | 0.15 `bb07ca3ca727` | 0.15 `07d7c0560e34` | 0.35 `9a9493a39b21` | 0.15 `4e6518191bd0` | none (0.70 V fails: prediction) | 0.15 `b59ffb8f9ac8` |
-| SL | 125 C | none (0.70 V fails: prediction) | 0.15 `62b492dda428` | 0.15 `e019932290db` | 0.15 `6a3cf0ade5f2` | none (0.70 V fails: prediction) | 0.15 `62d75fab07e5` |
+| R | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `b6dcee927623` | none (0.70 V fails: prediction) | 0.15 `9c3925049251` | 0.60 `0dc631910748` | 0.15 `ad66ee81b3cd` |
+| R | -40 C | none (0.70 V fails: prediction) | 0.15 `a0e2994af321` | none (0.70 V fails: prediction) | 0.15 `4c1e6a267187` | none (0.70 V fails: prediction and playback) | 0.15 `5a33ede676f2` |
+| R | 0 C | none (0.70 V fails: prediction) | 0.15 `8aafab3a5b0b` | none (0.70 V fails: prediction) | 0.15 `5eda30b2ff53` | 0.60 `a25c82846d11` | 0.15 `97ca20855165` |
+| R | 25 C | none (0.70 V fails: prediction) | 0.15 `0a3558d1e5ed` | none (0.70 V fails: prediction) | 0.15 `6755be20eafa` | 0.70 `e1a5e2054c7d` | 0.15 `dbc24c9d6a76` |
+| R | 85 C | none (0.70 V fails: prediction) | 0.15 `a4e40809d060` | none (0.70 V fails: prediction) | 0.15 `6ab49d11e894` | none (0.70 V fails: prediction) | 0.15 `351b37292ade` |
+| R | 125 C | none (0.70 V fails: prediction) | 0.15 `d214221f1f1e` | none (0.70 V fails: prediction) | 0.15 `7472858d406e` | none (0.70 V fails: prediction) | 0.15 `192390b7f257` |
+| L | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `5e3b8e265035` | none (0.70 V fails: prediction) | 0.15 `7b7d7a5bfacd` | 0.50 `98cf64f60cd4` | 0.15 `627eb8072447` |
+| L | -40 C | none (0.70 V fails: prediction) | 0.15 `311e754a37d8` | none (0.70 V fails: prediction) | 0.15 `483f010ab7f6` | 0.50 `da89ca18dd15` | 0.15 `76887dfbdbf1` |
+| L | 0 C | none (0.70 V fails: prediction) | 0.15 `93cf235fbe16` | none (0.70 V fails: prediction) | 0.15 `2df699760eef` | none (0.70 V fails: prediction) | 0.15 `c03c272bc66d` |
+| L | 25 C | none (0.70 V fails: prediction) | 0.15 `6c2b24689c46` | none (0.70 V fails: prediction) | 0.15 `9547aa336320` | none (0.70 V fails: prediction) | 0.15 `61820eea6b52` |
+| L | 85 C | none (0.70 V fails: prediction) | 0.15 `0d53b2d2aa96` | none (0.70 V fails: prediction) | 0.15 `38468b621d44` | none (0.70 V fails: prediction) | 0.15 `1d06d2144d6b` |
+| L | 125 C | none (0.70 V fails: prediction) | 0.15 `f5451ca5f4cf` | none (0.70 V fails: prediction) | 0.15 `11b3f829ccdf` | none (0.70 V fails: prediction) | 0.15 `5ef52874dea1` |
+| SL | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `c281c9a449a1` | none (0.70 V fails: prediction and playback) | 0.15 `4b258bead69c` | none (0.70 V fails: prediction and playback) | 0.15 `142fe4a7cb78` |
+| SL | -40 C | none (0.70 V fails: prediction) | 0.15 `e5d17def1619` | none (0.70 V fails: prediction and playback) | 0.15 `98237a055444` | none (0.70 V fails: prediction) | 0.15 `4df741d911ff` |
+| SL | 0 C | none (0.70 V fails: prediction) | 0.15 `421b4d606b40` | none (0.70 V fails: prediction and playback) | 0.15 `9c14615d8da7` | none (0.70 V fails: prediction) | 0.15 `b9dc2f1bd89a` |
+| SL | 25 C | none (0.70 V fails: prediction) | 0.15 `fcefba15c8dd` | none (0.70 V fails: prediction and playback) | 0.15 `4ee54f2190c6` | none (0.70 V fails: prediction) | 0.15 `3a1ee61b29a5` |
+| SL | 85 C | none (0.70 V fails: prediction) | 0.15 `3ecdd963032a` | none (0.70 V fails: prediction) | 0.15 `e17dca16da1f` | none (0.70 V fails: prediction) | 0.15 `5b638051321f` |
+| SL | 125 C | none (0.70 V fails: prediction) | 0.15 `4bb5188d9714` | none (0.70 V fails: prediction) | 0.15 `c9214c72ff7f` | none (0.70 V fails: prediction) | 0.15 `f15478eb1a2f` |
 
 ## The worst case to design for
 
@@ -33,35 +33,35 @@ Over every process and temperature of the list, per flavour and VDD: the corner 
 
 | flavour | VDD (V) | slowest corner | its delay (ps) | tt 25 C delay (ps) | factor | ss -55 C delay (ps) | leakiest corner | its leakage (A) | tt 25 C leakage (A) | factor | ff 125 C leakage (A) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| R | 0.70 | ss 85 C | 12.81 `e9cd3d22ac09` | 11.25 `c93daf2df65a` | 1.14 | 12.5 `e273a31f8566` | ff 125 C | 2.380e-09 `ad5de0daaf73` | 5.048e-11 `cff15672cc30` | 47.1 | 2.380e-09 `ad5de0daaf73` |
-| R | 0.60 | ss 0 C | 15.57 `ef02113a7175` | 13.69 `1f5eb5d9200f` | 1.14 | 15.46 `bfd5bf601e9a` | ff 125 C | 2.219e-09 `c8dcd12d3acd` | 4.150e-11 `93ab3b37de81` | 53.5 | 2.219e-09 `c8dcd12d3acd` |
-| R | 0.50 | ss -55 C (extrapolated) | 22.33 `efcb44bbc310` | 18.26 `906837249073` | 1.22 | 22.33 `efcb44bbc310` | ff 125 C | 2.067e-09 `fd2935b7acaa` | 3.376e-11 `351c49c8025a` | 61.2 | 2.067e-09 `fd2935b7acaa` |
-| R | 0.40 | ss -55 C (extrapolated) | 54.29 `e3f6d96e2a80` | 32.03 `c636b1a8c989` | 1.69 | 54.29 `e3f6d96e2a80` | ff 125 C | 1.922e-09 `cc6d4775efa7` | 2.780e-11 `670adf3a801c` | 69.1 | 1.922e-09 `cc6d4775efa7` |
-| R | 0.35 | ss -55 C (extrapolated) | 149.1 `c2b8b48e9fa6` | 54.26 `846d9f61b048` | 2.75 | 149.1 `c2b8b48e9fa6` | ff 125 C | 1.851e-09 `56194d7f002b` | 2.530e-11 `5d44fa3692f2` | 73.2 | 1.851e-09 `56194d7f002b` |
-| R | 0.30 | ss -55 C (extrapolated) | 855.2 `ffa3c728ba9d` | 140.4 `0879a7ea8439` | 6.09 | 855.2 `ffa3c728ba9d` | ff 125 C | 1.780e-09 `649c2d6c7dd1` | 2.331e-11 `437c9740a052` | 76.4 | 1.780e-09 `649c2d6c7dd1` |
-| R | 0.25 | ss -55 C (extrapolated) | 9092 `8a5698013a9d` | 618.5 `f5936073b978` | 14.70 | 9092 `8a5698013a9d` | ff 125 C | 1.709e-09 `962900251cda` | 2.166e-11 `88c7acaed4af` | 78.9 | 1.709e-09 `962900251cda` |
-| R | 0.20 | ss -55 C (extrapolated) | 1.005e+05 `ed0cf7b90365` | 3239 `92e04f368506` | 31.01 | 1.005e+05 `ed0cf7b90365` | ff 125 C | 1.635e-09 `40f40b1cb26f` | 2.024e-11 `16aa583f6e81` | 80.8 | 1.635e-09 `40f40b1cb26f` |
-| R | 0.15 | ss -55 C (extrapolated) | 1.062e+06 `6838cf0c3003` | 1.691e+04 `f1140e58db90` | 62.81 | 1.062e+06 `6838cf0c3003` | ff 125 C | 1.549e-09 `e54632cc4e5e` | 1.904e-11 `9fede4a2daff` | 81.3 | 1.549e-09 `e54632cc4e5e` |
-| L | 0.70 | ss 125 C | 10.57 `662dee060a61` | 9.089 `4979ee684775` | 1.16 | 10.15 `32ab71682d53` | ff 125 C | 1.625e-08 `a0ef570f510a` | 4.164e-10 `8eb3cf074f6e` | 39 | 1.625e-08 `a0ef570f510a` |
-| L | 0.60 | ss 0 C | 12.44 `316a23a20d35` | 10.94 `454cd79cc18d` | 1.14 | 12.35 `f0e9a3ff9f19` | ff 125 C | 1.523e-08 `188e98deec47` | 3.802e-10 `1767280fbf88` | 40.1 | 1.523e-08 `188e98deec47` |
-| L | 0.50 | ss -55 C (extrapolated) | 15.87 `7ec98b2593ee` | 13.67 `007c9602fded` | 1.16 | 15.87 `7ec98b2593ee` | ff 125 C | 1.426e-08 `ab677ca9945d` | 3.471e-10 `314a1af81a5e` | 41.1 | 1.426e-08 `ab677ca9945d` |
-| L | 0.40 | ss -55 C (extrapolated) | 25.63 `d25a19360429` | 19.35 `16c2f3a5eff2` | 1.32 | 25.63 `d25a19360429` | ff 125 C | 1.331e-08 `bc8570d4c424` | 3.172e-10 `fc63e98f5d2d` | 42 | 1.331e-08 `bc8570d4c424` |
-| L | 0.35 | ss -55 C (extrapolated) | 41.49 `d99914069258` | 25.93 `60cca6115d32` | 1.60 | 41.49 `d99914069258` | ff 125 C | 1.284e-08 `e3551c537b00` | 3.027e-10 `fcc6605b537c` | 42.4 | 1.284e-08 `e3551c537b00` |
-| L | 0.30 | ss -55 C (extrapolated) | 100.3 `7d58f1a87ae5` | 41.02 `0a16b916fad5` | 2.45 | 100.3 `7d58f1a87ae5` | ff 125 C | 1.238e-08 `e622231e5b18` | 2.889e-10 `904ace64a029` | 42.8 | 1.238e-08 `e622231e5b18` |
-| L | 0.25 | ss -55 C (extrapolated) | 493.5 `9e379ce35ce5` | 86.69 `2d5dcce6f87f` | 5.69 | 493.5 `9e379ce35ce5` | ff 125 C | 1.190e-08 `63c8cf6a24d2` | 2.756e-10 `6d9b6168d248` | 43.2 | 1.190e-08 `63c8cf6a24d2` |
-| L | 0.20 | ss -55 C (extrapolated) | 4492 `348431814954` | 276.6 `f38a8af7a8ae` | 16.24 | 4492 `348431814954` | ff 125 C | 1.140e-08 `21468a13e673` | 2.623e-10 `0b4ee8b04508` | 43.4 | 1.140e-08 `21468a13e673` |
-| L | 0.15 | ss -55 C (extrapolated) | 4.726e+04 `fa8e30655678` | 1311 `0e194c731f8e` | 36.06 | 4.726e+04 `fa8e30655678` | ff 125 C | 1.081e-08 `7b5be217e29e` | 2.485e-10 `752e107dd372` | 43.5 | 1.081e-08 `7b5be217e29e` |
-| SL | 0.70 | ss 125 C | 9.056 `31edf88935ac` | 7.557 `9a706219ba0e` | 1.20 | not run | ff 125 C | 9.329e-08 `f5ba4eae897e` | 4.120e-09 `101649f32c0d` | 22.6 | 9.329e-08 `f5ba4eae897e` |
-| SL | 0.60 | ss 85 C | 10.09 `532a0feae3de` | 8.733 `0acb25c0b68b` | 1.16 | not run | ff 125 C | 8.780e-08 `82cae5f6966c` | 3.822e-09 `0ca04c28e680` | 23 | 8.780e-08 `82cae5f6966c` |
-| SL | 0.50 | ss 85 C | 11.85 `ada675e9f59f` | 10.62 `753d70693125` | 1.12 | not run | ff 125 C | 8.249e-08 `53c9b02e1a56` | 3.541e-09 `867341a33028` | 23.3 | 8.249e-08 `53c9b02e1a56` |
-| SL | 0.40 | tt -55 C (extrapolated) | 14.66 `a33581ff1499` | 13.66 `d8f80e0f6358` | 1.07 | not run | ff 125 C | 7.731e-08 `495fa0c70f7a` | 3.274e-09 `b15532140d25` | 23.6 | 7.731e-08 `495fa0c70f7a` |
-| SL | 0.35 | tt -55 C (extrapolated) | 18.45 `d4e0eba31e9e` | 16.26 `8a63772cfbed` | 1.13 | not run | ff 125 C | 7.474e-08 `3ebd4de971b5` | 3.145e-09 `d2e57accc82b` | 23.8 | 7.474e-08 `3ebd4de971b5` |
-| SL | 0.30 | tt -55 C (extrapolated) | 26.89 `ab55a3bd0539` | 20.85 `09058987bf7a` | 1.29 | not run | ff 125 C | 7.215e-08 `06627af07778` | 3.017e-09 `7c9031de1cd2` | 23.9 | 7.215e-08 `06627af07778` |
-| SL | 0.25 | tt -55 C (extrapolated) | 54.38 `2b8e33428631` | 30.61 `31c9154082c5` | 1.78 | not run | ff 125 C | 6.950e-08 `a24a443dd8b4` | 2.890e-09 `7d03618cc534` | 24.1 | 6.950e-08 `a24a443dd8b4` |
-| SL | 0.20 | tt -55 C (extrapolated) | 211.5 `505e8dce4349` | 57.29 `e9fd278e6e3d` | 3.69 | not run | ff 125 C | 6.667e-08 `1ba64100a2e7` | 2.761e-09 `5e234ef25850` | 24.2 | 6.667e-08 `1ba64100a2e7` |
-| SL | 0.15 | tt -55 C (extrapolated) | 1651 `53b8b7e26ce2` | 155.7 `f1829ebc000d` | 10.60 | not run | ff 125 C | 6.335e-08 `3f54855a1c83` | 2.623e-09 `65ec4e08b0c4` | 24.2 | 6.335e-08 `3f54855a1c83` |
+| R | 0.70 | ss 85 C | 14.53 `25341a5ff5a1` | 12.6 `e8dcc796be1d` | 1.15 | 13.91 `ecd0d6328265` | ff 125 C | 2.379e-09 `6a5d0a7c90e8` | 5.059e-11 `b6d1b6cb83a1` | 47 | 2.379e-09 `6a5d0a7c90e8` |
+| R | 0.60 | ss 25 C | 17.69 `6b83f8dfb147` | 15.33 `6326b7c29ebb` | 1.15 | 17.42 `d33192ef5539` | ff 125 C | 2.219e-09 `0e1c8178f7c3` | 4.127e-11 `80d83acbaa89` | 53.8 | 2.219e-09 `0e1c8178f7c3` |
+| R | 0.50 | ss -55 C (extrapolated) | 25.96 `81b50b940eb6` | 20.94 `6a5be934d67f` | 1.24 | 25.96 `81b50b940eb6` | ff 125 C | 2.067e-09 `42acb92253ad` | 3.376e-11 `ed6bc0109c82` | 61.2 | 2.067e-09 `42acb92253ad` |
+| R | 0.40 | ss -55 C (extrapolated) | 66.8 `76b7b79bed7d` | 38.38 `e9152cbfc388` | 1.74 | 66.8 `76b7b79bed7d` | ff 125 C | 1.922e-09 `94354de7d1e5` | 2.768e-11 `5d0cf7f62584` | 69.4 | 1.922e-09 `94354de7d1e5` |
+| R | 0.35 | ss -55 C (extrapolated) | 188.6 `087e38ae3aa7` | 66.82 `055891368af9` | 2.82 | 188.6 `087e38ae3aa7` | ff 125 C | 1.851e-09 `d5ea7e9a198f` | 2.530e-11 `98da55d70a3f` | 73.2 | 1.851e-09 `d5ea7e9a198f` |
+| R | 0.30 | ss -55 C (extrapolated) | 1096 `3134c25d491a` | 177.4 `b3ee8d2b044f` | 6.18 | 1096 `3134c25d491a` | ff 125 C | 1.780e-09 `ce0cbd96b528` | 2.331e-11 `659365eeea54` | 76.4 | 1.780e-09 `ce0cbd96b528` |
+| R | 0.25 | ss -55 C (extrapolated) | 1.171e+04 `55dcb257d3ea` | 792.3 `20d51f071a0e` | 14.78 | 1.171e+04 `55dcb257d3ea` | ff 125 C | 1.709e-09 `b3fb10a45493` | 2.169e-11 `e917620e2e9a` | 78.8 | 1.709e-09 `b3fb10a45493` |
+| R | 0.20 | ss -55 C (extrapolated) | 1.295e+05 `41a9e8045f3e` | 4163 `1e88f0e30390` | 31.10 | 1.295e+05 `41a9e8045f3e` | ff 125 C | 1.635e-09 `637e251b42dd` | 2.026e-11 `ad03cf280f95` | 80.7 | 1.635e-09 `637e251b42dd` |
+| R | 0.15 | ss -55 C (extrapolated) | 1.368e+06 `03d2e4a63531` | 2.174e+04 `ddd57daa017b` | 62.93 | 1.368e+06 `03d2e4a63531` | ff 125 C | 1.549e-09 `7f7cf0de0753` | 1.910e-11 `fef220c3a913` | 81.1 | 1.549e-09 `7f7cf0de0753` |
+| L | 0.70 | ss 125 C | 12.14 `0592fb8c41c2` | 10.29 `79b20e3b3ccf` | 1.18 | 11.44 `00ab55026dc0` | ff 125 C | 1.625e-08 `8eb93ac3ba92` | 4.161e-10 `cbb1624ff010` | 39 | 1.625e-08 `8eb93ac3ba92` |
+| L | 0.60 | ss 25 C | 14 `688f915c49a6` | 12.29 `ec04800ad9ee` | 1.14 | 13.75 `b1878a961e68` | ff 125 C | 1.523e-08 `02aaccf0a816` | 3.801e-10 `9b883272aa29` | 40.1 | 1.523e-08 `02aaccf0a816` |
+| L | 0.50 | ss -40 C | 17.95 `4998fc15c2b0` | 15.35 `78f0319daa0c` | 1.17 | 17.94 `6926255667c4` | ff 125 C | 1.426e-08 `67116c422c8a` | 3.471e-10 `ab9132d11df3` | 41.1 | 1.426e-08 `67116c422c8a` |
+| L | 0.40 | ss -55 C (extrapolated) | 30.18 `4450f219dd35` | 22.37 `77f9154921a0` | 1.35 | 30.18 `4450f219dd35` | ff 125 C | 1.331e-08 `236d5e18d168` | 3.171e-10 `776c971f9700` | 42 | 1.331e-08 `236d5e18d168` |
+| L | 0.35 | ss -55 C (extrapolated) | 50.43 `075163907e44` | 30.69 `e7c657a699d2` | 1.64 | 50.43 `075163907e44` | ff 125 C | 1.284e-08 `9ee9dc2f98c1` | 3.027e-10 `869214348cc4` | 42.4 | 1.284e-08 `9ee9dc2f98c1` |
+| L | 0.30 | ss -55 C (extrapolated) | 126 `948d4c0af1fb` | 49.95 `d0bf3236c9ee` | 2.52 | 126 `948d4c0af1fb` | ff 125 C | 1.238e-08 `56cd992aafdf` | 2.888e-10 `554b1dd45e58` | 42.9 | 1.238e-08 `56cd992aafdf` |
+| L | 0.25 | ss -55 C (extrapolated) | 631.6 `3261c610e693` | 108.6 `0460ebc913c6` | 5.82 | 631.6 `3261c610e693` | ff 125 C | 1.190e-08 `617b6503b57b` | 2.755e-10 `ed76b998aa71` | 43.2 | 1.190e-08 `617b6503b57b` |
+| L | 0.20 | ss -55 C (extrapolated) | 5775 `620e85799619` | 352.6 `3b8279cd8ee6` | 16.38 | 5775 `620e85799619` | ff 125 C | 1.140e-08 `e3c9598c3c95` | 2.623e-10 `3adc546d41b5` | 43.4 | 1.140e-08 `e3c9598c3c95` |
+| L | 0.15 | ss -55 C (extrapolated) | 6.085e+04 `06b6c6e0f6d0` | 1683 `dc9ab6b22c8e` | 36.16 | 6.085e+04 `06b6c6e0f6d0` | ff 125 C | 1.081e-08 `03c94004d453` | 2.485e-10 `dda58467e603` | 43.5 | 1.081e-08 `03c94004d453` |
+| SL | 0.70 | ss 125 C | 10.4 `0d8225752704` | 8.575 `db1fc72a89cb` | 1.21 | not run | ff 125 C | 9.329e-08 `575469f6d530` | 4.120e-09 `20056e529ab8` | 22.6 | 9.329e-08 `575469f6d530` |
+| SL | 0.60 | ss 125 C | 11.6 `d3077a8d8d9d` | 9.902 `04f1ccd4bd32` | 1.17 | not run | ff 125 C | 8.780e-08 `53532a704a5f` | 3.822e-09 `d4f948e34d68` | 23 | 8.780e-08 `53532a704a5f` |
+| SL | 0.50 | ss 85 C | 13.51 `5e44ed75b40b` | 11.99 `b76e9827a613` | 1.13 | not run | ff 125 C | 8.249e-08 `7ec8b229550d` | 3.541e-09 `76b3433acf25` | 23.3 | 8.249e-08 `7ec8b229550d` |
+| SL | 0.40 | ss 85 C | 16.9 `c7b10e357f5f` | 15.43 `db7f1d67fe61` | 1.10 | not run | ff 125 C | 7.731e-08 `8cd99e4b71b2` | 3.274e-09 `73d2f4903b62` | 23.6 | 7.731e-08 `8cd99e4b71b2` |
+| SL | 0.35 | tt -55 C (extrapolated) | 21.1 `2d7638120152` | 18.62 `92c5c9799993` | 1.13 | not run | ff 125 C | 7.474e-08 `f28af948bd56` | 3.145e-09 `f7f569895548` | 23.8 | 7.474e-08 `f28af948bd56` |
+| SL | 0.30 | tt -55 C (extrapolated) | 31.75 `e645c78fda94` | 24.39 `85d0df590a66` | 1.30 | not run | ff 125 C | 7.215e-08 `b8263c4c33e0` | 3.017e-09 `7da8bc84dd2a` | 23.9 | 7.215e-08 `b8263c4c33e0` |
+| SL | 0.25 | tt -55 C (extrapolated) | 66.85 `d170c773134d` | 36.81 `1c2fd4ca5665` | 1.82 | not run | ff 125 C | 6.950e-08 `9bc0d4425427` | 2.890e-09 `2022c0e572aa` | 24.1 | 6.950e-08 `9bc0d4425427` |
+| SL | 0.20 | tt -55 C (extrapolated) | 268.4 `6c710ab78863` | 71.03 `6c9f8592b89e` | 3.78 | not run | ff 125 C | 6.667e-08 `9622d24ea9c3` | 2.761e-09 `1968e9846ea4` | 24.1 | 6.667e-08 `9622d24ea9c3` |
+| SL | 0.15 | tt -55 C (extrapolated) | 2117 `e7dfa3f770d5` | 197.6 `e714a5d427a0` | 10.71 | not run | ff 125 C | 6.335e-08 `0dbbd2beafb5` | 2.623e-09 `b985b6a213bf` | 24.2 | 6.335e-08 `0dbbd2beafb5` |
 
-Measured: the slowest corner is ss -55 C (extrapolated) in 14 of 27 flavour/VDD rows; the leakiest is ff 125 C in 27 of 27. Where another corner is named, that is the one to design for at that flavour and VDD (e.g. a hot corner is slower than a cold one at high VDD when the temperature inversion point of the flavour lies below that VDD).
+Measured: the slowest corner is ss -55 C (extrapolated) in 13 of 27 flavour/VDD rows; the leakiest is ff 125 C in 27 of 27. Where another corner is named, that is the one to design for at that flavour and VDD (e.g. a hot corner is slower than a cold one at high VDD when the temperature inversion point of the flavour lies below that VDD).
 
 ## Delay and leakage against temperature at 0.30 V, per process
 
@@ -69,24 +69,24 @@ INVx1, slower edge of the direct transient (20 ps, 1 fF) and supply current at i
 
 | flavour | temperature | tt delay (ps) | ss delay (ps) | ff delay (ps) | tt leakage (A) | ss leakage (A) | ff leakage (A) |
 |---|---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 669.7 `66528f789d66` | 855.2 `ffa3c728ba9d` | 537 `457f2750c63e` | 1.080e-12 `791c80c97825` | 6.821e-13 `68566b41e227` | 1.535e-12 `605f25dfac7e` |
-| R | -40 C | 439.5 `10cf18ba6022` | 624.8 `fdffece384b6` | n/a | 1.251e-12 `75086a5edad9` | 1.080e-12 `a0bcd9910248` | 1.933e-12 `bdc2feb3a5b9` |
-| R | 0 C | 193.4 `3de3ec5ba56a` | 311.9 `542fc7c39369` | 151.9 `dd8f32129eae` | 6.480e-12 `df346a85cb66` | 3.979e-12 `8addf9196aaa` | 1.006e-11 `a14a19f54247` |
-| R | 25 C | 140.4 `0879a7ea8439` | 219.5 `257976c11326` | 103.6 `284d593825ea` | 2.331e-11 `437c9740a052` | 1.381e-11 `bdc8677cc44e` | 3.598e-11 `be3bdbeec7ec` |
-| R | 85 C | 78.4 `5d9e89cebfa0` | 114.3 `ae25f4b9a2c1` | 58.41 `da6890db81ec` | 3.166e-10 `4280836fa626` | 1.920e-10 `a8a29ac40c43` | 4.725e-10 `b0b3e3fc1e8c` |
-| R | 125 C | 58.94 `9064057f9088` | 82.67 `61cd854e6681` | 45.37 `3dea7382a7cf` | 1.223e-09 `7fd7ff930491` | 7.614e-10 `991968d6406b` | 1.780e-09 `649c2d6c7dd1` |
-| L | -55 C (extrapolated) | 81.27 `19e32ff1f246` | 100.3 `7d58f1a87ae5` | 67.28 `807a219318ff` | 3.524e-12 `a7365fb0498e` | 2.103e-12 `2332d996bcf3` | 5.400e-12 `72fc6bf904e7` |
-| L | -40 C | 68.82 `ce5a35add3f3` | 84.53 `e1547b703a4c` | 57.23 `d7cd25166a2d` | 8.811e-12 `f3b16018132e` | 5.173e-12 `43145182df74` | 1.393e-11 `3f621c585c45` |
-| L | 0 C | 48.57 `991415407e7a` | 59.03 `d585fa3694a9` | 40.79 `67bed489504d` | 8.771e-11 `d6d029efaa20` | 5.070e-11 `9dc7656b5c79` | 1.383e-10 `4c6106c7062b` |
-| L | 25 C | 41.02 `0a16b916fad5` | 49.61 `69a6cdd0eac9` | 34.62 `7e26382414c5` | 2.889e-10 `904ace64a029` | 1.690e-10 `27a36870c55f` | 4.474e-10 `d599dfa41356` |
-| L | 85 C | 30.02 `9c0ecbf9e82d` | 36.01 `684f98939a7e` | 25.52 `be410e206ecb` | 2.722e-09 `e4ac61186c68` | 1.661e-09 `cb9057224fc1` | 4.036e-09 `933685e9d530` |
-| L | 125 C | 25.54 `5468e81ea29c` | 30.55 `98c0c1b4f470` | 21.77 `f0c35589b8d2` | 8.563e-09 `30d4311224f6` | 5.376e-09 `f681d02f9ebc` | 1.238e-08 `e622231e5b18` |
-| SL | -55 C (extrapolated) | 26.89 `ab55a3bd0539` | n/a | n/a | 6.401e-11 `01e9bc54b0ce` | 3.615e-11 `ad528f29252d` | 1.045e-10 `602c220a4792` |
-| SL | -40 C | 25.52 `e28fc47e064f` | n/a | 22.16 `93f9cee68714` | 1.565e-10 `c6d77f0ef48d` | 8.851e-11 `436644fa5c57` | 2.537e-10 `ebb714fd7601` |
-| SL | 0 C | 22.44 `c0cb211ab2ce` | n/a | 19.54 `1614525d164a` | 1.121e-09 `4cbb685262b4` | 6.465e-10 `7cf14837421c` | 1.764e-09 `29c43e7829f3` |
-| SL | 25 C | 20.85 `09058987bf7a` | n/a | 18.17 `ca703cce3ddc` | 3.017e-09 `7c9031de1cd2` | 1.771e-09 `933bf96ee22e` | 4.657e-09 `696738f1f447` |
-| SL | 85 C | 17.79 `47c97f95a594` | 18.34 `26b219d1dfed` | 15.51 `7fa27b9d0d12` | 1.938e-08 `0c2987f9b07e` | 1.190e-08 `664a9e525484` | 2.861e-08 `febe87c5fd92` |
-| SL | 125 C | 16.18 `e4225f72153b` | 18.94 `fac99f489151` | 14.11 `a63097059c52` | 5.018e-08 `7650407b8d83` | 3.171e-08 `cfe608f55e6a` | 7.215e-08 `06627af07778` |
+| R | -55 C (extrapolated) | 854 `dcba13a35035` | 1096 `3134c25d491a` | 681.6 `7f330d1847e4` | 1.194e-12 `98687da31144` | 6.821e-13 `40ebee4d4a53` | 1.421e-12 `9ef24b787eb7` |
+| R | -40 C | 559.9 `9a00ad3d3323` | 801.9 `23ebef5461db` | n/a | 1.307e-12 `f816118fe041` | 1.023e-12 `d831a0a82d00` | 1.819e-12 `a211271e8e59` |
+| R | 0 C | 245.5 `e1af76734a3c` | 398.8 `2fd6f4341a8c` | 191.4 `57c814ebc0e3` | 6.594e-12 `822c3f06c7f1` | 4.036e-12 `322bcc13e24a` | 1.006e-11 `0c15368ad3a6` |
+| R | 25 C | 177.4 `b3ee8d2b044f` | 279.7 `793fba223317` | 129.7 `bea3081b3681` | 2.331e-11 `659365eeea54` | 1.381e-11 `0f7becb5b74a` | 3.593e-11 `e8481fa9b1a2` |
+| R | 85 C | 97.83 `00004ad2900e` | 144.2 `b0b65d331464` | 72.06 `aee5dafcb744` | 3.166e-10 `873f057737fc` | 1.920e-10 `3a0fae725492` | 4.725e-10 `00ef4f0e85de` |
+| R | 125 C | 72.9 `bf3185085e44` | 103.5 `a6f2d3253779` | 55.43 `6560f14e01ee` | 1.223e-09 `d162d2f6d22e` | 7.614e-10 `b2879da7a84e` | 1.780e-09 `ce0cbd96b528` |
+| L | -55 C (extrapolated) | 101.2 `f0cdd2645f6d` | 126 `948d4c0af1fb` | 82.97 `0bb830e20709` | 3.467e-12 `bae750c1797a` | 2.160e-12 `10da0caf015a` | 5.457e-12 `7330a9378772` |
+| L | -40 C | 85.29 `3a60bbc86f64` | 105.8 `5d33b7e9d728` | 70.22 `89fe42b9955f` | 8.868e-12 `3ba9034a9c1b` | 5.116e-12 `875e9778db78` | 1.398e-11 `e9f462083644` |
+| L | 0 C | 59.52 `02b34fe71877` | 73.15 `828fca16a215` | 49.42 `1446e5bfb77a` | 8.777e-11 `0e61819153e8` | 5.070e-11 `9e90fc80e1ad` | 1.384e-10 `1f6f91422fef` |
+| L | 25 C | 49.95 `d0bf3236c9ee` | 61.13 `870d6d67a485` | 41.64 `735891adb46f` | 2.888e-10 `554b1dd45e58` | 1.691e-10 `a862cc79d51d` | 4.473e-10 `f59e21a2660d` |
+| L | 85 C | 36.12 `45d7b4aade6b` | 43.9 `bfacc83ac0fb` | 30.29 `6fe3e770cccd` | 2.722e-09 `070f23107d25` | 1.661e-09 `73d857cc0738` | 4.036e-09 `7f2edf26097a` |
+| L | 125 C | 30.56 `9c538d159848` | 37.06 `f7af22753bfa` | 25.68 `784deb9d2ddd` | 8.563e-09 `fbfc9a45124f` | 5.376e-09 `f19f00713321` | 1.238e-08 `56cd992aafdf` |
+| SL | -55 C (extrapolated) | 31.75 `e645c78fda94` | n/a | n/a | 6.401e-11 `dbc20e22f9f6` | 3.621e-11 `54b5e9e850e2` | 1.046e-10 `e78c448d4e8b` |
+| SL | -40 C | 30.06 `f98b059e41d3` | n/a | 25.72 `48be3a6423a5` | 1.566e-10 `a731d8d861ea` | 8.851e-11 `a5b7d2c44dfb` | 2.536e-10 `a4c9a185df80` |
+| SL | 0 C | 26.31 `47d03c4d6057` | n/a | 22.55 `848d4613973f` | 1.121e-09 `0e2f03527747` | 6.465e-10 `4401191c0d9f` | 1.764e-09 `e475efb521b5` |
+| SL | 25 C | 24.39 `85d0df590a66` | n/a | 20.93 `c3163b69ad3f` | 3.017e-09 `7da8bc84dd2a` | 1.771e-09 `998677f8252a` | 4.658e-09 `c8d8dcf9d556` |
+| SL | 85 C | 20.75 `a2b3bd58493e` | 24.66 `a9bfcfb45bff` | 17.81 `9a43df8eb309` | 1.938e-08 `3ea9712f2e0c` | 1.190e-08 `1ac20321bc30` | 2.861e-08 `a02e1260437a` |
+| SL | 125 C | 18.87 `2dcc683b82b9` | 22.44 `9889a2df8316` | 16.19 `a2b0db208342` | 5.018e-08 `a1e0e07ef534` | 3.171e-08 `be97a2568ada` | 7.215e-08 `b8263c4c33e0` |
 
 ![delay and leakage vs temperature per process](space/space_process_temp.png)
 
@@ -102,26 +102,26 @@ Each curve is a DC sweep where one of the operating-point strategies (`swing.VAR
 
 | flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `6403c7e3d966` | 0.15 `6403c7e3d966` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, OAI211xp5 0.60 V, OAI211xp5 0.40 V, OAI211xp5 0.30 V, XOR2xp5 0.50 V, XOR2xp5 0.30 V, XOR2xp5 0.15 V |
-| R | -40 C | 0.15 `e99e01c107f3` | 0.15 `e99e01c107f3` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V |
-| R | 0 C | 0.15 `af77eee35c55` | 0.15 `af77eee35c55` | all switch at every VDD of the list | - | - |
-| R | 25 C | 0.15 `8a00c0868c12` | 0.15 `8a00c0868c12` | all switch at every VDD of the list | - | - |
-| R | 85 C | 0.15 `cfd6c13421f5` | 0.15 `cfd6c13421f5` | all switch at every VDD of the list | - | - |
-| R | 125 C | 0.15 `6e5cdcf76199` | 0.15 `6e5cdcf76199` | all switch at every VDD of the list | - | - |
-| L | -55 C (extrapolated) | 0.15 `a83e276c4521` | 0.15 `a83e276c4521` | all switch at every VDD of the list | - | - |
-| L | -40 C | 0.15 `4404b5a254f1` | 0.15 `4404b5a254f1` | all switch at every VDD of the list | - | - |
-| L | 0 C | 0.15 `3fea32cdbc69` | 0.15 `3fea32cdbc69` | all switch at every VDD of the list | - | - |
-| L | 25 C | 0.15 `b3e82abf5ede` | 0.15 `b3e82abf5ede` | all switch at every VDD of the list | - | - |
-| L | 85 C | 0.15 `f998610c8bf1` | 0.15 `f998610c8bf1` | all switch at every VDD of the list | - | - |
-| L | 125 C | 0.15 `857c3eada3ce` | 0.15 `857c3eada3ce` | all switch at every VDD of the list | - | - |
-| SL | -55 C (extrapolated) | 0.15 `334ec99b7fc4` | 0.15 `334ec99b7fc4` | all switch at every VDD of the list | - | - |
-| SL | -40 C | 0.15 `2386fd2695ca` | 0.15 `2386fd2695ca` | all switch at every VDD of the list | - | - |
-| SL | 0 C | 0.15 `a7553e84871b` | 0.15 `a7553e84871b` | all switch at every VDD of the list | - | - |
-| SL | 25 C | 0.15 `57162cea654a` | 0.15 `57162cea654a` | all switch at every VDD of the list | - | - |
-| SL | 85 C | 0.15 `07d7c0560e34` | 0.15 `07d7c0560e34` | all switch at every VDD of the list | - | - |
-| SL | 125 C | 0.15 `62b492dda428` | 0.15 `62b492dda428` | all switch at every VDD of the list | - | - |
+| R | -55 C (extrapolated) | 0.15 `b6dcee927623` | 0.15 `b6dcee927623` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.20 V, AOI22xp5 0.15 V, OAI211xp5 0.50 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, BUFx4 0.15 V |
+| R | -40 C | 0.15 `a0e2994af321` | 0.15 `a0e2994af321` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.15 V |
+| R | 0 C | 0.15 `8aafab3a5b0b` | 0.15 `8aafab3a5b0b` | all switch at every VDD of the list | - | - |
+| R | 25 C | 0.15 `0a3558d1e5ed` | 0.15 `0a3558d1e5ed` | all switch at every VDD of the list | - | - |
+| R | 85 C | 0.15 `a4e40809d060` | 0.15 `a4e40809d060` | all switch at every VDD of the list | - | - |
+| R | 125 C | 0.15 `d214221f1f1e` | 0.15 `d214221f1f1e` | all switch at every VDD of the list | - | - |
+| L | -55 C (extrapolated) | 0.15 `5e3b8e265035` | 0.15 `5e3b8e265035` | all switch at every VDD of the list | - | - |
+| L | -40 C | 0.15 `311e754a37d8` | 0.15 `311e754a37d8` | all switch at every VDD of the list | - | - |
+| L | 0 C | 0.15 `93cf235fbe16` | 0.15 `93cf235fbe16` | all switch at every VDD of the list | - | - |
+| L | 25 C | 0.15 `6c2b24689c46` | 0.15 `6c2b24689c46` | all switch at every VDD of the list | - | - |
+| L | 85 C | 0.15 `0d53b2d2aa96` | 0.15 `0d53b2d2aa96` | all switch at every VDD of the list | - | - |
+| L | 125 C | 0.15 `f5451ca5f4cf` | 0.15 `f5451ca5f4cf` | all switch at every VDD of the list | - | - |
+| SL | -55 C (extrapolated) | 0.15 `c281c9a449a1` | 0.15 `c281c9a449a1` | all switch at every VDD of the list | - | - |
+| SL | -40 C | 0.15 `e5d17def1619` | 0.15 `e5d17def1619` | all switch at every VDD of the list | - | - |
+| SL | 0 C | 0.15 `421b4d606b40` | 0.15 `421b4d606b40` | all switch at every VDD of the list | - | - |
+| SL | 25 C | 0.15 `fcefba15c8dd` | 0.15 `fcefba15c8dd` | all switch at every VDD of the list | - | - |
+| SL | 85 C | 0.15 `3ecdd963032a` | 0.15 `3ecdd963032a` | all switch at every VDD of the list | - | - |
+| SL | 125 C | 0.15 `4bb5188d9714` | 0.15 `4bb5188d9714` | all switch at every VDD of the list | - | - |
 
-Check of one method against the other (1121 rows with both a DC curve and a ramp): the switching voltages differ by median 0.003 %, worst 0.969 % of VDD (R NAND2xp33, 0.15 V, -55 C (extrapolated), DC `f9b1f3858b20`). 2 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 11 rows use the ramp because no DC strategy gave an accepted solution, 1 of them powered up from 0 V because ngspice found no initial operating point either.
+Check of one method against the other (1120 rows with both a DC curve and a ramp): the switching voltages differ by median 0.004 %, worst 0.859 % of VDD (R XOR2xp5, 0.15 V, -55 C (extrapolated), DC `4f747f490343`). 6 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 14 rows use the ramp because no DC strategy gave an accepted solution, 1 of them powered up from 0 V because ngspice found no initial operating point either.
 
 ### Predictable window: from the top VDD down to where prediction or playback leaves 10 %
 
@@ -129,24 +129,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `c6147efc742b` | 0.15 V `10867d24f4bb` | none (lowest VDD of the list) | - | - |
-| R | -40 C | 0.70 V `ad2eee00f66c` | 0.15 V `f69a91b97732` | none (lowest VDD of the list) | - | - |
-| R | 0 C | 0.70 V `83a64824b4de` | 0.15 V `5c0bc224f27c` | none (lowest VDD of the list) | - | - |
-| R | 25 C | 0.70 V `a5268a20a2f1` | 0.15 V `d15d6fcb42f4` | none (lowest VDD of the list) | - | - |
-| R | 85 C | 0.70 V `a08b81c46e24` | 0.15 V `9b927f98edeb` | none (lowest VDD of the list) | - | - |
-| R | 125 C | 0.70 V `894edd67e900` | 0.15 V `3d5a447294d1` | none (lowest VDD of the list) | - | - |
-| L | -55 C (extrapolated) | 0.70 V `e04e8c352f11` | 0.15 V `4ff7a3585dba` | none (lowest VDD of the list) | - | - |
-| L | -40 C | 0.70 V `7c5b9be541aa` | 0.15 V `823cd1a79a13` | none (lowest VDD of the list) | - | - |
-| L | 0 C | 0.70 V `f6c8453662b7` | 0.15 V `ac89b2a754aa` | none (lowest VDD of the list) | - | - |
-| L | 25 C | 0.70 V `565013095d91` | 0.15 V `e7c949e456db` | none (lowest VDD of the list) | - | - |
-| L | 85 C | 0.70 V `ba2b6a64d474` | 0.15 V `c7100ce12328` | none (lowest VDD of the list) | - | - |
-| L | 125 C | 0.70 V `04a9c0b17af8` | 0.15 V `a2b52f18fe01` | none (lowest VDD of the list) | - | - |
-| SL | -55 C (extrapolated) | 0.70 V `f217a49f7bd6` | 0.15 V `6eb5b83a417e` | none (lowest VDD of the list) | - | - |
-| SL | -40 C | 0.70 V `bac78693c253` | 0.15 V `5ad891e23b1f` | none (lowest VDD of the list) | - | - |
-| SL | 0 C | 0.70 V `50e819990614` | 0.15 V `3c767c3b389e` | none (lowest VDD of the list) | - | - |
-| SL | 25 C | 0.70 V `9a706219ba0e` | 0.15 V `33ddd7a10eb4` | none (lowest VDD of the list) | - | - |
-| SL | 85 C | 0.70 V `e4f502739647` | 0.15 V `b0b574c4eae1` | none (lowest VDD of the list) | - | - |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.3 % (INVx1, rise) `a7ed985d706b`: predicted too fast (6.83 ps vs direct 7.79 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.2 % (NAND2xp33, fall) `099c77229883`: predicted too fast (15.2 ps vs direct 16.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `b5a43034d19b`: predicted too fast (15.4 ps vs direct 17.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.5 % (NAND2xp33, fall) `99391fb14676`: predicted too fast (15.7 ps vs direct 17.5 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.6 % (NAND2xp33, fall) `8c46adca875a`: predicted too fast (15.8 ps vs direct 17.7 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.5 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.1 % (NAND2xp33, fall) `c0d60fdb9f2c`: predicted too fast (15.9 ps vs direct 17.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `07b52f525e98`: predicted too fast (15.9 ps vs direct 18 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `e9f9d00ed062`: predicted too fast (11.7 ps vs direct 13.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.8 % (NAND2xp33, fall) `badd0f08d04f`: predicted too fast (11.8 ps vs direct 13.2 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.2 % (NAND2xp33, fall) `ec259fa6a804`: predicted too fast (12 ps vs direct 13.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `52ee4f4d391a`: predicted too fast (12.1 ps vs direct 13.6 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.2 % (NAND2xp33, fall) `0c7feb3df93b`: predicted too fast (12.1 ps vs direct 13.8 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (INVx1, fall) `a855f3a91feb`: predicted too fast (7.88 ps vs direct 9.05 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.8 % (INVx1, fall) `e76b09ef8ad1`: predicted too fast (5.94 ps vs direct 6.89 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +0.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -14.4 % (INVx1, fall) `441c2b263b88`: predicted too fast (5.96 ps vs direct 6.96 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.1 % (INVx1, fall) `673be34dea96`: predicted too fast (5.98 ps vs direct 7.12 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.3 % (INVx1, fall) `cf7bbbeadb18`: predicted too fast (5.96 ps vs direct 7.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.6 % (INVx1, fall) `bff9fb4a73e5`: predicted too fast (5.83 ps vs direct 7.35 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -23.0 % (INVx1, rise) `04153e8fbb40`: predicted too fast (6.83 ps vs direct 8.87 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -191,24 +191,24 @@ Figure: `make report`; model 7nm_TT.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 497.90 | `d1b66eb33780` | 1.080e-12 | `791c80c97825` |
-| R | -40 C | 369.89 | `2b39b4bd2d16` | 1.251e-12 | `75086a5edad9` |
-| R | 0 C | 193.40 | `3de3ec5ba56a` | 6.480e-12 | `df346a85cb66` |
-| R | 25 C | 140.37 | `0879a7ea8439` | 2.331e-11 | `437c9740a052` |
-| R | 85 C | 78.40 | `5d9e89cebfa0` | 3.166e-10 | `4280836fa626` |
-| R | 125 C | 58.94 | `9064057f9088` | 1.223e-09 | `7fd7ff930491` |
-| L | -55 C (extrapolated) | 46.92 | `93d7c16959c1` | 3.524e-12 | `a7365fb0498e` |
-| L | -40 C | 43.54 | `6407adc992c0` | 8.811e-12 | `f3b16018132e` |
-| L | 0 C | 36.28 | `f3737983bdb6` | 8.771e-11 | `d6d029efaa20` |
-| L | 25 C | 32.78 | `fbaa9e8bbfb7` | 2.889e-10 | `904ace64a029` |
-| L | 85 C | 26.60 | `bc9bec0bc6cf` | 2.722e-09 | `e4ac61186c68` |
-| L | 125 C | 23.66 | `1cd8f468fc97` | 8.563e-09 | `30d4311224f6` |
-| SL | -55 C (extrapolated) | 19.08 | `0569e30a11fd` | 6.401e-11 | `01e9bc54b0ce` |
-| SL | -40 C | 18.71 | `91b7a9d83892` | 1.565e-10 | `c6d77f0ef48d` |
-| SL | 0 C | 17.64 | `b229c4f60aa2` | 1.121e-09 | `4cbb685262b4` |
-| SL | 25 C | 16.94 | `579579241055` | 3.017e-09 | `7c9031de1cd2` |
-| SL | 85 C | 15.38 | `3426f486bf50` | 1.938e-08 | `0c2987f9b07e` |
-| SL | 125 C | 14.46 | `460af3e7e12c` | 5.018e-08 | `7650407b8d83` |
+| R | -55 C (extrapolated) | 636.66 | `44365ea2e01a` | 1.194e-12 | `98687da31144` |
+| R | -40 C | 472.27 | `e56011fcf90b` | 1.307e-12 | `f816118fe041` |
+| R | 0 C | 245.53 | `e1af76734a3c` | 6.594e-12 | `822c3f06c7f1` |
+| R | 25 C | 177.39 | `b3ee8d2b044f` | 2.331e-11 | `659365eeea54` |
+| R | 85 C | 97.83 | `00004ad2900e` | 3.166e-10 | `873f057737fc` |
+| R | 125 C | 72.90 | `bf3185085e44` | 1.223e-09 | `d162d2f6d22e` |
+| L | -55 C (extrapolated) | 57.39 | `44946b95a115` | 3.467e-12 | `bae750c1797a` |
+| L | -40 C | 53.08 | `1abd28b02499` | 8.868e-12 | `3ba9034a9c1b` |
+| L | 0 C | 43.84 | `8cafdc8a2215` | 8.777e-11 | `0e61819153e8` |
+| L | 25 C | 39.41 | `ada5eba6ecb4` | 2.888e-10 | `554b1dd45e58` |
+| L | 85 C | 31.63 | `ea89aa0b42e4` | 2.722e-09 | `070f23107d25` |
+| L | 125 C | 27.96 | `27cba2726f17` | 8.563e-09 | `fbfc9a45124f` |
+| SL | -55 C (extrapolated) | 21.98 | `699aba23885c` | 6.401e-11 | `dbc20e22f9f6` |
+| SL | -40 C | 21.55 | `af3dbd4c4156` | 1.566e-10 | `a731d8d861ea` |
+| SL | 0 C | 20.27 | `5d7815d3cebd` | 1.121e-09 | `0e2f03527747` |
+| SL | 25 C | 19.46 | `fbd707237255` | 3.017e-09 | `7da8bc84dd2a` |
+| SL | 85 C | 17.61 | `4ac7d37716a7` | 1.938e-08 | `3ea9712f2e0c` |
+| SL | 125 C | 16.54 | `469b8ef40a65` | 5.018e-08 | `a1e0e07ef534` |
 
 ![temperature trends R](space/space_temp_R.png)
 
@@ -232,26 +232,26 @@ Each curve is a DC sweep where one of the operating-point strategies (`swing.VAR
 
 | flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `9e9b000fa484` | 0.15 `9e9b000fa484` | all switch at every VDD of the list | - | NAND2xp33 0.15 V, AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.40 V, AOI22xp5 0.35 V, AOI22xp5 0.15 V, OAI211xp5 0.70 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, OAI211xp5 0.15 V, XOR2xp5 0.50 V, XOR2xp5 0.40 V, XOR2xp5 0.35 V, XOR2xp5 0.30 V, XOR2xp5 0.15 V |
-| R | -40 C | 0.15 `5c175e97583c` | 0.15 `5c175e97583c` | all switch at every VDD of the list | - | AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.35 V, AOI22xp5 0.15 V |
-| R | 0 C | 0.15 `fa91b665f337` | 0.15 `fa91b665f337` | all switch at every VDD of the list | - | - |
-| R | 25 C | 0.15 `dd58f261162b` | 0.15 `dd58f261162b` | all switch at every VDD of the list | - | - |
-| R | 85 C | 0.15 `d9225a281b6a` | 0.15 `d9225a281b6a` | all switch at every VDD of the list | - | - |
-| R | 125 C | 0.15 `f58410cc7aa3` | 0.15 `f58410cc7aa3` | all switch at every VDD of the list | - | - |
-| L | -55 C (extrapolated) | 0.15 `86cc716ec1c2` | 0.15 `86cc716ec1c2` | all switch at every VDD of the list | - | - |
-| L | -40 C | 0.15 `79838a7e95e4` | 0.15 `79838a7e95e4` | all switch at every VDD of the list | - | - |
-| L | 0 C | 0.15 `f28590b80c1e` | 0.15 `f28590b80c1e` | all switch at every VDD of the list | - | - |
-| L | 25 C | 0.15 `a1aa7afdb3e0` | 0.15 `a1aa7afdb3e0` | all switch at every VDD of the list | - | - |
-| L | 85 C | 0.15 `dba6c55e38fd` | 0.15 `dba6c55e38fd` | all switch at every VDD of the list | - | - |
-| L | 125 C | 0.15 `c82dd1111d69` | 0.15 `c82dd1111d69` | all switch at every VDD of the list | - | - |
-| SL | -55 C (extrapolated) | 0.15 `95ff124f2e6b` | 0.15 `95ff124f2e6b` | all switch at every VDD of the list | - | - |
-| SL | -40 C | 0.15 `9b1174c66448` | 0.15 `9b1174c66448` | all switch at every VDD of the list | - | - |
-| SL | 0 C | 0.15 `c4fe18499701` | 0.15 `c4fe18499701` | all switch at every VDD of the list | - | - |
-| SL | 25 C | 0.15 `6c4bb288e244` | 0.15 `6c4bb288e244` | all switch at every VDD of the list | - | - |
-| SL | 85 C | 0.15 `4e6518191bd0` | 0.15 `4e6518191bd0` | all switch at every VDD of the list | - | - |
-| SL | 125 C | 0.15 `6a3cf0ade5f2` | 0.15 `6a3cf0ade5f2` | all switch at every VDD of the list | - | - |
+| R | -55 C (extrapolated) | 0.15 `9c3925049251` | 0.15 `9c3925049251` | all switch at every VDD of the list | - | NAND2xp33 0.15 V, AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.40 V, AOI22xp5 0.35 V, AOI22xp5 0.15 V, OAI211xp5 0.60 V, OAI211xp5 0.50 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, XOR2xp5 0.70 V, XOR2xp5 0.60 V, XOR2xp5 0.50 V, XOR2xp5 0.40 V, XOR2xp5 0.35 V, XOR2xp5 0.15 V, BUFx4 0.15 V |
+| R | -40 C | 0.15 `4c1e6a267187` | 0.15 `4c1e6a267187` | all switch at every VDD of the list | - | AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.35 V |
+| R | 0 C | 0.15 `5eda30b2ff53` | 0.15 `5eda30b2ff53` | all switch at every VDD of the list | - | - |
+| R | 25 C | 0.15 `6755be20eafa` | 0.15 `6755be20eafa` | all switch at every VDD of the list | - | - |
+| R | 85 C | 0.15 `6ab49d11e894` | 0.15 `6ab49d11e894` | all switch at every VDD of the list | - | - |
+| R | 125 C | 0.15 `7472858d406e` | 0.15 `7472858d406e` | all switch at every VDD of the list | - | - |
+| L | -55 C (extrapolated) | 0.15 `7b7d7a5bfacd` | 0.15 `7b7d7a5bfacd` | all switch at every VDD of the list | - | - |
+| L | -40 C | 0.15 `483f010ab7f6` | 0.15 `483f010ab7f6` | all switch at every VDD of the list | - | - |
+| L | 0 C | 0.15 `2df699760eef` | 0.15 `2df699760eef` | all switch at every VDD of the list | - | - |
+| L | 25 C | 0.15 `9547aa336320` | 0.15 `9547aa336320` | all switch at every VDD of the list | - | - |
+| L | 85 C | 0.15 `38468b621d44` | 0.15 `38468b621d44` | all switch at every VDD of the list | - | - |
+| L | 125 C | 0.15 `11b3f829ccdf` | 0.15 `11b3f829ccdf` | all switch at every VDD of the list | - | - |
+| SL | -55 C (extrapolated) | 0.15 `4b258bead69c` | 0.15 `4b258bead69c` | all switch at every VDD of the list | - | - |
+| SL | -40 C | 0.15 `98237a055444` | 0.15 `98237a055444` | all switch at every VDD of the list | - | - |
+| SL | 0 C | 0.15 `9c14615d8da7` | 0.15 `9c14615d8da7` | all switch at every VDD of the list | - | - |
+| SL | 25 C | 0.15 `4ee54f2190c6` | 0.15 `4ee54f2190c6` | all switch at every VDD of the list | - | - |
+| SL | 85 C | 0.15 `e17dca16da1f` | 0.15 `e17dca16da1f` | all switch at every VDD of the list | - | - |
+| SL | 125 C | 0.15 `c9214c72ff7f` | 0.15 `c9214c72ff7f` | all switch at every VDD of the list | - | - |
 
-Check of one method against the other (1111 rows with both a DC curve and a ramp): the switching voltages differ by median 0.003 %, worst 0.957 % of VDD (R BUFx4, 0.15 V, -55 C (extrapolated), DC `a0dc393162c6`). 7 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 21 rows use the ramp because no DC strategy gave an accepted solution, 5 of them powered up from 0 V because ngspice found no initial operating point either.
+Check of one method against the other (1112 rows with both a DC curve and a ramp): the switching voltages differ by median 0.004 %, worst 0.879 % of VDD (R XOR2xp5, 0.20 V, -55 C (extrapolated), DC `ac29eb705997`). 4 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 22 rows use the ramp because no DC strategy gave an accepted solution, 4 of them powered up from 0 V because ngspice found no initial operating point either.
 
 ### Predictable window: from the top VDD down to where prediction or playback leaves 10 %
 
@@ -259,24 +259,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `a82692991bee` | 0.20 V `a6180fee2407` | 0.15 V | playback | playback +11.9 % (NAND2xp33 cell_fall): cell_fall drawn by nmos: ACMX on-current error at VGS = 0.15 V, VDS = 0.07 V (magnitudes; the device table's point nearest VDD, VDD/2) -4.5 % (ID 2.56e-11 A/fin (below the 1 nA fit floor: not fitted)); other polarity -1.7 %; median Cgg fit error 2.0 % |
-| R | -40 C | 0.70 V `eb7c19dfa53f` | 0.15 V `7faf879328f7` | none (lowest VDD of the list) | - | - |
-| R | 0 C | 0.70 V `78e099518837` | 0.15 V `b737bba269d7` | none (lowest VDD of the list) | - | - |
-| R | 25 C | 0.70 V `0a2a81c4983f` | 0.15 V `be7219449aef` | none (lowest VDD of the list) | - | - |
-| R | 85 C | 0.70 V `37328965f547` | 0.15 V `5df3f68aa7bb` | none (lowest VDD of the list) | - | - |
-| R | 125 C | 0.70 V `00d8a16d1a7b` | 0.15 V `430b2103b3b4` | none (lowest VDD of the list) | - | - |
-| L | -55 C (extrapolated) | 0.70 V `32ab71682d53` | 0.15 V `c2341e47f93f` | none (lowest VDD of the list) | - | - |
-| L | -40 C | 0.70 V `411ba1af6c41` | 0.15 V `39679daac0a5` | none (lowest VDD of the list) | - | - |
-| L | 0 C | 0.70 V `704399ddcf35` | 0.15 V `ce1d929c1153` | none (lowest VDD of the list) | - | - |
-| L | 25 C | 0.70 V `14258e6e3745` | 0.15 V `fcbcce678450` | none (lowest VDD of the list) | - | - |
-| L | 85 C | 0.70 V `e79e0799a7c1` | 0.15 V `aafd148e6839` | none (lowest VDD of the list) | - | - |
-| L | 125 C | 0.70 V `620e7934b332` | 0.15 V `35cfe7e529c3` | none (lowest VDD of the list) | - | - |
+| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.9 % (NAND2xp33, fall) `7d764dca4bc9`: predicted too fast (17.9 ps vs direct 20 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.0 % (NAND2xp33, rise) `f661a031b65a`: predicted too fast (24 ps vs direct 27 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, rise) `6dcaef9d68e7`: predicted too fast (25 ps vs direct 28.3 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, rise) `637b9eef9d2f`: predicted too fast (25.5 ps vs direct 28.9 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.1 % (NAND2xp33, rise) `d03a94956007`: predicted too fast (26.4 ps vs direct 30 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.3 % (NAND2xp33, rise) `fdc549df2211`: predicted too fast (26.8 ps vs direct 30.5 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `6b90ca87588c`: predicted too fast (13.7 ps vs direct 15.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, fall) `b59ddd7e3f24`: predicted too fast (13.9 ps vs direct 15.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, fall) `d1dd56a67d26`: predicted too fast (14.2 ps vs direct 16.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.0 % (NAND2xp33, rise) `115fad55b39f`: predicted too fast (21 ps vs direct 23.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.6 % (NAND2xp33, rise) `42d1dd04e25c`: predicted too fast (21.7 ps vs direct 24.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (NAND2xp33, rise) `dcd0fb13ea47`: predicted too fast (22 ps vs direct 25.3 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 | SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated), left out of the card |
 | SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated), left out of the card |
 | SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated), left out of the card |
 | SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated), left out of the card |
-| SL | 85 C | 0.70 V `fd8a2eb80e85` | 0.35 V `9a9493a39b21` | 0.30 V | prediction | prediction +nan % (INVx1, rise) `-`: run failed: non-convergence: timestep too small |
-| SL | 125 C | 0.70 V `31edf88935ac` | 0.15 V `9f2da62c8b79` | none (lowest VDD of the list) | - | - |
+| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.8 % (INVx1, fall) `02fdebde157b`: predicted too fast (7.17 ps vs direct 8.72 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -19.6 % (INVx1, fall) `9a212014a04c`: predicted too fast (7.08 ps vs direct 8.8 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -327,24 +327,24 @@ Figure: `make report`; model 7nm_SS.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 853.41 | `a119ab02f754` | 6.821e-13 | `68566b41e227` |
-| R | -40 C | 624.80 | `fdffece384b6` | 1.080e-12 | `a0bcd9910248` |
-| R | 0 C | 311.91 | `542fc7c39369` | 3.979e-12 | `8addf9196aaa` |
-| R | 25 C | 219.46 | `257976c11326` | 1.381e-11 | `bdc8677cc44e` |
-| R | 85 C | 114.33 | `ae25f4b9a2c1` | 1.920e-10 | `a8a29ac40c43` |
-| R | 125 C | 82.67 | `61cd854e6681` | 7.614e-10 | `991968d6406b` |
-| L | -55 C (extrapolated) | 65.53 | `75a3743a96b0` | 2.103e-12 | `2332d996bcf3` |
-| L | -40 C | 60.24 | `670b59017b67` | 5.173e-12 | `43145182df74` |
-| L | 0 C | 48.87 | `f8902d2060f7` | 5.070e-11 | `9dc7656b5c79` |
-| L | 25 C | 43.44 | `23dfa2c75cf9` | 1.690e-10 | `27a36870c55f` |
-| L | 85 C | 34.07 | `a4d37ae4ac72` | 1.661e-09 | `cb9057224fc1` |
-| L | 125 C | 29.76 | `fb3441be84f3` | 5.376e-09 | `f681d02f9ebc` |
-| SL | -55 C (extrapolated) | nan | `-` | 3.615e-11 | `ad528f29252d` |
-| SL | -40 C | nan | `-` | 8.851e-11 | `436644fa5c57` |
-| SL | 0 C | nan | `-` | 6.465e-10 | `7cf14837421c` |
-| SL | 25 C | nan | `-` | 1.771e-09 | `933bf96ee22e` |
-| SL | 85 C | 18.34 | `26b219d1dfed` | 1.190e-08 | `664a9e525484` |
-| SL | 125 C | 17.16 | `e746c67b4e90` | 3.171e-08 | `cfe608f55e6a` |
+| R | -55 C (extrapolated) | 1096.33 | `3134c25d491a` | 6.821e-13 | `40ebee4d4a53` |
+| R | -40 C | 801.92 | `23ebef5461db` | 1.023e-12 | `d831a0a82d00` |
+| R | 0 C | 398.79 | `2fd6f4341a8c` | 4.036e-12 | `322bcc13e24a` |
+| R | 25 C | 279.67 | `793fba223317` | 1.381e-11 | `0f7becb5b74a` |
+| R | 85 C | 144.24 | `b0b65d331464` | 1.920e-10 | `3a0fae725492` |
+| R | 125 C | 103.51 | `a6f2d3253779` | 7.614e-10 | `b2879da7a84e` |
+| L | -55 C (extrapolated) | nan | `-` | 2.160e-12 | `10da0caf015a` |
+| L | -40 C | 74.65 | `7eeb492cf386` | 5.116e-12 | `875e9778db78` |
+| L | 0 C | 60.08 | `2f1866c85b77` | 5.070e-11 | `9e90fc80e1ad` |
+| L | 25 C | 53.14 | `f908f0f942f3` | 1.691e-10 | `a862cc79d51d` |
+| L | 85 C | 41.21 | `4777f18db136` | 1.661e-09 | `73d857cc0738` |
+| L | 125 C | 35.76 | `fa600441ef49` | 5.376e-09 | `f19f00713321` |
+| SL | -55 C (extrapolated) | nan | `-` | 3.621e-11 | `54b5e9e850e2` |
+| SL | -40 C | nan | `-` | 8.851e-11 | `a5b7d2c44dfb` |
+| SL | 0 C | nan | `-` | 6.465e-10 | `4401191c0d9f` |
+| SL | 25 C | nan | `-` | 1.771e-09 | `998677f8252a` |
+| SL | 85 C | 21.36 | `f2250cc8a691` | 1.190e-08 | `1ac20321bc30` |
+| SL | 125 C | 19.94 | `c854f5e47564` | 3.171e-08 | `be97a2568ada` |
 
 ![temperature trends R](space/space_temp_R_ss.png)
 
@@ -368,26 +368,26 @@ Each curve is a DC sweep where one of the operating-point strategies (`swing.VAR
 
 | flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `e46025773810` | 0.15 `e46025773810` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, OAI211xp5 0.40 V, OAI211xp5 0.30 V, XOR2xp5 0.40 V, XOR2xp5 0.35 V, XOR2xp5 0.30 V, XOR2xp5 0.15 V |
-| R | -40 C | 0.40 `bc834efa5cce` | 0.40 `bc834efa5cce` | AOI22xp5 at 0.35 V: output 0..64 % of VDD, gain 61.48 `d6286eb05d0b` | - | AOI22xp5 0.70 V |
-| R | 0 C | 0.15 `74a4c464dcc7` | 0.15 `74a4c464dcc7` | all switch at every VDD of the list | - | - |
-| R | 25 C | 0.15 `d7218d629907` | 0.15 `d7218d629907` | all switch at every VDD of the list | - | - |
-| R | 85 C | 0.15 `ae709c423f13` | 0.15 `ae709c423f13` | all switch at every VDD of the list | - | - |
-| R | 125 C | 0.15 `72ed806fc65a` | 0.15 `72ed806fc65a` | all switch at every VDD of the list | - | - |
-| L | -55 C (extrapolated) | 0.15 `efc90ec1b861` | 0.15 `efc90ec1b861` | all switch at every VDD of the list | - | - |
-| L | -40 C | 0.15 `d4a070879e2b` | 0.15 `d4a070879e2b` | all switch at every VDD of the list | - | - |
-| L | 0 C | 0.15 `26c7d79255bc` | 0.15 `26c7d79255bc` | all switch at every VDD of the list | - | - |
-| L | 25 C | 0.15 `a2ff142166a4` | 0.15 `a2ff142166a4` | all switch at every VDD of the list | - | - |
-| L | 85 C | 0.15 `e4894a0b577d` | 0.15 `e4894a0b577d` | all switch at every VDD of the list | - | - |
-| L | 125 C | 0.15 `ec7328f1a45c` | 0.15 `ec7328f1a45c` | all switch at every VDD of the list | - | - |
-| SL | -55 C (extrapolated) | 0.15 `c430b771841c` | 0.15 `c430b771841c` | all switch at every VDD of the list | - | - |
-| SL | -40 C | 0.15 `4b51c615d2c4` | 0.15 `4b51c615d2c4` | all switch at every VDD of the list | - | - |
-| SL | 0 C | 0.15 `caed75d20854` | 0.15 `caed75d20854` | all switch at every VDD of the list | - | - |
-| SL | 25 C | 0.15 `604634be0cc2` | 0.15 `604634be0cc2` | all switch at every VDD of the list | - | - |
-| SL | 85 C | 0.15 `b59ffb8f9ac8` | 0.15 `b59ffb8f9ac8` | all switch at every VDD of the list | - | - |
-| SL | 125 C | 0.15 `62d75fab07e5` | 0.15 `62d75fab07e5` | all switch at every VDD of the list | - | - |
+| R | -55 C (extrapolated) | 0.15 `ad66ee81b3cd` | 0.15 `ad66ee81b3cd` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.20 V, AOI22xp5 0.15 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V |
+| R | -40 C | 0.15 `5a33ede676f2` | 0.15 `5a33ede676f2` | all switch at every VDD of the list | - | - |
+| R | 0 C | 0.15 `97ca20855165` | 0.15 `97ca20855165` | all switch at every VDD of the list | - | - |
+| R | 25 C | 0.15 `dbc24c9d6a76` | 0.15 `dbc24c9d6a76` | all switch at every VDD of the list | - | - |
+| R | 85 C | 0.15 `351b37292ade` | 0.15 `351b37292ade` | all switch at every VDD of the list | - | - |
+| R | 125 C | 0.15 `192390b7f257` | 0.15 `192390b7f257` | all switch at every VDD of the list | - | - |
+| L | -55 C (extrapolated) | 0.15 `627eb8072447` | 0.15 `627eb8072447` | all switch at every VDD of the list | - | - |
+| L | -40 C | 0.15 `76887dfbdbf1` | 0.15 `76887dfbdbf1` | all switch at every VDD of the list | - | - |
+| L | 0 C | 0.15 `c03c272bc66d` | 0.15 `c03c272bc66d` | all switch at every VDD of the list | - | - |
+| L | 25 C | 0.15 `61820eea6b52` | 0.15 `61820eea6b52` | all switch at every VDD of the list | - | - |
+| L | 85 C | 0.15 `1d06d2144d6b` | 0.15 `1d06d2144d6b` | all switch at every VDD of the list | - | - |
+| L | 125 C | 0.15 `5ef52874dea1` | 0.15 `5ef52874dea1` | all switch at every VDD of the list | - | - |
+| SL | -55 C (extrapolated) | 0.15 `142fe4a7cb78` | 0.15 `142fe4a7cb78` | all switch at every VDD of the list | - | - |
+| SL | -40 C | 0.15 `4df741d911ff` | 0.15 `4df741d911ff` | all switch at every VDD of the list | - | - |
+| SL | 0 C | 0.15 `b9dc2f1bd89a` | 0.15 `b9dc2f1bd89a` | all switch at every VDD of the list | - | - |
+| SL | 25 C | 0.15 `3a1ee61b29a5` | 0.15 `3a1ee61b29a5` | all switch at every VDD of the list | - | - |
+| SL | 85 C | 0.15 `5b638051321f` | 0.15 `5b638051321f` | all switch at every VDD of the list | - | - |
+| SL | 125 C | 0.15 `f15478eb1a2f` | 0.15 `f15478eb1a2f` | all switch at every VDD of the list | - | - |
 
-Check of one method against the other (1119 rows with both a DC curve and a ramp): the switching voltages differ by median 0.002 %, worst 0.463 % of VDD (R NAND2xp33, 0.15 V, -55 C (extrapolated), DC `381d9644a815`). 1 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 9 rows use the ramp because no DC strategy gave an accepted solution, 0 of them powered up from 0 V because ngspice found no initial operating point either.
+Check of one method against the other (1127 rows with both a DC curve and a ramp): the switching voltages differ by median 0.003 %, worst 0.826 % of VDD (R XOR2xp5, 0.15 V, -55 C (extrapolated), DC `f32e77bce315`). 3 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 7 rows use the ramp because no DC strategy gave an accepted solution, 2 of them powered up from 0 V because ngspice found no initial operating point either.
 
 ### Predictable window: from the top VDD down to where prediction or playback leaves 10 %
 
@@ -395,24 +395,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `e417b3aea163` | 0.15 V `30b38aa0ad1e` | none (lowest VDD of the list) | - | - |
+| R | -55 C (extrapolated) | 0.70 V `351ccc6e6c53` | 0.60 V `8eff1ceea0e1` | 0.50 V | prediction | prediction -10.5 % (NAND2xp33, fall) `df8329014db8`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 | R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear); playback failed (INVx1 cell_rise): needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card |
-| R | 0 C | 0.70 V `92070da0abbc` | 0.15 V `f2f0ede263d1` | none (lowest VDD of the list) | - | - |
-| R | 25 C | 0.70 V `606cbb902caf` | 0.15 V `de96f0e71223` | none (lowest VDD of the list) | - | - |
-| R | 85 C | 0.70 V `e7cb4b508948` | 0.15 V `b99dfcd93c74` | none (lowest VDD of the list) | - | - |
-| R | 125 C | 0.70 V `fd2645468c02` | 0.15 V `58683dbba393` | none (lowest VDD of the list) | - | - |
-| L | -55 C (extrapolated) | 0.70 V `fa9b105a22e4` | 0.15 V `01179fc3f31c` | none (lowest VDD of the list) | - | - |
-| L | -40 C | 0.70 V `15d6c9335959` | 0.15 V `b2c59c3fb12a` | none (lowest VDD of the list) | - | - |
-| L | 0 C | 0.70 V `3fb1154c1ce0` | 0.15 V `326e737c6387` | none (lowest VDD of the list) | - | - |
-| L | 25 C | 0.70 V `cbe8ecec50cd` | 0.15 V `c3b0019beafa` | none (lowest VDD of the list) | - | - |
-| L | 85 C | 0.70 V `f935fb0b3915` | 0.15 V `4874edf5036e` | none (lowest VDD of the list) | - | - |
-| L | 125 C | 0.70 V `c21884a99182` | 0.15 V `4ca8ceb4745c` | none (lowest VDD of the list) | - | - |
+| R | 0 C | 0.70 V `e3da67b1954d` | 0.60 V `dbc3809c0826` | 0.50 V | prediction | prediction -10.6 % (NAND2xp33, fall) `5b5cdc3a7649`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -1.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 25 C | 0.70 V `2fb907707018` | 0.70 V `2fb907707018` | 0.60 V | prediction | prediction -10.0 % (NAND2xp33, fall) `d2c0990ae5a0`: predicted too fast (17.3 ps vs direct 19.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +0.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `a40c6cb9de5d`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `f319d9cf87ec`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -55 C (extrapolated) | 0.70 V `854a63383b24` | 0.50 V `87712ff1761d` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `cb994604369c`: predicted too fast (26.7 ps vs direct 29.9 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | 0.70 V `4e5466993006` | 0.50 V `7448a65e7e93` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `ae891ca7a2f7`: predicted too fast (26.5 ps vs direct 29.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `cb728c54a057`: predicted too fast (10.2 ps vs direct 11.4 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `2142ecc8f0e7`: predicted too fast (10.3 ps vs direct 11.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.8 % (NAND2xp33, fall) `04734584dcda`: predicted too fast (10.3 ps vs direct 11.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.6 % (INVx1, rise) `ab9bf8457482`: predicted too fast (7.64 ps vs direct 8.84 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 | SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear); playback failed (INVx1 cell_rise): needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear), left out of the card |
-| SL | -40 C | 0.70 V `9c44b0290cf7` | 0.15 V `5a2d8c1c3be1` | none (lowest VDD of the list) | - | - |
-| SL | 0 C | 0.70 V `f5aade52f66c` | 0.15 V `2490d8396de1` | none (lowest VDD of the list) | - | - |
-| SL | 25 C | 0.70 V `70aa615173c0` | 0.15 V `2f130f1f0f42` | none (lowest VDD of the list) | - | - |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.6 % (INVx1, rise) `f25ff43f2143`: predicted too fast (5.75 ps vs direct 6.65 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +3.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -18.0 % (INVx1, rise) `482c2971f9d3`: predicted too fast (5.48 ps vs direct 6.69 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.2 % (INVx1, fall) `52405f31bf9d`: predicted too fast (4.88 ps vs direct 5.82 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -18.5 % (INVx1, fall) `8b51764b03d6`: predicted too fast (4.87 ps vs direct 5.97 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.1 % (INVx1, fall) `32fcf7c2314d`: predicted too fast (4.83 ps vs direct 6.05 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -24.2 % (INVx1, fall) `bb47a0321b38`: predicted too fast (4.7 ps vs direct 6.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -27.6 % (INVx1, rise) `81caafdbd2c2`: predicted too fast (5.48 ps vs direct 7.57 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -457,24 +457,24 @@ Figure: `make report`; model 7nm_FF.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 314.42 | `50992ee753ba` | 1.535e-12 | `605f25dfac7e` |
-| R | -40 C | nan | `-` | 1.933e-12 | `bdc2feb3a5b9` |
-| R | 0 C | 131.07 | `0547737fde18` | 1.006e-11 | `a14a19f54247` |
-| R | 25 C | 98.13 | `caf5303c2665` | 3.598e-11 | `be3bdbeec7ec` |
-| R | 85 C | 58.41 | `da6890db81ec` | 4.725e-10 | `b0b3e3fc1e8c` |
-| R | 125 C | 45.37 | `3dea7382a7cf` | 1.780e-09 | `649c2d6c7dd1` |
-| L | -55 C (extrapolated) | 35.93 | `f84003f14c63` | 5.400e-12 | `72fc6bf904e7` |
-| L | -40 C | 33.67 | `49c40dab29f8` | 1.393e-11 | `3f621c585c45` |
-| L | 0 C | 28.78 | `14ffcafcc35e` | 1.383e-10 | `4c6106c7062b` |
-| L | 25 C | 26.38 | `2d3241f933fa` | 4.474e-10 | `d599dfa41356` |
-| L | 85 C | 22.01 | `af593c64bdaf` | 4.036e-09 | `933685e9d530` |
-| L | 125 C | 19.85 | `b7134c097898` | 1.238e-08 | `e622231e5b18` |
-| SL | -55 C (extrapolated) | nan | `-` | 1.045e-10 | `602c220a4792` |
-| SL | -40 C | 16.11 | `2d156eb79c76` | 2.537e-10 | `ebb714fd7601` |
-| SL | 0 C | 15.23 | `61a504dea02f` | 1.764e-09 | `29c43e7829f3` |
-| SL | 25 C | 14.66 | `365436950c81` | 4.657e-09 | `696738f1f447` |
-| SL | 85 C | 13.40 | `7ddd722ed974` | 2.861e-08 | `febe87c5fd92` |
-| SL | 125 C | 12.66 | `e08336fd08a1` | 7.215e-08 | `06627af07778` |
+| R | -55 C (extrapolated) | 399.92 | `8cd430afa5f6` | 1.421e-12 | `9ef24b787eb7` |
+| R | -40 C | nan | `-` | 1.819e-12 | `a211271e8e59` |
+| R | 0 C | 165.07 | `edeecd8952a8` | 1.006e-11 | `0c15368ad3a6` |
+| R | 25 C | 122.89 | `c0fb5ca1881b` | 3.593e-11 | `e8481fa9b1a2` |
+| R | 85 C | 72.06 | `aee5dafcb744` | 4.725e-10 | `00ef4f0e85de` |
+| R | 125 C | 55.43 | `6560f14e01ee` | 1.780e-09 | `ce0cbd96b528` |
+| L | -55 C (extrapolated) | 43.22 | `f603506df462` | 5.457e-12 | `7330a9378772` |
+| L | -40 C | 40.36 | `1c4b599b2165` | 1.398e-11 | `e9f462083644` |
+| L | 0 C | 34.19 | `b4856bc5133b` | 1.384e-10 | `1f6f91422fef` |
+| L | 25 C | 31.18 | `c43737d84b5b` | 4.473e-10 | `f59e21a2660d` |
+| L | 85 C | 25.75 | `8d0472bd8dfa` | 4.036e-09 | `7f2edf26097a` |
+| L | 125 C | 23.09 | `807de9f89dcb` | 1.238e-08 | `56cd992aafdf` |
+| SL | -55 C (extrapolated) | nan | `-` | 1.046e-10 | `e78c448d4e8b` |
+| SL | -40 C | 18.23 | `b0672b2e5b6e` | 2.536e-10 | `a4c9a185df80` |
+| SL | 0 C | 17.21 | `ab99c90b213b` | 1.764e-09 | `e475efb521b5` |
+| SL | 25 C | 16.57 | `86d695c4daf5` | 4.658e-09 | `c8d8dcf9d556` |
+| SL | 85 C | 15.12 | `3a4faaf8892c` | 2.861e-08 | `a02e1260437a` |
+| SL | 125 C | 14.28 | `828fd54ac622` | 7.215e-08 | `b8263c4c33e0` |
 
 ![temperature trends R](space/space_temp_R_ff.png)
 

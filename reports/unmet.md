@@ -21,17 +21,28 @@ inside and just past: `reports/gates.md`. Regenerate the measured values: `make 
 
 ## Not yet built
 
-Parts of an issue that are not built yet, each with what stands instead (the specification's full inventory is the
-issue "The unmet list names every part of the specification not yet built").
+Clauses of the specification not yet built or not met, by their id in `reports/spec_inventory.md` (the inventory of
+every clause and how ZAPEX shows it; tests/test_inventory.py fails on a clause without its check or its row, and on a
+row whose clause passes), then parts of an issue not yet built, each with what stands instead.
 
 | part | what is missing | issue |
 | --- | --- | --- |
+| `user.extrapolated` (User: every report says when a figure is below -40 C) | reports/space_corners/paths.md and liberty_build.md list the -55 C corners without the word "extrapolated" (the libraries' headers and the space report say it) | "The unmet list names every part of the specification not yet built" |
+| `out.header` (Outputs: thresholds, units, grids and derate matched to the shipped header) | the written header's presence is tested, its values against the shipped header's (thresholds, slew_derate_from_library, units, operating conditions, voltage map) are not; the measurement's thresholds are constants of their own | "The spec test: headers, thresholds, limits, STA constraints and corners held against the spec" |
+| `inv.shipped_plain` (Invariants: median at most 25 % against the shipped tables, plain netlists) | on the plain CDL every default cell misses pin capacitance by 36-55 % (no wiring on the input net; measured, reports/liberty_vs_shipped.md of the plain run) and the flops' delay by 34 %; the default run is on the extracted netlists (the CI check's 10 %), `netlists = plain` reruns the plain figures | "The cells as laid out" |
+| `inv.predict` (Invariants: a prediction bound wider than 10 % states its measured cause) | `predict.arcs` stands on this list with causes shared out by share of points; the worst single points (BUFx4_R at ff_0p77v_0c: 25 ns predicted against 9.5 ps simulated) have no measured cause of their own | "The unmet list names every part of the specification not yet built" |
+| `next.flops` (Next release: flip-flops with setup and hold by bisection at reduced VDD) | four flops at tt_0p30v_25c; none at the cold space corners (the clock-to-output deck's initial point fails at -40 and -55 C, 0.30 V) | "Flip-flops where the space team needs them" |
+| `ci.spef` (the CI check: OpenSTA reads every SPEF written) | ZAPEX writes no SPEF: no net between path stages carries a wire | "Wires: RC nets between the path stages" |
+| `ci.yosys` (the CI check: Yosys maps with any library written) | every library committed under reports/ is read by OpenSTA and mapped by Yosys in CI (tests/test_committed_libraries.py) except the multi-output samples, zapex_samples_tt_0p70v_25c.lib (FAx1, HAxp5, INVx1): no buffer cell and ABC's mapper stops ('ABC failed with status B'); the libraries `make run` writes out/ are checked by `make sta` only | "The unmet list names every part of the specification not yet built" |
+| `ci.reason` (the CI check: a wider bound needs a measured reason) | the playback and capacitance causes are inferred from the pattern of errors, the leakage cause was not isolated in a ZAPEX run (the kit notes measured it) | "The unmet list names every part of the specification not yet built" |
 | CPU per table point at least 3x below the earlier commit's | measured 2.32x (0.876 -> 0.379 ngspice CPU-s per point over the seven default cells at tt_0p70v_25c; flop 2.09x), reports/bench.md: 80 steps per edge is what holds every entry within the step budget (at 60, XOR2xp5_L fall_transition at 0.30 V missed by 0.53 %); the rest of a point is ngspice's start and model load (about 10 ms) and the output edge the rule overestimates at small loads | "Table points at a fraction of today's CPU" |
-| `make run` from an empty out/ within 30 min at -j8 | measured 66.5 min plus 5.7 min of predict (reports/bench.md); the 16 flop characterisations take 28 min of it (12.5 bisection trials per constraint point) | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
-| CPU per table point on the kit's extracted netlists | ZAPEX reads only the plain CDL netlists, so the cost of a point on the extracted ones (4-8x the equations) is neither measured nor projected; reports/bench.md projects the plain library only | "Table points at a fraction of today's CPU" (after "The cells as laid out") |
-| several table points per ngspice session | measured: a deck that only loads the model card, OSDI and netlist takes about 10 ms of CPU against 20-30 ms for a whole INVx1 point at 80 steps per edge, a visible share for the smallest cells; one session per deck is still the rule | "Table points at a fraction of today's CPU" |
-| flop constraint search in fewer trials | bisection still takes 12.4 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c, 2 points per axis); a pushout-secant search was tried and saved 2 of 299 trials (the pushout is flat over picoseconds near the limit); the trials themselves cost 0.42x (10 steps per edge, .ic start) | "Flip-flops where the space team needs them" |
+| `make run` from an empty out/ within 30 min at -j8 | measured on the extracted netlists (the default now), -j8: devices 2.4 min (its simulations partly cached by an aborted first try of 5.5 min), lib 61.5 (the 16 flop characterisations about 50 of it: 12.5 bisection trials per constraint point at 0.2-0.4 CPU-s each), playback 7.5, predict 4.1, verify 29.8 (arc and path replay at 1280 steps per output edge; tt_0p30v_25c alone 14), sta and report about 11: about 117 min (reports/bench.md) | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
+| several table points per ngspice session | measured: a deck that only loads the model card, OSDI and netlist takes 8.5 ms of CPU against about 90 ms for the average table point of the seven cells at tt_0p70v_25c on the plain netlists (reports/bench.md), under a tenth; one session per deck is still the rule | "Table points at a fraction of today's CPU" |
+| flop constraint search in fewer trials | bisection takes 12.5 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c); tried: a pushout false-position search (Illinois, safeguarded by bisection) took 12.0 (the clock-to-output rises over a fraction of a picosecond before capture fails, so the line through the ends says little), and brackets predicted from the neighbouring entries of the committed tables miss by a median 9 and a 90th percentile 38 times the 0.1 ps tolerance (so a predicted bracket saves about a third, at 7 sequential batches per table) | "Flip-flops where the space team needs them" |
 | `make coverage` on the full grid by default | the full grid of the three flavours is projected in reports/bench.md; `COVERAGE_POINTS=diag` stays the default | "Table points at a fraction of today's CPU" |
+| gcd on the extracted libraries | the flow's gcd (291 cells, 27 kinds) synthesized here, its cells characterised from the extracted netlists at tt_0p70v_25c and timed by OpenSTA against the kit's libraries, per endpoint: not built; the seven cells and four flops are judged by the kit's tables and by path replay only | "The cells as laid out" |
+| the space corners on the extracted netlists | corners/space.corners runs on the plain netlists (`netlists = plain`; reports/space_corners/); the delay at 0.30 V and the predictable window against the plain netlists, with the model version (BSIM-CMG 111 here, 107 behind the shipped tables) as an uncertainty of every weak-inversion figure, are not measured | "The cells as laid out" |
+| `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
 
 ## Left out of what ZAPEX writes
 
