@@ -71,8 +71,9 @@ def test_sanity_flags_a_planted_outlier_and_passes_smooth_tables():
 
 
 def test_old_xor_entry_is_flagged_in_the_committed_library(tmp_path):
-    """The committed 0.30 V merged library is sane; planting the old XOR2 value (63.75 ps at 5 ps,
-    0.36 fF in B when !A fall_transition) in a copy is flagged on that entry and its right neighbour."""
+    """The committed 0.30 V merged library is sane; planting the kind of value the old XOR2 glitch gave (2.5x the
+    entry at 5 ps, 0.36 fF in B when !A fall_transition: the old glitch value, 63.75 ps, stood out so) in a copy is
+    flagged on that entry and its right neighbour."""
     from zapex import REPO_ROOT
     import liberty_faults as F
     lib = REPO_ROOT / "reports" / "lib" / "zapex_tt_0p30v_25c.lib"
@@ -86,7 +87,7 @@ def test_old_xor_entry_is_flagged_in_the_committed_library(tmp_path):
     j = loads.index(0.36)
     m = re.search(r"fall_transition\s*\(\w+\)\s*\{\s*values\s*\(\s*\\?\s*\"([^\"]*)\"", body)
     row = m.group(1).split(",")
-    row[j] = " 63.75"
+    row[j] = f" {2.5 * float(row[j]):.6g}"
     body = body[:m.start(1)] + ",".join(row) + body[m.end(1):]
     bad = tmp_path / "xor_old_entry.lib"
     bad.write_text(text[:s0] + body + text[e0:])

@@ -15,8 +15,11 @@ default cell, full grid, both edges, at 0.70 V and 0.30 V, against the same deck
 ngspice's truncation-error control compares a capacitor's charge error with reltol * |q| + chgtol; at the
 default chgtol (1e-14 C) a cell's node charges (1e-17 to 1e-14 C) sit below it, so the control was off and
 only the forced maximum step kept the edges accurate (320 steps per edge: 0.38 CPU-s per INVx1 point, and
-still 1.6 % off on pin charge at 46 fF). With chgtol = 1e-18 C the control works and 80 steps per edge hold
-every entry within the budget (zapex.cells.step_study) at about a third of the CPU.
+still 1.6 % off on pin charge at 46 fF). With chgtol = 1e-18 C the control works: 80 steps per edge and a
+slow-ramp floor of ramp/10 hold every entry within the budget (zapex.cells.step_study), on the plain and on the
+extracted netlists, at 0.36x the CPU per point of 320 steps per edge (reports/bench.md). Tried and refused: 40 steps
+per output edge with the ramp floor at ramp/800 (0.30 V: XOR2xp5_L fall_transition 0.64 % off), trtol = 7 (0.30 V:
+transitions up to 0.87 % off).
 
 """
 from __future__ import annotations
@@ -40,7 +43,7 @@ STEPS_PER_EDGE = 80                   # max step = edge time / this (the step st
 RAMP_SHARE = 1 / 10                   # a slow ramp bounds the step from below at this share of its length: the
 # truncation-error control (chgtol below) shortens the step on a fast output edge under a slow ramp by itself.
 # Measured against max(edge, ramp/40)/320 steps on every default cell, full grid, 0.70 V and 0.30 V: at 1/10 the
-# worst delay 0.24 % (NOR3xp33_SL pin B cell_fall, 320 ps, 0.18 fF), transition 0.38 %, at 1/4 of the CPU of 1/40;
+# worst delay 0.24 % (NOR3xp33_SL pin B cell_fall, 320 ps, 0.18 fF), transition 0.38 %, at 0.74x the CPU of 1/40;
 # at 1/5 1.1 % (NOR3xp33_SL pin B cell_fall, 320 ps, 0.11 fF), at 2/5 3.7 % (NAND2xp33_L pin B cell_fall, 320 ps, 0.18 fF)
 CHGTOL = 1e-18                        # C: lets the truncation-error control see the cell's charges (above)
 GUARD = 1 / 200                       # a PWL point this share of the ramp after each ramp corner (input_pwl)

@@ -166,6 +166,7 @@ def run(corners, jobs: int) -> None:
     from ..gates.core import record
     from .characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE
     from .kind import COMBINATIONAL, cell_kind
+    from .netlist import NETLIST_WORDS, current_netlists
     cells = [c for c in corners.cells if cell_kind(c) == COMBINATIONAL]
     study = [c for c in corners.liberty if c.process == "tt" and round(c.vdd_v, 2) in STUDY_VDDS]
     if not study or not cells:
@@ -192,7 +193,7 @@ def run(corners, jobs: int) -> None:
     _hist_png(merged, REPORTS_DIR / "steps.png")
     L = ["# Time step of the table decks against a fine one", "",
          "Regenerate: `make steps` (every combinational cell of corners/default.corners, full grid, every arc, both "
-         "edges).", "",
+         f"edges; {NETLIST_WORDS[current_netlists()]}).", "",
          f"Rule (zapex.cells.characterise): maximum step = max(expected output edge, ramp x {RAMP_SHARE:.3g}) / "
          f"{STEPS_PER_EDGE}, chgtol {CHGTOL:g} C. Reference: the same decks at {FINE_STEPS_PER_EDGE} steps per edge. "
          "Budget (gates step.*): delay and transition 0.5 %, energy 1 % of the arc's peak supply charge, pin charge "

@@ -12,7 +12,7 @@ Regenerate: by hand, clause by clause, when the specification or a check changes
 
 | id | section | clause | shown by |
 | --- | --- | --- | --- |
-| `user.extrapolated` | User | anything below -40 C extrapolates the models, and every report says so | test tests/test_report.py::test_sub_minus_40_marked, test tests/test_process_corners.py::test_cold_library_says_extrapolated, test tests/test_inventory.py::test_every_report_naming_a_cold_corner_says_extrapolated |
+| `user.extrapolated` | User | anything below -40 C extrapolates the models, and every report says so | test tests/test_report.py::test_sub_minus_40_marked, test tests/test_process_corners.py::test_cold_library_says_extrapolated, test tests/test_inventory.py::test_every_report_naming_a_cold_corner_says_extrapolated, unmet |
 | `pre.tools` | (preamble) | Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit and pytest; ngspice 45 in batch mode loads bsimcmg.osdi and the kit's 7nm_TT.pm | test tests/test_devices.py::test_fit_converged_and_domain, test tests/test_sim_core.py::test_missing_model_is_reported |
 | `in.models` | Inputs | ASAP7 device models: nfet and pfet cards per flavour | test tests/test_devices.py::test_vt0_monotone_by_flavour |
 | `in.cells` | Inputs | cell netlists for the seven cells | test tests/test_corners.py::test_default_cells_are_the_seven, test tests/test_extracted.py::test_extracted_netlist_in_ngspice_form |
