@@ -4,7 +4,8 @@ They are candidates (`make lib`'s tables before any judge), committed to show th
 the corner is `out/lib/zapex_<corner>.lib` (zapex.liberty.verify).
 
 `python -m zapex.liberty.samples [-j N]` characterises SAMPLE_CELLS on their full shipped grid exactly
-as `make lib` does (tt_0p70v_25c, steps 320, leakage), writes reports/lib/samples/zapex_samples_<corner>.lib
+as `make lib` does (tt_0p70v_25c, the table step rule, leakage, the default corner list's netlists), writes
+reports/lib/samples/zapex_samples_<corner>.lib
 and reads it back with OpenSTA (read_liberty, a netlist using every sample cell, report_power): any
 warning fails. The full libraries stay under out/ (never committed).
 """
@@ -18,14 +19,16 @@ from pathlib import Path
 
 from .. import REPORTS_DIR
 from ..cells.characterise import characterise_cell
-from ..cells.netlist import load_cell
+from ..cells.netlist import load_cell, use_netlists
 from ..cells.power import leakage
-from ..corners import parse_corner_name
+from ..corners import load_corners, parse_corner_name
 from ..sim.runner import default_jobs
 from .parser import read_liberty
 from .writer import cell_text, header_text
 
-SAMPLE_CELLS = ("FAx1_ASAP7_75t_R", "HAxp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+SAMPLE_CELLS = ("FAx1_ASAP7_75t_R", "HAxp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R")
+# the buffer and the NAND2: with an inverter, a buffer and a third class ABC maps onto the samples too (Yosys maps
+# with any library written; without them its mapper stops, `zapex.liberty.tools.abc_hazards`)
 CORNER = "tt_0p70v_25c"
 
 
@@ -65,6 +68,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m zapex.liberty.samples", description=__doc__)
     ap.add_argument("-j", "--jobs", type=int, default=None)
     args = ap.parse_args(argv)
+    use_netlists(load_corners().netlists)
     corner = parse_corner_name(CORNER)
     parts = []
     for cell in SAMPLE_CELLS:

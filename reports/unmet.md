@@ -33,7 +33,6 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | `inv.predict` (Invariants: a prediction bound wider than 10 % states its measured cause) | `predict.arcs` stands on this list with causes shared out by share of points; the worst single points (BUFx4_R at ff_0p77v_0c: 25 ns predicted against 9.5 ps simulated) have no measured cause of their own | "The unmet list names every part of the specification not yet built" |
 | `next.flops` (Next release: flip-flops with setup and hold by bisection at reduced VDD) | four flops at tt_0p30v_25c; none at the cold space corners (the clock-to-output deck's initial point fails at -40 and -55 C, 0.30 V) | "Flip-flops where the space team needs them" |
 | `ci.spef` (the CI check: OpenSTA reads every SPEF written) | ZAPEX writes no SPEF: no net between path stages carries a wire | "Wires: RC nets between the path stages" |
-| `ci.yosys` (the CI check: Yosys maps with any library written) | every library committed under reports/ is read by OpenSTA and mapped by Yosys in CI (tests/test_committed_libraries.py) except the multi-output samples, zapex_samples_tt_0p70v_25c.lib (FAx1, HAxp5, INVx1): no buffer cell and ABC's mapper stops ('ABC failed with status B'); the libraries `make run` writes out/ are checked by `make sta` only | "The unmet list names every part of the specification not yet built" |
 | `ci.reason` (the CI check: a wider bound needs a measured reason) | the playback and capacitance causes are inferred from the pattern of errors, the leakage cause was not isolated in a ZAPEX run (the kit notes measured it) | "The unmet list names every part of the specification not yet built" |
 | CPU per table point at least 3x below the earlier commit's | measured 2.81x in one run (0.786 -> 0.280 ngspice CPU-s per point over the seven default cells at tt_0p70v_25c, plain netlists; flop 2.28x; reports/bench.md): 80 steps per output edge with the slow-ramp floor at ramp/10 hold the step budget; what costs now is the small-load points, whose edge-sized step holds over a window set by the input ramp. Tried and refused (reports/steps.md budget): 40 steps per edge with a ramp/800 floor (0.2015 s/pt at 0.70 V, but 0.64 % on XOR2xp5_L fall_transition at 0.30 V), trtol = 7 (0.23 s/pt; transitions 0.65-0.87 % off), ramp/400 (1.1 % on NOR3xp33_SL cell_fall) | "Table points at a fraction of today's CPU" |
 | `make run` from an empty out/ within 30 min at -j8 | measured on the extracted netlists (the default now), -j8: devices 2.4 min (its simulations partly cached by an aborted first try of 5.5 min), lib 61.5 (the 16 flop characterisations about 50 of it: 12.5 bisection trials per constraint point at 0.2-0.4 CPU-s each), playback 7.5, predict 4.1, verify 29.8 (arc and path replay at 1280 steps per output edge; tt_0p30v_25c alone 14), sta and report about 11: about 117 min (reports/bench.md) | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
