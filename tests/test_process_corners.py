@@ -132,3 +132,27 @@ def test_grid_probe_operating_point_recovered():
     assert op_failed(run_jobs([job], 1, strict=False)[0]), "the default operating point converged: case gone"
     t = slowest_transition(cell, corner, g.slews_s[-1], g.loads_f[-1], 2)
     assert g.slews_s[-1] < t < 1e-6, t
+
+
+def test_floating_stack_node_recovered_by_the_last_rung():
+    """AOI22xp5_R at ss_0p30v_m55c, B1 switching with A1=A2=0 and B2=1: the stack nodes are held by femtoamperes of
+    leakage and the operating point fails every option set and the .nodeset; the ladder's last rung (RSHUNT_OPTION,
+    1e13 ohm from every node) gives a physical edge, and only after the others failed."""
+    from zapex.cells import characterise as ch
+    from zapex.cells.function import state_arcs
+    from zapex.cells.netlist import write_netlist
+    from zapex.sim import SimulationError, run_jobs
+    cell = "AOI22xp5_ASAP7_75t_R"
+    net = load_cell(cell)
+    corner = parse_corner_name("ss_0p30v_m55c")
+    arc = next(a for a in state_arcs(net)["B1"] if a.tag == "B1_A10A20B21")
+    # the table point of make space (s0c2): its window and maximum step as the step rule gave them
+    # and the first retry's options (run_points retries a failed point with RETRY_OP_OPTIONS before the ladder)
+    job = ch._job(net, write_netlist(net), corner, arc, 5e-12, 3.6e-16, 1.18702e-08, 6.179e-12,
+                  "test floating stack node", ch.RETRY_OP_OPTIONS)
+    first = run_jobs([job], 1, strict=False)
+    assert isinstance(first[0], SimulationError) and ch.op_failed(first[0]), "the planted case is gone"
+    r = ch.retry_failed([job], first, 1)[0]
+    assert not isinstance(r, SimulationError), r
+    assert ch.RSHUNT_OPTION in (r.dir / "deck.sp").read_text()
+    assert 0 < r.measures["delay1"] < 1e-8 and 0 < r.measures["delay2"] < 1e-8

@@ -394,6 +394,10 @@ OP_RETRY_OPTIONS = ("itl1=2000 gminsteps=100 srcsteps=100 ", "itl1=10000 itl2=10
                     "itl1=10000 itl2=10000 ")
 
 
+RSHUNT_OPTION = "rshunt=1e13"   # the op ladder's last rung: 1e13 ohm from every node to ground (30 fA at 0.30 V). Seen:
+# AOI22xp5_R at ss_0p30v_m55c, B1 switching with A1=A2=0, B2=1, whose nearly floating stack nodes defeat every other
+# rung; on a deck that converges without it (the same cell at tt_0p30v_m55c) it moves delay by 0.03 %, slew by
+# 0.003 %, pin and supply charge by 0.06 % and 0.02 %, inside the step budget
 STEP_RETRY_FACTORS = (4, 16)   # a run that stops mid-transient ("timestep too small; time = ...") is rerun
 # with its .tran step and maximum step divided by these in turn. Seen: XOR2xp5_L at ff_0p77v_0c (s0c0, at tstop)
 # and at tt_0p30v_m55c (probe, at 0.74 ns); with the step / 4 both complete, and / 16 moves the probe's delays
@@ -463,13 +467,15 @@ def run_retrying(jobs_in: list[Job], n_jobs: int | None) -> list[RunResult]:
 
 def retry_failed(jobs_in: list[Job], results: list, n_jobs: int | None) -> list:
     """Rerun failed jobs with another numerical strategy, others unchanged: an operating point at t = 0 that
-    failed with each of OP_RETRY_OPTIONS in turn, a transient that stopped mid-run with each STEP_RETRY_FACTORS.
+    failed with each of OP_RETRY_OPTIONS in turn, then a .nodeset of the output, then that with RSHUNT_OPTION; a
+    transient that stopped mid-run with each STEP_RETRY_FACTORS.
     Every failed attempt stays in out/failed/ (deck and log); a job that fails them all stays failed."""
     from dataclasses import replace
     out = list(results)
     ladder = [("op", k, op_failed, lambda d, o=o: with_options(d, o))
               for k, o in enumerate(OP_RETRY_OPTIONS)]
     ladder += [("op", len(OP_RETRY_OPTIONS), op_failed, _nodeset_output)]
+    ladder += [("op", len(OP_RETRY_OPTIONS) + 1, op_failed, lambda d: with_options(_nodeset_output(d), RSHUNT_OPTION))]
     ladder += [("step", k, _step_failed, lambda d, f=f: _finer(d, f)) for k, f in enumerate(STEP_RETRY_FACTORS)]
     for kind, k, failed, change in ladder:
         bad = [i for i, r in enumerate(out) if failed(r)]

@@ -312,7 +312,7 @@ def run(corners: CornerList, jobs: int) -> None:
     for name, rows in compare_all(all_res).items():
         print(f"lib: {name}: median |error| vs shipped {100 * np.median([abs(float(r['rel_err'])) for r in rows]):.1f}%")
     left, section = shipped_judgements(corners)
-    if section[-3:] and any(ln.startswith("| ") and "verdict" not in ln for ln in section):
+    if any(ln.startswith("| ") and "verdict" not in ln and not ln.startswith("| ---") for ln in section):
         md = REPORTS / "liberty_vs_shipped.md"
         md.write_text(md.read_text() + "\n".join(section) + "\n")
     record_left_out("lib", corners, left)

@@ -27,7 +27,7 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 
 | part | what is missing | issue |
 | --- | --- | --- |
-| `user.extrapolated` (User: every report says when a figure is below -40 C) | reports/space_corners/liberty_build.md and reports/space_corners/paths.md (written by `make space` at an earlier commit) list the -55 C corners without the word; the code now writes it (the build notes name the extrapolated corners, the verification names each corner written), but `make space` does not run through today (the row below) | "The unmet list names every part of the specification not yet built" |
+| `user.extrapolated` (User: every report says when a figure is below -40 C) | reports/space_corners/paths.md (written by `make space`'s verify stage at an earlier commit) lists the -55 C corners without the word; the code now writes it (each corner written is named extrapolated), and the build notes, rewritten this round by the lib stage, name them; the verify stage was not rerun to the end (the row below) | "The unmet list names every part of the specification not yet built" |
 | `out.header` (Outputs: thresholds, units, grids and derate matched to the shipped header) | the written header's presence is tested, its values against the shipped header's (thresholds, slew_derate_from_library, units, operating conditions, voltage map) are not; the measurement's thresholds are constants of their own | "The spec test: headers, thresholds, limits, STA constraints and corners held against the spec" |
 | `inv.shipped_plain` (Invariants: median at most 25 % against the shipped tables, plain netlists) | on the plain CDL every default cell misses pin capacitance by 36-55 % (no wiring on the input net; measured, reports/liberty_vs_shipped.md of the plain run) and the flops' delay by 34 %; the default run is on the extracted netlists (the CI check's 10 %), `netlists = plain` reruns the plain figures | "The cells as laid out" |
 | `inv.predict` (Invariants: a prediction bound wider than 10 % states its measured cause) | `predict.arcs` stands on this list with causes shared out by share of points; the worst single points (BUFx4_R at ff_0p77v_0c: 25 ns predicted against 9.5 ps simulated) have no measured cause of their own | "The unmet list names every part of the specification not yet built" |
@@ -42,7 +42,7 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | gcd on the extracted libraries | the flow's gcd (291 cells, 27 kinds) synthesized here, its cells characterised from the extracted netlists at tt_0p70v_25c and timed by OpenSTA against the kit's libraries, per endpoint: not built; the seven cells and four flops are judged by the kit's tables and by path replay only | "The cells as laid out" |
 | the space corners on the extracted netlists | corners/space.corners runs on the plain netlists (`netlists = plain`; reports/space_corners/); the delay at 0.30 V and the predictable window against the plain netlists, with the model version (BSIM-CMG 111 here, 107 behind the shipped tables) as an uncertainty of every weak-inversion figure, are not measured | "The cells as laid out" |
 | `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
-| `make space` runs through | it stops in `make lib` at AOI22xp5_ASAP7_75t_R, ss_0p30v_m55c, state B1 with A1=A2=0, B2=1 (15 table points; deck in out/failed/): the initial operating point fails every rung of the ladder (options, .nodeset of the output), and by hand with the step /4 and /16, the input held at 0 V and the default chgtol; it converged at the commit that wrote reports/space_corners/ (67d5f69), whose reports stay committed | none filed: found in this round |
+| the space corners rerun on the current rules | `make space`'s lib stage runs through again (the operating point of AOI22xp5_R at ss_0p30v_m55c, B1 switching with A1=A2=0, B2=1, is now reached by the ladder's last rung, 1e13 ohm from every node: tests/test_process_corners.py); its build notes (reports/space_corners/liberty_build.md) are this round's; its verify stage (arc and path replay at five 0.30 V corners) was stopped after 12 min on the first corner for lack of time, so the rest of reports/space_corners/ stays that of 67d5f69 (earlier step rule, plain netlists) | "The cells as laid out" (the space corners) |
 
 ## Left out of what ZAPEX writes
 
