@@ -1,8 +1,9 @@
 """Effective currents I_H, I_L, I_3 per device and stack coefficients c_H, c_L, c_3 refitted to ASAP7.
 
 I_H = ID(VGS=VDD, VDS=VDD/2), I_L = ID(VGS=VDD/2, VDS=VDD), I_3 = ID(VGS=VDD, VDS=0.05 VDD)
-(the lecture "Advanced Digital Circuits and Systems, Lecture 12: Standard Cells", effective current in stacks), nfin = 1, L = 20 nm, magnitudes, taken from
-direct ngspice operating points (deck `op_ieff.sp`, one `.op` per device and temperature), not LUTs.
+(the lecture "Advanced Digital Circuits and Systems, Lecture 12: Standard Cells", effective current in stacks),
+nfin = 1, L = 20 nm, magnitudes, taken from direct ngspice operating points (deck `op_ieff.sp`, one `.op` per
+device and temperature), not LUTs.
 
 Measured stack current of one output edge (deck `tran_stack.sp`):
     I_meas = C_out * (VDD/2) / t_pd,  C_out = Q / (0.8 VDD),
@@ -489,8 +490,8 @@ def _process_report(paths: dict[str, Path], corners: CornerList, md: Path, one_s
                    [[int(f["stack"]), f["polarity"], f["c_h"], f["c_l"], f["c_3"], f["fit_rms_err_pct"],
                      f["fit_max_err_pct"], int(f["n_points"]),
                      f"{f['c_h_published']:g}/{f['c_l_published']:g}/{f['c_3_published']:g}"] for f in glob]), "",
-         "Published values (von Arnim, IEDM 2007, via the lecture \"Standard Cells\") are for another process and are shown for "
-         "comparison only.", "",
+         "Published values (von Arnim, IEDM 2007, via the lecture \"Standard Cells\") are for another process and "
+         "are shown for comparison only.", "",
          "### Residual of that one set, per VDD (rms % / max % / mean %)", ""]
     keys = [(int(f["stack"]), f["polarity"]) for f in glob]
     vdds = sorted({r["vdd_v"] for r in resid}, reverse=True)

@@ -9,7 +9,6 @@ from .core import Gate
 # the specification's CI check: median error against the kit's shipped timing tables at most 10 % from extracted
 # netlists, 25 % from plain ones (the corner list's `netlists`)
 SHIPPED_BOUNDS = {"extracted": 0.10, "plain": 0.25}
-SHIPPED_BOUND = SHIPPED_BOUNDS["plain"]
 
 
 # kind -> (what is measured, the items its figure is the largest over, label)
@@ -88,12 +87,12 @@ _G = (
 )
 
 GATES: dict[str, Gate] = {g.name: g for g in _G}
+ACCURACY: tuple[str, ...] = tuple(g.name for g in _G if g.accuracy)
+"""The accuracy gates: a median against the kit's tables, a worst error over points a fit never saw, a worst error
+over whole timed paths. Never on the unmet list; an item whose model misses one is left out of what ZAPEX writes
+(zapex.gates.judge) and listed by name."""
 
 
 def shipped_gate(kind: str, netlists: str) -> Gate:
     """The kit-table gate of one kind of entry for the netlists a library was characterised from."""
     return GATES[f"{'shipped' if netlists == 'extracted' else 'shipped_plain'}.{kind}"]
-ACCURACY: tuple[str, ...] = tuple(g.name for g in _G if g.accuracy)
-"""The accuracy gates: a median against the kit's tables, a worst error over points a fit never saw, a worst error
-over whole timed paths. Never on the unmet list; an item whose model misses one is left out of what ZAPEX writes
-(zapex.gates.judge) and listed by name."""

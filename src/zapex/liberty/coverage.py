@@ -573,19 +573,18 @@ def coverage_judgements(outs: list[CellOutcome], corner: str) -> list:
     of the coverage count, one item per cell naming its worst miss, every miss in its cause. A kind with no
     compared entry (a failed leakage) is not judged here: the cell stands among the failures (coverage.failed)."""
     from ..gates.judge import LeftOut
+    netlists = current_netlists()
     out = []
     for o in outs:
         if o.status != "ok":
             continue
-        miss = [(k, v) for k, v in cell_medians(o).items()
-                if np.isfinite(v) and not shipped_gate(k, current_netlists()).passes(v)]
+        miss = [(k, v) for k, v in cell_medians(o).items() if np.isfinite(v) and not shipped_gate(k, netlists).passes(v)]
         if miss:
-            k, v = max(miss, key=lambda kv: kv[1] / shipped_gate(kv[0], current_netlists()).limit)
-            g = shipped_gate(k, current_netlists())
+            k, v = max(miss, key=lambda kv: kv[1] / shipped_gate(kv[0], netlists).limit)
+            g = shipped_gate(k, netlists)
             why = ", ".join(f"{kk} {100 * vv:.1f} %" for kk, vv in miss)
             out.append(LeftOut(o.cell, corner, "coverage count", g.name, v,
-                               f"median at the compared index points: {why} ({g.bound}, {current_netlists()} "
-                               "netlists)", CMD))
+                               f"median at the compared index points: {why} ({g.bound}, {netlists} netlists)", CMD))
     return out
 
 

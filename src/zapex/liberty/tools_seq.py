@@ -174,8 +174,9 @@ def check_sequential(lib: Path, workdir: Path, vdd: float) -> SeqCheck:
     from .release import WHAT_CELL, release_text
     workdir.mkdir(parents=True, exist_ok=True)
     text = lib.read_text()
-    partial = sorted({f.cell for f in lib_flops(text)} - {f.cell for f in lib_flops(text, whole=True)})
-    if partial and not lib_flops(text, whole=True):
+    whole = {f.cell for f in lib_flops(text, whole=True)}
+    partial = sorted({f.cell for f in lib_flops(text)} - whole)
+    if partial and not whole:
         return SeqCheck(lib, clock_period_ps(vdd), [ToolRun("sta_seq", "", [
             f"OpenSTA: no flop of the library has both a setup and a hold arc ({', '.join(partial)}): no "
             "register-to-register check"])], partial=partial)
