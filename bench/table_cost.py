@@ -22,7 +22,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "src"))
 sys.path.insert(0, str(REPO / "bench"))
 
-from zapex.cells.characterise import CHGTOL, RAMP_SHARE, STEPS_PER_EDGE  # noqa: E402
+from zapex.cells.characterise import CHGTOL, RAMP_SHARE, START_SHARE, STEPS_PER_EDGE  # noqa: E402
 from zapex.cells.sequential import TRIAL_STEPS_PER_EDGE  # noqa: E402
 
 MARK = "<!-- table cost: written by bench/table_cost.py -->\n"
@@ -85,8 +85,9 @@ def main() -> None:
          f"(1-minute load average {os.getloadavg()[0]:.1f} at the end). Before: {old_rev} (320 steps per edge, "
          f"ramp/10 floor, default chgtol, first edge at 2 steps; flop trials at 40 steps per edge, initial state "
          f"by the operating-point ladder). After: this checkout ({new_rev}+; {STEPS_PER_EDGE} steps per edge, ramp x "
-         f"{RAMP_SHARE:.3g} floor, chgtol {CHGTOL:g} C, a guard point after each ramp corner, first edge one ramp in; flop "
-         f"trials at {TRIAL_STEPS_PER_EDGE} steps per edge, initial state held by .ic). Accuracy of the new step: "
+         f"{RAMP_SHARE:.3g} floor, chgtol {CHGTOL:g} C, a guard point after each ramp corner, first edge {START_SHARE:.3g} "
+         f"of a ramp in; flop trials at {TRIAL_STEPS_PER_EDGE} steps per edge, each from the state after capturing, "
+         "solved once per data level, not through its own initialising capture). Accuracy of the new step: "
          "reports/steps.md.", "",
          "| corner | cell | points | CPU s/point before | after | ratio |", "| --- | --- | --- | --- | --- | --- |"]
     tot = {k: [0, 0.0, 0.0] for k in corners}

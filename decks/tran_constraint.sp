@@ -1,6 +1,7 @@
 * ZAPEX flop constraint trial ({{test}}): {{cell}} {{data}}/{{clock}} -> {{out}} at VDD={{vdd}} V, {{temp_c}} C,
 * data slew={{d_slew}} s, clock slew={{slew}} s, skew={{skew}} s, load={{c_load}} F
-* One capturing edge sets the state; the data (setup/hold) or the clock pulse width (min_pulse_width) is then
+* The deck starts from the state after capturing the opposite value, clock idle (an idle-level pulse first
+* captures it itself); the data (setup/hold) or the clock pulse width (min_pulse_width) is then
 * placed at the trial skew around the test edge (50% point at {{t_test}} s). The trial passes when {{out}}
 * crosses VDD/2 {{q_edge}} after the test edge and ends at the captured value; its clock-to-output delay is
 * then compared (in Python) with the relaxed trial's.
@@ -15,7 +16,7 @@ VSS vss 0 0
 Vclk {{clock}} 0 pwl({{clk_pwl}})
 Vd {{data}} 0 pwl({{d_pwl}})
 X1 {{ports}} {{cell}}
-* the corner's initial state at this data level (zapex.cells.sequential.initial_state)
+* the start state at this data level (zapex.cells.sequential.captured_state; initial_state for an idle-level pulse)
 {{ic}}
 CL {{out}} 0 {{c_load}}
 .tran {{tstep}} {{tstop}} 0 {{tstep}}

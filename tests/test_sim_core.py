@@ -188,3 +188,14 @@ def test_parallel_results_identical(kit, tmp_path, monkeypatch):
     np.testing.assert_array_equal(out[1][-1].raw.plots[0].data, out[4][-1].raw.plots[0].data)
     d = out[1][0].measures
     assert 1e-12 < d["delay1"] < 50e-12 and 1e-12 < d["slew2"] < 50e-12
+
+
+def test_relative_out_folder_is_made_absolute(tmp_path, monkeypatch):
+    """A relative $ZAPEX_OUT (`make gcd` sets out/gcd) resolves from the working folder: decks include files under it
+    from their own run folders, where a relative path misses."""
+    from zapex.sim.cache import out_dir
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("ZAPEX_OUT", "out/x")
+    assert out_dir() == tmp_path.resolve() / "out" / "x"
+    monkeypatch.setenv("ZAPEX_OUT", str(tmp_path / "abs"))
+    assert out_dir() == (tmp_path / "abs").resolve()

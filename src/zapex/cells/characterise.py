@@ -47,6 +47,14 @@ RAMP_SHARE = 1 / 10                   # a slow ramp bounds the step from below a
 # at 1/5 1.1 % (NOR3xp33_SL pin B cell_fall, 320 ps, 0.11 fF), at 2/5 3.7 % (NAND2xp33_L pin B cell_fall, 320 ps, 0.18 fF)
 CHGTOL = 1e-18                        # C: lets the truncation-error control see the cell's charges (above)
 GUARD = 1 / 200                       # a PWL point this share of the ramp after each ramp corner (input_pwl)
+START_SHARE = 1 / 10                  # the first edge starts this share of its ramp after t = 0, whatever the step:
+# a start at 2 x the maximum step moved the edge with the step, and with it the pin charge of INVx1_R at 0.30 V, 5 ps,
+# 23 fF by 0.6 % between 40 and 320 steps per edge. At one ramp in (before) the deck idled a ramp at the slow-ramp
+# step floor: every default cell, extracted netlists, full grid, 320 steps per edge, 1/10 against one ramp moved no
+# delay by more than 0.002 % (0.006 % at tt_0p30v_25c), transition 0.005 % (0.020 %), pin charge 0.024 % (0.056 %),
+# internal energy 0.08 % (0.28 %) of the arc's peak at tt_0p70v_25c, at 0.76x the CPU per point at 80 steps per edge;
+# the step budget holds at both corners (reports/steps.md). A shorter settling after the second edge (3 edge times +
+# ramp/4, not + ramp) saved no CPU and moved pin charge by 0.32 %: refused
 RELTOL = 1e-4
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("delay1", "slew1", "delay2", "slew2", "qin1", "qin2")
@@ -141,10 +149,8 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, arc: Arc, slew: float
     models = models or kit_models(corner.process)
     vdd = corner.vdd_v
     ramp = slew / (SLEW_HI - SLEW_LO)
-    # the first edge starts one ramp in, whatever the step: a start at 2 x the maximum step (before) moved the edge
-    # with the step, and with it the pin charge of INVx1_R at 0.30 V, 5 ps, 23 fF by 0.6 % between 40 and 320 steps
-    # per edge (the same deck at both steps agrees to 0.01 %)
-    t1 = ramp
+    # the first edge starts a share of the ramp in, whatever the step (START_SHARE)
+    t1 = START_SHARE * ramp
     t1e = t1 + ramp
     t2 = t1e + window
     t2e = t2 + ramp

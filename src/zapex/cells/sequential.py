@@ -40,6 +40,11 @@ TRIAL_STEPS_PER_EDGE = 10          # constraint trials (convergence of both: rep
 PUSHOUT = 0.10                     # constraint criterion: clock-to-output degrades by 10 %
 TOL_ABS, TOL_REL = 0.1e-12, 0.005  # bisection stops at 0.1 ps or 0.5 % of the value
 D_SLEW = 20e-12                    # data slew of the clock-to-output and pulse-width decks (data relaxed)
+SETTLE = 1.5                       # a hold or active-pulse trial's data settles this many h before the test edge, as it
+# did when each trial ran its own initialising capture (data moved h/2 after it, test edge 2 h after it). The hold time
+# depends on this history at 0.30 V: DFFHQNx1_R at tt_0p30v_25c, hold_rise at the smallest data and largest clock slew
+# 21.7 ps with the master latch open 1 h before the test edge (the earlier layout), 15.9 ps at 1.5 h, 9.0 ps at 3 h (2
+# points per axis, extracted netlist; setup moved at most 2.2 ps); at tt_0p70v_25c every entry moved within 0.18 ps
 MAX_WIDEN = 2                      # times a bracket's failing end is pushed further out before giving up
 TESTS = ("setup", "hold")          # data constraints; each has a rise and a fall table
 CLK2Q_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -93,6 +98,7 @@ class FlopContext:
     trial_steps: float = TRIAL_STEPS_PER_EDGE  # constraint trials
     op_level: int = 0        # operating-point options in use (run_nudged, OP_RETRY_OPTIONS)
     ic: dict[int, str] = field(default_factory=dict)   # data level at t = 0 -> `.ic` line (initial_state)
+    captured_ic: dict[int, str] = field(default_factory=dict)   # the same, the level captured (captured_state)
 
     @property
     def vdd(self) -> float:
@@ -121,15 +127,18 @@ class FlopContext:
     def ports(self) -> str:
         return " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in self.net.ports)
 
-    def job(self, template: str, label: str, measures: tuple[str, ...], d0: int, **values) -> Job:
-        """A deck of this flop; it starts from the initial state of its data level `d0` at t = 0 (`ic`)."""
+    def job(self, template: str, label: str, measures: tuple[str, ...], d0: int, captured: bool = False,
+            keep_raw: bool = False, **values) -> Job:
+        """A deck of this flop; it starts at t = 0 from the operating point of its data level `d0` (`ic`) or, with
+        `captured`, from the state after capturing `d0` (`captured_ic`)."""
         kit = find_kit()
+        ic = self.captured_ic[d0] if captured else self.ic.get(d0, "")
         deck = render_deck(template, cell=self.cell, clock=self.func.clock, data=self.func.data, out=self.func.output,
                            vdd=f"{self.vdd:.6g}", temp_c=f"{self.corner.temp_c:g}", model_card=kit.model_card(self.corner.process),
                            netlist=self.netlist, reltol=f"{RELTOL:g}", ports=self.ports(), vmid=f"{self.vdd / 2:.6g}",
-                           ic=self.ic.get(d0, ""), **values)
+                           ic=ic, **values)
         return Job(deck, includes=(kit.model_card(self.corner.process), self.netlist), label=label, osdi=kit.osdi,
-                   measures=measures, keep_raw=False)
+                   measures=measures, keep_raw=keep_raw)
 
 
 def _tstep(t_edge: float, *ramps: float, steps: float = STEPS_PER_EDGE) -> float:
@@ -282,6 +291,7 @@ def make_context(cell: str, corner: Corner, loads_f: tuple[float, ...], slews_s:
     ctx.t_small, ctx.t_big = (max(v["cell_rise"] + v["rise_transition"], v["cell_fall"] + v["fall_transition"])
                               for v, _ in res)
     ctx.probe_keys = tuple(r.key for _, r in res)
+    ctx.captured_ic = captured_state(ctx, jobs)
     return ctx
 
 
@@ -300,10 +310,40 @@ def initial_state(ctx: FlopContext, jobs: int | None = None) -> dict[int, str]:
            for level in (0, 1)]
     out = {}
     for level, r in enumerate(run_retrying(ops, jobs)):
+        out[level] = _ic_line(r.raw.plot(), ctx.func.output, 0)
+    return out
+
+
+def _ic_line(plot, out: str, k: int) -> str:
+    """`.ic` of every netlist node and the output at time point `k` of a raw plot."""
+    nodes = [n for n in plot.names if n.lower().startswith("v(x1.") and "#" not in n or n.lower() == f"v({out.lower()})"]
+    return ".ic " + " ".join(f"{n}={float(plot[n][k]):.6g}" for n in nodes)
+
+
+def captured_state(ctx: FlopContext, jobs: int | None = None) -> dict[int, str]:
+    """`.ic` lines of the state after capturing each data level, clock idle, every node settled
+    (decks/tran_flop_state.sp): the start of every constraint trial. Each trial deck ran this capture itself
+    before its test edge (a third of its time points); run once per level here, the trials start where it ended.
+    The output must sit at the captured level's rail (within 10 % of VDD), else it raises with its deck."""
+    rc = ramp(D_SLEW)
+    te = ctx.t_edge(ctx.loads_f[0])
+    h = 3 * te + 2 * rc
+    t0 = 2 * rc
+    tstep = _tstep(te, rc, steps=ctx.steps)
+    jobs_ = [ctx.job("tran_flop_state.sp", f"{ctx.cell}/{ctx.corner.name}/captured_state_d{level}", (), level,
+                     keep_raw=True, d=f"{level * ctx.vdd:.6g}", c_load=f"{ctx.loads_f[0]:.6g}",
+                     clk_pwl=pwl(ctx.idle, [(t0, ctx.active, rc), (t0 + h, ctx.idle, rc)]), tstep=f"{tstep:.4g}",
+                     tstop=f"{_tstop(t0 + 3 * h, tstep):.10g}")
+             for level in (0, 1)]
+    out = {}
+    for level, (r, _) in enumerate(run_nudged(lambda i, nudge: (jobs_[i], None), 2, jobs, ctx)):
         p = r.raw.plot()
-        nodes = [n for n in p.names if n.lower().startswith("v(x1.") and "#" not in n
-                 or n.lower() == f"v({ctx.func.output.lower()})"]
-        out[level] = ".ic " + " ".join(f"{n}={float(p[n][0]):.6g}" for n in nodes)
+        v_out = float(p[f"v({ctx.func.output})"][-1])
+        target = ctx.vdd * ctx.out_level(level)
+        if abs(v_out - target) > 0.1 * ctx.vdd:
+            raise SimulationError(r.label, f"output at {v_out:.4g} V after capturing {level}, not at {target:.4g} V",
+                                  r.dir / "deck.sp", "")
+        out[level] = _ic_line(p, ctx.func.output, -1)
     return out
 
 
@@ -370,33 +410,35 @@ def initial_bracket(ctx: FlopContext, p: ConstraintPoint) -> tuple[float, float]
 def trial_job(ctx: FlopContext, p: ConstraintPoint, skew: float, label: str, nudge: int = 0) -> tuple[Job, float]:
     """The constraint deck of one trial and the test edge's 50 % time.
 
-    Layout: the initialising capture at t0 is over by t0 + te + rc/2; h = 3 te + rc + rd separates events
-    that must not interact, so every trial sees the same settled state before its test edge at tc."""
+    Setup, hold and the active-level pulse start from the state after capturing the opposite value, clock idle
+    (captured_state); the idle-level pulse starts from the operating point and captures the opposite value at t0,
+    clock then active. h = 3 te + rc + rd separates events that must not interact, so every trial sees the same
+    settled state before its test edge at tc (the data settles at least 1.5 h before a relaxed test edge)."""
     rc, rd = ramp(p.clk_slew), ramp(p.d_slew) if p.test in TESTS else ramp(D_SLEW)
     load = ctx.loads_f[0]
     te = ctx.t_edge(load)
     v, c = ctx.vdd, p.captured
     h = 3 * te + rc + rd
     t0 = rc + rd
-    clk = [(t0, ctx.active, rc)]
-    if p.test == "setup":           # data moves to c at tc - skew, never before t0 + h; clock idle >= h
-        tc = t0 + 2 * h + max(skew, 0.0)
-        clk += [(t0 + h, ctx.idle, rc), (tc, ctx.active, rc)]
+    clk = []
+    if p.test == "setup":           # data moves to c at tc - skew, never before t0 + h
+        tc = t0 + h + max(skew, 0.0)
+        clk += [(tc, ctx.active, rc)]
         d = [(tc - skew, c * v, rd)]
         after = max(0.0, -skew)
-    elif p.test == "hold":          # data moves to c at t0 + h/2 and back at tc + skew
-        tc = max(t0 + 2 * h, t0 + 0.5 * h + 1.5 * rd - skew)
-        clk += [(t0 + h, ctx.idle, rc), (tc, ctx.active, rc)]
-        d = [(t0 + 0.5 * h, c * v, rd), (tc + skew, (1 - c) * v, rd)]
+    elif p.test == "hold":          # data moves to c at t0 and back at tc + skew
+        tc = t0 + max(SETTLE * h, 1.5 * rd - skew)
+        clk += [(tc, ctx.active, rc)]
+        d = [(t0, c * v, rd), (tc + skew, (1 - c) * v, rd)]
         after = max(0.0, skew)
     elif p.test == "mpw_active":    # active-level pulse of width skew starting at tc
-        tc = t0 + 2 * h
-        clk += [(t0 + h, ctx.idle, rc), (tc, ctx.active, rc), (tc + skew, ctx.idle, rc)]
-        d = [(t0 + 0.5 * h, c * v, rd)]
+        tc = t0 + SETTLE * h
+        clk += [(tc, ctx.active, rc), (tc + skew, ctx.idle, rc)]
+        d = [(t0, c * v, rd)]
         after = skew
     elif p.test == "mpw_idle":      # idle-level pulse of width skew ending at tc; data moved while active
         tc = t0 + h + skew
-        clk += [(tc - skew, ctx.idle, rc), (tc, ctx.active, rc)]
+        clk += [(t0, ctx.active, rc), (tc - skew, ctx.idle, rc), (tc, ctx.active, rc)]
         d = [(t0 + 0.5 * h, c * v, rd)]
         after = 0.0
     else:
@@ -405,9 +447,9 @@ def trial_job(ctx: FlopContext, p: ConstraintPoint, skew: float, label: str, nud
     tstop = _tstop(tc + after + h, tstep, nudge)
     out_rises = ctx.out_level(c) == 1
     # no required measures: `tq` is absent when the flop does not capture (checked in _trial)
-    job = ctx.job("tran_constraint.sp", label, (), 1 - c, test=p.test, d_slew=f"{p.d_slew:.6g}",
-                  slew=f"{p.clk_slew:.6g}", skew=f"{skew:.6g}", c_load=f"{load:.6g}", t_test=f"{tc:.6g}",
-                  clk_pwl=pwl(ctx.idle, clk), d_pwl=pwl((1 - c) * v, d), tstep=f"{tstep:.4g}",
+    job = ctx.job("tran_constraint.sp", label, (), 1 - c, captured=p.test != "mpw_idle", test=p.test,
+                  d_slew=f"{p.d_slew:.6g}", slew=f"{p.clk_slew:.6g}", skew=f"{skew:.6g}", c_load=f"{load:.6g}",
+                  t_test=f"{tc:.6g}", clk_pwl=pwl(ctx.idle, clk), d_pwl=pwl((1 - c) * v, d), tstep=f"{tstep:.4g}",
                   tstop=f"{tstop:.10g}", q_edge="rise" if out_rises else "fall", td=f"{tc - rc / 2:.6g}",
                   t_end=f"{tstop - tstep:.10g}")
     return job, tc

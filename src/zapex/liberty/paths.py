@@ -31,7 +31,7 @@ from ..corners import Corner
 from ..kit import find_kit
 from ..sim import Job, SimulationError, render_deck
 from ..sim.refine import MEAS_DIGITS_POWER_UP, power_up_settle, run_refining, source_level
-from .replay import cap_scale, time_scale
+from .replay import PLAN_STEPS_MAX, cap_scale, time_scale
 from .tools import STA_DIR
 from ..gates.catalogue import GATES
 
@@ -235,7 +235,8 @@ def replay_paths(corner: Corner, cases: list[PathCase], jobs: int | None = None,
     def first(k: int, f: int, power_up: bool = False) -> Job:
         c = cases[k]
         return path_job(corner, c.start, c.end, c.edge, c.slew, list(c.nets[1:]), per[k], w0 + c.slew / 0.8,
-                        min(w0 / 400, 0.1 * c.slew / 0.8) / f, "/plan", power_up)
+                        min(w0 / 400, max(0.1 * c.slew / 0.8, (w0 + c.slew / 0.8) / PLAN_STEPS_MAX)) / f, "/plan",
+                        power_up)
     plan = run_refining(first, len(cases), jobs, power_up=lambda k: first(k, 1, True))
 
     def second(k: int, f: int, power_up: bool = False) -> Job:

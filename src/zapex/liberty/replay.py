@@ -6,7 +6,7 @@ bilinear inter/extrapolation, the input edge that feeds each output edge from it
 side-input state from its `when` (a default arc is the worst of the netlist's sensitising states).
 The reference is `decks/arc_replay.sp`: one measured input edge per deck (a rise from the DC state, a
 fall after a rise, the history the table decks give their two edges), the output's direction measured,
-not assumed, its own fine step (STEPS_PER_EDGE_REPLAY per output edge, 16x the table decks' 80), window and
+not assumed, its own fine step (STEPS_PER_EDGE_REPLAY per output edge, 4x the table decks' 80), window and
 step planned from a generous first run (never from the library under test). A table value whose relative error exceeds the tolerance is a finding.
 
 Tolerance: NOISE_FACTOR x the largest entry-wise numerical noise measured for the table decks at the
@@ -37,8 +37,14 @@ from ..gates.catalogue import GATES
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NOISE_CSV = REPO_ROOT / "reports" / "golden" / "noise.csv"
 NOISE_FACTOR = 10
-STEPS_PER_EDGE_REPLAY = 1280   # the replay's maximum step = max(output edge, ramp/10) / this: its own, as fine as it
-# was when the table decks took 320 steps per edge and the replay 4x that (its decks unchanged by the table step rule)
+STEPS_PER_EDGE_REPLAY = 320    # the replay's maximum step = max(output edge, ramp/10) / this: 4x the table decks' 80,
+# the step study's fine reference, with the default charge tolerance (the table decks' chgtol is not the replay's).
+# Against 1280 (before) on 360 replayed edges of five default cells (every state arc, both edges, 3 slews x 3 loads):
+# delay within 0.084 %, transition 0.051 % at tt_0p70v_25c; 0.164 % and 0.188 % at tt_0p30v_25c (extracted netlists),
+# under a tenth of the replay's tolerance there (1.2 % and 2.4 %). CPU with PLAN_STEPS_MAX: 0.28x at 0.70 V, 0.10x at 0.30 V
+PLAN_STEPS_MAX = 4000          # the planning pass's step is ramp/10 but never below its window / this: tied to a fast
+# ramp alone it took ~10^5 steps over the 0.30 V window (109 ns), about 39 of the 50 CPU-min of that corner's arc replay
+# in a make run; its edge times only size the measuring pass's window (6x the edge) and step
 OFF_GRID_BOUND = GATES["replay.off_grid"].limit   # worst error over points the tables never saw (zapex.gates)
 MEASURES = ("tin", "tmid", "tlo", "thi", "vinit", "vfinal")
 
@@ -207,7 +213,7 @@ def replay(net: CellNetlist, corner: Corner, runs: list[tuple[str, dict, str, fl
     def first(k: int, f: int, power_up: bool = False) -> Job:
         pin, side, e, s, c = runs[k]
         w = w0 * max(1.0, c / 46e-15) + s / (ch.SLEW_HI - ch.SLEW_LO)
-        h = min(w / 400, 0.1 * s / (ch.SLEW_HI - ch.SLEW_LO)) / f
+        h = min(w / 400, max(0.1 * s / (ch.SLEW_HI - ch.SLEW_LO), w / PLAN_STEPS_MAX)) / f
         return _job(net, netlist, corner, pin, side, e, s, c, w, h, f"{lab}/{pin}{e}/plan", power_up)
     plan = run_refining(first, len(runs), jobs, power_up=lambda k: first(k, 1, True))
 

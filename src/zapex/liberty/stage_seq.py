@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import REPORTS_DIR
 from ..cells.netlist import NETLIST_WORDS, current_netlists, load_cell
-from ..cells.sequential import (CLK2Q_TABLES, PUSHOUT, TOL_ABS, TOL_REL, Bisection, ConstraintPoint, FlopResult,
+from ..cells.sequential import (CLK2Q_TABLES, PUSHOUT, SETTLE, TOL_ABS, TOL_REL, Bisection, ConstraintPoint, FlopResult,
                                 bisect_points, clock_nodes, make_context, run_clk2q)
 from ..corners import CornerList
 from ..sim.cache import out_dir
@@ -375,9 +375,13 @@ def report(results: dict[str, list[FlopResult]], corners: CornerList, jobs: int)
          "1.5 half-periods earlier (relaxed), so the output rises once and falls once; 10-90% linear ramps, delay 50-50%, "
          "output slew 10-90%, on the shipped delay grid (clock slew x load). The pin capacitances of clock and data are the "
          "charge their ideal sources deliver over each edge / VDD (4th slew, smallest load; ranges over the grid).",
-         "- Constraints (`decks/tran_constraint.sp`): one capture sets the state, then the data edge (setup, hold) or the "
-         "clock pulse (min_pulse_width) is placed at a trial skew around the test edge. Output load: the smallest delay-grid "
-         "load; data x clock slews on the shipped constraint template.",
+         "- Constraints (`decks/tran_constraint.sp`): each trial starts from the state after capturing the opposite value, "
+         "clock idle, solved once per data level (`decks/tran_flop_state.sp`; an idle-level pulse captures it itself), "
+         "then the data edge (setup, hold) or the clock pulse (min_pulse_width) is placed at a trial skew around the test "
+         "edge. Output load: the smallest delay-grid load; data x clock slews on the shipped constraint template. At 0.30 V "
+         "the hold time depends on how long the data was held before the test edge (DFFHQNx1_R at tt_0p30v_25c: one "
+         f"entry 21.7 ps with the master latch open 1 half-period, 15.9 ps at {SETTLE:g}, 9.0 ps at 3; at 0.70 V within "
+         "0.2 ps): the trials hold it 1.5 half-periods (`zapex.cells.sequential.SETTLE`).",
          f"- **Criterion**: {criterion_text(first).split(' Entries bounded by')[0]}",
          "- A bracket whose relaxed end does not capture, or whose tight end still passes after being pushed out twice, "
          "is a failed run that names its deck; none occurred in this run (it would have stopped `make lib`).",

@@ -425,7 +425,8 @@ f"table decks. Bound: end-to-end worst |error| <= {100 * P.END_BOUND:g} %.", "",
           "## Arc replay (each cell of the library against its own SPICE replay)", "",
           "`zapex.liberty.replay`: every timing group and table of each cell, read as a tool reads it (units and indices from "
           "the header, value by bilinear lookup, input edge from `timing_sense`, state from `when`), against "
-          "`decks/arc_replay.sp` (one measured edge, output direction measured, its own fine step: 1280 per output edge). At index points the "
+          f"`decks/arc_replay.sp` (one measured edge, output direction measured, its own fine step: {R.STEPS_PER_EDGE_REPLAY} per "
+          "output edge). At index points the "
           f"tolerance is {R.NOISE_FACTOR} x the largest measured numerical noise of a table entry at the corner "
           "(change under a 320-steps-per-edge step: reports/golden/noise.csv at tt_0p70v_25c, the step-convergence check of `make lib` "
           f"elsewhere): " + ", ".join(f"{r.corner.name} {100 * R.tolerance(r.corner.name):.2f} %" for r in results

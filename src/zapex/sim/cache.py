@@ -19,8 +19,9 @@ ENTRY_FILES = ("deck.sp", "ngspice.log", "meas.json")
 
 
 def out_dir() -> Path:
-    """Root of bulk outputs (`out/`, or $ZAPEX_OUT)."""
-    return Path(os.environ.get("ZAPEX_OUT", OUT_DIR))
+    """Root of bulk outputs (`out/`, or $ZAPEX_OUT), absolute: decks include files under it from their own run
+    folders (a relative $ZAPEX_OUT made every include miss)."""
+    return Path(os.environ.get("ZAPEX_OUT", OUT_DIR)).resolve()
 
 
 def cache_root() -> Path:

@@ -8,8 +8,8 @@ Rule (zapex.cells.characterise): maximum step = max(expected output edge, ramp x
 | --- | --- | --- | --- | --- | --- |
 | `step.delay tt_0p70v_25c every default cell` | <= 0.50 % | 0.21 % | 0.01 % | pass | NOR3xp33_ASAP7_75t_SL A_B0C0 cell_fall slew 320 ps, load 0.273 fF |
 | `step.transition tt_0p70v_25c every default cell` | <= 0.50 % | 0.26 % | 0.02 % | pass | XOR2xp5_ASAP7_75t_L A_B0 fall_transition slew 320 ps, load 0.36 fF |
-| `step.energy tt_0p70v_25c every default cell` | <= 1.00 % | 0.37 % | 0.00 % | pass | AOI22xp5_ASAP7_75t_R A2_A11B10B20 supply charge (input rise) slew 320 ps, load 23.04 fF |
-| `step.charge tt_0p70v_25c every default cell` | <= 0.50 % | 0.05 % | 0.00 % | pass | BUFx4_ASAP7_75t_R A_default pin charge (input fall) slew 320 ps, load 184.3 fF |
+| `step.energy tt_0p70v_25c every default cell` | <= 1.00 % | 0.36 % | 0.00 % | pass | AOI22xp5_ASAP7_75t_R A2_A11B10B20 supply charge (input rise) slew 320 ps, load 23.04 fF |
+| `step.charge tt_0p70v_25c every default cell` | <= 0.50 % | 0.04 % | 0.00 % | pass | NAND2xp33_ASAP7_75t_L B_A1 pin charge (input fall) slew 80 ps, load 23.04 fF |
 | `step.delay tt_0p30v_25c every default cell` | <= 0.50 % | 0.17 % | 0.01 % | pass | AOI22xp5_ASAP7_75t_R A2_A11B10B20 cell_fall slew 4780 ps, load 23.04 fF |
 | `step.transition tt_0p30v_25c every default cell` | <= 0.50 % | 0.40 % | 0.05 % | pass | NOR3xp33_ASAP7_75t_SL A_B0C0 fall_transition slew 941 ps, load 23.04 fF |
 | `step.energy tt_0p30v_25c every default cell` | <= 1.00 % | 0.18 % | 0.00 % | pass | NOR3xp33_ASAP7_75t_SL B_A0C0 supply charge (input rise) slew 1810 ps, load 23.04 fF |
@@ -19,17 +19,17 @@ Rule (zapex.cells.characterise): maximum step = max(expected output edge, ramp x
 
 | corner | cell | points | delay % | transition % | energy % | pin charge % | CPU s/point | CPU s/point (fine) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_0p70v_25c | INVx1_ASAP7_75t_R | 56 | 0.028 | 0.106 | 0.256 | 0.020 | 0.000 | 0.000 |
-| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 112 | 0.061 | 0.101 | 0.151 | 0.038 | 0.000 | 0.000 |
-| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 168 | 0.214 | 0.145 | 0.113 | 0.043 | 0.000 | 0.683 |
-| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 672 | 0.055 | 0.075 | 0.373 | 0.039 | 0.000 | 0.829 |
-| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 448 | 0.070 | 0.061 | 0.101 | 0.031 | 0.000 | 0.861 |
-| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 224 | 0.050 | 0.260 | 0.121 | 0.029 | 0.000 | 1.232 |
-| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 70 | 0.030 | 0.114 | 0.035 | 0.048 | 0.000 | 1.598 |
-| tt_0p30v_25c | INVx1_ASAP7_75t_R | 108 | 0.147 | 0.196 | 0.095 | 0.047 | 0.000 | 0.000 |
-| tt_0p30v_25c | NAND2xp33_ASAP7_75t_L | 176 | 0.153 | 0.238 | 0.146 | 0.072 | 0.000 | 0.000 |
-| tt_0p30v_25c | NOR3xp33_ASAP7_75t_SL | 240 | 0.121 | 0.402 | 0.182 | 0.068 | 0.000 | 0.658 |
-| tt_0p30v_25c | AOI22xp5_ASAP7_75t_R | 1152 | 0.175 | 0.195 | 0.158 | 0.077 | 0.000 | 0.658 |
-| tt_0p30v_25c | OAI211xp5_ASAP7_75t_SL | 640 | 0.061 | 0.156 | 0.148 | 0.060 | 0.000 | 0.772 |
-| tt_0p30v_25c | XOR2xp5_ASAP7_75t_L | 320 | 0.087 | 0.352 | 0.126 | 0.083 | 0.000 | 0.991 |
-| tt_0p30v_25c | BUFx4_ASAP7_75t_R | 132 | 0.035 | 0.127 | 0.099 | 0.076 | 0.000 | 1.346 |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 56 | 0.028 | 0.106 | 0.259 | 0.015 | 0.069 | 0.178 |
+| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 112 | 0.062 | 0.089 | 0.140 | 0.041 | 0.084 | 0.248 |
+| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 168 | 0.214 | 0.141 | 0.112 | 0.039 | 0.120 | 0.376 |
+| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 672 | 0.057 | 0.076 | 0.360 | 0.039 | 0.156 | 0.545 |
+| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 448 | 0.074 | 0.061 | 0.102 | 0.038 | 0.188 | 0.611 |
+| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 224 | 0.050 | 0.260 | 0.110 | 0.027 | 0.250 | 0.729 |
+| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 70 | 0.030 | 0.114 | 0.036 | 0.036 | 0.289 | 0.879 |
+| tt_0p30v_25c | INVx1_ASAP7_75t_R | 108 | 0.147 | 0.190 | 0.087 | 0.054 | 0.056 | 0.145 |
+| tt_0p30v_25c | NAND2xp33_ASAP7_75t_L | 176 | 0.153 | 0.217 | 0.133 | 0.065 | 0.078 | 0.223 |
+| tt_0p30v_25c | NOR3xp33_ASAP7_75t_SL | 240 | 0.121 | 0.403 | 0.182 | 0.069 | 0.116 | 0.327 |
+| tt_0p30v_25c | AOI22xp5_ASAP7_75t_R | 1152 | 0.174 | 0.204 | 0.155 | 0.079 | 0.138 | 0.423 |
+| tt_0p30v_25c | OAI211xp5_ASAP7_75t_SL | 640 | 0.061 | 0.166 | 0.149 | 0.065 | 0.195 | 0.602 |
+| tt_0p30v_25c | XOR2xp5_ASAP7_75t_L | 320 | 0.084 | 0.369 | 0.130 | 0.082 | 0.249 | 0.650 |
+| tt_0p30v_25c | BUFx4_ASAP7_75t_R | 132 | 0.035 | 0.127 | 0.098 | 0.065 | 0.242 | 0.732 |
