@@ -102,3 +102,18 @@ def test_cold_leakage_unsolvable_op_settled_by_transient():
     for k in (0b0000, 0b1101):
         deck = out_dir() / "cache" / cold[k].key[:2] / cold[k].key / "deck.sp"
         assert "power-up transient" in deck.read_text(), (k, deck)
+
+
+def test_leakage_op_never_from_the_transient_operating_point():
+    """OR4x1_R from its extracted netlist at tt_0p70v_25c: state A=B=C=1, D=0 fails Newton, gmin and source stepping
+    at abstol 1e-16; ngspice's transient operating point then ran over an hour (and, cut at 10 ns, "finished" at
+    2.8e-7 A). The leakage decks leave it out (Job.dc_only), so the ladder's next option set solves the state: its
+    DC current, 6.116e-11 A at abstol 1e-13 and 1e-12 alike (a deck run by hand), within 1 %."""
+    from zapex.sim.cache import out_dir
+    cell = load_cell("OR4x1_ASAP7_75t_R", netlists="extracted")
+    states = leakage(cell, parse_corner_name("tt_0p70v_25c"), 2)
+    p = np.array([s.power_w for s in states])
+    assert len(p) == 16 and np.all(np.isfinite(p)) and np.all(p > 0), p
+    k = 0b1110                                   # vectors in input order A B C D
+    assert abs(p[k] / (0.7 * 6.11635e-11) - 1) < 0.01, p[k]
+    assert "optran 1 1 1 0 0 0" in (out_dir() / "cache" / states[k].key[:2] / states[k].key / ".spiceinit").read_text()

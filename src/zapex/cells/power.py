@@ -80,7 +80,7 @@ def _leak_job(net: CellNetlist, corner: Corner, netlist, vectors: list[tuple[int
     copies = _copies(net, vectors, corner.vdd_v) + (_nodeset(net, vectors, corner.vdd_v) if nodeset else "")
     deck = render_deck("dc_leakage.sp", cell=net.name, vdd=f"{corner.vdd_v:.6g}", temp_c=f"{corner.temp_c:g}",
                        model_card=card, netlist=netlist, options=options, copies=copies)
-    return Job(deck, (card, netlist), label, osdi=kit.osdi)
+    return Job(deck, (card, netlist), label, osdi=kit.osdi, dc_only=True)
 
 
 def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: str = "") -> list[LeakageState]:

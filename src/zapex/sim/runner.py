@@ -77,6 +77,10 @@ class Job:
     meas_digits: int | None = None   # digits after the point of .measure results (ngspice prints 5 unless
     # NGSPICE_MEAS_PRECISION says otherwise): a power-up deck measures edges ~100 ns into the run, where 5 digits
     # are 1 ps; part of the key when set
+    dc_only: bool = False   # an operating point from Newton, gmin and source stepping only: no transient
+    # operating point (ngspice's `optran`, its last resort), which is no DC solution when it stops early and, when it
+    # does not, can run without end (OR4x1_R extracted, A=B=C=1 D=0, tt_0p70v_25c, abstol 1e-16: over an hour; stopped
+    # at 10 ns instead of 10 us it "finished successfully" at 2.8e-7 A against the DC 6.1e-11 A)
 
     def __post_init__(self) -> None:
         if self.keep_raw and self.measures and ".control" not in self.deck:
@@ -87,6 +91,8 @@ class Job:
         lines = ["set num_threads=1"]
         if self.osdi:
             lines.append(f"osdi {self.osdi}")
+        if self.dc_only:
+            lines.append("optran 1 1 1 0 0 0")
         return "\n".join(lines) + "\n"
 
     @property
