@@ -7,7 +7,7 @@ J       ?= $(shell nproc)
 CELLS   ?=
 ZAPEX   := $(PY) -m zapex --corners $(CORNERS) -j $(J) $(if $(CELLS),--cells '$(CELLS)') $(if $(EXECUTOR),--executor $(EXECUTOR))
 
-.PHONY: setup run devices lib playback predict report sta verify gates test bench clean coverage space steps
+.PHONY: setup run devices lib playback predict report sta verify gates test bench clean coverage space steps gcd
 
 # `make run` ends with `gates`: every measured figure against reports/unmet.md (exit 3 on a miss without its row,
 # or on any accuracy miss in what is written). `verify` judges the candidate libraries and writes what passes,
@@ -70,6 +70,15 @@ coverage: setup
 steps: setup
 	$(ZAPEX) steps
 	$(PY) -m zapex --corners $(CORNERS) gates
+
+# The flow's gcd (tests/fixtures/gcd) timed by OpenSTA on ZAPEX's library and on the kit's, endpoint by endpoint:
+# its cells characterised from extracted netlists at the shipped TT corner (corners/gcd.corners), judged and written
+# by verify, then timed (zapex.verify.design). Its own out/ and reports/gcd/: the default run's are untouched.
+GCD_CORNERS ?= corners/gcd.corners
+gcd: setup
+	ZAPEX_OUT=out/gcd ZAPEX_REPORTS=reports/gcd $(MAKE) --no-print-directory lib verify CORNERS=$(GCD_CORNERS)
+	ZAPEX_OUT=out/gcd ZAPEX_REPORTS=reports/gcd $(PY) -m zapex --corners $(GCD_CORNERS) design
+	ZAPEX_OUT=out/gcd ZAPEX_REPORTS=reports/gcd $(PY) -m zapex --corners $(GCD_CORNERS) gates
 
 # Liberty at the reduced-VDD corners across temperature (corners/space.corners): characterised, read by
 # OpenSTA and Yosys, replayed on whole paths. Its summaries go to reports/space_corners/ (the default

@@ -232,3 +232,17 @@ def test_power_up_arc_replay_times_like_the_dc_start():
             assert min(abs(m["vinit"]), abs(m["vinit"] - LOW.vdd_v)) < 0.01 * LOW.vdd_v   # settled before the edge
         assert pu["tmid"] - pu["tin"] == pytest.approx(dc["tmid"] - dc["tin"], rel=1e-3, abs=0.05e-12), edge
         assert pu["thi"] - pu["tlo"] == pytest.approx(dc["thi"] - dc["tlo"], rel=1e-3, abs=0.05e-12), edge
+
+
+def test_replay_times_the_named_output_of_a_multi_output_cell():
+    """HAxp5_R pin A with B = 0 drives SN only (CON = !(A B) stays high): the replay names SN and times its fall.
+    Timing the cell's first output instead, as the replay did before (FAx1 and HAxp5 of the gcd list failed their
+    replay so), finds no edge and fails with its deck."""
+    from zapex.liberty import replay as R
+    from zapex.sim import SimulationError
+    net = load_cell("HAxp5_ASAP7_75t_R")
+    run = ("A", {"B": 0}, "rise", 20e-12, 1.44e-15)
+    r, = R.replay(net, NOM, [run + ("SN",)], 2)
+    assert r.out_edge == "fall" and 0 < r.delay < 100e-12, r
+    with pytest.raises(SimulationError, match="measure failed"):
+        R.replay(net, NOM, [run], 2)

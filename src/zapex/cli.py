@@ -32,10 +32,11 @@ STAGES = {
     "verify": "zapex.liberty.verify",
     "coverage": "zapex.liberty.coverage",
     "steps": "zapex.cells.step_study",
+    "design": "zapex.verify.design",
     "gates": "zapex.gates.stage",
 }
 # stages that measure gated figures (zapex.gates): each must record them, and they must pass or be listed
-GATED = ("devices", "lib", "playback", "predict", "verify", "sta", "coverage", "steps")
+GATED = ("devices", "lib", "playback", "predict", "verify", "sta", "coverage", "steps", "design")
 # stages whose results are cached by their inputs (zapex.sim.memo.Stage), with the stages they read
 CACHED = {"devices": (), "lib": (), "playback": ("devices", "lib"), "predict": ("devices", "lib"),
           "report": ("devices", "predict", "playback", "verify"), "sta": ("lib", "verify"), "verify": ("lib",)}

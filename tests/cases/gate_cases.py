@@ -28,6 +28,7 @@ from zapex.liberty import against_shipped as A                    # noqa: E402
 from zapex.liberty import replay as R                             # noqa: E402
 from zapex.liberty import sanity as S                             # noqa: E402
 from zapex.liberty import verify as V                             # noqa: E402
+from zapex.verify import design as D                              # noqa: E402
 
 CORNER = "tt_0p70v_25c"
 LOW = "tt_0p30v_25c"
@@ -356,6 +357,18 @@ def _step_case(quantity: str, side: str, inside: bool) -> Figure:
 
 
 # ------------------------------------------------------------------ the catalogue of cases
+def _design_case(side: str, inside: bool) -> Figure:
+    """The real setup endpoints of the gcd run, every ZAPEX arrival moved by the same share of the kit's (later for
+    'high', earlier for 'low') until the median |error| lands 2 % inside / past the bound."""
+    g = GATES["design.arrival"]
+    rows = [r for r in _read("design_endpoints.csv") if r["check"] == "setup"]
+    errs = [float(r["error"]) for r in rows]
+    d = _bisect(lambda x: median_abs([e + SIDES[side] * x for e in errs]), 0.0, 1.0, _targets(g, inside))
+    moved = [dict(r, error=e + SIDES[side] * d, arrival_zapex=float(r["arrival_kit"]) * (1 + e + SIDES[side] * d),
+                  arrival_kit=float(r["arrival_kit"])) for r, e in zip(rows, errs)]
+    return D.figure(parse_corner_name(CORNER), "setup", moved)
+
+
 def all_cases() -> list[Case]:
     out: list[Case] = []
 
@@ -411,6 +424,10 @@ def all_cases() -> list[Case]:
             both(f"step.{q}", side, q, f"INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one "
                  f"entry moved {'above' if side == 'high' else 'below'} the fine one by 0.98 / 1.02 x the bound",
                  lambda i, q=q, side=side: _step_case(q, side, i))
+    for side in SIDES:
+        both("design.arrival", side, "delay", "the gcd run's real setup endpoints, every ZAPEX arrival moved by one share of "
+             f"the kit's ({'later' if side == 'high' else 'earlier'}) to a median |error| of 0.98 / 1.02 x the bound",
+             lambda i, side=side: _design_case(side, i))
     for side in SIDES:
         both("index.outside", side, "transition", "INVx1 at 0.30 V: output transitions just "
              + ("above the largest" if side == "high" else "below the smallest") + " slew, share just under / over 5 %",

@@ -71,6 +71,10 @@ _G = (
          0.05, "%", "make verify", accuracy=True, label="arc replay between index points, worst"),
     Gate("index.outside", "largest share of one cell's output transitions outside its slew index, below the "
          "nominal VDD", 0.05, "%", "make verify"),
+    # make gcd: the flow's gcd timed by OpenSTA on the written library and on the kit's (zapex.verify.design)
+    Gate("design.arrival", "median |ZAPEX/kit - 1| of the data arrival over a design's endpoints (one check: setup "
+         "or hold), timed by OpenSTA on the written library and on the kit's", 0.10, "%", "make gcd", accuracy=True,
+         label="design endpoints, median"),
     # make lib (the list's first cells at each Liberty corner), make steps (every default cell at 0.70 V and 0.30 V):
     # the table decks' time step against 320 steps per edge (zapex.cells.step_study); the budget of issue "Table
     # points at a fraction of today's CPU": a few tenths of a percent, where the tables' own accuracy is asked

@@ -164,7 +164,7 @@ class EdgeRun:
 
 
 def _deck(net: CellNetlist, netlist: Path, corner: Corner, pin: str, side: dict, in_edge: str, slew: float,
-          load: float, t0: float, t1: float, tstop: float, tstep: float, t_pu: float = 0.0) -> str:
+          load: float, t0: float, t1: float, tstop: float, tstep: float, t_pu: float = 0.0, out: str = "") -> str:
     """The arc-replay deck; t_pu > 0: every source starts at 0 V, the supply and side inputs rise over t_pu / 2
     (the power-up start of a deck whose operating point fails every option rung; the input is at 0 V already).
     The settling lasts at least the cell's slowest-point window (zapex.sim.refine.power_up_settle): NAND2xp33_L
@@ -181,7 +181,7 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, pin: str, side: dict,
     ports = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p) for p in net.ports)
     sides = "\n".join(f"V{p} {p} 0 {level(vdd if v else 0)}" for p, v in sorted(side.items())) or "* no side inputs"
     return render_deck(
-        "arc_replay.sp", cell=net.name, pin=pin, out=net.outputs[0], in_edge=in_edge, vdd=f"{vdd:.6g}",
+        "arc_replay.sp", cell=net.name, pin=pin, out=out or net.outputs[0], in_edge=in_edge, vdd=f"{vdd:.6g}",
         vdd_source=level(vdd), start_note=(f"; power-up start: every source from 0 V, supply and side inputs up by "
                                            f"{t_pu / 2:.6g} s, settled until {t_pu:.6g} s") if t_pu else "",
         temp_c=f"{corner.temp_c:g}", slew=f"{slew:.6g}", c_load=f"{load:.6g}", model_card=kit.model_card(corner.process),
@@ -190,7 +190,8 @@ def _deck(net: CellNetlist, netlist: Path, corner: Corner, pin: str, side: dict,
         vlo=f"{ch.SLEW_LO * vdd:.6g}", vhi=f"{ch.SLEW_HI * vdd:.6g}")
 
 
-def _job(net, netlist, corner, pin, side, in_edge, slew, load, window, tstep, label, power_up: bool = False) -> Job:
+def _job(net, netlist, corner, pin, side, in_edge, slew, load, window, tstep, label, power_up: bool = False,
+         out: str = "") -> Job:
     kit = find_kit()
     tstep = float(f"{tstep:.4g}")
     ramp = slew / (ch.SLEW_HI - ch.SLEW_LO)
@@ -198,34 +199,37 @@ def _job(net, netlist, corner, pin, side, in_edge, slew, load, window, tstep, la
     t0 = t_pu + max(ramp, 2 * tstep)   # the opposite (preconditioning) edge, then the measured one at t1
     t1 = t0 if in_edge == "rise" else t0 + ramp + window
     tstop = float(np.ceil((t1 + ramp + window) / tstep) * tstep)
-    deck = _deck(net, netlist, corner, pin, side, in_edge, slew, load, t0, t1, tstop, tstep, t_pu)
+    deck = _deck(net, netlist, corner, pin, side, in_edge, slew, load, t0, t1, tstop, tstep, t_pu, out)
     return Job(deck, includes=(kit.model_card(corner.process), netlist), label=label + ("/power-up" if power_up else ""),
                osdi=kit.osdi, measures=MEASURES, keep_raw=False, meas_digits=MEAS_DIGITS_POWER_UP if power_up else None)
 
 
-def replay(net: CellNetlist, corner: Corner, runs: list[tuple[str, dict, str, float, float]], jobs: int | None = None,
-           tag: str = "") -> list[EdgeRun]:
-    """Replay (pin, side state, input edge, slew, load) points; two passes (plan, then measure)."""
+def replay(net: CellNetlist, corner: Corner, runs: list[tuple], jobs: int | None = None, tag: str = "") -> list[EdgeRun]:
+    """Replay (pin, side state, input edge, slew, load[, output]) points; two passes (plan, then measure). The output
+    is the cell's first unless named (a multi-output cell's arc to its other output: FAx1 CON, HAxp5 SN)."""
     netlist = write_netlist(net, tag)
     lab = f"{net.name}{tag and '/' + tag}/{corner.name}/replay"
     w0 = ch.probe_window(corner.vdd_v)
+    to = (lambda o: "".join("_to_" + x for x in o)) if len(net.outputs) > 1 else (lambda o: "")
 
     def first(k: int, f: int, power_up: bool = False) -> Job:
-        pin, side, e, s, c = runs[k]
+        pin, side, e, s, c, *o = runs[k]
         w = w0 * max(1.0, c / 46e-15) + s / (ch.SLEW_HI - ch.SLEW_LO)
         h = min(w / 400, max(0.1 * s / (ch.SLEW_HI - ch.SLEW_LO), w / PLAN_STEPS_MAX)) / f
-        return _job(net, netlist, corner, pin, side, e, s, c, w, h, f"{lab}/{pin}{e}/plan", power_up)
+        return _job(net, netlist, corner, pin, side, e, s, c, w, h, f"{lab}/{pin}{e}{to(o)}/plan",
+                    power_up, *o)
     plan = run_refining(first, len(runs), jobs, power_up=lambda k: first(k, 1, True))
 
     def second(k: int, f: int, power_up: bool = False) -> Job:
-        pin, side, e, s, c = runs[k]
+        pin, side, e, s, c, *o = runs[k]
         m = plan[k].measures
         ramp = s / (ch.SLEW_HI - ch.SLEW_LO)
         t_out = max(abs(m["thi"] - m["tlo"]), abs(m["tmid"] - m["tin"]), 1e-13)
         t_last = max(m["tmid"], m["tlo"], m["thi"]) - m["tin"] + ramp / 2
         window = 6.0 * t_last + ramp      # also lets the preconditioning edge (up to ~3x slower) settle
         h = max(t_out, 0.1 * ramp) / (STEPS_PER_EDGE_REPLAY * f)
-        return _job(net, netlist, corner, pin, side, e, s, c, window, h, f"{lab}/{pin}{e}/s{s:.3g}c{c:.3g}", power_up)
+        return _job(net, netlist, corner, pin, side, e, s, c, window, h,
+                    f"{lab}/{pin}{e}{to(o)}/s{s:.3g}c{c:.3g}", power_up, *o)
     out = []
     for r in run_refining(second, len(runs), jobs, power_up=lambda k: second(k, 1, True)):
         m = r.measures
@@ -288,27 +292,32 @@ def check_cell(lib_path: Path, cell: str, corner: Corner, net: CellNetlist | Non
     """Every table of every timing group of `cell` at its sample points, against SPICE replays."""
     net = net or load_cell(cell)
     arcs = arcs if arcs is not None else lib_arcs(lib_path, cell)
-    sens = {pin: [dict(a.side) for a in lst] for pin, lst in state_arcs(net).items()}
+    # the sensitising states of each (input, output): a multi-output cell's default arc to one output is the worst
+    # of that output's states only
+    sens: dict[tuple[str, str], list[dict]] = {}
+    for pin, lst in state_arcs(net).items():
+        for x in lst:
+            sens.setdefault((pin, x.pin), []).append(dict(x.side))
     plan: dict[tuple, None] = {}
     todo = []
     for a in arcs:
-        states = [parse_when(a.when)] if a.when else sens[a.related_pin]
+        states = [parse_when(a.when)] if a.when else sens[(a.related_pin, a.pin)]
         s_idx, c_idx, _ = a.tables["cell_rise"]
         for s, c in grid_samples(s_idx, c_idx, off_grid):
             for st in states:
                 for e in ("rise", "fall"):
-                    key = (a.related_pin, tuple(sorted(st.items())), e, s, c)
+                    key = (a.related_pin, tuple(sorted(st.items())), e, s, c, a.pin)
                     if key not in plan:
                         plan[key] = None
                         todo.append(key)
-    res = dict(zip(todo, replay(net, corner, [(p, dict(st), e, s, c) for p, st, e, s, c in todo], jobs, tag)))
+    res = dict(zip(todo, replay(net, corner, [(p, dict(st), e, s, c, o) for p, st, e, s, c, o in todo], jobs, tag)))
     out = []
     for a in arcs:
-        states = [parse_when(a.when)] if a.when else sens[a.related_pin]
+        states = [parse_when(a.when)] if a.when else sens[(a.related_pin, a.pin)]
         for k, (si, ci, z) in a.tables.items():
             o = "rise" if "rise" in k else "fall"
             for s, c in grid_samples(*a.tables["cell_rise"][:2], off_grid):
-                runs = [res[(a.related_pin, tuple(sorted(st.items())), e, s, c)]
+                runs = [res[(a.related_pin, tuple(sorted(st.items())), e, s, c, a.pin)]
                         for st in states for e in input_edges(a.timing_sense, o)]
                 if a.timing_sense not in ("positive_unate", "negative_unate"):
                     runs = [r for r in runs if r.out_edge == o] or runs

@@ -64,7 +64,8 @@ selects the ngspice binary.
 | `make space` | Liberty at the reduced-VDD corners across temperature (`corners/space.corners`: TT 0.30 V at -55/-40/125 C, SS 0.30 V -55 C, FF 0.30 V 125 C), judged by arc and path replay, read by OpenSTA/Yosys; summaries in `reports/space_corners/` |
 | `make gates` | every figure the stages measured (`out/gates/<corner list>/<stage>.csv`) against `reports/unmet.md`; writes `reports/figures.csv` and `reports/left_out.csv` (every item left out), the list's section of items left out, prints the list; exit 3 on an unlisted miss, a met row or an accuracy miss in what is written |
 | `make test` | the test suite |
-| `make steps` | the table decks' time step against an 8x finer one: every combinational cell of the default list, full grid, at 0.70 V and 0.30 V (`reports/steps.md`, gates `step.*`) |
+| `make gcd` | the flow's gcd (`tests/fixtures/gcd`, 291 cells of 27 kinds) timed by OpenSTA on ZAPEX's library and on the kit's at tt_0p70v_25c, endpoint by endpoint (its cells from extracted netlists, `corners/gcd.corners`; `reports/gcd/design.md`, gate `design.arrival`) |
+| `make steps` | the table decks' time step against a 4x finer one: every combinational cell of the default list, full grid, at 0.70 V and 0.30 V (`reports/steps.md`, gates `step.*`) |
 | `make coverage` | every kit cell of `corners/coverage.corners` (3 flavours) against the shipped tables: timing, internal and leakage power (`reports/coverage.md`) |
 | `make bench` | `bench/run_bench.py` (Liberty table against the bare-ngspice floor); `bench/bench_core.py` for the simulation core |
 

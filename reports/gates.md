@@ -63,6 +63,8 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 | `step.energy` | <= 1.00 % | `make lib` | low | energy | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved below the fine one by 0.98 / 1.02 x the bound | 0.98 % (pass) | 1.02 % (fail) |
 | `step.charge` | <= 0.50 % | `make lib` | high | charge | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved above the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
 | `step.charge` | <= 0.50 % | `make lib` | low | charge | INVx1 at 0.70 V, product step against 320 steps per edge (tests/cases/step_case/): one entry moved below the fine one by 0.98 / 1.02 x the bound | 0.49 % (pass) | 0.51 % (fail) |
+| `design.arrival` | <= 10.00 % | `make gcd` | high | delay | the gcd run's real setup endpoints, every ZAPEX arrival moved by one share of the kit's (later) to a median |error| of 0.98 / 1.02 x the bound | 9.80 % (pass) | 10.20 % (fail) |
+| `design.arrival` | <= 10.00 % | `make gcd` | low | delay | the gcd run's real setup endpoints, every ZAPEX arrival moved by one share of the kit's (earlier) to a median |error| of 0.98 / 1.02 x the bound | 9.80 % (pass) | 10.20 % (fail) |
 | `index.outside` | <= 5.00 % | `make verify` | high | transition | INVx1 at 0.30 V: output transitions just above the largest slew, share just under / over 5 % | 5.00 % (pass) | 5.42 % (fail) |
 | `index.outside` | <= 5.00 % | `make verify` | low | transition | INVx1 at 0.30 V: output transitions just below the smallest slew, share just under / over 5 % | 5.00 % (pass) | 5.42 % (fail) |
 
@@ -96,6 +98,7 @@ Regenerate: `.venv/bin/python tests/cases/gate_cases.py > reports/gates.md` (che
 | `replay.on_grid` | worst \|table/SPICE - 1\| at index points over the corner's tolerance (10 x the measured step noise), as a ratio |
 | `replay.off_grid` | worst \|interpolated table/SPICE - 1\| between index points (state arcs) |
 | `index.outside` | largest share of one cell's output transitions outside its slew index, below the nominal VDD |
+| `design.arrival` | median \|ZAPEX/kit - 1\| of the data arrival over a design's endpoints (one check: setup or hold), timed by OpenSTA on the written library and on the kit's |
 | `step.delay` | worst \|delay - fine\| / max(\|fine\|, 1 ps) of a cell_rise/cell_fall entry against the same deck at 320 steps per edge |
 | `step.transition` | worst \|transition - fine\| / max(\|fine\|, 1 ps) of a rise/fall_transition entry against the same deck at 320 steps per edge |
 | `step.energy` | worst \|supply charge - fine\| of an edge over the arc's largest \|fine\| of that edge (internal energy), against 320 steps per edge |

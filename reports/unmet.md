@@ -39,7 +39,6 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | several table points per ngspice session | measured: a deck that only loads the model card, OSDI and netlist takes 8.5 ms of CPU against about 90 ms for the average table point of the seven cells at tt_0p70v_25c on the plain netlists (reports/bench.md), under a tenth; one session per deck is still the rule | "Table points at a fraction of today's CPU" |
 | flop constraint search in fewer trials | bisection takes 12.5 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c); tried: a pushout false-position search (Illinois, safeguarded by bisection) took 12.0 (the clock-to-output rises over a fraction of a picosecond before capture fails, so the line through the ends says little), and brackets predicted from the neighbouring entries of the committed tables miss by a median 9 and a 90th percentile 38 times the 0.1 ps tolerance (so a predicted bracket saves about a third, at 7 sequential batches per table) | "Flip-flops where the space team needs them" |
 | `make coverage` on the full grid by default | the full grid of the three flavours is projected in reports/bench.md; `COVERAGE_POINTS=diag` stays the default | "Table points at a fraction of today's CPU" |
-| gcd on the extracted libraries | the flow's gcd (291 cells, 27 kinds) synthesized here, its cells characterised from the extracted netlists at tt_0p70v_25c and timed by OpenSTA against the kit's libraries, per endpoint: not built; the seven cells and four flops are judged by the kit's tables and by path replay only | "The cells as laid out" |
 | the space corners on the extracted netlists | corners/space.corners runs on the plain netlists (`netlists = plain`; reports/space_corners/); the delay at 0.30 V and the predictable window against the plain netlists, with the model version (BSIM-CMG 111 here, 107 behind the shipped tables) as an uncertainty of every weak-inversion figure, are not measured | "The cells as laid out" |
 | `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
 | the space corners rerun on the current rules | `make space`'s lib stage runs through again (the operating point of AOI22xp5_R at ss_0p30v_m55c, B1 switching with A1=A2=0, B2=1, is now reached by the ladder's last rung, 1e13 ohm from every node: tests/test_process_corners.py); its build notes (reports/space_corners/liberty_build.md) are this round's; its verify stage (arc and path replay at five 0.30 V corners) was stopped after 12 min on the first corner for lack of time, so the rest of reports/space_corners/ stays that of 67d5f69 (earlier step rule, plain netlists) | "The cells as laid out" (the space corners) |
@@ -50,6 +49,71 @@ Items whose model misses an accuracy gate (a median against the kit's tables, a 
 
 | item | scope | what | gate | measured | bound | cause | command |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| AND2x2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 79.83 % | <= 10.00 % | signed median +79.8 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AND2x2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 25.77 % | <= 10.00 % | signed median -25.8 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AND3x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 76.66 % | <= 10.00 % | signed median +76.7 % over 294 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AND3x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 23.73 % | <= 10.00 % | signed median -23.7 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AND4x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 77.52 % | <= 10.00 % | signed median +77.5 % over 392 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AND4x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 22.43 % | <= 10.00 % | signed median -22.4 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AO21x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 74.30 % | <= 10.00 % | signed median +74.3 % over 490 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AO21x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 29.59 % | <= 10.00 % | signed median -29.6 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AO221x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 78.90 % | <= 10.00 % | signed median +78.9 % over 2058 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AO221x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 29.40 % | <= 10.00 % | signed median -29.4 % over 32 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AO22x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 78.08 % | <= 10.00 % | signed median +78.1 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AO22x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.33 % | <= 10.00 % | signed median -28.3 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AO32x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 78.72 % | <= 10.00 % | signed median +78.7 % over 1862 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AO32x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 27.79 % | <= 10.00 % | signed median -27.8 % over 32 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AOI21x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 68.72 % | <= 10.00 % | signed median +41.5 % over 490 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AOI21x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 25.88 % | <= 10.00 % | signed median -25.9 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 69.25 % | <= 10.00 % | signed median +39.2 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 29.23 % | <= 10.00 % | signed median -29.2 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| BUFx2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 82.07 % | <= 10.00 % | signed median +82.1 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| BUFx2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 27.71 % | <= 10.00 % | signed median -27.7 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 88.46 % | <= 10.00 % | signed median +88.5 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 27.39 % | <= 10.00 % | signed median -27.4 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| BUFx6f_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 82.49 % | <= 10.00 % | signed median +82.5 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| BUFx6f_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 27.58 % | <= 10.00 % | signed median -27.6 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| FAx1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 208.75 % | <= 10.00 % | signed median +208.7 % over 1764 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| FAx1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 29.15 % | <= 10.00 % | signed median -29.1 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| HAxp5_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 232.17 % | <= 10.00 % | signed median +232.2 % over 588 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| HAxp5_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.48 % | <= 10.00 % | signed median -28.5 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 60.72 % | <= 10.00 % | signed median +33.9 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.22 % | <= 10.00 % | signed median -28.2 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| INVx2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 54.77 % | <= 10.00 % | signed median +32.5 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| INVx2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.38 % | <= 10.00 % | signed median -28.4 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| INVx3_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 53.04 % | <= 10.00 % | signed median +35.0 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| INVx3_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.63 % | <= 10.00 % | signed median -28.6 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| NAND2x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 67.53 % | <= 10.00 % | signed median +40.1 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| NAND2x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 30.39 % | <= 10.00 % | signed median -30.4 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | internal_power groups | shipped.power | 34.38 % | <= 10.00 % | signed median +34.4 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | leakage_power groups | shipped.leakage | 41.84 % | <= 10.00 % | signed median -41.8 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| NAND3x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 70.76 % | <= 10.00 % | signed median +44.1 % over 294 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| NAND3x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 26.18 % | <= 10.00 % | signed median -26.2 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| NOR2x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 75.00 % | <= 10.00 % | signed median +17.6 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| NOR2x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 22.73 % | <= 10.00 % | signed median -22.7 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | internal_power groups | shipped.power | 20.81 % | <= 10.00 % | signed median +20.8 % over 294 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | leakage_power groups | shipped.leakage | 17.66 % | <= 10.00 % | signed median -17.7 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OA211x2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 83.84 % | <= 10.00 % | signed median +83.8 % over 784 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OA211x2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 21.82 % | <= 10.00 % | signed median -21.8 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OA21x2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 78.37 % | <= 10.00 % | signed median +78.4 % over 490 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OA21x2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 26.64 % | <= 10.00 % | signed median -26.6 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OA22x2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 78.85 % | <= 10.00 % | signed median +78.8 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OA22x2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.33 % | <= 10.00 % | signed median -28.3 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | internal_power groups | shipped.power | 22.26 % | <= 10.00 % | signed median +22.3 % over 784 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | leakage_power groups | shipped.leakage | 41.31 % | <= 10.00 % | signed median -41.3 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OR2x2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 81.45 % | <= 10.00 % | signed median +81.4 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OR2x2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 30.08 % | <= 10.00 % | signed median -30.1 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OR3x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 77.04 % | <= 10.00 % | signed median +77.0 % over 294 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OR3x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 31.48 % | <= 10.00 % | signed median -31.5 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OR4x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 69.92 % | <= 10.00 % | signed median +69.9 % over 392 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OR4x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 32.68 % | <= 10.00 % | signed median -32.7 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OR5x1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 73.02 % | <= 10.00 % | signed median +73.0 % over 490 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| OR5x1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 32.78 % | <= 10.00 % | signed median -32.8 % over 32 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| XNOR2x2_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 84.56 % | <= 10.00 % | signed median +84.6 % over 392 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| XNOR2x2_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 27.44 % | <= 10.00 % | signed median -27.4 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | internal_power groups | shipped.power | 40.54 % | <= 10.00 % | signed median +40.5 % over 392 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | leakage_power groups | shipped.leakage | 35.46 % | <= 10.00 % | signed median -35.5 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
+| OR5x1_ASAP7_75t_R | tt_0p70v_25c | cell | replay.on_grid | 1.36 x tolerance | <= 1 x tolerance | 60 points; worst OR5x1_ASAP7_75t_R E->Y cell_fall at 10 ps, 0.72 fF: library 45.73 ps, SPICE 46.67 ps (-2.0 %); tolerance 1.48 % (10 x the step noise) | make verify |
 | nmos_slvt -40 C | ff | 4PM row (params.csv) | devices.heldout_4pm | 7.33 % | <= 5.00 % | worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 25.6) | make devices |
 | nmos_slvt -55 C (extrapolated) | ff | 4PM row (params.csv) | devices.heldout_4pm | 7.74 % | <= 5.00 % | worst held-out point VGS = 0.300 V, VDS = 0.095 V, moderate inversion (i_f = 27.0) | make devices |
 | nmos_slvt 0 C | ff | 4PM row (params.csv) | devices.heldout_4pm | 6.93 % | <= 5.00 % | worst held-out point VGS = 0.300 V, VDS = 0.140 V, moderate inversion (i_f = 23.6) | make devices |
