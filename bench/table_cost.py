@@ -61,6 +61,28 @@ def measure(src: Path, jobs: int, corners: tuple[str, ...] = CORNERS, netlists: 
     return cells, flops
 
 
+def load_cpu(n: int = 40) -> float:
+    """ngspice CPU-s of a deck that only loads what a table deck loads (model card, OSDI, the INVx1_R extracted netlist)
+    and solves a one-resistor operating point: the part of a table point that several points per session would share."""
+    import resource
+    import tempfile
+    from zapex.cells.characterise import kit_models
+    from zapex.cells.netlist import load_cell, write_netlist
+    m = kit_models("tt")
+    with tempfile.TemporaryDirectory(prefix="zapex_load_") as d:
+        os.environ["ZAPEX_OUT"] = d
+        nl = write_netlist(load_cell("INVx1_ASAP7_75t_R", netlists="extracted"))
+        deck = Path(d) / "deck.sp"
+        deck.write_text(f"* load only\n.include {m.card}\n.include {nl}\nR1 a 0 1k\nV1 a 0 0.7\n.op\n.end\n")
+        (Path(d) / ".spiceinit").write_text(f"set num_threads=1\nosdi {m.osdi}\n")
+        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        for _ in range(n):
+            subprocess.run(["ngspice", "-b", str(deck)], cwd=d, capture_output=True, check=True)
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        del os.environ["ZAPEX_OUT"]
+    return (r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime) / n
+
+
 def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--old", required=True, help="checkout of the earlier commit (its src/ is imported)")
@@ -130,6 +152,12 @@ def main() -> None:
                   f"{t2 / p2:.2f} extracted; CPU {c1:.1f} s plain, {c2:.1f} s extracted ({c2 / c1:.2f}x)."]
     from throughput import library_cost, library_points
     n70, a70, _ = tot[corner]
+    if n70:
+        lc = load_cpu()
+        L += ["", f"Loading alone (model card, OSDI, the INVx1_R extracted netlist, a one-resistor operating point; 40 runs): "
+                  f"{1e3 * lc:.1f} ms of ngspice CPU, {100 * lc / (a70 / n70):.1f} % of a table point at {corner} "
+                  f"({a70 / n70:.4f} s, plain): several points per ngspice session would save at most that share, so "
+                  "each point keeps its own session (and its own cache key)."]
     L += ["", library_cost(library_points(), a70 / n70 if n70 else float("nan"), f"the seven cells at {corner}, plain")]
     if te[2]:
         L += ["", library_cost(library_points(), te[3] / te[2], f"the seven cells at {corner}, extracted netlists")]

@@ -62,15 +62,8 @@ def test_kit_against_itself_and_a_planted_fault_in_a_copy(tmp_path):
     assert D.figure(TT, "setup", same).measured == 0.0
     src = next(p for p in libs if "INVBUF" in p.name)
     text = gzip.open(src, "rt").read() if src.suffix == ".gz" else src.read_text()
-    start = text.index("cell (INVx1_ASAP7_75t_R)")
-    end = text.index("\n  cell (", start + 10)
-
-    def doubled(m: re.Match) -> str:
-        vals = re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda v: f"{2 * float(v.group(0)):g}", m.group(2))
-        return m.group(1) + vals
-    body = re.sub(r"((?:cell_rise|cell_fall) \(\w+\) \{[^}]*?values \()([^;]*)", doubled, text[start:end], flags=re.S)
     faulty = tmp_path / "INVBUF_inv_doubled.lib"
-    faulty.write_text(text[:start] + body + text[end:])
+    faulty.write_text(_scaled(text, "INVx1_ASAP7_75t_R", {"cell_rise": 2.0, "cell_fall": 2.0}))
     ends2, _ = D.time_design([faulty if p == src else p for p in libs])
     f = D.figure(TT, "setup", D.compare(ends2["setup"], ends["setup"]))
     assert not f.passed and f.measured > D.GATES["design.arrival"].limit, f.detail
@@ -82,3 +75,40 @@ def test_the_design_holds_the_flows_27_kinds_its_flops_under_escaped_names():
     netlist still holds their kind, 27 in all, all R."""
     cells = D.netlist_cells(D.NETLIST)
     assert len(cells) == 27 and "DFFHQx4_ASAP7_75t_R" in cells and all(c.endswith("_R") for c in cells)
+
+
+def _scaled(text: str, cell: str, factors: dict[str, float]) -> str:
+    """A library's text with `cell`'s tables of each named kind scaled (a patch applied to a copy)."""
+    start = text.index(f"cell ({cell})")
+    nxt = re.search(r"\n\s*cell \(", text[start + 10:])
+    end = start + 10 + nxt.start() if nxt else len(text)
+
+    def scale(k: float):
+        def f(m: re.Match) -> str:
+            return m.group(1) + re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda v: f"{k * float(v.group(0)):.9g}", m.group(2))
+        return f
+    body = text[start:end]
+    for table, k in factors.items():
+        body = re.sub(rf"({table} \(\w+\) \{{[^}}]*?values \()([^;]*)", scale(k), body, flags=re.S)
+    return text[:start] + body + text[end:]
+
+
+def test_library_against_library_least_median_greatest_in_both_orders(tmp_path):
+    """zapex.verify.libdiff on a ZAPEX library and a copy with INVx1's cell_rise x 1.1 and cell_fall x 1.3: INVx1's
+    delay ratios run from 1.1 (least) to 1.3 (greatest), its transitions and every other cell stay at 1; the other
+    order gives the reciprocals, least and greatest trading places."""
+    from pathlib import Path
+    from zapex.verify import libdiff as L
+    a = Path(__file__).parent / "cases" / "gates" / "lib_tt_0p70v_25c.lib"
+    b = tmp_path / "b.lib"
+    b.write_text(_scaled(a.read_text(), "INVx1_ASAP7_75t_R", {"cell_rise": 1.1, "cell_fall": 1.3}))
+    rs = {(r["cell"], r["kind"]): r for r in L.rows(a, b)}
+    inv = rs[("INVx1_ASAP7_75t_R", "delay")]
+    assert math.isclose(inv["least"], 1.1, rel_tol=1e-6) and math.isclose(inv["greatest"], 1.3, rel_tol=1e-6)
+    assert 1.1 <= inv["median"] <= 1.3 and inv["points"] > 0
+    assert math.isclose(rs[("INVx1_ASAP7_75t_R", "transition")]["median"], 1.0, rel_tol=1e-6)
+    other = [r for (c, _), r in rs.items() if c != "INVx1_ASAP7_75t_R" and r["points"]]
+    assert other and all(math.isclose(r["least"], 1.0, rel_tol=1e-6) and math.isclose(r["greatest"], 1.0, rel_tol=1e-6)
+                         for r in other)
+    back = {(r["cell"], r["kind"]): r for r in L.rows(b, a)}[("INVx1_ASAP7_75t_R", "delay")]
+    assert math.isclose(back["least"], 1 / 1.3, rel_tol=1e-6) and math.isclose(back["greatest"], 1 / 1.1, rel_tol=1e-6)

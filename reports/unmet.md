@@ -40,6 +40,7 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | flop constraint search in fewer trials | bisection takes 12.5 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c); tried: a pushout false-position search (Illinois, safeguarded by bisection) took 12.0 (the clock-to-output rises over a fraction of a picosecond before capture fails, so the line through the ends says little), and brackets predicted from the neighbouring entries of the committed tables miss by a median 9 and a 90th percentile 38 times the 0.1 ps tolerance (so a predicted bracket saves about a third, at 7 sequential batches per table) | "Flip-flops where the space team needs them" |
 | `make coverage` on the full grid by default | the full grid of the three flavours is projected in reports/bench.md; `COVERAGE_POINTS=diag` stays the default | "Table points at a fraction of today's CPU" |
 | the space corners on the extracted netlists | corners/space.corners runs on the plain netlists (`netlists = plain`; reports/space_corners/); the delay at 0.30 V and the predictable window against the plain netlists, with the model version (BSIM-CMG 111 here, 107 behind the shipped tables) as an uncertainty of every weak-inversion figure, are not measured | "The cells as laid out" |
+| the second edge of a table deck from a settled state | each table deck times the input's fall 3 edge times + one ramp after its rise; a deep series stack's internal nodes settle over nanoseconds, so that edge starts from a history, not from rest. Measured on OR5x1_R (extracted, tt_0p70v_25c, pin E falling, 10 ps, 0.72 fF): cell_fall 45.73 ps at the deck's window, 46.56 / 47.09 / 47.54 ps at 4 / 16 / 64 times it (the arc replay, which waits 6 edge times: 46.67 ps); OR5x1_R is left out of the gcd list's written library by the replay (1.36 x its tolerance). Not built: each edge from the operating point of its own pre-edge state (two decks per point) | none filed (found by `make gcd`) |
 | `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
 | the space corners rerun on the current rules | `make space`'s lib stage runs through again (the operating point of AOI22xp5_R at ss_0p30v_m55c, B1 switching with A1=A2=0, B2=1, is now reached by the ladder's last rung, 1e13 ohm from every node: tests/test_process_corners.py); its build notes (reports/space_corners/liberty_build.md) are this round's; its verify stage (arc and path replay at five 0.30 V corners) was stopped after 12 min on the first corner for lack of time, so the rest of reports/space_corners/ stays that of 67d5f69 (earlier step rule, plain netlists) | "The cells as laid out" (the space corners) |
 
