@@ -48,8 +48,12 @@ def _tests() -> set[str]:
 
 
 def _gate_passes(name: str) -> bool:
-    with (ROOT / "reports" / "figures.csv").open() as fh:
-        figs = [r for r in csv.DictReader(fh) if r["gate"] == name]
+    """Every committed figure of the gate passes: the default run's (reports/figures.csv) and other lists'
+    (reports/<list>/figures.csv: make gcd, make space)."""
+    figs = []
+    for p in [ROOT / "reports" / "figures.csv", *sorted((ROOT / "reports").glob("*/figures.csv"))]:
+        with p.open() as fh:
+            figs += [r for r in csv.DictReader(fh) if r["gate"] == name]
     return bool(figs) and all(r["passed"] == "1" for r in figs)
 
 
@@ -69,7 +73,7 @@ def problems(rows: list[dict], listed: list[str]) -> list[str]:
             if kind == "test" and what not in tests:
                 out.append(f"{r['id']}: no test {what}")
             elif kind == "gate" and (what not in GATES or not _gate_passes(what)):
-                out.append(f"{r['id']}: gate {what} unknown or without a passing figure in reports/figures.csv")
+                out.append(f"{r['id']}: gate {what} unknown or without a passing figure in reports/**/figures.csv")
             elif kind == "written" and not _written(what):
                 wants_row = True       # a cell left out at nominal or reduced VDD: the clause is not met
             elif kind == "unmet":

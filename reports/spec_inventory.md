@@ -58,7 +58,7 @@ Regenerate: by hand, clause by clause, when the specification or a check changes
 | `ci.sdf` | the CI check | OpenSTA reads every SDF file written with no error or warning | test tests/test_verify.py::test_sdf_round_trip_reproduces_liberty_arrival |
 | `ci.yosys` | the CI check | Yosys maps a small design with any cell library written | test tests/test_committed_libraries.py::test_opensta_reads_and_yosys_maps, test tests/test_tools.py::test_merged_library_passes_opensta_and_yosys |
 | `ci.playback` | the CI check | a model that neither tool reads is played back in ngspice against the transistor netlist | test tests/test_acmx.py::test_playback_one_arc_on_the_drop_in_card |
-| `ci.extracted` | the CI check | median error at most 10 % against the kit's shipped timing tables (extracted netlists) | gate shipped.delay, gate shipped.transition, test tests/test_extracted.py::test_inv_extracted_against_kit |
+| `ci.extracted` | the CI check | median error at most 10 % against the kit's shipped timing tables (extracted netlists) | gate shipped.delay, gate shipped.transition, gate design.arrival, test tests/test_extracted.py::test_inv_extracted_against_kit, test tests/test_design.py::test_kit_against_itself_and_a_planted_fault_in_a_copy |
 | `ci.plain` | the CI check | median error at most 25 % against the kit's shipped timing tables (plain netlists) | test tests/test_liberty.py::test_inv_against_shipped, test tests/test_judge.py::test_the_netlists_choose_the_bound |
 | `ci.heldout` | the CI check | worst error at most 5 % over points that the fit never saw | gate devices.heldout_4pm, gate devices.heldout_acmx |
 | `ci.paths` | the CI check | worst error at most 10 % over whole timed paths | gate paths.end_to_end, test tests/test_verify.py::test_path_through_all_seven_cells_within_bound |
