@@ -164,9 +164,12 @@ def main() -> None:
     if args.run_log:
         t = Path(args.run_log).read_text(errors="replace")
         m = REAL.findall(t)
-        if m:
-            mins = int(m[-1][0]) + float(m[-1][1]) / 60
-            stages = ", ".join(f"{name} {int(s) / 60:.1f}" for name, s in STAGE.findall(t))
+        if m:   # a run stopped by a gate and resumed holds several timed parts: their sum; each stage its longest
+            mins = sum(int(a) + float(b) / 60 for a, b in m)
+            longest: dict[str, int] = {}
+            for name, sec in STAGE.findall(t):
+                longest[name] = max(longest.get(name, 0), int(sec))
+            stages = ", ".join(f"{name} {sec / 60:.1f}" for name, sec in longest.items())
             L += ["", f"`make run` from an empty out/ at -j8: {mins:.1f} min wall (target {TARGET_MIN:.0f} min: "
                       f"{'met' if mins <= TARGET_MIN else 'not met'}); by stage (min): {stages}. {args.run_note}"]
     path = Path(args.report)

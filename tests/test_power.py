@@ -90,18 +90,20 @@ def test_multi_output_cell_written_whole(tmp_path, monkeypatch):
 
 
 def test_cold_leakage_unsolvable_op_settled_by_transient():
-    """AOI22xp5_R at tt_0p30v_m55c: state 0000's .op fails under every option set and A1 A2 !B1 B2's .op
-    "converges" 1000x too high; both come from the power-up transient (decks/tran_leakage.sp), and the 16
-    states then spread like the -40 C ones (< 30x), each at its own transient's cache key."""
+    """AOI22xp5_R at tt_0p30v_m55c: state 0000's .op fails under every option set and comes from the power-up
+    transient (decks/tran_leakage.sp); A1 A2 !B1 B2's .op "converged" 1000x too high while ngspice's transient
+    operating point could stand in for a DC one, and is a DC solution in line with the others since the leakage
+    decks leave it out (Job.dc_only). The 16 states spread like the -40 C ones (< 30x)."""
     from zapex.sim.cache import out_dir
     cell = load_cell("AOI22xp5_ASAP7_75t_R")
     cold, m40 = (leakage(cell, parse_corner_name(c), 2) for c in ("tt_0p30v_m55c", "tt_0p30v_m40c"))
     p = np.array([s.power_w for s in cold])
     assert len(p) == 16 and np.all(p > 0) and p.max() / np.median(p) < 30, p
     assert p.max() < max(s.power_w for s in m40), "colder must leak less than -40 C"
-    for k in (0b0000, 0b1101):
-        deck = out_dir() / "cache" / cold[k].key[:2] / cold[k].key / "deck.sp"
-        assert "power-up transient" in deck.read_text(), (k, deck)
+    deck = out_dir() / "cache" / cold[0].key[:2] / cold[0].key / "deck.sp"
+    assert "power-up transient" in deck.read_text(), deck
+    run = out_dir() / "cache" / cold[0b1101].key[:2] / cold[0b1101].key
+    assert "optran 1 1 1 0 0 0" in (run / ".spiceinit").read_text() and ".op" in (run / "deck.sp").read_text()
 
 
 def test_leakage_op_never_from_the_transient_operating_point():

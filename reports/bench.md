@@ -68,40 +68,42 @@ A full-grid library of every combinational kit cell runs 901404 table points (R:
 <!-- table cost: written by bench/table_cost.py -->
 ## Table points at a fraction of the CPU (issue "Table points at a fraction of today's CPU")
 
-Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of a2876ac> --jobs 8 --corners tt_0p70v_25c --run-log LOG` (LOG: the output of `( time make run J=8 )` on an empty out/). Each figure is ngspice's CPU (user + system of the finished processes, probes included), from an empty cache, 8 cores shared with other work (1-minute load average 6.0 at the end). Before: a2876ac (320 steps per edge, ramp/10 floor, default chgtol, first edge at 2 steps; flop trials at 40 steps per edge, initial state by the operating-point ladder). After: this checkout (df2713b+; 80 steps per edge, ramp x 0.1 floor, chgtol 1e-18 C, a guard point after each ramp corner, first edge one ramp in; flop trials at 10 steps per edge, initial state held by .ic). Accuracy of the new step: reports/steps.md.
+Regenerate: `.venv/bin/python bench/table_cost.py --old <checkout of a2876ac> --jobs 8 --corners tt_0p70v_25c --run-log LOG` (LOG: the output of `( time make run J=8 )` on an empty out/). Each figure is ngspice's CPU (user + system of the finished processes, probes included), from an empty cache, 8 cores shared with other work (1-minute load average 7.7 at the end). Before: a2876ac (320 steps per edge, ramp/10 floor, default chgtol, first edge at 2 steps; flop trials at 40 steps per edge, initial state by the operating-point ladder). After: this checkout (4f657fa+; 80 steps per edge, ramp x 0.1 floor, chgtol 1e-18 C, a guard point after each ramp corner, first edge 0.1 of a ramp in; flop trials at 10 steps per edge, each from the state after capturing, solved once per data level, not through its own initialising capture). Accuracy of the new step: reports/steps.md.
 
 | corner | cell | points | CPU s/point before | after | ratio |
 | --- | --- | --- | --- | --- | --- |
-| tt_0p70v_25c | INVx1_ASAP7_75t_R | 70 | 0.2820 | 0.1041 | 2.71x |
-| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 126 | 0.4202 | 0.1438 | 2.92x |
-| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 189 | 0.6667 | 0.2152 | 3.10x |
-| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 756 | 0.7831 | 0.2785 | 2.81x |
-| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 504 | 0.8804 | 0.3265 | 2.70x |
-| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 252 | 1.0496 | 0.3754 | 2.80x |
-| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 84 | 0.6887 | 0.2185 | 3.15x |
-| tt_0p70v_25c | **all seven** | 1981 | 0.7858 | 0.2797 | **2.81x** |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 70 | 0.2891 | 0.0569 | 5.09x |
+| tt_0p70v_25c | NAND2xp33_ASAP7_75t_L | 126 | 0.3039 | 0.0741 | 4.10x |
+| tt_0p70v_25c | NOR3xp33_ASAP7_75t_SL | 189 | 0.4725 | 0.1158 | 4.08x |
+| tt_0p70v_25c | AOI22xp5_ASAP7_75t_R | 756 | 0.5886 | 0.1515 | 3.89x |
+| tt_0p70v_25c | OAI211xp5_ASAP7_75t_SL | 504 | 0.6076 | 0.1521 | 3.99x |
+| tt_0p70v_25c | XOR2xp5_ASAP7_75t_L | 252 | 0.6938 | 0.1940 | 3.58x |
+| tt_0p70v_25c | BUFx4_ASAP7_75t_R | 84 | 0.3910 | 0.1155 | 3.39x |
+| tt_0p70v_25c | **all seven** | 1981 | 0.5587 | 0.1438 | **3.88x** |
 
 | corner | flop (2 points per axis) | constraint points | trials per point before | after | CPU s in all before | after | ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | 24 | 12.46 | 12.46 | 305.8 | 134.2 | 2.28x |
+| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | 24 | 12.46 | 12.46 | 165.4 | 53.9 | 3.07x |
 
 The kit's extracted netlists against the plain ones (this checkout, tt_0p70v_25c, full grids; nodes: the distinct nets of the cell's netlist, parasitic subcircuits included):
 
 | cell | nodes plain | extracted | CPU s/point plain | extracted | ratio |
 | --- | --- | --- | --- | --- | --- |
-| INVx1_ASAP7_75t_R | 4 | 53 | 0.1041 | 0.1107 | 1.06x |
-| NAND2xp33_ASAP7_75t_L | 6 | 91 | 0.1438 | 0.1626 | 1.13x |
-| NOR3xp33_ASAP7_75t_SL | 8 | 108 | 0.2152 | 0.2558 | 1.19x |
-| AOI22xp5_ASAP7_75t_R | 10 | 129 | 0.2785 | 0.2983 | 1.07x |
-| OAI211xp5_ASAP7_75t_SL | 10 | 141 | 0.3265 | 0.3194 | 0.98x |
-| XOR2xp5_ASAP7_75t_L | 9 | 195 | 0.3754 | 0.4466 | 1.19x |
-| BUFx4_ASAP7_75t_R | 5 | 179 | 0.2185 | 0.5061 | 2.32x |
-| **all seven** | | | 0.2797 | 0.3122 | **1.12x** |
+| INVx1_ASAP7_75t_R | 4 | 53 | 0.0569 | 0.0659 | 1.16x |
+| NAND2xp33_ASAP7_75t_L | 6 | 91 | 0.0741 | 0.0800 | 1.08x |
+| NOR3xp33_ASAP7_75t_SL | 8 | 108 | 0.1158 | 0.1186 | 1.02x |
+| AOI22xp5_ASAP7_75t_R | 10 | 129 | 0.1515 | 0.1568 | 1.04x |
+| OAI211xp5_ASAP7_75t_SL | 10 | 141 | 0.1521 | 0.1819 | 1.20x |
+| XOR2xp5_ASAP7_75t_L | 9 | 195 | 0.1940 | 0.2638 | 1.36x |
+| BUFx4_ASAP7_75t_R | 5 | 179 | 0.1155 | 0.3331 | 2.88x |
+| **all seven** | | | 0.1438 | 0.1725 | **1.20x** |
 
-DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c (2 points per axis): 12.46 trials per constraint point plain, 12.58 extracted; CPU 134.2 s plain, 187.3 s extracted (1.40x).
+DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c (2 points per axis): 12.46 trials per constraint point plain, 12.58 extracted; CPU 53.9 s plain, 102.7 s extracted (1.91x).
 
-A full-grid library of every combinational kit cell (its state arcs x 49 points) runs 901404 table points (R: 300468, L: 300468, SL: 300468). At 0.2797 CPU-s per point (the seven cells at tt_0p70v_25c, plain; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 70.0 CPU-hours per corner: 8.8 h on this 8-core machine for the three flavours, 2.9 h for R alone.
+Loading alone (model card, OSDI, the INVx1_R extracted netlist, a one-resistor operating point; 40 runs): 7.5 ms of ngspice CPU, 5.2 % of a table point at tt_0p70v_25c (0.1438 s, plain): several points per ngspice session would save at most that share, so each point keeps its own session (and its own cache key).
 
-A full-grid library of every combinational kit cell (its state arcs x 49 points) runs 901404 table points (R: 300468, L: 300468, SL: 300468). At 0.3122 CPU-s per point (the seven cells at tt_0p70v_25c, extracted netlists; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 78.2 CPU-hours per corner: 9.8 h on this 8-core machine for the three flavours, 3.3 h for R alone.
+A full-grid library of every combinational kit cell (its state arcs x 49 points) runs 901404 table points (R: 300468, L: 300468, SL: 300468). At 0.1438 CPU-s per point (the seven cells at tt_0p70v_25c, plain; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 36.0 CPU-hours per corner: 4.5 h on this 8-core machine for the three flavours, 1.5 h for R alone.
 
-`make run` from an empty out/ at -j8: 105.4 min wall (target 30 min: not met); by stage (min): devices 2.4, lib 61.5, playback 7.5, predict 4.1, verify 29.8. Run on the extracted netlists (the default list now); its devices stage partly reused the simulations of an aborted first try (5.5 min, the extracted NAND3 stack deck, since run on the plain netlist); it stopped at make sta on a check since mended (power on libraries whose power groups were left out, a flop without its hold arc in the register check), whose re-run with report took 12.6 min more: about 117 min in all. On the plain netlists (the earlier commit, same rule) the comb cells of tt_0p70v_25c took 50 s and each flop 2-3 min.
+A full-grid library of every combinational kit cell (its state arcs x 49 points) runs 901404 table points (R: 300468, L: 300468, SL: 300468). At 0.1725 CPU-s per point (the seven cells at tt_0p70v_25c, extracted netlists; the 9-input AO/OA cells have 2-3x the transistors, so this is a lower bound) that is 43.2 CPU-hours per corner: 5.4 h on this 8-core machine for the three flavours, 1.8 h for R alone.
+
+`make run` from an empty out/ at -j8: 62.3 min wall (target 30 min: not met); by stage (min): devices 4.5, lib 32.9, playback 4.5, predict 2.5, verify 0.0, sta 0.1, report 7.7, gates 0.0. Run on the extracted netlists (the default list) at -j8 from an empty out/ (the venv set up by make, nothing cached). It stopped once, at the verify gate (sdf.arrival tt_0p30v_25c: one 32-bit float step of a 1.9 ns arrival, 0.000244 ps against 1e-4 ps; now on reports/unmet.md), and was resumed: the wall time is the sum of both parts; verify took 9.6 min (its four corners 132, 170, 137 and 136 s). The same run before this round's changes (e33707f): about 117 min.

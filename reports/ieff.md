@@ -170,7 +170,7 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ## Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 5.6 ps, C_out = 1.09 fF, key `24ab709acc2b0db13fb0bccf7e55af023c167e76c67b7577af88becc541824cd`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 5.6 ps, C_out = 1.09 fF, key `2f769afd89032ece8f830e4206ba38fbcea2ed69bba6107468dabaf364e72612`.
 324 ieff rows, 1620 transient edges; no run failed.
 
 ## Process ss: the same fits on 7nm_SS.pm
@@ -334,7 +334,7 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ### Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 6.63 ps, C_out = 1.08 fF, key `12b0452ba3780ad0ee6ccc363fa67ff4f1fc3ccf6cd72a6c9a48489f9ec77037`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 6.63 ps, C_out = 1.08 fF, key `8cdcb732262460820a22e737b039ac78c5bd979eb603a39761c69c36c59c7ffe`.
 420 ieff rows, 1620 transient edges; no run failed.
 
 ## Process ff: the same fits on 7nm_FF.pm
@@ -498,5 +498,5 @@ Reading (interpretation, not a separate measurement): for the inverter the one-s
 
 ### Files and provenance
 
-Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 4.77 ps, C_out = 1.12 fF, key `402fa405f7e5c5c76a021db8ab59ef41b519a7806afa0ba1f7ccd279c95c379b`.
+Under `out/devices/`: `ieff.csv` (I_H, I_L, I_3 per device/temperature/VDD), `stack_tran.csv` (t_pd, C_out, I_meas per cell/flavour/corner/edge), `stack_coeffs.csv` (contract columns + `fit_scope`: `global` rows have temp_c = vdd_v = `all`; `per_vdd` rows one VDD), `stack_fit_residuals.csv`, `stack_heldout.csv`, `stack_tstep_check.csv`, `stack_fit.png`. Every row of `ieff.csv` and `stack_tran.csv` carries the `cache_key` of the ngspice run it came from (deck and log under `out/cache/<key[:2]>/<key>/`); e.g. INVx1_R falling at 0.70 V, -55 C: t_pd = 4.77 ps, C_out = 1.12 fF, key `e104e5dca4412893b682a80f50b9800ff9eafc64f0fa657d5426564ef8ba7c3a`.
 360 ieff rows, 1620 transient edges; no run failed.

@@ -16,7 +16,7 @@ A cell at a Liberty corner is within the reach of its ACMX card (`out/devices/mo
 |---|---|---|
 | tt_0p70v_25c | INVx1_R 1.36, AOI22xp5_R 2.25, BUFx4_R 2.91 | NAND2xp33_L 19.43, NOR3xp33_SL 41.52, OAI211xp5_SL 156.05, XOR2xp5_L 5.66 |
 | tt_0p30v_25c | INVx1_R 2.26, NAND2xp33_L 3.32, NOR3xp33_SL 4.46, AOI22xp5_R 2.26, OAI211xp5_SL 4.65, XOR2xp5_L 2.08, BUFx4_R 1.98 | none |
-| ss_0p63v_100c | INVx1_R 0.94, AOI22xp5_R 2.49, XOR2xp5_L 4.67, BUFx4_R 2.04 | NAND2xp33_L 6.81, NOR3xp33_SL 14.20, OAI211xp5_SL 55.48 |
+| ss_0p63v_100c | INVx1_R 0.95, AOI22xp5_R 2.49, XOR2xp5_L 4.67, BUFx4_R 2.04 | NAND2xp33_L 6.81, NOR3xp33_SL 14.20, OAI211xp5_SL 55.48 |
 | ff_0p77v_0c | INVx1_R 3.77, AOI22xp5_R 3.12, BUFx4_R 3.97 | NAND2xp33_L 23.85, NOR3xp33_SL 17.29, OAI211xp5_SL 55.11, XOR2xp5_L 8.02 |
 
 Outside the reach, with the measured cause:
@@ -51,29 +51,29 @@ Outside the reach, with the measured cause:
 | tt | L | 0.50 | 648 | 0.54 | 2.49 | 3.29 | 0 / 18 |
 | tt | L | 0.40 | 648 | 0.66 | 2.89 | 3.54 | 0 / 18 |
 | tt | L | 0.35 | 648 | 0.81 | 2.83 | 3.33 | 0 / 18 |
-| tt | L | 0.30 | 3272 | 0.49 | 2.35 | 3.32 | 0 / 26 |
+| tt | L | 0.30 | 3272 | 0.49 | 2.36 | 3.32 | 0 / 26 |
 | tt | L | 0.25 | 648 | 0.69 | 2.34 | 2.63 | 0 / 18 |
 | tt | L | 0.20 | 648 | 1.03 | 1.94 | 2.09 | 0 / 18 |
 | tt | L | 0.15 | 648 | 1.36 | 2.57 | 3.16 | 0 / 18 |
 | tt | SL | 0.70 | 3560 | 1.18 | 3.07 | 236.19 | 25 / 31 |
 | tt | SL | 0.60 | 648 | 0.58 | 2.99 | 154.93 | 15 / 18 |
-| tt | SL | 0.50 | 648 | 0.58 | 2.39 | 199.86 | 9 / 18 |
+| tt | SL | 0.50 | 648 | 0.57 | 2.39 | 199.86 | 9 / 18 |
 | tt | SL | 0.40 | 648 | 0.76 | 2.66 | 7.64 | 1 / 18 |
 | tt | SL | 0.35 | 648 | 0.81 | 2.60 | 3.86 | 0 / 18 |
-| tt | SL | 0.30 | 4808 | 1.00 | 2.58 | 4.65 | 0 / 31 |
+| tt | SL | 0.30 | 4808 | 1.01 | 2.58 | 4.65 | 0 / 31 |
 | tt | SL | 0.25 | 648 | 1.05 | 3.11 | 3.80 | 0 / 18 |
-| tt | SL | 0.20 | 648 | 0.99 | 2.74 | 3.26 | 0 / 18 |
+| tt | SL | 0.20 | 648 | 0.98 | 2.74 | 3.26 | 0 / 18 |
 | tt | SL | 0.15 | 648 | 0.75 | 2.12 | 2.34 | 0 / 18 |
 | ss | R | 0.70 | 648 | 0.71 | 1.75 | 2.24 | 0 / 18 |
 | ss | R | 0.63 | 4088 | 0.85 | 1.47 | 2.49 | 0 / 18 |
 | ss | R | 0.60 | 648 | 0.66 | 1.81 | 2.52 | 0 / 18 |
 | ss | R | 0.50 | 648 | 0.57 | 2.73 | 3.02 | 0 / 18 |
-| ss | R | 0.40 | 648 | 0.88 | 2.20 | 2.52 | 0 / 18 |
-| ss | R | 0.35 | 648 | 1.12 | 2.14 | 2.43 | 0 / 18 |
+| ss | R | 0.40 | 648 | 0.89 | 2.21 | 2.52 | 0 / 18 |
+| ss | R | 0.35 | 648 | 1.11 | 2.14 | 2.43 | 0 / 18 |
 | ss | R | 0.30 | 648 | 1.07 | 2.20 | 3.04 | 0 / 18 |
 | ss | R | 0.25 | 648 | 1.19 | 2.06 | 3.05 | 0 / 18 |
-| ss | R | 0.20 | 648 | 1.27 | 3.91 | 7.78 | 1 / 18 |
-| ss | R | 0.15 | 648 | 2.30 | 7.59 | 9.04 | 6 / 18 |
+| ss | R | 0.20 | 648 | 1.26 | 3.91 | 7.78 | 1 / 18 |
+| ss | R | 0.15 | 648 | 2.30 | 7.58 | 9.06 | 6 / 18 |
 | ss | L | 0.70 | 648 | 0.82 | 2.69 | 14.64 | 4 / 18 |
 | ss | L | 0.63 | 1792 | 0.92 | 1.48 | 6.81 | 1 / 8 |
 | ss | L | 0.60 | 648 | 0.54 | 1.31 | 4.92 | 0 / 18 |
@@ -94,10 +94,10 @@ Outside the reach, with the measured cause:
 | ss | SL | 0.25 | 216 | 0.84 | 2.11 | 2.23 | 12 / 18 |
 | ss | SL | 0.20 | 216 | 0.93 | 1.78 | 1.85 | 12 / 18 |
 | ss | SL | 0.15 | 216 | 0.61 | 1.12 | 1.31 | 12 / 18 |
-| ff | R | 0.77 | 4088 | 0.77 | 1.90 | 3.97 | 0 / 18 |
+| ff | R | 0.77 | 4088 | 0.77 | 1.91 | 3.97 | 0 / 18 |
 | ff | R | 0.70 | 540 | 0.48 | 1.46 | 3.64 | 3 / 18 |
 | ff | R | 0.60 | 540 | 0.64 | 1.88 | 2.59 | 3 / 18 |
-| ff | R | 0.50 | 540 | 0.63 | 2.77 | 3.34 | 3 / 18 |
+| ff | R | 0.50 | 540 | 0.64 | 2.77 | 3.34 | 3 / 18 |
 | ff | R | 0.40 | 540 | 0.73 | 2.54 | 3.19 | 3 / 18 |
 | ff | R | 0.35 | 540 | 1.06 | 2.53 | 3.21 | 3 / 18 |
 | ff | R | 0.30 | 540 | 0.85 | 2.44 | 3.04 | 3 / 18 |
@@ -109,9 +109,9 @@ Outside the reach, with the measured cause:
 | ff | L | 0.60 | 648 | 0.59 | 1.40 | 19.49 | 2 / 18 |
 | ff | L | 0.50 | 648 | 0.69 | 2.55 | 4.32 | 0 / 18 |
 | ff | L | 0.40 | 648 | 0.69 | 2.87 | 3.91 | 0 / 18 |
-| ff | L | 0.35 | 648 | 0.74 | 2.91 | 3.85 | 0 / 18 |
+| ff | L | 0.35 | 648 | 0.73 | 2.91 | 3.85 | 0 / 18 |
 | ff | L | 0.30 | 648 | 1.12 | 2.85 | 3.80 | 0 / 18 |
-| ff | L | 0.25 | 648 | 0.77 | 2.43 | 3.19 | 0 / 18 |
+| ff | L | 0.25 | 648 | 0.78 | 2.43 | 3.19 | 0 / 18 |
 | ff | L | 0.20 | 648 | 0.82 | 2.31 | 2.47 | 0 / 18 |
 | ff | L | 0.15 | 648 | 1.18 | 2.11 | 2.75 | 0 / 18 |
 | ff | SL | 0.77 | 2912 | 1.19 | 4.58 | 55.11 | 12 / 13 |
@@ -123,7 +123,7 @@ Outside the reach, with the measured cause:
 | ff | SL | 0.30 | 540 | 0.83 | 2.63 | 3.85 | 3 / 18 |
 | ff | SL | 0.25 | 540 | 0.74 | 3.09 | 4.25 | 3 / 18 |
 | ff | SL | 0.20 | 540 | 0.83 | 2.58 | 3.73 | 3 / 18 |
-| ff | SL | 0.15 | 540 | 0.82 | 2.69 | 3.33 | 3 / 18 |
+| ff | SL | 0.15 | 540 | 0.81 | 2.69 | 3.33 | 3 / 18 |
 
 ![histograms per flavour and VDD](playback/hist.png)
 
@@ -135,7 +135,7 @@ Outside the reach, with the measured cause:
 | tt | R | -40 C | 2.0 | 2.2 | 3.1 | 2.3 | 1.8 | 1.6 | 2.0 | 2.4 | 5.1 |
 | tt | R | 0 C | 1.6 | 2.0 | 3.0 | 2.6 | 2.4 | 1.4 | 1.9 | 1.5 | 2.9 |
 | tt | R | 25 C | 1.6 | 1.9 | 3.0 | 2.7 | 2.6 | 2.3 | 2.1 | 1.7 | 1.9 |
-| tt | R | 85 C | 2.0 | 1.5 | 2.6 | 2.8 | 2.8 | 2.8 | 2.1 | 1.9 | 2.1 |
+| tt | R | 85 C | 2.0 | 1.5 | 2.6 | 2.8 | 2.8 | 2.8 | 2.1 | 1.9 | 2.0 |
 | tt | R | 125 C | 2.7 | 1.4 | 2.2 | 2.6 | 2.6 | 2.6 | 2.4 | 1.7 | 2.2 |
 | tt | L | -55 C (extrapolated) | 7.0 | 2.6 | 3.3 | 3.5 | 3.2 | 2.7 | 1.2 | 1.7 | 3.2 |
 | tt | L | -40 C | 7.4 | 2.5 | 3.2 | 3.5 | 3.3 | 3.0 | 1.1 | 2.0 | 2.8 |
@@ -149,7 +149,7 @@ Outside the reach, with the measured cause:
 | tt | SL | 25 C | 236.2 | 36.3 | 10.5 | 2.8 | 2.9 | 2.9 | 3.1 | 3.2 | 1.0 |
 | tt | SL | 85 C | 37.3 | 26.2 | 35.9 | 4.5 | 2.8 | 2.5 | 2.0 | 1.9 | 1.3 |
 | tt | SL | 125 C | 22.5 | 134.3 | 199.9 | 7.6 | 3.7 | 3.3 | 2.4 | 1.7 | 1.5 |
-| ss | R | -55 C (extrapolated) | 2.2 | 2.5 | 3.0 | 2.2 | 1.6 | 3.0 | 3.0 | 7.8 | 9.0 |
+| ss | R | -55 C (extrapolated) | 2.2 | 2.5 | 3.0 | 2.2 | 1.6 | 3.0 | 3.0 | 7.8 | 9.1 |
 | ss | R | -40 C | 2.0 | 2.3 | 3.0 | 2.1 | 1.6 | 2.6 | 1.7 | 3.7 | 7.1 |
 | ss | R | 0 C | 1.9 | 1.9 | 3.0 | 2.3 | 2.2 | 1.5 | 1.5 | 1.8 | 3.7 |
 | ss | R | 25 C | 1.9 | 1.7 | 2.9 | 2.5 | 2.3 | 2.2 | 1.9 | 1.4 | 2.4 |
@@ -180,7 +180,7 @@ Outside the reach, with the measured cause:
 | ff | L | 85 C | 30.6 | 10.2 | 3.1 | 3.0 | 3.1 | 3.3 | 3.2 | 1.9 | 1.6 |
 | ff | L | 125 C | 18.7 | 19.5 | 4.3 | 2.3 | 2.4 | 2.5 | 2.4 | 1.8 | 0.9 |
 | ff | SL | -55 C (extrapolated) | left out (device) | left out (device) | left out (device) | left out (device) | left out (device) | left out (device) | left out (device) | left out (device) | left out (device) |
-| ff | SL | -40 C | 22.7 | 15.6 | 7.2 | 3.0 | 3.0 | 3.3 | 3.8 | 1.7 | 3.3 |
+| ff | SL | -40 C | 22.7 | 15.6 | 7.2 | 3.0 | 3.0 | 3.3 | 3.8 | 1.6 | 3.3 |
 | ff | SL | 0 C | 18.5 | 24.8 | 16.2 | 2.6 | 3.1 | 3.7 | 4.2 | 3.4 | 1.8 |
 | ff | SL | 25 C | 15.7 | 59.1 | 32.1 | 3.2 | 3.0 | 3.5 | 4.0 | 3.7 | 1.0 |
 | ff | SL | 85 C | 13.1 | 679.5 | 49.1 | 7.8 | 3.2 | 2.6 | 2.7 | 2.7 | 1.7 |
@@ -239,18 +239,18 @@ Outside the reach, with the measured cause:
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A1 when (A2 * !B1 * B2) | 2.26 | cell_rise |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A1 when (A2 * B1 * !B2) | 2.05 | cell_rise |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A1 | 2.26 | cell_rise |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A2 when (A1 * !B1 * !B2) | 1.47 | rise_transition |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A2 when (A1 * !B1 * !B2) | 1.46 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A2 when (A1 * !B1 * B2) | 1.94 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A2 when (A1 * B1 * !B2) | 1.86 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | A2 | 1.94 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B1 when (!A1 * !A2 * B2) | 2.21 | cell_rise |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B1 when (!A1 * A2 * B2) | 2.03 | rise_transition |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B1 when (A1 * !A2 * B2) | 1.93 | rise_transition |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B1 when (A1 * !A2 * B2) | 1.94 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B1 | 2.03 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B2 when (!A1 * !A2 * B1) | 2.01 | cell_rise |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B2 when (!A1 * A2 * B1) | 1.93 | rise_transition |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B2 when (!A1 * A2 * B1) | 1.92 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B2 when (A1 * !A2 * B1) | 1.85 | rise_transition |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B2 | 1.93 | rise_transition |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | Y | B2 | 1.92 | rise_transition |
 | OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | Y | A1 | 2.39 | rise_transition |
 | OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | Y | A2 | 2.33 | rise_transition |
 | OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | Y | B when (!A1 * A2 * C) | 3.57 | cell_rise |
@@ -265,10 +265,10 @@ Outside the reach, with the measured cause:
 | XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | A when B | 1.72 | fall_transition |
 | XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | A | 1.72 | fall_transition |
 | XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | B when !A | 2.03 | cell_fall |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | B when A | 1.44 | fall_transition |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | B | 1.44 | fall_transition |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | B when A | 1.45 | fall_transition |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | Y | B | 1.45 | fall_transition |
 | BUFx4_ASAP7_75t_R | tt_0p30v_25c | Y | A | 1.98 | cell_rise |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y | A | 0.94 | rise_transition |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y | A | 0.95 | rise_transition |
 | NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | Y | A | 6.81 | cell_fall |
 | NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | Y | B | 1.38 | cell_rise |
 | NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | Y | A | 14.20 | cell_fall |
@@ -325,9 +325,9 @@ Outside the reach, with the measured cause:
 | AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B1 when (!A1 * A2 * B2) | 3.12 | cell_fall |
 | AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B1 when (A1 * !A2 * B2) | 2.23 | cell_fall |
 | AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B1 | 3.12 | cell_fall |
-| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B2 when (!A1 * !A2 * B1) | 1.78 | rise_transition |
+| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B2 when (!A1 * !A2 * B1) | 1.77 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B2 when (!A1 * A2 * B1) | 2.13 | rise_transition |
-| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B2 when (A1 * !A2 * B1) | 1.88 | rise_transition |
+| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B2 when (A1 * !A2 * B1) | 1.87 | rise_transition |
 | AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | Y | B2 | 2.13 | rise_transition |
 | OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | Y | A1 | 7.45 | cell_rise |
 | OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | Y | A2 | 55.11 | cell_fall |
@@ -342,7 +342,7 @@ Outside the reach, with the measured cause:
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | A when !B | 3.20 | cell_fall |
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | A when B | 8.02 | cell_fall |
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | A | 3.20 | cell_fall |
-| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | B when !A | 3.63 | fall_transition |
+| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | B when !A | 3.64 | fall_transition |
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | B when A | 4.63 | cell_rise |
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | Y | B | 4.04 | cell_rise |
 | BUFx4_ASAP7_75t_R | ff_0p77v_0c | Y | A | 3.97 | fall_transition |
@@ -378,7 +378,7 @@ Outside the reach, with the measured cause:
 - tt SL 125 C 0.50 V: -199.9 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -0.752 ps, t_ACMX = 0.751 ps, |dt| = 1.5 ps = 0.38 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.50 V, VDS = 0.25 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.6 % (ID 2.25e-05 A/fin); other polarity +1.9 %; median Cgg fit error 3.8 %
 - tt SL 125 C 0.40 V: +7.6 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 14.5 ps, t_ACMX = 15.6 ps, |dt| = 1.11 ps = 0.28 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.40 V, VDS = 0.20 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.6 % (ID 1.43e-05 A/fin); other polarity +2.8 %; median Cgg fit error 3.8 %
 - ss R -55 C (extrapolated) 0.20 V: +7.8 % (NAND2xp33_ASAP7_75t_R cell_fall slew 20 ps load 0.36 fF): cell_fall drawn by nmos: ACMX on-current error at VGS = 0.20 V, VDS = 0.10 V (magnitudes; the device table's point nearest VDD, VDD/2) -4.5 % (ID 3.71e-10 A/fin (below the 1 nA fit floor: not fitted)); other polarity -2.6 %; median Cgg fit error 2.0 %
-- ss R -55 C (extrapolated) 0.15 V: +9.0 % (NAND2xp33_ASAP7_75t_R cell_fall slew 320 ps load 0.36 fF): cell_fall drawn by nmos: ACMX on-current error at VGS = 0.15 V, VDS = 0.07 V (magnitudes; the device table's point nearest VDD, VDD/2) -4.5 % (ID 2.56e-11 A/fin (below the 1 nA fit floor: not fitted)); other polarity -1.7 %; median Cgg fit error 2.0 %
+- ss R -55 C (extrapolated) 0.15 V: +9.1 % (NAND2xp33_ASAP7_75t_R cell_fall slew 5 ps load 0.36 fF): cell_fall drawn by nmos: ACMX on-current error at VGS = 0.15 V, VDS = 0.07 V (magnitudes; the device table's point nearest VDD, VDD/2) -4.5 % (ID 2.56e-11 A/fin (below the 1 nA fit floor: not fitted)); other polarity -1.7 %; median Cgg fit error 2.0 %
 - ss R -40 C 0.15 V: +7.1 % (NAND2xp33_ASAP7_75t_R cell_fall slew 5 ps load 0.36 fF): cell_fall drawn by nmos: ACMX on-current error at VGS = 0.15 V, VDS = 0.07 V (magnitudes; the device table's point nearest VDD, VDD/2) -5.9 % (ID 6.09e-11 A/fin (below the 1 nA fit floor: not fitted)); other polarity -3.7 %; median Cgg fit error 2.1 %
 - ss L 0 C 0.70 V: +5.1 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 14.2 ps, t_ACMX = 14.9 ps, |dt| = 0.726 ps = 0.18 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.70 V, VDS = 0.35 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.2 % (ID 3.08e-05 A/fin); other polarity +4.0 %; median Cgg fit error 3.0 %
 - ss L 25 C 0.70 V: +5.9 % (NAND2xp33_ASAP7_75t_L cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 12.9 ps, t_ACMX = 13.6 ps, |dt| = 0.762 ps = 0.19 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.70 V, VDS = 0.35 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.3 % (ID 3.01e-05 A/fin); other polarity +3.9 %; median Cgg fit error 3.0 %
@@ -425,7 +425,7 @@ Outside the reach, with the measured cause:
 - ss SL 85 C 0.50 V: +10.3 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 12.3 ps, t_ACMX = 13.6 ps, |dt| = 1.27 ps = 0.32 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.50 V, VDS = 0.25 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.8 % (ID 1.83e-05 A/fin); other polarity +1.8 %; median Cgg fit error 2.3 %
 - ss SL 125 C 0.70 V: +302.0 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 0.242 ps, t_ACMX = 0.973 ps, |dt| = 0.731 ps = 0.18 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.70 V, VDS = 0.35 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.1 % (ID 3.15e-05 A/fin); other polarity +2.7 %; median Cgg fit error 2.2 %
 - ss SL 125 C 0.60 V: -34.1 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = -4.29 ps, t_ACMX = -2.83 ps, |dt| = 1.46 ps = 0.37 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.60 V, VDS = 0.30 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.5 % (ID 2.49e-05 A/fin); other polarity +1.7 %; median Cgg fit error 2.2 %
-- ss SL 125 C 0.50 V: +18.3 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 7.66 ps, t_ACMX = 9.07 ps, |dt| = 1.4 ps = 0.35 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.50 V, VDS = 0.25 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.7 % (ID 1.79e-05 A/fin); other polarity +1.7 %; median Cgg fit error 2.2 %
+- ss SL 125 C 0.50 V: +18.3 % (NAND2xp33_ASAP7_75t_SL cell_fall slew 320 ps load 0.36 fF): near-zero delay: t_BSIM = 7.66 ps, t_ACMX = 9.06 ps, |dt| = 1.4 ps = 0.35 % of the 400 ps input ramp (the output crosses 50 % while the slow input is itself near 50 %, so a small shift of the switching point is a large fraction of the delay); cell_fall drawn by nmos: ACMX on-current error at VGS = 0.50 V, VDS = 0.25 V (magnitudes; the device table's point nearest VDD, VDD/2) +2.7 % (ID 1.79e-05 A/fin); other polarity +1.7 %; median Cgg fit error 2.2 %
 - ff R -40 C 0.70 V: left out (device) (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card
 - ff R -40 C 0.60 V: left out (device) (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card
 - ff R -40 C 0.50 V: left out (device) (INVx1_ASAP7_75t_R cell_rise slew nan ps load nan fF): needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card

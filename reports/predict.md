@@ -94,11 +94,11 @@ Per flavour, every Liberty corner pooled:
 | L (4000 points, 2468 beyond 10 %) | input slew >= 80 ps | 1824 | 63 % | 46 % | 18.5 | 14.8 | -18.3 |  |
 | L (4000 points, 2468 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 2976 | 68 % | 82 % | 19.9 | 7.6 | -19.9 |  |
 | L (4000 points, 2468 beyond 10 %) | none of these | 122 | 100 % | 5 % | 18.2 | - | -18.2 | most in NAND2xp33 tt_0p30v_25c 61, NAND2xp33 ss_0p63v_100c 27, NAND2xp33 tt_0p70v_25c 19 |
-| SL (6448 points, 3715 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 181 | 100 % | 5 % | 468.8 | 12.5 | -373.3 | abs(t_pred - t_lib) of those beyond 10 %: median 47.1 ps = 12 % of the input ramp |
-| SL (6448 points, 3715 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 3964 | 75 % | 80 % | 20.4 | 5.2 | -20.1 |  |
-| SL (6448 points, 3715 beyond 10 %) | input slew >= 80 ps | 2912 | 65 % | 51 % | 22.4 | 10.5 | -21.5 |  |
-| SL (6448 points, 3715 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 0 | - | 0 % | - | 13.1 | - |  |
-| SL (6448 points, 3715 beyond 10 %) | none of these | 741 | 100 % | 20 % | 17.2 | - | -17.2 | most in OAI211xp5 tt_0p30v_25c 268, OAI211xp5 ss_0p63v_100c 123, OAI211xp5 tt_0p70v_25c 108 |
+| SL (6448 points, 3716 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 181 | 100 % | 5 % | 468.8 | 12.5 | -373.3 | abs(t_pred - t_lib) of those beyond 10 %: median 47.1 ps = 12 % of the input ramp |
+| SL (6448 points, 3716 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 3964 | 75 % | 80 % | 20.4 | 5.2 | -20.1 |  |
+| SL (6448 points, 3716 beyond 10 %) | input slew >= 80 ps | 2912 | 65 % | 51 % | 22.4 | 10.5 | -21.5 |  |
+| SL (6448 points, 3716 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 0 | - | 0 % | - | 13.1 | - |  |
+| SL (6448 points, 3716 beyond 10 %) | none of these | 741 | 100 % | 20 % | 17.2 | - | -17.2 | most in OAI211xp5 tt_0p30v_25c 268, OAI211xp5 ss_0p63v_100c 123, OAI211xp5 tt_0p70v_25c 108 |
 
 Per corner, every flavour pooled:
 
@@ -109,11 +109,11 @@ Per corner, every flavour pooled:
 | ff_0p77v_0c (4396 points, 2141 beyond 10 %) | input slew >= 80 ps | 1884 | 62 % | 55 % | 20.9 | 7.4 | -19.8 |  |
 | ff_0p77v_0c (4396 points, 2141 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 77 % | 29 % | 26.7 | 7.6 | -26.7 |  |
 | ff_0p77v_0c (4396 points, 2141 beyond 10 %) | none of these | 156 | 100 % | 7 % | 13.2 | - | -13.2 | most in OAI211xp5 ff_0p77v_0c 73, AOI22xp5 ff_0p77v_0c 46, NOR3xp33 ff_0p77v_0c 19 |
-| ss_0p63v_100c (4396 points, 2094 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 31 | 100 % | 1 % | 405.8 | 9.2 | -405.8 | abs(t_pred - t_lib) of those beyond 10 %: median 50.1 ps = 13 % of the input ramp |
-| ss_0p63v_100c (4396 points, 2094 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2328 | 63 % | 70 % | 14.9 | 4.6 | -14.9 |  |
-| ss_0p63v_100c (4396 points, 2094 beyond 10 %) | input slew >= 80 ps | 1884 | 52 % | 47 % | 10.8 | 8.8 | -10.8 |  |
-| ss_0p63v_100c (4396 points, 2094 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 74 % | 29 % | 25.1 | 7.7 | -25.1 |  |
-| ss_0p63v_100c (4396 points, 2094 beyond 10 %) | none of these | 388 | 100 % | 19 % | 16.2 | - | -16.2 | most in AOI22xp5 ss_0p63v_100c 189, OAI211xp5 ss_0p63v_100c 123, NOR3xp33 ss_0p63v_100c 42 |
+| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 31 | 100 % | 1 % | 405.8 | 9.2 | -405.8 | abs(t_pred - t_lib) of those beyond 10 %: median 50.1 ps = 13 % of the input ramp |
+| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2328 | 63 % | 70 % | 14.9 | 4.6 | -14.9 |  |
+| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | input slew >= 80 ps | 1884 | 52 % | 47 % | 10.8 | 8.8 | -10.8 |  |
+| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 74 % | 29 % | 25.1 | 7.7 | -25.1 |  |
+| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | none of these | 388 | 100 % | 19 % | 16.2 | - | -16.2 | most in AOI22xp5 ss_0p63v_100c 189, OAI211xp5 ss_0p63v_100c 123, NOR3xp33 ss_0p63v_100c 42 |
 | tt_0p30v_25c (6944 points, 2663 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 0 | - | 0 % | - | 6.4 | - | abs(t_pred - t_lib) of those beyond 10 %: median - ps = - of the input ramp |
 | tt_0p30v_25c (6944 points, 2663 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2814 | 40 % | 42 % | 7.3 | 5.7 | -7.3 |  |
 | tt_0p30v_25c (6944 points, 2663 beyond 10 %) | input slew >= 80 ps | 3784 | 31 % | 44 % | 5.0 | 8.5 | -5.0 |  |
@@ -128,7 +128,7 @@ Per corner, every flavour pooled:
 Per corner, the worst points:
 
 - **ff_0p77v_0c**: 2141 of 4396 points beyond 10 %; 99 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -50.2 ps vs t_lib -2.64 ps; NAND2xp33_L cell_fall slew 320 ps load 0.294 fF: t_pred -35.7 ps vs t_lib 2.49 ps; OAI211xp5_SL cell_fall slew 320 ps load 1.44 fF: t_pred -39.2 ps vs t_lib 3.37 ps.
-- **ss_0p63v_100c**: 2094 of 4396 points beyond 10 %; 100 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.259 fF: t_pred -44.0 ps vs t_lib 4.62 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -40.4 ps vs t_lib 6.42 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -29.4 ps vs t_lib 12.39 ps.
+- **ss_0p63v_100c**: 2095 of 4396 points beyond 10 %; 100 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.259 fF: t_pred -44.0 ps vs t_lib 4.62 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -40.4 ps vs t_lib 6.42 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -29.4 ps vs t_lib 12.39 ps.
 - **tt_0p30v_25c**: 2663 of 6944 points beyond 10 %; 100 % of them predicted too fast. Worst: NOR3xp33_SL cell_rise slew 1810 ps load 0.235 fF: t_pred -68.7 ps vs t_lib 142.45 ps; NOR3xp33_SL cell_rise slew 1810 ps load 0.36 fF: t_pred -31.0 ps vs t_lib 160.86 ps; OAI211xp5_SL cell_fall slew 1790 ps load 0.235 fF: t_pred -16.1 ps vs t_lib 137.28 ps.
 - **tt_0p70v_25c**: 1977 of 4396 points beyond 10 %; 100 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -45.2 ps vs t_lib -0.71 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.273 fF: t_pred -47.5 ps vs t_lib -1.86 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -36.8 ps vs t_lib 3.76 ps.
 
@@ -193,7 +193,7 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 | ss | R | -40 | none (the top VDD fails) | 0.70 | prediction | -11.0 % (NAND2xp33 rise) | +1.4 % (NAND2xp33 cell_fall) |
 | ss | R | 0 | none (the top VDD fails) | 0.70 | prediction | -11.5 % (NAND2xp33 rise) | -1.2 % (NAND2xp33 cell_rise) |
 | ss | R | 25 | none (the top VDD fails) | 0.70 | prediction | -11.7 % (NAND2xp33 rise) | -1.2 % (NAND2xp33 cell_rise) |
-| ss | R | 85 | none (the top VDD fails) | 0.70 | prediction | -12.1 % (NAND2xp33 rise) | -1.1 % (NAND2xp33 cell_rise) |
+| ss | R | 85 | none (the top VDD fails) | 0.70 | prediction | -12.1 % (NAND2xp33 rise) | -1.2 % (NAND2xp33 cell_rise) |
 | ss | R | 125 | none (the top VDD fails) | 0.70 | prediction | -12.3 % (NAND2xp33 rise) | -1.0 % (NAND2xp33 cell_rise) |
 | ss | L | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction | -11.4 % (NAND2xp33 fall) | -1.4 % (NAND2xp33 cell_rise) |
 | ss | L | -40 | none (the top VDD fails) | 0.70 | prediction | -11.5 % (NAND2xp33 fall) | -1.5 % (NAND2xp33 cell_rise) |
@@ -228,10 +228,10 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 
 Direct runs retried (first run failed, kept in out/failed/):
 
-- tt INVx1_ASAP7_75t_L fall 0.70 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `e042a443c8b2`
-- ss NAND2xp33_ASAP7_75t_R rise 0.15 V 125 C: first direct run failed (.measure failed: slew2); retried without operating point (uic); retry key `f288f791c1b1`
+- tt INVx1_ASAP7_75t_L fall 0.70 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `a4d1a6c6648b`
+- ss NAND2xp33_ASAP7_75t_R rise 0.15 V 125 C: first direct run failed (.measure failed: slew2); retried without operating point (uic); retry key `a535124e0636`
 - ss INVx1_ASAP7_75t_L fall 0.30 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry failed too: .measure failed: slew1
-- ss INVx1_ASAP7_75t_SL rise 0.30 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `a9bfcfb45bff`
+- ss INVx1_ASAP7_75t_SL rise 0.30 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `2c100e3c70f7`
 
 ![sweep R](predict/sweep_R.png)
 

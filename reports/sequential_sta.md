@@ -6,31 +6,30 @@ OpenSTA (`sta/sta_seq.tcl`) times a netlist generated from each merged library's
 
 | corner | verdict | period ps | register (data pin) | setup slack ps | hold slack ps |
 | --- | --- | --- | --- | --- | --- |
-| tt_0p70v_25c | PASS | 2000 | r0/D (DFFHQNx1_ASAP7_75t_R) | 829.68 | 1130.14 |
-| tt_0p70v_25c | PASS | 2000 | r1/D (DFFHQNx1_ASAP7_75t_SL) | 1826.83 | 144.34 |
+| tt_0p70v_25c | PASS | 2000 | r0/D (DFFHQNx1_ASAP7_75t_R) | 829.68 | 1130.16 |
+| tt_0p70v_25c | PASS | 2000 | r1/D (DFFHQNx1_ASAP7_75t_SL) | 1826.83 | 144.35 |
 | tt_0p70v_25c | PASS | 2000 | r2/D (DFFLQNx1_ASAP7_75t_R) | 859.05 | 1105.35 |
-| tt_0p70v_25c | PASS | 2000 | mapped _18_/D | 1898.31 | 73.99 |
-| tt_0p70v_25c | PASS | 2000 | mapped _19_/D | 1917.33 | 64.97 |
-| tt_0p70v_25c | PASS | 2000 | mapped _20_/D | 1884.78 | 55.38 |
-| ss_0p63v_100c | PASS | 4030 | r0/D (DFFHQNx1_ASAP7_75t_R) | 1757.77 | 2208.44 |
-| ss_0p63v_100c | PASS | 4030 | r1/D (DFFHQNx1_ASAP7_75t_L) | 3769.74 | 215.99 |
-| ss_0p63v_100c | PASS | 4030 | r2/D (DFFHQNx1_ASAP7_75t_SL) | 3815.46 | 174.12 |
-| ss_0p63v_100c | PASS | 4030 | r3/D (DFFLQNx1_ASAP7_75t_R) | 1807.96 | 2163.80 |
-| ss_0p63v_100c | PASS | 4030 | mapped _18_/D | 3871.61 | 113.32 |
-| ss_0p63v_100c | PASS | 4030 | mapped _19_/D | 3905.28 | 99.82 |
-| ss_0p63v_100c | PASS | 4030 | mapped _20_/D | 3855.53 | 82.59 |
-| ff_0p77v_0c | PASS | 990 | r0/D (DFFHQNx1_ASAP7_75t_R) | 371.44 | 590.12 |
-| ff_0p77v_0c | PASS | 990 | r1/D (DFFHQNx1_ASAP7_75t_SL) | 862.93 | 104.01 |
-| ff_0p77v_0c | PASS | 990 | r2/D (DFFLQNx1_ASAP7_75t_R) | 389.76 | 575.78 |
-| ff_0p77v_0c | PASS | 990 | mapped _18_/D | 918.51 | 51.88 |
-| ff_0p77v_0c | PASS | 990 | mapped _19_/D | 930.94 | 46.11 |
-| ff_0p77v_0c | PASS | 990 | mapped _20_/D | 907.60 | 39.96 |
+| tt_0p70v_25c | PASS | 2000 | mapped _18_/D | 1898.30 | 74.02 |
+| tt_0p70v_25c | PASS | 2000 | mapped _19_/D | 1917.33 | 65.00 |
+| tt_0p70v_25c | PASS | 2000 | mapped _20_/D | 1884.78 | 55.40 |
+| ss_0p63v_100c | PASS | 4030 | r0/D (DFFHQNx1_ASAP7_75t_R) | 1757.77 | 2208.57 |
+| ss_0p63v_100c | PASS | 4030 | r1/D (DFFHQNx1_ASAP7_75t_L) | 3769.74 | 216.09 |
+| ss_0p63v_100c | PASS | 4030 | r2/D (DFFHQNx1_ASAP7_75t_SL) | 3815.46 | 174.16 |
+| ss_0p63v_100c | PASS | 4030 | r3/D (DFFLQNx1_ASAP7_75t_R) | 1807.96 | 2163.87 |
+| ss_0p63v_100c | PASS | 4030 | mapped _18_/D | 3871.61 | 113.45 |
+| ss_0p63v_100c | PASS | 4030 | mapped _19_/D | 3905.28 | 99.95 |
+| ss_0p63v_100c | PASS | 4030 | mapped _20_/D | 3855.53 | 82.72 |
+| ff_0p77v_0c | PASS | 990 | r0/D (DFFHQNx1_ASAP7_75t_SL) | 372.60 | 593.56 |
+| ff_0p77v_0c | PASS | 990 | r1/D (DFFLQNx1_ASAP7_75t_R) | 384.19 | 581.32 |
+| ff_0p77v_0c | PASS | 990 | mapped _18_/D | 933.92 | 39.05 |
+| ff_0p77v_0c | PASS | 990 | mapped _19_/D | 944.36 | 35.86 |
+| ff_0p77v_0c | PASS | 990 | mapped _20_/D | 921.60 | 30.07 |
 
 Yosys mapping of `sta/small_rtl_seq.v` per corner:
 
 - tt_0p70v_25c: 3 x DFFHQNx1_ASAP7_75t_R, 5 x INVx1_ASAP7_75t_R, 4 x NAND2xp33_ASAP7_75t_L, 1 x XOR2xp5_ASAP7_75t_L
 - ss_0p63v_100c: 3 x DFFHQNx1_ASAP7_75t_R, 5 x INVx1_ASAP7_75t_R, 4 x NAND2xp33_ASAP7_75t_L, 1 x XOR2xp5_ASAP7_75t_L
-- ff_0p77v_0c: 3 x DFFHQNx1_ASAP7_75t_R, 5 x INVx1_ASAP7_75t_R, 4 x NAND2xp33_ASAP7_75t_L, 1 x XOR2xp5_ASAP7_75t_L
+- ff_0p77v_0c: 3 x DFFHQNx1_ASAP7_75t_SL, 5 x INVx1_ASAP7_75t_R, 4 x NAND2xp33_ASAP7_75t_L, 1 x XOR2xp5_ASAP7_75t_L
 
 Problems:
 

@@ -8,24 +8,24 @@ Predictable = from the top VDD of the list down, INVx1 and NAND2xp33 (pin A, bot
 
 | flavour | temperature | tt: predictable down to (V) | tt: rail to rail (V) | ss: predictable down to (V) | ss: rail to rail (V) | ff: predictable down to (V) | ff: rail to rail (V) |
 |---|---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `b6dcee927623` | none (0.70 V fails: prediction) | 0.15 `9c3925049251` | 0.60 `0dc631910748` | 0.15 `ad66ee81b3cd` |
-| R | -40 C | none (0.70 V fails: prediction) | 0.15 `a0e2994af321` | none (0.70 V fails: prediction) | 0.15 `4c1e6a267187` | none (0.70 V fails: prediction and playback) | 0.15 `5a33ede676f2` |
-| R | 0 C | none (0.70 V fails: prediction) | 0.15 `8aafab3a5b0b` | none (0.70 V fails: prediction) | 0.15 `5eda30b2ff53` | 0.60 `a25c82846d11` | 0.15 `97ca20855165` |
-| R | 25 C | none (0.70 V fails: prediction) | 0.15 `0a3558d1e5ed` | none (0.70 V fails: prediction) | 0.15 `6755be20eafa` | 0.70 `e1a5e2054c7d` | 0.15 `dbc24c9d6a76` |
-| R | 85 C | none (0.70 V fails: prediction) | 0.15 `a4e40809d060` | none (0.70 V fails: prediction) | 0.15 `6ab49d11e894` | none (0.70 V fails: prediction) | 0.15 `351b37292ade` |
-| R | 125 C | none (0.70 V fails: prediction) | 0.15 `d214221f1f1e` | none (0.70 V fails: prediction) | 0.15 `7472858d406e` | none (0.70 V fails: prediction) | 0.15 `192390b7f257` |
-| L | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `5e3b8e265035` | none (0.70 V fails: prediction) | 0.15 `7b7d7a5bfacd` | 0.50 `98cf64f60cd4` | 0.15 `627eb8072447` |
-| L | -40 C | none (0.70 V fails: prediction) | 0.15 `311e754a37d8` | none (0.70 V fails: prediction) | 0.15 `483f010ab7f6` | 0.50 `da89ca18dd15` | 0.15 `76887dfbdbf1` |
-| L | 0 C | none (0.70 V fails: prediction) | 0.15 `93cf235fbe16` | none (0.70 V fails: prediction) | 0.15 `2df699760eef` | none (0.70 V fails: prediction) | 0.15 `c03c272bc66d` |
-| L | 25 C | none (0.70 V fails: prediction) | 0.15 `6c2b24689c46` | none (0.70 V fails: prediction) | 0.15 `9547aa336320` | none (0.70 V fails: prediction) | 0.15 `61820eea6b52` |
-| L | 85 C | none (0.70 V fails: prediction) | 0.15 `0d53b2d2aa96` | none (0.70 V fails: prediction) | 0.15 `38468b621d44` | none (0.70 V fails: prediction) | 0.15 `1d06d2144d6b` |
-| L | 125 C | none (0.70 V fails: prediction) | 0.15 `f5451ca5f4cf` | none (0.70 V fails: prediction) | 0.15 `11b3f829ccdf` | none (0.70 V fails: prediction) | 0.15 `5ef52874dea1` |
-| SL | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `c281c9a449a1` | none (0.70 V fails: prediction and playback) | 0.15 `4b258bead69c` | none (0.70 V fails: prediction and playback) | 0.15 `142fe4a7cb78` |
-| SL | -40 C | none (0.70 V fails: prediction) | 0.15 `e5d17def1619` | none (0.70 V fails: prediction and playback) | 0.15 `98237a055444` | none (0.70 V fails: prediction) | 0.15 `4df741d911ff` |
-| SL | 0 C | none (0.70 V fails: prediction) | 0.15 `421b4d606b40` | none (0.70 V fails: prediction and playback) | 0.15 `9c14615d8da7` | none (0.70 V fails: prediction) | 0.15 `b9dc2f1bd89a` |
-| SL | 25 C | none (0.70 V fails: prediction) | 0.15 `fcefba15c8dd` | none (0.70 V fails: prediction and playback) | 0.15 `4ee54f2190c6` | none (0.70 V fails: prediction) | 0.15 `3a1ee61b29a5` |
-| SL | 85 C | none (0.70 V fails: prediction) | 0.15 `3ecdd963032a` | none (0.70 V fails: prediction) | 0.15 `e17dca16da1f` | none (0.70 V fails: prediction) | 0.15 `5b638051321f` |
-| SL | 125 C | none (0.70 V fails: prediction) | 0.15 `4bb5188d9714` | none (0.70 V fails: prediction) | 0.15 `c9214c72ff7f` | none (0.70 V fails: prediction) | 0.15 `f15478eb1a2f` |
+| R | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `fef3ecc35440` | none (0.70 V fails: prediction) | 0.15 `4103f49cbf82` | 0.60 `11ada90f85af` | 0.15 `1bbb2da338e6` |
+| R | -40 C | none (0.70 V fails: prediction) | 0.15 `78c33937b437` | none (0.70 V fails: prediction) | 0.15 `47a6ce1922f9` | none (0.70 V fails: prediction and playback) | 0.15 `a3386a9b5ba5` |
+| R | 0 C | none (0.70 V fails: prediction) | 0.15 `54a70f06669a` | none (0.70 V fails: prediction) | 0.15 `faf8c1d915ea` | 0.60 `98f9511de836` | 0.15 `67129d15ab3d` |
+| R | 25 C | none (0.70 V fails: prediction) | 0.15 `fd4318254721` | none (0.70 V fails: prediction) | 0.15 `4892b1c70aac` | 0.70 `36be468d419d` | 0.15 `510807f7ac7d` |
+| R | 85 C | none (0.70 V fails: prediction) | 0.15 `90088e4bdf87` | none (0.70 V fails: prediction) | 0.15 `4a05df930e20` | none (0.70 V fails: prediction) | 0.15 `dcc7262cc55a` |
+| R | 125 C | none (0.70 V fails: prediction) | 0.15 `535098e63771` | none (0.70 V fails: prediction) | 0.15 `9e1147e5f9bd` | none (0.70 V fails: prediction) | 0.15 `7a1d94096306` |
+| L | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `9bca2d523a16` | none (0.70 V fails: prediction) | 0.15 `cbbb9e3f46cf` | 0.50 `13602e274aad` | 0.15 `b829949dc544` |
+| L | -40 C | none (0.70 V fails: prediction) | 0.15 `c41c81c27069` | none (0.70 V fails: prediction) | 0.15 `1eeef6bf4b98` | 0.50 `d56000879524` | 0.15 `4bbee11cfdf6` |
+| L | 0 C | none (0.70 V fails: prediction) | 0.15 `f8209b95d4fd` | none (0.70 V fails: prediction) | 0.15 `c5d97f86b696` | none (0.70 V fails: prediction) | 0.15 `88e4d3cb931d` |
+| L | 25 C | none (0.70 V fails: prediction) | 0.15 `d6edba4f4cc7` | none (0.70 V fails: prediction) | 0.15 `3ee96d78792b` | none (0.70 V fails: prediction) | 0.15 `32317eae4575` |
+| L | 85 C | none (0.70 V fails: prediction) | 0.15 `5f074b2626fe` | none (0.70 V fails: prediction) | 0.15 `261a2495875e` | none (0.70 V fails: prediction) | 0.15 `4c8348899c98` |
+| L | 125 C | none (0.70 V fails: prediction) | 0.15 `92d3ea35bb7d` | none (0.70 V fails: prediction) | 0.15 `e56882f9eb5b` | none (0.70 V fails: prediction) | 0.15 `9b9b053802ee` |
+| SL | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `3e96afcafe68` | none (0.70 V fails: prediction and playback) | 0.15 `a653f7f8ca6e` | none (0.70 V fails: prediction and playback) | 0.15 `ef4f84969c48` |
+| SL | -40 C | none (0.70 V fails: prediction) | 0.15 `8decf0d2a863` | none (0.70 V fails: prediction and playback) | 0.15 `03ddf1a2a50f` | none (0.70 V fails: prediction) | 0.15 `205426b4b4d6` |
+| SL | 0 C | none (0.70 V fails: prediction) | 0.15 `47789ff98c1d` | none (0.70 V fails: prediction and playback) | 0.15 `b07a35853562` | none (0.70 V fails: prediction) | 0.15 `50ef7393313b` |
+| SL | 25 C | none (0.70 V fails: prediction) | 0.15 `51377c18aa4d` | none (0.70 V fails: prediction and playback) | 0.15 `5f4df9350935` | none (0.70 V fails: prediction) | 0.15 `666aaa379a04` |
+| SL | 85 C | none (0.70 V fails: prediction) | 0.15 `ea7934d91bad` | none (0.70 V fails: prediction) | 0.15 `5d875cf7ae00` | none (0.70 V fails: prediction) | 0.15 `51a9a407df96` |
+| SL | 125 C | none (0.70 V fails: prediction) | 0.15 `34719bbc40d7` | none (0.70 V fails: prediction) | 0.15 `2b09c60f284a` | none (0.70 V fails: prediction) | 0.15 `4fe6195a5b63` |
 
 ## The worst case to design for
 
@@ -33,33 +33,33 @@ Over every process and temperature of the list, per flavour and VDD: the corner 
 
 | flavour | VDD (V) | slowest corner | its delay (ps) | tt 25 C delay (ps) | factor | ss -55 C delay (ps) | leakiest corner | its leakage (A) | tt 25 C leakage (A) | factor | ff 125 C leakage (A) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| R | 0.70 | ss 85 C | 14.53 `25341a5ff5a1` | 12.6 `e8dcc796be1d` | 1.15 | 13.91 `ecd0d6328265` | ff 125 C | 2.379e-09 `6a5d0a7c90e8` | 5.059e-11 `b6d1b6cb83a1` | 47 | 2.379e-09 `6a5d0a7c90e8` |
-| R | 0.60 | ss 25 C | 17.69 `6b83f8dfb147` | 15.33 `6326b7c29ebb` | 1.15 | 17.42 `d33192ef5539` | ff 125 C | 2.219e-09 `0e1c8178f7c3` | 4.127e-11 `80d83acbaa89` | 53.8 | 2.219e-09 `0e1c8178f7c3` |
-| R | 0.50 | ss -55 C (extrapolated) | 25.96 `81b50b940eb6` | 20.94 `6a5be934d67f` | 1.24 | 25.96 `81b50b940eb6` | ff 125 C | 2.067e-09 `42acb92253ad` | 3.376e-11 `ed6bc0109c82` | 61.2 | 2.067e-09 `42acb92253ad` |
-| R | 0.40 | ss -55 C (extrapolated) | 66.8 `76b7b79bed7d` | 38.38 `e9152cbfc388` | 1.74 | 66.8 `76b7b79bed7d` | ff 125 C | 1.922e-09 `94354de7d1e5` | 2.768e-11 `5d0cf7f62584` | 69.4 | 1.922e-09 `94354de7d1e5` |
-| R | 0.35 | ss -55 C (extrapolated) | 188.6 `087e38ae3aa7` | 66.82 `055891368af9` | 2.82 | 188.6 `087e38ae3aa7` | ff 125 C | 1.851e-09 `d5ea7e9a198f` | 2.530e-11 `98da55d70a3f` | 73.2 | 1.851e-09 `d5ea7e9a198f` |
-| R | 0.30 | ss -55 C (extrapolated) | 1096 `3134c25d491a` | 177.4 `b3ee8d2b044f` | 6.18 | 1096 `3134c25d491a` | ff 125 C | 1.780e-09 `ce0cbd96b528` | 2.331e-11 `659365eeea54` | 76.4 | 1.780e-09 `ce0cbd96b528` |
-| R | 0.25 | ss -55 C (extrapolated) | 1.171e+04 `55dcb257d3ea` | 792.3 `20d51f071a0e` | 14.78 | 1.171e+04 `55dcb257d3ea` | ff 125 C | 1.709e-09 `b3fb10a45493` | 2.169e-11 `e917620e2e9a` | 78.8 | 1.709e-09 `b3fb10a45493` |
-| R | 0.20 | ss -55 C (extrapolated) | 1.295e+05 `41a9e8045f3e` | 4163 `1e88f0e30390` | 31.10 | 1.295e+05 `41a9e8045f3e` | ff 125 C | 1.635e-09 `637e251b42dd` | 2.026e-11 `ad03cf280f95` | 80.7 | 1.635e-09 `637e251b42dd` |
-| R | 0.15 | ss -55 C (extrapolated) | 1.368e+06 `03d2e4a63531` | 2.174e+04 `ddd57daa017b` | 62.93 | 1.368e+06 `03d2e4a63531` | ff 125 C | 1.549e-09 `7f7cf0de0753` | 1.910e-11 `fef220c3a913` | 81.1 | 1.549e-09 `7f7cf0de0753` |
-| L | 0.70 | ss 125 C | 12.14 `0592fb8c41c2` | 10.29 `79b20e3b3ccf` | 1.18 | 11.44 `00ab55026dc0` | ff 125 C | 1.625e-08 `8eb93ac3ba92` | 4.161e-10 `cbb1624ff010` | 39 | 1.625e-08 `8eb93ac3ba92` |
-| L | 0.60 | ss 25 C | 14 `688f915c49a6` | 12.29 `ec04800ad9ee` | 1.14 | 13.75 `b1878a961e68` | ff 125 C | 1.523e-08 `02aaccf0a816` | 3.801e-10 `9b883272aa29` | 40.1 | 1.523e-08 `02aaccf0a816` |
-| L | 0.50 | ss -40 C | 17.95 `4998fc15c2b0` | 15.35 `78f0319daa0c` | 1.17 | 17.94 `6926255667c4` | ff 125 C | 1.426e-08 `67116c422c8a` | 3.471e-10 `ab9132d11df3` | 41.1 | 1.426e-08 `67116c422c8a` |
-| L | 0.40 | ss -55 C (extrapolated) | 30.18 `4450f219dd35` | 22.37 `77f9154921a0` | 1.35 | 30.18 `4450f219dd35` | ff 125 C | 1.331e-08 `236d5e18d168` | 3.171e-10 `776c971f9700` | 42 | 1.331e-08 `236d5e18d168` |
-| L | 0.35 | ss -55 C (extrapolated) | 50.43 `075163907e44` | 30.69 `e7c657a699d2` | 1.64 | 50.43 `075163907e44` | ff 125 C | 1.284e-08 `9ee9dc2f98c1` | 3.027e-10 `869214348cc4` | 42.4 | 1.284e-08 `9ee9dc2f98c1` |
-| L | 0.30 | ss -55 C (extrapolated) | 126 `948d4c0af1fb` | 49.95 `d0bf3236c9ee` | 2.52 | 126 `948d4c0af1fb` | ff 125 C | 1.238e-08 `56cd992aafdf` | 2.888e-10 `554b1dd45e58` | 42.9 | 1.238e-08 `56cd992aafdf` |
-| L | 0.25 | ss -55 C (extrapolated) | 631.6 `3261c610e693` | 108.6 `0460ebc913c6` | 5.82 | 631.6 `3261c610e693` | ff 125 C | 1.190e-08 `617b6503b57b` | 2.755e-10 `ed76b998aa71` | 43.2 | 1.190e-08 `617b6503b57b` |
-| L | 0.20 | ss -55 C (extrapolated) | 5775 `620e85799619` | 352.6 `3b8279cd8ee6` | 16.38 | 5775 `620e85799619` | ff 125 C | 1.140e-08 `e3c9598c3c95` | 2.623e-10 `3adc546d41b5` | 43.4 | 1.140e-08 `e3c9598c3c95` |
-| L | 0.15 | ss -55 C (extrapolated) | 6.085e+04 `06b6c6e0f6d0` | 1683 `dc9ab6b22c8e` | 36.16 | 6.085e+04 `06b6c6e0f6d0` | ff 125 C | 1.081e-08 `03c94004d453` | 2.485e-10 `dda58467e603` | 43.5 | 1.081e-08 `03c94004d453` |
-| SL | 0.70 | ss 125 C | 10.4 `0d8225752704` | 8.575 `db1fc72a89cb` | 1.21 | not run | ff 125 C | 9.329e-08 `575469f6d530` | 4.120e-09 `20056e529ab8` | 22.6 | 9.329e-08 `575469f6d530` |
-| SL | 0.60 | ss 125 C | 11.6 `d3077a8d8d9d` | 9.902 `04f1ccd4bd32` | 1.17 | not run | ff 125 C | 8.780e-08 `53532a704a5f` | 3.822e-09 `d4f948e34d68` | 23 | 8.780e-08 `53532a704a5f` |
-| SL | 0.50 | ss 85 C | 13.51 `5e44ed75b40b` | 11.99 `b76e9827a613` | 1.13 | not run | ff 125 C | 8.249e-08 `7ec8b229550d` | 3.541e-09 `76b3433acf25` | 23.3 | 8.249e-08 `7ec8b229550d` |
-| SL | 0.40 | ss 85 C | 16.9 `c7b10e357f5f` | 15.43 `db7f1d67fe61` | 1.10 | not run | ff 125 C | 7.731e-08 `8cd99e4b71b2` | 3.274e-09 `73d2f4903b62` | 23.6 | 7.731e-08 `8cd99e4b71b2` |
-| SL | 0.35 | tt -55 C (extrapolated) | 21.1 `2d7638120152` | 18.62 `92c5c9799993` | 1.13 | not run | ff 125 C | 7.474e-08 `f28af948bd56` | 3.145e-09 `f7f569895548` | 23.8 | 7.474e-08 `f28af948bd56` |
-| SL | 0.30 | tt -55 C (extrapolated) | 31.75 `e645c78fda94` | 24.39 `85d0df590a66` | 1.30 | not run | ff 125 C | 7.215e-08 `b8263c4c33e0` | 3.017e-09 `7da8bc84dd2a` | 23.9 | 7.215e-08 `b8263c4c33e0` |
-| SL | 0.25 | tt -55 C (extrapolated) | 66.85 `d170c773134d` | 36.81 `1c2fd4ca5665` | 1.82 | not run | ff 125 C | 6.950e-08 `9bc0d4425427` | 2.890e-09 `2022c0e572aa` | 24.1 | 6.950e-08 `9bc0d4425427` |
-| SL | 0.20 | tt -55 C (extrapolated) | 268.4 `6c710ab78863` | 71.03 `6c9f8592b89e` | 3.78 | not run | ff 125 C | 6.667e-08 `9622d24ea9c3` | 2.761e-09 `1968e9846ea4` | 24.1 | 6.667e-08 `9622d24ea9c3` |
-| SL | 0.15 | tt -55 C (extrapolated) | 2117 `e7dfa3f770d5` | 197.6 `e714a5d427a0` | 10.71 | not run | ff 125 C | 6.335e-08 `0dbbd2beafb5` | 2.623e-09 `b985b6a213bf` | 24.2 | 6.335e-08 `0dbbd2beafb5` |
+| R | 0.70 | ss 85 C | 14.53 `60e5da137073` | 12.6 `eba2d3e374ab` | 1.15 | 13.91 `bfe31c2ff557` | ff 125 C | 2.379e-09 `c628b5b251bf` | 5.059e-11 `39ebd2e756d0` | 47 | 2.379e-09 `c628b5b251bf` |
+| R | 0.60 | ss 25 C | 17.69 `37a1bc60788c` | 15.33 `f3219438e9b3` | 1.15 | 17.42 `283596e7305a` | ff 125 C | 2.219e-09 `339d8b24e2f4` | 4.127e-11 `c1894607fb46` | 53.8 | 2.219e-09 `339d8b24e2f4` |
+| R | 0.50 | ss -55 C (extrapolated) | 25.96 `b9490384f52f` | 20.94 `61b2648c06a5` | 1.24 | 25.96 `b9490384f52f` | ff 125 C | 2.067e-09 `81b220b31bc0` | 3.376e-11 `50aef9f95c2e` | 61.2 | 2.067e-09 `81b220b31bc0` |
+| R | 0.40 | ss -55 C (extrapolated) | 66.8 `4ce3098fa772` | 38.38 `a9a5e4c72296` | 1.74 | 66.8 `4ce3098fa772` | ff 125 C | 1.922e-09 `9cc7c2712211` | 2.768e-11 `3e650f62b1ed` | 69.4 | 1.922e-09 `9cc7c2712211` |
+| R | 0.35 | ss -55 C (extrapolated) | 188.6 `77dc37dac1c2` | 66.82 `5957b171484f` | 2.82 | 188.6 `77dc37dac1c2` | ff 125 C | 1.851e-09 `39c7d65cbe2c` | 2.530e-11 `7773eee77749` | 73.2 | 1.851e-09 `39c7d65cbe2c` |
+| R | 0.30 | ss -55 C (extrapolated) | 1096 `113958e77430` | 177.4 `8020f0b920b8` | 6.18 | 1096 `113958e77430` | ff 125 C | 1.780e-09 `1dd342ebd040` | 2.331e-11 `4b9d229e84f4` | 76.4 | 1.780e-09 `1dd342ebd040` |
+| R | 0.25 | ss -55 C (extrapolated) | 1.171e+04 `8dcf946abbaa` | 792.3 `228c8a68608d` | 14.78 | 1.171e+04 `8dcf946abbaa` | ff 125 C | 1.709e-09 `eb9f79cb3150` | 2.169e-11 `47facca548a3` | 78.8 | 1.709e-09 `eb9f79cb3150` |
+| R | 0.20 | ss -55 C (extrapolated) | 1.295e+05 `0f5ab9dc686d` | 4163 `4e79f40a472a` | 31.10 | 1.295e+05 `0f5ab9dc686d` | ff 125 C | 1.635e-09 `b715bfd51f53` | 2.026e-11 `c350ea454e9e` | 80.7 | 1.635e-09 `b715bfd51f53` |
+| R | 0.15 | ss -55 C (extrapolated) | 1.368e+06 `926a3cb710e9` | 2.174e+04 `82e844ee7b2f` | 62.93 | 1.368e+06 `926a3cb710e9` | ff 125 C | 1.549e-09 `fb75d0494106` | 1.910e-11 `590ae9897031` | 81.1 | 1.549e-09 `fb75d0494106` |
+| L | 0.70 | ss 125 C | 12.14 `8ef73721cff1` | 10.29 `2e6a3fd4707b` | 1.18 | 11.44 `a6fc2adf6e14` | ff 125 C | 1.625e-08 `d9597cd57881` | 4.161e-10 `e2f4eac3b4e6` | 39 | 1.625e-08 `d9597cd57881` |
+| L | 0.60 | ss 25 C | 14 `eee0b73781d4` | 12.29 `c909f4e0d0f7` | 1.14 | 13.75 `77803392d5e8` | ff 125 C | 1.523e-08 `325abfede6a4` | 3.801e-10 `75c452783665` | 40.1 | 1.523e-08 `325abfede6a4` |
+| L | 0.50 | ss -40 C | 17.95 `4b618bdfd462` | 15.35 `71d70cd24dce` | 1.17 | 17.94 `95fe5f412f88` | ff 125 C | 1.426e-08 `33ac5536223a` | 3.471e-10 `c533814a2300` | 41.1 | 1.426e-08 `33ac5536223a` |
+| L | 0.40 | ss -55 C (extrapolated) | 30.18 `8c5167f217e3` | 22.37 `17d7e1559fa2` | 1.35 | 30.18 `8c5167f217e3` | ff 125 C | 1.331e-08 `a42421de6316` | 3.171e-10 `9c550d4971e8` | 42 | 1.331e-08 `a42421de6316` |
+| L | 0.35 | ss -55 C (extrapolated) | 50.43 `13ca01fa139f` | 30.69 `a530d2f5daf3` | 1.64 | 50.43 `13ca01fa139f` | ff 125 C | 1.284e-08 `fe38ac9a04d2` | 3.027e-10 `4c8a8bbce557` | 42.4 | 1.284e-08 `fe38ac9a04d2` |
+| L | 0.30 | ss -55 C (extrapolated) | 126 `7025ad77220f` | 49.95 `55cd58808814` | 2.52 | 126 `7025ad77220f` | ff 125 C | 1.238e-08 `7da0a300b449` | 2.888e-10 `dc83558690f6` | 42.9 | 1.238e-08 `7da0a300b449` |
+| L | 0.25 | ss -55 C (extrapolated) | 631.6 `57fac80f64c3` | 108.6 `6ad725221f5d` | 5.82 | 631.6 `57fac80f64c3` | ff 125 C | 1.190e-08 `42fda789ba13` | 2.755e-10 `42d5a454df8b` | 43.2 | 1.190e-08 `42fda789ba13` |
+| L | 0.20 | ss -55 C (extrapolated) | 5775 `1bb1d69a8273` | 352.6 `ceda5793395c` | 16.38 | 5775 `1bb1d69a8273` | ff 125 C | 1.140e-08 `684978dcce34` | 2.623e-10 `93d1abdee7c6` | 43.4 | 1.140e-08 `684978dcce34` |
+| L | 0.15 | ss -55 C (extrapolated) | 6.085e+04 `2bd579a9c459` | 1683 `e008ff1d465e` | 36.16 | 6.085e+04 `2bd579a9c459` | ff 125 C | 1.081e-08 `910d387dbf26` | 2.485e-10 `e5deb51055ba` | 43.5 | 1.081e-08 `910d387dbf26` |
+| SL | 0.70 | ss 125 C | 10.4 `276c1ab889e5` | 8.575 `fdcbb4233b1d` | 1.21 | not run | ff 125 C | 9.329e-08 `198ab1fdd853` | 4.120e-09 `b82b08435c40` | 22.6 | 9.329e-08 `198ab1fdd853` |
+| SL | 0.60 | ss 125 C | 11.6 `a7746231f3ac` | 9.902 `636685e70fe6` | 1.17 | not run | ff 125 C | 8.780e-08 `c8e2b8fb717e` | 3.822e-09 `7d214e9dd85c` | 23 | 8.780e-08 `c8e2b8fb717e` |
+| SL | 0.50 | ss 85 C | 13.51 `2f3298eb6d53` | 11.99 `fb916c81f11e` | 1.13 | not run | ff 125 C | 8.249e-08 `369b1214c5a1` | 3.541e-09 `233fa106ec7f` | 23.3 | 8.249e-08 `369b1214c5a1` |
+| SL | 0.40 | ss 85 C | 16.9 `11130f407590` | 15.43 `d806814643f0` | 1.10 | not run | ff 125 C | 7.731e-08 `0964be8014d6` | 3.274e-09 `be0185f81e06` | 23.6 | 7.731e-08 `0964be8014d6` |
+| SL | 0.35 | tt -55 C (extrapolated) | 21.1 `75e9a7c46c95` | 18.62 `b85d4b31d0de` | 1.13 | not run | ff 125 C | 7.474e-08 `7b6fbd7bbaa8` | 3.145e-09 `1335edbab1aa` | 23.8 | 7.474e-08 `7b6fbd7bbaa8` |
+| SL | 0.30 | tt -55 C (extrapolated) | 31.75 `e80f7fc53932` | 24.39 `e14b5cc51c3d` | 1.30 | not run | ff 125 C | 7.215e-08 `a8280ba20945` | 3.017e-09 `ec52f6b4c46a` | 23.9 | 7.215e-08 `a8280ba20945` |
+| SL | 0.25 | tt -55 C (extrapolated) | 66.85 `d6a995d0d624` | 36.81 `8c119b268b2a` | 1.82 | not run | ff 125 C | 6.950e-08 `aec9b75edcf6` | 2.890e-09 `5b1734aa9172` | 24.1 | 6.950e-08 `aec9b75edcf6` |
+| SL | 0.20 | tt -55 C (extrapolated) | 268.4 `1ea804ff5430` | 71.03 `39133d9ba07c` | 3.78 | not run | ff 125 C | 6.667e-08 `616da71242fa` | 2.761e-09 `07c239647273` | 24.1 | 6.667e-08 `616da71242fa` |
+| SL | 0.15 | tt -55 C (extrapolated) | 2117 `5657c4e49678` | 197.6 `15109fec7f5a` | 10.71 | not run | ff 125 C | 6.335e-08 `bfa4e7a99ce3` | 2.623e-09 `e5401f6a978e` | 24.2 | 6.335e-08 `bfa4e7a99ce3` |
 
 Measured: the slowest corner is ss -55 C (extrapolated) in 13 of 27 flavour/VDD rows; the leakiest is ff 125 C in 27 of 27. Where another corner is named, that is the one to design for at that flavour and VDD (e.g. a hot corner is slower than a cold one at high VDD when the temperature inversion point of the flavour lies below that VDD).
 
@@ -69,24 +69,24 @@ INVx1, slower edge of the direct transient (20 ps, 1 fF) and supply current at i
 
 | flavour | temperature | tt delay (ps) | ss delay (ps) | ff delay (ps) | tt leakage (A) | ss leakage (A) | ff leakage (A) |
 |---|---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 854 `dcba13a35035` | 1096 `3134c25d491a` | 681.6 `7f330d1847e4` | 1.194e-12 `98687da31144` | 6.821e-13 `40ebee4d4a53` | 1.421e-12 `9ef24b787eb7` |
-| R | -40 C | 559.9 `9a00ad3d3323` | 801.9 `23ebef5461db` | n/a | 1.307e-12 `f816118fe041` | 1.023e-12 `d831a0a82d00` | 1.819e-12 `a211271e8e59` |
-| R | 0 C | 245.5 `e1af76734a3c` | 398.8 `2fd6f4341a8c` | 191.4 `57c814ebc0e3` | 6.594e-12 `822c3f06c7f1` | 4.036e-12 `322bcc13e24a` | 1.006e-11 `0c15368ad3a6` |
-| R | 25 C | 177.4 `b3ee8d2b044f` | 279.7 `793fba223317` | 129.7 `bea3081b3681` | 2.331e-11 `659365eeea54` | 1.381e-11 `0f7becb5b74a` | 3.593e-11 `e8481fa9b1a2` |
-| R | 85 C | 97.83 `00004ad2900e` | 144.2 `b0b65d331464` | 72.06 `aee5dafcb744` | 3.166e-10 `873f057737fc` | 1.920e-10 `3a0fae725492` | 4.725e-10 `00ef4f0e85de` |
-| R | 125 C | 72.9 `bf3185085e44` | 103.5 `a6f2d3253779` | 55.43 `6560f14e01ee` | 1.223e-09 `d162d2f6d22e` | 7.614e-10 `b2879da7a84e` | 1.780e-09 `ce0cbd96b528` |
-| L | -55 C (extrapolated) | 101.2 `f0cdd2645f6d` | 126 `948d4c0af1fb` | 82.97 `0bb830e20709` | 3.467e-12 `bae750c1797a` | 2.160e-12 `10da0caf015a` | 5.457e-12 `7330a9378772` |
-| L | -40 C | 85.29 `3a60bbc86f64` | 105.8 `5d33b7e9d728` | 70.22 `89fe42b9955f` | 8.868e-12 `3ba9034a9c1b` | 5.116e-12 `875e9778db78` | 1.398e-11 `e9f462083644` |
-| L | 0 C | 59.52 `02b34fe71877` | 73.15 `828fca16a215` | 49.42 `1446e5bfb77a` | 8.777e-11 `0e61819153e8` | 5.070e-11 `9e90fc80e1ad` | 1.384e-10 `1f6f91422fef` |
-| L | 25 C | 49.95 `d0bf3236c9ee` | 61.13 `870d6d67a485` | 41.64 `735891adb46f` | 2.888e-10 `554b1dd45e58` | 1.691e-10 `a862cc79d51d` | 4.473e-10 `f59e21a2660d` |
-| L | 85 C | 36.12 `45d7b4aade6b` | 43.9 `bfacc83ac0fb` | 30.29 `6fe3e770cccd` | 2.722e-09 `070f23107d25` | 1.661e-09 `73d857cc0738` | 4.036e-09 `7f2edf26097a` |
-| L | 125 C | 30.56 `9c538d159848` | 37.06 `f7af22753bfa` | 25.68 `784deb9d2ddd` | 8.563e-09 `fbfc9a45124f` | 5.376e-09 `f19f00713321` | 1.238e-08 `56cd992aafdf` |
-| SL | -55 C (extrapolated) | 31.75 `e645c78fda94` | n/a | n/a | 6.401e-11 `dbc20e22f9f6` | 3.621e-11 `54b5e9e850e2` | 1.046e-10 `e78c448d4e8b` |
-| SL | -40 C | 30.06 `f98b059e41d3` | n/a | 25.72 `48be3a6423a5` | 1.566e-10 `a731d8d861ea` | 8.851e-11 `a5b7d2c44dfb` | 2.536e-10 `a4c9a185df80` |
-| SL | 0 C | 26.31 `47d03c4d6057` | n/a | 22.55 `848d4613973f` | 1.121e-09 `0e2f03527747` | 6.465e-10 `4401191c0d9f` | 1.764e-09 `e475efb521b5` |
-| SL | 25 C | 24.39 `85d0df590a66` | n/a | 20.93 `c3163b69ad3f` | 3.017e-09 `7da8bc84dd2a` | 1.771e-09 `998677f8252a` | 4.658e-09 `c8d8dcf9d556` |
-| SL | 85 C | 20.75 `a2b3bd58493e` | 24.66 `a9bfcfb45bff` | 17.81 `9a43df8eb309` | 1.938e-08 `3ea9712f2e0c` | 1.190e-08 `1ac20321bc30` | 2.861e-08 `a02e1260437a` |
-| SL | 125 C | 18.87 `2dcc683b82b9` | 22.44 `9889a2df8316` | 16.19 `a2b0db208342` | 5.018e-08 `a1e0e07ef534` | 3.171e-08 `be97a2568ada` | 7.215e-08 `b8263c4c33e0` |
+| R | -55 C (extrapolated) | 854 `6b6ccc81c0cb` | 1096 `113958e77430` | 681.6 `bda5f135f336` | 1.194e-12 `a93eb450a4c5` | 6.821e-13 `c0d81df95da0` | 1.421e-12 `f274c569e887` |
+| R | -40 C | 559.9 `8739cca4e947` | 801.9 `d6e954bcef75` | n/a | 1.307e-12 `cf0018e56f8d` | 1.023e-12 `817e427492a7` | 1.819e-12 `a93beb407b09` |
+| R | 0 C | 245.5 `e8d917188d7e` | 398.8 `4319c4d7f06f` | 191.4 `7ce8888ad17d` | 6.594e-12 `541a928979c7` | 4.036e-12 `2ab963f875f6` | 1.006e-11 `fc83101c7aec` |
+| R | 25 C | 177.4 `8020f0b920b8` | 279.7 `7b27f96685c8` | 129.7 `b5ab23405bb2` | 2.331e-11 `4b9d229e84f4` | 1.381e-11 `6363ad43b064` | 3.593e-11 `5be0a647420f` |
+| R | 85 C | 97.83 `d0ef4ab116fe` | 144.2 `a37619be92fa` | 72.06 `d59cbfefb0fe` | 3.166e-10 `e1214da44ee8` | 1.920e-10 `d18027a2ce0c` | 4.725e-10 `950526a9be8c` |
+| R | 125 C | 72.9 `8257d09d6a24` | 103.5 `f6d6aefe1ee5` | 55.43 `d7c768f38d0e` | 1.223e-09 `62523b3ca79b` | 7.614e-10 `7862a9a05211` | 1.780e-09 `1dd342ebd040` |
+| L | -55 C (extrapolated) | 101.2 `c0c4617aa1c4` | 126 `7025ad77220f` | 82.97 `2069290d318f` | 3.467e-12 `c102a471c546` | 2.160e-12 `4dcb203b1a9c` | 5.457e-12 `52a5e614b30a` |
+| L | -40 C | 85.29 `21b420674300` | 105.8 `f258d8957868` | 70.22 `2b1c80edb5ba` | 8.868e-12 `110c6a78aaa8` | 5.116e-12 `9c3ccee2b315` | 1.398e-11 `7bbbfd4aab1b` |
+| L | 0 C | 59.52 `cd5610462458` | 73.15 `99271817cdc9` | 49.42 `c6305872ea65` | 8.777e-11 `5350c595ad21` | 5.070e-11 `0a21f2424248` | 1.384e-10 `cbe27b57fe58` |
+| L | 25 C | 49.95 `55cd58808814` | 61.13 `b01aaf62ec09` | 41.64 `fb2b0a3e6f39` | 2.888e-10 `dc83558690f6` | 1.691e-10 `cf0fdfd9b696` | 4.473e-10 `a2ff2b368c60` |
+| L | 85 C | 36.12 `b93f0a0caeee` | 43.9 `20945c5372f8` | 30.29 `6bea24ac2ee9` | 2.722e-09 `4186460cc605` | 1.661e-09 `d38d9be9547b` | 4.036e-09 `14e3dca88725` |
+| L | 125 C | 30.56 `7dfa955a2e49` | 37.06 `aeb6f6ce7a4d` | 25.68 `5431aa51659d` | 8.563e-09 `2dcdff1aa26f` | 5.376e-09 `c170aed507f2` | 1.238e-08 `7da0a300b449` |
+| SL | -55 C (extrapolated) | 31.75 `e80f7fc53932` | n/a | n/a | 6.401e-11 `0c7885d862cc` | 3.621e-11 `ea5110bf607a` | 1.046e-10 `54d3243a2cc8` |
+| SL | -40 C | 30.06 `e895756e5f34` | n/a | 25.72 `d8c01df04bec` | 1.566e-10 `a483f8a90255` | 8.851e-11 `585576a40055` | 2.536e-10 `36da265d31f1` |
+| SL | 0 C | 26.31 `2739848d0dfe` | n/a | 22.55 `2ac89a979315` | 1.121e-09 `cdd99e3c0d11` | 6.465e-10 `edd2a0e44f22` | 1.764e-09 `294e78508c19` |
+| SL | 25 C | 24.39 `e14b5cc51c3d` | n/a | 20.93 `37e09ec8d2a0` | 3.017e-09 `ec52f6b4c46a` | 1.771e-09 `950838dfe3cc` | 4.658e-09 `3fbf19194adf` |
+| SL | 85 C | 20.75 `5b18295cc1c0` | 24.66 `2c100e3c70f7` | 17.81 `4c44d4d83795` | 1.938e-08 `25512f944278` | 1.190e-08 `73ffcc53ac47` | 2.861e-08 `b34e6428f273` |
+| SL | 125 C | 18.87 `fa7dd97a49a4` | 22.44 `9ca15206c5d9` | 16.19 `a24c38d15a19` | 5.018e-08 `2686676c588b` | 3.171e-08 `d18c25e2437f` | 7.215e-08 `a8280ba20945` |
 
 ![delay and leakage vs temperature per process](space/space_process_temp.png)
 
@@ -102,26 +102,26 @@ Each curve is a DC sweep where one of the operating-point strategies (`swing.VAR
 
 | flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `b6dcee927623` | 0.15 `b6dcee927623` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.20 V, AOI22xp5 0.15 V, OAI211xp5 0.50 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, BUFx4 0.15 V |
-| R | -40 C | 0.15 `a0e2994af321` | 0.15 `a0e2994af321` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.15 V |
-| R | 0 C | 0.15 `8aafab3a5b0b` | 0.15 `8aafab3a5b0b` | all switch at every VDD of the list | - | - |
-| R | 25 C | 0.15 `0a3558d1e5ed` | 0.15 `0a3558d1e5ed` | all switch at every VDD of the list | - | - |
-| R | 85 C | 0.15 `a4e40809d060` | 0.15 `a4e40809d060` | all switch at every VDD of the list | - | - |
-| R | 125 C | 0.15 `d214221f1f1e` | 0.15 `d214221f1f1e` | all switch at every VDD of the list | - | - |
-| L | -55 C (extrapolated) | 0.15 `5e3b8e265035` | 0.15 `5e3b8e265035` | all switch at every VDD of the list | - | - |
-| L | -40 C | 0.15 `311e754a37d8` | 0.15 `311e754a37d8` | all switch at every VDD of the list | - | - |
-| L | 0 C | 0.15 `93cf235fbe16` | 0.15 `93cf235fbe16` | all switch at every VDD of the list | - | - |
-| L | 25 C | 0.15 `6c2b24689c46` | 0.15 `6c2b24689c46` | all switch at every VDD of the list | - | - |
-| L | 85 C | 0.15 `0d53b2d2aa96` | 0.15 `0d53b2d2aa96` | all switch at every VDD of the list | - | - |
-| L | 125 C | 0.15 `f5451ca5f4cf` | 0.15 `f5451ca5f4cf` | all switch at every VDD of the list | - | - |
-| SL | -55 C (extrapolated) | 0.15 `c281c9a449a1` | 0.15 `c281c9a449a1` | all switch at every VDD of the list | - | - |
-| SL | -40 C | 0.15 `e5d17def1619` | 0.15 `e5d17def1619` | all switch at every VDD of the list | - | - |
-| SL | 0 C | 0.15 `421b4d606b40` | 0.15 `421b4d606b40` | all switch at every VDD of the list | - | - |
-| SL | 25 C | 0.15 `fcefba15c8dd` | 0.15 `fcefba15c8dd` | all switch at every VDD of the list | - | - |
-| SL | 85 C | 0.15 `3ecdd963032a` | 0.15 `3ecdd963032a` | all switch at every VDD of the list | - | - |
-| SL | 125 C | 0.15 `4bb5188d9714` | 0.15 `4bb5188d9714` | all switch at every VDD of the list | - | - |
+| R | -55 C (extrapolated) | 0.15 `fef3ecc35440` | 0.15 `fef3ecc35440` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.20 V, AOI22xp5 0.15 V, OAI211xp5 0.50 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, BUFx4 0.15 V |
+| R | -40 C | 0.15 `78c33937b437` | 0.15 `78c33937b437` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.15 V |
+| R | 0 C | 0.15 `54a70f06669a` | 0.15 `54a70f06669a` | all switch at every VDD of the list | - | - |
+| R | 25 C | 0.15 `fd4318254721` | 0.15 `fd4318254721` | all switch at every VDD of the list | - | - |
+| R | 85 C | 0.15 `90088e4bdf87` | 0.15 `90088e4bdf87` | all switch at every VDD of the list | - | - |
+| R | 125 C | 0.15 `535098e63771` | 0.15 `535098e63771` | all switch at every VDD of the list | - | - |
+| L | -55 C (extrapolated) | 0.15 `9bca2d523a16` | 0.15 `9bca2d523a16` | all switch at every VDD of the list | - | - |
+| L | -40 C | 0.15 `c41c81c27069` | 0.15 `c41c81c27069` | all switch at every VDD of the list | - | - |
+| L | 0 C | 0.15 `f8209b95d4fd` | 0.15 `f8209b95d4fd` | all switch at every VDD of the list | - | - |
+| L | 25 C | 0.15 `d6edba4f4cc7` | 0.15 `d6edba4f4cc7` | all switch at every VDD of the list | - | - |
+| L | 85 C | 0.15 `5f074b2626fe` | 0.15 `5f074b2626fe` | all switch at every VDD of the list | - | - |
+| L | 125 C | 0.15 `92d3ea35bb7d` | 0.15 `92d3ea35bb7d` | all switch at every VDD of the list | - | - |
+| SL | -55 C (extrapolated) | 0.15 `3e96afcafe68` | 0.15 `3e96afcafe68` | all switch at every VDD of the list | - | - |
+| SL | -40 C | 0.15 `8decf0d2a863` | 0.15 `8decf0d2a863` | all switch at every VDD of the list | - | - |
+| SL | 0 C | 0.15 `47789ff98c1d` | 0.15 `47789ff98c1d` | all switch at every VDD of the list | - | - |
+| SL | 25 C | 0.15 `51377c18aa4d` | 0.15 `51377c18aa4d` | all switch at every VDD of the list | - | - |
+| SL | 85 C | 0.15 `ea7934d91bad` | 0.15 `ea7934d91bad` | all switch at every VDD of the list | - | - |
+| SL | 125 C | 0.15 `34719bbc40d7` | 0.15 `34719bbc40d7` | all switch at every VDD of the list | - | - |
 
-Check of one method against the other (1120 rows with both a DC curve and a ramp): the switching voltages differ by median 0.004 %, worst 0.859 % of VDD (R XOR2xp5, 0.15 V, -55 C (extrapolated), DC `4f747f490343`). 6 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 14 rows use the ramp because no DC strategy gave an accepted solution, 1 of them powered up from 0 V because ngspice found no initial operating point either.
+Check of one method against the other (1120 rows with both a DC curve and a ramp): the switching voltages differ by median 0.004 %, worst 0.859 % of VDD (R XOR2xp5, 0.15 V, -55 C (extrapolated), DC `70d7ce6971d3`). 6 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 14 rows use the ramp because no DC strategy gave an accepted solution, 1 of them powered up from 0 V because ngspice found no initial operating point either.
 
 ### Predictable window: from the top VDD down to where prediction or playback leaves 10 %
 
@@ -129,24 +129,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.2 % (NAND2xp33, fall) `099c77229883`: predicted too fast (15.2 ps vs direct 16.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `b5a43034d19b`: predicted too fast (15.4 ps vs direct 17.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.5 % (NAND2xp33, fall) `99391fb14676`: predicted too fast (15.7 ps vs direct 17.5 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.6 % (NAND2xp33, fall) `8c46adca875a`: predicted too fast (15.8 ps vs direct 17.7 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.5 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.1 % (NAND2xp33, fall) `c0d60fdb9f2c`: predicted too fast (15.9 ps vs direct 17.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `07b52f525e98`: predicted too fast (15.9 ps vs direct 18 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `e9f9d00ed062`: predicted too fast (11.7 ps vs direct 13.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.8 % (NAND2xp33, fall) `badd0f08d04f`: predicted too fast (11.8 ps vs direct 13.2 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.2 % (NAND2xp33, fall) `ec259fa6a804`: predicted too fast (12 ps vs direct 13.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `52ee4f4d391a`: predicted too fast (12.1 ps vs direct 13.6 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.2 % (NAND2xp33, fall) `0c7feb3df93b`: predicted too fast (12.1 ps vs direct 13.8 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (INVx1, fall) `a855f3a91feb`: predicted too fast (7.88 ps vs direct 9.05 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.8 % (INVx1, fall) `e76b09ef8ad1`: predicted too fast (5.94 ps vs direct 6.89 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +0.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -14.4 % (INVx1, fall) `441c2b263b88`: predicted too fast (5.96 ps vs direct 6.96 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.1 % (INVx1, fall) `673be34dea96`: predicted too fast (5.98 ps vs direct 7.12 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.3 % (INVx1, fall) `cf7bbbeadb18`: predicted too fast (5.96 ps vs direct 7.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.6 % (INVx1, fall) `bff9fb4a73e5`: predicted too fast (5.83 ps vs direct 7.35 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -23.0 % (INVx1, rise) `04153e8fbb40`: predicted too fast (6.83 ps vs direct 8.87 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.2 % (NAND2xp33, fall) `e21c794181e4`: predicted too fast (15.2 ps vs direct 16.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `9563be319ee1`: predicted too fast (15.4 ps vs direct 17.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.5 % (NAND2xp33, fall) `d3058bb16896`: predicted too fast (15.7 ps vs direct 17.5 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.6 % (NAND2xp33, fall) `bd0be33f0b22`: predicted too fast (15.8 ps vs direct 17.7 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.5 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.1 % (NAND2xp33, fall) `ed8f95292092`: predicted too fast (15.9 ps vs direct 17.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `7c37f9f54eb5`: predicted too fast (15.9 ps vs direct 18 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `01aa510c97bb`: predicted too fast (11.7 ps vs direct 13.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.8 % (NAND2xp33, fall) `2b4b79b41ec4`: predicted too fast (11.8 ps vs direct 13.2 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.2 % (NAND2xp33, fall) `282043e44465`: predicted too fast (12 ps vs direct 13.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `ba8b5112daa7`: predicted too fast (12.1 ps vs direct 13.6 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.2 % (NAND2xp33, fall) `8e79eaca7859`: predicted too fast (12.1 ps vs direct 13.8 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (INVx1, fall) `a00fe6fbd430`: predicted too fast (7.88 ps vs direct 9.05 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.8 % (INVx1, fall) `a663a847a84d`: predicted too fast (5.94 ps vs direct 6.89 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +0.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -14.4 % (INVx1, fall) `7c3cf08712fa`: predicted too fast (5.96 ps vs direct 6.96 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.1 % (INVx1, fall) `809add35b4dd`: predicted too fast (5.98 ps vs direct 7.12 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.3 % (INVx1, fall) `c095a54752a3`: predicted too fast (5.96 ps vs direct 7.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.6 % (INVx1, fall) `eacd246ab979`: predicted too fast (5.83 ps vs direct 7.35 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -23.0 % (INVx1, rise) `681ae923a8fe`: predicted too fast (6.83 ps vs direct 8.87 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -191,24 +191,24 @@ Figure: `make report`; model 7nm_TT.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 636.66 | `44365ea2e01a` | 1.194e-12 | `98687da31144` |
-| R | -40 C | 472.27 | `e56011fcf90b` | 1.307e-12 | `f816118fe041` |
-| R | 0 C | 245.53 | `e1af76734a3c` | 6.594e-12 | `822c3f06c7f1` |
-| R | 25 C | 177.39 | `b3ee8d2b044f` | 2.331e-11 | `659365eeea54` |
-| R | 85 C | 97.83 | `00004ad2900e` | 3.166e-10 | `873f057737fc` |
-| R | 125 C | 72.90 | `bf3185085e44` | 1.223e-09 | `d162d2f6d22e` |
-| L | -55 C (extrapolated) | 57.39 | `44946b95a115` | 3.467e-12 | `bae750c1797a` |
-| L | -40 C | 53.08 | `1abd28b02499` | 8.868e-12 | `3ba9034a9c1b` |
-| L | 0 C | 43.84 | `8cafdc8a2215` | 8.777e-11 | `0e61819153e8` |
-| L | 25 C | 39.41 | `ada5eba6ecb4` | 2.888e-10 | `554b1dd45e58` |
-| L | 85 C | 31.63 | `ea89aa0b42e4` | 2.722e-09 | `070f23107d25` |
-| L | 125 C | 27.96 | `27cba2726f17` | 8.563e-09 | `fbfc9a45124f` |
-| SL | -55 C (extrapolated) | 21.98 | `699aba23885c` | 6.401e-11 | `dbc20e22f9f6` |
-| SL | -40 C | 21.55 | `af3dbd4c4156` | 1.566e-10 | `a731d8d861ea` |
-| SL | 0 C | 20.27 | `5d7815d3cebd` | 1.121e-09 | `0e2f03527747` |
-| SL | 25 C | 19.46 | `fbd707237255` | 3.017e-09 | `7da8bc84dd2a` |
-| SL | 85 C | 17.61 | `4ac7d37716a7` | 1.938e-08 | `3ea9712f2e0c` |
-| SL | 125 C | 16.54 | `469b8ef40a65` | 5.018e-08 | `a1e0e07ef534` |
+| R | -55 C (extrapolated) | 636.66 | `b92807e4233d` | 1.194e-12 | `a93eb450a4c5` |
+| R | -40 C | 472.27 | `276980a44cab` | 1.307e-12 | `cf0018e56f8d` |
+| R | 0 C | 245.53 | `e8d917188d7e` | 6.594e-12 | `541a928979c7` |
+| R | 25 C | 177.39 | `8020f0b920b8` | 2.331e-11 | `4b9d229e84f4` |
+| R | 85 C | 97.83 | `d0ef4ab116fe` | 3.166e-10 | `e1214da44ee8` |
+| R | 125 C | 72.90 | `8257d09d6a24` | 1.223e-09 | `62523b3ca79b` |
+| L | -55 C (extrapolated) | 57.39 | `a5ca61fbf000` | 3.467e-12 | `c102a471c546` |
+| L | -40 C | 53.08 | `2941e0140679` | 8.868e-12 | `110c6a78aaa8` |
+| L | 0 C | 43.84 | `3854c4d79909` | 8.777e-11 | `5350c595ad21` |
+| L | 25 C | 39.41 | `703c669789f6` | 2.888e-10 | `dc83558690f6` |
+| L | 85 C | 31.63 | `477ef092f6b8` | 2.722e-09 | `4186460cc605` |
+| L | 125 C | 27.96 | `be82d39ad55a` | 8.563e-09 | `2dcdff1aa26f` |
+| SL | -55 C (extrapolated) | 21.98 | `badb2fe17326` | 6.401e-11 | `0c7885d862cc` |
+| SL | -40 C | 21.55 | `2ae9b19f1228` | 1.566e-10 | `a483f8a90255` |
+| SL | 0 C | 20.27 | `393f06cf7215` | 1.121e-09 | `cdd99e3c0d11` |
+| SL | 25 C | 19.46 | `d8d985630b40` | 3.017e-09 | `ec52f6b4c46a` |
+| SL | 85 C | 17.61 | `09109a259c7f` | 1.938e-08 | `25512f944278` |
+| SL | 125 C | 16.54 | `547431327071` | 5.018e-08 | `2686676c588b` |
 
 ![temperature trends R](space/space_temp_R.png)
 
@@ -232,26 +232,26 @@ Each curve is a DC sweep where one of the operating-point strategies (`swing.VAR
 
 | flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `9c3925049251` | 0.15 `9c3925049251` | all switch at every VDD of the list | - | NAND2xp33 0.15 V, AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.40 V, AOI22xp5 0.35 V, AOI22xp5 0.15 V, OAI211xp5 0.60 V, OAI211xp5 0.50 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, XOR2xp5 0.70 V, XOR2xp5 0.60 V, XOR2xp5 0.50 V, XOR2xp5 0.40 V, XOR2xp5 0.35 V, XOR2xp5 0.15 V, BUFx4 0.15 V |
-| R | -40 C | 0.15 `4c1e6a267187` | 0.15 `4c1e6a267187` | all switch at every VDD of the list | - | AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.35 V |
-| R | 0 C | 0.15 `5eda30b2ff53` | 0.15 `5eda30b2ff53` | all switch at every VDD of the list | - | - |
-| R | 25 C | 0.15 `6755be20eafa` | 0.15 `6755be20eafa` | all switch at every VDD of the list | - | - |
-| R | 85 C | 0.15 `6ab49d11e894` | 0.15 `6ab49d11e894` | all switch at every VDD of the list | - | - |
-| R | 125 C | 0.15 `7472858d406e` | 0.15 `7472858d406e` | all switch at every VDD of the list | - | - |
-| L | -55 C (extrapolated) | 0.15 `7b7d7a5bfacd` | 0.15 `7b7d7a5bfacd` | all switch at every VDD of the list | - | - |
-| L | -40 C | 0.15 `483f010ab7f6` | 0.15 `483f010ab7f6` | all switch at every VDD of the list | - | - |
-| L | 0 C | 0.15 `2df699760eef` | 0.15 `2df699760eef` | all switch at every VDD of the list | - | - |
-| L | 25 C | 0.15 `9547aa336320` | 0.15 `9547aa336320` | all switch at every VDD of the list | - | - |
-| L | 85 C | 0.15 `38468b621d44` | 0.15 `38468b621d44` | all switch at every VDD of the list | - | - |
-| L | 125 C | 0.15 `11b3f829ccdf` | 0.15 `11b3f829ccdf` | all switch at every VDD of the list | - | - |
-| SL | -55 C (extrapolated) | 0.15 `4b258bead69c` | 0.15 `4b258bead69c` | all switch at every VDD of the list | - | - |
-| SL | -40 C | 0.15 `98237a055444` | 0.15 `98237a055444` | all switch at every VDD of the list | - | - |
-| SL | 0 C | 0.15 `9c14615d8da7` | 0.15 `9c14615d8da7` | all switch at every VDD of the list | - | - |
-| SL | 25 C | 0.15 `4ee54f2190c6` | 0.15 `4ee54f2190c6` | all switch at every VDD of the list | - | - |
-| SL | 85 C | 0.15 `e17dca16da1f` | 0.15 `e17dca16da1f` | all switch at every VDD of the list | - | - |
-| SL | 125 C | 0.15 `c9214c72ff7f` | 0.15 `c9214c72ff7f` | all switch at every VDD of the list | - | - |
+| R | -55 C (extrapolated) | 0.15 `4103f49cbf82` | 0.15 `4103f49cbf82` | all switch at every VDD of the list | - | NAND2xp33 0.15 V, AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.40 V, AOI22xp5 0.35 V, AOI22xp5 0.15 V, OAI211xp5 0.60 V, OAI211xp5 0.50 V, OAI211xp5 0.40 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V, XOR2xp5 0.70 V, XOR2xp5 0.60 V, XOR2xp5 0.50 V, XOR2xp5 0.40 V, XOR2xp5 0.35 V, XOR2xp5 0.15 V, BUFx4 0.15 V |
+| R | -40 C | 0.15 `47a6ce1922f9` | 0.15 `47a6ce1922f9` | all switch at every VDD of the list | - | AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.35 V |
+| R | 0 C | 0.15 `faf8c1d915ea` | 0.15 `faf8c1d915ea` | all switch at every VDD of the list | - | - |
+| R | 25 C | 0.15 `4892b1c70aac` | 0.15 `4892b1c70aac` | all switch at every VDD of the list | - | - |
+| R | 85 C | 0.15 `4a05df930e20` | 0.15 `4a05df930e20` | all switch at every VDD of the list | - | - |
+| R | 125 C | 0.15 `9e1147e5f9bd` | 0.15 `9e1147e5f9bd` | all switch at every VDD of the list | - | - |
+| L | -55 C (extrapolated) | 0.15 `cbbb9e3f46cf` | 0.15 `cbbb9e3f46cf` | all switch at every VDD of the list | - | - |
+| L | -40 C | 0.15 `1eeef6bf4b98` | 0.15 `1eeef6bf4b98` | all switch at every VDD of the list | - | - |
+| L | 0 C | 0.15 `c5d97f86b696` | 0.15 `c5d97f86b696` | all switch at every VDD of the list | - | - |
+| L | 25 C | 0.15 `3ee96d78792b` | 0.15 `3ee96d78792b` | all switch at every VDD of the list | - | - |
+| L | 85 C | 0.15 `261a2495875e` | 0.15 `261a2495875e` | all switch at every VDD of the list | - | - |
+| L | 125 C | 0.15 `e56882f9eb5b` | 0.15 `e56882f9eb5b` | all switch at every VDD of the list | - | - |
+| SL | -55 C (extrapolated) | 0.15 `a653f7f8ca6e` | 0.15 `a653f7f8ca6e` | all switch at every VDD of the list | - | - |
+| SL | -40 C | 0.15 `03ddf1a2a50f` | 0.15 `03ddf1a2a50f` | all switch at every VDD of the list | - | - |
+| SL | 0 C | 0.15 `b07a35853562` | 0.15 `b07a35853562` | all switch at every VDD of the list | - | - |
+| SL | 25 C | 0.15 `5f4df9350935` | 0.15 `5f4df9350935` | all switch at every VDD of the list | - | - |
+| SL | 85 C | 0.15 `5d875cf7ae00` | 0.15 `5d875cf7ae00` | all switch at every VDD of the list | - | - |
+| SL | 125 C | 0.15 `2b09c60f284a` | 0.15 `2b09c60f284a` | all switch at every VDD of the list | - | - |
 
-Check of one method against the other (1112 rows with both a DC curve and a ramp): the switching voltages differ by median 0.004 %, worst 0.879 % of VDD (R XOR2xp5, 0.20 V, -55 C (extrapolated), DC `ac29eb705997`). 4 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 22 rows use the ramp because no DC strategy gave an accepted solution, 4 of them powered up from 0 V because ngspice found no initial operating point either.
+Check of one method against the other (1112 rows with both a DC curve and a ramp): the switching voltages differ by median 0.004 %, worst 0.879 % of VDD (R XOR2xp5, 0.20 V, -55 C (extrapolated), DC `89c72808e436`). 4 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 22 rows use the ramp because no DC strategy gave an accepted solution, 4 of them powered up from 0 V because ngspice found no initial operating point either.
 
 ### Predictable window: from the top VDD down to where prediction or playback leaves 10 %
 
@@ -259,24 +259,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.9 % (NAND2xp33, fall) `7d764dca4bc9`: predicted too fast (17.9 ps vs direct 20 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.0 % (NAND2xp33, rise) `f661a031b65a`: predicted too fast (24 ps vs direct 27 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, rise) `6dcaef9d68e7`: predicted too fast (25 ps vs direct 28.3 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, rise) `637b9eef9d2f`: predicted too fast (25.5 ps vs direct 28.9 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.1 % (NAND2xp33, rise) `d03a94956007`: predicted too fast (26.4 ps vs direct 30 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.3 % (NAND2xp33, rise) `fdc549df2211`: predicted too fast (26.8 ps vs direct 30.5 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `6b90ca87588c`: predicted too fast (13.7 ps vs direct 15.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, fall) `b59ddd7e3f24`: predicted too fast (13.9 ps vs direct 15.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, fall) `d1dd56a67d26`: predicted too fast (14.2 ps vs direct 16.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.0 % (NAND2xp33, rise) `115fad55b39f`: predicted too fast (21 ps vs direct 23.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.6 % (NAND2xp33, rise) `42d1dd04e25c`: predicted too fast (21.7 ps vs direct 24.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (NAND2xp33, rise) `dcd0fb13ea47`: predicted too fast (22 ps vs direct 25.3 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.9 % (NAND2xp33, fall) `ae4f1219097e`: predicted too fast (17.9 ps vs direct 20 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.0 % (NAND2xp33, rise) `82e85f8c22b4`: predicted too fast (24 ps vs direct 27 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, rise) `2e1653b93d29`: predicted too fast (25 ps vs direct 28.3 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, rise) `873915ba879d`: predicted too fast (25.5 ps vs direct 28.9 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.1 % (NAND2xp33, rise) `dec3388153d9`: predicted too fast (26.4 ps vs direct 30 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.3 % (NAND2xp33, rise) `7cdef48f326f`: predicted too fast (26.8 ps vs direct 30.5 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `1440f6f0dfb9`: predicted too fast (13.7 ps vs direct 15.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, fall) `a09021b0f88a`: predicted too fast (13.9 ps vs direct 15.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, fall) `37a0842ef88b`: predicted too fast (14.2 ps vs direct 16.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.0 % (NAND2xp33, rise) `d9cd8864888c`: predicted too fast (21 ps vs direct 23.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.6 % (NAND2xp33, rise) `0ac8edbd0f16`: predicted too fast (21.7 ps vs direct 24.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (NAND2xp33, rise) `f926cd27eace`: predicted too fast (22 ps vs direct 25.3 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 | SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated), left out of the card |
 | SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated), left out of the card |
 | SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated), left out of the card |
 | SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated), left out of the card |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.8 % (INVx1, fall) `02fdebde157b`: predicted too fast (7.17 ps vs direct 8.72 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -19.6 % (INVx1, fall) `9a212014a04c`: predicted too fast (7.08 ps vs direct 8.8 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.8 % (INVx1, fall) `1c0218dcd44d`: predicted too fast (7.17 ps vs direct 8.72 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -19.6 % (INVx1, fall) `6c8acc9d528c`: predicted too fast (7.08 ps vs direct 8.8 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -327,24 +327,24 @@ Figure: `make report`; model 7nm_SS.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 1096.33 | `3134c25d491a` | 6.821e-13 | `40ebee4d4a53` |
-| R | -40 C | 801.92 | `23ebef5461db` | 1.023e-12 | `d831a0a82d00` |
-| R | 0 C | 398.79 | `2fd6f4341a8c` | 4.036e-12 | `322bcc13e24a` |
-| R | 25 C | 279.67 | `793fba223317` | 1.381e-11 | `0f7becb5b74a` |
-| R | 85 C | 144.24 | `b0b65d331464` | 1.920e-10 | `3a0fae725492` |
-| R | 125 C | 103.51 | `a6f2d3253779` | 7.614e-10 | `b2879da7a84e` |
-| L | -55 C (extrapolated) | nan | `-` | 2.160e-12 | `10da0caf015a` |
-| L | -40 C | 74.65 | `7eeb492cf386` | 5.116e-12 | `875e9778db78` |
-| L | 0 C | 60.08 | `2f1866c85b77` | 5.070e-11 | `9e90fc80e1ad` |
-| L | 25 C | 53.14 | `f908f0f942f3` | 1.691e-10 | `a862cc79d51d` |
-| L | 85 C | 41.21 | `4777f18db136` | 1.661e-09 | `73d857cc0738` |
-| L | 125 C | 35.76 | `fa600441ef49` | 5.376e-09 | `f19f00713321` |
-| SL | -55 C (extrapolated) | nan | `-` | 3.621e-11 | `54b5e9e850e2` |
-| SL | -40 C | nan | `-` | 8.851e-11 | `a5b7d2c44dfb` |
-| SL | 0 C | nan | `-` | 6.465e-10 | `4401191c0d9f` |
-| SL | 25 C | nan | `-` | 1.771e-09 | `998677f8252a` |
-| SL | 85 C | 21.36 | `f2250cc8a691` | 1.190e-08 | `1ac20321bc30` |
-| SL | 125 C | 19.94 | `c854f5e47564` | 3.171e-08 | `be97a2568ada` |
+| R | -55 C (extrapolated) | 1096.33 | `113958e77430` | 6.821e-13 | `c0d81df95da0` |
+| R | -40 C | 801.92 | `d6e954bcef75` | 1.023e-12 | `817e427492a7` |
+| R | 0 C | 398.79 | `4319c4d7f06f` | 4.036e-12 | `2ab963f875f6` |
+| R | 25 C | 279.67 | `7b27f96685c8` | 1.381e-11 | `6363ad43b064` |
+| R | 85 C | 144.24 | `a37619be92fa` | 1.920e-10 | `d18027a2ce0c` |
+| R | 125 C | 103.51 | `f6d6aefe1ee5` | 7.614e-10 | `7862a9a05211` |
+| L | -55 C (extrapolated) | nan | `-` | 2.160e-12 | `4dcb203b1a9c` |
+| L | -40 C | 74.65 | `6668851c6319` | 5.116e-12 | `9c3ccee2b315` |
+| L | 0 C | 60.08 | `cf8bf2b440e3` | 5.070e-11 | `0a21f2424248` |
+| L | 25 C | 53.14 | `4e583e0c1fea` | 1.691e-10 | `cf0fdfd9b696` |
+| L | 85 C | 41.21 | `a8c008abcff5` | 1.661e-09 | `d38d9be9547b` |
+| L | 125 C | 35.76 | `ccb8071be7b9` | 5.376e-09 | `c170aed507f2` |
+| SL | -55 C (extrapolated) | nan | `-` | 3.621e-11 | `ea5110bf607a` |
+| SL | -40 C | nan | `-` | 8.851e-11 | `585576a40055` |
+| SL | 0 C | nan | `-` | 6.465e-10 | `edd2a0e44f22` |
+| SL | 25 C | nan | `-` | 1.771e-09 | `950838dfe3cc` |
+| SL | 85 C | 21.36 | `2b29184e72ad` | 1.190e-08 | `73ffcc53ac47` |
+| SL | 125 C | 19.94 | `bbbeec122228` | 3.171e-08 | `d18c25e2437f` |
 
 ![temperature trends R](space/space_temp_R_ss.png)
 
@@ -368,26 +368,26 @@ Each curve is a DC sweep where one of the operating-point strategies (`swing.VAR
 
 | flavour | temperature | lowest VDD (V) | same, failed runs left out | first failure below | failed runs | from ramp (no DC solution) |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.15 `ad66ee81b3cd` | 0.15 `ad66ee81b3cd` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.20 V, AOI22xp5 0.15 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V |
-| R | -40 C | 0.15 `5a33ede676f2` | 0.15 `5a33ede676f2` | all switch at every VDD of the list | - | - |
-| R | 0 C | 0.15 `97ca20855165` | 0.15 `97ca20855165` | all switch at every VDD of the list | - | - |
-| R | 25 C | 0.15 `dbc24c9d6a76` | 0.15 `dbc24c9d6a76` | all switch at every VDD of the list | - | - |
-| R | 85 C | 0.15 `351b37292ade` | 0.15 `351b37292ade` | all switch at every VDD of the list | - | - |
-| R | 125 C | 0.15 `192390b7f257` | 0.15 `192390b7f257` | all switch at every VDD of the list | - | - |
-| L | -55 C (extrapolated) | 0.15 `627eb8072447` | 0.15 `627eb8072447` | all switch at every VDD of the list | - | - |
-| L | -40 C | 0.15 `76887dfbdbf1` | 0.15 `76887dfbdbf1` | all switch at every VDD of the list | - | - |
-| L | 0 C | 0.15 `c03c272bc66d` | 0.15 `c03c272bc66d` | all switch at every VDD of the list | - | - |
-| L | 25 C | 0.15 `61820eea6b52` | 0.15 `61820eea6b52` | all switch at every VDD of the list | - | - |
-| L | 85 C | 0.15 `1d06d2144d6b` | 0.15 `1d06d2144d6b` | all switch at every VDD of the list | - | - |
-| L | 125 C | 0.15 `5ef52874dea1` | 0.15 `5ef52874dea1` | all switch at every VDD of the list | - | - |
-| SL | -55 C (extrapolated) | 0.15 `142fe4a7cb78` | 0.15 `142fe4a7cb78` | all switch at every VDD of the list | - | - |
-| SL | -40 C | 0.15 `4df741d911ff` | 0.15 `4df741d911ff` | all switch at every VDD of the list | - | - |
-| SL | 0 C | 0.15 `b9dc2f1bd89a` | 0.15 `b9dc2f1bd89a` | all switch at every VDD of the list | - | - |
-| SL | 25 C | 0.15 `3a1ee61b29a5` | 0.15 `3a1ee61b29a5` | all switch at every VDD of the list | - | - |
-| SL | 85 C | 0.15 `5b638051321f` | 0.15 `5b638051321f` | all switch at every VDD of the list | - | - |
-| SL | 125 C | 0.15 `f15478eb1a2f` | 0.15 `f15478eb1a2f` | all switch at every VDD of the list | - | - |
+| R | -55 C (extrapolated) | 0.15 `1bbb2da338e6` | 0.15 `1bbb2da338e6` | all switch at every VDD of the list | - | AOI22xp5 0.70 V, AOI22xp5 0.60 V, AOI22xp5 0.50 V, AOI22xp5 0.20 V, AOI22xp5 0.15 V, OAI211xp5 0.35 V, OAI211xp5 0.30 V |
+| R | -40 C | 0.15 `a3386a9b5ba5` | 0.15 `a3386a9b5ba5` | all switch at every VDD of the list | - | - |
+| R | 0 C | 0.15 `67129d15ab3d` | 0.15 `67129d15ab3d` | all switch at every VDD of the list | - | - |
+| R | 25 C | 0.15 `510807f7ac7d` | 0.15 `510807f7ac7d` | all switch at every VDD of the list | - | - |
+| R | 85 C | 0.15 `dcc7262cc55a` | 0.15 `dcc7262cc55a` | all switch at every VDD of the list | - | - |
+| R | 125 C | 0.15 `7a1d94096306` | 0.15 `7a1d94096306` | all switch at every VDD of the list | - | - |
+| L | -55 C (extrapolated) | 0.15 `b829949dc544` | 0.15 `b829949dc544` | all switch at every VDD of the list | - | - |
+| L | -40 C | 0.15 `4bbee11cfdf6` | 0.15 `4bbee11cfdf6` | all switch at every VDD of the list | - | - |
+| L | 0 C | 0.15 `88e4d3cb931d` | 0.15 `88e4d3cb931d` | all switch at every VDD of the list | - | - |
+| L | 25 C | 0.15 `32317eae4575` | 0.15 `32317eae4575` | all switch at every VDD of the list | - | - |
+| L | 85 C | 0.15 `4c8348899c98` | 0.15 `4c8348899c98` | all switch at every VDD of the list | - | - |
+| L | 125 C | 0.15 `9b9b053802ee` | 0.15 `9b9b053802ee` | all switch at every VDD of the list | - | - |
+| SL | -55 C (extrapolated) | 0.15 `ef4f84969c48` | 0.15 `ef4f84969c48` | all switch at every VDD of the list | - | - |
+| SL | -40 C | 0.15 `205426b4b4d6` | 0.15 `205426b4b4d6` | all switch at every VDD of the list | - | - |
+| SL | 0 C | 0.15 `50ef7393313b` | 0.15 `50ef7393313b` | all switch at every VDD of the list | - | - |
+| SL | 25 C | 0.15 `666aaa379a04` | 0.15 `666aaa379a04` | all switch at every VDD of the list | - | - |
+| SL | 85 C | 0.15 `51a9a407df96` | 0.15 `51a9a407df96` | all switch at every VDD of the list | - | - |
+| SL | 125 C | 0.15 `4fe6195a5b63` | 0.15 `4fe6195a5b63` | all switch at every VDD of the list | - | - |
 
-Check of one method against the other (1127 rows with both a DC curve and a ramp): the switching voltages differ by median 0.003 %, worst 0.826 % of VDD (R XOR2xp5, 0.15 V, -55 C (extrapolated), DC `f32e77bce315`). 3 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 7 rows use the ramp because no DC strategy gave an accepted solution, 2 of them powered up from 0 V because ngspice found no initial operating point either.
+Check of one method against the other (1127 rows with both a DC curve and a ramp): the switching voltages differ by median 0.003 %, worst 0.826 % of VDD (R XOR2xp5, 0.15 V, -55 C (extrapolated), DC `fea780b09d6d`). 3 DC solutions were rejected because they disagreed with the ramp by more than 1 % of VDD (a wrong branch: e.g. output held at a mid-rail value); 7 rows use the ramp because no DC strategy gave an accepted solution, 2 of them powered up from 0 V because ngspice found no initial operating point either.
 
 ### Predictable window: from the top VDD down to where prediction or playback leaves 10 %
 
@@ -395,24 +395,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `351ccc6e6c53` | 0.60 V `8eff1ceea0e1` | 0.50 V | prediction | prediction -10.5 % (NAND2xp33, fall) `df8329014db8`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | 0.70 V `6909f5969d92` | 0.60 V `4790263b83c4` | 0.50 V | prediction | prediction -10.5 % (NAND2xp33, fall) `82aeebab6b5c`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 | R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear); playback failed (INVx1 cell_rise): needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card |
-| R | 0 C | 0.70 V `e3da67b1954d` | 0.60 V `dbc3809c0826` | 0.50 V | prediction | prediction -10.6 % (NAND2xp33, fall) `5b5cdc3a7649`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -1.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 25 C | 0.70 V `2fb907707018` | 0.70 V `2fb907707018` | 0.60 V | prediction | prediction -10.0 % (NAND2xp33, fall) `d2c0990ae5a0`: predicted too fast (17.3 ps vs direct 19.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +0.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `a40c6cb9de5d`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `f319d9cf87ec`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -55 C (extrapolated) | 0.70 V `854a63383b24` | 0.50 V `87712ff1761d` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `cb994604369c`: predicted too fast (26.7 ps vs direct 29.9 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -40 C | 0.70 V `4e5466993006` | 0.50 V `7448a65e7e93` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `ae891ca7a2f7`: predicted too fast (26.5 ps vs direct 29.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `cb728c54a057`: predicted too fast (10.2 ps vs direct 11.4 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `2142ecc8f0e7`: predicted too fast (10.3 ps vs direct 11.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.8 % (NAND2xp33, fall) `04734584dcda`: predicted too fast (10.3 ps vs direct 11.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.6 % (INVx1, rise) `ab9bf8457482`: predicted too fast (7.64 ps vs direct 8.84 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 0 C | 0.70 V `d28587451b87` | 0.60 V `25b3416c48d6` | 0.50 V | prediction | prediction -10.6 % (NAND2xp33, fall) `684c78b9c47d`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -1.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 25 C | 0.70 V `5ec89b89ac2c` | 0.70 V `5ec89b89ac2c` | 0.60 V | prediction | prediction -10.0 % (NAND2xp33, fall) `7e8f1943fbe3`: predicted too fast (17.3 ps vs direct 19.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +0.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `ff0d060910a5`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `58425e33f3ec`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -55 C (extrapolated) | 0.70 V `15936a8f27b5` | 0.50 V `8b624535e7ad` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `6926e29249df`: predicted too fast (26.7 ps vs direct 29.9 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | 0.70 V `f3b3dcf6d0f5` | 0.50 V `55629100e323` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `4426722e9512`: predicted too fast (26.5 ps vs direct 29.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `8bd55cba2283`: predicted too fast (10.2 ps vs direct 11.4 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `3a9fe13548c5`: predicted too fast (10.3 ps vs direct 11.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.8 % (NAND2xp33, fall) `807f85916d7f`: predicted too fast (10.3 ps vs direct 11.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.6 % (INVx1, rise) `8bcefd912be8`: predicted too fast (7.64 ps vs direct 8.84 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 | SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear); playback failed (INVx1 cell_rise): needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear), left out of the card |
-| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.2 % (INVx1, fall) `52405f31bf9d`: predicted too fast (4.88 ps vs direct 5.82 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -18.5 % (INVx1, fall) `8b51764b03d6`: predicted too fast (4.87 ps vs direct 5.97 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.1 % (INVx1, fall) `32fcf7c2314d`: predicted too fast (4.83 ps vs direct 6.05 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -24.2 % (INVx1, fall) `bb47a0321b38`: predicted too fast (4.7 ps vs direct 6.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -27.6 % (INVx1, rise) `81caafdbd2c2`: predicted too fast (5.48 ps vs direct 7.57 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.2 % (INVx1, fall) `9b53e3fa583c`: predicted too fast (4.88 ps vs direct 5.82 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -18.5 % (INVx1, fall) `6dd5d76ba452`: predicted too fast (4.87 ps vs direct 5.97 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.1 % (INVx1, fall) `09c00cbed2cb`: predicted too fast (4.83 ps vs direct 6.05 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -24.2 % (INVx1, fall) `1e1861e60bb5`: predicted too fast (4.7 ps vs direct 6.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -27.6 % (INVx1, rise) `8c9fe550f0aa`: predicted too fast (5.48 ps vs direct 7.57 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -457,24 +457,24 @@ Figure: `make report`; model 7nm_FF.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 399.92 | `8cd430afa5f6` | 1.421e-12 | `9ef24b787eb7` |
-| R | -40 C | nan | `-` | 1.819e-12 | `a211271e8e59` |
-| R | 0 C | 165.07 | `edeecd8952a8` | 1.006e-11 | `0c15368ad3a6` |
-| R | 25 C | 122.89 | `c0fb5ca1881b` | 3.593e-11 | `e8481fa9b1a2` |
-| R | 85 C | 72.06 | `aee5dafcb744` | 4.725e-10 | `00ef4f0e85de` |
-| R | 125 C | 55.43 | `6560f14e01ee` | 1.780e-09 | `ce0cbd96b528` |
-| L | -55 C (extrapolated) | 43.22 | `f603506df462` | 5.457e-12 | `7330a9378772` |
-| L | -40 C | 40.36 | `1c4b599b2165` | 1.398e-11 | `e9f462083644` |
-| L | 0 C | 34.19 | `b4856bc5133b` | 1.384e-10 | `1f6f91422fef` |
-| L | 25 C | 31.18 | `c43737d84b5b` | 4.473e-10 | `f59e21a2660d` |
-| L | 85 C | 25.75 | `8d0472bd8dfa` | 4.036e-09 | `7f2edf26097a` |
-| L | 125 C | 23.09 | `807de9f89dcb` | 1.238e-08 | `56cd992aafdf` |
-| SL | -55 C (extrapolated) | nan | `-` | 1.046e-10 | `e78c448d4e8b` |
-| SL | -40 C | 18.23 | `b0672b2e5b6e` | 2.536e-10 | `a4c9a185df80` |
-| SL | 0 C | 17.21 | `ab99c90b213b` | 1.764e-09 | `e475efb521b5` |
-| SL | 25 C | 16.57 | `86d695c4daf5` | 4.658e-09 | `c8d8dcf9d556` |
-| SL | 85 C | 15.12 | `3a4faaf8892c` | 2.861e-08 | `a02e1260437a` |
-| SL | 125 C | 14.28 | `828fd54ac622` | 7.215e-08 | `b8263c4c33e0` |
+| R | -55 C (extrapolated) | 399.92 | `e2f2b0baf1da` | 1.421e-12 | `f274c569e887` |
+| R | -40 C | nan | `-` | 1.819e-12 | `a93beb407b09` |
+| R | 0 C | 165.07 | `a464863faa3d` | 1.006e-11 | `fc83101c7aec` |
+| R | 25 C | 122.89 | `6543ab4d1224` | 3.593e-11 | `5be0a647420f` |
+| R | 85 C | 72.06 | `d59cbfefb0fe` | 4.725e-10 | `950526a9be8c` |
+| R | 125 C | 55.43 | `d7c768f38d0e` | 1.780e-09 | `1dd342ebd040` |
+| L | -55 C (extrapolated) | 43.22 | `22c40f8b6e12` | 5.457e-12 | `52a5e614b30a` |
+| L | -40 C | 40.36 | `65edde42cb32` | 1.398e-11 | `7bbbfd4aab1b` |
+| L | 0 C | 34.19 | `d01a3779b7d5` | 1.384e-10 | `cbe27b57fe58` |
+| L | 25 C | 31.18 | `a634ebae59ff` | 4.473e-10 | `a2ff2b368c60` |
+| L | 85 C | 25.75 | `a09f2148eaad` | 4.036e-09 | `14e3dca88725` |
+| L | 125 C | 23.09 | `392a24925b44` | 1.238e-08 | `7da0a300b449` |
+| SL | -55 C (extrapolated) | nan | `-` | 1.046e-10 | `54d3243a2cc8` |
+| SL | -40 C | 18.23 | `061a9738cb86` | 2.536e-10 | `36da265d31f1` |
+| SL | 0 C | 17.21 | `11d23669e561` | 1.764e-09 | `294e78508c19` |
+| SL | 25 C | 16.57 | `e556c121d83e` | 4.658e-09 | `3fbf19194adf` |
+| SL | 85 C | 15.12 | `dbf5b147177e` | 2.861e-08 | `b34e6428f273` |
+| SL | 125 C | 14.28 | `e6f23c8de3b5` | 7.215e-08 | `a8280ba20945` |
 
 ![temperature trends R](space/space_temp_R_ff.png)
 

@@ -15,6 +15,7 @@ inside and just past: `reports/gates.md`. Regenerate the measured values: `make 
 | `predict.arcs ss_0p63v_100c` | <= 10.00 % | 1869.46 % | 1410 of 4970 table points beyond 10 %: 7 % of them near-zero delays (relative error not meaningful there), 64 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
 | `predict.arcs tt_0p30v_25c` | <= 10.00 % | 214.42 % | 1420 of 7800 table points beyond 10 %: 3 % of them near-zero delays (relative error not meaningful there), 44 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
 | `predict.arcs tt_0p70v_25c` | <= 10.00 % | 7385.46 % | 1662 of 4970 table points beyond 10 %: 10 % of them near-zero delays (relative error not meaningful there), 61 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
+| `sdf.arrival tt_0p30v_25c` | <= 0.0001 ps | 0.000244 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrival of the slowest path here (sta/paths.v at 0.30 V, 151 ps input slew) lies above 0.94 ns, where one step is 1.1e-4 ps or more (numpy.spacing(float32(1e-9 s))); the tables of this round moved it past that point (the table decks' first edge a tenth of a ramp in). SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
 | `sdf.arrival tt_0p30v_m40c` | <= 0.0001 ps | 0.000245 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrivals here are 1.96-2.45 ns (sta/paths.v at 0.30 V), where one step is 2.2e-4 ps (numpy.spacing(float32(3e-9 s))); above 0.94 ns a step is 1.1e-4 ps or more, above the bound. SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning. The bound was set on the default corners' sub-ns arrivals; it is below what the check resolves here (make space, reports/space_corners/paths.md) | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
 | `sdf.arrival tt_0p30v_m55c` | <= 0.0001 ps | 0.000244 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrivals here are 2.62-3.62 ns (sta/paths.v at 0.30 V), where one step is 2.2e-4 ps (numpy.spacing(float32(3e-9 s))); above 0.94 ns a step is 1.1e-4 ps or more, above the bound. SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning. The bound was set on the default corners' sub-ns arrivals; it is below what the check resolves here (make space, reports/space_corners/paths.md) | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
 | `coverage.failed tt_0p70v_25c` | <= 0 | 6 | 6 kit cells compared with their leakage failed (NOR5xp2 R and L, OA332x1_R, OA332x2_R, OA333x2_R, OAI333xp33_R): one input state's .op fails every option set, and the power-up transient that replaces it (decks/tran_leakage.sp: 1 ns supply ramp, 1 us step, 5 us max step, to 1 ms, abstol 1e-15) stops with 'timestep too small' inside the ramp (NOR5xp2_R state 10110: 0.32 ns, 6.25e-18 s step, node x0.net29); every deck is named in reports/coverage.md. Their timing and internal power were compared | none filed | make coverage |
@@ -34,11 +35,9 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | `next.flops` (Next release: flip-flops with setup and hold by bisection at reduced VDD) | four flops at tt_0p30v_25c; none at the cold space corners (the clock-to-output deck's initial point fails at -40 and -55 C, 0.30 V) | "Flip-flops where the space team needs them" |
 | `ci.spef` (the CI check: OpenSTA reads every SPEF written) | ZAPEX writes no SPEF: no net between path stages carries a wire | "Wires: RC nets between the path stages" |
 | `ci.reason` (the CI check: a wider bound needs a measured reason) | the playback and capacitance causes are inferred from the pattern of errors, the leakage cause was not isolated in a ZAPEX run (the kit notes measured it) | "The unmet list names every part of the specification not yet built" |
-| CPU per table point at least 3x below the earlier commit's | measured 2.81x in one run (0.786 -> 0.280 ngspice CPU-s per point over the seven default cells at tt_0p70v_25c, plain netlists; flop 2.28x; reports/bench.md): 80 steps per output edge with the slow-ramp floor at ramp/10 hold the step budget; what costs now is the small-load points, whose edge-sized step holds over a window set by the input ramp. Tried and refused (reports/steps.md budget): 40 steps per edge with a ramp/800 floor (0.2015 s/pt at 0.70 V, but 0.64 % on XOR2xp5_L fall_transition at 0.30 V), trtol = 7 (0.23 s/pt; transitions 0.65-0.87 % off), ramp/400 (1.1 % on NOR3xp33_SL cell_fall) | "Table points at a fraction of today's CPU" |
-| `make run` from an empty out/ within 30 min at -j8 | measured on the extracted netlists (the default now), -j8: devices 2.4 min (its simulations partly cached by an aborted first try of 5.5 min), lib 61.5 (the 16 flop characterisations about 50 of it: 12.5 bisection trials per constraint point at 0.2-0.4 CPU-s each), playback 7.5, predict 4.1, verify 29.8 (arc and path replay at 1280 steps per output edge; tt_0p30v_25c alone 14), sta and report about 11: about 117 min (reports/bench.md) | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
-| several table points per ngspice session | measured: a deck that only loads the model card, OSDI and netlist takes 8.5 ms of CPU against about 90 ms for the average table point of the seven cells at tt_0p70v_25c on the plain netlists (reports/bench.md), under a tenth; one session per deck is still the rule | "Table points at a fraction of today's CPU" |
-| flop constraint search in fewer trials | bisection takes 12.5 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c); tried: a pushout false-position search (Illinois, safeguarded by bisection) took 12.0 (the clock-to-output rises over a fraction of a picosecond before capture fails, so the line through the ends says little), and brackets predicted from the neighbouring entries of the committed tables miss by a median 9 and a 90th percentile 38 times the 0.1 ps tolerance (so a predicted bracket saves about a third, at 7 sequential batches per table) | "Flip-flops where the space team needs them" |
-| `make coverage` on the full grid by default | the full grid of the three flavours is projected in reports/bench.md; `COVERAGE_POINTS=diag` stays the default | "Table points at a fraction of today's CPU" |
+| `make run` from an empty out/ within 30 min at -j8 | measured on the extracted netlists (the default list), -j8, from an empty out/: 62.3 min (reports/bench.md; before this round about 117): devices 4.5, lib 32.9 (the 16 flop characterisations about 29 of it: 12.5 bisection trials per constraint point), playback 4.5, predict 2.5, verify 9.6 (arc replay at 320 steps per output edge, was 1280), report 7.7 (7,188 slow-ramp transfer decks). What costs now is the flop searches' trials and the report's transfer curves | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
+| flop constraint search in fewer trials | bisection takes 12.5 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c); each trial now costs 0.58x the CPU (it starts from the captured state, solved once per data level: 3.07x less flop CPU than a2876ac in one run, reports/bench.md), the number of trials is unchanged. Tried: a pushout false-position search (Illinois, safeguarded by bisection) took 12.0 (the clock-to-output rises over a fraction of a picosecond before capture fails, so the line through the ends says little); brackets predicted from already solved entries of the same table (a 3x3 lattice of the 7x7, bilinear in the slews) miss by a median 0.75 ps and a 90th percentile 3.7 ps at tt_0p70v_25c (6.3 ps at 0.30 V), about a third fewer trials at one more sequential wave per table (measured on the run's tables, not built) | "Flip-flops where the space team needs them" |
+| `make coverage` on the full grid by default; the three-flavour combinational set per corner within 3 h at -j8 | projected from the measured CPU per point (reports/bench.md, the seven default cells, a lower bound for the 9-input AO/OA cells): 4.5 h per corner for the three flavours on the plain netlists (0.1438 CPU-s per point), 5.4 h on the extracted ones (0.1725); `COVERAGE_POINTS=diag` stays the default | "Table points at a fraction of today's CPU" |
 | the space corners on the extracted netlists | corners/space.corners runs on the plain netlists (`netlists = plain`; reports/space_corners/); the delay at 0.30 V and the predictable window against the plain netlists, with the model version (BSIM-CMG 111 here, 107 behind the shipped tables) as an uncertainty of every weak-inversion figure, are not measured | "The cells as laid out" |
 | the second edge of a table deck from a settled state | each table deck times the input's fall 3 edge times + one ramp after its rise; a deep series stack's internal nodes settle over nanoseconds, so that edge starts from a history, not from rest. Measured on OR5x1_R (extracted, tt_0p70v_25c, pin E falling, 10 ps, 0.72 fF): cell_fall 45.73 ps at the deck's window, 46.56 / 47.09 / 47.54 ps at 4 / 16 / 64 times it (the arc replay, which waits 6 edge times: 46.67 ps); OR5x1_R is left out of the gcd list's written library by the replay (1.36 x its tolerance). Not built: each edge from the operating point of its own pre-edge state (two decks per point) | none filed (found by `make gcd`) |
 | `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
@@ -167,7 +166,8 @@ Items whose model misses an accuracy gate (a median against the kit's tables, a 
 | AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | leakage_power groups | shipped.leakage | 22.13 % | <= 10.00 % | signed median -22.1 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | BUFx4_ASAP7_75t_R | ff_0p77v_0c | internal_power groups | shipped.power | 73.69 % | <= 10.00 % | signed median +73.7 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | BUFx4_ASAP7_75t_R | ff_0p77v_0c | leakage_power groups | shipped.leakage | 21.43 % | <= 10.00 % | signed median -21.4 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
-| DFFHQNx1_ASAP7_75t_L | ff_0p77v_0c | timing arc D <- CLK hold_rising | shipped.constraint | 10.21 % | <= 10.00 % | signed median -8.1 % over 98 entries; constraint from bisection with ZAPEX's criterion (clock-to-output +10 %); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| DFFHQNx1_ASAP7_75t_L | ff_0p77v_0c | timing arc D <- CLK hold_rising | shipped.constraint | 10.31 % | <= 10.00 % | signed median -8.2 % over 98 entries; constraint from bisection with ZAPEX's criterion (clock-to-output +10 %); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| DFFHQNx1_ASAP7_75t_R | ff_0p77v_0c | timing arc D <- CLK hold_rising | shipped.constraint | 10.25 % | <= 10.00 % | signed median -5.8 % over 98 entries; constraint from bisection with ZAPEX's criterion (clock-to-output +10 %); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | internal_power groups | shipped.power | 37.77 % | <= 10.00 % | signed median +37.8 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | leakage_power groups | shipped.leakage | 26.09 % | <= 10.00 % | signed median -26.1 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | internal_power groups | shipped.power | 24.36 % | <= 10.00 % | signed median +24.4 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
@@ -178,7 +178,7 @@ Items whose model misses an accuracy gate (a median against the kit's tables, a 
 | OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | leakage_power groups | shipped.leakage | 40.98 % | <= 10.00 % | signed median -41.0 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | internal_power groups | shipped.power | 30.12 % | <= 10.00 % | signed median +30.1 % over 392 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | leakage_power groups | shipped.leakage | 38.07 % | <= 10.00 % | signed median -38.1 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
-| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | internal_power groups | shipped.power | 70.17 % | <= 10.00 % | signed median +34.1 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | internal_power groups | shipped.power | 70.16 % | <= 10.00 % | signed median +34.1 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | leakage_power groups | shipped.leakage | 38.85 % | <= 10.00 % | signed median -38.9 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | BUFx4_ASAP7_75t_R | ss_0p63v_100c | internal_power groups | shipped.power | 87.23 % | <= 10.00 % | signed median +87.2 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | BUFx4_ASAP7_75t_R | ss_0p63v_100c | leakage_power groups | shipped.leakage | 26.13 % | <= 10.00 % | signed median -26.1 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
@@ -192,14 +192,14 @@ Items whose model misses an accuracy gate (a median against the kit's tables, a 
 | OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | leakage_power groups | shipped.leakage | 38.62 % | <= 10.00 % | signed median -38.6 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | internal_power groups | shipped.power | 39.53 % | <= 10.00 % | signed median +39.5 % over 392 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | leakage_power groups | shipped.leakage | 27.86 % | <= 10.00 % | signed median -27.9 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 69.24 % | <= 10.00 % | signed median +39.2 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 69.25 % | <= 10.00 % | signed median +39.2 % over 1176 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 29.23 % | <= 10.00 % | signed median -29.2 % over 16 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | BUFx4_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 88.46 % | <= 10.00 % | signed median +88.5 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | BUFx4_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 27.39 % | <= 10.00 % | signed median -27.4 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
-| DFFHQNx1_ASAP7_75t_L | tt_0p70v_25c | timing arc D <- CLK hold_rising | shipped.constraint | 10.17 % | <= 10.00 % | signed median -7.9 % over 98 entries; constraint from bisection with ZAPEX's criterion (clock-to-output +10 %); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| DFFHQNx1_ASAP7_75t_L | tt_0p70v_25c | timing arc D <- CLK hold_rising | shipped.constraint | 10.27 % | <= 10.00 % | signed median -8.2 % over 98 entries; constraint from bisection with ZAPEX's criterion (clock-to-output +10 %); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | internal_power groups | shipped.power | 60.72 % | <= 10.00 % | signed median +33.9 % over 98 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | leakage_power groups | shipped.leakage | 28.22 % | <= 10.00 % | signed median -28.2 % over 2 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | internal_power groups | shipped.power | 34.37 % | <= 10.00 % | signed median +34.4 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | internal_power groups | shipped.power | 34.38 % | <= 10.00 % | signed median +34.4 % over 196 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | leakage_power groups | shipped.leakage | 41.84 % | <= 10.00 % | signed median -41.8 % over 4 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
 | NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | internal_power groups | shipped.power | 20.81 % | <= 10.00 % | signed median +20.8 % over 294 entries; internal power from ZAPEX's own booking of the table transients (zapex.cells.power); the kit's BSIM-CMG is 111, the shipped tables were made with 107 (the kit notes, the model version: extracted INVx1/BUFx4/NAND2/FAx1 1.3 % median with 107 against 3.1 % with 111; its worst points at slow rising inputs and the smallest load) | make verify |
 | NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | leakage_power groups | shipped.leakage | 17.66 % | <= 10.00 % | signed median -17.7 % over 8 entries; the kit's BSIM-CMG is 111, the shipped tables were made with 107: leakage ratio 0.725 with 111 against 1.001 with 107 over 1212 cell states (KIT_NOTES, the model version) | make verify |
