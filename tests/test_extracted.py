@@ -155,3 +155,29 @@ def test_liberty_header_names_the_netlists():
             use_netlists(before)
     assert "extracted netlists (Calibre xACT 3D, RC corner typical_27" in heads["extracted"]
     assert "plain CDL netlists" in heads["plain"] and "typical_27" not in heads["plain"]
+
+
+def test_wiring_capacitance_collapsed_onto_the_cdl_nets():
+    """The extracted netlist's capacitors on the CDL's nets: INVx1_R's input carries 0.13 fF to ground and 0.08 fF to
+    Y (the kit's extraction, summed by hand from its file), its output 0.113 fF to ground; NAND2xp33_L's numbered
+    stack net is the CDL's net16; a plain netlist has none. A copy with the A-Y coupling x10 moves that pair alone."""
+    from dataclasses import replace
+    from zapex.cells.netlist import parasitic_caps
+    from zapex.predict.cv import flat_circuit
+    inv = load_cell("INVx1_ASAP7_75t_R", netlists="extracted")
+    caps, left = parasitic_caps(inv)
+    assert left == 0.0 and set(caps) == {("A", "VSS"), ("Y", "VSS"), ("A", "Y")}
+    assert abs(caps[("A", "VSS")] - 0.1299e-15) < 1e-19 and abs(caps[("A", "Y")] - 0.0797e-15) < 1e-19
+    assert abs(caps[("Y", "VSS")] - 0.1128e-15) < 1e-19
+    flat = flat_circuit(inv, 0.7, {"A": 0.0}, ac_node="Y")
+    assert sum(ln.startswith("Cpar") for ln in flat.splitlines()) == 3 and " A Y 7.96763e-17" in flat
+    nand, _ = parasitic_caps(load_cell("NAND2xp33_ASAP7_75t_L", netlists="extracted"))
+    assert ("net16", "VSS") in nand and ("A", "net16") in nand
+    assert parasitic_caps(load_cell("INVx1_ASAP7_75t_R", netlists="plain")) == ({}, 0.0)
+    text = inv.laid_out
+    for ln in [x for x in text.splitlines() if x.startswith("cc_")]:
+        w = ln.split()
+        text = text.replace(ln, f"{w[0]} {w[1]} {w[2]} {10 * float(w[3][:-1]):.9g}f")
+    big, _ = parasitic_caps(replace(inv, laid_out=text))
+    assert abs(big[("A", "Y")] / caps[("A", "Y")] - 10) < 1e-6
+    assert big[("A", "VSS")] == caps[("A", "VSS")] and big[("Y", "VSS")] == caps[("Y", "VSS")]

@@ -1,6 +1,8 @@
 """Power from real ngspice runs: leakage per state, internal energy per edge, Liberty groups read by OpenSTA."""
 from __future__ import annotations
 
+import re
+
 import numpy as np
 import pytest
 
@@ -119,3 +121,27 @@ def test_leakage_op_never_from_the_transient_operating_point():
     k = 0b1110                                   # vectors in input order A B C D
     assert abs(p[k] / (0.7 * 6.11635e-11) - 1) < 0.01, p[k]
     assert "optran 1 1 1 0 0 0" in (out_dir() / "cache" / states[k].key[:2] / states[k].key / ".spiceinit").read_text()
+
+
+def test_a_cell_whose_leakage_fails_is_written_without_it_and_named(monkeypatch):
+    """A leakage run that fails (planted: the stage's leakage call raises as ngspice would on a state with no
+    solution) leaves that cell's leakage_power groups out, by name with the deck and reason, and loses nothing else:
+    its timing is written (AOI22xp5_R 1111 at tt_0p30v_m55c on its extracted netlist, make space)."""
+    from zapex.corners import parse_corners
+    from zapex.liberty import stage as ST
+    from zapex.liberty.writer import cell_lib_path
+    from zapex.sim import SimulationError
+
+    def planted(net, corner, jobs=None, tag=""):
+        raise SimulationError(f"{net.name}/{corner.name}/leakage/1111/tran", "power-up leakage transient: not settled",
+                              None, "")
+    monkeypatch.setattr(ST, "leakage", planted)
+    cl = parse_corners("process = tt\nflavours = R\ntemps_c = 25\nvdd_v = 0.7\nliberty = tt_0p70v_25c\n"
+                       "cells = INVx1_ASAP7_75t_R\nnetlists = plain\n")
+    failed: list = []
+    res = ST.build(cl, 2, grid_points=2, failed=failed)["tt_0p70v_25c"]
+    assert [(x.item, x.scope, x.what) for x in failed] == [("INVx1_ASAP7_75t_R", "tt_0p70v_25c", "leakage_power groups")]
+    assert "not settled" in failed[0].cause and "1111/tran" in failed[0].cause
+    text = cell_lib_path("INVx1_ASAP7_75t_R", res[0].corner).read_text()
+    assert "cell_rise" in text and "leakage_power ()" not in text
+    assert not re.search(r"^\s+cell_leakage_power\s*:", text, re.M)

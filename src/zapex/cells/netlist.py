@@ -173,6 +173,64 @@ def parse_extracted(text: str, cell: str, ports: tuple[str, ...]) -> str:
     return "\n".join(out) + "\n"
 
 
+def parasitic_caps(net: CellNetlist) -> tuple[dict[tuple[str, str], float], float]:
+    """The extracted netlist's capacitors collapsed onto the CDL's nets: every node of a net's parasitic subcircuit
+    (`PM_<cell>%<net>`, its resistors shorted) is that net, `vss` is VSS. Returns {(net_a, net_b): C (F)} over pairs of
+    different nets the CDL names (net_b = VSS for the capacitance to ground), and the capacitance left out because
+    one end lies on a net the extraction numbers and the CDL names otherwise, where the pairing is not one to one
+    (XOR2xp5's `5` and `9` against its four internal nets). Empty for a plain netlist. Used where the cell is rebuilt from its CDL transistors (the prediction's C-V decks)."""
+    if not net.laid_out:
+        return {}, 0.0
+    named = set(net.ports) | {x for t in net.transistors for x in (t.drain, t.gate, t.source)}
+    where: dict[str, str] = {p.lower(): p for p in net.ports}     # top-level node -> net
+    caps: list[tuple[str, str, float]] = []
+    top: list[tuple[str, str, float]] = []
+    sub, local = "", {}
+    for ln in net.laid_out.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            sub = w[1]
+            local = {}
+            if "%" in sub:                       # PM_<cell>%<net> vss n1 n2 ...: every node but vss is <net>
+                local = {"vss": "VSS", "0": "VSS"}
+            continue
+        if w[0].lower() == ".ends":
+            sub = ""
+            continue
+        if "%" in sub and w[0][0].lower() == "c":
+            own = sub.split("%", 1)[1]
+            caps.append((local.get(w[1].lower(), own), local.get(w[2].lower(), own), _value(w[3])))
+        elif "%" not in sub and w[0][0].lower() == "x" and "%" in w[-1]:
+            own = w[-1].split("%", 1)[1]
+            for node in w[2:-1]:                 # the first connection is vss
+                where.setdefault(node.lower(), own)
+        elif "%" not in sub and w[0][0].lower() == "c":
+            top.append((w[1].lower(), w[2].lower(), _value(w[3])))
+    # the top subcircuit's coupling capacitors, once every parasitic subcircuit's nodes are known (they come first)
+    caps += [(where.get(a, "?" + a), where.get(b, "?" + b), c) for a, b, c in top]
+    # one numbered net against one CDL internal net without a parasitic subcircuit: the same net (NAND2xp33's stack
+    # node net16 is its `6`, BUFx4's AN its `4`); more on either side stay unnamed and are left out
+    suffixes = set(re.findall(r"^\.subckt PM_\S+%(\S+)", net.laid_out, re.M))
+    unnamed = sorted(x for x in suffixes if x not in named)
+    unmatched = sorted(x for x in named - set(net.ports) if x not in suffixes)
+    alias = {unnamed[0]: unmatched[0]} if len(unnamed) == 1 and len(unmatched) == 1 else {}
+    out: dict[tuple[str, str], float] = {}
+    left = 0.0
+    for a, b, c in caps:
+        a, b = alias.get(a, a), alias.get(b, b)
+        a, b = ("VSS" if a.upper() == "VSS" else a), ("VSS" if b.upper() == "VSS" else b)
+        if a == b:
+            continue
+        if a not in named or b not in named:
+            left += c
+            continue
+        key = (a, b) if b == "VSS" or (a != "VSS" and a < b) else (b, a)
+        out[key] = out.get(key, 0.0) + c
+    return out, left
+
+
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 

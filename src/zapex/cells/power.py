@@ -37,6 +37,9 @@ COPIES_PER_DECK = 1   # one state per deck: a 32-copy .op took ~80 s (gmin stepp
 # PMOS (x0.net29) failed every other set; with it the .op converged, the same with or without gmin/source steps.
 OP_OPTIONS = ("reltol=1e-4 abstol=1e-16", "reltol=1e-4 abstol=1e-13", "reltol=1e-4", "reltol=1e-3 abstol=1e-16",
               "reltol=1e-4 abstol=1e-16 itl1=10000 itl2=10000")
+OPTRAN_OPTIONS = "reltol=1e-4 abstol=1e-13"   # the one rung that lets ngspice's transient operating point stand in for
+# a DC one (Job.dc_only off), after every DC attempt failed: AOI22xp5_R 1111 at tt_0p30v_m55c (extracted), whose power-up
+# transient still drifts 2.7 % per decade at 10 ms. Not earlier: at abstol 1e-16 it ran over an hour on OR4x1_R
 POWER_TABLES = ("rise_power", "fall_power")
 
 
@@ -74,13 +77,13 @@ def _nodeset(net: CellNetlist, vectors: list[tuple[int, ...]], vdd: float) -> st
 
 
 def _leak_job(net: CellNetlist, corner: Corner, netlist, vectors: list[tuple[int, ...]], options: str, label: str,
-              nodeset: bool = False) -> Job:
+              nodeset: bool = False, dc_only: bool = True) -> Job:
     kit = find_kit()
     card = kit.model_card(corner.process)
     copies = _copies(net, vectors, corner.vdd_v) + (_nodeset(net, vectors, corner.vdd_v) if nodeset else "")
     deck = render_deck("dc_leakage.sp", cell=net.name, vdd=f"{corner.vdd_v:.6g}", temp_c=f"{corner.temp_c:g}",
                        model_card=card, netlist=netlist, options=options, copies=copies)
-    return Job(deck, (card, netlist), label, osdi=kit.osdi, dc_only=True)
+    return Job(deck, (card, netlist), label, osdi=kit.osdi, dc_only=dc_only)
 
 
 def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: str = "") -> list[LeakageState]:
@@ -106,12 +109,10 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
             single += [[v] for v in c]
         else:
             solved.append((c, states))
-    # then with `.nodeset` of the stage nodes (OA333x1 111011011 and OR5x1 01111 need it)
-    for opts, ns in [(o, False) for o in OP_OPTIONS] + [(o, True) for o in OP_OPTIONS]:
-        if not single:
-            break
-        rr = run_jobs([_leak_job(net, corner, netlist, c, opts, f"{name}/{''.join(map(str, c[0]))}", ns) for c in single],
-                      n_jobs, strict=False)
+    def attempt(opts: str, ns: bool = False, dc_only: bool = True, suffix: str = "") -> None:
+        nonlocal single
+        rr = run_jobs([_leak_job(net, corner, netlist, c, opts, f"{name}/{''.join(map(str, c[0]))}{suffix}", ns, dc_only)
+                       for c in single], n_jobs, strict=False)
         left = []
         for c, r in zip(single, rr):
             states = None if isinstance(r, SimulationError) else _states(net, c, r, corner.vdd_v)
@@ -120,6 +121,14 @@ def leakage(net: CellNetlist, corner: Corner, n_jobs: int | None = None, tag: st
             else:
                 solved.append((c, states))
         single = left
+    # then with `.nodeset` of the stage nodes (OA333x1 111011011 and OR5x1 01111 need it)
+    for opts, ns in [(o, False) for o in OP_OPTIONS] + [(o, True) for o in OP_OPTIONS]:
+        if not single:
+            break
+        attempt(opts, ns)
+    if single:   # Newton, gmin and source stepping failed under every set: ngspice's transient operating point, once,
+        # on the set that solves most states; what it gives still meets _states' checks and the outlier check below
+        attempt(OPTRAN_OPTIONS, dc_only=False, suffix="/optran")
     if single:   # the .op failed under every option set: the same state settled by a power-up transient
         settled = _settle(net, corner, netlist, [c[0] for c in single], n_jobs, name)
         solved += [(c, [st]) for c, st in zip(single, settled)]

@@ -25,7 +25,8 @@ from ..cells.power import leakage
 from ..corners import Corner, CornerList
 from ..gates.catalogue import shipped_gate
 from ..gates.core import record
-from ..gates.judge import record_left_out
+from ..gates.judge import LeftOut, record_left_out
+from ..sim import SimulationError
 from ..sim.cache import out_dir
 from .compare import CSV_COLS, compare_rows
 from .parser import read_liberty
@@ -211,7 +212,7 @@ def reduced_grid(cell: str, keep: int, corner: Corner | None = None):
 
 
 def build(corners: CornerList, jobs: int, grid_points: int | dict[str, int] | None = None,
-          others: dict[str, list] | None = None) -> dict[str, list[CellResult]]:
+          others: dict[str, list] | None = None, failed: list | None = None) -> dict[str, list[CellResult]]:
     """Characterise the corner list's cells at every Liberty corner; write per-cell and merged libraries.
 
     Combinational cells take the path below; cells of another kind go to that kind's procedure
@@ -240,7 +241,15 @@ def build(corners: CornerList, jobs: int, grid_points: int | dict[str, int] | No
             grid = reduced_grid(cell, gp("combinational"), corner) if gp("combinational") else None
             res = characterise_cell(cell, corner, jobs, grid=grid)
             net = load_cell(cell)
-            res.leakage = leakage(net, corner, jobs)
+            try:
+                res.leakage = leakage(net, corner, jobs)
+            except SimulationError as exc:   # a state with no leakage solution: the cell is written without its
+                # leakage groups and is left out by name with the deck (AOI22xp5_R 1111 at tt_0p30v_m55c, extracted)
+                lo = LeftOut(cell, corner.name, "leakage_power groups", cause=f"leakage run failed: {exc.label}: "
+                             f"{exc.reason} (deck {exc.deck_path})", command="make lib")
+                print(f"lib: {lo.line()}", flush=True)
+                if failed is not None:
+                    failed.append(lo)
             write_cell_lib(res, net)
             write_keys(res)
             res_list.append(res)
@@ -301,7 +310,8 @@ def shipped_judgements(corners: CornerList) -> tuple[list, list[str]]:
 def run(corners: CornerList, jobs: int) -> None:
     """Characterise, write, merge (full grid), then compare and report."""
     other_res: dict[str, list] = {}
-    all_res = build(corners, jobs, others=other_res)
+    leak_failed: list = []
+    all_res = build(corners, jobs, others=other_res, failed=leak_failed)
     ranges, timing = [], []
     for name, res_list in all_res.items():
         for res in res_list:
@@ -315,7 +325,7 @@ def run(corners: CornerList, jobs: int) -> None:
     if any(ln.startswith("| ") and "verdict" not in ln and not ln.startswith("| ---") for ln in section):
         md = REPORTS / "liberty_vs_shipped.md"
         md.write_text(md.read_text() + "\n".join(section) + "\n")
-    record_left_out("lib", corners, left)
+    record_left_out("lib", corners, left + leak_failed)
     conv, step_figs = [], []
     for corner in corners.liberty:
         res, figs = step_convergence(corner, jobs, [c for c in corners.cells if cell_kind(c) == COMBINATIONAL][:N_CONV_CELLS])

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells.netlist import CellNetlist
+from ..cells.netlist import CellNetlist, parasitic_caps
 from ..kit import find_kit
 from ..sim import Job, RunResult, render_deck
 
@@ -43,6 +43,10 @@ def flat_circuit(net: CellNetlist, vdd: float, fixed: dict[str, float], ac_node:
     for t in net.transistors:
         nm = "N" + (t.name[1:] if t.name[:1].upper() == "M" else t.name)
         lines.append(f"{nm} {t.drain} {t.gate} {t.source} {t.bulk} {t.model} l={t.l} nfin={t.nfin}")
+    # the extracted netlist's wiring capacitance on the CDL's nets (none for a plain netlist): without it the
+    # prediction missed the extracted cells' direct transients by -11 to -21 % (INVx1 and NAND2xp33, tt, 0.15-0.70 V)
+    caps, _ = parasitic_caps(net)
+    lines += [f"Cpar{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(caps.items()))]
     return "\n".join(lines)
 
 

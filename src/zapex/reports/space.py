@@ -83,6 +83,24 @@ def _plot(corners: CornerList, sweep, swing, path: Path) -> Path:
     return path
 
 
+# INVx1 from its extracted netlist, 25 C, 20 ps, 1 fF: delay with BSIM-CMG 107 over delay with 111, (VDD, falling output,
+# rising output). Measured outside ZAPEX (107 is not on this machine): the kit notes, "the model version behind the
+# shipped tables"
+MODEL_VERSION_DELAY = ((0.70, 0.95, 0.97), (0.50, 0.92, 0.95), (0.40, 0.84, 0.92), (0.30, 0.68, 0.88))
+
+
+def model_version_text() -> str:
+    """The model version as an uncertainty of every weak-inversion figure, with its numbers."""
+    from ..cells.netlist import NETLIST_WORDS, current_netlists
+    pts = ", ".join(f"{f:.2f} / {r:.2f} at {v:.2f} V" for v, f, r in MODEL_VERSION_DELAY)
+    return (f"Cells from {NETLIST_WORDS[current_netlists()]}. Every delay here is BSIM-CMG 111's, the kit's only model on "
+            "this machine; the kit's cards and its shipped tables were made for 107. The version moves delay most in weak "
+            f"inversion (INVx1, extracted, 25 C, 20 ps, 1 fF; 107 over 111, falling / rising output: {pts}; the kit "
+            "notes, the model version): an uncertainty of every figure at 0.40 V and below that no run here can remove. "
+            "How the delay at 0.30 V and the predictable window moved from the plain to the extracted netlists: "
+            "reports/space_corners/README.md.")
+
+
 def summary_lines(corners: CornerList, swing: list[dict], sweep: list[dict], pb: list[dict] | None,
                   fig_dir: Path, fig_rel: str) -> list[str]:
     """The cross-process sections of the space report (markdown lines)."""
@@ -98,6 +116,7 @@ def summary_lines(corners: CornerList, swing: list[dict], sweep: list[dict], pb:
          f"within {100 * PRED_BOUND:g} % of BSIM-CMG; `rail` = lowest VDD where every listed cell switches rail to rail"
          " (DC transfer). Each process on its own kit card and its own ACMX fit. The per-process sections below give the"
          " first failure and its measured cause.", "",
+         model_version_text(), "",
          "| flavour | temperature | " + " | ".join(f"{p}: predictable down to (V) | {p}: rail to rail (V)" for p in procs) + " |",
          "|---|---|" + "---|---|" * len(procs)]
     for fl in corners.flavours:

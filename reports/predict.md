@@ -17,26 +17,26 @@ Every table point of every combinational Liberty arc (cell_rise, cell_fall), all
 
 | flavour | points | failed | median abs % | p90 abs % | worst % | beyond 10 % | median signed % |
 |---|---|---|---|---|---|---|---|
-| R | 9684 | 0 | 4.7 | 24.0 | -152.6 | 28 % | -4.7 |
-| L | 4000 | 0 | 15.6 | 55.8 | -1533.2 | 62 % | -15.5 |
-| SL | 6448 | 0 | 13.1 | 92.6 | -8714.2 | 58 % | -13.0 |
+| R | 9684 | 0 | 2.2 | 9.8 | -81.5 | 10 % | +1.5 |
+| L | 4000 | 0 | 5.5 | 48.2 | -1082.9 | 42 % | -4.5 |
+| SL | 6448 | 0 | 2.8 | 64.8 | -7463.8 | 25 % | -1.1 |
 
 Per flavour and corner (model a; model (b), the effective-current stack model, beside it):
 
 | flavour | corner | points | median abs % | p90 abs % | worst % | beyond 10 % | median signed % | median abs % (b) | worst % (b) |
 |---|---|---|---|---|---|---|---|---|---|
-| R | ff_0p77v_0c | 2044 | 4.7 | 28.6 | -152.6 | 27 % | -4.7 | 16.7 | -69.8 |
-| R | ss_0p63v_100c | 2044 | 6.0 | 21.8 | -83.9 | 31 % | -6.0 | 10.3 | +53.1 |
-| R | tt_0p30v_25c | 3552 | 4.3 | 24.3 | -60.7 | 28 % | -4.3 | 5.5 | -55.9 |
-| R | tt_0p70v_25c | 2044 | 4.1 | 20.0 | -72.4 | 25 % | -4.1 | 12.2 | +59.7 |
-| L | ff_0p77v_0c | 896 | 18.8 | 98.2 | -1533.2 | 67 % | -18.7 | 16.3 | -1304.9 |
-| L | ss_0p63v_100c | 896 | 18.2 | 60.1 | -198.7 | 64 % | -18.2 | 13.7 | -155.0 |
-| L | tt_0p30v_25c | 1312 | 11.4 | 41.6 | -63.2 | 55 % | -11.4 | 8.6 | -58.4 |
-| L | tt_0p70v_25c | 896 | 16.4 | 68.8 | -683.2 | 64 % | -16.4 | 15.1 | -517.0 |
-| SL | ff_0p77v_0c | 1456 | 17.2 | 169.1 | -8714.2 | 67 % | -16.8 | 19.7 | -7938.2 |
-| SL | ss_0p63v_100c | 1456 | 14.8 | 100.3 | -1869.5 | 60 % | -14.8 | 14.1 | -1671.0 |
-| SL | tt_0p30v_25c | 2080 | 8.6 | 30.0 | -214.4 | 46 % | -8.6 | 10.5 | -183.7 |
-| SL | tt_0p70v_25c | 1456 | 15.0 | 114.3 | -7385.5 | 62 % | -14.7 | 19.4 | -5523.7 |
+| R | ff_0p77v_0c | 2044 | 2.6 | 14.7 | -81.5 | 16 % | +1.0 | 26.8 | +72.7 |
+| R | ss_0p63v_100c | 2044 | 1.9 | 8.3 | -24.3 | 6 % | +1.4 | 18.6 | +61.5 |
+| R | tt_0p30v_25c | 3552 | 2.1 | 8.6 | +21.8 | 7 % | +1.8 | 8.8 | +64.0 |
+| R | tt_0p70v_25c | 2044 | 2.4 | 10.0 | -25.0 | 10 % | +1.7 | 22.2 | +66.3 |
+| L | ff_0p77v_0c | 896 | 10.1 | 90.0 | -1082.9 | 50 % | -9.8 | 19.8 | -816.9 |
+| L | ss_0p63v_100c | 896 | 6.6 | 49.8 | -152.8 | 44 % | -6.2 | 15.0 | -140.0 |
+| L | tt_0p30v_25c | 1312 | 3.0 | 36.5 | -62.5 | 34 % | -1.8 | 9.4 | -57.6 |
+| L | tt_0p70v_25c | 896 | 7.4 | 55.5 | -384.6 | 46 % | -5.9 | 17.6 | -199.7 |
+| SL | ff_0p77v_0c | 1456 | 5.4 | 136.6 | -7463.8 | 39 % | -4.6 | 26.8 | -6024.5 |
+| SL | ss_0p63v_100c | 1456 | 2.4 | 74.3 | -1418.3 | 27 % | -1.3 | 19.1 | -1204.8 |
+| SL | tt_0p30v_25c | 2080 | 2.0 | 8.5 | -119.9 | 9 % | +0.5 | 19.0 | -89.7 |
+| SL | tt_0p70v_25c | 1456 | 3.4 | 89.1 | -5490.4 | 31 % | -2.7 | 26.1 | +4119.2 |
 
 ![error histogram per flavour](predict/hist.png)
 
@@ -44,34 +44,34 @@ Per cell (model a):
 
 | cell | corner | median abs % | p90 abs % | worst % | beyond 10 % |
 |---|---|---|---|---|---|
-| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | 3.9 | 18.8 | -98.6 | 22 % |
-| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | 5.4 | 16.8 | -63.4 | 27 % |
-| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 3.8 | 16.9 | -40.7 | 22 % |
-| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 3.6 | 14.5 | -55.3 | 19 % |
-| BUFx4_ASAP7_75t_R | ff_0p77v_0c | 28.3 | 41.3 | -51.3 | 99 % |
-| BUFx4_ASAP7_75t_R | ss_0p63v_100c | 33.1 | 43.2 | -47.6 | 91 % |
-| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 32.3 | 59.0 | -60.7 | 92 % |
-| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 30.0 | 40.3 | -43.3 | 94 % |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | 5.6 | 24.3 | -152.6 | 27 % |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | 4.5 | 19.2 | -83.9 | 28 % |
-| INVx1_ASAP7_75t_R | tt_0p30v_25c | 4.4 | 24.4 | -41.5 | 30 % |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 4.4 | 16.8 | -72.4 | 24 % |
-| NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | 10.7 | 71.2 | -1533.2 | 52 % |
-| NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | 8.5 | 30.4 | -198.7 | 46 % |
-| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 4.9 | 22.1 | -39.8 | 32 % |
-| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 8.3 | 40.6 | -683.2 | 46 % |
-| NOR3xp33_ASAP7_75t_SL | ff_0p77v_0c | 18.9 | 188.5 | -8618.4 | 68 % |
-| NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | 16.2 | 106.1 | -832.3 | 62 % |
-| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 9.5 | 34.4 | -211.2 | 48 % |
-| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 15.9 | 133.6 | -7385.5 | 62 % |
-| OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | 16.9 | 162.4 | -8714.2 | 67 % |
-| OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | 14.6 | 97.8 | -1869.5 | 60 % |
-| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 8.5 | 29.0 | -214.4 | 45 % |
-| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 14.4 | 112.0 | +6265.4 | 62 % |
-| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | 23.6 | 100.7 | -489.4 | 72 % |
-| XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | 22.0 | 65.9 | -157.4 | 70 % |
-| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 16.7 | 46.0 | -63.2 | 63 % |
-| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 20.9 | 74.1 | -200.2 | 70 % |
+| AOI22xp5_ASAP7_75t_R | ff_0p77v_0c | 2.3 | 14.4 | -54.9 | 16 % |
+| AOI22xp5_ASAP7_75t_R | ss_0p63v_100c | 1.8 | 8.2 | -21.8 | 6 % |
+| AOI22xp5_ASAP7_75t_R | tt_0p30v_25c | 2.0 | 7.9 | +21.8 | 6 % |
+| AOI22xp5_ASAP7_75t_R | tt_0p70v_25c | 2.3 | 10.1 | -22.1 | 10 % |
+| BUFx4_ASAP7_75t_R | ff_0p77v_0c | 6.2 | 16.6 | -20.9 | 19 % |
+| BUFx4_ASAP7_75t_R | ss_0p63v_100c | 4.1 | 8.6 | -14.3 | 6 % |
+| BUFx4_ASAP7_75t_R | tt_0p30v_25c | 7.0 | 12.3 | -14.4 | 27 % |
+| BUFx4_ASAP7_75t_R | tt_0p70v_25c | 4.8 | 9.1 | -14.6 | 8 % |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | 2.4 | 13.7 | -81.5 | 17 % |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 0.6 | 7.6 | -24.3 | 6 % |
+| INVx1_ASAP7_75t_R | tt_0p30v_25c | 1.8 | 3.5 | +8.1 | 0 % |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 1.3 | 8.5 | -25.0 | 8 % |
+| NAND2xp33_ASAP7_75t_L | ff_0p77v_0c | 3.6 | 45.1 | -1082.9 | 21 % |
+| NAND2xp33_ASAP7_75t_L | ss_0p63v_100c | 1.0 | 10.4 | -96.7 | 10 % |
+| NAND2xp33_ASAP7_75t_L | tt_0p30v_25c | 2.1 | 5.1 | +10.8 | 0 % |
+| NAND2xp33_ASAP7_75t_L | tt_0p70v_25c | 2.0 | 18.9 | -384.6 | 13 % |
+| NOR3xp33_ASAP7_75t_SL | ff_0p77v_0c | 4.7 | 146.5 | -7463.8 | 40 % |
+| NOR3xp33_ASAP7_75t_SL | ss_0p63v_100c | 2.7 | 86.9 | -566.4 | 28 % |
+| NOR3xp33_ASAP7_75t_SL | tt_0p30v_25c | 1.9 | 10.6 | -119.9 | 10 % |
+| NOR3xp33_ASAP7_75t_SL | tt_0p70v_25c | 3.1 | 98.6 | -5490.4 | 34 % |
+| OAI211xp5_ASAP7_75t_SL | ff_0p77v_0c | 5.6 | 133.7 | -6945.0 | 38 % |
+| OAI211xp5_ASAP7_75t_SL | ss_0p63v_100c | 2.4 | 72.1 | -1418.3 | 27 % |
+| OAI211xp5_ASAP7_75t_SL | tt_0p30v_25c | 2.0 | 8.4 | -111.1 | 9 % |
+| OAI211xp5_ASAP7_75t_SL | tt_0p70v_25c | 3.4 | 85.1 | +5119.6 | 30 % |
+| XOR2xp5_ASAP7_75t_L | ff_0p77v_0c | 19.2 | 97.3 | -428.2 | 60 % |
+| XOR2xp5_ASAP7_75t_L | ss_0p63v_100c | 15.2 | 59.1 | -152.8 | 55 % |
+| XOR2xp5_ASAP7_75t_L | tt_0p30v_25c | 8.4 | 40.2 | -62.5 | 47 % |
+| XOR2xp5_ASAP7_75t_L | tt_0p70v_25c | 14.8 | 66.0 | -162.1 | 56 % |
 
 ## Causes of bounds wider than 10 %, each with the numbers that measure it
 
@@ -84,53 +84,53 @@ Per flavour, every Liberty corner pooled:
 
 | points of | cause | points | beyond 10 % there | share of all beyond 10 % | median abs % there | median abs % elsewhere | median signed % there | measured there |
 |---|---|---|---|---|---|---|---|---|
-| R (9684 points, 2692 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 9 | 100 % | 0 % | 72.8 | 4.7 | -72.8 | abs(t_pred - t_lib) of those beyond 10 %: median 12.2 ps = 3 % of the input ramp |
-| R (9684 points, 2692 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 4785 | 29 % | 51 % | 5.6 | 3.6 | -5.6 |  |
-| R (9684 points, 2692 beyond 10 %) | input slew >= 80 ps | 4700 | 27 % | 47 % | 3.8 | 5.5 | -3.8 |  |
-| R (9684 points, 2692 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 684 | 93 % | 24 % | 31.0 | 4.0 | -31.0 |  |
-| R (9684 points, 2692 beyond 10 %) | none of these | 840 | 100 % | 31 % | 16.3 | - | -16.3 | most in AOI22xp5 tt_0p30v_25c 453, AOI22xp5 ss_0p63v_100c 189, AOI22xp5 tt_0p70v_25c 99 |
-| L (4000 points, 2468 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 30 | 100 % | 1 % | 247.7 | 15.3 | -224.2 | abs(t_pred - t_lib) of those beyond 10 %: median 26.6 ps = 7 % of the input ramp |
-| L (4000 points, 2468 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2131 | 74 % | 64 % | 22.8 | 9.4 | -22.6 |  |
-| L (4000 points, 2468 beyond 10 %) | input slew >= 80 ps | 1824 | 63 % | 46 % | 18.5 | 14.8 | -18.3 |  |
-| L (4000 points, 2468 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 2976 | 68 % | 82 % | 19.9 | 7.6 | -19.9 |  |
-| L (4000 points, 2468 beyond 10 %) | none of these | 122 | 100 % | 5 % | 18.2 | - | -18.2 | most in NAND2xp33 tt_0p30v_25c 61, NAND2xp33 ss_0p63v_100c 27, NAND2xp33 tt_0p70v_25c 19 |
-| SL (6448 points, 3716 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 181 | 100 % | 5 % | 468.8 | 12.5 | -373.3 | abs(t_pred - t_lib) of those beyond 10 %: median 47.1 ps = 12 % of the input ramp |
-| SL (6448 points, 3716 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 3964 | 75 % | 80 % | 20.4 | 5.2 | -20.1 |  |
-| SL (6448 points, 3716 beyond 10 %) | input slew >= 80 ps | 2912 | 65 % | 51 % | 22.4 | 10.5 | -21.5 |  |
-| SL (6448 points, 3716 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 0 | - | 0 % | - | 13.1 | - |  |
-| SL (6448 points, 3716 beyond 10 %) | none of these | 741 | 100 % | 20 % | 17.2 | - | -17.2 | most in OAI211xp5 tt_0p30v_25c 268, OAI211xp5 ss_0p63v_100c 123, OAI211xp5 tt_0p70v_25c 108 |
+| R (9684 points, 926 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 9 | 100 % | 1 % | 31.4 | 2.2 | -31.4 | abs(t_pred - t_lib) of those beyond 10 %: median 5.4 ps = 1 % of the input ramp |
+| R (9684 points, 926 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 4785 | 13 % | 68 % | 3.2 | 1.6 | +1.9 |  |
+| R (9684 points, 926 beyond 10 %) | input slew >= 80 ps | 4700 | 10 % | 48 % | 1.9 | 2.4 | +1.1 |  |
+| R (9684 points, 926 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 684 | 17 % | 13 % | 5.7 | 2.0 | -5.7 |  |
+| R (9684 points, 926 beyond 10 %) | none of these | 216 | 100 % | 23 % | 13.3 | - | +13.3 | most in AOI22xp5 tt_0p30v_25c 176, AOI22xp5 tt_0p70v_25c 18, AOI22xp5 ss_0p63v_100c 14 |
+| L (4000 points, 1699 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 30 | 100 % | 2 % | 173.0 | 5.4 | -144.7 | abs(t_pred - t_lib) of those beyond 10 %: median 17.2 ps = 5 % of the input ramp |
+| L (4000 points, 1699 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2131 | 52 % | 66 % | 13.3 | 3.1 | -13.2 |  |
+| L (4000 points, 1699 beyond 10 %) | input slew >= 80 ps | 1824 | 50 % | 54 % | 10.3 | 3.8 | -10.3 |  |
+| L (4000 points, 1699 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 2976 | 54 % | 94 % | 13.8 | 2.1 | -13.8 |  |
+| L (4000 points, 1699 beyond 10 %) | none of these | 1 | 100 % | 0 % | 10.8 | - | +10.8 | most in NAND2xp33 tt_0p30v_25c 1 |
+| SL (6448 points, 1594 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 181 | 100 % | 11 % | 376.6 | 2.6 | -293.8 | abs(t_pred - t_lib) of those beyond 10 %: median 37.5 ps = 10 % of the input ramp |
+| SL (6448 points, 1594 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 3964 | 40 % | 99 % | 5.4 | 1.4 | -4.3 |  |
+| SL (6448 points, 1594 beyond 10 %) | input slew >= 80 ps | 2912 | 51 % | 93 % | 11.2 | 1.9 | -10.0 |  |
+| SL (6448 points, 1594 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 0 | - | 0 % | - | 2.8 | - |  |
+| SL (6448 points, 1594 beyond 10 %) | none of these | 9 | 100 % | 1 % | 11.1 | - | +11.1 | most in OAI211xp5 ff_0p77v_0c 4, NOR3xp33 tt_0p70v_25c 2, OAI211xp5 tt_0p70v_25c 2 |
 
 Per corner, every flavour pooled:
 
 | points of | cause | points | beyond 10 % there | share of all beyond 10 % | median abs % there | median abs % elsewhere | median signed % there | measured there |
 |---|---|---|---|---|---|---|---|---|
-| ff_0p77v_0c (4396 points, 2141 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 123 | 100 % | 6 % | 452.1 | 9.1 | -303.6 | abs(t_pred - t_lib) of those beyond 10 %: median 35.9 ps = 11 % of the input ramp |
-| ff_0p77v_0c (4396 points, 2141 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 3031 | 60 % | 85 % | 14.9 | 4.3 | -14.6 |  |
-| ff_0p77v_0c (4396 points, 2141 beyond 10 %) | input slew >= 80 ps | 1884 | 62 % | 55 % | 20.9 | 7.4 | -19.8 |  |
-| ff_0p77v_0c (4396 points, 2141 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 77 % | 29 % | 26.7 | 7.6 | -26.7 |  |
-| ff_0p77v_0c (4396 points, 2141 beyond 10 %) | none of these | 156 | 100 % | 7 % | 13.2 | - | -13.2 | most in OAI211xp5 ff_0p77v_0c 73, AOI22xp5 ff_0p77v_0c 46, NOR3xp33 ff_0p77v_0c 19 |
-| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 31 | 100 % | 1 % | 405.8 | 9.2 | -405.8 | abs(t_pred - t_lib) of those beyond 10 %: median 50.1 ps = 13 % of the input ramp |
-| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2328 | 63 % | 70 % | 14.9 | 4.6 | -14.9 |  |
-| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | input slew >= 80 ps | 1884 | 52 % | 47 % | 10.8 | 8.8 | -10.8 |  |
-| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 74 % | 29 % | 25.1 | 7.7 | -25.1 |  |
-| ss_0p63v_100c (4396 points, 2095 beyond 10 %) | none of these | 388 | 100 % | 19 % | 16.2 | - | -16.2 | most in AOI22xp5 ss_0p63v_100c 189, OAI211xp5 ss_0p63v_100c 123, NOR3xp33 ss_0p63v_100c 42 |
-| tt_0p30v_25c (6944 points, 2663 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 0 | - | 0 % | - | 6.4 | - | abs(t_pred - t_lib) of those beyond 10 %: median - ps = - of the input ramp |
-| tt_0p30v_25c (6944 points, 2663 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2814 | 40 % | 42 % | 7.3 | 5.7 | -7.3 |  |
-| tt_0p30v_25c (6944 points, 2663 beyond 10 %) | input slew >= 80 ps | 3784 | 31 % | 44 % | 5.0 | 8.5 | -5.0 |  |
-| tt_0p30v_25c (6944 points, 2663 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 1224 | 69 % | 32 % | 21.0 | 5.2 | -21.0 |  |
-| tt_0p30v_25c (6944 points, 2663 beyond 10 %) | none of these | 905 | 100 % | 34 % | 19.0 | - | -19.0 | most in AOI22xp5 tt_0p30v_25c 453, OAI211xp5 tt_0p30v_25c 268, NOR3xp33 tt_0p30v_25c 83 |
-| tt_0p70v_25c (4396 points, 1977 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 66 | 100 % | 3 % | 386.3 | 7.9 | -341.0 | abs(t_pred - t_lib) of those beyond 10 %: median 42.5 ps = 11 % of the input ramp |
-| tt_0p70v_25c (4396 points, 1977 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2707 | 56 % | 77 % | 13.0 | 4.4 | -12.9 |  |
-| tt_0p70v_25c (4396 points, 1977 beyond 10 %) | input slew >= 80 ps | 1884 | 52 % | 49 % | 12.1 | 7.5 | -11.7 |  |
-| tt_0p70v_25c (4396 points, 1977 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 74 % | 30 % | 25.1 | 6.6 | -25.1 |  |
-| tt_0p70v_25c (4396 points, 1977 beyond 10 %) | none of these | 254 | 100 % | 13 % | 15.0 | - | -15.0 | most in OAI211xp5 tt_0p70v_25c 108, AOI22xp5 tt_0p70v_25c 99, NOR3xp33 tt_0p70v_25c 25 |
+| ff_0p77v_0c (4396 points, 1349 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 123 | 100 % | 9 % | 360.5 | 4.1 | -258.4 | abs(t_pred - t_lib) of those beyond 10 %: median 28.7 ps = 9 % of the input ramp |
+| ff_0p77v_0c (4396 points, 1349 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 3031 | 41 % | 93 % | 7.1 | 1.3 | -2.7 |  |
+| ff_0p77v_0c (4396 points, 1349 beyond 10 %) | input slew >= 80 ps | 1884 | 50 % | 70 % | 10.3 | 2.8 | -8.6 |  |
+| ff_0p77v_0c (4396 points, 1349 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 53 % | 32 % | 11.9 | 3.7 | -11.9 |  |
+| ff_0p77v_0c (4396 points, 1349 beyond 10 %) | none of these | 12 | 100 % | 1 % | 11.5 | - | +11.5 | most in AOI22xp5 ff_0p77v_0c 8, OAI211xp5 ff_0p77v_0c 4 |
+| ss_0p63v_100c (4396 points, 907 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 31 | 100 % | 3 % | 313.6 | 2.4 | -313.6 | abs(t_pred - t_lib) of those beyond 10 %: median 37.3 ps = 9 % of the input ramp |
+| ss_0p63v_100c (4396 points, 907 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2328 | 33 % | 84 % | 4.8 | 1.4 | -1.6 |  |
+| ss_0p63v_100c (4396 points, 907 beyond 10 %) | input slew >= 80 ps | 1884 | 36 % | 75 % | 4.7 | 1.8 | -2.4 |  |
+| ss_0p63v_100c (4396 points, 907 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 46 % | 42 % | 8.6 | 1.9 | -8.6 |  |
+| ss_0p63v_100c (4396 points, 907 beyond 10 %) | none of these | 15 | 100 % | 2 % | 10.9 | - | +10.9 | most in AOI22xp5 ss_0p63v_100c 14, OAI211xp5 ss_0p63v_100c 1 |
+| tt_0p30v_25c (6944 points, 902 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 0 | - | 0 % | - | 2.1 | - | abs(t_pred - t_lib) of those beyond 10 %: median - ps = - of the input ramp |
+| tt_0p30v_25c (6944 points, 902 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2814 | 14 % | 43 % | 2.3 | 2.0 | +0.7 |  |
+| tt_0p30v_25c (6944 points, 902 beyond 10 %) | input slew >= 80 ps | 3784 | 12 % | 50 % | 1.9 | 2.3 | +0.7 |  |
+| tt_0p30v_25c (6944 points, 902 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 1224 | 42 % | 58 % | 7.4 | 2.0 | -7.4 |  |
+| tt_0p30v_25c (6944 points, 902 beyond 10 %) | none of these | 177 | 100 % | 20 % | 14.1 | - | +14.1 | most in AOI22xp5 tt_0p30v_25c 176, NAND2xp33 tt_0p30v_25c 1 |
+| tt_0p70v_25c (4396 points, 1061 beyond 10 %) | near-zero delay (abs(t_lib) < 5 % of the input ramp) | 66 | 100 % | 6 % | 307.6 | 3.0 | -255.6 | abs(t_pred - t_lib) of those beyond 10 %: median 34.5 ps = 9 % of the input ramp |
+| tt_0p70v_25c (4396 points, 1061 beyond 10 %) | input ramp longer than the delay (slew/0.8 > abs(t_lib)) | 2707 | 34 % | 87 % | 5.3 | 1.6 | -0.7 |  |
+| tt_0p70v_25c (4396 points, 1061 beyond 10 %) | input slew >= 80 ps | 1884 | 41 % | 72 % | 6.1 | 2.3 | -2.9 |  |
+| tt_0p70v_25c (4396 points, 1061 beyond 10 %) | multi-stage cell (BUFx4, XOR2) | 812 | 48 % | 37 % | 9.0 | 2.7 | -9.0 |  |
+| tt_0p70v_25c (4396 points, 1061 beyond 10 %) | none of these | 22 | 100 % | 2 % | 11.3 | - | +11.3 | most in AOI22xp5 tt_0p70v_25c 18, NOR3xp33 tt_0p70v_25c 2, OAI211xp5 tt_0p70v_25c 2 |
 
 Per corner, the worst points:
 
-- **ff_0p77v_0c**: 2141 of 4396 points beyond 10 %; 99 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -50.2 ps vs t_lib -2.64 ps; NAND2xp33_L cell_fall slew 320 ps load 0.294 fF: t_pred -35.7 ps vs t_lib 2.49 ps; OAI211xp5_SL cell_fall slew 320 ps load 1.44 fF: t_pred -39.2 ps vs t_lib 3.37 ps.
-- **ss_0p63v_100c**: 2095 of 4396 points beyond 10 %; 100 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.259 fF: t_pred -44.0 ps vs t_lib 4.62 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -40.4 ps vs t_lib 6.42 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -29.4 ps vs t_lib 12.39 ps.
-- **tt_0p30v_25c**: 2663 of 6944 points beyond 10 %; 100 % of them predicted too fast. Worst: NOR3xp33_SL cell_rise slew 1810 ps load 0.235 fF: t_pred -68.7 ps vs t_lib 142.45 ps; NOR3xp33_SL cell_rise slew 1810 ps load 0.36 fF: t_pred -31.0 ps vs t_lib 160.86 ps; OAI211xp5_SL cell_fall slew 1790 ps load 0.235 fF: t_pred -16.1 ps vs t_lib 137.28 ps.
-- **tt_0p70v_25c**: 1977 of 4396 points beyond 10 %; 100 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -45.2 ps vs t_lib -0.71 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.273 fF: t_pred -47.5 ps vs t_lib -1.86 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -36.8 ps vs t_lib 3.76 ps.
+- **ff_0p77v_0c**: 1349 of 4396 points beyond 10 %; 86 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -44.5 ps vs t_lib -2.64 ps; OAI211xp5_SL cell_fall slew 320 ps load 1.44 fF: t_pred -34.6 ps vs t_lib 3.37 ps; NAND2xp33_L cell_fall slew 320 ps load 0.294 fF: t_pred -24.5 ps vs t_lib 2.49 ps.
+- **ss_0p63v_100c**: 907 of 4396 points beyond 10 %; 90 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.259 fF: t_pred -32.6 ps vs t_lib 4.62 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -29.7 ps vs t_lib 6.42 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -20.6 ps vs t_lib 12.39 ps.
+- **tt_0p30v_25c**: 902 of 6944 points beyond 10 %; 78 % of them predicted too fast. Worst: NOR3xp33_SL cell_rise slew 1810 ps load 0.235 fF: t_pred 15.1 ps vs t_lib 142.45 ps; NOR3xp33_SL cell_rise slew 1810 ps load 0.36 fF: t_pred 42.9 ps vs t_lib 160.86 ps; NOR3xp33_SL cell_fall slew 1810 ps load 0.235 fF: t_pred 75.0 ps vs t_lib 219.84 ps.
+- **tt_0p70v_25c**: 1061 of 4396 points beyond 10 %; 83 % of them predicted too fast. Worst: OAI211xp5_SL cell_fall slew 320 ps load 0.36 fF: t_pred -37.1 ps vs t_lib -0.71 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.273 fF: t_pred -38.9 ps vs t_lib -1.86 ps; OAI211xp5_SL cell_fall slew 320 ps load 0.72 fF: t_pred -30.0 ps vs t_lib 3.76 ps.
 
 ![median error vs input slew](predict/err_vs_slew.png)
 
@@ -171,67 +171,65 @@ Predictable window, read from the top VDD of the list down: every VDD from the t
 
 | process | flavour | temp C | predictable down to (V) | first failure (V) | what | worst prediction error there | worst playback error there |
 |---|---|---|---|---|---|---|---|
-| tt | R | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction | -10.2 % (NAND2xp33 fall) | +1.3 % (NAND2xp33 cell_fall) |
-| tt | R | -40 | none (the top VDD fails) | 0.70 | prediction | -10.3 % (NAND2xp33 fall) | +1.2 % (NAND2xp33 cell_fall) |
-| tt | R | 0 | none (the top VDD fails) | 0.70 | prediction | -10.5 % (NAND2xp33 fall) | +0.9 % (NAND2xp33 cell_fall) |
-| tt | R | 25 | none (the top VDD fails) | 0.70 | prediction | -10.6 % (NAND2xp33 fall) | -0.8 % (NAND2xp33 cell_rise) |
-| tt | R | 85 | none (the top VDD fails) | 0.70 | prediction | -11.1 % (NAND2xp33 fall) | +0.8 % (NAND2xp33 cell_fall) |
-| tt | R | 125 | none (the top VDD fails) | 0.70 | prediction | -11.4 % (NAND2xp33 fall) | +0.7 % (NAND2xp33 cell_fall) |
-| tt | L | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction | -10.7 % (NAND2xp33 fall) | -1.0 % (NAND2xp33 cell_rise) |
-| tt | L | -40 | none (the top VDD fails) | 0.70 | prediction | -10.8 % (NAND2xp33 fall) | -1.1 % (NAND2xp33 cell_rise) |
-| tt | L | 0 | none (the top VDD fails) | 0.70 | prediction | -11.2 % (NAND2xp33 fall) | -1.2 % (NAND2xp33 cell_rise) |
-| tt | L | 25 | none (the top VDD fails) | 0.70 | prediction | -11.4 % (NAND2xp33 fall) | -1.2 % (NAND2xp33 cell_rise) |
-| tt | L | 85 | none (the top VDD fails) | 0.70 | prediction | -12.2 % (NAND2xp33 fall) | -1.1 % (NAND2xp33 cell_rise) |
-| tt | L | 125 | none (the top VDD fails) | 0.70 | prediction | -13.0 % (INVx1 fall) | -1.0 % (NAND2xp33 cell_rise) |
-| tt | SL | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction | -13.8 % (INVx1 fall) | -1.0 % (NAND2xp33 cell_rise) |
-| tt | SL | -40 | none (the top VDD fails) | 0.70 | prediction | -14.4 % (INVx1 fall) | -1.0 % (NAND2xp33 cell_rise) |
-| tt | SL | 0 | none (the top VDD fails) | 0.70 | prediction | -16.1 % (INVx1 fall) | -1.1 % (NAND2xp33 cell_rise) |
-| tt | SL | 25 | none (the top VDD fails) | 0.70 | prediction | -17.3 % (INVx1 fall) | -1.1 % (NAND2xp33 cell_rise) |
-| tt | SL | 85 | none (the top VDD fails) | 0.70 | prediction | -20.6 % (INVx1 fall) | -1.1 % (NAND2xp33 cell_rise) |
-| tt | SL | 125 | none (the top VDD fails) | 0.70 | prediction | -23.0 % (INVx1 rise) | -1.0 % (NAND2xp33 cell_rise) |
-| ss | R | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction | -10.9 % (NAND2xp33 fall) | +1.5 % (NAND2xp33 cell_fall) |
-| ss | R | -40 | none (the top VDD fails) | 0.70 | prediction | -11.0 % (NAND2xp33 rise) | +1.4 % (NAND2xp33 cell_fall) |
-| ss | R | 0 | none (the top VDD fails) | 0.70 | prediction | -11.5 % (NAND2xp33 rise) | -1.2 % (NAND2xp33 cell_rise) |
-| ss | R | 25 | none (the top VDD fails) | 0.70 | prediction | -11.7 % (NAND2xp33 rise) | -1.2 % (NAND2xp33 cell_rise) |
-| ss | R | 85 | none (the top VDD fails) | 0.70 | prediction | -12.1 % (NAND2xp33 rise) | -1.2 % (NAND2xp33 cell_rise) |
-| ss | R | 125 | none (the top VDD fails) | 0.70 | prediction | -12.3 % (NAND2xp33 rise) | -1.0 % (NAND2xp33 cell_rise) |
-| ss | L | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction | -11.4 % (NAND2xp33 fall) | -1.4 % (NAND2xp33 cell_rise) |
-| ss | L | -40 | none (the top VDD fails) | 0.70 | prediction | -11.5 % (NAND2xp33 fall) | -1.5 % (NAND2xp33 cell_rise) |
-| ss | L | 0 | none (the top VDD fails) | 0.70 | prediction | -11.7 % (NAND2xp33 fall) | -1.5 % (NAND2xp33 cell_rise) |
-| ss | L | 25 | none (the top VDD fails) | 0.70 | prediction | -12.0 % (NAND2xp33 rise) | -1.6 % (NAND2xp33 cell_rise) |
-| ss | L | 85 | none (the top VDD fails) | 0.70 | prediction | -12.6 % (NAND2xp33 rise) | -1.6 % (NAND2xp33 cell_rise) |
-| ss | L | 125 | none (the top VDD fails) | 0.70 | prediction | -13.0 % (NAND2xp33 rise) | -1.5 % (NAND2xp33 cell_rise) |
+| tt | R | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
+| tt | R | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | R | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | R | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | L | 125 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | SL | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
+| tt | SL | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | SL | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | SL | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | SL | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| tt | SL | 125 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | L | -55 (extrapolated) | 0.35 | 0.30 | prediction | +31.7 % (INVx1 fall) | +2.4 % (NAND2xp33 cell_rise) |
+| ss | L | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | L | 125 | 0.15 | none (bottom of the list) | - | - | - |
 | ss | SL | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction and playback | run failed: INVx1 fall (needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated)) | failed: needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated), left out of the card |
 | ss | SL | -40 | none (the top VDD fails) | 0.70 | prediction and playback | run failed: INVx1 fall (needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated)) | failed: needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated), left out of the card |
 | ss | SL | 0 | none (the top VDD fails) | 0.70 | prediction and playback | run failed: INVx1 fall (needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated)) | failed: needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated), left out of the card |
 | ss | SL | 25 | none (the top VDD fails) | 0.70 | prediction and playback | run failed: INVx1 fall (needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated)) | failed: needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated), left out of the card |
-| ss | SL | 85 | none (the top VDD fails) | 0.70 | prediction | -17.8 % (INVx1 fall) | -1.5 % (NAND2xp33 cell_rise) |
-| ss | SL | 125 | none (the top VDD fails) | 0.70 | prediction | -19.6 % (INVx1 fall) | -1.4 % (NAND2xp33 cell_rise) |
-| ff | R | -55 (extrapolated) | 0.60 | 0.50 | prediction | -10.5 % (NAND2xp33 fall) | +2.6 % (NAND2xp33 cell_rise) |
+| ss | SL | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ss | SL | 125 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | R | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
 | ff | R | -40 | none (the top VDD fails) | 0.70 | prediction and playback | run failed: INVx1 fall (needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear)) | failed: needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card |
-| ff | R | 0 | 0.60 | 0.50 | prediction | -10.6 % (NAND2xp33 fall) | +2.6 % (NAND2xp33 cell_rise) |
-| ff | R | 25 | 0.70 | 0.60 | prediction | -10.0 % (NAND2xp33 fall) | +1.4 % (NAND2xp33 cell_rise) |
-| ff | R | 85 | none (the top VDD fails) | 0.70 | prediction | -10.3 % (NAND2xp33 fall) | +0.6 % (NAND2xp33 cell_fall) |
-| ff | R | 125 | none (the top VDD fails) | 0.70 | prediction | -10.7 % (NAND2xp33 fall) | +0.6 % (NAND2xp33 cell_fall) |
-| ff | L | -55 (extrapolated) | 0.50 | 0.40 | prediction | -10.8 % (NAND2xp33 fall) | +3.0 % (NAND2xp33 cell_rise) |
-| ff | L | -40 | 0.50 | 0.40 | prediction | -10.8 % (NAND2xp33 fall) | +3.0 % (NAND2xp33 cell_rise) |
-| ff | L | 0 | none (the top VDD fails) | 0.70 | prediction | -10.3 % (NAND2xp33 fall) | -0.8 % (NAND2xp33 cell_rise) |
-| ff | L | 25 | none (the top VDD fails) | 0.70 | prediction | -10.7 % (NAND2xp33 fall) | -0.8 % (NAND2xp33 cell_rise) |
-| ff | L | 85 | none (the top VDD fails) | 0.70 | prediction | -11.8 % (NAND2xp33 fall) | -0.8 % (NAND2xp33 cell_rise) |
-| ff | L | 125 | none (the top VDD fails) | 0.70 | prediction | -13.6 % (INVx1 rise) | -0.7 % (NAND2xp33 cell_rise) |
+| ff | R | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | R | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | R | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | R | 125 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | -55 (extrapolated) | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | L | 125 | 0.15 | none (bottom of the list) | - | - | - |
 | ff | SL | -55 (extrapolated) | none (the top VDD fails) | 0.70 | prediction and playback | run failed: INVx1 fall (needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear)) | failed: needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear), left out of the card |
-| ff | SL | -40 | none (the top VDD fails) | 0.70 | prediction | -16.2 % (INVx1 fall) | -1.6 % (NAND2xp33 cell_rise) |
-| ff | SL | 0 | none (the top VDD fails) | 0.70 | prediction | -18.5 % (INVx1 fall) | -1.2 % (NAND2xp33 cell_rise) |
-| ff | SL | 25 | none (the top VDD fails) | 0.70 | prediction | -20.1 % (INVx1 fall) | -1.1 % (NAND2xp33 cell_rise) |
-| ff | SL | 85 | none (the top VDD fails) | 0.70 | prediction | -24.2 % (INVx1 fall) | -1.0 % (NAND2xp33 cell_rise) |
-| ff | SL | 125 | none (the top VDD fails) | 0.70 | prediction | -27.6 % (INVx1 rise) | -0.8 % (NAND2xp33 cell_rise) |
+| ff | SL | -40 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | SL | 0 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | SL | 25 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | SL | 85 | 0.15 | none (bottom of the list) | - | - | - |
+| ff | SL | 125 | none (the top VDD fails) | 0.70 | prediction | -10.4 % (INVx1 rise) | -0.8 % (NAND2xp33 cell_rise) |
 
 Direct runs retried (first run failed, kept in out/failed/):
 
-- tt INVx1_ASAP7_75t_L fall 0.70 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `a4d1a6c6648b`
-- ss NAND2xp33_ASAP7_75t_R rise 0.15 V 125 C: first direct run failed (.measure failed: slew2); retried without operating point (uic); retry key `a535124e0636`
-- ss INVx1_ASAP7_75t_L fall 0.30 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry failed too: .measure failed: slew1
-- ss INVx1_ASAP7_75t_SL rise 0.30 V 85 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `2c100e3c70f7`
+- tt INVx1_ASAP7_75t_L fall 0.70 V 0 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `dda577ad0890`
+- ss INVx1_ASAP7_75t_L fall 0.30 V -55 C: first direct run failed (non-convergence: timestep too small); retried without operating point (uic); retry key `db4db8a7421d`
 
 ![sweep R](predict/sweep_R.png)
 

@@ -6,26 +6,28 @@ Regenerate: `make report` (after `make devices predict`). Model files `7nm_TT.pm
 
 Predictable = from the top VDD of the list down, INVx1 and NAND2xp33 (pin A, both edges, 20 ps, 1 fF) predicted by the ACMX integral within 10 % of the direct BSIM-CMG transient and, where `make playback` ran, the same cells on the ACMX card of that process and temperature within 10 % of BSIM-CMG; `rail` = lowest VDD where every listed cell switches rail to rail (DC transfer). Each process on its own kit card and its own ACMX fit. The per-process sections below give the first failure and its measured cause.
 
+Cells from the kit's extracted netlists (Calibre xACT 3D, RC corner typical_27: every parasitic R and C, resistors below 0.001 ohm raised to it). Every delay here is BSIM-CMG 111's, the kit's only model on this machine; the kit's cards and its shipped tables were made for 107. The version moves delay most in weak inversion (INVx1, extracted, 25 C, 20 ps, 1 fF; 107 over 111, falling / rising output: 0.95 / 0.97 at 0.70 V, 0.92 / 0.95 at 0.50 V, 0.84 / 0.92 at 0.40 V, 0.68 / 0.88 at 0.30 V; the kit notes, the model version): an uncertainty of every figure at 0.40 V and below that no run here can remove. How the delay at 0.30 V and the predictable window moved from the plain to the extracted netlists: reports/space_corners/README.md.
+
 | flavour | temperature | tt: predictable down to (V) | tt: rail to rail (V) | ss: predictable down to (V) | ss: rail to rail (V) | ff: predictable down to (V) | ff: rail to rail (V) |
 |---|---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `fef3ecc35440` | none (0.70 V fails: prediction) | 0.15 `4103f49cbf82` | 0.60 `11ada90f85af` | 0.15 `1bbb2da338e6` |
-| R | -40 C | none (0.70 V fails: prediction) | 0.15 `78c33937b437` | none (0.70 V fails: prediction) | 0.15 `47a6ce1922f9` | none (0.70 V fails: prediction and playback) | 0.15 `a3386a9b5ba5` |
-| R | 0 C | none (0.70 V fails: prediction) | 0.15 `54a70f06669a` | none (0.70 V fails: prediction) | 0.15 `faf8c1d915ea` | 0.60 `98f9511de836` | 0.15 `67129d15ab3d` |
-| R | 25 C | none (0.70 V fails: prediction) | 0.15 `fd4318254721` | none (0.70 V fails: prediction) | 0.15 `4892b1c70aac` | 0.70 `36be468d419d` | 0.15 `510807f7ac7d` |
-| R | 85 C | none (0.70 V fails: prediction) | 0.15 `90088e4bdf87` | none (0.70 V fails: prediction) | 0.15 `4a05df930e20` | none (0.70 V fails: prediction) | 0.15 `dcc7262cc55a` |
-| R | 125 C | none (0.70 V fails: prediction) | 0.15 `535098e63771` | none (0.70 V fails: prediction) | 0.15 `9e1147e5f9bd` | none (0.70 V fails: prediction) | 0.15 `7a1d94096306` |
-| L | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `9bca2d523a16` | none (0.70 V fails: prediction) | 0.15 `cbbb9e3f46cf` | 0.50 `13602e274aad` | 0.15 `b829949dc544` |
-| L | -40 C | none (0.70 V fails: prediction) | 0.15 `c41c81c27069` | none (0.70 V fails: prediction) | 0.15 `1eeef6bf4b98` | 0.50 `d56000879524` | 0.15 `4bbee11cfdf6` |
-| L | 0 C | none (0.70 V fails: prediction) | 0.15 `f8209b95d4fd` | none (0.70 V fails: prediction) | 0.15 `c5d97f86b696` | none (0.70 V fails: prediction) | 0.15 `88e4d3cb931d` |
-| L | 25 C | none (0.70 V fails: prediction) | 0.15 `d6edba4f4cc7` | none (0.70 V fails: prediction) | 0.15 `3ee96d78792b` | none (0.70 V fails: prediction) | 0.15 `32317eae4575` |
-| L | 85 C | none (0.70 V fails: prediction) | 0.15 `5f074b2626fe` | none (0.70 V fails: prediction) | 0.15 `261a2495875e` | none (0.70 V fails: prediction) | 0.15 `4c8348899c98` |
-| L | 125 C | none (0.70 V fails: prediction) | 0.15 `92d3ea35bb7d` | none (0.70 V fails: prediction) | 0.15 `e56882f9eb5b` | none (0.70 V fails: prediction) | 0.15 `9b9b053802ee` |
-| SL | -55 C (extrapolated) | none (0.70 V fails: prediction) | 0.15 `3e96afcafe68` | none (0.70 V fails: prediction and playback) | 0.15 `a653f7f8ca6e` | none (0.70 V fails: prediction and playback) | 0.15 `ef4f84969c48` |
-| SL | -40 C | none (0.70 V fails: prediction) | 0.15 `8decf0d2a863` | none (0.70 V fails: prediction and playback) | 0.15 `03ddf1a2a50f` | none (0.70 V fails: prediction) | 0.15 `205426b4b4d6` |
-| SL | 0 C | none (0.70 V fails: prediction) | 0.15 `47789ff98c1d` | none (0.70 V fails: prediction and playback) | 0.15 `b07a35853562` | none (0.70 V fails: prediction) | 0.15 `50ef7393313b` |
-| SL | 25 C | none (0.70 V fails: prediction) | 0.15 `51377c18aa4d` | none (0.70 V fails: prediction and playback) | 0.15 `5f4df9350935` | none (0.70 V fails: prediction) | 0.15 `666aaa379a04` |
-| SL | 85 C | none (0.70 V fails: prediction) | 0.15 `ea7934d91bad` | none (0.70 V fails: prediction) | 0.15 `5d875cf7ae00` | none (0.70 V fails: prediction) | 0.15 `51a9a407df96` |
-| SL | 125 C | none (0.70 V fails: prediction) | 0.15 `34719bbc40d7` | none (0.70 V fails: prediction) | 0.15 `2b09c60f284a` | none (0.70 V fails: prediction) | 0.15 `4fe6195a5b63` |
+| R | -55 C (extrapolated) | 0.15 `18ce6aa9b15e` | 0.15 `fef3ecc35440` | 0.15 `2f0cbdb11d86` | 0.15 `4103f49cbf82` | 0.15 `218b24e92010` | 0.15 `1bbb2da338e6` |
+| R | -40 C | 0.15 `96b42fe7f50a` | 0.15 `78c33937b437` | 0.15 `9becf75fa334` | 0.15 `47a6ce1922f9` | none (0.70 V fails: prediction and playback) | 0.15 `a3386a9b5ba5` |
+| R | 0 C | 0.15 `6b423320b7c8` | 0.15 `54a70f06669a` | 0.15 `1818eb8cf003` | 0.15 `faf8c1d915ea` | 0.15 `5f424850023e` | 0.15 `67129d15ab3d` |
+| R | 25 C | 0.15 `26df1ed64dc2` | 0.15 `fd4318254721` | 0.15 `ba741e7097fa` | 0.15 `4892b1c70aac` | 0.15 `e9bc5782515d` | 0.15 `510807f7ac7d` |
+| R | 85 C | 0.15 `b29ca7fda6ff` | 0.15 `90088e4bdf87` | 0.15 `d30f2ebc02d2` | 0.15 `4a05df930e20` | 0.15 `bd28393df314` | 0.15 `dcc7262cc55a` |
+| R | 125 C | 0.15 `a23d1b2b3710` | 0.15 `535098e63771` | 0.15 `f5ea106fabef` | 0.15 `9e1147e5f9bd` | 0.15 `137bdbab6bbd` | 0.15 `7a1d94096306` |
+| L | -55 C (extrapolated) | 0.15 `9dc24963d6e4` | 0.15 `9bca2d523a16` | 0.35 `3d790e4dc8eb` | 0.15 `cbbb9e3f46cf` | 0.15 `ac0ee071aca3` | 0.15 `b829949dc544` |
+| L | -40 C | 0.15 `abf0369040ed` | 0.15 `c41c81c27069` | 0.15 `289910e758b4` | 0.15 `1eeef6bf4b98` | 0.15 `4b51825d42d1` | 0.15 `4bbee11cfdf6` |
+| L | 0 C | 0.15 `030f6b4e80e9` | 0.15 `f8209b95d4fd` | 0.15 `14af7ae163ae` | 0.15 `c5d97f86b696` | 0.15 `75c9af230603` | 0.15 `88e4d3cb931d` |
+| L | 25 C | 0.15 `dd549c58f72e` | 0.15 `d6edba4f4cc7` | 0.15 `b1024bc0aa29` | 0.15 `3ee96d78792b` | 0.15 `347c6781e364` | 0.15 `32317eae4575` |
+| L | 85 C | 0.15 `ef4a657981bc` | 0.15 `5f074b2626fe` | 0.15 `c8239fce5972` | 0.15 `261a2495875e` | 0.15 `4dd97882c47e` | 0.15 `4c8348899c98` |
+| L | 125 C | 0.15 `10173bfff6aa` | 0.15 `92d3ea35bb7d` | 0.15 `685b805dcbb6` | 0.15 `e56882f9eb5b` | 0.15 `891f45783dc5` | 0.15 `9b9b053802ee` |
+| SL | -55 C (extrapolated) | 0.15 `7ddb5fd65298` | 0.15 `3e96afcafe68` | none (0.70 V fails: prediction and playback) | 0.15 `a653f7f8ca6e` | none (0.70 V fails: prediction and playback) | 0.15 `ef4f84969c48` |
+| SL | -40 C | 0.15 `056de638dc8e` | 0.15 `8decf0d2a863` | none (0.70 V fails: prediction and playback) | 0.15 `03ddf1a2a50f` | 0.15 `d334f329fd5e` | 0.15 `205426b4b4d6` |
+| SL | 0 C | 0.15 `0e1c3beffb1e` | 0.15 `47789ff98c1d` | none (0.70 V fails: prediction and playback) | 0.15 `b07a35853562` | 0.15 `648621339f27` | 0.15 `50ef7393313b` |
+| SL | 25 C | 0.15 `40e7d6fbfd5a` | 0.15 `51377c18aa4d` | none (0.70 V fails: prediction and playback) | 0.15 `5f4df9350935` | 0.15 `538e07c68fac` | 0.15 `666aaa379a04` |
+| SL | 85 C | 0.15 `9ecb34cd4fc9` | 0.15 `ea7934d91bad` | 0.15 `279a99e8ed0d` | 0.15 `5d875cf7ae00` | 0.15 `a545f22fe91a` | 0.15 `51a9a407df96` |
+| SL | 125 C | 0.15 `f098a553eee5` | 0.15 `34719bbc40d7` | 0.15 `dd64237c77d9` | 0.15 `2b09c60f284a` | none (0.70 V fails: prediction) | 0.15 `4fe6195a5b63` |
 
 ## The worst case to design for
 
@@ -33,33 +35,33 @@ Over every process and temperature of the list, per flavour and VDD: the corner 
 
 | flavour | VDD (V) | slowest corner | its delay (ps) | tt 25 C delay (ps) | factor | ss -55 C delay (ps) | leakiest corner | its leakage (A) | tt 25 C leakage (A) | factor | ff 125 C leakage (A) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| R | 0.70 | ss 85 C | 14.53 `60e5da137073` | 12.6 `eba2d3e374ab` | 1.15 | 13.91 `bfe31c2ff557` | ff 125 C | 2.379e-09 `c628b5b251bf` | 5.059e-11 `39ebd2e756d0` | 47 | 2.379e-09 `c628b5b251bf` |
-| R | 0.60 | ss 25 C | 17.69 `37a1bc60788c` | 15.33 `f3219438e9b3` | 1.15 | 17.42 `283596e7305a` | ff 125 C | 2.219e-09 `339d8b24e2f4` | 4.127e-11 `c1894607fb46` | 53.8 | 2.219e-09 `339d8b24e2f4` |
-| R | 0.50 | ss -55 C (extrapolated) | 25.96 `b9490384f52f` | 20.94 `61b2648c06a5` | 1.24 | 25.96 `b9490384f52f` | ff 125 C | 2.067e-09 `81b220b31bc0` | 3.376e-11 `50aef9f95c2e` | 61.2 | 2.067e-09 `81b220b31bc0` |
-| R | 0.40 | ss -55 C (extrapolated) | 66.8 `4ce3098fa772` | 38.38 `a9a5e4c72296` | 1.74 | 66.8 `4ce3098fa772` | ff 125 C | 1.922e-09 `9cc7c2712211` | 2.768e-11 `3e650f62b1ed` | 69.4 | 1.922e-09 `9cc7c2712211` |
-| R | 0.35 | ss -55 C (extrapolated) | 188.6 `77dc37dac1c2` | 66.82 `5957b171484f` | 2.82 | 188.6 `77dc37dac1c2` | ff 125 C | 1.851e-09 `39c7d65cbe2c` | 2.530e-11 `7773eee77749` | 73.2 | 1.851e-09 `39c7d65cbe2c` |
-| R | 0.30 | ss -55 C (extrapolated) | 1096 `113958e77430` | 177.4 `8020f0b920b8` | 6.18 | 1096 `113958e77430` | ff 125 C | 1.780e-09 `1dd342ebd040` | 2.331e-11 `4b9d229e84f4` | 76.4 | 1.780e-09 `1dd342ebd040` |
-| R | 0.25 | ss -55 C (extrapolated) | 1.171e+04 `8dcf946abbaa` | 792.3 `228c8a68608d` | 14.78 | 1.171e+04 `8dcf946abbaa` | ff 125 C | 1.709e-09 `eb9f79cb3150` | 2.169e-11 `47facca548a3` | 78.8 | 1.709e-09 `eb9f79cb3150` |
-| R | 0.20 | ss -55 C (extrapolated) | 1.295e+05 `0f5ab9dc686d` | 4163 `4e79f40a472a` | 31.10 | 1.295e+05 `0f5ab9dc686d` | ff 125 C | 1.635e-09 `b715bfd51f53` | 2.026e-11 `c350ea454e9e` | 80.7 | 1.635e-09 `b715bfd51f53` |
-| R | 0.15 | ss -55 C (extrapolated) | 1.368e+06 `926a3cb710e9` | 2.174e+04 `82e844ee7b2f` | 62.93 | 1.368e+06 `926a3cb710e9` | ff 125 C | 1.549e-09 `fb75d0494106` | 1.910e-11 `590ae9897031` | 81.1 | 1.549e-09 `fb75d0494106` |
-| L | 0.70 | ss 125 C | 12.14 `8ef73721cff1` | 10.29 `2e6a3fd4707b` | 1.18 | 11.44 `a6fc2adf6e14` | ff 125 C | 1.625e-08 `d9597cd57881` | 4.161e-10 `e2f4eac3b4e6` | 39 | 1.625e-08 `d9597cd57881` |
-| L | 0.60 | ss 25 C | 14 `eee0b73781d4` | 12.29 `c909f4e0d0f7` | 1.14 | 13.75 `77803392d5e8` | ff 125 C | 1.523e-08 `325abfede6a4` | 3.801e-10 `75c452783665` | 40.1 | 1.523e-08 `325abfede6a4` |
-| L | 0.50 | ss -40 C | 17.95 `4b618bdfd462` | 15.35 `71d70cd24dce` | 1.17 | 17.94 `95fe5f412f88` | ff 125 C | 1.426e-08 `33ac5536223a` | 3.471e-10 `c533814a2300` | 41.1 | 1.426e-08 `33ac5536223a` |
-| L | 0.40 | ss -55 C (extrapolated) | 30.18 `8c5167f217e3` | 22.37 `17d7e1559fa2` | 1.35 | 30.18 `8c5167f217e3` | ff 125 C | 1.331e-08 `a42421de6316` | 3.171e-10 `9c550d4971e8` | 42 | 1.331e-08 `a42421de6316` |
-| L | 0.35 | ss -55 C (extrapolated) | 50.43 `13ca01fa139f` | 30.69 `a530d2f5daf3` | 1.64 | 50.43 `13ca01fa139f` | ff 125 C | 1.284e-08 `fe38ac9a04d2` | 3.027e-10 `4c8a8bbce557` | 42.4 | 1.284e-08 `fe38ac9a04d2` |
-| L | 0.30 | ss -55 C (extrapolated) | 126 `7025ad77220f` | 49.95 `55cd58808814` | 2.52 | 126 `7025ad77220f` | ff 125 C | 1.238e-08 `7da0a300b449` | 2.888e-10 `dc83558690f6` | 42.9 | 1.238e-08 `7da0a300b449` |
-| L | 0.25 | ss -55 C (extrapolated) | 631.6 `57fac80f64c3` | 108.6 `6ad725221f5d` | 5.82 | 631.6 `57fac80f64c3` | ff 125 C | 1.190e-08 `42fda789ba13` | 2.755e-10 `42d5a454df8b` | 43.2 | 1.190e-08 `42fda789ba13` |
-| L | 0.20 | ss -55 C (extrapolated) | 5775 `1bb1d69a8273` | 352.6 `ceda5793395c` | 16.38 | 5775 `1bb1d69a8273` | ff 125 C | 1.140e-08 `684978dcce34` | 2.623e-10 `93d1abdee7c6` | 43.4 | 1.140e-08 `684978dcce34` |
-| L | 0.15 | ss -55 C (extrapolated) | 6.085e+04 `2bd579a9c459` | 1683 `e008ff1d465e` | 36.16 | 6.085e+04 `2bd579a9c459` | ff 125 C | 1.081e-08 `910d387dbf26` | 2.485e-10 `e5deb51055ba` | 43.5 | 1.081e-08 `910d387dbf26` |
-| SL | 0.70 | ss 125 C | 10.4 `276c1ab889e5` | 8.575 `fdcbb4233b1d` | 1.21 | not run | ff 125 C | 9.329e-08 `198ab1fdd853` | 4.120e-09 `b82b08435c40` | 22.6 | 9.329e-08 `198ab1fdd853` |
-| SL | 0.60 | ss 125 C | 11.6 `a7746231f3ac` | 9.902 `636685e70fe6` | 1.17 | not run | ff 125 C | 8.780e-08 `c8e2b8fb717e` | 3.822e-09 `7d214e9dd85c` | 23 | 8.780e-08 `c8e2b8fb717e` |
-| SL | 0.50 | ss 85 C | 13.51 `2f3298eb6d53` | 11.99 `fb916c81f11e` | 1.13 | not run | ff 125 C | 8.249e-08 `369b1214c5a1` | 3.541e-09 `233fa106ec7f` | 23.3 | 8.249e-08 `369b1214c5a1` |
-| SL | 0.40 | ss 85 C | 16.9 `11130f407590` | 15.43 `d806814643f0` | 1.10 | not run | ff 125 C | 7.731e-08 `0964be8014d6` | 3.274e-09 `be0185f81e06` | 23.6 | 7.731e-08 `0964be8014d6` |
-| SL | 0.35 | tt -55 C (extrapolated) | 21.1 `75e9a7c46c95` | 18.62 `b85d4b31d0de` | 1.13 | not run | ff 125 C | 7.474e-08 `7b6fbd7bbaa8` | 3.145e-09 `1335edbab1aa` | 23.8 | 7.474e-08 `7b6fbd7bbaa8` |
-| SL | 0.30 | tt -55 C (extrapolated) | 31.75 `e80f7fc53932` | 24.39 `e14b5cc51c3d` | 1.30 | not run | ff 125 C | 7.215e-08 `a8280ba20945` | 3.017e-09 `ec52f6b4c46a` | 23.9 | 7.215e-08 `a8280ba20945` |
-| SL | 0.25 | tt -55 C (extrapolated) | 66.85 `d6a995d0d624` | 36.81 `8c119b268b2a` | 1.82 | not run | ff 125 C | 6.950e-08 `aec9b75edcf6` | 2.890e-09 `5b1734aa9172` | 24.1 | 6.950e-08 `aec9b75edcf6` |
-| SL | 0.20 | tt -55 C (extrapolated) | 268.4 `1ea804ff5430` | 71.03 `39133d9ba07c` | 3.78 | not run | ff 125 C | 6.667e-08 `616da71242fa` | 2.761e-09 `07c239647273` | 24.1 | 6.667e-08 `616da71242fa` |
-| SL | 0.15 | tt -55 C (extrapolated) | 2117 `5657c4e49678` | 197.6 `15109fec7f5a` | 10.71 | not run | ff 125 C | 6.335e-08 `bfa4e7a99ce3` | 2.623e-09 `e5401f6a978e` | 24.2 | 6.335e-08 `bfa4e7a99ce3` |
+| R | 0.70 | ss 85 C | 14.53 `761de775a613` | 12.6 `8981c73ef357` | 1.15 | 13.91 `2f6d12b28709` | ff 125 C | 2.379e-09 `c628b5b251bf` | 5.059e-11 `39ebd2e756d0` | 47 | 2.379e-09 `c628b5b251bf` |
+| R | 0.60 | ss 25 C | 17.69 `bbcf03bedd60` | 15.33 `4d22f5eadb90` | 1.15 | 17.42 `9719003dd9f5` | ff 125 C | 2.219e-09 `339d8b24e2f4` | 4.127e-11 `c1894607fb46` | 53.8 | 2.219e-09 `339d8b24e2f4` |
+| R | 0.50 | ss -55 C (extrapolated) | 25.96 `eedcab484d17` | 20.94 `4f04e48eccb9` | 1.24 | 25.96 `eedcab484d17` | ff 125 C | 2.067e-09 `81b220b31bc0` | 3.376e-11 `50aef9f95c2e` | 61.2 | 2.067e-09 `81b220b31bc0` |
+| R | 0.40 | ss -55 C (extrapolated) | 66.8 `e75b6ecb4035` | 38.37 `d1543e53b8cc` | 1.74 | 66.8 `e75b6ecb4035` | ff 125 C | 1.922e-09 `9cc7c2712211` | 2.768e-11 `3e650f62b1ed` | 69.4 | 1.922e-09 `9cc7c2712211` |
+| R | 0.35 | ss -55 C (extrapolated) | 188.5 `9d1d3cd3a08d` | 66.82 `77912f29db9d` | 2.82 | 188.5 `9d1d3cd3a08d` | ff 125 C | 1.851e-09 `39c7d65cbe2c` | 2.530e-11 `7773eee77749` | 73.2 | 1.851e-09 `39c7d65cbe2c` |
+| R | 0.30 | ss -55 C (extrapolated) | 1095 `df79af132716` | 177.4 `041f65f06e5f` | 6.17 | 1095 `df79af132716` | ff 125 C | 1.780e-09 `1dd342ebd040` | 2.331e-11 `4b9d229e84f4` | 76.4 | 1.780e-09 `1dd342ebd040` |
+| R | 0.25 | ss -55 C (extrapolated) | 1.171e+04 `34c0873f801e` | 792 `572a14deedb6` | 14.79 | 1.171e+04 `34c0873f801e` | ff 125 C | 1.709e-09 `eb9f79cb3150` | 2.169e-11 `47facca548a3` | 78.8 | 1.709e-09 `eb9f79cb3150` |
+| R | 0.20 | ss -55 C (extrapolated) | 1.295e+05 `64f82621096f` | 4164 `d900d9d010b1` | 31.09 | 1.295e+05 `64f82621096f` | ff 125 C | 1.635e-09 `b715bfd51f53` | 2.026e-11 `c350ea454e9e` | 80.7 | 1.635e-09 `b715bfd51f53` |
+| R | 0.15 | ss -55 C (extrapolated) | 1.368e+06 `341e95caee79` | 2.174e+04 `26df1ed64dc2` | 62.93 | 1.368e+06 `341e95caee79` | ff 125 C | 1.549e-09 `fb75d0494106` | 1.910e-11 `590ae9897031` | 81.1 | 1.549e-09 `fb75d0494106` |
+| L | 0.70 | ss 125 C | 12.14 `9578713d5051` | 10.29 `3a698e7a6a8e` | 1.18 | 11.44 `db0728c156d9` | ff 125 C | 1.625e-08 `d9597cd57881` | 4.161e-10 `e2f4eac3b4e6` | 39 | 1.625e-08 `d9597cd57881` |
+| L | 0.60 | ss 25 C | 14 `6d2e3f603905` | 12.29 `9fa1ee8d3784` | 1.14 | 13.75 `dd9bedcb1b25` | ff 125 C | 1.523e-08 `325abfede6a4` | 3.801e-10 `75c452783665` | 40.1 | 1.523e-08 `325abfede6a4` |
+| L | 0.50 | ss -40 C | 17.95 `5b70ab0cf3dc` | 15.35 `ecc23503a13a` | 1.17 | 17.94 `735f8e3bbb9f` | ff 125 C | 1.426e-08 `33ac5536223a` | 3.471e-10 `c533814a2300` | 41.1 | 1.426e-08 `33ac5536223a` |
+| L | 0.40 | ss -55 C (extrapolated) | 30.18 `1094952a26c9` | 22.37 `07754b5f8102` | 1.35 | 30.18 `1094952a26c9` | ff 125 C | 1.331e-08 `a42421de6316` | 3.171e-10 `9c550d4971e8` | 42 | 1.331e-08 `a42421de6316` |
+| L | 0.35 | ss -55 C (extrapolated) | 50.43 `e6e30aadfc81` | 30.69 `cb8372265739` | 1.64 | 50.43 `e6e30aadfc81` | ff 125 C | 1.284e-08 `fe38ac9a04d2` | 3.027e-10 `4c8a8bbce557` | 42.4 | 1.284e-08 `fe38ac9a04d2` |
+| L | 0.30 | ss -55 C (extrapolated) | 126 `15521e86a356` | 49.95 `e331b4143d96` | 2.52 | 126 `15521e86a356` | ff 125 C | 1.238e-08 `7da0a300b449` | 2.888e-10 `dc83558690f6` | 42.9 | 1.238e-08 `7da0a300b449` |
+| L | 0.25 | ss -55 C (extrapolated) | 631.4 `10c6eba7ab03` | 108.6 `5329dc6008b8` | 5.82 | 631.4 `10c6eba7ab03` | ff 125 C | 1.190e-08 `42fda789ba13` | 2.755e-10 `42d5a454df8b` | 43.2 | 1.190e-08 `42fda789ba13` |
+| L | 0.20 | ss -55 C (extrapolated) | 5776 `60927a3fb2ba` | 352.5 `4b0ebffbeca1` | 16.39 | 5776 `60927a3fb2ba` | ff 125 C | 1.140e-08 `684978dcce34` | 2.623e-10 `93d1abdee7c6` | 43.4 | 1.140e-08 `684978dcce34` |
+| L | 0.15 | ss -55 C (extrapolated) | 6.085e+04 `d10a72613808` | 1682 `dd549c58f72e` | 36.17 | 6.085e+04 `d10a72613808` | ff 125 C | 1.081e-08 `910d387dbf26` | 2.485e-10 `e5deb51055ba` | 43.5 | 1.081e-08 `910d387dbf26` |
+| SL | 0.70 | ss 125 C | 10.4 `5dd59d96b12d` | 8.575 `8201813830c6` | 1.21 | not run | ff 125 C | 9.329e-08 `198ab1fdd853` | 4.120e-09 `b82b08435c40` | 22.6 | 9.329e-08 `198ab1fdd853` |
+| SL | 0.60 | ss 125 C | 11.6 `1034dad91cbe` | 9.902 `b0ae0b7fec4e` | 1.17 | not run | ff 125 C | 8.780e-08 `c8e2b8fb717e` | 3.822e-09 `7d214e9dd85c` | 23 | 8.780e-08 `c8e2b8fb717e` |
+| SL | 0.50 | ss 85 C | 13.51 `313fb2e2ea99` | 11.99 `a8408ad3b532` | 1.13 | not run | ff 125 C | 8.249e-08 `369b1214c5a1` | 3.541e-09 `233fa106ec7f` | 23.3 | 8.249e-08 `369b1214c5a1` |
+| SL | 0.40 | ss 85 C | 16.9 `a6c7c79fa8a4` | 15.43 `5c7943f2fb22` | 1.10 | not run | ff 125 C | 7.731e-08 `0964be8014d6` | 3.274e-09 `be0185f81e06` | 23.6 | 7.731e-08 `0964be8014d6` |
+| SL | 0.35 | tt -55 C (extrapolated) | 21.1 `4b2c131219bc` | 18.62 `2ba0522fb2eb` | 1.13 | not run | ff 125 C | 7.474e-08 `7b6fbd7bbaa8` | 3.145e-09 `1335edbab1aa` | 23.8 | 7.474e-08 `7b6fbd7bbaa8` |
+| SL | 0.30 | tt -55 C (extrapolated) | 31.75 `a61dbfe89194` | 24.39 `065befe8887b` | 1.30 | not run | ff 125 C | 7.215e-08 `a8280ba20945` | 3.017e-09 `ec52f6b4c46a` | 23.9 | 7.215e-08 `a8280ba20945` |
+| SL | 0.25 | tt -55 C (extrapolated) | 66.85 `dd0d5e06820a` | 36.81 `8836b9f29cc6` | 1.82 | not run | ff 125 C | 6.950e-08 `aec9b75edcf6` | 2.890e-09 `5b1734aa9172` | 24.1 | 6.950e-08 `aec9b75edcf6` |
+| SL | 0.20 | tt -55 C (extrapolated) | 268.4 `7337939d940a` | 71.03 `315c9855f449` | 3.78 | not run | ff 125 C | 6.667e-08 `616da71242fa` | 2.761e-09 `07c239647273` | 24.1 | 6.667e-08 `616da71242fa` |
+| SL | 0.15 | tt -55 C (extrapolated) | 2116 `d3f9e7ce95e3` | 197.6 `b835e50ce962` | 10.71 | not run | ff 125 C | 6.335e-08 `bfa4e7a99ce3` | 2.623e-09 `e5401f6a978e` | 24.2 | 6.335e-08 `bfa4e7a99ce3` |
 
 Measured: the slowest corner is ss -55 C (extrapolated) in 13 of 27 flavour/VDD rows; the leakiest is ff 125 C in 27 of 27. Where another corner is named, that is the one to design for at that flavour and VDD (e.g. a hot corner is slower than a cold one at high VDD when the temperature inversion point of the flavour lies below that VDD).
 
@@ -69,24 +71,24 @@ INVx1, slower edge of the direct transient (20 ps, 1 fF) and supply current at i
 
 | flavour | temperature | tt delay (ps) | ss delay (ps) | ff delay (ps) | tt leakage (A) | ss leakage (A) | ff leakage (A) |
 |---|---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 854 `6b6ccc81c0cb` | 1096 `113958e77430` | 681.6 `bda5f135f336` | 1.194e-12 `a93eb450a4c5` | 6.821e-13 `c0d81df95da0` | 1.421e-12 `f274c569e887` |
-| R | -40 C | 559.9 `8739cca4e947` | 801.9 `d6e954bcef75` | n/a | 1.307e-12 `cf0018e56f8d` | 1.023e-12 `817e427492a7` | 1.819e-12 `a93beb407b09` |
-| R | 0 C | 245.5 `e8d917188d7e` | 398.8 `4319c4d7f06f` | 191.4 `7ce8888ad17d` | 6.594e-12 `541a928979c7` | 4.036e-12 `2ab963f875f6` | 1.006e-11 `fc83101c7aec` |
-| R | 25 C | 177.4 `8020f0b920b8` | 279.7 `7b27f96685c8` | 129.7 `b5ab23405bb2` | 2.331e-11 `4b9d229e84f4` | 1.381e-11 `6363ad43b064` | 3.593e-11 `5be0a647420f` |
-| R | 85 C | 97.83 `d0ef4ab116fe` | 144.2 `a37619be92fa` | 72.06 `d59cbfefb0fe` | 3.166e-10 `e1214da44ee8` | 1.920e-10 `d18027a2ce0c` | 4.725e-10 `950526a9be8c` |
-| R | 125 C | 72.9 `8257d09d6a24` | 103.5 `f6d6aefe1ee5` | 55.43 `d7c768f38d0e` | 1.223e-09 `62523b3ca79b` | 7.614e-10 `7862a9a05211` | 1.780e-09 `1dd342ebd040` |
-| L | -55 C (extrapolated) | 101.2 `c0c4617aa1c4` | 126 `7025ad77220f` | 82.97 `2069290d318f` | 3.467e-12 `c102a471c546` | 2.160e-12 `4dcb203b1a9c` | 5.457e-12 `52a5e614b30a` |
-| L | -40 C | 85.29 `21b420674300` | 105.8 `f258d8957868` | 70.22 `2b1c80edb5ba` | 8.868e-12 `110c6a78aaa8` | 5.116e-12 `9c3ccee2b315` | 1.398e-11 `7bbbfd4aab1b` |
-| L | 0 C | 59.52 `cd5610462458` | 73.15 `99271817cdc9` | 49.42 `c6305872ea65` | 8.777e-11 `5350c595ad21` | 5.070e-11 `0a21f2424248` | 1.384e-10 `cbe27b57fe58` |
-| L | 25 C | 49.95 `55cd58808814` | 61.13 `b01aaf62ec09` | 41.64 `fb2b0a3e6f39` | 2.888e-10 `dc83558690f6` | 1.691e-10 `cf0fdfd9b696` | 4.473e-10 `a2ff2b368c60` |
-| L | 85 C | 36.12 `b93f0a0caeee` | 43.9 `20945c5372f8` | 30.29 `6bea24ac2ee9` | 2.722e-09 `4186460cc605` | 1.661e-09 `d38d9be9547b` | 4.036e-09 `14e3dca88725` |
-| L | 125 C | 30.56 `7dfa955a2e49` | 37.06 `aeb6f6ce7a4d` | 25.68 `5431aa51659d` | 8.563e-09 `2dcdff1aa26f` | 5.376e-09 `c170aed507f2` | 1.238e-08 `7da0a300b449` |
-| SL | -55 C (extrapolated) | 31.75 `e80f7fc53932` | n/a | n/a | 6.401e-11 `0c7885d862cc` | 3.621e-11 `ea5110bf607a` | 1.046e-10 `54d3243a2cc8` |
-| SL | -40 C | 30.06 `e895756e5f34` | n/a | 25.72 `d8c01df04bec` | 1.566e-10 `a483f8a90255` | 8.851e-11 `585576a40055` | 2.536e-10 `36da265d31f1` |
-| SL | 0 C | 26.31 `2739848d0dfe` | n/a | 22.55 `2ac89a979315` | 1.121e-09 `cdd99e3c0d11` | 6.465e-10 `edd2a0e44f22` | 1.764e-09 `294e78508c19` |
-| SL | 25 C | 24.39 `e14b5cc51c3d` | n/a | 20.93 `37e09ec8d2a0` | 3.017e-09 `ec52f6b4c46a` | 1.771e-09 `950838dfe3cc` | 4.658e-09 `3fbf19194adf` |
-| SL | 85 C | 20.75 `5b18295cc1c0` | 24.66 `2c100e3c70f7` | 17.81 `4c44d4d83795` | 1.938e-08 `25512f944278` | 1.190e-08 `73ffcc53ac47` | 2.861e-08 `b34e6428f273` |
-| SL | 125 C | 18.87 `fa7dd97a49a4` | 22.44 `9ca15206c5d9` | 16.19 `a24c38d15a19` | 5.018e-08 `2686676c588b` | 3.171e-08 `d18c25e2437f` | 7.215e-08 `a8280ba20945` |
+| R | -55 C (extrapolated) | 853.9 `2c9072b037b4` | 1095 `df79af132716` | 681.3 `668e5163d531` | 1.194e-12 `a93eb450a4c5` | 6.821e-13 `c0d81df95da0` | 1.421e-12 `f274c569e887` |
+| R | -40 C | 559.8 `88156801fc55` | 801.7 `91ccb832f89b` | n/a | 1.307e-12 `cf0018e56f8d` | 1.023e-12 `817e427492a7` | 1.819e-12 `a93beb407b09` |
+| R | 0 C | 245.5 `023ed1a227c3` | 398.7 `a6a7a7be7f40` | 191.3 `8947ad79f8ba` | 6.594e-12 `541a928979c7` | 4.036e-12 `2ab963f875f6` | 1.006e-11 `fc83101c7aec` |
+| R | 25 C | 177.4 `041f65f06e5f` | 279.6 `1374f7d0a29e` | 129.7 `55bb3135a732` | 2.331e-11 `4b9d229e84f4` | 1.381e-11 `6363ad43b064` | 3.593e-11 `5be0a647420f` |
+| R | 85 C | 97.83 `518af9491395` | 144.2 `924487f55089` | 72.05 `25018949f58f` | 3.166e-10 `e1214da44ee8` | 1.920e-10 `d18027a2ce0c` | 4.725e-10 `950526a9be8c` |
+| R | 125 C | 72.9 `fa95f75aae11` | 103.5 `ed4874e57118` | 55.42 `4eebf1b8a305` | 1.223e-09 `62523b3ca79b` | 7.614e-10 `7862a9a05211` | 1.780e-09 `1dd342ebd040` |
+| L | -55 C (extrapolated) | 101.2 `701122b3afe3` | 126 `15521e86a356` | 82.96 `bd38a436e53d` | 3.467e-12 `c102a471c546` | 2.160e-12 `4dcb203b1a9c` | 5.457e-12 `52a5e614b30a` |
+| L | -40 C | 85.28 `8cd8a6fee297` | 105.8 `f9793a01d381` | 70.22 `39923ba138a7` | 8.868e-12 `110c6a78aaa8` | 5.116e-12 `9c3ccee2b315` | 1.398e-11 `7bbbfd4aab1b` |
+| L | 0 C | 59.52 `921b0f9b5c0d` | 73.14 `0b252b07d058` | 49.41 `cb79b5e980e3` | 8.777e-11 `5350c595ad21` | 5.070e-11 `0a21f2424248` | 1.384e-10 `cbe27b57fe58` |
+| L | 25 C | 49.95 `e331b4143d96` | 61.13 `ccc63e529b4f` | 41.64 `f6dc83799c68` | 2.888e-10 `dc83558690f6` | 1.691e-10 `cf0fdfd9b696` | 4.473e-10 `a2ff2b368c60` |
+| L | 85 C | 36.12 `ae33e7ac3534` | 43.9 `1f35bea87af7` | 30.29 `5fd85a37d513` | 2.722e-09 `4186460cc605` | 1.661e-09 `d38d9be9547b` | 4.036e-09 `14e3dca88725` |
+| L | 125 C | 30.56 `77d10f936faa` | 37.06 `1edc341946e1` | 25.68 `62fe3c4ec88c` | 8.563e-09 `2dcdff1aa26f` | 5.376e-09 `c170aed507f2` | 1.238e-08 `7da0a300b449` |
+| SL | -55 C (extrapolated) | 31.75 `a61dbfe89194` | n/a | n/a | 6.401e-11 `0c7885d862cc` | 3.621e-11 `ea5110bf607a` | 1.046e-10 `54d3243a2cc8` |
+| SL | -40 C | 30.06 `8ccd3c9447f1` | n/a | 25.72 `a8ee5a428707` | 1.566e-10 `a483f8a90255` | 8.851e-11 `585576a40055` | 2.536e-10 `36da265d31f1` |
+| SL | 0 C | 26.31 `26e9f0ae0437` | n/a | 22.55 `b5c5dbd995c1` | 1.121e-09 `cdd99e3c0d11` | 6.465e-10 `edd2a0e44f22` | 1.764e-09 `294e78508c19` |
+| SL | 25 C | 24.39 `065befe8887b` | n/a | 20.93 `d54da5a6fc1f` | 3.017e-09 `ec52f6b4c46a` | 1.771e-09 `950838dfe3cc` | 4.658e-09 `3fbf19194adf` |
+| SL | 85 C | 20.75 `a7a7d281f9d0` | 24.66 `01379fb92936` | 17.81 `712ad8193a12` | 1.938e-08 `25512f944278` | 1.190e-08 `73ffcc53ac47` | 2.861e-08 `b34e6428f273` |
+| SL | 125 C | 18.87 `3c965641dada` | 22.44 `edbf7145dcaa` | 16.19 `4081e35f0e2e` | 5.018e-08 `2686676c588b` | 3.171e-08 `d18c25e2437f` | 7.215e-08 `a8280ba20945` |
 
 ![delay and leakage vs temperature per process](space/space_process_temp.png)
 
@@ -129,24 +131,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.2 % (NAND2xp33, fall) `e21c794181e4`: predicted too fast (15.2 ps vs direct 16.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `9563be319ee1`: predicted too fast (15.4 ps vs direct 17.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.5 % (NAND2xp33, fall) `d3058bb16896`: predicted too fast (15.7 ps vs direct 17.5 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.6 % (NAND2xp33, fall) `bd0be33f0b22`: predicted too fast (15.8 ps vs direct 17.7 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.5 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.1 % (NAND2xp33, fall) `ed8f95292092`: predicted too fast (15.9 ps vs direct 17.9 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `7c37f9f54eb5`: predicted too fast (15.9 ps vs direct 18 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `01aa510c97bb`: predicted too fast (11.7 ps vs direct 13.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.8 % (NAND2xp33, fall) `2b4b79b41ec4`: predicted too fast (11.8 ps vs direct 13.2 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.2 % (NAND2xp33, fall) `282043e44465`: predicted too fast (12 ps vs direct 13.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `ba8b5112daa7`: predicted too fast (12.1 ps vs direct 13.6 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.2 % (NAND2xp33, fall) `8e79eaca7859`: predicted too fast (12.1 ps vs direct 13.8 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (INVx1, fall) `a00fe6fbd430`: predicted too fast (7.88 ps vs direct 9.05 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.8 % (INVx1, fall) `a663a847a84d`: predicted too fast (5.94 ps vs direct 6.89 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +0.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -14.4 % (INVx1, fall) `7c3cf08712fa`: predicted too fast (5.96 ps vs direct 6.96 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.1 % (INVx1, fall) `809add35b4dd`: predicted too fast (5.98 ps vs direct 7.12 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.3 % (INVx1, fall) `c095a54752a3`: predicted too fast (5.96 ps vs direct 7.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.6 % (INVx1, fall) `eacd246ab979`: predicted too fast (5.83 ps vs direct 7.35 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -23.0 % (INVx1, rise) `681ae923a8fe`: predicted too fast (6.83 ps vs direct 8.87 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | 0.70 V `afc26adee1ec` | 0.15 V `18ce6aa9b15e` | none (lowest VDD of the list) | - | - |
+| R | -40 C | 0.70 V `1bf7c5cd1e70` | 0.15 V `96b42fe7f50a` | none (lowest VDD of the list) | - | - |
+| R | 0 C | 0.70 V `550de7c97a36` | 0.15 V `72ae3b0efee3` | none (lowest VDD of the list) | - | - |
+| R | 25 C | 0.70 V `05d1693a5244` | 0.15 V `4e246e744af6` | none (lowest VDD of the list) | - | - |
+| R | 85 C | 0.70 V `cdf1fed83b39` | 0.15 V `e0121ae960f7` | none (lowest VDD of the list) | - | - |
+| R | 125 C | 0.70 V `562d769c32ec` | 0.15 V `aaeab7f5faa6` | none (lowest VDD of the list) | - | - |
+| L | -55 C (extrapolated) | 0.70 V `69cb442ded4e` | 0.15 V `51f0348d2c16` | none (lowest VDD of the list) | - | - |
+| L | -40 C | 0.70 V `3302a855cb21` | 0.15 V `e2c3d11e6097` | none (lowest VDD of the list) | - | - |
+| L | 0 C | 0.70 V `dda577ad0890` | 0.15 V `90bf592f9f76` | none (lowest VDD of the list) | - | - |
+| L | 25 C | 0.70 V `4a800209f3b9` | 0.15 V `2960bb31724c` | none (lowest VDD of the list) | - | - |
+| L | 85 C | 0.70 V `5721deb6871f` | 0.15 V `d2f1d1d5608e` | none (lowest VDD of the list) | - | - |
+| L | 125 C | 0.70 V `9c3fe5626870` | 0.15 V `9edca1f00113` | none (lowest VDD of the list) | - | - |
+| SL | -55 C (extrapolated) | 0.70 V `ddf10d2dc51e` | 0.15 V `af51dd3148be` | none (lowest VDD of the list) | - | - |
+| SL | -40 C | 0.70 V `26c15ed0c90e` | 0.15 V `72b8372e7d25` | none (lowest VDD of the list) | - | - |
+| SL | 0 C | 0.70 V `1daf3407b888` | 0.15 V `5002ad87dcec` | none (lowest VDD of the list) | - | - |
+| SL | 25 C | 0.70 V `418358081b11` | 0.15 V `81d93734e468` | none (lowest VDD of the list) | - | - |
+| SL | 85 C | 0.70 V `47a2e795733e` | 0.15 V `0a9013305240` | none (lowest VDD of the list) | - | - |
+| SL | 125 C | 0.70 V `45ef3acdfb1b` | 0.15 V `09d696b47460` | none (lowest VDD of the list) | - | - |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -191,24 +193,24 @@ Figure: `make report`; model 7nm_TT.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 636.66 | `b92807e4233d` | 1.194e-12 | `a93eb450a4c5` |
-| R | -40 C | 472.27 | `276980a44cab` | 1.307e-12 | `cf0018e56f8d` |
-| R | 0 C | 245.53 | `e8d917188d7e` | 6.594e-12 | `541a928979c7` |
-| R | 25 C | 177.39 | `8020f0b920b8` | 2.331e-11 | `4b9d229e84f4` |
-| R | 85 C | 97.83 | `d0ef4ab116fe` | 3.166e-10 | `e1214da44ee8` |
-| R | 125 C | 72.90 | `8257d09d6a24` | 1.223e-09 | `62523b3ca79b` |
-| L | -55 C (extrapolated) | 57.39 | `a5ca61fbf000` | 3.467e-12 | `c102a471c546` |
-| L | -40 C | 53.08 | `2941e0140679` | 8.868e-12 | `110c6a78aaa8` |
-| L | 0 C | 43.84 | `3854c4d79909` | 8.777e-11 | `5350c595ad21` |
-| L | 25 C | 39.41 | `703c669789f6` | 2.888e-10 | `dc83558690f6` |
-| L | 85 C | 31.63 | `477ef092f6b8` | 2.722e-09 | `4186460cc605` |
-| L | 125 C | 27.96 | `be82d39ad55a` | 8.563e-09 | `2dcdff1aa26f` |
-| SL | -55 C (extrapolated) | 21.98 | `badb2fe17326` | 6.401e-11 | `0c7885d862cc` |
-| SL | -40 C | 21.55 | `2ae9b19f1228` | 1.566e-10 | `a483f8a90255` |
-| SL | 0 C | 20.27 | `393f06cf7215` | 1.121e-09 | `cdd99e3c0d11` |
-| SL | 25 C | 19.46 | `d8d985630b40` | 3.017e-09 | `ec52f6b4c46a` |
-| SL | 85 C | 17.61 | `09109a259c7f` | 1.938e-08 | `25512f944278` |
-| SL | 125 C | 16.54 | `547431327071` | 5.018e-08 | `2686676c588b` |
+| R | -55 C (extrapolated) | 636.43 | `bd24fd54f1a6` | 1.194e-12 | `a93eb450a4c5` |
+| R | -40 C | 472.07 | `ca9790f380e8` | 1.307e-12 | `cf0018e56f8d` |
+| R | 0 C | 245.49 | `023ed1a227c3` | 6.594e-12 | `541a928979c7` |
+| R | 25 C | 177.37 | `041f65f06e5f` | 2.331e-11 | `4b9d229e84f4` |
+| R | 85 C | 97.83 | `518af9491395` | 3.166e-10 | `e1214da44ee8` |
+| R | 125 C | 72.90 | `fa95f75aae11` | 1.223e-09 | `62523b3ca79b` |
+| L | -55 C (extrapolated) | 57.39 | `75f1f10e4c73` | 3.467e-12 | `c102a471c546` |
+| L | -40 C | 53.08 | `91adae63939e` | 8.868e-12 | `110c6a78aaa8` |
+| L | 0 C | 43.84 | `1e36f621c8c9` | 8.777e-11 | `5350c595ad21` |
+| L | 25 C | 39.41 | `dae38d9a46af` | 2.888e-10 | `dc83558690f6` |
+| L | 85 C | 31.63 | `42b943140bc4` | 2.722e-09 | `4186460cc605` |
+| L | 125 C | 27.96 | `0aaf0aa85eeb` | 8.563e-09 | `2dcdff1aa26f` |
+| SL | -55 C (extrapolated) | 21.98 | `1b22c6b26295` | 6.401e-11 | `0c7885d862cc` |
+| SL | -40 C | 21.55 | `71dd132609c1` | 1.566e-10 | `a483f8a90255` |
+| SL | 0 C | 20.27 | `6b6ec37690bf` | 1.121e-09 | `cdd99e3c0d11` |
+| SL | 25 C | 19.46 | `ab6ecc144ad2` | 3.017e-09 | `ec52f6b4c46a` |
+| SL | 85 C | 17.61 | `ed68429dac55` | 1.938e-08 | `25512f944278` |
+| SL | 125 C | 16.54 | `d88e032688a0` | 5.018e-08 | `2686676c588b` |
 
 ![temperature trends R](space/space_temp_R.png)
 
@@ -259,24 +261,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.9 % (NAND2xp33, fall) `ae4f1219097e`: predicted too fast (17.9 ps vs direct 20 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.0 % (NAND2xp33, rise) `82e85f8c22b4`: predicted too fast (24 ps vs direct 27 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.4 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, rise) `2e1653b93d29`: predicted too fast (25 ps vs direct 28.3 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +2.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, rise) `873915ba879d`: predicted too fast (25.5 ps vs direct 28.9 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.1 % (NAND2xp33, rise) `dec3388153d9`: predicted too fast (26.4 ps vs direct 30 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.3 % (NAND2xp33, rise) `7cdef48f326f`: predicted too fast (26.8 ps vs direct 30.5 ps); ACMX on-current error of pmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +3.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.4 % (NAND2xp33, fall) `1440f6f0dfb9`: predicted too fast (13.7 ps vs direct 15.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.5 % (NAND2xp33, fall) `a09021b0f88a`: predicted too fast (13.9 ps vs direct 15.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.7 % (NAND2xp33, fall) `37a0842ef88b`: predicted too fast (14.2 ps vs direct 16.1 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.0 % (NAND2xp33, rise) `d9cd8864888c`: predicted too fast (21 ps vs direct 23.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -12.6 % (NAND2xp33, rise) `0ac8edbd0f16`: predicted too fast (21.7 ps vs direct 24.9 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.0 % (NAND2xp33, rise) `f926cd27eace`: predicted too fast (22 ps vs direct 25.3 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | 0.70 V `2f6d12b28709` | 0.15 V `2f0cbdb11d86` | none (lowest VDD of the list) | - | - |
+| R | -40 C | 0.70 V `9387d35dd4ea` | 0.15 V `9becf75fa334` | none (lowest VDD of the list) | - | - |
+| R | 0 C | 0.70 V `3636c6b2f4c4` | 0.15 V `ae22de03f176` | none (lowest VDD of the list) | - | - |
+| R | 25 C | 0.70 V `a8bd88310473` | 0.15 V `8dbf8e94b6aa` | none (lowest VDD of the list) | - | - |
+| R | 85 C | 0.70 V `761de775a613` | 0.15 V `fbf9bf0f1ec8` | none (lowest VDD of the list) | - | - |
+| R | 125 C | 0.70 V `11267ec1a8b2` | 0.15 V `376cca845d17` | none (lowest VDD of the list) | - | - |
+| L | -55 C (extrapolated) | 0.70 V `e3be5dc6dcaf` | 0.35 V `37428950e163` | 0.30 V | prediction | prediction +31.7 % (INVx1, fall) `db4db8a7421d`: predicted too slow (82.7 ps vs direct 62.8 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| L | -40 C | 0.70 V `ec097ef8bf67` | 0.15 V `cfb029168cee` | none (lowest VDD of the list) | - | - |
+| L | 0 C | 0.70 V `26b7d86349e6` | 0.15 V `5e21f7efe6c8` | none (lowest VDD of the list) | - | - |
+| L | 25 C | 0.70 V `8cf1d2bc1373` | 0.15 V `68fd9df1b0c3` | none (lowest VDD of the list) | - | - |
+| L | 85 C | 0.70 V `526e34483add` | 0.15 V `bd22fdb6af70` | none (lowest VDD of the list) | - | - |
+| L | 125 C | 0.70 V `a726530f52bf` | 0.15 V `2dae4d3211ca` | none (lowest VDD of the list) | - | - |
 | SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss -55 C (ACMX held-out, worst 5.22 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 22.2), saturated), left out of the card |
 | SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss -40 C (ACMX held-out, worst 5.02 % (<= 5.00 %), worst held-out point VGS = 0.695 V, VDS = 0.700 V, strong inversion (q_S = 20.9), saturated), left out of the card |
 | SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss 0 C (ACMX held-out, worst 5.27 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.700 V, strong inversion (q_S = 18.7), saturated), left out of the card |
 | SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated); playback failed (INVx1 cell_rise): needs pmos_slvt at ss 25 C (ACMX held-out, worst 5.18 % (<= 5.00 %), worst held-out point VGS = 0.700 V, VDS = 0.695 V, strong inversion (q_S = 17.6), saturated), left out of the card |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -17.8 % (INVx1, fall) `1c0218dcd44d`: predicted too fast (7.17 ps vs direct 8.72 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.3 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -19.6 % (INVx1, fall) `6c8acc9d528c`: predicted too fast (7.08 ps vs direct 8.8 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | 85 C | 0.70 V `1a8ead6e1d5d` | 0.15 V `a84b2e45d1a4` | none (lowest VDD of the list) | - | - |
+| SL | 125 C | 0.70 V `5dd59d96b12d` | 0.15 V `be8c892fb694` | none (lowest VDD of the list) | - | - |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -327,24 +329,24 @@ Figure: `make report`; model 7nm_SS.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 1096.33 | `113958e77430` | 6.821e-13 | `c0d81df95da0` |
-| R | -40 C | 801.92 | `d6e954bcef75` | 1.023e-12 | `817e427492a7` |
-| R | 0 C | 398.79 | `4319c4d7f06f` | 4.036e-12 | `2ab963f875f6` |
-| R | 25 C | 279.67 | `7b27f96685c8` | 1.381e-11 | `6363ad43b064` |
-| R | 85 C | 144.24 | `a37619be92fa` | 1.920e-10 | `d18027a2ce0c` |
-| R | 125 C | 103.51 | `f6d6aefe1ee5` | 7.614e-10 | `7862a9a05211` |
-| L | -55 C (extrapolated) | nan | `-` | 2.160e-12 | `4dcb203b1a9c` |
-| L | -40 C | 74.65 | `6668851c6319` | 5.116e-12 | `9c3ccee2b315` |
-| L | 0 C | 60.08 | `cf8bf2b440e3` | 5.070e-11 | `0a21f2424248` |
-| L | 25 C | 53.14 | `4e583e0c1fea` | 1.691e-10 | `cf0fdfd9b696` |
-| L | 85 C | 41.21 | `a8c008abcff5` | 1.661e-09 | `d38d9be9547b` |
-| L | 125 C | 35.76 | `ccb8071be7b9` | 5.376e-09 | `c170aed507f2` |
+| R | -55 C (extrapolated) | 1095.08 | `df79af132716` | 6.821e-13 | `c0d81df95da0` |
+| R | -40 C | 801.66 | `91ccb832f89b` | 1.023e-12 | `817e427492a7` |
+| R | 0 C | 398.67 | `a6a7a7be7f40` | 4.036e-12 | `2ab963f875f6` |
+| R | 25 C | 279.62 | `1374f7d0a29e` | 1.381e-11 | `6363ad43b064` |
+| R | 85 C | 144.23 | `924487f55089` | 1.920e-10 | `d18027a2ce0c` |
+| R | 125 C | 103.50 | `ed4874e57118` | 7.614e-10 | `7862a9a05211` |
+| L | -55 C (extrapolated) | 62.79 | `db4db8a7421d` | 2.160e-12 | `4dcb203b1a9c` |
+| L | -40 C | 74.65 | `dfa28d5a33c6` | 5.116e-12 | `9c3ccee2b315` |
+| L | 0 C | 60.08 | `b1dafb7571e6` | 5.070e-11 | `0a21f2424248` |
+| L | 25 C | 53.14 | `05a2797d7068` | 1.691e-10 | `cf0fdfd9b696` |
+| L | 85 C | 41.21 | `5eb3a45b0b0d` | 1.661e-09 | `d38d9be9547b` |
+| L | 125 C | 35.76 | `e2998e5b2915` | 5.376e-09 | `c170aed507f2` |
 | SL | -55 C (extrapolated) | nan | `-` | 3.621e-11 | `ea5110bf607a` |
 | SL | -40 C | nan | `-` | 8.851e-11 | `585576a40055` |
 | SL | 0 C | nan | `-` | 6.465e-10 | `edd2a0e44f22` |
 | SL | 25 C | nan | `-` | 1.771e-09 | `950838dfe3cc` |
-| SL | 85 C | 21.36 | `2b29184e72ad` | 1.190e-08 | `73ffcc53ac47` |
-| SL | 125 C | 19.94 | `bbbeec122228` | 3.171e-08 | `d18c25e2437f` |
+| SL | 85 C | 21.36 | `64e71cb13677` | 1.190e-08 | `73ffcc53ac47` |
+| SL | 125 C | 19.94 | `5f489c23e8d2` | 3.171e-08 | `d18c25e2437f` |
 
 ![temperature trends R](space/space_temp_R_ss.png)
 
@@ -395,24 +397,24 @@ INVx1 and NAND2xp33 (pin A, both edges), input slew 20 ps, load 1 fF. Prediction
 
 | flavour | temperature | predictable from (V) | down to (V) | first failure | what | cause there |
 |---|---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 0.70 V `6909f5969d92` | 0.60 V `4790263b83c4` | 0.50 V | prediction | prediction -10.5 % (NAND2xp33, fall) `82aeebab6b5c`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -2.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | -55 C (extrapolated) | 0.70 V `0a822dd259fd` | 0.15 V `218b24e92010` | none (lowest VDD of the list) | - | - |
 | R | -40 C | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear); playback failed (INVx1 cell_rise): needs pmos_rvt at ff -40 C (ACMX held-out, worst 5.32 % (<= 5.00 %), worst held-out point VGS = 0.215 V, VDS = 0.010 V, weak inversion (q_S = 0.00497), linear), left out of the card |
-| R | 0 C | 0.70 V `d28587451b87` | 0.60 V `25b3416c48d6` | 0.50 V | prediction | prediction -10.6 % (NAND2xp33, fall) `684c78b9c47d`: predicted too fast (25.1 ps vs direct 28.1 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: -1.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 25 C | 0.70 V `5ec89b89ac2c` | 0.70 V `5ec89b89ac2c` | 0.60 V | prediction | prediction -10.0 % (NAND2xp33, fall) `7e8f1943fbe3`: predicted too fast (17.3 ps vs direct 19.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +0.2 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `ff0d060910a5`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| R | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `58425e33f3ec`: predicted too fast (13.6 ps vs direct 15.2 ps); ACMX on-current error of nmos_rvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -55 C (extrapolated) | 0.70 V `15936a8f27b5` | 0.50 V `8b624535e7ad` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `6926e29249df`: predicted too fast (26.7 ps vs direct 29.9 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | -40 C | 0.70 V `f3b3dcf6d0f5` | 0.50 V `55629100e323` | 0.40 V | prediction | prediction -10.8 % (NAND2xp33, fall) `4426722e9512`: predicted too fast (26.5 ps vs direct 29.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: -1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.3 % (NAND2xp33, fall) `8bd55cba2283`: predicted too fast (10.2 ps vs direct 11.4 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.7 % (NAND2xp33, fall) `3a9fe13548c5`: predicted too fast (10.3 ps vs direct 11.5 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +2.0 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -11.8 % (NAND2xp33, fall) `807f85916d7f`: predicted too fast (10.3 ps vs direct 11.7 ps); ACMX on-current error of nmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| L | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -13.6 % (INVx1, rise) `8bcefd912be8`: predicted too fast (7.64 ps vs direct 8.84 ps); ACMX on-current error of pmos_lvt at |VGS| = VDD, |VDS| = VDD/2: +3.1 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| R | 0 C | 0.70 V `2c2c921f0ae4` | 0.15 V `e1d713a28d23` | none (lowest VDD of the list) | - | - |
+| R | 25 C | 0.70 V `d0050ca7d9d2` | 0.15 V `4a5eb0fee9ce` | none (lowest VDD of the list) | - | - |
+| R | 85 C | 0.70 V `0f7c90894b2c` | 0.15 V `c8f80fb3707b` | none (lowest VDD of the list) | - | - |
+| R | 125 C | 0.70 V `d8616eb3f360` | 0.15 V `fa19801f1b2e` | none (lowest VDD of the list) | - | - |
+| L | -55 C (extrapolated) | 0.70 V `7de6444eed06` | 0.15 V `a02e72a7efa7` | none (lowest VDD of the list) | - | - |
+| L | -40 C | 0.70 V `2b3c3777807e` | 0.15 V `3bef51800de6` | none (lowest VDD of the list) | - | - |
+| L | 0 C | 0.70 V `53ffca3eb555` | 0.15 V `4163279501a3` | none (lowest VDD of the list) | - | - |
+| L | 25 C | 0.70 V `c28a9b8038f4` | 0.15 V `f454fd9e9620` | none (lowest VDD of the list) | - | - |
+| L | 85 C | 0.70 V `e4c1b465bb68` | 0.15 V `761adb31568b` | none (lowest VDD of the list) | - | - |
+| L | 125 C | 0.70 V `e6fe34a34fce` | 0.15 V `3fbc13cdf4ac` | none (lowest VDD of the list) | - | - |
 | SL | -55 C (extrapolated) | none | none (the top VDD fails) | 0.70 V | prediction and playback | prediction +nan % (INVx1, fall) `-`: run failed: needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear); playback failed (INVx1 cell_rise): needs pmos_slvt at ff -55 C (ACMX held-out, worst 5.73 % (<= 5.00 %), worst held-out point VGS = 0.110 V, VDS = 0.010 V, weak inversion (q_S = 0.00445), linear), left out of the card |
-| SL | -40 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -16.2 % (INVx1, fall) `9b53e3fa583c`: predicted too fast (4.88 ps vs direct 5.82 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.8 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 0 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -18.5 % (INVx1, fall) `6dd5d76ba452`: predicted too fast (4.87 ps vs direct 5.97 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 25 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -20.1 % (INVx1, fall) `09c00cbed2cb`: predicted too fast (4.83 ps vs direct 6.05 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.9 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 85 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -24.2 % (INVx1, fall) `1e1861e60bb5`: predicted too fast (4.7 ps vs direct 6.2 ps); ACMX on-current error of nmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +1.7 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
-| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -27.6 % (INVx1, rise) `8c9fe550f0aa`: predicted too fast (5.48 ps vs direct 7.57 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
+| SL | -40 C | 0.70 V `3cc8ee3dfb88` | 0.15 V `ae4a3da1d237` | none (lowest VDD of the list) | - | - |
+| SL | 0 C | 0.70 V `f913a0af5acd` | 0.15 V `10138d134081` | none (lowest VDD of the list) | - | - |
+| SL | 25 C | 0.70 V `dc7538686262` | 0.15 V `be6d5dccef8f` | none (lowest VDD of the list) | - | - |
+| SL | 85 C | 0.70 V `4136d81c0ca8` | 0.15 V `8d034fc21047` | none (lowest VDD of the list) | - | - |
+| SL | 125 C | none | none (the top VDD fails) | 0.70 V | prediction | prediction -10.4 % (INVx1, rise) `016197cdb6c0`: predicted too fast (6.78 ps vs direct 7.57 ps); ACMX on-current error of pmos_slvt at |VGS| = VDD, |VDS| = VDD/2: +2.6 % -- well inside the delay error, so the miss is in the integral's other terms (C(V), Miller charge, input-slew term), not in the device current |
 
 ### Delay against VDD, per flavour (direct solid, predicted dashed, limit dotted)
 
@@ -457,24 +459,24 @@ Figure: `make report`; model 7nm_FF.pm; ngspice-45; curves below -40 C labelled 
 
 | flavour | temperature | INVx1 fall delay at 0.30 V (ps) | key | INVx1 leakage at 0.30 V (A) | key |
 |---|---|---|---|---|---|
-| R | -55 C (extrapolated) | 399.92 | `e2f2b0baf1da` | 1.421e-12 | `f274c569e887` |
+| R | -55 C (extrapolated) | 399.77 | `747369cbdedb` | 1.421e-12 | `f274c569e887` |
 | R | -40 C | nan | `-` | 1.819e-12 | `a93beb407b09` |
-| R | 0 C | 165.07 | `a464863faa3d` | 1.006e-11 | `fc83101c7aec` |
-| R | 25 C | 122.89 | `6543ab4d1224` | 3.593e-11 | `5be0a647420f` |
-| R | 85 C | 72.06 | `d59cbfefb0fe` | 4.725e-10 | `950526a9be8c` |
-| R | 125 C | 55.43 | `d7c768f38d0e` | 1.780e-09 | `1dd342ebd040` |
-| L | -55 C (extrapolated) | 43.22 | `22c40f8b6e12` | 5.457e-12 | `52a5e614b30a` |
-| L | -40 C | 40.36 | `65edde42cb32` | 1.398e-11 | `7bbbfd4aab1b` |
-| L | 0 C | 34.19 | `d01a3779b7d5` | 1.384e-10 | `cbe27b57fe58` |
-| L | 25 C | 31.18 | `a634ebae59ff` | 4.473e-10 | `a2ff2b368c60` |
-| L | 85 C | 25.75 | `a09f2148eaad` | 4.036e-09 | `14e3dca88725` |
-| L | 125 C | 23.09 | `392a24925b44` | 1.238e-08 | `7da0a300b449` |
+| R | 0 C | 165.05 | `950677630f3a` | 1.006e-11 | `fc83101c7aec` |
+| R | 25 C | 122.87 | `c88dda05e90b` | 3.593e-11 | `5be0a647420f` |
+| R | 85 C | 72.05 | `25018949f58f` | 4.725e-10 | `950526a9be8c` |
+| R | 125 C | 55.42 | `4eebf1b8a305` | 1.780e-09 | `1dd342ebd040` |
+| L | -55 C (extrapolated) | 43.22 | `b9517f7182f8` | 5.457e-12 | `52a5e614b30a` |
+| L | -40 C | 40.36 | `df2bd76fe37c` | 1.398e-11 | `7bbbfd4aab1b` |
+| L | 0 C | 34.19 | `0a4baee70d3b` | 1.384e-10 | `cbe27b57fe58` |
+| L | 25 C | 31.18 | `30bc24d0ad27` | 4.473e-10 | `a2ff2b368c60` |
+| L | 85 C | 25.75 | `2dc9ed01daf4` | 4.036e-09 | `14e3dca88725` |
+| L | 125 C | 23.09 | `d4be41235db7` | 1.238e-08 | `7da0a300b449` |
 | SL | -55 C (extrapolated) | nan | `-` | 1.046e-10 | `54d3243a2cc8` |
-| SL | -40 C | 18.23 | `061a9738cb86` | 2.536e-10 | `36da265d31f1` |
-| SL | 0 C | 17.21 | `11d23669e561` | 1.764e-09 | `294e78508c19` |
-| SL | 25 C | 16.57 | `e556c121d83e` | 4.658e-09 | `3fbf19194adf` |
-| SL | 85 C | 15.12 | `dbf5b147177e` | 2.861e-08 | `b34e6428f273` |
-| SL | 125 C | 14.28 | `e6f23c8de3b5` | 7.215e-08 | `a8280ba20945` |
+| SL | -40 C | 18.23 | `d203b5e6b994` | 2.536e-10 | `36da265d31f1` |
+| SL | 0 C | 17.21 | `76f3a4ec8f6a` | 1.764e-09 | `294e78508c19` |
+| SL | 25 C | 16.57 | `6e11aee3f0d2` | 4.658e-09 | `3fbf19194adf` |
+| SL | 85 C | 15.12 | `66dbe54b7c38` | 2.861e-08 | `b34e6428f273` |
+| SL | 125 C | 14.28 | `f0b6b5828226` | 7.215e-08 | `a8280ba20945` |
 
 ![temperature trends R](space/space_temp_R_ff.png)
 

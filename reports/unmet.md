@@ -11,10 +11,10 @@ inside and just past: `reports/gates.md`. Regenerate the measured values: `make 
 
 | figure | bound | measured | cause | issue | command |
 | --- | --- | --- | --- | --- | --- |
-| `predict.arcs ff_0p77v_0c` | <= 10.00 % | 8714.16 % | 1587 of 4424 table points beyond 10 %: 12 % of them near-zero delays (relative error not meaningful there), 66 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
-| `predict.arcs ss_0p63v_100c` | <= 10.00 % | 1869.46 % | 1410 of 4970 table points beyond 10 %: 7 % of them near-zero delays (relative error not meaningful there), 64 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
-| `predict.arcs tt_0p30v_25c` | <= 10.00 % | 214.42 % | 1420 of 7800 table points beyond 10 %: 3 % of them near-zero delays (relative error not meaningful there), 44 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
-| `predict.arcs tt_0p70v_25c` | <= 10.00 % | 7385.46 % | 1662 of 4970 table points beyond 10 %: 10 % of them near-zero delays (relative error not meaningful there), 61 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2/BUFx4/AOI22 (multi-stage and stacked). reports/predict.md | none filed | make predict |
+| `predict.arcs ff_0p77v_0c` | <= 10.00 % | 7463.77 % | 1349 of 4396 table points beyond 10 %: 9 % of them near-zero delays (relative error not meaningful there), 70 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2, OAI211 and AOI22 (multi-stage and stacked; XOR2xp5_L also has wiring capacitance on numbered internal nets the prediction leaves out, 0.43 fF). reports/predict.md | none filed | make predict |
+| `predict.arcs ss_0p63v_100c` | <= 10.00 % | 1418.30 % | 907 of 4396 table points beyond 10 %: 3 % of them near-zero delays (relative error not meaningful there), 75 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2, OAI211 and AOI22 (multi-stage and stacked; XOR2xp5_L also has wiring capacitance on numbered internal nets the prediction leaves out, 0.43 fF). reports/predict.md | none filed | make predict |
+| `predict.arcs tt_0p30v_25c` | <= 10.00 % | 119.89 % | 902 of 6944 table points beyond 10 %: 0 % of them near-zero delays (relative error not meaningful there), 50 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2, OAI211 and AOI22 (multi-stage and stacked; XOR2xp5_L also has wiring capacitance on numbered internal nets the prediction leaves out, 0.43 fF). reports/predict.md | none filed | make predict |
+| `predict.arcs tt_0p70v_25c` | <= 10.00 % | 5490.36 % | 1061 of 4396 table points beyond 10 %: 6 % of them near-zero delays (relative error not meaningful there), 72 % at input slews >= 80 ps (the separable current g(v_in) I(VDD, V) of the input-slew term), most in XOR2, OAI211 and AOI22 (multi-stage and stacked; XOR2xp5_L also has wiring capacitance on numbered internal nets the prediction leaves out, 0.43 fF). reports/predict.md | none filed | make predict |
 | `sdf.arrival tt_0p30v_25c` | <= 0.0001 ps | 0.000244 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrival of the slowest path here (sta/paths.v at 0.30 V, 151 ps input slew) lies above 0.94 ns, where one step is 1.1e-4 ps or more (numpy.spacing(float32(1e-9 s))); the tables of this round moved it past that point (the table decks' first edge a tenth of a ramp in). SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
 | `sdf.arrival tt_0p30v_m40c` | <= 0.0001 ps | 0.000245 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrivals here are 1.96-2.45 ns (sta/paths.v at 0.30 V), where one step is 2.2e-4 ps (numpy.spacing(float32(3e-9 s))); above 0.94 ns a step is 1.1e-4 ps or more, above the bound. SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning. The bound was set on the default corners' sub-ns arrivals; it is below what the check resolves here (make space, reports/space_corners/paths.md) | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
 | `sdf.arrival tt_0p30v_m55c` | <= 0.0001 ps | 0.000244 ps | one 32-bit float step of the arrival: OpenSTA holds times as 32-bit floats, and the end arrivals here are 2.62-3.62 ns (sta/paths.v at 0.30 V), where one step is 2.2e-4 ps (numpy.spacing(float32(3e-9 s))); above 0.94 ns a step is 1.1e-4 ps or more, above the bound. SDF carries 6 decimals in ps; every cell arc annotated (204 of 204), no warning. The bound was set on the default corners' sub-ns arrivals; it is below what the check resolves here (make space, reports/space_corners/paths.md) | none filed: a bound in float32 steps of the arrival would state what the check resolves | make verify |
