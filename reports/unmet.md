@@ -35,13 +35,13 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | `next.flops` (Next release: flip-flops with setup and hold by bisection at reduced VDD) | four flops at tt_0p30v_25c; none at the cold space corners (the clock-to-output deck's initial point fails at -40 and -55 C, 0.30 V) | "Flip-flops where the space team needs them" |
 | `ci.spef` (the CI check: OpenSTA reads every SPEF written) | ZAPEX writes no SPEF: no net between path stages carries a wire | "Wires: RC nets between the path stages" |
 | `ci.reason` (the CI check: a wider bound needs a measured reason) | the playback and capacitance causes are inferred from the pattern of errors, the leakage cause was not isolated in a ZAPEX run (the kit notes measured it) | "The unmet list names every part of the specification not yet built" |
-| `make run` from an empty out/ within 30 min at -j8 | measured on the extracted netlists (the default list), -j8, from an empty out/: 62.3 min (reports/bench.md; before this round about 117): devices 4.5, lib 32.9 (the 16 flop characterisations about 29 of it: 12.5 bisection trials per constraint point), playback 4.5, predict 2.5, verify 9.6 (arc replay at 320 steps per output edge, was 1280), report 7.7 (7,188 slow-ramp transfer decks). What costs now is the flop searches' trials and the report's transfer curves | "Table points at a fraction of today's CPU"; the flop search: "Flip-flops where the space team needs them" |
+| `make run` from an empty out/ within 30 min at -j8 | measured on the extracted netlists (the default list), -j8, from an empty out/: 62.3 min (reports/bench.md; before this round about 117): devices 4.5, lib 32.9 (the 16 flop characterisations about 29 of it: 12.5 bisection trials per constraint point), playback 4.5, predict 2.5, verify 9.6 (arc replay at 320 steps per output edge, was 1280), report 7.7 (7,188 slow-ramp transfer decks). What costs now is the flop searches' trials and the report's transfer curves | the flop search: "Flip-flops where the space team needs them"; the rest none filed (the issue "Table points at a fraction of today's CPU" ended with its CPU per point met) |
 | flop constraint search in fewer trials | bisection takes 12.5 trials per constraint point (DFFHQNx1_R at tt_0p70v_25c); each trial now costs 0.58x the CPU (it starts from the captured state, solved once per data level: 3.07x less flop CPU than a2876ac in one run, reports/bench.md), the number of trials is unchanged. Tried: a pushout false-position search (Illinois, safeguarded by bisection) took 12.0 (the clock-to-output rises over a fraction of a picosecond before capture fails, so the line through the ends says little); brackets predicted from already solved entries of the same table (a 3x3 lattice of the 7x7, bilinear in the slews) miss by a median 0.75 ps and a 90th percentile 3.7 ps at tt_0p70v_25c (6.3 ps at 0.30 V), about a third fewer trials at one more sequential wave per table (measured on the run's tables, not built) | "Flip-flops where the space team needs them" |
-| `make coverage` on the full grid by default; the three-flavour combinational set per corner within 3 h at -j8 | projected from the measured CPU per point (reports/bench.md, the seven default cells, a lower bound for the 9-input AO/OA cells): 4.5 h per corner for the three flavours on the plain netlists (0.1438 CPU-s per point), 5.4 h on the extracted ones (0.1725); `COVERAGE_POINTS=diag` stays the default | "Table points at a fraction of today's CPU" |
-| the space corners on the extracted netlists | corners/space.corners runs on the plain netlists (`netlists = plain`; reports/space_corners/); the delay at 0.30 V and the predictable window against the plain netlists, with the model version (BSIM-CMG 111 here, 107 behind the shipped tables) as an uncertainty of every weak-inversion figure, are not measured | "The cells as laid out" |
+| `make coverage` on the full grid by default; the three-flavour combinational set per corner within 3 h at -j8 | projected from the measured CPU per point (reports/bench.md, the seven default cells, a lower bound for the 9-input AO/OA cells): 4.5 h per corner for the three flavours on the plain netlists (0.1438 CPU-s per point), 5.4 h on the extracted ones (0.1725); `COVERAGE_POINTS=diag` stays the default | none filed (the issue "Table points at a fraction of today's CPU" ended with its CPU per point met) |
+| the space corners on the extracted netlists | corners/space.corners now runs on the extracted netlists; its lib stage ran through (reports/space_corners/liberty_build.md; AOI22xp5_R's leakage at tt_0p30v_m55c left out, one state without a solution), the delay at 0.30 V against the plain netlists is measured (extracted / plain: median 1.04-1.08 for the single-stage cells, 1.15-1.18 XOR2xp5, 1.36-1.41 BUFx4; reports/space_corners/README.md) and the predictable window too (0.15 V at all 18 TT rows, the model version stated); not done: the verify stage on them (the row below), so the written libraries, lib/ samples and paths.md there are still the plain run's | "The cells as laid out" |
 | the second edge of a table deck from a settled state | each table deck times the input's fall 3 edge times + one ramp after its rise; a deep series stack's internal nodes settle over nanoseconds, so that edge starts from a history, not from rest. Measured on OR5x1_R (extracted, tt_0p70v_25c, pin E falling, 10 ps, 0.72 fF): cell_fall 45.73 ps at the deck's window, 46.56 / 47.09 / 47.54 ps at 4 / 16 / 64 times it (the arc replay, which waits 6 edge times: 46.67 ps); OR5x1_R is left out of the gcd list's written library by the replay (1.36 x its tolerance). Not built: each edge from the operating point of its own pre-edge state (two decks per point) | none filed (found by `make gcd`) |
 | `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
-| the space corners rerun on the current rules | `make space`'s lib stage runs through again (the operating point of AOI22xp5_R at ss_0p30v_m55c, B1 switching with A1=A2=0, B2=1, is now reached by the ladder's last rung, 1e13 ohm from every node: tests/test_process_corners.py); its build notes (reports/space_corners/liberty_build.md) are this round's; its verify stage (arc and path replay at five 0.30 V corners) was stopped after 12 min on the first corner for lack of time, so the rest of reports/space_corners/ stays that of 67d5f69 (earlier step rule, plain netlists) | "The cells as laid out" (the space corners) |
+| the space corners rerun on the current rules | `make space`'s lib stage ran through on the extracted netlists this round; its verify stage (arc and path replay at five 0.30 V corners) was stopped after 18 min on the first corner (tt_0p30v_m55c: the path replay's power-up starts run 48 ns at a 2.7 ps step through the seven extracted cells, minutes per deck, and its 4x-finer convergence check runs one such deck alone), so reports/space_corners/lib, paths.md and figures.csv stay those of 67d5f69 (plain netlists) | "The cells as laid out" (the space corners) |
 
 ## Left out of what ZAPEX writes
 

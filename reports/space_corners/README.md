@@ -1,12 +1,46 @@
 # Reduced-VDD Liberty across temperature (`make space`)
 
 Regenerate: `make space` (corner list `corners/space.corners`: tt_0p30v_m55c, tt_0p30v_m40c, tt_0p30v_125c,
-ss_0p30v_m55c, ff_0p30v_125c; the seven combinational cells). Libraries: `out/lib/zapex_<corner>.lib`, samples in
-`lib/` here; `liberty_build.md` and `paths.md` here are written by the same stages as in the default run. OpenSTA and Yosys read every
-library with no warning: `sta` PASS at all five corners (`out/reports/sta_<corner>.txt`).
-tt_0p30v_m55c and ss_0p30v_m55c lie below the kit's qualified -40 C: **extrapolated**, and every file and cell
-header says so. No shipped library exists at these corners, so there is no shipped comparison; the check is the
-path replay against flat ngspice (`paths.md`) and the table sanity.
+ss_0p30v_m55c, ff_0p30v_125c; the seven combinational cells from the kit's extracted netlists, `netlists = extracted`,
+as the default list). Libraries: `out/lib/zapex_<corner>.lib`, samples in `lib/` here; `liberty_build.md` and `paths.md`
+here are written by the same stages as in the default run. This round's `liberty_build.md` is from the extracted
+netlists; `lib/`, `paths.md` and `figures.csv` are still the plain run's (commit 67d5f69): the verify stage, whose path
+replay starts every cold-corner deck by powering up (below), took over 18 minutes on tt_0p30v_m55c alone and was
+stopped (the unmet list). tt_0p30v_m55c and ss_0p30v_m55c lie below the kit's
+qualified -40 C: **extrapolated**, and every file and cell header says so. No shipped library exists at these corners,
+so there is no shipped comparison; the check is the path replay against flat ngspice (`paths.md`) and the table sanity.
+
+## Extracted against plain netlists at 0.30 V
+
+The delay tables from the extracted netlists against the earlier run's from the plain CDL (this folder's `lib/` at
+commit de1871b), per cell: the median ratio extracted / plain of every cell_rise and cell_fall entry, and its least
+and greatest (`python -m zapex.verify.libdiff <plain lib> <extracted lib>`, the extracted tables read at the plain
+ones' index points):
+
+| cell | tt_0p30v_m55c | tt_0p30v_m40c | tt_0p30v_125c | ss_0p30v_m55c | ff_0p30v_125c |
+|---|---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | 1.05 (1.00-1.55) | 1.05 (1.00-1.55) | 1.06 (1.00-1.53) | 1.05 (1.00-1.57) | 1.06 (1.01-1.51) |
+| BUFx4_ASAP7_75t_R | 1.36 (1.05-2.34) | 1.37 (1.05-2.33) | 1.38 (1.06-2.17) | 1.41 (1.06-2.42) | 1.36 (1.07-2.09) |
+| INVx1_ASAP7_75t_R | 1.04 (1.00-1.61) | 1.05 (1.00-1.61) | 1.05 (1.00-1.54) | 1.05 (1.00-1.62) | 1.05 (1.00-1.51) |
+| NAND2xp33_ASAP7_75t_L | 1.04 (1.00-1.52) | 1.04 (1.00-1.52) | 1.06 (1.01-1.48) | 1.04 (1.00-1.54) | 1.05 (1.01-1.46) |
+| NOR3xp33_ASAP7_75t_SL | 1.07 (1.01-1.64) | 1.07 (1.01-1.64) | 1.08 (1.01-179.93) | 1.07 (1.01-1.66) | 1.08 (1.01-2.12) |
+| OAI211xp5_ASAP7_75t_SL | 1.06 (1.01-1.60) | 1.06 (1.01-1.60) | 1.07 (1.01-1.59) | 1.06 (1.01-1.63) | 1.07 (1.01-1.93) |
+| XOR2xp5_ASAP7_75t_L | 1.15 (1.00-2.41) | 1.16 (1.00-2.38) | 1.18 (1.01-2.19) | 1.16 (1.00-2.48) | 1.18 (1.01-2.37) |
+
+The wiring slows the single-stage cells by a median 4-8 %, XOR2xp5 by 15-18 % and the two-stage BUFx4 by 36-41 %
+(its internal net carries 0.50 fF to ground and 0.29 fF to Y); the greatest ratios sit at the smallest loads, where
+the cell's own wiring is most of what it drives (NOR3xp33_SL's 180 at tt_0p30v_125c is a 50 % delay of a fraction of
+a picosecond). Transitions move alike (median of the cells' medians 1.045-1.055). The temperature hardly changes the
+ratio: the wiring adds capacitance and resistance, the same at every temperature.
+
+The predictable window of the space report (`reports/space_report.md`, INVx1 and NAND2xp33 at 20 ps, 1 fF) on the
+plain netlists (commit 68cd9b7) reached 0.15 V at 17 of the 18 TT flavour-temperatures; on the extracted netlists with
+the prediction's C-V decks still rebuilt from the CDL's transistors alone it ended at the top VDD at all 18 (every
+prediction 11-21 % fast: the wiring capacitance was missing); with the extraction's capacitors collapsed onto the
+CDL's nets (`zapex.cells.netlist.parasitic_caps`) the prediction's median error is 1.4-3.0 % from 0.70 to 0.15 V and
+the window reaches 0.15 V at all 18 TT rows (SS 13, FF 15 of 18; plain: 12 and 14). Every weak-inversion figure
+carries the model version as an uncertainty (BSIM-CMG 107 over 111 at 0.30 V: 0.68 falling, 0.88 rising; the kit
+notes): the space report states it.
 
 ## Why no flip-flop at these corners (measured, not solved)
 
