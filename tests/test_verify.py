@@ -246,3 +246,20 @@ def test_replay_times_the_named_output_of_a_multi_output_cell():
     assert r.out_edge == "fall" and 0 < r.delay < 100e-12, r
     with pytest.raises(SimulationError, match="measure failed"):
         R.replay(net, NOM, [run], 2)
+
+
+def test_table_lookup_off_the_grid_in_both_axes_and_in_the_last_interval():
+    """replay.bilinear, as a tool reads an NLDM table, on a 3x3 table whose entries all differ and that is linear in
+    neither axis; each value worked out by hand: inside the first and the last interval of both axes, the axes
+    crossed (first of one, last of the other, both ways), beyond the index (linear from the end intervals)."""
+    from zapex.liberty.replay import bilinear
+    x, y = np.array([1.0, 2.0, 4.0]), np.array([10.0, 20.0, 40.0])
+    z = np.array([[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 29.0]])
+    assert bilinear(x, y, z, 1.5, 15.0) == 0.25 * (1 + 2 + 3 + 7)           # 3.25, first interval of both
+    assert bilinear(x, y, z, 3.0, 30.0) == 0.25 * (7 + 11 + 17 + 29)        # 16.0, last interval of both
+    assert bilinear(x, y, z, 3.0, 15.0) == 0.25 * (3 + 7 + 13 + 17)         # 10.0, last in x, first in y
+    assert bilinear(x, y, z, 1.5, 30.0) == 0.25 * (2 + 5 + 7 + 11)          # 6.25, first in x, last in y
+    # x 3.5: 3/4 of the way from 2 to 4; y 25: 1/4 of the way from 20 to 40
+    assert bilinear(x, y, z, 3.5, 25.0) == 0.25 * 0.75 * 7 + 0.75 * 0.75 * 17 + 0.25 * 0.25 * 11 + 0.75 * 0.25 * 29  # 17
+    assert bilinear(x, y, z, 5.0, 50.0) == 46.0                              # beyond both: from the last intervals
+    assert bilinear(x, y, z, 2.0, 20.0) == 7.0 and bilinear(x, y, z, 4.0, 40.0) == 29.0   # on the grid
