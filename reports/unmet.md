@@ -40,7 +40,7 @@ row whose clause passes), then parts of an issue not yet built, each with what s
 | `make coverage` on the full grid by default; the three-flavour combinational set per corner within 3 h at -j8 | projected from the measured CPU per point (reports/bench.md, the seven default cells, a lower bound for the 9-input AO/OA cells): 4.5 h per corner for the three flavours on the plain netlists (0.1438 CPU-s per point), 5.4 h on the extracted ones (0.1725); `COVERAGE_POINTS=diag` stays the default | none filed (the issue "Table points at a fraction of today's CPU" ended with its CPU per point met) |
 | the space corners on the extracted netlists | corners/space.corners now runs on the extracted netlists; its lib stage ran through (reports/space_corners/liberty_build.md; AOI22xp5_R's leakage at tt_0p30v_m55c left out, one state without a solution), the delay at 0.30 V against the plain netlists is measured (extracted / plain: median 1.04-1.08 for the single-stage cells, 1.15-1.18 XOR2xp5, 1.36-1.41 BUFx4; reports/space_corners/README.md) and the predictable window too (0.15 V at all 18 TT rows, the model version stated); not done: the verify stage on them (the row below), so the written libraries, lib/ samples and paths.md there are still the plain run's | "The cells as laid out" |
 | the second edge of a table deck from a settled state | each table deck times the input's fall 3 edge times + one ramp after its rise; a deep series stack's internal nodes settle over nanoseconds, so that edge starts from a history, not from rest. Measured on OR5x1_R (extracted, tt_0p70v_25c, pin E falling, 10 ps, 0.72 fF): cell_fall 45.73 ps at the deck's window, 46.56 / 47.09 / 47.54 ps at 4 / 16 / 64 times it (the arc replay, which waits 6 edge times: 46.67 ps); OR5x1_R is left out of the gcd list's written library by the replay (1.36 x its tolerance). Not built: each edge from the operating point of its own pre-edge state (two decks per point) | none filed (found by `make gcd`) |
-| `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run | "The cells as laid out" |
+| `make coverage` on the extracted netlists | corners/coverage.corners runs on the plain netlists (`netlists = plain`, bound 25 %); every kit cell on the extracted ones is not run (started this round at -j6: after 28 of 627 cells, the AO33x cells at about 2 min each, its own estimate was 97 min more; stopped for lack of time) | "The cells as laid out" |
 | the space corners rerun on the current rules | `make space`'s lib stage ran through on the extracted netlists this round; its verify stage (arc and path replay at five 0.30 V corners) was stopped after 18 min on the first corner (tt_0p30v_m55c: the path replay's power-up starts run 48 ns at a 2.7 ps step through the seven extracted cells, minutes per deck, and its 4x-finer convergence check runs one such deck alone), so reports/space_corners/lib, paths.md and figures.csv stay those of 67d5f69 (plain netlists) | "The cells as laid out" (the space corners) |
 
 ## Left out of what ZAPEX writes
