@@ -69,6 +69,7 @@ def load_cpu(n: int = 40) -> float:
     from zapex.cells.characterise import kit_models
     from zapex.cells.netlist import load_cell, write_netlist
     m = kit_models("tt")
+    before = os.environ.get("ZAPEX_OUT")
     with tempfile.TemporaryDirectory(prefix="zapex_load_") as d:
         os.environ["ZAPEX_OUT"] = d
         nl = write_netlist(load_cell("INVx1_ASAP7_75t_R", netlists="extracted"))
@@ -79,7 +80,10 @@ def load_cpu(n: int = 40) -> float:
         for _ in range(n):
             subprocess.run(["ngspice", "-b", str(deck)], cwd=d, capture_output=True, check=True)
         r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if before is None:
         del os.environ["ZAPEX_OUT"]
+    else:
+        os.environ["ZAPEX_OUT"] = before
     return (r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime) / n
 
 

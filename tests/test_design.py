@@ -73,7 +73,8 @@ def test_kit_against_itself_and_a_planted_fault_in_a_copy(tmp_path):
 def test_the_design_holds_the_flows_27_kinds_its_flops_under_escaped_names():
     """The flow names its registers with escaped identifiers (`\\dpath.a_reg.out[0]$_DFFE_PP_`): the cell list of the
     netlist still holds their kind, 27 in all, all R."""
-    cells = D.netlist_cells(D.NETLIST)
+    from zapex.liberty.tools import netlist_cells
+    cells = netlist_cells(D.NETLIST)
     assert len(cells) == 27 and "DFFHQx4_ASAP7_75t_R" in cells and all(c.endswith("_R") for c in cells)
 
 

@@ -173,12 +173,15 @@ def parse_extracted(text: str, cell: str, ports: tuple[str, ...]) -> str:
     return "\n".join(out) + "\n"
 
 
+@lru_cache(maxsize=None)
 def parasitic_caps(net: CellNetlist) -> tuple[dict[tuple[str, str], float], float]:
     """The extracted netlist's capacitors collapsed onto the CDL's nets: every node of a net's parasitic subcircuit
     (`PM_<cell>%<net>`, its resistors shorted) is that net, `vss` is VSS. Returns {(net_a, net_b): C (F)} over pairs of
     different nets the CDL names (net_b = VSS for the capacitance to ground), and the capacitance left out because
     one end lies on a net the extraction numbers and the CDL names otherwise, where the pairing is not one to one
-    (XOR2xp5's `5` and `9` against its four internal nets). Empty for a plain netlist. Used where the cell is rebuilt from its CDL transistors (the prediction's C-V decks)."""
+    (XOR2xp5's `5` and `9` against its four internal nets). Empty for a plain netlist. Used where the cell is rebuilt
+    from its CDL transistors (the prediction's C-V decks): parsed once per cell, not once per deck, so the returned
+    dict is shared: read it only."""
     if not net.laid_out:
         return {}, 0.0
     named = set(net.ports) | {x for t in net.transistors for x in (t.drain, t.gate, t.source)}

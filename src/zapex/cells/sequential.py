@@ -330,13 +330,13 @@ def captured_state(ctx: FlopContext, jobs: int | None = None) -> dict[int, str]:
     h = 3 * te + 2 * rc
     t0 = 2 * rc
     tstep = _tstep(te, rc, steps=ctx.steps)
-    jobs_ = [ctx.job("tran_flop_state.sp", f"{ctx.cell}/{ctx.corner.name}/captured_state_d{level}", (), level,
-                     keep_raw=True, d=f"{level * ctx.vdd:.6g}", c_load=f"{ctx.loads_f[0]:.6g}",
-                     clk_pwl=pwl(ctx.idle, [(t0, ctx.active, rc), (t0 + h, ctx.idle, rc)]), tstep=f"{tstep:.4g}",
-                     tstop=f"{_tstop(t0 + 3 * h, tstep):.10g}")
-             for level in (0, 1)]
+    def build(level: int, nudge: int) -> tuple[Job, None]:
+        return ctx.job("tran_flop_state.sp", f"{ctx.cell}/{ctx.corner.name}/captured_state_d{level}", (), level,
+                       keep_raw=True, d=f"{level * ctx.vdd:.6g}", c_load=f"{ctx.loads_f[0]:.6g}",
+                       clk_pwl=pwl(ctx.idle, [(t0, ctx.active, rc), (t0 + h, ctx.idle, rc)]), tstep=f"{tstep:.4g}",
+                       tstop=f"{_tstop(t0 + 3 * h, tstep, nudge):.10g}"), None
     out = {}
-    for level, (r, _) in enumerate(run_nudged(lambda i, nudge: (jobs_[i], None), 2, jobs, ctx)):
+    for level, (r, _) in enumerate(run_nudged(build, 2, jobs, ctx)):   # a stop-time failure moves the stop (nudge)
         p = r.raw.plot()
         v_out = float(p[f"v({ctx.func.output})"][-1])
         target = ctx.vdd * ctx.out_level(level)

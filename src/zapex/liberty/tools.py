@@ -32,8 +32,9 @@ RTL_TOP = "zapex_rtl"
 
 
 def netlist_cells(netlist: Path) -> tuple[str, ...]:
-    """Cell types instantiated in a gate-level Verilog netlist (sorted, no repeats)."""
-    return tuple(sorted(set(re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+\w+\s*\(", netlist.read_text(), re.M))))
+    """Cell types instantiated in a gate-level Verilog netlist (sorted, no repeats), instances under escaped names too
+    (the flow's registers in gcd: `\\dpath.a_reg.out[0]$_DFFE_PP_`)."""
+    return tuple(sorted(set(re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+\S+\s*\(", netlist.read_text(), re.M))))
 
 
 class ToolCheckError(RuntimeError):
@@ -217,9 +218,15 @@ def check_library(lib: Path, workdir: Path) -> LibraryCheck:
     return LibraryCheck(lib, hazards, runs, counts)
 
 
-def _section(log: str, name: str) -> str:
+def section(log: str, name: str) -> str | None:
+    """The text a Tcl script printed between ZAPEX-BEGIN <name> and ZAPEX-END <name> (None when it printed none)."""
     m = re.search(rf"ZAPEX-BEGIN {name}\n(.*?)ZAPEX-END {name}", log, re.S)
-    return m.group(1).rstrip() if m else "(missing)"
+    return m.group(1) if m else None
+
+
+def _section(log: str, name: str) -> str:
+    text = section(log, name)
+    return text.rstrip() if text is not None else "(missing)"
 
 
 def report_text(corner_name: str, chk: LibraryCheck) -> str:

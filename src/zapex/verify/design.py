@@ -30,14 +30,15 @@ from ..gates.catalogue import GATES
 from ..gates.core import Figure, record
 from ..gates.figures import median_abs
 from ..kit import find_kit
-from ..liberty.shipped import shipped_corner
+from ..liberty.release import cells_of
+from ..liberty.shipped import GROUPS, shipped_corner
+from ..liberty.tools import netlist_cells, section
 from ..liberty.writer import candidate_lib_path, merged_lib_path
 from ..sim.cache import out_dir
 
 DESIGN_DIR = REPO_ROOT / "tests" / "fixtures" / "gcd"
 NETLIST, SDC, TOP = DESIGN_DIR / "gcd.v", DESIGN_DIR / "constraint.sdc", "gcd"
 TCL = REPO_ROOT / "sta" / "design.tcl"
-SHIPPED_GROUPS = ("AO", "INVBUF", "OA", "SEQ", "SIMPLE")
 CHECKS = {"max": "setup", "min": "hold"}
 _END = re.compile(r"^(\S+) \(([^)]*)\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)", re.M)
 
@@ -57,12 +58,11 @@ class Endpoint:
     slack: float
 
 
-def section(log: str, name: str) -> str:
-    """The text between ZAPEX-BEGIN <name> and ZAPEX-END <name>."""
-    m = re.search(rf"ZAPEX-BEGIN {name}\n(.*?)ZAPEX-END {name}", log, re.S)
-    if not m:
+def _section(log: str, name: str) -> str:
+    text = section(log, name)
+    if text is None:
         raise DesignError(f"OpenSTA printed no '{name}' section")
-    return m.group(1)
+    return text
 
 
 def parse_endpoints(text: str, check: str) -> list[Endpoint]:
@@ -78,7 +78,7 @@ def shipped_libs(corner: Corner, flavour: str = "R") -> list[Path]:
     if (round(c.vdd_v, 3), round(c.temp_c, 1)) != (round(corner.vdd_v, 3), round(corner.temp_c, 1)):
         raise DesignError(f"{corner.name}: the kit's {corner.process.upper()} libraries are at {c.vdd_v:g} V, "
                           f"{c.temp_c:g} C; no shipped library to time the design against")
-    return [kit.shipped_liberty(g, flavour, corner.process) for g in SHIPPED_GROUPS]
+    return [kit.shipped_liberty(g, flavour, corner.process) for g in GROUPS]
 
 
 def time_design(libs: list[Path], netlist: Path = NETLIST, sdc: Path = SDC, top: str = TOP
@@ -92,10 +92,10 @@ def time_design(libs: list[Path], netlist: Path = NETLIST, sdc: Path = SDC, top:
     errs = [ln for ln in log.splitlines() if ln.startswith("Error")]
     if p.returncode or errs:
         raise DesignError(f"OpenSTA on {', '.join(x.name for x in libs)}: " + ("; ".join(errs[:3]) or f"status {p.returncode}"))
-    out = {chk: parse_endpoints(section(log, k), chk) for k, chk in CHECKS.items()}
+    out = {chk: parse_endpoints(_section(log, k), chk) for k, chk in CHECKS.items()}
     if not all(out.values()):
         raise DesignError(f"OpenSTA on {', '.join(x.name for x in libs)} reported no endpoint")
-    return out, section(log, "worst")
+    return out, _section(log, "worst")
 
 
 def compare(ours: list[Endpoint], kit: list[Endpoint]) -> list[dict]:
@@ -120,15 +120,9 @@ def figure(corner: Corner, check: str, rows: list[dict]) -> Figure:
     return GATES["design.arrival"].figure(f"gcd {corner.name} {check}", median_abs(errs), detail)
 
 
-def netlist_cells(netlist: Path = NETLIST) -> tuple[str, ...]:
-    """Cell kinds of a synthesized netlist, instances under escaped names too (the flow's registers:
-    `\\dpath.a_reg.out[0]$_DFFE_PP_`)."""
-    return tuple(sorted(set(re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+\S+\s*\(", netlist.read_text(), re.M))))
-
-
 def lib_cells(lib: Path) -> set[str]:
     """Cell names of a Liberty file (empty when it does not exist)."""
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", lib.read_text(), re.M)) if lib.is_file() else set()
+    return set(cells_of(lib.read_text())) if lib.is_file() else set()
 
 
 def run(corners: CornerList, jobs: int) -> None:
@@ -142,11 +136,13 @@ def run(corners: CornerList, jobs: int) -> None:
             print(f"design: {exc}", flush=True)
             continue
         lib, note = merged_lib_path(corner), "the written library"
-        left = [c for c in cells if c not in lib_cells(lib)]
+        have = lib_cells(lib)
+        left = [c for c in cells if c not in have]
         if left:      # the candidates hold every characterised cell, the written library what its judges passed
             lib, note = candidate_lib_path(corner), (f"the candidate library: {', '.join(left)} left out of the "
                                                      "written one (reports/gcd/paths.md)")
-        missing = [c for c in cells if c not in lib_cells(lib)]
+            have = lib_cells(lib)
+        missing = [c for c in cells if c not in have]
         if missing:
             print(f"design: {corner.name}: not timed: {len(missing)} of the design's {len(cells)} cells are not in "
                   f"{lib} (not characterised): {', '.join(missing)}", flush=True)

@@ -14,14 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ..liberty.parser import read_liberty
+from ..liberty.release import cells_of
 from ..liberty.replay import LibArc, bilinear, lib_arcs
 
 KINDS = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
-
-
-def cells_of(path: Path) -> list[str]:
-    return [g.name for g in read_liberty(path).find("cell")]
 
 
 def _inside(idx: np.ndarray, v: float) -> bool:
@@ -58,7 +54,8 @@ def cell_ratios(a_lib: Path, b_lib: Path, cell: str) -> dict[str, list[float]]:
 
 def rows(a_lib: Path, b_lib: Path) -> list[dict]:
     """One row per cell both libraries hold and table kind: points, median, least and greatest ratio b/a."""
-    shared = [c for c in cells_of(a_lib) if c in set(cells_of(b_lib))]
+    in_b = set(cells_of(b_lib.read_text()))
+    shared = [c for c in cells_of(a_lib.read_text()) if c in in_b]
     out = []
     for cell in shared:
         for kind, r in cell_ratios(a_lib, b_lib, cell).items():
