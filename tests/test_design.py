@@ -113,3 +113,16 @@ def test_library_against_library_least_median_greatest_in_both_orders(tmp_path):
                          for r in other)
     back = {(r["cell"], r["kind"]): r for r in L.rows(b, a)}[("INVx1_ASAP7_75t_R", "delay")]
     assert math.isclose(back["least"], 1 / 1.3, rel_tol=1e-6) and math.isclose(back["greatest"], 1 / 1.1, rel_tol=1e-6)
+
+
+def test_one_check_past_the_bound_fails_alone_and_the_worst_is_named_first_or_last():
+    """Setup within the bound and hold past it: each check is its own figure, the hold one fails alone; the worst
+    endpoint is named whether it comes first or last among the endpoints."""
+    kit = [_end(n, 100.0) for n in "abc"]
+    setup = D.figure(TT, "setup", D.compare([_end(n, 100.0 * (1 + e)) for n, e in zip("abc", (0.02, -0.03, 0.01))], kit))
+    hold = D.figure(TT, "hold", D.compare([_end(n, 100.0 * (1 + e), "hold") for n, e in zip("abc", (0.12, -0.11, 0.2))],
+                                          [_end(n, 100.0, "hold") for n in "abc"]))
+    assert setup.passed and not hold.passed and setup.scope != hold.scope
+    for errs, worst in (((0.3, 0.01, 0.02), "a"), ((0.01, 0.02, -0.3), "c")):
+        f = D.figure(TT, "setup", D.compare([_end(n, 100.0 * (1 + e)) for n, e in zip("abc", errs)], kit))
+        assert f"at {worst} " in f.detail, f.detail
